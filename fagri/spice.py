@@ -55,7 +55,7 @@ def with_mismatch(netlist):
     out = []
     for line in netlist.splitlines():
         stripped = line.lstrip()
-        if stripped[:1] in "Nn" and "delvtrand" not in stripped.lower():
+        if stripped[:1] in ("N", "n") and "delvtrand" not in stripped.lower():
             # drop the kit's inline $ comments, which would swallow the parameter
             line = line.split(" $", 1)[0].rstrip() + " delvtrand={mismatch*agauss(0,vt_sigma,1)}"
         out.append(line)

@@ -19,7 +19,7 @@ def test_seed_is_replaced():
 
 
 def test_mismatch_on_every_device_once():
-    netlist = ".subckt a x vdd vss\nNM1 x x vss vss nmos_lvt l=20n nfin=2\nR1 x vss 1k\n.ends a\n"
+    netlist = ".subckt a x vdd vss\n\n   \nNM1 x x vss vss nmos_lvt l=20n nfin=2\nR1 x vss 1k\n.ends a\n"
     text = spice.with_mismatch(netlist)
     assert text.count("delvtrand") == 1
     assert spice.with_mismatch(text).count("delvtrand") == 1

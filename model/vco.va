@@ -1,0 +1,80 @@
+// Behavioural ring oscillator and feedback divider
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module vco(vctrl, fb, out, vdd, vss);
+    input vctrl;
+    output fb, out;
+    inout vdd, vss;
+    electrical vctrl, fb, out, vdd, vss;
+    electrical excess;
+
+    // tuning curve f(vctrl) of one band, cubic about vcenter
+    (* type="instance" *) parameter real fcenter = 4.0e9 from (0:inf);
+    (* type="instance" *) parameter real vcenter = 0.35;
+    (* type="instance" *) parameter real k1 = 5.3e9;
+    (* type="instance" *) parameter real k2 = 0.0;
+    (* type="instance" *) parameter real k3 = 0.0;
+    (* type="instance" *) parameter real vmin = 0.15;
+    (* type="instance" *) parameter real vmax = 0.55;
+
+    // phase reference, division and start phase
+    (* type="instance" *) parameter real fnominal = 4.0e9 from (0:inf);
+    (* type="instance" *) parameter integer ratio = 16 from [1:inf);
+    (* type="instance" *) parameter real delay = 0.0;
+
+    // output edges and drive
+    (* type="instance" *) parameter real fb_edge = 15e-12 from (0:inf);
+    (* type="instance" *) parameter real out_edge = 15e-12 from (0:inf);
+    (* type="instance" *) parameter integer undivided = 0 from [0:1];
+    (* type="instance" *) parameter real rout = 50.0 from (0:inf);
+
+    // integrator scale and start ramp
+    (* type="instance" *) parameter real cscale = 1e-12 from (0:inf);
+    (* type="instance" *) parameter real ramp = 1e-12 from (0:inf);
+
+    real v, dv, frequency, slope_low, slope_high, weight;
+    real phase, sharp, sharp_out, level, swing;
+
+    analog begin
+        // tuning curve, linear beyond the fitted range
+        v = V(vctrl, vss);
+        slope_low = k1 + 2.0 * k2 * (vmin - vcenter) + 3.0 * k3 * (vmin - vcenter) * (vmin - vcenter);
+        slope_high = k1 + 2.0 * k2 * (vmax - vcenter) + 3.0 * k3 * (vmax - vcenter) * (vmax - vcenter);
+        if (v < vmin) begin
+            dv = vmin - vcenter;
+            frequency = fcenter + k1 * dv + k2 * dv * dv + k3 * dv * dv * dv + slope_low * (v - vmin);
+        end else if (v > vmax) begin
+            dv = vmax - vcenter;
+            frequency = fcenter + k1 * dv + k2 * dv * dv + k3 * dv * dv * dv + slope_high * (v - vmax);
+        end else begin
+            dv = v - vcenter;
+            frequency = fcenter + k1 * dv + k2 * dv * dv + k3 * dv * dv * dv;
+        end
+
+        // Integrate only the excess phase in cycles, so the state stays small
+        // against the solver's relative tolerance. The drive is ramped in over
+        // the first picosecond so that the operating point holds zero phase.
+        weight = min($abstime / ramp, 1.0);
+        I(excess) <+ cscale * ddt(V(excess));
+        I(excess) <+ -cscale * (frequency - fnominal) * weight;
+        I(excess) <+ cscale * 1e-9 * V(excess);
+
+        // divided output from total phase
+        phase = fnominal * ($abstime - delay) + V(excess);
+        swing = V(vdd, vss);
+        sharp = 2.0 * 1.0986 * ratio / (2.0 * `M_PI * fnominal * fb_edge);
+        level = 0.5 * swing * (1.0 + tanh(sharp * sin(2.0 * `M_PI * phase / ratio)));
+        I(fb, vss) <+ (V(fb, vss) - level) / rout;
+
+        // undivided output
+        if (undivided) begin
+            sharp_out = 2.0 * 1.0986 / (2.0 * `M_PI * fnominal * out_edge);
+            level = 0.5 * swing * (1.0 + tanh(sharp_out * sin(2.0 * `M_PI * phase)));
+        end else begin
+            level = 0.0;
+        end
+        I(out, vss) <+ (V(out, vss) - level) / rout;
+    end
+endmodule

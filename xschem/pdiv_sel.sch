@@ -1,0 +1,122 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/ipin.sym} -300 -600 0 0 {name=p1 lab=ck}
+C {devices/ipin.sym} -300 -570 0 0 {name=p2 lab=div2}
+C {devices/ipin.sym} -300 -540 0 0 {name=p3 lab=div4}
+C {devices/ipin.sym} -300 -510 0 0 {name=p4 lab=pdiv0}
+C {devices/ipin.sym} -300 -480 0 0 {name=p5 lab=pdiv1}
+C {devices/opin.sym} -300 -450 0 0 {name=p6 lab=out}
+C {devices/iopin.sym} -300 -420 0 0 {name=p7 lab=vdd}
+C {devices/iopin.sym} -300 -390 0 0 {name=p8 lab=vss}
+C {symbols/pfet.sym} 0 0 0 0 {name=M1 model=pmos_lvt l=20n nfin=1}
+T {1 fin: static code} 40 -70 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=pdiv1_b}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=pdiv1}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=vdd}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
+C {symbols/nfet.sym} 300 0 0 0 {name=M2 model=nmos_lvt l=20n nfin=1}
+T {1 fin: static code} 340 -70 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=pdiv1_b}
+C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=pdiv1}
+C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=vss}
+C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=vss}
+C {symbols/pfet.sym} 600 0 0 0 {name=M3 model=pmos_lvt l=20n nfin=1}
+T {1 fin: static code} 640 -70 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 lab=nor_mid}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=pdiv0}
+C {devices/lab_pin.sym} 620 30 0 0 {name=l11 lab=vdd}
+C {devices/lab_pin.sym} 620 0 0 0 {name=l12 lab=vdd}
+C {symbols/pfet.sym} 900 0 0 0 {name=M4 model=pmos_lvt l=20n nfin=1}
+T {1 fin: static code} 940 -70 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 920 -30 0 0 {name=l13 lab=direct}
+C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=pdiv1}
+C {devices/lab_pin.sym} 920 30 0 0 {name=l15 lab=nor_mid}
+C {devices/lab_pin.sym} 920 0 0 0 {name=l16 lab=vdd}
+C {symbols/nfet.sym} 1200 0 0 0 {name=M5 model=nmos_lvt l=20n nfin=1}
+T {1 fin: static code} 1240 -70 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1220 -30 0 0 {name=l17 lab=direct}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 lab=pdiv0}
+C {devices/lab_pin.sym} 1220 30 0 0 {name=l19 lab=vss}
+C {devices/lab_pin.sym} 1220 0 0 0 {name=l20 lab=vss}
+C {symbols/nfet.sym} 1500 0 0 0 {name=M6 model=nmos_lvt l=20n nfin=1}
+T {1 fin: static code} 1540 -70 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1520 -30 0 0 {name=l21 lab=direct}
+C {devices/lab_pin.sym} 1480 0 0 0 {name=l22 lab=pdiv1}
+C {devices/lab_pin.sym} 1520 30 0 0 {name=l23 lab=vss}
+C {devices/lab_pin.sym} 1520 0 0 0 {name=l24 lab=vss}
+C {symbols/pfet.sym} 0 200 0 0 {name=M7 model=pmos_lvt l=20n nfin=1}
+T {1 fin: static code} 40 130 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 170 0 0 {name=l25 lab=direct_b}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l26 lab=direct}
+C {devices/lab_pin.sym} 20 230 0 0 {name=l27 lab=vdd}
+C {devices/lab_pin.sym} 20 200 0 0 {name=l28 lab=vdd}
+C {symbols/nfet.sym} 300 200 0 0 {name=M8 model=nmos_lvt l=20n nfin=1}
+T {1 fin: static code} 340 130 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 320 170 0 0 {name=l29 lab=direct_b}
+C {devices/lab_pin.sym} 280 200 0 0 {name=l30 lab=direct}
+C {devices/lab_pin.sym} 320 230 0 0 {name=l31 lab=vss}
+C {devices/lab_pin.sym} 320 200 0 0 {name=l32 lab=vss}
+C {symbols/nfet.sym} 600 200 0 0 {name=M9 model=nmos_lvt l=20n nfin=2}
+T {2 fins: pass gate for divide by 2} 640 130 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 620 170 0 0 {name=l33 lab=divided}
+C {devices/lab_pin.sym} 580 200 0 0 {name=l34 lab=pdiv1_b}
+C {devices/lab_pin.sym} 620 230 0 0 {name=l35 lab=div2}
+C {devices/lab_pin.sym} 620 200 0 0 {name=l36 lab=vss}
+C {symbols/pfet.sym} 900 200 0 0 {name=M10 model=pmos_lvt l=20n nfin=2}
+T {2 fins: pass gate for divide by 2} 940 130 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 920 170 0 0 {name=l37 lab=divided}
+C {devices/lab_pin.sym} 880 200 0 0 {name=l38 lab=pdiv1}
+C {devices/lab_pin.sym} 920 230 0 0 {name=l39 lab=div2}
+C {devices/lab_pin.sym} 920 200 0 0 {name=l40 lab=vdd}
+C {symbols/nfet.sym} 1200 200 0 0 {name=M11 model=nmos_lvt l=20n nfin=2}
+T {2 fins: pass gate for divide by 4} 1240 130 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1220 170 0 0 {name=l41 lab=divided}
+C {devices/lab_pin.sym} 1180 200 0 0 {name=l42 lab=pdiv1}
+C {devices/lab_pin.sym} 1220 230 0 0 {name=l43 lab=div4}
+C {devices/lab_pin.sym} 1220 200 0 0 {name=l44 lab=vss}
+C {symbols/pfet.sym} 1500 200 0 0 {name=M12 model=pmos_lvt l=20n nfin=2}
+T {2 fins: pass gate for divide by 4} 1540 130 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1520 170 0 0 {name=l45 lab=divided}
+C {devices/lab_pin.sym} 1480 200 0 0 {name=l46 lab=pdiv1_b}
+C {devices/lab_pin.sym} 1520 230 0 0 {name=l47 lab=div4}
+C {devices/lab_pin.sym} 1520 200 0 0 {name=l48 lab=vdd}
+C {symbols/nfet.sym} 0 400 0 0 {name=M13 model=nmos_lvt l=20n nfin=4}
+T {4 fins: pass gate for divide by 1, edge fast against the restore offset} 40 330 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 370 0 0 {name=l49 lab=mux}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l50 lab=direct}
+C {devices/lab_pin.sym} 20 430 0 0 {name=l51 lab=ck}
+C {devices/lab_pin.sym} 20 400 0 0 {name=l52 lab=vss}
+C {symbols/pfet.sym} 300 400 0 0 {name=M14 model=pmos_lvt l=20n nfin=4}
+T {4 fins: pass gate for divide by 1} 340 330 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 320 370 0 0 {name=l53 lab=mux}
+C {devices/lab_pin.sym} 280 400 0 0 {name=l54 lab=direct_b}
+C {devices/lab_pin.sym} 320 430 0 0 {name=l55 lab=ck}
+C {devices/lab_pin.sym} 320 400 0 0 {name=l56 lab=vdd}
+C {symbols/nfet.sym} 600 400 0 0 {name=M15 model=nmos_lvt l=20n nfin=2}
+T {2 fins: pass gate for the divided clocks} 640 330 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 620 370 0 0 {name=l57 lab=mux}
+C {devices/lab_pin.sym} 580 400 0 0 {name=l58 lab=direct_b}
+C {devices/lab_pin.sym} 620 430 0 0 {name=l59 lab=divided}
+C {devices/lab_pin.sym} 620 400 0 0 {name=l60 lab=vss}
+C {symbols/pfet.sym} 900 400 0 0 {name=M16 model=pmos_lvt l=20n nfin=2}
+T {2 fins: pass gate for the divided clocks} 940 330 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 920 370 0 0 {name=l61 lab=mux}
+C {devices/lab_pin.sym} 880 400 0 0 {name=l62 lab=direct}
+C {devices/lab_pin.sym} 920 430 0 0 {name=l63 lab=divided}
+C {devices/lab_pin.sym} 920 400 0 0 {name=l64 lab=vdd}
+C {symbols/pfet.sym} 1200 400 0 0 {name=M17 model=pmos_lvt l=20n nfin=4}
+T {4 fins: restores the edge into the driver} 1240 330 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1220 370 0 0 {name=l65 lab=out}
+C {devices/lab_pin.sym} 1180 400 0 0 {name=l66 lab=mux}
+C {devices/lab_pin.sym} 1220 430 0 0 {name=l67 lab=vdd}
+C {devices/lab_pin.sym} 1220 400 0 0 {name=l68 lab=vdd}
+C {symbols/nfet.sym} 1500 400 0 0 {name=M18 model=nmos_lvt l=20n nfin=3}
+T {3 fins: rise and fall balanced for duty} 1540 330 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1520 370 0 0 {name=l69 lab=out}
+C {devices/lab_pin.sym} 1480 400 0 0 {name=l70 lab=mux}
+C {devices/lab_pin.sym} 1520 430 0 0 {name=l71 lab=vss}
+C {devices/lab_pin.sym} 1520 400 0 0 {name=l72 lab=vss}
