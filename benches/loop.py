@@ -5,6 +5,8 @@ import math
 import re
 import resource
 import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 from string import Template
 
@@ -14,21 +16,24 @@ import numpy as np
 
 from fagri import measure
 from fagri.loop import (
+    PAD_NODE,
     Curve,
+    Netlist,
     bits,
     clock_pwl,
     correction,
-    count_devices,
     differential_edges,
+    first_guess,
     increasing,
     level_pwl,
+    lock_guess,
     ring_cycles,
     search_band,
+    step_disagreement,
     step_response,
-    tuning_points,
 )
 from fagri.measure import MeasureError
-from fagri.spice import SPICE_DIR, Corner, SimulationError, read_table, run, write_deck
+from fagri.spice import SPICE_DIR, Corner, SimulationError, parse_values, read_table, run, write_deck
 
 BENCHES = Path(__file__).resolve().parent
 
@@ -39,31 +44,65 @@ TARGET = RATIO * FREF
 ICP_CODE = 8
 BANDS = 16
 
+# 4 GHz lies near code 10 of the bank's 1.1 to 7 GHz at every corner, so the
+# band search starts about there.
+FIRST_BANDS = (7, 10, 13)
+
+# One draw of mismatch for every run, so that the fitted oscillator, the
+# settling run's blocks and the transistor runs are the same silicon.
+SEED = 11
+PROCESSES = 3
+
 # fit runs
-STARTUP = 3e-9
+STARTUP = 2e-9
 FIT_PERIODS = 12
 FIT_MIN_PERIODS = 10
+RING_STEP = 5e-12
+MIDDLE = 0.15
+KICK = 0.01
+NEAR = 0.02
 
 # settling run
-SETTLE_SEED = 11
 SETTLE_TIME = 1.0e-6
 START_ERROR = 400e-12
 DRIFT_LIMIT = 0.5e-12
 STATIC_LIMIT = 20e-12
 TAIL = 20
+SETTLE_STEP = 100e-12
+SETTLE_RETRY_STEP = 5e-12
+EDGE_STEP = 5e-12
+
+# pump currents
+PUMP_IDLE = 2e-9
+PUMP_PULSE = 1e-9
 
 # transistor runs
-RELEASE = 8.0e-9
+# A start from given node voltages jolts the bias, whose replica loop takes
+# about 10 ns to recover and meanwhile slows the ring by up to 18%, so the
+# dividers are released after that.
+RELEASE = 12e-9
+RELEASE_PERIODS = 40
 CYCLES = 10
 STEP = 50e-12
 STEP_CYCLE = 2
 LEAD = 10e-12
 MIN_CORRECTION = 0.1
 
-FIT_LEVELS = ("bias.spice", "ring.spice")
-SETTLE_LEVELS = ("bias.spice", "settle.spice")
-TRANSISTOR_LEVELS = ("bias.spice", "ring.spice", "divider.spice", "fagri.spice")
-DIVIDERS = ("xfbdiv", "xpostdiv", "xdriver")
+# behavioural loop for the phase step
+MODEL_STEP = 2e-12
+MODEL_EDGE_STEP = 0.5e-12
+RESET_DELAY = 40e-12
+FILTER = {"resistor": 9e3, "zero_cap": 15e-12, "pole_cap": 0.3e-12}
+
+PORTS = ("ref n0 n1 n2 n3 n4 pdiv0 pdiv1 band0 band1 band2 band3 icp0 icp1 icp2 icp3\n"
+         "+ pump_en hold sel_lo sel_hi div_rst en clk_out fb up dn wide vctrl vdda 0")
+LEVELS = ("bias.spice", "ring.spice", "divider.spice")
+FIT_BLOCKS = ("xbias", "xring", "xd2s_divider", "xd2s_output")
+RELEASE_BLOCKS = FIT_BLOCKS + ("xfbdiv",)
+SETTLE_BLOCKS = ("xbias", "xhold", "xpfd", "xcp", "xfilter")
+CORE_BLOCKS = ("xbias", "xhold", "xring", "xpfd", "xcp", "xfilter", "xd2s_divider", "xd2s_output")
+PUMP_BLOCKS = ("xbias", "xcp")
+PROBES = {"ring": "xring", "bias": "xbias", "pump": "xcp"}
 NODE_LINE = re.compile(r"^(\S+) = ([-+]?\d\.\d+e[-+]\d+)$")
 
 
@@ -75,6 +114,20 @@ def template(name):
     return Template((BENCHES / name).read_text())
 
 
+def ngspice(deck, expect):
+    """Run one deck in a worker process: its values, CPU and wall seconds, and any failure."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    start = time.monotonic()
+    values, failure = None, None
+    try:
+        values = run(deck, expect=expect)
+    except SimulationError as error:
+        failure = str(error)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return values, cpu, time.monotonic() - start, failure
+
+
 def buffered(net, source):
     """An ideal source into a kit buffer through a resistor."""
     return [
@@ -84,21 +137,98 @@ def buffered(net, source):
     ]
 
 
-def static_codes(levels):
-    """Static code bits, each level from one kit buffer."""
+def code_lines(levels, sources=None):
+    """Static code bits from two kit buffers, and each input with a source from a buffer of its own."""
+    sources = sources or {}
     lines = buffered("code_high", "dc {vdd}") + buffered("code_low", "dc 0")
     for net, level in levels.items():
-        lines.append(f"r{net} {'code_high' if level else 'code_low'} {net} 10")
-    return lines
+        if net not in sources:
+            lines.append(f"r{net} {'code_high' if level else 'code_low'} {net} 10")
+    for net, source in sources.items():
+        lines += buffered(net, source)
+    return "\n".join(lines)
+
+
+def initial_conditions(state):
+    return "\n".join(f".ic v({name})={value:.6g}" for name, value in sorted(state.items()))
+
+
+def node_voltages(log):
+    """Node voltages printed by 'print all' after an operating point, without the padding nodes."""
+    state = {}
+    for line in log.splitlines():
+        match = NODE_LINE.match(line)
+        if not match:
+            continue
+        name = match.group(1)
+        if "#" in name or name.split(".")[-1] == PAD_NODE or name.startswith(("finished", "draw_")):
+            continue
+        state[name] = float(match.group(2))
+    return state
 
 
 class Bench:
-    def __init__(self, corner):
+    def __init__(self, corner, pool):
         self.corner = corner
+        self.pool = pool
         self.vdd = corner.vdd
-        self.cpu = {}
-        self.points = {}
-        self.figures = []
+        self.workdir = corner.workdir
+        self.runs = []
+        self.draws = {}
+        self.settled = self.counted = self.corrected = False
+        self.static = 0.0
+        self.band = 0
+        levels = [(SPICE_DIR / name).read_text() for name in LEVELS + ("fagri.spice",)]
+        self.netlist = Netlist(corner.netlist.read_text(), levels)
+        self.probes = {label: self.netlist.first_device(self.netlist.instance_subckt("fagri", block), f"xpll.{block}")
+                       for label, block in PROBES.items()}
+
+        # The pump's reference diode stands in for the pump where only the ring and bias run.
+        diode = ["* pump reference diode in place of the pump",
+                 "ndiode iref_cp iref_cp vss vss nmos_lvt l=40n nfin=2"]
+        self.variants = {
+            "fit": self.variant("fit", FIT_BLOCKS, replace={"xcp": diode}),
+            "release": self.variant("release", RELEASE_BLOCKS, replace={"xcp": diode}),
+            "core": self.variant("core", CORE_BLOCKS),
+            "pump": self.variant("pump", PUMP_BLOCKS, ports=("upb", "dnb")),
+        }
+
+    # runs
+
+    def variant(self, name, keep, replace=None, ports=()):
+        """The macro with only the blocks in keep, every other block padded to its mismatch draws."""
+        path = self.workdir / f"fagri_{name}.spice"
+        path.write_text(self.netlist.variant("fagri", f"fagri_{name}", keep, replace=replace, ports=ports))
+        return path
+
+    def deck(self, name, template_name, title, includes=LEVELS, **substitutions):
+        substitutions.setdefault("ports", PORTS)
+        body = template(template_name).safe_substitute(table=f"{name}.txt", **substitutions)
+        path = self.workdir / f"{name}.cir"
+        write_deck(path, self.corner, body, title, seed=SEED, includes=includes, mismatch=True)
+        return path
+
+    def submit(self, label, path, expect=("finished",)):
+        return label, Path(path), self.pool.submit(ngspice, str(path), tuple(expect))
+
+    def collect(self, job, stop=None):
+        """Wait for a run; with a stop time, also read its table, which must reach it."""
+        label, path, future = job
+        values, cpu, wall, failure = future.result()
+        record = {"label": label, "name": path.stem, "cpu": cpu, "wall": wall, "points": 0}
+        self.runs.append(record)
+        if failure:
+            progress(f"{path.stem}: failed after {cpu:.1f} s CPU")
+            raise SimulationError(failure)
+        if stop is None:
+            progress(f"{path.stem}: {cpu:.1f} s CPU")
+            return values, None
+        data = increasing(read_table(path.with_suffix(".txt")))
+        if data["time"][-1] < stop * (1 - 1e-6):
+            raise SimulationError(f"{path.stem}: analysis ended at {data['time'][-1]:.4g} s of {stop:.4g} s")
+        record["points"] = data["time"].size
+        progress(f"{path.stem}: {data['time'].size} time points, {cpu:.1f} s CPU, {wall:.1f} s wall")
+        return values, data
 
     def report(self, comment, figures):
         print(f"# {comment}")
@@ -106,171 +236,237 @@ class Bench:
             print(f"{name} = {value:.6g}")
         sys.stdout.flush()
 
-    def simulate(self, label, name, body, title, stop, seed=None, includes=(), mismatch=False):
-        """Write, run and read one deck; the table must reach the stop time."""
-        deck = self.corner.workdir / f"{name}.cir"
-        table = f"{name}.txt"
-        write_deck(deck, self.corner, body.replace("${table}", table), title, seed=seed,
-                   includes=includes, mismatch=mismatch)
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        try:
-            run(deck, expect=("finished",))
-        finally:
-            after = resource.getrusage(resource.RUSAGE_CHILDREN)
-            spent = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-            self.cpu[label] = self.cpu.get(label, 0.0) + spent
-        data = increasing(read_table(self.corner.workdir / table))
-        if data["time"][-1] < stop * (1 - 1e-6):
-            raise SimulationError(f"{name}: analysis ended at {data['time'][-1]:.4g} s of {stop:.4g} s")
-        self.points[label] = self.points.get(label, 0) + data["time"].size
-        progress(f"{name}: {data['time'].size} time points, {spent:.1f} s CPU")
-        return data
+    def probe_lines(self, labels):
+        lines = []
+        for label in labels:
+            lines.append(f"let draw_{label} = @{self.probes[label]}[delvtrand]")
+            lines.append(f"print draw_{label}")
+        return "\n".join(lines)
+
+    def check_draws(self, deck, values, labels):
+        """Every deck must give a block the same mismatch draws."""
+        for label in labels:
+            value = values.get(f"draw_{label}")
+            if value is None:
+                raise MeasureError(f"{deck} printed no mismatch draw for the {label}")
+            first = self.draws.setdefault(label, (deck, value))
+            if value != first[1]:
+                raise MeasureError(f"a {label} device draws {value:.6g} V in {deck} but {first[1]:.6g} V in"
+                                   f" {first[0]}, so the decks are not the same silicon")
+
+    def codes(self, **levels):
+        values = {f"n{i}": bit for i, bit in enumerate(bits(RATIO, 5))}
+        values.update({f"band{i}": bit for i, bit in enumerate(bits(self.band, 4))})
+        values.update({f"icp{i}": bit for i, bit in enumerate(bits(ICP_CODE, 4))})
+        values.update(pdiv0=0, pdiv1=0, hold=0, sel_lo=0, sel_hi=0, en=1, pump_en=0, div_rst=1, ref=0)
+        values.update(levels)
+        return values
+
+    def kick(self):
+        return {"xpll.ring_p0": self.vdd - MIDDLE + KICK, "xpll.ring_n0": self.vdd - MIDDLE - KICK}
+
+    def ring_op(self, name, vctrl, prints, labels, sources=None):
+        path = self.deck(name, "loop_ring_op.spice", f"Loop operating point of ring and bias at {vctrl:.4f} V",
+                         variant=self.variants["fit"], macro="fagri_fit", codes=code_lines(self.codes(), sources),
+                         vctrl=f"{vctrl:.6g}", prints=prints, probes=self.probe_lines(labels))
+        return self.submit(name, path)
 
     # fit
 
-    def ring_frequency(self, band, vctrl, guess):
-        """Ring frequency at one band and control voltage, over start-up plus ten periods or more."""
-        stop = STARTUP + FIT_PERIODS / guess
-        for attempt in range(3):
-            maxstep = min(5e-12, 1 / (50 * guess))
-            codes = {f"band{i}": bit for i, bit in enumerate(bits(band, 4))}
-            codes["en"] = 1
-            body = template("loop_fit.spice").safe_substitute(
-                codes="\n".join(static_codes(codes)),
-                vctrl=f"{vctrl:.6g}",
-                step=f"{maxstep / 5:.3g}",
-                stop=f"{stop:.6g}",
-                maxstep=f"{maxstep:.3g}",
-            )
-            name = f"fit_band{band}_{round(vctrl * 1e4):04d}"
-            data = self.simulate("fit", name, body, f"Loop fit, band {band} at {vctrl:.4f} V", stop,
-                                 includes=FIT_LEVELS)
-            t = data["time"]
-            edges = differential_edges(t, data["v(p4)"], data["v(n4)"])
-            edges = edges[edges >= STARTUP]
-            if edges.size - 1 >= FIT_MIN_PERIODS:
-                return measure.frequency(t, data["v(p4)"] - data["v(n4)"], 0.0, start=STARTUP, min_periods=8)
-            if edges.size >= 3:
-                guess = (edges.size - 1) / (edges[-1] - edges[0])
-            else:
-                guess = guess / 4
-            stop = STARTUP + FIT_PERIODS / guess
-        raise MeasureError(f"band {band} at {vctrl:.4f} V: fewer than {FIT_MIN_PERIODS} periods after three runs")
-
     def ladder(self):
-        """Ladder voltages vlo, vmid and vhi from the operating point of the bias."""
-        body = template("loop_ladder.spice").safe_substitute(codes="\n".join(static_codes({"en": 1})))
-        deck = self.corner.workdir / "ladder.cir"
-        write_deck(deck, self.corner, body, "Loop ladder voltages", includes=("bias.spice",))
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        values = run(deck, expect=("ladder_low", "ladder_mid", "ladder_high", "finished"))
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu["fit"] = self.cpu.get("fit", 0.0) + (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        """Ladder voltages and the ring's gate loads on the bias, at the operating point."""
+        ring = self.netlist.instance_subckt("fagri", "xring")
+        lines = ["let ladder_low = v(xpll.vlo)", "let ladder_mid = v(xpll.vmid)", "let ladder_high = v(xpll.vhi)",
+                 "print ladder_low ladder_mid ladder_high"]
+        for net, found in self.netlist.gate_loads(ring, "xpll.xring", ("vbn", "vbp")).items():
+            if not found["devices"]:
+                raise MeasureError(f"no ring device has its gate on {net}")
+            terms = [f"@{name}[cgg]" for name in found["devices"]]
+            terms += [f"@{name}[capacitance]" for name in found["capacitors"]]
+            lines += [f"let load_{net} = {' + '.join(terms)}", f"print load_{net}"]
+        values, _ = self.collect(self.ring_op("ladder", self.vdd / 2, "\n".join(lines), ("ring", "bias")))
+        missing = [name for name in ("ladder_low", "ladder_mid", "ladder_high", "load_vbn", "load_vbp")
+                   if name not in values]
+        if missing:
+            raise MeasureError(f"the ladder operating point printed no {', '.join(missing)}")
+        self.check_draws("ladder", values, ("ring", "bias"))
         low, middle, high = values["ladder_low"], values["ladder_mid"], values["ladder_high"]
         if not 0 < low < middle < high < self.vdd:
             raise MeasureError(f"ladder voltages {low:.4g}, {middle:.4g}, {high:.4g} V are out of order")
+        self.loads = {net: values[f"load_{net}"] for net in ("vbn", "vbp")}
+        if not all(1e-16 < value < 1e-11 for value in self.loads.values()):
+            raise MeasureError(f"ring gate loads of {self.loads['vbn']:.4g} and {self.loads['vbp']:.4g} F")
         return low, middle, high
+
+    def fit_job(self, band, vctrl, stop):
+        self.band = band
+        path = self.deck(f"fit_band{band}_{round(vctrl * 1e4):04d}", "loop_fit.spice",
+                         f"Loop fit, band {band} at {vctrl:.4f} V", variant=self.variants["fit"], macro="fagri_fit",
+                         codes=code_lines(self.codes()), vctrl=f"{vctrl:.6g}",
+                         initial=".ic " + " ".join(f"v({name})={value:.6g}" for name, value in self.kick().items()),
+                         uic="", solver="", step=f"{RING_STEP / 5:.3g}", stop=f"{stop:.6g}",
+                         maxstep=f"{RING_STEP:.3g}", vectors="v(xpll.ring_p4) v(xpll.ring_n4)")
+        return self.submit("fit", path)
+
+    def frequencies(self, points):
+        """Ring frequencies at (band, vctrl, guess) points, run side by side, each over ten periods or more."""
+        points = list(points)
+        found = {}
+        pending = list(range(len(points)))
+        for attempt in range(3):
+            jobs = []
+            for index in pending:
+                band, vctrl, guess = points[index]
+                stop = float(f"{STARTUP + FIT_PERIODS / guess:.6g}")
+                jobs.append((index, stop, self.fit_job(band, vctrl, stop)))
+            pending = []
+            for index, stop, job in jobs:
+                _, data = self.collect(job, stop)
+                t = data["time"]
+                signal = data["v(xpll.ring_p4)"] - data["v(xpll.ring_n4)"]
+                edges = measure.crossings(t, signal, 0.0, "rise")
+                edges = edges[edges >= STARTUP]
+                band, vctrl, guess = points[index]
+                if edges.size < 2:
+                    raise MeasureError(f"band {band} at {vctrl:.4f} V: the ring does not oscillate"
+                                       f" ({edges.size} rising crossings after start-up)")
+                if edges.size - 1 >= FIT_MIN_PERIODS:
+                    found[index] = measure.frequency(t, signal, 0.0, start=STARTUP, min_periods=8)
+                    progress(f"band {band} at {vctrl:.4f} V: {found[index] / 1e9:.4f} GHz")
+                else:
+                    seen = (edges.size - 1) / (edges[-1] - edges[0]) if edges.size >= 3 else guess / 4
+                    points[index] = (band, vctrl, 0.9 * seen)
+                    pending.append(index)
+            if not pending:
+                return [found[index] for index in range(len(points))]
+        band, vctrl, _ = points[pending[0]]
+        raise MeasureError(f"band {band} at {vctrl:.4f} V: fewer than {FIT_MIN_PERIODS} periods after three runs")
+
+    def expected(self, reach, vmid, vctrl):
+        """A frequency below the band's at vctrl, from the design gain, so that the run holds ten periods."""
+        return 0.85 * reach * max(1 + 1.33 * (vctrl - vmid), 0.5)
 
     def fit(self):
         low, vmid, high = self.ladder()
-        found = {}
+        searched = {}
 
-        def at_vmid(band):
-            frequency = self.ring_frequency(band, vmid, expected(band))
-            found[band] = frequency
-            progress(f"band {band} at vmid: {frequency / 1e9:.4f} GHz")
-            return frequency
+        def at_vmid(codes):
+            guesses = []
+            for code in codes:
+                near = sorted(searched, key=lambda known: abs(known - code))[:2]
+                if len(near) < 2:
+                    guesses.append(0.8 * TARGET)
+                    continue
+                ratio = (searched[near[1]] / searched[near[0]]) ** (1 / (near[1] - near[0]))
+                guesses.append(0.9 * min(searched[near[0]], searched[near[0]] * ratio ** (code - near[0])))
+            values = self.frequencies([(code, vmid, guess) for code, guess in zip(codes, guesses)])
+            searched.update(zip(codes, values))
+            return values
 
-        def expected(band):
-            # Guess from the bank's step so far, on the slow side, so that runs are long enough.
-            if len(found) < 2:
-                return TARGET
-            codes = sorted(found)
-            ratio = (found[codes[-1]] / found[codes[0]]) ** (1 / (codes[-1] - codes[0]))
-            nearest = min(codes, key=lambda code: abs(code - band))
-            return 0.9 * min(found[nearest], found[nearest] * ratio ** (band - nearest))
+        band, _ = search_band(at_vmid, TARGET, BANDS, width=PROCESSES, first=FIRST_BANDS)
+        self.band = band
+        reach = searched[band]
+        measured = {round(vmid, 4): reach}
 
-        band, searched = search_band(at_vmid, TARGET, BANDS)
-        measured = {round(vmid, 4): searched[band]}
-        for v in (low, high):
-            measured[round(v, 4)] = self.ring_frequency(band, v, 0.8 * searched[band])
-            progress(f"band {band} at {v:.4f} V: {measured[round(v, 4)] / 1e9:.4f} GHz")
+        # ends of the range and a first guess, then three points about a closer guess
+        guess = first_guess(vmid, reach, TARGET, low, high)
+        first = sorted({round(low, 4), round(high, 4), round(guess, 4)} - set(measured))
+        measured.update(zip(first, self.frequencies([(band, v, self.expected(reach, vmid, v)) for v in first])))
         volts = sorted(measured)
-        guess = float(np.interp(TARGET, [measured[v] for v in volts], volts))
-        for v in tuning_points(low, high, guess, count=2):
-            if round(v, 4) not in measured:
-                measured[round(v, 4)] = self.ring_frequency(band, v, 0.8 * searched[band])
-                progress(f"band {band} at {v:.4f} V: {measured[round(v, 4)] / 1e9:.4f} GHz")
+        guess = lock_guess(volts, [measured[v] for v in volts], TARGET)
+        second = sorted({round(min(max(guess + offset, low), high), 4) for offset in (-NEAR, 0.0, NEAR)}
+                        - set(measured))
+        measured.update(zip(second, self.frequencies([(band, v, self.expected(reach, vmid, v)) for v in second])))
+
         volts = np.array(sorted(measured))
         freqs = np.array([measured[v] for v in volts])
-        curve = Curve(volts, freqs, guess, low, high)
-        lock = curve.lock_voltage(TARGET)
-        self.band = band
-        self.curve = curve
-        self.lock = lock
-        self.kvco = float(curve.slope(lock))
-        chord = (curve.frequency(high) - curve.frequency(low)) / (high - low)
-        self.report("fit: transistor ring and bias, band search at vmid, then tuning points of the band", [
-            ("fit_band", band),
-            ("fit_points", volts.size),
-            ("fit_vlo_v", low),
-            ("fit_vhi_v", high),
-            ("fit_f_vlo_ghz", measured[volts[0]] / 1e9),
-            ("fit_vmid_v", vmid),
-            ("fit_f_vmid_ghz", searched[band] / 1e9),
-            ("fit_f_vhi_ghz", measured[volts[-1]] / 1e9),
-            ("fit_vlock_v", lock),
-            ("fit_kvco_ghz_per_v", self.kvco / 1e9),
-            ("fit_slope_to_chord", self.kvco / chord),
-            ("fit_residual_ppm", curve.residual() * 1e6),
-            ("fit_cpu_s", self.cpu["fit"]),
-        ])
+        self.curve = Curve(volts, freqs, guess, low, high)
+        self.lock = self.curve.lock_voltage(TARGET)
+        self.kvco = float(self.curve.slope(self.lock))
+        chord = (self.curve.frequency(high) - self.curve.frequency(low)) / (high - low)
+        fit_runs = [run for run in self.runs if run["label"] == "fit"]
+        self.report(f"fit: ring and bias on transistors, mismatch seed {SEED}, band search at vmid, then tuning"
+                    " points of the band", [
+                        ("fit_band", band),
+                        ("fit_points", volts.size),
+                        ("fit_vlo_v", low),
+                        ("fit_vmid_v", vmid),
+                        ("fit_vhi_v", high),
+                        ("fit_f_vlo_ghz", measured[volts[0]] / 1e9),
+                        ("fit_f_vmid_ghz", reach / 1e9),
+                        ("fit_f_vhi_ghz", measured[volts[-1]] / 1e9),
+                        ("fit_vlock_v", self.lock),
+                        ("fit_kvco_ghz_per_v", self.kvco / 1e9),
+                        ("fit_slope_to_chord", self.kvco / chord),
+                        ("fit_residual_ppm", self.curve.residual() * 1e6),
+                        ("fit_runs", len(fit_runs)),
+                        ("fit_cpu_s", sum(run["cpu"] for run in fit_runs)),
+                    ])
 
     # settling run
 
-    def settle_body(self, edges, stop, maxstep, preset, delay, pump_changes):
-        fcenter, k1, k2, k3 = self.curve.about(self.lock)
-        codes = {f"icp{i}": bit for i, bit in enumerate(bits(ICP_CODE, 4))}
-        codes.update(hold=0, sel_lo=0, sel_hi=0, en=1)
-        lines = static_codes(codes)
-        lines += buffered("pump_en", f"pwl({level_pwl(pump_changes, self.vdd)})")
-        lines += buffered("ref", f"pwl({clock_pwl(edges, self.vdd)})")
-        return template("loop_settle.spice").safe_substitute(
-            codes="\n".join(lines),
-            fcenter=f"{fcenter:.9g}", vcenter=f"{self.lock:.9g}",
-            k1=f"{k1:.9g}", k2=f"{k2:.9g}", k3=f"{k3:.9g}",
-            vmin=f"{self.curve.low:.6g}", vmax=f"{self.curve.high:.6g}",
-            fnominal=f"{TARGET:.9g}", ratio=RATIO, delay=f"{delay:.9g}",
-            preset=f"{preset:.6g}", step=f"{maxstep / 5:.3g}", stop=f"{stop:.9g}", maxstep=f"{maxstep:.3g}",
-        )
-
-    def settle(self):
+    def settle_job(self, maxstep):
+        """Operating point of the settling deck, then its run from that state with KLU."""
         cycles = int(math.ceil(SETTLE_TIME / PERIOD)) + 1
         first = 1e-9
         edges = first + PERIOD * np.arange(cycles + 1)
-        stop = first + cycles * PERIOD - PERIOD / 4
-        body = self.settle_body(edges, stop, 5e-12, self.lock, first + START_ERROR, [(0, 1)])
-        data = self.simulate("settle", "settle", body, "Loop settling run", stop, seed=SETTLE_SEED,
-                             includes=SETTLE_LEVELS, mismatch=True)
+        self.settle_stop = float(f"{first + cycles * PERIOD - PERIOD / 4:.9g}")
+        fcenter, k1, k2, k3 = self.curve.about(self.lock)
+        oscillator = [
+            "* fitted oscillator and dividers in place of the ring",
+            f"xoscillator vctrl vbn vbp fb vdd vss settle_oscillator fcenter={fcenter:.9g} vcenter={self.lock:.9g}",
+            f"+ k1={k1:.9g} k2={k2:.9g} k3={k3:.9g} vmin={self.curve.low:.6g} vmax={self.curve.high:.6g}",
+            f"+ fnominal={TARGET:.9g} ratio={RATIO} delay={first + START_ERROR:.9g} edge_step={EDGE_STEP:.3g}",
+            f"+ cvbn={self.loads['vbn']:.6g} cvbp={self.loads['vbp']:.6g}",
+        ]
+        common = dict(includes=LEVELS + ("settle.spice",), variant=self.variant("settle", SETTLE_BLOCKS,
+                                                                               replace={"xring": oscillator}),
+                      codes=code_lines(self.codes(pump_en=1), {"ref": f"pwl({clock_pwl(edges, self.vdd)})"}),
+                      probes=self.probe_lines(("bias", "pump")))
+        path = self.deck("settle_state", "loop_settle.spice", "Loop settling run, start state",
+                         initial=f"vpreset vctrl 0 {self.lock:.6g}", solver="", analysis="",
+                         commands="op\nprint all", **common)
+        job = self.submit("settle_state", path)
+        self.collect(job)
+        log = path.with_suffix(".log").read_text(errors="replace")
+        self.check_draws("settle_state", parse_values(log), ("bias", "pump"))
+        state = node_voltages(log)
+        if sum(node.startswith("xpll.") for node in state) < 10:
+            raise MeasureError(f"the settling deck's operating point gave {len(state)} node voltages")
+        path = self.deck("settle", "loop_settle.spice", "Loop settling run", initial=initial_conditions(state),
+                         solver="klu", analysis=f".tran {EDGE_STEP / 5:.3g} {self.settle_stop:.9g} 0 {maxstep:.3g} uic",
+                         commands="run\nset wr_singlescale\nset wr_vecnames\nwrdata settle.txt v(ref) v(fb) v(vctrl)"
+                                  " v(xpll.vz)", **common)
+        return self.submit("settle", path)
+
+    def settle(self, job):
+        try:
+            values, data = self.collect(job, self.settle_stop)
+        except SimulationError as error:
+            if "timestep too small" not in str(error).lower():
+                raise
+            progress(f"settling run failed to converge with {SETTLE_STEP * 1e12:.0f} ps steps, rerun with"
+                     f" {SETTLE_RETRY_STEP * 1e12:.0f} ps")
+            values, data = self.collect(self.settle_job(SETTLE_RETRY_STEP), self.settle_stop)
+        self.check_draws("settle", values, ("bias", "pump"))
         t = data["time"]
         half = self.vdd / 2
         errors = measure.edge_errors(t, data["v(ref)"], data["v(fb)"], half)
         drift = measure.drift(errors, TAIL)
-        ref_edges = measure.crossings(t, data["v(ref)"], half, "rise")
-        nearest = edges[np.argmin(np.abs(edges[:, None] - ref_edges[None, :]), axis=0)]
-        self.ref_delay = float(np.median(ref_edges - nearest))
-        window_stop = stop
-        window_start = stop - TAIL * PERIOD
+        window_stop = self.settle_stop
+        window_start = window_stop - TAIL * PERIOD
         inside = t >= window_start
         static = float(np.mean(errors[-TAIL:]))
         self.settled = drift < DRIFT_LIMIT
         self.static = static
-        self.settle_vctrl = float(np.mean(data["v(vctrl)"][inside]))
-        self.settle_vz = float(np.mean(data["v(xsettle.vz)"][inside]))
+        vctrl = float(np.mean(data["v(vctrl)"][inside]))
         figures = [
             ("settle_start_error_ps", errors[0] * 1e12),
             ("settle_drift_ps", drift * 1e12),
-            ("settle_vctrl_v", self.settle_vctrl),
+            ("settle_vctrl_v", vctrl),
+            ("settle_lock_offset_mv", (vctrl - self.lock) * 1e3),
+            ("settle_load_vbn_ff", self.loads["vbn"] * 1e15),
+            ("settle_load_vbp_ff", self.loads["vbp"] * 1e15),
         ]
         if self.settled:
             figures += [
@@ -281,180 +477,263 @@ class Bench:
             ]
         else:
             progress(f"settling run drifts {drift * 1e12:.3f} ps over its last {TAIL} cycles: not settled")
-        figures += [("settle_points", t.size), ("settle_cpu_s", self.cpu["settle"])]
-        self.report(f"settle: transistor PFD, pump, filter and bias around the fitted behavioural oscillator"
-                    f" and dividers, mismatch seed {SETTLE_SEED}, last {TAIL} cycles", figures)
+        figures += [("settle_points", t.size), ("settle_max_step_ps", float(np.max(np.diff(t))) * 1e12)]
+        self.report(f"settle: transistor bias, hold, PFD, pump and filter around the fitted behavioural oscillator"
+                    f" and dividers, mismatch seed {SEED}, last {TAIL} cycles", figures)
 
     # transistor runs
 
-    def transistor_codes(self, ref_edges, pump_on):
-        codes = {f"n{i}": bit for i, bit in enumerate(bits(RATIO, 5))}
-        codes.update({f"band{i}": bit for i, bit in enumerate(bits(self.band, 4))})
-        codes.update({f"icp{i}": bit for i, bit in enumerate(bits(ICP_CODE, 4))})
-        codes.update(pdiv0=0, pdiv1=0, hold=0, sel_lo=0, sel_hi=0, en=1)
-        lines = static_codes(codes)
-        lines += buffered("div_rst", f"pwl({level_pwl([(0, 1), (RELEASE, 0)], self.vdd)})")
-        pump = [(0, 0)] if pump_on is None else [(0, 0), (pump_on, 1)]
-        lines += buffered("pump_en", f"pwl({level_pwl(pump, self.vdd)})")
-        if ref_edges is None:
-            lines += buffered("ref", "dc 0")
-        else:
-            lines += buffered("ref", f"pwl({clock_pwl(ref_edges, self.vdd)})")
-        return "\n".join(lines)
+    def states(self):
+        """Operating points at the lock voltage: the macro without its dividers, and its ring and bias alone."""
+        sources = {"div_rst": "dc {vdd}", "pump_en": "dc 0", "ref": "dc 0"}
+        core = self.deck("core", "loop_core.spice", "Loop transistor run, start state", variant=self.variants["core"],
+                         codes=code_lines(self.codes(), sources), preset=f"{self.lock:.6g}",
+                         probes=self.probe_lines(("ring", "bias", "pump")))
+        jobs = {
+            "core": (self.submit("core", core), ("ring", "bias", "pump")),
+            "ring_state": (self.ring_op("ring_state", self.lock, "print all", ("ring", "bias"),
+                                        self.release_sources(test_edge=None)), ("ring", "bias")),
+        }
+        states = {}
+        for name, (job, labels) in jobs.items():
+            self.collect(job)
+            log = job[1].with_suffix(".log").read_text(errors="replace")
+            self.check_draws(name, parse_values(log), labels)
+            states[name] = node_voltages(log)
+            if sum(node.startswith("xpll.") for node in states[name]) < 10:
+                raise MeasureError(f"the {name} operating point gave {len(states[name])} node voltages")
+        return states["core"], states["ring_state"]
 
-    def core_state(self):
-        """Operating point of the macro without its dividers, with the filter at the preset.
+    def pump(self):
+        """Pump currents into the lock voltage within a pulse of UP alone and then of DN alone."""
+        up_on, down_on = PUMP_IDLE, 2 * PUMP_IDLE + PUMP_PULSE
+        up = [(0, 0), (up_on, 1), (up_on + PUMP_PULSE, 0)]
+        down = [(0, 0), (down_on, 1), (down_on + PUMP_PULSE, 0)]
+        sources = {
+            "up": f"pwl({level_pwl(up, self.vdd)})",
+            "upb": f"pwl({level_pwl([(time, 1 - level) for time, level in up], self.vdd)})",
+            "dn": f"pwl({level_pwl(down, self.vdd)})",
+            "dnb": f"pwl({level_pwl([(time, 1 - level) for time, level in down], self.vdd)})",
+        }
+        settle = PUMP_PULSE / 4
+        windows = dict(off_from=up_on / 2, off_to=up_on - settle / 2, up_from=up_on + settle,
+                       up_to=up_on + PUMP_PULSE - settle / 2, up_late=up_on + PUMP_PULSE / 2,
+                       down_from=down_on + settle, down_to=down_on + PUMP_PULSE - settle / 2)
+        path = self.deck("pump", "loop_pump.spice", "Loop pump currents", variant=self.variants["pump"],
+                         codes=code_lines(self.codes(pump_en=1), sources), vctrl=f"{self.lock:.6g}",
+                         step=f"{RING_STEP / 5:.3g}", stop=f"{down_on + PUMP_PULSE + PUMP_IDLE / 2:.6g}",
+                         maxstep=f"{RING_STEP:.3g}", probes=self.probe_lines(("bias", "pump")),
+                         **{name: f"{value:.6g}" for name, value in windows.items()})
+        values, _ = self.collect(self.submit("pump", path, ("current_up", "current_off", "current_down",
+                                                            "current_up_late", "finished")))
+        self.check_draws("pump", values, ("bias", "pump"))
+        up = values["current_up"] - values["current_off"]
+        down = values["current_off"] - values["current_down"]
+        late = values["current_up_late"] - values["current_off"]
+        if not (up > 0 and down > 0):
+            raise MeasureError(f"pump currents {up:.4g} A up and {down:.4g} A down: check their signs")
+        self.pump_current = (up, down)
+        self.report(f"pump: transistor pump and bias at the fitted lock voltage, {PUMP_PULSE * 1e9:g} ns pulses of"
+                    " UP alone and DN alone from the idle state", [
+                        ("pump_up_ua", up * 1e6),
+                        ("pump_down_ua", down * 1e6),
+                        ("pump_mismatch_pct", 200 * (up - down) / (up + down)),
+                        ("pump_up_drift_pct", 100 * (late - up) / up),
+                        ("pump_idle_na", values["current_off"] * 1e9),
+                    ])
 
-        The TSPC dividers have no DC solution that ngspice finds, so the
-        transistor runs start with uic from this state, and the dividers
-        start from zero under their reset.
+    def release_sources(self, test_edge):
+        reference = "dc 0" if test_edge is None else f"pwl({level_pwl([(0, 0), (test_edge, 1)], self.vdd)})"
+        reset = "dc {vdd}" if test_edge is None else f"pwl({level_pwl([(0, 1), (RELEASE, 0)], self.vdd)})"
+        return {"div_rst": reset, "ref": reference}
+
+    def release(self, state):
+        """First feedback edge after the divider release, with the ring, bias and dividers alone.
+
+        The run starts like the transistor runs, from an operating point with
+        the ring kicked, so that its first feedback edge places theirs. A test
+        edge through the reference buffer gives the buffer's delay.
         """
-        level = (SPICE_DIR / "fagri.spice").read_text().splitlines()
-        cut = [("*" + line) if line.split()[:1] and line.split()[0] in DIVIDERS else line for line in level]
-        core = self.corner.workdir / "fagri_core.spice"
-        core.write_text("\n".join(cut) + "\n")
-        body = template("loop_core.spice").safe_substitute(
-            codes=self.transistor_codes(None, None), core=str(core), preset=f"{self.settle_vctrl:.6g}")
-        deck = self.corner.workdir / "transistor_core.cir"
-        write_deck(deck, self.corner, body, "Loop transistor run, start state",
-                   includes=("bias.spice", "ring.spice", "divider.spice"))
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        run(deck, expect=("finished",))
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu["transistor"] = self.cpu.get("transistor", 0.0) + (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-        state = {}
-        for line in deck.with_suffix(".log").read_text(errors="replace").splitlines():
-            match = NODE_LINE.match(line)
-            if match and "#" not in match.group(1) and match.group(1) != "finished":
-                state[match.group(1)] = float(match.group(2))
-        if sum(name.startswith("xpll.") for name in state) < 10:
-            raise MeasureError(f"operating point of the macro gave {len(state)} node voltages")
-        return state
-
-    def transistor_body(self, ref_edges, stop, pump_on, maxstep, state):
+        stop = float(f"{RELEASE + (RATIO + RELEASE_PERIODS) / TARGET:.6g}")
+        test_edge = stop - 0.2e-9
         preset = dict(state)
-        preset["vctrl"] = self.settle_vctrl
-        preset["xpll.vz"] = self.settle_vz
-        preset["xpll.ring_p0"] = self.vdd
-        preset["xpll.ring_n0"] = self.vdd - 0.3
-        initial = "\n".join(f".ic v({name})={value:.6g}" for name, value in sorted(preset.items()))
-        return template("loop_transistor.spice").safe_substitute(
-            codes=self.transistor_codes(ref_edges, pump_on), initial=initial,
-            step=f"{maxstep / 5:.3g}", stop=f"{stop:.9g}", maxstep=f"{maxstep:.3g}",
-        )
-
-    def transistor(self):
-        maxstep = 2e-12
+        preset.update(self.kick())
+        path = self.deck("release", "loop_fit.spice", "Loop divider release", variant=self.variants["release"],
+                         macro="fagri_release", codes=code_lines(self.codes(), self.release_sources(test_edge)),
+                         vctrl=f"{self.lock:.6g}", initial=initial_conditions(preset), uic="uic", solver="klu",
+                         step=f"{RING_STEP / 5:.3g}", stop=f"{stop:.6g}", maxstep=f"{RING_STEP:.3g}",
+                         vectors="v(xpll.ring_p4) v(xpll.ring_n4) v(fb) v(ref) v(ref_source)")
+        _, data = self.collect(self.submit("release", path), stop)
+        t = data["time"]
         half = self.vdd / 2
-        state = self.core_state()
-
-        # find the first feedback edge after release, reference held low
-        stop = RELEASE + 2 * PERIOD + 1e-9
-        data = self.simulate("transistor", "transistor_release", self.transistor_body(None, stop, None, maxstep, state),
-                             "Loop transistor run, divider release", stop, includes=TRANSISTOR_LEVELS)
-        fb_edges = measure.crossings(data["time"], data["v(fb)"], half, "rise")
+        fb_edges = measure.crossings(t, data["v(fb)"], half, "rise")
         fb_edges = fb_edges[fb_edges > RELEASE]
         if fb_edges.size < 1:
-            raise MeasureError("no feedback edge within two reference periods of the divider release")
-        first_fb = float(fb_edges[0])
+            raise MeasureError(f"no feedback edge within {RATIO + RELEASE_PERIODS} periods of the divider release")
+        ring = measure.frequency(t, data["v(xpll.ring_p4)"] - data["v(xpll.ring_n4)"], 0.0, start=RELEASE,
+                                 min_periods=8)
+        source = measure.crossings(t, data["v(ref_source)"], half, "rise")
+        buffer = measure.crossings(t, data["v(ref)"], half, "rise")
+        if source.size != 1 or buffer.size != 1:
+            raise MeasureError("the reference buffer's test edge was not seen exactly once")
+        self.first_fb = float(fb_edges[0])
+        self.ref_delay = float(buffer[0] - source[0])
+        self.report("release: ring, bias, d2s and feedback divider on transistors at the fitted lock voltage", [
+            ("release_f_ghz", ring / 1e9),
+            ("release_lock_error_ppm", (ring / TARGET - 1) * 1e6),
+            ("release_first_fb_ns", self.first_fb * 1e9),
+            ("release_latency_periods", (self.first_fb - RELEASE) * ring),
+            ("release_ref_delay_ps", self.ref_delay * 1e12),
+        ])
 
-        # line the reference up just ahead of the first feedback edge
-        # The reference reaches the PFD one buffer delay after its source edge.
-        lead = LEAD + max(self.static, 0.0)
-        aligned = first_fb - lead - self.ref_delay
-        before = int(math.floor((aligned - 0.2e-9) / PERIOD))
-        if before < 1:
-            raise MeasureError(f"first feedback edge at {first_fb:.4g} s leaves no reference cycle before it")
-        edges = aligned + PERIOD * np.arange(-before, CYCLES + 2)
-        pump_on = aligned + PERIOD / 2
-        stop = aligned + CYCLES * PERIOD + PERIOD / 2
+    def schedule(self):
+        """Reference edges from one cycle ahead of the first feedback edge, and the same with the step."""
+        aligned = self.first_fb - LEAD - self.ref_delay
+        if aligned - PERIOD < 0.2e-9:
+            raise MeasureError(f"first feedback edge at {self.first_fb:.4g} s leaves no reference cycle before it")
+        edges = aligned + PERIOD * np.arange(-1, CYCLES + 2)
         stepped = edges.copy()
-        step_index = STEP_CYCLE + 1
-        stepped[before + step_index:] += STEP
+        stepped[STEP_CYCLE + 2:] += STEP
+        self.aligned = aligned
+        self.pump_on = aligned + PERIOD / 2
+        self.tran_stop = float(f"{aligned + CYCLES * PERIOD + PERIOD / 2:.9g}")
+        return {"base": edges, "step": stepped}
 
+    def transistor_job(self, label, edges, state):
+        preset = dict(state)
+        preset["vctrl"] = self.lock
+        preset["xpll.vz"] = self.lock
+        preset.update(self.kick())
+        self.tran_codes = code_lines(self.codes(), {
+            "div_rst": f"pwl({level_pwl([(0, 1), (RELEASE, 0)], self.vdd)})",
+            "pump_en": f"pwl({level_pwl([(0, 0), (self.pump_on, 1)], self.vdd)})",
+            "ref": f"pwl({clock_pwl(edges, self.vdd)})",
+        })
+        path = self.deck(f"transistor_{label}", "loop_transistor.spice", f"Loop transistor run, {label}",
+                         includes=LEVELS + ("fagri.spice",), codes=self.tran_codes,
+                         initial=initial_conditions(preset), step=f"{RING_STEP / 5:.3g}",
+                         stop=f"{self.tran_stop:.9g}", maxstep=f"{RING_STEP:.3g}",
+                         probes=self.probe_lines(("ring", "bias", "pump")))
+        return self.submit(f"transistor_{label}", path)
+
+    def model_job(self, label, edges):
+        fcenter, k1, k2, k3 = self.curve.about(self.lock)
+        up, down = self.pump_current
+        body = template("loop_model.spice").safe_substitute(
+            table=f"model_{label}.txt", reference=clock_pwl(edges, self.vdd),
+            pump=level_pwl([(0, 0), (self.pump_on, 1)], 1.0),
+            fcenter=f"{fcenter:.9g}", vcenter=f"{self.lock:.9g}", k1=f"{k1:.9g}", k2=f"{k2:.9g}", k3=f"{k3:.9g}",
+            vmin=f"{self.curve.low:.6g}", vmax=f"{self.curve.high:.6g}", fnominal=f"{TARGET:.9g}", ratio=RATIO,
+            delay=f"{self.aligned + LEAD:.9g}", edge_step=f"{MODEL_EDGE_STEP:.3g}",
+            current_up=f"{up:.6g}", current_down=f"{down:.6g}", reset_delay=f"{RESET_DELAY:.3g}",
+            preset=f"{self.lock:.6g}", step=f"{MODEL_EDGE_STEP:.3g}", stop=f"{self.tran_stop:.9g}",
+            maxstep=f"{MODEL_STEP:.3g}", **{name: f"{value:.6g}" for name, value in FILTER.items()})
+        path = self.workdir / f"model_{label}.cir"
+        path.write_text(f"* Loop model run, {label}\n{self.corner.header.read_text()}\n{body.strip()}\n.end\n")
+        return self.submit(f"model_{label}", path)
+
+    def transistor(self):
+        core_state, ring_state = self.states()
+        self.pump()
+        self.release(ring_state)
+        schedules = self.schedule()
+        jobs = {label: self.transistor_job(label, edges, core_state) for label, edges in schedules.items()}
+        models = {label: self.model_job(label, edges) for label, edges in schedules.items()}
+        model_runs = {label: self.collect(job, self.tran_stop)[1] for label, job in models.items()}
         runs = {}
-        for label, ref in (("base", edges), ("step", stepped)):
-            body = self.transistor_body(ref, stop, pump_on, maxstep, state)
-            runs[label] = self.simulate("transistor", f"transistor_{label}", body,
-                                        f"Loop transistor run, {label}", stop, includes=TRANSISTOR_LEVELS)
-        self.transistor_cycles(runs, aligned, before, step_index, stop)
+        for label, job in jobs.items():
+            values, runs[label] = self.collect(job, self.tran_stop)
+            self.check_draws(job[1].stem, values, ("ring", "bias", "pump"))
+        self.transistor_cycles(runs, model_runs)
 
-    def transistor_cycles(self, runs, aligned, before, step_index, stop):
+    def transistor_cycles(self, runs, model_runs):
         half = self.vdd / 2
         base = runs["base"]
         t = base["time"]
-        start = aligned + PERIOD / 2
+        start = self.aligned + PERIOD / 2
         ref_edges = measure.crossings(t, base["v(ref)"], half, "rise")
-        ref_edges = ref_edges[ref_edges >= aligned - PERIOD / 2]
+        ref_edges = ref_edges[ref_edges >= self.aligned - PERIOD / 2]
         if ref_edges.size < CYCLES + 1:
             raise MeasureError(f"{ref_edges.size} reference edges in the transistor run, {CYCLES + 1} needed")
         ring = differential_edges(t, base["v(xpll.ring_p4)"], base["v(xpll.ring_n4)"])
         counts = ring_cycles(ref_edges[: CYCLES + 1], ring)
-        errors = {}
-        for label, data in runs.items():
-            errors[label] = measure.edge_errors(data["time"], data["v(ref)"], data["v(fb)"], half, start=start)
-        difference = step_response(errors["base"], errors["step"], step_index - 1, STEP)
-        taken = correction(difference, step_index - 1, STEP)
+        errors, differences = {}, {}
+        for source, pair in (("tran", runs), ("model", model_runs)):
+            errors[source] = {label: measure.edge_errors(data["time"], data["v(ref)"], data["v(fb)"], half, start=start)
+                              for label, data in pair.items()}
+            differences[source] = step_response(errors[source]["base"], errors[source]["step"], STEP_CYCLE, STEP)
+        taken = correction(differences["tran"], STEP_CYCLE, STEP)
         vctrl_change = float(runs["step"]["v(vctrl)"][-1] - base["v(vctrl)"][-1])
         self.counted = bool(np.all(counts == RATIO))
         self.corrected = taken >= MIN_CORRECTION and vctrl_change < 0
-        power_start = ref_edges[CYCLES // 2]
-        power_stop = ref_edges[CYCLES]
         figures = [
             ("tran_ring_cycles_min", int(counts.min())),
             ("tran_ring_cycles_max", int(counts.max())),
-            ("tran_start_error_ps", errors["base"][0] * 1e12),
+            ("tran_start_error_ps", errors["tran"]["base"][0] * 1e12),
+            ("tran_end_error_ps", errors["tran"]["base"][-1] * 1e12),
+            ("tran_vctrl_end_v", float(base["v(vctrl)"][-1])),
             ("tran_step_ps", STEP * 1e12),
             ("tran_correction_pct", taken * 100),
             ("tran_vctrl_change_mv", vctrl_change * 1e3),
+            ("model_correction_pct", correction(differences["model"], STEP_CYCLE, STEP) * 100),
+            ("step_error_pct", step_disagreement(differences["tran"], differences["model"], STEP_CYCLE, STEP) * 100),
         ]
         if self.counted:
-            power = measure.average_power(t, -base["i(vanalog)"], self.vdd, power_start, power_stop)
+            power = measure.average_power(t, -base["i(vanalog)"], self.vdd, ref_edges[CYCLES // 2], ref_edges[CYCLES])
             figures.append(("power_mw", power * 1e3))
-        devices = count_devices(self.netlist_text(TRANSISTOR_LEVELS), "fagri")
+        buffers = self.tran_codes.count("_buffer ")
         figures += [
-            ("tran_devices", devices),
-            ("tran_points", self.points["transistor"]),
-            ("tran_cpu_s", self.cpu["transistor"]),
+            ("tran_devices", self.netlist.draws("fagri")),
+            ("tran_fixture_devices", self.netlist.draws("strobe_load") + buffers * self.netlist.draws("code_buf")),
         ]
-        self.difference = difference
-        self.report(f"tran: every block on transistors, {CYCLES} reference cycles from the settled preset,"
-                    f" step response from two runs", figures)
-
-    def netlist_text(self, levels):
-        text = self.corner.netlist.read_text()
-        for name in levels:
-            text += "\n" + (SPICE_DIR / name).read_text()
-        return text
+        self.report(f"tran: every block on transistors, mismatch seed {SEED}, {CYCLES} reference cycles from the"
+                    " fitted lock voltage, step response from two runs against the behavioural loop", figures)
 
 
 def main():
+    started = time.monotonic()
     try:
         corner = Corner()
     except SimulationError as error:
         print(f"loop: {error}", file=sys.stderr)
         return 2
-    bench = Bench(corner)
-    bench.settled = bench.counted = bench.corrected = False
-    bench.static = 0.0
     status = 0
-    try:
-        progress(f"corner {corner.name}: fit")
-        bench.fit()
-        progress("settling run")
-        bench.settle()
-        progress("transistor runs")
-        bench.transistor()
-    except SimulationError as error:
-        print(f"loop: simulation failed: {error}", file=sys.stderr)
-        status = 1
-    except MeasureError as error:
-        print(f"loop: measurement failed: {error}", file=sys.stderr)
+    stages = {}
+    with ProcessPoolExecutor(max_workers=PROCESSES) as pool:
+        bench = Bench(corner, pool)
+        try:
+            progress(f"corner {corner.name}: fit")
+            bench.fit()
+            stages["fit"] = time.monotonic() - started
+            progress("settling run beside the transistor runs")
+            settle = bench.settle_job(SETTLE_STEP)
+            steps = (("transistor", bench.transistor), ("settle", lambda: bench.settle(settle)))
+        except (SimulationError, MeasureError) as error:
+            print(f"loop: fit failed: {error}", file=sys.stderr)
+            status = int(isinstance(error, SimulationError))
+            steps = ()
+        for name, step in steps:
+            try:
+                step()
+            except SimulationError as error:
+                print(f"loop: {name} simulation failed: {error}", file=sys.stderr)
+                status = 1
+            except MeasureError as error:
+                print(f"loop: {name} measurement failed: {error}", file=sys.stderr)
+            stages[name] = time.monotonic() - started
     locked = bench.settled and abs(bench.static) <= STATIC_LIMIT and bench.counted and bench.corrected
-    bench.report("lock: settling run drift and static phase, transistor run count and correction sign", [
-        ("locked", int(locked)),
-        ("total_cpu_s", sum(bench.cpu.values())),
-    ])
+    figures = [("locked", int(locked))]
+    for run in bench.runs:
+        if run["label"] != "fit":
+            figures += [(f"cpu_{run['name']}_s", run["cpu"]), (f"wall_{run['name']}_s", run["wall"])]
+    figures += [(f"elapsed_{name}_s", seconds) for name, seconds in stages.items()]
+    figures += [
+        ("processes", PROCESSES),
+        ("total_cpu_s", sum(run["cpu"] for run in bench.runs)),
+        ("total_wall_s", time.monotonic() - started),
+    ]
+    bench.report("lock: settling run drift and static phase, transistor run count and correction sign;"
+                 " CPU and wall seconds of each run, elapsed seconds at the end of each stage", figures)
     return status
 
 

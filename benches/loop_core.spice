@@ -1,5 +1,10 @@
 * Loop bench: start state of the macro without its dividers
 
+* macro with its dividers and output driver padded to their draws
+.include ${variant}
+xpll ${ports} fagri_core
+xload clk_out vfix 0 strobe_load
+
 * supplies, the fixtures on their own
 vanalog vdda 0 {vdd}
 vfixture vfix 0 {vdd}
@@ -7,11 +12,7 @@ vfixture vfix 0 {vdd}
 * codes, enables, reset and reference through kit buffers
 ${codes}
 
-* macro core, its filter held at the preset for this operating point only
-.include ${core}
-xpll ref n0 n1 n2 n3 n4 pdiv0 pdiv1 band0 band1 band2 band3 icp0 icp1 icp2 icp3
-+ pump_en hold sel_lo sel_hi div_rst en clk_out fb up dn wide vctrl vdda 0 fagri
-xload clk_out vfix 0 strobe_load
+* filter held at the preset for this operating point only
 vpreset vctrl 0 ${preset}
 
 .options noopiter rshunt=1e9 abstol=1e-10
@@ -19,6 +20,7 @@ vpreset vctrl 0 ${preset}
 .control
 op
 print all
+${probes}
 let finished = 1
 print finished
 .endc

@@ -1,28 +1,31 @@
 * Loop bench: settling loop around the behavioural oscillator
 
-* supplies
+* bias, hold, phase detector, pump and filter of the macro, with the ring
+* and dividers padded to their draws and replaced by the fitted oscillator
+.include ${variant}
+xpll ${ports} fagri_settle
+
+* supplies, the fixtures on their own
 vanalog vdda 0 {vdd}
 vfixture vfix 0 {vdd}
 
 * codes, enables and reference through kit buffers
 ${codes}
 
-* loop
-xsettle ref icp0 icp1 icp2 icp3 pump_en hold sel_lo sel_hi en fb up dn wide vctrl vdda 0 settle
-+ fcenter=${fcenter} vcenter=${vcenter} k1=${k1} k2=${k2} k3=${k3} vmin=${vmin} vmax=${vmax}
-+ fnominal=${fnominal} ratio=${ratio} delay=${delay}
+* filter held at the preset, or the operating point found so
+${initial}
 
-* preset filter
-.ic v(vctrl)=${preset} v(xsettle.vz)=${preset}
-
-.options method=trap noopiter rshunt=1e9 abstol=1e-10
-.tran ${step} ${stop} 0 ${maxstep}
+* The kit cells' charges lie far below the default chgtol of 10 fC, which
+* leaves their edges without truncation control, so long steps land inside
+* them and fail to converge. chgtol is lowered to put them under control,
+* and the oscillator bounds the step near its own edges. KLU is used only
+* from a given start, because its operating points of this deck can fail.
+.options method=trap noopiter rshunt=1e9 abstol=1e-10 chgtol=1e-17 ${solver}
+${analysis}
 
 .control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata ${table} v(ref) v(fb) v(vctrl) v(xsettle.vz)
+${commands}
+${probes}
 let finished = 1
 print finished
 .endc

@@ -36,12 +36,12 @@ The plan was reviewed against the specification before any design work, by revie
      - At ss, 4 GHz locks near vdd - 0.15 V, where pump mismatch of up to 30% over an overlap of 40 to 60 ps gives 23 to 24 ps of static phase error.
      - serious
      - A current-steering pump whose replica branch and amplifier match UP to DN over the control range, with mirrors of unit devices and the overlap budgeted from slow-corner flop delays.
-     - static_phase from the loop bench's settling run with one fixed mismatch draw, at every corner. The pump bench over 20 draws is not built yet.
+     - static_phase from the loop bench's settling run with one fixed mismatch draw, at every corner. The replica branch of the first cut could not match UP to DN, because every unit draws its own offset, so the pump matches them by a servo that holds the idle dump node, fed by both arrays, at ``vctrl`` with zero net current (Design failures, "PFD, pump and filter"). The pump bench over 20 draws is not built yet.
    * - DR6
      - A 200 ns settling run ends with 14 to 17 ps of a 400 ps start error left, and an all-transistor run to 0.5 ps would take 1.5 to 2 hours.
      - serious
      - The loop bench splits into a settling run of at least 1 µs around the fitted behavioural oscillator and dividers, ended on a drift test, and ten reference cycles on transistors.
-     - The loop bench's drift test (under 0.5 ps over the last 20 cycles), and ``test_drift_on_an_exponential_tail`` in ``tests/test_measure.py``.
+     - The loop bench's drift test (under 0.5 ps over the last 20 cycles), and ``test_drift_on_an_exponential_tail`` in ``tests/test_measure.py``. At tt the 1 µs settling run from a 371 ps start error ends with 0.025 ps of drift (closed-loop bench at tt, schematic).
    * - DR7
      - The duty budget counted an input offset once. An offset moves both crossings, so the worst of 20 draws reaches about 7%.
      - serious
@@ -56,12 +56,12 @@ The plan was reviewed against the specification before any design work, by revie
      - The bench table summed to 179 CPU-minutes, 230 with fault reruns, about 115 minutes on two cores.
      - serious
      - Runs sized by periods, cold starts ended after lock, the loop bench fitting only its operating band, and faults aimed at short benches.
-     - Per-bench run time from signoff's logs, given in the results of each landing.
+     - The loop bench prints the CPU and wall time of each of its runs. At tt it takes 2516 s of CPU and 1128 s of wall time on three processes (closed-loop bench at tt, schematic). The whole CI time is given with each landing.
    * - DR10
      - A ripple budget of 10 mV at 4 GHz/V gives -22 dBc.
      - moderate
      - At most 3.1 mV of ripple at fref for -32 dBc.
-     - ref_spur from the loop bench's settling run, with the ``vctrl`` ripple printed beside it.
+     - ref_spur from the loop bench's settling run, with the ``vctrl`` ripple printed beside it (0.026 mV and -71.2 dBc, closed-loop bench at tt, schematic).
    * - DR11
      - Filter resistor noise is about 1.15 ps at ss_hot with 11 kΩ, past the 3 ps stretch total.
      - moderate
@@ -76,7 +76,7 @@ The plan was reviewed against the specification before any design work, by revie
      - In a ten-cycle run from a preset, a 1 mV preset error drifts 16 ps in 40 ns, 16% of a 100 ps step.
      - moderate
      - The transistor step response is the difference of two runs from the same preset, with and without the step.
-     - The loop bench's two ten-cycle runs. step_agreement against the model is not built yet.
+     - The loop bench's two ten-cycle runs from the same preset, with and without a 50 ps step, and the same pair of runs on the behavioural loop, whose largest difference is printed as ``step_error_pct`` for step_agreement.
    * - DR14
      - A ladder of about 10 kΩ source impedance settles a hold step into Cz with τ of 105 to 150 ns, so 74% of the step remains after the 8-cycle wait.
      - moderate
@@ -90,5 +90,45 @@ The plan was reviewed against the specification before any design work, by revie
    * - DR16
      - A band switch in series at the ring node sees 0.3 V or less of gate drive, so its capacitor is barely connected.
      - low
-     - Each switch sits between its capacitor and ground, with the off plate pulled to vdd.
+     - Each switch must see full gate drive. The bank places one switch between the inner plates of a capacitor pair across the differential outputs, where it sits at the plates' bias level (200 kΩ to the thermometer line), not in series at a ring node. This departs from the plan's switch to ground and halves the switch count.
      - Ring bench band steps at ss_cold: not built yet.
+
+Second review
+-------------
+
+A second reading of the plan and the specification found five more cases. Nothing was simulated for them. Each held for the plan as written. The table gives the case, its fix and where it stands in the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - SR1
+     - In lock, ``fb`` and ``ref_clk`` edges coincide within about 20 ps, so the first synchroniser flop samples the Gray count as it changes. A 64-cycle window then reads 63, 64 or 65, the count difference sets ``lost``, and with ``auto_relock`` the sequence reopens the loop under a running interface.
+     - serious
+     - Sample the Gray count on the falling edge of ``ref_clk``, half a reference period from the ``fb`` edge in lock.
+     - Logic-bench case with jittered, coincident ``fb`` and ``ref_clk`` edges: not built yet (``case.lock_count_sampling`` in ``signoff/pending``).
+   * - SR2
+     - The plan's block table gives the output buffer only a ring stage, its ``d2s`` and the driver, so the post-divider could be left out of ``clk_out``, and a duty bench of ring, buffer and stand-in leaves the ÷1 select's mismatch out of the duty row.
+     - moderate
+     - The post-divider and its select sit between the output ``d2s`` and the driver (``post_clock`` in the top level ``fagri``). The duty bench must draw mismatch in the select and the dividers too, and the divider bench must count the post-divider ratios at ``clk_out``.
+     - Top level: built. Buffer and divider benches: not built yet (``case.duty_post_divider``).
+   * - SR3
+     - The jitter budget has no line for the bias. ``iref`` and the V-to-I feed all five tails, so df/f = dI/I, and one mirror input at 100 µA and gm/I of 12 per volt gives about 3.7 ps rms at ss_hot by itself, against 4 ps for the whole loop.
+     - serious
+     - Add ``iref``, V-to-I, mirror and amplifier noise to the budget and the noise bench, weighted by their effect on frequency, and size the bias branch currents from the result.
+     - Noise bench: not built yet (``case.bias_noise``).
+   * - SR4
+     - The trim measures only the oscillator gain and assumes that the pump gives I_unit·(16 + code). The control range allows the pump 10% from nominal, which makes the loop-gain error up to 20% where the budget holds 10%.
+     - serious
+     - Hold the pump's current error inside the ±10% total, and compute bandwidth from the pump current measured at each corner at the trimmed code and the settled ``vctrl``.
+     - The loop bench prints the pump's UP and DN currents at the fitted lock voltage. The model bench's bandwidth from them: not built yet (``case.pump_current_in_bandwidth``).
+   * - SR5
+     - The trim counts 8 cycles (32 ns) after a hold step, but 2.5 kΩ into Cz of 15 pF is 37.5 ns, and 54 ns at ss_hot. The vlo and vhi counts then read the span about 6% short, which sets the pump about 6% high.
+     - moderate
+     - Hold the whole hold path, switch included, to 500 Ω at every corner (buffered if needed), and give the model's filter the measured hold resistance.
+     - Still open. The first-cut hold path settles Cz with a time constant of 55 to 74 ns over the corners (standalone probe of the filter and ladder leaves, schematic). Cold start in the model: not built yet (``case.hold_settle``).

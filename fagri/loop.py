@@ -76,67 +76,81 @@ class Curve:
         )
 
 
-def search_band(measure, target, codes=16):
-    """Band code whose frequency at vmid is nearest target, by bisection.
+def search_band(measure, target, codes=16, width=3, first=None):
+    """Band code whose frequency at vmid is nearest target, measuring up to width codes a round.
 
-    measure(code) returns the frequency of a band at vmid. The two middle codes
-    give the direction of the bank, and every code visited must follow it.
+    measure(list of codes) returns their frequencies at vmid. The first round
+    measures the codes in first, or codes spread evenly, and each later round
+    codes spread over the bracket still open, so the search ends on two
+    neighbouring codes that straddle target, or on an end code.
     """
+    if width < 2 or codes < 2:
+        raise MeasureError("a band search needs two codes a round and two codes")
+    if first is None:
+        first = [round((i + 1) * (codes - 1) / (width + 1)) for i in range(width)]
+    if not 2 <= len(set(first)) <= width or not all(0 <= code < codes for code in first):
+        raise MeasureError(f"first round {list(first)} is not two to {width} codes of {codes}")
     seen = {}
 
-    def value(code):
-        if code not in seen:
-            seen[code] = float(measure(code))
-        return seen[code]
+    def take(chosen):
+        chosen = sorted(set(chosen) - set(seen))
+        if not chosen:
+            return
+        values = [float(value) for value in measure(chosen)]
+        if len(values) != len(chosen) or not all(np.isfinite(values)):
+            raise MeasureError(f"{len(values)} band frequencies for {len(chosen)} codes")
+        seen.update(zip(chosen, values))
 
-    middle = codes // 2 - 1
-    rising = value(middle + 1) > value(middle)
-
-    def above(code):
-        return (value(code) >= target) == rising
-
-    # bisect for the last code on the low-frequency side of target
-    low, high = 0, codes - 1
-    if above(middle):
-        high = middle
-    else:
-        low = middle
-    if above(middle + 1):
-        high = min(high, middle + 1)
-    else:
-        low = max(low, middle + 1)
-    while high - low > 1:
-        point = (low + high) // 2
-        if above(point):
-            high = point
+    take(first)
+    while True:
+        ordered = sorted(seen)
+        freqs = [seen[code] for code in ordered]
+        rising = freqs[-1] > freqs[0]
+        steps = np.diff(freqs)
+        if np.any(steps == 0) or np.any((steps > 0) != rising):
+            raise MeasureError("band frequency is not monotonic in the band code: " + ", ".join(
+                f"{code}: {seen[code] / 1e9:.4g} GHz" for code in ordered))
+        above = [(seen[code] >= target) == rising for code in ordered]
+        if not above[0]:
+            low = max(code for code, flag in zip(ordered, above) if not flag)
+            higher = [code for code in ordered if code > low]
+            high = min(higher) if higher else codes - 1
         else:
-            low = point
-    candidates = [low, high]
-    for code in candidates:
-        value(code)
-    ordered = sorted(seen)
-    freqs = [seen[code] for code in ordered]
-    steps = [b - a for a, b in zip(freqs, freqs[1:])]
-    if any((step <= 0) == rising for step in steps):
-        raise MeasureError("band frequency is not monotonic in the band code: " + ", ".join(
-            f"{code}: {seen[code] / 1e9:.4g} GHz" for code in ordered))
+            low, high = 0, ordered[0]
+        open_codes = [code for code in range(low, high + 1) if code not in seen]
+        if not open_codes:
+            break
+        if len(open_codes) > width:
+            spread = np.linspace(0, len(open_codes) - 1, width)
+            open_codes = [open_codes[int(round(index))] for index in spread]
+        take(open_codes)
+    candidates = [code for code in (low, high) if code in seen]
     best = min(candidates, key=lambda code: abs(seen[code] - target))
     return best, dict(seen)
 
 
-def tuning_points(low, high, guess, count=5, near=(0.01, 0.025)):
-    """Control voltages for the fit: an even spread plus points close to the expected lock."""
-    if not low < high:
-        raise MeasureError(f"control range {low} to {high} V is empty")
-    points = set(np.round(np.linspace(low, high, count), 4))
-    guess = min(max(guess, low), high)
-    points.add(round(guess, 4))
-    for offset in near:
-        for sign in (-1, 1):
-            v = guess + sign * offset
-            if low < v < high:
-                points.add(round(v, 4))
-    return sorted(float(v) for v in points)
+def first_guess(vmid, frequency, target, low, high, gain=1.33):
+    """Control voltage expected to reach target, from the design gain of about 1.33 of f per volt."""
+    if not low < vmid < high or frequency <= 0 or gain <= 0:
+        raise MeasureError(f"no guess from {frequency:.4g} Hz at {vmid} V in {low} to {high} V")
+    return float(min(max(vmid + (target / frequency - 1) / gain, low), high))
+
+
+def lock_guess(volts, freqs, target):
+    """Control voltage where a quadratic through the measured points reaches target."""
+    volts = np.asarray(volts, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    order = np.argsort(volts)
+    volts, freqs = volts[order], freqs[order]
+    if volts.size < 3 or np.any(np.diff(freqs) <= 0):
+        raise MeasureError("a lock guess needs three or more points of rising frequency")
+    if not freqs[0] <= target <= freqs[-1]:
+        raise MeasureError(f"{target / 1e9:.4g} GHz lies outside {freqs[0] / 1e9:.4g} to {freqs[-1] / 1e9:.4g} GHz")
+    grid = np.linspace(volts[0], volts[-1], 2001)
+    curve = np.polyval(np.polyfit(volts, freqs, 2), grid)
+    if np.any(np.diff(curve) <= 0):
+        return float(np.interp(target, freqs, volts))
+    return float(np.interp(target, curve, grid))
 
 
 def clock_pwl(edges, vdd, rise=20e-12, width=None):
@@ -231,46 +245,23 @@ def step_response(base, stepped, step_index, step):
     return difference
 
 
+def step_disagreement(transistor, model, step_index, step):
+    """Largest difference of two step responses from the step on, as a share of the step."""
+    transistor = np.asarray(transistor, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if transistor.shape != model.shape or transistor.ndim != 1:
+        raise MeasureError(f"step responses of {transistor.size} and {model.size} cycles")
+    if not 0 <= step_index < transistor.size or step <= 0:
+        raise MeasureError(f"step at cycle {step_index} of {transistor.size}, size {step}")
+    if not (np.all(np.isfinite(transistor)) and np.all(np.isfinite(model))):
+        raise MeasureError("step responses that are not finite")
+    return float(np.max(np.abs(transistor[step_index:] - model[step_index:])) / step)
+
+
 def correction(difference, step_index, step):
     """Share of the step taken back by the end of the record (positive for the right sign)."""
     difference = np.asarray(difference, dtype=float)
     return float((difference[-1] - difference[step_index]) / step)
-
-
-def count_devices(netlist, top):
-    """Transistors in the flattened subcircuit top, through every instance."""
-    definitions = {}
-    current = None
-    for raw in join_lines(netlist):
-        words = raw.split()
-        if not words:
-            continue
-        head = words[0].lower()
-        if head == ".subckt":
-            current = words[1].lower()
-            definitions[current] = {"devices": 0, "instances": []}
-        elif head.startswith(".ends"):
-            current = None
-        elif current is not None:
-            if head[0] in "mn" and not head.startswith("n_"):
-                definitions[current]["devices"] += 1
-            elif head[0] == "x":
-                positional = [w for w in words[1:] if "=" not in w]
-                if positional:
-                    definitions[current]["instances"].append(positional[-1].lower())
-    memo = {}
-
-    def total(name, depth=0):
-        if name not in definitions:
-            raise MeasureError(f"subcircuit {name} is not defined")
-        if depth > 50:
-            raise MeasureError(f"subcircuit {name} nests too deep")
-        if name not in memo:
-            entry = definitions[name]
-            memo[name] = entry["devices"] + sum(total(child, depth + 1) for child in entry["instances"])
-        return memo[name]
-
-    return total(top.lower())
 
 
 def join_lines(text):
@@ -297,3 +288,159 @@ def increasing(data):
     keep = np.ones(t.size, dtype=bool)
     keep[1:] = np.diff(t) > 0
     return {name: np.asarray(values)[keep] for name, values in data.items()}
+
+
+class Netlist:
+    """Subcircuit definitions, with the mismatch draws that each instance takes.
+
+    fagri.spice.with_mismatch gives every device line of the leaf netlist its
+    own agauss draw, and ngspice draws them in the order that it expands the
+    instances. Levels are included as they are, so their device lines draw
+    nothing, and only an agauss written into a line draws there.
+    """
+
+    def __init__(self, leaves, levels=()):
+        self.definitions = {}
+        self.read(leaves, drawn=True)
+        for text in levels:
+            self.read(text, drawn=False)
+
+    def read(self, text, drawn):
+        current = None
+        for line in join_lines(text):
+            words = line.split()
+            if not words:
+                continue
+            head = words[0].lower()
+            if head == ".subckt":
+                if len(words) < 2:
+                    raise MeasureError("a .subckt line without a name")
+                ports = [word.lower() for word in words[2:] if "=" not in word]
+                current = {"ports": ports, "lines": [], "drawn": drawn}
+                self.definitions[words[1].lower()] = current
+            elif head.startswith(".ends"):
+                current = None
+            elif current is not None:
+                current["lines"].append(line)
+
+    def definition(self, name):
+        try:
+            return self.definitions[name.lower()]
+        except KeyError:
+            raise MeasureError(f"subcircuit {name} is not defined") from None
+
+    def instance(self, words):
+        """Nodes and subcircuit name of an instance line."""
+        positional = [word.lower() for word in words[1:] if "=" not in word]
+        if not positional:
+            raise MeasureError(f"instance {words[0]} names no subcircuit")
+        return positional[:-1], positional[-1]
+
+    def draws(self, name, depth=0):
+        """Mismatch draws taken by one instance of a subcircuit."""
+        if depth > 50:
+            raise MeasureError(f"subcircuit {name} nests too deep")
+        entry = self.definition(name)
+        total = 0
+        for line in entry["lines"]:
+            words = line.split()
+            head = words[0].lower()
+            total += line.lower().count("agauss(")
+            if head[0] == "n" and entry["drawn"] and "delvtrand" not in line.lower():
+                total += 1
+            elif head[0] == "x":
+                total += self.draws(self.instance(words)[1], depth + 1)
+        return total
+
+    def elements(self, name, path, nets=None, depth=0):
+        """Flattened elements under an instance: (ngspice name, element letter, nodes as nets of path)."""
+        if depth > 50:
+            raise MeasureError(f"subcircuit {name} nests too deep")
+        entry = self.definition(name)
+        nets = {port: port for port in entry["ports"]} if nets is None else nets
+
+        def net(node):
+            return nets.get(node, f"{path}.{node}" if node != "0" else "0")
+
+        for line in entry["lines"]:
+            words = line.split()
+            head = words[0].lower()
+            if head[0] == "x":
+                nodes, child = self.instance(words)
+                ports = self.definition(child)["ports"]
+                if len(ports) != len(nodes):
+                    raise MeasureError(f"{path}.{head} has {len(nodes)} nodes for the {len(ports)} ports of {child}")
+                mapping = {port: net(node) for port, node in zip(ports, nodes)}
+                yield from self.elements(child, f"{path}.{head}", mapping, depth + 1)
+            elif head[0] in "nc" and len(words) >= 3:
+                count = 4 if head[0] == "n" else 2
+                yield f"{head[0]}.{path}.{head}", head[0], [net(node.lower()) for node in words[1:1 + count]]
+
+    def gate_loads(self, name, path, ports):
+        """Devices whose gate, and capacitors with a plate, on each given port of a subcircuit."""
+        loads = {port: {"devices": [], "capacitors": []} for port in ports}
+        for element, letter, nodes in self.elements(name, path):
+            if letter == "n" and len(nodes) >= 2 and nodes[1] in loads:
+                loads[nodes[1]]["devices"].append(element)
+            elif letter == "c":
+                for node in set(nodes):
+                    if node in loads:
+                        loads[node]["capacitors"].append(element)
+        return loads
+
+    def instance_subckt(self, top, instance):
+        """Subcircuit of one instance line of top."""
+        for line in self.definition(top)["lines"]:
+            words = line.split()
+            if words[0].lower() == instance.lower():
+                return self.instance(words)[1]
+        raise MeasureError(f"{top} has no instance {instance}")
+
+    def first_device(self, name, path):
+        """ngspice name of the first device drawn under an instance."""
+        for element, letter, _ in self.elements(name, path):
+            if letter == "n":
+                return element
+        raise MeasureError(f"no device under {path}")
+
+    def variant(self, top, name, keep, replace=None, ports=()):
+        """The subcircuit top renamed, with every instance outside keep padded to its own draws.
+
+        replace maps an instance name to lines placed after its padding, and
+        ports are added to the port list.
+        """
+        entry = self.definition(top)
+        replace = {key.lower(): value for key, value in (replace or {}).items()}
+        keep = {key.lower() for key in keep}
+        names = {line.split()[0].lower() for line in entry["lines"] if line.split()[0].lower().startswith("x")}
+        unknown = (keep | set(replace)) - names
+        if unknown:
+            raise MeasureError(f"{top} has no instance {', '.join(sorted(unknown))}")
+        lines = [f".subckt {name} {' '.join(entry['ports'] + [port.lower() for port in ports])}"]
+        counts = set()
+        for line in entry["lines"]:
+            words = line.split()
+            head = words[0].lower()
+            if head.startswith("x") and head not in keep:
+                count = self.draws(self.instance(words)[1])
+                if count:
+                    lines.append(f"{head} draws_{count}")
+                    counts.add(count)
+                lines.extend(replace.get(head, []))
+            else:
+                lines.append(line)
+        lines.append(f".ends {name}")
+        return "\n".join([padding(count) for count in sorted(counts)] + lines) + "\n"
+
+
+PAD_NODE = "draw"
+
+
+def padding(count):
+    """A subcircuit that takes count mismatch draws and adds nothing to the circuit."""
+    if count < 1:
+        raise MeasureError("padding needs at least one draw")
+    lines = [f".subckt draws_{count}"]
+    lines += [f"r{index} {PAD_NODE} 0 {{1e9+0*agauss(0,1,1)}}" for index in range(1, count + 1)]
+    lines.append(f".ends draws_{count}")
+    return "\n".join(lines)

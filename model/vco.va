@@ -34,8 +34,13 @@ module vco(vctrl, fb, out, vdd, vss);
     (* type="instance" *) parameter real cscale = 1e-12 from (0:inf);
     (* type="instance" *) parameter real ramp = 1e-12 from (0:inf);
 
+    // time step near and between output edges
+    (* type="instance" *) parameter real edge_window = 40e-12 from (0:inf);
+    (* type="instance" *) parameter real edge_step = 5e-12 from (0:inf);
+
     real v, dv, frequency, slope_low, slope_high, weight;
     real phase, sharp, sharp_out, level, swing;
+    real half, since, until, bound;
 
     analog begin
         // tuning curve, linear beyond the fitted range
@@ -76,5 +81,24 @@ module vco(vctrl, fb, out, vdd, vss);
             level = 0.0;
         end
         I(out, vss) <+ (V(out, vss) - level) / rout;
+
+        // Bound the time step from the edge times, which the phase gives in
+        // advance. A long step that lands inside an edge of a kit flop's clock
+        // fails to converge and never recovers at shorter steps.
+        if (undivided)
+            half = 0.5 / max(frequency, 0.01 * fnominal);
+        else
+            half = 0.5 * ratio / max(frequency, 0.01 * fnominal);
+        if (undivided)
+            since = 2.0 * phase - floor(2.0 * phase);
+        else
+            since = 2.0 * phase / ratio - floor(2.0 * phase / ratio);
+        until = (1.0 - since) * half;
+        since = since * half;
+        if (since < edge_window || until < edge_window)
+            bound = edge_step;
+        else
+            bound = max(until - edge_window, edge_step);
+        $bound_step(bound);
     end
 endmodule

@@ -5,9 +5,9 @@
 * ladder taps
 Xladder vlo vmid vhi vswtap vdd vss ladder
 
-* vlo forced across a resistor, mirrored on pbias
+* vmid forced across a resistor, mirrored on pbias
 Xiref x pbias pamp iref_cp en enb vdd vss iref
-Xamp_ref x vlo pbias pamp vdd vss amp5t
+Xamp_ref x vmid pbias pamp vdd vss amp5t
 
 * tail current, fixed part plus control part, and the swing target
 Xvtoi vctrl vmid vswtap pbias enb vbn vsw vdd vss vtoi

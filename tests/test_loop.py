@@ -4,17 +4,21 @@ import numpy as np
 import pytest
 
 from fagri.loop import (
+    PAD_NODE,
     Curve,
+    Netlist,
     bits,
     clock_pwl,
     correction,
-    count_devices,
+    first_guess,
     increasing,
     level_pwl,
+    lock_guess,
+    padding,
     ring_cycles,
     search_band,
+    step_disagreement,
     step_response,
-    tuning_points,
 )
 from fagri.measure import MeasureError, crossings
 
@@ -74,44 +78,62 @@ def bank(rising, start=1.2e9, ratio=1.13):
     return freqs if rising else freqs[::-1]
 
 
+def rounds_of(freqs):
+    rounds = []
+
+    def measure(codes):
+        rounds.append(list(codes))
+        return [freqs[code] for code in codes]
+
+    return measure, rounds
+
+
 @pytest.mark.parametrize("rising", [True, False])
-def test_search_band_finds_the_nearest_band_in_either_direction(rising):
+@pytest.mark.parametrize("target", [1.5e9, 2.6e9, 4e9, 5.3e9, 6.9e9])
+def test_search_band_finds_the_nearest_band_in_either_direction(rising, target):
     freqs = bank(rising)
-    calls = []
-
-    def measure(code):
-        calls.append(code)
-        return freqs[code]
-
-    best, seen = search_band(measure, 4e9)
-    expected = int(np.argmin(np.abs(np.array(freqs) - 4e9)))
-    assert best == expected
-    assert len(calls) == len(set(calls)) <= 7
+    measure, rounds = rounds_of(freqs)
+    best, seen = search_band(measure, target, width=3)
+    assert best == int(np.argmin(np.abs(np.array(freqs) - target)))
+    assert all(len(codes) <= 3 for codes in rounds)
+    visited = [code for codes in rounds for code in codes]
+    assert len(visited) == len(set(visited)) <= 9
+    assert len(rounds) <= 3
     assert seen[best] == freqs[best]
 
 
 @pytest.mark.parametrize("target", [0.5e9, 20e9])
 def test_search_band_ends_at_the_bank_edge(target):
     freqs = bank(True)
-    best, _ = search_band(lambda code: freqs[code], target)
+    measure, _ = rounds_of(freqs)
+    best, _ = search_band(measure, target)
     assert best == (0 if target < freqs[0] else 15)
 
 
-def test_search_band_refuses_a_bank_out_of_order():
+def test_search_band_refuses_a_bank_out_of_order_or_a_short_answer():
     freqs = bank(True)
-    freqs[3], freqs[11] = freqs[11], freqs[3]
+    freqs[4], freqs[11] = freqs[11], freqs[4]
+    measure, _ = rounds_of(freqs)
     with pytest.raises(MeasureError):
-        search_band(lambda code: freqs[code], freqs[5] * 1.01)
+        search_band(measure, freqs[6] * 1.01)
+    with pytest.raises(MeasureError):
+        search_band(lambda codes: [4e9], 4e9)
 
 
-def test_tuning_points_cover_the_range_and_the_lock():
-    points = tuning_points(0.2, 0.5, 0.37, count=2)
-    assert points[0] == 0.2 and points[-1] == 0.5
-    for v in (0.37, 0.36, 0.38, 0.345, 0.395):
-        assert any(abs(p - v) < 1e-9 for p in points)
-    assert points == sorted(points)
+def test_guesses_of_the_lock_voltage():
+    # 4.0 GHz at 0.35 V rising 1.33 of f per volt, so 3.8 GHz at vmid needs 0.0395 V more
+    assert first_guess(0.35, 3.8e9, 4e9, 0.2, 0.5) == pytest.approx(0.35 + (4 / 3.8 - 1) / 1.33, rel=1e-9)
+    assert first_guess(0.35, 2e9, 4e9, 0.2, 0.5) == 0.5
     with pytest.raises(MeasureError):
-        tuning_points(0.5, 0.2, 0.3)
+        first_guess(0.6, 3.8e9, 4e9, 0.2, 0.5)
+    volts = [0.2, 0.3, 0.35, 0.5]
+    freqs = [3e9 + 5e9 * (v - 0.2) + 2e9 * (v - 0.2) ** 2 for v in volts]
+    exact = 0.2 + (-5 + np.sqrt(25 + 8)) / 4
+    assert lock_guess(volts, freqs, 4e9) == pytest.approx(exact, abs=1e-4)
+    with pytest.raises(MeasureError):
+        lock_guess(volts, freqs, 5e9)
+    with pytest.raises(MeasureError):
+        lock_guess(volts, freqs[::-1], 4e9)
 
 
 # stimulus
@@ -206,27 +228,95 @@ def test_step_response_refuses_runs_that_differ_before_the_step():
         step_response(base, base, 2, 50e-12)
 
 
-def test_count_devices_through_instances():
-    netlist = """
+LEAVES = """
 .subckt inv a y vdd vss
 NM1 y a vdd vdd pmos_lvt l=20n nfin=2
 NM2 y a vss vss nmos_lvt l=20n nfin=2
+Cwire_y y vss 1f
 .ends
-.subckt buf a y vdd vss
-x1 a m vdd vss inv
-x2 m y vdd vss inv
-c1 y vss 1f
+.subckt KITBUF VSS VDD A Y
+NM0 VSS A N_1 VSS nmos_rvt l=2e-08 nfin=2 $x=0.071 $y=0.027
+xpm VSS N_1 Y PM_KIT
 .ends
-.subckt top a y vdd vss
-xb a y vdd vss buf
-xi a z vdd vss inv
-M3 z a vss vss nmos_lvt l=20n
-+ nfin=2
+.subckt PM_KIT VSS 1 2
+r1 1 2 0.03
 .ends
 """
-    assert count_devices(netlist, "top") == 7
+
+LEVELS = """
+.subckt pair bias in out vdd vss
+x1 in mid vdd vss inv
+x2 mid out vdd vss inv
+NMloose out bias vss vss nmos_lvt l=20n nfin=1
+.ends pair
+.subckt top bias in out vdd vss
+xfirst bias in middle vdd vss pair
+xbuffer vss vdd middle buffered KITBUF
+xsecond bias middle out vdd vss pair
+.ends top
+"""
+
+
+def test_draws_count_leaf_devices_only_through_every_instance():
+    netlist = Netlist(LEAVES, [LEVELS])
+    assert netlist.draws("inv") == 2
+    assert netlist.draws("kitbuf") == 1
+    # device lines of a level are included as written and draw nothing
+    assert netlist.draws("pair") == 4
+    assert netlist.draws("top") == 9
     with pytest.raises(MeasureError):
-        count_devices(netlist, "missing")
+        netlist.draws("missing")
+
+
+def test_variant_pads_each_dropped_instance_to_its_draws():
+    netlist = Netlist(LEAVES, [LEVELS])
+    text = netlist.variant("top", "top_cut", ["xsecond"], replace={"xbuffer": ["cstand bias vss 1f"]}, ports=["middle"])
+    lines = [line for line in text.splitlines() if line and not line.startswith("r")]
+    assert ".subckt top_cut bias in out vdd vss middle" in lines
+    body = lines[lines.index(".subckt top_cut bias in out vdd vss middle") + 1:]
+    assert body == ["xfirst draws_4", "xbuffer draws_1", "cstand bias vss 1f",
+                    "xsecond bias middle out vdd vss pair", ".ends top_cut"]
+    assert text.count("agauss") == 5
+    cut = Netlist(LEAVES, [LEVELS, text])
+    assert cut.draws("top_cut") == netlist.draws("top")
+    with pytest.raises(MeasureError):
+        netlist.variant("top", "bad", ["xthird"])
+
+
+def test_padding_draws_once_a_line_on_its_own_node():
+    text = padding(3)
+    lines = text.splitlines()
+    assert lines[0] == ".subckt draws_3" and lines[-1] == ".ends draws_3"
+    assert all(line.split()[1] == PAD_NODE and "agauss" in line for line in lines[1:-1])
+    assert len(lines) == 5
+    with pytest.raises(MeasureError):
+        padding(0)
+
+
+def test_gate_loads_and_device_names_follow_the_hierarchy():
+    netlist = Netlist(LEAVES, [LEVELS])
+    loads = netlist.gate_loads("top", "xpll", ["bias", "in"])
+    assert loads["bias"]["devices"] == ["n.xpll.xfirst.nmloose", "n.xpll.xsecond.nmloose"]
+    assert loads["in"]["devices"] == ["n.xpll.xfirst.x1.nm1", "n.xpll.xfirst.x1.nm2"]
+    assert loads["in"]["capacitors"] == []
+    middle = netlist.gate_loads("top", "xpll", ["out"])["out"]
+    assert middle["capacitors"] == ["c.xpll.xsecond.x2.cwire_y"]
+    assert netlist.first_device("top", "xpll") == "n.xpll.xfirst.x1.nm1"
+    assert netlist.instance_subckt("top", "xbuffer") == "kitbuf"
+    with pytest.raises(MeasureError):
+        netlist.instance_subckt("top", "xnone")
+
+
+def test_step_disagreement_is_the_largest_gap_from_the_step_on():
+    transistor = np.array([0.0, 0.0, -50e-12, -30e-12, -18e-12])
+    model = np.array([1e-12, 0.0, -50e-12, -35e-12, -20e-12])
+    assert step_disagreement(transistor, model, 2, 50e-12) == pytest.approx(0.1)
+    assert step_disagreement(model, transistor, 2, 50e-12) == pytest.approx(0.1)
+    assert step_disagreement(transistor, -transistor, 2, 50e-12) == pytest.approx(2.0)
+    with pytest.raises(MeasureError):
+        step_disagreement(transistor, model[:-1], 2, 50e-12)
+    with pytest.raises(MeasureError):
+        step_disagreement(transistor, np.full(5, np.nan), 2, 50e-12)
 
 
 def test_increasing_drops_repeated_time_points():

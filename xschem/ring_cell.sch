@@ -24,33 +24,63 @@ C {devices/lab_pin.sym} 620 -30 0 0 {name=l13 lab=outp}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l14 lab=inn}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l15 lab=tail}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l16 lab=vss}
-C {symbols/nfet.sym} 1000 0 0 0 {name=M3 model=nmos_lvt l=40n nfin=48}
-T {48 fins, 40n: 24 times the bias diode, about 0.43 mA at vmid} 1040 -60 0 0 0.2 0.2 {}
+C {symbols/nfet.sym} 1000 0 0 0 {name=M3a model=nmos_lvt l=40n nfin=12}
+T {12 fins, 40n, one of 4: tail unit, 12 times the vbn diode unit} 1040 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1020 -30 0 0 {name=l17 lab=tail}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l18 lab=vbn}
 C {devices/lab_pin.sym} 1020 30 0 0 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l20 lab=vss}
-C {symbols/pfet.sym} 1400 0 0 0 {name=M4 model=pmos_slvt l=20n nfin=24}
-T {24 fins: triode load, vbp near 0.25 V at full current} 1440 -60 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1420 -30 0 0 {name=l21 lab=outn}
-C {devices/lab_pin.sym} 1380 0 0 0 {name=l22 lab=vbp}
-C {devices/lab_pin.sym} 1420 30 0 0 {name=l23 lab=vdd}
-C {devices/lab_pin.sym} 1420 0 0 0 {name=l24 lab=vdd}
-C {symbols/pfet.sym} 1800 0 0 0 {name=M5 model=pmos_slvt l=20n nfin=24}
-T {24 fins: matched to M4} 1840 -60 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1820 -30 0 0 {name=l25 lab=outp}
-C {devices/lab_pin.sym} 1780 0 0 0 {name=l26 lab=vbp}
-C {devices/lab_pin.sym} 1820 30 0 0 {name=l27 lab=vdd}
-C {devices/lab_pin.sym} 1820 0 0 0 {name=l28 lab=vdd}
-C {symbols/pfet.sym} 2200 0 0 0 {name=M6 model=pmos_slvt l=20n nfin=32}
-T {32 fins: restoring pair, gm at balance well below the load conductance} 2240 -60 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2220 -30 0 0 {name=l29 lab=outn}
-C {devices/lab_pin.sym} 2180 0 0 0 {name=l30 lab=outp}
-C {devices/lab_pin.sym} 2220 30 0 0 {name=l31 lab=vdd}
-C {devices/lab_pin.sym} 2220 0 0 0 {name=l32 lab=vdd}
-C {symbols/pfet.sym} 2600 0 0 0 {name=M7 model=pmos_slvt l=20n nfin=32}
-T {32 fins: matched to M6} 2640 -60 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2620 -30 0 0 {name=l33 lab=outp}
-C {devices/lab_pin.sym} 2580 0 0 0 {name=l34 lab=outn}
+C {symbols/nfet.sym} 1400 0 0 0 {name=M3b model=nmos_lvt l=40n nfin=12}
+T {12 fins, 40n, one of 4: tail unit, 12 times the vbn diode unit} 1440 -60 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1420 -30 0 0 {name=l21 lab=tail}
+C {devices/lab_pin.sym} 1380 0 0 0 {name=l22 lab=vbn}
+C {devices/lab_pin.sym} 1420 30 0 0 {name=l23 lab=vss}
+C {devices/lab_pin.sym} 1420 0 0 0 {name=l24 lab=vss}
+C {symbols/nfet.sym} 1800 0 0 0 {name=M3c model=nmos_lvt l=40n nfin=12}
+T {12 fins, 40n, one of 4: tail unit, 12 times the vbn diode unit} 1840 -60 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1820 -30 0 0 {name=l25 lab=tail}
+C {devices/lab_pin.sym} 1780 0 0 0 {name=l26 lab=vbn}
+C {devices/lab_pin.sym} 1820 30 0 0 {name=l27 lab=vss}
+C {devices/lab_pin.sym} 1820 0 0 0 {name=l28 lab=vss}
+C {symbols/nfet.sym} 2200 0 0 0 {name=M3d model=nmos_lvt l=40n nfin=12}
+T {12 fins, 40n, one of 4: tail unit, 12 times the vbn diode unit} 2240 -60 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2220 -30 0 0 {name=l29 lab=tail}
+C {devices/lab_pin.sym} 2180 0 0 0 {name=l30 lab=vbn}
+C {devices/lab_pin.sym} 2220 30 0 0 {name=l31 lab=vss}
+C {devices/lab_pin.sym} 2220 0 0 0 {name=l32 lab=vss}
+C {symbols/pfet.sym} 2600 0 0 0 {name=M4a model=pmos_slvt l=20n nfin=12}
+T {12 fins, one of 2: triode load, vbp near 0.25 V at full current} 2640 -60 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2620 -30 0 0 {name=l33 lab=outn}
+C {devices/lab_pin.sym} 2580 0 0 0 {name=l34 lab=vbp}
 C {devices/lab_pin.sym} 2620 30 0 0 {name=l35 lab=vdd}
 C {devices/lab_pin.sym} 2620 0 0 0 {name=l36 lab=vdd}
+C {symbols/pfet.sym} 3000 0 0 0 {name=M4b model=pmos_slvt l=20n nfin=12}
+T {12 fins, one of 2: triode load, vbp near 0.25 V at full current} 3040 -60 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3020 -30 0 0 {name=l37 lab=outn}
+C {devices/lab_pin.sym} 2980 0 0 0 {name=l38 lab=vbp}
+C {devices/lab_pin.sym} 3020 30 0 0 {name=l39 lab=vdd}
+C {devices/lab_pin.sym} 3020 0 0 0 {name=l40 lab=vdd}
+C {symbols/pfet.sym} 200 300 0 0 {name=M5a model=pmos_slvt l=20n nfin=12}
+T {12 fins, one of 2: matched to M4} 240 240 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 220 270 0 0 {name=l41 lab=outp}
+C {devices/lab_pin.sym} 180 300 0 0 {name=l42 lab=vbp}
+C {devices/lab_pin.sym} 220 330 0 0 {name=l43 lab=vdd}
+C {devices/lab_pin.sym} 220 300 0 0 {name=l44 lab=vdd}
+C {symbols/pfet.sym} 600 300 0 0 {name=M5b model=pmos_slvt l=20n nfin=12}
+T {12 fins, one of 2: matched to M4} 640 240 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 620 270 0 0 {name=l45 lab=outp}
+C {devices/lab_pin.sym} 580 300 0 0 {name=l46 lab=vbp}
+C {devices/lab_pin.sym} 620 330 0 0 {name=l47 lab=vdd}
+C {devices/lab_pin.sym} 620 300 0 0 {name=l48 lab=vdd}
+C {symbols/pfet.sym} 1000 300 0 0 {name=M6 model=pmos_slvt l=20n nfin=32}
+T {32 fins: restoring pair, gm at balance well below the load conductance} 1040 240 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1020 270 0 0 {name=l49 lab=outn}
+C {devices/lab_pin.sym} 980 300 0 0 {name=l50 lab=outp}
+C {devices/lab_pin.sym} 1020 330 0 0 {name=l51 lab=vdd}
+C {devices/lab_pin.sym} 1020 300 0 0 {name=l52 lab=vdd}
+C {symbols/pfet.sym} 1400 300 0 0 {name=M7 model=pmos_slvt l=20n nfin=32}
+T {32 fins: matched to M6} 1440 240 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1420 270 0 0 {name=l53 lab=outp}
+C {devices/lab_pin.sym} 1380 300 0 0 {name=l54 lab=outn}
+C {devices/lab_pin.sym} 1420 330 0 0 {name=l55 lab=vdd}
+C {devices/lab_pin.sym} 1420 300 0 0 {name=l56 lab=vdd}

@@ -1,0 +1,139 @@
+Design failures
+===============
+
+Each entry is a failure met while the blocks were designed and the loop was closed, with its cause and the change that fixed it. Figures come from standalone ngspice probes of the schematic netlists unless the entry names a bench.
+
+Ring and bias
+-------------
+
+Swing short of its target
+   With a 32-fin input pair and the replica set 0.3 V below vdd, the ring's low level sat only 0.21 V below vdd, because the stage gain was soft and the ring ran near-sinusoidally. The pair was doubled to 64 fins and the replica target raised.
+
+Restoring pair too weak to act
+   A 2-fin lvt cross-coupled pair at about 0.15 V of gate drive gave 2 µS against a 400 µS load. It was changed to 32 fins of slvt, still below the load conductance at the lowest tail current.
+
+Top band self-loaded
+   Sixteen steps of 15% could not span the range, because band 15 ran at 13 GHz on device capacitance alone. A fixed capacitor across each stage output sets the top band.
+
+Frequency sublinear in tail current
+   The frequency went as I^0.56 to I^0.70 because the swing grew with current, which bent the tuning curve by about +12% and -10% against its chord. The swing target now tracks the tail current.
+
+V-to-I slope tilt
+   With the output taken on the control side of the degenerated pair, that side's output conductance tilted the slope by +8% to +28% at vlo. The output is taken from the reference side, whose drain voltage stays fixed.
+
+Reference amplifier out of range
+   With lvt masters the reference's mirror gate had to sit above what its amplifier could reach, so the forced node sat up to 88 mV high. The masters were changed to rvt.
+
+Ring still running with the bias disabled
+   A path through the pair and the degeneration resistor into vbn left 43 µA in each tail with ``en`` low. An enable inverter and a vbn pull-down were added.
+
+Decoder port clash
+   The thermometer line t8 is the band MSB itself, and a separate port for it joined it to the input. The ring level now wires band3 directly.
+
+Initial condition ignored
+   An ``.ic`` on a node inside a subcircuit was silently ignored, so the ring did not start in some probes. The start kick goes on the top-level outputs p0 and n0.
+
+Bias collapsed under one mismatch draw
+   Every bias device was a single instance, so one draw gave the reference amplifier a 59 mV offset, iref fell about 30%, and the ring at tt sat static at vlo (closed-loop bench at tt, seed 11). Every device that sets a current or a voltage became an array of separately drawn units, the pbias mirrors and amplifier loads were degenerated with resistors, and the reference amplifier now forces vmid instead of vlo, which makes a given offset 1.7 times smaller against iref.
+
+V-to-I reference tail in weak inversion
+   The 96-fin reference-side tail of the V-to-I pair moved the ring current 28% per 15 mV, because its current goes straight into the controlled part and the fixed part is a difference of two currents. It and its diode became eight 4-fin units with 0.15 V of degeneration, and the control-side tail got its own diode so that its source keeps headroom at vlo.
+
+Reach lost with the degenerated tail
+   With the degenerated reference tail, the reach with mismatch off fell to -17.9% and +16.3%. The degeneration resistor between the pair's sources was lowered from 27 kΩ to 23.5 kΩ, which gave -20.1% and +18.1%.
+
+Replica loop multiplying mismatch
+   The replica load sits in saturation at the low level, so a 15 mV offset in a single replica tail moved vbp by 24 mV and the frequency by 22%. Replica and ring tails and loads are now built from the same separately drawn units, but over nine seeds at tt the frequency at vmid in band 10 still spreads with a sigma of about 18% (standalone probes of bias and ring, schematic). This stays open in the pending list.
+
+PFD, pump and filter
+--------------------
+
+Replica branch could not match the pump
+   Each unit device draws its own 15 mV offset, which gives 22% to 45% current mismatch at the unit current, so a replica of 16 units against 16 left 11% to 17% ΔI/I. The replica branch was replaced by a servo that trims the UP source until the dump node, fed by both arrays while idle, sits at vctrl with zero net current.
+
+Five-transistor servo amplifier out of range
+   Its output could not reach the UP gate at the range ends (dump node 165 mV off at ff_hot and 0.15 V). It was changed to complementary folded input pairs.
+
+Series steering device
+   One steering device in series with an enable device dropped 130 mV at mid-range and leaked 4 to 7 nA at the hot corners. Steering uses slvt transmission gates.
+
+Slow switch drives
+   Enable pass gates in the switch drives slowed their edges to about 70 ps. The enable was moved into the current paths, with matched always-on gates in the dump paths.
+
+Lock-flag delay mistracked the flops
+   A long-channel delay chain for ``wide`` tracked the flop reset delay by 1.0 to 1.7 times across corners, so ``wide`` rose at zero phase error at ss_cold. Kit delay cells tracked well but slowed the transient 10 to 50 times. ``wide`` now samples a NAND of the flop outputs and the reset, clocked through four short inverters.
+
+Asymmetric lock-flag threshold
+   An AOI equality test gave thresholds 10 to 20 ps apart for UP leading and DN leading, because the switching input sat at different stack positions. The NAND test has none.
+
+Steering gates too large
+   Steering and enable gates of 8+8 and 16+16 fins raised the net charge at zero phase error to -10.6 ps. They were returned to 4+4 and 8+8 (-2.8 ps).
+
+Servo loads too small
+   lvt 1-fin fold loads squeezed the input pair at the range ends (6.5% to 6.9% mismatch at ss_hot). They were changed to slvt 2-fin loads (0.9% or less).
+
+Dividers and output buffer
+--------------------------
+
+Divider and d2s without an operating point
+   With buffered codes, Newton gave NaN for d2s with fbdiv, and gmin and source stepping failed, because the d2s output sits at its trip point in DC and TSPC nodes float with the clock mid-level or high. A pull-down on the release flop's output, driven by ``div_rst``, holds the divider in reset without a clock, and decks with the dividers start with ``uic``.
+
+Slow transient in the dividers
+   Floating TSPC nodes took 4 to 8 Newton iterations per time point, 25 without ``rshunt``. abstol of 1e-10 A brought it to 2.7.
+
+Dynamic nodes leaking at ff_hot
+   An lvt divider at 1 GHz at ff_hot counted 8 for N = 16 and gave no output for N = 31, because its dynamic nodes leak 5 to 12 nA per fin at 125 °C over half-periods of 4 to 16 ns. Every divider device is rvt, and that version counted right at 0.5 GHz at ff_hot and at 20 GHz at ff_cold.
+
+Divider too large
+   The first cut had 154 devices in fbdiv and 42 in postdiv. A clocked AOI and a two-level select cut them to 138 and 36, at the cost of the top speed (right at 18 GHz at ff_cold, wrong at 20).
+
+d2s duty following each side's offset
+   The first d2s stage references its own trip point to vdd, so each side's duty followed its own offset, and a one-sided slicer read about 60% with a 30% common-mode second harmonic. Cross-coupling the two sides and four separately drawn units brought the d2s duty σ from 0.89% to 0.65%, and the harmonic case to 50.5%.
+
+Pass gates in series on the ÷1 path
+   Two pass gates in series gave 0.58% duty σ. A single 4-fin gate gives 0.33%.
+
+Duty read before the bias settled
+   The AC-coupled d2s bias settles with a time constant of about 1 ns, so duty read 1 ns after a preset was 0.35% low. Duty is read after 5 ns.
+
+Output duty off centre
+   With a 31-fin final pull-up, clk_out read 49.4% nominal and 46.85% for the worst of 20 draws. The pull-up is 42 fins a unit, which centres clk_out.
+
+Loop bench and model
+--------------------
+
+Verilog-A keyword
+   OpenVAF reserves ``edge``, so the oscillator's edge-time parameters are named ``fb_edge`` and ``out_edge``.
+
+Verilog-A parameters refused on the instance line
+   OpenVAF makes parameters model parameters by default, and ngspice reported them unknown on the instance. They are marked ``(* type="instance" *)``.
+
+Mismatch parameter on blank lines
+   The mismatch rewrite matched an empty line as a device line and appended a parameter to it, so every deck failed with "could not find a valid modelname". The device test now checks the first character itself.
+
+Kit cells without an operating point
+   The extracted kit flops and buffers give NaN operating points in ngspice, and at -40 °C the code buffers as well. Every deck that holds kit cells sets ``rshunt=1e9``.
+
+Time step collapsed
+   With the default abstol of 1 pA the bias block could not converge after the first edge, and the step fell to femtoseconds and stayed there. abstol is 1e-10 A, which also made the fit runs 3.6 times faster.
+
+Dividers without an operating point
+   The TSPC dividers have no DC solution that ngspice finds. The transistor runs start with ``uic`` from the operating point of the macro without its dividers, and the dividers start from zero under their reset.
+
+Band order reversed
+   The bench assumed the frequency falls with the band code, and the ring's rises. The band search now detects the direction from two codes.
+
+Repeated time points
+   ngspice repeats time points at some breakpoints, which made the crossing measure refuse the record. Repeated samples are dropped before measuring.
+
+Settling run too slow at a short fixed step
+   The kit flops' charges lie far below ngspice's default chgtol of 10 fC, so their edges had no truncation control and long steps landed inside them and failed with "timestep too small". A 5 ps maximum step made the 1 µs run take 2166 s of CPU at tt. chgtol is now 1e-17 C, and the Verilog-A oscillator bounds the step from its own phase to 5 ps near each output edge, so the run takes a 100 ps maximum step elsewhere (860 s of CPU for the settling deck alone at tt, with a straight-line oscillator fit).
+
+Fit retried on a ring that had stopped
+   Where the ring did not oscillate, the fit took the missing periods for a slow ring and reran the point twice with longer runs, spending 180 s of CPU before it failed. A point with fewer than two rising crossings after start-up now fails at once, naming the band and control voltage.
+
+Pump currents read at DC
+   The bench first read the pump's UP and DN currents from operating points with UP or DN held on. The UP source is trimmed by a servo on the idle dump node, which rails when UP stays on, so UP read 86.9 µA against 14.9 µA for DN (closed-loop bench at tt, seed 11). Each current is now read inside a 1 ns pulse from the idle state, as the loop uses the pump, which gives 14.6 and 14.9 µA.
+
+Ring slow after a start from given node voltages
+   The transistor runs start with ``uic`` from an operating point, because the dividers have none. That start jolts the bias, whose replica loop took about 10 ns to recover, and the ring ran at 3.26 GHz in its first periods against 4.00 GHz once settled, so the release run read 3.87 GHz over its whole record (closed-loop bench at tt, seed 11). The dividers are now released 12 ns after the start, and the ring frequency is read after the release.
