@@ -71,7 +71,7 @@ The plan was reviewed against the specification before any design work, by revie
      - A single degenerated V-to-I gives a current ratio of 4.4 to 12 across the control range, and its local slope at vlo is 0.60 to 0.82 of the chord that the trim measures.
      - serious
      - About 80% of the tail current fixed from ``iref`` plus a linear V-to-I part whose local slope stays within ±5% of the chord, and the model's .ac taken at the local slope.
-     - The loop bench fits f(vctrl) from points dense near the lock voltage. The ring bench's local Kvco in each band and the unit test of the slope fit are not built yet.
+     - The loop bench fits f(vctrl) from points dense near the lock voltage. At tt its local slope at the lock voltage is 1.043 of the chord (closed-loop bench at tt, schematic). ``test_curve_recovers_a_known_cubic`` in ``tests/test_loop.py`` checks the fit and its local slope. The ring bench's local Kvco in each band is not built yet.
    * - DR13
      - In a ten-cycle run from a preset, a 1 mV preset error drifts 16 ps in 40 ns, 16% of a 100 ps step.
      - moderate
@@ -131,4 +131,4 @@ A second reading of the plan and the specification found five more cases. Nothin
      - The trim counts 8 cycles (32 ns) after a hold step, but 2.5 kΩ into Cz of 15 pF is 37.5 ns, and 54 ns at ss_hot. The vlo and vhi counts then read the span about 6% short, which sets the pump about 6% high.
      - moderate
      - Hold the whole hold path, switch included, to 500 Ω at every corner (buffered if needed), and give the model's filter the measured hold resistance.
-     - Still open. The first-cut hold path settles Cz with a time constant of 55 to 74 ns over the corners (standalone probe of the filter and ladder leaves, schematic). Cold start in the model: not built yet (``case.hold_settle``).
+     - Still open. At tt the first-cut hold path settles with a time constant of 27 to 33 ns and leaves 32% to 38% of a vlo-to-vhi step on ``vctrl`` after 32 ns (standalone probe of the ladder, hold and filter leaves, schematic). A buffered hold path settled within 0.5% in 26 ns at every corner but leaked up to 8.3 µA into ``vz`` with the hold off and had 35 mV of offset sigma, so it was not adopted (Design failures, "PFD, pump and filter"). Cold start in the model: not built yet (``case.hold_settle``).

@@ -43,7 +43,7 @@ Reach lost with the degenerated tail
    With the degenerated reference tail, the reach with mismatch off fell to -17.9% and +16.3%. The degeneration resistor between the pair's sources was lowered from 27 kΩ to 23.5 kΩ, which gave -20.1% and +18.1%.
 
 Replica loop multiplying mismatch
-   The replica load sits in saturation at the low level, so a 15 mV offset in a single replica tail moved vbp by 24 mV and the frequency by 22%. Replica and ring tails and loads are now built from the same separately drawn units, but over nine seeds at tt the frequency at vmid in band 10 still spreads with a sigma of about 18% (standalone probes of bias and ring, schematic). This stays open in the pending list.
+   The replica load sits in saturation at the low level, so a 15 mV offset in a single replica tail moved vbp by 24 mV and the frequency by 22%. Replica and ring tails and loads are now built from the same separately drawn units, but over nine seeds at tt the frequency at vmid in band 10 still spreads with a sigma of about 18% (standalone probes of bias and ring, schematic). A variant with a 1.5 kΩ resistor beside each triode load in ring and replica, 180 Ω of tail degeneration and eight vbn diode units cut the spread to 8%, but it bent the local slope to 0.81 to 1.15 of the chord and left ss_hot short of 4 GHz in the top band, so it was not adopted. The floor left is the absolute current chain and the swing amplifier's offset, and a swing target that scales with the same reference current is the next step. This stays open in the pending list.
 
 PFD, pump and filter
 --------------------
@@ -71,6 +71,9 @@ Steering gates too large
 
 Servo loads too small
    lvt 1-fin fold loads squeezed the input pair at the range ends (6.5% to 6.9% mismatch at ss_hot). They were changed to slvt 2-fin loads (0.9% or less).
+
+Buffered hold path leaking and offset
+   A unity-gain buffer onto ``vz`` in place of the hold switches settled a vlo-to-vhi step within 0.5% in 26 ns at every corner, against 32% to 38% left after 32 ns by the switches at tt. With the hold off, its input pair was turned on backwards and leaked up to 8.3 µA into ``vz`` at ff_hot, against 0.33 nA for the switches, and its single output devices gave 35 mV of offset sigma over eight seeds (standalone probes of the filter leaf, schematic). It was not adopted, and the switches stay.
 
 Dividers and output buffer
 --------------------------
