@@ -33,7 +33,7 @@ from fagri.loop import (
     step_response,
 )
 from fagri.measure import MeasureError
-from fagri.spice import SPICE_DIR, Corner, SimulationError, parse_values, read_table, run, write_deck
+from fagri.spice import SPICE_DIR, Corner, SimulationError, code_lines, parse_values, read_table, run, write_deck
 
 BENCHES = Path(__file__).resolve().parent
 
@@ -98,7 +98,6 @@ PORTS = ("ref n0 n1 n2 n3 n4 pdiv0 pdiv1 band0 band1 band2 band3 icp0 icp1 icp2 
          "+ pump_en hold sel_lo sel_hi div_rst en clk_out fb up dn wide vctrl vdda 0")
 LEVELS = ("bias.spice", "ring.spice", "divider.spice")
 FIT_BLOCKS = ("xbias", "xring", "xd2s_divider", "xd2s_output")
-RELEASE_BLOCKS = FIT_BLOCKS + ("xfbdiv",)
 SETTLE_BLOCKS = ("xbias", "xhold", "xpfd", "xcp", "xfilter")
 CORE_BLOCKS = ("xbias", "xhold", "xring", "xpfd", "xcp", "xfilter", "xd2s_divider", "xd2s_output")
 PUMP_BLOCKS = ("xbias", "xcp")
@@ -126,27 +125,6 @@ def ngspice(deck, expect):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     return values, cpu, time.monotonic() - start, failure
-
-
-def buffered(net, source):
-    """An ideal source into a kit buffer through a resistor."""
-    return [
-        f"v{net} {net}_source 0 {source}",
-        f"r{net} {net}_source {net}_input 100",
-        f"x{net}_buffer {net}_input {net} vfix 0 code_buf",
-    ]
-
-
-def code_lines(levels, sources=None):
-    """Static code bits from two kit buffers, and each input with a source from a buffer of its own."""
-    sources = sources or {}
-    lines = buffered("code_high", "dc {vdd}") + buffered("code_low", "dc 0")
-    for net, level in levels.items():
-        if net not in sources:
-            lines.append(f"r{net} {'code_high' if level else 'code_low'} {net} 10")
-    for net, source in sources.items():
-        lines += buffered(net, source)
-    return "\n".join(lines)
 
 
 def initial_conditions(state):
@@ -188,7 +166,6 @@ class Bench:
                  "ndiode iref_cp iref_cp vss vss nmos_lvt l=40n nfin=2"]
         self.variants = {
             "fit": self.variant("fit", FIT_BLOCKS, replace={"xcp": diode}),
-            "release": self.variant("release", RELEASE_BLOCKS, replace={"xcp": diode}),
             "core": self.variant("core", CORE_BLOCKS),
             "pump": self.variant("pump", PUMP_BLOCKS, ports=("upb", "dnb")),
         }
@@ -483,26 +460,20 @@ class Bench:
 
     # transistor runs
 
-    def states(self):
-        """Operating points at the lock voltage: the macro without its dividers, and its ring and bias alone."""
+    def state(self):
+        """Operating point at the lock voltage of the macro without its dividers."""
         sources = {"div_rst": "dc {vdd}", "pump_en": "dc 0", "ref": "dc 0"}
-        core = self.deck("core", "loop_core.spice", "Loop transistor run, start state", variant=self.variants["core"],
+        path = self.deck("core", "loop_core.spice", "Loop transistor run, start state", variant=self.variants["core"],
                          codes=code_lines(self.codes(), sources), preset=f"{self.lock:.6g}",
                          probes=self.probe_lines(("ring", "bias", "pump")))
-        jobs = {
-            "core": (self.submit("core", core), ("ring", "bias", "pump")),
-            "ring_state": (self.ring_op("ring_state", self.lock, "print all", ("ring", "bias"),
-                                        self.release_sources(test_edge=None)), ("ring", "bias")),
-        }
-        states = {}
-        for name, (job, labels) in jobs.items():
-            self.collect(job)
-            log = job[1].with_suffix(".log").read_text(errors="replace")
-            self.check_draws(name, parse_values(log), labels)
-            states[name] = node_voltages(log)
-            if sum(node.startswith("xpll.") for node in states[name]) < 10:
-                raise MeasureError(f"the {name} operating point gave {len(states[name])} node voltages")
-        return states["core"], states["ring_state"]
+        job = self.submit("core", path)
+        self.collect(job)
+        log = path.with_suffix(".log").read_text(errors="replace")
+        self.check_draws("core", parse_values(log), ("ring", "bias", "pump"))
+        state = node_voltages(log)
+        if sum(node.startswith("xpll.") for node in state) < 10:
+            raise MeasureError(f"the core operating point gave {len(state)} node voltages")
+        return state
 
     def pump(self):
         """Pump currents into the lock voltage within a pulse of UP alone and then of DN alone."""
@@ -543,27 +514,26 @@ class Bench:
                     ])
 
     def release_sources(self, test_edge):
-        reference = "dc 0" if test_edge is None else f"pwl({level_pwl([(0, 0), (test_edge, 1)], self.vdd)})"
-        reset = "dc {vdd}" if test_edge is None else f"pwl({level_pwl([(0, 1), (RELEASE, 0)], self.vdd)})"
-        return {"div_rst": reset, "ref": reference}
+        return {"div_rst": f"pwl({level_pwl([(0, 1), (RELEASE, 0)], self.vdd)})",
+                "ref": f"pwl({level_pwl([(0, 0), (test_edge, 1)], self.vdd)})"}
 
     def release(self, state):
-        """First feedback edge after the divider release, with the ring, bias and dividers alone.
+        """First feedback edge after the divider release, on the whole macro with the pump off.
 
-        The run starts like the transistor runs, from an operating point with
-        the ring kicked, so that its first feedback edge places theirs. A test
-        edge through the reference buffer gives the buffer's delay.
+        The run is the transistor runs' deck up to their first reference
+        edge: the same start state, kick and release, so that its first
+        feedback edge places theirs. A test edge through the reference buffer
+        at the end gives the buffer's delay.
         """
         stop = float(f"{RELEASE + (RATIO + RELEASE_PERIODS) / TARGET:.6g}")
         test_edge = stop - 0.2e-9
-        preset = dict(state)
-        preset.update(self.kick())
-        path = self.deck("release", "loop_fit.spice", "Loop divider release", variant=self.variants["release"],
-                         macro="fagri_release", codes=code_lines(self.codes(), self.release_sources(test_edge)),
-                         vctrl=f"{self.lock:.6g}", initial=initial_conditions(preset), uic="uic", solver="klu",
-                         step=f"{RING_STEP / 5:.3g}", stop=f"{stop:.6g}", maxstep=f"{RING_STEP:.3g}",
-                         vectors="v(xpll.ring_p4) v(xpll.ring_n4) v(fb) v(ref) v(ref_source)")
-        _, data = self.collect(self.submit("release", path), stop)
+        codes = code_lines(self.codes(), dict(self.release_sources(test_edge), pump_en="dc 0"))
+        path = self.deck("release", "loop_transistor.spice", "Loop divider release", includes=LEVELS + ("fagri.spice",),
+                         codes=codes, initial=initial_conditions(self.preset(state)), step=f"{RING_STEP / 5:.3g}",
+                         stop=f"{stop:.6g}", maxstep=f"{RING_STEP:.3g}", vectors="v(ref_source)",
+                         probes=self.probe_lines(("ring", "bias", "pump")))
+        values, data = self.collect(self.submit("release", path), stop)
+        self.check_draws("release", values, ("ring", "bias", "pump"))
         t = data["time"]
         half = self.vdd / 2
         fb_edges = measure.crossings(t, data["v(fb)"], half, "rise")
@@ -578,7 +548,7 @@ class Bench:
             raise MeasureError("the reference buffer's test edge was not seen exactly once")
         self.first_fb = float(fb_edges[0])
         self.ref_delay = float(buffer[0] - source[0])
-        self.report("release: ring, bias, d2s and feedback divider on transistors at the fitted lock voltage", [
+        self.report("release: whole macro on transistors from the transistor runs' start, pump off", [
             ("release_f_ghz", ring / 1e9),
             ("release_lock_error_ppm", (ring / TARGET - 1) * 1e6),
             ("release_first_fb_ns", self.first_fb * 1e9),
@@ -599,11 +569,16 @@ class Bench:
         self.tran_stop = float(f"{aligned + CYCLES * PERIOD + PERIOD / 2:.9g}")
         return {"base": edges, "step": stepped}
 
-    def transistor_job(self, label, edges, state):
+    def preset(self, state):
+        """Start state of the runs on the whole macro: the filter at the lock voltage and the ring kicked."""
         preset = dict(state)
         preset["vctrl"] = self.lock
         preset["xpll.vz"] = self.lock
         preset.update(self.kick())
+        return preset
+
+    def transistor_job(self, label, edges, state):
+        preset = self.preset(state)
         self.tran_codes = code_lines(self.codes(), {
             "div_rst": f"pwl({level_pwl([(0, 1), (RELEASE, 0)], self.vdd)})",
             "pump_en": f"pwl({level_pwl([(0, 0), (self.pump_on, 1)], self.vdd)})",
@@ -612,7 +587,7 @@ class Bench:
         path = self.deck(f"transistor_{label}", "loop_transistor.spice", f"Loop transistor run, {label}",
                          includes=LEVELS + ("fagri.spice",), codes=self.tran_codes,
                          initial=initial_conditions(preset), step=f"{RING_STEP / 5:.3g}",
-                         stop=f"{self.tran_stop:.9g}", maxstep=f"{RING_STEP:.3g}",
+                         stop=f"{self.tran_stop:.9g}", maxstep=f"{RING_STEP:.3g}", vectors="",
                          probes=self.probe_lines(("ring", "bias", "pump")))
         return self.submit(f"transistor_{label}", path)
 
@@ -633,9 +608,9 @@ class Bench:
         return self.submit(f"model_{label}", path)
 
     def transistor(self):
-        core_state, ring_state = self.states()
+        core_state = self.state()
         self.pump()
-        self.release(ring_state)
+        self.release(core_state)
         schedules = self.schedule()
         jobs = {label: self.transistor_job(label, edges, core_state) for label, edges in schedules.items()}
         models = {label: self.model_job(label, edges) for label, edges in schedules.items()}

@@ -23,7 +23,7 @@ ${initial}
 run
 set wr_singlescale
 set wr_vecnames
-wrdata ${table} v(ref) v(fb) v(vctrl) v(xpll.ring_p4) v(xpll.ring_n4) i(vanalog)
+wrdata ${table} v(ref) v(fb) v(vctrl) v(xpll.ring_p4) v(xpll.ring_n4) i(vanalog) ${vectors}
 ${probes}
 let finished = 1
 print finished

@@ -41,7 +41,7 @@ The plan was reviewed against the specification before any design work, by revie
      - A 200 ns settling run ends with 14 to 17 ps of a 400 ps start error left, and an all-transistor run to 0.5 ps would take 1.5 to 2 hours.
      - serious
      - The loop bench splits into a settling run of at least 1 µs around the fitted behavioural oscillator and dividers, ended on a drift test, and ten reference cycles on transistors.
-     - The loop bench's drift test (under 0.5 ps over the last 20 cycles), and ``test_drift_on_an_exponential_tail`` in ``tests/test_measure.py``. At tt the 1 µs settling run from a 371 ps start error ends with 0.025 ps of drift (closed-loop bench at tt, schematic).
+     - The loop bench's drift test (under 0.5 ps over the last 20 cycles), and ``test_drift_on_an_exponential_tail`` in ``tests/test_measure.py``. At tt the 1 µs settling run from a 369 ps start error ends with 0.10 ps of drift (closed-loop bench at tt, schematic).
    * - DR7
      - The duty budget counted an input offset once. An offset moves both crossings, so the worst of 20 draws reaches about 7%.
      - serious
@@ -56,12 +56,12 @@ The plan was reviewed against the specification before any design work, by revie
      - The bench table summed to 179 CPU-minutes, 230 with fault reruns, about 115 minutes on two cores.
      - serious
      - Runs sized by periods, cold starts ended after lock, the loop bench fitting only its operating band, and faults aimed at short benches.
-     - The loop bench prints the CPU and wall time of each of its runs. At tt it takes 2516 s of CPU and 1128 s of wall time on three processes (closed-loop bench at tt, schematic). The whole CI time is given with each landing.
+     - The loop bench prints the CPU and wall time of each of its runs. At tt it takes 1987 s of CPU and 842 s of wall time on three processes (closed-loop bench at tt, schematic). The whole CI time is given with each landing.
    * - DR10
      - A ripple budget of 10 mV at 4 GHz/V gives -22 dBc.
      - moderate
      - At most 3.1 mV of ripple at fref for -32 dBc.
-     - ref_spur from the loop bench's settling run, with the ``vctrl`` ripple printed beside it (0.026 mV and -71.2 dBc, closed-loop bench at tt, schematic).
+     - ref_spur from the loop bench's settling run, with the ``vctrl`` ripple printed beside it (0.027 mV and -68.8 dBc, closed-loop bench at tt, schematic).
    * - DR11
      - Filter resistor noise is about 1.15 ps at ss_hot with 11 kΩ, past the 3 ps stretch total.
      - moderate
@@ -71,7 +71,7 @@ The plan was reviewed against the specification before any design work, by revie
      - A single degenerated V-to-I gives a current ratio of 4.4 to 12 across the control range, and its local slope at vlo is 0.60 to 0.82 of the chord that the trim measures.
      - serious
      - About 80% of the tail current fixed from ``iref`` plus a linear V-to-I part whose local slope stays within ±5% of the chord, and the model's .ac taken at the local slope.
-     - The loop bench fits f(vctrl) from points dense near the lock voltage. At tt its local slope at the lock voltage is 1.043 of the chord (closed-loop bench at tt, schematic). ``test_curve_recovers_a_known_cubic`` in ``tests/test_loop.py`` checks the fit and its local slope. The ring bench's local Kvco in each band is not built yet.
+     - The loop bench fits f(vctrl) from points dense near the lock voltage. At tt its local slope at the lock voltage is 1.048 of the chord (closed-loop bench at tt, schematic). ``test_curve_recovers_a_known_cubic`` in ``tests/test_loop.py`` checks the fit and its local slope. The ring bench's local Kvco in each band is not built yet.
    * - DR13
      - In a ten-cycle run from a preset, a 1 mV preset error drifts 16 ps in 40 ns, 16% of a 100 ps step.
      - moderate
@@ -81,7 +81,7 @@ The plan was reviewed against the specification before any design work, by revie
      - A ladder of about 10 kΩ source impedance settles a hold step into Cz with τ of 105 to 150 ns, so 74% of the step remains after the 8-cycle wait.
      - moderate
      - A ladder source impedance of 2.5 kΩ or less, and a bias settle long enough for it.
-     - Cold start in the model with the transistor ladder and switches: not built yet.
+     - The hold path is now a hold-only ladder at about 110 Ω (SR5 below), and the hold bench holds a step between any two ladder voltages to 0.5% after the 8-cycle wait at every corner (rows hold_vctrl and hold_vz). Cold start in the model with the transistor ladder and switches: not built yet.
    * - DR15
      - The divider bench cannot read the ring's top frequency from the ring bench, because benches share no results.
      - low
@@ -96,7 +96,7 @@ The plan was reviewed against the specification before any design work, by revie
 Second review
 -------------
 
-A second reading of the plan and the specification found five more cases. Nothing was simulated for them. Each held for the plan as written. The table gives the case, its fix and where it stands in the project.
+A second reading of the plan and the specification found five more cases, by reading alone. Each held for the plan as written. The table gives the case, its fix and where it stands in the project, with what was simulated for it here.
 
 .. list-table::
    :header-rows: 1
@@ -131,4 +131,4 @@ A second reading of the plan and the specification found five more cases. Nothin
      - The trim counts 8 cycles (32 ns) after a hold step, but 2.5 kΩ into Cz of 15 pF is 37.5 ns, and 54 ns at ss_hot. The vlo and vhi counts then read the span about 6% short, which sets the pump about 6% high.
      - moderate
      - Hold the whole hold path, switch included, to 500 Ω at every corner (buffered if needed), and give the model's filter the measured hold resistance.
-     - Still open. At tt the first-cut hold path settles with a time constant of 27 to 33 ns and leaves 32% to 38% of a vlo-to-vhi step on ``vctrl`` after 32 ns (standalone probe of the ladder, hold and filter leaves, schematic). A buffered hold path settled within 0.5% in 26 ns at every corner but leaked up to 8.3 µA into ``vz`` with the hold off and had 35 mV of offset sigma, so it was not adopted (Design failures, "PFD, pump and filter"). Cold start in the model: not built yet (``case.hold_settle``).
+     - Fixed in the hold path. A hold-only ladder of gated dividers drives ``hold_v`` at about 110 Ω, and the Cz gate is 64/96 fins, so a step between any two of vlo, vmid and vhi leaves at most 0.32% on ``vctrl`` and ``vz`` after 32 ns over the five corners, where the first cut left 32% to 38% at tt (standalone probes of the ladder, hold and filter leaves, schematic). The hold bench holds every corner to it (rows hold_vctrl and hold_vz, at most 0.5% after 32 ns), and at tt it leaves 0.014% on ``vctrl`` and 0.017% on ``vz`` (hold bench at tt, seed 11, schematic). A buffered hold path was tried first and rejected for its leakage and offset (Design failures, "PFD, pump and filter"). The model's filter with the measured hold resistance, and the cold start through it, are not built yet.

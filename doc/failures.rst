@@ -73,7 +73,19 @@ Servo loads too small
    lvt 1-fin fold loads squeezed the input pair at the range ends (6.5% to 6.9% mismatch at ss_hot). They were changed to slvt 2-fin loads (0.9% or less).
 
 Buffered hold path leaking and offset
-   A unity-gain buffer onto ``vz`` in place of the hold switches settled a vlo-to-vhi step within 0.5% in 26 ns at every corner, against 32% to 38% left after 32 ns by the switches at tt. With the hold off, its input pair was turned on backwards and leaked up to 8.3 µA into ``vz`` at ff_hot, against 0.33 nA for the switches, and its single output devices gave 35 mV of offset sigma over eight seeds (standalone probes of the filter leaf, schematic). It was not adopted, and the switches stay.
+   A unity-gain buffer onto ``vz`` in place of the hold switches settled a vlo-to-vhi step within 0.5% in 26 ns at every corner, against 32% to 38% left after 32 ns by the switches at tt. With the hold off, its input pair was turned on backwards and leaked up to 8.3 µA into ``vz`` at ff_hot, against 0.33 nA for the switches, and its single output devices gave 35 mV of offset sigma over eight seeds (standalone probes of the filter leaf, schematic). It was not adopted.
+
+Hold path through the main ladder
+   ``hold_v`` came from the 6 kΩ main ladder through 16-fin select gates and 8-fin filter gates, about 2 kΩ into Cz, so 32% to 38% of a step was left after the trim's 32 ns wait. A hold-only ladder of three gated dividers in the main ladder's ratios now drives ``hold_v`` directly at about 110 Ω, switched off by the idle select code, and a 64/96-fin gate feeds Cz. The worst residual at 32 ns is 0.32% (ss_hot), and the ladder burns nothing in lock (standalone probes of the ladder, hold and filter leaves, schematic).
+
+Equal nMOS and pMOS gate into Cz
+   At vhi the nMOS of the Cz gate has about 0.19 V of gate drive at ss_hot, so the pMOS carried the step alone and 64/64 fins left 0.62% to 0.68% after 32 ns. The pMOS went to 96 fins. The nMOS sets the hold-off leakage at 0.2 V and the pMOS at 0.5 V, and both stay within 0.9 nA at ff_hot.
+
+Gating switches in the hold ladder's current
+   The header and footer of each hold divider carry about 1 mA, so their resistance, which rises under load, enters the tap ratio, and sizing from the small-signal resistance put vlo 0.85 mV low and vhi 0.95 mV high at tt. Each switch is sized to 12% of its leg with that rise included, which brings tt within 0.09 mV.
+
+rvt gating switches leaking in lock
+   rvt headers leaked 0.74 µA at ff_hot through the parking gate into the main ``vmid`` (2.1 mV at ``hold_v``). sram-flavour switches cost 15% more resistance and cut this to 0.42 µA and 0.52 mV on ``vmid``.
 
 Dividers and output buffer
 --------------------------
@@ -140,3 +152,6 @@ Pump currents read at DC
 
 Ring slow after a start from given node voltages
    The transistor runs start with ``uic`` from an operating point, because the dividers have none. That start jolts the bias, whose replica loop took about 10 ns to recover, and the ring ran at 3.26 GHz in its first periods against 4.00 GHz once settled, so the release run read 3.87 GHz over its whole record (closed-loop bench at tt, seed 11). The dividers are now released 12 ns after the start, and the ring frequency is read after the release.
+
+Transistor runs started off the predicted edge
+   The divider release was first simulated on the ring, bias and dividers alone, with a diode in place of the pump, to place the transistor runs' reference edges. Those runs start from the operating point of the whole macro, so their first feedback edge came 58 ps, and after the hold path changed 158 ps, from the predicted one, and the step response against the behavioural loop missed by 20.6% of the step (closed-loop bench at tt, seed 11). The release is now the transistor runs' own deck on the whole macro with the pump off, up to their first reference edge.

@@ -155,3 +155,23 @@ def average_power(t, current, vdd, start, stop):
     if power <= 0:
         raise MeasureError(f"mean supply power {power:.4g} W is not positive: check the current's sign")
     return power
+
+
+def residual(t, v, start, check, end):
+    """Share of a step at start still left at check, against the level reached at end."""
+    t, v = _arrays(t, v)
+    if not t[0] <= start < check < end <= t[-1]:
+        raise MeasureError(f"record of {t[0]:.4g} to {t[-1]:.4g} s does not hold {start:.4g}, {check:.4g} and {end:.4g} s")
+    initial, at_check, final = np.interp([start, check, end], t, v)
+    step = final - initial
+    if abs(step) < 1e-3:
+        raise MeasureError(f"a step of {step * 1e3:.3g} mV is too small to measure settling")
+    return float((final - at_check) / step)
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    values = [float(value) for value in values]
+    if not values or not all(np.isfinite(values)):
+        raise MeasureError("no finite values to choose the worst of")
+    return max(values, key=abs)

@@ -127,3 +127,24 @@ def read_table(path):
     if data.shape[0] < 2 or data.shape[1] != len(names):
         raise SimulationError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns for {len(names)} names")
     return {name.lower(): data[:, index] for index, name in enumerate(names)}
+
+
+def buffered(net, source):
+    """An ideal source into a kit buffer through a resistor."""
+    return [
+        f"v{net} {net}_source 0 {source}",
+        f"r{net} {net}_source {net}_input 100",
+        f"x{net}_buffer {net}_input {net} vfix 0 code_buf",
+    ]
+
+
+def code_lines(levels, sources=None):
+    """Static code bits from two kit buffers, and each input with a source from a buffer of its own."""
+    sources = sources or {}
+    lines = buffered("code_high", "dc {vdd}") + buffered("code_low", "dc 0")
+    for net, level in levels.items():
+        if net not in sources:
+            lines.append(f"r{net} {'code_high' if level else 'code_low'} {net} 10")
+    for net, source in sources.items():
+        lines += buffered(net, source)
+    return "\n".join(lines)

@@ -143,3 +143,42 @@ def test_average_power_known_answer_and_sign():
         measure.average_power(t, -current, 0.7, 0.0, 10e-9)
     with pytest.raises(MeasureError):
         measure.average_power(t, current, 0.7, 0.0, 20e-9)
+
+
+def test_residual_of_an_exponential_step_both_directions():
+    t = np.linspace(0, 300e-9, 3001)
+    tau = 10e-9
+    rising = 0.2 + 0.3 * (1 - np.exp(-np.clip(t - 50e-9, 0, None) / tau))
+    falling = 0.5 - 0.3 * (1 - np.exp(-np.clip(t - 50e-9, 0, None) / tau))
+    expected = np.exp(-32e-9 / tau)
+    assert measure.residual(t, rising, 50e-9, 82e-9, 290e-9) == pytest.approx(expected, rel=1e-3)
+    assert measure.residual(t, falling, 50e-9, 82e-9, 290e-9) == pytest.approx(expected, rel=1e-3)
+    assert measure.residual(t, rising, 50e-9, 66e-9, 290e-9) == pytest.approx(np.exp(-1.6), rel=1e-3)
+
+
+def test_residual_sign_shows_an_overshoot():
+    t = np.linspace(0, 100e-9, 1001)
+    v = np.where(t < 10e-9, 0.2, 0.5)
+    v = np.where((t >= 10e-9) & (t < 60e-9), 0.51, v)
+    assert measure.residual(t, v, 5e-9, 40e-9, 90e-9) == pytest.approx(-0.01 / 0.3, rel=1e-6)
+
+
+def test_residual_refuses_a_short_record_or_no_step():
+    t = np.linspace(0, 100e-9, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.residual(t, 0.2 + t * 1e6, 50e-9, 82e-9, 150e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.residual(t, np.full_like(t, 0.35), 10e-9, 42e-9, 90e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.residual(t[:1], t[:1], 0, 1e-9, 2e-9)
+
+
+def test_worst_keeps_the_largest_magnitude_in_either_order():
+    assert measure.worst([0.001, -0.004, 0.002]) == -0.004
+    assert measure.worst([-0.004, 0.001, 0.002]) == -0.004
+    assert measure.worst([0.002, 0.003]) == 0.003
+    assert measure.worst([0.003, 0.002]) == 0.003
+    with pytest.raises(measure.MeasureError):
+        measure.worst([])
+    with pytest.raises(measure.MeasureError):
+        measure.worst([0.1, float("nan")])

@@ -31,8 +31,9 @@ def write(tmp_path, values, log="locked = 1\nspur_dbc = -60.5\n"):
     (tmp_path / "values.csv").write_text(values)
     (tmp_path / "command.log").write_text(log)
     (tmp_path / "README.md").write_text(README)
-    return ["--limits", str(tmp_path / "limits.toml"), "--readme", str(tmp_path / "README.md"),
-            "--log", str(tmp_path / "command.log"), "--run", "test run", str(tmp_path / "values.csv")]
+    return ["--readme", str(tmp_path / "README.md"),
+            "--log", str(tmp_path / "command.log"), "--run", "test run", "--limits", str(tmp_path / "limits.toml"),
+            "--", str(tmp_path / "values.csv")]
 
 
 def test_rows_judged_against_their_limits(tmp_path):
@@ -78,3 +79,12 @@ def test_missing_markers_fail(tmp_path):
     arguments = write(tmp_path, values)
     (tmp_path / "README.md").write_text("# Fagri\n")
     assert results.main(arguments) == 1
+
+
+def test_rows_of_two_runs_are_joined(tmp_path):
+    values = "row,where,value,unit,netlist\nlock_typical,tt,1.0,,schematic\n"
+    arguments = write(tmp_path, values)
+    (tmp_path / "other.csv").write_text("row,where,value,unit,netlist\nref_spur,tt,-50.0,dBc,schematic\n")
+    assert results.main(arguments + [str(tmp_path / "other.csv")]) == 0
+    text = (tmp_path / "README.md").read_text()
+    assert "| lock_typical |" in text and "| ref_spur |" in text

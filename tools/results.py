@@ -117,15 +117,18 @@ def replace_block(text, block):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("values", help="values.csv of a signoff run")
+    parser.add_argument("values", nargs="+", help="values.csv of the signoff runs")
     parser.add_argument("--run", required=True, help="the run that made the figures, as it is named in the table")
     parser.add_argument("--log", help="command.log of the loop bench in that run")
-    parser.add_argument("--limits", default=str(ROOT / "signoff" / "fagri.limits.toml"))
+    parser.add_argument("--limits", nargs="+", default=[str(ROOT / "signoff" / "fagri.limits.toml"),
+                                                        str(ROOT / "signoff" / "fagri.toml")],
+                        help="configuration files whose [[spec]] rows judge the figures")
     parser.add_argument("--readme", default=str(ROOT / "README.md"))
     options = parser.parse_args(argv)
     try:
-        specs = {spec["name"]: spec for spec in tomllib.loads(Path(options.limits).read_text())["spec"]}
-        rows = read_values(options.values)
+        specs = {spec["name"]: spec for path in options.limits
+                 for spec in tomllib.loads(Path(path).read_text()).get("spec", [])}
+        rows = [row for path in options.values for row in read_values(path)]
         figures = read_figures(options.log) if options.log else {}
         readme = Path(options.readme)
         readme.write_text(replace_block(readme.read_text(), table(rows, specs, figures, options.run)))
