@@ -12,7 +12,10 @@ vfixture vfix 0 {vdd}
 * hold and select codes through kit buffers
 ${codes}
 
-.options method=trap rshunt=1e9 abstol=1e-10
+* The kit cells' charges lie far below the default chgtol of 10 fC, so their
+* edges have no truncation control, and at -40 C a step that lands inside one
+* fails to converge. chgtol is lowered to bring them under control.
+.options method=trap rshunt=1e9 abstol=1e-10 chgtol=1e-17
 .tran ${step} ${stop} 0 ${maxstep}
 
 .control

@@ -16,7 +16,10 @@ ${codes}
 * operating point that ngspice finds.
 ${initial}
 
-.options method=trap rshunt=1e9 abstol=1e-10 klu
+* The kit cells' charges lie far below the default chgtol of 10 fC, so their
+* edges have no truncation control, and at -40 C a step that lands inside one
+* fails to converge. chgtol is lowered to bring them under control.
+.options method=trap rshunt=1e9 abstol=1e-10 chgtol=1e-17 klu
 .tran ${step} ${stop} 0 ${maxstep} uic
 
 .control

@@ -155,3 +155,6 @@ Ring slow after a start from given node voltages
 
 Transistor runs started off the predicted edge
    The divider release was first simulated on the ring, bias and dividers alone, with a diode in place of the pump, to place the transistor runs' reference edges. Those runs start from the operating point of the whole macro, so their first feedback edge came 58 ps, and after the hold path changed 158 ps, from the predicted one, and the step response against the behavioural loop missed by 20.6% of the step (closed-loop bench at tt, seed 11). The release is now the transistor runs' own deck on the whole macro with the pump off, up to their first reference edge.
+
+Transient failing at -40 °C on kit-cell edges
+   At ss_cold and ff_cold the hold bench and the transistor run stopped with "timestep too small" just after a kit buffer or flop switched (CI run of the whole sign-off), because the kit cells' charges lie far below ngspice's default chgtol of 10 fC and their edges had no truncation control. The transistor, pump and hold decks now set chgtol to 1e-17 C, as the settling deck already did, and the hold deck then ran at both cold corners.
