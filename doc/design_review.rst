@@ -36,7 +36,7 @@ The plan was reviewed against the specification before any design work, by revie
      - At ss, 4 GHz locks near vdd - 0.15 V, where pump mismatch of up to 30% over an overlap of 40 to 60 ps gives 23 to 24 ps of static phase error.
      - serious
      - A current-steering pump whose replica branch and amplifier match UP to DN over the control range, with mirrors of unit devices and the overlap budgeted from slow-corner flop delays.
-     - static_phase from the loop bench's settling run with one fixed mismatch draw, at every corner. The replica branch of the first cut could not match UP to DN, because every unit draws its own offset, so the pump matches them by a servo that holds the idle dump node, fed by both arrays, at ``vctrl`` with zero net current (Design failures, "PFD, pump and filter"). The pump bench over 20 draws is not built yet.
+     - static_phase from the loop bench's settling run with one fixed mismatch draw, at every corner: 3.0 to 8.1 ps over the five corners (CI run of the whole sign-off). The replica branch of the first cut could not match UP to DN, because every unit draws its own offset, so the pump matches them by a servo that holds the idle dump node, fed by both arrays, at ``vctrl`` with zero net current (Design failures, "PFD, pump and filter"). The pump bench over 20 draws is not built yet.
    * - DR6
      - A 200 ns settling run ends with 14 to 17 ps of a 400 ps start error left, and an all-transistor run to 0.5 ps would take 1.5 to 2 hours.
      - serious
@@ -56,12 +56,12 @@ The plan was reviewed against the specification before any design work, by revie
      - The bench table summed to 179 CPU-minutes, 230 with fault reruns, about 115 minutes on two cores.
      - serious
      - Runs sized by periods, cold starts ended after lock, the loop bench fitting only its operating band, and faults aimed at short benches.
-     - The loop bench prints the CPU and wall time of each of its runs. At tt it takes 1987 s of CPU and 842 s of wall time on three processes (closed-loop bench at tt, schematic). The whole CI time is given with each landing.
+     - The loop bench prints the CPU and wall time of each of its runs. In CI, beside the other corners on eight cores, it takes 4257 s of CPU and 2594 s of wall time at tt, and the whole CI takes 3044 s, past the 30-minute aim, because each transistor run takes about 1230 s of CPU with chgtol lowered (CI run of the whole sign-off, schematic).
    * - DR10
      - A ripple budget of 10 mV at 4 GHz/V gives -22 dBc.
      - moderate
      - At most 3.1 mV of ripple at fref for -32 dBc.
-     - ref_spur from the loop bench's settling run, with the ``vctrl`` ripple printed beside it (0.027 mV and -68.8 dBc, closed-loop bench at tt, schematic).
+     - ref_spur from the loop bench's settling run, with the ``vctrl`` ripple printed beside it (-65.8 to -73.7 dBc over the five corners, CI run of the whole sign-off, schematic).
    * - DR11
      - Filter resistor noise is about 1.15 ps at ss_hot with 11 kΩ, past the 3 ps stretch total.
      - moderate
@@ -131,4 +131,4 @@ A second reading of the plan and the specification found five more cases, by rea
      - The trim counts 8 cycles (32 ns) after a hold step, but 2.5 kΩ into Cz of 15 pF is 37.5 ns, and 54 ns at ss_hot. The vlo and vhi counts then read the span about 6% short, which sets the pump about 6% high.
      - moderate
      - Hold the whole hold path, switch included, to 500 Ω at every corner (buffered if needed), and give the model's filter the measured hold resistance.
-     - Fixed in the hold path. A hold-only ladder of gated dividers drives ``hold_v`` at about 110 Ω, and the Cz gate is 64/96 fins, so a step between any two of vlo, vmid and vhi leaves at most 0.32% on ``vctrl`` and ``vz`` after 32 ns over the five corners, where the first cut left 32% to 38% at tt (standalone probes of the ladder, hold and filter leaves, schematic). The hold bench holds every corner to it (rows hold_vctrl and hold_vz, at most 0.5% after 32 ns), and at tt it leaves 0.014% on ``vctrl`` and 0.017% on ``vz`` (hold bench at tt, seed 11, schematic). A buffered hold path was tried first and rejected for its leakage and offset (Design failures, "PFD, pump and filter"). The model's filter with the measured hold resistance, and the cold start through it, are not built yet.
+     - Fixed in the hold path. A hold-only ladder of gated dividers drives ``hold_v`` at about 110 Ω, and the Cz gate is 64/96 fins, so a step between any two of vlo, vmid and vhi leaves at most 0.32% on ``vctrl`` and ``vz`` after 32 ns over the five corners, where the first cut left 32% to 38% at tt (standalone probes of the ladder, hold and filter leaves, schematic). The hold bench holds every corner to it (rows hold_vctrl and hold_vz, at most 0.5% after 32 ns), and it leaves at most 0.45% on ``vz`` at ss_hot and 0.017% at tt (CI run of the whole sign-off, seed 11, schematic), so the slow hot corner has little margin. A buffered hold path was tried first and rejected for its leakage and offset (Design failures, "PFD, pump and filter"). The model's filter with the measured hold resistance, and the cold start through it, are not built yet.
