@@ -242,9 +242,9 @@ class Bench:
     def kick(self):
         return {"xpll.ring_p0": self.vdd - MIDDLE + KICK, "xpll.ring_n0": self.vdd - MIDDLE - KICK}
 
-    def ring_op(self, name, vctrl, prints, labels, sources=None):
+    def ring_op(self, name, vctrl, prints, labels):
         path = self.deck(name, "loop_ring_op.spice", f"Loop operating point of ring and bias at {vctrl:.4f} V",
-                         variant=self.variants["fit"], macro="fagri_fit", codes=code_lines(self.codes(), sources),
+                         variant=self.variants["fit"], macro="fagri_fit", codes=code_lines(self.codes()),
                          vctrl=f"{vctrl:.6g}", prints=prints, probes=self.probe_lines(labels))
         return self.submit(name, path)
 
