@@ -1,5 +1,6 @@
 """Results table tests"""
 
+import json
 import sys
 from pathlib import Path
 
@@ -24,34 +25,54 @@ unit = "dBc"
 about = "Reference spur"
 """
 README = f"# Fagri\n\n{results.BEGIN}\nold\n{results.END}\n\n## Use\n"
+VALUES = "row,where,value,unit,netlist\nlock_typical,tt,1.0,,schematic\nref_spur,tt,-61.2,dBc,schematic\n" \
+         "ref_spur,ss_hot,-20.0,dBc,schematic\n"
 
 
-def write(tmp_path, values, log="locked = 1\nspur_dbc = -60.5\n"):
+def write(tmp_path, values=VALUES, report=None, log="locked = 1\nspur_dbc = -61.2\n"):
     (tmp_path / "limits.toml").write_text(LIMITS)
     (tmp_path / "values.csv").write_text(values)
     (tmp_path / "command.log").write_text(log)
     (tmp_path / "README.md").write_text(README)
-    return ["--readme", str(tmp_path / "README.md"),
-            "--log", str(tmp_path / "command.log"), "--run", "test run", "--limits", str(tmp_path / "limits.toml"),
-            "--", str(tmp_path / "values.csv")]
+    (tmp_path / "report.json").write_text(report if report is not None else (CASES / "results_report.json").read_text())
+    return ["--readme", str(tmp_path / "README.md"), "--report", str(tmp_path / "report.json"),
+            "--log", f"loop={tmp_path / 'command.log'}", "--run", "test run", "--limits", str(tmp_path / "limits.toml"),
+            "--values", str(tmp_path / "values.csv")]
 
 
-def test_rows_judged_against_their_limits(tmp_path):
-    values = "row,where,value,unit,netlist\nlock_typical,tt,1.0,,schematic\nref_spur,tt,-20.0,dBc,schematic\n"
-    assert results.main(write(tmp_path, values)) == 0
+def line_of(text, start):
+    return next(line for line in text.splitlines() if line.startswith(start))
+
+
+def test_status_comes_from_the_report(tmp_path):
+    assert results.main(write(tmp_path)) == 0
     text = (tmp_path / "README.md").read_text()
-    assert "old" not in text and text.endswith("## Use\n")
-    lock = next(line for line in text.splitlines() if line.startswith("| lock_typical | Closed loop locks"))
-    spur = next(line for line in text.splitlines() if line.startswith("| ref_spur | Reference spur |"))
-    assert lock.endswith("| yes |") and "≥ 1" in lock
-    assert spur.endswith("| no |") and "≤ -32 dBc" in spur
-    assert "| Reference spur from the settling run's ripple | -60.5 | dBc |" in text
-    assert "Run: test run." in text
+    assert "\nold\n" not in text and text.endswith("## Use\n")
+    lock = line_of(text, "| lock_typical | Closed loop locks")
+    spur = line_of(text, "| ref_spur | Reference spur |")
+    assert "| ≥ 1 | pass | 1 (at least 1) at tt |" in lock
+    assert "| ≤ -32 dBc | open | -20 dBc (at most -32) at ss_hot" in spur
+    assert "signoff's verdict: OPEN" in text and "Run: test run." in text
+
+
+def test_the_report_status_is_not_judged_again(tmp_path):
+    report = json.loads((CASES / "results_report.json").read_text())
+    report["checks"]["spec"]["items"][1]["status"] = "pass"
+    assert results.main(write(tmp_path, report=json.dumps(report))) == 0
+    spur = line_of((tmp_path / "README.md").read_text(), "| ref_spur | Reference spur |")
+    assert "| pass |" in spur
+
+
+def test_figures_by_corner(tmp_path):
+    assert results.main(write(tmp_path)) == 0
+    text = (tmp_path / "README.md").read_text()
+    assert "| Row | tt | ss_hot | ss_cold | ff_cold | ff_hot |" in text
+    assert "| ref_spur | -61.2 | -20 |  |  |  |" in text
+    assert "| Reference spur, estimated from the vctrl ripple | -61.2 | dBc | loop bench, settling run" in text
 
 
 def test_the_table_is_replaced_not_added(tmp_path):
-    values = (CASES / "results_values.csv").read_text()
-    arguments = write(tmp_path, values)
+    arguments = write(tmp_path)
     assert results.main(arguments) == 0
     first = (tmp_path / "README.md").read_text()
     assert results.main(arguments) == 0
@@ -64,27 +85,29 @@ def test_the_table_is_replaced_not_added(tmp_path):
     "row,where,value,unit,netlist\nlock_typical,tt,high,,schematic\n",
     "row,where,value,unit,netlist\n",
     "row,where,value,unit,netlist\nnot_a_row,tt,1.0,,schematic\n",
+    "row,where,value,unit,netlist\nref_spur,nokit,1.0,,schematic\n",
 ])
 def test_garbled_values_fail(tmp_path, values):
-    assert results.main(write(tmp_path, values)) == 1
+    assert results.main(write(tmp_path, values=values)) == 1
 
 
-def test_log_without_verdict_fails(tmp_path):
-    values = "row,where,value,unit,netlist\nlock_typical,tt,1.0,,schematic\n"
-    assert results.main(write(tmp_path, values, log="spur_dbc = -60\n")) == 1
+@pytest.mark.parametrize("report", [
+    "",
+    "{not json",
+    '{"verdict": "PASS", "checks": {}}',
+    '{"verdict": "PASS", "checks": {"spec": {"items": []}}}',
+    '{"verdict": "PASS", "checks": {"spec": {"items": [{"name": "ref_spur", "status": "pass"}]}}}',
+    '{"verdict": "PASS", "checks": {"spec": {"items": [{"name": "other", "status": "pass", "text": "1"}]}}}',
+])
+def test_garbled_report_fails(tmp_path, report):
+    assert results.main(write(tmp_path, report=report)) == 1
+
+
+def test_log_without_figures_fails(tmp_path):
+    assert results.main(write(tmp_path, log="loop: nothing printed\n")) == 1
 
 
 def test_missing_markers_fail(tmp_path):
-    values = "row,where,value,unit,netlist\nlock_typical,tt,1.0,,schematic\n"
-    arguments = write(tmp_path, values)
+    arguments = write(tmp_path)
     (tmp_path / "README.md").write_text("# Fagri\n")
     assert results.main(arguments) == 1
-
-
-def test_rows_of_two_runs_are_joined(tmp_path):
-    values = "row,where,value,unit,netlist\nlock_typical,tt,1.0,,schematic\n"
-    arguments = write(tmp_path, values)
-    (tmp_path / "other.csv").write_text("row,where,value,unit,netlist\nref_spur,tt,-50.0,dBc,schematic\n")
-    assert results.main(arguments + [str(tmp_path / "other.csv")]) == 0
-    text = (tmp_path / "README.md").read_text()
-    assert "| lock_typical |" in text and "| ref_spur |" in text
