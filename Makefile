@@ -6,8 +6,9 @@ XSCHEM_FLAGS := -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set t
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 OSDI := $(patsubst model/%.va,build/osdi/%.osdi,$(wildcard model/*.va))
+LOGIC_RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlist osdi lock check test signoff clean
+.PHONY: all netlist osdi logic lock check test signoff clean
 .PRECIOUS: build/xschem/%.spice
 
 all: netlist osdi
@@ -30,6 +31,19 @@ build/netlist/%.spice: build/xschem/%.spice tools/netlist.py
 build/osdi/%.osdi: model/%.va
 	@mkdir -p build/osdi
 	openvaf $< -o $@
+
+logic: build/logic/fagri_logic.so
+
+# Verilator model of the control logic for d_cosim. vlnggen takes its library
+# name from a .v source, so with .sv sources it writes a bare .so and the rule
+# renames it.
+build/logic/fagri_logic.so: $(LOGIC_RTL)
+	rm -rf build/logic && mkdir -p build/logic
+	cd build/logic && ngspice vlnggen -- -Wall --top-module fagri_logic_cosim $(abspath $(LOGIC_RTL)) > vlnggen.log 2>&1 \
+		|| { cat vlnggen.log; exit 1; }
+	@if grep -q -e '-march=native' build/logic/vlnggen.log; then echo "logic: -march=native in the build"; exit 1; fi
+	@test -f build/logic/.so || { cat build/logic/vlnggen.log; echo "logic: vlnggen made no library"; exit 1; }
+	mv build/logic/.so $@
 
 # closed loop at the typical corner
 lock: all
