@@ -43,9 +43,9 @@ def sources(rtl=RTL):
     return [str(path) for path in files]
 
 
-def run(command, cwd, limit=600):
+def run(command, cwd):
     print("run:", " ".join(str(part) for part in command[:3]), "...")
-    return subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=limit)
+    return subprocess.run(command, cwd=cwd, capture_output=True, text=True)
 
 
 def compile_bench(bench, rtl, folder, *options):

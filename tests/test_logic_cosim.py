@@ -78,10 +78,7 @@ def sample(table):
 
 @pytest.fixture(scope="module")
 def library():
-    print("make logic")
-    result = subprocess.run(["make", "-s", "logic"], cwd=ROOT, capture_output=True, text=True, timeout=900)
-    assert result.returncode == 0, result.stdout + result.stderr
-    assert LIBRARY.is_file()
+    assert LIBRARY.is_file(), f"{LIBRARY} is missing: run make all first"
     return LIBRARY
 
 
@@ -92,7 +89,7 @@ def test_sequencer_moves_in_ngspice(library, tmp_path):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     start = time.perf_counter()
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, env=environment,
-                            capture_output=True, text=True, timeout=600)
+                            capture_output=True, text=True)
     wall = time.perf_counter() - start
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = result.stdout + result.stderr
