@@ -1,0 +1,847 @@
+"""Ring oscillator runs in the macro's own context"""
+
+import os
+import re
+import resource
+import time
+from concurrent.futures import FIRST_COMPLETED, wait
+from pathlib import Path
+from string import Template
+
+import numpy as np
+
+from fagri import measure
+from fagri.loop import Netlist, bits, increasing, level_pwl
+from fagri.measure import MeasureError
+from fagri.spice import ROOT, SPICE_DIR, SimulationError, code_lines, read_table, run, write_deck
+
+BENCHES = ROOT / "benches"
+LEVELS = ("bias.spice", "ring.spice", "divider.spice", "fagri.spice")
+PORTS = ("ref n0 n1 n2 n3 n4 pdiv0 pdiv1 band0 band1 band2 band3 icp0 icp1 icp2 icp3\n"
+         "+ pump_en hold sel_lo sel_hi div_rst en clk_out fb up dn wide vctrl vdda 0 upb dnb")
+TOP_NETS = PORTS.replace("+", " ").split()
+CORNERS = 5
+BANDS = 16
+RATIO = 16
+
+# The ring, its bias and the pump reference run whole, and both d2s see the
+# stages that load them: the feedback divider's control and first 2/3 cell,
+# counting, and the post-divider's first halving stage and select. The rest of
+# each divider, the PFD, hold mux, filter and output driver are padded to
+# their draws, so that every kept block draws the same offsets as in the
+# whole macro. The padded divider cells change the ring's frequency by about
+# 10 ppm (standalone probe, tt), within the window noise.
+KEEP = ("xbias", "xring", "xcp", "xd2s_divider", "xd2s_output", "xfbdiv", "xpostdiv")
+DIVIDER_INPUTS = {"xfbdiv": ("fbdiv", ("xcontrol", "xcell0")), "xpostdiv": ("postdiv", ("xhalf", "xselect"))}
+OP_KEEP = ("xbias", "xring", "xcp", "xd2s_divider", "xd2s_output")
+BIAS_BLOCKS = ("xbias", "xcp")
+PROBES = {"ring": "xring", "bias": "xbias", "pump": "xcp"}
+
+# run lengths
+PERIODS = 10
+MIN_PERIODS = 8
+RUNS = 3
+START_SKIP = 12e-9
+BAND_SKIP = 0.3e-9
+CONTROL_SKIP = 5e-9
+
+# Time step: 50 steps a period, never above 10 ps, because with steps of 11 ps
+# and more the ladder tap feeding the swing target fails to converge in trap
+# (timestep too small at the ladder tap, standalone probe). A step 0.8 to 1.0
+# of that is accepted, and any other is measured again.
+STEPS = 50
+MAX_STEP = 10e-12
+STEP_RANGE = (0.8, 1.0)
+COLD_STEP = 2.5e-12
+
+# Frequency guesses: a band step is at most 15% by design, and the frequency
+# moves by about 1.33 of itself per volt of control.
+BAND_STEP = 1.2
+
+# each band code is held this long in the decoder's own run
+DECODE_DWELL = 200e-12
+
+# cold runs: about the bank's design table at tt
+COLD_GUESS = 1.0e9
+COLD_RATIO = 1.13
+DESIGN_GAIN = 1.33
+
+KICK = 0.01
+MIDDLE = 0.15
+STATE_LINE = re.compile(r"^v\((\S+)\)\[last\] = (\S+)$")
+OP_LINE = re.compile(r"^v\((\S+)\) = (\S+)$")
+NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
+
+
+def pool_size(corners=CORNERS, cpus=None):
+    """Worker processes for one corner when signoff runs the corners side by side."""
+    cpus = len(os.sched_getaffinity(0)) if cpus is None else cpus
+    return max(1, cpus // max(1, corners))
+
+
+def ideal_step(frequency):
+    """Largest time step for a frequency run at this oscillator frequency."""
+    if not frequency > 0:
+        raise MeasureError(f"no time step for a frequency of {frequency} Hz")
+    return min(MAX_STEP, 1.0 / (STEPS * frequency))
+
+
+def control_key(vctrl):
+    return round(float(vctrl), 4)
+
+
+# measurements
+
+
+def ring_frequency(t, positive, negative, start, min_periods=MIN_PERIODS):
+    """Frequency and whole periods of the differential ring output after start."""
+    signal = np.asarray(positive, dtype=float) - np.asarray(negative, dtype=float)
+    edges = measure.crossings(t, signal, 0.0, "rise")
+    edges = edges[edges >= start]
+    frequency = measure.frequency(t, signal, 0.0, start=start, min_periods=min_periods)
+    return float(frequency), int(edges.size - 1)
+
+
+def parse_state(text, names):
+    """Node voltages printed at the end of a run, one 'v(node)[last] = value' line each."""
+    state = {}
+    for line in text.splitlines():
+        match = STATE_LINE.match(line.strip())
+        if not match:
+            continue
+        if not NUMBER.match(match.group(2)):
+            raise MeasureError(f"garbled node voltage: {line.strip()}")
+        state[match.group(1).lower()] = float(match.group(2))
+    missing = sorted(set(names) - set(state))
+    if missing:
+        raise MeasureError(f"{len(missing)} node voltages missing from the end state, first {missing[0]}")
+    return {name: state[name] for name in names}
+
+
+def parse_points(text, names):
+    """Node voltages printed after an operating point, 'v(node) = value' lines."""
+    values = {}
+    for line in text.splitlines():
+        match = OP_LINE.match(line.strip())
+        if match and NUMBER.match(match.group(2)):
+            values[match.group(1).lower()] = float(match.group(2))
+    missing = sorted(set(names) - set(values))
+    if missing:
+        raise MeasureError(f"{len(missing)} node voltages missing from the operating point, first {missing[0]}")
+    return {name: values[name] for name in names}
+
+
+def overlap_pct(low, high):
+    """Least overlap of adjacent bands as a share of the narrower band's range, in %.
+
+    low and high map each band code to its frequency at vlo and at vhi. A gap
+    between two bands gives a negative overlap.
+    """
+    codes = sorted(low)
+    if sorted(high) != codes or len(codes) < 2:
+        raise MeasureError("overlap needs the same two or more bands at both ends of the control range")
+    if codes != list(range(codes[0], codes[0] + len(codes))):
+        raise MeasureError(f"band codes {codes} are not consecutive")
+    shares = []
+    for lower, upper in zip(codes[:-1], codes[1:]):
+        spans = []
+        for code in (lower, upper):
+            if not np.isfinite(low[code]) or not np.isfinite(high[code]) or not high[code] > low[code]:
+                raise MeasureError(f"band {code} runs {low[code]:.4g} Hz at vlo and {high[code]:.4g} Hz at vhi")
+            spans.append(high[code] - low[code])
+        shared = min(high[lower], high[upper]) - max(low[lower], low[upper])
+        shares.append(100.0 * shared / min(spans))
+    return float(min(shares)), codes[int(np.argmin(shares))]
+
+
+def largest_step_pct(frequencies):
+    """Largest frequency step between adjacent band codes at one control voltage, in %."""
+    codes = sorted(frequencies)
+    if len(codes) < 2 or codes != list(range(codes[0], codes[0] + len(codes))):
+        raise MeasureError(f"band steps need two or more consecutive codes, not {codes}")
+    values = np.array([frequencies[code] for code in codes], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise MeasureError("band frequencies that are not finite and positive")
+    steps = 100.0 * (values[1:] / values[:-1] - 1.0)
+    index = int(np.argmax(np.abs(steps)))
+    return float(steps[index]), codes[index]
+
+
+def reach_pct(low, middle, high):
+    """Tuning reach below and above vmid, in % of the frequency at vmid."""
+    if not (0 < low < middle < high):
+        raise MeasureError(f"frequencies {low:.4g}, {middle:.4g}, {high:.4g} Hz do not rise with the control voltage")
+    return 100.0 * (low / middle - 1.0), 100.0 * (high / middle - 1.0)
+
+
+def slope_over_chord(volts, freqs, low, high, points=401):
+    """Local slope over the vlo-to-vhi chord: the value farthest from 1 and where it lies.
+
+    The slope comes from a polynomial through the measured points, of degree
+    3 with five or more points and 2 with three or four.
+    """
+    volts = np.asarray(volts, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    if volts.shape != freqs.shape or volts.ndim != 1:
+        raise MeasureError("voltages and frequencies differ in shape")
+    if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(freqs))):
+        raise MeasureError("tuning points that are not finite")
+    distinct = np.unique(np.round(volts, 6)).size
+    if distinct < 3:
+        raise MeasureError(f"{distinct} distinct tuning points, 3 needed for a local slope")
+    if not (low < high and volts.min() <= low + 1e-9 and volts.max() >= high - 1e-9):
+        raise MeasureError(f"points from {volts.min():.4g} to {volts.max():.4g} V do not span {low:.4g} to {high:.4g} V")
+    order = np.argsort(volts)
+    if np.any(np.diff(freqs[order]) <= 0):
+        raise MeasureError("frequency does not rise with control voltage")
+    degree = 3 if distinct >= 5 else 2
+    center = 0.5 * (low + high)
+    coefficients = np.polyfit(volts - center, freqs, degree)
+    grid = np.linspace(low, high, points)
+    slope = np.polyval(np.polyder(coefficients), grid - center)
+    chord = (np.polyval(coefficients, high - center) - np.polyval(coefficients, low - center)) / (high - low)
+    ratio = slope / chord
+    index = int(np.argmax(np.abs(ratio - 1.0)))
+    return float(ratio[index]), float(grid[index])
+
+
+# runs
+
+
+def ngspice(deck, expect):
+    """Run one deck in a worker process: its values, log, CPU and wall seconds, and any failure."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    start = time.monotonic()
+    values, failure = None, None
+    try:
+        values = run(deck, expect=expect)
+    except SimulationError as error:
+        failure = str(error)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return values, cpu, time.monotonic() - start, failure
+
+
+def template(name):
+    path = BENCHES / name
+    if not path.is_file():
+        raise SimulationError(f"missing {path}")
+    return Template(path.read_text())
+
+
+class Point:
+    """One frequency run: where it starts, how long it runs and what it found."""
+
+    def __init__(self, band, vctrl, start, parent=None, low=None, high=None, skip=BAND_SKIP):
+        self.band = int(band)
+        self.vctrl = float(vctrl)
+        self.start = start
+        self.parent = parent
+        self.low = low
+        self.high = high
+        self.skip = skip
+        self.attempt = 0
+        self.frequency = None
+        self.state = None
+        self.record = None
+        self.pending = True
+        self.retry = None
+        self.step_scale = 1.0
+        self.missing = 0
+        self.maxstep = None
+        self.stop = None
+
+    @property
+    def key(self):
+        return self.band, control_key(self.vctrl)
+
+
+class Ring:
+    """The macro's ring at one corner and one mismatch draw.
+
+    Every run instantiates the macro first, so that the padded variants and
+    the whole macro draw the same offsets from the seed, and each deck prints
+    the draw of one ring, bias and pump device to prove it.
+    """
+
+    def __init__(self, corner, pool, seed, mismatch=True, label="ring", start_skip=START_SKIP):
+        self.corner = corner
+        self.pool = pool
+        self.seed = int(seed)
+        self.mismatch = bool(mismatch)
+        self.label = label
+        self.start_skip = float(start_skip)
+        self.vdd = corner.vdd
+        self.workdir = Path(corner.workdir)
+        self.runs = []
+        self.draws = {}
+        self.states = {}
+        self.frequencies_found = {}
+        self.counter = 0
+        self.cold_step = COLD_STEP
+        self.step_range = STEP_RANGE
+        self._ladder = None
+        self._decoder_table = None
+
+        leaves = corner.netlist.read_text()
+        levels = [(SPICE_DIR / name).read_text() for name in LEVELS]
+        self.netlist = Netlist(leaves, levels)
+        text, op_text = self.variants()
+        self.variant = self.workdir / f"{label}_macro.spice"
+        self.variant.write_text(text)
+        self.op_variant = self.workdir / f"{label}_macro_op.spice"
+        self.op_variant.write_text(op_text)
+        flat = Netlist(leaves, levels + [text, op_text])
+        self.classify(flat)
+        self.probes = {name: self.netlist.first_device(self.netlist.instance_subckt("fagri", block), f"xpll.{block}")
+                       for name, block in PROBES.items()}
+
+    # netlists
+
+    def variants(self):
+        """The transient variant with the divider input stages, and the operating-point variant without dividers."""
+        parts = []
+        for block, (subckt, keep) in DIVIDER_INPUTS.items():
+            parts.append(self.netlist.variant(subckt, f"{subckt}_input", keep))
+        macro = self.netlist.variant("fagri", "fagri_ring", KEEP, ports=("upb", "dnb"))
+        lines = []
+        for line in macro.splitlines():
+            words = line.split()
+            if words and words[0].lower() in DIVIDER_INPUTS:
+                subckt = DIVIDER_INPUTS[words[0].lower()][0]
+                if words[-1].lower() != subckt:
+                    raise MeasureError(f"{words[0]} in the macro is not an instance of {subckt}")
+                line = " ".join(words[:-1] + [f"{subckt}_input"])
+            lines.append(line)
+        parts.append("\n".join(lines))
+        op_macro = self.netlist.variant("fagri", "fagri_ring_op", OP_KEEP, ports=("upb", "dnb"))
+        return unique_padding("\n".join(parts)), unique_padding(op_macro)
+
+    def classify(self, flat):
+        """Sort the nets of the variant: what a start state holds, and which belong to bias, dividers and band code."""
+        entry = flat.definition("fagri_ring")
+        if len(entry["ports"]) != len(TOP_NETS):
+            raise MeasureError(f"fagri_ring has {len(entry['ports'])} ports, the decks connect {len(TOP_NETS)}")
+        mapping = {port: net for port, net in zip(entry["ports"], TOP_NETS)}
+        inputs = set(TOP_NETS) - {"fb", "clk_out", "wide"}
+        self.elements = list(flat.elements("fagri_ring", "xpll", mapping))
+        drivers = {}
+        nets = set()
+        for name, letter, nodes in self.elements:
+            nets.update(nodes)
+            if letter == "n":
+                path = name.split(".", 1)[1].rsplit(".", 1)[0]
+                for net in (nodes[0], nodes[2]):
+                    drivers.setdefault(net, set()).add(path)
+        self.nets = sorted(net for net in nets if net not in inputs and net not in ("0", "vdda") and "#" not in net)
+
+        def inside(path, blocks):
+            return any(path == f"xpll.{block}" or path.startswith(f"xpll.{block}.") for block in blocks)
+
+        self.bias_nets = {net for net in self.nets
+                          if inside(net, BIAS_BLOCKS) or any(inside(path, BIAS_BLOCKS) for path in drivers.get(net, ()))}
+        self.divider_nets = {net for net in self.nets if drivers.get(net)
+                             and all(inside(path, DIVIDER_INPUTS) for path in drivers[net])}
+
+        # band decoder, its outputs and the switches they drive
+        ring = self.netlist.instance_subckt("fagri", "xring")
+        decoder = [line.split()[0].lower() for line in self.netlist.definition(ring)["lines"]
+                   if line.split()[0].lower().startswith("x")
+                   and self.netlist.instance(line.split())[1] == "band_decode"]
+        if len(decoder) != 1:
+            raise MeasureError(f"the ring holds {len(decoder)} band decoders, 1 expected")
+        prefix = f"xpll.xring.{decoder[0]}"
+        self.decoder_nets = {net for net in self.nets if net.startswith(prefix + ".")}
+        line = next(line.split() for line in self.netlist.definition(ring)["lines"]
+                    if line.split()[0].lower() == decoder[0])
+        self.decoder_line = self.netlist.instance(line)
+        outputs = set()
+        for name, letter, nodes in self.elements:
+            if letter == "n" and name.startswith(f"n.{prefix}."):
+                outputs.update(net for net in (nodes[0], nodes[2]) if not net.startswith(prefix + ".") and net in self.nets)
+        if not outputs:
+            raise MeasureError("the band decoder drives no net")
+        self.decoder_outputs = sorted(outputs)
+        self.switches = {}
+        for name, letter, nodes in self.elements:
+            if letter == "n" and nodes[1] in outputs and not name.startswith(f"n.{prefix}."):
+                bank = name.rsplit(".", 1)[0]
+                self.switches.setdefault(bank, []).append((nodes[1], nodes[0], nodes[2]))
+        if not self.switches:
+            raise MeasureError("no device has its gate on a band decoder output")
+
+    # decks
+
+    def codes(self, band, sources=None, **levels):
+        values = {f"n{i}": bit for i, bit in enumerate(bits(RATIO, 5))}
+        values.update({f"band{i}": bit for i, bit in enumerate(bits(band, 4))})
+        values.update({f"icp{i}": bit for i, bit in enumerate(bits(8, 4))})
+        values.update(pdiv0=0, pdiv1=0, hold=0, sel_lo=0, sel_hi=0, en=1, pump_en=0, div_rst=0, ref=0,
+                      up=0, upb=1, dn=0, dnb=1)
+        values.update(levels)
+        return code_lines(values, sources)
+
+    def probe_lines(self):
+        lines = []
+        for name, device in self.probes.items():
+            lines += [f"let draw_{name} = @{device}[delvtrand]", f"print draw_{name}"]
+        return "\n".join(lines)
+
+    def check_draws(self, deck, values):
+        """Every deck must give the probed devices the same mismatch draws."""
+        for name in self.probes:
+            value = values.get(f"draw_{name}")
+            if value is None:
+                raise MeasureError(f"{deck} printed no mismatch draw for the {name}")
+            first = self.draws.setdefault(name, (deck, value))
+            if value != first[1]:
+                raise MeasureError(f"a {name} device draws {value:.6g} V in {deck} but {first[1]:.6g} V in {first[0]},"
+                                   " so the decks are not the same silicon")
+
+    def name(self, stem):
+        self.counter += 1
+        return f"{self.label}_{self.counter:03d}_{stem}"
+
+    def write(self, name, template_name, title, **substitutions):
+        body = template(template_name).safe_substitute(**substitutions)
+        path = self.workdir / f"{name}.cir"
+        write_deck(path, self.corner, body, title, seed=self.seed, includes=LEVELS, mismatch=self.mismatch)
+        return path
+
+    def submit(self, path, expect=("finished",)):
+        return self.pool.submit(ngspice, str(path), tuple(expect))
+
+    def finish(self, path, future, kind, **details):
+        values, cpu, wall, failure = future.result()
+        record = {"name": path.stem, "kind": kind, "cpu": cpu, "wall": wall, "points": 0}
+        record.update(details)
+        self.runs.append(record)
+        if failure:
+            raise SimulationError(failure)
+        self.check_draws(path.stem, values)
+        return values, record
+
+    # operating point
+
+    def operating_point(self, vctrl, names):
+        """Node voltages at an operating point of the macro without its dividers."""
+        name = self.name(f"op_{round(vctrl * 1e4):04d}")
+        path = self.write(name, "ring_op.spice", f"Ring operating point at {vctrl:.4f} V",
+                          variant=str(self.op_variant), ports=PORTS, codes=self.codes(0),
+                          control=f"dc {vctrl:.6g}", prints="\n".join(print_lines(names, f"{name}.op")),
+                          probes=self.probe_lines())
+        self.finish(path, self.submit(path), "op")
+        return parse_points(read_text(self.workdir / f"{name}.op"), names)
+
+    def ladder(self):
+        """vlo, vmid and vhi at the corner, from an operating point."""
+        if self._ladder is None:
+            names = ["xpll.vlo", "xpll.vmid", "xpll.vhi"]
+            point = self.operating_point(self.vdd / 2, names)
+            low, middle, high = (point[name] for name in names)
+            if not 0 < low < middle < high < self.vdd:
+                raise MeasureError(f"ladder voltages {low:.4g}, {middle:.4g}, {high:.4g} V are out of order")
+            self._ladder = (low, middle, high)
+        return self._ladder
+
+    def decoder_table(self):
+        """Logic level of every band decoder output at every band code, from the decoder alone."""
+        if self._decoder_table is not None:
+            return self._decoder_table
+        ring = self.netlist.definition(self.netlist.instance_subckt("fagri", "xring"))
+        supplies = {ring["ports"][-2]: "vdda", ring["ports"][-1]: "0"}
+        nodes = [supplies.get(node, node) for node in self.decoder_line[0]]
+        outputs = {f"xpll.xring.{node}": node for node in nodes if f"xpll.xring.{node}" in self.decoder_outputs}
+        if sorted(outputs) != self.decoder_outputs:
+            raise MeasureError("the band decoder's outputs are not nets of the ring level")
+        inputs = [node for node in nodes if re.fullmatch(r"band[0-3]", node)]
+        if sorted(inputs) != [f"band{i}" for i in range(4)]:
+            raise MeasureError(f"the band decoder takes {inputs}, not band0 to band3")
+        name = self.name("decode")
+        dwell = DECODE_DWELL
+        changes = {i: [(0, 0)] + [(band * dwell, bit) for band in range(1, BANDS) for bit in [bits(band, 4)[i]]]
+                   for i in range(4)}
+        sources = {f"band{i}": f"pwl({level_pwl(changes[i], self.vdd)})" for i in range(4)}
+        decoder = f"xdecode {' '.join(nodes)} {self.decoder_line[1]}"
+        columns = [outputs[net] for net in self.decoder_outputs]
+        body = template("ring_decode.spice").safe_substitute(
+            decoder=decoder, codes=code_lines({}, sources), stop=f"{BANDS * dwell:.6g}", table=f"{name}.txt",
+            vectors=" ".join(f"v({node})" for node in columns))
+        path = self.workdir / f"{name}.cir"
+        write_deck(path, self.corner, body, "Ring band decoder", seed=self.seed, mismatch=False)
+        values, cpu, wall, failure = self.submit(path).result()
+        self.runs.append({"name": path.stem, "kind": "decode", "cpu": cpu, "wall": wall, "points": 0})
+        if failure:
+            raise SimulationError(failure)
+        data = increasing(read_table(path.with_suffix(".txt")))
+        table = {}
+        for band in range(BANDS):
+            moment = (band + 1) * dwell - dwell / 10
+            table[band] = {}
+            for net, node in outputs.items():
+                value = float(np.interp(moment, data["time"], data[f"v({node})"]))
+                if min(abs(value), abs(value - self.vdd)) > 0.1 * self.vdd:
+                    raise MeasureError(f"band {band}: decoder output {node} sits at {value:.4g} V, not at a rail")
+                table[band][net] = value > self.vdd / 2
+        self._decoder_table = table
+        return table
+
+    @staticmethod
+    def cold_guess(band):
+        """A frequency near the band's at tt for the length of a cold run; a run found short runs again."""
+        return COLD_GUESS * COLD_RATIO ** band
+
+    # start states
+
+    def cold_start(self):
+        """A small imbalance about mid-swing at the first stage, and the dividers' dynamic nodes low."""
+        state = {net: 0.0 for net in self.divider_nets}
+        state["xpll.ring_p0"] = self.vdd - MIDDLE + KICK
+        state["xpll.ring_n0"] = self.vdd - MIDDLE - KICK
+        return state
+
+    def band_start(self, state, old, new):
+        """A parent's end state for another band at the same control voltage.
+
+        The decoder is solved again, and each switch that changes takes the
+        plate voltages of the nearest switch of its bank that already holds
+        its new state. Without one, its plates are solved with the rest.
+        """
+        table = self.decoder_table()
+        before, after = table[old], table[new]
+        start = {net: value for net, value in state.items()
+                 if net not in self.decoder_nets and net not in before}
+        missing = 0
+        for bank, switches in self.switches.items():
+            for index, (gate, drain, source) in enumerate(switches):
+                if before[gate] == after[gate]:
+                    continue
+                start.pop(drain, None)
+                start.pop(source, None)
+                references = [other for other, (gate2, _, _) in enumerate(switches)
+                              if before[gate2] == after[gate2] == after[gate]]
+                if not references:
+                    missing += 1
+                    continue
+                nearest = min(references, key=lambda other: abs(other - index))
+                _, drain2, source2 = switches[nearest]
+                start[drain] = state[drain2]
+                start[source] = state[source2]
+        return start, missing
+
+    def control_start(self, state, vctrl):
+        """A parent's end state at another control voltage, with the bias from an operating point there."""
+        bias = sorted(self.bias_nets)
+        point = self.operating_point(vctrl, bias)
+        start = {net: value for net, value in state.items() if net not in self.bias_nets}
+        start.update(point)
+        return start
+
+    # frequency runs
+
+    def point_job(self, point, start_state):
+        """Write and submit the run of one point."""
+        maxstep = (self.cold_step if point.high is None else ideal_step(point.high)) * point.step_scale
+        low = point.low if point.low is not None else self.cold_guess(point.band)
+        stop = float(f"{point.skip + (PERIODS + 0.5) / low:.6g}")
+        name = self.name(f"band{point.band:02d}_{round(point.vctrl * 1e4):04d}")
+        state_lines = print_lines(self.nets, f"{name}.state", "[last]")
+        path = self.write(name, "ring_point.spice", f"Ring frequency, band {point.band} at {point.vctrl:.4f} V",
+                          variant=str(self.variant), ports=PORTS, codes=self.codes(point.band),
+                          control=f"dc {point.vctrl:.6g}", initial=initial_conditions(start_state),
+                          step=f"{maxstep / 5:.3g}", stop=f"{stop:.6g}", maxstep=f"{maxstep:.4g}",
+                          table=f"{name}.txt", state="\n".join(state_lines), probes=self.probe_lines())
+        point.maxstep = maxstep
+        point.stop = stop
+        return path, self.submit(path)
+
+    def point_done(self, point, path, future):
+        """Read one point's run; None when done, or the reason to run it again."""
+        _, record = self.finish(path, future, "point", band=point.band, vctrl=point.vctrl, start=point.start,
+                                     skip=point.skip)
+        result = read_run(path.with_suffix(".txt"), path.with_suffix(".state"), self.nets, point.skip, point.stop)
+        point.state = result["state"]
+        point.frequency = result["frequency"]
+        record.update(points=result["points"], periods=result["periods"])
+        if result["periods"] < PERIODS:
+            return "periods"
+        frequency = result["frequency"]
+        record.update(frequency=frequency, steps_per_period=1.0 / (frequency * point.maxstep))
+        point.record = record
+        ratio = point.maxstep / ideal_step(frequency)
+        if not self.step_range[0] <= ratio <= self.step_range[1] * (1 + 1e-6):
+            return "numerics"
+        return None
+
+    def frequencies(self, points):
+        """Ring frequencies at (band, vctrl) points, each run for start-up plus at least ten periods.
+
+        Points at one control voltage run as a chain from the highest band
+        down, each band started from the end state of the band above. The
+        first control voltage starts cold, with a long start-up skip; each
+        other one starts from the first's run in its top band, with the bias
+        solved at the new control voltage.
+        """
+        wanted = [(int(band), control_key(vctrl)) for band, vctrl in points]
+        if not wanted:
+            return []
+        for band, _ in wanted:
+            if not 0 <= band < BANDS:
+                raise MeasureError(f"band {band} is outside 0 to {BANDS - 1}")
+        self.ladder()
+        groups = {}
+        for band, key in wanted:
+            if (band, key) not in self.frequencies_found:
+                groups.setdefault(key, set()).add(band)
+        plan = self.plan(groups)
+        self.execute(plan)
+        return [self.frequencies_found[key] for key in [(band, key) for band, key in wanted]]
+
+    def plan(self, groups):
+        """Points of every group, each with its parent, in the order they can run."""
+        nodes = {}
+        if not groups:
+            return nodes
+        middle = np.median([key for key in groups])
+        reference = max(groups, key=lambda key: (len(groups[key]), -abs(key - middle)))
+        order = [reference] + [key for key in sorted(groups, key=lambda key: abs(key - reference)) if key != reference]
+        known = [item for item in self.states if len(item) == 2]
+        for key in order:
+            bands = sorted(groups[key], reverse=True)
+            top = bands[0]
+            above = [band for band, other in known if other == key and band > top]
+            same = [other for band, other in known if band == top]
+            if above:
+                first = Point(top, key, "band", ("state", (min(above), key)), skip=BAND_SKIP)
+            elif key != reference and top in groups[reference]:
+                first = Point(top, key, "control", (top, reference), skip=CONTROL_SKIP)
+            elif same:
+                nearest = min(same, key=lambda other: abs(other - key))
+                first = Point(top, key, "control", ("state", (top, nearest)), skip=CONTROL_SKIP)
+            else:
+                first = Point(top, key, "cold", None, skip=self.start_skip)
+            nodes[first.key] = first
+            previous = first
+            for band in bands[1:]:
+                point = Point(band, key, "band", previous.key, skip=BAND_SKIP)
+                nodes[point.key] = point
+                previous = point
+        return nodes
+
+    def parent_of(self, point, nodes):
+        """End state, frequency and band of a point's parent, or None while it has not run."""
+        if point.parent is None:
+            return None
+        if point.parent[0] == "state":
+            key = point.parent[1]
+            state, frequency = self.states[key]
+            return state, frequency, key
+        parent = nodes.get(point.parent)
+        if parent is None:
+            state, frequency = self.states[point.parent]
+            return state, frequency, point.parent
+        if parent.frequency is None or parent.pending:
+            return None
+        return parent.state, parent.frequency, parent.key
+
+    def prepare(self, point, nodes):
+        """Start state and frequency bounds of a point whose parent has run."""
+        if point.start == "cold":
+            return self.cold_start()
+        state, frequency, key = self.parent_of(point, nodes)
+        if point.low is None:
+            if point.start == "same":
+                point.low = point.high = frequency
+            elif point.start == "band":
+                gap = key[0] - point.band
+                point.high = frequency * 1.02 if gap > 0 else frequency * BAND_STEP ** (-gap)
+                point.low = frequency / BAND_STEP ** gap if gap > 0 else frequency
+                ratio = self.chain_ratio(point, nodes)
+                if ratio is not None and gap > 0:
+                    guess = frequency / ratio ** gap
+                    point.high = min(point.high, guess * 1.03)
+                    point.low = max(point.low, guess / 1.05)
+            else:
+                guess = frequency * max(1 + DESIGN_GAIN * (point.vctrl - key[1]), 0.5)
+                point.high = guess * 1.1
+                point.low = guess / 1.15
+        if point.start == "same":
+            return dict(state)
+        if point.start == "band":
+            start, missing = self.band_start(state, key[0], point.band)
+            point.missing = missing
+            return start
+        return self.control_start(state, point.vctrl)
+
+    def chain_ratio(self, point, nodes):
+        """Frequency ratio of the last band step measured in the point's chain."""
+        parent = nodes.get(point.parent)
+        if parent is None or parent.start != "band":
+            return None
+        grand = nodes.get(parent.parent)
+        if grand is None or grand.frequency is None:
+            return None
+        gap = grand.band - parent.band
+        if gap <= 0:
+            return None
+        return (grand.frequency / parent.frequency) ** (1.0 / gap)
+
+    def execute(self, nodes):
+        """Run the planned points, each as soon as its parent has run, again where a run missed its plan."""
+        for point in nodes.values():
+            point.pending = True
+            point.retry = None
+        running = {}
+        while any(point.pending for point in nodes.values()):
+            for point in nodes.values():
+                if point.pending and point.key not in running and (point.start == "cold"
+                                                                   or self.parent_of(point, nodes) is not None):
+                    start = self.prepare(point, nodes)
+                    running[point.key] = (point, *self.point_job(point, start))
+            if not running:
+                raise MeasureError("ring points wait on parents that never ran")
+            done, _ = wait([future for _, _, future in running.values()], return_when=FIRST_COMPLETED)
+            for key in [key for key, (_, _, future) in running.items() if future in done]:
+                point, path, future = running.pop(key)
+                try:
+                    reason = self.point_done(point, path, future)
+                except SimulationError as error:
+                    if "timestep too small" not in str(error).lower() or point.attempt + 1 >= RUNS:
+                        raise
+                    reason = "step"
+                if reason is None:
+                    point.pending = False
+                    self.states[point.key] = (point.state, point.frequency)
+                    self.frequencies_found[point.key] = point.frequency
+                    continue
+                point.attempt += 1
+                if point.attempt >= RUNS:
+                    raise MeasureError(f"band {point.band} at {point.vctrl:.4f} V missed its plan ({reason})"
+                                       f" in {RUNS} runs")
+                if reason == "step":
+                    point.retry = "step"
+                    point.step_scale /= 2
+                    continue
+                # run again from this run's own end state with bounds from what it measured
+                self.states[("retry",) + point.key] = (point.state, point.frequency)
+                point.start = "same"
+                point.parent = ("state", ("retry",) + point.key)
+                point.low = point.high = point.frequency
+                point.skip = BAND_SKIP
+                point.retry = reason
+        return nodes
+
+    def frequency(self, band, vctrl):
+        return self.frequencies([(band, vctrl)])[0]
+
+    # waveform
+
+    def waveform(self, band, control, stop, maxstep=None):
+        """One run with a control voltage source of the given ngspice form (for example a pwl).
+
+        The run starts from the end state of an earlier run of this band at
+        the source's first value where there is one, and cold otherwise. It
+        returns time, the differential ring output, v(vctrl), vbn and vbp.
+        """
+        first = initial_value(control)
+        key = (int(band), control_key(first))
+        if key in self.states:
+            state, frequency = self.states[key]
+            start, kind = dict(state), "same"
+        else:
+            start, kind, frequency = self.cold_start(), "cold", None
+        if maxstep is None:
+            maxstep = ideal_step(frequency) if frequency else COLD_STEP
+        name = self.name(f"wave_band{int(band):02d}")
+        path = self.write(name, "ring_point.spice", f"Ring waveform, band {band}", variant=str(self.variant),
+                          ports=PORTS, codes=self.codes(int(band)), control=control,
+                          initial=initial_conditions(start), step=f"{maxstep / 5:.3g}", stop=f"{stop:.6g}",
+                          maxstep=f"{maxstep:.4g}", table=f"{name}.txt", state="", probes=self.probe_lines())
+        _, record = self.finish(path, self.submit(path), "waveform", band=int(band), start=kind)
+        data = increasing(read_table(path.with_suffix(".txt")))
+        t = data["time"]
+        if t[-1] < stop * (1 - 1e-6):
+            raise SimulationError(f"{path.stem}: analysis ended at {t[-1]:.4g} s of {stop:.4g} s")
+        record["points"] = int(t.size)
+        return {
+            "time": t,
+            "ring": data["v(xpll.ring_p4)"] - data["v(xpll.ring_n4)"],
+            "vctrl": data["v(vctrl)"],
+            "vbn": data["v(xpll.vbn)"],
+            "vbp": data["v(xpll.vbp)"],
+        }
+
+    def cpu(self):
+        return float(sum(record["cpu"] for record in self.runs))
+
+
+def read_run(table, state_file, nets, skip, stop):
+    """Frequency, whole periods after skip, time points and end state of one frequency run.
+
+    A run that holds fewer than ten periods gives the frequency of what it
+    holds, so that it can be sized again; fewer than two fail.
+    """
+    data = increasing(read_table(table))
+    t = data["time"]
+    if t[-1] < stop * (1 - 1e-6):
+        raise SimulationError(f"{Path(table).name}: analysis ended at {t[-1]:.4g} s of {stop:.4g} s")
+    for name in ("v(xpll.ring_p4)", "v(xpll.ring_n4)"):
+        if name not in data:
+            raise SimulationError(f"{Path(table).name} holds no {name}")
+    positive, negative = data["v(xpll.ring_p4)"], data["v(xpll.ring_n4)"]
+    edges = measure.crossings(t, positive - negative, 0.0, "rise")
+    edges = edges[edges >= skip]
+    if edges.size < 3:
+        raise MeasureError(f"{Path(table).name}: the ring does not oscillate ({edges.size} rising crossings"
+                           f" after {skip * 1e9:.3g} ns)")
+    state = parse_state(read_text(state_file), nets)
+    if edges.size - 1 < PERIODS:
+        frequency, periods = (edges.size - 1) / (edges[-1] - edges[0]), int(edges.size - 1)
+    else:
+        frequency, periods = ring_frequency(t, positive, negative, skip)
+    return {"frequency": float(frequency), "periods": periods, "points": int(t.size), "state": state}
+
+
+def print_lines(names, path, suffix=""):
+    """ngspice lines that print v(name) of each name into a file, ten a line."""
+    lines = []
+    for index in range(0, len(names), 10):
+        chunk = " ".join(f"v({name}){suffix}" for name in names[index:index + 10])
+        lines.append(f"print {chunk} {'>' if index == 0 else '>>'} {path}")
+    return lines
+
+
+def read_text(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"missing {path}")
+    return path.read_text(errors="replace")
+
+
+def initial_conditions(state):
+    return "\n".join(f".ic v({net})={value:.9g}" for net, value in sorted(state.items()))
+
+
+def initial_value(control):
+    """First value of a dc or pwl source text."""
+    words = control.replace("(", " ").replace(")", " ").replace(",", " ").split()
+    if len(words) >= 2 and words[0].lower() == "dc":
+        return float(words[1])
+    if len(words) >= 3 and words[0].lower() == "pwl":
+        return float(words[2])
+    raise MeasureError(f"control source {control!r} is neither dc nor pwl")
+
+
+def unique_padding(text):
+    """Drop repeated definitions of the padding subcircuits."""
+    out, seen, skipping = [], set(), False
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == [".subckt"] and len(words) > 1 and words[1].startswith("draws_"):
+            skipping = words[1] in seen
+            seen.add(words[1])
+        if not skipping:
+            out.append(line)
+        if words[:1] == [".ends"] and skipping:
+            skipping = False
+    return "\n".join(out) + "\n"
