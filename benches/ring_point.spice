@@ -2,7 +2,7 @@
 
 * the macro with the ring's next stages, every other block padded to its draws
 .include ${variant}
-xpll ${ports} fagri_ring
+xpll ${ports} ${macro}
 
 * supplies, the fixtures on their own
 vanalog vdda 0 {vdd}

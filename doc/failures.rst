@@ -158,3 +158,30 @@ Transistor runs started off the predicted edge
 
 Transient failing at -40 °C on kit-cell edges
    At ss_cold and ff_cold the hold bench and the transistor run stopped with "timestep too small" just after a kit buffer or flop switched (CI run of the whole sign-off), because the kit cells' charges lie far below ngspice's default chgtol of 10 fC and their edges had no truncation control. The transistor, pump and hold decks now set chgtol to 1e-17 C, as the settling deck already did, and the hold deck then ran at both cold corners.
+
+Oscillator bench
+----------------
+
+Restart held at the old band code
+   A run started from another band's end state first held every node of the band decoder at the old code, so the newly selected capacitors stayed switched off at the start and their plates discharged through the 200 kΩ pull resistors. Band 9 read 3.44 GHz in its first nanosecond against 3.206 GHz settled (standalone probe, tt, seed 11). Solving every plate again lost the ac part that the off plates carry, and the band read 1.2% high. The decoder's nodes are now solved again, and each switch that changes takes the plate voltages of the nearest switch of its bank that already holds its new state.
+
+Bias solved again under a held ring
+   A start at a new control voltage that solved the bias in the same operating point that held the ring's node voltages found a low-current state (vbn 0.28 V against 0.41 V), and the ring stood still for 7 ns (standalone probe, tt, seed 11). The bias now comes from an operating point of its own at the new control voltage, with nothing held, and the ring from the end state of the same band at another control voltage. The frequency then starts 0.075% high and settles within about 4 ns, so such a start skips 5 ns.
+
+Trapezoidal steps of 11 ps and more
+   With a maximum step of 11 ps or 20 ps, cold starts in the low bands failed with "timestep too small" at the ladder tap that feeds the swing target (standalone probe, tt). The step is capped at 10 ps.
+
+Frequency read low at 50 steps a period
+   At a fixed start state, band 10 at vmid read 3.5993 GHz at 50 steps a period, 3.6088 GHz at 100 and 3.6112 GHz at 200 (standalone probe, tt, seed 11). The error goes as the square of the step, so 50 steps a period reads about 0.34% low. Every frequency point runs at 0.9 to 1.01 of 50 steps a period and records its steps, and two runs that are compared use the same step. The loop bench's fit ran at a 5 ps cap, about 50 steps a period at 4 GHz, while its whole-macro runs took about 2.5 ps steps under truncation control, which accounts for about 0.25% of the 0.29% to 0.36% by which the macro ran fast of the fit.
+
+Operating points torn by solver notes
+   ngspice writes its gmin-stepping notes unbuffered to stderr, and they landed inside the buffered print lines of the operating point before, so a node voltage went missing from the parsed log. State and operating-point values are now printed into files of their own.
+
+Band decoder table through gmin stepping
+   With ``noopiter`` every one of 16 operating points went through gmin stepping, and the decoder table took 22 s of CPU. It now comes from one transient that steps the decoder alone through the codes (5 s).
+
+Runs one period short
+   A run sized for 10.5 periods at its lowest expected frequency held only nine whole periods when its first edge fell late in the first period, and ran again. Runs are now sized for 11.1 periods.
+
+Chained points all run twice
+   A retried point took the kind of its retry, so the next band in its chain no longer found the band ratio of the step before, sized its step from the parent's frequency and missed the step range, and every chained point ran twice (ring bench at tt). The planned kind is now kept apart from the kind of each attempt.

@@ -3,6 +3,7 @@
 import os
 import re
 import resource
+import sys
 import time
 from concurrent.futures import FIRST_COMPLETED, wait
 from pathlib import Path
@@ -47,11 +48,13 @@ CONTROL_SKIP = 5e-9
 
 # Time step: 50 steps a period, never above 10 ps, because with steps of 11 ps
 # and more the ladder tap feeding the swing target fails to converge in trap
-# (timestep too small at the ladder tap, standalone probe). A step 0.8 to 1.0
-# of that is accepted, and any other is measured again.
+# (timestep too small at the ladder tap, standalone probe). At 10 ps it still
+# fails now and then in the lowest band, and such a run goes again at half
+# the step. A step 0.9 to 1.01 of the ideal is accepted, and any other is
+# measured again.
 STEPS = 50
 MAX_STEP = 10e-12
-STEP_RANGE = (0.8, 1.0)
+STEP_RANGE = (0.9, 1.01)
 COLD_STEP = 2.5e-12
 
 # Frequency guesses: a band step is at most 15% by design, and the frequency
@@ -190,7 +193,8 @@ def slope_over_chord(volts, freqs, low, high, points=401):
     if distinct < 3:
         raise MeasureError(f"{distinct} distinct tuning points, 3 needed for a local slope")
     if not (low < high and volts.min() <= low + 1e-9 and volts.max() >= high - 1e-9):
-        raise MeasureError(f"points from {volts.min():.4g} to {volts.max():.4g} V do not span {low:.4g} to {high:.4g} V")
+        raise MeasureError(f"points from {volts.min():.4g} to {volts.max():.4g} V"
+                           f" do not span {low:.4g} to {high:.4g} V")
     order = np.argsort(volts)
     if np.any(np.diff(freqs[order]) <= 0):
         raise MeasureError("frequency does not rise with control voltage")
@@ -236,6 +240,7 @@ class Point:
         self.band = int(band)
         self.vctrl = float(vctrl)
         self.start = start
+        self.kind = start
         self.parent = parent
         self.low = low
         self.high = high
@@ -250,6 +255,7 @@ class Point:
         self.missing = 0
         self.maxstep = None
         self.stop = None
+        self.record_cpu = 0.0
 
     @property
     def key(self):
@@ -264,7 +270,7 @@ class Ring:
     the draw of one ring, bias and pump device to prove it.
     """
 
-    def __init__(self, corner, pool, seed, mismatch=True, label="ring", start_skip=START_SKIP):
+    def __init__(self, corner, pool, seed, mismatch=True, label="ring", start_skip=START_SKIP, dividers=True):
         self.corner = corner
         self.pool = pool
         self.seed = int(seed)
@@ -291,6 +297,8 @@ class Ring:
         self.variant.write_text(text)
         self.op_variant = self.workdir / f"{label}_macro_op.spice"
         self.op_variant.write_text(op_text)
+        self.macro = "fagri_ring" if dividers else "fagri_ring_op"
+        self.point_variant = self.variant if dividers else self.op_variant
         flat = Netlist(leaves, levels + [text, op_text])
         self.classify(flat)
         self.probes = {name: self.netlist.first_device(self.netlist.instance_subckt("fagri", block), f"xpll.{block}")
@@ -319,12 +327,12 @@ class Ring:
 
     def classify(self, flat):
         """Sort the nets of the variant: what a start state holds, and which belong to bias, dividers and band code."""
-        entry = flat.definition("fagri_ring")
+        entry = flat.definition(self.macro)
         if len(entry["ports"]) != len(TOP_NETS):
-            raise MeasureError(f"fagri_ring has {len(entry['ports'])} ports, the decks connect {len(TOP_NETS)}")
+            raise MeasureError(f"{self.macro} has {len(entry['ports'])} ports, the decks connect {len(TOP_NETS)}")
         mapping = {port: net for port, net in zip(entry["ports"], TOP_NETS)}
         inputs = set(TOP_NETS) - {"fb", "clk_out", "wide"}
-        self.elements = list(flat.elements("fagri_ring", "xpll", mapping))
+        self.elements = list(flat.elements(self.macro, "xpll", mapping))
         drivers = {}
         nets = set()
         for name, letter, nodes in self.elements:
@@ -338,8 +346,8 @@ class Ring:
         def inside(path, blocks):
             return any(path == f"xpll.{block}" or path.startswith(f"xpll.{block}.") for block in blocks)
 
-        self.bias_nets = {net for net in self.nets
-                          if inside(net, BIAS_BLOCKS) or any(inside(path, BIAS_BLOCKS) for path in drivers.get(net, ()))}
+        self.bias_nets = {net for net in self.nets if inside(net, BIAS_BLOCKS)
+                          or any(inside(path, BIAS_BLOCKS) for path in drivers.get(net, ()))}
         self.divider_nets = {net for net in self.nets if drivers.get(net)
                              and all(inside(path, DIVIDER_INPUTS) for path in drivers[net])}
 
@@ -358,7 +366,8 @@ class Ring:
         outputs = set()
         for name, letter, nodes in self.elements:
             if letter == "n" and name.startswith(f"n.{prefix}."):
-                outputs.update(net for net in (nodes[0], nodes[2]) if not net.startswith(prefix + ".") and net in self.nets)
+                outputs.update(net for net in (nodes[0], nodes[2])
+                               if not net.startswith(prefix + ".") and net in self.nets)
         if not outputs:
             raise MeasureError("the band decoder drives no net")
         self.decoder_outputs = sorted(outputs)
@@ -543,11 +552,11 @@ class Ring:
         """Write and submit the run of one point."""
         maxstep = (self.cold_step if point.high is None else ideal_step(point.high)) * point.step_scale
         low = point.low if point.low is not None else self.cold_guess(point.band)
-        stop = float(f"{point.skip + (PERIODS + 0.5) / low:.6g}")
+        stop = float(f"{point.skip + (PERIODS + 1.1) / low:.6g}")
         name = self.name(f"band{point.band:02d}_{round(point.vctrl * 1e4):04d}")
         state_lines = print_lines(self.nets, f"{name}.state", "[last]")
         path = self.write(name, "ring_point.spice", f"Ring frequency, band {point.band} at {point.vctrl:.4f} V",
-                          variant=str(self.variant), ports=PORTS, codes=self.codes(point.band),
+                          variant=str(self.point_variant), macro=self.macro, ports=PORTS, codes=self.codes(point.band),
                           control=f"dc {point.vctrl:.6g}", initial=initial_conditions(start_state),
                           step=f"{maxstep / 5:.3g}", stop=f"{stop:.6g}", maxstep=f"{maxstep:.4g}",
                           table=f"{name}.txt", state="\n".join(state_lines), probes=self.probe_lines())
@@ -558,7 +567,8 @@ class Ring:
     def point_done(self, point, path, future):
         """Read one point's run; None when done, or the reason to run it again."""
         _, record = self.finish(path, future, "point", band=point.band, vctrl=point.vctrl, start=point.start,
-                                     skip=point.skip)
+                                skip=point.skip, maxstep=point.maxstep)
+        point.record_cpu = record["cpu"]
         result = read_run(path.with_suffix(".txt"), path.with_suffix(".state"), self.nets, point.skip, point.stop)
         point.state = result["state"]
         point.frequency = result["frequency"]
@@ -568,8 +578,8 @@ class Ring:
         frequency = result["frequency"]
         record.update(frequency=frequency, steps_per_period=1.0 / (frequency * point.maxstep))
         point.record = record
-        ratio = point.maxstep / ideal_step(frequency)
-        if not self.step_range[0] <= ratio <= self.step_range[1] * (1 + 1e-6):
+        ratio = point.maxstep / (ideal_step(frequency) * point.step_scale)
+        if not self.step_range[0] <= ratio <= self.step_range[1]:
             return "numerics"
         return None
 
@@ -651,16 +661,16 @@ class Ring:
         state, frequency, key = self.parent_of(point, nodes)
         if point.low is None:
             if point.start == "same":
-                point.low = point.high = frequency
+                point.low, point.high = frequency, frequency * 1.003
             elif point.start == "band":
                 gap = key[0] - point.band
                 point.high = frequency * 1.02 if gap > 0 else frequency * BAND_STEP ** (-gap)
                 point.low = frequency / BAND_STEP ** gap if gap > 0 else frequency
-                ratio = self.chain_ratio(point, nodes)
-                if ratio is not None and gap > 0:
-                    guess = frequency / ratio ** gap
-                    point.high = min(point.high, guess * 1.03)
-                    point.low = max(point.low, guess / 1.05)
+                if gap > 0:
+                    ratio = self.chain_ratio(point, nodes)
+                    guess = frequency / (ratio or COLD_RATIO) ** gap
+                    point.high = min(point.high, guess * (1.03 if ratio else 1.06))
+                    point.low = max(point.low, guess / (1.05 if ratio else 1.08))
             else:
                 guess = frequency * max(1 + DESIGN_GAIN * (point.vctrl - key[1]), 0.5)
                 point.high = guess * 1.1
@@ -676,7 +686,7 @@ class Ring:
     def chain_ratio(self, point, nodes):
         """Frequency ratio of the last band step measured in the point's chain."""
         parent = nodes.get(point.parent)
-        if parent is None or parent.start != "band":
+        if parent is None or parent.kind != "band":
             return None
         grand = nodes.get(parent.parent)
         if grand is None or grand.frequency is None:
@@ -705,10 +715,19 @@ class Ring:
                 point, path, future = running.pop(key)
                 try:
                     reason = self.point_done(point, path, future)
-                except SimulationError as error:
-                    if "timestep too small" not in str(error).lower() or point.attempt + 1 >= RUNS:
+                except SimulationError:
+                    log = path.with_suffix(".log")
+                    text = log.read_text(errors="replace").lower() if log.is_file() else ""
+                    if "timestep too small" not in text or point.attempt + 1 >= RUNS:
                         raise
                     reason = "step"
+                if reason == "step":
+                    self.progress(f"band {point.band} at {point.vctrl:.4f} V: time step too small, again"
+                                  " with half the step")
+                else:
+                    self.progress(f"band {point.band} at {point.vctrl:.4f} V: {point.frequency / 1e9:.6f} GHz"
+                                  f" ({point.start} start, {point.record_cpu:.1f} s CPU)"
+                                  + (f", again for its {reason}" if reason else ""))
                 if reason is None:
                     point.pending = False
                     self.states[point.key] = (point.state, point.frequency)
@@ -726,7 +745,8 @@ class Ring:
                 self.states[("retry",) + point.key] = (point.state, point.frequency)
                 point.start = "same"
                 point.parent = ("state", ("retry",) + point.key)
-                point.low = point.high = point.frequency
+                point.low = point.frequency
+                point.high = point.frequency * 1.003
                 point.skip = BAND_SKIP
                 point.retry = reason
         return nodes
@@ -753,8 +773,9 @@ class Ring:
         if maxstep is None:
             maxstep = ideal_step(frequency) if frequency else COLD_STEP
         name = self.name(f"wave_band{int(band):02d}")
-        path = self.write(name, "ring_point.spice", f"Ring waveform, band {band}", variant=str(self.variant),
-                          ports=PORTS, codes=self.codes(int(band)), control=control,
+        path = self.write(name, "ring_point.spice", f"Ring waveform, band {band}",
+                          variant=str(self.point_variant), macro=self.macro, ports=PORTS,
+                          codes=self.codes(int(band)), control=control,
                           initial=initial_conditions(start), step=f"{maxstep / 5:.3g}", stop=f"{stop:.6g}",
                           maxstep=f"{maxstep:.4g}", table=f"{name}.txt", state="", probes=self.probe_lines())
         _, record = self.finish(path, self.submit(path), "waveform", band=int(band), start=kind)
@@ -773,6 +794,9 @@ class Ring:
 
     def cpu(self):
         return float(sum(record["cpu"] for record in self.runs))
+
+    def progress(self, text):
+        print(f"{self.label}: {text}", file=sys.stderr, flush=True)
 
 
 def read_run(table, state_file, nets, skip, stop):

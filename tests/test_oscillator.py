@@ -220,7 +220,8 @@ def test_slope_over_chord_refuses_bad_points():
 
 
 def test_padding_is_defined_once():
-    text = ".subckt draws_3\nr1 draw 0 1\n.ends draws_3\n.subckt a\n.ends a\n.subckt draws_3\nr1 draw 0 1\n.ends draws_3\n"
+    pad = ".subckt draws_3\nr1 draw 0 1\n.ends draws_3\n"
+    text = pad + ".subckt a\n.ends a\n" + pad
     out = oscillator.unique_padding(text)
     assert out.count(".subckt draws_3") == 1 and out.count(".ends draws_3") == 1 and ".subckt a" in out
 

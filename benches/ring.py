@@ -1,0 +1,184 @@
+#!/usr/bin/env python3
+"""Oscillator bench: band table, range and overlap"""
+
+import os
+import resource
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np
+
+from fagri.measure import MeasureError
+from fagri.oscillator import (
+    BANDS,
+    Ring,
+    control_key,
+    largest_step_pct,
+    overlap_pct,
+    pool_size,
+    reach_pct,
+    slope_over_chord,
+)
+from fagri.spice import Corner, SimulationError
+
+# one draw of mismatch, the loop bench's, so that both benches measure the same silicon
+SEED = 11
+
+# The loop runs the ring from 2.0 to 4.0 GHz, so a band is used when its
+# control range reaches into that span, and only used bands set loop gain.
+USED = (2.0e9, 4.0e9)
+
+# the comparison with long runs, given --at compare=1
+LONG_SKIP = 30e-9
+COMPARED = (("vmid", "top"), ("vmid", 8), ("vlo", 3))
+
+
+def progress(text):
+    print(f"ring: {text}", file=sys.stderr, flush=True)
+
+
+def report(comment, figures):
+    print(f"# {comment}")
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    sys.stdout.flush()
+
+
+def band_table(ring, low, middle, high):
+    """Every band at vlo, vmid and vhi."""
+    points = [(band, vctrl) for vctrl in (middle, low, high) for band in range(BANDS)]
+    found = dict(zip(points, ring.frequencies(points)))
+    return {name: {band: found[(band, vctrl)] for band in range(BANDS)}
+            for name, vctrl in (("vlo", low), ("vmid", middle), ("vhi", high))}
+
+
+def slopes(ring, table, low, middle, high):
+    """Two more points between vlo and vhi in each used band, and the local slope over the chord there."""
+    used = [band for band in range(BANDS) if table["vlo"][band] <= USED[1] and table["vhi"][band] >= USED[0]]
+    if not used:
+        raise MeasureError(f"no band reaches into {USED[0] / 1e9:g} to {USED[1] / 1e9:g} GHz")
+    inner = ((low + middle) / 2, (middle + high) / 2)
+    points = [(band, vctrl) for vctrl in inner for band in used]
+    found = dict(zip(points, ring.frequencies(points)))
+    results = {}
+    for band in used:
+        volts = [low, inner[0], middle, inner[1], high]
+        freqs = [table["vlo"][band], found[(band, inner[0])], table["vmid"][band], found[(band, inner[1])],
+                 table["vhi"][band]]
+        results[band] = (slope_over_chord(volts, freqs, low, high), volts, freqs)
+    return results
+
+
+def compare(corner, pool, ring, low, middle, high):
+    """Chained short-skip points against cold runs with a long start-up skip, at the same time step."""
+    figures = []
+    voltages = {"vlo": low, "vmid": middle, "vhi": high}
+    for name, band in COMPARED:
+        band = BANDS - 1 if band == "top" else band
+        vctrl = voltages[name]
+        chained = next(record for record in reversed(ring.runs) if record["kind"] == "point"
+                       and record.get("band") == band and control_key(record.get("vctrl", -1)) == control_key(vctrl)
+                       and "frequency" in record)
+        long = Ring(corner, pool, SEED, label=f"long{band:02d}_{name}", start_skip=LONG_SKIP)
+        long.cold_step = chained["maxstep"]
+        long.step_range = (0.0, float("inf"))
+        frequency = chained["frequency"]
+        long.cold_guess = lambda _: frequency / 1.02
+        reference = long.frequency(band, vctrl)
+        progress(f"band {band} at {name}: chained {chained['frequency'] / 1e9:.6f} GHz ({chained['start']} start),"
+                 f" long run {reference / 1e9:.6f} GHz")
+        tag = f"band{band:02d}_{name}"
+        figures += [(f"compare_{tag}_chained_ghz", chained["frequency"] / 1e9),
+                    (f"compare_{tag}_long_ghz", reference / 1e9),
+                    (f"compare_{tag}_error_ppm", (chained["frequency"] / reference - 1) * 1e6),
+                    (f"compare_{tag}_long_cpu_s", long.cpu())]
+    return figures
+
+
+def main():
+    started = time.monotonic()
+    try:
+        corner = Corner()
+    except SimulationError as error:
+        print(f"ring: {error}", file=sys.stderr)
+        return 2
+    comparing = float(os.environ.get("SIGNOFF_COMPARE", "0")) > 0
+    status = 0
+    with ProcessPoolExecutor(max_workers=pool_size()) as pool:
+        ring = Ring(corner, pool, SEED)
+        try:
+            progress(f"corner {corner.name}: ladder and band decoder")
+            low, middle, high = ring.ladder()
+            progress(f"vlo {low:.4f} V, vmid {middle:.4f} V, vhi {high:.4f} V; {BANDS} bands at each")
+            table = band_table(ring, low, middle, high)
+            progress("slope points in the used bands")
+            sloped = slopes(ring, table, low, middle, high)
+            extra = compare(corner, pool, ring, low, middle, high) if comparing else []
+        except (SimulationError, MeasureError) as error:
+            print(f"ring: {error}", file=sys.stderr)
+            status = 1
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    runs = [(f"cpu_{record['name']}_s", record["cpu"]) for record in ring.runs]
+    if status:
+        report("runs made before the failure, CPU seconds of each", runs)
+        return status
+
+    overlap, pair = overlap_pct(table["vlo"], table["vhi"])
+    step, step_band = largest_step_pct(table["vmid"])
+    reaches = {band: reach_pct(table["vlo"][band], table["vmid"][band], table["vhi"][band]) for band in range(BANDS)}
+    down_band = max(reaches, key=lambda band: reaches[band][0])
+    up_band = min(reaches, key=lambda band: reaches[band][1])
+    worst_band = max(sloped, key=lambda band: abs(sloped[band][0][0] - 1))
+    (worst, where), _, _ = sloped[worst_band]
+    points = [record for record in ring.runs if record["kind"] == "point"]
+    time_points = sum(record["points"] for record in points)
+    point_cpu = sum(record["cpu"] for record in points)
+
+    report(f"ring: macro ring with its next stages on transistors, mismatch seed {SEED}, every band at vlo, vmid and"
+           f" vhi, each point start-up plus at least ten periods", [
+               ("fmin_ghz", table["vlo"][0] / 1e9),
+               ("fmax_ghz", table["vhi"][BANDS - 1] / 1e9),
+               ("overlap_pct", overlap),
+               ("overlap_band", pair),
+               ("vlo_v", low),
+               ("vmid_v", middle),
+               ("vhi_v", high),
+           ])
+    figures = []
+    for band in range(BANDS):
+        figures += [(f"band{band:02d}_{name}_ghz", table[name][band] / 1e9) for name in ("vlo", "vmid", "vhi")]
+    report("band table (GHz)", figures)
+    figures = [("step_max_pct", step), ("step_max_band", step_band),
+               ("reach_down_pct", reaches[down_band][0]), ("reach_down_band", down_band),
+               ("reach_up_pct", reaches[up_band][1]), ("reach_up_band", up_band)]
+    for band in range(BANDS):
+        figures += [(f"band{band:02d}_reach_down_pct", reaches[band][0]), (f"band{band:02d}_reach_up_pct",
+                                                                           reaches[band][1])]
+    report("largest band step at vmid from a band to the next (%), least reach below and above vmid (%)", figures)
+    figures = [("slope_worst", worst), ("slope_worst_band", worst_band), ("slope_worst_v", where),
+               ("slope_bands", len(sloped))]
+    for band, ((ratio, at), volts, freqs) in sorted(sloped.items()):
+        figures.append((f"band{band:02d}_slope_worst", ratio))
+    report(f"local slope over the vlo-to-vhi chord, from a cubic through five points in each band that reaches"
+           f" into {USED[0] / 1e9:g} to {USED[1] / 1e9:g} GHz; the value farthest from 1", figures)
+    if extra:
+        report(f"chained points against cold runs skipping {LONG_SKIP * 1e9:g} ns, at the same time step", extra)
+    report("CPU seconds: the bench, each run, and the cost of a frequency point", runs + [
+        ("runs", len(ring.runs)),
+        ("frequency_points", len(points)),
+        ("time_points", time_points),
+        ("point_cpu_s", point_cpu / len(points)),
+        ("time_point_cpu_ms", 1e3 * point_cpu / time_points),
+        ("processes", pool_size()),
+        ("cpu_s", children.ru_utime + children.ru_stime),
+        ("wall_s", time.monotonic() - started),
+    ])
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
