@@ -10,8 +10,6 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-import numpy as np
-
 from fagri.measure import MeasureError
 from fagri.oscillator import (
     BANDS,
@@ -161,7 +159,7 @@ def main():
     report("largest band step at vmid from a band to the next (%), least reach below and above vmid (%)", figures)
     figures = [("slope_worst", worst), ("slope_worst_band", worst_band), ("slope_worst_v", where),
                ("slope_bands", len(sloped))]
-    for band, ((ratio, at), volts, freqs) in sorted(sloped.items()):
+    for band, ((ratio, _), _, _) in sorted(sloped.items()):
         figures.append((f"band{band:02d}_slope_worst", ratio))
     report(f"local slope over the vlo-to-vhi chord, from a cubic through five points in each band that reaches"
            f" into {USED[0] / 1e9:g} to {USED[1] / 1e9:g} GHz; the value farthest from 1", figures)

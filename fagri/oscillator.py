@@ -55,19 +55,20 @@ CONTROL_SKIP = 5e-9
 STEPS = 50
 MAX_STEP = 10e-12
 STEP_RANGE = (0.9, 1.01)
+
+# A cold run knows no frequency, so it steps at most 2.5 ps (50 a period at
+# 8 GHz), and its length comes from about the bank's design table at tt.
 COLD_STEP = 2.5e-12
+COLD_GUESS = 1.0e9
+COLD_RATIO = 1.13
 
 # Frequency guesses: a band step is at most 15% by design, and the frequency
 # moves by about 1.33 of itself per volt of control.
 BAND_STEP = 1.2
+DESIGN_GAIN = 1.33
 
 # each band code is held this long in the decoder's own run
 DECODE_DWELL = 200e-12
-
-# cold runs: about the bank's design table at tt
-COLD_GUESS = 1.0e9
-COLD_RATIO = 1.13
-DESIGN_GAIN = 1.33
 
 KICK = 0.01
 MIDDLE = 0.15

@@ -1,0 +1,192 @@
+Oscillator runs
+===============
+
+Every transistor-level frequency of the ring comes from one runner, ``fagri.oscillator.Ring``, which the oscillator, spread, model and loop benches share. It runs the ring in the macro's own context at one corner and one mismatch draw, and it keeps the end state of each run so that the next one starts oscillating.
+
+Context
+-------
+
+Each run instantiates the macro ``fagri`` as a variant whose blocks keep their mismatch draws, so that every deck of one bench run is the same silicon. Every deck prints the ``delvtrand`` of one ring, bias and pump device, and the runner fails when two decks differ.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - In the run
+   * - Bias, ring with its decoder and banks, pump
+     - whole, the pump with ``pump_en`` low as the reference load of the bias
+   * - Both d2s
+     - whole
+   * - Feedback divider
+     - its control and first 2/3 cell, counting at N = 16
+   * - Post-divider
+     - its first halving stage and the select at ÷1
+   * - PFD, hold mux, filter, output driver
+     - padded to their draws, the PFD outputs held idle through kit buffers
+
+The rest of each divider is padded because it lies two CMOS stages beyond the d2s. With both dividers whole, the ring ran 11 ppm faster than without them (band 10 at vmid, tt, seed 11, standalone probe), which is within the window noise of a ten-period measurement. Codes enter through kit buffers, and ``vctrl`` is a bench source through 10 Ω.
+
+Start states
+------------
+
+The TSPC dividers have no operating point that ngspice finds, so no run starts from a plain operating point. A cold run holds the dividers' dynamic nodes low and kicks the first ring stage 10 mV about its mid-swing level, then skips 12 ns. Its frequency still rises by 0.02% to 0.04% between 5 ns and 12 ns and by about 0.01% after that, because the d2s input coupling (2 MΩ) and the band capacitor plates settle with time constants of 3 ns to 6 ns (standalone probes, tt, seed 11).
+
+Every other run starts from the node voltages that an earlier run printed at its end, solved with them held, so it starts oscillating and its slow nodes start settled. BSIM-CMG internal nodes (names with ``#``) take no ``.ic`` and are solved with the rest. Points at one control voltage run as a chain from the highest band down:
+
+- A band start takes the end state of the band above. The band decoder is solved again, and each capacitor switch that changes takes the plate voltages of the nearest switch of its bank that already holds its new state. It skips 0.3 ns.
+- A control start takes the end state of the same band at another control voltage, with every bias and pump node from an operating point at the new control voltage. It skips 5 ns.
+
+A chain runs downward because a capacitor that switches on starts close to its settled state, while one that switches off takes about 1.5 ns to lose the error of its copied plates (standalone probe, tt).
+
+Against cold runs that skip 30 ns, at the same step, the chained points agree within 60 ppm (ring bench at tt with ``--at compare=1``, seed 11, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Start
+     - Chained (GHz)
+     - Long run (GHz)
+     - Difference (ppm)
+   * - band 15 at vmid
+     - cold, 12 ns skip
+     - 6.44521
+     - 6.44556
+     - -55
+   * - band 8 at vmid
+     - seventh band start of the chain
+     - 2.85008
+     - 2.85003
+     - +18
+   * - band 3 at vlo
+     - control start, then twelve band starts
+     - 1.22083
+     - 1.22079
+     - +32
+
+Time step and run length
+------------------------
+
+Each run takes a maximum step of one fiftieth of the period it expects, never above 10 ps, and its measurement is kept only if the step lies within 0.9 to 1.01 of that for the frequency it found. Otherwise it runs again from its own end state. Where trap stops on a too small step, which happens now and then at 10 ps in the lowest bands, the run goes again at half the step. At 50 steps a period the frequency reads about 0.34% low, as the square of the step (3.5993, 3.6088 and 3.6112 GHz at 50, 100 and 200 steps a period, band 10 at vmid, tt, seed 11, standalone probe), so runs that are compared must use the same step, and every point records its steps a period.
+
+Each point runs for its skip plus 11.1 periods of the lowest frequency it expects, so that at least ten whole periods follow the skip, and it fails with fewer than eight. A run that finds fewer than ten periods runs again from its end state, sized from what it saw.
+
+Cost
+----
+
+The BSIM-CMG model costs about 14 µs per device and Newton iteration, and a time step takes about 3.6 iterations, so the 573 devices of a run cost about 29 ms a time step on an idle machine and 34 ms to 36 ms in the ring bench runs. A chained point costs 20 s to 40 s of CPU, the most in the low bands where the 10 ps cap sets more than 50 steps a period, a control start about 70 s and a cold start about 145 s in the top band. signoff runs the five corners side by side, so the process pool has ``os.sched_getaffinity(0)`` divided by five workers, at least one.
+
+Interface
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Call
+     - Returns
+   * - ``Ring(corner, pool, seed, mismatch=True, label="ring", start_skip=12e-9, dividers=True)``
+     - the runner for one corner (``fagri.spice.Corner``) and draw
+   * - ``ladder()``
+     - vlo, vmid and vhi from an operating point
+   * - ``frequencies(points)``
+     - the frequency at each (band, vctrl) pair, in order
+   * - ``waveform(band, control, stop, maxstep=None)``
+     - time, the differential ring output, ``vctrl``, ``vbn`` and ``vbp`` of one run whose control source is an ngspice ``dc`` or ``pwl`` text, started from the end state of that band at the source's first value where one exists
+   * - ``runs``
+     - one record per run: name, kind, CPU and wall seconds, time points, and for a frequency point its band, control voltage, start, skip, step, periods and steps a period
+
+Oscillator bench
+----------------
+
+The ``ring`` bench runs all 16 bands at vlo, vmid and vhi on seed 11, the loop bench's draw, and two more control points, halfway from vmid to vlo and to vhi, in every band whose vlo-to-vhi range reaches into 2.0 to 4.0 GHz. Only those bands carry the loop, so only there does the local slope set the loop gain. It prints:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``fmin_ghz``, ``fmax_ghz``
+     - band 0 at vlo and band 15 at vhi (rows range_low and range_high)
+   * - ``overlap_pct``, ``overlap_band``
+     - the least overlap of two adjacent bands as a share of the narrower band's vlo-to-vhi range, and the lower band of that pair (row band_overlap)
+   * - ``bandNN_vlo_ghz`` and so on
+     - the band table
+   * - ``step_max_pct``, ``step_max_band``
+     - the largest step at vmid from a band to the next
+   * - ``reach_down_pct``, ``reach_up_pct``
+     - the least reach below and above vmid over the bands
+   * - ``slope_worst``, ``slope_worst_band``, ``slope_worst_v``
+     - the local slope over the chord farthest from 1, from a cubic through the five points of each used band
+   * - ``cpu_s``, ``cpu_NAME_s``
+     - CPU seconds of the bench and of each run
+
+With ``--at compare=1`` the bench also runs three of its points cold with a 30 ns skip at the same step as the chained point: the top band at vmid, band 8 at vmid and band 3 at vlo.
+
+Results of the oscillator bench on the schematic netlists, seed 11, from ``signoff sim signoff/fagri.toml ring`` at each corner (tt with ``--at compare=1``, whose comparison runs are left out of its CPU here):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - fmin_ghz (at most 2.0)
+     - 0.861
+     - 0.547
+     - 0.858
+     - 1.391
+     - 0.954
+   * - fmax_ghz (at least 4.0)
+     - 7.82
+     - 4.81
+     - 7.93
+     - 12.26
+     - 7.96
+   * - overlap_pct (at least 10)
+     - 78.3
+     - 70.6
+     - 78.8
+     - 83.0
+     - 74.1
+   * - Largest band step at vmid (%)
+     - 12.4
+     - 13.0
+     - 12.5
+     - 12.1
+     - 12.3
+   * - Least reach below and above vmid (%)
+     - -22.7, +21.3
+     - -18.8, +17.1
+     - -23.3, +21.2
+     - -25.3, +24.1
+     - -19.2, +18.3
+   * - Worst local slope over the chord
+     - 0.867 (band 13 at vhi)
+     - 0.814 (band 15 at vhi)
+     - 0.825 (band 13 at vhi)
+     - 0.838 (band 1 at vlo)
+     - 0.883 (band 12 at vhi)
+   * - Frequency points, with runs again
+     - 71
+     - 66
+     - 76
+     - 89
+     - 70
+   * - CPU of the bench (s)
+     - 2176
+     - 1950
+     - 2475
+     - 2591
+     - 1710
+
+The rows are met at every corner. The reach at ss_hot and ff_hot and the local slope at every corner miss the architecture's ±20% and ±5%, and the bench takes 29 to 43 CPU-minutes a corner against about 8 planned: 48 points of ten periods at 50 steps a period cost at least 48 × 555 time points of 34 ms, 15 minutes, before any start-up.
+
+Spread bench
+------------
+
+The ``spread`` bench runs band 11, the band nearest 4 GHz at vmid at tt, at vmid over seeds 1 to 9 at tt, with ``delvtrand`` of ``vt_sigma`` on every device. Each draw is other silicon, so each starts cold and skips 1.5 ns, which reads within about 0.3% of the settled frequency against a spread of several percent, and leaves the divider stages out. It prints each seed's frequency, the mean and ``sigma_pct``, the sample standard deviation over the mean (row ring_spread, at most 6%).
+
+On the present circuits the nine draws run from 2.507 to 6.090 GHz about a mean of 4.354 GHz, a sigma of 23.8%, so the row is missed (``signoff sim signoff/fagri.toml spread --corner tt``, schematic, 253 s of CPU, three draws measured again for the length or step of their first run).
