@@ -192,54 +192,102 @@ C {devices/lab_pin.sym} 2980 450 0 0 {name=l119 lab=rstn}
 C {devices/lab_pin.sym} 3020 480 0 0 {name=l120 lab=vss}
 C {devices/lab_pin.sym} 3020 450 0 0 {name=l121 lab=vss}
 T {2 fins: series pull-down} 3040 405 0 0 0.2 0.2 {}
-C {symbols/pfet.sym} 3600 0 0 0 {name=M50 model=pmos_rvt l=55n nfin=1}
-C {devices/lab_pin.sym} 3620 -30 0 0 {name=l122 lab=wd1}
-C {devices/lab_pin.sym} 3580 0 0 0 {name=l123 lab=any}
-C {devices/lab_pin.sym} 3620 30 0 0 {name=l124 lab=vdd}
-C {devices/lab_pin.sym} 3620 0 0 0 {name=l125 lab=vdd}
-T {1 fin rvt 55n: sample delay} 3640 -45 0 0 0.2 0.2 {}
-C {symbols/nfet.sym} 3600 150 0 0 {name=M51 model=nmos_rvt l=55n nfin=1}
-C {devices/lab_pin.sym} 3620 120 0 0 {name=l126 lab=wd1}
-C {devices/lab_pin.sym} 3580 150 0 0 {name=l127 lab=any}
-C {devices/lab_pin.sym} 3620 180 0 0 {name=l128 lab=vss}
-C {devices/lab_pin.sym} 3620 150 0 0 {name=l129 lab=vss}
-T {1 fin rvt 55n: sample delay} 3640 105 0 0 0.2 0.2 {}
-C {symbols/pfet.sym} 3600 300 0 0 {name=M52 model=pmos_rvt l=55n nfin=1}
-C {devices/lab_pin.sym} 3620 270 0 0 {name=l130 lab=wd2}
-C {devices/lab_pin.sym} 3580 300 0 0 {name=l131 lab=wd1}
-C {devices/lab_pin.sym} 3620 330 0 0 {name=l132 lab=vdd}
-C {devices/lab_pin.sym} 3620 300 0 0 {name=l133 lab=vdd}
-T {1 fin rvt 55n: sample delay} 3640 255 0 0 0.2 0.2 {}
-C {symbols/nfet.sym} 3600 450 0 0 {name=M53 model=nmos_rvt l=55n nfin=1}
-C {devices/lab_pin.sym} 3620 420 0 0 {name=l134 lab=wd2}
-C {devices/lab_pin.sym} 3580 450 0 0 {name=l135 lab=wd1}
-C {devices/lab_pin.sym} 3620 480 0 0 {name=l136 lab=vss}
-C {devices/lab_pin.sym} 3620 450 0 0 {name=l137 lab=vss}
-T {1 fin rvt 55n: sample delay} 3640 405 0 0 0.2 0.2 {}
-C {symbols/pfet.sym} 3600 600 0 0 {name=M54 model=pmos_rvt l=55n nfin=1}
-C {devices/lab_pin.sym} 3620 570 0 0 {name=l138 lab=wd3}
-C {devices/lab_pin.sym} 3580 600 0 0 {name=l139 lab=wd2}
-C {devices/lab_pin.sym} 3620 630 0 0 {name=l140 lab=vdd}
-C {devices/lab_pin.sym} 3620 600 0 0 {name=l141 lab=vdd}
-T {1 fin rvt 55n: sample delay} 3640 555 0 0 0.2 0.2 {}
-C {symbols/nfet.sym} 3600 750 0 0 {name=M55 model=nmos_rvt l=55n nfin=1}
-C {devices/lab_pin.sym} 3620 720 0 0 {name=l142 lab=wd3}
-C {devices/lab_pin.sym} 3580 750 0 0 {name=l143 lab=wd2}
-C {devices/lab_pin.sym} 3620 780 0 0 {name=l144 lab=vss}
-C {devices/lab_pin.sym} 3620 750 0 0 {name=l145 lab=vss}
-T {1 fin rvt 55n: sample delay} 3640 705 0 0 0.2 0.2 {}
-C {symbols/pfet.sym} 3600 900 0 0 {name=M56 model=pmos_rvt l=55n nfin=1}
-C {devices/lab_pin.sym} 3620 870 0 0 {name=l146 lab=wclk}
-C {devices/lab_pin.sym} 3580 900 0 0 {name=l147 lab=wd3}
-C {devices/lab_pin.sym} 3620 930 0 0 {name=l148 lab=vdd}
-C {devices/lab_pin.sym} 3620 900 0 0 {name=l149 lab=vdd}
-T {1 fin rvt 55n: sample delay} 3640 855 0 0 0.2 0.2 {}
-C {symbols/nfet.sym} 3600 1050 0 0 {name=M57 model=nmos_rvt l=55n nfin=1}
-C {devices/lab_pin.sym} 3620 1020 0 0 {name=l150 lab=wclk}
-C {devices/lab_pin.sym} 3580 1050 0 0 {name=l151 lab=wd3}
-C {devices/lab_pin.sym} 3620 1080 0 0 {name=l152 lab=vss}
-C {devices/lab_pin.sym} 3620 1050 0 0 {name=l153 lab=vss}
-T {1 fin rvt 55n: sample delay} 3640 1005 0 0 0.2 0.2 {}
+C {symbols/pfet.sym} 3600 0 0 0 {name=M50 model=pmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 3620 -30 0 0 {name=l200 lab=wp1}
+C {devices/lab_pin.sym} 3580 0 0 0 {name=l201 lab=any}
+C {devices/lab_pin.sym} 3620 30 0 0 {name=l202 lab=vdd}
+C {devices/lab_pin.sym} 3620 0 0 0 {name=l203 lab=vdd}
+T {1 fin rvt: sample delay, pull-up at the rail of a 2-device stack} 3640 -45 0 0 0.2 0.2 {}
+C {symbols/pfet.sym} 3600 150 0 0 {name=M51 model=pmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 3620 120 0 0 {name=l204 lab=wd1}
+C {devices/lab_pin.sym} 3580 150 0 0 {name=l205 lab=any}
+C {devices/lab_pin.sym} 3620 180 0 0 {name=l206 lab=wp1}
+C {devices/lab_pin.sym} 3620 150 0 0 {name=l207 lab=vdd}
+T {1 fin rvt: sample delay, pull-up at the output of a 2-device stack} 3640 105 0 0 0.2 0.2 {}
+C {symbols/nfet.sym} 3600 300 0 0 {name=M52 model=nmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 3620 270 0 0 {name=l208 lab=wn1}
+C {devices/lab_pin.sym} 3580 300 0 0 {name=l209 lab=any}
+C {devices/lab_pin.sym} 3620 330 0 0 {name=l210 lab=vss}
+C {devices/lab_pin.sym} 3620 300 0 0 {name=l211 lab=vss}
+T {1 fin rvt: sample delay, pull-down at the rail of a 2-device stack} 3640 255 0 0 0.2 0.2 {}
+C {symbols/nfet.sym} 3600 450 0 0 {name=M53 model=nmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 3620 420 0 0 {name=l212 lab=wd1}
+C {devices/lab_pin.sym} 3580 450 0 0 {name=l213 lab=any}
+C {devices/lab_pin.sym} 3620 480 0 0 {name=l214 lab=wn1}
+C {devices/lab_pin.sym} 3620 450 0 0 {name=l215 lab=vss}
+T {1 fin rvt: sample delay, pull-down at the output of a 2-device stack} 3640 405 0 0 0.2 0.2 {}
+C {symbols/pfet.sym} 3600 600 0 0 {name=M54 model=pmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 3620 570 0 0 {name=l216 lab=wp2}
+C {devices/lab_pin.sym} 3580 600 0 0 {name=l217 lab=wd1}
+C {devices/lab_pin.sym} 3620 630 0 0 {name=l218 lab=vdd}
+C {devices/lab_pin.sym} 3620 600 0 0 {name=l219 lab=vdd}
+T {1 fin rvt: sample delay, pull-up at the rail of a 2-device stack} 3640 555 0 0 0.2 0.2 {}
+C {symbols/pfet.sym} 3600 750 0 0 {name=M55 model=pmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 3620 720 0 0 {name=l220 lab=wd2}
+C {devices/lab_pin.sym} 3580 750 0 0 {name=l221 lab=wd1}
+C {devices/lab_pin.sym} 3620 780 0 0 {name=l222 lab=wp2}
+C {devices/lab_pin.sym} 3620 750 0 0 {name=l223 lab=vdd}
+T {1 fin rvt: sample delay, pull-up at the output of a 2-device stack} 3640 705 0 0 0.2 0.2 {}
+C {symbols/nfet.sym} 3600 900 0 0 {name=M56 model=nmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 3620 870 0 0 {name=l224 lab=wn2}
+C {devices/lab_pin.sym} 3580 900 0 0 {name=l225 lab=wd1}
+C {devices/lab_pin.sym} 3620 930 0 0 {name=l226 lab=vss}
+C {devices/lab_pin.sym} 3620 900 0 0 {name=l227 lab=vss}
+T {1 fin rvt: sample delay, pull-down at the rail of a 2-device stack} 3640 855 0 0 0.2 0.2 {}
+C {symbols/nfet.sym} 3600 1050 0 0 {name=M57 model=nmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 3620 1020 0 0 {name=l228 lab=wd2}
+C {devices/lab_pin.sym} 3580 1050 0 0 {name=l229 lab=wd1}
+C {devices/lab_pin.sym} 3620 1080 0 0 {name=l230 lab=wn2}
+C {devices/lab_pin.sym} 3620 1050 0 0 {name=l231 lab=vss}
+T {1 fin rvt: sample delay, pull-down at the output of a 2-device stack} 3640 1005 0 0 0.2 0.2 {}
+C {symbols/pfet.sym} 3600 1200 0 0 {name=M58 model=pmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 3620 1170 0 0 {name=l232 lab=wp3}
+C {devices/lab_pin.sym} 3580 1200 0 0 {name=l233 lab=wd2}
+C {devices/lab_pin.sym} 3620 1230 0 0 {name=l234 lab=vdd}
+C {devices/lab_pin.sym} 3620 1200 0 0 {name=l235 lab=vdd}
+T {1 fin rvt: sample delay, pull-up at the rail of a 2-device stack} 3640 1155 0 0 0.2 0.2 {}
+C {symbols/pfet.sym} 3600 1350 0 0 {name=M59 model=pmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 3620 1320 0 0 {name=l236 lab=wd3}
+C {devices/lab_pin.sym} 3580 1350 0 0 {name=l237 lab=wd2}
+C {devices/lab_pin.sym} 3620 1380 0 0 {name=l238 lab=wp3}
+C {devices/lab_pin.sym} 3620 1350 0 0 {name=l239 lab=vdd}
+T {1 fin rvt: sample delay, pull-up at the output of a 2-device stack} 3640 1305 0 0 0.2 0.2 {}
+C {symbols/nfet.sym} 3600 1500 0 0 {name=M60 model=nmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 3620 1470 0 0 {name=l240 lab=wn3}
+C {devices/lab_pin.sym} 3580 1500 0 0 {name=l241 lab=wd2}
+C {devices/lab_pin.sym} 3620 1530 0 0 {name=l242 lab=vss}
+C {devices/lab_pin.sym} 3620 1500 0 0 {name=l243 lab=vss}
+T {1 fin rvt: sample delay, pull-down at the rail of a 2-device stack} 3640 1455 0 0 0.2 0.2 {}
+C {symbols/nfet.sym} 3600 1650 0 0 {name=M61 model=nmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 3620 1620 0 0 {name=l244 lab=wd3}
+C {devices/lab_pin.sym} 3580 1650 0 0 {name=l245 lab=wd2}
+C {devices/lab_pin.sym} 3620 1680 0 0 {name=l246 lab=wn3}
+C {devices/lab_pin.sym} 3620 1650 0 0 {name=l247 lab=vss}
+T {1 fin rvt: sample delay, pull-down at the output of a 2-device stack} 3640 1605 0 0 0.2 0.2 {}
+C {symbols/pfet.sym} 3600 1800 0 0 {name=M62 model=pmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 3620 1770 0 0 {name=l248 lab=wp4}
+C {devices/lab_pin.sym} 3580 1800 0 0 {name=l249 lab=wd3}
+C {devices/lab_pin.sym} 3620 1830 0 0 {name=l250 lab=vdd}
+C {devices/lab_pin.sym} 3620 1800 0 0 {name=l251 lab=vdd}
+T {1 fin rvt: sample delay, pull-up at the rail of a 2-device stack} 3640 1755 0 0 0.2 0.2 {}
+C {symbols/pfet.sym} 3600 1950 0 0 {name=M63 model=pmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 3620 1920 0 0 {name=l252 lab=wclk}
+C {devices/lab_pin.sym} 3580 1950 0 0 {name=l253 lab=wd3}
+C {devices/lab_pin.sym} 3620 1980 0 0 {name=l254 lab=wp4}
+C {devices/lab_pin.sym} 3620 1950 0 0 {name=l255 lab=vdd}
+T {1 fin rvt: sample delay, pull-up at the output of a 2-device stack} 3640 1905 0 0 0.2 0.2 {}
+C {symbols/nfet.sym} 3600 2100 0 0 {name=M64 model=nmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 3620 2070 0 0 {name=l256 lab=wn4}
+C {devices/lab_pin.sym} 3580 2100 0 0 {name=l257 lab=wd3}
+C {devices/lab_pin.sym} 3620 2130 0 0 {name=l258 lab=vss}
+C {devices/lab_pin.sym} 3620 2100 0 0 {name=l259 lab=vss}
+T {1 fin rvt: sample delay, pull-down at the rail of a 2-device stack} 3640 2055 0 0 0.2 0.2 {}
+C {symbols/nfet.sym} 3600 2250 0 0 {name=M65 model=nmos_rvt l=20n nfin=1}
+C {devices/lab_pin.sym} 3620 2220 0 0 {name=l260 lab=wclk}
+C {devices/lab_pin.sym} 3580 2250 0 0 {name=l261 lab=wd3}
+C {devices/lab_pin.sym} 3620 2280 0 0 {name=l262 lab=wn4}
+C {devices/lab_pin.sym} 3620 2250 0 0 {name=l263 lab=vss}
+T {1 fin rvt: sample delay, pull-down at the output of a 2-device stack} 3640 2205 0 0 0.2 0.2 {}
 C {symbols/DFFHQNx1_ASAP7_75t_R.sym} 4200 0 0 0 {name=x4}
 C {devices/lab_pin.sym} 4140 0 0 0 {name=l154 lab=vss}
 C {devices/lab_pin.sym} 4140 20 0 0 {name=l155 lab=vdd}
