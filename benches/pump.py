@@ -29,17 +29,16 @@ CORNERS_SIDE_BY_SIDE = 5
 RANGE_MARGIN = 0.15
 VMID_SHARE = 0.5
 
-# Pulse schedule from the idle state: UP and DN together, then UP alone.
-IDLE = 0.15e-9
-PULSE = 0.3e-9
-GAP = 0.15e-9
-SETTLE = 0.15e-9
+# Pulse schedule from the idle state: UP and DN together, then DN off and UP alone.
+IDLE = 0.1e-9
+PULSE = 0.28e-9
+SETTLE = 0.13e-9
 STEP = 2e-12
-MAXSTEP = 20e-12
+MAXSTEP = 25e-12
 
 # PFD reset pulse: coincident edges once the flops have settled.
 PFD_EDGE = 0.5e-9
-PFD_STOP = 1.0e-9
+PFD_STOP = 0.85e-9
 
 # Mismatch sets: every block drawn, or the pump's devices alone (its own share).
 SETS = {"all": 1, "pump": 0}
@@ -56,11 +55,11 @@ def control_points(vdd):
 
 
 def schedule():
-    """Start times of the two pulses, the stop time and the windows that read idle, joint and UP-alone currents."""
+    """Start of the joint pulse and of UP alone, the stop time, and the windows that read the three currents."""
     joint = IDLE
-    alone = joint + PULSE + GAP
+    alone = joint + PULSE
     windows = {
-        "off": (0.05e-9, joint - 0.02e-9),
+        "off": (0.03e-9, joint - 0.02e-9),
         "net": (joint + SETTLE, joint + PULSE),
         "up": (alone + SETTLE, alone + PULSE),
     }
@@ -190,8 +189,8 @@ def write_deck(path, corner, netlist, body, title, seed, pump=1, bias=1):
 
 def pulse_sources(vdd):
     joint, alone, _, _ = schedule()
-    up = [(0, 0), (joint, 1), (joint + PULSE, 0), (alone, 1)]
-    dn = [(0, 0), (joint, 1), (joint + PULSE, 0)]
+    up = [(0, 0), (joint, 1)]
+    dn = [(0, 0), (joint, 1), (alone, 0)]
     inverse = lambda changes: [(t, 1 - level) for t, level in changes]
     return {
         "up": f"pwl({level_pwl(up, vdd)})",
@@ -271,7 +270,7 @@ def pfd_deck(corner, netlist):
     sources.update(code_sources(ICP_CODE, vdd, enable=0))
     text = Template((BENCHES / "pump_pfd.spice").read_text()).substitute(
         codes=code_lines({}, sources), vctrl=f"{VMID_SHARE * vdd:.6g}", step=f"{STEP / 2:.3g}",
-        stop=f"{PFD_STOP:.6g}", maxstep=f"{STEP:.3g}", half=f"{vdd / 2:.6g}", edge=f"{PFD_EDGE:.6g}")
+        stop=f"{PFD_STOP:.6g}", maxstep=f"{2 * STEP:.3g}", half=f"{vdd / 2:.6g}", edge=f"{PFD_EDGE:.6g}")
     return write_deck(corner.workdir / "pump_pfd.cir", corner, netlist, text,
                       "Pump bench, phase detector reset pulse", 1, 0, 0)
 

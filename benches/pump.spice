@@ -16,7 +16,7 @@ vcontrol vctrl 0 dc ${vctrl}
 
 * The pump's trims are servoed on the idle dump node, so each current is read
 * inside a short pulse from the idle state: first UP and DN together, whose
-* difference is the mismatch, then UP alone.
+* difference is the mismatch, then UP alone once DN has returned to the dump.
 .options method=trap rshunt=1e9 abstol=1e-10 chgtol=1e-17
 .tran ${step} ${stop} 0 ${maxstep}
 

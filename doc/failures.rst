@@ -72,6 +72,48 @@ Steering gates too large
 Servo loads too small
    lvt 1-fin fold loads squeezed the input pair at the range ends (6.5% to 6.9% mismatch at ss_hot). They were changed to slvt 2-fin loads (0.9% or less).
 
+Long-channel pump devices
+   The first cut drew its mirrors at 40 to 400 nm, which ASAP7 does not draw. A 1-fin 20 nm unit at the pump's unit current of 0.67 uA sits in weak inversion, where a 15 mV offset moves its current by 44% at tt and 57% at ff_cold, so 20 nm copies of the first cut's mirrors would spread far wider than the first cut's 11%. Every current-setting unit now has 0.2 V of resistive degeneration, which brings a unit to about 6% (standalone probe of single units, schematic devices).
+
+Degeneration squeezed out at the range ends
+   At vctrl = 0.15 V the DN side has about 0.12 V below its switches, so a DN master can carry at most about 0.05 V of degeneration and stays near 15% per unit, and the same holds for UP at vdd - 0.15 V. A single master mirrored on one side could not reach 3% at both ends. The degenerated master now sits on whichever side is not squeezed: a comparator on vctrl against vref (0.45 vdd) picks the DN master above vref and the UP master below it, and the servo trims the other side to match.
+
+Cascode steering with a fixed dump
+   A first attempt steered each array through two saturated switches into a dump node fixed at a comfortable voltage, with each array servoed to its own reference. The two switches' offsets moved the squeezed array's drain by about 21 mV between idle and pulse, which gave 6.4% sigma of UP at tt from the switches alone (20 draws, pump devices only, standalone probe). Steering stays with transmission gates and the dump held at vctrl.
+
+Separate references for UP and DN
+   A second attempt held a dump for each side on its own reference, an nMOS mirror for UP and an nMOS copy into a regulated pMOS diode for DN, with the dumps clamped at vref where a reference needed headroom. UP reached 2.2% to 2.3% sigma at tt with only the pump drawn, but UP and DN no longer shared a servo and differed by 4.4% to 4.8% sigma, which against the PFD's reset overlap of about 90 to 120 ps is several times the static phase budget (20 draws, standalone probe). The single dump servo that matches UP to DN is kept.
+
+Master reused as the copy
+   A separate nMOS copy of 31 units fed the pMOS diode. Below vref the DN master is idle, so it now serves as that copy through a pair of transmission gates, and the pMOS diode's regulator parks the diode and the UP master off above vref. This saved 27 devices.
+
+pMOS diode at its knee
+   With 0.26 V of degeneration the pMOS diode had 0.12 V across its devices, so its regulator's offset of about 30 mV moved UP below vref by 2.2% sigma on its own. The pMOS units are 2-fin at 0.2 V of degeneration, and the regulator's inputs are two units each with degenerated loads.
+
+Servo out of headroom
+   With 0.15 V of load degeneration the servo above vref could not reach the UP trim's gate at vdd - 0.15 V and left the dump 15 to 66 mV off vctrl. The loads carry 0.05 V, the trims are 48-fin slvt stacks so that their gates sit near the load's own level, and the upper servo's inputs are lvt for drain headroom.
+
+Leaking pull devices
+   slvt pull devices on the trim gates, meant to hold a trim off in the other region, leaked about 1 uA at zero gate drive and held the UP trim's gate at 0.66 V against the servo. They are rvt.
+
+Region select at mid level
+   The comparator's single gain stage left its output near 0.4 V close to vref, which half-selected both masters, and a full-strength hysteresis device held it in one state at every vctrl. A second inverter follows the comparator, and the hysteresis current flows through 3 MOhm.
+
+Trim gate kicked by the switches
+   The DN trim's gate sat on the servo's 40 kOhm zero, so switch charge coupled through the trim's gate-drain capacitance and its current drifted by 0.5% over 300 ps after each edge. Each trim gate has 300 fF of its own.
+
+Currents read after another pulse
+   Below vref the servo trims DN, so a DN current read after an UP pulse carried the servo's recovery from that pulse, 1.5% low at tt. The bench reads UP and DN together, whose difference is the mismatch, and then UP alone once DN has returned to the dump, and neither reading follows a pulse that disturbed the servo.
+
+Operating point without a starting guess
+   Each run's operating point took about 630 Newton iterations, as much as the transient, and one draw at tt failed on the bias's swing tap. The bench solves each control point once with mismatch off and starts every draw from those node voltages, which takes 6 to 8 iterations.
+
+Servo offset at the squeezed end
+   At vdd - 0.15 V the UP trim has about 0.14 V across it, where its current moves by 0.7% per 10 mV at tt and more at the hot corners. The servo's offset of about 15 to 35 mV (six input units a side) moves the trim's idle point into the knee, so a draw with the dump 36 mV above vctrl read UP 9.4% above DN at tt (standalone probe, pump devices only). This is open; it sets most of the pump's mismatch and the static phase estimate at ss_hot.
+
+PFD sample delay drawn at 55 nm
+   The lock-flag delay was four rvt inverters of 55 nm. Single 20 nm devices halved the delay, and three in series more than doubled it. Each device is now a stack of two 20 nm devices, which gives 47 ps at tt against 38 ps for the first cut (standalone probe of the chain into the sample flop).
+
 Buffered hold path leaking and offset
    A unity-gain buffer onto ``vz`` in place of the hold switches settled a vlo-to-vhi step within 0.5% in 26 ns at every corner, against 32% to 38% left after 32 ns by the switches at tt. With the hold off, its input pair was turned on backwards and leaked up to 8.3 µA into ``vz`` at ff_hot, against 0.33 nA for the switches, and its single output devices gave 35 mV of offset sigma over eight seeds (standalone probes of the filter leaf, schematic). It was not adopted.
 

@@ -101,7 +101,7 @@ def test_operating_point_state_skips_device_nodes():
 def test_schedule_reads_each_current_inside_its_pulse():
     joint, alone, stop, windows = pump.schedule()
     assert windows["off"][1] < joint < windows["net"][0] < windows["net"][1] <= joint + pump.PULSE
-    assert joint + pump.PULSE < alone < windows["up"][0] < windows["up"][1] <= stop
+    assert joint + pump.PULSE <= alone < windows["up"][0] < windows["up"][1] <= stop
 
 
 @pytest.mark.parametrize("leaf", ["cp", "pfd"])
