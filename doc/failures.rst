@@ -100,7 +100,7 @@ Region select at mid level
    The comparator's single gain stage left its output near 0.4 V close to vref, which half-selected both masters, and a full-strength hysteresis device held it in one state at every vctrl. A second inverter follows the comparator, and the hysteresis current flows through 3 MOhm.
 
 Trim gate kicked by the switches
-   The DN trim's gate sat on the servo's 40 kOhm zero, so switch charge coupled through the trim's gate-drain capacitance and its current drifted by 0.5% over 300 ps after each edge. Each trim gate has 300 fF of its own.
+   The DN trim's gate sat on the servo's 40 kOhm zero, so switch charge coupled through the trim's gate-drain capacitance and its current drifted by 0.5% over 300 ps after each edge. Each trim gate has a capacitor of its own.
 
 Currents read after another pulse
    Below vref the servo trims DN, so a DN current read after an UP pulse carried the servo's recovery from that pulse, 1.5% low at tt. The bench reads UP and DN together, whose difference is the mismatch, and then UP alone once DN has returned to the dump, and neither reading follows a pulse that disturbed the servo.
@@ -110,6 +110,9 @@ Operating point without a starting guess
 
 Servo offset at the squeezed end
    At vdd - 0.15 V the UP trim has about 0.14 V across it, where its current moves by 0.7% per 10 mV at tt and more at the hot corners. The servo's offset of about 15 to 35 mV (six input units a side) moves the trim's idle point into the knee, so a draw with the dump 36 mV above vctrl read UP 9.4% above DN at tt (standalone probe, pump devices only). This is open; it sets most of the pump's mismatch and the static phase estimate at ss_hot.
+
+Slow take-over after a region change
+   The idle trim is parked at its rail, and with a 1 pF integrator and 1.3 uA of tail the servo slewed its gate at about 1 mV/ns, so after vctrl crossed vref the newly trimmed side stayed off for about 250 ns while the dump ran 200 mV from vctrl (standalone probe, vctrl ramped at 3 mV/ns through vref at tt). The integrator is 300 fF, the kick capacitor 150 fF and the upper servo's tail four master units, which brings the slew to about 5 mV/ns and the take-over to about 40 ns. The region changes during the gain trim, with the pump off and hundreds of cycles to settle, and at most once more during acquisition.
 
 PFD sample delay drawn at 55 nm
    The lock-flag delay was four rvt inverters of 55 nm. Single 20 nm devices halved the delay, and three in series more than doubled it. Each device is now a stack of two 20 nm devices, which gives 47 ps at tt against 38 ps for the first cut (standalone probe of the chain into the sample flop).
