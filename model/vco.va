@@ -8,7 +8,7 @@ module vco(vctrl, fb, out, vdd, vss);
     output fb, out;
     inout vdd, vss;
     electrical vctrl, fb, out, vdd, vss;
-    electrical excess;
+    electrical excess, lagged, filtered;
 
     // tuning curve f(vctrl) of one band, cubic about vcenter
     (* type="instance" *) parameter real fcenter = 4.0e9 from (0:inf);
@@ -18,6 +18,10 @@ module vco(vctrl, fb, out, vdd, vss);
     (* type="instance" *) parameter real k3 = 0.0;
     (* type="instance" *) parameter real vmin = 0.15;
     (* type="instance" *) parameter real vmax = 0.55;
+
+    // delay and pole of the path from vctrl to frequency, none at 0
+    (* type="instance" *) parameter real control_delay = 0.0 from [0:inf);
+    (* type="instance" *) parameter real control_pole = 0.0 from [0:inf);
 
     // phase reference, division and start phase
     (* type="instance" *) parameter real fnominal = 4.0e9 from (0:inf);
@@ -38,13 +42,21 @@ module vco(vctrl, fb, out, vdd, vss);
     (* type="instance" *) parameter real edge_window = 40e-12 from (0:inf);
     (* type="instance" *) parameter real edge_step = 5e-12 from (0:inf);
 
-    real v, dv, frequency, slope_low, slope_high, weight;
+    real v, vin, dv, frequency, slope_low, slope_high, weight;
     real phase, sharp, sharp_out, level, swing;
     real half, since, until, bound;
 
     analog begin
+        // The control path is exp(-s*T)/(1 + s*tau), with the delay as its
+        // first-order Pade approximant (1 - s*T/2)/(1 + s*T/2), whose step
+        // response starts the wrong way. The internal nodes hold deviations
+        // from vctrl, so that an operating point or a uic start is settled.
+        vin = V(vctrl, vss);
+        I(lagged) <+ ddt(0.5 * control_delay * (V(lagged) + vin)) + V(lagged);
+        I(filtered) <+ ddt(control_pole * (V(filtered) + vin + 2.0 * V(lagged))) + V(filtered);
+        v = vin + 2.0 * V(lagged) + V(filtered);
+
         // tuning curve, linear beyond the fitted range
-        v = V(vctrl, vss);
         slope_low = k1 + 2.0 * k2 * (vmin - vcenter) + 3.0 * k3 * (vmin - vcenter) * (vmin - vcenter);
         slope_high = k1 + 2.0 * k2 * (vmax - vcenter) + 3.0 * k3 * (vmax - vcenter) * (vmax - vcenter);
         if (v < vmin) begin
