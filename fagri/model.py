@@ -1,8 +1,14 @@
 """Behavioural loop model"""
 
+from pathlib import Path
+from string import Template
+
 import numpy as np
 
 from fagri.measure import MeasureError, crossings
+from fagri.spice import read_table
+
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
 
 
 # control path dynamics
@@ -155,3 +161,397 @@ class StepFit:
             best = min([best] + [(self._cost(np.exp(x), np.exp(y)), x, y) for x in xs for y in ys])
             width /= 3
         return float(np.exp(best[1])), float(np.exp(best[2]))
+
+
+# blocks of the behavioural loop
+
+REFERENCE = 250e6
+BANDS = 16
+RESISTOR = 9e3
+ZERO_CAP = 15e-12
+POLE_CAP = 0.3e-12
+UNITS = 16
+
+
+class Tuning:
+    """f(band, vctrl) of every band, each a cubic (f, k1, k2, k3) about one center voltage."""
+
+    def __init__(self, bands, center, low, high):
+        if len(bands) != BANDS:
+            raise MeasureError(f"{len(bands)} bands given, {BANDS} needed")
+        bands = [tuple(float(value) for value in band) for band in bands]
+        if not all(len(band) == 4 and all(np.isfinite(band)) for band in bands):
+            raise MeasureError("each band needs four finite coefficients")
+        if not low < center < high:
+            raise MeasureError(f"center {center} V lies outside {low} to {high} V")
+        self.bands = bands
+        self.center = float(center)
+        self.low = float(low)
+        self.high = float(high)
+
+    def frequency(self, band, v):
+        """Frequency of a band, continued linearly beyond the fitted range as the oscillator does."""
+        f, k1, k2, k3 = self.bands[band]
+        v = np.asarray(v, dtype=float)
+        edge = np.clip(v, self.low, self.high)
+        x = edge - self.center
+        return f + k1 * x + k2 * x**2 + k3 * x**3 + (k1 + 2 * k2 * x + 3 * k3 * x**2) * (v - edge)
+
+    def slope(self, band, v):
+        _, k1, k2, k3 = self.bands[band]
+        x = np.clip(v, self.low, self.high) - self.center
+        return k1 + 2 * k2 * x + 3 * k3 * x**2
+
+    def lock_voltage(self, band, target):
+        grid = np.linspace(self.low, self.high, 4001)
+        values = self.frequency(band, grid)
+        if np.any(np.diff(values) <= 0):
+            raise MeasureError(f"band {band} is not monotonic over {self.low} to {self.high} V")
+        if not values[0] <= target <= values[-1]:
+            raise MeasureError(f"{target / 1e9:.4g} GHz lies outside band {band}, {values[0] / 1e9:.4g} to"
+                               f" {values[-1] / 1e9:.4g} GHz")
+        return float(np.interp(target, values, grid))
+
+    def parameters(self):
+        """Instance parameters of the oscillator model band_vco."""
+        names = {"vcenter": self.center, "vmin": self.low, "vmax": self.high}
+        for index, (f, k1, k2, k3) in enumerate(self.bands):
+            names.update({f"fcenter{index}": f, f"k1_{index}": k1, f"k2_{index}": k2, f"k3_{index}": k3})
+        return names
+
+
+class Pump:
+    """Pump currents I_unit*(16 + code) for UP and DN, fitted to currents measured at some codes."""
+
+    def __init__(self, up_fixed, up_unit, down_fixed, down_unit):
+        values = (up_fixed, up_unit, down_fixed, down_unit)
+        if not all(np.isfinite(values)) or min(values) <= 0:
+            raise MeasureError("pump currents must be finite and positive")
+        self.up_fixed, self.up_unit, self.down_fixed, self.down_unit = (float(value) for value in values)
+
+    @classmethod
+    def fit(cls, codes, up, down, tolerance=0.02):
+        """Straight lines through currents measured at three or more codes."""
+        codes = np.asarray(codes, dtype=float)
+        up = np.asarray(up, dtype=float)
+        down = np.asarray(down, dtype=float)
+        if codes.ndim != 1 or codes.size < 3 or up.shape != codes.shape or down.shape != codes.shape:
+            raise MeasureError("pump currents at three or more codes are needed, UP and DN alike")
+        if np.unique(codes).size < 3 or codes.min() < 0 or codes.max() > 15:
+            raise MeasureError(f"codes {codes.tolist()} are not three distinct codes of 0 to 15")
+        lines = []
+        for name, currents in (("UP", up), ("DN", down)):
+            if not np.all(np.isfinite(currents)) or np.any(currents <= 0):
+                raise MeasureError(f"{name} currents must be finite and positive")
+            unit, fixed = np.polyfit(codes, currents, 1)
+            error = np.max(np.abs(fixed + unit * codes - currents) / currents)
+            if unit <= 0 or error > tolerance:
+                raise MeasureError(f"{name} current is not linear in the code: unit {unit:.4g} A, error {error:.3g}")
+            lines += [fixed, unit]
+        return cls(*lines)
+
+    def current(self, code):
+        return self.up_fixed + self.up_unit * code, self.down_fixed + self.down_unit * code
+
+    def mean(self, code):
+        up, down = self.current(code)
+        return 0.5 * (up + down)
+
+
+class Hold:
+    """Hold voltages at each select code and the resistances of the hold path."""
+
+    FIELDS = ("hold_low", "hold_mid", "hold_high", "hold_idle", "r_low", "r_mid", "r_high", "r_idle", "r_zero",
+              "r_control")
+
+    def __init__(self, **values):
+        missing = [name for name in self.FIELDS if name not in values]
+        if missing:
+            raise MeasureError(f"hold path without {', '.join(missing)}")
+        self.values = {name: float(values[name]) for name in self.FIELDS}
+        if not all(np.isfinite(list(self.values.values()))) or min(self.values.values()) <= 0:
+            raise MeasureError("hold voltages and resistances must be finite and positive")
+        if not self.values["hold_low"] < self.values["hold_mid"] < self.values["hold_high"]:
+            raise MeasureError("hold voltages are out of order")
+
+    @property
+    def low(self):
+        return self.values["hold_low"]
+
+    @property
+    def mid(self):
+        return self.values["hold_mid"]
+
+    @property
+    def high(self):
+        return self.values["hold_high"]
+
+
+class Fits:
+    """Everything the behavioural loop takes from one corner."""
+
+    def __init__(self, vdd, res_spread, cap_spread, tuning, dynamics, pump, hold, reset_delay=40e-12,
+                 wide_delay=50e-12):
+        self.vdd = float(vdd)
+        self.res_spread = float(res_spread)
+        self.cap_spread = float(cap_spread)
+        self.tuning = tuning
+        self.dynamics = dynamics
+        self.pump = pump
+        self.hold = hold
+        self.reset_delay = float(reset_delay)
+        self.wide_delay = float(wide_delay)
+        if not (self.vdd > 0 and self.res_spread > 0 and self.cap_spread > 0):
+            raise MeasureError("supply and spreads must be positive")
+        if not 0 < self.reset_delay < self.wide_delay:
+            raise MeasureError(f"reset delay {reset_delay:.3g} s must be positive and below the wide delay")
+
+
+def trim_constant(loop_gain, window, span, unit, reference=REFERENCE):
+    """K of the trim rule (16 + code) * dc = K that gives Icp*Kvco/N = loop_gain.
+
+    dc = window * Kvco * span / (N * reference) is the count difference between
+    vhi and vlo, and Icp = unit * (16 + code).
+    """
+    if min(loop_gain, window, span, unit, reference) <= 0:
+        raise MeasureError("trim constant from values that are not positive")
+    return loop_gain * window * span / (unit * reference)
+
+
+def trim_code(count_difference, constant):
+    """Pump code that the trim rule chooses, and whether it clips."""
+    if count_difference <= 0:
+        raise MeasureError(f"count difference {count_difference} is not positive")
+    code = int(round(constant / count_difference)) - UNITS
+    return min(max(code, 0), 15), not 0 <= code <= 15
+
+
+# linear phase-domain loop
+
+class LinearLoop:
+    """Phase transfer of the trimmed loop, phases in reference cycles.
+
+    The open loop is Icp * Z(s) * Kvco * D(s) * exp(-s*Ts) / (N * s), with Z
+    the filter, D the control path's delay and pole and Ts the phase
+    detector's sampling delay.
+    """
+
+    def __init__(self, current, kvco, ratio, resistor, zero_cap, pole_cap, dynamics, sampling_delay):
+        values = (current, kvco, ratio, resistor, zero_cap)
+        if not all(np.isfinite(values)) or min(values) <= 0 or pole_cap < 0 or sampling_delay < 0:
+            raise MeasureError("loop values must be finite and positive")
+        self.current = float(current)
+        self.kvco = float(kvco)
+        self.ratio = float(ratio)
+        self.resistor = float(resistor)
+        self.zero_cap = float(zero_cap)
+        self.pole_cap = float(pole_cap)
+        self.dynamics = dynamics
+        self.sampling_delay = float(sampling_delay)
+
+    def filter(self, s):
+        return (1 + s * self.resistor * self.zero_cap) / (
+            s * (self.zero_cap + self.pole_cap + s * self.resistor * self.zero_cap * self.pole_cap))
+
+    def open_loop(self, frequency):
+        s = 2j * np.pi * np.asarray(frequency, dtype=float)
+        path = self.dynamics.response(s.imag) * np.exp(-s * self.sampling_delay)
+        return self.current * self.filter(s) * self.kvco * path / (self.ratio * s)
+
+    def closed_loop(self, frequency):
+        gain = self.open_loop(frequency)
+        return gain / (1 + gain)
+
+
+def bandwidth_and_peaking(frequency, transfer):
+    """-3 dB bandwidth and peaking (dB) of a loop's phase transfer, whose gain at DC is 1.
+
+    The bandwidth is where the magnitude last falls through half power,
+    interpolated in log frequency. The record must start low enough to be
+    within 1% of the DC gain.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.abs(np.asarray(transfer))
+    if frequency.ndim != 1 or magnitude.shape != frequency.shape or frequency.size < 10:
+        raise MeasureError("a transfer needs ten or more points of frequency and magnitude")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(magnitude))) or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequencies must be finite and increasing, magnitudes finite")
+    reference = magnitude[0]
+    if abs(reference - 1) > 0.01:
+        raise MeasureError(f"the transfer is {reference:.4g} at {frequency[0]:.4g} Hz, not 1: start lower")
+    decibels = 20 * np.log10(np.maximum(magnitude, 1e-30))
+    half = 10 * np.log10(0.5)
+    below = np.nonzero(decibels >= half)[0]
+    last = int(below[-1])
+    if last == frequency.size - 1:
+        raise MeasureError(f"the transfer stays above -3 dB up to {frequency[-1]:.4g} Hz")
+    x0, x1 = np.log(frequency[last]), np.log(frequency[last + 1])
+    y0, y1 = decibels[last], decibels[last + 1]
+    bandwidth = float(np.exp(x0 + (half - y0) * (x1 - x0) / (y1 - y0)))
+
+    # peak from a parabola through the three highest points in log frequency
+    top = int(np.argmax(decibels))
+    peak = float(decibels[top])
+    if 0 < top < frequency.size - 1:
+        x = np.log(frequency[top - 1:top + 2])
+        a, b, c = np.polyfit(x - x[1], decibels[top - 1:top + 2], 2)
+        if a < 0:
+            peak = float(c - b * b / (4 * a))
+    return bandwidth, max(peak, 0.0)
+
+
+def delay_lines(name, source, output, delay):
+    """An exact delay in .ac: a matched lossless line, or a wire when there is no delay."""
+    if delay <= 0:
+        return [f"e{name} {output} 0 {source} 0 1"]
+    return [f"e{name}_drive {name}_drive 0 {source} 0 1",
+            f"t{name} {name}_drive 0 {output} 0 z0=1 td={delay:.9g}",
+            f"r{name} {output} 0 1"]
+
+
+def ac_body(loop, res_spread, cap_spread, table, points=100, start=1e5, stop=1e9):
+    """Body of the .ac deck of a linear loop, with the filter at nominal values and the corner's spreads."""
+    control = delay_lines("control", "vctrl", "delayed", loop.dynamics.delay)
+    if loop.dynamics.pole > 0:
+        control += ["epole pole_drive 0 delayed 0 1", "rpole pole_drive effective 1k",
+                    f"cpole effective 0 {loop.dynamics.pole / 1e3:.9g}"]
+    else:
+        control += ["epole effective 0 delayed 0 1"]
+    template = Template((BENCHES / "model_ac.spice").read_text())
+    return template.substitute(
+        sampling="\n".join(delay_lines("sample", "error", "sampled", loop.sampling_delay)),
+        current=f"{loop.current:.9g}", control="\n".join(control), kvco=f"{loop.kvco:.9g}",
+        inverse_ratio=f"{1 / loop.ratio:.12g}", resistor=f"{loop.resistor / res_spread:.9g}",
+        zero_cap=f"{loop.zero_cap / cap_spread:.9g}", pole_cap=f"{loop.pole_cap / cap_spread:.9g}",
+        res_spread=f"{res_spread:.9g}", cap_spread=f"{cap_spread:.9g}", points=points, start=f"{start:.6g}",
+        stop=f"{stop:.6g}", table=table)
+
+
+def read_transfer(path):
+    """Frequency and complex transfer written by the .ac deck."""
+    data = read_table(path)
+    try:
+        frequency = data["frequency"]
+        transfer = data["transfer_re"] + 1j * data["transfer_im"]
+    except KeyError as missing:
+        raise MeasureError(f"{path}: no column {missing.args[0]}") from None
+    return frequency, transfer
+
+
+# cold start deck
+
+CONTROL_NETS = ("band0", "band1", "band2", "band3", "icp0", "icp1", "icp2", "icp3", "n0", "n1", "n2", "n3", "n4",
+                "pump_en", "hold", "sel_lo", "sel_hi", "div_rst", "en", "lock")
+
+
+def code_bits(value, width):
+    if not 0 <= value < 2**width:
+        raise MeasureError(f"code {value} does not fit in {width} bits")
+    return [(value >> index) & 1 for index in range(width)]
+
+
+def level_source(net, changes, vdd, edge=10e-12):
+    """An analog logic level that changes at the given (time, level) points, the first at time 0."""
+    if not changes or changes[0][0] != 0:
+        raise MeasureError(f"{net} needs its level at time 0")
+    points = [(0.0, changes[0][1])]
+    for time, level in changes[1:]:
+        if time - edge <= points[-1][0]:
+            raise MeasureError(f"{net} changes too close together")
+        points += [(time - edge, points[-1][1]), (time, level)]
+    if len(points) == 1:
+        return f"v{net} {net} 0 {vdd * points[0][1]:.6g}"
+    return f"v{net} {net} 0 pwl(" + " ".join(f"{t:.9g} {vdd * level:.6g}" for t, level in points) + ")"
+
+
+class ForcedControls:
+    """Band, pump code and ratio forced from the fits, in place of the control logic.
+
+    The filter is held at vmid for the bias settle, and then the hold opens,
+    the divider is released and the pump turned on just after a reference
+    edge. No lock flag is raised.
+    """
+
+    has_lock = False
+
+    def __init__(self, band, code, ratio, release, pump=True):
+        self.band, self.code, self.ratio, self.release = int(band), int(code), int(ratio), float(release)
+        self.pump = bool(pump)
+
+    def lines(self, vdd):
+        levels = dict(zip(("band0", "band1", "band2", "band3"), code_bits(self.band, 4)))
+        levels.update(zip(("icp0", "icp1", "icp2", "icp3"), code_bits(self.code, 4)))
+        levels.update(zip(("n0", "n1", "n2", "n3", "n4"), code_bits(self.ratio, 5)))
+        levels.update(en=1, lock=0)
+        lines = [level_source(net, [(0, level)], vdd) for net, level in levels.items()]
+        for net, before in (("hold", 1), ("sel_lo", 1), ("sel_hi", 1), ("div_rst", 1)):
+            lines.append(level_source(net, [(0, before), (self.release, 1 - before)], vdd))
+        lines.append(level_source("pump_en", [(0, 0), (self.release, 1)] if self.pump else [(0, 0)], vdd))
+        return "\n".join(lines)
+
+
+class CosimLogic:
+    """The control logic through d_cosim, one input and one output vector.
+
+    inputs and outputs name the deck's digital nets in the order of the
+    vectors' bits. Outputs that drive the analog model must be among
+    CONTROL_NETS with the suffix _d, and each is bridged to its analog net.
+    extra holds lines of the logic's own sources (reset, register writes).
+    """
+
+    has_lock = True
+
+    def __init__(self, library, inputs, outputs, extra=()):
+        self.library = str(library)
+        self.inputs = list(inputs)
+        self.outputs = list(outputs)
+        self.extra = list(extra)
+        driven = {name[:-2] for name in self.outputs if name.endswith("_d")}
+        missing = [net for net in CONTROL_NETS if net not in driven]
+        if missing:
+            raise MeasureError(f"the logic drives no {', '.join(missing)}")
+
+    def lines(self, vdd):
+        lines = [f".model control_logic d_cosim simulation=\"{self.library}\"",
+                 f"alogic [{' '.join(self.inputs)}] [{' '.join(self.outputs)}] control_logic",
+                 f".model control_bridge dac_bridge(out_low=0 out_high={vdd:.6g} t_rise=10e-12 t_fall=10e-12)"]
+        for net in CONTROL_NETS:
+            lines.append(f"abridge_{net} [{net}_d] [{net}] control_bridge")
+        return "\n".join(lines + self.extra)
+
+
+def loop_body(fits, controls, ratio, stop, table, start=None, edge_step=1e-12, maxstep=250e-12, lock_delay=100e-9,
+              first_edge=1e-9):
+    """Body of the cold-start deck: behavioural oscillator, filter, phase detector and pump around the controls."""
+    hold = fits.hold
+    oscillator = dict(fits.tuning.parameters(), control_delay=fits.dynamics.delay,
+                      control_pole=fits.dynamics.pole, edge_step=edge_step)
+    filter_values = dict(r=RESISTOR, cz=ZERO_CAP, cp=POLE_CAP, res_spread=fits.res_spread,
+                         cap_spread=fits.cap_spread, **hold.values)
+    period = 1 / REFERENCE
+    up_fixed, down_fixed = fits.pump.up_fixed, fits.pump.down_fixed
+    stop_when = f"stop when v(lock_late) > {0.5 * fits.vdd:.6g}" if controls.has_lock else ""
+    template = Template((BENCHES / "model_loop.spice").read_text())
+    return template.substitute(
+        first_edge=f"{first_edge:.9g}", ref_edge="2e-12", ref_high=f"{period / 2 - 2e-12:.9g}",
+        ref_period=f"{period:.9g}", oscillator=parameter_lines(oscillator), filter=parameter_lines(filter_values),
+        reset_delay=f"{fits.reset_delay:.6g}", wide_delay=f"{fits.wide_delay:.6g}",
+        up_fixed=f"{up_fixed:.6g}", up_unit=f"{fits.pump.up_unit:.6g}", down_fixed=f"{down_fixed:.6g}",
+        down_unit=f"{fits.pump.down_unit:.6g}", controls=controls.lines(fits.vdd),
+        lock_cap=f"{lock_delay / 1e6:.6g}", start=f"{hold.mid if start is None else start:.6g}",
+        step=f"{edge_step:.3g}", stop=f"{stop:.9g}", maxstep=f"{maxstep:.3g}", stop_when=stop_when, table=table)
+
+
+def parameter_lines(values, width=4):
+    """Instance parameters as continuation lines."""
+    items = [f"{name}={value:.9g}" for name, value in values.items()]
+    return "\n".join("+ " + " ".join(items[index:index + width]) for index in range(0, len(items), width))
+
+
+def loop_figures(results):
+    """Least and greatest bandwidth and greatest peaking over (bandwidth, peaking) results."""
+    results = [(float(bandwidth), float(peaking)) for bandwidth, peaking in results]
+    if not results or not all(np.isfinite(value) for pair in results for value in pair):
+        raise MeasureError("no finite bandwidth and peaking to choose from")
+    bandwidths = [bandwidth for bandwidth, _ in results]
+    return min(bandwidths), max(bandwidths), max(peaking for _, peaking in results)

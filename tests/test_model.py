@@ -7,8 +7,29 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from fagri.measure import MeasureError
-from fagri.model import Dynamics, StepFit, period_means
+from fagri.loop import increasing
+from fagri.measure import MeasureError, crossings
+from fagri.model import (
+    POLE_CAP,
+    RESISTOR,
+    ZERO_CAP,
+    Dynamics,
+    Fits,
+    ForcedControls,
+    Hold,
+    LinearLoop,
+    Pump,
+    StepFit,
+    Tuning,
+    ac_body,
+    bandwidth_and_peaking,
+    loop_body,
+    loop_figures,
+    period_means,
+    read_transfer,
+    trim_code,
+    trim_constant,
+)
 from fagri.spice import read_table
 
 
@@ -125,10 +146,19 @@ def test_fit_fails_when_start_up_drifts():
 ROOT = Path(__file__).resolve().parent.parent
 
 
+def ngspice(folder, deck):
+    """Run a deck with the project's compiled models; its printed output."""
+    models = sorted((ROOT / "build" / "osdi").glob("*.osdi"))
+    assert models, "build the model first (make osdi)"
+    (folder / ".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi {path}\n" for path in models))
+    environment = {key: value for key, value in os.environ.items() if key != "SPICE_USERINIT_DIR"}
+    environment["SPICE_USERINIT_DIR"] = str(folder)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, capture_output=True, text=True)
+    assert result.returncode == 0 and "finished = 1" in result.stdout, result.stdout[-2000:]
+    return result.stdout
+
+
 def test_oscillator_step_gives_back_its_delay_and_pole(tmp_path):
-    osdi = ROOT / "build" / "osdi" / "vco.osdi"
-    assert osdi.is_file(), "build the model first (make osdi)"
-    (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
     deck = tmp_path / "step.cir"
     deck.write_text(f"""* Oscillator vctrl step
 vsupply vdd 0 0.7
@@ -150,12 +180,161 @@ print finished
 .endc
 .end
 """)
-    environment = {key: value for key, value in os.environ.items() if key != "SPICE_USERINIT_DIR"}
-    environment["SPICE_USERINIT_DIR"] = str(tmp_path)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, env=environment, capture_output=True, text=True)
-    assert result.returncode == 0 and "finished = 1" in result.stdout, result.stdout[-2000:]
+    ngspice(tmp_path, deck)
     data = read_table(tmp_path / "step.txt")
     fit = StepFit(data["time"], data["v(out)"] - 0.35, 5e-9)
     assert fit.delay == pytest.approx(1.2e-9, rel=0.03)
     assert fit.pole == pytest.approx(1.8e-9, rel=0.03)
     assert fit.f_step == pytest.approx(6e9 * 0.005, rel=0.01)
+
+
+# bandwidth and peaking
+
+
+def second_order(frequency, natural, damping):
+    s = 2j * np.pi * frequency
+    wn = 2 * np.pi * natural
+    return (2 * damping * wn * s + wn**2) / (s**2 + 2 * damping * wn * s + wn**2)
+
+
+def test_bandwidth_of_a_second_order_loop_in_closed_form():
+    frequency = np.logspace(5, 9, 801)
+    damping = 0.7
+    expected = 5e6 * np.sqrt(1 + 2 * damping**2 + np.sqrt((1 + 2 * damping**2) ** 2 + 1))
+    bandwidth, peaking = bandwidth_and_peaking(frequency, second_order(frequency, 5e6, damping))
+    assert bandwidth == pytest.approx(expected, rel=2e-3)
+    assert 0.5 < peaking < 2.5
+
+
+def exact_third_order(loop, low, high):
+    """-3 dB frequency and peak of the closed loop by bisection and a dense search."""
+    for _ in range(200):
+        middle = np.sqrt(low * high)
+        if abs(loop.closed_loop(middle)) ** 2 > 0.5:
+            low = middle
+        else:
+            high = middle
+    dense = np.logspace(5, 9, 400001)
+    return low, 20 * np.log10(np.max(np.abs(loop.closed_loop(dense))))
+
+
+def design_loop(gain=1.0, sampling_delay=2e-9, dynamics=None):
+    kvco = 6.6e9
+    current = gain * 5.0e3 * 16 / kvco
+    return LinearLoop(current, kvco, 16, RESISTOR, ZERO_CAP, POLE_CAP, dynamics or Dynamics(1e-9, 1.5e-9),
+                      sampling_delay)
+
+
+def test_bandwidth_and_peaking_of_a_third_order_loop():
+    loop = design_loop()
+    frequency = np.logspace(5, 9, 801)
+    bandwidth, peaking = bandwidth_and_peaking(frequency, loop.closed_loop(frequency))
+    exact_bandwidth, exact_peaking = exact_third_order(loop, 2e6, 50e6)
+    assert bandwidth == pytest.approx(exact_bandwidth, rel=2e-3)
+    assert peaking == pytest.approx(exact_peaking, abs=0.01)
+    assert 5e6 < bandwidth < 20e6 and 0.3 < peaking < 3
+
+
+def test_loop_gain_and_delay_move_bandwidth_and_peaking_the_right_way():
+    frequency = np.logspace(5, 9, 801)
+    nominal = bandwidth_and_peaking(frequency, design_loop().closed_loop(frequency))
+    higher = bandwidth_and_peaking(frequency, design_loop(gain=2.0).closed_loop(frequency))
+    delayed = bandwidth_and_peaking(frequency, design_loop(sampling_delay=4e-9).closed_loop(frequency))
+    assert higher[0] > 1.5 * nominal[0]
+    assert delayed[1] > nominal[1]
+
+
+def test_bandwidth_fails_on_short_or_garbled_records():
+    frequency = np.logspace(5, 9, 801)
+    transfer = design_loop().closed_loop(frequency)
+    with pytest.raises(MeasureError):
+        bandwidth_and_peaking(frequency[:5], transfer[:5])
+    with pytest.raises(MeasureError):
+        bandwidth_and_peaking(frequency[400:], transfer[400:])
+    with pytest.raises(MeasureError, match="above -3 dB"):
+        bandwidth_and_peaking(frequency[:300], transfer[:300])
+    garbled = transfer.copy()
+    garbled[100] = np.nan
+    with pytest.raises(MeasureError):
+        bandwidth_and_peaking(frequency, garbled)
+
+
+def test_loop_figures_pick_the_extremes_in_either_order():
+    results = [(9e6, 1.1), (11e6, 0.8), (8.5e6, 1.6)]
+    for ordered in (results, results[::-1]):
+        assert loop_figures(ordered) == (8.5e6, 11e6, 1.6)
+    with pytest.raises(MeasureError):
+        loop_figures([])
+
+
+# trim rule and pump
+
+
+def test_trim_constant_of_the_design_point():
+    # 5.0e3 A*Hz/V over a 0.3 V span at 0.625 uA a unit and 250 MHz
+    assert trim_constant(5.0e3, 192, 0.3, 0.625e-6) == pytest.approx(1843.2)
+    assert trim_code(1843.2 / 24, 1843.2) == (8, False)
+    assert trim_code(1843.2 / 14, 1843.2) == (0, True)
+    assert trim_code(1843.2 / 33, 1843.2) == (15, True)
+    with pytest.raises(MeasureError):
+        trim_code(0, 1843.2)
+
+
+def test_pump_fit_per_code():
+    codes = [0, 8, 15]
+    pump = Pump.fit(codes, [0.65e-6 * (16 + code) for code in codes], [0.62e-6 * (16 + code) for code in codes])
+    assert pump.up_unit == pytest.approx(0.65e-6) and pump.up_fixed == pytest.approx(16 * 0.65e-6)
+    assert pump.current(8) == pytest.approx((24 * 0.65e-6, 24 * 0.62e-6))
+    with pytest.raises(MeasureError):
+        Pump.fit([0, 8], [1e-5, 2e-5], [1e-5, 2e-5])
+    with pytest.raises(MeasureError, match="linear"):
+        Pump.fit(codes, [10e-6, 30e-6, 20e-6], [10e-6, 15e-6, 20e-6])
+
+
+# decks of the behavioural loop
+
+
+def test_ac_deck_matches_the_linear_loop(tmp_path):
+    loop = LinearLoop(16e-6, 6.6e9, 12, RESISTOR * 1.2, ZERO_CAP * 0.8, POLE_CAP * 0.8, Dynamics(1e-9, 1.5e-9), 2e-9)
+    deck = tmp_path / "ac.cir"
+    deck.write_text("* Linear loop\n" + ac_body(loop, 1.2, 0.8, "ac.txt") + "\n.end\n")
+    ngspice(tmp_path, deck)
+    frequency, transfer = read_transfer(tmp_path / "ac.txt")
+    assert np.max(np.abs(transfer - loop.closed_loop(frequency))) < 1e-6
+    assert bandwidth_and_peaking(frequency, transfer)[0] == pytest.approx(
+        bandwidth_and_peaking(frequency, loop.closed_loop(frequency))[0], rel=1e-6)
+
+
+def synthetic_fits():
+    bands = [(1.2e9 * 1.13**band, 1.33 * 1.2e9 * 1.13**band, 0.0, 0.0) for band in range(16)]
+    hold = Hold(hold_low=0.2, hold_mid=0.35, hold_high=0.5, hold_idle=0.35, r_low=110, r_mid=110, r_high=110,
+                r_idle=5e3, r_zero=60, r_control=2e3)
+    return Fits(0.7, 1.0, 1.0, Tuning(bands, 0.35, 0.15, 0.55), Dynamics(1e-9, 1.5e-9),
+                Pump(16 * 0.65e-6, 0.65e-6, 16 * 0.64e-6, 0.64e-6), hold)
+
+
+def cold_start(folder, fits, controls, stop):
+    deck = folder / "cold.cir"
+    deck.write_text("* Cold start\n.param vdd=0.7\n" + loop_body(fits, controls, 16, stop, "cold.txt") + "\n.end\n")
+    ngspice(folder, deck)
+    data = increasing(read_table(folder / "cold.txt"))
+    t = data["time"]
+    return data, crossings(t, data["v(fb)"], 0.35, "rise"), crossings(t, data["v(ref)"], 0.35, "rise")
+
+
+def test_released_divider_runs_at_the_fitted_frequency(tmp_path):
+    fits = synthetic_fits()
+    release = 64e-9 + 1.1e-9
+    data, fb, _ = cold_start(tmp_path, fits, ForcedControls(10, 8, 16, release, pump=False), 120e-9)
+    period = 16 / fits.tuning.frequency(10, 0.35)
+    assert fb[0] - release == pytest.approx(period, rel=0.005)
+    assert np.diff(fb) == pytest.approx(np.full(fb.size - 1, period), rel=1e-6)
+    assert np.all(np.abs(data["v(band)"] - 10) < 1e-6) and np.all(np.abs(data["v(code)"] - 8) < 1e-6)
+
+
+def test_forced_cold_start_pulls_in_to_the_lock_voltage(tmp_path):
+    fits = synthetic_fits()
+    data, fb, ref = cold_start(tmp_path, fits, ForcedControls(10, 8, 16, 64e-9 + 1.1e-9), 600e-9)
+    lock = fits.tuning.lock_voltage(10, 4e9)
+    assert data["v(vctrl)"][-1] == pytest.approx(lock, abs=3e-3)
+    assert abs(fb[-1] - ref[np.argmin(np.abs(ref - fb[-1]))]) < 100e-12
