@@ -16,14 +16,16 @@ nfilter vctrl vz hold sel_lo sel_hi vdd 0 model_filter
 ${filter}
 
 * tristate phase detector with its reset delay, and the wide flag sampled
-* a wide delay after each pulse starts
+* a wide delay after each pulse starts. XSPICE delays are inertial, so the
+* start of a pulse is held until it has passed the delay.
 aedges [ref fb] [ref_d fb_d] edge_bridge
 ahigh high high_level
 aup high ref_d null reset up_d up_bar flop
 adown high fb_d null reset dn_d dn_bar flop
 areset [up_d dn_d] reset reset_gate
 apulse [up_d dn_d] pulse_d pulse_gate
-alate pulse_d pulse_late late_buffer
+astart high pulse_d null pulse_late pulse_start start_bar flop
+alate pulse_start pulse_late late_buffer
 awide pulse_d pulse_late null null wide_d wide_bar flop
 alevels [up_d dn_d] [up dn] level_bridge
 .model edge_bridge adc_bridge(in_low={0.49*vdd} in_high={0.51*vdd} rise_delay=1e-12 fall_delay=1e-12)
