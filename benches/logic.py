@@ -75,6 +75,7 @@ EXTRA_WINDOW = 72
 CLOSE_CYCLE = 720
 ACQUIRE_CYCLE = 736
 MANUAL_ACQUIRE = 48
+LOCK_TIMEOUT = 1024
 LOCK_LIMIT_US = 5.0
 
 # registers and STATUS bits
@@ -331,7 +332,8 @@ def jitter_current(seed, sigma, first, last):
     generator = np.random.default_rng(seed)
     values = generator.normal(0.0, sigma, last - first + 1)
     values[0] = 0.0
-    return " ".join(f"{edge_time(edge) + PERIOD / 2:.9g} {value:.6g}" for edge, value in zip(range(first, last + 1), values))
+    times = [edge_time(edge) + PERIOD / 2 for edge in range(first, last + 1)]
+    return " ".join(f"{when:.9g} {value:.6g}" for when, value in zip(times, values))
 
 
 @dataclass
@@ -583,7 +585,7 @@ def design_choice(ratio):
 
 def cold_start(ratio):
     table = tuning(bank())
-    run = Run(f"cold_n{ratio}", table, ratio, stop_cycle=int(LOCK_LIMIT_US * 1e-6 / PERIOD) + 40,
+    run = Run(f"cold_n{ratio}", table, ratio, stop_cycle=int(LOCK_LIMIT_US * 1e-6 / PERIOD) + 2 * LOCK_WINDOW,
               stop_on_lock=True, lock_delay=(LOCK_WINDOW + 8) * PERIOD / math.log(2))
     if ratio != 16:
         run.schedule.write(AUTO_START + 1, N_REG, ratio)
@@ -630,15 +632,21 @@ def judge_cold(record, table, ratio, reads):
         band = record.code_at("v(band)", record.end)
         code = record.code_at("v(code)", record.end)
     else:
-        edge = record.start_edge + int(math.ceil(record.cycle_of(flag))) + 2
+        edge = min(record.start_edge + int(math.ceil(record.cycle_of(flag))) + 2, record.last_edge())
         status = record.status(edge)
         band = record.code_at("v(band)", flag)
         code = record.code_at("v(code)", flag)
-        good, largest, drift = settled(record.edge_offsets(flag, record.end))
-        case.check(good, f"phase error over the lock window after the flag at most {largest * 1e12:.2f} ps"
-                         f" with {drift * 1e12:.2f} ps of drift ({SETTLED_ERROR * 1e12:g} and"
-                         f" {SETTLED_DRIFT * 1e12:g} ps allowed)")
-        case.figure("phase_error_ps", largest * 1e12)
+        offsets = record.edge_offsets(flag, record.end)
+        if offsets.size >= LOCK_WINDOW:
+            good, largest, drift = settled(offsets)
+            case.check(good, f"phase error over the lock window after the flag at most {largest * 1e12:.2f} ps"
+                             f" with {drift * 1e12:.2f} ps of drift ({SETTLED_ERROR * 1e12:g} and"
+                             f" {SETTLED_DRIFT * 1e12:g} ps allowed)")
+            case.figure("phase_error_ps", largest * 1e12)
+            case.figure("phase_drift_ps", drift * 1e12)
+        else:
+            case.check(False, f"{offsets.size} cycles recorded after the lock flag, {LOCK_WINDOW} needed to judge"
+                              " the phase error")
     case.check(status["cal_done"] and not status["band_fail"] and not status["trim_fail"]
                and not status["lock_timeout"] and not status["lost"],
                f"STATUS at lock: cal_done {status['cal_done']}, band_fail {status['band_fail']}, trim_fail"
@@ -695,7 +703,7 @@ def trim_case(gain):
 
 
 def exact_pair(low_share, high_share, constant):
-    """Whole counts at vlo and vhi in the ratio of the reach, with vmid nearest the target and the code clear of its ends.
+    """Whole counts at vlo and vhi in the ratio of the reach, vmid nearest the target and the code clear of its ends.
 
     Whole counts make the windows count exactly whatever the phase of fb.
     """
@@ -785,7 +793,7 @@ def pinned_case(direction):
     target = 16 * REFERENCE
     offset = PIN_OFFSET * (1 if direction == "fast" else -1)
     volts = table.lock_voltage(band, target * (1 + offset))
-    run = Run(f"pinned_{direction}", table, 16, stop_cycle=MANUAL_ACQUIRE + 1024 + PIN_DELAY_CYCLES + LOSS_CYCLES,
+    run = Run(f"pinned_{direction}", table, 16, stop_cycle=MANUAL_ACQUIRE + LOCK_TIMEOUT + PIN_DELAY_CYCLES + LOSS_CYCLES,
               stop_on_lost=True, pin_volts=volts)
     manual_lock(run, band, code)
     return run, lambda record: judge_pinned(record, offset)
@@ -802,7 +810,8 @@ def judge_pinned(record, offset):
     pin = float(pins[0])
     pin_edge = record.start_edge + int(math.floor(record.cycle_of(pin)))
     before = record.status(pin_edge - 1)
-    case.check(before["lock"] and not before["lost"], f"STATUS before the pin: lock {before['lock']}, lost {before['lost']}")
+    case.check(before["lock"] and not before["lost"],
+               f"STATUS before the pin: lock {before['lock']}, lost {before['lost']}")
 
     # the first reading of lost after the pin
     last = record.last_edge()
@@ -835,7 +844,7 @@ def judge_pinned(record, offset):
 
 def coincident_case():
     table, band, code = design_choice(16)
-    run = Run("coincident", table, 16, stop_cycle=MANUAL_ACQUIRE + 1024 + HELD_CYCLES + LOCK_WINDOW,
+    run = Run("coincident", table, 16, stop_cycle=MANUAL_ACQUIRE + LOCK_TIMEOUT + HELD_CYCLES + LOCK_WINDOW,
               stop_on_lock=True, lock_delay=(HELD_CYCLES + LOCK_WINDOW) * PERIOD / math.log(2))
     manual_lock(run, band, code)
     last = run.start_edge + run.stop_cycle + 1
@@ -855,7 +864,8 @@ def judge_coincident(record):
     held = (held_until - flag) / PERIOD
     case.check(held >= HELD_CYCLES, f"lock held {held:.0f} cycles, {HELD_CYCLES} needed")
     status = record.status(record.last_edge())
-    case.check(not status["lost"] and status["lock"], f"STATUS at the end: lock {status['lock']}, lost {status['lost']}")
+    case.check(not status["lost"] and status["lock"],
+               f"STATUS at the end: lock {status['lock']}, lost {status['lost']}")
 
     # SR1: the edges must coincide and cross each other
     offsets = record.edge_offsets(flag, held_until)
@@ -1068,7 +1078,7 @@ def main(names=None):
             if not passed:
                 print(f"# miss, {case.name}: {text}")
     print(f"failures = {failures}")
-    flags = [dict(case.figures).get(f"{case.name}_band_fail") for case in judged if case.name.startswith("unreachable_")]
+    flags = [dict(case.figures)[f"{case.name}_band_fail"] for case in judged if case.name.startswith("unreachable_")]
     if not names or flags:
         print(f"unreachable_flag = {int(len(flags) == 2 and all(flags))}")
     print(f"unknown_outputs = {unknown}")
