@@ -190,7 +190,7 @@ The trim counts ``fb`` over 192 cycles at ``vlo`` and at ``vhi``, each after an 
 
    K = (Icp·Kvco/N)·W·(vhi - vlo) / (I_unit·fref)
 
-With the design values (5.0e3 A·Hz/V, W = 192, ``vhi`` - ``vlo`` = 0.3 V, I_unit = 0.75 µA, fref = 250 MHz) K is 1536 and Δc is about 77 counts, which gives code 4. The code is K/Δc - 16 rounded half up in integer arithmetic, by a four-step binary search that compares (2·(16 + code) - 1)·Δc with 2·K. A result below 0 or above 15 is clipped to that end and raises ``trim_fail``. A Δc of zero or less gives code 15 and ``trim_fail``. The result is written to ICP during the close, before the pump turns on.
+With the design values (5.0e3 A·Hz/V, W = 192, ``vhi`` - ``vlo`` = 0.3 V, I_unit = 0.625 µA, fref = 250 MHz) K is 1843 and Δc is about 77 counts, which gives code 8. The code is K/Δc - 16 rounded half up in integer arithmetic, by a four-step binary search that compares (2·(16 + code) - 1)·Δc with 2·K. A result below 0 or above 15 is clipped to that end and raises ``trim_fail``. A Δc of zero or less gives code 15 and ``trim_fail``. The result is written to ICP during the close, before the pump turns on.
 
 Lock and loss of lock
 ---------------------
@@ -210,7 +210,7 @@ Parameters
      - Default
      - Meaning
    * - ``TRIM_K``
-     - 1536
+     - 1843
      - trim constant K in counts times pump units. The model sets the design value from the formula above
    * - ``DRIFT_RESERVE``
      - 10

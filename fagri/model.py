@@ -75,22 +75,69 @@ class Dynamics:
         return np.exp(-s * self.delay) / (1.0 + s * self.pole)
 
 
-def period_means(t, signal, level=0.0):
-    """Whole periods between like crossings of both edges: (start, stop, mean frequency).
+def period_means(t, signal, level=0.0, span=1):
+    """Runs of span whole periods between like crossings of both edges: (start, stop, mean frequency).
 
-    Rising-to-rising and falling-to-falling periods are both taken, so a duty
-    error of the waveform does not alternate the estimate.
+    Rising-to-rising and falling-to-falling runs are both taken, so a duty
+    error of the waveform does not alternate the estimate. A span of the
+    feedback divider's ratio averages out the divider's kick on the ring.
     """
+    if span < 1:
+        raise MeasureError("a run spans one period or more")
     starts, stops = [], []
     for edge in ("rise", "fall"):
         edges = crossings(t, signal, level, edge)
-        starts.append(edges[:-1])
-        stops.append(edges[1:])
+        starts.append(edges[:-span])
+        stops.append(edges[span:])
     start = np.concatenate(starts)
     stop = np.concatenate(stops)
     order = np.argsort(start)
     start, stop = start[order], stop[order]
-    return start, stop, 1.0 / (stop - start)
+    return start, stop, span / (stop - start)
+
+
+class LevelFit:
+    """Settled frequency at each level of a vctrl staircase, given the control path's dynamics.
+
+    levels are (time, vctrl) with the first at time 0. Between steps the
+    frequency follows f0 + sum of (f_j - f_j-1) * step(t - t_j), so the
+    settled values come by linear least squares from runs that need not have
+    settled.
+    """
+
+    def __init__(self, t, signal, levels, dynamics, start, span=1, tolerance=0.05, min_periods=8, skip=0.0):
+        times = np.array([time for time, _ in levels], dtype=float)
+        if times.size < 1 or times[0] != 0 or np.any(np.diff(times) <= 0):
+            raise MeasureError("levels must start at time 0 and rise in time")
+        run_start, run_stop, means = period_means(t, signal, span=span)
+        keep = run_start >= start
+        # drop runs that begin within skip after a step, where the model is least exact
+        for time in times[1:]:
+            keep &= ~((run_start >= time) & (run_start < time + skip))
+        run_start, run_stop, means = run_start[keep], run_stop[keep], means[keep]
+        if means.size == 0:
+            raise MeasureError("no whole run after the start")
+        for index, time in enumerate(times):
+            end = times[index + 1] if index + 1 < times.size else run_stop[-1]
+            first = max(time + (skip if index else 0.0), start)
+            periods = (end - first) * np.median(means)
+            inside = np.count_nonzero((run_start >= first) & (run_stop <= end))
+            if periods < min_periods or inside < 2:
+                raise MeasureError(f"level {index} at {time * 1e9:.4g} ns holds {periods:.1f} periods and {inside}"
+                                   f" whole runs, {min_periods} periods and 2 runs needed")
+        reached = [dynamics.mean(run_start - time, run_stop - time) if time > 0 else np.ones_like(means)
+                   for time in times]
+        reached.append(np.zeros_like(means))
+        basis = np.column_stack([reached[index] - reached[index + 1] for index in range(times.size)])
+        settled, *_ = np.linalg.lstsq(basis, means, rcond=None)
+        error = basis @ settled - means
+        steps = np.abs(np.diff(settled))
+        scale = np.min(steps) if steps.size else np.max(np.abs(settled)) * 1e-3
+        self.volts = np.array([volt for _, volt in levels], dtype=float)
+        self.frequencies = settled
+        self.residual = float(np.sqrt(np.mean(error**2)) / scale)
+        if self.residual > tolerance:
+            raise MeasureError(f"staircase fit error {self.residual:.3g} of the smallest step, {tolerance} allowed")
 
 
 class StepFit:
@@ -100,8 +147,13 @@ class StepFit:
     SHORTEST = 1e-12
     LONGEST = 30e-9
 
-    def __init__(self, t, signal, step_time, before=3e-9, min_periods=8, settled=0.98, tolerance=0.03, drift=0.05):
-        start, stop, means = period_means(t, signal)
+    def __init__(self, t, signal, step_time, before=3e-9, min_periods=8, settled=0.98, tolerance=0.03, drift=0.05,
+                 span=1, stop=None):
+        start, stop_times, means = period_means(t, signal, span=span)
+        if stop is not None:
+            keep = stop_times <= stop
+            start, stop_times, means = start[keep], stop_times[keep], means[keep]
+        stop = stop_times
         if start.size == 0:
             raise MeasureError("no whole period in the record")
         pre = (start >= step_time - before) & (stop <= step_time)
@@ -520,7 +572,7 @@ class CosimLogic:
         return "\n".join(lines + self.extra)
 
 
-def loop_body(fits, controls, ratio, stop, table, start=None, edge_step=1e-12, maxstep=250e-12, lock_delay=100e-9,
+def loop_body(fits, controls, stop, table, start=None, edge_step=1e-12, maxstep=250e-12, lock_delay=100e-9,
               first_edge=1e-9):
     """Body of the cold-start deck: behavioural oscillator, filter, phase detector and pump around the controls."""
     hold = fits.hold
@@ -555,3 +607,146 @@ def loop_figures(results):
         raise MeasureError("no finite bandwidth and peaking to choose from")
     bandwidths = [bandwidth for bandwidth, _ in results]
     return min(bandwidths), max(bandwidths), max(peaking for _, peaking in results)
+
+
+# control logic
+
+SEARCH_TARGET = 64
+
+
+def search_trials(known, target):
+    """Codes that the logic's band search tries for a target, and its choice once every one is known.
+
+    known maps band codes to frequencies at vmid. A trial below the target
+    keeps its bit, code 0 gets its own trial when every bit was rejected, and
+    the choice is whichever of the last kept and the last rejected trial (c
+    and c + 1) counted nearer the target. The counts are taken as real
+    numbers, 64 * f / target. The first code not yet known ends the walk.
+    """
+    tried, kept, rejected = set(), None, None
+    result, mask, band = 0, 8, 8
+    while True:
+        tried.add(band)
+        if band not in known:
+            return tried, None
+        count = SEARCH_TARGET * known[band] / target
+        if band == 0 and mask == 0:
+            kept = count
+            break
+        if count < SEARCH_TARGET:
+            result, kept = band, count
+        else:
+            rejected = count
+        mask >>= 1
+        if mask:
+            band = result | mask
+        elif result == 0 and kept is None:
+            band = 0
+        else:
+            break
+    if result == 15 or rejected is None or (kept is not None and abs(kept - SEARCH_TARGET) <= abs(rejected - SEARCH_TARGET)):
+        return tried, result
+    return tried, result + 1
+
+
+# Input and output vectors of the logic's d_cosim wrapper, most significant bit first.
+LOGIC_INPUTS = ("ref_d", "rst_n_d", "fb_d", "wide_d", "reg_we_d", "reg_addr2_d", "reg_addr1_d", "reg_addr0_d",
+                *(f"reg_wdata{bit}_d" for bit in range(7, -1, -1)))
+LOGIC_OUTPUTS = ("n4_d", "n3_d", "n2_d", "n1_d", "n0_d", "pdiv1_d", "pdiv0_d", "band3_d", "band2_d", "band1_d",
+                 "band0_d", "icp3_d", "icp2_d", "icp1_d", "icp0_d", "pump_en_d", "hold_d", "sel_lo_d", "sel_hi_d",
+                 "div_rst_d", "en_d", "lock_d", *(f"reg_rdata{bit}_d" for bit in range(7, -1, -1)))
+
+
+class LogicControls(CosimLogic):
+    """The logic's d_cosim library, its reset released, N written and the sequence started.
+
+    The reset rises half a cycle before reference edge 2, N is written on edge
+    write_cycle and start on the next, whose time is the start of the cold
+    start.
+    """
+
+    def __init__(self, library, ratio, first_edge, write_cycle=5, delay=1e-12):
+        super().__init__(library, LOGIC_INPUTS, LOGIC_OUTPUTS)
+        period = 1 / REFERENCE
+        edge = lambda index: first_edge + index * period
+        writes = [(edge(write_cycle), 1, ratio), (edge(write_cycle + 1), 0, 1)]
+        nets = {"rst_n": [(0, 0), (edge(2) - period / 2, 1)], "reg_we": [(0, 0)]}
+        nets.update({f"reg_addr{bit}": [(0, 0)] for bit in range(3)})
+        nets.update({f"reg_wdata{bit}": [(0, 0)] for bit in range(8)})
+        for time, address, data in writes:
+            nets["reg_we"].append((time - period / 2, 1))
+            for bit, level in enumerate(code_bits(address, 3)):
+                nets[f"reg_addr{bit}"].append((time - period / 2, level))
+            for bit, level in enumerate(code_bits(data, 8)):
+                nets[f"reg_wdata{bit}"].append((time - period / 2, level))
+        nets["reg_we"].append((writes[-1][0] + period / 2, 0))
+        self.nets = {net: deduplicated(changes) for net, changes in nets.items()}
+        self.start = edge(write_cycle + 1)
+        self.delay = float(delay)
+
+    def lines(self, vdd):
+        lines = [f".model control_logic d_cosim simulation=\"{self.library}\" delay={self.delay:.3g}",
+                 f"alogic [{' '.join(self.inputs)}] [{' '.join(self.outputs)}] control_logic",
+                 f".model control_bridge dac_bridge(out_low=0 out_high={vdd:.6g} t_rise=10e-12 t_fall=10e-12)",
+                 f".model write_bridge adc_bridge(in_low={0.5 * vdd:.6g} in_high={0.5 * vdd:.6g}"
+                 " rise_delay=1e-12 fall_delay=1e-12)"]
+        for net in CONTROL_NETS:
+            lines.append(f"abridge_{net} [{net}_d] [{net}] control_bridge")
+        for net, changes in self.nets.items():
+            lines.append(level_source(f"{net}_level", changes, vdd))
+            lines.append(f"awrite_{net} [{net}_level] [{net}_d] write_bridge")
+        return "\n".join(lines)
+
+
+def deduplicated(changes):
+    """Level changes without those that repeat the level before."""
+    out = changes[:1]
+    for time, level in changes[1:]:
+        if level != out[-1][1]:
+            out.append((time, level))
+    return out
+
+
+# cold start record
+
+class ColdStart:
+    """Lock time and end state of one cold start.
+
+    The lock time runs from the start to the later of the lock flag and the
+    reference edge from which the phase error stays within settled of its
+    final value, the mean of the last tail cycles.
+    """
+
+    def __init__(self, data, start, vdd, settled=2e-12, tail=20):
+        t = np.asarray(data["time"], dtype=float)
+        half = 0.5 * vdd
+        lock = np.asarray(data["v(lock)"], dtype=float)
+        rising = np.nonzero((lock[1:] >= half) & (lock[:-1] < half))[0]
+        if rising.size == 0:
+            raise MeasureError(f"no lock flag by {t[-1] * 1e6:.4g} us")
+        self.flag = float(t[rising[0] + 1])
+        ref = crossings(t, data["v(ref)"], half, "rise")
+        fb = crossings(t, data["v(fb)"], half, "rise")
+        ref = ref[(ref > self.flag - 128 / REFERENCE) & (ref < t[-1] - 0.5 / REFERENCE)]
+        if ref.size < tail + 128 or fb.size < 2:
+            raise MeasureError(f"{ref.size} reference cycles around the lock flag, {tail + 128} needed")
+        nearest = fb[np.clip(np.searchsorted(fb, ref), 1, fb.size - 1)]
+        before = fb[np.clip(np.searchsorted(fb, ref) - 1, 0, fb.size - 1)]
+        nearest = np.where(np.abs(before - ref) < np.abs(nearest - ref), before, nearest)
+        errors = nearest - ref
+        if np.any(np.abs(errors) > 0.5 / REFERENCE):
+            raise MeasureError("a reference edge near lock has no feedback edge within half a period")
+        after = np.count_nonzero(ref > self.flag)
+        if after < tail:
+            raise MeasureError(f"{after} cycles recorded after the lock flag, {tail} needed")
+        self.final = float(np.mean(errors[-tail:]))
+        outside = np.nonzero(np.abs(errors - self.final) > settled)[0]
+        if outside.size and outside[-1] >= errors.size - tail:
+            raise MeasureError(f"the phase error still moves by {np.ptp(errors[-tail:]) * 1e12:.3g} ps over the"
+                               f" last {tail} cycles: not settled")
+        self.settled = float(ref[outside[-1] + 1]) if outside.size else float(ref[0])
+        self.lock_time = max(self.flag, self.settled) - start
+        self.band = int(round(float(data["v(band)"][-1])))
+        self.code = int(round(float(data["v(code)"][-1])))
+        window = t >= ref[-tail]
+        self.vctrl = float(np.mean(np.asarray(data["v(vctrl)"])[window]))

@@ -1,6 +1,7 @@
 """Behavioural loop model tests"""
 
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -13,11 +14,14 @@ from fagri.model import (
     POLE_CAP,
     RESISTOR,
     ZERO_CAP,
+    ColdStart,
     Dynamics,
     Fits,
     ForcedControls,
     Hold,
+    LevelFit,
     LinearLoop,
+    LogicControls,
     Pump,
     StepFit,
     Tuning,
@@ -27,6 +31,7 @@ from fagri.model import (
     loop_figures,
     period_means,
     read_transfer,
+    search_trials,
     trim_code,
     trim_constant,
 )
@@ -315,7 +320,7 @@ def synthetic_fits():
 
 def cold_start(folder, fits, controls, stop):
     deck = folder / "cold.cir"
-    deck.write_text("* Cold start\n.param vdd=0.7\n" + loop_body(fits, controls, 16, stop, "cold.txt") + "\n.end\n")
+    deck.write_text("* Cold start\n.param vdd=0.7\n" + loop_body(fits, controls, stop, "cold.txt") + "\n.end\n")
     ngspice(folder, deck)
     data = increasing(read_table(folder / "cold.txt"))
     t = data["time"]
@@ -338,3 +343,160 @@ def test_forced_cold_start_pulls_in_to_the_lock_voltage(tmp_path):
     lock = fits.tuning.lock_voltage(10, 4e9)
     assert data["v(vctrl)"][-1] == pytest.approx(lock, abs=3e-3)
     assert abs(fb[-1] - ref[np.argmin(np.abs(ref - fb[-1]))]) < 100e-12
+
+
+# staircase of vctrl levels
+
+
+def staircase_record(levels, curve, dynamics, stop=33e-9, dt=1e-12):
+    t = np.arange(0, stop, dt)
+    phase = curve(levels[0][1]) * t
+    for (_, before), (time, after) in zip(levels[:-1], levels[1:]):
+        phase += (curve(after) - curve(before)) * dynamics.integral(t - time)
+    return t, np.sin(2 * np.pi * phase + 0.1)
+
+
+def test_staircase_gives_the_settled_level_of_unsettled_steps():
+    dynamics = Dynamics(2e-9, 1.5e-9)
+    levels = [(0, 0.338), (8e-9, 0.362), (13e-9, 0.5), (18e-9, 0.2)]
+    curve = lambda v: 4e9 + 6.6e9 * (v - 0.35) + 3e9 * (v - 0.35) ** 2
+    t, signal = staircase_record(levels, curve, dynamics, stop=23e-9)
+    fit = LevelFit(t, signal, levels, dynamics, start=2e-9, skip=1.5e-9)
+    assert fit.frequencies == pytest.approx([curve(v) for _, v in levels], rel=2e-6)
+
+
+def test_staircase_with_the_wrong_dynamics_fails():
+    levels = [(0, 0.338), (8e-9, 0.362), (13e-9, 0.5), (18e-9, 0.2)]
+    curve = lambda v: 4e9 + 6.6e9 * (v - 0.35)
+    t, signal = staircase_record(levels, curve, Dynamics(2e-9, 1.5e-9), stop=23e-9)
+    with pytest.raises(MeasureError, match="staircase"):
+        LevelFit(t, signal, levels, Dynamics(0.2e-9, 0.2e-9), start=2e-9, tolerance=0.05)
+
+
+def test_staircase_fails_on_a_level_too_short():
+    levels = [(0, 0.338), (8e-9, 0.362), (8.5e-9, 0.5), (18e-9, 0.2)]
+    t, signal = staircase_record(levels, lambda v: 4e9 + 6.6e9 * (v - 0.35), Dynamics(2e-9, 1.5e-9), stop=23e-9)
+    with pytest.raises(MeasureError, match="level 1"):
+        LevelFit(t, signal, levels, Dynamics(2e-9, 1.5e-9), start=2e-9, skip=1e-9)
+
+
+# band search
+
+
+def bank(ratio=1.13):
+    return {band: 1.2e9 * ratio**band for band in range(16)}
+
+
+def test_band_search_takes_the_nearer_of_c_and_c_plus_one():
+    known = bank()
+    tried, chosen = search_trials(known, 2.0e9)
+    assert tried == {8, 4, 6, 5} and chosen == 4
+    tried, chosen = search_trials(known, 2.15e9)
+    assert chosen == 5
+    assert search_trials(known, 4.0e9) == ({8, 12, 10, 9}, 10)
+
+
+def test_band_search_ends_at_the_bank_ends():
+    known = bank()
+    assert search_trials(known, 0.5e9) == ({8, 4, 2, 1, 0}, 0)
+    assert search_trials(known, 20e9) == ({8, 12, 14, 15}, 15)
+
+
+def test_band_search_stops_at_the_first_unknown_code():
+    assert search_trials({8: 3e9}, 4e9) == ({8, 12}, None)
+    assert search_trials({}, 4e9) == ({8}, None)
+
+
+# cold start record
+
+
+def square(t, edges, vdd=0.7, edge=2e-12):
+    """A clock that rises at each edge and falls half a reference period later."""
+    points = []
+    for rise in edges:
+        points += [(rise - edge / 2, 0), (rise + edge / 2, vdd), (rise + 2e-9 - edge / 2, vdd), (rise + 2e-9 + edge / 2, 0)]
+    times, levels = zip(*points)
+    return np.interp(t, times, levels, left=0, right=0)
+
+
+def lock_record(flag=3.0e-6, tau=0.1e-6, stop=3.4e-6, error=5e-12, drift=0.0):
+    """Reference and feedback edges with an exponentially settling phase error, and a lock flag."""
+    ref_edges = 1e-9 + np.arange(int(stop / 4e-9) - 1) * 4e-9
+    errors = error + 200e-12 * np.exp(-(ref_edges - 1e-9) / tau) + drift * np.arange(ref_edges.size)
+    t = np.unique(np.concatenate([np.arange(0, stop, 100e-12), (ref_edges + [[-1e-12], [1e-12]]).ravel(),
+                                  ((ref_edges + errors) + [[-1e-12], [1e-12]]).ravel()]))
+    return {"time": t, "v(ref)": square(t, ref_edges), "v(fb)": square(t, ref_edges + errors),
+            "v(lock)": np.where(t >= flag, 0.7, 0.0), "v(band)": np.full(t.size, 10.0),
+            "v(code)": np.full(t.size, 6.0), "v(vctrl)": np.full(t.size, 0.34)}
+
+
+def test_lock_time_is_the_later_of_flag_and_settling():
+    early = ColdStart(lock_record(flag=3.0e-6, tau=0.1e-6), start=25e-9, vdd=0.7)
+    assert early.lock_time == pytest.approx(3.0e-6 - 25e-9, abs=1e-9)
+    assert early.final == pytest.approx(5e-12, abs=0.1e-12)
+    # 200 ps * exp(-t / tau) falls to 2 ps after 4.6 tau, past the flag at 2 us
+    late = ColdStart(lock_record(flag=2.0e-6, tau=0.5e-6), start=25e-9, vdd=0.7)
+    crossing = 1e-9 + 0.5e-6 * np.log(200e-12 / (2e-12 + late.final - 5e-12))
+    assert late.lock_time == pytest.approx(crossing - 25e-9, abs=4.1e-9)
+    assert late.band == 10 and late.code == 6
+
+
+def test_cold_start_without_a_lock_flag_or_settling_fails():
+    record = lock_record()
+    record["v(lock)"] = np.zeros_like(record["time"])
+    with pytest.raises(MeasureError, match="no lock flag"):
+        ColdStart(record, start=25e-9, vdd=0.7)
+    with pytest.raises(MeasureError, match="not settled"):
+        ColdStart(lock_record(drift=0.5e-12), start=25e-9, vdd=0.7)
+
+
+# cold start through the control logic
+
+
+def test_logic_controls_write_n_then_start():
+    controls = LogicControls("logic.so", 12, 1e-9)
+    lines = controls.lines(0.7)
+    instance = next(line for line in lines.splitlines() if line.startswith("alogic"))
+    inputs, outputs = re.findall(r"\[([^\]]*)\]", instance)
+    assert len(inputs.split()) == 16 and len(outputs.split()) == 30
+    assert inputs.split()[:4] == ["ref_d", "rst_n_d", "fb_d", "wide_d"]
+    assert outputs.split()[21] == "lock_d"
+    # N = 12 on edge 5 at 21 ns, start on edge 6 at 25 ns
+    assert controls.start == pytest.approx(25e-9)
+    assert controls.nets["reg_wdata2"] == [(0, 0), (pytest.approx(19e-9), 1), (pytest.approx(23e-9), 0)]
+    assert controls.nets["reg_wdata0"] == [(0, 0), (pytest.approx(23e-9), 1)]
+    assert controls.nets["reg_we"] == [(0, 0), (pytest.approx(19e-9), 1), (pytest.approx(27e-9), 0)]
+
+
+def test_hold_path_values_are_checked():
+    values = dict(hold_low=0.2, hold_mid=0.35, hold_high=0.5, hold_idle=0.35, r_low=110, r_mid=110, r_high=110,
+                  r_idle=5e3, r_zero=60, r_control=2e3)
+    assert Hold(**values).mid == 0.35
+    with pytest.raises(MeasureError, match="without"):
+        Hold(**{name: value for name, value in values.items() if name != "r_zero"})
+    with pytest.raises(MeasureError, match="order"):
+        Hold(**dict(values, hold_low=0.4))
+
+
+@pytest.fixture(scope="module")
+def logic_library():
+    print("make logic")
+    result = subprocess.run(["make", "-s", "logic"], cwd=ROOT, capture_output=True, text=True, timeout=900)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return ROOT / "build" / "logic" / "fagri_logic.so"
+
+
+def test_cold_start_through_the_logic_locks_in_the_right_band(logic_library, tmp_path):
+    fits = synthetic_fits()
+    controls = LogicControls(logic_library, 16, 1e-9)
+    deck = tmp_path / "cold.cir"
+    deck.write_text("* Cold start through the logic\n.param vdd=0.7\n"
+                    + loop_body(fits, controls, 7e-6, "cold.txt", lock_delay=300e-9) + "\n.end\n")
+    ngspice(tmp_path, deck)
+    result = ColdStart(increasing(read_table(tmp_path / "cold.txt")), controls.start, 0.7)
+    print(f"logic cold start: lock {result.lock_time * 1e6:.3f} us, band {result.band}, code {result.code}")
+    # band 10 runs at 4.07 GHz at vmid, nearest 4 GHz of the synthetic bank
+    assert result.band == 10
+    assert result.vctrl == pytest.approx(fits.tuning.lock_voltage(10, 4e9), abs=2e-3)
+    assert 3.0e-6 < result.lock_time < 5.0e-6
+    assert abs(result.final) < 20e-12
