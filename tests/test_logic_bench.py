@@ -25,9 +25,20 @@ PERIOD = bench.PERIOD
 # trim rule
 
 
-def test_design_constant():
-    # 5.0e3 A*Hz/V over a 0.3 V span at 0.75 uA a unit and 250 MHz
-    assert bench.design_constant() == 1536
+def test_design_and_logic_constants():
+    # 5.0e3 A*Hz/V over a 0.3 V span at 0.625 uA a unit and 250 MHz
+    assert bench.design_constant() == pytest.approx(1843.2)
+    assert bench.logic_constant() == 1843
+
+
+def test_logic_constant_read_from_the_source(tmp_path):
+    source = tmp_path / "top.sv"
+    source.write_text("module top #(\n    parameter int TRIM_K = 1700,\n    parameter int OTHER = 3\n);\nendmodule\n")
+    assert bench.logic_constant(source) == 1700
+    for text in ("module top;\nendmodule\n", "parameter int TRIM_K = 1,\nparameter int TRIM_K = 2,\n"):
+        source.write_text(text)
+        with pytest.raises(bench.BenchError):
+            bench.logic_constant(source)
 
 
 def test_rule_code_known_answers():
@@ -69,11 +80,21 @@ def test_expected_code_from_a_table():
 
 def test_whole_counts_at_each_gain():
     constant = bench.design_constant()
-    for gain, pair in ((0.7, (172, 228)), (1.0, (154, 231)), (1.25, (141, 235))):
-        found = bench.exact_pair(1 - 0.2 * gain, 1 + 0.2 * gain, constant)
-        assert found == pair
-        code, clipped = bench.rule_code(pair[1] - pair[0], constant)
-        assert not clipped and abs(code - bench.ideal_code(pair[1] - pair[0], constant)) <= 0.5
+    for gain, pair in ((0.7, (172, 228)), (1.0, (154, 231)), (1.25, (144, 240))):
+        assert bench.exact_pair(1 - 0.2 * gain, 1 + 0.2 * gain, constant) == pair
+    assert bench.rule_code(231 - 154, 1843) == (8, False)
+    assert bench.rule_code(240 - 144, 1843) == (3, False)
+    assert bench.ideal_code(240 - 144, constant) == pytest.approx(3.2)
+
+    # at 0.7 of the gain the rule asks for code 16.9, so the code clips
+    assert bench.ideal_code(228 - 172, constant) == pytest.approx(16.914, abs=1e-3)
+    assert bench.rule_code(228 - 172, 1843) == (15, True)
+
+
+def test_whole_counts_pass_over_a_clip_edge():
+    # 1536 / 96 - 16 = 0, within a quarter code of the edge at -0.5
+    assert bench.exact_pair(0.75, 1.25, 1536 * 1.0) == (144, 240)
+    assert bench.exact_pair(0.75, 1.25, 96 * 15.6) != (144, 240)
 
 
 def test_reach_with_the_drift_reserve():
