@@ -23,7 +23,7 @@ Synthetic fits
    * - Filter and hold path
      - 9 kΩ, 15 pF and 0.3 pF, hold ladder of 110 Ω, switches of 50 Ω to Cz and 2 kΩ to ``vctrl``
    * - Pump
-     - 0.75 µA a unit, UP equal to DN, so that Icp·Kvco/N = 5.0e3 A·Hz/V gives K = 1536
+     - 0.625 µA a unit, UP equal to DN, so that Icp·Kvco/N = 5.0e3 A·Hz/V gives K = 1843.2 (the logic's ``TRIM_K`` is 1843)
    * - Phase detector
      - 40 ps reset delay, ``wide`` sampled 50 ps after each pulse starts
 
@@ -93,7 +93,9 @@ A run that fails, a table that is missing or garbled, a level that does not sit 
 Results
 -------
 
-From ``signoff sim signoff/fagri.toml logic --corner tt`` at commit a5a3467 (model figures): every check held, so ``failures`` is 0, ``unreachable_flag`` is 1 and ``unknown_outputs`` is 0. The bench took 157 s of CPU.
+From ``signoff sim signoff/fagri.toml logic --corner tt`` at commit 4783cb6 (model figures): one check failed, so ``failures`` is 1 and row logic_bench is missed, while ``unreachable_flag`` is 1 and ``unknown_outputs`` is 0. The bench took 163 s of CPU.
+
+The miss is ``trim_x0p7``. With K = 1843 the design gain trims to code 8, so the code covers Kvco/N from 0.76 to 1.55 of the design value, where K = 1536 covered 0.64 to 1.29. At 0.7 of the gain the rule asks for code 16.9, and the logic clips to 15 and raises ``trim_fail``, as its rule says. The loop gain is then about 10% low. The logic is right, and the trim range no longer reaches 0.7.
 
 .. list-table::
    :header-rows: 1
@@ -102,28 +104,28 @@ From ``signoff sim signoff/fagri.toml logic --corner tt`` at commit a5a3467 (mod
    * - Case
      - Result
    * - ``cold_n8``
-     - lock 4.11 µs after reset in band 5, counts 159 and 237, code 4 (the table's real code 3.38)
+     - lock 4.11 µs after reset in band 5, counts 159 and 237, code 8 (the table's real code 7.26)
    * - ``cold_n12``
-     - lock 3.60 µs in band 8, counts 152 and 228, code 4
+     - lock 3.60 µs in band 8, counts 152 and 228, code 8
    * - ``cold_n16``
-     - lock 3.98 µs in band 10, counts 148 and 223, code 4
+     - lock 3.98 µs in band 10, counts 148 and 223, code 9
    * - ``unreachable_*``
      - band 0 and band 15, ``band_fail`` 1 at both ends
    * - ``trim_x0p7``
-     - counts 172 and 228, code 11 against 11.43
+     - counts 172 and 228, code 15 with ``trim_fail`` against 16.91 (missed)
    * - ``trim_x1``
-     - counts 154 and 231, code 4 against 3.95
+     - counts 154 and 231, code 8 against 7.94
    * - ``trim_x1p25``
-     - counts 141 and 235, code 0 against 0.34, no ``trim_fail``
+     - counts 144 and 240, code 3 against 3.20
    * - ``step_*``
      - bands 9, 10 and 0 as expected, no ``band_fail``
    * - ``pinned_*``
      - ``fb`` held -1.00% and +1.00% off, ``lost`` 7 cycles after the pin
    * - ``coincident``
-     - lock held 1040 cycles, edge offsets 3.5 ps rms and 9.8 ps at most, ``lost`` 0
+     - lock held 1040 cycles, edge offsets 3.6 ps rms and 9.9 ps at most, ``lost`` 0
    * - ``registers``
      - every refused write set ``cfg_err`` and changed nothing else, STATUS 0x21 at the end
 
-The phase error at the lock flag was 0.37 to 0.45 ps with at most 0.13 ps of drift over the lock window.
+The phase error at the lock flag was 0.37 to 0.44 ps with at most 0.13 ps of drift over the lock window.
 
 ``tests/test_logic_bench.py`` holds known-answer tests of the bench's expected results, stimulus and record reading, and three planted faults applied to a copy of ``rtl/``: a synchroniser that samples the count on the rising edge fails ``coincident``, a trim rule without the pump's 16 fixed units fails ``trim_x1``, and a search that always keeps c fails ``step_above``. The same three cases pass on the project itself.
