@@ -1,0 +1,502 @@
+"""Behavioural loop model tests"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from fagri.loop import increasing
+from fagri.measure import MeasureError, crossings
+from fagri.model import (
+    POLE_CAP,
+    RESISTOR,
+    ZERO_CAP,
+    ColdStart,
+    Dynamics,
+    Fits,
+    ForcedControls,
+    Hold,
+    LevelFit,
+    LinearLoop,
+    LogicControls,
+    Pump,
+    StepFit,
+    Tuning,
+    ac_body,
+    bandwidth_and_peaking,
+    loop_body,
+    loop_figures,
+    period_means,
+    read_transfer,
+    search_trials,
+    trim_code,
+    trim_constant,
+)
+from fagri.spice import read_table
+
+
+def ring_record(delay, pole, f0=4e9, step=30e6, step_time=5e-9, stop=25e-9, dt=1e-12, duty=0.0):
+    """A ring waveform whose frequency follows a vctrl step through the given dynamics."""
+    t = np.arange(0, stop, dt)
+    phase = f0 * t + step * Dynamics(delay, pole).integral(t - step_time)
+    return t, np.sin(2 * np.pi * phase + 0.3) + duty
+
+
+# control path dynamics
+
+
+def test_step_response_of_the_pade_delay_and_pole():
+    dynamics = Dynamics(1e-9, 2e-9)
+    a, tau = 0.5e-9, 2e-9
+    t = np.array([0.5e-9, 1e-9, 3e-9, 10e-9])
+    expected = 1 + 2 * a / (tau - a) * np.exp(-t / a) - (tau + a) / (tau - a) * np.exp(-t / tau)
+    assert dynamics.step(t) == pytest.approx(expected, rel=1e-12)
+    assert dynamics.step(np.array([-1e-9, 0.0])) == pytest.approx([0.0, 0.0])
+    assert dynamics.step(0.2e-9) < 0
+
+
+def test_step_response_is_continuous_through_equal_time_constants():
+    t = np.linspace(0.1e-9, 8e-9, 20)
+    equal = Dynamics(1e-9, 0.5e-9)
+    near = Dynamics(1e-9, 0.5e-9 * (1 + 1e-5))
+    assert equal.step(t) == pytest.approx(near.step(t), abs=1e-4)
+    assert equal.integral(t) == pytest.approx(near.integral(t), rel=1e-4)
+
+
+def test_integral_matches_the_step_response():
+    for delay, pole in ((1e-9, 2e-9), (2e-9, 0.0), (0.0, 1e-9), (1e-9, 0.5e-9)):
+        dynamics = Dynamics(delay, pole)
+        t = np.linspace(0, 12e-9, 120001)
+        numeric = np.concatenate(([0.0], np.cumsum(0.5 * (dynamics.step(t[1:]) + dynamics.step(t[:-1])) * np.diff(t))))
+        assert dynamics.integral(t[::1000]) == pytest.approx(numeric[::1000], abs=1e-13)
+
+
+def test_ac_response_carries_the_exact_delay():
+    omega = 2 * np.pi * 10e6
+    response = Dynamics(1.5e-9, 2e-9).response(omega)
+    assert np.angle(response) == pytest.approx(-omega * 1.5e-9 - np.arctan(omega * 2e-9), rel=1e-9)
+    assert abs(response) == pytest.approx(1 / np.hypot(1, omega * 2e-9), rel=1e-9)
+
+
+def test_negative_dynamics_fail():
+    with pytest.raises(MeasureError):
+        Dynamics(-1e-9, 1e-9)
+
+
+# fit of one vctrl step
+
+
+def test_period_means_of_a_steady_ring():
+    t = np.arange(0, 5e-9, 1e-12)
+    start, stop, means = period_means(t, np.sin(2 * np.pi * 3e9 * t + 0.2) + 0.2)
+    assert means == pytest.approx(np.full(means.size, 3e9), rel=1e-5)
+    assert np.all(np.diff(start) > 0)
+
+
+@pytest.mark.parametrize("delay, pole", [(1e-9, 2e-9), (0.8e-9, 1.5e-9), (0.3e-9, 3e-9)])
+def test_fit_recovers_delay_and_pole(delay, pole):
+    fit = StepFit(*ring_record(delay, pole), 5e-9)
+    assert fit.delay == pytest.approx(delay, rel=0.03)
+    assert fit.pole == pytest.approx(pole, rel=0.03)
+    assert fit.f_before == pytest.approx(4e9, rel=1e-6)
+    assert fit.f_step == pytest.approx(30e6, rel=1e-3)
+
+
+def test_fit_tells_swapped_delay_and_pole_apart():
+    first = StepFit(*ring_record(1e-9, 2e-9), 5e-9)
+    second = StepFit(*ring_record(2e-9, 1e-9), 5e-9)
+    assert first.delay == pytest.approx(1e-9, rel=0.03) and first.pole == pytest.approx(2e-9, rel=0.03)
+    assert second.delay == pytest.approx(2e-9, rel=0.03) and second.pole == pytest.approx(1e-9, rel=0.03)
+
+
+def test_fit_of_a_falling_step_with_a_duty_error():
+    t, signal = ring_record(1e-9, 2e-9, step=-30e6, duty=0.3)
+    fit = StepFit(t, signal, 5e-9)
+    assert fit.f_step == pytest.approx(-30e6, rel=1e-3)
+    assert fit.delay == pytest.approx(1e-9, rel=0.03)
+
+
+def test_fit_fails_on_a_record_that_never_settles():
+    t = np.arange(0, 25e-9, 1e-12)
+    ramp = np.maximum(t - 5e-9, 0)
+    phase = 4e9 * t + 30e6 / 20e-9 * ramp**2 / 2
+    with pytest.raises(MeasureError, match="settle"):
+        StepFit(t, np.sin(2 * np.pi * phase), 5e-9)
+
+
+def test_fit_fails_on_a_record_too_short_after_the_step():
+    t, signal = ring_record(1e-9, 2e-9, stop=9e-9)
+    with pytest.raises(MeasureError):
+        StepFit(t, signal, 5e-9)
+
+
+def test_fit_fails_with_too_few_periods_before_the_step():
+    t, signal = ring_record(1e-9, 2e-9, step_time=1e-9, stop=21e-9)
+    with pytest.raises(MeasureError, match="before the step"):
+        StepFit(t, signal, 1e-9)
+
+
+def test_fit_fails_when_start_up_drifts():
+    t = np.arange(0, 25e-9, 1e-12)
+    phase = 4e9 * t + 20e6 * 3e-9 * np.exp(-t / 3e-9) * -1 + 30e6 * Dynamics(1e-9, 2e-9).integral(t - 5e-9)
+    with pytest.raises(MeasureError, match="start-up"):
+        StepFit(t, np.sin(2 * np.pi * phase), 5e-9)
+
+
+# the Verilog-A oscillator against the fit
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def ngspice(folder, deck):
+    """Run a deck with the project's compiled models; its printed output."""
+    models = sorted((ROOT / "build" / "osdi").glob("*.osdi"))
+    assert models, "build the model first (make osdi)"
+    (folder / ".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi {path}\n" for path in models))
+    environment = {key: value for key, value in os.environ.items() if key != "SPICE_USERINIT_DIR"}
+    environment["SPICE_USERINIT_DIR"] = str(folder)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, capture_output=True, text=True)
+    assert result.returncode == 0 and "finished = 1" in result.stdout, result.stdout[-2000:]
+    return result.stdout
+
+
+def test_oscillator_step_gives_back_its_delay_and_pole(tmp_path):
+    deck = tmp_path / "step.cir"
+    deck.write_text(f"""* Oscillator vctrl step
+vsupply vdd 0 0.7
+vcontrol vctrl 0 pwl(0 0.35 4.99n 0.35 5.01n 0.355)
+.model model_vco vco
+nvco vctrl fb out vdd 0 model_vco fcenter=4e9 vcenter=0.35 k1=6e9 fnominal=4e9 ratio=16 undivided=1
++ control_delay=1.2n control_pole=1.8n edge_step=1p
+rfb fb 0 1meg
+rout out 0 1meg
+.options method=trap
+.tran 1p 25n 0 2p
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata step.txt v(out)
+let finished = 1
+print finished
+.endc
+.end
+""")
+    ngspice(tmp_path, deck)
+    data = read_table(tmp_path / "step.txt")
+    fit = StepFit(data["time"], data["v(out)"] - 0.35, 5e-9)
+    assert fit.delay == pytest.approx(1.2e-9, rel=0.03)
+    assert fit.pole == pytest.approx(1.8e-9, rel=0.03)
+    assert fit.f_step == pytest.approx(6e9 * 0.005, rel=0.01)
+
+
+# bandwidth and peaking
+
+
+def second_order(frequency, natural, damping):
+    s = 2j * np.pi * frequency
+    wn = 2 * np.pi * natural
+    return (2 * damping * wn * s + wn**2) / (s**2 + 2 * damping * wn * s + wn**2)
+
+
+def test_bandwidth_of_a_second_order_loop_in_closed_form():
+    frequency = np.logspace(5, 9, 801)
+    damping = 0.7
+    expected = 5e6 * np.sqrt(1 + 2 * damping**2 + np.sqrt((1 + 2 * damping**2) ** 2 + 1))
+    bandwidth, peaking = bandwidth_and_peaking(frequency, second_order(frequency, 5e6, damping))
+    assert bandwidth == pytest.approx(expected, rel=2e-3)
+    assert 0.5 < peaking < 2.5
+
+
+def exact_third_order(loop, low, high):
+    """-3 dB frequency and peak of the closed loop by bisection and a dense search."""
+    for _ in range(200):
+        middle = np.sqrt(low * high)
+        if abs(loop.closed_loop(middle)) ** 2 > 0.5:
+            low = middle
+        else:
+            high = middle
+    dense = np.logspace(5, 9, 400001)
+    return low, 20 * np.log10(np.max(np.abs(loop.closed_loop(dense))))
+
+
+def design_loop(gain=1.0, sampling_delay=2e-9, dynamics=None):
+    kvco = 6.6e9
+    current = gain * 5.0e3 * 16 / kvco
+    return LinearLoop(current, kvco, 16, RESISTOR, ZERO_CAP, POLE_CAP, dynamics or Dynamics(1e-9, 1.5e-9),
+                      sampling_delay)
+
+
+def test_bandwidth_and_peaking_of_a_third_order_loop():
+    loop = design_loop()
+    frequency = np.logspace(5, 9, 801)
+    bandwidth, peaking = bandwidth_and_peaking(frequency, loop.closed_loop(frequency))
+    exact_bandwidth, exact_peaking = exact_third_order(loop, 2e6, 50e6)
+    assert bandwidth == pytest.approx(exact_bandwidth, rel=2e-3)
+    assert peaking == pytest.approx(exact_peaking, abs=0.01)
+    assert 5e6 < bandwidth < 20e6 and 0.3 < peaking < 3
+
+
+def test_loop_gain_and_delay_move_bandwidth_and_peaking_the_right_way():
+    frequency = np.logspace(5, 9, 801)
+    nominal = bandwidth_and_peaking(frequency, design_loop().closed_loop(frequency))
+    higher = bandwidth_and_peaking(frequency, design_loop(gain=2.0).closed_loop(frequency))
+    delayed = bandwidth_and_peaking(frequency, design_loop(sampling_delay=4e-9).closed_loop(frequency))
+    assert higher[0] > 1.5 * nominal[0]
+    assert delayed[1] > nominal[1]
+
+
+def test_bandwidth_fails_on_short_or_garbled_records():
+    frequency = np.logspace(5, 9, 801)
+    transfer = design_loop().closed_loop(frequency)
+    with pytest.raises(MeasureError):
+        bandwidth_and_peaking(frequency[:5], transfer[:5])
+    with pytest.raises(MeasureError):
+        bandwidth_and_peaking(frequency[400:], transfer[400:])
+    with pytest.raises(MeasureError, match="above -3 dB"):
+        bandwidth_and_peaking(frequency[:300], transfer[:300])
+    garbled = transfer.copy()
+    garbled[100] = np.nan
+    with pytest.raises(MeasureError):
+        bandwidth_and_peaking(frequency, garbled)
+
+
+def test_loop_figures_pick_the_extremes_in_either_order():
+    results = [(9e6, 1.1), (11e6, 0.8), (8.5e6, 1.6)]
+    for ordered in (results, results[::-1]):
+        assert loop_figures(ordered) == (8.5e6, 11e6, 1.6)
+    with pytest.raises(MeasureError):
+        loop_figures([])
+
+
+# trim rule and pump
+
+
+def test_trim_constant_of_the_design_point():
+    # 5.0e3 A*Hz/V over a 0.3 V span at 0.625 uA a unit and 250 MHz
+    assert trim_constant(5.0e3, 192, 0.3, 0.625e-6) == pytest.approx(1843.2)
+    assert trim_code(1843.2 / 24, 1843.2) == (8, False)
+    assert trim_code(1843.2 / 14, 1843.2) == (0, True)
+    assert trim_code(1843.2 / 33, 1843.2) == (15, True)
+    with pytest.raises(MeasureError):
+        trim_code(0, 1843.2)
+
+
+def test_pump_fit_per_code():
+    codes = [0, 8, 15]
+    pump = Pump.fit(codes, [0.65e-6 * (16 + code) for code in codes], [0.62e-6 * (16 + code) for code in codes])
+    assert pump.up_unit == pytest.approx(0.65e-6) and pump.up_fixed == pytest.approx(16 * 0.65e-6)
+    assert pump.current(8) == pytest.approx((24 * 0.65e-6, 24 * 0.62e-6))
+    with pytest.raises(MeasureError):
+        Pump.fit([0, 8], [1e-5, 2e-5], [1e-5, 2e-5])
+    with pytest.raises(MeasureError, match="linear"):
+        Pump.fit(codes, [10e-6, 30e-6, 20e-6], [10e-6, 15e-6, 20e-6])
+
+
+# decks of the behavioural loop
+
+
+def test_ac_deck_matches_the_linear_loop(tmp_path):
+    loop = LinearLoop(16e-6, 6.6e9, 12, RESISTOR * 1.2, ZERO_CAP * 0.8, POLE_CAP * 0.8, Dynamics(1e-9, 1.5e-9), 2e-9)
+    deck = tmp_path / "ac.cir"
+    deck.write_text("* Linear loop\n" + ac_body(loop, 1.2, 0.8, "ac.txt") + "\n.end\n")
+    ngspice(tmp_path, deck)
+    frequency, transfer = read_transfer(tmp_path / "ac.txt")
+    assert np.max(np.abs(transfer - loop.closed_loop(frequency))) < 1e-6
+    assert bandwidth_and_peaking(frequency, transfer)[0] == pytest.approx(
+        bandwidth_and_peaking(frequency, loop.closed_loop(frequency))[0], rel=1e-6)
+
+
+def synthetic_fits():
+    bands = [(1.2e9 * 1.13**band, 1.33 * 1.2e9 * 1.13**band, 0.0, 0.0) for band in range(16)]
+    hold = Hold(hold_low=0.2, hold_mid=0.35, hold_high=0.5, hold_idle=0.35, r_low=110, r_mid=110, r_high=110,
+                r_idle=5e3, r_zero=60, r_control=2e3)
+    return Fits(0.7, 1.0, 1.0, Tuning(bands, 0.35, 0.15, 0.55), Dynamics(1e-9, 1.5e-9),
+                Pump(16 * 0.65e-6, 0.65e-6, 16 * 0.64e-6, 0.64e-6), hold)
+
+
+def cold_start(folder, fits, controls, stop):
+    deck = folder / "cold.cir"
+    deck.write_text("* Cold start\n.param vdd=0.7\n" + loop_body(fits, controls, stop, "cold.txt") + "\n.end\n")
+    ngspice(folder, deck)
+    data = increasing(read_table(folder / "cold.txt"))
+    t = data["time"]
+    return data, crossings(t, data["v(fb)"], 0.35, "rise"), crossings(t, data["v(ref)"], 0.35, "rise")
+
+
+def test_released_divider_runs_at_the_fitted_frequency(tmp_path):
+    fits = synthetic_fits()
+    release = 64e-9 + 1.1e-9
+    data, fb, _ = cold_start(tmp_path, fits, ForcedControls(10, 8, 16, release, pump=False), 120e-9)
+    period = 16 / fits.tuning.frequency(10, 0.35)
+    assert fb[0] - release == pytest.approx(period, rel=0.005)
+    assert np.diff(fb) == pytest.approx(np.full(fb.size - 1, period), rel=1e-6)
+    assert np.all(np.abs(data["v(band)"] - 10) < 1e-6) and np.all(np.abs(data["v(code)"] - 8) < 1e-6)
+
+
+def test_forced_cold_start_pulls_in_to_the_lock_voltage(tmp_path):
+    fits = synthetic_fits()
+    data, fb, ref = cold_start(tmp_path, fits, ForcedControls(10, 8, 16, 64e-9 + 1.1e-9), 600e-9)
+    lock = fits.tuning.lock_voltage(10, 4e9)
+    assert data["v(vctrl)"][-1] == pytest.approx(lock, abs=3e-3)
+    assert abs(fb[-1] - ref[np.argmin(np.abs(ref - fb[-1]))]) < 100e-12
+
+
+# staircase of vctrl levels
+
+
+def staircase_record(levels, curve, dynamics, stop=33e-9, dt=1e-12):
+    t = np.arange(0, stop, dt)
+    phase = curve(levels[0][1]) * t
+    for (_, before), (time, after) in zip(levels[:-1], levels[1:]):
+        phase += (curve(after) - curve(before)) * dynamics.integral(t - time)
+    return t, np.sin(2 * np.pi * phase + 0.1)
+
+
+def test_staircase_gives_the_settled_level_of_unsettled_steps():
+    dynamics = Dynamics(2e-9, 1.5e-9)
+    levels = [(0, 0.338), (8e-9, 0.362), (13e-9, 0.5), (18e-9, 0.2)]
+    curve = lambda v: 4e9 + 6.6e9 * (v - 0.35) + 3e9 * (v - 0.35) ** 2
+    t, signal = staircase_record(levels, curve, dynamics, stop=23e-9)
+    fit = LevelFit(t, signal, levels, dynamics, start=2e-9, skip=1.5e-9)
+    assert fit.frequencies == pytest.approx([curve(v) for _, v in levels], rel=2e-6)
+
+
+def test_staircase_with_the_wrong_dynamics_fails():
+    levels = [(0, 0.338), (8e-9, 0.362), (13e-9, 0.5), (18e-9, 0.2)]
+    curve = lambda v: 4e9 + 6.6e9 * (v - 0.35)
+    t, signal = staircase_record(levels, curve, Dynamics(2e-9, 1.5e-9), stop=23e-9)
+    with pytest.raises(MeasureError, match="staircase"):
+        LevelFit(t, signal, levels, Dynamics(0.2e-9, 0.2e-9), start=2e-9, tolerance=0.05)
+
+
+def test_staircase_fails_on_a_level_too_short():
+    levels = [(0, 0.338), (8e-9, 0.362), (8.5e-9, 0.5), (18e-9, 0.2)]
+    t, signal = staircase_record(levels, lambda v: 4e9 + 6.6e9 * (v - 0.35), Dynamics(2e-9, 1.5e-9), stop=23e-9)
+    with pytest.raises(MeasureError, match="level 1"):
+        LevelFit(t, signal, levels, Dynamics(2e-9, 1.5e-9), start=2e-9, skip=1e-9)
+
+
+# band search
+
+
+def bank(ratio=1.13):
+    return {band: 1.2e9 * ratio**band for band in range(16)}
+
+
+def test_band_search_takes_the_nearer_of_c_and_c_plus_one():
+    known = bank()
+    tried, chosen = search_trials(known, 2.0e9)
+    assert tried == {8, 4, 6, 5} and chosen == 4
+    tried, chosen = search_trials(known, 2.15e9)
+    assert chosen == 5
+    assert search_trials(known, 4.0e9) == ({8, 12, 10, 9}, 10)
+
+
+def test_band_search_ends_at_the_bank_ends():
+    known = bank()
+    assert search_trials(known, 0.5e9) == ({8, 4, 2, 1, 0}, 0)
+    assert search_trials(known, 20e9) == ({8, 12, 14, 15}, 15)
+
+
+def test_band_search_stops_at_the_first_unknown_code():
+    assert search_trials({8: 3e9}, 4e9) == ({8, 12}, None)
+    assert search_trials({}, 4e9) == ({8}, None)
+
+
+# cold start record
+
+
+def square(t, edges, vdd=0.7, edge=2e-12):
+    """A clock that rises at each edge and falls half a reference period later."""
+    points = []
+    for rise in edges:
+        points += [(rise - edge / 2, 0), (rise + edge / 2, vdd), (rise + 2e-9 - edge / 2, vdd), (rise + 2e-9 + edge / 2, 0)]
+    times, levels = zip(*points)
+    return np.interp(t, times, levels, left=0, right=0)
+
+
+def lock_record(flag=3.0e-6, tau=0.1e-6, stop=3.4e-6, error=5e-12, drift=0.0):
+    """Reference and feedback edges with an exponentially settling phase error, and a lock flag."""
+    ref_edges = 1e-9 + np.arange(int(stop / 4e-9) - 1) * 4e-9
+    errors = error + 200e-12 * np.exp(-(ref_edges - 1e-9) / tau) + drift * np.arange(ref_edges.size)
+    t = np.unique(np.concatenate([np.arange(0, stop, 100e-12), (ref_edges + [[-1e-12], [1e-12]]).ravel(),
+                                  ((ref_edges + errors) + [[-1e-12], [1e-12]]).ravel()]))
+    return {"time": t, "v(ref)": square(t, ref_edges), "v(fb)": square(t, ref_edges + errors),
+            "v(lock)": np.where(t >= flag, 0.7, 0.0), "v(band)": np.full(t.size, 10.0),
+            "v(code)": np.full(t.size, 6.0), "v(vctrl)": np.full(t.size, 0.34)}
+
+
+def test_lock_time_is_the_later_of_flag_and_settling():
+    early = ColdStart(lock_record(flag=3.0e-6, tau=0.1e-6), start=25e-9, vdd=0.7)
+    assert early.lock_time == pytest.approx(3.0e-6 - 25e-9, abs=1e-9)
+    assert early.final == pytest.approx(5e-12, abs=0.1e-12)
+    # 200 ps * exp(-t / tau) falls to 2 ps after 4.6 tau, past the flag at 2 us
+    late = ColdStart(lock_record(flag=2.0e-6, tau=0.5e-6), start=25e-9, vdd=0.7)
+    crossing = 1e-9 + 0.5e-6 * np.log(200e-12 / (2e-12 + late.final - 5e-12))
+    assert late.lock_time == pytest.approx(crossing - 25e-9, abs=4.1e-9)
+    assert late.band == 10 and late.code == 6
+
+
+def test_cold_start_without_a_lock_flag_or_settling_fails():
+    record = lock_record()
+    record["v(lock)"] = np.zeros_like(record["time"])
+    with pytest.raises(MeasureError, match="no lock flag"):
+        ColdStart(record, start=25e-9, vdd=0.7)
+    with pytest.raises(MeasureError, match="not settled"):
+        ColdStart(lock_record(drift=0.5e-12), start=25e-9, vdd=0.7)
+
+
+# cold start through the control logic
+
+
+def test_logic_controls_write_n_then_start():
+    controls = LogicControls("logic.so", 12, 1e-9)
+    lines = controls.lines(0.7)
+    instance = next(line for line in lines.splitlines() if line.startswith("alogic"))
+    inputs, outputs = re.findall(r"\[([^\]]*)\]", instance)
+    assert len(inputs.split()) == 16 and len(outputs.split()) == 30
+    assert inputs.split()[:4] == ["ref_d", "rst_n_d", "fb_d", "wide_d"]
+    assert outputs.split()[21] == "lock_d"
+    # N = 12 on edge 5 at 21 ns, start on edge 6 at 25 ns
+    assert controls.start == pytest.approx(25e-9)
+    assert controls.nets["reg_wdata2"] == [(0, 0), (pytest.approx(19e-9), 1), (pytest.approx(23e-9), 0)]
+    assert controls.nets["reg_wdata0"] == [(0, 0), (pytest.approx(23e-9), 1)]
+    assert controls.nets["reg_we"] == [(0, 0), (pytest.approx(19e-9), 1), (pytest.approx(27e-9), 0)]
+
+
+def test_hold_path_values_are_checked():
+    values = dict(hold_low=0.2, hold_mid=0.35, hold_high=0.5, hold_idle=0.35, r_low=110, r_mid=110, r_high=110,
+                  r_idle=5e3, r_zero=60, r_control=2e3)
+    assert Hold(**values).mid == 0.35
+    with pytest.raises(MeasureError, match="without"):
+        Hold(**{name: value for name, value in values.items() if name != "r_zero"})
+    with pytest.raises(MeasureError, match="order"):
+        Hold(**dict(values, hold_low=0.4))
+
+
+@pytest.fixture(scope="module")
+def logic_library():
+    print("make logic")
+    result = subprocess.run(["make", "-s", "logic"], cwd=ROOT, capture_output=True, text=True, timeout=900)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return ROOT / "build" / "logic" / "fagri_logic.so"
+
+
+def test_cold_start_through_the_logic_locks_in_the_right_band(logic_library, tmp_path):
+    fits = synthetic_fits()
+    controls = LogicControls(logic_library, 16, 1e-9)
+    deck = tmp_path / "cold.cir"
+    deck.write_text("* Cold start through the logic\n.param vdd=0.7\n"
+                    + loop_body(fits, controls, 7e-6, "cold.txt", lock_delay=300e-9) + "\n.end\n")
+    ngspice(tmp_path, deck)
+    result = ColdStart(increasing(read_table(tmp_path / "cold.txt")), controls.start, 0.7)
+    print(f"logic cold start: lock {result.lock_time * 1e6:.3f} us, band {result.band}, code {result.code}")
+    # band 10 runs at 4.07 GHz at vmid, nearest 4 GHz of the synthetic bank
+    assert result.band == 10
+    assert result.vctrl == pytest.approx(fits.tuning.lock_voltage(10, 4e9), abs=2e-3)
+    assert 3.0e-6 < result.lock_time < 5.0e-6
+    assert abs(result.final) < 20e-12
