@@ -65,18 +65,22 @@ TRIM_WINDOW = 192
 
 # ring runs
 RING_STEP = 5e-12
+STEPS_A_PERIOD = 50
 STARTUP = 8e-9
 MEASURE_PERIODS = 12
 STEP_SIZE = 5e-3
 STEP_START = 14e-9
 STEP_BEFORE = 5e-9
-STEP_AFTER = 12e-9
+STEP_AFTER = 15e-9
 FIRST_TRIALS = (12, 8, 4)
 GAIN = 1.33
 NEAR_TARGET = 0.03
-LEVEL_TIME = 4e-9
+LEVEL_SMALL = 4e-9
+LEVEL_LARGE = 6e-9
+LARGE_STEP = 0.05
+MIN_SPACING = 4e-3
 LEVEL_SKIP = 1.5e-9
-LEVEL_ERROR = 0.3
+LEVEL_ERROR = 3e-3
 BAND_SETTLE = 1.2e-9
 BAND_PERIODS = 10
 FIRST_WINDOW = 4e-9
@@ -331,11 +335,13 @@ class Bench:
 
     # ring
 
-    def ring_job(self, name, bands, vctrl, stop):
+    def ring_job(self, name, bands, vctrl, stop, fastest=None):
         """The ring in the macro's context from its still operating point, kicked, under band and vctrl changes.
 
-        bands and vctrl are (time, value) changes, the first at time 0.
+        bands and vctrl are (time, value) changes, the first at time 0. The
+        time step is bounded to a fiftieth of the fastest period expected.
         """
+        maxstep = RING_STEP if fastest is None else min(max(1 / (STEPS_A_PERIOD * fastest), RING_STEP), 2 * RING_STEP)
         sources = {}
         levels = self.codes(band=bands[0][1], div_rst=1)
         for bit in range(4):
@@ -348,8 +354,8 @@ class Bench:
             points += [(time - 10e-12, points[-1][1]), (time + 10e-12, volt)]
         path = self.deck(name, "model_ring.spice", f"Model bench, ring from band {bands[0][1]}",
                          variant=self.variants["ring"], codes=code_lines(levels, sources),
-                         vctrl=" ".join(f"{t:.9g} {v:.6g}" for t, v in points), step=f"{RING_STEP / 5:.3g}",
-                         stop=f"{stop:.9g}", maxstep=f"{RING_STEP:.3g}", vectors="v(xpll.ring_p4) v(xpll.ring_n4)",
+                         vctrl=" ".join(f"{t:.9g} {v:.6g}" for t, v in points), step=f"{maxstep / 5:.3g}",
+                         stop=f"{stop:.9g}", maxstep=f"{maxstep:.3g}", vectors="v(xpll.ring_p4) v(xpll.ring_n4)",
                          probes=self.probe_lines(("ring", "bias")))
         return self.submit(name, path), stop
 
@@ -424,21 +430,37 @@ class Bench:
             return min(max(mid + (targets[ratio] / self.geometric()[band] - 1) / GAIN, low + NEAR), high - NEAR)
 
         def staircase(band, chosen, dynamics_step):
+            """vlo, vmid, both sides of the band's lock voltages and vhi, rising, after a start-up at vlo.
+
+            The band of N = 16 starts at its lock voltage and steps by 5 mV
+            first, which gives the dynamics and two points near lock. A level
+            within MIN_SPACING of another moves away from the lock voltage,
+            since nearly equal levels leave the fit ill-conditioned.
+            """
             locks = [expected(band, ratio) for ratio in RATIOS if chosen[ratio] == band] or [mid]
-            volts = [mid, min(locks) - NEAR, max(locks) + NEAR, high, low]
-            times = [0.0] + [STARTUP + index * LEVEL_TIME for index in range(len(volts) - 1)]
             if dynamics_step:
                 lock = expected(band, max(RATIOS))
-                volts = [lock, lock + STEP_SIZE] + volts
-                times = [0.0, STEP_START] + [STEP_START + STEP_AFTER + index * LEVEL_TIME
-                                             for index in range(len(volts) - 2)]
+                volts, times = [lock, lock + STEP_SIZE], [0.0, STEP_START]
+                rest, moment = [low, mid, high], STEP_START + STEP_AFTER
+            else:
+                volts, times = [low], [0.0]
+                rest, moment = [mid, min(locks) - NEAR, max(locks) + NEAR, high], STARTUP
+            for volt in rest:
+                while any(abs(volt - other) < MIN_SPACING for other in volts):
+                    volt += NEAR / 2 if volt >= max(locks) else -NEAR / 2
+                volts.append(volt)
+                times.append(moment)
+                moment += LEVEL_LARGE if abs(volt - volts[-2]) > LARGE_STEP else LEVEL_SMALL
             levels = list(zip(times, volts))
-            stop = times[-1] + LEVEL_TIME
-            return levels, self.ring_job(f"ring_band{band}", [(0.0, band)], levels, stop)
+            fastest = self.geometric()[band] * (1 + GAIN * (high - mid)) * 1.1
+            return levels, self.ring_job(f"ring_band{band}", [(0.0, band)], levels, moment, fastest)
 
+        # the band of N = 16 first, for the dynamics that every other band's fit takes
         chosen = choice()
-        runs = {band: staircase(band, chosen, band == chosen[max(RATIOS)]) for band in sorted(set(chosen.values()))}
-        curves, dynamics, step_band = {}, None, chosen[max(RATIOS)]
+        step_band = chosen[max(RATIOS)]
+        order = [step_band] + sorted(set(chosen.values()) - {step_band})
+        runs = {band: staircase(band, chosen, band == step_band) for band in order}
+        curves, dynamics = {}, None
         figures = []
         while True:
             for band, (levels, job) in runs.items():
@@ -462,16 +484,16 @@ class Bench:
                 fit = LevelFit(t, signal, levels, dynamics, start=levels[1][0] - FIRST_WINDOW, skip=LEVEL_SKIP,
                                tolerance=LEVEL_ERROR)
                 curves[band] = Curve(fit.volts, fit.frequencies, mid, low, high)
-                self.vmid_frequencies[band] = float(fit.frequencies[list(fit.volts).index(mid)])
+                self.vmid_frequencies[band] = float(curves[band].frequency(mid))
                 progress(f"band {band}: " + ", ".join(f"{v:.4f} V {f / 1e9:.4f} GHz"
                                                       for v, f in zip(fit.volts, fit.frequencies))
-                         + f", staircase error {fit.residual:.3f} of its smallest step")
+                         + f", staircase error {fit.residual * 1e6:.0f} ppm")
                 figures += [(f"band{band}_f_vlo_ghz", curves[band].frequency(low) / 1e9),
                             (f"band{band}_f_vmid_ghz", curves[band].frequency(mid) / 1e9),
                             (f"band{band}_f_vhi_ghz", curves[band].frequency(high) / 1e9),
                             (f"band{band}_points", fit.volts.size),
                             (f"band{band}_fit_residual_ppm", curves[band].residual() * 1e6),
-                            (f"band{band}_level_error", fit.residual)]
+                            (f"band{band}_level_error_ppm", fit.residual * 1e6)]
             # trials that the search decides from the geometric bank near the target are measured
             known = self.geometric()
             near = set()

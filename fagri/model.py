@@ -102,10 +102,11 @@ class LevelFit:
     levels are (time, vctrl) with the first at time 0. Between steps the
     frequency follows f0 + sum of (f_j - f_j-1) * step(t - t_j), so the
     settled values come by linear least squares from runs that need not have
-    settled.
+    settled. The fit fails when its rms error exceeds tolerance of the mean
+    frequency.
     """
 
-    def __init__(self, t, signal, levels, dynamics, start, span=1, tolerance=0.05, min_periods=8, skip=0.0):
+    def __init__(self, t, signal, levels, dynamics, start, span=1, tolerance=3e-3, min_periods=8, skip=0.0):
         times = np.array([time for time, _ in levels], dtype=float)
         if times.size < 1 or times[0] != 0 or np.any(np.diff(times) <= 0):
             raise MeasureError("levels must start at time 0 and rise in time")
@@ -131,13 +132,12 @@ class LevelFit:
         basis = np.column_stack([reached[index] - reached[index + 1] for index in range(times.size)])
         settled, *_ = np.linalg.lstsq(basis, means, rcond=None)
         error = basis @ settled - means
-        steps = np.abs(np.diff(settled))
-        scale = np.min(steps) if steps.size else np.max(np.abs(settled)) * 1e-3
         self.volts = np.array([volt for _, volt in levels], dtype=float)
         self.frequencies = settled
-        self.residual = float(np.sqrt(np.mean(error**2)) / scale)
+        self.residual = float(np.sqrt(np.mean(error**2)) / np.mean(means))
         if self.residual > tolerance:
-            raise MeasureError(f"staircase fit error {self.residual:.3g} of the smallest step, {tolerance} allowed")
+            raise MeasureError(f"staircase fit error {self.residual * 1e6:.0f} ppm of the frequency,"
+                               f" {tolerance * 1e6:.0f} ppm allowed")
 
 
 class StepFit:

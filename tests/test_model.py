@@ -370,7 +370,7 @@ def test_staircase_with_the_wrong_dynamics_fails():
     curve = lambda v: 4e9 + 6.6e9 * (v - 0.35)
     t, signal = staircase_record(levels, curve, Dynamics(2e-9, 1.5e-9), stop=23e-9)
     with pytest.raises(MeasureError, match="staircase"):
-        LevelFit(t, signal, levels, Dynamics(0.2e-9, 0.2e-9), start=2e-9, tolerance=0.05)
+        LevelFit(t, signal, levels, Dynamics(0.2e-9, 0.2e-9), start=2e-9)
 
 
 def test_staircase_fails_on_a_level_too_short():

@@ -1,0 +1,62 @@
+Behavioural loop model
+======================
+
+The model is the whole loop in ngspice with the oscillator, divider, filter, phase detector and pump written as behavioural blocks, each fitted at the corner to transistor runs of the same bench, and the control logic co-simulated through d_cosim. It gives the cold start with band search and gain trim (row lock_time) and, through its linear phase-domain twin, the bandwidth and peaking of the trimmed loop (rows bandwidth_low, bandwidth_high and peaking). The bench is ``benches/model.py``, run by signoff as bench ``model`` at every corner. The building blocks are in ``fagri/model.py``, so that another bench (the logic's own, with synthetic fits) can build the same decks.
+
+Oscillator
+----------
+
+``model/band_vco.va`` integrates the phase of the feedback divider's output in cycles and gives ``fb`` as a smooth function of that phase, because OpenVAF has no events. Its rate is f(band, v)/N, where each band's tuning is a cubic about ``vmid`` continued along its end slopes beyond ``vlo`` and ``vhi``. The band and N come in as logic levels, so the band search can change them during a run, and every level is read as a weight that is exact at both rails (a tanh would leave a residue of the reset weight that leaks phase). In reset the divider phase relaxes to -latency/N and ``fb`` is held low, so the first rising edge after release comes 8 ring cycles later (N below 16) or 16 (N = 16), as in the transistor divider. The time step is bounded to ``edge_step`` (1 ps) within ``edge_window`` (10 ps) of each rising edge, which bounds the edge jitter that ``adc_bridge`` adds.
+
+The path from ``vctrl`` to frequency is not instant on transistors: the V-to-I and the replica loop first move the frequency the wrong way and then settle over several nanoseconds. Both oscillator modules carry it as exp(-s·T)/(1 + s·tau), with the delay as its first-order Padé approximant (1 - s·T/2)/(1 + s·T/2). The approximant's all-pass gives the initial wrong-way move, and its phase at 10 MHz differs from the exact delay by under 1e-3 degrees at the fitted T. Two internal nodes hold the deviations of the delayed and the filtered control voltage from ``vctrl``, so an operating point or a ``uic`` start begins settled.
+
+.. list-table:: Control path parameters of ``vco`` (``model/vco.va``) and ``band_vco``
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Parameter
+     - Default
+     - Meaning
+   * - ``control_delay``
+     - 0
+     - delay T of the vctrl-to-frequency path, in seconds
+   * - ``control_pole``
+     - 0
+     - time constant tau of its pole, in seconds
+
+With both at 0 the module ``vco`` behaves exactly as before. To use the fitted path, pass the delay and pole that ``fagri.model.StepFit`` returns (``fit.delay``, ``fit.pole``) on the instance line, for example ``control_delay=1.99e-9 control_pole=1.54e-9``.
+
+The fit takes the instantaneous frequency of a transistor ring after a small vctrl step as means over whole periods, rising to rising and falling to falling, so a duty error does not alternate. The model's mean over each of those intervals comes from the closed-form integral of the step response, so the least-squares fit of f0, the frequency step, T and tau is exact for the approximant, and a ring that followed it would be fitted back without error. The fit fails when fewer than eight periods precede the step, when the frequency drifts before it by more than 5% of the step (start-up not settled), when the fitted response has not reached 98% two thirds into the record, or when its error exceeds 3% of the step.
+
+Filter, phase detector and pump
+-------------------------------
+
+``model/filter.va`` holds two modules. ``filter`` is R, Cz and Cp at the corner's spreads. ``hold_filter`` adds the hold path: the select code (``sel_lo``, ``sel_hi``) picks the hold voltage and its source resistance, and the hold switches join ``hold_v`` to ``vz`` and ``vctrl`` through their own resistances. The bench measures all of them on the transistor ladder, hold select and filter with the hold on, from the operating points with 1 µA into ``vz`` and then into ``vctrl``. The two-port resistance, less the filter resistor, gives the source and the two switches.
+
+The phase detector is two XSPICE flops with an AND reset of 40 ps and a ``wide`` flop that samples UP or DN 50 ps after each pulse begins. Both delays are design values, not fitted. The pump is a current source of I_UP(code) = fixed + unit·code and I_DN the same, with their own straight lines fitted to pulsed transistor currents at codes 0, 8 and 15 at the lock voltage expected at N = 16, and gated by ``pump_en``.
+
+Control logic
+-------------
+
+The logic's Verilator library (``make logic``) runs through one d_cosim instance on its input and output vectors. The deck releases the logic's reset, writes N to its register and then writes ``start``, and the cold start is timed from the reference edge that samples ``start``. The trim constant of the logic is the design value K = (Icp·Kvco/N)·W·(vhi - vlo)/(I_unit·fref) = 5.0e3 · 192 · 0.30 / (0.625 µA · 250 MHz) = 1843. The unit current of 0.625 µA is the pump's design value at tt (vmid over the reference resistor, mirrored 2:4 onto the 8-unit diode), and a standalone probe of the pump at tt without mismatch gave 0.628 µA from code 0 and 0.620 µA per code.
+
+The run ends once the logic's lock flag, delayed through an RC of 300 ns, crosses half the supply. The lock time runs to the later of the lock flag and the reference edge from which the phase error stays within 2 ps of its final value (the mean of the last 20 cycles). A run whose phase error still moves by more than that over its last 20 cycles fails.
+
+Linear loop
+-----------
+
+The .ac deck is the phase-domain loop in reference cycles: the pump's mean current Icp·e, the filter module at the corner's spreads, the control path with the exact delay (a matched lossless line) and its pole, the oscillator's local slope at the settled ``vctrl`` as an integrator, and 1/N. Icp is the mean of UP and DN measured on transistors at the trimmed code and the settled ``vctrl`` of each cold start, and one LSB each way adds or takes the fitted unit current. The phase detector's sampling delay is taken at both ends of its range, none and half a reference period, and the rows take the worst of both. The bandwidth is where the phase transfer falls through half power, and the peaking is its maximum in dB from a parabola through the three highest points.
+
+Bench
+-----
+
+Every transistor run of the bench uses mismatch seed 11 and checks that each block draws the same offsets in every deck. The ring runs contain the ring, bias, both ``d2s``, the feedback divider (held in reset) and the pump's reference, start from the operating point of the still ring with a 20 µA kick of 20 ps, and run at a 5 ps maximum step with KLU.
+
+1. Hold path: twelve operating points.
+2. Band search: one run at ``vmid`` steps down through codes 12, 8 and 4 (after a step up the ring overshoots by about 1% for some nanoseconds, after a step down it settles within one). With the bank taken as geometric between measured codes, the logic's search is replayed for N = 8 to 16 to predict each ratio's band.
+3. Each predicted band gets one run through ``vmid`` (during the last 4 ns of start-up), both sides of its expected lock voltages (12 mV outside), ``vhi`` and ``vlo``, 4 ns a level. The band of N = 16 starts at its lock voltage and steps by 5 mV at 14 ns first, for the dynamics. The settled frequency of each level comes from a least-squares fit through the fitted dynamics, skipping 1.5 ns after each step, and a cubic through the five or six points is the band's tuning. The search is replayed on the measured bands, and a trial that is decided from the geometric bank within 3% of its target is measured too.
+4. Pump: one pulsed run for each of codes 0, 8 and 15.
+5. Cold starts through the logic at N = 8 to 16.
+6. Pump at each trimmed code and settled ``vctrl``, then the .ac at every N, at the trimmed code and one LSB each way.
+
+Bands that the search never uses are scaled from the nearest fitted band to the geometric bank's frequency at ``vmid``.
