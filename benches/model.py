@@ -16,7 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from fagri import measure
+from fagri import measure, oscillator
 from fagri.loop import Curve, Netlist, increasing, level_pwl
 from fagri.measure import MeasureError
 from fagri.model import (
@@ -29,7 +29,6 @@ from fagri.model import (
     Dynamics,
     Fits,
     Hold,
-    LevelFit,
     LinearLoop,
     Pump,
     StepFit,
@@ -64,29 +63,17 @@ LOOP_GAIN = 5.0e3
 TRIM_WINDOW = 192
 
 # ring runs
-RING_STEP = 5e-12
-STEPS_A_PERIOD = 50
-STARTUP = 8e-9
-MEASURE_PERIODS = 12
-STEP_SIZE = 5e-3
-STEP_START = 14e-9
-STEP_BEFORE = 5e-9
-STEP_AFTER = 15e-9
 FIRST_TRIALS = (12, 8, 4)
-GAIN = 1.33
 NEAR_TARGET = 0.03
-LEVEL_SMALL = 4e-9
-LEVEL_LARGE = 6e-9
-LARGE_STEP = 0.05
-MIN_SPACING = 4e-3
-LEVEL_SKIP = 1.5e-9
-LEVEL_ERROR = 3e-3
-BAND_SETTLE = 1.2e-9
-BAND_PERIODS = 10
-FIRST_WINDOW = 4e-9
-NEAR = 0.012
+GRID = 0.05
+GRID_POINTS = 2
+STEP_SIZE = 5e-3
+STEP_START = 8e-9
+STEP_BEFORE = 7.5e-9
+STEP_AFTER = 12e-9
 
 # pump runs
+PUMP_STEP = 5e-12
 PUMP_IDLE = 2e-9
 PUMP_PULSE = 1e-9
 PUMP_CODES = (0, 8, 15)
@@ -111,10 +98,9 @@ AC_POINTS = 200
 PORTS = ("ref n0 n1 n2 n3 n4 pdiv0 pdiv1 band0 band1 band2 band3 icp0 icp1 icp2 icp3\n"
          "+ pump_en hold sel_lo sel_hi div_rst en clk_out fb up dn wide vctrl vdda 0")
 LEVELS = ("bias.spice", "ring.spice", "divider.spice")
-RING_BLOCKS = ("xbias", "xring", "xd2s_divider", "xd2s_output", "xfbdiv", "xcp")
 PUMP_BLOCKS = ("xbias", "xcp")
 HOLD_BLOCKS = ("xbias", "xhold", "xfilter")
-PROBES = {"ring": "xring", "bias": "xbias", "pump": "xcp", "hold": "xhold"}
+PROBES = {"bias": "xbias", "pump": "xcp", "hold": "xhold"}
 
 
 def progress(text):
@@ -156,8 +142,8 @@ class Bench:
         self.netlist = Netlist(corner.netlist.read_text(), levels)
         self.probes = {label: self.netlist.first_device(self.netlist.instance_subckt("fagri", block), f"xpll.{block}")
                        for label, block in PROBES.items()}
+        self.ring = oscillator.Ring(corner, pool, SEED)
         self.variants = {
-            "ring": self.variant("ring", RING_BLOCKS),
             "pump": self.variant("pump", PUMP_BLOCKS, ports=("upb", "dnb")),
             "hold": self.variant("hold", HOLD_BLOCKS, ports=("vz",)),
         }
@@ -314,8 +300,8 @@ class Bench:
         for index, (code, vctrl) in enumerate(points):
             path = self.deck(f"{name}{index}", "model_pump.spice", f"Model bench, pump at code {code}",
                              variant=self.variants["pump"], codes=code_lines(self.codes(icp=code, pump_en=1), sources),
-                             vctrl=f"{vctrl:.6g}", step=f"{RING_STEP / 5:.3g}", stop=f"{stop:.6g}",
-                             maxstep=f"{RING_STEP:.3g}", measures="\n".join(measures),
+                             vctrl=f"{vctrl:.6g}", step=f"{PUMP_STEP / 5:.3g}", stop=f"{stop:.6g}",
+                             maxstep=f"{PUMP_STEP:.3g}", measures="\n".join(measures),
                              probes=self.probe_lines(("bias", "pump")))
             jobs.append(self.submit(f"{name}{index}", path, ("current_off", "current_up", "current_down", "finished")))
         return jobs
@@ -333,223 +319,116 @@ class Bench:
             currents.append((up, down))
         return currents
 
-    # ring
-
-    def ring_job(self, name, bands, vctrl, stop, fastest=None):
-        """The ring in the macro's context from its still operating point, kicked, under band and vctrl changes.
-
-        bands and vctrl are (time, value) changes, the first at time 0. The
-        time step is bounded to a fiftieth of the fastest period expected.
-        """
-        maxstep = RING_STEP if fastest is None else min(max(1 / (STEPS_A_PERIOD * fastest), RING_STEP), 2 * RING_STEP)
-        sources = {}
-        levels = self.codes(band=bands[0][1], div_rst=1)
-        for bit in range(4):
-            changes = [(time, code_bits(band, 4)[bit]) for time, band in bands]
-            changes = changes[:1] + [change for index, change in enumerate(changes[1:]) if change[1] != changes[index][1]]
-            if len(changes) > 1:
-                sources[f"band{bit}"] = f"pwl({level_pwl(changes, self.vdd)})"
-        points = [(0.0, vctrl[0][1])]
-        for time, volt in vctrl[1:]:
-            points += [(time - 10e-12, points[-1][1]), (time + 10e-12, volt)]
-        path = self.deck(name, "model_ring.spice", f"Model bench, ring from band {bands[0][1]}",
-                         variant=self.variants["ring"], codes=code_lines(levels, sources),
-                         vctrl=" ".join(f"{t:.9g} {v:.6g}" for t, v in points), step=f"{maxstep / 5:.3g}",
-                         stop=f"{stop:.9g}", maxstep=f"{maxstep:.3g}", vectors="v(xpll.ring_p4) v(xpll.ring_n4)",
-                         probes=self.probe_lines(("ring", "bias")))
-        return self.submit(name, path), stop
-
-    def ring_waveform(self, job):
-        (label, path, future), stop = job
-        values, data = self.collect((label, path, future), stop)
-        self.check_draws(path.stem, values, ("ring", "bias"))
-        return data["time"], data["v(xpll.ring_p4)"] - data["v(xpll.ring_n4)"]
-
-    def band_sweep(self, name, codes, vmid):
-        """Frequencies at vmid of several bands, stepped through in one run.
-
-        Each band dwells for BAND_SETTLE and then BAND_PERIODS periods at a
-        frequency below its expected one.
-        """
-        # Step down through the codes, since after a step up the ring overshoots
-        # by about 1% for some nanoseconds, and after a step down it settles
-        # within one.
-        codes = sorted(codes, reverse=True)
-        changes = [(0.0, codes[0])]
-        moment = STARTUP + max(0.0, BAND_PERIODS / (0.8 * self.guess(codes[0])) - FIRST_WINDOW)
-        for code in codes[1:]:
-            changes.append((moment, code))
-            moment += BAND_SETTLE + BAND_PERIODS / (0.8 * self.guess(code))
-        return self.ring_job(name, changes, [(0.0, vmid)], moment), changes
-
-    def guess(self, band):
-        """Frequency of a band at vmid: from the measured codes, or else from the bank's design span."""
-        if self.vmid_frequencies:
-            return self.geometric()[band] if len(self.vmid_frequencies) > 1 else (
-                self.vmid_frequencies[band] if band in self.vmid_frequencies else 1.1e9 * (7.0 / 1.1) ** (band / 15))
-        return 1.1e9 * (7.0 / 1.1) ** (band / 15)
-
-    def band_frequencies(self, job, changes):
-        t, signal = self.ring_waveform(job)
-        found = {}
-        ends = [time for time, _ in changes[1:]] + [t[-1]]
-        edges = measure.crossings(t, signal, 0.0, "rise")
-        for (time, code), end in zip(changes, ends):
-            first = STARTUP - FIRST_WINDOW if time == 0 else time + BAND_SETTLE
-            inside = edges[(edges >= first) & (edges <= end)]
-            if inside.size < 9:
-                raise MeasureError(f"band {code} holds {max(inside.size - 1, 0)} periods in its window, 8 needed")
-            found[code] = (inside.size - 1) / (inside[-1] - inside[0])
-            progress(f"band {code} at vmid: {found[code] / 1e9:.4f} GHz")
-        return found
-
     # fits
 
     def fit_ring(self, hold):
         """Every band's tuning, the ring's vctrl step dynamics and the band that each ratio will use.
 
-        One sweep at vmid through the codes of the search's first two trials
-        predicts the band that each ratio will use, from a bank taken as
-        geometric between them. Each used band then gets one run through
-        vmid, both sides of its lock voltages, vhi and vlo, and the band of
-        N = 16 starts with a small vctrl step for the dynamics. The search is
-        checked again on the measured bands, and a band that it then uses
-        gets a run of its own.
+        The ring runs are the oscillator runner's, on the macro with the
+        ring's next stages in place. The codes of the search's first two
+        trials at vmid predict each ratio's band, from a bank taken as
+        geometric between measured codes. Each band so used is measured at
+        vlo, vmid and vhi, the expected lock voltages come from a quadratic
+        through those, and the two points of a grid of GRID about vmid
+        nearest each lock voltage are measured too. The search is replayed on the measured bands until
+        it uses no band without a fit and decides no trial near its target
+        from the geometric bank.
         """
-        low, mid, high = hold.low, hold.mid, hold.high
+        # control voltages to the runner's 0.1 mV, so that each names one run
+        low, mid, high = (oscillator.control_key(volt) for volt in (hold.low, hold.mid, hold.high))
         targets = {ratio: ratio * REFERENCE for ratio in RATIOS}
-        self.vmid_frequencies = {}
-        job, changes = self.band_sweep("ring_search", FIRST_TRIALS, mid)
-        self.vmid_frequencies.update(self.band_frequencies(job, changes))
+        ring = self.ring
+        measured = {}
 
-        def choice():
-            known = self.geometric()
-            return {ratio: search_trials(known, target)[1] for ratio, target in targets.items()}
+        def take(points):
+            points = sorted(set(points) - set(measured))
+            if points:
+                measured.update(zip(points, ring.frequencies(points)))
+                for band, vctrl in points:
+                    progress(f"band {band} at {vctrl:.4f} V: {measured[(band, vctrl)] / 1e9:.4f} GHz")
 
-        def expected(band, ratio):
-            return min(max(mid + (targets[ratio] / self.geometric()[band] - 1) / GAIN, low + NEAR), high - NEAR)
+        def vmid_bank():
+            known = {band: value for (band, vctrl), value in measured.items() if vctrl == mid}
+            return geometric(known)
 
-        def staircase(band, chosen, dynamics_step):
-            """vlo, vmid, both sides of the band's lock voltages and vhi, rising, after a start-up at vlo.
+        def quadratic(band):
+            volts = [low, mid, high]
+            return np.polyfit(np.array(volts) - mid, [measured[(band, volt)] for volt in volts], 2)
 
-            The band of N = 16 starts at its lock voltage and steps by 5 mV
-            first, which gives the dynamics and two points near lock. A level
-            within MIN_SPACING of another moves away from the lock voltage,
-            since nearly equal levels leave the fit ill-conditioned.
-            """
-            locks = [expected(band, ratio) for ratio in RATIOS if chosen[ratio] == band] or [mid]
-            if dynamics_step:
-                lock = expected(band, max(RATIOS))
-                volts, times = [lock, lock + STEP_SIZE], [0.0, STEP_START]
-                rest, moment = [low, mid, high], STEP_START + STEP_AFTER
-            else:
-                volts, times = [low], [0.0]
-                rest, moment = [mid, min(locks) - NEAR, max(locks) + NEAR, high], STARTUP
-            for volt in rest:
-                while any(abs(volt - other) < MIN_SPACING for other in volts):
-                    volt += NEAR / 2 if volt >= max(locks) else -NEAR / 2
-                volts.append(volt)
-                times.append(moment)
-                moment += LEVEL_LARGE if abs(volt - volts[-2]) > LARGE_STEP else LEVEL_SMALL
-            levels = list(zip(times, volts))
-            fastest = self.geometric()[band] * (1 + GAIN * (high - mid)) * 1.1
-            return levels, self.ring_job(f"ring_band{band}", [(0.0, band)], levels, moment, fastest)
+        def lock_voltage(band, target):
+            coefficients = quadratic(band)
+            grid = np.linspace(low, high, 601)
+            values = np.polyval(coefficients, grid - mid)
+            return float(np.interp(target, values, grid)) if values[0] <= target <= values[-1] else (
+                low if target < values[0] else high)
 
-        # the band of N = 16 first, for the dynamics that every other band's fit takes
-        chosen = choice()
-        step_band = chosen[max(RATIOS)]
-        order = [step_band] + sorted(set(chosen.values()) - {step_band})
-        runs = {band: staircase(band, chosen, band == step_band) for band in order}
-        curves, dynamics = {}, None
-        figures = []
-        while True:
-            for band, (levels, job) in runs.items():
-                if band in curves:
-                    continue
-                t, signal = self.ring_waveform(job)
-                if dynamics is None:
-                    step = StepFit(t, signal, STEP_START, before=STEP_BEFORE, stop=STEP_START + STEP_AFTER)
-                    dynamics = step.dynamics
-                    self.report(f"dynamics: ring, bias, d2s, held dividers and pump reference on transistors,"
-                                f" mismatch seed {SEED}, band {band}, {STEP_SIZE * 1e3:g} mV step of vctrl at"
-                                f" {levels[0][1]:.4f} V", [
-                                    ("step_band", band), ("step_vctrl_v", levels[0][1]),
-                                    ("step_f_before_ghz", step.f_before / 1e9), ("step_f_after_ghz", step.f_after / 1e9),
-                                    ("step_kvco_ghz_per_v", step.f_step / STEP_SIZE / 1e9),
-                                    ("delay_ns", dynamics.delay * 1e9), ("pole_ns", dynamics.pole * 1e9),
-                                    ("step_fit_error_pct", step.residual * 100),
-                                    ("step_at_1ns_pct", float(dynamics.step(1e-9)) * 100),
-                                    ("step_at_3ns_pct", float(dynamics.step(3e-9)) * 100),
-                                    ("step_at_6ns_pct", float(dynamics.step(6e-9)) * 100)])
-                fit = LevelFit(t, signal, levels, dynamics, start=levels[1][0] - FIRST_WINDOW, skip=LEVEL_SKIP,
-                               tolerance=LEVEL_ERROR)
-                curves[band] = Curve(fit.volts, fit.frequencies, mid, low, high)
-                self.vmid_frequencies[band] = float(curves[band].frequency(mid))
-                progress(f"band {band}: " + ", ".join(f"{v:.4f} V {f / 1e9:.4f} GHz"
-                                                      for v, f in zip(fit.volts, fit.frequencies))
-                         + f", staircase error {fit.residual * 1e6:.0f} ppm")
-                figures += [(f"band{band}_f_vlo_ghz", curves[band].frequency(low) / 1e9),
-                            (f"band{band}_f_vmid_ghz", curves[band].frequency(mid) / 1e9),
-                            (f"band{band}_f_vhi_ghz", curves[band].frequency(high) / 1e9),
-                            (f"band{band}_points", fit.volts.size),
-                            (f"band{band}_fit_residual_ppm", curves[band].residual() * 1e6),
-                            (f"band{band}_level_error_ppm", fit.residual * 1e6)]
-            # trials that the search decides from the geometric bank near the target are measured
-            known = self.geometric()
+        def nearest_grid(volt):
+            """The two points of the grid about vmid nearest a lock voltage, vmid and the range ends left out."""
+            grid = [round(mid + index * GRID, 4) for index in range(-GRID_POINTS, GRID_POINTS + 1) if index]
+            return sorted(sorted(grid, key=lambda point: abs(point - volt))[:2])
+
+        take([(band, mid) for band in FIRST_TRIALS])
+        for _ in range(BANDS):
+            known = vmid_bank()
             near = set()
             for target in targets.values():
                 tried, _ = search_trials(known, target)
-                near |= {code for code in tried if code not in self.vmid_frequencies
+                near |= {code for code in tried if (code, mid) not in measured
                          and abs(known[code] / target - 1) < NEAR_TARGET}
-            if near:
-                progress(f"trials near a target at {', '.join(map(str, sorted(near)))}: measured at vmid")
-                job, changes = self.band_sweep(f"ring_search{len(runs)}", sorted(near), mid)
-                self.vmid_frequencies.update(self.band_frequencies(job, changes))
-            chosen = choice()
-            missing = sorted(set(chosen.values()) - set(curves))
-            if not missing and not near:
+            chosen = {ratio: search_trials(known, target)[1] for ratio, target in targets.items()}
+            used = set(chosen.values())
+            take([(code, mid) for code in near] + [(band, volt) for band in used for volt in (low, mid, high)])
+            known = vmid_bank()
+            if {ratio: search_trials(known, target)[1] for ratio, target in targets.items()} == chosen and not near:
                 break
-            if len(runs) > BANDS:
-                raise MeasureError("the band search keeps moving to bands without a fit")
-            if missing:
-                progress(f"the measured bands move the search to band {', '.join(map(str, missing))}")
-                runs.update({band: staircase(band, chosen, False) for band in missing})
-        figures += [(f"vmid_band{code}_ghz", value / 1e9) for code, value in sorted(self.vmid_frequencies.items())]
+        else:
+            raise MeasureError("the band search does not settle on measured bands")
+
+        # two grid points near each lock voltage
+        locks = {ratio: lock_voltage(chosen[ratio], target) for ratio, target in targets.items()}
+        take([(chosen[ratio], volt) for ratio in RATIOS for volt in nearest_grid(locks[ratio])])
+
+        # dynamics from a small step at the grid point nearest N = 16's lock voltage
+        step_band = chosen[max(RATIOS)]
+        start = min(nearest_grid(locks[max(RATIOS)]), key=lambda point: abs(point - locks[max(RATIOS)]))
+        control = (f"pwl(0 {start:.6g} {STEP_START - 10e-12:.6g} {start:.6g} {STEP_START + 10e-12:.6g}"
+                   f" {start + STEP_SIZE:.6g})")
+        wave = ring.waveform(step_band, control, STEP_START + STEP_AFTER)
+        step = StepFit(wave["time"], wave["ring"], STEP_START, before=STEP_BEFORE, span=ring_ratio(),
+                       stop=STEP_START + STEP_AFTER, check=0.75)
+        dynamics = step.dynamics
+        self.report(f"dynamics: ring in the macro's context on transistors (oscillator runner), mismatch seed {SEED},"
+                    f" band {step_band}, {STEP_SIZE * 1e3:g} mV step of vctrl at {start:.4f} V", [
+                        ("step_band", step_band), ("step_vctrl_v", start),
+                        ("step_f_before_ghz", step.f_before / 1e9), ("step_f_after_ghz", step.f_after / 1e9),
+                        ("step_kvco_ghz_per_v", step.f_step / STEP_SIZE / 1e9),
+                        ("delay_ns", dynamics.delay * 1e9), ("pole_ns", dynamics.pole * 1e9),
+                        ("step_fit_error_pct", step.residual * 100),
+                        ("step_at_1ns_pct", float(dynamics.step(1e-9)) * 100),
+                        ("step_at_3ns_pct", float(dynamics.step(3e-9)) * 100),
+                        ("step_at_6ns_pct", float(dynamics.step(6e-9)) * 100)])
+
+        # a cubic through every point of each used band
+        curves = {}
+        figures = []
+        for band in sorted(used):
+            points = sorted((volt, value) for (code, volt), value in measured.items() if code == band)
+            volts, freqs = zip(*points)
+            curves[band] = Curve(volts, freqs, mid, low, high)
+            figures += [(f"band{band}_points", len(points)),
+                        (f"band{band}_f_vlo_ghz", measured[(band, low)] / 1e9),
+                        (f"band{band}_f_vmid_ghz", measured[(band, mid)] / 1e9),
+                        (f"band{band}_f_vhi_ghz", measured[(band, high)] / 1e9),
+                        (f"band{band}_fit_residual_ppm", curves[band].residual() * 1e6)]
+        vmid = {band: value for (band, vctrl), value in measured.items() if vctrl == mid}
+        figures += [(f"vmid_band{code}_ghz", value / 1e9) for code, value in sorted(vmid.items())]
         figures += [(f"expected_band_n{ratio}", band) for ratio, band in chosen.items()]
-        self.report(f"ring: tuning of each used band from one run through vmid, both sides of its lock voltages,"
-                    f" vhi and vlo, and the search's first trials at vmid, mismatch seed {SEED}", figures)
-        tuning = Tuning(self.bands(curves, mid), mid, low, high)
+        figures += [(f"expected_vctrl_n{ratio}_v", locks[ratio]) for ratio in RATIOS]
+        self.report(f"ring: frequencies of the ring in the macro's context (oscillator runner), mismatch seed {SEED},"
+                    " at vmid for the search and at vlo, vmid, vhi and two points about each lock voltage in the used"
+                    " bands", figures)
+        tuning = Tuning(scaled_bands(curves, geometric(vmid), mid), mid, low, high)
         return tuning, dynamics, chosen
-
-    def geometric(self):
-        """Frequency at vmid of every band: measured, or geometric between the nearest measured codes."""
-        measured = sorted(self.vmid_frequencies)
-        logs = np.log([self.vmid_frequencies[code] for code in measured])
-        slope = (logs[-1] - logs[0]) / (measured[-1] - measured[0])
-        found = {}
-        for band in range(BANDS):
-            if band < measured[0]:
-                found[band] = float(np.exp(logs[0] + slope * (band - measured[0])))
-            elif band > measured[-1]:
-                found[band] = float(np.exp(logs[-1] + slope * (band - measured[-1])))
-            else:
-                found[band] = float(np.exp(np.interp(band, measured, logs)))
-        return found
-
-    def bands(self, curves, mid):
-        """Every band's cubic about vmid: fitted where measured, else scaled from the nearest fitted band."""
-        bands = []
-        geometric = self.geometric()
-        for band in range(BANDS):
-            if band in curves:
-                bands.append(curves[band].about(mid))
-                continue
-            nearest = min(curves, key=lambda code: abs(code - band))
-            f, k1, k2, k3 = curves[nearest].about(mid)
-            scale = geometric[band] / f
-            bands.append((geometric[band], k1 * scale, k2 * scale, k3 * scale))
-        return bands
-
 
     # model runs
 
@@ -576,6 +455,43 @@ class Bench:
         self.collect(job)
         frequency, transfer = read_transfer(path.with_suffix(".txt"))
         return bandwidth_and_peaking(frequency, transfer)
+
+
+def geometric(known):
+    """Frequency of every band from those known: geometric between the nearest known codes, and beyond them."""
+    codes = sorted(known)
+    if len(codes) < 2:
+        raise MeasureError(f"{len(codes)} bands known, two needed for the bank")
+    logs = np.log([known[code] for code in codes])
+    slope = (logs[-1] - logs[0]) / (codes[-1] - codes[0])
+    found = {}
+    for band in range(BANDS):
+        if band < codes[0]:
+            found[band] = float(np.exp(logs[0] + slope * (band - codes[0])))
+        elif band > codes[-1]:
+            found[band] = float(np.exp(logs[-1] + slope * (band - codes[-1])))
+        else:
+            found[band] = float(np.exp(np.interp(band, codes, logs)))
+    return found
+
+
+def scaled_bands(curves, bank, mid):
+    """Every band's cubic about vmid: fitted where measured, else the nearest fitted band scaled to the bank."""
+    bands = []
+    for band in range(BANDS):
+        if band in curves:
+            bands.append(curves[band].about(mid))
+            continue
+        nearest = min(curves, key=lambda code: abs(code - band))
+        f, k1, k2, k3 = curves[nearest].about(mid)
+        scale = bank[band] / f
+        bands.append((bank[band], k1 * scale, k2 * scale, k3 * scale))
+    return bands
+
+
+def ring_ratio():
+    """Division ratio of the feedback divider in the oscillator runner's decks, whose kick the fits average out."""
+    return oscillator.RATIO
 
 
 def trim_design():
@@ -669,10 +585,13 @@ def main():
         bench.report(f"model: cold starts through the logic (trim constant {trim_design():.0f}) and the linear loop"
                      f" at the trimmed code, seed {SEED}; sampling delay {', '.join(f'{d * 1e9:g}' for d in SAMPLING_DELAYS)}"
                      " ns", figures)
-    total = sum(run["cpu"] for run in bench.runs)
+    runs = bench.ring.runs + bench.runs
+    ring_cpu = sum(run["cpu"] for run in bench.ring.runs)
+    total = sum(run["cpu"] for run in runs)
     bench.report("cpu: CPU seconds of each run and of the bench",
-                 [(f"cpu_{run['name']}_s", run["cpu"]) for run in bench.runs]
-                 + [("processes", processes), ("cpu_s", total), ("wall_s", time.monotonic() - started)])
+                 [(f"cpu_{run['name']}_s", run["cpu"]) for run in runs]
+                 + [("processes", processes), ("ring_runs", len(bench.ring.runs)), ("cpu_ring_s", ring_cpu),
+                    ("cpu_s", total), ("wall_s", time.monotonic() - started)])
     return status
 
 

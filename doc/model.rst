@@ -50,13 +50,15 @@ The .ac deck is the phase-domain loop in reference cycles: the pump's mean curre
 Bench
 -----
 
-Every transistor run of the bench uses mismatch seed 11 and checks that each block draws the same offsets in every deck. The ring runs contain the ring, bias, both ``d2s``, the feedback divider (held in reset) and the pump's reference, start from the operating point of the still ring with a 20 µA kick of 20 ps, and run at a 5 ps maximum step with KLU.
+Every transistor run of the bench uses mismatch seed 11 and checks that each block draws the same offsets in every deck. The ring runs are those of the oscillator runner (``fagri/oscillator.py``), on the macro with the ring's next stages in place and the real pump reference, each point started from the end state of an earlier one.
 
 1. Hold path: twelve operating points.
-2. Band search: one run at ``vmid`` steps down through codes 12, 8 and 4 (after a step up the ring overshoots by about 1% for some nanoseconds, after a step down it settles within one). With the bank taken as geometric between measured codes, the logic's search is replayed for N = 8 to 16 to predict each ratio's band.
-3. Each predicted band gets one run through ``vmid`` (during the last 4 ns of start-up), both sides of its expected lock voltages (12 mV outside), ``vhi`` and ``vlo``, 4 ns a level. The band of N = 16 starts at its lock voltage and steps by 5 mV at 14 ns first, for the dynamics. The settled frequency of each level comes from a least-squares fit through the fitted dynamics, skipping 1.5 ns after each step, and a cubic through the five or six points is the band's tuning. The search is replayed on the measured bands, and a trial that is decided from the geometric bank within 3% of its target is measured too.
-4. Pump: one pulsed run for each of codes 0, 8 and 15.
-5. Cold starts through the logic at N = 8 to 16.
-6. Pump at each trimmed code and settled ``vctrl``, then the .ac at every N, at the trimmed code and one LSB each way.
+2. Band search: the ring at ``vmid`` in codes 12, 8 and 4, the first two trials of the search. With the bank taken as geometric between measured codes, the logic's search is replayed for N = 8 to 16 to predict each ratio's band.
+3. Each predicted band is measured at ``vlo``, ``vmid`` and ``vhi``, and so is every trial that the replay decides within 3% of its target from the geometric bank. The replay runs again on what was measured until it settles.
+4. A quadratic through ``vlo``, ``vmid`` and ``vhi`` places each ratio's lock voltage, and the two points of a 50 mV grid about ``vmid`` nearest it (``vmid`` and the range ends left out) are measured. A cubic through the five or more points of each used band is its tuning.
+5. Dynamics: a 5 mV vctrl step in the band of N = 16, from the grid point nearest its lock voltage, 8 ns into a run started from that point's end state, recorded for 12 ns after the step. The fit averages over runs of 16 ring periods, the runner's divider ratio, because the running divider kicks the ring at its own period.
+6. Pump: one pulsed run for each of codes 0, 8 and 15 at the lock voltage of N = 16.
+7. Cold starts through the logic at N = 8 to 16.
+8. Pump at each trimmed code and settled ``vctrl``, then the .ac at every N, at the trimmed code and one LSB each way.
 
 Bands that the search never uses are scaled from the nearest fitted band to the geometric bank's frequency at ``vmid``.

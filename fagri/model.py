@@ -96,50 +96,6 @@ def period_means(t, signal, level=0.0, span=1):
     return start, stop, span / (stop - start)
 
 
-class LevelFit:
-    """Settled frequency at each level of a vctrl staircase, given the control path's dynamics.
-
-    levels are (time, vctrl) with the first at time 0. Between steps the
-    frequency follows f0 + sum of (f_j - f_j-1) * step(t - t_j), so the
-    settled values come by linear least squares from runs that need not have
-    settled. The fit fails when its rms error exceeds tolerance of the mean
-    frequency.
-    """
-
-    def __init__(self, t, signal, levels, dynamics, start, span=1, tolerance=3e-3, min_periods=8, skip=0.0):
-        times = np.array([time for time, _ in levels], dtype=float)
-        if times.size < 1 or times[0] != 0 or np.any(np.diff(times) <= 0):
-            raise MeasureError("levels must start at time 0 and rise in time")
-        run_start, run_stop, means = period_means(t, signal, span=span)
-        keep = run_start >= start
-        # drop runs that begin within skip after a step, where the model is least exact
-        for time in times[1:]:
-            keep &= ~((run_start >= time) & (run_start < time + skip))
-        run_start, run_stop, means = run_start[keep], run_stop[keep], means[keep]
-        if means.size == 0:
-            raise MeasureError("no whole run after the start")
-        for index, time in enumerate(times):
-            end = times[index + 1] if index + 1 < times.size else run_stop[-1]
-            first = max(time + (skip if index else 0.0), start)
-            periods = (end - first) * np.median(means)
-            inside = np.count_nonzero((run_start >= first) & (run_stop <= end))
-            if periods < min_periods or inside < 2:
-                raise MeasureError(f"level {index} at {time * 1e9:.4g} ns holds {periods:.1f} periods and {inside}"
-                                   f" whole runs, {min_periods} periods and 2 runs needed")
-        reached = [dynamics.mean(run_start - time, run_stop - time) if time > 0 else np.ones_like(means)
-                   for time in times]
-        reached.append(np.zeros_like(means))
-        basis = np.column_stack([reached[index] - reached[index + 1] for index in range(times.size)])
-        settled, *_ = np.linalg.lstsq(basis, means, rcond=None)
-        error = basis @ settled - means
-        self.volts = np.array([volt for _, volt in levels], dtype=float)
-        self.frequencies = settled
-        self.residual = float(np.sqrt(np.mean(error**2)) / np.mean(means))
-        if self.residual > tolerance:
-            raise MeasureError(f"staircase fit error {self.residual * 1e6:.0f} ppm of the frequency,"
-                               f" {tolerance * 1e6:.0f} ppm allowed")
-
-
 class StepFit:
     """Least-squares fit of f0 + df * mean step response to period means after a vctrl step."""
 
@@ -148,7 +104,7 @@ class StepFit:
     LONGEST = 30e-9
 
     def __init__(self, t, signal, step_time, before=3e-9, min_periods=8, settled=0.98, tolerance=0.03, drift=0.05,
-                 span=1, stop=None):
+                 span=1, stop=None, check=2 / 3):
         start, stop_times, means = period_means(t, signal, span=span)
         if stop is not None:
             keep = stop_times <= stop
@@ -182,15 +138,15 @@ class StepFit:
         if abs(np.mean(last) - np.mean(first)) > drift * abs(self.f_step):
             raise MeasureError(f"the frequency drifts {abs(np.mean(last) - np.mean(first)) / 1e6:.4g} MHz before"
                                f" the step of {abs(self.f_step) / 1e6:.4g} MHz: start-up has not settled")
-        reached = float(self.dynamics.step(self.record * 2 / 3))
+        reached = float(self.dynamics.step(self.record * check))
         if reached < settled:
-            raise MeasureError(f"the fitted response reaches {reached:.3f} of its step two thirds into the"
-                               f" {self.record * 1e9:.3g} ns after the step: the record does not settle")
+            raise MeasureError(f"the fitted response reaches {reached:.3f} of its step {check:.2f} of the way into"
+                               f" the {self.record * 1e9:.3g} ns after the step: the record does not settle")
         if self.residual > tolerance:
             raise MeasureError(f"fit error {self.residual:.3g} of the step, {tolerance} allowed")
-        tail = self.start >= self.record * 2 / 3
-        if abs(np.mean(self.means[tail]) - self.f_after) > drift * abs(self.f_step):
-            raise MeasureError("the last third of the record stands off the fitted final frequency")
+        tail = 0.5 * (self.start + self.stop) >= self.record * check
+        if not np.any(tail) or abs(np.mean(self.means[tail]) - self.f_after) > drift * abs(self.f_step):
+            raise MeasureError("the end of the record stands off the fitted final frequency")
 
     def _linear(self, dynamics):
         basis = np.column_stack([np.ones_like(self.means), dynamics.mean(self.start, self.stop)])

@@ -19,7 +19,6 @@ from fagri.model import (
     Fits,
     ForcedControls,
     Hold,
-    LevelFit,
     LinearLoop,
     LogicControls,
     Pump,
@@ -343,41 +342,6 @@ def test_forced_cold_start_pulls_in_to_the_lock_voltage(tmp_path):
     lock = fits.tuning.lock_voltage(10, 4e9)
     assert data["v(vctrl)"][-1] == pytest.approx(lock, abs=3e-3)
     assert abs(fb[-1] - ref[np.argmin(np.abs(ref - fb[-1]))]) < 100e-12
-
-
-# staircase of vctrl levels
-
-
-def staircase_record(levels, curve, dynamics, stop=33e-9, dt=1e-12):
-    t = np.arange(0, stop, dt)
-    phase = curve(levels[0][1]) * t
-    for (_, before), (time, after) in zip(levels[:-1], levels[1:]):
-        phase += (curve(after) - curve(before)) * dynamics.integral(t - time)
-    return t, np.sin(2 * np.pi * phase + 0.1)
-
-
-def test_staircase_gives_the_settled_level_of_unsettled_steps():
-    dynamics = Dynamics(2e-9, 1.5e-9)
-    levels = [(0, 0.338), (8e-9, 0.362), (13e-9, 0.5), (18e-9, 0.2)]
-    curve = lambda v: 4e9 + 6.6e9 * (v - 0.35) + 3e9 * (v - 0.35) ** 2
-    t, signal = staircase_record(levels, curve, dynamics, stop=23e-9)
-    fit = LevelFit(t, signal, levels, dynamics, start=2e-9, skip=1.5e-9)
-    assert fit.frequencies == pytest.approx([curve(v) for _, v in levels], rel=2e-6)
-
-
-def test_staircase_with_the_wrong_dynamics_fails():
-    levels = [(0, 0.338), (8e-9, 0.362), (13e-9, 0.5), (18e-9, 0.2)]
-    curve = lambda v: 4e9 + 6.6e9 * (v - 0.35)
-    t, signal = staircase_record(levels, curve, Dynamics(2e-9, 1.5e-9), stop=23e-9)
-    with pytest.raises(MeasureError, match="staircase"):
-        LevelFit(t, signal, levels, Dynamics(0.2e-9, 0.2e-9), start=2e-9)
-
-
-def test_staircase_fails_on_a_level_too_short():
-    levels = [(0, 0.338), (8e-9, 0.362), (8.5e-9, 0.5), (18e-9, 0.2)]
-    t, signal = staircase_record(levels, lambda v: 4e9 + 6.6e9 * (v - 0.35), Dynamics(2e-9, 1.5e-9), stop=23e-9)
-    with pytest.raises(MeasureError, match="level 1"):
-        LevelFit(t, signal, levels, Dynamics(2e-9, 1.5e-9), start=2e-9, skip=1e-9)
 
 
 # band search
