@@ -17,7 +17,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np
 
 from fagri import measure, oscillator
-from fagri.loop import Curve, Netlist, increasing, level_pwl
+from fagri.loop import Curve, Netlist, clock_pwl, increasing, level_pwl
 from fagri.measure import MeasureError
 from fagri.model import (
     BANDS,
@@ -37,10 +37,14 @@ from fagri.model import (
     bandwidth_and_peaking,
     code_bits,
     ColdStart,
+    ForcedControls,
     LogicControls,
     loop_body,
     loop_figures,
+    modulated_edges,
+    phase_response,
     read_transfer,
+    sampling_delay,
     search_trials,
     trim_constant,
 )
@@ -85,8 +89,15 @@ SETTLED = 2e-12
 LOCK_DELAY = 300e-9
 
 # The phase detector's sampling delay lies between none and half a reference
-# period, and the loop is held to the rows over that whole range.
-SAMPLING_DELAYS = (0.0, PERIOD / 2)
+# period. The .ac takes the one that fits the transient loop's own response
+# to a modulated reference phase, and prints both ends beside it.
+SAMPLING_RANGE = (0.0, PERIOD / 2)
+MOD_FREQUENCIES = (5e6, 12e6)
+MOD_AMPLITUDE = 20e-12
+MOD_RELEASE = 4
+MOD_START = 1.0e-6
+MOD_FIT = 1.5e-6
+MOD_PERIODS = 3
 
 # design span vhi - vlo and unit pump current at tt, for the trim constant
 DESIGN_SPAN = 0.30
@@ -388,9 +399,10 @@ class Bench:
         locks = {ratio: lock_voltage(chosen[ratio], target) for ratio, target in targets.items()}
         take([(chosen[ratio], volt) for ratio in RATIOS for volt in nearest_grid(locks[ratio])])
 
-        # dynamics from a small step at the grid point nearest N = 16's lock voltage
+        # dynamics from a small step at the measured point nearest N = 16's lock voltage
         step_band = chosen[max(RATIOS)]
-        start = min(nearest_grid(locks[max(RATIOS)]), key=lambda point: abs(point - locks[max(RATIOS)]))
+        start = min((volt for band, volt in measured if band == step_band),
+                    key=lambda volt: abs(volt - locks[max(RATIOS)]))
         control = (f"pwl(0 {start:.6g} {STEP_START - 10e-12:.6g} {start:.6g} {STEP_START + 10e-12:.6g}"
                    f" {start + STEP_SIZE:.6g})")
         wave = ring.waveform(step_band, control, STEP_START + STEP_AFTER)
@@ -443,6 +455,24 @@ class Bench:
         (label, path, future), start = job
         _, data = self.collect((label, path, future), 0.0)
         return ColdStart(data, start, self.vdd, settled=SETTLED)
+
+    def modulation_job(self, fits, result, ratio, frequency):
+        """The loop at its trimmed code and settled vctrl, forced, with the reference phase modulated."""
+        release = FIRST_EDGE + MOD_RELEASE * PERIOD + 0.1e-9
+        stop = MOD_FIT + MOD_PERIODS / frequency + 10e-9
+        edges = modulated_edges(FIRST_EDGE, int(stop / PERIOD), MOD_START, MOD_AMPLITUDE, frequency)
+        controls = ForcedControls(result.band, result.code, ratio, release, hold=False)
+        body = loop_body(fits, controls, stop, f"modulation_{round(frequency / 1e6)}mhz.txt", start=result.vctrl,
+                         first_edge=FIRST_EDGE, reference=clock_pwl(edges, self.vdd, rise=2e-12))
+        path = self.model_deck(f"modulation_{round(frequency / 1e6)}mhz",
+                               f"Model bench, reference phase modulated at {frequency / 1e6:g} MHz", body)
+        return self.submit(path.stem, path), stop
+
+    def modulation(self, job, frequency):
+        (label, path, future), stop = job
+        _, data = self.collect((label, path, future), stop)
+        fb = measure.crossings(data["time"], data["v(fb)"], 0.5 * self.vdd, "rise")
+        return phase_response(fb, FIRST_EDGE, MOD_START, MOD_AMPLITUDE, frequency, MOD_FIT, MOD_PERIODS)
 
     def ac(self, name, loop):
         path = self.model_deck(name, "Model bench, linear loop", ac_body(loop, self.corner.res_spread,
@@ -530,6 +560,7 @@ def main():
                              *((f"pump_down_code{code}_ua", down * 1e6)
                                for code, (_, down) in zip(PUMP_CODES, currents)),
                              ("pump_up_unit_ua", pump.up_unit * 1e6), ("pump_down_unit_ua", pump.down_unit * 1e6),
+                             ("pump_line_error_pct", pump.linearity * 100),
                              ("pump_up_fixed_units", pump.up_fixed / pump.up_unit),
                              ("pump_down_fixed_units", pump.down_fixed / pump.down_unit)])
             fits = Fits(corner.vdd, corner.res_spread, corner.cap_spread, tuning, dynamics, pump, hold)
@@ -549,11 +580,28 @@ def main():
             figures += [(f"phase_n{ratio}_ps", result.final * 1e12) for ratio, result in starts.items()]
             figures.append(("lock_us", max(result.lock_time for result in starts.values()) * 1e6))
 
-            # pump at each trimmed code and settled vctrl
+            # pump at each trimmed code and settled vctrl, and the transient loop's response at N = 16
             points = [(starts[ratio].code, starts[ratio].vctrl) for ratio in RATIOS]
-            measured = dict(zip(RATIOS, bench.pump_currents(bench.pump_jobs("pump_trimmed", points), points)))
+            pump_jobs = bench.pump_jobs("pump_trimmed", points)
+            top = max(RATIOS)
+            modulations = {frequency: bench.modulation_job(fits, starts[top], top, frequency)
+                           for frequency in MOD_FREQUENCIES}
+            measured = dict(zip(RATIOS, bench.pump_currents(pump_jobs, points)))
+            responses = [bench.modulation(job, frequency) for frequency, job in modulations.items()]
 
-            # linear loop at every N, at the trimmed code and one LSB each way, over the sampling delay's range
+            # the sampling delay whose .ac fits the transient loop, with the transient's own pump and slope
+            result = starts[top]
+            model_loop = LinearLoop(pump.mean(result.code), float(tuning.slope(result.band, result.vctrl)), top,
+                                    RESISTOR, ZERO_CAP, POLE_CAP, dynamics, 0.0)
+            delay, misfit = sampling_delay(model_loop, MOD_FREQUENCIES, responses, SAMPLING_RANGE[1])
+            figures += [(f"transient_h_{round(frequency / 1e6)}mhz", abs(response))
+                        for frequency, response in zip(MOD_FREQUENCIES, responses)]
+            figures += [(f"transient_phase_{round(frequency / 1e6)}mhz_deg", float(np.degrees(np.angle(response))))
+                        for frequency, response in zip(MOD_FREQUENCIES, responses)]
+            figures += [("sampling_delay_ns", delay * 1e9), ("sampling_misfit", misfit)]
+            delays = {"fit": delay, "none": SAMPLING_RANGE[0], "half": SAMPLING_RANGE[1]}
+
+            # linear loop at every N, at the trimmed code and one LSB each way
             results, jobs = {}, {}
             for ratio in RATIOS:
                 result = starts[ratio]
@@ -563,28 +611,33 @@ def main():
                 for offset in (-1, 0, 1):
                     if not 0 <= result.code + offset <= 15:
                         continue
-                    for delay in SAMPLING_DELAYS:
+                    for label, value in delays.items():
                         loop = LinearLoop(trimmed + offset * unit, kvco, ratio, RESISTOR, ZERO_CAP, POLE_CAP,
-                                          dynamics, delay)
-                        name = f"ac_n{ratio}_{'mpz'[offset + 1]}_{round(delay * 1e12)}ps"
-                        jobs[(ratio, offset, delay)] = bench.ac(name, loop)
+                                          dynamics, value)
+                        jobs[(ratio, offset, label)] = bench.ac(f"ac_n{ratio}_{('minus', 'trim', 'plus')[offset + 1]}"
+                                                                f"_{label}", loop)
                 figures += [(f"kvco_n{ratio}_ghz_per_v", kvco / 1e9), (f"icp_n{ratio}_ua", trimmed * 1e6),
+                            (f"icp_mismatch_n{ratio}_pct", 200 * (measured[ratio][0] - measured[ratio][1])
+                             / sum(measured[ratio])),
                             (f"loop_gain_n{ratio}", trimmed * kvco / ratio)]
             for key, job in jobs.items():
                 results[key] = bench.transfer(job)
-            for (ratio, offset, delay), (bandwidth, peaking) in results.items():
-                label = f"n{ratio}_{('minus', 'trim', 'plus')[offset + 1]}_{round(delay * 1e12)}ps"
-                figures += [(f"bw_{label}_mhz", bandwidth / 1e6), (f"peaking_{label}_db", peaking)]
-            trimmed_results = [value for (ratio, offset, delay), value in results.items() if offset == 0]
-            low, high, peak = loop_figures(trimmed_results)
-            figures += [("bw_min_mhz", low / 1e6), ("bw_max_mhz", high / 1e6), ("peaking_db", peak)]
+            for (ratio, offset, label), (bandwidth, peaking) in results.items():
+                name = f"n{ratio}_{('minus', 'trim', 'plus')[offset + 1]}_{label}"
+                figures += [(f"bw_{name}_mhz", bandwidth / 1e6), (f"peaking_{name}_db", peaking)]
+            for label in delays:
+                low, high, peak = loop_figures([value for (ratio, offset, name), value in results.items()
+                                                if offset == 0 and name == label])
+                suffix = "" if label == "fit" else f"_{label}"
+                figures += [(f"bw_min{suffix}_mhz", low / 1e6), (f"bw_max{suffix}_mhz", high / 1e6),
+                            (f"peaking{suffix}_db", peak)]
         except (SimulationError, MeasureError) as error:
             print(f"model: {error}", file=sys.stderr)
             status = 1
     if figures:
-        bench.report(f"model: cold starts through the logic (trim constant {trim_design():.0f}) and the linear loop"
-                     f" at the trimmed code, seed {SEED}; sampling delay {', '.join(f'{d * 1e9:g}' for d in SAMPLING_DELAYS)}"
-                     " ns", figures)
+        bench.report(f"model: cold starts through the logic (trim constant {trim_design():.0f}), the transient loop's"
+                     f" response to a modulated reference at N = {max(RATIOS)}, and the linear loop at the trimmed code"
+                     f" with the fitted sampling delay (and with none and half a period), seed {SEED}", figures)
     runs = bench.ring.runs + bench.runs
     ring_cpu = sum(run["cpu"] for run in bench.ring.runs)
     total = sum(run["cpu"] for run in runs)

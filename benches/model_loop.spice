@@ -2,7 +2,7 @@
 
 * supply and reference
 vsupply vdd 0 {vdd}
-vref ref 0 pulse(0 {vdd} ${first_edge} ${ref_edge} ${ref_edge} ${ref_high} ${ref_period})
+vref ref 0 ${reference}
 
 * oscillator and feedback divider fitted at the corner
 .model model_vco band_vco

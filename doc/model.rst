@@ -45,7 +45,7 @@ The run ends once the logic's lock flag, delayed through an RC of 300 ns, crosse
 Linear loop
 -----------
 
-The .ac deck is the phase-domain loop in reference cycles: the pump's mean current Icp·e, the filter module at the corner's spreads, the control path with the exact delay (a matched lossless line) and its pole, the oscillator's local slope at the settled ``vctrl`` as an integrator, and 1/N. Icp is the mean of UP and DN measured on transistors at the trimmed code and the settled ``vctrl`` of each cold start, and one LSB each way adds or takes the fitted unit current. The phase detector's sampling delay is taken at both ends of its range, none and half a reference period, and the rows take the worst of both. The bandwidth is where the phase transfer falls through half power, and the peaking is its maximum in dB from a parabola through the three highest points.
+The .ac deck is the phase-domain loop in reference cycles: the pump's mean current Icp·e, the filter module at the corner's spreads, the control path with the exact delay (a matched lossless line) and its pole, the oscillator's local slope at the settled ``vctrl`` as an integrator, and 1/N. Icp is the mean of UP and DN measured on transistors at the trimmed code and the settled ``vctrl`` of each cold start, and one LSB each way adds or takes the fitted unit current. The phase detector's sampling delay is taken from the transient loop itself: at N = 16, forced to its trimmed band and code and started at its settled ``vctrl``, the reference phase is modulated by 20 ps at 5 and 12 MHz, and the delay in 0 to half a reference period whose .ac transfer fits both responses best is the one the rows use. The figures at no delay and at half a period are printed beside them. A standalone probe of this kind on a loop like the one at tt (6.6 GHz/V, 12.8 µA, delay 1.7 ns, pole 1.6 ns) gave |H| of 1.099, 0.895, 0.693 and 0.429 at 4, 8, 12 and 20 MHz against 1.097, 0.899, 0.702 and 0.436 from the .ac with no delay and 1.129, 0.977, 0.786 and 0.478 with 2 ns, so the pump's charge packets act at the sampling instant and add no delay of their own. The bandwidth is where the phase transfer falls through half power, and the peaking is its maximum in dB from a parabola through the three highest points.
 
 Bench
 -----
@@ -56,9 +56,9 @@ Every transistor run of the bench uses mismatch seed 11 and checks that each blo
 2. Band search: the ring at ``vmid`` in codes 12, 8 and 4, the first two trials of the search. With the bank taken as geometric between measured codes, the logic's search is replayed for N = 8 to 16 to predict each ratio's band.
 3. Each predicted band is measured at ``vlo``, ``vmid`` and ``vhi``, and so is every trial that the replay decides within 3% of its target from the geometric bank. The replay runs again on what was measured until it settles.
 4. A quadratic through ``vlo``, ``vmid`` and ``vhi`` places each ratio's lock voltage, and the two points of a 50 mV grid about ``vmid`` nearest it (``vmid`` and the range ends left out) are measured. A cubic through the five or more points of each used band is its tuning.
-5. Dynamics: a 5 mV vctrl step in the band of N = 16, from the grid point nearest its lock voltage, 8 ns into a run started from that point's end state, recorded for 12 ns after the step. The fit averages over runs of 16 ring periods, the runner's divider ratio, because the running divider kicks the ring at its own period.
+5. Dynamics: a 5 mV vctrl step in the band of N = 16, from the measured point nearest its lock voltage, 8 ns into a run started from that point's end state, recorded for 12 ns after the step. The fit averages over runs of 16 ring periods, the runner's divider ratio, because the running divider kicks the ring at its own period.
 6. Pump: one pulsed run for each of codes 0, 8 and 15 at the lock voltage of N = 16.
 7. Cold starts through the logic at N = 8 to 16.
-8. Pump at each trimmed code and settled ``vctrl``, then the .ac at every N, at the trimmed code and one LSB each way.
+8. Pump at each trimmed code and settled ``vctrl``, the two modulated runs at N = 16, then the .ac at every N, at the trimmed code and one LSB each way.
 
 Bands that the search never uses are scaled from the nearest fitted band to the geometric bank's frequency at ``vmid``.

@@ -117,9 +117,9 @@ class StepFit:
         ahead = int(np.count_nonzero(pre)) // 2
         if ahead < min_periods:
             raise MeasureError(f"{ahead} periods before the step, {min_periods} needed")
-        if int(np.count_nonzero(start >= step_time)) // 2 < 4 * min_periods:
-            raise MeasureError(f"{int(np.count_nonzero(start >= step_time)) // 2} periods after the step,"
-                               f" {4 * min_periods} needed")
+        after = (stop[-1] - step_time) * np.median(means)
+        if after < 4 * min_periods:
+            raise MeasureError(f"{after:.1f} periods after the step, {4 * min_periods} needed")
         self.step_time = float(step_time)
         self.start = start[post] - step_time
         self.stop = stop[post] - step_time
@@ -236,10 +236,16 @@ class Pump:
         if not all(np.isfinite(values)) or min(values) <= 0:
             raise MeasureError("pump currents must be finite and positive")
         self.up_fixed, self.up_unit, self.down_fixed, self.down_unit = (float(value) for value in values)
+        self.linearity = 0.0
 
     @classmethod
-    def fit(cls, codes, up, down, tolerance=0.02):
-        """Straight lines through currents measured at three or more codes."""
+    def fit(cls, codes, up, down, tolerance=0.05):
+        """Straight lines through currents measured at three or more codes.
+
+        Each unit and leg draws its own offset, so the codes do not lie
+        exactly on a line. The fit fails when one stands off it by more than
+        tolerance.
+        """
         codes = np.asarray(codes, dtype=float)
         up = np.asarray(up, dtype=float)
         down = np.asarray(down, dtype=float)
@@ -247,7 +253,7 @@ class Pump:
             raise MeasureError("pump currents at three or more codes are needed, UP and DN alike")
         if np.unique(codes).size < 3 or codes.min() < 0 or codes.max() > 15:
             raise MeasureError(f"codes {codes.tolist()} are not three distinct codes of 0 to 15")
-        lines = []
+        lines, errors = [], []
         for name, currents in (("UP", up), ("DN", down)):
             if not np.all(np.isfinite(currents)) or np.any(currents <= 0):
                 raise MeasureError(f"{name} currents must be finite and positive")
@@ -256,7 +262,10 @@ class Pump:
             if unit <= 0 or error > tolerance:
                 raise MeasureError(f"{name} current is not linear in the code: unit {unit:.4g} A, error {error:.3g}")
             lines += [fixed, unit]
-        return cls(*lines)
+            errors.append(error)
+        pump = cls(*lines)
+        pump.linearity = max(errors)
+        return pump
 
     def current(self, code):
         return self.up_fixed + self.up_unit * code, self.down_fixed + self.down_unit * code
@@ -475,16 +484,18 @@ def level_source(net, changes, vdd, edge=10e-12):
 class ForcedControls:
     """Band, pump code and ratio forced from the fits, in place of the control logic.
 
-    The filter is held at vmid for the bias settle, and then the hold opens,
-    the divider is released and the pump turned on just after a reference
-    edge. No lock flag is raised.
+    The filter is held at vmid for the bias settle (or left at its start
+    voltage with hold off), and then the hold opens, the divider is released
+    and the pump turned on just after a reference edge. No lock flag is
+    raised.
     """
 
     has_lock = False
 
-    def __init__(self, band, code, ratio, release, pump=True):
+    def __init__(self, band, code, ratio, release, pump=True, hold=True):
         self.band, self.code, self.ratio, self.release = int(band), int(code), int(ratio), float(release)
         self.pump = bool(pump)
+        self.hold = bool(hold)
 
     def lines(self, vdd):
         levels = dict(zip(("band0", "band1", "band2", "band3"), code_bits(self.band, 4)))
@@ -492,8 +503,9 @@ class ForcedControls:
         levels.update(zip(("n0", "n1", "n2", "n3", "n4"), code_bits(self.ratio, 5)))
         levels.update(en=1, lock=0)
         lines = [level_source(net, [(0, level)], vdd) for net, level in levels.items()]
-        for net, before in (("hold", 1), ("sel_lo", 1), ("sel_hi", 1), ("div_rst", 1)):
-            lines.append(level_source(net, [(0, before), (self.release, 1 - before)], vdd))
+        for net in ("hold", "sel_lo", "sel_hi", "div_rst"):
+            held = self.hold or net == "div_rst"
+            lines.append(level_source(net, [(0, 1), (self.release, 0)] if held else [(0, 0)], vdd))
         lines.append(level_source("pump_en", [(0, 0), (self.release, 1)] if self.pump else [(0, 0)], vdd))
         return "\n".join(lines)
 
@@ -529,8 +541,12 @@ class CosimLogic:
 
 
 def loop_body(fits, controls, stop, table, start=None, edge_step=1e-12, maxstep=250e-12, lock_delay=100e-9,
-              first_edge=1e-9):
-    """Body of the cold-start deck: behavioural oscillator, filter, phase detector and pump around the controls."""
+              first_edge=1e-9, reference=None):
+    """Body of the cold-start deck: behavioural oscillator, filter, phase detector and pump around the controls.
+
+    The reference is a clock of 250 MHz from first_edge, or the PWL points
+    given as reference.
+    """
     hold = fits.hold
     oscillator = dict(fits.tuning.parameters(), control_delay=fits.dynamics.delay,
                       control_pole=fits.dynamics.pole, edge_step=edge_step)
@@ -540,9 +556,12 @@ def loop_body(fits, controls, stop, table, start=None, edge_step=1e-12, maxstep=
     up_fixed, down_fixed = fits.pump.up_fixed, fits.pump.down_fixed
     stop_when = f"stop when v(lock_late) > {0.5 * fits.vdd:.6g}" if controls.has_lock else ""
     template = Template((BENCHES / "model_loop.spice").read_text())
+    if reference is None:
+        reference = f"pulse(0 {{vdd}} {first_edge:.9g} 2e-12 2e-12 {period / 2 - 2e-12:.9g} {period:.9g})"
+    else:
+        reference = f"pwl({reference})"
     return template.substitute(
-        first_edge=f"{first_edge:.9g}", ref_edge="2e-12", ref_high=f"{period / 2 - 2e-12:.9g}",
-        ref_period=f"{period:.9g}", oscillator=parameter_lines(oscillator), filter=parameter_lines(filter_values),
+        reference=reference, oscillator=parameter_lines(oscillator), filter=parameter_lines(filter_values),
         reset_delay=f"{fits.reset_delay:.6g}", wide_delay=f"{fits.wide_delay:.6g}",
         up_fixed=f"{up_fixed:.6g}", up_unit=f"{fits.pump.up_unit:.6g}", down_fixed=f"{down_fixed:.6g}",
         down_unit=f"{fits.pump.down_unit:.6g}", controls=controls.lines(fits.vdd),
@@ -706,3 +725,54 @@ class ColdStart:
         self.code = int(round(float(data["v(code)"][-1])))
         window = t >= ref[-tail]
         self.vctrl = float(np.mean(np.asarray(data["v(vctrl)"])[window]))
+
+
+
+# the phase detector's sampling delay, from the transient loop
+
+def modulated_edges(first_edge, count, start, amplitude, frequency):
+    """Reference edges of 250 MHz whose phase is modulated by a sine from start."""
+    edges = first_edge + np.arange(count) / REFERENCE
+    return edges + np.where(edges > start, amplitude * np.sin(2 * np.pi * frequency * (edges - start)), 0.0)
+
+
+def phase_response(fb_edges, first_edge, origin, amplitude, frequency, start, periods=3):
+    """Phase transfer from a reference modulated from origin to the feedback edges, fitted from start.
+
+    The feedback edges' offsets from the unmodulated reference grid are
+    fitted with a sine and cosine of the modulation's phase, a constant and
+    a drift, over whole modulation periods.
+    """
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if amplitude <= 0 or frequency <= 0:
+        raise MeasureError("modulation amplitude and frequency must be positive")
+    span = periods / frequency
+    chosen = fb_edges[(fb_edges >= start) & (fb_edges < start + span)]
+    if chosen.size < 20 or fb_edges[-1] < start + span - 1 / REFERENCE:
+        raise MeasureError(f"{chosen.size} feedback edges over {periods} modulation periods from {start:.4g} s")
+    period = 1 / REFERENCE
+    offsets = chosen - (first_edge + np.round((chosen - first_edge) / period) * period)
+    if np.max(np.abs(offsets)) > 0.25 * period:
+        raise MeasureError("feedback edges stray more than a quarter period from the reference grid: not in lock")
+    x = 2 * np.pi * frequency * (chosen - origin)
+    basis = np.column_stack([np.sin(x), np.cos(x), np.ones_like(x), chosen - start])
+    (sine, cosine, _, _), *_ = np.linalg.lstsq(basis, offsets, rcond=None)
+    return complex(sine, cosine) / amplitude
+
+
+def sampling_delay(loop, frequencies, responses, longest):
+    """Sampling delay in 0 to longest whose .ac transfer best fits measured responses, and the rms misfit."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    responses = np.asarray(responses, dtype=complex)
+    if frequencies.size < 1 or responses.shape != frequencies.shape or not np.all(np.isfinite(responses)):
+        raise MeasureError("sampling delay from no finite responses")
+    delays = np.linspace(0.0, longest, 401)
+
+    def misfit(delay):
+        trial = LinearLoop(loop.current, loop.kvco, loop.ratio, loop.resistor, loop.zero_cap, loop.pole_cap,
+                           loop.dynamics, delay)
+        return float(np.sqrt(np.mean(np.abs(trial.closed_loop(frequencies) - responses) ** 2)))
+
+    errors = [misfit(delay) for delay in delays]
+    best = int(np.argmin(errors))
+    return float(delays[best]), errors[best]

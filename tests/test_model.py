@@ -28,8 +28,11 @@ from fagri.model import (
     bandwidth_and_peaking,
     loop_body,
     loop_figures,
+    modulated_edges,
     period_means,
+    phase_response,
     read_transfer,
+    sampling_delay,
     search_trials,
     trim_code,
     trim_constant,
@@ -464,3 +467,31 @@ def test_cold_start_through_the_logic_locks_in_the_right_band(logic_library, tmp
     assert result.vctrl == pytest.approx(fits.tuning.lock_voltage(10, 4e9), abs=2e-3)
     assert 3.0e-6 < result.lock_time < 5.0e-6
     assert abs(result.final) < 20e-12
+
+
+# sampling delay
+
+
+def test_phase_response_of_known_edges():
+    origin, amplitude, frequency = 0.5e-6, 20e-12, 10e6
+    ref = modulated_edges(1e-9, 500, origin, amplitude, frequency)
+    grid = 1e-9 + np.arange(500) * 4e-9
+    assert np.max(np.abs(ref - grid)) == pytest.approx(amplitude, rel=1e-3)
+    # feedback edges at 0.8 of the modulation, 30 degrees behind, 5 ps late
+    fb = grid + 5e-12 + 0.8 * amplitude * np.sin(2 * np.pi * frequency * (grid - origin) - np.radians(30))
+    response = phase_response(fb, 1e-9, origin, amplitude, frequency, start=1.0e-6)
+    assert abs(response) == pytest.approx(0.8, rel=1e-3)
+    assert np.degrees(np.angle(response)) == pytest.approx(-30, abs=0.1)
+    with pytest.raises(MeasureError):
+        phase_response(fb[:260], 1e-9, origin, amplitude, frequency, start=1.0e-6)
+    with pytest.raises(MeasureError, match="lock"):
+        phase_response(fb + 1.5e-9 * (grid > 1.1e-6), 1e-9, origin, amplitude, frequency, start=1.0e-6)
+
+
+@pytest.mark.parametrize("delay", [0.0, 0.7e-9, 2e-9])
+def test_sampling_delay_of_a_known_loop(delay):
+    loop = design_loop(sampling_delay=delay)
+    frequencies = np.array([5e6, 12e6])
+    found, misfit = sampling_delay(design_loop(sampling_delay=0.0), frequencies, loop.closed_loop(frequencies), 2e-9)
+    assert found == pytest.approx(delay, abs=0.01e-9)
+    assert misfit < 1e-3
