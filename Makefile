@@ -11,7 +11,7 @@ LOGIC_RTL := $(wildcard rtl/*.sv)
 .PHONY: all netlist osdi logic lock check test signoff clean
 .PRECIOUS: build/xschem/%.spice
 
-all: netlist osdi
+all: netlist osdi logic
 
 netlist: $(NETLISTS)
 
