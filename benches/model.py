@@ -36,6 +36,7 @@ from fagri.model import (
     ac_body,
     bandwidth_and_peaking,
     code_bits,
+    geometric,
     ColdStart,
     ForcedControls,
     LogicControls,
@@ -45,6 +46,7 @@ from fagri.model import (
     phase_response,
     read_transfer,
     sampling_delay,
+    scaled_bands,
     search_trials,
     trim_constant,
 )
@@ -485,38 +487,6 @@ class Bench:
         self.collect(job)
         frequency, transfer = read_transfer(path.with_suffix(".txt"))
         return bandwidth_and_peaking(frequency, transfer)
-
-
-def geometric(known):
-    """Frequency of every band from those known: geometric between the nearest known codes, and beyond them."""
-    codes = sorted(known)
-    if len(codes) < 2:
-        raise MeasureError(f"{len(codes)} bands known, two needed for the bank")
-    logs = np.log([known[code] for code in codes])
-    slope = (logs[-1] - logs[0]) / (codes[-1] - codes[0])
-    found = {}
-    for band in range(BANDS):
-        if band < codes[0]:
-            found[band] = float(np.exp(logs[0] + slope * (band - codes[0])))
-        elif band > codes[-1]:
-            found[band] = float(np.exp(logs[-1] + slope * (band - codes[-1])))
-        else:
-            found[band] = float(np.exp(np.interp(band, codes, logs)))
-    return found
-
-
-def scaled_bands(curves, bank, mid):
-    """Every band's cubic about vmid: fitted where measured, else the nearest fitted band scaled to the bank."""
-    bands = []
-    for band in range(BANDS):
-        if band in curves:
-            bands.append(curves[band].about(mid))
-            continue
-        nearest = min(curves, key=lambda code: abs(code - band))
-        f, k1, k2, k3 = curves[nearest].about(mid)
-        scale = bank[band] / f
-        bands.append((bank[band], k1 * scale, k2 * scale, k3 * scale))
-    return bands
 
 
 def ring_ratio():

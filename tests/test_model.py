@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from fagri.loop import increasing
+from fagri.loop import Curve, increasing
 from fagri.measure import MeasureError, crossings
 from fagri.model import (
     POLE_CAP,
@@ -26,6 +26,7 @@ from fagri.model import (
     Tuning,
     ac_body,
     bandwidth_and_peaking,
+    geometric,
     loop_body,
     loop_figures,
     modulated_edges,
@@ -33,6 +34,7 @@ from fagri.model import (
     phase_response,
     read_transfer,
     sampling_delay,
+    scaled_bands,
     search_trials,
     trim_code,
     trim_constant,
@@ -495,3 +497,21 @@ def test_sampling_delay_of_a_known_loop(delay):
     found, misfit = sampling_delay(design_loop(sampling_delay=0.0), frequencies, loop.closed_loop(frequencies), 2e-9)
     assert found == pytest.approx(delay, abs=0.01e-9)
     assert misfit < 1e-3
+
+
+def test_geometric_bank_between_and_beyond_known_codes():
+    bank = geometric({4: 1.8e9, 8: 1.8e9 * 1.12**4, 12: 1.8e9 * 1.12**8})
+    assert bank[6] == pytest.approx(1.8e9 * 1.12**2, rel=1e-9)
+    assert bank[0] == pytest.approx(1.8e9 / 1.12**4, rel=1e-9)
+    assert bank[15] == pytest.approx(1.8e9 * 1.12**11, rel=1e-9)
+    with pytest.raises(MeasureError):
+        geometric({8: 3e9})
+
+
+def test_unmeasured_bands_take_the_nearest_fitted_shape():
+    volts = np.linspace(0.2, 0.5, 5)
+    curve = Curve(volts, 4e9 * (1 + 1.3 * (volts - 0.35) + 0.5 * (volts - 0.35) ** 2), 0.35, 0.2, 0.5)
+    bank = {band: 4e9 * 1.12 ** (band - 10) for band in range(16)}
+    bands = scaled_bands({10: curve}, bank, 0.35)
+    assert bands[10] == pytest.approx((4e9, 5.2e9, 2e9, 0.0), abs=1e-3 * 4e9)
+    assert bands[12][0] == pytest.approx(bank[12]) and bands[12][1] == pytest.approx(5.2e9 * 1.12**2, rel=1e-6)
