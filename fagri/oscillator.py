@@ -543,7 +543,9 @@ class Ring:
         """Write and submit the run of one point."""
         maxstep = (self.cold_step if point.high is None else ideal_step(point.high)) * point.step_scale
         low = point.low if point.low is not None else self.cold_guess(point.band)
-        stop = float(f"{point.skip + (PERIODS + 0.5) / low:.6g}")
+        # A run sized from its own frequency must hold ten whole periods
+        # after the skip at any phase, so it spans one and a half more.
+        stop = float(f"{point.skip + (PERIODS + 1.5) / low:.6g}")
         name = self.name(f"band{point.band:02d}_{round(point.vctrl * 1e4):04d}")
         state_lines = print_lines(self.nets, f"{name}.state", "[last]")
         path = self.write(name, "ring_point.spice", f"Ring frequency, band {point.band} at {point.vctrl:.4f} V",
