@@ -45,6 +45,7 @@ from fagri.model import (
     modulated_edges,
     phase_response,
     read_transfer,
+    record_length,
     sampling_delay,
     scaled_bands,
     search_trials,
@@ -77,6 +78,8 @@ STEP_SIZE = 5e-3
 STEP_START = 8e-9
 STEP_BEFORE = 7.5e-9
 STEP_AFTER = 12e-9
+STEP_CHECK = 0.75
+STEP_LONGEST = 80e-9
 
 # pump runs
 PUMP_STEP = 5e-12
@@ -407,9 +410,24 @@ class Bench:
                     key=lambda volt: abs(volt - locks[max(RATIOS)]))
         control = (f"pwl(0 {start:.6g} {STEP_START - 10e-12:.6g} {start:.6g} {STEP_START + 10e-12:.6g}"
                    f" {start + STEP_SIZE:.6g})")
-        wave = ring.waveform(step_band, control, STEP_START + STEP_AFTER)
-        step = StepFit(wave["time"], wave["ring"], STEP_START, before=STEP_BEFORE, span=ring_ratio(),
-                       stop=STEP_START + STEP_AFTER, check=0.75)
+
+        # A record too short for the corner's dynamics is run again, as long
+        # as a rough fit of the first says it needs.
+        length = STEP_AFTER
+        for attempt in range(2):
+            wave = ring.waveform(step_band, control, STEP_START + length)
+            fit = dict(before=STEP_BEFORE, span=ring_ratio(), stop=STEP_START + length, check=STEP_CHECK)
+            try:
+                step = StepFit(wave["time"], wave["ring"], STEP_START, **fit)
+                break
+            except MeasureError as error:
+                if "does not settle" not in str(error) or attempt:
+                    raise
+                rough = StepFit(wave["time"], wave["ring"], STEP_START, settled=0.0, drift=np.inf,
+                                tolerance=np.inf, **fit).dynamics
+                length = record_length(rough, STEP_CHECK, STEP_LONGEST)
+                progress(f"the step response has not settled in {STEP_AFTER * 1e9:g} ns: run again for"
+                         f" {length * 1e9:.0f} ns")
         dynamics = step.dynamics
         self.report(f"dynamics: ring in the macro's context on transistors (oscillator runner), mismatch seed {SEED},"
                     f" band {step_band}, {STEP_SIZE * 1e3:g} mV step of vctrl at {start:.4f} V", [

@@ -171,6 +171,15 @@ class StepFit:
         return float(np.exp(best[1])), float(np.exp(best[2]))
 
 
+def record_length(dynamics, check, longest, settled=0.99):
+    """Record after a step long enough that the response has settled to settled at check of its length."""
+    lengths = np.linspace(1e-9, longest, 800)
+    reached = dynamics.step(check * lengths)
+    if reached[-1] < settled:
+        raise MeasureError(f"the response needs a record longer than {longest * 1e9:.0f} ns to settle")
+    return float(lengths[np.argmax(reached >= settled)])
+
+
 # blocks of the behavioural loop
 
 REFERENCE = 250e6

@@ -33,6 +33,7 @@ from fagri.model import (
     period_means,
     phase_response,
     read_transfer,
+    record_length,
     sampling_delay,
     scaled_bands,
     search_trials,
@@ -515,3 +516,12 @@ def test_unmeasured_bands_take_the_nearest_fitted_shape():
     bands = scaled_bands({10: curve}, bank, 0.35)
     assert bands[10] == pytest.approx((4e9, 5.2e9, 2e9, 0.0), abs=1e-3 * 4e9)
     assert bands[12][0] == pytest.approx(bank[12]) and bands[12][1] == pytest.approx(5.2e9 * 1.12**2, rel=1e-6)
+
+
+def test_record_length_for_slow_dynamics():
+    fast, slow = Dynamics(1.8e-9, 1.6e-9), Dynamics(4e-9, 3.9e-9)
+    assert record_length(slow, 0.75, 80e-9) > 2 * record_length(fast, 0.75, 80e-9)
+    length = record_length(slow, 0.75, 80e-9)
+    assert slow.step(0.75 * length) == pytest.approx(0.99, abs=2e-3)
+    with pytest.raises(MeasureError):
+        record_length(Dynamics(0, 30e-9), 0.75, 80e-9)
