@@ -425,7 +425,8 @@ class Bench:
                     raise
                 rough = StepFit(wave["time"], wave["ring"], STEP_START, settled=0.0, drift=np.inf,
                                 tolerance=np.inf, **fit).dynamics
-                length = record_length(rough, STEP_CHECK, STEP_LONGEST)
+                # whole nanoseconds, so that the stop time survives the deck's rounding
+                length = math.ceil(record_length(rough, STEP_CHECK, STEP_LONGEST) * 1e9) * 1e-9
                 progress(f"the step response has not settled in {STEP_AFTER * 1e9:g} ns: run again for"
                          f" {length * 1e9:.0f} ns")
         dynamics = step.dynamics
@@ -493,6 +494,11 @@ class Bench:
         _, data = self.collect((label, path, future), stop)
         fb = measure.crossings(data["time"], data["v(fb)"], 0.5 * self.vdd, "rise")
         return phase_response(fb, FIRST_EDGE, MOD_START, MOD_AMPLITUDE, frequency, MOD_FIT, MOD_PERIODS)
+
+    def linear_loop(self, current, kvco, ratio, dynamics, delay):
+        """The linear loop with the filter at the corner's spreads."""
+        return LinearLoop(current, kvco, ratio, RESISTOR * self.corner.res_spread, ZERO_CAP * self.corner.cap_spread,
+                          POLE_CAP * self.corner.cap_spread, dynamics, delay)
 
     def ac(self, name, loop):
         path = self.model_deck(name, "Model bench, linear loop", ac_body(loop, self.corner.res_spread,
@@ -579,8 +585,8 @@ def main():
 
             # the sampling delay whose .ac fits the transient loop, with the transient's own pump and slope
             result = starts[top]
-            model_loop = LinearLoop(pump.mean(result.code), float(tuning.slope(result.band, result.vctrl)), top,
-                                    RESISTOR, ZERO_CAP, POLE_CAP, dynamics, 0.0)
+            model_loop = bench.linear_loop(pump.mean(result.code), float(tuning.slope(result.band, result.vctrl)), top,
+                                           dynamics, 0.0)
             delay, misfit = sampling_delay(model_loop, MOD_FREQUENCIES, responses, SAMPLING_RANGE[1])
             figures += [(f"transient_h_{round(frequency / 1e6)}mhz", abs(response))
                         for frequency, response in zip(MOD_FREQUENCIES, responses)]
@@ -600,8 +606,7 @@ def main():
                     if not 0 <= result.code + offset <= 15:
                         continue
                     for label, value in delays.items():
-                        loop = LinearLoop(trimmed + offset * unit, kvco, ratio, RESISTOR, ZERO_CAP, POLE_CAP,
-                                          dynamics, value)
+                        loop = bench.linear_loop(trimmed + offset * unit, kvco, ratio, dynamics, value)
                         jobs[(ratio, offset, label)] = bench.ac(f"ac_n{ratio}_{('minus', 'trim', 'plus')[offset + 1]}"
                                                                 f"_{label}", loop)
                 figures += [(f"kvco_n{ratio}_ghz_per_v", kvco / 1e9), (f"icp_n{ratio}_ua", trimmed * 1e6),

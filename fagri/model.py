@@ -436,7 +436,11 @@ def delay_lines(name, source, output, delay):
 
 
 def ac_body(loop, res_spread, cap_spread, table, points=100, start=1e5, stop=1e9):
-    """Body of the .ac deck of a linear loop, with the filter at nominal values and the corner's spreads."""
+    """Body of the .ac deck of a linear loop.
+
+    The loop's filter values already hold the corner's spreads. The filter
+    module takes them as nominal values and spreads, as the transient does.
+    """
     control = delay_lines("control", "vctrl", "delayed", loop.dynamics.delay)
     if loop.dynamics.pole > 0:
         control += ["epole pole_drive 0 delayed 0 1", "rpole pole_drive effective 1k",

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from fagri.loop import Curve, increasing
+from fagri.loop import Curve, clock_pwl, increasing
 from fagri.measure import MeasureError, crossings
 from fagri.model import (
     POLE_CAP,
@@ -525,3 +525,27 @@ def test_record_length_for_slow_dynamics():
     assert slow.step(0.75 * length) == pytest.approx(0.99, abs=2e-3)
     with pytest.raises(MeasureError):
         record_length(Dynamics(0, 30e-9), 0.75, 80e-9)
+
+
+def test_transient_loop_follows_the_linear_loop_at_a_corner_spread(tmp_path):
+    fits = synthetic_fits()
+    fits.res_spread, fits.cap_spread = 1.2, 1.2
+    lock = fits.tuning.lock_voltage(10, 4e9)
+    origin, fit_start, frequency, amplitude = 0.8e-6, 1.1e-6, 12e6, 20e-12
+    stop = fit_start + 3 / frequency + 10e-9
+    edges = modulated_edges(1e-9, int(stop / 4e-9), origin, amplitude, frequency)
+    controls = ForcedControls(10, 8, 16, 1e-9 + 4 * 4e-9 + 0.1e-9, hold=False)
+    deck = tmp_path / "modulated.cir"
+    deck.write_text("* Modulated reference\n.param vdd=0.7\n" + loop_body(
+        fits, controls, stop, "modulated.txt", start=lock, reference=clock_pwl(edges, 0.7, rise=2e-12)) + "\n.end\n")
+    ngspice(tmp_path, deck)
+    data = increasing(read_table(tmp_path / "modulated.txt"))
+    fb = crossings(data["time"], data["v(fb)"], 0.35, "rise")
+    measured = phase_response(fb, 1e-9, origin, amplitude, frequency, fit_start)
+    loop = LinearLoop(fits.pump.mean(8), float(fits.tuning.slope(10, lock)), 16, RESISTOR * 1.2, ZERO_CAP * 1.2,
+                      POLE_CAP * 1.2, fits.dynamics, 0.0)
+    expected = loop.closed_loop(frequency)
+    print(f"transient |H| {abs(measured):.4f} at {np.degrees(np.angle(measured)):.1f} deg,"
+          f" linear {abs(expected):.4f} at {np.degrees(np.angle(expected)):.1f} deg")
+    assert abs(measured) == pytest.approx(abs(expected), rel=0.03)
+    assert np.degrees(np.angle(measured)) == pytest.approx(np.degrees(np.angle(expected)), abs=3)
