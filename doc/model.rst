@@ -62,3 +62,57 @@ Every transistor run of the bench uses mismatch seed 11 and checks that each blo
 8. Pump at each trimmed code and settled ``vctrl``, the two modulated runs at N = 16, then the .ac at every N, at the trimmed code and one LSB each way.
 
 Bands that the search never uses are scaled from the nearest fitted band to the geometric bank's frequency at ``vmid``.
+
+Results
+-------
+
+Both runs use mismatch seed 11 (``signoff sim signoff/fagri.toml model --corner tt`` and ``--corner ss_hot``). The ring, pump and hold figures are fits to the schematic netlist, and the loop figures come from the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Figure
+     - tt
+     - ss_hot
+   * - Delay and pole of the vctrl-to-frequency path (band of N = 16, 5 mV step)
+     - 1.83 ns, 1.63 ns
+     - 4.18 ns, 3.40 ns
+   * - Fit error of the step
+     - 0.43%
+     - 0.35%
+   * - Fitted step response at 1, 3 and 6 ns
+     - -6.9%, 53.1%, 91.4%
+     - -14.5%, 2.5%, 46.3%
+   * - Pump unit current, UP and DN
+     - 0.649 µA, 0.649 µA
+     - 0.484 µA, 0.488 µA
+   * - Bands chosen at N = 8 to 16
+     - 5, 6, 7, 8, 8, 9, 10, 10, 11
+     - 9, 10, 11, 12, 12, 13, 14, 14, 15
+   * - Trimmed codes at N = 8 to 16
+     - 4, 4, 4, 4, 5, 5, 4, 5, 4
+     - 10, 9, 9, 8, 11, 10, 9, 11, 10
+   * - Icp·Kvco/N after trim
+     - 5.29e3 to 5.49e3 A·Hz/V
+     - 4.34e3 to 4.49e3 A·Hz/V
+   * - Cold start to lock, worst of N = 8 to 16
+     - 4.03 µs
+     - 4.35 µs
+   * - Fitted sampling delay (misfit)
+     - 0 ns (1.2%)
+     - 0 ns (0.9%)
+   * - -3 dB bandwidth after trim, N = 8 to 16
+     - 12.05 to 12.64 MHz
+     - 14.61 to 15.20 MHz
+   * - Peaking after trim
+     - 1.07 dB
+     - 1.08 dB
+   * - Same with half a period of sampling delay
+     - 13.9 to 14.6 MHz, 1.18 dB
+     - 15.4 to 15.9 MHz, 1.78 dB
+   * - CPU time of the bench (ring runs)
+     - 1650 s (1457 s in 51 runs)
+     - 1791 s (1569 s in 53 runs)
+
+The bandwidth misses the specification's 12 MHz at both corners, by 5% at tt and 27% at ss_hot. The loop was designed at Icp·Kvco/N = 5.0e3 A·Hz/V without the control path's delay and pole, and with the tt fit the same gain gives 11.2 MHz by itself (linear loop at N = 16). The trim then lands 6% to 10% above its target at tt, from the pump's unit current (0.649 µA against the 0.625 µA of the trim constant) and the local slope above the chord. At ss_hot the control path is more than twice as slow, which raises the bandwidth further although the trimmed gain is lower. The bench's CPU time is also about three times the 10 minutes a corner that the CI budget allows it.
