@@ -16,8 +16,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from fagri import measure
-from fagri.loop import Curve, Netlist, increasing, level_pwl
+from fagri import measure, oscillator
+from fagri.loop import Curve, Netlist, clock_pwl, increasing, level_pwl
 from fagri.measure import MeasureError
 from fagri.model import (
     BANDS,
@@ -29,7 +29,6 @@ from fagri.model import (
     Dynamics,
     Fits,
     Hold,
-    LevelFit,
     LinearLoop,
     Pump,
     StepFit,
@@ -37,11 +36,18 @@ from fagri.model import (
     ac_body,
     bandwidth_and_peaking,
     code_bits,
+    geometric,
     ColdStart,
+    ForcedControls,
     LogicControls,
     loop_body,
     loop_figures,
+    modulated_edges,
+    phase_response,
     read_transfer,
+    record_length,
+    sampling_delay,
+    scaled_bands,
     search_trials,
     trim_constant,
 )
@@ -64,25 +70,19 @@ LOOP_GAIN = 5.0e3
 TRIM_WINDOW = 192
 
 # ring runs
-RING_STEP = 5e-12
-STARTUP = 8e-9
-MEASURE_PERIODS = 12
-STEP_SIZE = 5e-3
-STEP_START = 14e-9
-STEP_BEFORE = 5e-9
-STEP_AFTER = 12e-9
 FIRST_TRIALS = (12, 8, 4)
-GAIN = 1.33
 NEAR_TARGET = 0.03
-LEVEL_TIME = 4e-9
-LEVEL_SKIP = 1.5e-9
-LEVEL_ERROR = 0.3
-BAND_SETTLE = 1.2e-9
-BAND_PERIODS = 10
-FIRST_WINDOW = 4e-9
-NEAR = 0.012
+GRID = 0.05
+GRID_POINTS = 2
+STEP_SIZE = 5e-3
+STEP_START = 8e-9
+STEP_BEFORE = 7.5e-9
+STEP_AFTER = 12e-9
+STEP_CHECK = 0.75
+STEP_LONGEST = 80e-9
 
 # pump runs
+PUMP_STEP = 5e-12
 PUMP_IDLE = 2e-9
 PUMP_PULSE = 1e-9
 PUMP_CODES = (0, 8, 15)
@@ -94,8 +94,15 @@ SETTLED = 2e-12
 LOCK_DELAY = 300e-9
 
 # The phase detector's sampling delay lies between none and half a reference
-# period, and the loop is held to the rows over that whole range.
-SAMPLING_DELAYS = (0.0, PERIOD / 2)
+# period. The .ac takes the one that fits the transient loop's own response
+# to a modulated reference phase, and prints both ends beside it.
+SAMPLING_RANGE = (0.0, PERIOD / 2)
+MOD_FREQUENCIES = (5e6, 12e6)
+MOD_AMPLITUDE = 20e-12
+MOD_RELEASE = 4
+MOD_START = 1.0e-6
+MOD_FIT = 1.5e-6
+MOD_PERIODS = 3
 
 # design span vhi - vlo and unit pump current at tt, for the trim constant
 DESIGN_SPAN = 0.30
@@ -107,10 +114,9 @@ AC_POINTS = 200
 PORTS = ("ref n0 n1 n2 n3 n4 pdiv0 pdiv1 band0 band1 band2 band3 icp0 icp1 icp2 icp3\n"
          "+ pump_en hold sel_lo sel_hi div_rst en clk_out fb up dn wide vctrl vdda 0")
 LEVELS = ("bias.spice", "ring.spice", "divider.spice")
-RING_BLOCKS = ("xbias", "xring", "xd2s_divider", "xd2s_output", "xfbdiv", "xcp")
 PUMP_BLOCKS = ("xbias", "xcp")
 HOLD_BLOCKS = ("xbias", "xhold", "xfilter")
-PROBES = {"ring": "xring", "bias": "xbias", "pump": "xcp", "hold": "xhold"}
+PROBES = {"bias": "xbias", "pump": "xcp", "hold": "xhold"}
 
 
 def progress(text):
@@ -152,8 +158,8 @@ class Bench:
         self.netlist = Netlist(corner.netlist.read_text(), levels)
         self.probes = {label: self.netlist.first_device(self.netlist.instance_subckt("fagri", block), f"xpll.{block}")
                        for label, block in PROBES.items()}
+        self.ring = oscillator.Ring(corner, pool, SEED)
         self.variants = {
-            "ring": self.variant("ring", RING_BLOCKS),
             "pump": self.variant("pump", PUMP_BLOCKS, ports=("upb", "dnb")),
             "hold": self.variant("hold", HOLD_BLOCKS, ports=("vz",)),
         }
@@ -310,8 +316,8 @@ class Bench:
         for index, (code, vctrl) in enumerate(points):
             path = self.deck(f"{name}{index}", "model_pump.spice", f"Model bench, pump at code {code}",
                              variant=self.variants["pump"], codes=code_lines(self.codes(icp=code, pump_en=1), sources),
-                             vctrl=f"{vctrl:.6g}", step=f"{RING_STEP / 5:.3g}", stop=f"{stop:.6g}",
-                             maxstep=f"{RING_STEP:.3g}", measures="\n".join(measures),
+                             vctrl=f"{vctrl:.6g}", step=f"{PUMP_STEP / 5:.3g}", stop=f"{stop:.6g}",
+                             maxstep=f"{PUMP_STEP:.3g}", measures="\n".join(measures),
                              probes=self.probe_lines(("bias", "pump")))
             jobs.append(self.submit(f"{name}{index}", path, ("current_off", "current_up", "current_down", "finished")))
         return jobs
@@ -329,205 +335,133 @@ class Bench:
             currents.append((up, down))
         return currents
 
-    # ring
-
-    def ring_job(self, name, bands, vctrl, stop):
-        """The ring in the macro's context from its still operating point, kicked, under band and vctrl changes.
-
-        bands and vctrl are (time, value) changes, the first at time 0.
-        """
-        sources = {}
-        levels = self.codes(band=bands[0][1], div_rst=1)
-        for bit in range(4):
-            changes = [(time, code_bits(band, 4)[bit]) for time, band in bands]
-            changes = changes[:1] + [change for index, change in enumerate(changes[1:]) if change[1] != changes[index][1]]
-            if len(changes) > 1:
-                sources[f"band{bit}"] = f"pwl({level_pwl(changes, self.vdd)})"
-        points = [(0.0, vctrl[0][1])]
-        for time, volt in vctrl[1:]:
-            points += [(time - 10e-12, points[-1][1]), (time + 10e-12, volt)]
-        path = self.deck(name, "model_ring.spice", f"Model bench, ring from band {bands[0][1]}",
-                         variant=self.variants["ring"], codes=code_lines(levels, sources),
-                         vctrl=" ".join(f"{t:.9g} {v:.6g}" for t, v in points), step=f"{RING_STEP / 5:.3g}",
-                         stop=f"{stop:.9g}", maxstep=f"{RING_STEP:.3g}", vectors="v(xpll.ring_p4) v(xpll.ring_n4)",
-                         probes=self.probe_lines(("ring", "bias")))
-        return self.submit(name, path), stop
-
-    def ring_waveform(self, job):
-        (label, path, future), stop = job
-        values, data = self.collect((label, path, future), stop)
-        self.check_draws(path.stem, values, ("ring", "bias"))
-        return data["time"], data["v(xpll.ring_p4)"] - data["v(xpll.ring_n4)"]
-
-    def band_sweep(self, name, codes, vmid):
-        """Frequencies at vmid of several bands, stepped through in one run.
-
-        Each band dwells for BAND_SETTLE and then BAND_PERIODS periods at a
-        frequency below its expected one.
-        """
-        # Step down through the codes, since after a step up the ring overshoots
-        # by about 1% for some nanoseconds, and after a step down it settles
-        # within one.
-        codes = sorted(codes, reverse=True)
-        changes = [(0.0, codes[0])]
-        moment = STARTUP + max(0.0, BAND_PERIODS / (0.8 * self.guess(codes[0])) - FIRST_WINDOW)
-        for code in codes[1:]:
-            changes.append((moment, code))
-            moment += BAND_SETTLE + BAND_PERIODS / (0.8 * self.guess(code))
-        return self.ring_job(name, changes, [(0.0, vmid)], moment), changes
-
-    def guess(self, band):
-        """Frequency of a band at vmid: from the measured codes, or else from the bank's design span."""
-        if self.vmid_frequencies:
-            return self.geometric()[band] if len(self.vmid_frequencies) > 1 else (
-                self.vmid_frequencies[band] if band in self.vmid_frequencies else 1.1e9 * (7.0 / 1.1) ** (band / 15))
-        return 1.1e9 * (7.0 / 1.1) ** (band / 15)
-
-    def band_frequencies(self, job, changes):
-        t, signal = self.ring_waveform(job)
-        found = {}
-        ends = [time for time, _ in changes[1:]] + [t[-1]]
-        edges = measure.crossings(t, signal, 0.0, "rise")
-        for (time, code), end in zip(changes, ends):
-            first = STARTUP - FIRST_WINDOW if time == 0 else time + BAND_SETTLE
-            inside = edges[(edges >= first) & (edges <= end)]
-            if inside.size < 9:
-                raise MeasureError(f"band {code} holds {max(inside.size - 1, 0)} periods in its window, 8 needed")
-            found[code] = (inside.size - 1) / (inside[-1] - inside[0])
-            progress(f"band {code} at vmid: {found[code] / 1e9:.4f} GHz")
-        return found
-
     # fits
 
     def fit_ring(self, hold):
         """Every band's tuning, the ring's vctrl step dynamics and the band that each ratio will use.
 
-        One sweep at vmid through the codes of the search's first two trials
-        predicts the band that each ratio will use, from a bank taken as
-        geometric between them. Each used band then gets one run through
-        vmid, both sides of its lock voltages, vhi and vlo, and the band of
-        N = 16 starts with a small vctrl step for the dynamics. The search is
-        checked again on the measured bands, and a band that it then uses
-        gets a run of its own.
+        The ring runs are the oscillator runner's, on the macro with the
+        ring's next stages in place. The codes of the search's first two
+        trials at vmid predict each ratio's band, from a bank taken as
+        geometric between measured codes. Each band so used is measured at
+        vlo, vmid and vhi, the expected lock voltages come from a quadratic
+        through those, and the two points of a grid of GRID about vmid
+        nearest each lock voltage are measured too. The search is replayed on the measured bands until
+        it uses no band without a fit and decides no trial near its target
+        from the geometric bank.
         """
-        low, mid, high = hold.low, hold.mid, hold.high
+        # control voltages to the runner's 0.1 mV, so that each names one run
+        low, mid, high = (oscillator.control_key(volt) for volt in (hold.low, hold.mid, hold.high))
         targets = {ratio: ratio * REFERENCE for ratio in RATIOS}
-        self.vmid_frequencies = {}
-        job, changes = self.band_sweep("ring_search", FIRST_TRIALS, mid)
-        self.vmid_frequencies.update(self.band_frequencies(job, changes))
+        ring = self.ring
+        measured = {}
 
-        def choice():
-            known = self.geometric()
-            return {ratio: search_trials(known, target)[1] for ratio, target in targets.items()}
+        def take(points):
+            points = sorted(set(points) - set(measured))
+            if points:
+                measured.update(zip(points, ring.frequencies(points)))
+                for band, vctrl in points:
+                    progress(f"band {band} at {vctrl:.4f} V: {measured[(band, vctrl)] / 1e9:.4f} GHz")
 
-        def expected(band, ratio):
-            return min(max(mid + (targets[ratio] / self.geometric()[band] - 1) / GAIN, low + NEAR), high - NEAR)
+        def vmid_bank():
+            known = {band: value for (band, vctrl), value in measured.items() if vctrl == mid}
+            return geometric(known)
 
-        def staircase(band, chosen, dynamics_step):
-            locks = [expected(band, ratio) for ratio in RATIOS if chosen[ratio] == band] or [mid]
-            volts = [mid, min(locks) - NEAR, max(locks) + NEAR, high, low]
-            times = [0.0] + [STARTUP + index * LEVEL_TIME for index in range(len(volts) - 1)]
-            if dynamics_step:
-                lock = expected(band, max(RATIOS))
-                volts = [lock, lock + STEP_SIZE] + volts
-                times = [0.0, STEP_START] + [STEP_START + STEP_AFTER + index * LEVEL_TIME
-                                             for index in range(len(volts) - 2)]
-            levels = list(zip(times, volts))
-            stop = times[-1] + LEVEL_TIME
-            return levels, self.ring_job(f"ring_band{band}", [(0.0, band)], levels, stop)
+        def quadratic(band):
+            volts = [low, mid, high]
+            return np.polyfit(np.array(volts) - mid, [measured[(band, volt)] for volt in volts], 2)
 
-        chosen = choice()
-        runs = {band: staircase(band, chosen, band == chosen[max(RATIOS)]) for band in sorted(set(chosen.values()))}
-        curves, dynamics, step_band = {}, None, chosen[max(RATIOS)]
-        figures = []
-        while True:
-            for band, (levels, job) in runs.items():
-                if band in curves:
-                    continue
-                t, signal = self.ring_waveform(job)
-                if dynamics is None:
-                    step = StepFit(t, signal, STEP_START, before=STEP_BEFORE, stop=STEP_START + STEP_AFTER)
-                    dynamics = step.dynamics
-                    self.report(f"dynamics: ring, bias, d2s, held dividers and pump reference on transistors,"
-                                f" mismatch seed {SEED}, band {band}, {STEP_SIZE * 1e3:g} mV step of vctrl at"
-                                f" {levels[0][1]:.4f} V", [
-                                    ("step_band", band), ("step_vctrl_v", levels[0][1]),
-                                    ("step_f_before_ghz", step.f_before / 1e9), ("step_f_after_ghz", step.f_after / 1e9),
-                                    ("step_kvco_ghz_per_v", step.f_step / STEP_SIZE / 1e9),
-                                    ("delay_ns", dynamics.delay * 1e9), ("pole_ns", dynamics.pole * 1e9),
-                                    ("step_fit_error_pct", step.residual * 100),
-                                    ("step_at_1ns_pct", float(dynamics.step(1e-9)) * 100),
-                                    ("step_at_3ns_pct", float(dynamics.step(3e-9)) * 100),
-                                    ("step_at_6ns_pct", float(dynamics.step(6e-9)) * 100)])
-                fit = LevelFit(t, signal, levels, dynamics, start=levels[1][0] - FIRST_WINDOW, skip=LEVEL_SKIP,
-                               tolerance=LEVEL_ERROR)
-                curves[band] = Curve(fit.volts, fit.frequencies, mid, low, high)
-                self.vmid_frequencies[band] = float(fit.frequencies[list(fit.volts).index(mid)])
-                progress(f"band {band}: " + ", ".join(f"{v:.4f} V {f / 1e9:.4f} GHz"
-                                                      for v, f in zip(fit.volts, fit.frequencies))
-                         + f", staircase error {fit.residual:.3f} of its smallest step")
-                figures += [(f"band{band}_f_vlo_ghz", curves[band].frequency(low) / 1e9),
-                            (f"band{band}_f_vmid_ghz", curves[band].frequency(mid) / 1e9),
-                            (f"band{band}_f_vhi_ghz", curves[band].frequency(high) / 1e9),
-                            (f"band{band}_points", fit.volts.size),
-                            (f"band{band}_fit_residual_ppm", curves[band].residual() * 1e6),
-                            (f"band{band}_level_error", fit.residual)]
-            # trials that the search decides from the geometric bank near the target are measured
-            known = self.geometric()
+        def lock_voltage(band, target):
+            coefficients = quadratic(band)
+            grid = np.linspace(low, high, 601)
+            values = np.polyval(coefficients, grid - mid)
+            return float(np.interp(target, values, grid)) if values[0] <= target <= values[-1] else (
+                low if target < values[0] else high)
+
+        def nearest_grid(volt):
+            """The two points of the grid about vmid nearest a lock voltage, vmid and the range ends left out."""
+            grid = [round(mid + index * GRID, 4) for index in range(-GRID_POINTS, GRID_POINTS + 1) if index]
+            return sorted(sorted(grid, key=lambda point: abs(point - volt))[:2])
+
+        take([(band, mid) for band in FIRST_TRIALS])
+        for _ in range(BANDS):
+            known = vmid_bank()
             near = set()
             for target in targets.values():
                 tried, _ = search_trials(known, target)
-                near |= {code for code in tried if code not in self.vmid_frequencies
+                near |= {code for code in tried if (code, mid) not in measured
                          and abs(known[code] / target - 1) < NEAR_TARGET}
-            if near:
-                progress(f"trials near a target at {', '.join(map(str, sorted(near)))}: measured at vmid")
-                job, changes = self.band_sweep(f"ring_search{len(runs)}", sorted(near), mid)
-                self.vmid_frequencies.update(self.band_frequencies(job, changes))
-            chosen = choice()
-            missing = sorted(set(chosen.values()) - set(curves))
-            if not missing and not near:
+            chosen = {ratio: search_trials(known, target)[1] for ratio, target in targets.items()}
+            used = set(chosen.values())
+            take([(code, mid) for code in near] + [(band, volt) for band in used for volt in (low, mid, high)])
+            known = vmid_bank()
+            if {ratio: search_trials(known, target)[1] for ratio, target in targets.items()} == chosen and not near:
                 break
-            if len(runs) > BANDS:
-                raise MeasureError("the band search keeps moving to bands without a fit")
-            if missing:
-                progress(f"the measured bands move the search to band {', '.join(map(str, missing))}")
-                runs.update({band: staircase(band, chosen, False) for band in missing})
-        figures += [(f"vmid_band{code}_ghz", value / 1e9) for code, value in sorted(self.vmid_frequencies.items())]
+        else:
+            raise MeasureError("the band search does not settle on measured bands")
+
+        # two grid points near each lock voltage
+        locks = {ratio: lock_voltage(chosen[ratio], target) for ratio, target in targets.items()}
+        take([(chosen[ratio], volt) for ratio in RATIOS for volt in nearest_grid(locks[ratio])])
+
+        # dynamics from a small step at the measured point nearest N = 16's lock voltage
+        step_band = chosen[max(RATIOS)]
+        start = min((volt for band, volt in measured if band == step_band),
+                    key=lambda volt: abs(volt - locks[max(RATIOS)]))
+        control = (f"pwl(0 {start:.6g} {STEP_START - 10e-12:.6g} {start:.6g} {STEP_START + 10e-12:.6g}"
+                   f" {start + STEP_SIZE:.6g})")
+
+        # A record too short for the corner's dynamics is run again, as long
+        # as a rough fit of the first says it needs.
+        length = STEP_AFTER
+        for attempt in range(2):
+            wave = ring.waveform(step_band, control, STEP_START + length)
+            fit = dict(before=STEP_BEFORE, span=ring_ratio(), stop=STEP_START + length, check=STEP_CHECK)
+            try:
+                step = StepFit(wave["time"], wave["ring"], STEP_START, **fit)
+                break
+            except MeasureError as error:
+                if "does not settle" not in str(error) or attempt:
+                    raise
+                rough = StepFit(wave["time"], wave["ring"], STEP_START, settled=0.0, drift=np.inf,
+                                tolerance=np.inf, **fit).dynamics
+                # whole nanoseconds, so that the stop time survives the deck's rounding
+                length = math.ceil(record_length(rough, STEP_CHECK, STEP_LONGEST) * 1e9) * 1e-9
+                progress(f"the step response has not settled in {STEP_AFTER * 1e9:g} ns: run again for"
+                         f" {length * 1e9:.0f} ns")
+        dynamics = step.dynamics
+        self.report(f"dynamics: ring in the macro's context on transistors (oscillator runner), mismatch seed {SEED},"
+                    f" band {step_band}, {STEP_SIZE * 1e3:g} mV step of vctrl at {start:.4f} V", [
+                        ("step_band", step_band), ("step_vctrl_v", start),
+                        ("step_f_before_ghz", step.f_before / 1e9), ("step_f_after_ghz", step.f_after / 1e9),
+                        ("step_kvco_ghz_per_v", step.f_step / STEP_SIZE / 1e9),
+                        ("delay_ns", dynamics.delay * 1e9), ("pole_ns", dynamics.pole * 1e9),
+                        ("step_fit_error_pct", step.residual * 100),
+                        ("step_at_1ns_pct", float(dynamics.step(1e-9)) * 100),
+                        ("step_at_3ns_pct", float(dynamics.step(3e-9)) * 100),
+                        ("step_at_6ns_pct", float(dynamics.step(6e-9)) * 100)])
+
+        # a cubic through every point of each used band
+        curves = {}
+        figures = []
+        for band in sorted(used):
+            points = sorted((volt, value) for (code, volt), value in measured.items() if code == band)
+            volts, freqs = zip(*points)
+            curves[band] = Curve(volts, freqs, mid, low, high)
+            figures += [(f"band{band}_points", len(points)),
+                        (f"band{band}_f_vlo_ghz", measured[(band, low)] / 1e9),
+                        (f"band{band}_f_vmid_ghz", measured[(band, mid)] / 1e9),
+                        (f"band{band}_f_vhi_ghz", measured[(band, high)] / 1e9),
+                        (f"band{band}_fit_residual_ppm", curves[band].residual() * 1e6)]
+        vmid = {band: value for (band, vctrl), value in measured.items() if vctrl == mid}
+        figures += [(f"vmid_band{code}_ghz", value / 1e9) for code, value in sorted(vmid.items())]
         figures += [(f"expected_band_n{ratio}", band) for ratio, band in chosen.items()]
-        self.report(f"ring: tuning of each used band from one run through vmid, both sides of its lock voltages,"
-                    f" vhi and vlo, and the search's first trials at vmid, mismatch seed {SEED}", figures)
-        tuning = Tuning(self.bands(curves, mid), mid, low, high)
+        figures += [(f"expected_vctrl_n{ratio}_v", locks[ratio]) for ratio in RATIOS]
+        self.report(f"ring: frequencies of the ring in the macro's context (oscillator runner), mismatch seed {SEED},"
+                    " at vmid for the search and at vlo, vmid, vhi and two points about each lock voltage in the used"
+                    " bands", figures)
+        tuning = Tuning(scaled_bands(curves, geometric(vmid), mid), mid, low, high)
         return tuning, dynamics, chosen
-
-    def geometric(self):
-        """Frequency at vmid of every band: measured, or geometric between the nearest measured codes."""
-        measured = sorted(self.vmid_frequencies)
-        logs = np.log([self.vmid_frequencies[code] for code in measured])
-        slope = (logs[-1] - logs[0]) / (measured[-1] - measured[0])
-        found = {}
-        for band in range(BANDS):
-            if band < measured[0]:
-                found[band] = float(np.exp(logs[0] + slope * (band - measured[0])))
-            elif band > measured[-1]:
-                found[band] = float(np.exp(logs[-1] + slope * (band - measured[-1])))
-            else:
-                found[band] = float(np.exp(np.interp(band, measured, logs)))
-        return found
-
-    def bands(self, curves, mid):
-        """Every band's cubic about vmid: fitted where measured, else scaled from the nearest fitted band."""
-        bands = []
-        geometric = self.geometric()
-        for band in range(BANDS):
-            if band in curves:
-                bands.append(curves[band].about(mid))
-                continue
-            nearest = min(curves, key=lambda code: abs(code - band))
-            f, k1, k2, k3 = curves[nearest].about(mid)
-            scale = geometric[band] / f
-            bands.append((geometric[band], k1 * scale, k2 * scale, k3 * scale))
-        return bands
-
 
     # model runs
 
@@ -543,6 +477,29 @@ class Bench:
         _, data = self.collect((label, path, future), 0.0)
         return ColdStart(data, start, self.vdd, settled=SETTLED)
 
+    def modulation_job(self, fits, result, ratio, frequency):
+        """The loop at its trimmed code and settled vctrl, forced, with the reference phase modulated."""
+        release = FIRST_EDGE + MOD_RELEASE * PERIOD + 0.1e-9
+        stop = MOD_FIT + MOD_PERIODS / frequency + 10e-9
+        edges = modulated_edges(FIRST_EDGE, int(stop / PERIOD), MOD_START, MOD_AMPLITUDE, frequency)
+        controls = ForcedControls(result.band, result.code, ratio, release, hold=False)
+        body = loop_body(fits, controls, stop, f"modulation_{round(frequency / 1e6)}mhz.txt", start=result.vctrl,
+                         first_edge=FIRST_EDGE, reference=clock_pwl(edges, self.vdd, rise=2e-12))
+        path = self.model_deck(f"modulation_{round(frequency / 1e6)}mhz",
+                               f"Model bench, reference phase modulated at {frequency / 1e6:g} MHz", body)
+        return self.submit(path.stem, path), stop
+
+    def modulation(self, job, frequency):
+        (label, path, future), stop = job
+        _, data = self.collect((label, path, future), stop)
+        fb = measure.crossings(data["time"], data["v(fb)"], 0.5 * self.vdd, "rise")
+        return phase_response(fb, FIRST_EDGE, MOD_START, MOD_AMPLITUDE, frequency, MOD_FIT, MOD_PERIODS)
+
+    def linear_loop(self, current, kvco, ratio, dynamics, delay):
+        """The linear loop with the filter at the corner's spreads."""
+        return LinearLoop(current, kvco, ratio, RESISTOR * self.corner.res_spread, ZERO_CAP * self.corner.cap_spread,
+                          POLE_CAP * self.corner.cap_spread, dynamics, delay)
+
     def ac(self, name, loop):
         path = self.model_deck(name, "Model bench, linear loop", ac_body(loop, self.corner.res_spread,
                                                                          self.corner.cap_spread, f"{name}.txt",
@@ -554,6 +511,11 @@ class Bench:
         self.collect(job)
         frequency, transfer = read_transfer(path.with_suffix(".txt"))
         return bandwidth_and_peaking(frequency, transfer)
+
+
+def ring_ratio():
+    """Division ratio of the feedback divider in the oscillator runner's decks, whose kick the fits average out."""
+    return oscillator.RATIO
 
 
 def trim_design():
@@ -592,6 +554,7 @@ def main():
                              *((f"pump_down_code{code}_ua", down * 1e6)
                                for code, (_, down) in zip(PUMP_CODES, currents)),
                              ("pump_up_unit_ua", pump.up_unit * 1e6), ("pump_down_unit_ua", pump.down_unit * 1e6),
+                             ("pump_line_error_pct", pump.linearity * 100),
                              ("pump_up_fixed_units", pump.up_fixed / pump.up_unit),
                              ("pump_down_fixed_units", pump.down_fixed / pump.down_unit)])
             fits = Fits(corner.vdd, corner.res_spread, corner.cap_spread, tuning, dynamics, pump, hold)
@@ -611,11 +574,28 @@ def main():
             figures += [(f"phase_n{ratio}_ps", result.final * 1e12) for ratio, result in starts.items()]
             figures.append(("lock_us", max(result.lock_time for result in starts.values()) * 1e6))
 
-            # pump at each trimmed code and settled vctrl
+            # pump at each trimmed code and settled vctrl, and the transient loop's response at N = 16
             points = [(starts[ratio].code, starts[ratio].vctrl) for ratio in RATIOS]
-            measured = dict(zip(RATIOS, bench.pump_currents(bench.pump_jobs("pump_trimmed", points), points)))
+            pump_jobs = bench.pump_jobs("pump_trimmed", points)
+            top = max(RATIOS)
+            modulations = {frequency: bench.modulation_job(fits, starts[top], top, frequency)
+                           for frequency in MOD_FREQUENCIES}
+            measured = dict(zip(RATIOS, bench.pump_currents(pump_jobs, points)))
+            responses = [bench.modulation(job, frequency) for frequency, job in modulations.items()]
 
-            # linear loop at every N, at the trimmed code and one LSB each way, over the sampling delay's range
+            # the sampling delay whose .ac fits the transient loop, with the transient's own pump and slope
+            result = starts[top]
+            model_loop = bench.linear_loop(pump.mean(result.code), float(tuning.slope(result.band, result.vctrl)), top,
+                                           dynamics, 0.0)
+            delay, misfit = sampling_delay(model_loop, MOD_FREQUENCIES, responses, SAMPLING_RANGE[1])
+            figures += [(f"transient_h_{round(frequency / 1e6)}mhz", abs(response))
+                        for frequency, response in zip(MOD_FREQUENCIES, responses)]
+            figures += [(f"transient_phase_{round(frequency / 1e6)}mhz_deg", float(np.degrees(np.angle(response))))
+                        for frequency, response in zip(MOD_FREQUENCIES, responses)]
+            figures += [("sampling_delay_ns", delay * 1e9), ("sampling_misfit", misfit)]
+            delays = {"fit": delay, "none": SAMPLING_RANGE[0], "half": SAMPLING_RANGE[1]}
+
+            # linear loop at every N, at the trimmed code and one LSB each way
             results, jobs = {}, {}
             for ratio in RATIOS:
                 result = starts[ratio]
@@ -625,32 +605,39 @@ def main():
                 for offset in (-1, 0, 1):
                     if not 0 <= result.code + offset <= 15:
                         continue
-                    for delay in SAMPLING_DELAYS:
-                        loop = LinearLoop(trimmed + offset * unit, kvco, ratio, RESISTOR, ZERO_CAP, POLE_CAP,
-                                          dynamics, delay)
-                        name = f"ac_n{ratio}_{'mpz'[offset + 1]}_{round(delay * 1e12)}ps"
-                        jobs[(ratio, offset, delay)] = bench.ac(name, loop)
+                    for label, value in delays.items():
+                        loop = bench.linear_loop(trimmed + offset * unit, kvco, ratio, dynamics, value)
+                        jobs[(ratio, offset, label)] = bench.ac(f"ac_n{ratio}_{('minus', 'trim', 'plus')[offset + 1]}"
+                                                                f"_{label}", loop)
                 figures += [(f"kvco_n{ratio}_ghz_per_v", kvco / 1e9), (f"icp_n{ratio}_ua", trimmed * 1e6),
+                            (f"icp_mismatch_n{ratio}_pct", 200 * (measured[ratio][0] - measured[ratio][1])
+                             / sum(measured[ratio])),
                             (f"loop_gain_n{ratio}", trimmed * kvco / ratio)]
             for key, job in jobs.items():
                 results[key] = bench.transfer(job)
-            for (ratio, offset, delay), (bandwidth, peaking) in results.items():
-                label = f"n{ratio}_{('minus', 'trim', 'plus')[offset + 1]}_{round(delay * 1e12)}ps"
-                figures += [(f"bw_{label}_mhz", bandwidth / 1e6), (f"peaking_{label}_db", peaking)]
-            trimmed_results = [value for (ratio, offset, delay), value in results.items() if offset == 0]
-            low, high, peak = loop_figures(trimmed_results)
-            figures += [("bw_min_mhz", low / 1e6), ("bw_max_mhz", high / 1e6), ("peaking_db", peak)]
+            for (ratio, offset, label), (bandwidth, peaking) in results.items():
+                name = f"n{ratio}_{('minus', 'trim', 'plus')[offset + 1]}_{label}"
+                figures += [(f"bw_{name}_mhz", bandwidth / 1e6), (f"peaking_{name}_db", peaking)]
+            for label in delays:
+                low, high, peak = loop_figures([value for (ratio, offset, name), value in results.items()
+                                                if offset == 0 and name == label])
+                suffix = "" if label == "fit" else f"_{label}"
+                figures += [(f"bw_min{suffix}_mhz", low / 1e6), (f"bw_max{suffix}_mhz", high / 1e6),
+                            (f"peaking{suffix}_db", peak)]
         except (SimulationError, MeasureError) as error:
             print(f"model: {error}", file=sys.stderr)
             status = 1
     if figures:
-        bench.report(f"model: cold starts through the logic (trim constant {trim_design():.0f}) and the linear loop"
-                     f" at the trimmed code, seed {SEED}; sampling delay {', '.join(f'{d * 1e9:g}' for d in SAMPLING_DELAYS)}"
-                     " ns", figures)
-    total = sum(run["cpu"] for run in bench.runs)
+        bench.report(f"model: cold starts through the logic (trim constant {trim_design():.0f}), the transient loop's"
+                     f" response to a modulated reference at N = {max(RATIOS)}, and the linear loop at the trimmed code"
+                     f" with the fitted sampling delay (and with none and half a period), seed {SEED}", figures)
+    runs = bench.ring.runs + bench.runs
+    ring_cpu = sum(run["cpu"] for run in bench.ring.runs)
+    total = sum(run["cpu"] for run in runs)
     bench.report("cpu: CPU seconds of each run and of the bench",
-                 [(f"cpu_{run['name']}_s", run["cpu"]) for run in bench.runs]
-                 + [("processes", processes), ("cpu_s", total), ("wall_s", time.monotonic() - started)])
+                 [(f"cpu_{run['name']}_s", run["cpu"]) for run in runs]
+                 + [("processes", processes), ("ring_runs", len(bench.ring.runs)), ("cpu_ring_s", ring_cpu),
+                    ("cpu_s", total), ("wall_s", time.monotonic() - started)])
     return status
 
 

@@ -96,50 +96,6 @@ def period_means(t, signal, level=0.0, span=1):
     return start, stop, span / (stop - start)
 
 
-class LevelFit:
-    """Settled frequency at each level of a vctrl staircase, given the control path's dynamics.
-
-    levels are (time, vctrl) with the first at time 0. Between steps the
-    frequency follows f0 + sum of (f_j - f_j-1) * step(t - t_j), so the
-    settled values come by linear least squares from runs that need not have
-    settled.
-    """
-
-    def __init__(self, t, signal, levels, dynamics, start, span=1, tolerance=0.05, min_periods=8, skip=0.0):
-        times = np.array([time for time, _ in levels], dtype=float)
-        if times.size < 1 or times[0] != 0 or np.any(np.diff(times) <= 0):
-            raise MeasureError("levels must start at time 0 and rise in time")
-        run_start, run_stop, means = period_means(t, signal, span=span)
-        keep = run_start >= start
-        # drop runs that begin within skip after a step, where the model is least exact
-        for time in times[1:]:
-            keep &= ~((run_start >= time) & (run_start < time + skip))
-        run_start, run_stop, means = run_start[keep], run_stop[keep], means[keep]
-        if means.size == 0:
-            raise MeasureError("no whole run after the start")
-        for index, time in enumerate(times):
-            end = times[index + 1] if index + 1 < times.size else run_stop[-1]
-            first = max(time + (skip if index else 0.0), start)
-            periods = (end - first) * np.median(means)
-            inside = np.count_nonzero((run_start >= first) & (run_stop <= end))
-            if periods < min_periods or inside < 2:
-                raise MeasureError(f"level {index} at {time * 1e9:.4g} ns holds {periods:.1f} periods and {inside}"
-                                   f" whole runs, {min_periods} periods and 2 runs needed")
-        reached = [dynamics.mean(run_start - time, run_stop - time) if time > 0 else np.ones_like(means)
-                   for time in times]
-        reached.append(np.zeros_like(means))
-        basis = np.column_stack([reached[index] - reached[index + 1] for index in range(times.size)])
-        settled, *_ = np.linalg.lstsq(basis, means, rcond=None)
-        error = basis @ settled - means
-        steps = np.abs(np.diff(settled))
-        scale = np.min(steps) if steps.size else np.max(np.abs(settled)) * 1e-3
-        self.volts = np.array([volt for _, volt in levels], dtype=float)
-        self.frequencies = settled
-        self.residual = float(np.sqrt(np.mean(error**2)) / scale)
-        if self.residual > tolerance:
-            raise MeasureError(f"staircase fit error {self.residual:.3g} of the smallest step, {tolerance} allowed")
-
-
 class StepFit:
     """Least-squares fit of f0 + df * mean step response to period means after a vctrl step."""
 
@@ -148,7 +104,7 @@ class StepFit:
     LONGEST = 30e-9
 
     def __init__(self, t, signal, step_time, before=3e-9, min_periods=8, settled=0.98, tolerance=0.03, drift=0.05,
-                 span=1, stop=None):
+                 span=1, stop=None, check=2 / 3):
         start, stop_times, means = period_means(t, signal, span=span)
         if stop is not None:
             keep = stop_times <= stop
@@ -161,9 +117,9 @@ class StepFit:
         ahead = int(np.count_nonzero(pre)) // 2
         if ahead < min_periods:
             raise MeasureError(f"{ahead} periods before the step, {min_periods} needed")
-        if int(np.count_nonzero(start >= step_time)) // 2 < 4 * min_periods:
-            raise MeasureError(f"{int(np.count_nonzero(start >= step_time)) // 2} periods after the step,"
-                               f" {4 * min_periods} needed")
+        after = (stop[-1] - step_time) * np.median(means)
+        if after < 4 * min_periods:
+            raise MeasureError(f"{after:.1f} periods after the step, {4 * min_periods} needed")
         self.step_time = float(step_time)
         self.start = start[post] - step_time
         self.stop = stop[post] - step_time
@@ -182,15 +138,15 @@ class StepFit:
         if abs(np.mean(last) - np.mean(first)) > drift * abs(self.f_step):
             raise MeasureError(f"the frequency drifts {abs(np.mean(last) - np.mean(first)) / 1e6:.4g} MHz before"
                                f" the step of {abs(self.f_step) / 1e6:.4g} MHz: start-up has not settled")
-        reached = float(self.dynamics.step(self.record * 2 / 3))
+        reached = float(self.dynamics.step(self.record * check))
         if reached < settled:
-            raise MeasureError(f"the fitted response reaches {reached:.3f} of its step two thirds into the"
-                               f" {self.record * 1e9:.3g} ns after the step: the record does not settle")
+            raise MeasureError(f"the fitted response reaches {reached:.3f} of its step {check:.2f} of the way into"
+                               f" the {self.record * 1e9:.3g} ns after the step: the record does not settle")
         if self.residual > tolerance:
             raise MeasureError(f"fit error {self.residual:.3g} of the step, {tolerance} allowed")
-        tail = self.start >= self.record * 2 / 3
-        if abs(np.mean(self.means[tail]) - self.f_after) > drift * abs(self.f_step):
-            raise MeasureError("the last third of the record stands off the fitted final frequency")
+        tail = 0.5 * (self.start + self.stop) >= self.record * check
+        if not np.any(tail) or abs(np.mean(self.means[tail]) - self.f_after) > drift * abs(self.f_step):
+            raise MeasureError("the end of the record stands off the fitted final frequency")
 
     def _linear(self, dynamics):
         basis = np.column_stack([np.ones_like(self.means), dynamics.mean(self.start, self.stop)])
@@ -213,6 +169,15 @@ class StepFit:
             best = min([best] + [(self._cost(np.exp(x), np.exp(y)), x, y) for x in xs for y in ys])
             width /= 3
         return float(np.exp(best[1])), float(np.exp(best[2]))
+
+
+def record_length(dynamics, check, longest, settled=0.99):
+    """Record after a step long enough that the response has settled to settled at check of its length."""
+    lengths = np.linspace(1e-9, longest, 800)
+    reached = dynamics.step(check * lengths)
+    if reached[-1] < settled:
+        raise MeasureError(f"the response needs a record longer than {longest * 1e9:.0f} ns to settle")
+    return float(lengths[np.argmax(reached >= settled)])
 
 
 # blocks of the behavioural loop
@@ -280,10 +245,16 @@ class Pump:
         if not all(np.isfinite(values)) or min(values) <= 0:
             raise MeasureError("pump currents must be finite and positive")
         self.up_fixed, self.up_unit, self.down_fixed, self.down_unit = (float(value) for value in values)
+        self.linearity = 0.0
 
     @classmethod
-    def fit(cls, codes, up, down, tolerance=0.02):
-        """Straight lines through currents measured at three or more codes."""
+    def fit(cls, codes, up, down, tolerance=0.05):
+        """Straight lines through currents measured at three or more codes.
+
+        Each unit and leg draws its own offset, so the codes do not lie
+        exactly on a line. The fit fails when one stands off it by more than
+        tolerance.
+        """
         codes = np.asarray(codes, dtype=float)
         up = np.asarray(up, dtype=float)
         down = np.asarray(down, dtype=float)
@@ -291,7 +262,7 @@ class Pump:
             raise MeasureError("pump currents at three or more codes are needed, UP and DN alike")
         if np.unique(codes).size < 3 or codes.min() < 0 or codes.max() > 15:
             raise MeasureError(f"codes {codes.tolist()} are not three distinct codes of 0 to 15")
-        lines = []
+        lines, errors = [], []
         for name, currents in (("UP", up), ("DN", down)):
             if not np.all(np.isfinite(currents)) or np.any(currents <= 0):
                 raise MeasureError(f"{name} currents must be finite and positive")
@@ -300,7 +271,10 @@ class Pump:
             if unit <= 0 or error > tolerance:
                 raise MeasureError(f"{name} current is not linear in the code: unit {unit:.4g} A, error {error:.3g}")
             lines += [fixed, unit]
-        return cls(*lines)
+            errors.append(error)
+        pump = cls(*lines)
+        pump.linearity = max(errors)
+        return pump
 
     def current(self, code):
         return self.up_fixed + self.up_unit * code, self.down_fixed + self.down_unit * code
@@ -462,7 +436,11 @@ def delay_lines(name, source, output, delay):
 
 
 def ac_body(loop, res_spread, cap_spread, table, points=100, start=1e5, stop=1e9):
-    """Body of the .ac deck of a linear loop, with the filter at nominal values and the corner's spreads."""
+    """Body of the .ac deck of a linear loop.
+
+    The loop's filter values already hold the corner's spreads. The filter
+    module takes them as nominal values and spreads, as the transient does.
+    """
     control = delay_lines("control", "vctrl", "delayed", loop.dynamics.delay)
     if loop.dynamics.pole > 0:
         control += ["epole pole_drive 0 delayed 0 1", "rpole pole_drive effective 1k",
@@ -519,16 +497,18 @@ def level_source(net, changes, vdd, edge=10e-12):
 class ForcedControls:
     """Band, pump code and ratio forced from the fits, in place of the control logic.
 
-    The filter is held at vmid for the bias settle, and then the hold opens,
-    the divider is released and the pump turned on just after a reference
-    edge. No lock flag is raised.
+    The filter is held at vmid for the bias settle (or left at its start
+    voltage with hold off), and then the hold opens, the divider is released
+    and the pump turned on just after a reference edge. No lock flag is
+    raised.
     """
 
     has_lock = False
 
-    def __init__(self, band, code, ratio, release, pump=True):
+    def __init__(self, band, code, ratio, release, pump=True, hold=True):
         self.band, self.code, self.ratio, self.release = int(band), int(code), int(ratio), float(release)
         self.pump = bool(pump)
+        self.hold = bool(hold)
 
     def lines(self, vdd):
         levels = dict(zip(("band0", "band1", "band2", "band3"), code_bits(self.band, 4)))
@@ -536,8 +516,9 @@ class ForcedControls:
         levels.update(zip(("n0", "n1", "n2", "n3", "n4"), code_bits(self.ratio, 5)))
         levels.update(en=1, lock=0)
         lines = [level_source(net, [(0, level)], vdd) for net, level in levels.items()]
-        for net, before in (("hold", 1), ("sel_lo", 1), ("sel_hi", 1), ("div_rst", 1)):
-            lines.append(level_source(net, [(0, before), (self.release, 1 - before)], vdd))
+        for net in ("hold", "sel_lo", "sel_hi", "div_rst"):
+            held = self.hold or net == "div_rst"
+            lines.append(level_source(net, [(0, 1), (self.release, 0)] if held else [(0, 0)], vdd))
         lines.append(level_source("pump_en", [(0, 0), (self.release, 1)] if self.pump else [(0, 0)], vdd))
         return "\n".join(lines)
 
@@ -573,8 +554,12 @@ class CosimLogic:
 
 
 def loop_body(fits, controls, stop, table, start=None, edge_step=1e-12, maxstep=250e-12, lock_delay=100e-9,
-              first_edge=1e-9):
-    """Body of the cold-start deck: behavioural oscillator, filter, phase detector and pump around the controls."""
+              first_edge=1e-9, reference=None):
+    """Body of the cold-start deck: behavioural oscillator, filter, phase detector and pump around the controls.
+
+    The reference is a clock of 250 MHz from first_edge, or the PWL points
+    given as reference.
+    """
     hold = fits.hold
     oscillator = dict(fits.tuning.parameters(), control_delay=fits.dynamics.delay,
                       control_pole=fits.dynamics.pole, edge_step=edge_step)
@@ -584,9 +569,12 @@ def loop_body(fits, controls, stop, table, start=None, edge_step=1e-12, maxstep=
     up_fixed, down_fixed = fits.pump.up_fixed, fits.pump.down_fixed
     stop_when = f"stop when v(lock_late) > {0.5 * fits.vdd:.6g}" if controls.has_lock else ""
     template = Template((BENCHES / "model_loop.spice").read_text())
+    if reference is None:
+        reference = f"pulse(0 {{vdd}} {first_edge:.9g} 2e-12 2e-12 {period / 2 - 2e-12:.9g} {period:.9g})"
+    else:
+        reference = f"pwl({reference})"
     return template.substitute(
-        first_edge=f"{first_edge:.9g}", ref_edge="2e-12", ref_high=f"{period / 2 - 2e-12:.9g}",
-        ref_period=f"{period:.9g}", oscillator=parameter_lines(oscillator), filter=parameter_lines(filter_values),
+        reference=reference, oscillator=parameter_lines(oscillator), filter=parameter_lines(filter_values),
         reset_delay=f"{fits.reset_delay:.6g}", wide_delay=f"{fits.wide_delay:.6g}",
         up_fixed=f"{up_fixed:.6g}", up_unit=f"{fits.pump.up_unit:.6g}", down_fixed=f"{down_fixed:.6g}",
         down_unit=f"{fits.pump.down_unit:.6g}", controls=controls.lines(fits.vdd),
@@ -607,6 +595,38 @@ def loop_figures(results):
         raise MeasureError("no finite bandwidth and peaking to choose from")
     bandwidths = [bandwidth for bandwidth, _ in results]
     return min(bandwidths), max(bandwidths), max(peaking for _, peaking in results)
+
+
+def geometric(known):
+    """Frequency of every band from those known: geometric between the nearest known codes, and beyond them."""
+    codes = sorted(known)
+    if len(codes) < 2:
+        raise MeasureError(f"{len(codes)} bands known, two needed for the bank")
+    logs = np.log([known[code] for code in codes])
+    slope = (logs[-1] - logs[0]) / (codes[-1] - codes[0])
+    found = {}
+    for band in range(BANDS):
+        if band < codes[0]:
+            found[band] = float(np.exp(logs[0] + slope * (band - codes[0])))
+        elif band > codes[-1]:
+            found[band] = float(np.exp(logs[-1] + slope * (band - codes[-1])))
+        else:
+            found[band] = float(np.exp(np.interp(band, codes, logs)))
+    return found
+
+
+def scaled_bands(curves, bank, mid):
+    """Every band's cubic about vmid: fitted where measured, else the nearest fitted band scaled to the bank."""
+    bands = []
+    for band in range(BANDS):
+        if band in curves:
+            bands.append(curves[band].about(mid))
+            continue
+        nearest = min(curves, key=lambda code: abs(code - band))
+        f, k1, k2, k3 = curves[nearest].about(mid)
+        scale = bank[band] / f
+        bands.append((bank[band], k1 * scale, k2 * scale, k3 * scale))
+    return bands
 
 
 # control logic
@@ -750,3 +770,54 @@ class ColdStart:
         self.code = int(round(float(data["v(code)"][-1])))
         window = t >= ref[-tail]
         self.vctrl = float(np.mean(np.asarray(data["v(vctrl)"])[window]))
+
+
+
+# the phase detector's sampling delay, from the transient loop
+
+def modulated_edges(first_edge, count, start, amplitude, frequency):
+    """Reference edges of 250 MHz whose phase is modulated by a sine from start."""
+    edges = first_edge + np.arange(count) / REFERENCE
+    return edges + np.where(edges > start, amplitude * np.sin(2 * np.pi * frequency * (edges - start)), 0.0)
+
+
+def phase_response(fb_edges, first_edge, origin, amplitude, frequency, start, periods=3):
+    """Phase transfer from a reference modulated from origin to the feedback edges, fitted from start.
+
+    The feedback edges' offsets from the unmodulated reference grid are
+    fitted with a sine and cosine of the modulation's phase, a constant and
+    a drift, over whole modulation periods.
+    """
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if amplitude <= 0 or frequency <= 0:
+        raise MeasureError("modulation amplitude and frequency must be positive")
+    span = periods / frequency
+    chosen = fb_edges[(fb_edges >= start) & (fb_edges < start + span)]
+    if chosen.size < 20 or fb_edges[-1] < start + span - 1 / REFERENCE:
+        raise MeasureError(f"{chosen.size} feedback edges over {periods} modulation periods from {start:.4g} s")
+    period = 1 / REFERENCE
+    offsets = chosen - (first_edge + np.round((chosen - first_edge) / period) * period)
+    if np.max(np.abs(offsets)) > 0.25 * period:
+        raise MeasureError("feedback edges stray more than a quarter period from the reference grid: not in lock")
+    x = 2 * np.pi * frequency * (chosen - origin)
+    basis = np.column_stack([np.sin(x), np.cos(x), np.ones_like(x), chosen - start])
+    (sine, cosine, _, _), *_ = np.linalg.lstsq(basis, offsets, rcond=None)
+    return complex(sine, cosine) / amplitude
+
+
+def sampling_delay(loop, frequencies, responses, longest):
+    """Sampling delay in 0 to longest whose .ac transfer best fits measured responses, and the rms misfit."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    responses = np.asarray(responses, dtype=complex)
+    if frequencies.size < 1 or responses.shape != frequencies.shape or not np.all(np.isfinite(responses)):
+        raise MeasureError("sampling delay from no finite responses")
+    delays = np.linspace(0.0, longest, 401)
+
+    def misfit(delay):
+        trial = LinearLoop(loop.current, loop.kvco, loop.ratio, loop.resistor, loop.zero_cap, loop.pole_cap,
+                           loop.dynamics, delay)
+        return float(np.sqrt(np.mean(np.abs(trial.closed_loop(frequencies) - responses) ** 2)))
+
+    errors = [misfit(delay) for delay in delays]
+    best = int(np.argmin(errors))
+    return float(delays[best]), errors[best]

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from fagri.loop import increasing
+from fagri.loop import Curve, clock_pwl, increasing
 from fagri.measure import MeasureError, crossings
 from fagri.model import (
     POLE_CAP,
@@ -19,7 +19,6 @@ from fagri.model import (
     Fits,
     ForcedControls,
     Hold,
-    LevelFit,
     LinearLoop,
     LogicControls,
     Pump,
@@ -27,10 +26,16 @@ from fagri.model import (
     Tuning,
     ac_body,
     bandwidth_and_peaking,
+    geometric,
     loop_body,
     loop_figures,
+    modulated_edges,
     period_means,
+    phase_response,
     read_transfer,
+    record_length,
+    sampling_delay,
+    scaled_bands,
     search_trials,
     trim_code,
     trim_constant,
@@ -345,41 +350,6 @@ def test_forced_cold_start_pulls_in_to_the_lock_voltage(tmp_path):
     assert abs(fb[-1] - ref[np.argmin(np.abs(ref - fb[-1]))]) < 100e-12
 
 
-# staircase of vctrl levels
-
-
-def staircase_record(levels, curve, dynamics, stop=33e-9, dt=1e-12):
-    t = np.arange(0, stop, dt)
-    phase = curve(levels[0][1]) * t
-    for (_, before), (time, after) in zip(levels[:-1], levels[1:]):
-        phase += (curve(after) - curve(before)) * dynamics.integral(t - time)
-    return t, np.sin(2 * np.pi * phase + 0.1)
-
-
-def test_staircase_gives_the_settled_level_of_unsettled_steps():
-    dynamics = Dynamics(2e-9, 1.5e-9)
-    levels = [(0, 0.338), (8e-9, 0.362), (13e-9, 0.5), (18e-9, 0.2)]
-    curve = lambda v: 4e9 + 6.6e9 * (v - 0.35) + 3e9 * (v - 0.35) ** 2
-    t, signal = staircase_record(levels, curve, dynamics, stop=23e-9)
-    fit = LevelFit(t, signal, levels, dynamics, start=2e-9, skip=1.5e-9)
-    assert fit.frequencies == pytest.approx([curve(v) for _, v in levels], rel=2e-6)
-
-
-def test_staircase_with_the_wrong_dynamics_fails():
-    levels = [(0, 0.338), (8e-9, 0.362), (13e-9, 0.5), (18e-9, 0.2)]
-    curve = lambda v: 4e9 + 6.6e9 * (v - 0.35)
-    t, signal = staircase_record(levels, curve, Dynamics(2e-9, 1.5e-9), stop=23e-9)
-    with pytest.raises(MeasureError, match="staircase"):
-        LevelFit(t, signal, levels, Dynamics(0.2e-9, 0.2e-9), start=2e-9, tolerance=0.05)
-
-
-def test_staircase_fails_on_a_level_too_short():
-    levels = [(0, 0.338), (8e-9, 0.362), (8.5e-9, 0.5), (18e-9, 0.2)]
-    t, signal = staircase_record(levels, lambda v: 4e9 + 6.6e9 * (v - 0.35), Dynamics(2e-9, 1.5e-9), stop=23e-9)
-    with pytest.raises(MeasureError, match="level 1"):
-        LevelFit(t, signal, levels, Dynamics(2e-9, 1.5e-9), start=2e-9, skip=1e-9)
-
-
 # band search
 
 
@@ -500,3 +470,82 @@ def test_cold_start_through_the_logic_locks_in_the_right_band(logic_library, tmp
     assert result.vctrl == pytest.approx(fits.tuning.lock_voltage(10, 4e9), abs=2e-3)
     assert 3.0e-6 < result.lock_time < 5.0e-6
     assert abs(result.final) < 20e-12
+
+
+# sampling delay
+
+
+def test_phase_response_of_known_edges():
+    origin, amplitude, frequency = 0.5e-6, 20e-12, 10e6
+    ref = modulated_edges(1e-9, 500, origin, amplitude, frequency)
+    grid = 1e-9 + np.arange(500) * 4e-9
+    assert np.max(np.abs(ref - grid)) == pytest.approx(amplitude, rel=1e-3)
+    # feedback edges at 0.8 of the modulation, 30 degrees behind, 5 ps late
+    fb = grid + 5e-12 + 0.8 * amplitude * np.sin(2 * np.pi * frequency * (grid - origin) - np.radians(30))
+    response = phase_response(fb, 1e-9, origin, amplitude, frequency, start=1.0e-6)
+    assert abs(response) == pytest.approx(0.8, rel=1e-3)
+    assert np.degrees(np.angle(response)) == pytest.approx(-30, abs=0.1)
+    with pytest.raises(MeasureError):
+        phase_response(fb[:260], 1e-9, origin, amplitude, frequency, start=1.0e-6)
+    with pytest.raises(MeasureError, match="lock"):
+        phase_response(fb + 1.5e-9 * (grid > 1.1e-6), 1e-9, origin, amplitude, frequency, start=1.0e-6)
+
+
+@pytest.mark.parametrize("delay", [0.0, 0.7e-9, 2e-9])
+def test_sampling_delay_of_a_known_loop(delay):
+    loop = design_loop(sampling_delay=delay)
+    frequencies = np.array([5e6, 12e6])
+    found, misfit = sampling_delay(design_loop(sampling_delay=0.0), frequencies, loop.closed_loop(frequencies), 2e-9)
+    assert found == pytest.approx(delay, abs=0.01e-9)
+    assert misfit < 1e-3
+
+
+def test_geometric_bank_between_and_beyond_known_codes():
+    bank = geometric({4: 1.8e9, 8: 1.8e9 * 1.12**4, 12: 1.8e9 * 1.12**8})
+    assert bank[6] == pytest.approx(1.8e9 * 1.12**2, rel=1e-9)
+    assert bank[0] == pytest.approx(1.8e9 / 1.12**4, rel=1e-9)
+    assert bank[15] == pytest.approx(1.8e9 * 1.12**11, rel=1e-9)
+    with pytest.raises(MeasureError):
+        geometric({8: 3e9})
+
+
+def test_unmeasured_bands_take_the_nearest_fitted_shape():
+    volts = np.linspace(0.2, 0.5, 5)
+    curve = Curve(volts, 4e9 * (1 + 1.3 * (volts - 0.35) + 0.5 * (volts - 0.35) ** 2), 0.35, 0.2, 0.5)
+    bank = {band: 4e9 * 1.12 ** (band - 10) for band in range(16)}
+    bands = scaled_bands({10: curve}, bank, 0.35)
+    assert bands[10] == pytest.approx((4e9, 5.2e9, 2e9, 0.0), abs=1e-3 * 4e9)
+    assert bands[12][0] == pytest.approx(bank[12]) and bands[12][1] == pytest.approx(5.2e9 * 1.12**2, rel=1e-6)
+
+
+def test_record_length_for_slow_dynamics():
+    fast, slow = Dynamics(1.8e-9, 1.6e-9), Dynamics(4e-9, 3.9e-9)
+    assert record_length(slow, 0.75, 80e-9) > 2 * record_length(fast, 0.75, 80e-9)
+    length = record_length(slow, 0.75, 80e-9)
+    assert slow.step(0.75 * length) == pytest.approx(0.99, abs=2e-3)
+    with pytest.raises(MeasureError):
+        record_length(Dynamics(0, 30e-9), 0.75, 80e-9)
+
+
+def test_transient_loop_follows_the_linear_loop_at_a_corner_spread(tmp_path):
+    fits = synthetic_fits()
+    fits.res_spread, fits.cap_spread = 1.2, 1.2
+    lock = fits.tuning.lock_voltage(10, 4e9)
+    origin, fit_start, frequency, amplitude = 0.8e-6, 1.1e-6, 12e6, 20e-12
+    stop = fit_start + 3 / frequency + 10e-9
+    edges = modulated_edges(1e-9, int(stop / 4e-9), origin, amplitude, frequency)
+    controls = ForcedControls(10, 8, 16, 1e-9 + 4 * 4e-9 + 0.1e-9, hold=False)
+    deck = tmp_path / "modulated.cir"
+    deck.write_text("* Modulated reference\n.param vdd=0.7\n" + loop_body(
+        fits, controls, stop, "modulated.txt", start=lock, reference=clock_pwl(edges, 0.7, rise=2e-12)) + "\n.end\n")
+    ngspice(tmp_path, deck)
+    data = increasing(read_table(tmp_path / "modulated.txt"))
+    fb = crossings(data["time"], data["v(fb)"], 0.35, "rise")
+    measured = phase_response(fb, 1e-9, origin, amplitude, frequency, fit_start)
+    loop = LinearLoop(fits.pump.mean(8), float(fits.tuning.slope(10, lock)), 16, RESISTOR * 1.2, ZERO_CAP * 1.2,
+                      POLE_CAP * 1.2, fits.dynamics, 0.0)
+    expected = loop.closed_loop(frequency)
+    print(f"transient |H| {abs(measured):.4f} at {np.degrees(np.angle(measured)):.1f} deg,"
+          f" linear {abs(expected):.4f} at {np.degrees(np.angle(expected)):.1f} deg")
+    assert abs(measured) == pytest.approx(abs(expected), rel=0.03)
+    assert np.degrees(np.angle(measured)) == pytest.approx(np.degrees(np.angle(expected)), abs=3)
