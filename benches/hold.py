@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 """Hold-path settling bench"""
 
+import resource
 import sys
+import time
 from pathlib import Path
 from string import Template
 
@@ -39,6 +41,7 @@ def schedule():
 
 
 def main():
+    started = time.monotonic()
     try:
         corner = Corner()
     except SimulationError as error:
@@ -78,6 +81,9 @@ def main():
         print(f"{name} = {value:.6g}")
     for node, shares in worst.items():
         print(f"{node}_residual_pct = {abs(measure.worst(shares)) * 100:.6g}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.6g}")
+    print(f"wall_s = {time.monotonic() - started:.6g}")
     return 0
 
 

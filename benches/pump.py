@@ -316,6 +316,7 @@ class Runs:
 
 
 def main(argv):
+    started = time.monotonic()
     mode = "pump" if "--pump-only" in argv else "all"
     try:
         corner = Corner()
@@ -404,6 +405,7 @@ def main(argv):
         print(f"{prefix}code{code}_step_error_pct = {(up / nominal[0] * (16 + ICP_CODE) / (16 + code) - 1) * 100:.6g}")
     print(f"{prefix}leak_off_na = {max(abs(first['ileak']), abs(first['ileak_up'])) * 1e9:.6g}")
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.6g}")
+    print(f"wall_s = {time.monotonic() - started:.6g}")
     return 0
 
 

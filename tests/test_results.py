@@ -111,3 +111,31 @@ def test_missing_markers_fail(tmp_path):
     arguments = write(tmp_path)
     (tmp_path / "README.md").write_text("# Fagri\n")
     assert results.main(arguments) == 1
+
+
+def bench_log(root, bench, corner, text):
+    folder = root / "spec" / bench / corner
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(text)
+
+
+def test_bench_times_are_summed_and_ordered(tmp_path):
+    bench_log(tmp_path, "ring", "tt", "fmin_ghz = 1.2\ncpu_s = 120\nwall_s = 130\n")
+    bench_log(tmp_path, "ring", "ss_hot", "cpu_s = 240\nwall_s = 300\n")
+    bench_log(tmp_path, "loop", "tt", "cpu_s = 1200\ntotal_wall_s = 900\n")
+    assert results.main(write(tmp_path) + ["--times", str(tmp_path / "spec")]) == 0
+    text = (tmp_path / "README.md").read_text()
+    assert "| loop | 1 | tt 20.0 | 20.0 | 15.0 |" in text
+    assert "| ring | 2 | tt 2.0, ss_hot 4.0 | 6.0 | 5.0 |" in text
+    assert "| all benches | | | 26.0 | |" in text
+    assert text.index("| loop |") < text.index("| ring |")
+
+
+def test_a_bench_without_cpu_time_fails(tmp_path):
+    bench_log(tmp_path, "hold", "tt", "vz_residual_pct = 0.1\nwall_s = 3\n")
+    assert results.main(write(tmp_path) + ["--times", str(tmp_path / "spec")]) == 1
+
+
+def test_an_empty_run_folder_fails(tmp_path):
+    (tmp_path / "spec").mkdir()
+    assert results.main(write(tmp_path) + ["--times", str(tmp_path / "spec")]) == 1

@@ -98,6 +98,43 @@ def read_log(argument):
     return bench, figures
 
 
+def read_times(folder):
+    """CPU and wall seconds that each bench printed at each corner of a run."""
+    root = Path(folder)
+    logs = sorted(root.glob("*/*/command.log"))
+    if not logs:
+        raise ResultsError(f"{folder}: no bench logs")
+    times = {}
+    for path in logs:
+        bench, corner = path.parent.parent.name, path.parent.name
+        figures = parse_values(path.read_text(errors="replace"))
+        if "cpu_s" not in figures:
+            raise ResultsError(f"{path}: the {bench} bench printed no cpu_s")
+        wall = figures.get("wall_s", figures.get("total_wall_s"))
+        if wall is None:
+            raise ResultsError(f"{path}: the {bench} bench printed no wall_s")
+        times.setdefault(bench, {})[corner] = (figures["cpu_s"], wall)
+    return times
+
+
+def times_table(times):
+    lines = ["| Bench | Corners | CPU min, each corner | CPU min, all corners | Longest wall min |",
+             "|---|---|---|---|---|"]
+    total = 0.0
+    for bench, corners in sorted(times.items(), key=lambda item: -sum(cpu for cpu, _ in item[1].values())):
+        cpu = sum(value for value, _ in corners.values())
+        total += cpu
+        each = ", ".join(f"{name} {corners[name][0] / 60:.1f}" for name in sorted(corners, key=corner_order))
+        wall = max(value for _, value in corners.values())
+        lines.append(f"| {bench} | {len(corners)} | {each} | {cpu / 60:.1f} | {wall / 60:.1f} |")
+    lines.append(f"| all benches | | | {total / 60:.1f} | |")
+    return lines
+
+
+def corner_order(name):
+    return CORNERS.index(name) if name in CORNERS else len(CORNERS)
+
+
 def limit_text(spec):
     unit = f" {spec['unit']}" if spec.get("unit") else ""
     parts = []
@@ -112,7 +149,7 @@ def number(value):
     return f"{value:.4g}"
 
 
-def table(verdict, items, values, specs, logs, run):
+def table(verdict, items, values, specs, logs, run, times=None):
     lines = [f"Run: {run}. signoff's verdict: {verdict}. Figures come from the schematic netlists or the model, as each"
              " row says; no layout is extracted.", ""]
     lines += ["| Row | Description | Limit | Status | signoff's summary |", "|---|---|---|---|---|"]
@@ -142,6 +179,9 @@ def table(verdict, items, values, specs, logs, run):
         lines += ["", "| Bench figure at tt | Value | Unit | Run |", "|---|---|---|---|"]
         for bench, name, label, unit, source in shown:
             lines.append(f"| {label} | {number(logs[bench][name])} | {unit} | {bench} bench, {source} |")
+    if times:
+        lines += ["", "Bench CPU and wall time, as each bench printed them (`cpu_s` of its ngspice and Python"
+                  " processes, `wall_s`):", ""] + times_table(times)
     lines += ["", "Rows and corners that are not met or not measured yet stand in `signoff/pending` with their reasons."]
     return "\n".join(lines)
 
@@ -159,6 +199,7 @@ def main(argv=None):
     parser.add_argument("--report", required=True, help="report.json of the signoff run")
     parser.add_argument("--values", nargs="*", default=[], help="values.csv of the same run")
     parser.add_argument("--log", action="append", default=[], help="BENCH=PATH of a bench's command.log at tt")
+    parser.add_argument("--times", help="spec folder of the run, whose BENCH/CORNER/command.log give CPU and wall time")
     parser.add_argument("--run", required=True, help="the run that made the figures, as it is named in the table")
     parser.add_argument("--limits", nargs="+", default=[str(ROOT / "signoff" / "fagri.limits.toml"),
                                                         str(ROOT / "signoff" / "fagri.toml")],
@@ -171,8 +212,9 @@ def main(argv=None):
         verdict, items = read_report(options.report)
         values = [row for path in options.values for row in read_values(path)]
         logs = dict(read_log(argument) for argument in options.log)
+        times = read_times(options.times) if options.times else None
         readme = Path(options.readme)
-        readme.write_text(replace_block(readme.read_text(), table(verdict, items, values, specs, logs, options.run)))
+        readme.write_text(replace_block(readme.read_text(), table(verdict, items, values, specs, logs, options.run, times)))
     except (OSError, KeyError, ResultsError, tomllib.TOMLDecodeError) as error:
         print(f"results: {error}", file=sys.stderr)
         return 1
