@@ -76,19 +76,95 @@ Run: `.ci/run` on a clean clone of commit e40efb8 (`signoff run signoff/fagri.to
 Rows and corners not in this table are not met or not measured yet. `signoff/pending` lists them with their reasons.
 <!-- end of results -->
 
+## Macro ports
+
+The analog macro is the subcircuit `fagri` in `spice/fagri.spice`. Every digital input is driven by the control logic (`rtl/fagri_logic.sv`) at core levels, 0 V and `vdd`.
+
+| Port | Dir | Use |
+|---|---|---|
+| `ref` | in | 250 MHz reference clock to the phase detector |
+| `n0` to `n4` | in | feedback divide ratio N, binary, `n0` the LSB |
+| `pdiv0`, `pdiv1` | in | post-divider select |
+| `band0` to `band3` | in | capacitor band of the ring, binary, `band0` the LSB |
+| `icp0` to `icp3` | in | pump current code, binary, `icp0` the LSB |
+| `pump_en` | in | pump enable, high to pump |
+| `hold` | in | high connects the filter's Cz node and `vctrl` to the hold voltage |
+| `sel_lo`, `sel_hi` | in | hold voltage select |
+| `div_rst` | in | feedback divider reset, high stops `fb` |
+| `en` | in | bias enable, low stops the ring and every bias current |
+| `clk_out` | out | output clock after the post-divider and driver |
+| `fb` | out | feedback divider output to the control logic and the phase detector |
+| `up`, `dn` | out | phase detector outputs, for test |
+| `wide` | out | high when UP or DN lasted beyond about 50 ps in the last cycle |
+| `vctrl` | out | control voltage, for test only (high impedance) |
+| `vdd`, `vss` | supply | 0.7 V analog supply and ground |
+
+## Codes
+
+| `n4..n0` | N | fb at 4 GHz |
+|---|---|---|
+| 01000 | 8 | 2.0 GHz out at 250 MHz in |
+| 01001 to 01111 | 9 to 15 | 250 MHz steps |
+| 10000 | 16 | 4.0 GHz out at 250 MHz in |
+
+The divider counts N = 8 to 31. The control logic refuses any other N than 8 to 16 and raises `cfg_err`, and nothing else changes.
+
+| `pdiv1 pdiv0` | Post-divider |
+|---|---|
+| 00 | ÷1 |
+| 01 | ÷2 |
+| 10 | ÷4 |
+| 11 | refused by the control logic with `cfg_err` |
+
+| `band3..band0` | Band |
+|---|---|
+| 0000 | slowest band, every capacitor pair of the bank switched in |
+| k | pairs k + 1 to 15 switched in (pair j is in while the code is below j) |
+| 1111 | fastest band, no pair switched in |
+
+| `icp3..icp0` | Pump current |
+|---|---|
+| code c, 0 to 15 | I_unit·(16 + c), with I_unit = 0.625 µA, so 10.0 µA at 0 to 19.4 µA at 15 |
+| 1000 | 15 µA, the design value before the trim |
+
+| `sel_lo sel_hi` | Hold voltage |
+|---|---|
+| 00 | idle, hold ladder off |
+| 10 | `vlo` |
+| 01 | `vhi` |
+| 11 | `vmid` |
+
+## Start-up sequence
+
+After reset the control logic runs this sequence by itself. Cycles are rising edges of the 250 MHz reference from the start of the run, and the numbers in brackets apply when the band search ends at code 0 and counts one more window there. The architecture's section Control logic and `doc/logic.rst` give the counts and rules of each step.
+
+| Step | From cycle | Cycles | `hold` | `sel_lo sel_hi` | `pump_en` | `div_rst` |
+|---|---|---|---|---|---|---|
+| Bias settle | 0 | 32 | 1 | 11 | 0 | 1 |
+| Band search, four trials | 32 | 288 | 1 | 11 | 0 | 0 |
+| Extra trial at band 0 | 320 | 72 | 1 | 11 | 0 | 0 |
+| Gain trim at `vlo` | 320 [392] | 200 | 1 | 10 | 0 | 0 |
+| Gain trim at `vhi` | 520 [592] | 200 | 1 | 01 | 0 | 0 |
+| Close | 720 [792] | 16 | 1 | 11 | 1 from its cycle 12 | 1, released at its cycle 8 |
+| Acquire and lock | 736 [808] | 128 at least | 0 | 00 from its cycle 1 | 1 | 0 |
+
 ## Use
 
-You need these tools on the path: `xschem`, `openvaf`, `ngspice` (45 or later) and `signoff`, the project's sign-off command, together with Python 3 and the packages in `requirements.txt`. The ASAP7 kit must be at `$PDK_ROOT/asap7`.
+You need these tools on the path: `xschem`, `openvaf`, `ngspice` (45 or later), Verilator, Icarus Verilog, Yosys and `signoff`, the project's sign-off command, together with Python 3 and the packages in `requirements.txt`. The ASAP7 kit must be at `$PDK_ROOT/asap7`. `signoff` is a tool the project needs and does not contain. It judges the benches' figures against the specification's limits, and the last line it prints is its verdict. Only `SIGNOFF PASS` is signed off.
 
-Close the loop at the typical corner:
+Build the netlists, the compiled models and the control logic's co-simulation library:
 
-    make lock
+    make all
 
 Run the tests and the whole sign-off:
 
     make check
 
-`make check` runs the unit tests and then `signoff run signoff/fagri.toml`. The last line that signoff prints is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every row of the specification that is not met yet, with its reason, and every bench, block, report and fault that is not built yet. CI (`.ci/run`) installs what it uses, runs `make check` and prints that list at the end.
+`make check` runs the unit tests and then `signoff run signoff/fagri.toml`. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every row of the specification that is not met yet, with its reason, and every bench, block, report and fault that is not built yet. `signoff run` also compares the project's locked files, the limits among them, against the specification's lock folder `../shared/lock`, so a clone must have the specification's folder `shared` beside it. CI (`.ci/run`) installs what it uses, runs `make check`, and prints `signoff/pending` at the end, whatever the outcome.
+
+Run one bench at one corner while you work on it:
+
+    signoff sim signoff/fagri.toml ring --corner tt
 
 ## Layout
 
