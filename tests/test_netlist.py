@@ -1,5 +1,6 @@
 """Leaf netlister tests"""
 
+import re
 import sys
 from pathlib import Path
 
@@ -50,3 +51,25 @@ def test_garbled_leaf_fails():
         netlist.finish(LEAF.replace("9k", "{9k*res_spread}"), "leaf")
     with pytest.raises(netlist.NetlistError, match="vss"):
         netlist.finish(LEAF.replace("vdd vss\n", "vdd gnd\n"), "leaf")
+
+
+def test_only_twenty_nanometre_gates():
+    for length in ("20n", "2e-08", "0.02u"):
+        netlist.finish(LEAF.replace("pmos_lvt l=20n", f"pmos_lvt l={length}"), "leaf")
+    for length in ("40n", "21n", "0.1u", "2e-07", "", "long"):
+        with pytest.raises(netlist.NetlistError, match="gate length|without l"):
+            netlist.finish(LEAF.replace("pmos_lvt l=20n", f"pmos_lvt l={length}" if length else "pmos_lvt"), "leaf")
+
+
+def test_built_leaves_draw_twenty_nanometre_gates():
+    built = sorted((Path(__file__).resolve().parent.parent / "build" / "netlist").glob("*.spice"))
+    assert built, "no leaf netlists in build/netlist: run make netlist first"
+    devices = 0
+    for path in built:
+        for line in path.read_text().splitlines():
+            if not re.match(r"^[Mm]\S*\s", line):
+                continue
+            devices += 1
+            lengths = re.findall(r"\bl=(\S+)", line)
+            assert lengths == ["20n"], f"{path.name}: {line}"
+    assert devices > 100

@@ -12,6 +12,9 @@ FIN_PITCH = 27e-9
 DIFFUSION = 34e-9
 
 SUPPLIES = {"vdd", "vss", "0", "gnd"}
+
+# ASAP7 draws gates of one length only, so a longer device must be a stack.
+GATE_LENGTH = 20e-9
 FORBIDDEN = {
     "v": "voltage source",
     "i": "current source",
@@ -68,6 +71,19 @@ def element_nodes(kind, words):
             raise NetlistError(f"instance without nodes: {' '.join(words)}")
         return words[1:-1]
     raise NetlistError(f"element kind {kind!r} is not allowed in a leaf: {' '.join(words)}")
+
+
+def gate_length(params):
+    """Refuse any gate length but the kit's one drawn length."""
+    text = params.get("l")
+    if text is None:
+        raise NetlistError("device without l")
+    match = re.fullmatch(r"([0-9.]+(?:e[-+]?[0-9]+)?)(n|u)?", text.strip().lower())
+    if not match:
+        raise NetlistError(f"gate length is not a number: {text}")
+    value = float(match.group(1)) * {"n": 1e-9, "u": 1e-6, None: 1.0}[match.group(2)]
+    if abs(value - GATE_LENGTH) > 1e-12:
+        raise NetlistError(f"gate length {text}: ASAP7 draws only 20 nm gates, so stack 20 nm devices instead")
 
 
 def junctions(params):
@@ -143,6 +159,7 @@ def finish(text, cell):
                 nets.append(node)
 
         if kind == "m":
+            gate_length(params)
             for key, value in junctions(params).items():
                 if key not in params:
                     words.append(f"{key}={value:.4g}")
