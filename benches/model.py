@@ -1,0 +1,645 @@
+#!/usr/bin/env python3
+"""Behavioural loop bench"""
+
+import math
+import os
+import re
+import resource
+import sys
+import time
+import tomllib
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+from string import Template
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np
+
+from fagri import measure, oscillator
+from fagri.loop import Curve, Netlist, clock_pwl, increasing, level_pwl
+from fagri.measure import MeasureError
+from fagri.model import (
+    BANDS,
+    POLE_CAP,
+    REFERENCE,
+    RESISTOR,
+    ZERO_CAP,
+    CosimLogic,
+    Dynamics,
+    Fits,
+    Hold,
+    LinearLoop,
+    Pump,
+    StepFit,
+    Tuning,
+    ac_body,
+    bandwidth_and_peaking,
+    code_bits,
+    geometric,
+    ColdStart,
+    ForcedControls,
+    LogicControls,
+    loop_body,
+    loop_figures,
+    modulated_edges,
+    phase_response,
+    read_transfer,
+    record_length,
+    sampling_delay,
+    scaled_bands,
+    search_trials,
+    trim_constant,
+)
+from fagri.spice import SPICE_DIR, Corner, SimulationError, code_lines, parse_values, read_table, run, write_deck
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+LIBRARY = ROOT / "build" / "logic" / "fagri_logic.so"
+
+# One draw of mismatch for every transistor run, so that every fit is the
+# same silicon.
+SEED = 11
+
+RATIOS = tuple(range(8, 17))
+PERIOD = 1 / REFERENCE
+
+# Design point of the trim, from the architecture's loop budget: Icp*Kvco/N,
+# the trim window and the pump's unit current with the span at tt.
+LOOP_GAIN = 5.0e3
+TRIM_WINDOW = 192
+
+# ring runs
+FIRST_TRIALS = (12, 8, 4)
+NEAR_TARGET = 0.03
+GRID = 0.05
+GRID_POINTS = 2
+STEP_SIZE = 5e-3
+STEP_START = 8e-9
+STEP_BEFORE = 7.5e-9
+STEP_AFTER = 12e-9
+STEP_CHECK = 0.75
+STEP_LONGEST = 80e-9
+
+# pump runs
+PUMP_STEP = 5e-12
+PUMP_IDLE = 2e-9
+PUMP_PULSE = 1e-9
+PUMP_CODES = (0, 8, 15)
+
+# cold starts
+FIRST_EDGE = 1e-9
+COLD_STOP = 7e-6
+SETTLED = 2e-12
+LOCK_DELAY = 300e-9
+
+# The phase detector's sampling delay lies between none and half a reference
+# period. The .ac takes the one that fits the transient loop's own response
+# to a modulated reference phase, and prints both ends beside it.
+SAMPLING_RANGE = (0.0, PERIOD / 2)
+MOD_FREQUENCIES = (5e6, 12e6)
+MOD_AMPLITUDE = 20e-12
+MOD_RELEASE = 4
+MOD_START = 1.0e-6
+MOD_FIT = 1.5e-6
+MOD_PERIODS = 3
+
+# design span vhi - vlo and unit pump current at tt, for the trim constant
+DESIGN_SPAN = 0.30
+DESIGN_UNIT = 0.625e-6
+
+# .ac
+AC_POINTS = 200
+
+PORTS = ("ref n0 n1 n2 n3 n4 pdiv0 pdiv1 band0 band1 band2 band3 icp0 icp1 icp2 icp3\n"
+         "+ pump_en hold sel_lo sel_hi div_rst en clk_out fb up dn wide vctrl vdda 0")
+LEVELS = ("bias.spice", "ring.spice", "divider.spice")
+PUMP_BLOCKS = ("xbias", "xcp")
+HOLD_BLOCKS = ("xbias", "xhold", "xfilter")
+PROBES = {"bias": "xbias", "pump": "xcp", "hold": "xhold"}
+
+
+def progress(text):
+    print(f"model: {text}", file=sys.stderr, flush=True)
+
+
+def template(name):
+    return Template((BENCHES / name).read_text())
+
+
+def workers():
+    """Processes for one corner: the CPUs shared by the corners that signoff runs side by side."""
+    limits = tomllib.loads((ROOT / "signoff" / "fagri.limits.toml").read_text())
+    corners = max(1, len(limits.get("corner", [])))
+    return max(1, len(os.sched_getaffinity(0)) // corners)
+
+
+def ngspice(deck, expect):
+    """Run one deck in a worker process: its values, CPU seconds and any failure."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    values, failure = None, None
+    try:
+        values = run(deck, expect=expect)
+    except SimulationError as error:
+        failure = str(error)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return values, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime), failure
+
+
+class Bench:
+    def __init__(self, corner, pool):
+        self.corner = corner
+        self.pool = pool
+        self.vdd = corner.vdd
+        self.workdir = corner.workdir
+        self.runs = []
+        self.draws = {}
+        levels = [(SPICE_DIR / name).read_text() for name in LEVELS + ("fagri.spice",)]
+        self.netlist = Netlist(corner.netlist.read_text(), levels)
+        self.probes = {label: self.netlist.first_device(self.netlist.instance_subckt("fagri", block), f"xpll.{block}")
+                       for label, block in PROBES.items()}
+        self.ring = oscillator.Ring(corner, pool, SEED)
+        self.variants = {
+            "pump": self.variant("pump", PUMP_BLOCKS, ports=("upb", "dnb")),
+            "hold": self.variant("hold", HOLD_BLOCKS, ports=("vz",)),
+        }
+
+    # runs
+
+    def variant(self, name, keep, ports=()):
+        path = self.workdir / f"fagri_{name}.spice"
+        path.write_text(self.netlist.variant("fagri", f"fagri_{name}", keep, ports=ports))
+        return path
+
+    def deck(self, name, template_name, title, **substitutions):
+        substitutions.setdefault("ports", PORTS)
+        body = template(template_name).safe_substitute(table=f"{name}.txt", **substitutions)
+        path = self.workdir / f"{name}.cir"
+        write_deck(path, self.corner, body, title, seed=SEED, includes=LEVELS, mismatch=True)
+        return path
+
+    def model_deck(self, name, title, body):
+        path = self.workdir / f"{name}.cir"
+        path.write_text(f"* {title}\n{self.corner.header.read_text()}\n{body.strip()}\n.end\n")
+        return path
+
+    def submit(self, label, path, expect=("finished",)):
+        return label, Path(path), self.pool.submit(ngspice, str(path), tuple(expect))
+
+    def collect(self, job, stop=None):
+        """Wait for a run; with a stop time, also read its table, which must reach it."""
+        label, path, future = job
+        values, cpu, failure = future.result()
+        self.runs.append({"label": label, "name": path.stem, "cpu": cpu})
+        if failure:
+            progress(f"{path.stem}: failed after {cpu:.1f} s CPU")
+            raise SimulationError(failure)
+        if stop is None:
+            progress(f"{path.stem}: {cpu:.1f} s CPU")
+            return values, None
+        data = increasing(read_table(path.with_suffix(".txt")))
+        if data["time"][-1] < stop * (1 - 1e-6):
+            raise SimulationError(f"{path.stem}: analysis ended at {data['time'][-1]:.4g} s of {stop:.4g} s")
+        progress(f"{path.stem}: {data['time'].size} time points, {cpu:.1f} s CPU")
+        return values, data
+
+    def report(self, comment, figures):
+        print(f"# {comment}")
+        for name, value in figures:
+            print(f"{name} = {value:.6g}")
+        sys.stdout.flush()
+
+    def probe_lines(self, labels):
+        lines = []
+        for label in labels:
+            lines.append(f"let draw_{label} = @{self.probes[label]}[delvtrand]")
+            lines.append(f"print draw_{label}")
+        return "\n".join(lines)
+
+    def check_draws(self, deck, values, labels):
+        """Every deck must give a block the same mismatch draws."""
+        for label in labels:
+            value = values.get(f"draw_{label}")
+            if value is None:
+                raise MeasureError(f"{deck} printed no mismatch draw for the {label}")
+            first = self.draws.setdefault(label, (deck, value))
+            if value != first[1]:
+                raise MeasureError(f"a {label} device draws {value:.6g} V in {deck} but {first[1]:.6g} V in"
+                                   f" {first[0]}, so the decks are not the same silicon")
+
+    def codes(self, band=8, icp=8, ratio=16, **levels):
+        values = {f"n{i}": bit for i, bit in enumerate(code_bits(ratio, 5))}
+        values.update({f"band{i}": bit for i, bit in enumerate(code_bits(band, 4))})
+        values.update({f"icp{i}": bit for i, bit in enumerate(code_bits(icp, 4))})
+        values.update(pdiv0=0, pdiv1=0, hold=0, sel_lo=0, sel_hi=0, en=1, pump_en=0, div_rst=0, ref=0)
+        values.update(levels)
+        return values
+
+    # hold path
+
+    def hold_path(self):
+        """Hold voltage and the two-port resistance into vz and vctrl at each select code, hold on."""
+        codes = {"low": (1, 0), "high": (0, 1), "mid": (1, 1), "idle": (0, 0)}
+        sources = {"hold": "dc {vdd}", "sel_lo": "dc 0", "sel_hi": "dc 0"}
+        commands = []
+        for name, (low, high) in codes.items():
+            commands += [f"alter vsel_lo dc = {low * self.vdd:.6g}", f"alter vsel_hi dc = {high * self.vdd:.6g}"]
+            for case, zero, control in (("base", 0, 0), ("zero", 1e-6, 0), ("control", 0, 1e-6)):
+                commands += [f"alter itest_zero dc = {zero:.3g}", f"alter itest_control dc = {control:.3g}", "op",
+                             f"let {name}_{case}_z = v(vz)", f"let {name}_{case}_c = v(vctrl)",
+                             f"print {name}_{case}_z {name}_{case}_c"]
+        commands.append(self.probe_lines(("bias", "hold")))
+        path = self.deck("hold", "model_hold.spice", "Model bench, hold path", variant=self.variants["hold"],
+                         codes=code_lines(self.codes(), sources), commands="\n".join(commands))
+        values, _ = self.collect(self.submit("hold", path))
+        self.check_draws("hold", values, ("bias", "hold"))
+        conductance = 1 / (RESISTOR * self.corner.res_spread)
+        found = {}
+        for name in codes:
+            try:
+                base = np.array([values[f"{name}_base_z"], values[f"{name}_base_c"]])
+                columns = [(np.array([values[f"{name}_{case}_z"], values[f"{name}_{case}_c"]]) - base) / 1e-6
+                           for case in ("zero", "control")]
+            except KeyError as missing:
+                raise MeasureError(f"the hold deck printed no {missing.args[0]}") from None
+            if abs(base[0] - base[1]) > 1e-3:
+                raise MeasureError(f"hold at code {name} leaves vz {base[0]:.4g} V and vctrl {base[1]:.4g} V apart")
+            admittance = np.linalg.inv(np.column_stack(columns))
+            a = admittance[0, 0] - conductance
+            b = admittance[1, 1] - conductance
+            c = -(admittance[0, 1] + conductance)
+            if min(a, b, c) <= 0 or a <= c or b <= c:
+                raise MeasureError(f"hold path at code {name} does not fit a source and two switches:"
+                                   f" {a:.4g}, {b:.4g}, {c:.4g} S")
+            source = (a * b - c * c) / c
+            found[name] = {"voltage": float(base[0]), "source": 1 / source,
+                           "zero": (b - c) / (source * c), "control": (a - c) / (source * c)}
+        switches = found["mid"]
+        hold = Hold(hold_low=found["low"]["voltage"], hold_mid=found["mid"]["voltage"],
+                    hold_high=found["high"]["voltage"], hold_idle=found["idle"]["voltage"],
+                    r_low=found["low"]["source"], r_mid=found["mid"]["source"], r_high=found["high"]["source"],
+                    r_idle=found["idle"]["source"], r_zero=switches["zero"], r_control=switches["control"])
+        figures = []
+        for name, entry in found.items():
+            figures += [(f"hold_{name}_v", entry["voltage"]), (f"hold_{name}_source_ohm", entry["source"]),
+                        (f"hold_{name}_zero_ohm", entry["zero"]), (f"hold_{name}_control_ohm", entry["control"])]
+        self.report(f"hold: ladder, hold select and filter on transistors, mismatch seed {SEED}, hold on, two-port"
+                    " resistance from 1 uA into vz and vctrl", figures)
+        return hold
+
+    # pump
+
+    def pump_jobs(self, name, points):
+        """One run for each (code, vctrl) point: UP and then DN pulses from the idle state.
+
+        The pump's servo takes longer than a pulse gap to follow a code
+        change, so each point starts from its own operating point.
+        """
+        up_on = PUMP_IDLE
+        down_on = up_on + PUMP_PULSE + PUMP_IDLE / 2
+        stop = down_on + PUMP_PULSE + PUMP_IDLE / 4
+        up = [(0, 0), (up_on, 1), (up_on + PUMP_PULSE, 0)]
+        down = [(0, 0), (down_on, 1), (down_on + PUMP_PULSE, 0)]
+        settle = PUMP_PULSE / 4
+        windows = {"off": (up_on / 2, up_on - settle / 2), "up": (up_on + settle, up_on + PUMP_PULSE - settle / 2),
+                   "down": (down_on + settle, down_on + PUMP_PULSE - settle / 2)}
+        measures = [f"meas tran current_{label} avg i(vcontrol) from={low:.6g} to={high:.6g}"
+                    for label, (low, high) in windows.items()]
+        measures.append("print current_off current_up current_down")
+        sources = {
+            "up": f"pwl({level_pwl(up, self.vdd)})",
+            "upb": f"pwl({level_pwl([(time, 1 - level) for time, level in up], self.vdd)})",
+            "dn": f"pwl({level_pwl(down, self.vdd)})",
+            "dnb": f"pwl({level_pwl([(time, 1 - level) for time, level in down], self.vdd)})",
+        }
+        jobs = []
+        for index, (code, vctrl) in enumerate(points):
+            path = self.deck(f"{name}{index}", "model_pump.spice", f"Model bench, pump at code {code}",
+                             variant=self.variants["pump"], codes=code_lines(self.codes(icp=code, pump_en=1), sources),
+                             vctrl=f"{vctrl:.6g}", step=f"{PUMP_STEP / 5:.3g}", stop=f"{stop:.6g}",
+                             maxstep=f"{PUMP_STEP:.3g}", measures="\n".join(measures),
+                             probes=self.probe_lines(("bias", "pump")))
+            jobs.append(self.submit(f"{name}{index}", path, ("current_off", "current_up", "current_down", "finished")))
+        return jobs
+
+    def pump_currents(self, jobs, points):
+        currents = []
+        for job, (code, vctrl) in zip(jobs, points):
+            values, _ = self.collect(job)
+            self.check_draws(job[1].stem, values, ("bias", "pump"))
+            up = values["current_up"] - values["current_off"]
+            down = values["current_off"] - values["current_down"]
+            if not (up > 0 and down > 0):
+                raise MeasureError(f"pump at code {code} and {vctrl:.4f} V gives {up:.4g} A up and {down:.4g} A"
+                                   " down: check their signs")
+            currents.append((up, down))
+        return currents
+
+    # fits
+
+    def fit_ring(self, hold):
+        """Every band's tuning, the ring's vctrl step dynamics and the band that each ratio will use.
+
+        The ring runs are the oscillator runner's, on the macro with the
+        ring's next stages in place. The codes of the search's first two
+        trials at vmid predict each ratio's band, from a bank taken as
+        geometric between measured codes. Each band so used is measured at
+        vlo, vmid and vhi, the expected lock voltages come from a quadratic
+        through those, and the two points of a grid of GRID about vmid
+        nearest each lock voltage are measured too. The search is replayed on the measured bands until
+        it uses no band without a fit and decides no trial near its target
+        from the geometric bank.
+        """
+        # control voltages to the runner's 0.1 mV, so that each names one run
+        low, mid, high = (oscillator.control_key(volt) for volt in (hold.low, hold.mid, hold.high))
+        targets = {ratio: ratio * REFERENCE for ratio in RATIOS}
+        ring = self.ring
+        measured = {}
+
+        def take(points):
+            points = sorted(set(points) - set(measured))
+            if points:
+                measured.update(zip(points, ring.frequencies(points)))
+                for band, vctrl in points:
+                    progress(f"band {band} at {vctrl:.4f} V: {measured[(band, vctrl)] / 1e9:.4f} GHz")
+
+        def vmid_bank():
+            known = {band: value for (band, vctrl), value in measured.items() if vctrl == mid}
+            return geometric(known)
+
+        def quadratic(band):
+            volts = [low, mid, high]
+            return np.polyfit(np.array(volts) - mid, [measured[(band, volt)] for volt in volts], 2)
+
+        def lock_voltage(band, target):
+            coefficients = quadratic(band)
+            grid = np.linspace(low, high, 601)
+            values = np.polyval(coefficients, grid - mid)
+            return float(np.interp(target, values, grid)) if values[0] <= target <= values[-1] else (
+                low if target < values[0] else high)
+
+        def nearest_grid(volt):
+            """The two points of the grid about vmid nearest a lock voltage, vmid and the range ends left out."""
+            grid = [round(mid + index * GRID, 4) for index in range(-GRID_POINTS, GRID_POINTS + 1) if index]
+            return sorted(sorted(grid, key=lambda point: abs(point - volt))[:2])
+
+        take([(band, mid) for band in FIRST_TRIALS])
+        for _ in range(BANDS):
+            known = vmid_bank()
+            near = set()
+            for target in targets.values():
+                tried, _ = search_trials(known, target)
+                near |= {code for code in tried if (code, mid) not in measured
+                         and abs(known[code] / target - 1) < NEAR_TARGET}
+            chosen = {ratio: search_trials(known, target)[1] for ratio, target in targets.items()}
+            used = set(chosen.values())
+            take([(code, mid) for code in near] + [(band, volt) for band in used for volt in (low, mid, high)])
+            known = vmid_bank()
+            if {ratio: search_trials(known, target)[1] for ratio, target in targets.items()} == chosen and not near:
+                break
+        else:
+            raise MeasureError("the band search does not settle on measured bands")
+
+        # two grid points near each lock voltage
+        locks = {ratio: lock_voltage(chosen[ratio], target) for ratio, target in targets.items()}
+        take([(chosen[ratio], volt) for ratio in RATIOS for volt in nearest_grid(locks[ratio])])
+
+        # dynamics from a small step at the measured point nearest N = 16's lock voltage
+        step_band = chosen[max(RATIOS)]
+        start = min((volt for band, volt in measured if band == step_band),
+                    key=lambda volt: abs(volt - locks[max(RATIOS)]))
+        control = (f"pwl(0 {start:.6g} {STEP_START - 10e-12:.6g} {start:.6g} {STEP_START + 10e-12:.6g}"
+                   f" {start + STEP_SIZE:.6g})")
+
+        # A record too short for the corner's dynamics is run again, as long
+        # as a rough fit of the first says it needs.
+        length = STEP_AFTER
+        for attempt in range(2):
+            wave = ring.waveform(step_band, control, STEP_START + length)
+            fit = dict(before=STEP_BEFORE, span=ring_ratio(), stop=STEP_START + length, check=STEP_CHECK)
+            try:
+                step = StepFit(wave["time"], wave["ring"], STEP_START, **fit)
+                break
+            except MeasureError as error:
+                if "does not settle" not in str(error) or attempt:
+                    raise
+                rough = StepFit(wave["time"], wave["ring"], STEP_START, settled=0.0, drift=np.inf,
+                                tolerance=np.inf, **fit).dynamics
+                # whole nanoseconds, so that the stop time survives the deck's rounding
+                length = math.ceil(record_length(rough, STEP_CHECK, STEP_LONGEST) * 1e9) * 1e-9
+                progress(f"the step response has not settled in {STEP_AFTER * 1e9:g} ns: run again for"
+                         f" {length * 1e9:.0f} ns")
+        dynamics = step.dynamics
+        self.report(f"dynamics: ring in the macro's context on transistors (oscillator runner), mismatch seed {SEED},"
+                    f" band {step_band}, {STEP_SIZE * 1e3:g} mV step of vctrl at {start:.4f} V", [
+                        ("step_band", step_band), ("step_vctrl_v", start),
+                        ("step_f_before_ghz", step.f_before / 1e9), ("step_f_after_ghz", step.f_after / 1e9),
+                        ("step_kvco_ghz_per_v", step.f_step / STEP_SIZE / 1e9),
+                        ("delay_ns", dynamics.delay * 1e9), ("pole_ns", dynamics.pole * 1e9),
+                        ("step_fit_error_pct", step.residual * 100),
+                        ("step_at_1ns_pct", float(dynamics.step(1e-9)) * 100),
+                        ("step_at_3ns_pct", float(dynamics.step(3e-9)) * 100),
+                        ("step_at_6ns_pct", float(dynamics.step(6e-9)) * 100)])
+
+        # a cubic through every point of each used band
+        curves = {}
+        figures = []
+        for band in sorted(used):
+            points = sorted((volt, value) for (code, volt), value in measured.items() if code == band)
+            volts, freqs = zip(*points)
+            curves[band] = Curve(volts, freqs, mid, low, high)
+            figures += [(f"band{band}_points", len(points)),
+                        (f"band{band}_f_vlo_ghz", measured[(band, low)] / 1e9),
+                        (f"band{band}_f_vmid_ghz", measured[(band, mid)] / 1e9),
+                        (f"band{band}_f_vhi_ghz", measured[(band, high)] / 1e9),
+                        (f"band{band}_fit_residual_ppm", curves[band].residual() * 1e6)]
+        vmid = {band: value for (band, vctrl), value in measured.items() if vctrl == mid}
+        figures += [(f"vmid_band{code}_ghz", value / 1e9) for code, value in sorted(vmid.items())]
+        figures += [(f"expected_band_n{ratio}", band) for ratio, band in chosen.items()]
+        figures += [(f"expected_vctrl_n{ratio}_v", locks[ratio]) for ratio in RATIOS]
+        self.report(f"ring: frequencies of the ring in the macro's context (oscillator runner), mismatch seed {SEED},"
+                    " at vmid for the search and at vlo, vmid, vhi and two points about each lock voltage in the used"
+                    " bands", figures)
+        tuning = Tuning(scaled_bands(curves, geometric(vmid), mid), mid, low, high)
+        return tuning, dynamics, chosen
+
+    # model runs
+
+    def cold_start_job(self, fits, ratio):
+        controls = LogicControls(LIBRARY, ratio, FIRST_EDGE)
+        body = loop_body(fits, controls, COLD_STOP, f"cold_n{ratio}.txt", lock_delay=LOCK_DELAY,
+                         first_edge=FIRST_EDGE)
+        path = self.model_deck(f"cold_n{ratio}", f"Model bench, cold start at N = {ratio}", body)
+        return self.submit(f"cold_n{ratio}", path), controls.start
+
+    def cold_start(self, job, ratio):
+        (label, path, future), start = job
+        _, data = self.collect((label, path, future), 0.0)
+        return ColdStart(data, start, self.vdd, settled=SETTLED)
+
+    def modulation_job(self, fits, result, ratio, frequency):
+        """The loop at its trimmed code and settled vctrl, forced, with the reference phase modulated."""
+        release = FIRST_EDGE + MOD_RELEASE * PERIOD + 0.1e-9
+        stop = MOD_FIT + MOD_PERIODS / frequency + 10e-9
+        edges = modulated_edges(FIRST_EDGE, int(stop / PERIOD), MOD_START, MOD_AMPLITUDE, frequency)
+        controls = ForcedControls(result.band, result.code, ratio, release, hold=False)
+        body = loop_body(fits, controls, stop, f"modulation_{round(frequency / 1e6)}mhz.txt", start=result.vctrl,
+                         first_edge=FIRST_EDGE, reference=clock_pwl(edges, self.vdd, rise=2e-12))
+        path = self.model_deck(f"modulation_{round(frequency / 1e6)}mhz",
+                               f"Model bench, reference phase modulated at {frequency / 1e6:g} MHz", body)
+        return self.submit(path.stem, path), stop
+
+    def modulation(self, job, frequency):
+        (label, path, future), stop = job
+        _, data = self.collect((label, path, future), stop)
+        fb = measure.crossings(data["time"], data["v(fb)"], 0.5 * self.vdd, "rise")
+        return phase_response(fb, FIRST_EDGE, MOD_START, MOD_AMPLITUDE, frequency, MOD_FIT, MOD_PERIODS)
+
+    def linear_loop(self, current, kvco, ratio, dynamics, delay):
+        """The linear loop with the filter at the corner's spreads."""
+        return LinearLoop(current, kvco, ratio, RESISTOR * self.corner.res_spread, ZERO_CAP * self.corner.cap_spread,
+                          POLE_CAP * self.corner.cap_spread, dynamics, delay)
+
+    def ac(self, name, loop):
+        path = self.model_deck(name, "Model bench, linear loop", ac_body(loop, self.corner.res_spread,
+                                                                         self.corner.cap_spread, f"{name}.txt",
+                                                                         points=AC_POINTS))
+        return self.submit(name, path)
+
+    def transfer(self, job):
+        label, path, future = job
+        self.collect(job)
+        frequency, transfer = read_transfer(path.with_suffix(".txt"))
+        return bandwidth_and_peaking(frequency, transfer)
+
+
+def ring_ratio():
+    """Division ratio of the feedback divider in the oscillator runner's decks, whose kick the fits average out."""
+    return oscillator.RATIO
+
+
+def trim_design():
+    """Trim constant K from the design: Icp*Kvco/N = LOOP_GAIN over the design span and unit current."""
+    return trim_constant(LOOP_GAIN, TRIM_WINDOW, DESIGN_SPAN, DESIGN_UNIT)
+
+
+def main():
+    started = time.monotonic()
+    try:
+        corner = Corner()
+    except SimulationError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 2
+    if not LIBRARY.is_file():
+        print(f"model: missing {LIBRARY.relative_to(ROOT)}: run make logic", file=sys.stderr)
+        return 2
+    processes = workers()
+    status = 0
+    figures = []
+    with ProcessPoolExecutor(max_workers=processes) as pool:
+        bench = Bench(corner, pool)
+        try:
+            progress(f"corner {corner.name}: hold path, ring and pump fits on transistors, {processes} processes")
+            hold = bench.hold_path()
+            tuning, dynamics, chosen = bench.fit_ring(hold)
+
+            # pump per code at N = 16's expected lock voltage
+            lock16 = tuning.lock_voltage(chosen[max(RATIOS)], max(RATIOS) * REFERENCE)
+            points = [(code, lock16) for code in PUMP_CODES]
+            currents = bench.pump_currents(bench.pump_jobs("pump_code", points), points)
+            pump = Pump.fit(PUMP_CODES, [up for up, _ in currents], [down for _, down in currents])
+            bench.report(f"pump: transistor pump and bias, mismatch seed {SEED}, {PUMP_PULSE * 1e9:g} ns pulses of"
+                         f" UP alone and DN alone at {lock16:.4f} V", [
+                             *((f"pump_up_code{code}_ua", up * 1e6) for code, (up, _) in zip(PUMP_CODES, currents)),
+                             *((f"pump_down_code{code}_ua", down * 1e6)
+                               for code, (_, down) in zip(PUMP_CODES, currents)),
+                             ("pump_up_unit_ua", pump.up_unit * 1e6), ("pump_down_unit_ua", pump.down_unit * 1e6),
+                             ("pump_line_error_pct", pump.linearity * 100),
+                             ("pump_up_fixed_units", pump.up_fixed / pump.up_unit),
+                             ("pump_down_fixed_units", pump.down_fixed / pump.down_unit)])
+            fits = Fits(corner.vdd, corner.res_spread, corner.cap_spread, tuning, dynamics, pump, hold)
+
+            # cold starts through the logic at every N
+            jobs = {ratio: bench.cold_start_job(fits, ratio) for ratio in RATIOS}
+            starts = {}
+            for ratio, job in jobs.items():
+                starts[ratio] = bench.cold_start(job, ratio)
+                result = starts[ratio]
+                progress(f"N = {ratio}: lock flag {result.flag * 1e6:.3f} us, settled {result.settled * 1e6:.3f} us,"
+                         f" band {result.band}, code {result.code}, vctrl {result.vctrl:.4f} V")
+            figures += [(f"lock_n{ratio}_us", result.lock_time * 1e6) for ratio, result in starts.items()]
+            figures += [(f"band_n{ratio}", result.band) for ratio, result in starts.items()]
+            figures += [(f"code_n{ratio}", result.code) for ratio, result in starts.items()]
+            figures += [(f"vctrl_n{ratio}_v", result.vctrl) for ratio, result in starts.items()]
+            figures += [(f"phase_n{ratio}_ps", result.final * 1e12) for ratio, result in starts.items()]
+            figures.append(("lock_us", max(result.lock_time for result in starts.values()) * 1e6))
+
+            # pump at each trimmed code and settled vctrl, and the transient loop's response at N = 16
+            points = [(starts[ratio].code, starts[ratio].vctrl) for ratio in RATIOS]
+            pump_jobs = bench.pump_jobs("pump_trimmed", points)
+            top = max(RATIOS)
+            modulations = {frequency: bench.modulation_job(fits, starts[top], top, frequency)
+                           for frequency in MOD_FREQUENCIES}
+            measured = dict(zip(RATIOS, bench.pump_currents(pump_jobs, points)))
+            responses = [bench.modulation(job, frequency) for frequency, job in modulations.items()]
+
+            # the sampling delay whose .ac fits the transient loop, with the transient's own pump and slope
+            result = starts[top]
+            model_loop = bench.linear_loop(pump.mean(result.code), float(tuning.slope(result.band, result.vctrl)), top,
+                                           dynamics, 0.0)
+            delay, misfit = sampling_delay(model_loop, MOD_FREQUENCIES, responses, SAMPLING_RANGE[1])
+            figures += [(f"transient_h_{round(frequency / 1e6)}mhz", abs(response))
+                        for frequency, response in zip(MOD_FREQUENCIES, responses)]
+            figures += [(f"transient_phase_{round(frequency / 1e6)}mhz_deg", float(np.degrees(np.angle(response))))
+                        for frequency, response in zip(MOD_FREQUENCIES, responses)]
+            figures += [("sampling_delay_ns", delay * 1e9), ("sampling_misfit", misfit)]
+            delays = {"fit": delay, "none": SAMPLING_RANGE[0], "half": SAMPLING_RANGE[1]}
+
+            # linear loop at every N, at the trimmed code and one LSB each way
+            results, jobs = {}, {}
+            for ratio in RATIOS:
+                result = starts[ratio]
+                kvco = float(tuning.slope(result.band, result.vctrl))
+                trimmed = 0.5 * sum(measured[ratio])
+                unit = 0.5 * (pump.up_unit + pump.down_unit)
+                for offset in (-1, 0, 1):
+                    if not 0 <= result.code + offset <= 15:
+                        continue
+                    for label, value in delays.items():
+                        loop = bench.linear_loop(trimmed + offset * unit, kvco, ratio, dynamics, value)
+                        jobs[(ratio, offset, label)] = bench.ac(f"ac_n{ratio}_{('minus', 'trim', 'plus')[offset + 1]}"
+                                                                f"_{label}", loop)
+                figures += [(f"kvco_n{ratio}_ghz_per_v", kvco / 1e9), (f"icp_n{ratio}_ua", trimmed * 1e6),
+                            (f"icp_mismatch_n{ratio}_pct", 200 * (measured[ratio][0] - measured[ratio][1])
+                             / sum(measured[ratio])),
+                            (f"loop_gain_n{ratio}", trimmed * kvco / ratio)]
+            for key, job in jobs.items():
+                results[key] = bench.transfer(job)
+            for (ratio, offset, label), (bandwidth, peaking) in results.items():
+                name = f"n{ratio}_{('minus', 'trim', 'plus')[offset + 1]}_{label}"
+                figures += [(f"bw_{name}_mhz", bandwidth / 1e6), (f"peaking_{name}_db", peaking)]
+            for label in delays:
+                low, high, peak = loop_figures([value for (ratio, offset, name), value in results.items()
+                                                if offset == 0 and name == label])
+                suffix = "" if label == "fit" else f"_{label}"
+                figures += [(f"bw_min{suffix}_mhz", low / 1e6), (f"bw_max{suffix}_mhz", high / 1e6),
+                            (f"peaking{suffix}_db", peak)]
+        except (SimulationError, MeasureError) as error:
+            print(f"model: {error}", file=sys.stderr)
+            status = 1
+    if figures:
+        bench.report(f"model: cold starts through the logic (trim constant {trim_design():.0f}), the transient loop's"
+                     f" response to a modulated reference at N = {max(RATIOS)}, and the linear loop at the trimmed code"
+                     f" with the fitted sampling delay (and with none and half a period), seed {SEED}", figures)
+    runs = bench.ring.runs + bench.runs
+    ring_cpu = sum(run["cpu"] for run in bench.ring.runs)
+    total = sum(run["cpu"] for run in runs)
+    bench.report("cpu: CPU seconds of each run and of the bench",
+                 [(f"cpu_{run['name']}_s", run["cpu"]) for run in runs]
+                 + [("processes", processes), ("ring_runs", len(bench.ring.runs)), ("cpu_ring_s", ring_cpu),
+                    ("cpu_s", total), ("wall_s", time.monotonic() - started)])
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())
