@@ -11,198 +11,102 @@ C {devices/ipin.sym} -300 -310 0 0 {name=p4 lab=enb}
 C {devices/opin.sym} -300 -280 0 0 {name=p5 lab=out}
 C {devices/iopin.sym} -300 -250 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -300 -220 0 0 {name=p7 lab=vss}
-C {symbols/nfet.sym} 200 0 0 0 {name=M1a model=nmos_slvt l=20n nfin=64}
-T {64 fins slvt, one of 16: deep weak inversion, source above 60 mV at vlo} 240 -60 0 0 0.2 0.2 {}
+C {symbols/nfet.sym} 200 0 0 0 {name=M1a model=nmos_slvt l=20n nfin=128}
+T {128 fins slvt, one of 8: deep weak inversion, source above 60 mV at vlo} 240 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l8 lab=vdd}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l9 lab=vctrl}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l10 lab=s1}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l11 lab=vss}
-C {symbols/nfet.sym} 600 0 0 0 {name=M1b model=nmos_slvt l=20n nfin=64}
-T {64 fins slvt, one of 16: deep weak inversion, source above 60 mV at vlo} 640 -60 0 0 0.2 0.2 {}
+C {symbols/nfet.sym} 600 0 0 0 {name=M1b model=nmos_slvt l=20n nfin=128}
+T {128 fins slvt, one of 8: deep weak inversion, source above 60 mV at vlo} 640 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l12 lab=vdd}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l13 lab=vctrl}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l14 lab=s1}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l15 lab=vss}
-C {symbols/nfet.sym} 1000 0 0 0 {name=M1c model=nmos_slvt l=20n nfin=64}
-T {64 fins slvt, one of 16: deep weak inversion, source above 60 mV at vlo} 1040 -60 0 0 0.2 0.2 {}
+C {symbols/nfet.sym} 1000 0 0 0 {name=M1c model=nmos_slvt l=20n nfin=128}
+T {128 fins slvt, one of 8: deep weak inversion, source above 60 mV at vlo} 1040 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1020 -30 0 0 {name=l16 lab=vdd}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l17 lab=vctrl}
 C {devices/lab_pin.sym} 1020 30 0 0 {name=l18 lab=s1}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l19 lab=vss}
-C {symbols/nfet.sym} 1400 0 0 0 {name=M1d model=nmos_slvt l=20n nfin=64}
-T {64 fins slvt, one of 16: deep weak inversion, source above 60 mV at vlo} 1440 -60 0 0 0.2 0.2 {}
+C {symbols/nfet.sym} 1400 0 0 0 {name=M1d model=nmos_slvt l=20n nfin=128}
+T {128 fins slvt, one of 8: deep weak inversion, source above 60 mV at vlo} 1440 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1420 -30 0 0 {name=l20 lab=vdd}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l21 lab=vctrl}
 C {devices/lab_pin.sym} 1420 30 0 0 {name=l22 lab=s1}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l23 lab=vss}
-C {symbols/nfet.sym} 1800 0 0 0 {name=M1e model=nmos_slvt l=20n nfin=64}
-T {64 fins slvt, one of 16: deep weak inversion, source above 60 mV at vlo} 1840 -60 0 0 0.2 0.2 {}
+C {symbols/nfet.sym} 1800 0 0 0 {name=M1e model=nmos_slvt l=20n nfin=128}
+T {128 fins slvt, one of 8: deep weak inversion, source above 60 mV at vlo} 1840 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1820 -30 0 0 {name=l24 lab=vdd}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l25 lab=vctrl}
 C {devices/lab_pin.sym} 1820 30 0 0 {name=l26 lab=s1}
 C {devices/lab_pin.sym} 1820 0 0 0 {name=l27 lab=vss}
-C {symbols/nfet.sym} 2200 0 0 0 {name=M1f model=nmos_slvt l=20n nfin=64}
-T {64 fins slvt, one of 16: deep weak inversion, source above 60 mV at vlo} 2240 -60 0 0 0.2 0.2 {}
+C {symbols/nfet.sym} 2200 0 0 0 {name=M1f model=nmos_slvt l=20n nfin=128}
+T {128 fins slvt, one of 8: deep weak inversion, source above 60 mV at vlo} 2240 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2220 -30 0 0 {name=l28 lab=vdd}
 C {devices/lab_pin.sym} 2180 0 0 0 {name=l29 lab=vctrl}
 C {devices/lab_pin.sym} 2220 30 0 0 {name=l30 lab=s1}
 C {devices/lab_pin.sym} 2220 0 0 0 {name=l31 lab=vss}
-C {symbols/nfet.sym} 2600 0 0 0 {name=M1g model=nmos_slvt l=20n nfin=64}
-T {64 fins slvt, one of 16: deep weak inversion, source above 60 mV at vlo} 2640 -60 0 0 0.2 0.2 {}
+C {symbols/nfet.sym} 2600 0 0 0 {name=M1g model=nmos_slvt l=20n nfin=128}
+T {128 fins slvt, one of 8: deep weak inversion, source above 60 mV at vlo} 2640 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2620 -30 0 0 {name=l32 lab=vdd}
 C {devices/lab_pin.sym} 2580 0 0 0 {name=l33 lab=vctrl}
 C {devices/lab_pin.sym} 2620 30 0 0 {name=l34 lab=s1}
 C {devices/lab_pin.sym} 2620 0 0 0 {name=l35 lab=vss}
-C {symbols/nfet.sym} 3000 0 0 0 {name=M1h model=nmos_slvt l=20n nfin=64}
-T {64 fins slvt, one of 16: deep weak inversion, source above 60 mV at vlo} 3040 -60 0 0 0.2 0.2 {}
+C {symbols/nfet.sym} 3000 0 0 0 {name=M1h model=nmos_slvt l=20n nfin=128}
+T {128 fins slvt, one of 8: deep weak inversion, source above 60 mV at vlo} 3040 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3020 -30 0 0 {name=l36 lab=vdd}
 C {devices/lab_pin.sym} 2980 0 0 0 {name=l37 lab=vctrl}
 C {devices/lab_pin.sym} 3020 30 0 0 {name=l38 lab=s1}
 C {devices/lab_pin.sym} 3020 0 0 0 {name=l39 lab=vss}
-C {symbols/nfet.sym} 200 300 0 0 {name=M1i model=nmos_slvt l=20n nfin=64}
-T {64 fins slvt, one of 16: deep weak inversion, source above 60 mV at vlo} 240 240 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 220 270 0 0 {name=l40 lab=vdd}
-C {devices/lab_pin.sym} 180 300 0 0 {name=l41 lab=vctrl}
-C {devices/lab_pin.sym} 220 330 0 0 {name=l42 lab=s1}
-C {devices/lab_pin.sym} 220 300 0 0 {name=l43 lab=vss}
-C {symbols/nfet.sym} 600 300 0 0 {name=M1j model=nmos_slvt l=20n nfin=64}
-T {64 fins slvt, one of 16: deep weak inversion, source above 60 mV at vlo} 640 240 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 620 270 0 0 {name=l44 lab=vdd}
-C {devices/lab_pin.sym} 580 300 0 0 {name=l45 lab=vctrl}
-C {devices/lab_pin.sym} 620 330 0 0 {name=l46 lab=s1}
-C {devices/lab_pin.sym} 620 300 0 0 {name=l47 lab=vss}
-C {symbols/nfet.sym} 1000 300 0 0 {name=M1k model=nmos_slvt l=20n nfin=64}
-T {64 fins slvt, one of 16: deep weak inversion, source above 60 mV at vlo} 1040 240 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1020 270 0 0 {name=l48 lab=vdd}
-C {devices/lab_pin.sym} 980 300 0 0 {name=l49 lab=vctrl}
-C {devices/lab_pin.sym} 1020 330 0 0 {name=l50 lab=s1}
-C {devices/lab_pin.sym} 1020 300 0 0 {name=l51 lab=vss}
-C {symbols/nfet.sym} 1400 300 0 0 {name=M1l model=nmos_slvt l=20n nfin=64}
-T {64 fins slvt, one of 16: deep weak inversion, source above 60 mV at vlo} 1440 240 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1420 270 0 0 {name=l52 lab=vdd}
-C {devices/lab_pin.sym} 1380 300 0 0 {name=l53 lab=vctrl}
-C {devices/lab_pin.sym} 1420 330 0 0 {name=l54 lab=s1}
-C {devices/lab_pin.sym} 1420 300 0 0 {name=l55 lab=vss}
-C {symbols/nfet.sym} 1800 300 0 0 {name=M1m model=nmos_slvt l=20n nfin=64}
-T {64 fins slvt, one of 16: deep weak inversion, source above 60 mV at vlo} 1840 240 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1820 270 0 0 {name=l56 lab=vdd}
-C {devices/lab_pin.sym} 1780 300 0 0 {name=l57 lab=vctrl}
-C {devices/lab_pin.sym} 1820 330 0 0 {name=l58 lab=s1}
-C {devices/lab_pin.sym} 1820 300 0 0 {name=l59 lab=vss}
-C {symbols/nfet.sym} 2200 300 0 0 {name=M1n model=nmos_slvt l=20n nfin=64}
-T {64 fins slvt, one of 16: deep weak inversion, source above 60 mV at vlo} 2240 240 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2220 270 0 0 {name=l60 lab=vdd}
-C {devices/lab_pin.sym} 2180 300 0 0 {name=l61 lab=vctrl}
-C {devices/lab_pin.sym} 2220 330 0 0 {name=l62 lab=s1}
-C {devices/lab_pin.sym} 2220 300 0 0 {name=l63 lab=vss}
-C {symbols/nfet.sym} 2600 300 0 0 {name=M1o model=nmos_slvt l=20n nfin=64}
-T {64 fins slvt, one of 16: deep weak inversion, source above 60 mV at vlo} 2640 240 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2620 270 0 0 {name=l64 lab=vdd}
-C {devices/lab_pin.sym} 2580 300 0 0 {name=l65 lab=vctrl}
-C {devices/lab_pin.sym} 2620 330 0 0 {name=l66 lab=s1}
-C {devices/lab_pin.sym} 2620 300 0 0 {name=l67 lab=vss}
-C {symbols/nfet.sym} 3000 300 0 0 {name=M1p model=nmos_slvt l=20n nfin=64}
-T {64 fins slvt, one of 16: deep weak inversion, source above 60 mV at vlo} 3040 240 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 3020 270 0 0 {name=l68 lab=vdd}
-C {devices/lab_pin.sym} 2980 300 0 0 {name=l69 lab=vctrl}
-C {devices/lab_pin.sym} 3020 330 0 0 {name=l70 lab=s1}
-C {devices/lab_pin.sym} 3020 300 0 0 {name=l71 lab=vss}
-C {symbols/nfet.sym} 200 600 0 0 {name=M3a model=nmos_lvt l=20n nfin=24}
-T {24 fins, one of 4: top of the follower tail stack, 4 times the resistor current} 240 540 0 0 0.2 0.2 {}
+C {symbols/nfet.sym} 200 600 0 0 {name=M3a model=nmos_lvt l=20n nfin=48}
+T {48 fins, one of 2: top of the follower tail stack, 4 times the resistor current} 240 540 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 220 570 0 0 {name=l72 lab=s1}
 C {devices/lab_pin.sym} 180 600 0 0 {name=l73 lab=nb}
 C {devices/lab_pin.sym} 220 630 0 0 {name=l74 lab=m3a}
 C {devices/lab_pin.sym} 220 600 0 0 {name=l75 lab=vss}
-C {symbols/nfet.sym} 600 600 0 0 {name=M4a model=nmos_lvt l=20n nfin=24}
+C {symbols/nfet.sym} 600 600 0 0 {name=M4a model=nmos_lvt l=20n nfin=48}
 T {bottom of the stack, holds the tail current down to 60 mV} 640 540 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 570 0 0 {name=l76 lab=m3a}
 C {devices/lab_pin.sym} 580 600 0 0 {name=l77 lab=nb}
 C {devices/lab_pin.sym} 620 630 0 0 {name=l78 lab=vss}
 C {devices/lab_pin.sym} 620 600 0 0 {name=l79 lab=vss}
-C {symbols/nfet.sym} 1000 600 0 0 {name=M3b model=nmos_lvt l=20n nfin=24}
-T {24 fins, one of 4: top of the follower tail stack, 4 times the resistor current} 1040 540 0 0 0.2 0.2 {}
+C {symbols/nfet.sym} 1000 600 0 0 {name=M3b model=nmos_lvt l=20n nfin=48}
+T {48 fins, one of 2: top of the follower tail stack, 4 times the resistor current} 1040 540 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1020 570 0 0 {name=l80 lab=s1}
 C {devices/lab_pin.sym} 980 600 0 0 {name=l81 lab=nb}
 C {devices/lab_pin.sym} 1020 630 0 0 {name=l82 lab=m3b}
 C {devices/lab_pin.sym} 1020 600 0 0 {name=l83 lab=vss}
-C {symbols/nfet.sym} 1400 600 0 0 {name=M4b model=nmos_lvt l=20n nfin=24}
+C {symbols/nfet.sym} 1400 600 0 0 {name=M4b model=nmos_lvt l=20n nfin=48}
 T {bottom of the stack, holds the tail current down to 60 mV} 1440 540 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1420 570 0 0 {name=l84 lab=m3b}
 C {devices/lab_pin.sym} 1380 600 0 0 {name=l85 lab=nb}
 C {devices/lab_pin.sym} 1420 630 0 0 {name=l86 lab=vss}
 C {devices/lab_pin.sym} 1420 600 0 0 {name=l87 lab=vss}
-C {symbols/nfet.sym} 1800 600 0 0 {name=M3c model=nmos_lvt l=20n nfin=24}
-T {24 fins, one of 4: top of the follower tail stack, 4 times the resistor current} 1840 540 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1820 570 0 0 {name=l88 lab=s1}
-C {devices/lab_pin.sym} 1780 600 0 0 {name=l89 lab=nb}
-C {devices/lab_pin.sym} 1820 630 0 0 {name=l90 lab=m3c}
-C {devices/lab_pin.sym} 1820 600 0 0 {name=l91 lab=vss}
-C {symbols/nfet.sym} 2200 600 0 0 {name=M4c model=nmos_lvt l=20n nfin=24}
-T {bottom of the stack, holds the tail current down to 60 mV} 2240 540 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2220 570 0 0 {name=l92 lab=m3c}
-C {devices/lab_pin.sym} 2180 600 0 0 {name=l93 lab=nb}
-C {devices/lab_pin.sym} 2220 630 0 0 {name=l94 lab=vss}
-C {devices/lab_pin.sym} 2220 600 0 0 {name=l95 lab=vss}
-C {symbols/nfet.sym} 2600 600 0 0 {name=M3d model=nmos_lvt l=20n nfin=24}
-T {24 fins, one of 4: top of the follower tail stack, 4 times the resistor current} 2640 540 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2620 570 0 0 {name=l96 lab=s1}
-C {devices/lab_pin.sym} 2580 600 0 0 {name=l97 lab=nb}
-C {devices/lab_pin.sym} 2620 630 0 0 {name=l98 lab=m3d}
-C {devices/lab_pin.sym} 2620 600 0 0 {name=l99 lab=vss}
-C {symbols/nfet.sym} 3000 600 0 0 {name=M4d model=nmos_lvt l=20n nfin=24}
-T {bottom of the stack, holds the tail current down to 60 mV} 3040 540 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 3020 570 0 0 {name=l100 lab=m3d}
-C {devices/lab_pin.sym} 2980 600 0 0 {name=l101 lab=nb}
-C {devices/lab_pin.sym} 3020 630 0 0 {name=l102 lab=vss}
-C {devices/lab_pin.sym} 3020 600 0 0 {name=l103 lab=vss}
-C {symbols/nfet.sym} 200 900 0 0 {name=M5a model=nmos_lvt l=20n nfin=8}
-T {8 fins, one of 4: tail diode, a stack as in M3 and M4} 240 840 0 0 0.2 0.2 {}
+C {symbols/nfet.sym} 200 900 0 0 {name=M5a model=nmos_lvt l=20n nfin=16}
+T {16 fins, one of 2: tail diode, a stack as in M3 and M4} 240 840 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 220 870 0 0 {name=l104 lab=nb}
 C {devices/lab_pin.sym} 180 900 0 0 {name=l105 lab=nb}
 C {devices/lab_pin.sym} 220 930 0 0 {name=l106 lab=m5a}
 C {devices/lab_pin.sym} 220 900 0 0 {name=l107 lab=vss}
-C {symbols/nfet.sym} 600 900 0 0 {name=M6a model=nmos_lvt l=20n nfin=8}
+C {symbols/nfet.sym} 600 900 0 0 {name=M6a model=nmos_lvt l=20n nfin=16}
 T {bottom of the diode stack} 640 840 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 870 0 0 {name=l108 lab=m5a}
 C {devices/lab_pin.sym} 580 900 0 0 {name=l109 lab=nb}
 C {devices/lab_pin.sym} 620 930 0 0 {name=l110 lab=vss}
 C {devices/lab_pin.sym} 620 900 0 0 {name=l111 lab=vss}
-C {symbols/nfet.sym} 1000 900 0 0 {name=M5b model=nmos_lvt l=20n nfin=8}
-T {8 fins, one of 4: tail diode, a stack as in M3 and M4} 1040 840 0 0 0.2 0.2 {}
+C {symbols/nfet.sym} 1000 900 0 0 {name=M5b model=nmos_lvt l=20n nfin=16}
+T {16 fins, one of 2: tail diode, a stack as in M3 and M4} 1040 840 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1020 870 0 0 {name=l112 lab=nb}
 C {devices/lab_pin.sym} 980 900 0 0 {name=l113 lab=nb}
 C {devices/lab_pin.sym} 1020 930 0 0 {name=l114 lab=m5b}
 C {devices/lab_pin.sym} 1020 900 0 0 {name=l115 lab=vss}
-C {symbols/nfet.sym} 1400 900 0 0 {name=M6b model=nmos_lvt l=20n nfin=8}
+C {symbols/nfet.sym} 1400 900 0 0 {name=M6b model=nmos_lvt l=20n nfin=16}
 T {bottom of the diode stack} 1440 840 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1420 870 0 0 {name=l116 lab=m5b}
 C {devices/lab_pin.sym} 1380 900 0 0 {name=l117 lab=nb}
 C {devices/lab_pin.sym} 1420 930 0 0 {name=l118 lab=vss}
 C {devices/lab_pin.sym} 1420 900 0 0 {name=l119 lab=vss}
-C {symbols/nfet.sym} 1800 900 0 0 {name=M5c model=nmos_lvt l=20n nfin=8}
-T {8 fins, one of 4: tail diode, a stack as in M3 and M4} 1840 840 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1820 870 0 0 {name=l120 lab=nb}
-C {devices/lab_pin.sym} 1780 900 0 0 {name=l121 lab=nb}
-C {devices/lab_pin.sym} 1820 930 0 0 {name=l122 lab=m5c}
-C {devices/lab_pin.sym} 1820 900 0 0 {name=l123 lab=vss}
-C {symbols/nfet.sym} 2200 900 0 0 {name=M6c model=nmos_lvt l=20n nfin=8}
-T {bottom of the diode stack} 2240 840 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2220 870 0 0 {name=l124 lab=m5c}
-C {devices/lab_pin.sym} 2180 900 0 0 {name=l125 lab=nb}
-C {devices/lab_pin.sym} 2220 930 0 0 {name=l126 lab=vss}
-C {devices/lab_pin.sym} 2220 900 0 0 {name=l127 lab=vss}
-C {symbols/nfet.sym} 2600 900 0 0 {name=M5d model=nmos_lvt l=20n nfin=8}
-T {8 fins, one of 4: tail diode, a stack as in M3 and M4} 2640 840 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2620 870 0 0 {name=l128 lab=nb}
-C {devices/lab_pin.sym} 2580 900 0 0 {name=l129 lab=nb}
-C {devices/lab_pin.sym} 2620 930 0 0 {name=l130 lab=m5d}
-C {devices/lab_pin.sym} 2620 900 0 0 {name=l131 lab=vss}
-C {symbols/nfet.sym} 3000 900 0 0 {name=M6d model=nmos_lvt l=20n nfin=8}
-T {bottom of the diode stack} 3040 840 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 3020 870 0 0 {name=l132 lab=m5d}
-C {devices/lab_pin.sym} 2980 900 0 0 {name=l133 lab=nb}
-C {devices/lab_pin.sym} 3020 930 0 0 {name=l134 lab=vss}
-C {devices/lab_pin.sym} 3020 900 0 0 {name=l135 lab=vss}
 C {symbols/pfet.sym} 200 1200 0 0 {name=M7 model=pmos_lvt l=20n nfin=4}
 T {4 fins: en low opens the diode feed} 240 1140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 220 1170 0 0 {name=l136 lab=e7}
@@ -217,102 +121,54 @@ C {devices/res.sym} 1000 1200 0 0 {name=R1 value=37k m=1}
 T {sets the V-to-I gain, both follower currents stay fixed} 1030 1140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1000 1170 0 0 {name=l142 lab=s1}
 C {devices/lab_pin.sym} 1000 1230 0 0 {name=l143 lab=s2}
-C {symbols/nfet.sym} 1400 1200 0 0 {name=M2a model=nmos_slvt l=20n nfin=30}
-T {30 fins, one of 16: vmid follower at the density of M1, so s2 equals s1 at vmid} 1440 1140 0 0 0.2 0.2 {}
+C {symbols/nfet.sym} 1400 1200 0 0 {name=M2a model=nmos_slvt l=20n nfin=60}
+T {60 fins, one of 8: vmid follower at the density of M1, so s2 equals s1 at vmid} 1440 1140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1420 1170 0 0 {name=l144 lab=d2}
 C {devices/lab_pin.sym} 1380 1200 0 0 {name=l145 lab=vmid}
 C {devices/lab_pin.sym} 1420 1230 0 0 {name=l146 lab=s2}
 C {devices/lab_pin.sym} 1420 1200 0 0 {name=l147 lab=vss}
-C {symbols/nfet.sym} 1800 1200 0 0 {name=M2b model=nmos_slvt l=20n nfin=30}
-T {30 fins, one of 16: vmid follower at the density of M1, so s2 equals s1 at vmid} 1840 1140 0 0 0.2 0.2 {}
+C {symbols/nfet.sym} 1800 1200 0 0 {name=M2b model=nmos_slvt l=20n nfin=60}
+T {60 fins, one of 8: vmid follower at the density of M1, so s2 equals s1 at vmid} 1840 1140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1820 1170 0 0 {name=l148 lab=d2}
 C {devices/lab_pin.sym} 1780 1200 0 0 {name=l149 lab=vmid}
 C {devices/lab_pin.sym} 1820 1230 0 0 {name=l150 lab=s2}
 C {devices/lab_pin.sym} 1820 1200 0 0 {name=l151 lab=vss}
-C {symbols/nfet.sym} 2200 1200 0 0 {name=M2c model=nmos_slvt l=20n nfin=30}
-T {30 fins, one of 16: vmid follower at the density of M1, so s2 equals s1 at vmid} 2240 1140 0 0 0.2 0.2 {}
+C {symbols/nfet.sym} 2200 1200 0 0 {name=M2c model=nmos_slvt l=20n nfin=60}
+T {60 fins, one of 8: vmid follower at the density of M1, so s2 equals s1 at vmid} 2240 1140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2220 1170 0 0 {name=l152 lab=d2}
 C {devices/lab_pin.sym} 2180 1200 0 0 {name=l153 lab=vmid}
 C {devices/lab_pin.sym} 2220 1230 0 0 {name=l154 lab=s2}
 C {devices/lab_pin.sym} 2220 1200 0 0 {name=l155 lab=vss}
-C {symbols/nfet.sym} 2600 1200 0 0 {name=M2d model=nmos_slvt l=20n nfin=30}
-T {30 fins, one of 16: vmid follower at the density of M1, so s2 equals s1 at vmid} 2640 1140 0 0 0.2 0.2 {}
+C {symbols/nfet.sym} 2600 1200 0 0 {name=M2d model=nmos_slvt l=20n nfin=60}
+T {60 fins, one of 8: vmid follower at the density of M1, so s2 equals s1 at vmid} 2640 1140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2620 1170 0 0 {name=l156 lab=d2}
 C {devices/lab_pin.sym} 2580 1200 0 0 {name=l157 lab=vmid}
 C {devices/lab_pin.sym} 2620 1230 0 0 {name=l158 lab=s2}
 C {devices/lab_pin.sym} 2620 1200 0 0 {name=l159 lab=vss}
-C {symbols/nfet.sym} 3000 1200 0 0 {name=M2e model=nmos_slvt l=20n nfin=30}
-T {30 fins, one of 16: vmid follower at the density of M1, so s2 equals s1 at vmid} 3040 1140 0 0 0.2 0.2 {}
+C {symbols/nfet.sym} 3000 1200 0 0 {name=M2e model=nmos_slvt l=20n nfin=60}
+T {60 fins, one of 8: vmid follower at the density of M1, so s2 equals s1 at vmid} 3040 1140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3020 1170 0 0 {name=l160 lab=d2}
 C {devices/lab_pin.sym} 2980 1200 0 0 {name=l161 lab=vmid}
 C {devices/lab_pin.sym} 3020 1230 0 0 {name=l162 lab=s2}
 C {devices/lab_pin.sym} 3020 1200 0 0 {name=l163 lab=vss}
-C {symbols/nfet.sym} 200 1500 0 0 {name=M2f model=nmos_slvt l=20n nfin=30}
-T {30 fins, one of 16: vmid follower at the density of M1, so s2 equals s1 at vmid} 240 1440 0 0 0.2 0.2 {}
+C {symbols/nfet.sym} 200 1500 0 0 {name=M2f model=nmos_slvt l=20n nfin=60}
+T {60 fins, one of 8: vmid follower at the density of M1, so s2 equals s1 at vmid} 240 1440 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 220 1470 0 0 {name=l164 lab=d2}
 C {devices/lab_pin.sym} 180 1500 0 0 {name=l165 lab=vmid}
 C {devices/lab_pin.sym} 220 1530 0 0 {name=l166 lab=s2}
 C {devices/lab_pin.sym} 220 1500 0 0 {name=l167 lab=vss}
-C {symbols/nfet.sym} 600 1500 0 0 {name=M2g model=nmos_slvt l=20n nfin=30}
-T {30 fins, one of 16: vmid follower at the density of M1, so s2 equals s1 at vmid} 640 1440 0 0 0.2 0.2 {}
+C {symbols/nfet.sym} 600 1500 0 0 {name=M2g model=nmos_slvt l=20n nfin=60}
+T {60 fins, one of 8: vmid follower at the density of M1, so s2 equals s1 at vmid} 640 1440 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 1470 0 0 {name=l168 lab=d2}
 C {devices/lab_pin.sym} 580 1500 0 0 {name=l169 lab=vmid}
 C {devices/lab_pin.sym} 620 1530 0 0 {name=l170 lab=s2}
 C {devices/lab_pin.sym} 620 1500 0 0 {name=l171 lab=vss}
-C {symbols/nfet.sym} 1000 1500 0 0 {name=M2h model=nmos_slvt l=20n nfin=30}
-T {30 fins, one of 16: vmid follower at the density of M1, so s2 equals s1 at vmid} 1040 1440 0 0 0.2 0.2 {}
+C {symbols/nfet.sym} 1000 1500 0 0 {name=M2h model=nmos_slvt l=20n nfin=60}
+T {60 fins, one of 8: vmid follower at the density of M1, so s2 equals s1 at vmid} 1040 1440 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1020 1470 0 0 {name=l172 lab=d2}
 C {devices/lab_pin.sym} 980 1500 0 0 {name=l173 lab=vmid}
 C {devices/lab_pin.sym} 1020 1530 0 0 {name=l174 lab=s2}
 C {devices/lab_pin.sym} 1020 1500 0 0 {name=l175 lab=vss}
-C {symbols/nfet.sym} 1400 1500 0 0 {name=M2i model=nmos_slvt l=20n nfin=30}
-T {30 fins, one of 16: vmid follower at the density of M1, so s2 equals s1 at vmid} 1440 1440 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1420 1470 0 0 {name=l176 lab=d2}
-C {devices/lab_pin.sym} 1380 1500 0 0 {name=l177 lab=vmid}
-C {devices/lab_pin.sym} 1420 1530 0 0 {name=l178 lab=s2}
-C {devices/lab_pin.sym} 1420 1500 0 0 {name=l179 lab=vss}
-C {symbols/nfet.sym} 1800 1500 0 0 {name=M2j model=nmos_slvt l=20n nfin=30}
-T {30 fins, one of 16: vmid follower at the density of M1, so s2 equals s1 at vmid} 1840 1440 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1820 1470 0 0 {name=l180 lab=d2}
-C {devices/lab_pin.sym} 1780 1500 0 0 {name=l181 lab=vmid}
-C {devices/lab_pin.sym} 1820 1530 0 0 {name=l182 lab=s2}
-C {devices/lab_pin.sym} 1820 1500 0 0 {name=l183 lab=vss}
-C {symbols/nfet.sym} 2200 1500 0 0 {name=M2k model=nmos_slvt l=20n nfin=30}
-T {30 fins, one of 16: vmid follower at the density of M1, so s2 equals s1 at vmid} 2240 1440 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2220 1470 0 0 {name=l184 lab=d2}
-C {devices/lab_pin.sym} 2180 1500 0 0 {name=l185 lab=vmid}
-C {devices/lab_pin.sym} 2220 1530 0 0 {name=l186 lab=s2}
-C {devices/lab_pin.sym} 2220 1500 0 0 {name=l187 lab=vss}
-C {symbols/nfet.sym} 2600 1500 0 0 {name=M2l model=nmos_slvt l=20n nfin=30}
-T {30 fins, one of 16: vmid follower at the density of M1, so s2 equals s1 at vmid} 2640 1440 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2620 1470 0 0 {name=l188 lab=d2}
-C {devices/lab_pin.sym} 2580 1500 0 0 {name=l189 lab=vmid}
-C {devices/lab_pin.sym} 2620 1530 0 0 {name=l190 lab=s2}
-C {devices/lab_pin.sym} 2620 1500 0 0 {name=l191 lab=vss}
-C {symbols/nfet.sym} 3000 1500 0 0 {name=M2m model=nmos_slvt l=20n nfin=30}
-T {30 fins, one of 16: vmid follower at the density of M1, so s2 equals s1 at vmid} 3040 1440 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 3020 1470 0 0 {name=l192 lab=d2}
-C {devices/lab_pin.sym} 2980 1500 0 0 {name=l193 lab=vmid}
-C {devices/lab_pin.sym} 3020 1530 0 0 {name=l194 lab=s2}
-C {devices/lab_pin.sym} 3020 1500 0 0 {name=l195 lab=vss}
-C {symbols/nfet.sym} 200 1800 0 0 {name=M2n model=nmos_slvt l=20n nfin=30}
-T {30 fins, one of 16: vmid follower at the density of M1, so s2 equals s1 at vmid} 240 1740 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 220 1770 0 0 {name=l196 lab=d2}
-C {devices/lab_pin.sym} 180 1800 0 0 {name=l197 lab=vmid}
-C {devices/lab_pin.sym} 220 1830 0 0 {name=l198 lab=s2}
-C {devices/lab_pin.sym} 220 1800 0 0 {name=l199 lab=vss}
-C {symbols/nfet.sym} 600 1800 0 0 {name=M2o model=nmos_slvt l=20n nfin=30}
-T {30 fins, one of 16: vmid follower at the density of M1, so s2 equals s1 at vmid} 640 1740 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 620 1770 0 0 {name=l200 lab=d2}
-C {devices/lab_pin.sym} 580 1800 0 0 {name=l201 lab=vmid}
-C {devices/lab_pin.sym} 620 1830 0 0 {name=l202 lab=s2}
-C {devices/lab_pin.sym} 620 1800 0 0 {name=l203 lab=vss}
-C {symbols/nfet.sym} 1000 1800 0 0 {name=M2p model=nmos_slvt l=20n nfin=30}
-T {30 fins, one of 16: vmid follower at the density of M1, so s2 equals s1 at vmid} 1040 1740 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1020 1770 0 0 {name=l204 lab=d2}
-C {devices/lab_pin.sym} 980 1800 0 0 {name=l205 lab=vmid}
-C {devices/lab_pin.sym} 1020 1830 0 0 {name=l206 lab=s2}
-C {devices/lab_pin.sym} 1020 1800 0 0 {name=l207 lab=vss}
 C {devices/res.sym} 1400 1800 0 0 {name=R8 value=32k m=1}
 T {fixed current of M2, the output's only fixed part, set by vtap across R8} 1430 1740 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1400 1770 0 0 {name=l208 lab=vdd}
@@ -443,326 +299,166 @@ C {devices/capa.sym} 600 2700 0 0 {name=C1 value=50f m=1}
 T {dominant pole of the follower loop} 630 2640 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 600 2670 0 0 {name=l290 lab=g}
 C {devices/lab_pin.sym} 600 2730 0 0 {name=l291 lab=vss}
-C {symbols/nfet.sym} 1000 2700 0 0 {name=M14a model=nmos_sram l=20n nfin=1}
-T {1 fin, one of 16: absorbs the resistor current, so M2 keeps a fixed current} 1040 2640 0 0 0.2 0.2 {}
+C {symbols/nfet.sym} 1000 2700 0 0 {name=M14a model=nmos_sram l=20n nfin=2}
+T {2 fins, one of 8: absorbs the resistor current, so M2 keeps a fixed current} 1040 2640 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1020 2670 0 0 {name=l292 lab=s2}
 C {devices/lab_pin.sym} 980 2700 0 0 {name=l293 lab=g}
 C {devices/lab_pin.sym} 1020 2730 0 0 {name=l294 lab=e14a}
 C {devices/lab_pin.sym} 1020 2700 0 0 {name=l295 lab=vss}
-C {devices/res.sym} 1400 2700 0 0 {name=R14a value=200k m=1}
+C {devices/res.sym} 1400 2700 0 0 {name=R14a value=100k m=1}
 T {degeneration within the room that s2 leaves at ss_cold} 1430 2640 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1400 2670 0 0 {name=l296 lab=e14a}
 C {devices/lab_pin.sym} 1400 2730 0 0 {name=l297 lab=vss}
-C {symbols/nfet.sym} 1800 2700 0 0 {name=M14b model=nmos_sram l=20n nfin=1}
-T {1 fin, one of 16: absorbs the resistor current, so M2 keeps a fixed current} 1840 2640 0 0 0.2 0.2 {}
+C {symbols/nfet.sym} 1800 2700 0 0 {name=M14b model=nmos_sram l=20n nfin=2}
+T {2 fins, one of 8: absorbs the resistor current, so M2 keeps a fixed current} 1840 2640 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1820 2670 0 0 {name=l298 lab=s2}
 C {devices/lab_pin.sym} 1780 2700 0 0 {name=l299 lab=g}
 C {devices/lab_pin.sym} 1820 2730 0 0 {name=l300 lab=e14b}
 C {devices/lab_pin.sym} 1820 2700 0 0 {name=l301 lab=vss}
-C {devices/res.sym} 2200 2700 0 0 {name=R14b value=200k m=1}
+C {devices/res.sym} 2200 2700 0 0 {name=R14b value=100k m=1}
 T {degeneration within the room that s2 leaves at ss_cold} 2230 2640 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2200 2670 0 0 {name=l302 lab=e14b}
 C {devices/lab_pin.sym} 2200 2730 0 0 {name=l303 lab=vss}
-C {symbols/nfet.sym} 2600 2700 0 0 {name=M14c model=nmos_sram l=20n nfin=1}
-T {1 fin, one of 16: absorbs the resistor current, so M2 keeps a fixed current} 2640 2640 0 0 0.2 0.2 {}
+C {symbols/nfet.sym} 2600 2700 0 0 {name=M14c model=nmos_sram l=20n nfin=2}
+T {2 fins, one of 8: absorbs the resistor current, so M2 keeps a fixed current} 2640 2640 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2620 2670 0 0 {name=l304 lab=s2}
 C {devices/lab_pin.sym} 2580 2700 0 0 {name=l305 lab=g}
 C {devices/lab_pin.sym} 2620 2730 0 0 {name=l306 lab=e14c}
 C {devices/lab_pin.sym} 2620 2700 0 0 {name=l307 lab=vss}
-C {devices/res.sym} 3000 2700 0 0 {name=R14c value=200k m=1}
+C {devices/res.sym} 3000 2700 0 0 {name=R14c value=100k m=1}
 T {degeneration within the room that s2 leaves at ss_cold} 3030 2640 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3000 2670 0 0 {name=l308 lab=e14c}
 C {devices/lab_pin.sym} 3000 2730 0 0 {name=l309 lab=vss}
-C {symbols/nfet.sym} 200 3000 0 0 {name=M14d model=nmos_sram l=20n nfin=1}
-T {1 fin, one of 16: absorbs the resistor current, so M2 keeps a fixed current} 240 2940 0 0 0.2 0.2 {}
+C {symbols/nfet.sym} 200 3000 0 0 {name=M14d model=nmos_sram l=20n nfin=2}
+T {2 fins, one of 8: absorbs the resistor current, so M2 keeps a fixed current} 240 2940 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 220 2970 0 0 {name=l310 lab=s2}
 C {devices/lab_pin.sym} 180 3000 0 0 {name=l311 lab=g}
 C {devices/lab_pin.sym} 220 3030 0 0 {name=l312 lab=e14d}
 C {devices/lab_pin.sym} 220 3000 0 0 {name=l313 lab=vss}
-C {devices/res.sym} 600 3000 0 0 {name=R14d value=200k m=1}
+C {devices/res.sym} 600 3000 0 0 {name=R14d value=100k m=1}
 T {degeneration within the room that s2 leaves at ss_cold} 630 2940 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 600 2970 0 0 {name=l314 lab=e14d}
 C {devices/lab_pin.sym} 600 3030 0 0 {name=l315 lab=vss}
-C {symbols/nfet.sym} 1000 3000 0 0 {name=M14e model=nmos_sram l=20n nfin=1}
-T {1 fin, one of 16: absorbs the resistor current, so M2 keeps a fixed current} 1040 2940 0 0 0.2 0.2 {}
+C {symbols/nfet.sym} 1000 3000 0 0 {name=M14e model=nmos_sram l=20n nfin=2}
+T {2 fins, one of 8: absorbs the resistor current, so M2 keeps a fixed current} 1040 2940 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1020 2970 0 0 {name=l316 lab=s2}
 C {devices/lab_pin.sym} 980 3000 0 0 {name=l317 lab=g}
 C {devices/lab_pin.sym} 1020 3030 0 0 {name=l318 lab=e14e}
 C {devices/lab_pin.sym} 1020 3000 0 0 {name=l319 lab=vss}
-C {devices/res.sym} 1400 3000 0 0 {name=R14e value=200k m=1}
+C {devices/res.sym} 1400 3000 0 0 {name=R14e value=100k m=1}
 T {degeneration within the room that s2 leaves at ss_cold} 1430 2940 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1400 2970 0 0 {name=l320 lab=e14e}
 C {devices/lab_pin.sym} 1400 3030 0 0 {name=l321 lab=vss}
-C {symbols/nfet.sym} 1800 3000 0 0 {name=M14f model=nmos_sram l=20n nfin=1}
-T {1 fin, one of 16: absorbs the resistor current, so M2 keeps a fixed current} 1840 2940 0 0 0.2 0.2 {}
+C {symbols/nfet.sym} 1800 3000 0 0 {name=M14f model=nmos_sram l=20n nfin=2}
+T {2 fins, one of 8: absorbs the resistor current, so M2 keeps a fixed current} 1840 2940 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1820 2970 0 0 {name=l322 lab=s2}
 C {devices/lab_pin.sym} 1780 3000 0 0 {name=l323 lab=g}
 C {devices/lab_pin.sym} 1820 3030 0 0 {name=l324 lab=e14f}
 C {devices/lab_pin.sym} 1820 3000 0 0 {name=l325 lab=vss}
-C {devices/res.sym} 2200 3000 0 0 {name=R14f value=200k m=1}
+C {devices/res.sym} 2200 3000 0 0 {name=R14f value=100k m=1}
 T {degeneration within the room that s2 leaves at ss_cold} 2230 2940 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2200 2970 0 0 {name=l326 lab=e14f}
 C {devices/lab_pin.sym} 2200 3030 0 0 {name=l327 lab=vss}
-C {symbols/nfet.sym} 2600 3000 0 0 {name=M14g model=nmos_sram l=20n nfin=1}
-T {1 fin, one of 16: absorbs the resistor current, so M2 keeps a fixed current} 2640 2940 0 0 0.2 0.2 {}
+C {symbols/nfet.sym} 2600 3000 0 0 {name=M14g model=nmos_sram l=20n nfin=2}
+T {2 fins, one of 8: absorbs the resistor current, so M2 keeps a fixed current} 2640 2940 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2620 2970 0 0 {name=l328 lab=s2}
 C {devices/lab_pin.sym} 2580 3000 0 0 {name=l329 lab=g}
 C {devices/lab_pin.sym} 2620 3030 0 0 {name=l330 lab=e14g}
 C {devices/lab_pin.sym} 2620 3000 0 0 {name=l331 lab=vss}
-C {devices/res.sym} 3000 3000 0 0 {name=R14g value=200k m=1}
+C {devices/res.sym} 3000 3000 0 0 {name=R14g value=100k m=1}
 T {degeneration within the room that s2 leaves at ss_cold} 3030 2940 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3000 2970 0 0 {name=l332 lab=e14g}
 C {devices/lab_pin.sym} 3000 3030 0 0 {name=l333 lab=vss}
-C {symbols/nfet.sym} 200 3300 0 0 {name=M14h model=nmos_sram l=20n nfin=1}
-T {1 fin, one of 16: absorbs the resistor current, so M2 keeps a fixed current} 240 3240 0 0 0.2 0.2 {}
+C {symbols/nfet.sym} 200 3300 0 0 {name=M14h model=nmos_sram l=20n nfin=2}
+T {2 fins, one of 8: absorbs the resistor current, so M2 keeps a fixed current} 240 3240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 220 3270 0 0 {name=l334 lab=s2}
 C {devices/lab_pin.sym} 180 3300 0 0 {name=l335 lab=g}
 C {devices/lab_pin.sym} 220 3330 0 0 {name=l336 lab=e14h}
 C {devices/lab_pin.sym} 220 3300 0 0 {name=l337 lab=vss}
-C {devices/res.sym} 600 3300 0 0 {name=R14h value=200k m=1}
+C {devices/res.sym} 600 3300 0 0 {name=R14h value=100k m=1}
 T {degeneration within the room that s2 leaves at ss_cold} 630 3240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 600 3270 0 0 {name=l338 lab=e14h}
 C {devices/lab_pin.sym} 600 3330 0 0 {name=l339 lab=vss}
-C {symbols/nfet.sym} 1000 3300 0 0 {name=M14i model=nmos_sram l=20n nfin=1}
-T {1 fin, one of 16: absorbs the resistor current, so M2 keeps a fixed current} 1040 3240 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1020 3270 0 0 {name=l340 lab=s2}
-C {devices/lab_pin.sym} 980 3300 0 0 {name=l341 lab=g}
-C {devices/lab_pin.sym} 1020 3330 0 0 {name=l342 lab=e14i}
-C {devices/lab_pin.sym} 1020 3300 0 0 {name=l343 lab=vss}
-C {devices/res.sym} 1400 3300 0 0 {name=R14i value=200k m=1}
-T {degeneration within the room that s2 leaves at ss_cold} 1430 3240 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1400 3270 0 0 {name=l344 lab=e14i}
-C {devices/lab_pin.sym} 1400 3330 0 0 {name=l345 lab=vss}
-C {symbols/nfet.sym} 1800 3300 0 0 {name=M14j model=nmos_sram l=20n nfin=1}
-T {1 fin, one of 16: absorbs the resistor current, so M2 keeps a fixed current} 1840 3240 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1820 3270 0 0 {name=l346 lab=s2}
-C {devices/lab_pin.sym} 1780 3300 0 0 {name=l347 lab=g}
-C {devices/lab_pin.sym} 1820 3330 0 0 {name=l348 lab=e14j}
-C {devices/lab_pin.sym} 1820 3300 0 0 {name=l349 lab=vss}
-C {devices/res.sym} 2200 3300 0 0 {name=R14j value=200k m=1}
-T {degeneration within the room that s2 leaves at ss_cold} 2230 3240 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2200 3270 0 0 {name=l350 lab=e14j}
-C {devices/lab_pin.sym} 2200 3330 0 0 {name=l351 lab=vss}
-C {symbols/nfet.sym} 2600 3300 0 0 {name=M14k model=nmos_sram l=20n nfin=1}
-T {1 fin, one of 16: absorbs the resistor current, so M2 keeps a fixed current} 2640 3240 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2620 3270 0 0 {name=l352 lab=s2}
-C {devices/lab_pin.sym} 2580 3300 0 0 {name=l353 lab=g}
-C {devices/lab_pin.sym} 2620 3330 0 0 {name=l354 lab=e14k}
-C {devices/lab_pin.sym} 2620 3300 0 0 {name=l355 lab=vss}
-C {devices/res.sym} 3000 3300 0 0 {name=R14k value=200k m=1}
-T {degeneration within the room that s2 leaves at ss_cold} 3030 3240 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 3000 3270 0 0 {name=l356 lab=e14k}
-C {devices/lab_pin.sym} 3000 3330 0 0 {name=l357 lab=vss}
-C {symbols/nfet.sym} 200 3600 0 0 {name=M14l model=nmos_sram l=20n nfin=1}
-T {1 fin, one of 16: absorbs the resistor current, so M2 keeps a fixed current} 240 3540 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 220 3570 0 0 {name=l358 lab=s2}
-C {devices/lab_pin.sym} 180 3600 0 0 {name=l359 lab=g}
-C {devices/lab_pin.sym} 220 3630 0 0 {name=l360 lab=e14l}
-C {devices/lab_pin.sym} 220 3600 0 0 {name=l361 lab=vss}
-C {devices/res.sym} 600 3600 0 0 {name=R14l value=200k m=1}
-T {degeneration within the room that s2 leaves at ss_cold} 630 3540 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 600 3570 0 0 {name=l362 lab=e14l}
-C {devices/lab_pin.sym} 600 3630 0 0 {name=l363 lab=vss}
-C {symbols/nfet.sym} 1000 3600 0 0 {name=M14m model=nmos_sram l=20n nfin=1}
-T {1 fin, one of 16: absorbs the resistor current, so M2 keeps a fixed current} 1040 3540 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1020 3570 0 0 {name=l364 lab=s2}
-C {devices/lab_pin.sym} 980 3600 0 0 {name=l365 lab=g}
-C {devices/lab_pin.sym} 1020 3630 0 0 {name=l366 lab=e14m}
-C {devices/lab_pin.sym} 1020 3600 0 0 {name=l367 lab=vss}
-C {devices/res.sym} 1400 3600 0 0 {name=R14m value=200k m=1}
-T {degeneration within the room that s2 leaves at ss_cold} 1430 3540 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1400 3570 0 0 {name=l368 lab=e14m}
-C {devices/lab_pin.sym} 1400 3630 0 0 {name=l369 lab=vss}
-C {symbols/nfet.sym} 1800 3600 0 0 {name=M14n model=nmos_sram l=20n nfin=1}
-T {1 fin, one of 16: absorbs the resistor current, so M2 keeps a fixed current} 1840 3540 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1820 3570 0 0 {name=l370 lab=s2}
-C {devices/lab_pin.sym} 1780 3600 0 0 {name=l371 lab=g}
-C {devices/lab_pin.sym} 1820 3630 0 0 {name=l372 lab=e14n}
-C {devices/lab_pin.sym} 1820 3600 0 0 {name=l373 lab=vss}
-C {devices/res.sym} 2200 3600 0 0 {name=R14n value=200k m=1}
-T {degeneration within the room that s2 leaves at ss_cold} 2230 3540 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2200 3570 0 0 {name=l374 lab=e14n}
-C {devices/lab_pin.sym} 2200 3630 0 0 {name=l375 lab=vss}
-C {symbols/nfet.sym} 2600 3600 0 0 {name=M14o model=nmos_sram l=20n nfin=1}
-T {1 fin, one of 16: absorbs the resistor current, so M2 keeps a fixed current} 2640 3540 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2620 3570 0 0 {name=l376 lab=s2}
-C {devices/lab_pin.sym} 2580 3600 0 0 {name=l377 lab=g}
-C {devices/lab_pin.sym} 2620 3630 0 0 {name=l378 lab=e14o}
-C {devices/lab_pin.sym} 2620 3600 0 0 {name=l379 lab=vss}
-C {devices/res.sym} 3000 3600 0 0 {name=R14o value=200k m=1}
-T {degeneration within the room that s2 leaves at ss_cold} 3030 3540 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 3000 3570 0 0 {name=l380 lab=e14o}
-C {devices/lab_pin.sym} 3000 3630 0 0 {name=l381 lab=vss}
-C {symbols/nfet.sym} 200 3900 0 0 {name=M14p model=nmos_sram l=20n nfin=1}
-T {1 fin, one of 16: absorbs the resistor current, so M2 keeps a fixed current} 240 3840 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 220 3870 0 0 {name=l382 lab=s2}
-C {devices/lab_pin.sym} 180 3900 0 0 {name=l383 lab=g}
-C {devices/lab_pin.sym} 220 3930 0 0 {name=l384 lab=e14p}
-C {devices/lab_pin.sym} 220 3900 0 0 {name=l385 lab=vss}
-C {devices/res.sym} 600 3900 0 0 {name=R14p value=200k m=1}
-T {degeneration within the room that s2 leaves at ss_cold} 630 3840 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 600 3870 0 0 {name=l386 lab=e14p}
-C {devices/lab_pin.sym} 600 3930 0 0 {name=l387 lab=vss}
-C {symbols/nfet.sym} 1000 3900 0 0 {name=M15a model=nmos_sram l=20n nfin=16}
-T {16 fins, one of 16: output, 16 times the feedback current into the replica} 1040 3840 0 0 0.2 0.2 {}
+C {symbols/nfet.sym} 1000 3900 0 0 {name=M15a model=nmos_sram l=20n nfin=32}
+T {32 fins, one of 8: output, 16 times the feedback current into the replica} 1040 3840 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1020 3870 0 0 {name=l388 lab=out}
 C {devices/lab_pin.sym} 980 3900 0 0 {name=l389 lab=g}
 C {devices/lab_pin.sym} 1020 3930 0 0 {name=l390 lab=e15a}
 C {devices/lab_pin.sym} 1020 3900 0 0 {name=l391 lab=vss}
-C {devices/res.sym} 1400 3900 0 0 {name=R15a value=12.5k m=1}
+C {devices/res.sym} 1400 3900 0 0 {name=R15a value=6.25k m=1}
 T {matched to R14} 1430 3840 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1400 3870 0 0 {name=l392 lab=e15a}
 C {devices/lab_pin.sym} 1400 3930 0 0 {name=l393 lab=vss}
-C {symbols/nfet.sym} 1800 3900 0 0 {name=M15b model=nmos_sram l=20n nfin=16}
-T {16 fins, one of 16: output, 16 times the feedback current into the replica} 1840 3840 0 0 0.2 0.2 {}
+C {symbols/nfet.sym} 1800 3900 0 0 {name=M15b model=nmos_sram l=20n nfin=32}
+T {32 fins, one of 8: output, 16 times the feedback current into the replica} 1840 3840 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1820 3870 0 0 {name=l394 lab=out}
 C {devices/lab_pin.sym} 1780 3900 0 0 {name=l395 lab=g}
 C {devices/lab_pin.sym} 1820 3930 0 0 {name=l396 lab=e15b}
 C {devices/lab_pin.sym} 1820 3900 0 0 {name=l397 lab=vss}
-C {devices/res.sym} 2200 3900 0 0 {name=R15b value=12.5k m=1}
+C {devices/res.sym} 2200 3900 0 0 {name=R15b value=6.25k m=1}
 T {matched to R14} 2230 3840 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2200 3870 0 0 {name=l398 lab=e15b}
 C {devices/lab_pin.sym} 2200 3930 0 0 {name=l399 lab=vss}
-C {symbols/nfet.sym} 2600 3900 0 0 {name=M15c model=nmos_sram l=20n nfin=16}
-T {16 fins, one of 16: output, 16 times the feedback current into the replica} 2640 3840 0 0 0.2 0.2 {}
+C {symbols/nfet.sym} 2600 3900 0 0 {name=M15c model=nmos_sram l=20n nfin=32}
+T {32 fins, one of 8: output, 16 times the feedback current into the replica} 2640 3840 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2620 3870 0 0 {name=l400 lab=out}
 C {devices/lab_pin.sym} 2580 3900 0 0 {name=l401 lab=g}
 C {devices/lab_pin.sym} 2620 3930 0 0 {name=l402 lab=e15c}
 C {devices/lab_pin.sym} 2620 3900 0 0 {name=l403 lab=vss}
-C {devices/res.sym} 3000 3900 0 0 {name=R15c value=12.5k m=1}
+C {devices/res.sym} 3000 3900 0 0 {name=R15c value=6.25k m=1}
 T {matched to R14} 3030 3840 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3000 3870 0 0 {name=l404 lab=e15c}
 C {devices/lab_pin.sym} 3000 3930 0 0 {name=l405 lab=vss}
-C {symbols/nfet.sym} 200 4200 0 0 {name=M15d model=nmos_sram l=20n nfin=16}
-T {16 fins, one of 16: output, 16 times the feedback current into the replica} 240 4140 0 0 0.2 0.2 {}
+C {symbols/nfet.sym} 200 4200 0 0 {name=M15d model=nmos_sram l=20n nfin=32}
+T {32 fins, one of 8: output, 16 times the feedback current into the replica} 240 4140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 220 4170 0 0 {name=l406 lab=out}
 C {devices/lab_pin.sym} 180 4200 0 0 {name=l407 lab=g}
 C {devices/lab_pin.sym} 220 4230 0 0 {name=l408 lab=e15d}
 C {devices/lab_pin.sym} 220 4200 0 0 {name=l409 lab=vss}
-C {devices/res.sym} 600 4200 0 0 {name=R15d value=12.5k m=1}
+C {devices/res.sym} 600 4200 0 0 {name=R15d value=6.25k m=1}
 T {matched to R14} 630 4140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 600 4170 0 0 {name=l410 lab=e15d}
 C {devices/lab_pin.sym} 600 4230 0 0 {name=l411 lab=vss}
-C {symbols/nfet.sym} 1000 4200 0 0 {name=M15e model=nmos_sram l=20n nfin=16}
-T {16 fins, one of 16: output, 16 times the feedback current into the replica} 1040 4140 0 0 0.2 0.2 {}
+C {symbols/nfet.sym} 1000 4200 0 0 {name=M15e model=nmos_sram l=20n nfin=32}
+T {32 fins, one of 8: output, 16 times the feedback current into the replica} 1040 4140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1020 4170 0 0 {name=l412 lab=out}
 C {devices/lab_pin.sym} 980 4200 0 0 {name=l413 lab=g}
 C {devices/lab_pin.sym} 1020 4230 0 0 {name=l414 lab=e15e}
 C {devices/lab_pin.sym} 1020 4200 0 0 {name=l415 lab=vss}
-C {devices/res.sym} 1400 4200 0 0 {name=R15e value=12.5k m=1}
+C {devices/res.sym} 1400 4200 0 0 {name=R15e value=6.25k m=1}
 T {matched to R14} 1430 4140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1400 4170 0 0 {name=l416 lab=e15e}
 C {devices/lab_pin.sym} 1400 4230 0 0 {name=l417 lab=vss}
-C {symbols/nfet.sym} 1800 4200 0 0 {name=M15f model=nmos_sram l=20n nfin=16}
-T {16 fins, one of 16: output, 16 times the feedback current into the replica} 1840 4140 0 0 0.2 0.2 {}
+C {symbols/nfet.sym} 1800 4200 0 0 {name=M15f model=nmos_sram l=20n nfin=32}
+T {32 fins, one of 8: output, 16 times the feedback current into the replica} 1840 4140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1820 4170 0 0 {name=l418 lab=out}
 C {devices/lab_pin.sym} 1780 4200 0 0 {name=l419 lab=g}
 C {devices/lab_pin.sym} 1820 4230 0 0 {name=l420 lab=e15f}
 C {devices/lab_pin.sym} 1820 4200 0 0 {name=l421 lab=vss}
-C {devices/res.sym} 2200 4200 0 0 {name=R15f value=12.5k m=1}
+C {devices/res.sym} 2200 4200 0 0 {name=R15f value=6.25k m=1}
 T {matched to R14} 2230 4140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2200 4170 0 0 {name=l422 lab=e15f}
 C {devices/lab_pin.sym} 2200 4230 0 0 {name=l423 lab=vss}
-C {symbols/nfet.sym} 2600 4200 0 0 {name=M15g model=nmos_sram l=20n nfin=16}
-T {16 fins, one of 16: output, 16 times the feedback current into the replica} 2640 4140 0 0 0.2 0.2 {}
+C {symbols/nfet.sym} 2600 4200 0 0 {name=M15g model=nmos_sram l=20n nfin=32}
+T {32 fins, one of 8: output, 16 times the feedback current into the replica} 2640 4140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2620 4170 0 0 {name=l424 lab=out}
 C {devices/lab_pin.sym} 2580 4200 0 0 {name=l425 lab=g}
 C {devices/lab_pin.sym} 2620 4230 0 0 {name=l426 lab=e15g}
 C {devices/lab_pin.sym} 2620 4200 0 0 {name=l427 lab=vss}
-C {devices/res.sym} 3000 4200 0 0 {name=R15g value=12.5k m=1}
+C {devices/res.sym} 3000 4200 0 0 {name=R15g value=6.25k m=1}
 T {matched to R14} 3030 4140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3000 4170 0 0 {name=l428 lab=e15g}
 C {devices/lab_pin.sym} 3000 4230 0 0 {name=l429 lab=vss}
-C {symbols/nfet.sym} 200 4500 0 0 {name=M15h model=nmos_sram l=20n nfin=16}
-T {16 fins, one of 16: output, 16 times the feedback current into the replica} 240 4440 0 0 0.2 0.2 {}
+C {symbols/nfet.sym} 200 4500 0 0 {name=M15h model=nmos_sram l=20n nfin=32}
+T {32 fins, one of 8: output, 16 times the feedback current into the replica} 240 4440 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 220 4470 0 0 {name=l430 lab=out}
 C {devices/lab_pin.sym} 180 4500 0 0 {name=l431 lab=g}
 C {devices/lab_pin.sym} 220 4530 0 0 {name=l432 lab=e15h}
 C {devices/lab_pin.sym} 220 4500 0 0 {name=l433 lab=vss}
-C {devices/res.sym} 600 4500 0 0 {name=R15h value=12.5k m=1}
+C {devices/res.sym} 600 4500 0 0 {name=R15h value=6.25k m=1}
 T {matched to R14} 630 4440 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 600 4470 0 0 {name=l434 lab=e15h}
 C {devices/lab_pin.sym} 600 4530 0 0 {name=l435 lab=vss}
-C {symbols/nfet.sym} 1000 4500 0 0 {name=M15i model=nmos_sram l=20n nfin=16}
-T {16 fins, one of 16: output, 16 times the feedback current into the replica} 1040 4440 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1020 4470 0 0 {name=l436 lab=out}
-C {devices/lab_pin.sym} 980 4500 0 0 {name=l437 lab=g}
-C {devices/lab_pin.sym} 1020 4530 0 0 {name=l438 lab=e15i}
-C {devices/lab_pin.sym} 1020 4500 0 0 {name=l439 lab=vss}
-C {devices/res.sym} 1400 4500 0 0 {name=R15i value=12.5k m=1}
-T {matched to R14} 1430 4440 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1400 4470 0 0 {name=l440 lab=e15i}
-C {devices/lab_pin.sym} 1400 4530 0 0 {name=l441 lab=vss}
-C {symbols/nfet.sym} 1800 4500 0 0 {name=M15j model=nmos_sram l=20n nfin=16}
-T {16 fins, one of 16: output, 16 times the feedback current into the replica} 1840 4440 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1820 4470 0 0 {name=l442 lab=out}
-C {devices/lab_pin.sym} 1780 4500 0 0 {name=l443 lab=g}
-C {devices/lab_pin.sym} 1820 4530 0 0 {name=l444 lab=e15j}
-C {devices/lab_pin.sym} 1820 4500 0 0 {name=l445 lab=vss}
-C {devices/res.sym} 2200 4500 0 0 {name=R15j value=12.5k m=1}
-T {matched to R14} 2230 4440 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2200 4470 0 0 {name=l446 lab=e15j}
-C {devices/lab_pin.sym} 2200 4530 0 0 {name=l447 lab=vss}
-C {symbols/nfet.sym} 2600 4500 0 0 {name=M15k model=nmos_sram l=20n nfin=16}
-T {16 fins, one of 16: output, 16 times the feedback current into the replica} 2640 4440 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2620 4470 0 0 {name=l448 lab=out}
-C {devices/lab_pin.sym} 2580 4500 0 0 {name=l449 lab=g}
-C {devices/lab_pin.sym} 2620 4530 0 0 {name=l450 lab=e15k}
-C {devices/lab_pin.sym} 2620 4500 0 0 {name=l451 lab=vss}
-C {devices/res.sym} 3000 4500 0 0 {name=R15k value=12.5k m=1}
-T {matched to R14} 3030 4440 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 3000 4470 0 0 {name=l452 lab=e15k}
-C {devices/lab_pin.sym} 3000 4530 0 0 {name=l453 lab=vss}
-C {symbols/nfet.sym} 200 4800 0 0 {name=M15l model=nmos_sram l=20n nfin=16}
-T {16 fins, one of 16: output, 16 times the feedback current into the replica} 240 4740 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 220 4770 0 0 {name=l454 lab=out}
-C {devices/lab_pin.sym} 180 4800 0 0 {name=l455 lab=g}
-C {devices/lab_pin.sym} 220 4830 0 0 {name=l456 lab=e15l}
-C {devices/lab_pin.sym} 220 4800 0 0 {name=l457 lab=vss}
-C {devices/res.sym} 600 4800 0 0 {name=R15l value=12.5k m=1}
-T {matched to R14} 630 4740 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 600 4770 0 0 {name=l458 lab=e15l}
-C {devices/lab_pin.sym} 600 4830 0 0 {name=l459 lab=vss}
-C {symbols/nfet.sym} 1000 4800 0 0 {name=M15m model=nmos_sram l=20n nfin=16}
-T {16 fins, one of 16: output, 16 times the feedback current into the replica} 1040 4740 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1020 4770 0 0 {name=l460 lab=out}
-C {devices/lab_pin.sym} 980 4800 0 0 {name=l461 lab=g}
-C {devices/lab_pin.sym} 1020 4830 0 0 {name=l462 lab=e15m}
-C {devices/lab_pin.sym} 1020 4800 0 0 {name=l463 lab=vss}
-C {devices/res.sym} 1400 4800 0 0 {name=R15m value=12.5k m=1}
-T {matched to R14} 1430 4740 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1400 4770 0 0 {name=l464 lab=e15m}
-C {devices/lab_pin.sym} 1400 4830 0 0 {name=l465 lab=vss}
-C {symbols/nfet.sym} 1800 4800 0 0 {name=M15n model=nmos_sram l=20n nfin=16}
-T {16 fins, one of 16: output, 16 times the feedback current into the replica} 1840 4740 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1820 4770 0 0 {name=l466 lab=out}
-C {devices/lab_pin.sym} 1780 4800 0 0 {name=l467 lab=g}
-C {devices/lab_pin.sym} 1820 4830 0 0 {name=l468 lab=e15n}
-C {devices/lab_pin.sym} 1820 4800 0 0 {name=l469 lab=vss}
-C {devices/res.sym} 2200 4800 0 0 {name=R15n value=12.5k m=1}
-T {matched to R14} 2230 4740 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2200 4770 0 0 {name=l470 lab=e15n}
-C {devices/lab_pin.sym} 2200 4830 0 0 {name=l471 lab=vss}
-C {symbols/nfet.sym} 2600 4800 0 0 {name=M15o model=nmos_sram l=20n nfin=16}
-T {16 fins, one of 16: output, 16 times the feedback current into the replica} 2640 4740 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2620 4770 0 0 {name=l472 lab=out}
-C {devices/lab_pin.sym} 2580 4800 0 0 {name=l473 lab=g}
-C {devices/lab_pin.sym} 2620 4830 0 0 {name=l474 lab=e15o}
-C {devices/lab_pin.sym} 2620 4800 0 0 {name=l475 lab=vss}
-C {devices/res.sym} 3000 4800 0 0 {name=R15o value=12.5k m=1}
-T {matched to R14} 3030 4740 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 3000 4770 0 0 {name=l476 lab=e15o}
-C {devices/lab_pin.sym} 3000 4830 0 0 {name=l477 lab=vss}
-C {symbols/nfet.sym} 200 5100 0 0 {name=M15p model=nmos_sram l=20n nfin=16}
-T {16 fins, one of 16: output, 16 times the feedback current into the replica} 240 5040 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 220 5070 0 0 {name=l478 lab=out}
-C {devices/lab_pin.sym} 180 5100 0 0 {name=l479 lab=g}
-C {devices/lab_pin.sym} 220 5130 0 0 {name=l480 lab=e15p}
-C {devices/lab_pin.sym} 220 5100 0 0 {name=l481 lab=vss}
-C {devices/res.sym} 600 5100 0 0 {name=R15p value=12.5k m=1}
-T {matched to R14} 630 5040 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 600 5070 0 0 {name=l482 lab=e15p}
-C {devices/lab_pin.sym} 600 5130 0 0 {name=l483 lab=vss}
 C {symbols/nfet.sym} 1000 5100 0 0 {name=M16 model=nmos_lvt l=20n nfin=1}
 T {1 fin: en low turns the output off} 1040 5040 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1020 5070 0 0 {name=l484 lab=g}
