@@ -43,7 +43,25 @@ Reach lost with the degenerated tail
    With the degenerated reference tail, the reach with mismatch off fell to -17.9% and +16.3%. The degeneration resistor between the pair's sources was lowered from 27 kΩ to 23.5 kΩ, which gave -20.1% and +18.1%.
 
 Replica loop multiplying mismatch
-   The replica load sits in saturation at the low level, so a 15 mV offset in a single replica tail moved vbp by 24 mV and the frequency by 22%. Replica and ring tails and loads are now built from the same separately drawn units, but over nine seeds at tt the frequency at vmid in band 10 still spreads with a sigma of about 18% (standalone probes of bias and ring, schematic). A variant with a 1.5 kΩ resistor beside each triode load in ring and replica, 180 Ω of tail degeneration and eight vbn diode units cut the spread to 8%, but it bent the local slope to 0.81 to 1.15 of the chord and left ss_hot short of 4 GHz in the top band, so it was not adopted. The floor left is the absolute current chain and the swing amplifier's offset, and a swing target that scales with the same reference current is the next step. This stays open in the pending list.
+   The replica load sits in saturation at the low level, so a 15 mV offset in a single replica tail moved vbp by 24 mV and the frequency by 22%. Replica and ring tails and loads are now built from the same separately drawn units, with symmetric loads and a resistor-set replica current. A variant with a 1.5 kΩ resistor beside each triode load in ring and replica, 180 Ω of tail degeneration and eight vbn diode units cut the spread of the first loads to 8%, but it bent the local slope to 0.81 to 1.15 of the chord and left ss_hot short of 4 GHz in the top band, so it was not adopted.
+
+Where the spread comes from
+   A 15 mV shift on every device of one group, mismatch otherwise off, gives each group's share of the spread as the frequency change over the square root of its device count (band 11 at vmid, tt, standalone probes of the schematic before the V-to-I was thinned). The swing amplifier's inputs give 1.6% a side and its loads 0.8% and 0.9%, the ring's vbp loads 1.8% and diode loads 0.6%, the replica's vbp and diode units 1.7% and 1.2%, the V-to-I's servo inputs 1.1% a side and its followers and tails 0.55% to 0.7% each. The ring's pair, tails and restoring pair give 0.4% together, and the pump reference moves the ring by nothing. These shares add to 4.4% in quadrature (the V-to-I's output mirror and servo loads were not run), against 3.94% over seeds 1 to 9 on the same circuit.
+
+Stopped enable rework
+   A half-finished variant fed the iref mirrors and the V-to-I's fixed-current resistor and servo loads through enable switches, and set the replica resistor to 1.8 kΩ. Its operating point did not converge at seed 7, and its first six draws spread by 5.9% (spread bench at tt, schematic) against 3.94% for the committed circuit, so it was dropped and the committed circuit kept as the base.
+
+Band decoder too slow for the band table
+   The pseudo-nMOS decoder with 1 MΩ pull-ups left on3 at 0.485 V 180 ps after the code went from 1 to 2 (the decoder alone at tt, as the oscillator runner reads its table), because the skewed input edges pull the line low for a moment and the pull-up then recharges it slowly. Pull-ups of 300 kΩ, 120 kΩ, 100 kΩ with 2-fin pull-downs, 80 kΩ with 4-fin pull-downs and 90 kΩ with 4 fins in the deepest stack each still missed at one corner, either on the recovery at ss_hot or on the low level of the four-device stack at ff_hot. The static CMOS decoder of 110 devices is back, and it reads every code at every corner.
+
+Swing amplifier thinned too far
+   To save 24 devices the swing amplifier was cut to 16 input and 8 load units a side with the same degeneration voltage. Over seeds 1 to 7 at tt the spread rose to about 7%, because this amplifier's offset moves both the replica current and the swing. It is back at 24 and 12 units a side.
+
+V-to-I thinned to eight units
+   To bring ring, bias, banks and decoder toward 450 devices, the V-to-I's followers, feedback and output mirror units went from 16 to 8 and its tail stacks from 4 to 2, each unit twice as wide with half the degeneration resistance, so the nominal point is kept. This saves 40 devices and leaves 470 in ring, bias, banks and decoder. The spread over seeds 1 to 9 at tt is 5.3% (spread bench, schematic), within the 6% row but closer to it than the 3.94% before.
+
+Pump reference spread
+   The current at iref_cp spreads by 5.3% sigma over seeds 1 to 20 at tt (5.11 µA mean, standalone probe of the macro's bias and pump, schematic). The four output units and eight masters, each with 0.15 V of degeneration, give about 3.9% and 2.8%, and the reference amplifier's ten input units a side about 1.9%. A resistor-degenerated mirror would need about a hundred units a side for 1.5%, and a regulated source with its resistor in the output path has only about 0.2 V across the resistor above the pump's diode, so its amplifier would need about fifty input units a side. Neither fits the device budget, so this stays open.
 
 PFD, pump and filter
 --------------------
