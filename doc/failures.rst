@@ -61,7 +61,7 @@ V-to-I thinned to eight units
    To bring ring, bias, banks and decoder toward 450 devices, the V-to-I's followers, feedback and output mirror units went from 16 to 8 and its tail stacks from 4 to 2, each unit twice as wide with half the degeneration resistance, so the nominal point is kept. This saves 40 devices and leaves 470 in ring, bias, banks and decoder. The spread over seeds 1 to 9 at tt is 5.3% (spread bench, schematic), within the 6% row but closer to it than the 3.94% before.
 
 Pump reference spread
-   The current at iref_cp spreads by 5.3% sigma over seeds 1 to 20 at tt (5.11 µA mean, standalone probe of the macro's bias and pump, schematic). The four output units and eight masters, each with 0.15 V of degeneration, give about 3.9% and 2.8%, and the reference amplifier's ten input units a side about 1.9%. A resistor-degenerated mirror would need about a hundred units a side for 1.5%, and a regulated source with its resistor in the output path has only about 0.2 V across the resistor above the pump's diode, so its amplifier would need about fifty input units a side. Neither fits the device budget, so this stays open.
+   The current at iref_cp spreads by 5.3% sigma over seeds 1 to 20 at tt (5.11 µA mean, standalone probe of the macro's bias and pump, schematic). The four output units and eight masters, each with 0.15 V of degeneration, give about 3.9% and 2.8%, and the reference amplifier's ten input units a side about 1.9%. A resistor-degenerated mirror would need about a hundred units a side for 1.5%, because the copies' drains sit at the pump's diode, 0.379 V at ff_cold, which leaves no room for more than 0.15 V of degeneration. A source regulated against vmid with its resistor in the output path cannot work, since that diode voltage lies above vmid (0.3675 V at ff_cold). Regulated against vhi it keeps only about 0.2 V across its resistor, so its amplifier would need about fifty input units a side. None of these fits the device budget, so this stays open.
 
 PFD, pump and filter
 --------------------
