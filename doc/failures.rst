@@ -60,6 +60,12 @@ Swing amplifier thinned too far
 V-to-I thinned to eight units
    To bring ring, bias, banks and decoder toward 450 devices, the V-to-I's followers, feedback and output mirror units went from 16 to 8 and its tail stacks from 4 to 2, each unit twice as wide with half the degeneration resistance, so the nominal point is kept. This saves 40 devices and leaves 470 in ring, bias, banks and decoder. The spread over seeds 1 to 9 at tt is 5.3% (spread bench, schematic), within the 6% row but closer to it than the 3.94% before.
 
+Local slope low at vlo at the cold corners
+   In band 8 the local slope over the vlo-to-vhi chord is lowest at vlo: 0.980 at tt, 0.955 at ss_hot (at vhi), 0.940 at ss_cold, 0.950 at ff_cold and 0.957 at ff_hot (fits through five points, mismatch off, standalone probes of the schematic). The frequency rises more slowly at low tail current, where the restoring pair weighs more against the load. V-to-I followers of 192 fins a unit, with the vmid followers scaled to the same density, gave 0.945 at ss_cold, and followers of 64 fins gave 0.925, so the follower's own compression is not the cause. The 128-fin followers stay, and ss_cold misses the ±5% of the architecture by one point.
+
+Operating point lost at one control voltage
+   At ff_cold the runner's operating point of the macro at vctrl = 0.2887 V failed (gmin stepping, source stepping and the transient start all gave up), while 0.2888 V and eight other points from vlo to vhi converged. The committed circuit converged there but failed at vlo itself. The point at which it fails moves with any change of the netlist, so it comes from the starting-guess-free solve of the whole ring rather than from one block.
+
 Pump reference spread
    The current at iref_cp spreads by 5.3% sigma over seeds 1 to 20 at tt (5.11 µA mean, standalone probe of the macro's bias and pump, schematic). The four output units and eight masters, each with 0.15 V of degeneration, give about 3.9% and 2.8%, and the reference amplifier's ten input units a side about 1.9%. A resistor-degenerated mirror would need about a hundred units a side for 1.5%, because the copies' drains sit at the pump's diode, 0.379 V at ff_cold, which leaves no room for more than 0.15 V of degeneration. A source regulated against vmid with its resistor in the output path cannot work, since that diode voltage lies above vmid (0.3675 V at ff_cold). Regulated against vhi it keeps only about 0.2 V across its resistor, so its amplifier would need about fifty input units a side. None of these fits the device budget, so this stays open.
 
