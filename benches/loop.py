@@ -2,6 +2,7 @@
 """Closed-loop bench at 4 GHz"""
 
 import math
+import os
 import re
 import resource
 import sys
@@ -25,14 +26,21 @@ from fagri.loop import (
     differential_edges,
     first_guess,
     increasing,
+    initial_conditions,
     level_pwl,
     lock_guess,
+    lock_schedule,
+    node_state,
+    raw_signals,
+    read_raw,
     ring_cycles,
     search_band,
     step_disagreement,
     step_response,
+    window_frequencies,
 )
 from fagri.measure import MeasureError
+from fagri.model import StepFit
 from fagri.spice import SPICE_DIR, Corner, SimulationError, code_lines, parse_values, read_table, run, write_deck
 
 BENCHES = Path(__file__).resolve().parent
@@ -51,7 +59,9 @@ FIRST_BANDS = (7, 10, 13)
 # One draw of mismatch for every run, so that the fitted oscillator, the
 # settling run's blocks and the transistor runs are the same silicon.
 SEED = 11
-PROCESSES = 3
+
+# signoff runs the five corners of a bench side by side
+CORNERS = 5
 
 # fit runs
 STARTUP = 2e-9
@@ -62,11 +72,15 @@ MIDDLE = 0.15
 KICK = 0.01
 NEAR = 0.02
 
+# vctrl step about the lock voltage, after the ring and bias have settled
+CONTROL_STEP = 0.01
+CONTROL_STEP_AT = 12e-9
+CONTROL_RECORD = 14e-9
+
 # settling run
 SETTLE_TIME = 1.0e-6
 START_ERROR = 400e-12
 DRIFT_LIMIT = 0.5e-12
-STATIC_LIMIT = 20e-12
 TAIL = 20
 SETTLE_STEP = 100e-12
 SETTLE_RETRY_STEP = 5e-12
@@ -76,17 +90,25 @@ EDGE_STEP = 5e-12
 PUMP_IDLE = 2e-9
 PUMP_PULSE = 1e-9
 
-# transistor runs
-# A start from given node voltages jolts the bias, whose replica loop takes
-# about 10 ns to recover and meanwhile slows the ring by up to 18%, so the
-# dividers are released after that.
-RELEASE = 12e-9
-RELEASE_PERIODS = 40
+# release runs, pump off
+RELEASE_TIME = 24e-9
+RELEASE_RESET = 2e-9
+RELEASE_EXTENSION = 8.5e-9
+RELEASE_EXTENSIONS = 2
+WINDOW = 4e-9
+WINDOW_AGREEMENT = 200e-6
+STORED = 8.5e-9
+TEST_WIDTH = 1e-9
+CLEAR_MARGIN = 0.3e-9
+EARLIEST = 2e-9
+
+# transistor runs from the release state
 CYCLES = 10
 STEP = 50e-12
 STEP_CYCLE = 2
-LEAD = 10e-12
+FORK = 0.75
 MIN_CORRECTION = 0.1
+CHGTOL = "chgtol=1e-17"
 
 # behavioural loop for the phase step
 MODEL_STEP = 2e-12
@@ -103,6 +125,13 @@ CORE_BLOCKS = ("xbias", "xhold", "xring", "xpfd", "xcp", "xfilter", "xd2s_divide
 PUMP_BLOCKS = ("xbias", "xcp")
 PROBES = {"ring": "xring", "bias": "xbias", "pump": "xcp"}
 NODE_LINE = re.compile(r"^(\S+) = ([-+]?\d\.\d+e[-+]\d+)$")
+AMPLIFIER_NODES = ("xpll.xbias.x", "xpll.vmid")
+
+# vectors read from the whole-macro runs
+RELEASE_VECTORS = ("v(ref_source)", "v(ref)", "v(fb)", "v(vctrl)", "v(xpll.ring_p4)", "v(xpll.ring_n4)")
+TRAN_VECTORS = ("v(ref)", "v(fb)", "v(vctrl)", "v(xpll.ring_p4)", "v(xpll.ring_n4)", "i(vanalog)")
+RAW_OUTPUT = "set filetype=binary\nwrite {name}.raw"
+TABLE_OUTPUT = "set wr_singlescale\nset wr_vecnames\nwrdata {table} {vectors}"
 
 
 def progress(text):
@@ -127,8 +156,13 @@ def ngspice(deck, expect):
     return values, cpu, time.monotonic() - start, failure
 
 
-def initial_conditions(state):
-    return "\n".join(f".ic v({name})={value:.6g}" for name, value in sorted(state.items()))
+def pool_size(environ=os.environ):
+    """Worker processes: the CPUs available shared among the corners that run side by side.
+
+    FAGRI_CORNERS gives the number of corners run at once where it is not five.
+    """
+    corners = max(1, int(environ.get("FAGRI_CORNERS", CORNERS)))
+    return max(1, len(os.sched_getaffinity(0)) // corners)
 
 
 def node_voltages(log):
@@ -154,7 +188,7 @@ class Bench:
         self.runs = []
         self.draws = {}
         self.settled = self.counted = self.corrected = False
-        self.static = 0.0
+        self.static_estimate = None
         self.band = 0
         levels = [(SPICE_DIR / name).read_text() for name in LEVELS + ("fagri.spice",)]
         self.netlist = Netlist(corner.netlist.read_text(), levels)
@@ -340,7 +374,7 @@ class Bench:
             searched.update(zip(codes, values))
             return values
 
-        band, _ = search_band(at_vmid, TARGET, BANDS, width=PROCESSES, first=FIRST_BANDS)
+        band, _ = search_band(at_vmid, TARGET, BANDS, width=len(FIRST_BANDS), first=FIRST_BANDS)
         self.band = band
         reach = searched[band]
         measured = {round(vmid, 4): reach}
@@ -380,6 +414,39 @@ class Bench:
                         ("fit_cpu_s", sum(run["cpu"] for run in fit_runs)),
                     ])
 
+    # control path
+
+    def control_step_job(self):
+        """A vctrl step about the lock voltage on ring and bias, once start-up has settled."""
+        low, high = self.lock - CONTROL_STEP / 2, self.lock + CONTROL_STEP / 2
+        stop = CONTROL_STEP_AT + CONTROL_RECORD
+        edge = level_pwl([(0, 0), (CONTROL_STEP_AT, 1)], 1.0).split()
+        source = " ".join(f"{time} {low + (high - low) * float(level):.6g}" for time, level in zip(edge[0::2], edge[1::2]))
+        path = self.deck("control_step", "loop_fit.spice", f"Loop vctrl step, band {self.band} about {self.lock:.4f} V",
+                         variant=self.variants["fit"], macro="fagri_fit", codes=code_lines(self.codes()),
+                         vctrl=f"pwl({source})",
+                         initial=".ic " + " ".join(f"v({name})={value:.6g}" for name, value in self.kick().items()),
+                         uic="", solver="", step=f"{RING_STEP / 5:.3g}", stop=f"{stop:.6g}",
+                         maxstep=f"{RING_STEP:.3g}", vectors="v(xpll.ring_p4) v(xpll.ring_n4)")
+        return self.submit("control_step", path), stop
+
+    def control_step(self, job):
+        """Delay and pole of the vctrl-to-frequency path, fitted to the ring's period means after the step."""
+        job, stop = job
+        _, data = self.collect(job, stop)
+        fit = StepFit(data["time"], data["v(xpll.ring_p4)"] - data["v(xpll.ring_n4)"], CONTROL_STEP_AT)
+        self.dynamics = (fit.delay, fit.pole)
+        self.report(f"control: ring and bias on transistors, a {CONTROL_STEP * 1e3:g} mV vctrl step about the"
+                    f" fitted lock voltage {CONTROL_STEP_AT * 1e9:g} ns after the start, delay and pole fitted to the"
+                    " frequency of each ring period", [
+                        ("control_delay_ns", fit.delay * 1e9),
+                        ("control_pole_ns", fit.pole * 1e9),
+                        ("control_f_before_ghz", fit.f_before / 1e9),
+                        ("control_f_after_ghz", fit.f_after / 1e9),
+                        ("control_gain_ghz_per_v", fit.f_step / CONTROL_STEP / 1e9),
+                        ("control_fit_error_pct", fit.residual * 100),
+                    ])
+
     # settling run
 
     def settle_job(self, maxstep):
@@ -395,6 +462,7 @@ class Bench:
             f"+ k1={k1:.9g} k2={k2:.9g} k3={k3:.9g} vmin={self.curve.low:.6g} vmax={self.curve.high:.6g}",
             f"+ fnominal={TARGET:.9g} ratio={RATIO} delay={first + START_ERROR:.9g} edge_step={EDGE_STEP:.3g}",
             f"+ cvbn={self.loads['vbn']:.6g} cvbp={self.loads['vbp']:.6g}",
+            f"+ control_delay={self.dynamics[0]:.6g} control_pole={self.dynamics[1]:.6g}",
         ]
         common = dict(includes=LEVELS + ("settle.spice",), variant=self.variant("settle", SETTLE_BLOCKS,
                                                                                replace={"xring": oscillator}),
@@ -428,17 +496,24 @@ class Bench:
         self.check_draws("settle", values, ("bias", "pump"))
         t = data["time"]
         half = self.vdd / 2
-        errors = measure.edge_errors(t, data["v(ref)"], data["v(fb)"], half)
-        drift = measure.drift(errors, TAIL)
         window_stop = self.settle_stop
         window_start = window_stop - TAIL * PERIOD
+
+        # The oscillator's delay answers the start's long UP pulse the wrong
+        # way at first, so the feedback edge can fall more than half a period
+        # off in the first cycles. Edges are paired over the tail alone.
+        errors = measure.edge_errors(t, data["v(ref)"], data["v(fb)"], half, start=window_start - TAIL * PERIOD)
+        drift = measure.drift(errors, TAIL)
+        first_ref = measure.crossings(t, data["v(ref)"], half, "rise")[0]
+        fb_edges = measure.crossings(t, data["v(fb)"], half, "rise")
+        start_error = float(fb_edges[np.argmin(np.abs(fb_edges - first_ref))] - first_ref)
         inside = t >= window_start
         static = float(np.mean(errors[-TAIL:]))
         self.settled = drift < DRIFT_LIMIT
-        self.static = static
+        self.static_estimate = static
         vctrl = float(np.mean(data["v(vctrl)"][inside]))
         figures = [
-            ("settle_start_error_ps", errors[0] * 1e12),
+            ("settle_start_error_ps", start_error * 1e12),
             ("settle_drift_ps", drift * 1e12),
             ("settle_vctrl_v", vctrl),
             ("settle_lock_offset_mv", (vctrl - self.lock) * 1e3),
@@ -466,16 +541,24 @@ class Bench:
         path = self.deck("core", "loop_core.spice", "Loop transistor run, start state", variant=self.variants["core"],
                          codes=code_lines(self.codes(), sources), preset=f"{self.lock:.6g}",
                          probes=self.probe_lines(("ring", "bias", "pump")))
-        job = self.submit("core", path)
+        return self.submit("core", path)
+
+    def core(self, job):
         self.collect(job)
-        log = path.with_suffix(".log").read_text(errors="replace")
+        log = job[1].with_suffix(".log").read_text(errors="replace")
         self.check_draws("core", parse_values(log), ("ring", "bias", "pump"))
         state = node_voltages(log)
         if sum(node.startswith("xpll.") for node in state) < 10:
             raise MeasureError(f"the core operating point gave {len(state)} node voltages")
-        return state
+        missing = [node for node in AMPLIFIER_NODES if node not in state]
+        if missing:
+            raise MeasureError(f"the core operating point printed no {', '.join(missing)}")
+        amplifier, middle = (state[node] for node in AMPLIFIER_NODES)
+        self.report("core: operating point of the macro without its dividers at the fitted lock voltage, ring"
+                    " static", [("bias_x_vmid_mv", (amplifier - middle) * 1e3), ("core_vmid_v", middle)])
+        self.core_state = state
 
-    def pump(self):
+    def pump_job(self):
         """Pump currents into the lock voltage within a pulse of UP alone and then of DN alone."""
         up_on, down_on = PUMP_IDLE, 2 * PUMP_IDLE + PUMP_PULSE
         up = [(0, 0), (up_on, 1), (up_on + PUMP_PULSE, 0)]
@@ -495,8 +578,10 @@ class Bench:
                          step=f"{RING_STEP / 5:.3g}", stop=f"{down_on + PUMP_PULSE + PUMP_IDLE / 2:.6g}",
                          maxstep=f"{RING_STEP:.3g}", probes=self.probe_lines(("bias", "pump")),
                          **{name: f"{value:.6g}" for name, value in windows.items()})
-        values, _ = self.collect(self.submit("pump", path, ("current_up", "current_off", "current_down",
-                                                            "current_up_late", "finished")))
+        return self.submit("pump", path, ("current_up", "current_off", "current_down", "current_up_late", "finished"))
+
+    def pump(self, job):
+        values, _ = self.collect(job)
         self.check_draws("pump", values, ("bias", "pump"))
         up = values["current_up"] - values["current_off"]
         down = values["current_off"] - values["current_down"]
@@ -513,139 +598,239 @@ class Bench:
                         ("pump_idle_na", values["current_off"] * 1e9),
                     ])
 
-    def release_sources(self, test_edge):
-        return {"div_rst": f"pwl({level_pwl([(0, 1), (RELEASE, 0)], self.vdd)})",
-                "ref": f"pwl({level_pwl([(0, 0), (test_edge, 1)], self.vdd)})"}
-
-    def release(self, state):
-        """First feedback edge after the divider release, on the whole macro with the pump off.
-
-        The run is the transistor runs' deck up to their first reference
-        edge: the same start state, kick and release, so that its first
-        feedback edge places theirs. A test edge through the reference buffer
-        at the end gives the buffer's delay.
-        """
-        stop = float(f"{RELEASE + (RATIO + RELEASE_PERIODS) / TARGET:.6g}")
-        test_edge = stop - 0.2e-9
-        codes = code_lines(self.codes(), dict(self.release_sources(test_edge), pump_en="dc 0"))
-        path = self.deck("release", "loop_transistor.spice", "Loop divider release", includes=LEVELS + ("fagri.spice",),
-                         codes=codes, initial=initial_conditions(self.preset(state)), step=f"{RING_STEP / 5:.3g}",
-                         stop=f"{stop:.6g}", maxstep=f"{RING_STEP:.3g}", vectors="v(ref_source)",
+    def whole(self, name, title, sources, state, stop, output, tstart=0.0, save=""):
+        """A run of the whole macro on transistors from a state, with uic."""
+        path = self.deck(name, "loop_transistor.spice", title, includes=LEVELS + ("fagri.spice",),
+                         codes=code_lines(self.codes(), sources), initial=initial_conditions(state),
+                         step=f"{RING_STEP / 5:.3g}", stop=f"{stop:.12g}", tstart=f"{tstart:.12g}",
+                         maxstep=f"{RING_STEP:.3g}", chgtol=CHGTOL, save=save, output=output,
                          probes=self.probe_lines(("ring", "bias", "pump")))
-        values, data = self.collect(self.submit("release", path), stop)
-        self.check_draws("release", values, ("ring", "bias", "pump"))
-        t = data["time"]
+        return self.submit(name, path)
+
+    def collect_raw(self, job, stop, names):
+        """Wait for a run that wrote every vector, and read the named ones and every sample."""
+        values, _ = self.collect(job)
+        label, path, _ = job
+        self.check_draws(path.stem, values, ("ring", "bias", "pump"))
+        raw = path.with_suffix(".raw")
+        if not raw.is_file():
+            raise SimulationError(f"{path.stem} wrote no {raw.name}")
+        variables, samples = read_raw(raw)
+        data = increasing(raw_signals(variables, samples, names))
+        if data["time"][-1] < stop * (1 - 1e-9):
+            raise SimulationError(f"{path.stem}: analysis ended at {data['time'][-1]:.4g} s of {stop:.4g} s")
+        self.runs[-1]["points"] = int(samples.shape[0])
+        return variables, samples, data
+
+    def release(self):
+        """A settled, oscillating state of the whole macro, pump off and dividers running.
+
+        The first run starts from the core operating point with the filter at
+        the lock voltage and the ring kicked, and each further run starts from
+        the end of the one before, until the ring's frequency over the last
+        window agrees with the window before it. Only the last two windows are
+        stored, with every vector, for the state. A test edge through the
+        reference buffer at the start of the stored part gives its delay.
+        """
+        start = self.preset(self.core_state)
+        stop = RELEASE_TIME
         half = self.vdd / 2
-        fb_edges = measure.crossings(t, data["v(fb)"], half, "rise")
-        fb_edges = fb_edges[fb_edges > RELEASE]
-        if fb_edges.size < 1:
-            raise MeasureError(f"no feedback edge within {RATIO + RELEASE_PERIODS} periods of the divider release")
-        ring = measure.frequency(t, data["v(xpll.ring_p4)"] - data["v(xpll.ring_n4)"], 0.0, start=RELEASE,
-                                 min_periods=8)
+        for segment in range(1 + RELEASE_EXTENSIONS):
+            test = stop - 2 * WINDOW
+            sources = {
+                "div_rst": f"pwl({level_pwl([(0, 1), (RELEASE_RESET, 0)], self.vdd)})" if segment == 0 else "dc 0",
+                "ref": f"pwl({level_pwl([(0, 0), (test, 1), (test + TEST_WIDTH, 0)], self.vdd)})",
+                "pump_en": "dc 0",
+            }
+            job = self.whole(f"release{segment}", f"Loop divider release, run {segment + 1}", sources, start, stop,
+                             RAW_OUTPUT.format(name=f"release{segment}"), tstart=stop - STORED)
+            variables, samples, data = self.collect_raw(job, stop, RELEASE_VECTORS)
+            t = data["time"]
+            ring = differential_edges(t, data["v(xpll.ring_p4)"], data["v(xpll.ring_n4)"])
+            before, last = window_frequencies(ring, t[-1], WINDOW)
+            agreement = last / before - 1
+            progress(f"release{segment}: {last / 1e9:.6f} GHz over the last {WINDOW * 1e9:g} ns,"
+                     f" {agreement * 1e6:+.1f} ppm against the window before")
+            if abs(agreement) <= WINDOW_AGREEMENT:
+                break
+            start = node_state(variables, samples[-1])
+            stop = RELEASE_EXTENSION
+            job[1].with_suffix(".raw").unlink()
+        else:
+            raise MeasureError(f"the ring's frequency still moves {agreement * 1e6:+.0f} ppm between its last two"
+                               f" {WINDOW * 1e9:g} ns windows after {RELEASE_EXTENSIONS + 1} release runs")
+
+        # reference buffer delay and feedback phase
         source = measure.crossings(t, data["v(ref_source)"], half, "rise")
         buffer = measure.crossings(t, data["v(ref)"], half, "rise")
         if source.size != 1 or buffer.size != 1:
             raise MeasureError("the reference buffer's test edge was not seen exactly once")
-        self.first_fb = float(fb_edges[0])
         self.ref_delay = float(buffer[0] - source[0])
-        self.report("release: whole macro on transistors from the transistor runs' start, pump off", [
-            ("release_f_ghz", ring / 1e9),
-            ("release_lock_error_ppm", (ring / TARGET - 1) * 1e6),
-            ("release_first_fb_ns", self.first_fb * 1e9),
-            ("release_latency_periods", (self.first_fb - RELEASE) * ring),
-            ("release_ref_delay_ps", self.ref_delay * 1e12),
-        ])
+        fb_edges = measure.crossings(t, data["v(fb)"], half, "rise")
+        fb_edges = fb_edges[fb_edges > buffer[0] + CLEAR_MARGIN]
+        fb_period = RATIO / last
+        if fb_edges.size < 1:
+            raise MeasureError("no feedback edge after the reference buffer's test edge")
+        counts = ring_cycles(fb_edges, ring) if fb_edges.size >= 2 else np.array([RATIO])
+        if np.any(counts != RATIO):
+            raise MeasureError(f"the released divider counts {counts.tolist()} ring cycles per feedback cycle")
 
-    def schedule(self):
-        """Reference edges from one cycle ahead of the first feedback edge, and the same with the step."""
-        aligned = self.first_fb - LEAD - self.ref_delay
-        if aligned - PERIOD < 0.2e-9:
-            raise MeasureError(f"first feedback edge at {self.first_fb:.4g} s leaves no reference cycle before it")
-        edges = aligned + PERIOD * np.arange(-1, CYCLES + 2)
-        stepped = edges.copy()
-        stepped[STEP_CYCLE + 2:] += STEP
-        self.aligned = aligned
-        self.pump_on = aligned + PERIOD / 2
-        self.tran_stop = float(f"{aligned + CYCLES * PERIOD + PERIOD / 2:.9g}")
-        return {"base": edges, "step": stepped}
+        # The state is taken where the next feedback edge is EARLIEST away, and
+        # the clearing edge of the next run resets the DN flop that the last
+        # feedback edge left set.
+        chosen = fb_edges[fb_edges + fb_period - EARLIEST <= t[-1]]
+        if chosen.size < 1:
+            raise MeasureError("no feedback edge early enough in the stored windows for the start state")
+        index = int(np.searchsorted(t, chosen[-1] + fb_period - EARLIEST))
+        row = int(np.nonzero(samples[:, 0] >= t[index] * (1 - 1e-12))[0][0])
+        state = node_state(variables, samples[row])
+        self.state_time = float(samples[row, 0])
+        self.last_fb = float(chosen[-1]) - self.state_time
+        self.fb_period = fb_period
+        levels = {name: state[name] / self.vdd for name in ("up", "dn")}
+        if levels["dn"] < 0.9 or levels["up"] > 0.1:
+            raise MeasureError(f"the phase detector's UP and DN sit at {levels['up']:.2f} and {levels['dn']:.2f}"
+                               " of vdd at the start state, not at 0 and 1")
+
+        # settled frequency against the fit
+        inside = t >= t[-1] - WINDOW
+        vctrl = float(np.mean(data["v(vctrl)"][inside]))
+        fitted = float(self.curve.frequency(vctrl))
+        error = last / fitted - 1
+        slope = float(self.curve.slope(vctrl))
+        correction = (TARGET - last) / slope
+        for node in ("vctrl", "xpll.vz"):
+            state[node] += correction
+        self.restart = state
+        self.release_error = error
+        job[1].with_suffix(".raw").unlink()
+        self.report("release: whole macro on transistors from the core operating point, pump off, until the ring's"
+                    f" frequency over the last {WINDOW * 1e9:g} ns agrees with the {WINDOW * 1e9:g} ns before", [
+                        ("release_runs", segment + 1),
+                        ("release_time_ns", (RELEASE_TIME + segment * RELEASE_EXTENSION) * 1e9),
+                        ("release_f_ghz", last / 1e9),
+                        ("release_window_ppm", agreement * 1e6),
+                        ("release_vctrl_v", vctrl),
+                        ("release_error_ppm", error * 1e6),
+                        ("fit_error_ppm", abs(error) * 1e6),
+                        ("release_ref_delay_ps", self.ref_delay * 1e12),
+                        ("release_state_ns", self.state_time * 1e9),
+                        ("restart_vctrl_step_mv", correction * 1e3),
+                    ])
 
     def preset(self, state):
-        """Start state of the runs on the whole macro: the filter at the lock voltage and the ring kicked."""
+        """Start state of the first release run: the filter at the lock voltage and the ring kicked."""
         preset = dict(state)
         preset["vctrl"] = self.lock
         preset["xpll.vz"] = self.lock
         preset.update(self.kick())
         return preset
 
-    def transistor_job(self, label, edges, state):
-        preset = self.preset(state)
-        self.tran_codes = code_lines(self.codes(), {
-            "div_rst": f"pwl({level_pwl([(0, 1), (RELEASE, 0)], self.vdd)})",
+    def schedule(self):
+        """Detector edges from the restart: one clearing edge, then the counted ones, and the same with the step."""
+        error = self.static_estimate if self.static_estimate is not None else 0.0
+        clear, edges, first = lock_schedule(self.last_fb, self.fb_period, PERIOD, CYCLES, error, EARLIEST / 2)
+        stepped = edges.copy()
+        stepped[STEP_CYCLE:] += STEP
+        self.target_error = error
+        self.first_fb = first
+        self.clear = clear
+        self.pump_on = 0.5 * (clear + edges[0])
+        self.fork = float(edges[STEP_CYCLE - 1] + FORK * PERIOD)
+        self.tran_stop = float(edges[CYCLES] + PERIOD / 8)
+        return {"base": edges, "step": stepped}
+
+    def reference(self, edges, offset=0.0):
+        """Reference source of a run starting at offset: the detector edges less the buffer's delay."""
+        return f"pwl({clock_pwl(np.asarray(edges) - self.ref_delay - offset, self.vdd)})"
+
+    def prefix(self, edges):
+        """The part common to the base and step runs, up to the fork before the stepped edge."""
+        sources = {
+            "div_rst": "dc 0",
             "pump_en": f"pwl({level_pwl([(0, 0), (self.pump_on, 1)], self.vdd)})",
-            "ref": f"pwl({clock_pwl(edges, self.vdd)})",
-        })
-        path = self.deck(f"transistor_{label}", "loop_transistor.spice", f"Loop transistor run, {label}",
-                         includes=LEVELS + ("fagri.spice",), codes=self.tran_codes,
-                         initial=initial_conditions(preset), step=f"{RING_STEP / 5:.3g}",
-                         stop=f"{self.tran_stop:.9g}", maxstep=f"{RING_STEP:.3g}", vectors="",
-                         probes=self.probe_lines(("ring", "bias", "pump")))
-        return self.submit(f"transistor_{label}", path)
+            "ref": self.reference(np.concatenate(([self.clear], edges[:STEP_CYCLE + 1]))),
+        }
+        job = self.whole("transistor_prefix", "Loop transistor run, common part", sources, self.restart, self.fork,
+                         RAW_OUTPUT.format(name="transistor_prefix"))
+        variables, samples, data = self.collect_raw(job, self.fork, TRAN_VECTORS)
+        self.fork_state = node_state(variables, samples[-1])
+        job[1].with_suffix(".raw").unlink()
+        return data
+
+    def continuation_job(self, label, edges):
+        sources = {"div_rst": "dc 0", "pump_en": "dc {vdd}", "ref": self.reference(edges[STEP_CYCLE:], self.fork)}
+        name = f"transistor_{label}"
+        self.tran_codes = code_lines(self.codes(), sources)
+        return self.whole(name, f"Loop transistor run, {label}", sources, self.fork_state, self.tran_stop - self.fork,
+                          TABLE_OUTPUT.format(table=f"{name}.txt", vectors=" ".join(TRAN_VECTORS)),
+                          save=".save " + " ".join(TRAN_VECTORS))
 
     def model_job(self, label, edges):
+        """The behavioural loop on the same detector edges, whose phase detector starts clear."""
         fcenter, k1, k2, k3 = self.curve.about(self.lock)
         up, down = self.pump_current
+        delay, pole = self.dynamics
         body = template("loop_model.spice").safe_substitute(
             table=f"model_{label}.txt", reference=clock_pwl(edges, self.vdd),
             pump=level_pwl([(0, 0), (self.pump_on, 1)], 1.0),
             fcenter=f"{fcenter:.9g}", vcenter=f"{self.lock:.9g}", k1=f"{k1:.9g}", k2=f"{k2:.9g}", k3=f"{k3:.9g}",
             vmin=f"{self.curve.low:.6g}", vmax=f"{self.curve.high:.6g}", fnominal=f"{TARGET:.9g}", ratio=RATIO,
-            delay=f"{self.aligned + LEAD:.9g}", edge_step=f"{MODEL_EDGE_STEP:.3g}",
-            current_up=f"{up:.6g}", current_down=f"{down:.6g}", reset_delay=f"{RESET_DELAY:.3g}",
-            preset=f"{self.lock:.6g}", step=f"{MODEL_EDGE_STEP:.3g}", stop=f"{self.tran_stop:.9g}",
-            maxstep=f"{MODEL_STEP:.3g}", **{name: f"{value:.6g}" for name, value in FILTER.items()})
+            delay=f"{self.first_fb:.9g}", control_delay=f"{delay:.6g}", control_pole=f"{pole:.6g}",
+            edge_step=f"{MODEL_EDGE_STEP:.3g}", current_up=f"{up:.6g}", current_down=f"{down:.6g}",
+            reset_delay=f"{RESET_DELAY:.3g}", preset=f"{self.lock:.6g}", step=f"{MODEL_EDGE_STEP:.3g}",
+            stop=f"{self.tran_stop:.9g}", maxstep=f"{MODEL_STEP:.3g}",
+            **{name: f"{value:.6g}" for name, value in FILTER.items()})
         path = self.workdir / f"model_{label}.cir"
         path.write_text(f"* Loop model run, {label}\n{self.corner.header.read_text()}\n{body.strip()}\n.end\n")
         return self.submit(f"model_{label}", path)
 
     def transistor(self):
-        core_state = self.state()
-        self.pump()
-        self.release(core_state)
         schedules = self.schedule()
-        jobs = {label: self.transistor_job(label, edges, core_state) for label, edges in schedules.items()}
         models = {label: self.model_job(label, edges) for label, edges in schedules.items()}
+        common = self.prefix(schedules["base"])
+        jobs = {label: self.continuation_job(label, edges) for label, edges in schedules.items()}
         model_runs = {label: self.collect(job, self.tran_stop)[1] for label, job in models.items()}
         runs = {}
         for label, job in jobs.items():
-            values, runs[label] = self.collect(job, self.tran_stop)
+            values, data = self.collect(job, self.tran_stop - self.fork)
             self.check_draws(job[1].stem, values, ("ring", "bias", "pump"))
+            # the first sample is the fork state itself
+            later = {name: signal[1:] for name, signal in data.items()}
+            later["time"] = later["time"] + common["time"][-1]
+            runs[label] = increasing({name: np.concatenate((common[name], later[name])) for name in common})
         self.transistor_cycles(runs, model_runs)
 
     def transistor_cycles(self, runs, model_runs):
         half = self.vdd / 2
         base = runs["base"]
         t = base["time"]
-        start = self.aligned + PERIOD / 2
+        start = self.first_fb - self.target_error - PERIOD / 2
         ref_edges = measure.crossings(t, base["v(ref)"], half, "rise")
-        ref_edges = ref_edges[ref_edges >= self.aligned - PERIOD / 2]
+        ref_edges = ref_edges[ref_edges >= start]
         if ref_edges.size < CYCLES + 1:
             raise MeasureError(f"{ref_edges.size} reference edges in the transistor run, {CYCLES + 1} needed")
         ring = differential_edges(t, base["v(xpll.ring_p4)"], base["v(xpll.ring_n4)"])
         counts = ring_cycles(ref_edges[: CYCLES + 1], ring)
         errors, differences = {}, {}
         for source, pair in (("tran", runs), ("model", model_runs)):
-            errors[source] = {label: measure.edge_errors(data["time"], data["v(ref)"], data["v(fb)"], half, start=start)
+            errors[source] = {label: measure.edge_errors(data["time"], data["v(ref)"], data["v(fb)"], half,
+                                                         start=start)[:CYCLES]
                               for label, data in pair.items()}
             differences[source] = step_response(errors[source]["base"], errors[source]["step"], STEP_CYCLE, STEP)
         taken = correction(differences["tran"], STEP_CYCLE, STEP)
         vctrl_change = float(runs["step"]["v(vctrl)"][-1] - base["v(vctrl)"][-1])
+        drift = errors["tran"]["base"] - errors["tran"]["base"][0]
         self.counted = bool(np.all(counts == RATIO))
         self.corrected = taken >= MIN_CORRECTION and vctrl_change < 0
         figures = [
             ("tran_ring_cycles_min", int(counts.min())),
             ("tran_ring_cycles_max", int(counts.max())),
+            ("tran_target_error_ps", self.target_error * 1e12),
             ("tran_start_error_ps", errors["tran"]["base"][0] * 1e12),
             ("tran_end_error_ps", errors["tran"]["base"][-1] * 1e12),
+            ("base_drift_signed_ps", measure.worst(drift) * 1e12),
+            ("base_drift_ps", float(np.max(np.abs(drift))) * 1e12),
             ("tran_vctrl_end_v", float(base["v(vctrl)"][-1])),
             ("tran_step_ps", STEP * 1e12),
             ("tran_correction_pct", taken * 100),
@@ -662,7 +847,8 @@ class Bench:
             ("tran_fixture_devices", self.netlist.draws("strobe_load") + buffers * self.netlist.draws("code_buf")),
         ]
         self.report(f"tran: every block on transistors, mismatch seed {SEED}, {CYCLES} reference cycles from the"
-                    " fitted lock voltage, step response from two runs against the behavioural loop", figures)
+                    " release run's state, base and step runs forked before the step, against the behavioural loop",
+                    figures)
 
 
 def main():
@@ -672,43 +858,59 @@ def main():
     except SimulationError as error:
         print(f"loop: {error}", file=sys.stderr)
         return 2
+    processes = pool_size()
     status = 0
     stages = {}
-    with ProcessPoolExecutor(max_workers=PROCESSES) as pool:
+    done = set()
+    with ProcessPoolExecutor(max_workers=processes) as pool:
         bench = Bench(corner, pool)
+        steps = ()
         try:
-            progress(f"corner {corner.name}: fit")
+            progress(f"corner {corner.name}: fit, {processes} worker processes")
             bench.fit()
             stages["fit"] = time.monotonic() - started
+            control = bench.control_step_job()
+            core = bench.state()
+            pump = bench.pump_job()
+            bench.control_step(control)
             progress("settling run beside the transistor runs")
             settle = bench.settle_job(SETTLE_STEP)
-            steps = (("transistor", bench.transistor), ("settle", lambda: bench.settle(settle)))
+            bench.core(core)
+            bench.pump(pump)
+            stages["blocks"] = time.monotonic() - started
+            steps = (("release", bench.release, ()), ("settle", lambda: bench.settle(settle), ()),
+                     ("transistor", bench.transistor, ("release",)))
         except (SimulationError, MeasureError) as error:
             print(f"loop: fit failed: {error}", file=sys.stderr)
             status = int(isinstance(error, SimulationError))
-            steps = ()
-        for name, step in steps:
+        for name, step, needs in steps:
+            if not set(needs) <= done:
+                print(f"loop: {name} not run, because {', '.join(sorted(set(needs) - done))} failed", file=sys.stderr)
+                continue
             try:
                 step()
+                done.add(name)
             except SimulationError as error:
                 print(f"loop: {name} simulation failed: {error}", file=sys.stderr)
                 status = 1
             except MeasureError as error:
                 print(f"loop: {name} measurement failed: {error}", file=sys.stderr)
             stages[name] = time.monotonic() - started
-    locked = bench.settled and abs(bench.static) <= STATIC_LIMIT and bench.counted and bench.corrected
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    locked = bench.settled and bench.counted and bench.corrected
     figures = [("locked", int(locked))]
     for run in bench.runs:
         if run["label"] != "fit":
             figures += [(f"cpu_{run['name']}_s", run["cpu"]), (f"wall_{run['name']}_s", run["wall"])]
     figures += [(f"elapsed_{name}_s", seconds) for name, seconds in stages.items()]
     figures += [
-        ("processes", PROCESSES),
+        ("processes", processes),
         ("total_cpu_s", sum(run["cpu"] for run in bench.runs)),
+        ("cpu_s", children.ru_utime + children.ru_stime),
         ("total_wall_s", time.monotonic() - started),
     ]
-    bench.report("lock: settling run drift and static phase, transistor run count and correction sign;"
-                 " CPU and wall seconds of each run, elapsed seconds at the end of each stage", figures)
+    bench.report("lock: settling run drift, transistor run count and correction sign; CPU and wall seconds of"
+                 " each run, elapsed seconds at the end of each stage", figures)
     return status
 
 

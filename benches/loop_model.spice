@@ -9,7 +9,7 @@ vpump pump_on 0 pwl(${pump})
 .model model_vco vco
 nvco vctrl fb vco_out vdd 0 model_vco fcenter=${fcenter} vcenter=${vcenter}
 + k1=${k1} k2=${k2} k3=${k3} vmin=${vmin} vmax=${vmax} fnominal=${fnominal} ratio=${ratio}
-+ delay=${delay} edge_step=${edge_step}
++ control_delay=${control_delay} control_pole=${control_pole} delay=${delay} edge_step=${edge_step}
 rvco_out vco_out 0 1meg
 
 * filter at the corner's spreads

@@ -1,5 +1,6 @@
 """Closed-loop bench arithmetic"""
 
+import math
 import re
 
 import numpy as np
@@ -444,3 +445,127 @@ def padding(count):
     lines += [f"r{index} {PAD_NODE} 0 {{1e9+0*agauss(0,1,1)}}" for index in range(1, count + 1)]
     lines.append(f".ends draws_{count}")
     return "\n".join(lines)
+
+
+def raw_header(lines):
+    """Variables (name, kind) and point count from the header lines of an ngspice raw file."""
+    fields = {}
+    variables = []
+    listing = False
+    for line in lines:
+        words = line.split()
+        if listing and len(words) >= 3 and words[0].isdigit():
+            if int(words[0]) != len(variables):
+                raise MeasureError(f"raw variable {words[0]} out of order")
+            variables.append((words[1].lower(), words[2].lower()))
+            continue
+        listing = False
+        key, colon, value = line.partition(":")
+        if not colon:
+            raise MeasureError(f"raw header line {line!r} is not a field")
+        key = key.strip().lower()
+        if key == "variables":
+            listing = True
+        else:
+            fields[key] = value.strip()
+    try:
+        count = int(fields["no. variables"])
+        points = int(fields["no. points"])
+    except (KeyError, ValueError):
+        raise MeasureError("raw header without its variable and point counts") from None
+    if "real" not in fields.get("flags", "").lower().split():
+        raise MeasureError(f"raw data flagged {fields.get('flags')!r}, real data needed")
+    if count != len(variables) or count < 2 or variables[0][1] != "time":
+        raise MeasureError(f"raw header lists {len(variables)} of {count} variables, time first")
+    if len({name for name, _ in variables}) != count:
+        raise MeasureError("raw header names a variable twice")
+    return variables, points
+
+
+def read_raw(path):
+    """Variables and samples (points by variables) of a binary ngspice raw file."""
+    lines = []
+    with open(path, "rb") as handle:
+        for raw in handle:
+            line = raw.decode("ascii", errors="replace").rstrip("\r\n")
+            if line.strip().lower() == "binary:":
+                break
+            lines.append(line)
+        else:
+            raise MeasureError(f"{path}: no binary section")
+        variables, points = raw_header(lines)
+        offset = handle.tell()
+    data = np.memmap(path, dtype="<f8", mode="r", offset=offset)
+    if data.size != points * len(variables):
+        raise MeasureError(f"{path}: {data.size} values for {points} points of {len(variables)} variables")
+    return variables, data.reshape(points, len(variables))
+
+
+def raw_signals(variables, samples, names):
+    """Named columns of a raw file's samples, in the form read_table gives."""
+    index = {name: column for column, (name, _) in enumerate(variables)}
+    missing = [name for name in names if name.lower() not in index]
+    if missing:
+        raise MeasureError(f"raw file holds no {', '.join(missing)}")
+    return {name.lower(): np.array(samples[:, index[name.lower()]]) for name in ["time", *names]}
+
+
+def node_state(variables, row):
+    """Node voltages of one sample, without the device models' internal nodes.
+
+    The BSIM-CMG internal nodes carry a # in their names. ngspice ignores an
+    .ic on them, so they are left out, and a uic start solves them within its
+    first step.
+    """
+    row = np.asarray(row, dtype=float)
+    if row.shape != (len(variables),) or not np.all(np.isfinite(row)):
+        raise MeasureError(f"a sample of {row.size} values for {len(variables)} variables, or not finite")
+    state = {}
+    for (name, kind), value in zip(variables, row):
+        if kind != "voltage":
+            continue
+        match = re.fullmatch(r"v\((.+)\)", name)
+        node = match.group(1) if match else name
+        if "#" not in node:
+            state[node] = float(value)
+    if not state:
+        raise MeasureError("no node voltage in the sample")
+    return state
+
+
+def initial_conditions(state):
+    """.ic lines that start a uic run from a state."""
+    return "\n".join(f".ic v({name})={value:.10g}" for name, value in sorted(state.items()))
+
+
+def window_frequencies(edges, stop, window, min_periods=8):
+    """Mean frequency over the window before stop and over the window before that one."""
+    edges = np.asarray(edges, dtype=float)
+    result = []
+    for start in (stop - 2 * window, stop - window):
+        inside = edges[(edges >= start) & (edges <= start + window)]
+        if inside.size - 1 < min_periods:
+            raise MeasureError(f"{max(inside.size - 1, 0)} periods in the window from {start:.4g} s,"
+                               f" {min_periods} needed")
+        result.append((inside.size - 1) / (inside[-1] - inside[0]))
+    return tuple(result)
+
+
+def lock_schedule(last_fb, fb_period, period, cycles, error, earliest):
+    """Phase detector edges for a run restarted at time 0 in lock.
+
+    last_fb is the last feedback edge before the restart (at or before 0),
+    and feedback edges follow every fb_period. The counted reference edges
+    start error ahead of the first feedback edge after earliest and run for
+    cycles periods. One clearing edge goes before them, because the feedback
+    edges of a run without reference edges leave the detector's DN flop set.
+    Returns the clearing edge, the counted edges and that feedback edge.
+    """
+    if last_fb > 0 or fb_period <= 0 or period <= 0 or earliest <= 0 or cycles < 1:
+        raise MeasureError("a lock schedule needs a past feedback edge, positive periods and a start")
+    if abs(error) > 0.1 * period:
+        raise MeasureError(f"a phase error of {error * 1e12:.4g} ps is not in lock")
+    first = last_fb + math.ceil((earliest - last_fb) / fb_period) * fb_period
+    edges = first - error + period * np.arange(cycles + 1)
+    clear = edges[0] - min(period / 2, edges[0] / 2)
+    return float(clear), edges, float(first)

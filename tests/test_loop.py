@@ -1,5 +1,7 @@
 """Closed-loop bench arithmetic tests"""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -12,13 +14,20 @@ from fagri.loop import (
     correction,
     first_guess,
     increasing,
+    initial_conditions,
     level_pwl,
     lock_guess,
+    lock_schedule,
+    node_state,
     padding,
+    raw_header,
+    raw_signals,
+    read_raw,
     ring_cycles,
     search_band,
     step_disagreement,
     step_response,
+    window_frequencies,
 )
 from fagri.measure import MeasureError, crossings
 
@@ -326,3 +335,101 @@ def test_increasing_drops_repeated_time_points():
     assert list(clean["v(x)"]) == [0.0, 1.0, 3.0]
     with pytest.raises(MeasureError):
         increasing({"time": np.array([0.0, 2.0, 1.0, 3.0])})
+
+
+# restart state
+
+
+CASES = Path(__file__).resolve().parent / "cases"
+HEADER = (CASES / "raw_state_header.txt").read_text().splitlines()
+ROWS = np.array([
+    [0.0, 0.351, 0.350, 0.2, 25.0, 0.7, -1e-3],
+    [1e-12, 0.352, 0.351, 0.3, 25.1, 0.0, -2e-3],
+    [2e-12, 0.353, 0.352, 0.4, 25.2, 0.69, -3e-3],
+])
+
+
+def write_raw(path, header, rows):
+    with open(path, "wb") as handle:
+        handle.write(("\n".join(header) + "\nBinary:\n").encode())
+        handle.write(np.asarray(rows, dtype="<f8").tobytes())
+
+
+def test_state_reader_keeps_node_voltages_and_drops_internal_nodes():
+    variables, points = raw_header(HEADER)
+    assert points == 3
+    assert variables[3] == ("v(n.xpll.xring.xcell0.nm1#di)", "voltage")
+    state = node_state(variables, ROWS[2])
+    assert state == {"vctrl": 0.353, "xpll.vz": 0.352, "xref_buffer.x1.x_pm_bufx2_asap7_75t_r%4.24": 0.69}
+    lines = initial_conditions(state).splitlines()
+    assert lines[0] == ".ic v(vctrl)=0.353"
+    assert ".ic v(xref_buffer.x1.x_pm_bufx2_asap7_75t_r%4.24)=0.69" in lines
+    assert not any("#" in line for line in lines)
+
+
+def test_raw_file_gives_the_chosen_sample(tmp_path):
+    path = tmp_path / "state.raw"
+    write_raw(path, HEADER, ROWS)
+    variables, samples = read_raw(path)
+    assert samples.shape == (3, 7)
+    assert node_state(variables, samples[1])["xpll.vz"] == 0.351
+    signals = raw_signals(variables, samples, ["v(vctrl)", "i(vanalog)"])
+    assert list(signals["time"]) == [0.0, 1e-12, 2e-12]
+    assert list(signals["i(vanalog)"]) == [-1e-3, -2e-3, -3e-3]
+    with pytest.raises(MeasureError):
+        raw_signals(variables, samples, ["v(fb)"])
+
+
+def test_state_reader_refuses_a_garbled_raw_file(tmp_path):
+    path = tmp_path / "short.raw"
+    write_raw(path, HEADER, ROWS[:2])
+    with pytest.raises(MeasureError):
+        read_raw(path)
+    path.write_bytes("\n".join(HEADER).encode())
+    with pytest.raises(MeasureError):
+        read_raw(path)
+    with pytest.raises(MeasureError):
+        raw_header([line.replace("No. Variables: 7", "No. Variables: 8") for line in HEADER])
+    with pytest.raises(MeasureError):
+        raw_header([line.replace("Flags: real", "Flags: complex") for line in HEADER])
+    with pytest.raises(MeasureError):
+        raw_header([line for line in HEADER if not line.startswith("No. Points")])
+    variables, _ = raw_header(HEADER)
+    with pytest.raises(MeasureError):
+        node_state(variables, ROWS[0][:-1])
+    with pytest.raises(MeasureError):
+        node_state(variables, np.full(7, np.nan))
+
+
+def test_window_frequencies_see_a_change_between_windows():
+    # 4 GHz up to 16 ns, then 300 ppm faster, and the same the other way round
+    steady = 250e-12 * np.arange(65)
+    faster = 16e-9 + np.cumsum(np.full(17, 250e-12 / 1.0003))
+    before, last = window_frequencies(np.concatenate([steady, faster]), 20e-9, 4e-9)
+    assert before == pytest.approx(4e9, rel=1e-9)
+    assert last == pytest.approx(4e9 * 1.0003, rel=1e-9)
+    early = np.cumsum(np.full(64, 250e-12 / 1.0003))
+    later = early[-1] + 250e-12 * np.arange(1, 30)
+    before, last = window_frequencies(np.concatenate([early, later]), early[-1] + 4e-9, 4e-9)
+    assert before == pytest.approx(4e9 * 1.0003, rel=1e-9)
+    assert last == pytest.approx(4e9, rel=1e-9)
+    with pytest.raises(MeasureError):
+        window_frequencies(steady, 20e-9, 4e-9)
+
+
+def test_lock_schedule_places_the_edges_ahead_of_the_feedback():
+    clear, edges, first = lock_schedule(-2.5e-9, 4.001e-9, 4e-9, 10, 5e-12, 1e-9)
+    assert first == pytest.approx(1.501e-9, abs=1e-18)
+    assert edges.size == 11
+    assert edges[0] == pytest.approx(1.496e-9, abs=1e-18)
+    assert edges[-1] - edges[0] == pytest.approx(40e-9, abs=1e-18)
+    assert clear == pytest.approx(0.748e-9, abs=1e-18)
+    # a late first edge keeps the clearing edge half a period ahead
+    clear, edges, first = lock_schedule(0.0, 4e-9, 4e-9, 10, -5e-12, 1e-9)
+    assert first == pytest.approx(4e-9, abs=1e-18)
+    assert clear == pytest.approx(edges[0] - 2e-9, abs=1e-18)
+    assert clear > first - 4e-9
+    with pytest.raises(MeasureError):
+        lock_schedule(1e-9, 4e-9, 4e-9, 10, 0.0, 1e-9)
+    with pytest.raises(MeasureError):
+        lock_schedule(-1e-9, 4e-9, 4e-9, 10, 1e-9, 1e-9)
