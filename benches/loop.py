@@ -24,6 +24,7 @@ from fagri.loop import (
     clock_pwl,
     correction,
     differential_edges,
+    excursion,
     first_guess,
     increasing,
     initial_conditions,
@@ -31,6 +32,7 @@ from fagri.loop import (
     lock_guess,
     lock_schedule,
     node_state,
+    phase_drift,
     raw_signals,
     read_raw,
     ring_cycles,
@@ -41,6 +43,7 @@ from fagri.loop import (
 )
 from fagri.measure import MeasureError
 from fagri.model import StepFit
+from fagri.oscillator import Ring, control_key, pool_size
 from fagri.spice import SPICE_DIR, Corner, SimulationError, code_lines, parse_values, read_table, run, write_deck
 
 BENCHES = Path(__file__).resolve().parent
@@ -63,19 +66,17 @@ SEED = 11
 # signoff runs the five corners of a bench side by side
 CORNERS = 5
 
-# fit runs
-STARTUP = 2e-9
-FIT_PERIODS = 12
-FIT_MIN_PERIODS = 10
+# In trap the ring runs slow by about the square of the time step, 0.35% at
+# 5 ps and 0.09% at 2.5 ps at 4 GHz, so every run whose ring frequency is
+# compared with another's takes this one step.
 RING_STEP = 5e-12
 MIDDLE = 0.15
 KICK = 0.01
-NEAR = 0.02
 
-# vctrl step about the lock voltage, after the ring and bias have settled
+# vctrl step from a settled point near the lock voltage
 CONTROL_STEP = 0.01
-CONTROL_STEP_AT = 12e-9
-CONTROL_RECORD = 14e-9
+CONTROL_STEP_AT = 4e-9
+CONTROL_RECORD = 18e-9
 
 # settling run
 SETTLE_TIME = 1.0e-6
@@ -108,7 +109,7 @@ STEP = 50e-12
 STEP_CYCLE = 2
 FORK = 0.75
 MIN_CORRECTION = 0.1
-CHGTOL = "chgtol=1e-17"
+CHGTOL = ""
 
 # behavioural loop for the phase step
 MODEL_STEP = 2e-12
@@ -119,7 +120,6 @@ FILTER = {"resistor": 9e3, "zero_cap": 15e-12, "pole_cap": 0.3e-12}
 PORTS = ("ref n0 n1 n2 n3 n4 pdiv0 pdiv1 band0 band1 band2 band3 icp0 icp1 icp2 icp3\n"
          "+ pump_en hold sel_lo sel_hi div_rst en clk_out fb up dn wide vctrl vdda 0")
 LEVELS = ("bias.spice", "ring.spice", "divider.spice")
-FIT_BLOCKS = ("xbias", "xring", "xd2s_divider", "xd2s_output")
 SETTLE_BLOCKS = ("xbias", "xhold", "xpfd", "xcp", "xfilter")
 CORE_BLOCKS = ("xbias", "xhold", "xring", "xpfd", "xcp", "xfilter", "xd2s_divider", "xd2s_output")
 PUMP_BLOCKS = ("xbias", "xcp")
@@ -129,8 +129,9 @@ AMPLIFIER_NODES = ("xpll.xbias.x", "xpll.vmid")
 
 # vectors read from the whole-macro runs
 RELEASE_VECTORS = ("v(ref_source)", "v(ref)", "v(fb)", "v(vctrl)", "v(xpll.ring_p4)", "v(xpll.ring_n4)")
-TRAN_VECTORS = ("v(ref)", "v(fb)", "v(vctrl)", "v(xpll.ring_p4)", "v(xpll.ring_n4)", "i(vanalog)")
-RAW_OUTPUT = "set filetype=binary\nwrite {name}.raw"
+TRAN_VECTORS = ("v(ref)", "v(fb)", "v(vctrl)", "v(xpll.vz)", "v(xpll.ring_p4)", "v(xpll.ring_n4)", "i(vanalog)")
+RAW_OUTPUT = ("set wr_singlescale\nset wr_vecnames\nwrdata {name}.txt {vectors}\n"
+              "set filetype=binary\nwrite {name}.raw")
 TABLE_OUTPUT = "set wr_singlescale\nset wr_vecnames\nwrdata {table} {vectors}"
 
 
@@ -156,15 +157,6 @@ def ngspice(deck, expect):
     return values, cpu, time.monotonic() - start, failure
 
 
-def pool_size(environ=os.environ):
-    """Worker processes: the CPUs available shared among the corners that run side by side.
-
-    FAGRI_CORNERS gives the number of corners run at once where it is not five.
-    """
-    corners = max(1, int(environ.get("FAGRI_CORNERS", CORNERS)))
-    return max(1, len(os.sched_getaffinity(0)) // corners)
-
-
 def node_voltages(log):
     """Node voltages printed by 'print all' after an operating point, without the padding nodes."""
     state = {}
@@ -173,7 +165,7 @@ def node_voltages(log):
         if not match:
             continue
         name = match.group(1)
-        if "#" in name or name.split(".")[-1] == PAD_NODE or name.startswith(("finished", "draw_")):
+        if "#" in name or name.split(".")[-1] == PAD_NODE or name.startswith(("finished", "draw_", "load_")):
             continue
         state[name] = float(match.group(2))
     return state
@@ -195,11 +187,7 @@ class Bench:
         self.probes = {label: self.netlist.first_device(self.netlist.instance_subckt("fagri", block), f"xpll.{block}")
                        for label, block in PROBES.items()}
 
-        # The pump's reference diode stands in for the pump where only the ring and bias run.
-        diode = ["* pump reference diode in place of the pump",
-                 "ndiode iref_cp iref_cp vss vss nmos_lvt l=40n nfin=2"]
         self.variants = {
-            "fit": self.variant("fit", FIT_BLOCKS, replace={"xcp": diode}),
             "core": self.variant("core", CORE_BLOCKS),
             "pump": self.variant("pump", PUMP_BLOCKS, ports=("upb", "dnb")),
         }
@@ -276,169 +264,87 @@ class Bench:
     def kick(self):
         return {"xpll.ring_p0": self.vdd - MIDDLE + KICK, "xpll.ring_n0": self.vdd - MIDDLE - KICK}
 
-    def ring_op(self, name, vctrl, prints, labels):
-        path = self.deck(name, "loop_ring_op.spice", f"Loop operating point of ring and bias at {vctrl:.4f} V",
-                         variant=self.variants["fit"], macro="fagri_fit", codes=code_lines(self.codes()),
-                         vctrl=f"{vctrl:.6g}", prints=prints, probes=self.probe_lines(labels))
-        return self.submit(name, path)
-
     # fit
 
-    def ladder(self):
-        """Ladder voltages and the ring's gate loads on the bias, at the operating point."""
-        ring = self.netlist.instance_subckt("fagri", "xring")
-        lines = ["let ladder_low = v(xpll.vlo)", "let ladder_mid = v(xpll.vmid)", "let ladder_high = v(xpll.vhi)",
-                 "print ladder_low ladder_mid ladder_high"]
-        for net, found in self.netlist.gate_loads(ring, "xpll.xring", ("vbn", "vbp")).items():
-            if not found["devices"]:
-                raise MeasureError(f"no ring device has its gate on {net}")
-            terms = [f"@{name}[cgg]" for name in found["devices"]]
-            terms += [f"@{name}[capacitance]" for name in found["capacitors"]]
-            lines += [f"let load_{net} = {' + '.join(terms)}", f"print load_{net}"]
-        values, _ = self.collect(self.ring_op("ladder", self.vdd / 2, "\n".join(lines), ("ring", "bias")))
-        missing = [name for name in ("ladder_low", "ladder_mid", "ladder_high", "load_vbn", "load_vbp")
-                   if name not in values]
-        if missing:
-            raise MeasureError(f"the ladder operating point printed no {', '.join(missing)}")
-        self.check_draws("ladder", values, ("ring", "bias"))
-        low, middle, high = values["ladder_low"], values["ladder_mid"], values["ladder_high"]
-        if not 0 < low < middle < high < self.vdd:
-            raise MeasureError(f"ladder voltages {low:.4g}, {middle:.4g}, {high:.4g} V are out of order")
-        self.loads = {net: values[f"load_{net}"] for net in ("vbn", "vbp")}
-        if not all(1e-16 < value < 1e-11 for value in self.loads.values()):
-            raise MeasureError(f"ring gate loads of {self.loads['vbn']:.4g} and {self.loads['vbp']:.4g} F")
-        return low, middle, high
-
-    def fit_job(self, band, vctrl, stop):
-        self.band = band
-        path = self.deck(f"fit_band{band}_{round(vctrl * 1e4):04d}", "loop_fit.spice",
-                         f"Loop fit, band {band} at {vctrl:.4f} V", variant=self.variants["fit"], macro="fagri_fit",
-                         codes=code_lines(self.codes()), vctrl=f"{vctrl:.6g}",
-                         initial=".ic " + " ".join(f"v({name})={value:.6g}" for name, value in self.kick().items()),
-                         uic="", solver="", step=f"{RING_STEP / 5:.3g}", stop=f"{stop:.6g}",
-                         maxstep=f"{RING_STEP:.3g}", vectors="v(xpll.ring_p4) v(xpll.ring_n4)")
-        return self.submit("fit", path)
-
-    def frequencies(self, points):
-        """Ring frequencies at (band, vctrl, guess) points, run side by side, each over ten periods or more."""
-        points = list(points)
-        found = {}
-        pending = list(range(len(points)))
-        for attempt in range(3):
-            jobs = []
-            for index in pending:
-                band, vctrl, guess = points[index]
-                stop = float(f"{STARTUP + FIT_PERIODS / guess:.6g}")
-                jobs.append((index, stop, self.fit_job(band, vctrl, stop)))
-            pending = []
-            for index, stop, job in jobs:
-                _, data = self.collect(job, stop)
-                t = data["time"]
-                signal = data["v(xpll.ring_p4)"] - data["v(xpll.ring_n4)"]
-                edges = measure.crossings(t, signal, 0.0, "rise")
-                edges = edges[edges >= STARTUP]
-                band, vctrl, guess = points[index]
-                if edges.size < 2:
-                    raise MeasureError(f"band {band} at {vctrl:.4f} V: the ring does not oscillate"
-                                       f" ({edges.size} rising crossings after start-up)")
-                if edges.size - 1 >= FIT_MIN_PERIODS:
-                    found[index] = measure.frequency(t, signal, 0.0, start=STARTUP, min_periods=8)
-                    progress(f"band {band} at {vctrl:.4f} V: {found[index] / 1e9:.4f} GHz")
-                else:
-                    seen = (edges.size - 1) / (edges[-1] - edges[0]) if edges.size >= 3 else guess / 4
-                    points[index] = (band, vctrl, 0.9 * seen)
-                    pending.append(index)
-            if not pending:
-                return [found[index] for index in range(len(points))]
-        band, vctrl, _ = points[pending[0]]
-        raise MeasureError(f"band {band} at {vctrl:.4f} V: fewer than {FIT_MIN_PERIODS} periods after three runs")
-
-    def expected(self, reach, vmid, vctrl):
-        """A frequency below the band's at vctrl, from the design gain, so that the run holds ten periods."""
-        return 0.85 * reach * max(1 + 1.33 * (vctrl - vmid), 0.5)
-
     def fit(self):
-        low, vmid, high = self.ladder()
+        """The operating band and its tuning curve near 4 GHz, from ring points in the macro's context."""
+        self.ring = Ring(self.corner, self.pool, SEED, label="fit")
+        self.ring.fixed_step = RING_STEP
+        try:
+            self.fit_points()
+        finally:
+            for record in self.ring.runs:
+                self.runs.append(dict(record, label="fit"))
+            for label, draw in self.ring.draws.items():
+                self.draws.setdefault(label, draw)
+
+    def fit_points(self):
+        low, vmid, high = self.ring.ladder()
         searched = {}
 
         def at_vmid(codes):
-            guesses = []
-            for code in codes:
-                near = sorted(searched, key=lambda known: abs(known - code))[:2]
-                if len(near) < 2:
-                    guesses.append(0.8 * TARGET)
-                    continue
-                ratio = (searched[near[1]] / searched[near[0]]) ** (1 / (near[1] - near[0]))
-                guesses.append(0.9 * min(searched[near[0]], searched[near[0]] * ratio ** (code - near[0])))
-            values = self.frequencies([(code, vmid, guess) for code, guess in zip(codes, guesses)])
+            values = self.ring.frequencies([(code, vmid) for code in codes])
             searched.update(zip(codes, values))
+            for code, value in zip(codes, values):
+                progress(f"band {code} at {vmid:.4f} V: {value / 1e9:.4f} GHz")
             return values
 
         band, _ = search_band(at_vmid, TARGET, BANDS, width=len(FIRST_BANDS), first=FIRST_BANDS)
         self.band = band
         reach = searched[band]
-        measured = {round(vmid, 4): reach}
+        measured = {control_key(vmid): reach}
 
-        # ends of the range and a first guess, then three points about a closer guess
+        # ends of the range and a first guess, then the point that the vctrl step starts from
         guess = first_guess(vmid, reach, TARGET, low, high)
-        first = sorted({round(low, 4), round(high, 4), round(guess, 4)} - set(measured))
-        measured.update(zip(first, self.frequencies([(band, v, self.expected(reach, vmid, v)) for v in first])))
+        first = sorted({control_key(low), control_key(high), control_key(guess)} - set(measured))
+        measured.update(zip(first, self.ring.frequencies([(band, v) for v in first])))
         volts = sorted(measured)
-        guess = lock_guess(volts, [measured[v] for v in volts], TARGET)
-        second = sorted({round(min(max(guess + offset, low), high), 4) for offset in (-NEAR, 0.0, NEAR)}
-                        - set(measured))
-        measured.update(zip(second, self.frequencies([(band, v, self.expected(reach, vmid, v)) for v in second])))
+        guess = control_key(min(max(lock_guess(volts, [measured[v] for v in volts], TARGET), low), high))
+        if guess not in measured:
+            measured[guess] = self.ring.frequency(band, guess)
+        self.step_start = guess
+        self.control_step(band, guess)
+        measured[control_key(guess + CONTROL_STEP)] = self.step_fit.f_after
 
         volts = np.array(sorted(measured))
         freqs = np.array([measured[v] for v in volts])
         self.curve = Curve(volts, freqs, guess, low, high)
         self.lock = self.curve.lock_voltage(TARGET)
         self.kvco = float(self.curve.slope(self.lock))
+        self.ladder = (low, vmid, high)
         chord = (self.curve.frequency(high) - self.curve.frequency(low)) / (high - low)
-        fit_runs = [run for run in self.runs if run["label"] == "fit"]
-        self.report(f"fit: ring and bias on transistors, mismatch seed {SEED}, band search at vmid, then tuning"
-                    " points of the band", [
+        points = [record for record in self.ring.runs if record["kind"] == "point"]
+        self.report(f"fit: ring points in the macro's context, mismatch seed {SEED}, band search at vmid, then"
+                    " tuning points of the band and one vctrl step", [
                         ("fit_band", band),
                         ("fit_points", volts.size),
                         ("fit_vlo_v", low),
                         ("fit_vmid_v", vmid),
                         ("fit_vhi_v", high),
-                        ("fit_f_vlo_ghz", measured[volts[0]] / 1e9),
+                        ("fit_f_vlo_ghz", measured[control_key(low)] / 1e9),
                         ("fit_f_vmid_ghz", reach / 1e9),
-                        ("fit_f_vhi_ghz", measured[volts[-1]] / 1e9),
+                        ("fit_f_vhi_ghz", measured[control_key(high)] / 1e9),
                         ("fit_vlock_v", self.lock),
                         ("fit_kvco_ghz_per_v", self.kvco / 1e9),
                         ("fit_slope_to_chord", self.kvco / chord),
                         ("fit_residual_ppm", self.curve.residual() * 1e6),
-                        ("fit_runs", len(fit_runs)),
-                        ("fit_cpu_s", sum(run["cpu"] for run in fit_runs)),
+                        ("fit_runs", len(self.ring.runs)),
+                        ("fit_point_runs", len(points)),
+                        ("fit_time_points", sum(record["points"] for record in self.ring.runs)),
+                        ("fit_cpu_s", self.ring.cpu()),
                     ])
 
-    # control path
-
-    def control_step_job(self):
-        """A vctrl step about the lock voltage on ring and bias, once start-up has settled."""
-        low, high = self.lock - CONTROL_STEP / 2, self.lock + CONTROL_STEP / 2
-        stop = CONTROL_STEP_AT + CONTROL_RECORD
+    def control_step(self, band, start):
+        """Delay and pole of the vctrl-to-frequency path, from one vctrl step after a settled point."""
         edge = level_pwl([(0, 0), (CONTROL_STEP_AT, 1)], 1.0).split()
-        source = " ".join(f"{time} {low + (high - low) * float(level):.6g}" for time, level in zip(edge[0::2], edge[1::2]))
-        path = self.deck("control_step", "loop_fit.spice", f"Loop vctrl step, band {self.band} about {self.lock:.4f} V",
-                         variant=self.variants["fit"], macro="fagri_fit", codes=code_lines(self.codes()),
-                         vctrl=f"pwl({source})",
-                         initial=".ic " + " ".join(f"v({name})={value:.6g}" for name, value in self.kick().items()),
-                         uic="", solver="", step=f"{RING_STEP / 5:.3g}", stop=f"{stop:.6g}",
-                         maxstep=f"{RING_STEP:.3g}", vectors="v(xpll.ring_p4) v(xpll.ring_n4)")
-        return self.submit("control_step", path), stop
-
-    def control_step(self, job):
-        """Delay and pole of the vctrl-to-frequency path, fitted to the ring's period means after the step."""
-        job, stop = job
-        _, data = self.collect(job, stop)
-        fit = StepFit(data["time"], data["v(xpll.ring_p4)"] - data["v(xpll.ring_n4)"], CONTROL_STEP_AT)
+        source = " ".join(f"{time} {start + CONTROL_STEP * float(level):.6g}" for time, level in zip(edge[0::2], edge[1::2]))
+        data = self.ring.waveform(band, f"pwl({source})", CONTROL_STEP_AT + CONTROL_RECORD, maxstep=RING_STEP)
+        fit = StepFit(data["time"], data["ring"], CONTROL_STEP_AT)
+        self.step_fit = fit
         self.dynamics = (fit.delay, fit.pole)
-        self.report(f"control: ring and bias on transistors, a {CONTROL_STEP * 1e3:g} mV vctrl step about the"
-                    f" fitted lock voltage {CONTROL_STEP_AT * 1e9:g} ns after the start, delay and pole fitted to the"
-                    " frequency of each ring period", [
+        self.report(f"control: ring in the macro's context, a {CONTROL_STEP * 1e3:g} mV vctrl step from"
+                    f" {start:.4f} V, {CONTROL_STEP_AT * 1e9:g} ns into a run started from that point's end state,"
+                    " delay and pole fitted to the frequency of each ring period", [
                         ("control_delay_ns", fit.delay * 1e9),
                         ("control_pole_ns", fit.pole * 1e9),
                         ("control_f_before_ghz", fit.f_before / 1e9),
@@ -536,17 +442,28 @@ class Bench:
     # transistor runs
 
     def state(self):
-        """Operating point at the lock voltage of the macro without its dividers."""
+        """Operating point at the lock voltage of the macro without its dividers, and the ring's loads on the bias."""
+        ring = self.netlist.instance_subckt("fagri", "xring")
+        lines = []
+        for net, found in self.netlist.gate_loads(ring, "xpll.xring", ("vbn", "vbp")).items():
+            if not found["devices"]:
+                raise MeasureError(f"no ring device has its gate on {net}")
+            terms = [f"@{name}[cgg]" for name in found["devices"]]
+            terms += [f"@{name}[capacitance]" for name in found["capacitors"]]
+            lines += [f"let load_{net} = {' + '.join(terms)}", f"print load_{net}"]
         sources = {"div_rst": "dc {vdd}", "pump_en": "dc 0", "ref": "dc 0"}
         path = self.deck("core", "loop_core.spice", "Loop transistor run, start state", variant=self.variants["core"],
-                         codes=code_lines(self.codes(), sources), preset=f"{self.lock:.6g}",
+                         codes=code_lines(self.codes(), sources), preset=f"{self.lock:.6g}", prints="\n".join(lines),
                          probes=self.probe_lines(("ring", "bias", "pump")))
-        return self.submit("core", path)
+        return self.submit("core", path, ("load_vbn", "load_vbp", "finished"))
 
     def core(self, job):
-        self.collect(job)
+        values, _ = self.collect(job)
         log = job[1].with_suffix(".log").read_text(errors="replace")
-        self.check_draws("core", parse_values(log), ("ring", "bias", "pump"))
+        self.check_draws("core", values, ("ring", "bias", "pump"))
+        self.loads = {net: values[f"load_{net}"] for net in ("vbn", "vbp")}
+        if not all(1e-16 < value < 1e-11 for value in self.loads.values()):
+            raise MeasureError(f"ring gate loads of {self.loads['vbn']:.4g} and {self.loads['vbp']:.4g} F")
         state = node_voltages(log)
         if sum(node.startswith("xpll.") for node in state) < 10:
             raise MeasureError(f"the core operating point gave {len(state)} node voltages")
@@ -598,10 +515,10 @@ class Bench:
                         ("pump_idle_na", values["current_off"] * 1e9),
                     ])
 
-    def whole(self, name, title, sources, state, stop, output, tstart=0.0, save=""):
-        """A run of the whole macro on transistors from a state, with uic."""
+    def whole(self, name, title, sources, state, stop, output, tstart=0.0, save="", uic=""):
+        """A run of the whole macro on transistors from a state."""
         path = self.deck(name, "loop_transistor.spice", title, includes=LEVELS + ("fagri.spice",),
-                         codes=code_lines(self.codes(), sources), initial=initial_conditions(state),
+                         codes=code_lines(self.codes(), sources), initial=initial_conditions(state), uic=uic,
                          step=f"{RING_STEP / 5:.3g}", stop=f"{stop:.12g}", tstart=f"{tstart:.12g}",
                          maxstep=f"{RING_STEP:.3g}", chgtol=CHGTOL, save=save, output=output,
                          probes=self.probe_lines(("ring", "bias", "pump")))
@@ -642,8 +559,9 @@ class Bench:
                 "ref": f"pwl({level_pwl([(0, 0), (test, 1), (test + TEST_WIDTH, 0)], self.vdd)})",
                 "pump_en": "dc 0",
             }
+            output = RAW_OUTPUT.format(name=f"release{segment}", vectors=" ".join(RELEASE_VECTORS))
             job = self.whole(f"release{segment}", f"Loop divider release, run {segment + 1}", sources, start, stop,
-                             RAW_OUTPUT.format(name=f"release{segment}"), tstart=stop - STORED)
+                             output, tstart=stop - STORED, uic="uic" if segment == 0 else "")
             variables, samples, data = self.collect_raw(job, stop, RELEASE_VECTORS)
             t = data["time"]
             ring = differential_edges(t, data["v(xpll.ring_p4)"], data["v(xpll.ring_n4)"])
@@ -752,7 +670,7 @@ class Bench:
             "ref": self.reference(np.concatenate(([self.clear], edges[:STEP_CYCLE + 1]))),
         }
         job = self.whole("transistor_prefix", "Loop transistor run, common part", sources, self.restart, self.fork,
-                         RAW_OUTPUT.format(name="transistor_prefix"))
+                         RAW_OUTPUT.format(name="transistor_prefix", vectors=" ".join(TRAN_VECTORS)))
         variables, samples, data = self.collect_raw(job, self.fork, TRAN_VECTORS)
         self.fork_state = node_state(variables, samples[-1])
         job[1].with_suffix(".raw").unlink()
@@ -805,7 +723,7 @@ class Bench:
         half = self.vdd / 2
         base = runs["base"]
         t = base["time"]
-        start = self.first_fb - self.target_error - PERIOD / 2
+        start = 0.5 * (self.clear + self.first_fb - self.target_error)
         ref_edges = measure.crossings(t, base["v(ref)"], half, "rise")
         ref_edges = ref_edges[ref_edges >= start]
         if ref_edges.size < CYCLES + 1:
@@ -819,22 +737,29 @@ class Bench:
                               for label, data in pair.items()}
             differences[source] = step_response(errors[source]["base"], errors[source]["step"], STEP_CYCLE, STEP)
         taken = correction(differences["tran"], STEP_CYCLE, STEP)
-        vctrl_change = float(runs["step"]["v(vctrl)"][-1] - base["v(vctrl)"][-1])
-        drift = errors["tran"]["base"] - errors["tran"]["base"][0]
+
+        # The delayed reference must first pull the zero capacitor down. It
+        # comes back once the phase is taken back, so the sign is that of the
+        # largest excursion.
+        vz_change = excursion(t, base["v(xpll.vz)"], runs["step"]["time"], runs["step"]["v(xpll.vz)"],
+                              ref_edges[STEP_CYCLE] - PERIOD / 2)
+        vctrl_end = float(runs["step"]["v(vctrl)"][-1] - base["v(vctrl)"][-1])
+        drift = phase_drift(errors["tran"]["base"])
         self.counted = bool(np.all(counts == RATIO))
-        self.corrected = taken >= MIN_CORRECTION and vctrl_change < 0
+        self.corrected = taken >= MIN_CORRECTION and vz_change < 0
         figures = [
             ("tran_ring_cycles_min", int(counts.min())),
             ("tran_ring_cycles_max", int(counts.max())),
             ("tran_target_error_ps", self.target_error * 1e12),
             ("tran_start_error_ps", errors["tran"]["base"][0] * 1e12),
             ("tran_end_error_ps", errors["tran"]["base"][-1] * 1e12),
-            ("base_drift_signed_ps", measure.worst(drift) * 1e12),
-            ("base_drift_ps", float(np.max(np.abs(drift))) * 1e12),
+            ("base_drift_signed_ps", drift * 1e12),
+            ("base_drift_ps", abs(drift) * 1e12),
             ("tran_vctrl_end_v", float(base["v(vctrl)"][-1])),
             ("tran_step_ps", STEP * 1e12),
             ("tran_correction_pct", taken * 100),
-            ("tran_vctrl_change_mv", vctrl_change * 1e3),
+            ("tran_vz_change_mv", vz_change * 1e3),
+            ("tran_vctrl_end_change_mv", vctrl_end * 1e3),
             ("model_correction_pct", correction(differences["model"], STEP_CYCLE, STEP) * 100),
             ("step_error_pct", step_disagreement(differences["tran"], differences["model"], STEP_CYCLE, STEP) * 100),
         ]
@@ -858,7 +783,8 @@ def main():
     except SimulationError as error:
         print(f"loop: {error}", file=sys.stderr)
         return 2
-    processes = pool_size()
+    # FAGRI_CORNERS gives the number of corners run at once where it is not five
+    processes = pool_size(int(os.environ.get("FAGRI_CORNERS", CORNERS)))
     status = 0
     stages = {}
     done = set()
@@ -869,13 +795,11 @@ def main():
             progress(f"corner {corner.name}: fit, {processes} worker processes")
             bench.fit()
             stages["fit"] = time.monotonic() - started
-            control = bench.control_step_job()
             core = bench.state()
             pump = bench.pump_job()
-            bench.control_step(control)
+            bench.core(core)
             progress("settling run beside the transistor runs")
             settle = bench.settle_job(SETTLE_STEP)
-            bench.core(core)
             bench.pump(pump)
             stages["blocks"] = time.monotonic() - started
             steps = (("release", bench.release, ()), ("settle", lambda: bench.settle(settle), ()),

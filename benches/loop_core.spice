@@ -20,6 +20,7 @@ vpreset vctrl 0 ${preset}
 .control
 op
 print all
+${prints}
 ${probes}
 let finished = 1
 print finished

@@ -11,15 +11,16 @@ vfixture vfix 0 {vdd}
 * codes, enables, reset and reference through kit buffers
 ${codes}
 
-* Start from every node voltage of a state, with uic. The BSIM-CMG internal
-* nodes take no .ic and are solved in the first step. The first run starts
-* from the operating point of the macro without its dividers, because the
-* TSPC dividers have none that ngspice finds.
+* Start from every node voltage of a state, held while the BSIM-CMG internal
+* nodes, which take no .ic, are solved. A uic start would leave those at 0 V,
+* and their charge then upsets the dividers' dynamic nodes. The first run
+* starts with uic from the operating point of the macro without its dividers,
+* because the TSPC dividers have none that ngspice finds.
 ${initial}
 
-.options method=trap rshunt=1e9 abstol=1e-10 ${chgtol} klu
+.options method=trap noopiter rshunt=1e9 abstol=1e-10 ${chgtol} klu
 ${save}
-.tran ${step} ${stop} ${tstart} ${maxstep} uic
+.tran ${step} ${stop} ${tstart} ${maxstep} ${uic}
 
 .control
 run

@@ -158,3 +158,21 @@ Transistor runs started off the predicted edge
 
 Transient failing at -40 °C on kit-cell edges
    At ss_cold and ff_cold the hold bench and the transistor run stopped with "timestep too small" just after a kit buffer or flop switched (CI run of the whole sign-off), because the kit cells' charges lie far below ngspice's default chgtol of 10 fC and their edges had no truncation control. The transistor, pump and hold decks now set chgtol to 1e-17 C, as the settling deck already did, and the hold deck then ran at both cold corners.
+
+Ring frequency set by the time step
+   In trap the ring runs slow by an amount that grows as the square of the time step. The loop bench's ring and bias at tt (seed 11) ran at 4.0008 GHz with a 5 ps maximum step, 4.0112 GHz at 2.5 ps and 4.0138 GHz at 1.25 ps, about 3500 ppm, 870 ppm and 210 ppm below the limit (standalone probe). With chgtol at 1e-17 C the whole-macro runs took steps of 2.3 to 2.7 ps, while the fit ran at 5 ps, so the macro read 2283 ppm fast against the fit in its release run, and ring points sized to 50 steps a period within 20% scattered by about 500 ppm and left a fit residual of 472 ppm (closed-loop bench at tt, seed 11). Every run whose ring frequency is compared with another's now takes the same 5 ps step with the default chgtol: the ring points, the vctrl step, the release runs and the transistor runs. The fit residual fell to 33 ppm.
+
+Transistor runs started from a static ring
+   The transistor runs started from the operating point of the macro without its dividers, with the ring kicked, so the bias's replica loop and the d2s inputs' AC-coupling bias settled for 10 to 30 ns while the runs were counted, and fb−ref moved 31 to 110 ps over the ten cycles of the base run (CI run of the whole sign-off). A release run of the whole macro with the pump off now runs until the ring's frequency over its last 4 ns agrees with the 4 ns before within 200 ppm, and the transistor runs start from every node voltage of its stored end, with the reference edges placed from the feedback phase there.
+
+Dividers upset by a uic restart
+   A restart with uic from every node voltage of the release run left the BSIM-CMG internal nodes at 0 V, because ngspice ignores an .ic on them. Their charge upset the TSPC dividers' dynamic nodes, and the first feedback edge came 2.9 ns late, so the base and step runs read no feedback edge beside the first reference edge (closed-loop bench at tt, seed 11). A restart now holds every node at its .ic value while the operating point solves the internal nodes, and the first feedback edge then came within 1 ps of the predicted one.
+
+Print of a kit-cell node dropped silently
+   ngspice drops a whole print command, without an error, when one of its vectors is named without v() and holds a % (as the extracted kit cells' nodes do, for example x_pm_bufx2_asap7_75t_r%4.24), and prints it with v() (standalone probe). The restart state is read from a binary raw file of the stored samples, and no state is printed.
+
+Settling run's first cycles with the control delay
+   With the fitted delay and pole in the settling run's oscillator, the start's 400 ps phase error gives a long UP pulse, and the delay's first-order Padé form answers the rising vctrl the wrong way by the whole step at first (the transistor ring by about 9% of it), so the first feedback edges fell up to 2 ns late and the edge pairing failed at 5 ns (closed-loop bench at tt, seed 11). Edges are paired over the tail of the run alone, and the start error is taken from the first edges directly.
+
+Ring points short of ten periods
+   A ring point ran for its skip plus 10.5 periods of its expected frequency, so depending on the phase of the first edge it could hold nine whole periods, and band 13 at tt ran three times and failed (closed-loop bench at tt, seed 11). A point now runs for its skip plus 11.5 periods.

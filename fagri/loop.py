@@ -569,3 +569,29 @@ def lock_schedule(last_fb, fb_period, period, cycles, error, earliest):
     edges = first - error + period * np.arange(cycles + 1)
     clear = edges[0] - min(period / 2, edges[0] / 2)
     return float(clear), edges, float(first)
+
+
+def phase_drift(errors):
+    """Largest change of a per-cycle phase error from its first cycle, with its sign."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 2 or not np.all(np.isfinite(errors)):
+        raise MeasureError("a phase drift needs two or more finite cycles")
+    change = errors[1:] - errors[0]
+    return float(change[np.argmax(np.abs(change))])
+
+
+def excursion(t, reference, t_other, other, start):
+    """Largest difference, with its sign, of a second record from a first after start, on the first's times."""
+    t = np.asarray(t, dtype=float)
+    t_other = np.asarray(t_other, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    other = np.asarray(other, dtype=float)
+    if t.shape != reference.shape or t_other.shape != other.shape or t.ndim != 1 or t_other.ndim != 1:
+        raise MeasureError("records and their times differ in shape")
+    inside = (t >= start) & (t <= t_other[-1]) & (t >= t_other[0])
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"the records do not overlap after {start:.4g} s")
+    difference = np.interp(t[inside], t_other, other) - reference[inside]
+    if not np.all(np.isfinite(difference)):
+        raise MeasureError("records that are not finite")
+    return float(difference[np.argmax(np.abs(difference))])

@@ -280,6 +280,8 @@ class Ring:
         self.counter = 0
         self.cold_step = COLD_STEP
         self.step_range = STEP_RANGE
+        # one time step for every run, where frequencies from several runs are compared
+        self.fixed_step = None
         self._ladder = None
         self._decoder_table = None
 
@@ -542,8 +544,10 @@ class Ring:
     def point_job(self, point, start_state):
         """Write and submit the run of one point."""
         maxstep = (self.cold_step if point.high is None else ideal_step(point.high)) * point.step_scale
+        if self.fixed_step is not None:
+            maxstep = self.fixed_step * point.step_scale
         low = point.low if point.low is not None else self.cold_guess(point.band)
-        stop = float(f"{point.skip + (PERIODS + 0.5) / low:.6g}")
+        stop = float(f"{point.skip + (PERIODS + 1.5) / low:.6g}")
         name = self.name(f"band{point.band:02d}_{round(point.vctrl * 1e4):04d}")
         state_lines = print_lines(self.nets, f"{name}.state", "[last]")
         path = self.write(name, "ring_point.spice", f"Ring frequency, band {point.band} at {point.vctrl:.4f} V",
@@ -569,7 +573,7 @@ class Ring:
         record.update(frequency=frequency, steps_per_period=1.0 / (frequency * point.maxstep))
         point.record = record
         ratio = point.maxstep / ideal_step(frequency)
-        if not self.step_range[0] <= ratio <= self.step_range[1] * (1 + 1e-6):
+        if self.fixed_step is None and not self.step_range[0] <= ratio <= self.step_range[1] * (1 + 1e-6):
             return "numerics"
         return None
 

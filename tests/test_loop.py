@@ -12,6 +12,7 @@ from fagri.loop import (
     bits,
     clock_pwl,
     correction,
+    excursion,
     first_guess,
     increasing,
     initial_conditions,
@@ -20,6 +21,7 @@ from fagri.loop import (
     lock_schedule,
     node_state,
     padding,
+    phase_drift,
     raw_header,
     raw_signals,
     read_raw,
@@ -433,3 +435,29 @@ def test_lock_schedule_places_the_edges_ahead_of_the_feedback():
         lock_schedule(1e-9, 4e-9, 4e-9, 10, 0.0, 1e-9)
     with pytest.raises(MeasureError):
         lock_schedule(-1e-9, 4e-9, 4e-9, 10, 1e-9, 1e-9)
+
+
+def test_phase_drift_is_the_largest_change_from_the_first_cycle():
+    errors = np.array([4e-12, 4.5e-12, 3e-12, 2.5e-12, 3.5e-12])
+    assert phase_drift(errors) == pytest.approx(-1.5e-12)
+    assert phase_drift(-errors) == pytest.approx(1.5e-12)
+    assert phase_drift([1e-12, 3e-12, 0.5e-12]) == pytest.approx(2e-12)
+    with pytest.raises(MeasureError):
+        phase_drift([1e-12])
+    with pytest.raises(MeasureError):
+        phase_drift([1e-12, np.nan])
+
+
+def test_excursion_keeps_the_sign_of_the_larger_swing():
+    t = np.linspace(0, 10e-9, 1001)
+    base = np.full(t.size, 0.35)
+    dip = 0.35 - 2e-3 * np.exp(-((t - 4e-9) / 1e-9) ** 2) + 0.5e-3 * np.exp(-((t - 8e-9) / 1e-9) ** 2)
+    other_t = t[::3]
+    assert excursion(t, base, other_t, dip[::3], 1e-9) == pytest.approx(-2e-3, rel=1e-3)
+    assert excursion(t, dip, other_t, base[::3], 1e-9) == pytest.approx(2e-3, rel=1e-3)
+    # after the dip only the later rise is left
+    assert excursion(t, base, other_t, dip[::3], 6.5e-9) == pytest.approx(0.5e-3, rel=2e-2)
+    with pytest.raises(MeasureError):
+        excursion(t, base, other_t, dip[::3], 20e-9)
+    with pytest.raises(MeasureError):
+        excursion(t, base[:-1], other_t, dip[::3], 0.0)
