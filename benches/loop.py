@@ -32,6 +32,7 @@ from fagri.loop import (
     lock_guess,
     lock_schedule,
     node_state,
+    off_grid,
     phase_drift,
     raw_signals,
     read_raw,
@@ -55,8 +56,7 @@ TARGET = RATIO * FREF
 ICP_CODE = 8
 BANDS = 16
 
-# 4 GHz lies near code 10 of the bank's 1.1 to 7 GHz at every corner, so the
-# band search starts about there.
+# first round of the band search, spread over the bank
 FIRST_BANDS = (7, 10, 13)
 
 # One draw of mismatch for every run, so that the fitted oscillator, the
@@ -68,8 +68,12 @@ CORNERS = 5
 
 # In trap the ring runs slow by about the square of the time step, 0.35% at
 # 5 ps and 0.09% at 2.5 ps at 4 GHz, so every run whose ring frequency is
-# compared with another's takes this one step.
+# compared with another's takes the same maximum step and the same chgtol.
+# chgtol at 1e-17 C refines the step below that wherever charge moves, and
+# without it the step error of the transistor runs moved by 0.97% of the
+# step at tt, so it stays.
 RING_STEP = 5e-12
+CHGTOL = "chgtol=1e-17"
 MIDDLE = 0.15
 KICK = 0.01
 
@@ -109,7 +113,6 @@ STEP = 50e-12
 STEP_CYCLE = 2
 FORK = 0.75
 MIN_CORRECTION = 0.1
-CHGTOL = ""
 
 # behavioural loop for the phase step
 MODEL_STEP = 2e-12
@@ -155,6 +158,10 @@ def ngspice(deck, expect):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     return values, cpu, time.monotonic() - start, failure
+
+
+def off_step(stop):
+    return off_grid(stop, RING_STEP)
 
 
 def node_voltages(log):
@@ -270,6 +277,7 @@ class Bench:
         """The operating band and its tuning curve near 4 GHz, from ring points in the macro's context."""
         self.ring = Ring(self.corner, self.pool, SEED, label="fit")
         self.ring.fixed_step = RING_STEP
+        self.ring.options = CHGTOL
         try:
             self.fit_points()
         finally:
@@ -302,7 +310,6 @@ class Bench:
         guess = control_key(min(max(lock_guess(volts, [measured[v] for v in volts], TARGET), low), high))
         if guess not in measured:
             measured[guess] = self.ring.frequency(band, guess)
-        self.step_start = guess
         self.control_step(band, guess)
         measured[control_key(guess + CONTROL_STEP)] = self.step_fit.f_after
 
@@ -335,11 +342,23 @@ class Bench:
                     ])
 
     def control_step(self, band, start):
-        """Delay and pole of the vctrl-to-frequency path, from one vctrl step after a settled point."""
+        """Delay and pole of the vctrl-to-frequency path, from one vctrl step after a settled point.
+
+        The path is slower at the slow corners, so a record that does not
+        settle or fit is run again twice as long, once.
+        """
         edge = level_pwl([(0, 0), (CONTROL_STEP_AT, 1)], 1.0).split()
-        source = " ".join(f"{time} {start + CONTROL_STEP * float(level):.6g}" for time, level in zip(edge[0::2], edge[1::2]))
-        data = self.ring.waveform(band, f"pwl({source})", CONTROL_STEP_AT + CONTROL_RECORD, maxstep=RING_STEP)
-        fit = StepFit(data["time"], data["ring"], CONTROL_STEP_AT)
+        source = " ".join(f"{time} {start + CONTROL_STEP * float(level):.6g}"
+                          for time, level in zip(edge[0::2], edge[1::2]))
+        for record in (CONTROL_RECORD, 2 * CONTROL_RECORD):
+            data = self.ring.waveform(band, f"pwl({source})", off_step(CONTROL_STEP_AT + record), maxstep=RING_STEP)
+            try:
+                fit = StepFit(data["time"], data["ring"], CONTROL_STEP_AT)
+                break
+            except MeasureError as error:
+                if record > CONTROL_RECORD:
+                    raise
+                progress(f"vctrl step over {record * 1e9:g} ns: {error}; run again over {2 * record * 1e9:g} ns")
         self.step_fit = fit
         self.dynamics = (fit.delay, fit.pole)
         self.report(f"control: ring in the macro's context, a {CONTROL_STEP * 1e3:g} mV vctrl step from"
@@ -550,7 +569,7 @@ class Bench:
         reference buffer at the start of the stored part gives its delay.
         """
         start = self.preset(self.core_state)
-        stop = RELEASE_TIME
+        stop = off_step(RELEASE_TIME)
         half = self.vdd / 2
         for segment in range(1 + RELEASE_EXTENSIONS):
             test = stop - 2 * WINDOW
@@ -572,7 +591,7 @@ class Bench:
             if abs(agreement) <= WINDOW_AGREEMENT:
                 break
             start = node_state(variables, samples[-1])
-            stop = RELEASE_EXTENSION
+            stop = off_step(RELEASE_EXTENSION)
             job[1].with_suffix(".raw").unlink()
         else:
             raise MeasureError(f"the ring's frequency still moves {agreement * 1e6:+.0f} ppm between its last two"
@@ -654,8 +673,8 @@ class Bench:
         self.first_fb = first
         self.clear = clear
         self.pump_on = 0.5 * (clear + edges[0])
-        self.fork = float(edges[STEP_CYCLE - 1] + FORK * PERIOD)
-        self.tran_stop = float(edges[CYCLES] + PERIOD / 8)
+        self.fork = off_step(edges[STEP_CYCLE - 1] + FORK * PERIOD)
+        self.tran_stop = self.fork + off_step(edges[CYCLES] + PERIOD / 8 - self.fork)
         return {"base": edges, "step": stepped}
 
     def reference(self, edges, offset=0.0):
@@ -824,8 +843,7 @@ def main():
     locked = bench.settled and bench.counted and bench.corrected
     figures = [("locked", int(locked))]
     for run in bench.runs:
-        if run["label"] != "fit":
-            figures += [(f"cpu_{run['name']}_s", run["cpu"]), (f"wall_{run['name']}_s", run["wall"])]
+        figures += [(f"cpu_{run['name']}_s", run["cpu"]), (f"wall_{run['name']}_s", run["wall"])]
     figures += [(f"elapsed_{name}_s", seconds) for name, seconds in stages.items()]
     figures += [
         ("processes", processes),

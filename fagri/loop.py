@@ -595,3 +595,14 @@ def excursion(t, reference, t_other, other, start):
     if not np.all(np.isfinite(difference)):
         raise MeasureError("records that are not finite")
     return float(difference[np.argmax(np.abs(difference))])
+
+
+def off_grid(stop, step):
+    """A stop time half a step off the grid of whole steps, at or below stop plus half a step.
+
+    A run of whole maximum steps can reach its stop a rounding error short
+    and then fail on a last step too small to take.
+    """
+    if not (stop > 0 and step > 0):
+        raise MeasureError(f"stop {stop} and step {step} must be positive")
+    return float(f"{(math.floor(stop / step) + 0.5) * step:.9g}")

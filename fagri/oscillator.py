@@ -280,8 +280,10 @@ class Ring:
         self.counter = 0
         self.cold_step = COLD_STEP
         self.step_range = STEP_RANGE
-        # one time step for every run, where frequencies from several runs are compared
+        # one time step and one set of options for every run, where frequencies
+        # from several runs are compared
         self.fixed_step = None
+        self.options = ""
         self._ladder = None
         self._decoder_table = None
 
@@ -405,7 +407,7 @@ class Ring:
         return f"{self.label}_{self.counter:03d}_{stem}"
 
     def write(self, name, template_name, title, **substitutions):
-        body = template(template_name).safe_substitute(**substitutions)
+        body = template(template_name).safe_substitute(options=self.options, **substitutions)
         path = self.workdir / f"{name}.cir"
         write_deck(path, self.corner, body, title, seed=self.seed, includes=LEVELS, mismatch=self.mismatch)
         return path

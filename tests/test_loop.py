@@ -20,6 +20,7 @@ from fagri.loop import (
     lock_guess,
     lock_schedule,
     node_state,
+    off_grid,
     padding,
     phase_drift,
     raw_header,
@@ -461,3 +462,11 @@ def test_excursion_keeps_the_sign_of_the_larger_swing():
         excursion(t, base, other_t, dip[::3], 20e-9)
     with pytest.raises(MeasureError):
         excursion(t, base[:-1], other_t, dip[::3], 0.0)
+
+
+def test_off_grid_stop_falls_between_whole_steps():
+    assert off_grid(22e-9, 5e-12) == pytest.approx(22.0025e-9, abs=1e-21)
+    assert off_grid(22.004e-9, 5e-12) == pytest.approx(22.0025e-9, abs=1e-21)
+    assert (off_grid(8.5e-9, 5e-12) / 5e-12) % 1 == pytest.approx(0.5, abs=1e-6)
+    with pytest.raises(MeasureError):
+        off_grid(22e-9, 0.0)
