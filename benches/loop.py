@@ -88,7 +88,7 @@ START_ERROR = 400e-12
 DRIFT_LIMIT = 0.5e-12
 TAIL = 20
 SETTLE_STEP = 100e-12
-SETTLE_RETRY_STEP = 5e-12
+SETTLE_RETRY_STEP = 20e-12
 EDGE_STEP = 5e-12
 
 # pump currents
@@ -412,8 +412,9 @@ class Bench:
     def settle(self, job):
         try:
             values, data = self.collect(job, self.settle_stop)
-        except SimulationError as error:
-            if "timestep too small" not in str(error).lower():
+        except SimulationError:
+            log = job[1].with_suffix(".log")
+            if not log.is_file() or "timestep too small" not in log.read_text(errors="replace").lower():
                 raise
             progress(f"settling run failed to converge with {SETTLE_STEP * 1e12:.0f} ps steps, rerun with"
                      f" {SETTLE_RETRY_STEP * 1e12:.0f} ps")

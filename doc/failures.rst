@@ -160,7 +160,10 @@ Transient failing at -40 °C on kit-cell edges
    At ss_cold and ff_cold the hold bench and the transistor run stopped with "timestep too small" just after a kit buffer or flop switched (CI run of the whole sign-off), because the kit cells' charges lie far below ngspice's default chgtol of 10 fC and their edges had no truncation control. The transistor, pump and hold decks now set chgtol to 1e-17 C, as the settling deck already did, and the hold deck then ran at both cold corners.
 
 Ring frequency set by the time step
-   In trap the ring runs slow by an amount that grows as the square of the time step. The loop bench's ring and bias at tt (seed 11) ran at 4.0008 GHz with a 5 ps maximum step, 4.0112 GHz at 2.5 ps and 4.0138 GHz at 1.25 ps, about 3500 ppm, 870 ppm and 210 ppm below the limit (standalone probe). With chgtol at 1e-17 C the whole-macro runs took steps of 2.3 to 2.7 ps, while the fit ran at 5 ps, so the macro read 2283 ppm fast against the fit in its release run, and ring points sized to 50 steps a period within 20% scattered by about 500 ppm and left a fit residual of 472 ppm (closed-loop bench at tt, seed 11). Every run whose ring frequency is compared with another's now takes the same 5 ps step with the default chgtol: the ring points, the vctrl step, the release runs and the transistor runs. The fit residual fell to 33 ppm.
+   In trap the ring runs slow by an amount that grows as the square of the time step. The loop bench's ring and bias at tt (seed 11) ran at 4.0008 GHz with a 5 ps maximum step, 4.0112 GHz at 2.5 ps and 4.0138 GHz at 1.25 ps, about 3500 ppm, 870 ppm and 210 ppm below the limit (standalone probe). With chgtol at 1e-17 C the whole-macro runs took steps of 2.3 to 2.7 ps, while the fit ran at 5 ps with the default chgtol, so the macro read 2283 ppm fast against the fit in its release run, and ring points sized to 50 steps a period within 20% scattered by about 500 ppm and left a fit residual of 472 ppm (closed-loop bench at tt, seed 11). Every run whose ring frequency is compared with another's now takes the same 5 ps maximum step and the same chgtol: the ring points, the vctrl step, the release runs and the transistor runs. With the default chgtol everywhere the fit residual fell to 33 ppm and the macro stood 27 ppm off the fit. With chgtol at 1e-17 C everywhere, which the step response needs (next entry), each deck's own activity sets its steps below 5 ps, and the macro stood 724 ppm off the fit at tt and 620 ppm at ff_cold, so the fit error row is not met.
+
+Step response moved by chgtol
+   With the default chgtol in the release, common and forked runs, the whole-macro runs took 1049 s of CPU at tt against 2257 s at 1e-17 C, but the step error against the behavioural loop read 6.92% of the step against 5.95%, and the transistor loop took back 104.8% of the step against 103.7% (closed-loop bench at tt, seed 11, and its whole-macro runs repeated at 1e-17 C from its other runs, standalone probe). Scaling the model's gain by the 0.56% that the finer step gives the ring moved the step error to 5.56%, not toward 6.92%, so the difference is the transistor runs' own (standalone probe). chgtol stays at 1e-17 C in every whole-macro run and in the ring points.
 
 Transistor runs started from a static ring
    The transistor runs started from the operating point of the macro without its dividers, with the ring kicked, so the bias's replica loop and the d2s inputs' AC-coupling bias settled for 10 to 30 ns while the runs were counted, and fb−ref moved 31 to 110 ps over the ten cycles of the base run (CI run of the whole sign-off). A release run of the whole macro with the pump off now runs until the ring's frequency over its last 4 ns agrees with the 4 ns before within 200 ppm, and the transistor runs start from every node voltage of its stored end, with the reference edges placed from the feedback phase there.
@@ -176,3 +179,9 @@ Settling run's first cycles with the control delay
 
 Ring points short of ten periods
    A ring point ran for its skip plus 10.5 periods of its expected frequency, so depending on the phase of the first edge it could hold nine whole periods, and band 13 at tt ran three times and failed (closed-loop bench at tt, seed 11). A point now runs for its skip plus 11.5 periods.
+
+Run ending on the step grid
+   A vctrl step run at ff_cold took whole 5 ps steps to its 22 ns stop, reached it a rounding error short, and stopped with "timestep too small" at 22 ns (closed-loop bench at ff_cold, seed 11). The same deck with its stop half a step later ran through (standalone probe). Every stop of a run at the fixed step now lies half a step off the grid.
+
+Slow control path at ss_hot
+   At ss_hot the frequency after the 10 mV vctrl step still rose at 22 ns, with a pole of about 4 ns, and the fitted response reached 0.884 of its step two thirds into the 18 ns record, so the fit refused it (closed-loop bench at ss_hot, seed 11). A record that does not settle or fit is run again over twice the time, once.
