@@ -1,14 +1,45 @@
 """Behavioural loop model tests"""
 
 import os
+import re
 import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from fagri.measure import MeasureError
-from fagri.model import Dynamics, StepFit, period_means
+from fagri.loop import Curve, clock_pwl, increasing
+from fagri.measure import MeasureError, crossings
+from fagri.model import (
+    POLE_CAP,
+    RESISTOR,
+    ZERO_CAP,
+    ColdStart,
+    Dynamics,
+    Fits,
+    ForcedControls,
+    Hold,
+    LinearLoop,
+    LogicControls,
+    Pump,
+    StepFit,
+    Tuning,
+    ac_body,
+    bandwidth_and_peaking,
+    geometric,
+    loop_body,
+    loop_figures,
+    modulated_edges,
+    period_means,
+    phase_response,
+    read_transfer,
+    record_length,
+    sampling_delay,
+    scaled_bands,
+    search_trials,
+    trim_code,
+    trim_constant,
+)
 from fagri.spice import read_table
 
 
@@ -125,10 +156,19 @@ def test_fit_fails_when_start_up_drifts():
 ROOT = Path(__file__).resolve().parent.parent
 
 
+def ngspice(folder, deck):
+    """Run a deck with the project's compiled models; its printed output."""
+    models = sorted((ROOT / "build" / "osdi").glob("*.osdi"))
+    assert models, "build the model first (make osdi)"
+    (folder / ".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi {path}\n" for path in models))
+    environment = {key: value for key, value in os.environ.items() if key != "SPICE_USERINIT_DIR"}
+    environment["SPICE_USERINIT_DIR"] = str(folder)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, capture_output=True, text=True)
+    assert result.returncode == 0 and "finished = 1" in result.stdout, result.stdout[-2000:]
+    return result.stdout
+
+
 def test_oscillator_step_gives_back_its_delay_and_pole(tmp_path):
-    osdi = ROOT / "build" / "osdi" / "vco.osdi"
-    assert osdi.is_file(), "build the model first (make osdi)"
-    (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
     deck = tmp_path / "step.cir"
     deck.write_text(f"""* Oscillator vctrl step
 vsupply vdd 0 0.7
@@ -150,12 +190,362 @@ print finished
 .endc
 .end
 """)
-    environment = {key: value for key, value in os.environ.items() if key != "SPICE_USERINIT_DIR"}
-    environment["SPICE_USERINIT_DIR"] = str(tmp_path)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, env=environment, capture_output=True, text=True)
-    assert result.returncode == 0 and "finished = 1" in result.stdout, result.stdout[-2000:]
+    ngspice(tmp_path, deck)
     data = read_table(tmp_path / "step.txt")
     fit = StepFit(data["time"], data["v(out)"] - 0.35, 5e-9)
     assert fit.delay == pytest.approx(1.2e-9, rel=0.03)
     assert fit.pole == pytest.approx(1.8e-9, rel=0.03)
     assert fit.f_step == pytest.approx(6e9 * 0.005, rel=0.01)
+
+
+# bandwidth and peaking
+
+
+def second_order(frequency, natural, damping):
+    s = 2j * np.pi * frequency
+    wn = 2 * np.pi * natural
+    return (2 * damping * wn * s + wn**2) / (s**2 + 2 * damping * wn * s + wn**2)
+
+
+def test_bandwidth_of_a_second_order_loop_in_closed_form():
+    frequency = np.logspace(5, 9, 801)
+    damping = 0.7
+    expected = 5e6 * np.sqrt(1 + 2 * damping**2 + np.sqrt((1 + 2 * damping**2) ** 2 + 1))
+    bandwidth, peaking = bandwidth_and_peaking(frequency, second_order(frequency, 5e6, damping))
+    assert bandwidth == pytest.approx(expected, rel=2e-3)
+    assert 0.5 < peaking < 2.5
+
+
+def exact_third_order(loop, low, high):
+    """-3 dB frequency and peak of the closed loop by bisection and a dense search."""
+    for _ in range(200):
+        middle = np.sqrt(low * high)
+        if abs(loop.closed_loop(middle)) ** 2 > 0.5:
+            low = middle
+        else:
+            high = middle
+    dense = np.logspace(5, 9, 400001)
+    return low, 20 * np.log10(np.max(np.abs(loop.closed_loop(dense))))
+
+
+def design_loop(gain=1.0, sampling_delay=2e-9, dynamics=None):
+    kvco = 6.6e9
+    current = gain * 5.0e3 * 16 / kvco
+    return LinearLoop(current, kvco, 16, RESISTOR, ZERO_CAP, POLE_CAP, dynamics or Dynamics(1e-9, 1.5e-9),
+                      sampling_delay)
+
+
+def test_bandwidth_and_peaking_of_a_third_order_loop():
+    loop = design_loop()
+    frequency = np.logspace(5, 9, 801)
+    bandwidth, peaking = bandwidth_and_peaking(frequency, loop.closed_loop(frequency))
+    exact_bandwidth, exact_peaking = exact_third_order(loop, 2e6, 50e6)
+    assert bandwidth == pytest.approx(exact_bandwidth, rel=2e-3)
+    assert peaking == pytest.approx(exact_peaking, abs=0.01)
+    assert 5e6 < bandwidth < 20e6 and 0.3 < peaking < 3
+
+
+def test_loop_gain_and_delay_move_bandwidth_and_peaking_the_right_way():
+    frequency = np.logspace(5, 9, 801)
+    nominal = bandwidth_and_peaking(frequency, design_loop().closed_loop(frequency))
+    higher = bandwidth_and_peaking(frequency, design_loop(gain=2.0).closed_loop(frequency))
+    delayed = bandwidth_and_peaking(frequency, design_loop(sampling_delay=4e-9).closed_loop(frequency))
+    assert higher[0] > 1.5 * nominal[0]
+    assert delayed[1] > nominal[1]
+
+
+def test_bandwidth_fails_on_short_or_garbled_records():
+    frequency = np.logspace(5, 9, 801)
+    transfer = design_loop().closed_loop(frequency)
+    with pytest.raises(MeasureError):
+        bandwidth_and_peaking(frequency[:5], transfer[:5])
+    with pytest.raises(MeasureError):
+        bandwidth_and_peaking(frequency[400:], transfer[400:])
+    with pytest.raises(MeasureError, match="above -3 dB"):
+        bandwidth_and_peaking(frequency[:300], transfer[:300])
+    garbled = transfer.copy()
+    garbled[100] = np.nan
+    with pytest.raises(MeasureError):
+        bandwidth_and_peaking(frequency, garbled)
+
+
+def test_loop_figures_pick_the_extremes_in_either_order():
+    results = [(9e6, 1.1), (11e6, 0.8), (8.5e6, 1.6)]
+    for ordered in (results, results[::-1]):
+        assert loop_figures(ordered) == (8.5e6, 11e6, 1.6)
+    with pytest.raises(MeasureError):
+        loop_figures([])
+
+
+# trim rule and pump
+
+
+def test_trim_constant_of_the_design_point():
+    # 5.0e3 A*Hz/V over a 0.3 V span at 0.625 uA a unit and 250 MHz
+    assert trim_constant(5.0e3, 192, 0.3, 0.625e-6) == pytest.approx(1843.2)
+    assert trim_code(1843.2 / 24, 1843.2) == (8, False)
+    assert trim_code(1843.2 / 14, 1843.2) == (0, True)
+    assert trim_code(1843.2 / 33, 1843.2) == (15, True)
+    with pytest.raises(MeasureError):
+        trim_code(0, 1843.2)
+
+
+def test_pump_fit_per_code():
+    codes = [0, 8, 15]
+    pump = Pump.fit(codes, [0.65e-6 * (16 + code) for code in codes], [0.62e-6 * (16 + code) for code in codes])
+    assert pump.up_unit == pytest.approx(0.65e-6) and pump.up_fixed == pytest.approx(16 * 0.65e-6)
+    assert pump.current(8) == pytest.approx((24 * 0.65e-6, 24 * 0.62e-6))
+    with pytest.raises(MeasureError):
+        Pump.fit([0, 8], [1e-5, 2e-5], [1e-5, 2e-5])
+    with pytest.raises(MeasureError, match="linear"):
+        Pump.fit(codes, [10e-6, 30e-6, 20e-6], [10e-6, 15e-6, 20e-6])
+
+
+# decks of the behavioural loop
+
+
+def test_ac_deck_matches_the_linear_loop(tmp_path):
+    loop = LinearLoop(16e-6, 6.6e9, 12, RESISTOR * 1.2, ZERO_CAP * 0.8, POLE_CAP * 0.8, Dynamics(1e-9, 1.5e-9), 2e-9)
+    deck = tmp_path / "ac.cir"
+    deck.write_text("* Linear loop\n" + ac_body(loop, 1.2, 0.8, "ac.txt") + "\n.end\n")
+    ngspice(tmp_path, deck)
+    frequency, transfer = read_transfer(tmp_path / "ac.txt")
+    assert np.max(np.abs(transfer - loop.closed_loop(frequency))) < 1e-6
+    assert bandwidth_and_peaking(frequency, transfer)[0] == pytest.approx(
+        bandwidth_and_peaking(frequency, loop.closed_loop(frequency))[0], rel=1e-6)
+
+
+def synthetic_fits():
+    bands = [(1.2e9 * 1.13**band, 1.33 * 1.2e9 * 1.13**band, 0.0, 0.0) for band in range(16)]
+    hold = Hold(hold_low=0.2, hold_mid=0.35, hold_high=0.5, hold_idle=0.35, r_low=110, r_mid=110, r_high=110,
+                r_idle=5e3, r_zero=60, r_control=2e3)
+    return Fits(0.7, 1.0, 1.0, Tuning(bands, 0.35, 0.15, 0.55), Dynamics(1e-9, 1.5e-9),
+                Pump(16 * 0.65e-6, 0.65e-6, 16 * 0.64e-6, 0.64e-6), hold)
+
+
+def cold_start(folder, fits, controls, stop):
+    deck = folder / "cold.cir"
+    deck.write_text("* Cold start\n.param vdd=0.7\n" + loop_body(fits, controls, stop, "cold.txt") + "\n.end\n")
+    ngspice(folder, deck)
+    data = increasing(read_table(folder / "cold.txt"))
+    t = data["time"]
+    return data, crossings(t, data["v(fb)"], 0.35, "rise"), crossings(t, data["v(ref)"], 0.35, "rise")
+
+
+def test_released_divider_runs_at_the_fitted_frequency(tmp_path):
+    fits = synthetic_fits()
+    release = 64e-9 + 1.1e-9
+    data, fb, _ = cold_start(tmp_path, fits, ForcedControls(10, 8, 16, release, pump=False), 120e-9)
+    period = 16 / fits.tuning.frequency(10, 0.35)
+    assert fb[0] - release == pytest.approx(period, rel=0.005)
+    assert np.diff(fb) == pytest.approx(np.full(fb.size - 1, period), rel=1e-6)
+    assert np.all(np.abs(data["v(band)"] - 10) < 1e-6) and np.all(np.abs(data["v(code)"] - 8) < 1e-6)
+
+
+def test_forced_cold_start_pulls_in_to_the_lock_voltage(tmp_path):
+    fits = synthetic_fits()
+    data, fb, ref = cold_start(tmp_path, fits, ForcedControls(10, 8, 16, 64e-9 + 1.1e-9), 600e-9)
+    lock = fits.tuning.lock_voltage(10, 4e9)
+    assert data["v(vctrl)"][-1] == pytest.approx(lock, abs=3e-3)
+    assert abs(fb[-1] - ref[np.argmin(np.abs(ref - fb[-1]))]) < 100e-12
+
+
+# band search
+
+
+def bank(ratio=1.13):
+    return {band: 1.2e9 * ratio**band for band in range(16)}
+
+
+def test_band_search_takes_the_nearer_of_c_and_c_plus_one():
+    known = bank()
+    tried, chosen = search_trials(known, 2.0e9)
+    assert tried == {8, 4, 6, 5} and chosen == 4
+    tried, chosen = search_trials(known, 2.15e9)
+    assert chosen == 5
+    assert search_trials(known, 4.0e9) == ({8, 12, 10, 9}, 10)
+
+
+def test_band_search_ends_at_the_bank_ends():
+    known = bank()
+    assert search_trials(known, 0.5e9) == ({8, 4, 2, 1, 0}, 0)
+    assert search_trials(known, 20e9) == ({8, 12, 14, 15}, 15)
+
+
+def test_band_search_stops_at_the_first_unknown_code():
+    assert search_trials({8: 3e9}, 4e9) == ({8, 12}, None)
+    assert search_trials({}, 4e9) == ({8}, None)
+
+
+# cold start record
+
+
+def square(t, edges, vdd=0.7, edge=2e-12):
+    """A clock that rises at each edge and falls half a reference period later."""
+    points = []
+    for rise in edges:
+        points += [(rise - edge / 2, 0), (rise + edge / 2, vdd), (rise + 2e-9 - edge / 2, vdd), (rise + 2e-9 + edge / 2, 0)]
+    times, levels = zip(*points)
+    return np.interp(t, times, levels, left=0, right=0)
+
+
+def lock_record(flag=3.0e-6, tau=0.1e-6, stop=3.4e-6, error=5e-12, drift=0.0):
+    """Reference and feedback edges with an exponentially settling phase error, and a lock flag."""
+    ref_edges = 1e-9 + np.arange(int(stop / 4e-9) - 1) * 4e-9
+    errors = error + 200e-12 * np.exp(-(ref_edges - 1e-9) / tau) + drift * np.arange(ref_edges.size)
+    t = np.unique(np.concatenate([np.arange(0, stop, 100e-12), (ref_edges + [[-1e-12], [1e-12]]).ravel(),
+                                  ((ref_edges + errors) + [[-1e-12], [1e-12]]).ravel()]))
+    return {"time": t, "v(ref)": square(t, ref_edges), "v(fb)": square(t, ref_edges + errors),
+            "v(lock)": np.where(t >= flag, 0.7, 0.0), "v(band)": np.full(t.size, 10.0),
+            "v(code)": np.full(t.size, 6.0), "v(vctrl)": np.full(t.size, 0.34)}
+
+
+def test_lock_time_is_the_later_of_flag_and_settling():
+    early = ColdStart(lock_record(flag=3.0e-6, tau=0.1e-6), start=25e-9, vdd=0.7)
+    assert early.lock_time == pytest.approx(3.0e-6 - 25e-9, abs=1e-9)
+    assert early.final == pytest.approx(5e-12, abs=0.1e-12)
+    # 200 ps * exp(-t / tau) falls to 2 ps after 4.6 tau, past the flag at 2 us
+    late = ColdStart(lock_record(flag=2.0e-6, tau=0.5e-6), start=25e-9, vdd=0.7)
+    crossing = 1e-9 + 0.5e-6 * np.log(200e-12 / (2e-12 + late.final - 5e-12))
+    assert late.lock_time == pytest.approx(crossing - 25e-9, abs=4.1e-9)
+    assert late.band == 10 and late.code == 6
+
+
+def test_cold_start_without_a_lock_flag_or_settling_fails():
+    record = lock_record()
+    record["v(lock)"] = np.zeros_like(record["time"])
+    with pytest.raises(MeasureError, match="no lock flag"):
+        ColdStart(record, start=25e-9, vdd=0.7)
+    with pytest.raises(MeasureError, match="not settled"):
+        ColdStart(lock_record(drift=0.5e-12), start=25e-9, vdd=0.7)
+
+
+# cold start through the control logic
+
+
+def test_logic_controls_write_n_then_start():
+    controls = LogicControls("logic.so", 12, 1e-9)
+    lines = controls.lines(0.7)
+    instance = next(line for line in lines.splitlines() if line.startswith("alogic"))
+    inputs, outputs = re.findall(r"\[([^\]]*)\]", instance)
+    assert len(inputs.split()) == 16 and len(outputs.split()) == 30
+    assert inputs.split()[:4] == ["ref_d", "rst_n_d", "fb_d", "wide_d"]
+    assert outputs.split()[21] == "lock_d"
+    # N = 12 on edge 5 at 21 ns, start on edge 6 at 25 ns
+    assert controls.start == pytest.approx(25e-9)
+    assert controls.nets["reg_wdata2"] == [(0, 0), (pytest.approx(19e-9), 1), (pytest.approx(23e-9), 0)]
+    assert controls.nets["reg_wdata0"] == [(0, 0), (pytest.approx(23e-9), 1)]
+    assert controls.nets["reg_we"] == [(0, 0), (pytest.approx(19e-9), 1), (pytest.approx(27e-9), 0)]
+
+
+def test_hold_path_values_are_checked():
+    values = dict(hold_low=0.2, hold_mid=0.35, hold_high=0.5, hold_idle=0.35, r_low=110, r_mid=110, r_high=110,
+                  r_idle=5e3, r_zero=60, r_control=2e3)
+    assert Hold(**values).mid == 0.35
+    with pytest.raises(MeasureError, match="without"):
+        Hold(**{name: value for name, value in values.items() if name != "r_zero"})
+    with pytest.raises(MeasureError, match="order"):
+        Hold(**dict(values, hold_low=0.4))
+
+
+@pytest.fixture(scope="module")
+def logic_library():
+    print("make logic")
+    result = subprocess.run(["make", "-s", "logic"], cwd=ROOT, capture_output=True, text=True, timeout=900)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return ROOT / "build" / "logic" / "fagri_logic.so"
+
+
+def test_cold_start_through_the_logic_locks_in_the_right_band(logic_library, tmp_path):
+    fits = synthetic_fits()
+    controls = LogicControls(logic_library, 16, 1e-9)
+    deck = tmp_path / "cold.cir"
+    deck.write_text("* Cold start through the logic\n.param vdd=0.7\n"
+                    + loop_body(fits, controls, 7e-6, "cold.txt", lock_delay=300e-9) + "\n.end\n")
+    ngspice(tmp_path, deck)
+    result = ColdStart(increasing(read_table(tmp_path / "cold.txt")), controls.start, 0.7)
+    print(f"logic cold start: lock {result.lock_time * 1e6:.3f} us, band {result.band}, code {result.code}")
+    # band 10 runs at 4.07 GHz at vmid, nearest 4 GHz of the synthetic bank
+    assert result.band == 10
+    assert result.vctrl == pytest.approx(fits.tuning.lock_voltage(10, 4e9), abs=2e-3)
+    assert 3.0e-6 < result.lock_time < 5.0e-6
+    assert abs(result.final) < 20e-12
+
+
+# sampling delay
+
+
+def test_phase_response_of_known_edges():
+    origin, amplitude, frequency = 0.5e-6, 20e-12, 10e6
+    ref = modulated_edges(1e-9, 500, origin, amplitude, frequency)
+    grid = 1e-9 + np.arange(500) * 4e-9
+    assert np.max(np.abs(ref - grid)) == pytest.approx(amplitude, rel=1e-3)
+    # feedback edges at 0.8 of the modulation, 30 degrees behind, 5 ps late
+    fb = grid + 5e-12 + 0.8 * amplitude * np.sin(2 * np.pi * frequency * (grid - origin) - np.radians(30))
+    response = phase_response(fb, 1e-9, origin, amplitude, frequency, start=1.0e-6)
+    assert abs(response) == pytest.approx(0.8, rel=1e-3)
+    assert np.degrees(np.angle(response)) == pytest.approx(-30, abs=0.1)
+    with pytest.raises(MeasureError):
+        phase_response(fb[:260], 1e-9, origin, amplitude, frequency, start=1.0e-6)
+    with pytest.raises(MeasureError, match="lock"):
+        phase_response(fb + 1.5e-9 * (grid > 1.1e-6), 1e-9, origin, amplitude, frequency, start=1.0e-6)
+
+
+@pytest.mark.parametrize("delay", [0.0, 0.7e-9, 2e-9])
+def test_sampling_delay_of_a_known_loop(delay):
+    loop = design_loop(sampling_delay=delay)
+    frequencies = np.array([5e6, 12e6])
+    found, misfit = sampling_delay(design_loop(sampling_delay=0.0), frequencies, loop.closed_loop(frequencies), 2e-9)
+    assert found == pytest.approx(delay, abs=0.01e-9)
+    assert misfit < 1e-3
+
+
+def test_geometric_bank_between_and_beyond_known_codes():
+    bank = geometric({4: 1.8e9, 8: 1.8e9 * 1.12**4, 12: 1.8e9 * 1.12**8})
+    assert bank[6] == pytest.approx(1.8e9 * 1.12**2, rel=1e-9)
+    assert bank[0] == pytest.approx(1.8e9 / 1.12**4, rel=1e-9)
+    assert bank[15] == pytest.approx(1.8e9 * 1.12**11, rel=1e-9)
+    with pytest.raises(MeasureError):
+        geometric({8: 3e9})
+
+
+def test_unmeasured_bands_take_the_nearest_fitted_shape():
+    volts = np.linspace(0.2, 0.5, 5)
+    curve = Curve(volts, 4e9 * (1 + 1.3 * (volts - 0.35) + 0.5 * (volts - 0.35) ** 2), 0.35, 0.2, 0.5)
+    bank = {band: 4e9 * 1.12 ** (band - 10) for band in range(16)}
+    bands = scaled_bands({10: curve}, bank, 0.35)
+    assert bands[10] == pytest.approx((4e9, 5.2e9, 2e9, 0.0), abs=1e-3 * 4e9)
+    assert bands[12][0] == pytest.approx(bank[12]) and bands[12][1] == pytest.approx(5.2e9 * 1.12**2, rel=1e-6)
+
+
+def test_record_length_for_slow_dynamics():
+    fast, slow = Dynamics(1.8e-9, 1.6e-9), Dynamics(4e-9, 3.9e-9)
+    assert record_length(slow, 0.75, 80e-9) > 2 * record_length(fast, 0.75, 80e-9)
+    length = record_length(slow, 0.75, 80e-9)
+    assert slow.step(0.75 * length) == pytest.approx(0.99, abs=2e-3)
+    with pytest.raises(MeasureError):
+        record_length(Dynamics(0, 30e-9), 0.75, 80e-9)
+
+
+def test_transient_loop_follows_the_linear_loop_at_a_corner_spread(tmp_path):
+    fits = synthetic_fits()
+    fits.res_spread, fits.cap_spread = 1.2, 1.2
+    lock = fits.tuning.lock_voltage(10, 4e9)
+    origin, fit_start, frequency, amplitude = 0.8e-6, 1.1e-6, 12e6, 20e-12
+    stop = fit_start + 3 / frequency + 10e-9
+    edges = modulated_edges(1e-9, int(stop / 4e-9), origin, amplitude, frequency)
+    controls = ForcedControls(10, 8, 16, 1e-9 + 4 * 4e-9 + 0.1e-9, hold=False)
+    deck = tmp_path / "modulated.cir"
+    deck.write_text("* Modulated reference\n.param vdd=0.7\n" + loop_body(
+        fits, controls, stop, "modulated.txt", start=lock, reference=clock_pwl(edges, 0.7, rise=2e-12)) + "\n.end\n")
+    ngspice(tmp_path, deck)
+    data = increasing(read_table(tmp_path / "modulated.txt"))
+    fb = crossings(data["time"], data["v(fb)"], 0.35, "rise")
+    measured = phase_response(fb, 1e-9, origin, amplitude, frequency, fit_start)
+    loop = LinearLoop(fits.pump.mean(8), float(fits.tuning.slope(10, lock)), 16, RESISTOR * 1.2, ZERO_CAP * 1.2,
+                      POLE_CAP * 1.2, fits.dynamics, 0.0)
+    expected = loop.closed_loop(frequency)
+    print(f"transient |H| {abs(measured):.4f} at {np.degrees(np.angle(measured)):.1f} deg,"
+          f" linear {abs(expected):.4f} at {np.degrees(np.angle(expected)):.1f} deg")
+    assert abs(measured) == pytest.approx(abs(expected), rel=0.03)
+    assert np.degrees(np.angle(measured)) == pytest.approx(np.degrees(np.angle(expected)), abs=3)
