@@ -13,9 +13,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from fagri.measure import MeasureError
 from fagri.oscillator import (
     BANDS,
+    CONTROL_SKIP,
+    PERIODS,
     Ring,
     control_key,
     largest_step_pct,
+    nearest_band,
     overlap_pct,
     pool_size,
     reach_pct,
@@ -33,6 +36,15 @@ USED = (2.0e9, 4.0e9)
 # the comparison with long runs, given --at compare=1
 LONG_SKIP = 30e-9
 COMPARED = (("vmid", "top"), ("vmid", 8), ("vlo", 3))
+
+# The lean context is checked against the whole macro in the band nearest
+# the loop's 4 GHz at vmid, where the loop runs.
+CONTEXT_TARGET = 4.0e9
+
+# The step is 50 a period in every band, up to 40 ps for the lowest bands
+# (0.5 GHz). A run that fails to converge goes again at half the step, then
+# with convergence aids, before the bench fails.
+MAX_STEP = 40e-12
 
 
 def progress(text):
@@ -54,21 +66,18 @@ def band_table(ring, low, middle, high):
             for name, vctrl in (("vlo", low), ("vmid", middle), ("vhi", high))}
 
 
-def slopes(ring, table, low, middle, high):
-    """Two more points between vlo and vhi in each used band, and the local slope over the chord there."""
+def slopes(table, low, middle, high):
+    """The local slope over the chord in each used band, from the quadratic through its vlo, vmid and vhi points."""
     used = [band for band in range(BANDS) if table["vlo"][band] <= USED[1] and table["vhi"][band] >= USED[0]]
     if not used:
         raise MeasureError(f"no band reaches into {USED[0] / 1e9:g} to {USED[1] / 1e9:g} GHz")
-    inner = ((low + middle) / 2, (middle + high) / 2)
-    points = [(band, vctrl) for vctrl in inner for band in used]
-    found = dict(zip(points, ring.frequencies(points)))
     results = {}
     for band in used:
-        volts = [low, inner[0], middle, inner[1], high]
-        freqs = [table["vlo"][band], found[(band, inner[0])], table["vmid"][band], found[(band, inner[1])],
-                 table["vhi"][band]]
+        volts = [low, middle, high]
+        freqs = [table["vlo"][band], table["vmid"][band], table["vhi"][band]]
         results[band] = (slope_over_chord(volts, freqs, low, high), volts, freqs)
     return results
+
 
 
 def compare(corner, pool, ring, low, middle, high):
@@ -81,7 +90,8 @@ def compare(corner, pool, ring, low, middle, high):
         chained = next(record for record in reversed(ring.runs) if record["kind"] == "point"
                        and record.get("band") == band and control_key(record.get("vctrl", -1)) == control_key(vctrl)
                        and "frequency" in record)
-        long = Ring(corner, pool, SEED, label=f"long{band:02d}_{name}", start_skip=LONG_SKIP)
+        long = Ring(corner, pool, SEED, label=f"long{band:02d}_{name}", start_skip=LONG_SKIP, context="lean")
+        long.max_step = MAX_STEP
         long.cold_step = chained["maxstep"]
         long.step_range = (0.0, float("inf"))
         frequency = chained["frequency"]
@@ -107,14 +117,17 @@ def main():
     comparing = float(os.environ.get("SIGNOFF_COMPARE", "0")) > 0
     status = 0
     with ProcessPoolExecutor(max_workers=pool_size()) as pool:
-        ring = Ring(corner, pool, SEED)
+        ring = Ring(corner, pool, SEED, context="lean")
+        ring.max_step = MAX_STEP
         try:
             progress(f"corner {corner.name}: ladder and band decoder")
             low, middle, high = ring.ladder()
             progress(f"vlo {low:.4f} V, vmid {middle:.4f} V, vhi {high:.4f} V; {BANDS} bands at each")
             table = band_table(ring, low, middle, high)
-            progress("slope points in the used bands")
-            sloped = slopes(ring, table, low, middle, high)
+            sloped = slopes(table, low, middle, high)
+            checked = nearest_band(table["vmid"], CONTEXT_TARGET)
+            progress(f"band {checked} at vmid in the lean context and in the whole macro")
+            context = ring.context_error(checked, middle)
             extra = compare(corner, pool, ring, low, middle, high) if comparing else []
         except (SimulationError, MeasureError) as error:
             print(f"ring: {error}", file=sys.stderr)
@@ -161,8 +174,13 @@ def main():
                ("slope_bands", len(sloped))]
     for band, ((ratio, _), _, _) in sorted(sloped.items()):
         figures.append((f"band{band:02d}_slope_worst", ratio))
-    report(f"local slope over the vlo-to-vhi chord, from a cubic through five points in each band that reaches"
-           f" into {USED[0] / 1e9:g} to {USED[1] / 1e9:g} GHz; the value farthest from 1", figures)
+    report(f"local slope over the vlo-to-vhi chord, from the quadratic through vlo, vmid and vhi in each band that"
+           f" reaches into {USED[0] / 1e9:g} to {USED[1] / 1e9:g} GHz; the value farthest from 1", figures)
+    here, whole, error = context
+    report(f"band {checked} at vmid in the lean context and in the whole macro, from the same start state, at the"
+           f" same step and options, {PERIODS} periods after {CONTROL_SKIP * 1e9:g} ns", [
+               ("context_band", checked), ("context_lean_ghz", here / 1e9), ("context_whole_ghz", whole / 1e9),
+               ("context_error_ppm", error)])
     if extra:
         report(f"chained points against cold runs skipping {LONG_SKIP * 1e9:g} ns, at the same time step", extra)
     report("CPU seconds: the bench, each run, and the cost of a frequency point", runs + [
@@ -172,6 +190,7 @@ def main():
         ("point_cpu_s", point_cpu / len(points)),
         ("time_point_cpu_ms", 1e3 * point_cpu / time_points),
         ("processes", pool_size()),
+        ("retries", len(ring.retried)),
         ("cpu_s", children.ru_utime + children.ru_stime),
         ("wall_s", time.monotonic() - started),
     ])

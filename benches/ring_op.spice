@@ -2,7 +2,7 @@
 
 * the macro's bias, ring, pump and d2s, every other block padded to its draws
 .include ${variant}
-xpll ${ports} fagri_ring_op
+xpll ${ports} ${macro}
 
 * supplies, the fixtures on their own
 vanalog vdda 0 {vdd}

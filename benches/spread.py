@@ -11,21 +11,28 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
+from fagri.loop import Netlist, search_band
 from fagri.measure import MeasureError
-from fagri.oscillator import Ring, ideal_step, pool_size
+from fagri.oscillator import LEAN_KEEP, Ring, ideal_step, pool_size
 from fagri.spice import Corner, SimulationError
 
 SEEDS = tuple(range(1, 10))
 
-# the band nearest 4 GHz at vmid at tt (ring bench, tt, seed 11), held for every draw
-BAND = 11
+# The row is held at tt alone, and signoff runs this bench at tt alone, so
+# one corner takes the whole pool. At any other corner the bench measures
+# nothing and says so.
+CORNER = "tt"
+CORNERS = 1
+
+# The band nearest 4 GHz at vmid comes from a search of the ring without
+# mismatch, and every draw runs in that band.
 NOMINAL = 4.0e9
 
 # The spread is read to a fraction of a percent, so a cold start skips 1.5 ns
 # (the ring then runs within about 0.3% of its settled frequency at tt), the
 # step is 50 a period at 4 GHz and 0.5 to 1.3 of 50 a period is accepted over
 # the draws' spread (about 0.5% low at 1.3), and the divider stages, whose
-# load moves the frequency by about 10 ppm, are left out.
+# load moves the frequency by about 30 ppm, are left out.
 SKIP = 1.5e-9
 STEP = ideal_step(NOMINAL)
 STEP_RANGE = (0.5, 1.3)
@@ -35,6 +42,32 @@ def progress(text):
     print(f"spread: {text}", file=sys.stderr, flush=True)
 
 
+def other_corner(corner):
+    """Read the netlist that signoff hands the bench, and print that nothing is measured at this corner."""
+    netlist = Netlist(corner.netlist.read_text())
+    missing = [name for name in ("ring_cell", "band_bank", "band_decode") if name not in netlist.definitions]
+    if missing:
+        print(f"spread: the netlist holds no {', '.join(missing)}", file=sys.stderr)
+        return 1
+    corner.header.read_text()
+    print(f"# spread: nothing is measured at {corner.name}, because the mismatch spread is held at {CORNER} alone;"
+          f" the netlist was read and holds the ring's leaves")
+    print("measured_corner = 0")
+    return 0
+
+
+def nominal_band(corner, pool):
+    """The band nearest 4 GHz at vmid without mismatch, and the runs of its search."""
+    ring = Ring(corner, pool, SEEDS[0], mismatch=False, label="nominal", start_skip=SKIP, dividers=False,
+                context="lean")
+    ring.cold_step = STEP
+    ring.step_range = STEP_RANGE
+    _, middle, _ = ring.ladder()
+    band, seen = search_band(lambda codes: ring.frequencies([(code, middle) for code in codes]), NOMINAL)
+    progress("nominal band search: " + ", ".join(f"{code}: {value / 1e9:.4f} GHz" for code, value in sorted(seen.items())))
+    return band, ring
+
+
 def main():
     started = time.monotonic()
     try:
@@ -42,18 +75,25 @@ def main():
     except SimulationError as error:
         print(f"spread: {error}", file=sys.stderr)
         return 2
+    if corner.name != CORNER:
+        return other_corner(corner)
     found, rings = {}, []
+    band = None
     status = 0
-    with ProcessPoolExecutor(max_workers=pool_size()) as pool:
+    processes = pool_size(CORNERS)
+    with ProcessPoolExecutor(max_workers=processes) as pool:
         try:
+            band, nominal = nominal_band(corner, pool)
+            rings.append(nominal)
+            progress(f"band {band} for every draw")
             for seed in SEEDS:
-                ring = Ring(corner, pool, seed, label=f"seed{seed}", start_skip=SKIP, dividers=False)
+                ring = Ring(corner, pool, seed, label=f"seed{seed}", start_skip=SKIP, dividers=False, context="lean")
                 ring.cold_step = STEP
                 ring.step_range = STEP_RANGE
-                ring.cold_guess = lambda band: NOMINAL / 1.1
+                ring.cold_guess = lambda _: NOMINAL / 1.1
                 rings.append(ring)
                 _, middle, _ = ring.ladder()
-                found[seed] = ring.frequency(BAND, middle)
+                found[seed] = ring.frequency(band, middle)
                 progress(f"seed {seed}: {found[seed] / 1e9:.4f} GHz at vmid {middle:.4f} V,"
                          f" {ring.cpu():.1f} s CPU")
         except (SimulationError, MeasureError) as error:
@@ -66,12 +106,15 @@ def main():
         values = np.array(list(found.values()))
         mean = float(np.mean(values))
         sigma = float(np.std(values, ddof=1))
-        figures += [("draws", len(values)), ("band", BAND), ("mean_ghz", mean / 1e9), ("sigma_mhz", sigma / 1e6),
+        figures += [("draws", len(values)), ("band", band), ("mean_ghz", mean / 1e9), ("sigma_mhz", sigma / 1e6),
                     ("sigma_pct", 100 * sigma / mean),
                     ("min_pct", 100 * (values.min() / mean - 1)), ("max_pct", 100 * (values.max() / mean - 1))]
-    print(f"# spread: macro ring with its next stages on transistors at vmid in band {BAND}, delvtrand of vt_sigma"
-          f" on every device, seeds {SEEDS[0]} to {SEEDS[-1]}; sample sigma over the mean")
-    for name, value in figures + runs + [("cpu_s", children.ru_utime + children.ru_stime),
+    print(f"# spread: ring in the lean context ({', '.join(LEAN_KEEP[:4])}, without divider stages) on transistors"
+          f" at vmid in band {band}, delvtrand of vt_sigma on every device, seeds {SEEDS[0]} to {SEEDS[-1]};"
+          f" sample sigma over the mean")
+    retries = sum(len(ring.retried) for ring in rings)
+    for name, value in figures + runs + [("retries", retries), ("processes", processes),
+                                          ("cpu_s", children.ru_utime + children.ru_stime),
                                           ("wall_s", time.monotonic() - started)]:
         print(f"{name} = {value:.6g}")
     return status

@@ -38,10 +38,33 @@ OP_KEEP = ("xbias", "xring", "xcp", "xd2s_divider", "xd2s_output")
 BIAS_BLOCKS = ("xbias", "xcp")
 PROBES = {"ring": "xring", "bias": "xbias", "pump": "xcp"}
 
+# The lean context keeps what the ring's frequency depends on: the bias, the
+# ring with its decoder and banks, both d2s and the divider stages that load
+# them. The pump is padded to its draws, and a diode of 20 nm devices stands
+# for its input on iref_cp, so that the bias's pump branch carries its current
+# at about the same drain voltage. vctrl is the bench's own source, so the hold
+# ladder and mux set nothing here.
+LEAN_KEEP = ("xbias", "xring", "xd2s_divider", "xd2s_output", "xfbdiv", "xpostdiv")
+LEAN_OP_KEEP = ("xbias", "xring", "xd2s_divider", "xd2s_output")
+LEAN_PROBES = {"ring": "xring", "bias": "xbias"}
+PUMP = "xcp"
+PUMP_INPUT = "iref_cp"
+UNIT_LENGTH = 20e-9
+CONTEXTS = ("macro", "lean")
+# the whole macro's own PFD drives these, so its deck leaves them to it
+WHOLE_DROPPED = ("upb", "dnb", "up", "dn")
+WHOLE_PORTS = [net for net in PORTS.replace("+", " ").split() if net not in ("upb", "dnb")]
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+
 # run lengths
 PERIODS = 10
 MIN_PERIODS = 8
 RUNS = 3
+
+# A run that fails to converge goes again, at most this many times: first at
+# half the step, then at half the step with the convergence aids below.
+RETRIES = 2
+RETRY_OPTIONS = "gmin=1e-11 itl1=500 itl4=50 chgtol=1e-17"
 START_SKIP = 12e-9
 BAND_SKIP = 0.3e-9
 CONTROL_SKIP = 5e-9
@@ -83,11 +106,26 @@ def pool_size(corners=CORNERS, cpus=None):
     return max(1, cpus // max(1, corners))
 
 
-def ideal_step(frequency):
+def ideal_step(frequency, cap=MAX_STEP):
     """Largest time step for a frequency run at this oscillator frequency."""
     if not frequency > 0:
         raise MeasureError(f"no time step for a frequency of {frequency} Hz")
-    return min(MAX_STEP, 1.0 / (STEPS * frequency))
+    return min(cap, 1.0 / (STEPS * frequency))
+
+
+def retry_plan(attempt, options, retry_options):
+    """Step scale and options of a run's attempt after a convergence failure: None once the retries are spent.
+
+    Attempt 0 is the first run. The first retry halves the step, and each
+    later one also adds the convergence aids.
+    """
+    if attempt < 0:
+        raise MeasureError(f"attempt {attempt} of a run")
+    if attempt == 0:
+        return 1.0, options
+    if attempt == 1:
+        return 0.5, options
+    return 0.5, f"{options} {retry_options}".strip()
 
 
 def control_key(vctrl):
@@ -156,6 +194,24 @@ def overlap_pct(low, high):
         shared = min(high[lower], high[upper]) - max(low[lower], low[upper])
         shares.append(100.0 * shared / min(spans))
     return float(min(shares)), codes[int(np.argmin(shares))]
+
+
+def context_ppm(here, whole):
+    """Frequency in a context against the whole macro's, in ppm."""
+    values = np.array([here, whole], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise MeasureError(f"context frequencies {here} and {whole} Hz are not finite and positive")
+    return float((here / whole - 1.0) * 1e6)
+
+
+def nearest_band(frequencies, target):
+    """Band code whose frequency lies nearest target; the lower code where two lie equally near."""
+    if not frequencies:
+        raise MeasureError("no band frequencies to choose from")
+    values = {int(code): float(value) for code, value in frequencies.items()}
+    if not all(np.isfinite(value) and value > 0 for value in values.values()):
+        raise MeasureError("band frequencies that are not finite and positive")
+    return min(sorted(values), key=lambda code: abs(values[code] - target))
 
 
 def largest_step_pct(frequencies):
@@ -257,6 +313,8 @@ class Point:
         self.maxstep = None
         self.stop = None
         self.record_cpu = 0.0
+        self.failures = 0
+        self.options = None
 
     @property
     def key(self):
@@ -271,7 +329,11 @@ class Ring:
     the draw of one ring, bias and pump device to prove it.
     """
 
-    def __init__(self, corner, pool, seed, mismatch=True, label="ring", start_skip=START_SKIP, dividers=True):
+    def __init__(self, corner, pool, seed, mismatch=True, label="ring", start_skip=START_SKIP, dividers=True,
+                 context="macro"):
+        if context not in CONTEXTS:
+            raise MeasureError(f"context {context!r} is none of {', '.join(CONTEXTS)}")
+        self.context = context
         self.corner = corner
         self.pool = pool
         self.seed = int(seed)
@@ -293,6 +355,11 @@ class Ring:
         self.options = ""
         self._ladder = None
         self._decoder_table = None
+        # step cap, the retries of a failed run and the convergence options of a retry
+        self.max_step = MAX_STEP
+        self.retries = RETRIES
+        self.retry_options = RETRY_OPTIONS
+        self.retried = []
 
         leaves = corner.netlist.read_text()
         levels = [(SPICE_DIR / name).read_text() for name in LEVELS]
@@ -302,21 +369,30 @@ class Ring:
         self.variant.write_text(text)
         self.op_variant = self.workdir / f"{label}_macro_op.spice"
         self.op_variant.write_text(op_text)
-        self.macro = "fagri_ring" if dividers else "fagri_ring_op"
+        names = {"macro": ("fagri_ring", "fagri_ring_op"), "lean": ("fagri_lean", "fagri_lean_op")}[context]
+        self.op_macro = names[1]
+        self.macro = names[0] if dividers else names[1]
         self.point_variant = self.variant if dividers else self.op_variant
         flat = Netlist(leaves, levels + [text, op_text])
+        self.flat = flat
         self.classify(flat)
+        probes = LEAN_PROBES if context == "lean" else PROBES
         self.probes = {name: self.netlist.first_device(self.netlist.instance_subckt("fagri", block), f"xpll.{block}")
-                       for name, block in PROBES.items()}
+                       for name, block in probes.items()}
 
     # netlists
 
     def variants(self):
         """The transient variant with the divider input stages, and the operating-point variant without dividers."""
+        if self.context == "lean":
+            load = pump_load(self.netlist)
+            keep, op_keep, names, replace = LEAN_KEEP, LEAN_OP_KEEP, ("fagri_lean", "fagri_lean_op"), {PUMP: load}
+        else:
+            keep, op_keep, names, replace = KEEP, OP_KEEP, ("fagri_ring", "fagri_ring_op"), None
         parts = []
-        for block, (subckt, keep) in DIVIDER_INPUTS.items():
-            parts.append(self.netlist.variant(subckt, f"{subckt}_input", keep))
-        macro = self.netlist.variant("fagri", "fagri_ring", KEEP, ports=("upb", "dnb"))
+        for block, (subckt, kept) in DIVIDER_INPUTS.items():
+            parts.append(self.netlist.variant(subckt, f"{subckt}_input", kept))
+        macro = self.netlist.variant("fagri", names[0], keep, replace=replace, ports=("upb", "dnb"))
         lines = []
         for line in macro.splitlines():
             words = line.split()
@@ -327,7 +403,7 @@ class Ring:
                 line = " ".join(words[:-1] + [f"{subckt}_input"])
             lines.append(line)
         parts.append("\n".join(lines))
-        op_macro = self.netlist.variant("fagri", "fagri_ring_op", OP_KEEP, ports=("upb", "dnb"))
+        op_macro = self.netlist.variant("fagri", names[1], op_keep, replace=replace, ports=("upb", "dnb"))
         return unique_padding("\n".join(parts)), unique_padding(op_macro)
 
     def classify(self, flat):
@@ -351,7 +427,7 @@ class Ring:
         def inside(path, blocks):
             return any(path == f"xpll.{block}" or path.startswith(f"xpll.{block}.") for block in blocks)
 
-        self.bias_nets = {net for net in self.nets if inside(net, BIAS_BLOCKS)
+        self.bias_nets = {net for net in self.nets if inside(net, BIAS_BLOCKS) or net.startswith("xpll.load_")
                           or any(inside(path, BIAS_BLOCKS) for path in drivers.get(net, ()))}
         self.divider_nets = {net for net in self.nets if drivers.get(net)
                              and all(inside(path, DIVIDER_INPUTS) for path in drivers[net])}
@@ -386,13 +462,15 @@ class Ring:
 
     # decks
 
-    def codes(self, band, sources=None, **levels):
+    def codes(self, band, sources=None, drop=(), **levels):
         values = {f"n{i}": bit for i, bit in enumerate(bits(RATIO, 5))}
         values.update({f"band{i}": bit for i, bit in enumerate(bits(band, 4))})
         values.update({f"icp{i}": bit for i, bit in enumerate(bits(8, 4))})
         values.update(pdiv0=0, pdiv1=0, hold=0, sel_lo=0, sel_hi=0, en=1, pump_en=0, div_rst=0, ref=0,
                       up=0, upb=1, dn=0, dnb=1)
         values.update(levels)
+        for net in drop:
+            values.pop(net, None)
         return code_lines(values, sources)
 
     def probe_lines(self):
@@ -416,8 +494,9 @@ class Ring:
         self.counter += 1
         return f"{self.label}_{self.counter:03d}_{stem}"
 
-    def write(self, name, template_name, title, **substitutions):
-        body = template(template_name).safe_substitute(options=self.options, **substitutions)
+    def write(self, name, template_name, title, options=None, **substitutions):
+        options = self.options if options is None else options
+        body = template(template_name).safe_substitute(options=options, **substitutions)
         path = self.workdir / f"{name}.cir"
         write_deck(path, self.corner, body, title, seed=self.seed, includes=LEVELS, mismatch=self.mismatch)
         return path
@@ -438,14 +517,23 @@ class Ring:
     # operating point
 
     def operating_point(self, vctrl, names):
-        """Node voltages at an operating point of the macro without its dividers."""
-        name = self.name(f"op_{round(vctrl * 1e4):04d}")
-        path = self.write(name, "ring_op.spice", f"Ring operating point at {vctrl:.4f} V",
-                          variant=str(self.op_variant), ports=PORTS, codes=self.codes(0),
-                          control=f"dc {vctrl:.6g}", prints="\n".join(print_lines(names, f"{name}.op")),
-                          probes=self.probe_lines())
-        self.finish(path, self.submit(path), "op")
-        return parse_points(read_text(self.workdir / f"{name}.op"), names)
+        """Node voltages at an operating point of the macro without its dividers, again with convergence aids on a failure."""
+        for attempt in range(self.retries + 1):
+            options = self.options if attempt == 0 else f"{self.options} {self.retry_options}".strip()
+            name = self.name(f"op_{round(vctrl * 1e4):04d}")
+            path = self.write(name, "ring_op.spice", f"Ring operating point at {vctrl:.4f} V", options=options,
+                              variant=str(self.op_variant), macro=self.op_macro, ports=PORTS, codes=self.codes(0),
+                              control=f"dc {vctrl:.6g}", prints="\n".join(print_lines(names, f"{name}.op")),
+                              probes=self.probe_lines())
+            try:
+                self.finish(path, self.submit(path), "op", attempt=attempt)
+                return parse_points(read_text(self.workdir / f"{name}.op"), names)
+            except (SimulationError, MeasureError) as error:
+                if attempt >= self.retries:
+                    raise
+                self.retried.append((name, str(error)))
+                self.progress(f"operating point at {vctrl:.4f} V failed ({error}), again with {self.retry_options}")
+        raise MeasureError("no operating point attempt ran")
 
     def ladder(self):
         """vlo, vmid and vhi at the corner, from an operating point."""
@@ -555,7 +643,7 @@ class Ring:
 
     def point_job(self, point, start_state):
         """Write and submit the run of one point."""
-        maxstep = (self.cold_step if point.high is None else ideal_step(point.high)) * point.step_scale
+        maxstep = (self.cold_step if point.high is None else ideal_step(point.high, self.max_step)) * point.step_scale
         if self.fixed_step is not None:
             maxstep = self.fixed_step * point.step_scale
         low = point.low if point.low is not None else self.cold_guess(point.band)
@@ -565,7 +653,7 @@ class Ring:
         name = self.name(f"band{point.band:02d}_{round(point.vctrl * 1e4):04d}")
         state_lines = print_lines(self.nets, f"{name}.state", "[last]")
         path = self.write(name, "ring_point.spice", f"Ring frequency, band {point.band} at {point.vctrl:.4f} V",
-                          variant=str(self.point_variant), macro=self.macro, ports=PORTS, codes=self.codes(point.band),
+                          options=point.options, variant=str(self.point_variant), macro=self.macro, ports=PORTS, codes=self.codes(point.band),
                           control=f"dc {point.vctrl:.6g}", initial=initial_conditions(start_state),
                           step=f"{maxstep / 5:.3g}", stop=f"{stop:.6g}", maxstep=f"{maxstep:.4g}",
                           table=f"{name}.txt", state="\n".join(state_lines), probes=self.probe_lines())
@@ -587,7 +675,7 @@ class Ring:
         frequency = result["frequency"]
         record.update(frequency=frequency, steps_per_period=1.0 / (frequency * point.maxstep))
         point.record = record
-        ratio = point.maxstep / (ideal_step(frequency) * point.step_scale)
+        ratio = point.maxstep / (ideal_step(frequency, self.max_step) * point.step_scale)
         if self.fixed_step is None and not self.step_range[0] <= ratio <= self.step_range[1] * (1 + 1e-6):
             return "numerics"
         return None
@@ -724,15 +812,23 @@ class Ring:
                 point, path, future = running.pop(key)
                 try:
                     reason = self.point_done(point, path, future)
-                except SimulationError:
-                    log = path.with_suffix(".log")
-                    text = log.read_text(errors="replace").lower() if log.is_file() else ""
-                    if "timestep too small" not in text or point.attempt + 1 >= RUNS:
+                except (SimulationError, MeasureError) as error:
+                    # A run that fails goes again from the same start, by count
+                    # (retry_plan), and only a failure after the last retry
+                    # fails the bench. A ring that stands still fails at once.
+                    if "does not oscillate" in str(error):
                         raise
-                    reason = "step"
-                if reason == "step":
-                    self.progress(f"band {point.band} at {point.vctrl:.4f} V: time step too small, again"
-                                  " with half the step")
+                    point.failures += 1
+                    plan = retry_plan(point.failures, self.options, self.retry_options)
+                    if point.failures > self.retries:
+                        raise MeasureError(f"band {point.band} at {point.vctrl:.4f} V failed in {point.failures}"
+                                           f" runs, the last: {error}") from None
+                    self.retried.append((path.stem, str(error)))
+                    point.step_scale, point.options = plan
+                    self.progress(f"band {point.band} at {point.vctrl:.4f} V failed ({error}), again at"
+                                  f" {point.step_scale:g} of the step" + (f" with {point.options}"
+                                                                          if point.options != self.options else ""))
+                    continue
                 else:
                     self.progress(f"band {point.band} at {point.vctrl:.4f} V: {point.frequency / 1e9:.6f} GHz"
                                   f" ({point.start} start, {point.record_cpu:.1f} s CPU)"
@@ -746,10 +842,6 @@ class Ring:
                 if point.attempt >= RUNS:
                     raise MeasureError(f"band {point.band} at {point.vctrl:.4f} V missed its plan ({reason})"
                                        f" in {RUNS} runs")
-                if reason == "step":
-                    point.retry = "step"
-                    point.step_scale /= 2
-                    continue
                 # run again from this run's own end state with bounds from what it measured
                 self.states[("retry",) + point.key] = (point.state, point.frequency)
                 point.start = "same"
@@ -762,6 +854,82 @@ class Ring:
 
     def frequency(self, band, vctrl):
         return self.frequencies([(band, vctrl)])[0]
+
+    # context
+
+    def whole_macro_nets(self):
+        """Nets of the whole macro that a start from a point's end state holds at 0 V: every divider's own nets."""
+        ports = WHOLE_PORTS
+        entry = self.flat.definition("fagri")
+        if len(entry["ports"]) != len(ports):
+            raise MeasureError(f"fagri has {len(entry['ports'])} ports, the whole-macro deck connects {len(ports)}")
+        mapping = dict(zip(entry["ports"], ports))
+        drivers = {}
+        for name, letter, nodes in self.flat.elements("fagri", "xpll", mapping):
+            if letter == "n":
+                path = name.split(".", 1)[1]
+                for net in (nodes[0], nodes[2]):
+                    drivers.setdefault(net, set()).add(path)
+        dividers = tuple(f"xpll.{block}." for block in DIVIDER_INPUTS)
+        return sorted(net for net, paths in drivers.items() if "#" not in net and net not in ports
+                      and all(path.startswith(dividers) for path in paths))
+
+    def context_error(self, band, vctrl):
+        """The ring's frequency at one point in this context and in the whole macro, from the same start, step and options.
+
+        Both runs start from the end state of the point's own run here, the
+        whole macro's other dividers start low, and both skip CONTROL_SKIP
+        before ten periods are counted. A failed run sends both again by the
+        same count and plan as a point. Returns this context's frequency, the
+        whole macro's and their difference in ppm.
+        """
+        key = (int(band), control_key(vctrl))
+        if key not in self.states:
+            raise MeasureError(f"band {band} at {vctrl:.4f} V has not run, so it has no start state")
+        state, frequency = self.states[key]
+        start = dict(state)
+        for net in self.whole_macro_nets():
+            start.setdefault(net, 0.0)
+        whole_ports = " ".join(WHOLE_PORTS)
+        for attempt in range(self.retries + 1):
+            scale, options = retry_plan(attempt, self.options, self.retry_options)
+            maxstep = (self.fixed_step or ideal_step(frequency * 1.003, self.max_step)) * scale
+            stop = float(f"{CONTROL_SKIP + (PERIODS + 1.5) / (frequency / 1.003):.6g}")
+            jobs = []
+            for context, macro, ports, codes, initial in (
+                    (self.context, self.macro, PORTS, self.codes(band), state),
+                    ("whole", "fagri", whole_ports, self.codes(band, drop=WHOLE_DROPPED), start)):
+                name = self.name(f"context_{context}_band{band:02d}_{round(vctrl * 1e4):04d}")
+                path = self.write(name, "ring_point.spice", f"Ring frequency in the {context} context, band {band}"
+                                  f" at {vctrl:.4f} V", options=options, variant=str(self.point_variant),
+                                  macro=macro, ports=ports, codes=codes, control=f"dc {vctrl:.6g}",
+                                  initial=initial_conditions(initial), step=f"{maxstep / 5:.3g}", stop=f"{stop:.6g}",
+                                  maxstep=f"{maxstep:.4g}", table=f"{name}.txt",
+                                  state="\n".join(print_lines(self.nets, f"{name}.state", "[last]")),
+                                  probes=self.probe_lines())
+                jobs.append((context, path, self.submit(path)))
+            found, failure = {}, None
+            for context, path, future in jobs:
+                try:
+                    _, record = self.finish(path, future, "context", band=int(band), vctrl=float(vctrl),
+                                            context=context, maxstep=maxstep)
+                    result = read_run(path.with_suffix(".txt"), path.with_suffix(".state"), self.nets,
+                                      CONTROL_SKIP, stop)
+                    if result["periods"] < PERIODS:
+                        raise MeasureError(f"{path.stem}: {result['periods']} whole periods, {PERIODS} needed")
+                    record.update(points=result["points"], periods=result["periods"], frequency=result["frequency"])
+                    found[context] = result["frequency"]
+                except (SimulationError, MeasureError) as error:
+                    failure = error
+            if failure is None:
+                here, whole = found[self.context], found["whole"]
+                return here, whole, context_ppm(here, whole)
+            if attempt >= self.retries:
+                raise MeasureError(f"the context runs of band {band} at {vctrl:.4f} V failed in {attempt + 1} runs,"
+                                   f" the last: {failure}")
+            self.retried.append((f"context_band{band:02d}", str(failure)))
+            self.progress(f"context runs of band {band} at {vctrl:.4f} V failed ({failure}), again")
+        raise MeasureError("no context attempt ran")
 
     # waveform
 
@@ -863,6 +1031,61 @@ def initial_value(control):
     if len(words) >= 3 and words[0].lower() == "pwl":
         return float(words[2])
     raise MeasureError(f"control source {control!r} is neither dc nor pwl")
+
+
+def si_value(text):
+    """A SPICE number with an optional scale suffix (20n, 1.5u, 3)."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumk])?\w*", text.strip().lower())
+    if not match:
+        raise MeasureError(f"{text!r} is not a number")
+    scale = 1e6 if match.group(2) == "meg" else SUFFIXES.get(match.group(2), 1.0)
+    return float(match.group(1)) * scale
+
+
+def diode_stack(fins_per_length, model, node, name="load_pump"):
+    """Lines of a diode of 20 nm one-fin devices in series, or of one wider device, of about the given fins per metre.
+
+    Each device of a stack draws no mismatch, since it stands for a block
+    that is not simulated.
+    """
+    if not fins_per_length > 0:
+        raise MeasureError(f"a diode load of {fins_per_length} fins per metre")
+    units = 1.0 / (UNIT_LENGTH * fins_per_length)
+    if units >= 1.5:
+        count, fins = int(round(units)), 1
+    else:
+        count, fins = 1, max(1, int(round(1.0 / units)))
+    nodes = [node] + [f"{name}_{index}" for index in range(1, count)] + ["0"]
+    lines = [f"* a diode of {count} x {fins} fin at 20 nm standing for the pump's input"]
+    for index in range(count):
+        lines.append(f"n{name}{index + 1} {nodes[index]} {node} {nodes[index + 1]} 0 {model} l=20n nfin={fins}")
+    return lines
+
+
+def pump_load(netlist):
+    """The load that stands for the pump's input: a diode of the fins per length of the pump's diodes on its input port."""
+    subckt = netlist.instance_subckt("fagri", PUMP)
+    entry = netlist.definition(subckt)
+    if PUMP_INPUT not in entry["ports"]:
+        raise MeasureError(f"the pump {subckt} has no port {PUMP_INPUT}")
+    line = next(line.split() for line in netlist.definition("fagri")["lines"] if line.split()[0].lower() == PUMP)
+    nodes, _ = netlist.instance(line)
+    node = nodes[entry["ports"].index(PUMP_INPUT)]
+    total, model = 0.0, None
+    for device in entry["lines"]:
+        words = device.split()
+        if words[0][0].lower() != "n" or len(words) < 6:
+            continue
+        drain, gate = words[1].lower(), words[2].lower()
+        if drain == gate == PUMP_INPUT:
+            values = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
+            if "l" not in values:
+                raise MeasureError(f"pump device {words[0]} gives no length")
+            total += si_value(values.get("nfin", "1")) / si_value(values["l"])
+            model = model or words[5]
+    if model is None:
+        raise MeasureError(f"the pump has no diode on {PUMP_INPUT}")
+    return diode_stack(total, model, node)
 
 
 def unique_padding(text):

@@ -1,5 +1,7 @@
 """Ring-point runner and oscillator bench measurements"""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -238,3 +240,90 @@ def test_print_lines_write_ten_a_line_into_one_file():
     assert len(lines) == 2
     assert lines[0].startswith("print v(n0)[last]") and lines[0].endswith("> x.state")
     assert lines[1].endswith(">> x.state") and "v(n11)[last]" in lines[1]
+
+
+# lean context
+
+
+def pump_netlist(text=None):
+    from fagri.loop import Netlist
+
+    path = Path(__file__).parent / "cases" / "ring_pump_input.spice"
+    return Netlist(text if text is not None else path.read_text())
+
+
+def test_pump_load_has_the_fins_per_length_of_the_pump_diode():
+    # four one-fin diodes of 400 nm are 1 fin per 100 nm, so five 20 nm devices in series
+    lines = oscillator.pump_load(pump_netlist())
+    devices = [line.split() for line in lines if line.startswith("n")]
+    assert len(devices) == 5
+    assert devices[0][1] == "pump_ref" and devices[-1][3] == "0"
+    assert all(words[2] == "pump_ref" and "l=20n" in words and "nfin=1" in words for words in devices)
+    assert all(devices[index][3] == devices[index + 1][1] for index in range(4))
+    assert all("delvtrand" not in line for line in lines)
+
+
+def test_pump_load_of_a_wide_short_diode_is_one_device_of_its_fins():
+    lines = oscillator.diode_stack(4 / 20e-9, "nmos_lvt", "iref")
+    devices = [line.split() for line in lines if line.startswith("n")]
+    assert len(devices) == 1 and "nfin=4" in devices[0] and devices[0][1:4] == ["iref", "iref", "0"]
+
+
+def test_pump_load_fails_without_the_port_or_a_diode():
+    text = (Path(__file__).parent / "cases" / "ring_pump_input.spice").read_text()
+    with pytest.raises(MeasureError):
+        oscillator.pump_load(pump_netlist(text.replace("NM1 iref_cp iref_cp", "NM1 iref_cp x")
+                                          .replace("NM2 iref_cp iref_cp", "NM2 iref_cp x")
+                                          .replace("NM3 iref_cp iref_cp", "NM3 iref_cp x")
+                                          .replace("NM4 iref_cp iref_cp", "NM4 iref_cp x")))
+    with pytest.raises(MeasureError):
+        oscillator.pump_load(pump_netlist(text.replace(".subckt cp up iref_cp", ".subckt cp up iref")))
+    with pytest.raises(MeasureError):
+        oscillator.pump_load(pump_netlist(text.replace("l=400n nfin=1\nNM2", "nfin=1\nNM2")))
+    with pytest.raises(MeasureError):
+        oscillator.diode_stack(0.0, "nmos_lvt", "iref")
+
+
+def test_si_values():
+    assert oscillator.si_value("20n") == pytest.approx(20e-9)
+    assert oscillator.si_value("1.5u") == pytest.approx(1.5e-6)
+    assert oscillator.si_value("2meg") == pytest.approx(2e6)
+    assert oscillator.si_value("4") == pytest.approx(4.0)
+    with pytest.raises(MeasureError):
+        oscillator.si_value("n20")
+
+
+def test_context_error_known_answer_and_sign():
+    assert oscillator.context_ppm(4.0004e9, 4.0e9) == pytest.approx(100.0)
+    assert oscillator.context_ppm(4.0e9, 4.0004e9) == pytest.approx(-99.99, rel=1e-3)
+    for here, whole in ((float("nan"), 4e9), (4e9, 0.0), (-4e9, 4e9)):
+        with pytest.raises(MeasureError):
+            oscillator.context_ppm(here, whole)
+
+
+def test_nearest_band_in_both_orders():
+    rising = {0: 2.0e9, 1: 3.1e9, 2: 3.95e9, 3: 4.6e9}
+    assert oscillator.nearest_band(rising, 4.0e9) == 2
+    falling = {3 - code: value for code, value in rising.items()}
+    assert oscillator.nearest_band(falling, 4.0e9) == 1
+    assert oscillator.nearest_band({0: 3.9e9, 1: 4.1e9}, 4.0e9) == 0
+    with pytest.raises(MeasureError):
+        oscillator.nearest_band({}, 4e9)
+    with pytest.raises(MeasureError):
+        oscillator.nearest_band({0: float("nan"), 1: 4e9}, 4e9)
+
+
+# retries
+
+
+def test_retry_plan_by_count():
+    assert oscillator.retry_plan(0, "", "gmin=1e-11") == (1.0, "")
+    assert oscillator.retry_plan(1, "", "gmin=1e-11") == (0.5, "")
+    assert oscillator.retry_plan(2, "chgtol=1e-17", "gmin=1e-11") == (0.5, "chgtol=1e-17 gmin=1e-11")
+    with pytest.raises(MeasureError):
+        oscillator.retry_plan(-1, "", "")
+
+
+def test_time_step_cap_can_be_raised():
+    assert oscillator.ideal_step(1e9, 40e-12) == pytest.approx(20e-12)
+    assert oscillator.ideal_step(0.4e9, 40e-12) == pytest.approx(40e-12)
