@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from fagri.measure import MeasureError
 from fagri.oscillator import (
     BANDS,
-    CONTROL_SKIP,
+    CONTEXT_SKIP,
     PERIODS,
     Ring,
     control_key,
@@ -43,7 +43,7 @@ CONTEXT_TARGET = 4.0e9
 
 # The step is 50 a period in every band, up to 40 ps for the lowest bands
 # (0.5 GHz). A run that fails to converge goes again at half the step, then
-# with convergence aids, before the bench fails.
+# at a quarter with convergence aids, before the bench fails.
 MAX_STEP = 40e-12
 
 
@@ -178,7 +178,7 @@ def main():
            f" reaches into {USED[0] / 1e9:g} to {USED[1] / 1e9:g} GHz; the value farthest from 1", figures)
     here, whole, error = context
     report(f"band {checked} at vmid in the lean context and in the whole macro, from the same start state, at the"
-           f" same step and options, {PERIODS} periods after {CONTROL_SKIP * 1e9:g} ns", [
+           f" same step and options, {PERIODS} periods after {CONTEXT_SKIP * 1e9:g} ns", [
                ("context_band", checked), ("context_lean_ghz", here / 1e9), ("context_whole_ghz", whole / 1e9),
                ("context_error_ppm", error)])
     if extra:

@@ -62,12 +62,15 @@ MIN_PERIODS = 8
 RUNS = 3
 
 # A run that fails to converge goes again, at most this many times: first at
-# half the step, then at half the step with the convergence aids below.
+# half the step, then at a quarter of it with the convergence aids below.
 RETRIES = 2
 RETRY_OPTIONS = "gmin=1e-11 itl1=500 itl4=50 chgtol=1e-17"
 START_SKIP = 12e-9
 BAND_SKIP = 0.3e-9
 CONTROL_SKIP = 5e-9
+# A context check starts from a point's own end state, and the whole macro's
+# other blocks settle within its first nanosecond (standalone probe, tt).
+CONTEXT_SKIP = 1e-9
 
 # Time step: 50 steps a period, never above 10 ps, because with steps of 11 ps
 # and more the ladder tap feeding the swing target fails to converge in trap
@@ -116,16 +119,15 @@ def ideal_step(frequency, cap=MAX_STEP):
 def retry_plan(attempt, options, retry_options):
     """Step scale and options of a run's attempt after a convergence failure: None once the retries are spent.
 
-    Attempt 0 is the first run. The first retry halves the step, and each
-    later one also adds the convergence aids.
+    Attempt 0 is the first run. Each retry halves the step again, and the
+    second and later ones also add the convergence aids.
     """
     if attempt < 0:
         raise MeasureError(f"attempt {attempt} of a run")
-    if attempt == 0:
-        return 1.0, options
-    if attempt == 1:
-        return 0.5, options
-    return 0.5, f"{options} {retry_options}".strip()
+    scale = 0.5 ** attempt
+    if attempt < 2:
+        return scale, options
+    return scale, f"{options} {retry_options}".strip()
 
 
 def control_key(vctrl):
@@ -878,7 +880,7 @@ class Ring:
         """The ring's frequency at one point in this context and in the whole macro, from the same start, step and options.
 
         Both runs start from the end state of the point's own run here, the
-        whole macro's other dividers start low, and both skip CONTROL_SKIP
+        whole macro's other dividers start low, and both skip CONTEXT_SKIP
         before ten periods are counted. A failed run sends both again by the
         same count and plan as a point. Returns this context's frequency, the
         whole macro's and their difference in ppm.
@@ -891,10 +893,14 @@ class Ring:
         for net in self.whole_macro_nets():
             start.setdefault(net, 0.0)
         whole_ports = " ".join(WHOLE_PORTS)
+        # the stand-in load's nodes are not in the whole macro
+        own = sorted(net for net in self.nets if not net.startswith("xpll.load_"))
+        nets = {self.context: self.nets, "whole": own}
+        start = {net: value for net, value in start.items() if not net.startswith("xpll.load_")}
         for attempt in range(self.retries + 1):
             scale, options = retry_plan(attempt, self.options, self.retry_options)
             maxstep = (self.fixed_step or ideal_step(frequency * 1.003, self.max_step)) * scale
-            stop = float(f"{CONTROL_SKIP + (PERIODS + 1.5) / (frequency / 1.003):.6g}")
+            stop = float(f"{CONTEXT_SKIP + (PERIODS + 1.5) / (frequency / 1.003):.6g}")
             jobs = []
             for context, macro, ports, codes, initial in (
                     (self.context, self.macro, PORTS, self.codes(band), state),
@@ -905,7 +911,7 @@ class Ring:
                                   macro=macro, ports=ports, codes=codes, control=f"dc {vctrl:.6g}",
                                   initial=initial_conditions(initial), step=f"{maxstep / 5:.3g}", stop=f"{stop:.6g}",
                                   maxstep=f"{maxstep:.4g}", table=f"{name}.txt",
-                                  state="\n".join(print_lines(self.nets, f"{name}.state", "[last]")),
+                                  state="\n".join(print_lines(nets[context], f"{name}.state", "[last]")),
                                   probes=self.probe_lines())
                 jobs.append((context, path, self.submit(path)))
             found, failure = {}, None
@@ -913,8 +919,8 @@ class Ring:
                 try:
                     _, record = self.finish(path, future, "context", band=int(band), vctrl=float(vctrl),
                                             context=context, maxstep=maxstep)
-                    result = read_run(path.with_suffix(".txt"), path.with_suffix(".state"), self.nets,
-                                      CONTROL_SKIP, stop)
+                    result = read_run(path.with_suffix(".txt"), path.with_suffix(".state"), nets[context],
+                                      CONTEXT_SKIP, stop)
                     if result["periods"] < PERIODS:
                         raise MeasureError(f"{path.stem}: {result['periods']} whole periods, {PERIODS} needed")
                     record.update(points=result["points"], periods=result["periods"], frequency=result["frequency"])

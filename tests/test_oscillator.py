@@ -319,7 +319,7 @@ def test_nearest_band_in_both_orders():
 def test_retry_plan_by_count():
     assert oscillator.retry_plan(0, "", "gmin=1e-11") == (1.0, "")
     assert oscillator.retry_plan(1, "", "gmin=1e-11") == (0.5, "")
-    assert oscillator.retry_plan(2, "chgtol=1e-17", "gmin=1e-11") == (0.5, "chgtol=1e-17 gmin=1e-11")
+    assert oscillator.retry_plan(2, "chgtol=1e-17", "gmin=1e-11") == (0.25, "chgtol=1e-17 gmin=1e-11")
     with pytest.raises(MeasureError):
         oscillator.retry_plan(-1, "", "")
 
