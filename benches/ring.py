@@ -46,6 +46,10 @@ CONTEXT_TARGET = 4.0e9
 # at a quarter with convergence aids, before the bench fails.
 MAX_STEP = 40e-12
 
+# The cold run only settles the slow nodes, so it takes 5 ps steps, and the
+# point is measured again from its end state at 50 steps a period.
+COLD_STEP = 5e-12
+
 
 def progress(text):
     print(f"ring: {text}", file=sys.stderr, flush=True)
@@ -119,6 +123,7 @@ def main():
     with ProcessPoolExecutor(max_workers=pool_size()) as pool:
         ring = Ring(corner, pool, SEED, context="lean")
         ring.max_step = MAX_STEP
+        ring.cold_step = COLD_STEP
         try:
             progress(f"corner {corner.name}: ladder and band decoder")
             low, middle, high = ring.ladder()

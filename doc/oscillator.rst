@@ -3,28 +3,82 @@ Oscillator runs
 
 Every transistor-level frequency of the ring comes from one runner, ``fagri.oscillator.Ring``, which the oscillator, spread, model and loop benches share. It runs the ring in the macro's own context at one corner and one mismatch draw, and it keeps the end state of each run so that the next one starts oscillating.
 
-Context
--------
+Contexts
+--------
 
-Each run instantiates the macro ``fagri`` as a variant whose blocks keep their mismatch draws, so that every deck of one bench run is the same silicon. Every deck prints the ``delvtrand`` of one ring, bias and pump device, and the runner fails when two decks differ.
+Each run instantiates the macro ``fagri`` as a variant whose blocks keep their mismatch draws, so that every deck of one bench run is the same silicon. Blocks that a variant leaves out are padded to their draws. Every deck prints the ``delvtrand`` of one ring and one bias device (and of one pump device in the macro context), and the runner fails when two decks differ. Codes enter through kit buffers, and ``vctrl`` is a bench source through 10 Ω. The runner has two contexts, chosen by ``Ring(..., context=...)``.
 
 .. list-table::
    :header-rows: 1
 
    * - Block
-     - In the run
-   * - Bias, ring with its decoder and banks, pump
-     - whole, the pump with ``pump_en`` low as the reference load of the bias
+     - Devices
+     - ``macro`` context (model and loop benches)
+     - ``lean`` context (oscillator and spread benches)
+   * - Bias with ladder, V-to-I, replica and servo amplifiers
+     - 100
+     - whole
+     - whole
+   * - Ring: five cells, five band banks, band decoder
+     - 60 + 75 + 110
+     - whole
+     - whole
    * - Both d2s
+     - 2 × 28
+     - whole
      - whole
    * - Feedback divider
-     - its control and first 2/3 cell, counting at N = 16
+     - 138
+     - its control and first 2/3 cell (48), counting at N = 16
+     - the same
    * - Post-divider
-     - its first halving stage and the select at ÷1
+     - 36
+     - its first halving stage and the select at ÷1 (27)
+     - the same
+   * - Pump
+     - 85
+     - whole, with ``pump_en`` low
+     - a diode of 20 nm devices on ``iref_cp`` in its place
    * - PFD, hold mux, filter, output driver
-     - padded to their draws, the PFD outputs held idle through kit buffers
+     - 126, 36, 6, 14
+     - padded, the PFD outputs held idle through kit buffers
+     - padded
+   * - Code buffers of the bench
+     - 2 × 6
+     - two
+     - two
+   * - Total a deck
+     -
+     - 573 devices
+     - 490 devices
 
-The rest of each divider is padded because it lies two CMOS stages beyond the d2s. With both dividers whole, the ring ran 11 ppm faster than without them (band 10 at vmid, tt, seed 11, standalone probe), which is within the window noise of a ten-period measurement. Codes enter through kit buffers, and ``vctrl`` is a bench source through 10 Ω.
+The ring's frequency depends on its bias, its banks and the decoder that switches them, and on what loads its last stage, so the lean context keeps exactly these. The pump sits on the bias only through ``iref_cp``, the drain of the bias's pump reference branch, and the pump's input there is a diode (eight one-fin devices of 400 nm today). The lean context puts a diode of the same fins per length in its place, made of 20 nm one-fin devices in series (two today), which draws no mismatch. The hold ladder and mux set ``vctrl`` only in hold, and the benches drive ``vctrl`` themselves, so they are left out with the PFD, the filter and the output driver.
+
+The bench measures what the lean context leaves out at every corner. It runs the band nearest 4 GHz at vmid again from that point's own end state, once in the lean deck and once in the whole macro with every block (842 devices, its other divider stages started low), at the same step and options, and prints the difference as ``context_error_ppm``. Against the per-point differences that matter here (band steps of about 12% and an overlap read to 1%), an error of a few tens of ppm is negligible.
+
+Measured in standalone probes at tt, seed 11, from one cold start of band 15 at vmid at a 5 ps step:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Devices
+     - Time a step (ms)
+     - Frequency against the macro context (ppm)
+   * - macro context
+     - 561 + 12
+     - 23.7
+     - 0
+   * - lean context
+     - 478 + 12
+     - 19.2
+     - +2.4
+   * - lean context without the divider stages (spread bench)
+     - 403 + 12
+     - 17.5
+     - +28
+
+The cost of a step follows the device count at about 40 µs a device, so most of the ring bench's cost is the ring and its bias themselves. A lean context whose band decoder was replaced by two kit buffers with tied inputs (380 devices and 100 more RC nodes) ran no faster, at 23 ms a step on a loaded machine, and moved the frequency by about −100 ppm, so it was not adopted (standalone probe, tt).
 
 Start states
 ------------
