@@ -4,7 +4,7 @@
 import resource
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -52,7 +52,9 @@ def other_corner(corner):
     corner.header.read_text()
     print(f"# spread: nothing is measured at {corner.name}, because the mismatch spread is held at {CORNER} alone;"
           f" the netlist was read and holds the ring's leaves")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print("measured_corner = 0")
+    print(f"cpu_s = {children.ru_utime + children.ru_stime:.6g}")
     return 0
 
 
@@ -66,6 +68,22 @@ def nominal_band(corner, pool):
     band, seen = search_band(lambda codes: ring.frequencies([(code, middle) for code in codes]), NOMINAL)
     progress("nominal band search: " + ", ".join(f"{code}: {value / 1e9:.4f} GHz" for code, value in sorted(seen.items())))
     return band, ring
+
+
+def draw_ring(corner, pool, seed):
+    ring = Ring(corner, pool, seed, label=f"seed{seed}", start_skip=SKIP, dividers=False, context="lean")
+    ring.cold_step = STEP
+    ring.step_range = STEP_RANGE
+    ring.cold_guess = lambda _: NOMINAL / 1.1
+    return ring
+
+
+def measure_draw(ring, band):
+    """Frequency of one draw at vmid in the given band."""
+    _, middle, _ = ring.ladder()
+    frequency = ring.frequency(band, middle)
+    progress(f"seed {ring.seed}: {frequency / 1e9:.4f} GHz at vmid {middle:.4f} V, {ring.cpu():.1f} s CPU")
+    return frequency
 
 
 def main():
@@ -86,16 +104,13 @@ def main():
             band, nominal = nominal_band(corner, pool)
             rings.append(nominal)
             progress(f"band {band} for every draw")
-            for seed in SEEDS:
-                ring = Ring(corner, pool, seed, label=f"seed{seed}", start_skip=SKIP, dividers=False, context="lean")
-                ring.cold_step = STEP
-                ring.step_range = STEP_RANGE
-                ring.cold_guess = lambda _: NOMINAL / 1.1
-                rings.append(ring)
-                _, middle, _ = ring.ladder()
-                found[seed] = ring.frequency(band, middle)
-                progress(f"seed {seed}: {found[seed] / 1e9:.4f} GHz at vmid {middle:.4f} V,"
-                         f" {ring.cpu():.1f} s CPU")
+            draws = [draw_ring(corner, pool, seed) for seed in SEEDS]
+            rings += draws
+
+            # run the draws side by side, one thread each feeding the process pool
+            with ThreadPoolExecutor(max_workers=processes) as threads:
+                values = list(threads.map(lambda ring: measure_draw(ring, band), draws))
+            found = dict(zip(SEEDS, values))
         except (SimulationError, MeasureError) as error:
             print(f"spread: {error}", file=sys.stderr)
             status = 1

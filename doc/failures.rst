@@ -257,3 +257,12 @@ Runs one period short
 
 Chained points all run twice
    A retried point took the kind of its retry, so the next band in its chain no longer found the band ratio of the step before, sized its step from the parent's frequency and missed the step range, and every chained point ran twice (ring bench at tt). The planned kind is now kept apart from the kind of each attempt.
+
+Every point in the whole macro's context
+   Each frequency point ran the 573 devices of the macro variant, with the whole pump and its decoder, at 34 ms to 36 ms a step, and the bench took 29 to 43 CPU-minutes a corner (CI run of the oscillator bench). The points now run in the lean context, in which a 20 nm diode stands for the pump's input on ``iref_cp``, at 490 devices, and the bench checks the lean context against the whole macro at one point at every corner.
+
+Context check read without its state
+   The whole-macro deck of the context check printed the end state of the lean deck's nets, ten to a print line, and one of them was a node of the diode that stands for the pump, which the whole macro does not have. ngspice dropped that whole print line without an error, so ten node voltages were missing and the check failed (standalone probe, tt). The whole-macro deck now prints and starts from only the nets that it has.
+
+Decoder outputs from tied kit buffers
+   Two kit buffers with their inputs tied to the rails, each decoder output switched to one of them through 10 Ω, cut the lean deck from 478 to 380 devices but added 100 RC nodes of the extracted buffers. Its steps took 23 ms against 25.5 ms for the lean deck run at the same time on a loaded machine, and band 14 at vmid read about 100 ppm lower after a different cold start (standalone probe, tt). The saving did not justify replacing the decoder's own drive of the bank gates, so the lean context keeps the decoder.

@@ -121,14 +121,23 @@ Against cold runs that skip 30 ns, at the same step, the chained points agree wi
 Time step and run length
 ------------------------
 
-Each run takes a maximum step of one fiftieth of the period it expects, never above 10 ps, and its measurement is kept only if the step lies within 0.9 to 1.01 of that for the frequency it found. Otherwise it runs again from its own end state. Where trap stops on a too small step, which happens now and then at 10 ps in the lowest bands, the run goes again at half the step. At 50 steps a period the frequency reads about 0.34% low, as the square of the step (3.5993, 3.6088 and 3.6112 GHz at 50, 100 and 200 steps a period, band 10 at vmid, tt, seed 11, standalone probe), so runs that are compared must use the same step, and every point records its steps a period.
+Each run takes a maximum step of one fiftieth of the period it expects, up to a cap, and its measurement is kept only if the step lies within 0.9 to 1.01 of that for the frequency it found. Otherwise it runs again from its own end state. The cap is 10 ps by default and 40 ps in the oscillator bench, so that every band there runs at 50 steps a period down to 0.5 GHz. At 50 steps a period the frequency reads about 0.34% low, as the square of the step (3.5993, 3.6088 and 3.6112 GHz at 50, 100 and 200 steps a period, band 10 at vmid, tt, seed 11, standalone probe), so runs that are compared must use the same steps a period, and every point records its steps a period.
 
-Each point runs for its skip plus 11.1 periods of the lowest frequency it expects, so that at least ten whole periods follow the skip, and it fails with fewer than eight. A run that finds fewer than ten periods runs again from its end state, sized from what it saw.
+Each point runs for its skip plus 11.5 periods of the lowest frequency it expects, so that at least ten whole periods follow the skip, and it fails with fewer than eight. A run that finds fewer than ten periods runs again from its end state, sized from what it saw.
+
+Failed runs
+-----------
+
+A run that fails (an ngspice error, a time step too small, an analysis that stops short or an unreadable record) goes again from the same start, at most twice: first at half the step, then at a quarter of it with ``gmin=1e-11 itl1=500 itl4=50 chgtol=1e-17``. An operating point that fails goes again with the same options. The bench fails, with a non-zero exit, on the third failure of one run, on a ring that does not oscillate, and on any other error. Every retry is printed with its cause, and the bench prints their count as ``retries``. A retried point records its steps a period, which are then more than 50.
+
+The oscillator bench at ss_hot stopped in CI on the operating point at vlo that starts the vlo chain, after 82 s of CPU, where the same deck takes about 1 s here (ring bench at ss_hot). Its log was not kept, so the cause is not known. The runner now retries such an operating point with the convergence aids.
 
 Cost
 ----
 
-The BSIM-CMG model costs about 14 µs per device and Newton iteration, and a time step takes about 3.6 iterations, so the 573 devices of a run cost about 29 ms a time step on an idle machine and 34 ms to 36 ms in the ring bench runs. A chained point costs 20 s to 40 s of CPU, the most in the low bands where the 10 ps cap sets more than 50 steps a period, a control start about 70 s and a cold start about 145 s in the top band. signoff runs the five corners side by side, so the process pool has ``os.sched_getaffinity(0)`` divided by five workers, at least one.
+The BSIM-CMG model costs about 14 µs per device and Newton iteration, and a time step takes about 3 iterations, so a step costs about 40 µs a device. On a machine shared with other runs, the lean deck takes 19 ms to 26 ms a step. A chained point costs 12 s to 20 s of CPU, a control start 35 s to 55 s and the cold start about 50 s. Ten periods at 50 steps a period are at least 500 steps, so the 48 points of the band table cost at least 48 × 500 × 19 ms, about 7.6 minutes, before any start-up.
+
+signoff runs the five corners of a bench side by side, so the process pool of the oscillator bench has ``os.sched_getaffinity(0)`` divided by five workers, at least one. The spread bench runs at tt alone and takes ``os.sched_getaffinity(0)`` workers.
 
 Interface
 ---------
@@ -138,21 +147,54 @@ Interface
 
    * - Call
      - Returns
-   * - ``Ring(corner, pool, seed, mismatch=True, label="ring", start_skip=12e-9, dividers=True)``
-     - the runner for one corner (``fagri.spice.Corner``) and draw
+   * - ``Ring(corner, pool, seed, mismatch=True, label="ring", start_skip=12e-9, dividers=True, context="macro")``
+     - the runner for one corner (``fagri.spice.Corner``) and draw, in the ``macro`` or the ``lean`` context
    * - ``ladder()``
      - vlo, vmid and vhi from an operating point
    * - ``frequencies(points)``
      - the frequency at each (band, vctrl) pair, in order
+   * - ``frequency(band, vctrl)``
+     - the frequency at one point
+   * - ``context_error(band, vctrl)``
+     - the frequency of a point that has run, run again from its end state in this context and in the whole macro at the same step and options, and their difference in ppm
    * - ``waveform(band, control, stop, maxstep=None)``
      - time, the differential ring output, ``vctrl``, ``vbn`` and ``vbp`` of one run whose control source is an ngspice ``dc`` or ``pwl`` text, started from the end state of that band at the source's first value where one exists
    * - ``runs``
      - one record per run: name, kind, CPU and wall seconds, time points, and for a frequency point its band, control voltage, start, skip, step, periods and steps a period
+   * - ``retried``
+     - one (run, cause) pair per retry
+
+These attributes can be set after the runner is made:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attribute
+     - Default
+     - Meaning
+   * - ``fixed_step``
+     - None
+     - one maximum step for every frequency run, where frequencies of several runs are compared
+   * - ``options``
+     - empty
+     - ngspice options of every run, for example ``chgtol=1e-17``
+   * - ``max_step``
+     - 10 ps
+     - the cap of a run's maximum step
+   * - ``cold_step``
+     - 2.5 ps
+     - the maximum step of a cold run
+   * - ``retries``
+     - 2
+     - retries of a failed run before the bench fails
+   * - ``retry_options``
+     - ``gmin=1e-11 itl1=500 itl4=50 chgtol=1e-17``
+     - options added from the second retry on
 
 Oscillator bench
 ----------------
 
-The ``ring`` bench runs all 16 bands at vlo, vmid and vhi on seed 11, the loop bench's draw, and two more control points, halfway from vmid to vlo and to vhi, in every band whose vlo-to-vhi range reaches into 2.0 to 4.0 GHz. Only those bands carry the loop, so only there does the local slope set the loop gain. It prints:
+The ``ring`` bench runs all 16 bands at vlo, vmid and vhi on seed 11, the loop bench's draw, in the lean context. It finds vlo, vmid and vhi from an operating point of the ladder and the band decoder's levels from a run of the decoder, so it depends on no device name inside the blocks. The local slope over the chord comes from the quadratic through the three points of each band whose vlo-to-vhi range reaches into 2.0 to 4.0 GHz, because only those bands carry the loop. It prints:
 
 .. list-table::
    :header-rows: 1
@@ -170,7 +212,11 @@ The ``ring`` bench runs all 16 bands at vlo, vmid and vhi on seed 11, the loop b
    * - ``reach_down_pct``, ``reach_up_pct``
      - the least reach below and above vmid over the bands
    * - ``slope_worst``, ``slope_worst_band``, ``slope_worst_v``
-     - the local slope over the chord farthest from 1, from a cubic through the five points of each used band
+     - the local slope over the chord farthest from 1, from the quadratic through the three points of each used band
+   * - ``context_band``, ``context_error_ppm``
+     - the band nearest 4 GHz at vmid, and its frequency in the lean context against the whole macro's
+   * - ``retries``
+     - runs that failed and went again
    * - ``cpu_s``, ``cpu_NAME_s``
      - CPU seconds of the bench and of each run
 
