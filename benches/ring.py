@@ -41,10 +41,13 @@ COMPARED = (("vmid", "top"), ("vmid", 8), ("vlo", 3))
 # the loop's 4 GHz at vmid, where the loop runs.
 CONTEXT_TARGET = 4.0e9
 
-# The step is 50 a period in every band, up to 40 ps for the lowest bands
-# (0.5 GHz). A run that fails to converge goes again at half the step, then
-# at a quarter with convergence aids, before the bench fails.
-MAX_STEP = 40e-12
+# The step is 50 a period, at most 10 ps, so bands below 2 GHz run at more
+# steps a period. With steps of 11 ps and more, trap fails to converge at the
+# ladder tap that feeds the swing target (time step too small at vswtap, at
+# 13.7 ps in band 2 at vmid, tt), whatever itl4, trtol or xmu. A run that fails
+# to converge goes again at half the step, then at a quarter with convergence
+# aids, before the bench fails.
+MAX_STEP = 10e-12
 
 # The cold run only settles the slow nodes, so it takes 5 ps steps, and the
 # point is measured again from its end state at 50 steps a period.
