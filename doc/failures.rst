@@ -258,6 +258,9 @@ Runs one period short
 Chained points all run twice
    A retried point took the kind of its retry, so the next band in its chain no longer found the band ratio of the step before, sized its step from the parent's frequency and missed the step range, and every chained point ran twice (ring bench at tt). The planned kind is now kept apart from the kind of each attempt.
 
+Step cap raised to 40 ps
+   To run every band at 50 steps a period, the cap was raised to 40 ps. Warm band starts then failed as the cold starts had, for example band 2 at vmid at 13.7 ps with "timestep too small" at ``vswtap`` 2.4 ns into the run, and went again at half the step (ring bench at tt). The same deck failed at the same time with itl4=50 or trtol=20, and earlier with xmu=0.49 or reltol=2e-3 (standalone probes). The node is a tap of a few hundred ohms with 0.3 fF on it. The cap is back at 10 ps, which costs the bands below 2 GHz more steps a period.
+
 Every point in the whole macro's context
    Each frequency point ran the 573 devices of the macro variant, with the whole pump and its decoder, at 34 ms to 36 ms a step, and the bench took 29 to 43 CPU-minutes a corner (CI run of the oscillator bench). The points now run in the lean context, in which a 20 nm diode stands for the pump's input on ``iref_cp``, at 490 devices, and the bench checks the lean context against the whole macro at one point at every corner.
 

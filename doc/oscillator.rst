@@ -121,7 +121,7 @@ Against cold runs that skip 30 ns, at the same step, the chained points agree wi
 Time step and run length
 ------------------------
 
-Each run takes a maximum step of one fiftieth of the period it expects, up to a cap, and its measurement is kept only if the step lies within 0.9 to 1.01 of that for the frequency it found. Otherwise it runs again from its own end state. The cap is 10 ps by default and 40 ps in the oscillator bench, so that every band there runs at 50 steps a period down to 0.5 GHz. At 50 steps a period the frequency reads about 0.34% low, as the square of the step (3.5993, 3.6088 and 3.6112 GHz at 50, 100 and 200 steps a period, band 10 at vmid, tt, seed 11, standalone probe), so runs that are compared must use the same steps a period, and every point records its steps a period.
+Each run takes a maximum step of one fiftieth of the period it expects, never above 10 ps, and its measurement is kept only if the step lies within 0.9 to 1.01 of that for the frequency it found. Otherwise it runs again from its own end state. Bands below 2 GHz therefore run at more than 50 steps a period (100 at 1 GHz), because from 11 ps on trap fails to converge at the ladder tap that feeds the swing target. At 50 steps a period the frequency reads about 0.34% low, as the square of the step (3.5993, 3.6088 and 3.6112 GHz at 50, 100 and 200 steps a period, band 10 at vmid, tt, seed 11, standalone probe), so runs that are compared must use the same steps a period, and every point records its steps a period. A band at 100 steps a period reads about 0.25% higher than it would at 50, which is small against the band steps of about 12% and the overlap of adjacent bands.
 
 Each point runs for its skip plus 11.5 periods of the lowest frequency it expects, so that at least ten whole periods follow the skip, and it fails with fewer than eight. A run that finds fewer than ten periods runs again from its end state, sized from what it saw.
 
