@@ -157,8 +157,9 @@ def main():
     time_points = sum(record["points"] for record in points)
     point_cpu = sum(record["cpu"] for record in points)
 
-    report(f"ring: macro ring with its next stages on transistors, mismatch seed {SEED}, every band at vlo, vmid and"
-           f" vhi, each point start-up plus at least ten periods", [
+    report(f"ring: the ring in the lean context (bias, ring, both d2s, the divider input stages and a diode for the"
+           f" pump's input) on transistors, mismatch seed {SEED}, every band at vlo, vmid and vhi, each point start-up"
+           f" plus at least ten periods", [
                ("fmin_ghz", table["vlo"][0] / 1e9),
                ("fmax_ghz", table["vhi"][BANDS - 1] / 1e9),
                ("overlap_pct", overlap),
