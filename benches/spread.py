@@ -105,6 +105,8 @@ def main():
             rings.append(nominal)
             progress(f"band {band} for every draw")
             draws = [draw_ring(corner, pool, seed) for seed in SEEDS]
+            for ring in draws:
+                ring.adopt_decoder_table(nominal)
             rings += draws
 
             # run the draws side by side, one thread each feeding the process pool

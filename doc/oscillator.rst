@@ -163,6 +163,8 @@ Interface
      - one record per run: name, kind, CPU and wall seconds, time points, and for a frequency point its band, control voltage, start, skip, step, periods and steps a period
    * - ``retried``
      - one (run, cause) pair per retry
+   * - ``adopt_decoder_table(other)``
+     - nothing; the runner takes the band decoder table of another runner on the same netlist, which saves the decoder run of each mismatch draw
 
 These attributes can be set after the runner is made:
 

@@ -590,6 +590,13 @@ class Ring:
         self._decoder_table = table
         return table
 
+    def adopt_decoder_table(self, other):
+        """Take the band decoder table of another runner on the same netlist, since the decoder runs without mismatch."""
+        table = other.decoder_table()
+        if sorted(next(iter(table.values()))) != self.decoder_outputs or sorted(table) != list(range(BANDS)):
+            raise MeasureError("the other runner's decoder table has other outputs or bands")
+        self._decoder_table = table
+
     @staticmethod
     def cold_guess(band):
         """A frequency near the band's at tt for the length of a cold run; a run found short runs again."""
