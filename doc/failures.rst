@@ -264,6 +264,9 @@ Step cap raised to 40 ps
 Every point in the whole macro's context
    Each frequency point ran the 573 devices of the macro variant, with the whole pump and its decoder, at 34 ms to 36 ms a step, and the bench took 29 to 43 CPU-minutes a corner (CI run of the oscillator bench). The points now run in the lean context, in which a 20 nm diode stands for the pump's input on ``iref_cp``, at 490 devices, and the bench checks the lean context against the whole macro at one point at every corner.
 
+Operating point lost at ss_hot
+   In CI the oscillator bench at ss_hot exited 1 on the operating point at vlo that starts the vlo chain, after 82 s of CPU, while the same point took 1 s in the bench's run here, and the log was not kept. Any failed run or operating point now goes again by count (half the step, then a quarter with gmin, itl1, itl4 and chgtol set) before the bench fails, and every retry is printed with its cause.
+
 Context check read without its state
    The whole-macro deck of the context check printed the end state of the lean deck's nets, ten to a print line, and one of them was a node of the diode that stands for the pump, which the whole macro does not have. ngspice dropped that whole print line without an error, so ten node voltages were missing and the check failed (standalone probe, tt). The whole-macro deck now prints and starts from only the nets that it has.
 
