@@ -327,3 +327,66 @@ def test_retry_plan_by_count():
 def test_time_step_cap_can_be_raised():
     assert oscillator.ideal_step(1e9, 40e-12) == pytest.approx(20e-12)
     assert oscillator.ideal_step(0.4e9, 40e-12) == pytest.approx(40e-12)
+
+
+class ScriptedRing(oscillator.Ring):
+    """A runner whose runs fail a given number of times before they give a frequency."""
+
+    def __init__(self, failures, error=SimulationError("timestep too small")):
+        self.failures_left = failures
+        self.error = error
+        self.retries = oscillator.RETRIES
+        self.retry_options = "gmin=1e-11"
+        self.options = ""
+        self.retried = []
+        self.states = {}
+        self.frequencies_found = {}
+        self.fixed_step = None
+        self.step_range = oscillator.STEP_RANGE
+        self.runs_made = []
+
+    def prepare(self, point, nodes):
+        return {}
+
+    def point_job(self, point, start):
+        from concurrent.futures import Future
+
+        future = Future()
+        future.set_result(None)
+        self.runs_made.append((point.step_scale, point.options))
+        return Path("run.cir"), future
+
+    def point_done(self, point, path, future):
+        if self.failures_left:
+            self.failures_left -= 1
+            raise self.error
+        point.frequency, point.state = 4e9, {}
+        return None
+
+    def progress(self, text):
+        pass
+
+
+def test_failed_point_goes_again_by_count_then_gives_its_frequency():
+    ring = ScriptedRing(2)
+    point = oscillator.Point(3, 0.35, "cold")
+    ring.execute({point.key: point})
+    assert ring.frequencies_found[point.key] == 4e9
+    assert ring.runs_made == [(1.0, None), (0.5, ""), (0.25, "gmin=1e-11")]
+    assert len(ring.retried) == 2
+
+
+def test_point_failing_past_its_retries_fails_the_bench():
+    ring = ScriptedRing(3)
+    point = oscillator.Point(3, 0.35, "cold")
+    with pytest.raises(MeasureError):
+        ring.execute({point.key: point})
+    assert len(ring.runs_made) == 3
+
+
+def test_ring_that_does_not_oscillate_fails_at_once():
+    ring = ScriptedRing(1, MeasureError("run.txt: the ring does not oscillate (1 rising crossings after 0.3 ns)"))
+    point = oscillator.Point(3, 0.35, "cold")
+    with pytest.raises(MeasureError):
+        ring.execute({point.key: point})
+    assert len(ring.runs_made) == 1
