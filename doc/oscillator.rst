@@ -39,8 +39,12 @@ Each run instantiates the macro ``fagri`` as a variant whose blocks keep their m
      - 85
      - whole, with ``pump_en`` low
      - a diode of 20 nm devices on ``iref_cp`` in its place
-   * - PFD, hold mux, filter, output driver
-     - 126, 36, 6, 14
+   * - Hold mux, idle
+     - 36
+     - padded
+     - whole
+   * - PFD, filter, output driver
+     - 126, 6, 14
      - padded, the PFD outputs held idle through kit buffers
      - padded
    * - Code buffers of the bench
@@ -50,9 +54,9 @@ Each run instantiates the macro ``fagri`` as a variant whose blocks keep their m
    * - Total a deck
      -
      - 573 devices
-     - 490 devices
+     - 526 devices
 
-The ring's frequency depends on its bias, its banks and the decoder that switches them, and on what loads its last stage, so the lean context keeps exactly these. The pump sits on the bias only through ``iref_cp``, the drain of the bias's pump reference branch, and the pump's input there is a diode (eight one-fin devices of 400 nm today). The lean context puts a diode of the same fins per length in its place, made of 20 nm one-fin devices in series (two today), which draws no mismatch. The hold ladder and mux set ``vctrl`` only in hold, and the benches drive ``vctrl`` themselves, so they are left out with the PFD, the filter and the output driver.
+The ring's frequency depends on its bias, its banks and the decoder that switches them, and on what loads its last stage, so the lean context keeps exactly these. The hold mux sets ``vctrl`` only in hold, but while idle it parks ``hold_v`` on the main ladder's ``vmid``, and at the hot corners its leakage moves ``vmid`` and with it the V-to-I's reference, so it stays whole. The pump sits on the bias only through ``iref_cp``, the drain of the bias's pump reference branch, and the pump's input there is a diode (eight one-fin devices of 400 nm today). The lean context puts a diode of the same fins per length in its place, made of 20 nm one-fin devices in series (two today), which draws no mismatch. The PFD, the filter and the output driver are left out, because ``vctrl`` is the bench's own source and nothing of them reaches the ring.
 
 The bench measures what the lean context leaves out at every corner. It runs the band nearest 4 GHz at vmid again from that point's own end state, once in the lean deck and once in the whole macro with every block (842 devices, its other divider stages started low), at the same step and options, and prints the difference as ``context_error_ppm``. Against the per-point differences that matter here (band steps of about 12% and an overlap read to 1%), an error of a few tens of ppm is negligible.
 

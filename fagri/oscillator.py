@@ -39,13 +39,14 @@ BIAS_BLOCKS = ("xbias", "xcp")
 PROBES = {"ring": "xring", "bias": "xbias", "pump": "xcp"}
 
 # The lean context keeps what the ring's frequency depends on: the bias, the
-# ring with its decoder and banks, both d2s and the divider stages that load
-# them. The pump is padded to its draws, and a diode of 20 nm devices stands
-# for its input on iref_cp, so that the bias's pump branch carries its current
-# at about the same drain voltage. vctrl is the bench's own source, so the hold
-# ladder and mux set nothing here.
-LEAN_KEEP = ("xbias", "xring", "xd2s_divider", "xd2s_output", "xfbdiv", "xpostdiv")
-LEAN_OP_KEEP = ("xbias", "xring", "xd2s_divider", "xd2s_output")
+# hold mux, the ring with its decoder and banks, both d2s and the divider
+# stages that load them. The idle hold mux parks hold_v on vmid, and its
+# leakage moves the ladder's vmid by about 0.6 mV at ss_hot, which moves the
+# ring by about 300 ppm through the V-to-I, so it stays. The pump is padded to
+# its draws, and a diode of 20 nm devices stands for its input on iref_cp, so
+# that the bias's pump branch still carries its current.
+LEAN_KEEP = ("xbias", "xhold", "xring", "xd2s_divider", "xd2s_output", "xfbdiv", "xpostdiv")
+LEAN_OP_KEEP = ("xbias", "xhold", "xring", "xd2s_divider", "xd2s_output")
 LEAN_PROBES = {"ring": "xring", "bias": "xbias"}
 PUMP = "xcp"
 PUMP_INPUT = "iref_cp"
