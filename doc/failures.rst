@@ -262,7 +262,10 @@ Step cap raised to 40 ps
    To run every band at 50 steps a period, the cap was raised to 40 ps. Warm band starts then failed as the cold starts had, for example band 2 at vmid at 13.7 ps with "timestep too small" at ``vswtap`` 2.4 ns into the run, and went again at half the step (ring bench at tt). The same deck failed at the same time with itl4=50 or trtol=20, and earlier with xmu=0.49 or reltol=2e-3 (standalone probes). The node is a tap of a few hundred ohms with 0.3 fF on it. The cap is back at 10 ps, which costs the bands below 2 GHz more steps a period.
 
 Every point in the whole macro's context
-   Each frequency point ran the 573 devices of the macro variant, with the whole pump and its decoder, at 34 ms to 36 ms a step, and the bench took 29 to 43 CPU-minutes a corner (CI run of the oscillator bench). The points now run in the lean context, in which a 20 nm diode stands for the pump's input on ``iref_cp``, at 490 devices, and the bench checks the lean context against the whole macro at one point at every corner.
+   Each frequency point ran the 573 devices of the macro variant, with the whole pump and its decoder, at 34 ms to 36 ms a step, and the bench took 29 to 43 CPU-minutes a corner (CI run of the oscillator bench). The points now run in the lean context, in which a 20 nm diode stands for the pump's input on ``iref_cp``, at 526 devices, and the bench checks the lean context against the whole macro at one point at every corner.
+
+Lean context without the hold mux
+   The first lean context padded the idle hold mux as well. At ss_hot its band 15 at vmid then read 345 ppm slow against the whole macro from the same start, because the mux's leakage through its parking gate pulls the main ladder's ``vmid`` up by 0.6 mV in the whole macro, and ``vmid`` is the V-to-I's reference (ring bench at ss_hot, 0.38 V against 0.35 V on ``iref_cp`` as well). With the hold mux kept whole the same check read −3 ppm (standalone probe from that run's end state). At tt the first context had read −4.5 ppm.
 
 Operating point lost at ss_hot
    In CI the oscillator bench at ss_hot exited 1 on the operating point at vlo that starts the vlo chain, after 82 s of CPU, while the same point took 1 s in the bench's run here, and the log was not kept. Any failed run or operating point now goes again by count (half the step, then a quarter with gmin, itl1, itl4 and chgtol set) before the bench fails, and every retry is printed with its cause.
