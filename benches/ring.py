@@ -73,6 +73,22 @@ def band_table(ring, low, middle, high):
             for name, vctrl in (("vlo", low), ("vmid", middle), ("vhi", high))}
 
 
+def curve_slopes(ring, table, used, low, middle, high):
+    """Two more points, halfway from vmid to vlo and to vhi, in the lowest, middle and highest used band, and the local
+    slope over the chord there from the cubic through five points."""
+    chosen = sorted({used[0], used[len(used) // 2], used[-1]})
+    inner = ((low + middle) / 2, (middle + high) / 2)
+    points = [(band, vctrl) for vctrl in inner for band in chosen]
+    found = dict(zip(points, ring.frequencies(points)))
+    results = {}
+    for band in chosen:
+        volts = [low, inner[0], middle, inner[1], high]
+        freqs = [table["vlo"][band], found[(band, inner[0])], table["vmid"][band], found[(band, inner[1])],
+                 table["vhi"][band]]
+        results[band] = slope_over_chord(volts, freqs, low, high)
+    return results
+
+
 def slopes(table, low, middle, high):
     """The local slope over the chord in each used band, from the quadratic through its vlo, vmid and vhi points."""
     used = [band for band in range(BANDS) if table["vlo"][band] <= USED[1] and table["vhi"][band] >= USED[0]]
@@ -133,6 +149,8 @@ def main():
             progress(f"vlo {low:.4f} V, vmid {middle:.4f} V, vhi {high:.4f} V; {BANDS} bands at each")
             table = band_table(ring, low, middle, high)
             sloped = slopes(table, low, middle, high)
+            progress("two more control points in the lowest, middle and highest used band")
+            curved = curve_slopes(ring, table, sorted(sloped), low, middle, high)
             checked = nearest_band(table["vmid"], CONTEXT_TARGET)
             progress(f"band {checked} at vmid in the lean context and in the whole macro")
             context = ring.context_error(checked, middle)
@@ -185,6 +203,12 @@ def main():
         figures.append((f"band{band:02d}_slope_worst", ratio))
     report(f"local slope over the vlo-to-vhi chord, from the quadratic through vlo, vmid and vhi in each band that"
            f" reaches into {USED[0] / 1e9:g} to {USED[1] / 1e9:g} GHz; the value farthest from 1", figures)
+    curve_band = max(curved, key=lambda band: abs(curved[band][0] - 1))
+    figures = [("slope5_worst", curved[curve_band][0]), ("slope5_worst_band", curve_band),
+               ("slope5_worst_v", curved[curve_band][1])]
+    figures += [(f"band{band:02d}_slope5_worst", ratio) for band, (ratio, _) in sorted(curved.items())]
+    report("local slope over the vlo-to-vhi chord, from the cubic through vlo, vmid, vhi and the two points halfway"
+           " between, in the lowest, middle and highest used band; the value farthest from 1", figures)
     here, whole, error = context
     report(f"band {checked} at vmid in the lean context and in the whole macro, from the same start state, at the"
            f" same step and options, {PERIODS} periods after {CONTEXT_SKIP * 1e9:g} ns", [
