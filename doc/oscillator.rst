@@ -228,7 +228,7 @@ The ``ring`` bench runs all 16 bands at vlo, vmid and vhi on seed 11, the loop b
 
 With ``--at compare=1`` the bench also runs three of its points cold with a 30 ns skip at the same step as the chained point: the top band at vmid, band 8 at vmid and band 3 at vlo.
 
-Results of the oscillator bench on the schematic netlists, seed 11, in the lean context, from ``signoff sim signoff/fagri.toml ring --corner CORNER``. The cubic slope from five points comes from the later run at tt, which adds those points; its other figures agree with the first run's within 0.01%. The CPU before is the same bench in the macro context with the cubic slope points (the bench's CI run and its runs here).
+Results of the oscillator bench on the schematic netlists, seed 11, in the lean context, from ``signoff sim signoff/fagri.toml ring --corner CORNER``. The cubic slope from five points comes from the later run at tt, which adds those points; its other figures agree with the first run's within 0.01%. The CPU before is that of the earlier runs of this bench here in the macro context, with two more points in every used band.
 
 .. list-table::
    :header-rows: 1
