@@ -118,7 +118,7 @@ def ideal_step(frequency, cap=MAX_STEP):
 
 
 def retry_plan(attempt, options, retry_options):
-    """Step scale and options of a run's attempt after a convergence failure: None once the retries are spent.
+    """Step scale and options of a run's attempt after a convergence failure.
 
     Attempt 0 is the first run. Each retry halves the step again, and the
     second and later ones also add the convergence aids.
@@ -329,7 +329,8 @@ class Ring:
 
     Every run instantiates the macro first, so that the padded variants and
     the whole macro draw the same offsets from the seed, and each deck prints
-    the draw of one ring, bias and pump device to prove it.
+    the draw of one ring and one bias device (and one pump device in the macro
+    context) to prove it.
     """
 
     def __init__(self, corner, pool, seed, mismatch=True, label="ring", start_skip=START_SKIP, dividers=True,
