@@ -15,7 +15,9 @@ ${codes}
 vcontrol control_source 0 ${control}
 rcontrol control_source vctrl 10
 
-.options rshunt=1e9 abstol=1e-10 klu
+${nodeset}
+
+.options rshunt=1e9 abstol=1e-10 klu ${options}
 
 .control
 op

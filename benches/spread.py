@@ -107,6 +107,7 @@ def main():
             draws = [draw_ring(corner, pool, seed) for seed in SEEDS]
             for ring in draws:
                 ring.adopt_decoder_table(nominal)
+                ring.op_guess = dict(nominal.op_guess)
             rings += draws
 
             # run the draws side by side, one thread each feeding the process pool

@@ -364,6 +364,8 @@ class Ring:
         self.retries = RETRIES
         self.retry_options = RETRY_OPTIONS
         self.retried = []
+        # bias node voltages of an earlier operating point, the start of a retried one
+        self.op_guess = {}
 
         leaves = corner.netlist.read_text()
         levels = [(SPICE_DIR / name).read_text() for name in LEVELS]
@@ -524,14 +526,19 @@ class Ring:
         """Node voltages at an operating point of the macro without its dividers, again with convergence aids on a failure."""
         for attempt in range(self.retries + 1):
             options = self.options if attempt == 0 else f"{self.options} {self.retry_options}".strip()
+            # a retry starts Newton from the bias of an earlier operating point
+            guess = self.op_guess if attempt > 0 and self.op_guess else {}
             name = self.name(f"op_{round(vctrl * 1e4):04d}")
             path = self.write(name, "ring_op.spice", f"Ring operating point at {vctrl:.4f} V", options=options,
+                              nodeset="\n".join(f".nodeset v({net})={value:.9g}" for net, value in sorted(guess.items())),
                               variant=str(self.op_variant), macro=self.op_macro, ports=PORTS, codes=self.codes(0),
                               control=f"dc {vctrl:.6g}", prints="\n".join(print_lines(names, f"{name}.op")),
                               probes=self.probe_lines())
             try:
                 self.finish(path, self.submit(path), "op", attempt=attempt)
-                return parse_points(read_text(self.workdir / f"{name}.op"), names)
+                point = parse_points(read_text(self.workdir / f"{name}.op"), names)
+                self.op_guess = self.op_guess or {net: point[net] for net in names if net in self.bias_nets}
+                return point
             except (SimulationError, MeasureError) as error:
                 if attempt >= self.retries:
                     raise
@@ -543,7 +550,7 @@ class Ring:
         """vlo, vmid and vhi at the corner, from an operating point."""
         if self._ladder is None:
             names = ["xpll.vlo", "xpll.vmid", "xpll.vhi"]
-            point = self.operating_point(self.vdd / 2, names)
+            point = self.operating_point(self.vdd / 2, names + sorted(set(self.bias_nets) - set(names)))
             low, middle, high = (point[name] for name in names)
             if not 0 < low < middle < high < self.vdd:
                 raise MeasureError(f"ladder voltages {low:.4g}, {middle:.4g}, {high:.4g} V are out of order")
