@@ -270,6 +270,9 @@ Lean context without the hold mux
 Operating point lost at ss_hot
    In CI the oscillator bench at ss_hot exited 1 on the operating point at vlo that starts the vlo chain, after 82 s of CPU, while the same point took 1 s in the bench's run here, and the log was not kept. Any failed run or operating point now goes again by count (half the step, then a quarter with gmin, itl1, itl4 and chgtol set) before the bench fails, and every retry is printed with its cause.
 
+Operating point of a draw with the hold mux
+   With the hold mux kept in the lean context, the operating point of seed 1 at tt failed through gmin stepping, source stepping and the transient start, and failed again with gmin, itl1 and itl4 set, because the deck had no slot for the retry's options (spread bench at tt). The operating-point deck now takes them, and a retried operating point starts from ``.nodeset`` on the bias nodes of an earlier one.
+
 Context check read without its state
    The whole-macro deck of the context check printed the end state of the lean deck's nets, ten to a print line, and one of them was a node of the diode that stands for the pump, which the whole macro does not have. ngspice dropped that whole print line without an error, so ten node voltages were missing and the check failed (standalone probe, tt). The whole-macro deck now prints and starts from only the nets that it has.
 

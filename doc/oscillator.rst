@@ -132,7 +132,7 @@ Each point runs for its skip plus 11.5 periods of the lowest frequency it expect
 Failed runs
 -----------
 
-A run that fails (an ngspice error, a time step too small, an analysis that stops short or an unreadable record) goes again from the same start, at most twice: first at half the step, then at a quarter of it with ``gmin=1e-11 itl1=500 itl4=50 chgtol=1e-17``. An operating point that fails goes again with the same options. The bench fails, with a non-zero exit, on the third failure of one run, on a ring that does not oscillate, and on any other error. Every retry is printed with its cause, and the bench prints their count as ``retries``. A retried point records its steps a period, which are then more than 50.
+A run that fails (an ngspice error, a time step too small, an analysis that stops short or an unreadable record) goes again from the same start, at most twice: first at half the step, then at a quarter of it with ``gmin=1e-11 itl1=500 itl4=50 chgtol=1e-17``. An operating point that fails goes again, at most twice, with those options and with ``.nodeset`` on every bias node at the value of the runner's first operating point (in the spread bench, that of the ring without mismatch). The bench fails, with a non-zero exit, on the third failure of one run, on a ring that does not oscillate, and on any other error. Every retry is printed with its cause, and the bench prints their count as ``retries``. A retried point records its steps a period, which are then more than 50.
 
 The oscillator bench at ss_hot stopped in CI on the operating point at vlo that starts the vlo chain, after 82 s of CPU, where the same deck takes about 1 s here (ring bench at ss_hot). Its log was not kept, so the cause is not known. The runner now retries such an operating point with the convergence aids.
 
@@ -240,51 +240,51 @@ Results of the oscillator bench on the schematic netlists, seed 11, in the lean 
    * - fmin_ghz (at most 2.0)
      - 0.861
      - 0.549
-     - SSCOLD_FMIN
+     - 0.858
    * - fmax_ghz (at least 4.0)
      - 7.82
      - 4.82
-     - SSCOLD_FMAX
+     - 7.93
    * - overlap_pct (at least 10)
      - 78.3
      - 70.6
-     - SSCOLD_OVERLAP
+     - 78.8
    * - Largest band step at vmid (%)
      - 12.5
      - 13.0
-     - SSCOLD_STEP
+     - 12.4
    * - Least reach below and above vmid (%)
      - -22.6, +21.3
      - -18.8, +17.1
-     - SSCOLD_REACH
+     - -23.3, +21.2
    * - Worst local slope over the chord, quadratic through three points
      - 0.957 (band 13 at vhi)
      - 0.907 (band 15 at vhi)
-     - SSCOLD_SLOPE
+     - 1.073 (band 13 at vlo)
    * - Worst local slope over the chord, cubic through five points
-     - TT_SLOPE5
+     - 0.867 (band 13 at vhi)
      - not run
      - not run
    * - context_error_ppm (band, at vmid)
      - -7.5 (band 11)
      - -3.7 (band 15)
-     - SSCOLD_CONTEXT
+     - -0.7 (band 11)
    * - Frequency points, with runs again; retries
      - 51; 1
      - 50; 0
-     - SSCOLD_POINTS
+     - 50; 0
    * - CPU of the bench (s), lean context
      - 1390
      - 1472
-     - SSCOLD_CPU
+     - 1408
    * - CPU of the bench (s) before, macro context
      - 2176
      - 1950
      - 2475
 
-The rows are met at every corner run. The quadratic through three points reads the slope's deviation at the ends of the control range only, where it is about ±4% at tt, while the cubic through five points also sees the curve's bend, so only the cubic is compared with the architecture's ±5%. The reach at ss_hot misses the architecture's ±20%.
+The rows are met at every corner run. The quadratic through three points sees only the curve's bow, about ±4% at tt, while the cubic through five points also sees its bend and reads 0.867 at tt, so the local slope misses the architecture's ±5%, and the reach at ss_hot misses its ±20%. The later run at tt with the five-point slopes took 1528 s of CPU for its 57 points.
 
-The bench takes 23 to 25 CPU-minutes a corner against the 6 planned, on a machine shared with other runs at 23 ms to 29 ms a step. Most of it is the band table itself: 48 points of at least 11.5 periods at 50 steps a period, and the bands below 2 GHz at the 10 ps cap, which gives 45,000 to 54,000 time points a corner. The lean deck's 526 devices cost about 40 µs each a step, so no context that keeps the ring, its decoder and its bias whole can bring the table under about 48 × 500 × 20 ms, 8 minutes. signoff runs the five corners side by side, so on a CI machine of two cores each corner's bench gets 0.4 of a core, and the bench's ``minutes`` is 110.
+The bench takes 23 to 25 CPU-minutes a corner (1390 s to 1472 s) against the 6 planned, on a machine shared with other runs at 23 ms to 29 ms a step. Most of it is the band table itself: 48 points of at least 11.5 periods at 50 steps a period, and the bands below 2 GHz at the 10 ps cap, which gives 45,000 to 54,000 time points a corner. The lean deck's 526 devices cost about 40 µs each a step, so no context that keeps the ring, its decoder and its bias whole can bring the table under about 48 × 500 × 20 ms, 8 minutes. signoff runs the five corners side by side, so on a CI machine of two cores each corner's bench gets 0.4 of a core, and the bench's ``minutes`` is 110.
 
 Spread bench
 ------------
