@@ -293,4 +293,4 @@ The ``spread`` bench runs at vmid over seeds 1 to 9 at tt, with ``delvtrand`` of
 
 The row is held at tt alone, and ``signoff run`` evaluates it at tt alone. At any other corner (``signoff sim ... spread --corner ss_hot``, for example) the bench reads the netlist, checks that it holds the ring's leaves, prints ``measured_corner = 0`` and why nothing is measured, and exits 0 in about 0.1 s of CPU.
 
-On the present circuits the nominal band search found band 10 (3.82 GHz) nearest 4 GHz, and the nine draws ran from 2.245 to 5.432 GHz about a mean of 3.878 GHz, a sigma of 23.7%, so the row is missed (``signoff sim signoff/fagri.toml spread --corner tt``, schematic, SPREAD_CPU s of CPU, no retries).
+On the present circuits the nominal band search found band 10 (3.82 GHz) nearest 4 GHz, and the nine draws ran from 2.245 to 5.432 GHz about a mean of 3.878 GHz, a sigma of 23.7%, so the row is missed (``signoff sim signoff/fagri.toml spread --corner tt``, schematic, 347 s of CPU). The operating point of seed 1 failed once and went again from the nominal bias. A run before the hold mux joined the lean context read the same sigma within 0.001% in 283 s of CPU.
