@@ -2,6 +2,7 @@
 """Closed-loop bench at 4 GHz"""
 
 import math
+import os
 import re
 import resource
 import sys
@@ -23,16 +24,27 @@ from fagri.loop import (
     clock_pwl,
     correction,
     differential_edges,
+    excursion,
     first_guess,
     increasing,
+    initial_conditions,
     level_pwl,
     lock_guess,
+    lock_schedule,
+    node_state,
+    off_grid,
+    phase_drift,
+    raw_signals,
+    read_raw,
     ring_cycles,
     search_band,
     step_disagreement,
     step_response,
+    window_frequencies,
 )
 from fagri.measure import MeasureError
+from fagri.model import StepFit
+from fagri.oscillator import Ring, control_key, pool_size
 from fagri.spice import SPICE_DIR, Corner, SimulationError, code_lines, parse_values, read_table, run, write_deck
 
 BENCHES = Path(__file__).resolve().parent
@@ -44,48 +56,62 @@ TARGET = RATIO * FREF
 ICP_CODE = 8
 BANDS = 16
 
-# 4 GHz lies near code 10 of the bank's 1.1 to 7 GHz at every corner, so the
-# band search starts about there.
+# first round of the band search, spread over the bank
 FIRST_BANDS = (7, 10, 13)
 
 # One draw of mismatch for every run, so that the fitted oscillator, the
 # settling run's blocks and the transistor runs are the same silicon.
 SEED = 11
-PROCESSES = 3
 
-# fit runs
-STARTUP = 2e-9
-FIT_PERIODS = 12
-FIT_MIN_PERIODS = 10
+# signoff runs the five corners of a bench side by side
+CORNERS = 5
+
+# In trap the ring runs slow by about the square of the time step, 0.35% at
+# 5 ps and 0.09% at 2.5 ps at 4 GHz, so every run whose ring frequency is
+# compared with another's takes the same maximum step and the same chgtol.
+# chgtol at 1e-17 C refines the step below that wherever charge moves, and
+# without it the step error of the transistor runs moved by 0.97% of the
+# step at tt, so it stays.
 RING_STEP = 5e-12
+CHGTOL = "chgtol=1e-17"
 MIDDLE = 0.15
 KICK = 0.01
-NEAR = 0.02
+
+# vctrl step from a settled point near the lock voltage
+CONTROL_STEP = 0.01
+CONTROL_STEP_AT = 4e-9
+CONTROL_RECORD = 18e-9
 
 # settling run
 SETTLE_TIME = 1.0e-6
 START_ERROR = 400e-12
 DRIFT_LIMIT = 0.5e-12
-STATIC_LIMIT = 20e-12
 TAIL = 20
 SETTLE_STEP = 100e-12
-SETTLE_RETRY_STEP = 5e-12
+SETTLE_RETRY_STEP = 20e-12
 EDGE_STEP = 5e-12
 
 # pump currents
 PUMP_IDLE = 2e-9
 PUMP_PULSE = 1e-9
 
-# transistor runs
-# A start from given node voltages jolts the bias, whose replica loop takes
-# about 10 ns to recover and meanwhile slows the ring by up to 18%, so the
-# dividers are released after that.
-RELEASE = 12e-9
-RELEASE_PERIODS = 40
+# release runs, pump off
+RELEASE_TIME = 24e-9
+RELEASE_RESET = 2e-9
+RELEASE_EXTENSION = 8.5e-9
+RELEASE_EXTENSIONS = 2
+WINDOW = 4e-9
+WINDOW_AGREEMENT = 200e-6
+STORED = 8.5e-9
+TEST_WIDTH = 1e-9
+CLEAR_MARGIN = 0.3e-9
+EARLIEST = 2e-9
+
+# transistor runs from the release state
 CYCLES = 10
 STEP = 50e-12
 STEP_CYCLE = 2
-LEAD = 10e-12
+FORK = 0.75
 MIN_CORRECTION = 0.1
 
 # behavioural loop for the phase step
@@ -97,12 +123,19 @@ FILTER = {"resistor": 9e3, "zero_cap": 15e-12, "pole_cap": 0.3e-12}
 PORTS = ("ref n0 n1 n2 n3 n4 pdiv0 pdiv1 band0 band1 band2 band3 icp0 icp1 icp2 icp3\n"
          "+ pump_en hold sel_lo sel_hi div_rst en clk_out fb up dn wide vctrl vdda 0")
 LEVELS = ("bias.spice", "ring.spice", "divider.spice")
-FIT_BLOCKS = ("xbias", "xring", "xd2s_divider", "xd2s_output")
 SETTLE_BLOCKS = ("xbias", "xhold", "xpfd", "xcp", "xfilter")
 CORE_BLOCKS = ("xbias", "xhold", "xring", "xpfd", "xcp", "xfilter", "xd2s_divider", "xd2s_output")
 PUMP_BLOCKS = ("xbias", "xcp")
 PROBES = {"ring": "xring", "bias": "xbias", "pump": "xcp"}
 NODE_LINE = re.compile(r"^(\S+) = ([-+]?\d\.\d+e[-+]\d+)$")
+AMPLIFIER_NODES = ("xpll.xbias.x", "xpll.vmid")
+
+# vectors read from the whole-macro runs
+RELEASE_VECTORS = ("v(ref_source)", "v(ref)", "v(fb)", "v(vctrl)", "v(xpll.ring_p4)", "v(xpll.ring_n4)")
+TRAN_VECTORS = ("v(ref)", "v(fb)", "v(vctrl)", "v(xpll.vz)", "v(xpll.ring_p4)", "v(xpll.ring_n4)", "i(vanalog)")
+RAW_OUTPUT = ("set wr_singlescale\nset wr_vecnames\nwrdata {name}.txt {vectors}\n"
+              "set filetype=binary\nwrite {name}.raw")
+TABLE_OUTPUT = "set wr_singlescale\nset wr_vecnames\nwrdata {table} {vectors}"
 
 
 def progress(text):
@@ -127,8 +160,8 @@ def ngspice(deck, expect):
     return values, cpu, time.monotonic() - start, failure
 
 
-def initial_conditions(state):
-    return "\n".join(f".ic v({name})={value:.6g}" for name, value in sorted(state.items()))
+def off_step(stop):
+    return off_grid(stop, RING_STEP)
 
 
 def node_voltages(log):
@@ -139,7 +172,7 @@ def node_voltages(log):
         if not match:
             continue
         name = match.group(1)
-        if "#" in name or name.split(".")[-1] == PAD_NODE or name.startswith(("finished", "draw_")):
+        if "#" in name or name.split(".")[-1] == PAD_NODE or name.startswith(("finished", "draw_", "load_")):
             continue
         state[name] = float(match.group(2))
     return state
@@ -154,18 +187,14 @@ class Bench:
         self.runs = []
         self.draws = {}
         self.settled = self.counted = self.corrected = False
-        self.static = 0.0
+        self.static_estimate = None
         self.band = 0
         levels = [(SPICE_DIR / name).read_text() for name in LEVELS + ("fagri.spice",)]
         self.netlist = Netlist(corner.netlist.read_text(), levels)
         self.probes = {label: self.netlist.first_device(self.netlist.instance_subckt("fagri", block), f"xpll.{block}")
                        for label, block in PROBES.items()}
 
-        # The pump's reference diode stands in for the pump where only the ring and bias run.
-        diode = ["* pump reference diode in place of the pump",
-                 "ndiode iref_cp iref_cp vss vss nmos_lvt l=40n nfin=2"]
         self.variants = {
-            "fit": self.variant("fit", FIT_BLOCKS, replace={"xcp": diode}),
             "core": self.variant("core", CORE_BLOCKS),
             "pump": self.variant("pump", PUMP_BLOCKS, ports=("upb", "dnb")),
         }
@@ -242,142 +271,105 @@ class Bench:
     def kick(self):
         return {"xpll.ring_p0": self.vdd - MIDDLE + KICK, "xpll.ring_n0": self.vdd - MIDDLE - KICK}
 
-    def ring_op(self, name, vctrl, prints, labels):
-        path = self.deck(name, "loop_ring_op.spice", f"Loop operating point of ring and bias at {vctrl:.4f} V",
-                         variant=self.variants["fit"], macro="fagri_fit", codes=code_lines(self.codes()),
-                         vctrl=f"{vctrl:.6g}", prints=prints, probes=self.probe_lines(labels))
-        return self.submit(name, path)
-
     # fit
 
-    def ladder(self):
-        """Ladder voltages and the ring's gate loads on the bias, at the operating point."""
-        ring = self.netlist.instance_subckt("fagri", "xring")
-        lines = ["let ladder_low = v(xpll.vlo)", "let ladder_mid = v(xpll.vmid)", "let ladder_high = v(xpll.vhi)",
-                 "print ladder_low ladder_mid ladder_high"]
-        for net, found in self.netlist.gate_loads(ring, "xpll.xring", ("vbn", "vbp")).items():
-            if not found["devices"]:
-                raise MeasureError(f"no ring device has its gate on {net}")
-            terms = [f"@{name}[cgg]" for name in found["devices"]]
-            terms += [f"@{name}[capacitance]" for name in found["capacitors"]]
-            lines += [f"let load_{net} = {' + '.join(terms)}", f"print load_{net}"]
-        values, _ = self.collect(self.ring_op("ladder", self.vdd / 2, "\n".join(lines), ("ring", "bias")))
-        missing = [name for name in ("ladder_low", "ladder_mid", "ladder_high", "load_vbn", "load_vbp")
-                   if name not in values]
-        if missing:
-            raise MeasureError(f"the ladder operating point printed no {', '.join(missing)}")
-        self.check_draws("ladder", values, ("ring", "bias"))
-        low, middle, high = values["ladder_low"], values["ladder_mid"], values["ladder_high"]
-        if not 0 < low < middle < high < self.vdd:
-            raise MeasureError(f"ladder voltages {low:.4g}, {middle:.4g}, {high:.4g} V are out of order")
-        self.loads = {net: values[f"load_{net}"] for net in ("vbn", "vbp")}
-        if not all(1e-16 < value < 1e-11 for value in self.loads.values()):
-            raise MeasureError(f"ring gate loads of {self.loads['vbn']:.4g} and {self.loads['vbp']:.4g} F")
-        return low, middle, high
-
-    def fit_job(self, band, vctrl, stop):
-        self.band = band
-        path = self.deck(f"fit_band{band}_{round(vctrl * 1e4):04d}", "loop_fit.spice",
-                         f"Loop fit, band {band} at {vctrl:.4f} V", variant=self.variants["fit"], macro="fagri_fit",
-                         codes=code_lines(self.codes()), vctrl=f"{vctrl:.6g}",
-                         initial=".ic " + " ".join(f"v({name})={value:.6g}" for name, value in self.kick().items()),
-                         uic="", solver="", step=f"{RING_STEP / 5:.3g}", stop=f"{stop:.6g}",
-                         maxstep=f"{RING_STEP:.3g}", vectors="v(xpll.ring_p4) v(xpll.ring_n4)")
-        return self.submit("fit", path)
-
-    def frequencies(self, points):
-        """Ring frequencies at (band, vctrl, guess) points, run side by side, each over ten periods or more."""
-        points = list(points)
-        found = {}
-        pending = list(range(len(points)))
-        for attempt in range(3):
-            jobs = []
-            for index in pending:
-                band, vctrl, guess = points[index]
-                stop = float(f"{STARTUP + FIT_PERIODS / guess:.6g}")
-                jobs.append((index, stop, self.fit_job(band, vctrl, stop)))
-            pending = []
-            for index, stop, job in jobs:
-                _, data = self.collect(job, stop)
-                t = data["time"]
-                signal = data["v(xpll.ring_p4)"] - data["v(xpll.ring_n4)"]
-                edges = measure.crossings(t, signal, 0.0, "rise")
-                edges = edges[edges >= STARTUP]
-                band, vctrl, guess = points[index]
-                if edges.size < 2:
-                    raise MeasureError(f"band {band} at {vctrl:.4f} V: the ring does not oscillate"
-                                       f" ({edges.size} rising crossings after start-up)")
-                if edges.size - 1 >= FIT_MIN_PERIODS:
-                    found[index] = measure.frequency(t, signal, 0.0, start=STARTUP, min_periods=8)
-                    progress(f"band {band} at {vctrl:.4f} V: {found[index] / 1e9:.4f} GHz")
-                else:
-                    seen = (edges.size - 1) / (edges[-1] - edges[0]) if edges.size >= 3 else guess / 4
-                    points[index] = (band, vctrl, 0.9 * seen)
-                    pending.append(index)
-            if not pending:
-                return [found[index] for index in range(len(points))]
-        band, vctrl, _ = points[pending[0]]
-        raise MeasureError(f"band {band} at {vctrl:.4f} V: fewer than {FIT_MIN_PERIODS} periods after three runs")
-
-    def expected(self, reach, vmid, vctrl):
-        """A frequency below the band's at vctrl, from the design gain, so that the run holds ten periods."""
-        return 0.85 * reach * max(1 + 1.33 * (vctrl - vmid), 0.5)
-
     def fit(self):
-        low, vmid, high = self.ladder()
+        """The operating band and its tuning curve near 4 GHz, from ring points in the macro's context."""
+        self.ring = Ring(self.corner, self.pool, SEED, label="fit")
+        self.ring.fixed_step = RING_STEP
+        self.ring.options = CHGTOL
+        try:
+            self.fit_points()
+        finally:
+            for record in self.ring.runs:
+                self.runs.append(dict(record, label="fit"))
+            for label, draw in self.ring.draws.items():
+                self.draws.setdefault(label, draw)
+
+    def fit_points(self):
+        low, vmid, high = self.ring.ladder()
         searched = {}
 
         def at_vmid(codes):
-            guesses = []
-            for code in codes:
-                near = sorted(searched, key=lambda known: abs(known - code))[:2]
-                if len(near) < 2:
-                    guesses.append(0.8 * TARGET)
-                    continue
-                ratio = (searched[near[1]] / searched[near[0]]) ** (1 / (near[1] - near[0]))
-                guesses.append(0.9 * min(searched[near[0]], searched[near[0]] * ratio ** (code - near[0])))
-            values = self.frequencies([(code, vmid, guess) for code, guess in zip(codes, guesses)])
+            values = self.ring.frequencies([(code, vmid) for code in codes])
             searched.update(zip(codes, values))
+            for code, value in zip(codes, values):
+                progress(f"band {code} at {vmid:.4f} V: {value / 1e9:.4f} GHz")
             return values
 
-        band, _ = search_band(at_vmid, TARGET, BANDS, width=PROCESSES, first=FIRST_BANDS)
+        band, _ = search_band(at_vmid, TARGET, BANDS, width=len(FIRST_BANDS), first=FIRST_BANDS)
         self.band = band
         reach = searched[band]
-        measured = {round(vmid, 4): reach}
+        measured = {control_key(vmid): reach}
 
-        # ends of the range and a first guess, then three points about a closer guess
+        # ends of the range and a first guess, then the point that the vctrl step starts from
         guess = first_guess(vmid, reach, TARGET, low, high)
-        first = sorted({round(low, 4), round(high, 4), round(guess, 4)} - set(measured))
-        measured.update(zip(first, self.frequencies([(band, v, self.expected(reach, vmid, v)) for v in first])))
+        first = sorted({control_key(low), control_key(high), control_key(guess)} - set(measured))
+        measured.update(zip(first, self.ring.frequencies([(band, v) for v in first])))
         volts = sorted(measured)
-        guess = lock_guess(volts, [measured[v] for v in volts], TARGET)
-        second = sorted({round(min(max(guess + offset, low), high), 4) for offset in (-NEAR, 0.0, NEAR)}
-                        - set(measured))
-        measured.update(zip(second, self.frequencies([(band, v, self.expected(reach, vmid, v)) for v in second])))
+        guess = control_key(min(max(lock_guess(volts, [measured[v] for v in volts], TARGET), low), high))
+        if guess not in measured:
+            measured[guess] = self.ring.frequency(band, guess)
+        self.control_step(band, guess)
+        measured[control_key(guess + CONTROL_STEP)] = self.step_fit.f_after
 
         volts = np.array(sorted(measured))
         freqs = np.array([measured[v] for v in volts])
         self.curve = Curve(volts, freqs, guess, low, high)
         self.lock = self.curve.lock_voltage(TARGET)
         self.kvco = float(self.curve.slope(self.lock))
+        self.ladder = (low, vmid, high)
         chord = (self.curve.frequency(high) - self.curve.frequency(low)) / (high - low)
-        fit_runs = [run for run in self.runs if run["label"] == "fit"]
-        self.report(f"fit: ring and bias on transistors, mismatch seed {SEED}, band search at vmid, then tuning"
-                    " points of the band", [
+        points = [record for record in self.ring.runs if record["kind"] == "point"]
+        self.report(f"fit: ring points in the macro's context, mismatch seed {SEED}, band search at vmid, then"
+                    " tuning points of the band and one vctrl step", [
                         ("fit_band", band),
                         ("fit_points", volts.size),
                         ("fit_vlo_v", low),
                         ("fit_vmid_v", vmid),
                         ("fit_vhi_v", high),
-                        ("fit_f_vlo_ghz", measured[volts[0]] / 1e9),
+                        ("fit_f_vlo_ghz", measured[control_key(low)] / 1e9),
                         ("fit_f_vmid_ghz", reach / 1e9),
-                        ("fit_f_vhi_ghz", measured[volts[-1]] / 1e9),
+                        ("fit_f_vhi_ghz", measured[control_key(high)] / 1e9),
                         ("fit_vlock_v", self.lock),
                         ("fit_kvco_ghz_per_v", self.kvco / 1e9),
                         ("fit_slope_to_chord", self.kvco / chord),
                         ("fit_residual_ppm", self.curve.residual() * 1e6),
-                        ("fit_runs", len(fit_runs)),
-                        ("fit_cpu_s", sum(run["cpu"] for run in fit_runs)),
+                        ("fit_runs", len(self.ring.runs)),
+                        ("fit_point_runs", len(points)),
+                        ("fit_time_points", sum(record["points"] for record in self.ring.runs)),
+                        ("fit_cpu_s", self.ring.cpu()),
+                    ])
+
+    def control_step(self, band, start):
+        """Delay and pole of the vctrl-to-frequency path, from one vctrl step after a settled point.
+
+        The path is slower at the slow corners, so a record that does not
+        settle or fit is run again twice as long, once.
+        """
+        edge = level_pwl([(0, 0), (CONTROL_STEP_AT, 1)], 1.0).split()
+        source = " ".join(f"{time} {start + CONTROL_STEP * float(level):.6g}"
+                          for time, level in zip(edge[0::2], edge[1::2]))
+        for record in (CONTROL_RECORD, 2 * CONTROL_RECORD):
+            data = self.ring.waveform(band, f"pwl({source})", off_step(CONTROL_STEP_AT + record), maxstep=RING_STEP)
+            try:
+                fit = StepFit(data["time"], data["ring"], CONTROL_STEP_AT)
+                break
+            except MeasureError as error:
+                if record > CONTROL_RECORD:
+                    raise
+                progress(f"vctrl step over {record * 1e9:g} ns: {error}; run again over {2 * record * 1e9:g} ns")
+        self.step_fit = fit
+        self.dynamics = (fit.delay, fit.pole)
+        self.report(f"control: ring in the macro's context, a {CONTROL_STEP * 1e3:g} mV vctrl step from"
+                    f" {start:.4f} V, {CONTROL_STEP_AT * 1e9:g} ns into a run started from that point's end state,"
+                    " delay and pole fitted to the frequency of each ring period", [
+                        ("control_delay_ns", fit.delay * 1e9),
+                        ("control_pole_ns", fit.pole * 1e9),
+                        ("control_f_before_ghz", fit.f_before / 1e9),
+                        ("control_f_after_ghz", fit.f_after / 1e9),
+                        ("control_gain_ghz_per_v", fit.f_step / CONTROL_STEP / 1e9),
+                        ("control_fit_error_pct", fit.residual * 100),
                     ])
 
     # settling run
@@ -395,6 +387,7 @@ class Bench:
             f"+ k1={k1:.9g} k2={k2:.9g} k3={k3:.9g} vmin={self.curve.low:.6g} vmax={self.curve.high:.6g}",
             f"+ fnominal={TARGET:.9g} ratio={RATIO} delay={first + START_ERROR:.9g} edge_step={EDGE_STEP:.3g}",
             f"+ cvbn={self.loads['vbn']:.6g} cvbp={self.loads['vbp']:.6g}",
+            f"+ control_delay={self.dynamics[0]:.6g} control_pole={self.dynamics[1]:.6g}",
         ]
         common = dict(includes=LEVELS + ("settle.spice",), variant=self.variant("settle", SETTLE_BLOCKS,
                                                                                replace={"xring": oscillator}),
@@ -419,8 +412,9 @@ class Bench:
     def settle(self, job):
         try:
             values, data = self.collect(job, self.settle_stop)
-        except SimulationError as error:
-            if "timestep too small" not in str(error).lower():
+        except SimulationError:
+            log = job[1].with_suffix(".log")
+            if not log.is_file() or "timestep too small" not in log.read_text(errors="replace").lower():
                 raise
             progress(f"settling run failed to converge with {SETTLE_STEP * 1e12:.0f} ps steps, rerun with"
                      f" {SETTLE_RETRY_STEP * 1e12:.0f} ps")
@@ -428,17 +422,24 @@ class Bench:
         self.check_draws("settle", values, ("bias", "pump"))
         t = data["time"]
         half = self.vdd / 2
-        errors = measure.edge_errors(t, data["v(ref)"], data["v(fb)"], half)
-        drift = measure.drift(errors, TAIL)
         window_stop = self.settle_stop
         window_start = window_stop - TAIL * PERIOD
+
+        # The oscillator's delay answers the start's long UP pulse the wrong
+        # way at first, so the feedback edge can fall more than half a period
+        # off in the first cycles. Edges are paired over the tail alone.
+        errors = measure.edge_errors(t, data["v(ref)"], data["v(fb)"], half, start=window_start - TAIL * PERIOD)
+        drift = measure.drift(errors, TAIL)
+        first_ref = measure.crossings(t, data["v(ref)"], half, "rise")[0]
+        fb_edges = measure.crossings(t, data["v(fb)"], half, "rise")
+        start_error = float(fb_edges[np.argmin(np.abs(fb_edges - first_ref))] - first_ref)
         inside = t >= window_start
         static = float(np.mean(errors[-TAIL:]))
         self.settled = drift < DRIFT_LIMIT
-        self.static = static
+        self.static_estimate = static
         vctrl = float(np.mean(data["v(vctrl)"][inside]))
         figures = [
-            ("settle_start_error_ps", errors[0] * 1e12),
+            ("settle_start_error_ps", start_error * 1e12),
             ("settle_drift_ps", drift * 1e12),
             ("settle_vctrl_v", vctrl),
             ("settle_lock_offset_mv", (vctrl - self.lock) * 1e3),
@@ -461,21 +462,40 @@ class Bench:
     # transistor runs
 
     def state(self):
-        """Operating point at the lock voltage of the macro without its dividers."""
+        """Operating point at the lock voltage of the macro without its dividers, and the ring's loads on the bias."""
+        ring = self.netlist.instance_subckt("fagri", "xring")
+        lines = []
+        for net, found in self.netlist.gate_loads(ring, "xpll.xring", ("vbn", "vbp")).items():
+            if not found["devices"]:
+                raise MeasureError(f"no ring device has its gate on {net}")
+            terms = [f"@{name}[cgg]" for name in found["devices"]]
+            terms += [f"@{name}[capacitance]" for name in found["capacitors"]]
+            lines += [f"let load_{net} = {' + '.join(terms)}", f"print load_{net}"]
         sources = {"div_rst": "dc {vdd}", "pump_en": "dc 0", "ref": "dc 0"}
         path = self.deck("core", "loop_core.spice", "Loop transistor run, start state", variant=self.variants["core"],
-                         codes=code_lines(self.codes(), sources), preset=f"{self.lock:.6g}",
+                         codes=code_lines(self.codes(), sources), preset=f"{self.lock:.6g}", prints="\n".join(lines),
                          probes=self.probe_lines(("ring", "bias", "pump")))
-        job = self.submit("core", path)
-        self.collect(job)
-        log = path.with_suffix(".log").read_text(errors="replace")
-        self.check_draws("core", parse_values(log), ("ring", "bias", "pump"))
+        return self.submit("core", path, ("load_vbn", "load_vbp", "finished"))
+
+    def core(self, job):
+        values, _ = self.collect(job)
+        log = job[1].with_suffix(".log").read_text(errors="replace")
+        self.check_draws("core", values, ("ring", "bias", "pump"))
+        self.loads = {net: values[f"load_{net}"] for net in ("vbn", "vbp")}
+        if not all(1e-16 < value < 1e-11 for value in self.loads.values()):
+            raise MeasureError(f"ring gate loads of {self.loads['vbn']:.4g} and {self.loads['vbp']:.4g} F")
         state = node_voltages(log)
         if sum(node.startswith("xpll.") for node in state) < 10:
             raise MeasureError(f"the core operating point gave {len(state)} node voltages")
-        return state
+        missing = [node for node in AMPLIFIER_NODES if node not in state]
+        if missing:
+            raise MeasureError(f"the core operating point printed no {', '.join(missing)}")
+        amplifier, middle = (state[node] for node in AMPLIFIER_NODES)
+        self.report("core: operating point of the macro without its dividers at the fitted lock voltage, ring"
+                    " static", [("bias_x_vmid_mv", (amplifier - middle) * 1e3), ("core_vmid_v", middle)])
+        self.core_state = state
 
-    def pump(self):
+    def pump_job(self):
         """Pump currents into the lock voltage within a pulse of UP alone and then of DN alone."""
         up_on, down_on = PUMP_IDLE, 2 * PUMP_IDLE + PUMP_PULSE
         up = [(0, 0), (up_on, 1), (up_on + PUMP_PULSE, 0)]
@@ -495,8 +515,10 @@ class Bench:
                          step=f"{RING_STEP / 5:.3g}", stop=f"{down_on + PUMP_PULSE + PUMP_IDLE / 2:.6g}",
                          maxstep=f"{RING_STEP:.3g}", probes=self.probe_lines(("bias", "pump")),
                          **{name: f"{value:.6g}" for name, value in windows.items()})
-        values, _ = self.collect(self.submit("pump", path, ("current_up", "current_off", "current_down",
-                                                            "current_up_late", "finished")))
+        return self.submit("pump", path, ("current_up", "current_off", "current_down", "current_up_late", "finished"))
+
+    def pump(self, job):
+        values, _ = self.collect(job)
         self.check_draws("pump", values, ("bias", "pump"))
         up = values["current_up"] - values["current_off"]
         down = values["current_off"] - values["current_down"]
@@ -513,143 +535,251 @@ class Bench:
                         ("pump_idle_na", values["current_off"] * 1e9),
                     ])
 
-    def release_sources(self, test_edge):
-        return {"div_rst": f"pwl({level_pwl([(0, 1), (RELEASE, 0)], self.vdd)})",
-                "ref": f"pwl({level_pwl([(0, 0), (test_edge, 1)], self.vdd)})"}
-
-    def release(self, state):
-        """First feedback edge after the divider release, on the whole macro with the pump off.
-
-        The run is the transistor runs' deck up to their first reference
-        edge: the same start state, kick and release, so that its first
-        feedback edge places theirs. A test edge through the reference buffer
-        at the end gives the buffer's delay.
-        """
-        stop = float(f"{RELEASE + (RATIO + RELEASE_PERIODS) / TARGET:.6g}")
-        test_edge = stop - 0.2e-9
-        codes = code_lines(self.codes(), dict(self.release_sources(test_edge), pump_en="dc 0"))
-        path = self.deck("release", "loop_transistor.spice", "Loop divider release", includes=LEVELS + ("fagri.spice",),
-                         codes=codes, initial=initial_conditions(self.preset(state)), step=f"{RING_STEP / 5:.3g}",
-                         stop=f"{stop:.6g}", maxstep=f"{RING_STEP:.3g}", vectors="v(ref_source)",
+    def whole(self, name, title, sources, state, stop, output, tstart=0.0, save="", uic=""):
+        """A run of the whole macro on transistors from a state."""
+        path = self.deck(name, "loop_transistor.spice", title, includes=LEVELS + ("fagri.spice",),
+                         codes=code_lines(self.codes(), sources), initial=initial_conditions(state), uic=uic,
+                         step=f"{RING_STEP / 5:.3g}", stop=f"{stop:.12g}", tstart=f"{tstart:.12g}",
+                         maxstep=f"{RING_STEP:.3g}", chgtol=CHGTOL, save=save, output=output,
                          probes=self.probe_lines(("ring", "bias", "pump")))
-        values, data = self.collect(self.submit("release", path), stop)
-        self.check_draws("release", values, ("ring", "bias", "pump"))
-        t = data["time"]
+        return self.submit(name, path)
+
+    def collect_raw(self, job, stop, names):
+        """Wait for a run that wrote every vector, and read the named ones and every sample."""
+        values, _ = self.collect(job)
+        label, path, _ = job
+        self.check_draws(path.stem, values, ("ring", "bias", "pump"))
+        raw = path.with_suffix(".raw")
+        if not raw.is_file():
+            raise SimulationError(f"{path.stem} wrote no {raw.name}")
+        variables, samples = read_raw(raw)
+        data = increasing(raw_signals(variables, samples, names))
+        if data["time"][-1] < stop * (1 - 1e-9):
+            raise SimulationError(f"{path.stem}: analysis ended at {data['time'][-1]:.4g} s of {stop:.4g} s")
+        self.runs[-1]["points"] = int(samples.shape[0])
+        return variables, samples, data
+
+    def release(self):
+        """A settled, oscillating state of the whole macro, pump off and dividers running.
+
+        The first run starts from the core operating point with the filter at
+        the lock voltage and the ring kicked, and each further run starts from
+        the end of the one before, until the ring's frequency over the last
+        window agrees with the window before it. Only the last two windows are
+        stored, with every vector, for the state. A test edge through the
+        reference buffer at the start of the stored part gives its delay.
+        """
+        start = self.preset(self.core_state)
+        stop = off_step(RELEASE_TIME)
         half = self.vdd / 2
-        fb_edges = measure.crossings(t, data["v(fb)"], half, "rise")
-        fb_edges = fb_edges[fb_edges > RELEASE]
-        if fb_edges.size < 1:
-            raise MeasureError(f"no feedback edge within {RATIO + RELEASE_PERIODS} periods of the divider release")
-        ring = measure.frequency(t, data["v(xpll.ring_p4)"] - data["v(xpll.ring_n4)"], 0.0, start=RELEASE,
-                                 min_periods=8)
+        for segment in range(1 + RELEASE_EXTENSIONS):
+            test = stop - 2 * WINDOW
+            sources = {
+                "div_rst": f"pwl({level_pwl([(0, 1), (RELEASE_RESET, 0)], self.vdd)})" if segment == 0 else "dc 0",
+                "ref": f"pwl({level_pwl([(0, 0), (test, 1), (test + TEST_WIDTH, 0)], self.vdd)})",
+                "pump_en": "dc 0",
+            }
+            output = RAW_OUTPUT.format(name=f"release{segment}", vectors=" ".join(RELEASE_VECTORS))
+            job = self.whole(f"release{segment}", f"Loop divider release, run {segment + 1}", sources, start, stop,
+                             output, tstart=stop - STORED, uic="uic" if segment == 0 else "")
+            variables, samples, data = self.collect_raw(job, stop, RELEASE_VECTORS)
+            t = data["time"]
+            ring = differential_edges(t, data["v(xpll.ring_p4)"], data["v(xpll.ring_n4)"])
+            before, last = window_frequencies(ring, t[-1], WINDOW)
+            agreement = last / before - 1
+            progress(f"release{segment}: {last / 1e9:.6f} GHz over the last {WINDOW * 1e9:g} ns,"
+                     f" {agreement * 1e6:+.1f} ppm against the window before")
+            if abs(agreement) <= WINDOW_AGREEMENT:
+                break
+            start = node_state(variables, samples[-1])
+            stop = off_step(RELEASE_EXTENSION)
+            job[1].with_suffix(".raw").unlink()
+        else:
+            raise MeasureError(f"the ring's frequency still moves {agreement * 1e6:+.0f} ppm between its last two"
+                               f" {WINDOW * 1e9:g} ns windows after {RELEASE_EXTENSIONS + 1} release runs")
+
+        # reference buffer delay and feedback phase
         source = measure.crossings(t, data["v(ref_source)"], half, "rise")
         buffer = measure.crossings(t, data["v(ref)"], half, "rise")
         if source.size != 1 or buffer.size != 1:
             raise MeasureError("the reference buffer's test edge was not seen exactly once")
-        self.first_fb = float(fb_edges[0])
         self.ref_delay = float(buffer[0] - source[0])
-        self.report("release: whole macro on transistors from the transistor runs' start, pump off", [
-            ("release_f_ghz", ring / 1e9),
-            ("release_lock_error_ppm", (ring / TARGET - 1) * 1e6),
-            ("release_first_fb_ns", self.first_fb * 1e9),
-            ("release_latency_periods", (self.first_fb - RELEASE) * ring),
-            ("release_ref_delay_ps", self.ref_delay * 1e12),
-        ])
+        fb_edges = measure.crossings(t, data["v(fb)"], half, "rise")
+        fb_edges = fb_edges[fb_edges > buffer[0] + CLEAR_MARGIN]
+        fb_period = RATIO / last
+        if fb_edges.size < 1:
+            raise MeasureError("no feedback edge after the reference buffer's test edge")
+        counts = ring_cycles(fb_edges, ring) if fb_edges.size >= 2 else np.array([RATIO])
+        if np.any(counts != RATIO):
+            raise MeasureError(f"the released divider counts {counts.tolist()} ring cycles per feedback cycle")
 
-    def schedule(self):
-        """Reference edges from one cycle ahead of the first feedback edge, and the same with the step."""
-        aligned = self.first_fb - LEAD - self.ref_delay
-        if aligned - PERIOD < 0.2e-9:
-            raise MeasureError(f"first feedback edge at {self.first_fb:.4g} s leaves no reference cycle before it")
-        edges = aligned + PERIOD * np.arange(-1, CYCLES + 2)
-        stepped = edges.copy()
-        stepped[STEP_CYCLE + 2:] += STEP
-        self.aligned = aligned
-        self.pump_on = aligned + PERIOD / 2
-        self.tran_stop = float(f"{aligned + CYCLES * PERIOD + PERIOD / 2:.9g}")
-        return {"base": edges, "step": stepped}
+        # The state is taken where the next feedback edge is EARLIEST away, and
+        # the clearing edge of the next run resets the DN flop that the last
+        # feedback edge left set.
+        chosen = fb_edges[fb_edges + fb_period - EARLIEST <= t[-1]]
+        if chosen.size < 1:
+            raise MeasureError("no feedback edge early enough in the stored windows for the start state")
+        index = int(np.searchsorted(t, chosen[-1] + fb_period - EARLIEST))
+        row = int(np.nonzero(samples[:, 0] >= t[index] * (1 - 1e-12))[0][0])
+        state = node_state(variables, samples[row])
+        self.state_time = float(samples[row, 0])
+        self.last_fb = float(chosen[-1]) - self.state_time
+        self.fb_period = fb_period
+        levels = {name: state[name] / self.vdd for name in ("up", "dn")}
+        if levels["dn"] < 0.9 or levels["up"] > 0.1:
+            raise MeasureError(f"the phase detector's UP and DN sit at {levels['up']:.2f} and {levels['dn']:.2f}"
+                               " of vdd at the start state, not at 0 and 1")
+
+        # settled frequency against the fit
+        inside = t >= t[-1] - WINDOW
+        vctrl = float(np.mean(data["v(vctrl)"][inside]))
+        fitted = float(self.curve.frequency(vctrl))
+        error = last / fitted - 1
+        slope = float(self.curve.slope(vctrl))
+        correction = (TARGET - last) / slope
+        for node in ("vctrl", "xpll.vz"):
+            state[node] += correction
+        self.restart = state
+        self.release_error = error
+        job[1].with_suffix(".raw").unlink()
+        self.report("release: whole macro on transistors from the core operating point, pump off, until the ring's"
+                    f" frequency over the last {WINDOW * 1e9:g} ns agrees with the {WINDOW * 1e9:g} ns before", [
+                        ("release_runs", segment + 1),
+                        ("release_time_ns", (RELEASE_TIME + segment * RELEASE_EXTENSION) * 1e9),
+                        ("release_f_ghz", last / 1e9),
+                        ("release_window_ppm", agreement * 1e6),
+                        ("release_vctrl_v", vctrl),
+                        ("release_error_ppm", error * 1e6),
+                        ("fit_error_ppm", abs(error) * 1e6),
+                        ("release_ref_delay_ps", self.ref_delay * 1e12),
+                        ("release_state_ns", self.state_time * 1e9),
+                        ("restart_vctrl_step_mv", correction * 1e3),
+                    ])
 
     def preset(self, state):
-        """Start state of the runs on the whole macro: the filter at the lock voltage and the ring kicked."""
+        """Start state of the first release run: the filter at the lock voltage and the ring kicked."""
         preset = dict(state)
         preset["vctrl"] = self.lock
         preset["xpll.vz"] = self.lock
         preset.update(self.kick())
         return preset
 
-    def transistor_job(self, label, edges, state):
-        preset = self.preset(state)
-        self.tran_codes = code_lines(self.codes(), {
-            "div_rst": f"pwl({level_pwl([(0, 1), (RELEASE, 0)], self.vdd)})",
+    def schedule(self):
+        """Detector edges from the restart: one clearing edge, then the counted ones, and the same with the step."""
+        error = self.static_estimate if self.static_estimate is not None else 0.0
+        clear, edges, first = lock_schedule(self.last_fb, self.fb_period, PERIOD, CYCLES, error, EARLIEST / 2)
+        stepped = edges.copy()
+        stepped[STEP_CYCLE:] += STEP
+        self.target_error = error
+        self.first_fb = first
+        self.clear = clear
+        self.pump_on = 0.5 * (clear + edges[0])
+        self.fork = off_step(edges[STEP_CYCLE - 1] + FORK * PERIOD)
+        self.tran_stop = self.fork + off_step(edges[CYCLES] + PERIOD / 8 - self.fork)
+        return {"base": edges, "step": stepped}
+
+    def reference(self, edges, offset=0.0):
+        """Reference source of a run starting at offset: the detector edges less the buffer's delay."""
+        return f"pwl({clock_pwl(np.asarray(edges) - self.ref_delay - offset, self.vdd)})"
+
+    def prefix(self, edges):
+        """The part common to the base and step runs, up to the fork before the stepped edge."""
+        sources = {
+            "div_rst": "dc 0",
             "pump_en": f"pwl({level_pwl([(0, 0), (self.pump_on, 1)], self.vdd)})",
-            "ref": f"pwl({clock_pwl(edges, self.vdd)})",
-        })
-        path = self.deck(f"transistor_{label}", "loop_transistor.spice", f"Loop transistor run, {label}",
-                         includes=LEVELS + ("fagri.spice",), codes=self.tran_codes,
-                         initial=initial_conditions(preset), step=f"{RING_STEP / 5:.3g}",
-                         stop=f"{self.tran_stop:.9g}", maxstep=f"{RING_STEP:.3g}", vectors="",
-                         probes=self.probe_lines(("ring", "bias", "pump")))
-        return self.submit(f"transistor_{label}", path)
+            "ref": self.reference(np.concatenate(([self.clear], edges[:STEP_CYCLE + 1]))),
+        }
+        job = self.whole("transistor_prefix", "Loop transistor run, common part", sources, self.restart, self.fork,
+                         RAW_OUTPUT.format(name="transistor_prefix", vectors=" ".join(TRAN_VECTORS)))
+        variables, samples, data = self.collect_raw(job, self.fork, TRAN_VECTORS)
+        self.fork_state = node_state(variables, samples[-1])
+        job[1].with_suffix(".raw").unlink()
+        return data
+
+    def continuation_job(self, label, edges):
+        sources = {"div_rst": "dc 0", "pump_en": "dc {vdd}", "ref": self.reference(edges[STEP_CYCLE:], self.fork)}
+        name = f"transistor_{label}"
+        self.tran_codes = code_lines(self.codes(), sources)
+        return self.whole(name, f"Loop transistor run, {label}", sources, self.fork_state, self.tran_stop - self.fork,
+                          TABLE_OUTPUT.format(table=f"{name}.txt", vectors=" ".join(TRAN_VECTORS)),
+                          save=".save " + " ".join(TRAN_VECTORS))
 
     def model_job(self, label, edges):
+        """The behavioural loop on the same detector edges, whose phase detector starts clear."""
         fcenter, k1, k2, k3 = self.curve.about(self.lock)
         up, down = self.pump_current
+        delay, pole = self.dynamics
         body = template("loop_model.spice").safe_substitute(
             table=f"model_{label}.txt", reference=clock_pwl(edges, self.vdd),
             pump=level_pwl([(0, 0), (self.pump_on, 1)], 1.0),
             fcenter=f"{fcenter:.9g}", vcenter=f"{self.lock:.9g}", k1=f"{k1:.9g}", k2=f"{k2:.9g}", k3=f"{k3:.9g}",
             vmin=f"{self.curve.low:.6g}", vmax=f"{self.curve.high:.6g}", fnominal=f"{TARGET:.9g}", ratio=RATIO,
-            delay=f"{self.aligned + LEAD:.9g}", edge_step=f"{MODEL_EDGE_STEP:.3g}",
-            current_up=f"{up:.6g}", current_down=f"{down:.6g}", reset_delay=f"{RESET_DELAY:.3g}",
-            preset=f"{self.lock:.6g}", step=f"{MODEL_EDGE_STEP:.3g}", stop=f"{self.tran_stop:.9g}",
-            maxstep=f"{MODEL_STEP:.3g}", **{name: f"{value:.6g}" for name, value in FILTER.items()})
+            delay=f"{self.first_fb:.9g}", control_delay=f"{delay:.6g}", control_pole=f"{pole:.6g}",
+            edge_step=f"{MODEL_EDGE_STEP:.3g}", current_up=f"{up:.6g}", current_down=f"{down:.6g}",
+            reset_delay=f"{RESET_DELAY:.3g}", preset=f"{self.lock:.6g}", step=f"{MODEL_EDGE_STEP:.3g}",
+            stop=f"{self.tran_stop:.9g}", maxstep=f"{MODEL_STEP:.3g}",
+            **{name: f"{value:.6g}" for name, value in FILTER.items()})
         path = self.workdir / f"model_{label}.cir"
         path.write_text(f"* Loop model run, {label}\n{self.corner.header.read_text()}\n{body.strip()}\n.end\n")
         return self.submit(f"model_{label}", path)
 
     def transistor(self):
-        core_state = self.state()
-        self.pump()
-        self.release(core_state)
         schedules = self.schedule()
-        jobs = {label: self.transistor_job(label, edges, core_state) for label, edges in schedules.items()}
         models = {label: self.model_job(label, edges) for label, edges in schedules.items()}
+        common = self.prefix(schedules["base"])
+        jobs = {label: self.continuation_job(label, edges) for label, edges in schedules.items()}
         model_runs = {label: self.collect(job, self.tran_stop)[1] for label, job in models.items()}
         runs = {}
         for label, job in jobs.items():
-            values, runs[label] = self.collect(job, self.tran_stop)
+            values, data = self.collect(job, self.tran_stop - self.fork)
             self.check_draws(job[1].stem, values, ("ring", "bias", "pump"))
+            # the first sample is the fork state itself
+            later = {name: signal[1:] for name, signal in data.items()}
+            later["time"] = later["time"] + common["time"][-1]
+            runs[label] = increasing({name: np.concatenate((common[name], later[name])) for name in common})
         self.transistor_cycles(runs, model_runs)
 
     def transistor_cycles(self, runs, model_runs):
         half = self.vdd / 2
         base = runs["base"]
         t = base["time"]
-        start = self.aligned + PERIOD / 2
+        start = 0.5 * (self.clear + self.first_fb - self.target_error)
         ref_edges = measure.crossings(t, base["v(ref)"], half, "rise")
-        ref_edges = ref_edges[ref_edges >= self.aligned - PERIOD / 2]
+        ref_edges = ref_edges[ref_edges >= start]
         if ref_edges.size < CYCLES + 1:
             raise MeasureError(f"{ref_edges.size} reference edges in the transistor run, {CYCLES + 1} needed")
         ring = differential_edges(t, base["v(xpll.ring_p4)"], base["v(xpll.ring_n4)"])
         counts = ring_cycles(ref_edges[: CYCLES + 1], ring)
         errors, differences = {}, {}
         for source, pair in (("tran", runs), ("model", model_runs)):
-            errors[source] = {label: measure.edge_errors(data["time"], data["v(ref)"], data["v(fb)"], half, start=start)
+            errors[source] = {label: measure.edge_errors(data["time"], data["v(ref)"], data["v(fb)"], half,
+                                                         start=start)[:CYCLES]
                               for label, data in pair.items()}
             differences[source] = step_response(errors[source]["base"], errors[source]["step"], STEP_CYCLE, STEP)
         taken = correction(differences["tran"], STEP_CYCLE, STEP)
-        vctrl_change = float(runs["step"]["v(vctrl)"][-1] - base["v(vctrl)"][-1])
+
+        # The delayed reference must first pull the zero capacitor down. It
+        # comes back once the phase is taken back, so the sign is that of the
+        # largest excursion.
+        vz_change = excursion(t, base["v(xpll.vz)"], runs["step"]["time"], runs["step"]["v(xpll.vz)"],
+                              ref_edges[STEP_CYCLE] - PERIOD / 2)
+        vctrl_end = float(runs["step"]["v(vctrl)"][-1] - base["v(vctrl)"][-1])
+        drift = phase_drift(errors["tran"]["base"])
         self.counted = bool(np.all(counts == RATIO))
-        self.corrected = taken >= MIN_CORRECTION and vctrl_change < 0
+        self.corrected = taken >= MIN_CORRECTION and vz_change < 0
         figures = [
             ("tran_ring_cycles_min", int(counts.min())),
             ("tran_ring_cycles_max", int(counts.max())),
+            ("tran_target_error_ps", self.target_error * 1e12),
             ("tran_start_error_ps", errors["tran"]["base"][0] * 1e12),
             ("tran_end_error_ps", errors["tran"]["base"][-1] * 1e12),
+            ("base_drift_signed_ps", drift * 1e12),
+            ("base_drift_ps", abs(drift) * 1e12),
             ("tran_vctrl_end_v", float(base["v(vctrl)"][-1])),
             ("tran_step_ps", STEP * 1e12),
             ("tran_correction_pct", taken * 100),
-            ("tran_vctrl_change_mv", vctrl_change * 1e3),
+            ("tran_vz_change_mv", vz_change * 1e3),
+            ("tran_vctrl_end_change_mv", vctrl_end * 1e3),
             ("model_correction_pct", correction(differences["model"], STEP_CYCLE, STEP) * 100),
             ("step_error_pct", step_disagreement(differences["tran"], differences["model"], STEP_CYCLE, STEP) * 100),
         ]
@@ -662,7 +792,8 @@ class Bench:
             ("tran_fixture_devices", self.netlist.draws("strobe_load") + buffers * self.netlist.draws("code_buf")),
         ]
         self.report(f"tran: every block on transistors, mismatch seed {SEED}, {CYCLES} reference cycles from the"
-                    " fitted lock voltage, step response from two runs against the behavioural loop", figures)
+                    " release run's state, base and step runs forked before the step, against the behavioural loop",
+                    figures)
 
 
 def main():
@@ -672,43 +803,57 @@ def main():
     except SimulationError as error:
         print(f"loop: {error}", file=sys.stderr)
         return 2
+    # FAGRI_CORNERS gives the number of corners run at once where it is not five
+    processes = pool_size(int(os.environ.get("FAGRI_CORNERS", CORNERS)))
     status = 0
     stages = {}
-    with ProcessPoolExecutor(max_workers=PROCESSES) as pool:
+    done = set()
+    with ProcessPoolExecutor(max_workers=processes) as pool:
         bench = Bench(corner, pool)
+        steps = ()
         try:
-            progress(f"corner {corner.name}: fit")
+            progress(f"corner {corner.name}: fit, {processes} worker processes")
             bench.fit()
             stages["fit"] = time.monotonic() - started
+            core = bench.state()
+            pump = bench.pump_job()
+            bench.core(core)
             progress("settling run beside the transistor runs")
             settle = bench.settle_job(SETTLE_STEP)
-            steps = (("transistor", bench.transistor), ("settle", lambda: bench.settle(settle)))
+            bench.pump(pump)
+            stages["blocks"] = time.monotonic() - started
+            steps = (("release", bench.release, ()), ("settle", lambda: bench.settle(settle), ()),
+                     ("transistor", bench.transistor, ("release",)))
         except (SimulationError, MeasureError) as error:
             print(f"loop: fit failed: {error}", file=sys.stderr)
             status = int(isinstance(error, SimulationError))
-            steps = ()
-        for name, step in steps:
+        for name, step, needs in steps:
+            if not set(needs) <= done:
+                print(f"loop: {name} not run, because {', '.join(sorted(set(needs) - done))} failed", file=sys.stderr)
+                continue
             try:
                 step()
+                done.add(name)
             except SimulationError as error:
                 print(f"loop: {name} simulation failed: {error}", file=sys.stderr)
                 status = 1
             except MeasureError as error:
                 print(f"loop: {name} measurement failed: {error}", file=sys.stderr)
             stages[name] = time.monotonic() - started
-    locked = bench.settled and abs(bench.static) <= STATIC_LIMIT and bench.counted and bench.corrected
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    locked = bench.settled and bench.counted and bench.corrected
     figures = [("locked", int(locked))]
     for run in bench.runs:
-        if run["label"] != "fit":
-            figures += [(f"cpu_{run['name']}_s", run["cpu"]), (f"wall_{run['name']}_s", run["wall"])]
+        figures += [(f"cpu_{run['name']}_s", run["cpu"]), (f"wall_{run['name']}_s", run["wall"])]
     figures += [(f"elapsed_{name}_s", seconds) for name, seconds in stages.items()]
     figures += [
-        ("processes", PROCESSES),
+        ("processes", processes),
         ("total_cpu_s", sum(run["cpu"] for run in bench.runs)),
+        ("cpu_s", children.ru_utime + children.ru_stime),
         ("total_wall_s", time.monotonic() - started),
     ]
-    bench.report("lock: settling run drift and static phase, transistor run count and correction sign;"
-                 " CPU and wall seconds of each run, elapsed seconds at the end of each stage", figures)
+    bench.report("lock: settling run drift, transistor run count and correction sign; CPU and wall seconds of"
+                 " each run, elapsed seconds at the end of each stage", figures)
     return status
 
 

@@ -13,9 +13,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from fagri.measure import MeasureError
 from fagri.oscillator import (
     BANDS,
+    CONTEXT_SKIP,
+    PERIODS,
     Ring,
     control_key,
     largest_step_pct,
+    nearest_band,
     overlap_pct,
     pool_size,
     reach_pct,
@@ -33,6 +36,22 @@ USED = (2.0e9, 4.0e9)
 # the comparison with long runs, given --at compare=1
 LONG_SKIP = 30e-9
 COMPARED = (("vmid", "top"), ("vmid", 8), ("vlo", 3))
+
+# The lean context is checked against the whole macro in the band nearest
+# the loop's 4 GHz at vmid, where the loop runs.
+CONTEXT_TARGET = 4.0e9
+
+# The step is 50 a period, at most 10 ps, so bands below 2 GHz run at more
+# steps a period. With steps of 11 ps and more, trap fails to converge at the
+# ladder tap that feeds the swing target (time step too small at vswtap, at
+# 13.7 ps in band 2 at vmid, tt), whatever itl4, trtol or xmu. A run that fails
+# to converge goes again at half the step, then at a quarter with convergence
+# aids, before the bench fails.
+MAX_STEP = 10e-12
+
+# The cold run only settles the slow nodes, so it takes 5 ps steps, and the
+# point is measured again from its end state at 50 steps a period.
+COLD_STEP = 5e-12
 
 
 def progress(text):
@@ -54,21 +73,34 @@ def band_table(ring, low, middle, high):
             for name, vctrl in (("vlo", low), ("vmid", middle), ("vhi", high))}
 
 
-def slopes(ring, table, low, middle, high):
-    """Two more points between vlo and vhi in each used band, and the local slope over the chord there."""
-    used = [band for band in range(BANDS) if table["vlo"][band] <= USED[1] and table["vhi"][band] >= USED[0]]
-    if not used:
-        raise MeasureError(f"no band reaches into {USED[0] / 1e9:g} to {USED[1] / 1e9:g} GHz")
+def curve_slopes(ring, table, used, low, middle, high):
+    """Two more points, halfway from vmid to vlo and to vhi, in the lowest, middle and highest used band, and the local
+    slope over the chord there from the cubic through five points."""
+    chosen = sorted({used[0], used[len(used) // 2], used[-1]})
     inner = ((low + middle) / 2, (middle + high) / 2)
-    points = [(band, vctrl) for vctrl in inner for band in used]
+    points = [(band, vctrl) for vctrl in inner for band in chosen]
     found = dict(zip(points, ring.frequencies(points)))
     results = {}
-    for band in used:
+    for band in chosen:
         volts = [low, inner[0], middle, inner[1], high]
         freqs = [table["vlo"][band], found[(band, inner[0])], table["vmid"][band], found[(band, inner[1])],
                  table["vhi"][band]]
+        results[band] = slope_over_chord(volts, freqs, low, high)
+    return results
+
+
+def slopes(table, low, middle, high):
+    """The local slope over the chord in each used band, from the quadratic through its vlo, vmid and vhi points."""
+    used = [band for band in range(BANDS) if table["vlo"][band] <= USED[1] and table["vhi"][band] >= USED[0]]
+    if not used:
+        raise MeasureError(f"no band reaches into {USED[0] / 1e9:g} to {USED[1] / 1e9:g} GHz")
+    results = {}
+    for band in used:
+        volts = [low, middle, high]
+        freqs = [table["vlo"][band], table["vmid"][band], table["vhi"][band]]
         results[band] = (slope_over_chord(volts, freqs, low, high), volts, freqs)
     return results
+
 
 
 def compare(corner, pool, ring, low, middle, high):
@@ -81,7 +113,8 @@ def compare(corner, pool, ring, low, middle, high):
         chained = next(record for record in reversed(ring.runs) if record["kind"] == "point"
                        and record.get("band") == band and control_key(record.get("vctrl", -1)) == control_key(vctrl)
                        and "frequency" in record)
-        long = Ring(corner, pool, SEED, label=f"long{band:02d}_{name}", start_skip=LONG_SKIP)
+        long = Ring(corner, pool, SEED, label=f"long{band:02d}_{name}", start_skip=LONG_SKIP, context="lean")
+        long.max_step = MAX_STEP
         long.cold_step = chained["maxstep"]
         long.step_range = (0.0, float("inf"))
         frequency = chained["frequency"]
@@ -107,14 +140,20 @@ def main():
     comparing = float(os.environ.get("SIGNOFF_COMPARE", "0")) > 0
     status = 0
     with ProcessPoolExecutor(max_workers=pool_size()) as pool:
-        ring = Ring(corner, pool, SEED)
+        ring = Ring(corner, pool, SEED, context="lean")
+        ring.max_step = MAX_STEP
+        ring.cold_step = COLD_STEP
         try:
             progress(f"corner {corner.name}: ladder and band decoder")
             low, middle, high = ring.ladder()
             progress(f"vlo {low:.4f} V, vmid {middle:.4f} V, vhi {high:.4f} V; {BANDS} bands at each")
             table = band_table(ring, low, middle, high)
-            progress("slope points in the used bands")
-            sloped = slopes(ring, table, low, middle, high)
+            sloped = slopes(table, low, middle, high)
+            progress("two more control points in the lowest, middle and highest used band")
+            curved = curve_slopes(ring, table, sorted(sloped), low, middle, high)
+            checked = nearest_band(table["vmid"], CONTEXT_TARGET)
+            progress(f"band {checked} at vmid in the lean context and in the whole macro")
+            context = ring.context_error(checked, middle)
             extra = compare(corner, pool, ring, low, middle, high) if comparing else []
         except (SimulationError, MeasureError) as error:
             print(f"ring: {error}", file=sys.stderr)
@@ -136,8 +175,9 @@ def main():
     time_points = sum(record["points"] for record in points)
     point_cpu = sum(record["cpu"] for record in points)
 
-    report(f"ring: macro ring with its next stages on transistors, mismatch seed {SEED}, every band at vlo, vmid and"
-           f" vhi, each point start-up plus at least ten periods", [
+    report(f"ring: the ring in the lean context (bias, ring, both d2s, the divider input stages and a diode for the"
+           f" pump's input) on transistors, mismatch seed {SEED}, every band at vlo, vmid and vhi, each point start-up"
+           f" plus at least ten periods", [
                ("fmin_ghz", table["vlo"][0] / 1e9),
                ("fmax_ghz", table["vhi"][BANDS - 1] / 1e9),
                ("overlap_pct", overlap),
@@ -161,8 +201,19 @@ def main():
                ("slope_bands", len(sloped))]
     for band, ((ratio, _), _, _) in sorted(sloped.items()):
         figures.append((f"band{band:02d}_slope_worst", ratio))
-    report(f"local slope over the vlo-to-vhi chord, from a cubic through five points in each band that reaches"
-           f" into {USED[0] / 1e9:g} to {USED[1] / 1e9:g} GHz; the value farthest from 1", figures)
+    report(f"local slope over the vlo-to-vhi chord, from the quadratic through vlo, vmid and vhi in each band that"
+           f" reaches into {USED[0] / 1e9:g} to {USED[1] / 1e9:g} GHz; the value farthest from 1", figures)
+    curve_band = max(curved, key=lambda band: abs(curved[band][0] - 1))
+    figures = [("slope5_worst", curved[curve_band][0]), ("slope5_worst_band", curve_band),
+               ("slope5_worst_v", curved[curve_band][1])]
+    figures += [(f"band{band:02d}_slope5_worst", ratio) for band, (ratio, _) in sorted(curved.items())]
+    report("local slope over the vlo-to-vhi chord, from the cubic through vlo, vmid, vhi and the two points halfway"
+           " between, in the lowest, middle and highest used band; the value farthest from 1", figures)
+    here, whole, error = context
+    report(f"band {checked} at vmid in the lean context and in the whole macro, from the same start state, at the"
+           f" same step and options, {PERIODS} periods after {CONTEXT_SKIP * 1e9:g} ns", [
+               ("context_band", checked), ("context_lean_ghz", here / 1e9), ("context_whole_ghz", whole / 1e9),
+               ("context_error_ppm", error)])
     if extra:
         report(f"chained points against cold runs skipping {LONG_SKIP * 1e9:g} ns, at the same time step", extra)
     report("CPU seconds: the bench, each run, and the cost of a frequency point", runs + [
@@ -172,6 +223,7 @@ def main():
         ("point_cpu_s", point_cpu / len(points)),
         ("time_point_cpu_ms", 1e3 * point_cpu / time_points),
         ("processes", pool_size()),
+        ("retries", len(ring.retried)),
         ("cpu_s", children.ru_utime + children.ru_stime),
         ("wall_s", time.monotonic() - started),
     ])

@@ -2,7 +2,7 @@
 
 * the macro's bias, ring, pump and d2s, every other block padded to its draws
 .include ${variant}
-xpll ${ports} fagri_ring_op
+xpll ${ports} ${macro}
 
 * supplies, the fixtures on their own
 vanalog vdda 0 {vdd}
@@ -15,7 +15,9 @@ ${codes}
 vcontrol control_source 0 ${control}
 rcontrol control_source vctrl 10
 
-.options rshunt=1e9 abstol=1e-10 klu
+${nodeset}
+
+.options rshunt=1e9 abstol=1e-10 klu ${options}
 
 .control
 op

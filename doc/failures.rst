@@ -228,6 +228,33 @@ Transistor runs started off the predicted edge
 Transient failing at -40 °C on kit-cell edges
    At ss_cold and ff_cold the hold bench and the transistor run stopped with "timestep too small" just after a kit buffer or flop switched (CI run of the whole sign-off), because the kit cells' charges lie far below ngspice's default chgtol of 10 fC and their edges had no truncation control. The transistor, pump and hold decks now set chgtol to 1e-17 C, as the settling deck already did, and the hold deck then ran at both cold corners.
 
+Ring frequency set by the time step
+   In trap the ring runs slow by an amount that grows as the square of the time step. The loop bench's ring and bias at tt (seed 11) ran at 4.0008 GHz with a 5 ps maximum step, 4.0112 GHz at 2.5 ps and 4.0138 GHz at 1.25 ps, about 3500 ppm, 870 ppm and 210 ppm below the limit (standalone probe). With chgtol at 1e-17 C the whole-macro runs took steps of 2.3 to 2.7 ps, while the fit ran at 5 ps with the default chgtol, so the macro read 2283 ppm fast against the fit in its release run, and ring points sized to 50 steps a period within 20% scattered by about 500 ppm and left a fit residual of 472 ppm (closed-loop bench at tt, seed 11). Every run whose ring frequency is compared with another's now takes the same 5 ps maximum step and the same chgtol: the ring points, the vctrl step, the release runs and the transistor runs. With the default chgtol everywhere the fit residual fell to 33 ppm and the macro stood 27 ppm off the fit. With chgtol at 1e-17 C everywhere, which the step response needs (next entry), each deck's own activity sets its steps below 5 ps, and the macro stood 724 ppm off the fit at tt and 620 ppm at ff_cold, so the fit error row is not met.
+
+Step response moved by chgtol
+   With the default chgtol in the release, common and forked runs, the whole-macro runs took 1049 s of CPU at tt against 2257 s at 1e-17 C, but the step error against the behavioural loop read 6.92% of the step against 5.95%, and the transistor loop took back 104.8% of the step against 103.7% (closed-loop bench at tt, seed 11, and its whole-macro runs repeated at 1e-17 C from its other runs, standalone probe). Scaling the model's gain by the 0.56% that the finer step gives the ring moved the step error to 5.56%, not toward 6.92%, so the difference is the transistor runs' own (standalone probe). chgtol stays at 1e-17 C in every whole-macro run and in the ring points.
+
+Transistor runs started from a static ring
+   The transistor runs started from the operating point of the macro without its dividers, with the ring kicked, so the bias's replica loop and the d2s inputs' AC-coupling bias settled for 10 to 30 ns while the runs were counted, and fb−ref moved 31 to 110 ps over the ten cycles of the base run (CI run of the whole sign-off). A release run of the whole macro with the pump off now runs until the ring's frequency over its last 4 ns agrees with the 4 ns before within 200 ppm, and the transistor runs start from every node voltage of its stored end, with the reference edges placed from the feedback phase there.
+
+Dividers upset by a uic restart
+   A restart with uic from every node voltage of the release run left the BSIM-CMG internal nodes at 0 V, because ngspice ignores an .ic on them. Their charge upset the TSPC dividers' dynamic nodes, and the first feedback edge came 2.9 ns late, so the base and step runs read no feedback edge beside the first reference edge (closed-loop bench at tt, seed 11). A restart now holds every node at its .ic value while the operating point solves the internal nodes, and the first feedback edge then came within 1 ps of the predicted one.
+
+Print of a kit-cell node dropped silently
+   ngspice drops a whole print command, without an error, when one of its vectors is named without v() and holds a % (as the extracted kit cells' nodes do, for example x_pm_bufx2_asap7_75t_r%4.24), and prints it with v() (standalone probe). The restart state is read from a binary raw file of the stored samples, and no state is printed.
+
+Settling run's first cycles with the control delay
+   With the fitted delay and pole in the settling run's oscillator, the start's 400 ps phase error gives a long UP pulse, and the delay's first-order Padé form answers the rising vctrl the wrong way by the whole step at first (the transistor ring by about 9% of it), so the first feedback edges fell up to 2 ns late and the edge pairing failed at 5 ns (closed-loop bench at tt, seed 11). Edges are paired over the tail of the run alone, and the start error is taken from the first edges directly.
+
+Ring points short of ten periods
+   A ring point ran for its skip plus 10.5 periods of its expected frequency, so depending on the phase of the first edge it could hold nine whole periods, and band 13 at tt ran three times and failed (closed-loop bench at tt, seed 11). A point now runs for its skip plus 11.5 periods.
+
+Run ending on the step grid
+   A vctrl step run at ff_cold took whole 5 ps steps to its 22 ns stop, reached it a rounding error short, and stopped with "timestep too small" at 22 ns (closed-loop bench at ff_cold, seed 11). The same deck with its stop half a step later ran through (standalone probe). Every stop of a run at the fixed step now lies half a step off the grid.
+
+Slow control path at ss_hot
+   At ss_hot the frequency after the 10 mV vctrl step still rose at 22 ns, with a pole of about 4 ns, and the fitted response reached 0.884 of its step two thirds into the 18 ns record, so the fit refused it (closed-loop bench at ss_hot, seed 11). A record that does not settle or fit is run again over twice the time, once.
+
 Oscillator bench
 ----------------
 
@@ -254,3 +281,24 @@ Runs one period short
 
 Chained points all run twice
    A retried point took the kind of its retry, so the next band in its chain no longer found the band ratio of the step before, sized its step from the parent's frequency and missed the step range, and every chained point ran twice (ring bench at tt). The planned kind is now kept apart from the kind of each attempt.
+
+Step cap raised to 40 ps
+   To run every band at 50 steps a period, the cap was raised to 40 ps. Warm band starts then failed as the cold starts had, for example band 2 at vmid at 13.7 ps with "timestep too small" at ``vswtap`` 2.4 ns into the run, and went again at half the step (ring bench at tt). The same deck failed at the same time with itl4=50 or trtol=20, and earlier with xmu=0.49 or reltol=2e-3 (standalone probes). The node is a tap of a few hundred ohms with 0.3 fF on it. The cap is back at 10 ps, which costs the bands below 2 GHz more steps a period.
+
+Every point in the whole macro's context
+   Each frequency point ran the 573 devices of the macro variant, with the whole pump and its decoder, at 34 ms to 36 ms a step, and the bench took 29 to 43 CPU-minutes a corner (CI run of the oscillator bench). The points now run in the lean context, in which a 20 nm diode stands for the pump's input on ``iref_cp``, at 526 devices, and the bench checks the lean context against the whole macro at one point at every corner.
+
+Lean context without the hold mux
+   The first lean context padded the idle hold mux as well. At ss_hot its band 15 at vmid then read 345 ppm slow against the whole macro from the same start, because the mux's leakage through its parking gate pulls the main ladder's ``vmid`` up by 0.6 mV in the whole macro, and ``vmid`` is the V-to-I's reference (ring bench at ss_hot, 0.38 V against 0.35 V on ``iref_cp`` as well). With the hold mux kept whole the same check read −3 ppm (standalone probe from that run's end state). At tt the first context had read −4.5 ppm.
+
+Operating point lost at ss_hot
+   In CI the oscillator bench at ss_hot exited 1 on the operating point at vlo that starts the vlo chain, after 82 s of CPU, while the same point took 1 s in the bench's run here, and the log was not kept. Any failed run or operating point now goes again by count (half the step, then a quarter with gmin, itl1, itl4 and chgtol set) before the bench fails, and every retry is printed with its cause.
+
+Operating point of a draw with the hold mux
+   With the hold mux kept in the lean context, the operating point of seed 1 at tt failed through gmin stepping, source stepping and the transient start, and failed again with gmin, itl1 and itl4 set, because the deck had no slot for the retry's options (spread bench at tt). The operating-point deck now takes them, and a retried operating point starts from ``.nodeset`` on the bias nodes of an earlier one.
+
+Context check read without its state
+   The whole-macro deck of the context check printed the end state of the lean deck's nets, ten to a print line, and one of them was a node of the diode that stands for the pump, which the whole macro does not have. ngspice dropped that whole print line without an error, so ten node voltages were missing and the check failed (standalone probe, tt). The whole-macro deck now prints and starts from only the nets that it has.
+
+Decoder outputs from tied kit buffers
+   Two kit buffers with their inputs tied to the rails, each decoder output switched to one of them through 10 Ω, cut the lean deck from 478 to 380 devices but added 100 RC nodes of the extracted buffers. Its steps took 23 ms against 25.5 ms for the lean deck run at the same time on a loaded machine, and band 14 at vmid read about 100 ppm lower after a different cold start (standalone probe, tt). The saving did not justify replacing the decoder's own drive of the bank gates, so the lean context keeps the decoder.
