@@ -7,6 +7,7 @@ import re
 import resource
 import sys
 import time
+import traceback
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 from string import Template
@@ -29,7 +30,7 @@ from fagri.loop import (
     increasing,
     initial_conditions,
     level_pwl,
-    lock_guess,
+    lock_estimate,
     lock_schedule,
     node_state,
     off_grid,
@@ -38,8 +39,10 @@ from fagri.loop import (
     read_raw,
     ring_cycles,
     search_band,
+    solver_stats,
     step_disagreement,
     step_response,
+    tuning_pair,
     window_frequencies,
 )
 from fagri.measure import MeasureError
@@ -56,8 +59,13 @@ TARGET = RATIO * FREF
 ICP_CODE = 8
 BANDS = 16
 
-# first round of the band search, spread over the bank
-FIRST_BANDS = (7, 10, 13)
+# The band search starts cold in the top band, because a point runs from the
+# end state of a higher band at the same vctrl, and each higher band would
+# start cold again.
+FIRST_BANDS = (9, 12, 15)
+
+# tuning points near the lock voltage
+TUNING_SPACING = 0.01
 
 # One draw of mismatch for every run, so that the fitted oscillator, the
 # settling run's blocks and the transistor runs are the same silicon.
@@ -83,8 +91,11 @@ CONTROL_STEP_AT = 4e-9
 CONTROL_RECORD = 18e-9
 
 # settling run
-SETTLE_TIME = 1.0e-6
-START_ERROR = 400e-12
+# The settling run starts near lock, with the fitted lock voltage on the
+# filter and a small phase error, and runs again longer once if its drift
+# test fails. Its slow mode follows the filter zero (about 130 ns at tt).
+SETTLE_CYCLES = (125, 250)
+START_ERROR = 25e-12
 DRIFT_LIMIT = 0.5e-12
 TAIL = 20
 SETTLE_STEP = 100e-12
@@ -185,6 +196,7 @@ class Bench:
         self.vdd = corner.vdd
         self.workdir = corner.workdir
         self.runs = []
+        self.profiled = set()
         self.draws = {}
         self.settled = self.counted = self.corrected = False
         self.static_estimate = None
@@ -198,6 +210,22 @@ class Bench:
             "core": self.variant("core", CORE_BLOCKS),
             "pump": self.variant("pump", PUMP_BLOCKS, ports=("upb", "dnb")),
         }
+
+    def profile(self):
+        """Devices and internal nets of each block of the macro, as the whole-macro runs solve them."""
+        devices, nets = {}, {}
+        for name, letter, nodes in self.netlist.elements("fagri", "xpll"):
+            block = name.split(".")[2] if name.count(".") > 2 else "top"
+            if letter == "n":
+                devices[block] = devices.get(block, 0) + 1
+            for node in nodes:
+                if node.startswith(f"xpll.{block}."):
+                    nets.setdefault(block, set()).add(node)
+        figures = []
+        for block in sorted(devices):
+            figures += [(f"profile_{block}_devices", devices[block]), (f"profile_{block}_nets", len(nets.get(block, ())))]
+        figures += [("profile_devices", sum(devices.values())), ("profile_nets", sum(len(v) for v in nets.values()))]
+        self.report("profile: devices and internal nets of each block of the macro, from its netlist", figures)
 
     # runs
 
@@ -226,6 +254,8 @@ class Bench:
         if failure:
             progress(f"{path.stem}: failed after {cpu:.1f} s CPU")
             raise SimulationError(failure)
+        if path.stem in self.profiled:
+            record["solver"] = solver_stats(path.with_suffix(".log").read_text(errors="replace"))
         if stop is None:
             progress(f"{path.stem}: {cpu:.1f} s CPU")
             return values, None
@@ -302,38 +332,43 @@ class Bench:
         reach = searched[band]
         measured = {control_key(vmid): reach}
 
-        # ends of the range and a first guess, then the point that the vctrl step starts from
+        # a pair near the first guess, then the estimated lock voltage, which the vctrl step starts from
         guess = first_guess(vmid, reach, TARGET, low, high)
-        first = sorted({control_key(low), control_key(high), control_key(guess)} - set(measured))
-        measured.update(zip(first, self.ring.frequencies([(band, v) for v in first])))
+        pair = sorted({control_key(v) for v in tuning_pair(vmid, guess, TUNING_SPACING, low, high)} - set(measured))
+        measured.update(zip(pair, self.ring.frequencies([(band, v) for v in pair])))
         volts = sorted(measured)
-        guess = control_key(min(max(lock_guess(volts, [measured[v] for v in volts], TARGET), low), high))
-        if guess not in measured:
-            measured[guess] = self.ring.frequency(band, guess)
-        self.control_step(band, guess)
-        measured[control_key(guess + CONTROL_STEP)] = self.step_fit.f_after
+        estimate = lock_estimate(volts, [measured[v] for v in volts], TARGET, TUNING_SPACING)
+        start = control_key(min(max(estimate, low), high - CONTROL_STEP))
+        extra = [start] if start not in measured else []
+        keys = set(measured) | set(extra) | {control_key(start + CONTROL_STEP)}
+        below = control_key(start - TUNING_SPACING / 2)
+        if min(keys) > start - TUNING_SPACING / 4 or len(keys) < 5:
+            extra.append(below)
+        extra = sorted(set(extra) - set(measured))
+        measured.update(zip(extra, self.ring.frequencies([(band, v) for v in extra])))
+        self.control_step(band, start)
+        measured[control_key(start + CONTROL_STEP)] = self.step_fit.f_after
 
         volts = np.array(sorted(measured))
         freqs = np.array([measured[v] for v in volts])
-        self.curve = Curve(volts, freqs, guess, low, high)
+        self.curve = Curve(volts, freqs, start, volts[0], volts[-1])
         self.lock = self.curve.lock_voltage(TARGET)
         self.kvco = float(self.curve.slope(self.lock))
         self.ladder = (low, vmid, high)
-        chord = (self.curve.frequency(high) - self.curve.frequency(low)) / (high - low)
         points = [record for record in self.ring.runs if record["kind"] == "point"]
         self.report(f"fit: ring points in the macro's context, mismatch seed {SEED}, band search at vmid, then"
-                    " tuning points of the band and one vctrl step", [
+                    " tuning points of the band near the lock voltage and one vctrl step", [
                         ("fit_band", band),
                         ("fit_points", volts.size),
                         ("fit_vlo_v", low),
                         ("fit_vmid_v", vmid),
                         ("fit_vhi_v", high),
-                        ("fit_f_vlo_ghz", measured[control_key(low)] / 1e9),
                         ("fit_f_vmid_ghz", reach / 1e9),
-                        ("fit_f_vhi_ghz", measured[control_key(high)] / 1e9),
+                        ("fit_span_low_v", float(volts[0])),
+                        ("fit_span_high_v", float(volts[-1])),
+                        ("fit_estimate_v", estimate),
                         ("fit_vlock_v", self.lock),
                         ("fit_kvco_ghz_per_v", self.kvco / 1e9),
-                        ("fit_slope_to_chord", self.kvco / chord),
                         ("fit_residual_ppm", self.curve.residual() * 1e6),
                         ("fit_runs", len(self.ring.runs)),
                         ("fit_point_runs", len(points)),
@@ -374,9 +409,10 @@ class Bench:
 
     # settling run
 
-    def settle_job(self, maxstep):
+    def settle_job(self, maxstep, cycles=SETTLE_CYCLES[0]):
         """Operating point of the settling deck, then its run from that state with KLU."""
-        cycles = int(math.ceil(SETTLE_TIME / PERIOD)) + 1
+        self.settle_cycles = cycles
+        name = "settle" + ("" if cycles == SETTLE_CYCLES[0] else f"_{cycles}") + ("" if maxstep == SETTLE_STEP else "_fine")
         first = 1e-9
         edges = first + PERIOD * np.arange(cycles + 1)
         self.settle_stop = float(f"{first + cycles * PERIOD - PERIOD / 4:.9g}")
@@ -393,23 +429,39 @@ class Bench:
                                                                                replace={"xring": oscillator}),
                       codes=code_lines(self.codes(pump_en=1), {"ref": f"pwl({clock_pwl(edges, self.vdd)})"}),
                       probes=self.probe_lines(("bias", "pump")))
-        path = self.deck("settle_state", "loop_settle.spice", "Loop settling run, start state",
+        path = self.deck(f"{name}_state", "loop_settle.spice", "Loop settling run, start state",
                          initial=f"vpreset vctrl 0 {self.lock:.6g}", solver="", analysis="",
                          commands="op\nprint all", **common)
-        job = self.submit("settle_state", path)
+        job = self.submit(f"{name}_state", path)
         self.collect(job)
         log = path.with_suffix(".log").read_text(errors="replace")
-        self.check_draws("settle_state", parse_values(log), ("bias", "pump"))
+        self.check_draws(f"{name}_state", parse_values(log), ("bias", "pump"))
         state = node_voltages(log)
         if sum(node.startswith("xpll.") for node in state) < 10:
             raise MeasureError(f"the settling deck's operating point gave {len(state)} node voltages")
-        path = self.deck("settle", "loop_settle.spice", "Loop settling run", initial=initial_conditions(state),
+        path = self.deck(name, "loop_settle.spice", "Loop settling run", initial=initial_conditions(state),
                          solver="klu", analysis=f".tran {EDGE_STEP / 5:.3g} {self.settle_stop:.9g} 0 {maxstep:.3g} uic",
-                         commands="run\nset wr_singlescale\nset wr_vecnames\nwrdata settle.txt v(ref) v(fb) v(vctrl)"
+                         commands=f"run\nrusage all\nset wr_singlescale\nset wr_vecnames\nwrdata {name}.txt v(ref) v(fb) v(vctrl)"
                                   " v(xpll.vz)", **common)
-        return self.submit("settle", path)
+        self.profiled.add(name)
+        return self.submit(name, path)
 
     def settle(self, job):
+        """The settling run, again with the longer record once where the first fails its drift test."""
+        cycles = self.settle_cycles
+        figures = self.settle_record(self.settle_run(job))
+        runs = 1
+        if not self.settled and cycles < SETTLE_CYCLES[-1]:
+            progress(f"settling run not settled after {cycles} cycles, again over {SETTLE_CYCLES[-1]} cycles")
+            figures = self.settle_record(self.settle_run(self.settle_job(SETTLE_STEP, SETTLE_CYCLES[-1])))
+            runs = 2
+        figures += [("settle_runs", runs), ("settle_cycles", self.settle_cycles)]
+        self.report(f"settle: transistor bias, hold, PFD, pump and filter around the fitted behavioural oscillator"
+                    f" and dividers from {START_ERROR * 1e12:g} ps off lock, mismatch seed {SEED}, last {TAIL}"
+                    " cycles", figures)
+
+    def settle_run(self, job):
+        cycles = self.settle_cycles
         try:
             values, data = self.collect(job, self.settle_stop)
         except SimulationError:
@@ -418,8 +470,12 @@ class Bench:
                 raise
             progress(f"settling run failed to converge with {SETTLE_STEP * 1e12:.0f} ps steps, rerun with"
                      f" {SETTLE_RETRY_STEP * 1e12:.0f} ps")
-            values, data = self.collect(self.settle_job(SETTLE_RETRY_STEP), self.settle_stop)
-        self.check_draws("settle", values, ("bias", "pump"))
+            values, data = self.collect(self.settle_job(SETTLE_RETRY_STEP, cycles), self.settle_stop)
+        return values, data
+
+    def settle_record(self, result):
+        values, data = result
+        self.check_draws(f"settle_{self.settle_cycles}", values, ("bias", "pump"))
         t = data["time"]
         half = self.vdd / 2
         window_stop = self.settle_stop
@@ -456,8 +512,7 @@ class Bench:
         else:
             progress(f"settling run drifts {drift * 1e12:.3f} ps over its last {TAIL} cycles: not settled")
         figures += [("settle_points", t.size), ("settle_max_step_ps", float(np.max(np.diff(t))) * 1e12)]
-        self.report(f"settle: transistor bias, hold, PFD, pump and filter around the fitted behavioural oscillator"
-                    f" and dividers, mismatch seed {SEED}, last {TAIL} cycles", figures)
+        return figures
 
     # transistor runs
 
@@ -542,6 +597,7 @@ class Bench:
                          step=f"{RING_STEP / 5:.3g}", stop=f"{stop:.12g}", tstart=f"{tstart:.12g}",
                          maxstep=f"{RING_STEP:.3g}", chgtol=CHGTOL, save=save, output=output,
                          probes=self.probe_lines(("ring", "bias", "pump")))
+        self.profiled.add(name)
         return self.submit(name, path)
 
     def collect_raw(self, job, stop, names):
@@ -796,6 +852,25 @@ class Bench:
                     figures)
 
 
+def failed(stage, error, status):
+    """Print a stage's failure and its cause on both streams; the exit status it leaves.
+
+    A failed measurement leaves its rows without figures, and a failed
+    simulation or any other exception also makes the bench exit non-zero.
+    """
+    if isinstance(error, MeasureError):
+        kind = "measurement failed"
+    elif isinstance(error, SimulationError):
+        kind, status = "simulation failed", 1
+    else:
+        kind, status = f"crashed ({type(error).__name__})", 1
+        traceback.print_exception(error, file=sys.stderr)
+    cause = " ".join(str(error).split())
+    print(f"# failed: {stage}: {kind}: {cause}", flush=True)
+    print(f"loop: {stage} {kind}: {cause}", file=sys.stderr, flush=True)
+    return status
+
+
 def main():
     started = time.monotonic()
     try:
@@ -813,8 +888,14 @@ def main():
         steps = ()
         try:
             progress(f"corner {corner.name}: fit, {processes} worker processes")
+            bench.profile()
             bench.fit()
             stages["fit"] = time.monotonic() - started
+        except Exception as error:
+            status = failed("fit", error, status)
+        try:
+            if "fit" not in stages:
+                raise MeasureError("not run, because fit failed")
             core = bench.state()
             pump = bench.pump_job()
             bench.core(core)
@@ -824,27 +905,27 @@ def main():
             stages["blocks"] = time.monotonic() - started
             steps = (("release", bench.release, ()), ("settle", lambda: bench.settle(settle), ()),
                      ("transistor", bench.transistor, ("release",)))
-        except (SimulationError, MeasureError) as error:
-            print(f"loop: fit failed: {error}", file=sys.stderr)
-            status = int(isinstance(error, SimulationError))
+        except Exception as error:
+            status = failed("blocks", error, status)
         for name, step, needs in steps:
             if not set(needs) <= done:
-                print(f"loop: {name} not run, because {', '.join(sorted(set(needs) - done))} failed", file=sys.stderr)
+                failed(name, MeasureError(f"not run, because {', '.join(sorted(set(needs) - done))} failed"), status)
                 continue
             try:
                 step()
                 done.add(name)
-            except SimulationError as error:
-                print(f"loop: {name} simulation failed: {error}", file=sys.stderr)
-                status = 1
-            except MeasureError as error:
-                print(f"loop: {name} measurement failed: {error}", file=sys.stderr)
+            except Exception as error:
+                status = failed(name, error, status)
             stages[name] = time.monotonic() - started
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     locked = bench.settled and bench.counted and bench.corrected
     figures = [("locked", int(locked))]
     for run in bench.runs:
         figures += [(f"cpu_{run['name']}_s", run["cpu"]), (f"wall_{run['name']}_s", run["wall"])]
+        solver = run.get("solver")
+        if solver:
+            figures += [(f"solver_{run['name']}_{field}", solver[field])
+                        for field in ("equations", "accepted", "rejected", "iterations_per_point") if field in solver]
     figures += [(f"elapsed_{name}_s", seconds) for name, seconds in stages.items()]
     figures += [
         ("processes", processes),

@@ -24,6 +24,7 @@ ${save}
 
 .control
 run
+rusage all
 ${output}
 ${probes}
 let finished = 1

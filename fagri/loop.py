@@ -154,6 +154,47 @@ def lock_guess(volts, freqs, target):
     return float(np.interp(target, curve, grid))
 
 
+def tuning_pair(vmid, guess, spacing, low, high):
+    """Two control voltages near a lock guess: the guess and one spacing beyond it, away from vmid.
+
+    A guess within half a spacing of vmid gives the two points one spacing
+    either side of vmid instead.
+    """
+    if not low < vmid < high or spacing <= 0 or not low <= guess <= high:
+        raise MeasureError(f"no tuning points from a guess of {guess} V about {vmid} V in {low} to {high} V")
+    if abs(guess - vmid) < spacing / 2:
+        pair = (vmid - spacing, vmid + spacing)
+    else:
+        pair = (guess, guess + math.copysign(spacing, guess - vmid))
+    return tuple(float(min(max(v, low), high)) for v in pair)
+
+
+def lock_estimate(volts, freqs, target, reach):
+    """Control voltage where a line (two points) or a quadratic (three or more) through the points reaches target.
+
+    The answer may lie at most reach beyond the outermost points.
+    """
+    volts = np.asarray(volts, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    if volts.shape != freqs.shape or volts.ndim != 1 or volts.size < 2:
+        raise MeasureError("a lock estimate needs two or more points")
+    if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(freqs))) or reach < 0:
+        raise MeasureError("tuning points that are not finite")
+    order = np.argsort(volts)
+    volts, freqs = volts[order], freqs[order]
+    if np.any(np.diff(volts) <= 0) or np.any(np.diff(freqs) <= 0):
+        raise MeasureError("a lock estimate needs distinct points of rising frequency")
+    degree = min(2, volts.size - 1)
+    grid = np.linspace(volts[0] - reach, volts[-1] + reach, 4001)
+    curve = np.polyval(np.polyfit(volts, freqs, degree), grid)
+    if np.any(np.diff(curve) <= 0):
+        raise MeasureError("the curve through the tuning points does not rise over its reach")
+    if not curve[0] <= target <= curve[-1]:
+        raise MeasureError(f"{target / 1e9:.4g} GHz lies outside {curve[0] / 1e9:.4g} to {curve[-1] / 1e9:.4g} GHz"
+                           f" within {reach * 1e3:.3g} mV of the tuning points")
+    return float(np.interp(target, curve, grid))
+
+
 def clock_pwl(edges, vdd, rise=20e-12, width=None):
     """PWL points of a clock that rises at each of the given times.
 
@@ -606,3 +647,35 @@ def off_grid(stop, step):
     if not (stop > 0 and step > 0):
         raise MeasureError(f"stop {stop} and step {step} must be positive")
     return float(f"{(math.floor(stop / step) + 0.5) * step:.9g}")
+
+
+SOLVER_FIELDS = {
+    "circuit equations": "equations",
+    "transient iterations": "iterations",
+    "transient timepoints": "timepoints",
+    "accepted timepoints": "accepted",
+    "rejected timepoints": "rejected",
+    "transient analysis time": "analysis_s",
+    "transient load time": "load_s",
+}
+
+
+def solver_stats(text):
+    """Equations, Newton iterations, time points and analysis seconds of a transient, from ngspice's rusage all."""
+    stats = {}
+    for line in text.splitlines():
+        key, equals, value = line.partition("=")
+        field = SOLVER_FIELDS.get(key.strip().lower())
+        if not equals or field is None:
+            continue
+        try:
+            stats[field] = float(value)
+        except ValueError:
+            raise MeasureError(f"garbled solver statistic: {line.strip()}") from None
+    missing = sorted({"equations", "iterations", "timepoints", "accepted", "analysis_s"} - set(stats))
+    if missing:
+        raise MeasureError(f"the log holds no solver statistics for {', '.join(missing)}")
+    if stats["accepted"] < 1 or stats["iterations"] < stats["accepted"]:
+        raise MeasureError(f"{stats['iterations']:.0f} iterations for {stats['accepted']:.0f} accepted time points")
+    stats["iterations_per_point"] = stats["iterations"] / stats["accepted"]
+    return stats

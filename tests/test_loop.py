@@ -17,6 +17,7 @@ from fagri.loop import (
     increasing,
     initial_conditions,
     level_pwl,
+    lock_estimate,
     lock_guess,
     lock_schedule,
     node_state,
@@ -28,8 +29,10 @@ from fagri.loop import (
     read_raw,
     ring_cycles,
     search_band,
+    solver_stats,
     step_disagreement,
     step_response,
+    tuning_pair,
     window_frequencies,
 )
 from fagri.measure import MeasureError, crossings
@@ -470,3 +473,72 @@ def test_off_grid_stop_falls_between_whole_steps():
     assert (off_grid(8.5e-9, 5e-12) / 5e-12) % 1 == pytest.approx(0.5, abs=1e-6)
     with pytest.raises(MeasureError):
         off_grid(22e-9, 0.0)
+
+
+# tuning points near the lock voltage
+
+
+def test_tuning_pair_lies_beyond_the_guess_away_from_vmid():
+    assert tuning_pair(0.35, 0.34, 0.01, 0.2, 0.5) == pytest.approx((0.34, 0.33))
+    assert tuning_pair(0.35, 0.37, 0.01, 0.2, 0.5) == pytest.approx((0.37, 0.38))
+    # a guess at vmid takes one spacing either side
+    assert tuning_pair(0.35, 0.352, 0.01, 0.2, 0.5) == pytest.approx((0.34, 0.36))
+    assert tuning_pair(0.35, 0.498, 0.01, 0.2, 0.5) == pytest.approx((0.498, 0.5))
+    with pytest.raises(MeasureError):
+        tuning_pair(0.35, 0.6, 0.01, 0.2, 0.5)
+    with pytest.raises(MeasureError):
+        tuning_pair(0.35, 0.34, 0.0, 0.2, 0.5)
+
+
+def test_lock_estimate_through_points_on_either_side_or_beyond():
+    def line(v):
+        return 4e9 + 6.5e9 * (v - 0.3475)
+
+    volts = [0.3353, 0.3453, 0.3553]
+    assert lock_estimate(volts, [line(v) for v in volts], 4e9, 0.01) == pytest.approx(0.3475, abs=2e-6)
+    # beyond the points, within the reach, and in either order
+    volts = [0.3553, 0.3653]
+    assert lock_estimate(volts, [line(v) for v in volts], 4e9, 0.01) == pytest.approx(0.3475, abs=2e-6)
+    assert lock_estimate(volts[::-1], [line(v) for v in volts[::-1]], 4e9, 0.01) == pytest.approx(0.3475, abs=2e-6)
+    # a quadratic's crossing, not the chord's
+    volts = [0.30, 0.34, 0.38]
+    freqs = [3.6e9 + 8e9 * (v - 0.3) + 20e9 * (v - 0.3) ** 2 for v in volts]
+    exact = 0.3 + (-8 + np.sqrt(64 + 4 * 20 * 0.4)) / 40
+    assert lock_estimate(volts, freqs, 4e9, 0.01) == pytest.approx(exact, abs=1e-5)
+
+
+def test_lock_estimate_refuses_a_target_out_of_reach_or_a_falling_curve():
+    volts = [0.3553, 0.3653]
+    freqs = [4.05e9, 4.115e9]
+    with pytest.raises(MeasureError):
+        lock_estimate(volts, freqs, 4.0e9, 0.001)
+    with pytest.raises(MeasureError):
+        lock_estimate(volts, freqs[::-1], 4.08e9, 0.01)
+    with pytest.raises(MeasureError):
+        lock_estimate([0.35], [4e9], 4e9, 0.01)
+    with pytest.raises(MeasureError):
+        lock_estimate([0.35, 0.36], [4e9, np.nan], 4e9, 0.01)
+
+
+# solver statistics
+
+
+def test_solver_stats_from_an_ngspice_log():
+    stats = solver_stats((CASES / "loop_rusage.log").read_text())
+    assert stats["equations"] == 2431
+    assert stats["accepted"] == 14443
+    assert stats["rejected"] == 912
+    assert stats["iterations_per_point"] == pytest.approx(61184 / 14443)
+    assert stats["analysis_s"] == pytest.approx(761.9)
+
+
+def test_solver_stats_refuse_a_missing_or_garbled_log():
+    text = (CASES / "loop_rusage.log").read_text()
+    with pytest.raises(MeasureError):
+        solver_stats(text.replace("Transient iterations = 61184", ""))
+    with pytest.raises(MeasureError):
+        solver_stats(text.replace("Accepted timepoints = 14443", "Accepted timepoints = 1.4e4x"))
+    with pytest.raises(MeasureError):
+        solver_stats("")
+    with pytest.raises(MeasureError):
+        solver_stats(text.replace("Transient iterations = 61184", "Transient iterations = 100"))
