@@ -107,7 +107,9 @@ PUMP_IDLE = 2e-9
 PUMP_PULSE = 1e-9
 
 # release runs, pump off
-RELEASE_TIME = 24e-9
+RELEASE_TIME = 14e-9
+RELEASE_KICKED_TIME = 24e-9
+DIVIDERS = ("xpll.xfbdiv.", "xpll.xpostdiv.")
 RELEASE_RESET = 2e-9
 RELEASE_EXTENSION = 8.5e-9
 RELEASE_EXTENSIONS = 2
@@ -346,6 +348,7 @@ class Bench:
             extra.append(below)
         extra = sorted(set(extra) - set(measured))
         measured.update(zip(extra, self.ring.frequencies([(band, v) for v in extra])))
+        self.fit_start = start
         self.control_step(band, start)
         measured[control_key(start + CONTROL_STEP)] = self.step_fit.f_after
 
@@ -625,7 +628,7 @@ class Bench:
         stored, with every vector, for the state. A test edge through the
         reference buffer at the start of the stored part gives its delay.
         """
-        start = self.preset(self.core_state)
+        start, kicked = self.ring_preset(), False
         stop = off_step(RELEASE_TIME)
         half = self.vdd / 2
         for segment in range(1 + RELEASE_EXTENSIONS):
@@ -635,10 +638,25 @@ class Bench:
                 "ref": f"pwl({level_pwl([(0, 0), (test, 1), (test + TEST_WIDTH, 0)], self.vdd)})",
                 "pump_en": "dc 0",
             }
-            output = RAW_OUTPUT.format(name=f"release{segment}", vectors=" ".join(RELEASE_VECTORS))
-            job = self.whole(f"release{segment}", f"Loop divider release, run {segment + 1}", sources, start, stop,
-                             output, tstart=stop - STORED, uic="uic" if segment == 0 else "")
-            variables, samples, data = self.collect_raw(job, stop, RELEASE_VECTORS)
+            name = f"release{segment}" + ("_kicked" if kicked else "")
+            output = RAW_OUTPUT.format(name=name, vectors=" ".join(RELEASE_VECTORS))
+            job = self.whole(name, f"Loop divider release, run {segment + 1}", sources, start, stop,
+                             output, tstart=stop - STORED, uic="uic" if kicked and segment == 0 else "")
+            try:
+                variables, samples, data = self.collect_raw(job, stop, RELEASE_VECTORS)
+            except SimulationError as error:
+                if segment > 0 or kicked:
+                    raise
+                # fall back to the kicked start from the core operating point
+                progress(f"release from the fit's ring state failed ({error}), again from the core operating point")
+                start, kicked = self.preset(self.core_state), True
+                stop = off_step(RELEASE_KICKED_TIME)
+                test = stop - 2 * WINDOW
+                sources["ref"] = f"pwl({level_pwl([(0, 0), (test, 1), (test + TEST_WIDTH, 0)], self.vdd)})"
+                output = RAW_OUTPUT.format(name="release0_kicked", vectors=" ".join(RELEASE_VECTORS))
+                job = self.whole("release0_kicked", "Loop divider release, run 1", sources, start, stop, output,
+                                 tstart=stop - STORED, uic="uic")
+                variables, samples, data = self.collect_raw(job, stop, RELEASE_VECTORS)
             t = data["time"]
             ring = differential_edges(t, data["v(xpll.ring_p4)"], data["v(xpll.ring_n4)"])
             before, last = window_frequencies(ring, t[-1], WINDOW)
@@ -701,7 +719,9 @@ class Bench:
         self.report("release: whole macro on transistors from the core operating point, pump off, until the ring's"
                     f" frequency over the last {WINDOW * 1e9:g} ns agrees with the {WINDOW * 1e9:g} ns before", [
                         ("release_runs", segment + 1),
-                        ("release_time_ns", (RELEASE_TIME + segment * RELEASE_EXTENSION) * 1e9),
+                        ("release_kicked", int(kicked)),
+                        ("release_time_ns", ((RELEASE_KICKED_TIME if kicked else RELEASE_TIME)
+                                             + segment * RELEASE_EXTENSION) * 1e9),
                         ("release_f_ghz", last / 1e9),
                         ("release_window_ppm", agreement * 1e6),
                         ("release_vctrl_v", vctrl),
@@ -711,6 +731,25 @@ class Bench:
                         ("release_state_ns", self.state_time * 1e9),
                         ("restart_vctrl_step_mv", correction * 1e3),
                     ])
+
+    def ring_preset(self):
+        """Start state of the first release run from the fit's ring point at the lock estimate.
+
+        The ring, bias, pump reference and d2s take that point's end state, so
+        they start oscillating and settled, the other blocks take the core
+        operating point, the dividers start at 0 V under reset and the filter
+        at the fitted lock voltage. The run holds these while the operating
+        point solves the BSIM-CMG internal nodes, without uic.
+        """
+        state, _ = self.ring.states[(self.band, self.fit_start)]
+        preset = dict(self.core_state)
+        preset.update({net: value for net, value in state.items()
+                       if net.startswith("xpll.") and not net.startswith(DIVIDERS)})
+        for _, _, nodes in self.netlist.elements("fagri", "xpll"):
+            preset.update({node: 0.0 for node in nodes if node.startswith(DIVIDERS) and "#" not in node})
+        preset["vctrl"] = self.lock
+        preset["xpll.vz"] = self.lock
+        return preset
 
     def preset(self, state):
         """Start state of the first release run: the filter at the lock voltage and the ring kicked."""

@@ -14,8 +14,9 @@ ${codes}
 * Start from every node voltage of a state, held while the BSIM-CMG internal
 * nodes, which take no .ic, are solved. A uic start would leave those at 0 V,
 * and their charge then upsets the dividers' dynamic nodes. The first run
-* starts with uic from the operating point of the macro without its dividers,
-* because the TSPC dividers have none that ngspice finds.
+* holds the fit's ring state and the dividers at 0 V under reset the same way,
+* and only its fallback starts with uic from the operating point of the macro
+* without its dividers, because the TSPC dividers have none that ngspice finds.
 ${initial}
 
 .options method=trap noopiter rshunt=1e9 abstol=1e-10 ${chgtol} klu
