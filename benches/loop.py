@@ -678,14 +678,17 @@ class Bench:
         if source.size != 1 or buffer.size != 1:
             raise MeasureError("the reference buffer's test edge was not seen exactly once")
         self.ref_delay = float(buffer[0] - source[0])
-        fb_edges = measure.crossings(t, data["v(fb)"], half, "rise")
-        fb_edges = fb_edges[fb_edges > buffer[0] + CLEAR_MARGIN]
+        stored_fb = measure.crossings(t, data["v(fb)"], half, "rise")
+        stored_fb = stored_fb[(stored_fb > ring[0]) & (stored_fb < ring[-1])]
+        fb_edges = stored_fb[stored_fb > buffer[0] + CLEAR_MARGIN]
         fb_period = RATIO / last
         if fb_edges.size < 1:
             raise MeasureError("no feedback edge after the reference buffer's test edge")
-        counts = ring_cycles(fb_edges, ring) if fb_edges.size >= 2 else np.array([RATIO])
+        counts = ring_cycles(stored_fb, ring) if stored_fb.size >= 2 else np.array([RATIO])
         if np.any(counts != RATIO):
-            raise MeasureError(f"the released divider counts {counts.tolist()} ring cycles per feedback cycle")
+            times = ", ".join(f"{edge * 1e9:.3f}" for edge in stored_fb)
+            raise MeasureError(f"the released divider counts {counts.tolist()} ring cycles per feedback cycle for"
+                               f" N = {RATIO}, with the ring at {last / 1e9:.4f} GHz and feedback edges at {times} ns")
 
         # The state is taken where the next feedback edge is EARLIEST away, and
         # the clearing edge of the next run resets the DN flop that the last
