@@ -75,12 +75,14 @@ SEED = 11
 CORNERS = 5
 
 # In trap the ring runs slow by about the square of the time step, 0.35% at
-# 5 ps and 0.09% at 2.5 ps at 4 GHz, so every run whose ring frequency is
-# compared with another's takes the same maximum step and the same chgtol.
-# chgtol at 1e-17 C refines the step below that wherever charge moves, and
-# without it the step error of the transistor runs moved by 0.97% of the
-# step at tt, so it stays.
+# 5 ps and 0.09% at 2.5 ps at 4 GHz. chgtol at 1e-17 C refines the step
+# wherever charge moves, and at 1e-16 C or the default the step error of the
+# transistor runs moved by 0.85% and 0.97% of the step at tt, so it stays.
+# Under it the whole-macro runs average 2.3 ps steps against 3.4 ps in the
+# ring points, whose frequencies are compared with them, so the ring points
+# and the vctrl step take a 2.5 ps maximum step.
 RING_STEP = 5e-12
+FIT_STEP = 2.5e-12
 CHGTOL = "chgtol=1e-17"
 MIDDLE = 0.15
 KICK = 0.01
@@ -94,8 +96,8 @@ CONTROL_RECORD = 18e-9
 # The settling run starts near lock, with the fitted lock voltage on the
 # filter and a small phase error, and runs again longer once if its drift
 # test fails. Its slow mode follows the filter zero (about 130 ns at tt).
-SETTLE_CYCLES = (125, 250)
-START_ERROR = 25e-12
+SETTLE_CYCLES = (100, 250)
+START_ERROR = 50e-12
 DRIFT_LIMIT = 0.5e-12
 TAIL = 20
 SETTLE_STEP = 100e-12
@@ -308,7 +310,7 @@ class Bench:
     def fit(self):
         """The operating band and its tuning curve near 4 GHz, from ring points in the macro's context."""
         self.ring = Ring(self.corner, self.pool, SEED, label="fit")
-        self.ring.fixed_step = RING_STEP
+        self.ring.fixed_step = FIT_STEP
         self.ring.options = CHGTOL
         try:
             self.fit_points()
@@ -389,7 +391,8 @@ class Bench:
         source = " ".join(f"{time} {start + CONTROL_STEP * float(level):.6g}"
                           for time, level in zip(edge[0::2], edge[1::2]))
         for record in (CONTROL_RECORD, 2 * CONTROL_RECORD):
-            data = self.ring.waveform(band, f"pwl({source})", off_step(CONTROL_STEP_AT + record), maxstep=RING_STEP)
+            data = self.ring.waveform(band, f"pwl({source})", off_grid(CONTROL_STEP_AT + record, FIT_STEP),
+                                      maxstep=FIT_STEP)
             try:
                 fit = StepFit(data["time"], data["ring"], CONTROL_STEP_AT)
                 break
@@ -443,7 +446,7 @@ class Bench:
         if sum(node.startswith("xpll.") for node in state) < 10:
             raise MeasureError(f"the settling deck's operating point gave {len(state)} node voltages")
         path = self.deck(name, "loop_settle.spice", "Loop settling run", initial=initial_conditions(state),
-                         solver="klu", analysis=f".tran {EDGE_STEP / 5:.3g} {self.settle_stop:.9g} 0 {maxstep:.3g} uic",
+                         solver="klu", analysis=f".tran {EDGE_STEP / 5:.3g} {self.settle_stop:.9g} 0 {maxstep:.3g}",
                          commands=f"run\nrusage all\nset wr_singlescale\nset wr_vecnames\nwrdata {name}.txt v(ref) v(fb) v(vctrl)"
                                   " v(xpll.vz)", **common)
         self.profiled.add(name)

@@ -12,7 +12,10 @@ vfixture vfix 0 {vdd}
 * codes, enables and reference through kit buffers
 ${codes}
 
-* filter held at the preset, or the operating point found so
+* Filter held at the preset, or the operating point found so. The run holds
+* that state while its own operating point solves the internal nodes, without
+* uic: under uic the oscillator's control-path nodes start from 0 V, and it
+* lost about five cycles in its first 2 ns.
 ${initial}
 
 * The kit cells' charges lie far below the default chgtol of 10 fC, which
