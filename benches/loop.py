@@ -78,11 +78,11 @@ CORNERS = 5
 # 5 ps and 0.09% at 2.5 ps at 4 GHz. chgtol at 1e-17 C refines the step
 # wherever charge moves, and at 1e-16 C or the default the step error of the
 # transistor runs moved by 0.85% and 0.97% of the step at tt, so it stays.
-# Under it the whole-macro runs average 2.3 ps steps against 3.4 ps in the
-# ring points, whose frequencies are compared with them, so the ring points
-# and the vctrl step take a 2.5 ps maximum step.
-RING_STEP = 5e-12
-FIT_STEP = 2.5e-12
+# Under a 5 ps cap the whole-macro runs averaged 2.3 ps steps against 3.4 ps
+# in the ring points, whose frequencies are compared with them, so every such
+# run takes a 2.5 ps maximum step, which most of their steps reach.
+RING_STEP = 2.5e-12
+FIT_STEP = RING_STEP
 CHGTOL = "chgtol=1e-17"
 MIDDLE = 0.15
 KICK = 0.01
