@@ -231,6 +231,24 @@ Run ending on the step grid
 Slow control path at ss_hot
    At ss_hot the frequency after the 10 mV vctrl step still rose at 22 ns, with a pole of about 4 ns, and the fitted response reached 0.884 of its step two thirds into the 18 ns record, so the fit refused it (closed-loop bench at ss_hot, seed 11). A record that does not settle or fit is run again over twice the time, once.
 
+Closed-loop bench
+-----------------
+
+Bench over its CPU budget
+   The bench took about 4222 s of CPU at tt, against 1500 s a corner. Each of its whole-macro runs solves 931 devices and 1269 internal nets (profile lines of the bench), of which the PFD's extracted kit flops bring 729 nets for 134 devices. Under chgtol at 1e-17 C their steps averaged 2.3 ps with a median of 1.9 ps, and only 10% of them reached the 5 ps cap, so a nanosecond of the whole macro costs about 21 s of CPU. The settling run now starts in lock without uic and runs 100 cycles instead of 250, the release run starts from the fit's ring state and runs 14 ns instead of 24 ns, and the fit takes three tuning points near the lock voltage instead of four over the whole range. Each whole-macro run prints its equations, accepted and rejected time points and Newton iterations per point. The transistor runs, about 1800 s at tt, are left as they were, because chgtol stays (next entry).
+
+chgtol of 1e-16 C in the transistor runs
+   The base and step runs of the closed-loop bench at tt (seed 11) were repeated from their own fork state with chgtol at 1e-16 C (standalone probe). They took 391 s and 395 s of CPU against 763 s and 816 s, but the step error read 7.12% of the step against 6.28%, the loop took back 104.6% of the step against 104.2%, and the base run drifted 11.65 ps against 2.41 ps, because the ring's frequency moves with the step size. The 0.85% of the step is far outside the 0.1% that a relaxed chgtol must reproduce, so chgtol stays at 1e-17 C.
+
+Settling run started five cycles late
+   The settling run started from its operating point with uic, which left the oscillator's control-path nodes (internal nodes of the Verilog-A model) at 0 V, so the oscillator saw no control voltage for its first nanoseconds. Its first feedback edge came at 2.304 ns against 1.025 ns planned, the loop pulled in from about 1.3 ns, and after 125 cycles it still drifted 3.87 ps over its last 20 cycles (closed-loop bench at tt, seed 11). This is also why the first settling runs needed 1 µs, whatever their planned start error. The run now holds its start state while its own operating point solves the internal nodes, without uic. Its first feedback edge then came at 1.025 ns, 6.1 ps after the buffered reference, and the phase error settled at 6.7 ps within 30 ns (standalone probe, 60 ns of the same deck, KLU, 68 s of CPU).
+
+Divider counting 8 at ff_hot
+   At ff_hot the released feedback divider counted 16 and then 8 ring cycles for N = 16 in the whole macro, with feedback edges at 6.104, 10.098 and 12.094 ns and the ring at 4.0069 GHz (closed-loop bench at ff_hot, seed 11). The bench then stopped its transistor runs, but it printed the cause on stderr alone and left exit 0 for a failed measurement, so the CI log ended after the fit lines and showed locked = 0. Every failure now prints a line ``# failed: stage: kind: cause`` in the bench's output, a failed simulation or a crash exits non-zero, and a miscount gives the counts over every stored feedback edge with their times. The divider itself is not changed here.
+
+Fit error from the time step
+   The fit's ring points ran at a 5 ps cap and averaged 3.36 ps steps (37% of them at the cap), while the whole-macro runs averaged 2.32 ps (10% at the cap), so the macro ran 757 ppm fast of the fit in its release run at tt (closed-loop bench, seed 11). Band 11 at vmid read 4.0514 GHz at the 5 ps cap and 4.0580 GHz at a 2.5 ps cap, 1630 ppm apart, so the fit alone at 2.5 ps would leave the macro about 870 ppm slow of it. Every run whose ring frequency is compared with another's now takes the 2.5 ps cap, which most steps of both contexts reach.
+
 Oscillator bench
 ----------------
 
