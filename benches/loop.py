@@ -391,8 +391,9 @@ class Bench:
         source = " ".join(f"{time} {start + CONTROL_STEP * float(level):.6g}"
                           for time, level in zip(edge[0::2], edge[1::2]))
         for record in (CONTROL_RECORD, 2 * CONTROL_RECORD):
-            data = self.ring.waveform(band, f"pwl({source})", off_grid(CONTROL_STEP_AT + record, FIT_STEP),
-                                      maxstep=FIT_STEP)
+            # The runner writes the stop with six digits and checks the run against the stop it was given.
+            stop = float(f"{off_grid(CONTROL_STEP_AT + record, FIT_STEP):.6g}")
+            data = self.ring.waveform(band, f"pwl({source})", stop, maxstep=FIT_STEP)
             try:
                 fit = StepFit(data["time"], data["ring"], CONTROL_STEP_AT)
                 break
