@@ -249,6 +249,9 @@ Divider counting 8 at ff_hot
 Fit error from the time step
    The fit's ring points ran at a 5 ps cap and averaged 3.36 ps steps (37% of them at the cap), while the whole-macro runs averaged 2.32 ps (10% at the cap), so the macro ran 757 ppm fast of the fit in its release run at tt (closed-loop bench, seed 11). Band 11 at vmid read 4.0514 GHz at the 5 ps cap and 4.0580 GHz at a 2.5 ps cap, 1630 ppm apart, so the fit alone at 2.5 ps would leave the macro about 870 ppm slow of it. Every run whose ring frequency is compared with another's now takes the 2.5 ps cap, which most steps of both contexts reach.
 
+vctrl step stop written short
+   With the 2.5 ps cap the vctrl step's stop, half a step off the grid, was 22.00125 ns. The ring runner writes a stop with six digits, so the deck stopped at 22.0012 ns, and the runner then refused the record as short of the 22.00125 ns it had been given (closed-loop bench at ff_hot, seed 11, which then printed ``# failed: fit: simulation failed`` and exited 1). The bench now passes a stop that six digits hold exactly.
+
 Oscillator bench
 ----------------
 
