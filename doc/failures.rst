@@ -278,3 +278,21 @@ Runs one period short
 
 Chained points all run twice
    A retried point took the kind of its retry, so the next band in its chain no longer found the band ratio of the step before, sized its step from the parent's frequency and missed the step range, and every chained point ran twice (ring bench at tt). The planned kind is now kept apart from the kind of each attempt.
+
+Step cap raised to 40 ps
+   To run every band at 50 steps a period, the cap was raised to 40 ps. Warm band starts then failed as the cold starts had, for example band 2 at vmid at 13.7 ps with "timestep too small" at ``vswtap`` 2.4 ns into the run, and went again at half the step (ring bench at tt). The same deck failed at the same time with itl4=50 or trtol=20, and earlier with xmu=0.49 or reltol=2e-3 (standalone probes). The node is a tap of a few hundred ohms with 0.3 fF on it. The cap is back at 10 ps, which costs the bands below 2 GHz more steps a period.
+
+Every point in the whole macro's context
+   Each frequency point ran the 573 devices of the macro variant, with the whole pump and its decoder, at 34 ms to 36 ms a step, and the bench took 29 to 43 CPU-minutes a corner (CI run of the oscillator bench). The points now run in the lean context, in which a 20 nm diode stands for the pump's input on ``iref_cp``, at 526 devices, and the bench checks the lean context against the whole macro at one point at every corner.
+
+Lean context without the hold mux
+   The first lean context padded the idle hold mux as well. At ss_hot its band 15 at vmid then read 345 ppm slow against the whole macro from the same start, because the mux's leakage through its parking gate pulls the main ladder's ``vmid`` up by 0.6 mV in the whole macro, and ``vmid`` is the V-to-I's reference (ring bench at ss_hot, 0.38 V against 0.35 V on ``iref_cp`` as well). With the hold mux kept whole the same check read −3 ppm (standalone probe from that run's end state). At tt the first context had read −4.5 ppm.
+
+Operating point lost at ss_hot
+   In CI the oscillator bench at ss_hot exited 1 on the operating point at vlo that starts the vlo chain, after 82 s of CPU, while the same point took 1 s in the bench's run here, and the log was not kept. Any failed run or operating point now goes again by count (half the step, then a quarter with gmin, itl1, itl4 and chgtol set) before the bench fails, and every retry is printed with its cause.
+
+Context check read without its state
+   The whole-macro deck of the context check printed the end state of the lean deck's nets, ten to a print line, and one of them was a node of the diode that stands for the pump, which the whole macro does not have. ngspice dropped that whole print line without an error, so ten node voltages were missing and the check failed (standalone probe, tt). The whole-macro deck now prints and starts from only the nets that it has.
+
+Decoder outputs from tied kit buffers
+   Two kit buffers with their inputs tied to the rails, each decoder output switched to one of them through 10 Ω, cut the lean deck from 478 to 380 devices but added 100 RC nodes of the extracted buffers. Its steps took 23 ms against 25.5 ms for the lean deck run at the same time on a loaded machine, and band 14 at vmid read about 100 ppm lower after a different cold start (standalone probe, tt). The saving did not justify replacing the decoder's own drive of the bank gates, so the lean context keeps the decoder.
