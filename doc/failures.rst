@@ -247,7 +247,7 @@ Divider counting 8 at ff_hot
    At ff_hot the released feedback divider counted 16 and then 8 ring cycles for N = 16 in the whole macro, with feedback edges at 6.104, 10.098 and 12.094 ns and the ring at 4.0069 GHz (closed-loop bench at ff_hot, seed 11). The bench then stopped its transistor runs, but it printed the cause on stderr alone and left exit 0 for a failed measurement, so the CI log ended after the fit lines and showed locked = 0. Every failure now prints a line ``# failed: stage: kind: cause`` in the bench's output, a failed simulation or a crash exits non-zero, and a miscount gives the counts over every stored feedback edge with their times. The divider itself is not changed here.
 
 Fit error from the time step
-   The fit's ring points ran at a 5 ps cap and averaged 3.36 ps steps (37% of them at the cap), while the whole-macro runs averaged 2.32 ps (10% at the cap), so the macro ran 757 ppm fast of the fit in its release run at tt (closed-loop bench, seed 11). Band 11 at vmid read 4.0514 GHz at the 5 ps cap and 4.0580 GHz at a 2.5 ps cap, 1630 ppm apart, so the fit alone at 2.5 ps would leave the macro about 870 ppm slow of it. Every run whose ring frequency is compared with another's now takes the 2.5 ps cap, which most steps of both contexts reach.
+   The fit's ring points ran at a 5 ps cap and averaged 3.36 ps steps (37% of them at the cap), while the whole-macro runs averaged 2.32 ps (10% at the cap), so the macro ran 757 ppm fast of the fit in its release run at tt (closed-loop bench, seed 11). Band 11 at vmid read 4.0514 GHz at the 5 ps cap and 4.0580 GHz at a 2.5 ps cap, 1630 ppm apart, so the fit alone at 2.5 ps would leave the macro about 870 ppm slow of it. Every run whose ring frequency is compared with another's now takes the 2.5 ps cap, which most steps of both contexts reach, and the macro then stood 97 ppm off the fit at tt, with a fit residual of 3.8 ppm (closed-loop bench at tt, seed 11). The fit's CPU rose from 741 s to 1004 s and the release run's from 330 s to 388 s.
 
 vctrl step stop written short
    With the 2.5 ps cap the vctrl step's stop, half a step off the grid, was 22.00125 ns. The ring runner writes a stop with six digits, so the deck stopped at 22.0012 ns, and the runner then refused the record as short of the 22.00125 ns it had been given (closed-loop bench at ff_hot, seed 11, which then printed ``# failed: fit: simulation failed`` and exited 1). The bench now passes a stop that six digits hold exactly.
