@@ -241,7 +241,7 @@ chgtol of 1e-16 C in the transistor runs
    The base and step runs of the closed-loop bench at tt (seed 11) were repeated from their own fork state with chgtol at 1e-16 C (standalone probe). They took 391 s and 395 s of CPU against 763 s and 816 s, but the step error read 7.12% of the step against 6.28%, the loop took back 104.6% of the step against 104.2%, and the base run drifted 11.65 ps against 2.41 ps, because the ring's frequency moves with the step size. The 0.85% of the step is far outside the 0.1% that a relaxed chgtol must reproduce, so chgtol stays at 1e-17 C.
 
 Settling run started five cycles late
-   The settling run started from its operating point with uic, which left the oscillator's control-path nodes (internal nodes of the Verilog-A model) at 0 V, so the oscillator saw no control voltage for its first nanoseconds. Its first feedback edge came at 2.304 ns against 1.025 ns planned, the loop pulled in from about 1.3 ns, and after 125 cycles it still drifted 3.87 ps over its last 20 cycles (closed-loop bench at tt, seed 11). This is also why the first settling runs needed 1 µs, whatever their planned start error. The run now holds its start state while its own operating point solves the internal nodes, without uic. Its first feedback edge then came at 1.025 ns, 6.1 ps after the buffered reference, and the phase error settled at 6.7 ps within 30 ns (standalone probe, 60 ns of the same deck, KLU, 68 s of CPU).
+   The settling run started from its operating point with uic, which left the oscillator's control-path nodes (internal nodes of the Verilog-A model) at 0 V, so the oscillator saw no control voltage for its first nanoseconds. Its first feedback edge came at 2.304 ns against 1.025 ns planned, the loop pulled in from about 1.3 ns, and after 125 cycles it still drifted 3.87 ps over its last 20 cycles (closed-loop bench at tt, seed 11). This is also why the first settling runs needed 1 µs, whatever their planned start error. The run now holds its start state while its own operating point solves the internal nodes, without uic. Its first feedback edge then came at 1.025 ns, 6.1 ps after the buffered reference, and the phase error settled at 6.7 ps within 30 ns (standalone probe, 60 ns of the same deck, KLU, 68 s of CPU). From a 50 ps start the bench's run then drifted 0.13 ps over the last 20 of its 100 cycles and took 514 s of CPU against 1130 s for the 250 cycles before (closed-loop bench at tt, seed 11).
 
 Divider counting 8 at ff_hot
    At ff_hot the released feedback divider counted 16 and then 8 ring cycles for N = 16 in the whole macro, with feedback edges at 6.104, 10.098 and 12.094 ns and the ring at 4.0069 GHz (closed-loop bench at ff_hot, seed 11). The bench then stopped its transistor runs, but it printed the cause on stderr alone and left exit 0 for a failed measurement, so the CI log ended after the fit lines and showed locked = 0. Every failure now prints a line ``# failed: stage: kind: cause`` in the bench's output, a failed simulation or a crash exits non-zero, and a miscount gives the counts over every stored feedback edge with their times. The divider itself is not changed here.
