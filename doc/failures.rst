@@ -235,7 +235,7 @@ Closed-loop bench
 -----------------
 
 Bench over its CPU budget
-   The bench took about 4222 s of CPU at tt, against 1500 s a corner. Each of its whole-macro runs solves 931 devices and 1269 internal nets (profile lines of the bench), of which the PFD's extracted kit flops bring 729 nets for 134 devices. Under chgtol at 1e-17 C their steps averaged 2.3 ps with a median of 1.9 ps, and only 10% of them reached the 5 ps cap, so a nanosecond of the whole macro costs about 21 s of CPU. The 14 ns release run at tt solved 4875 equations over 5670 accepted and 1973 rejected time points with 4.6 Newton iterations per accepted point, and spent 82% of its analysis time loading the devices (closed-loop bench at tt, seed 11). The settling run now starts in lock without uic and runs 100 cycles instead of 250, the release run starts from the fit's ring state and runs 14 ns instead of 24 ns, and the fit takes three tuning points near the lock voltage instead of four over the whole range. Each whole-macro run prints its equations, accepted and rejected time points and Newton iterations per point. The transistor runs, about 1800 s at tt, are left as they were, because chgtol stays (next entry).
+   The bench took about 4222 s of CPU at tt, against 1500 s a corner. Each of its whole-macro runs solves 931 devices and 1269 internal nets (profile lines of the bench), of which the PFD's extracted kit flops bring 729 nets for 134 devices. Under chgtol at 1e-17 C their steps averaged 2.3 ps with a median of 1.9 ps, and only 10% of them reached the 5 ps cap, so a nanosecond of the whole macro costs about 21 s of CPU. The 14 ns release run at tt solved 4875 equations over 5670 accepted and 1973 rejected time points with 4.6 Newton iterations per accepted point, and spent 82% of its analysis time loading the devices (closed-loop bench at tt, seed 11). The settling run now starts in lock without uic and runs 100 cycles instead of 250, the release run starts from the fit's ring state and runs 14 ns instead of 24 ns, and the fit takes three tuning points near the lock voltage instead of four over the whole range. Each whole-macro run prints its equations, accepted and rejected time points and Newton iterations per point. The transistor runs are left as they were, because chgtol stays (next entry). With the 2.5 ps cap that the fit error needs (below), the bench took 3908 s of CPU at tt: fit 1004 s, release 388 s, settling run 514 s, common part 222 s, base 889 s, step 843 s and 47 s for the operating points and pump (closed-loop bench at tt, seed 11), so the budget is not met.
 
 chgtol of 1e-16 C in the transistor runs
    The base and step runs of the closed-loop bench at tt (seed 11) were repeated from their own fork state with chgtol at 1e-16 C (standalone probe). They took 391 s and 395 s of CPU against 763 s and 816 s, but the step error read 7.12% of the step against 6.28%, the loop took back 104.6% of the step against 104.2%, and the base run drifted 11.65 ps against 2.41 ps, because the ring's frequency moves with the step size. The 0.85% of the step is far outside the 0.1% that a relaxed chgtol must reproduce, so chgtol stays at 1e-17 C.
