@@ -723,7 +723,8 @@ class Bench:
         self.restart = state
         self.release_error = error
         job[1].with_suffix(".raw").unlink()
-        self.report("release: whole macro on transistors from the fit's ring state, or kicked from the core operating point, pump off, until the ring's"
+        self.report("release: whole macro on transistors from the fit's ring state, or kicked from the core operating"
+                    " point, pump off, until the ring's"
                     f" frequency over the last {WINDOW * 1e9:g} ns agrees with the {WINDOW * 1e9:g} ns before", [
                         ("release_runs", segment + 1),
                         ("release_kicked", int(kicked)),
