@@ -7,6 +7,7 @@ import re
 import resource
 import sys
 import time
+import traceback
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 from string import Template
@@ -29,7 +30,7 @@ from fagri.loop import (
     increasing,
     initial_conditions,
     level_pwl,
-    lock_guess,
+    lock_estimate,
     lock_schedule,
     node_state,
     off_grid,
@@ -38,8 +39,10 @@ from fagri.loop import (
     read_raw,
     ring_cycles,
     search_band,
+    solver_stats,
     step_disagreement,
     step_response,
+    tuning_pair,
     window_frequencies,
 )
 from fagri.measure import MeasureError
@@ -56,8 +59,13 @@ TARGET = RATIO * FREF
 ICP_CODE = 8
 BANDS = 16
 
-# first round of the band search, spread over the bank
-FIRST_BANDS = (7, 10, 13)
+# The band search starts cold in the top band, because a point runs from the
+# end state of a higher band at the same vctrl, and each higher band would
+# start cold again.
+FIRST_BANDS = (9, 12, 15)
+
+# tuning points near the lock voltage
+TUNING_SPACING = 0.01
 
 # One draw of mismatch for every run, so that the fitted oscillator, the
 # settling run's blocks and the transistor runs are the same silicon.
@@ -67,12 +75,14 @@ SEED = 11
 CORNERS = 5
 
 # In trap the ring runs slow by about the square of the time step, 0.35% at
-# 5 ps and 0.09% at 2.5 ps at 4 GHz, so every run whose ring frequency is
-# compared with another's takes the same maximum step and the same chgtol.
-# chgtol at 1e-17 C refines the step below that wherever charge moves, and
-# without it the step error of the transistor runs moved by 0.97% of the
-# step at tt, so it stays.
-RING_STEP = 5e-12
+# 5 ps and 0.09% at 2.5 ps at 4 GHz. chgtol at 1e-17 C refines the step
+# wherever charge moves, and at 1e-16 C or the default the step error of the
+# transistor runs moved by 0.85% and 0.97% of the step at tt, so it stays.
+# Under a 5 ps cap the whole-macro runs averaged 2.3 ps steps against 3.4 ps
+# in the ring points, whose frequencies are compared with them, so every such
+# run takes a 2.5 ps maximum step, which most of their steps reach.
+RING_STEP = 2.5e-12
+FIT_STEP = RING_STEP
 CHGTOL = "chgtol=1e-17"
 MIDDLE = 0.15
 KICK = 0.01
@@ -83,8 +93,11 @@ CONTROL_STEP_AT = 4e-9
 CONTROL_RECORD = 18e-9
 
 # settling run
-SETTLE_TIME = 1.0e-6
-START_ERROR = 400e-12
+# The settling run starts near lock, with the fitted lock voltage on the
+# filter and a small phase error, and runs again longer once if its drift
+# test fails. Its slow mode follows the filter zero (about 130 ns at tt).
+SETTLE_CYCLES = (100, 250)
+START_ERROR = 50e-12
 DRIFT_LIMIT = 0.5e-12
 TAIL = 20
 SETTLE_STEP = 100e-12
@@ -96,7 +109,9 @@ PUMP_IDLE = 2e-9
 PUMP_PULSE = 1e-9
 
 # release runs, pump off
-RELEASE_TIME = 24e-9
+RELEASE_TIME = 14e-9
+RELEASE_KICKED_TIME = 24e-9
+DIVIDERS = ("xpll.xfbdiv.", "xpll.xpostdiv.")
 RELEASE_RESET = 2e-9
 RELEASE_EXTENSION = 8.5e-9
 RELEASE_EXTENSIONS = 2
@@ -185,6 +200,7 @@ class Bench:
         self.vdd = corner.vdd
         self.workdir = corner.workdir
         self.runs = []
+        self.profiled = set()
         self.draws = {}
         self.settled = self.counted = self.corrected = False
         self.static_estimate = None
@@ -198,6 +214,22 @@ class Bench:
             "core": self.variant("core", CORE_BLOCKS),
             "pump": self.variant("pump", PUMP_BLOCKS, ports=("upb", "dnb")),
         }
+
+    def profile(self):
+        """Devices and internal nets of each block of the macro, as the whole-macro runs solve them."""
+        devices, nets = {}, {}
+        for name, letter, nodes in self.netlist.elements("fagri", "xpll"):
+            block = name.split(".")[2] if name.count(".") > 2 else "top"
+            if letter == "n":
+                devices[block] = devices.get(block, 0) + 1
+            for node in nodes:
+                if node.startswith(f"xpll.{block}."):
+                    nets.setdefault(block, set()).add(node)
+        figures = []
+        for block in sorted(devices):
+            figures += [(f"profile_{block}_devices", devices[block]), (f"profile_{block}_nets", len(nets.get(block, ())))]
+        figures += [("profile_devices", sum(devices.values())), ("profile_nets", sum(len(v) for v in nets.values()))]
+        self.report("profile: devices and internal nets of each block of the macro, from its netlist", figures)
 
     # runs
 
@@ -226,6 +258,8 @@ class Bench:
         if failure:
             progress(f"{path.stem}: failed after {cpu:.1f} s CPU")
             raise SimulationError(failure)
+        if path.stem in self.profiled:
+            record["solver"] = solver_stats(path.with_suffix(".log").read_text(errors="replace"))
         if stop is None:
             progress(f"{path.stem}: {cpu:.1f} s CPU")
             return values, None
@@ -276,7 +310,7 @@ class Bench:
     def fit(self):
         """The operating band and its tuning curve near 4 GHz, from ring points in the macro's context."""
         self.ring = Ring(self.corner, self.pool, SEED, label="fit")
-        self.ring.fixed_step = RING_STEP
+        self.ring.fixed_step = FIT_STEP
         self.ring.options = CHGTOL
         try:
             self.fit_points()
@@ -302,38 +336,44 @@ class Bench:
         reach = searched[band]
         measured = {control_key(vmid): reach}
 
-        # ends of the range and a first guess, then the point that the vctrl step starts from
+        # a pair near the first guess, then the estimated lock voltage, which the vctrl step starts from
         guess = first_guess(vmid, reach, TARGET, low, high)
-        first = sorted({control_key(low), control_key(high), control_key(guess)} - set(measured))
-        measured.update(zip(first, self.ring.frequencies([(band, v) for v in first])))
+        pair = sorted({control_key(v) for v in tuning_pair(vmid, guess, TUNING_SPACING, low, high)} - set(measured))
+        measured.update(zip(pair, self.ring.frequencies([(band, v) for v in pair])))
         volts = sorted(measured)
-        guess = control_key(min(max(lock_guess(volts, [measured[v] for v in volts], TARGET), low), high))
-        if guess not in measured:
-            measured[guess] = self.ring.frequency(band, guess)
-        self.control_step(band, guess)
-        measured[control_key(guess + CONTROL_STEP)] = self.step_fit.f_after
+        estimate = lock_estimate(volts, [measured[v] for v in volts], TARGET, TUNING_SPACING)
+        start = control_key(min(max(estimate, low), high - CONTROL_STEP))
+        extra = [start] if start not in measured else []
+        keys = set(measured) | set(extra) | {control_key(start + CONTROL_STEP)}
+        below = control_key(start - TUNING_SPACING / 2)
+        if min(keys) > start - TUNING_SPACING / 4 or len(keys) < 5:
+            extra.append(below)
+        extra = sorted(set(extra) - set(measured))
+        measured.update(zip(extra, self.ring.frequencies([(band, v) for v in extra])))
+        self.fit_start = start
+        self.control_step(band, start)
+        measured[control_key(start + CONTROL_STEP)] = self.step_fit.f_after
 
         volts = np.array(sorted(measured))
         freqs = np.array([measured[v] for v in volts])
-        self.curve = Curve(volts, freqs, guess, low, high)
+        self.curve = Curve(volts, freqs, start, volts[0], volts[-1])
         self.lock = self.curve.lock_voltage(TARGET)
         self.kvco = float(self.curve.slope(self.lock))
         self.ladder = (low, vmid, high)
-        chord = (self.curve.frequency(high) - self.curve.frequency(low)) / (high - low)
         points = [record for record in self.ring.runs if record["kind"] == "point"]
         self.report(f"fit: ring points in the macro's context, mismatch seed {SEED}, band search at vmid, then"
-                    " tuning points of the band and one vctrl step", [
+                    " tuning points of the band near the lock voltage and one vctrl step", [
                         ("fit_band", band),
                         ("fit_points", volts.size),
                         ("fit_vlo_v", low),
                         ("fit_vmid_v", vmid),
                         ("fit_vhi_v", high),
-                        ("fit_f_vlo_ghz", measured[control_key(low)] / 1e9),
                         ("fit_f_vmid_ghz", reach / 1e9),
-                        ("fit_f_vhi_ghz", measured[control_key(high)] / 1e9),
+                        ("fit_span_low_v", float(volts[0])),
+                        ("fit_span_high_v", float(volts[-1])),
+                        ("fit_estimate_v", estimate),
                         ("fit_vlock_v", self.lock),
                         ("fit_kvco_ghz_per_v", self.kvco / 1e9),
-                        ("fit_slope_to_chord", self.kvco / chord),
                         ("fit_residual_ppm", self.curve.residual() * 1e6),
                         ("fit_runs", len(self.ring.runs)),
                         ("fit_point_runs", len(points)),
@@ -351,7 +391,9 @@ class Bench:
         source = " ".join(f"{time} {start + CONTROL_STEP * float(level):.6g}"
                           for time, level in zip(edge[0::2], edge[1::2]))
         for record in (CONTROL_RECORD, 2 * CONTROL_RECORD):
-            data = self.ring.waveform(band, f"pwl({source})", off_step(CONTROL_STEP_AT + record), maxstep=RING_STEP)
+            # The runner writes the stop with six digits and checks the run against the stop it was given.
+            stop = float(f"{off_grid(CONTROL_STEP_AT + record, FIT_STEP):.6g}")
+            data = self.ring.waveform(band, f"pwl({source})", stop, maxstep=FIT_STEP)
             try:
                 fit = StepFit(data["time"], data["ring"], CONTROL_STEP_AT)
                 break
@@ -374,9 +416,10 @@ class Bench:
 
     # settling run
 
-    def settle_job(self, maxstep):
+    def settle_job(self, maxstep, cycles=SETTLE_CYCLES[0]):
         """Operating point of the settling deck, then its run from that state with KLU."""
-        cycles = int(math.ceil(SETTLE_TIME / PERIOD)) + 1
+        self.settle_cycles = cycles
+        name = "settle" + ("" if cycles == SETTLE_CYCLES[0] else f"_{cycles}") + ("" if maxstep == SETTLE_STEP else "_fine")
         first = 1e-9
         edges = first + PERIOD * np.arange(cycles + 1)
         self.settle_stop = float(f"{first + cycles * PERIOD - PERIOD / 4:.9g}")
@@ -393,23 +436,39 @@ class Bench:
                                                                                replace={"xring": oscillator}),
                       codes=code_lines(self.codes(pump_en=1), {"ref": f"pwl({clock_pwl(edges, self.vdd)})"}),
                       probes=self.probe_lines(("bias", "pump")))
-        path = self.deck("settle_state", "loop_settle.spice", "Loop settling run, start state",
+        path = self.deck(f"{name}_state", "loop_settle.spice", "Loop settling run, start state",
                          initial=f"vpreset vctrl 0 {self.lock:.6g}", solver="", analysis="",
                          commands="op\nprint all", **common)
-        job = self.submit("settle_state", path)
+        job = self.submit(f"{name}_state", path)
         self.collect(job)
         log = path.with_suffix(".log").read_text(errors="replace")
-        self.check_draws("settle_state", parse_values(log), ("bias", "pump"))
+        self.check_draws(f"{name}_state", parse_values(log), ("bias", "pump"))
         state = node_voltages(log)
         if sum(node.startswith("xpll.") for node in state) < 10:
             raise MeasureError(f"the settling deck's operating point gave {len(state)} node voltages")
-        path = self.deck("settle", "loop_settle.spice", "Loop settling run", initial=initial_conditions(state),
-                         solver="klu", analysis=f".tran {EDGE_STEP / 5:.3g} {self.settle_stop:.9g} 0 {maxstep:.3g} uic",
-                         commands="run\nset wr_singlescale\nset wr_vecnames\nwrdata settle.txt v(ref) v(fb) v(vctrl)"
+        path = self.deck(name, "loop_settle.spice", "Loop settling run", initial=initial_conditions(state),
+                         solver="klu", analysis=f".tran {EDGE_STEP / 5:.3g} {self.settle_stop:.9g} 0 {maxstep:.3g}",
+                         commands=f"run\nrusage all\nset wr_singlescale\nset wr_vecnames\nwrdata {name}.txt v(ref) v(fb) v(vctrl)"
                                   " v(xpll.vz)", **common)
-        return self.submit("settle", path)
+        self.profiled.add(name)
+        return self.submit(name, path)
 
     def settle(self, job):
+        """The settling run, again with the longer record once where the first fails its drift test."""
+        cycles = self.settle_cycles
+        figures = self.settle_record(self.settle_run(job))
+        runs = 1
+        if not self.settled and cycles < SETTLE_CYCLES[-1]:
+            progress(f"settling run not settled after {cycles} cycles, again over {SETTLE_CYCLES[-1]} cycles")
+            figures = self.settle_record(self.settle_run(self.settle_job(SETTLE_STEP, SETTLE_CYCLES[-1])))
+            runs = 2
+        figures += [("settle_runs", runs), ("settle_cycles", self.settle_cycles)]
+        self.report(f"settle: transistor bias, hold, PFD, pump and filter around the fitted behavioural oscillator"
+                    f" and dividers from {START_ERROR * 1e12:g} ps off lock, mismatch seed {SEED}, last {TAIL}"
+                    " cycles", figures)
+
+    def settle_run(self, job):
+        cycles = self.settle_cycles
         try:
             values, data = self.collect(job, self.settle_stop)
         except SimulationError:
@@ -418,8 +477,12 @@ class Bench:
                 raise
             progress(f"settling run failed to converge with {SETTLE_STEP * 1e12:.0f} ps steps, rerun with"
                      f" {SETTLE_RETRY_STEP * 1e12:.0f} ps")
-            values, data = self.collect(self.settle_job(SETTLE_RETRY_STEP), self.settle_stop)
-        self.check_draws("settle", values, ("bias", "pump"))
+            values, data = self.collect(self.settle_job(SETTLE_RETRY_STEP, cycles), self.settle_stop)
+        return values, data
+
+    def settle_record(self, result):
+        values, data = result
+        self.check_draws(f"settle_{self.settle_cycles}", values, ("bias", "pump"))
         t = data["time"]
         half = self.vdd / 2
         window_stop = self.settle_stop
@@ -456,8 +519,7 @@ class Bench:
         else:
             progress(f"settling run drifts {drift * 1e12:.3f} ps over its last {TAIL} cycles: not settled")
         figures += [("settle_points", t.size), ("settle_max_step_ps", float(np.max(np.diff(t))) * 1e12)]
-        self.report(f"settle: transistor bias, hold, PFD, pump and filter around the fitted behavioural oscillator"
-                    f" and dividers, mismatch seed {SEED}, last {TAIL} cycles", figures)
+        return figures
 
     # transistor runs
 
@@ -542,6 +604,7 @@ class Bench:
                          step=f"{RING_STEP / 5:.3g}", stop=f"{stop:.12g}", tstart=f"{tstart:.12g}",
                          maxstep=f"{RING_STEP:.3g}", chgtol=CHGTOL, save=save, output=output,
                          probes=self.probe_lines(("ring", "bias", "pump")))
+        self.profiled.add(name)
         return self.submit(name, path)
 
     def collect_raw(self, job, stop, names):
@@ -569,7 +632,7 @@ class Bench:
         stored, with every vector, for the state. A test edge through the
         reference buffer at the start of the stored part gives its delay.
         """
-        start = self.preset(self.core_state)
+        start, kicked = self.ring_preset(), False
         stop = off_step(RELEASE_TIME)
         half = self.vdd / 2
         for segment in range(1 + RELEASE_EXTENSIONS):
@@ -579,10 +642,25 @@ class Bench:
                 "ref": f"pwl({level_pwl([(0, 0), (test, 1), (test + TEST_WIDTH, 0)], self.vdd)})",
                 "pump_en": "dc 0",
             }
-            output = RAW_OUTPUT.format(name=f"release{segment}", vectors=" ".join(RELEASE_VECTORS))
-            job = self.whole(f"release{segment}", f"Loop divider release, run {segment + 1}", sources, start, stop,
-                             output, tstart=stop - STORED, uic="uic" if segment == 0 else "")
-            variables, samples, data = self.collect_raw(job, stop, RELEASE_VECTORS)
+            name = f"release{segment}" + ("_kicked" if kicked else "")
+            output = RAW_OUTPUT.format(name=name, vectors=" ".join(RELEASE_VECTORS))
+            job = self.whole(name, f"Loop divider release, run {segment + 1}", sources, start, stop,
+                             output, tstart=stop - STORED, uic="uic" if kicked and segment == 0 else "")
+            try:
+                variables, samples, data = self.collect_raw(job, stop, RELEASE_VECTORS)
+            except SimulationError as error:
+                if segment > 0 or kicked:
+                    raise
+                # fall back to the kicked start from the core operating point
+                progress(f"release from the fit's ring state failed ({error}), again from the core operating point")
+                start, kicked = self.preset(self.core_state), True
+                stop = off_step(RELEASE_KICKED_TIME)
+                test = stop - 2 * WINDOW
+                sources["ref"] = f"pwl({level_pwl([(0, 0), (test, 1), (test + TEST_WIDTH, 0)], self.vdd)})"
+                output = RAW_OUTPUT.format(name="release0_kicked", vectors=" ".join(RELEASE_VECTORS))
+                job = self.whole("release0_kicked", "Loop divider release, run 1", sources, start, stop, output,
+                                 tstart=stop - STORED, uic="uic")
+                variables, samples, data = self.collect_raw(job, stop, RELEASE_VECTORS)
             t = data["time"]
             ring = differential_edges(t, data["v(xpll.ring_p4)"], data["v(xpll.ring_n4)"])
             before, last = window_frequencies(ring, t[-1], WINDOW)
@@ -604,14 +682,17 @@ class Bench:
         if source.size != 1 or buffer.size != 1:
             raise MeasureError("the reference buffer's test edge was not seen exactly once")
         self.ref_delay = float(buffer[0] - source[0])
-        fb_edges = measure.crossings(t, data["v(fb)"], half, "rise")
-        fb_edges = fb_edges[fb_edges > buffer[0] + CLEAR_MARGIN]
+        stored_fb = measure.crossings(t, data["v(fb)"], half, "rise")
+        stored_fb = stored_fb[(stored_fb > ring[0]) & (stored_fb < ring[-1])]
+        fb_edges = stored_fb[stored_fb > buffer[0] + CLEAR_MARGIN]
         fb_period = RATIO / last
         if fb_edges.size < 1:
             raise MeasureError("no feedback edge after the reference buffer's test edge")
-        counts = ring_cycles(fb_edges, ring) if fb_edges.size >= 2 else np.array([RATIO])
+        counts = ring_cycles(stored_fb, ring) if stored_fb.size >= 2 else np.array([RATIO])
         if np.any(counts != RATIO):
-            raise MeasureError(f"the released divider counts {counts.tolist()} ring cycles per feedback cycle")
+            times = ", ".join(f"{edge * 1e9:.3f}" for edge in stored_fb)
+            raise MeasureError(f"the released divider counts {counts.tolist()} ring cycles per feedback cycle for"
+                               f" N = {RATIO}, with the ring at {last / 1e9:.4f} GHz and feedback edges at {times} ns")
 
         # The state is taken where the next feedback edge is EARLIEST away, and
         # the clearing edge of the next run resets the DN flop that the last
@@ -642,10 +723,13 @@ class Bench:
         self.restart = state
         self.release_error = error
         job[1].with_suffix(".raw").unlink()
-        self.report("release: whole macro on transistors from the core operating point, pump off, until the ring's"
+        self.report("release: whole macro on transistors from the fit's ring state, or kicked from the core operating"
+                    " point, pump off, until the ring's"
                     f" frequency over the last {WINDOW * 1e9:g} ns agrees with the {WINDOW * 1e9:g} ns before", [
                         ("release_runs", segment + 1),
-                        ("release_time_ns", (RELEASE_TIME + segment * RELEASE_EXTENSION) * 1e9),
+                        ("release_kicked", int(kicked)),
+                        ("release_time_ns", ((RELEASE_KICKED_TIME if kicked else RELEASE_TIME)
+                                             + segment * RELEASE_EXTENSION) * 1e9),
                         ("release_f_ghz", last / 1e9),
                         ("release_window_ppm", agreement * 1e6),
                         ("release_vctrl_v", vctrl),
@@ -655,6 +739,25 @@ class Bench:
                         ("release_state_ns", self.state_time * 1e9),
                         ("restart_vctrl_step_mv", correction * 1e3),
                     ])
+
+    def ring_preset(self):
+        """Start state of the first release run from the fit's ring point at the lock estimate.
+
+        The ring, bias, pump reference and d2s take that point's end state, so
+        they start oscillating and settled, the other blocks take the core
+        operating point, the dividers start at 0 V under reset and the filter
+        at the fitted lock voltage. The run holds these while the operating
+        point solves the BSIM-CMG internal nodes, without uic.
+        """
+        state, _ = self.ring.states[(self.band, self.fit_start)]
+        preset = dict(self.core_state)
+        preset.update({net: value for net, value in state.items()
+                       if net.startswith("xpll.") and not net.startswith(DIVIDERS)})
+        for _, _, nodes in self.netlist.elements("fagri", "xpll"):
+            preset.update({node: 0.0 for node in nodes if node.startswith(DIVIDERS) and "#" not in node})
+        preset["vctrl"] = self.lock
+        preset["xpll.vz"] = self.lock
+        return preset
 
     def preset(self, state):
         """Start state of the first release run: the filter at the lock voltage and the ring kicked."""
@@ -796,6 +899,25 @@ class Bench:
                     figures)
 
 
+def failed(stage, error, status):
+    """Print a stage's failure and its cause on both streams; the exit status it leaves.
+
+    A failed measurement leaves its rows without figures, and a failed
+    simulation or any other exception also makes the bench exit non-zero.
+    """
+    if isinstance(error, MeasureError):
+        kind = "measurement failed"
+    elif isinstance(error, SimulationError):
+        kind, status = "simulation failed", 1
+    else:
+        kind, status = f"crashed ({type(error).__name__})", 1
+        traceback.print_exception(error, file=sys.stderr)
+    cause = " ".join(str(error).split())
+    print(f"# failed: {stage}: {kind}: {cause}", flush=True)
+    print(f"loop: {stage} {kind}: {cause}", file=sys.stderr, flush=True)
+    return status
+
+
 def main():
     started = time.monotonic()
     try:
@@ -813,8 +935,14 @@ def main():
         steps = ()
         try:
             progress(f"corner {corner.name}: fit, {processes} worker processes")
+            bench.profile()
             bench.fit()
             stages["fit"] = time.monotonic() - started
+        except Exception as error:
+            status = failed("fit", error, status)
+        try:
+            if "fit" not in stages:
+                raise MeasureError("not run, because fit failed")
             core = bench.state()
             pump = bench.pump_job()
             bench.core(core)
@@ -824,27 +952,27 @@ def main():
             stages["blocks"] = time.monotonic() - started
             steps = (("release", bench.release, ()), ("settle", lambda: bench.settle(settle), ()),
                      ("transistor", bench.transistor, ("release",)))
-        except (SimulationError, MeasureError) as error:
-            print(f"loop: fit failed: {error}", file=sys.stderr)
-            status = int(isinstance(error, SimulationError))
+        except Exception as error:
+            status = failed("blocks", error, status)
         for name, step, needs in steps:
             if not set(needs) <= done:
-                print(f"loop: {name} not run, because {', '.join(sorted(set(needs) - done))} failed", file=sys.stderr)
+                failed(name, MeasureError(f"not run, because {', '.join(sorted(set(needs) - done))} failed"), status)
                 continue
             try:
                 step()
                 done.add(name)
-            except SimulationError as error:
-                print(f"loop: {name} simulation failed: {error}", file=sys.stderr)
-                status = 1
-            except MeasureError as error:
-                print(f"loop: {name} measurement failed: {error}", file=sys.stderr)
+            except Exception as error:
+                status = failed(name, error, status)
             stages[name] = time.monotonic() - started
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     locked = bench.settled and bench.counted and bench.corrected
     figures = [("locked", int(locked))]
     for run in bench.runs:
         figures += [(f"cpu_{run['name']}_s", run["cpu"]), (f"wall_{run['name']}_s", run["wall"])]
+        solver = run.get("solver")
+        if solver:
+            figures += [(f"solver_{run['name']}_{field}", solver[field])
+                        for field in ("equations", "accepted", "rejected", "iterations_per_point") if field in solver]
     figures += [(f"elapsed_{name}_s", seconds) for name, seconds in stages.items()]
     figures += [
         ("processes", processes),
