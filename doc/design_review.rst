@@ -132,3 +132,78 @@ A second reading of the plan and the specification found five more cases, by rea
      - moderate
      - Hold the whole hold path, switch included, to 500 Ω at every corner (buffered if needed), and give the model's filter the measured hold resistance.
      - Fixed in the hold path. A hold-only ladder of gated dividers drives ``hold_v`` at about 110 Ω, and the Cz gate is 64/96 fins, so a step between any two of vlo, vmid and vhi leaves at most 0.32% on ``vctrl`` and ``vz`` after 32 ns over the five corners, where the first cut left 32% to 38% at tt (standalone probes of the ladder, hold and filter leaves, schematic). The hold bench holds every corner to it (rows hold_vctrl and hold_vz, at most 0.5% after 32 ns), and it leaves at most 0.45% on ``vz`` at ss_hot and 0.017% at tt (CI run of the whole sign-off, seed 11, schematic), so the slow hot corner has little margin. A buffered hold path was tried first and rejected for its leakage and offset (Design failures, "PFD, pump and filter"). The model's filter with the measured hold resistance, and the cold start through it, are not built yet.
+
+Review of the first closed loop
+-------------------------------
+
+The first closed loop, with every block as a first-cut transistor leaf and lock at five corners, was reviewed by reading every leaf, level, bench and measurement, re-measuring its CI waveforms, and running small single-block decks. The table gives each finding, its fix here, and the run or test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - LR1
+     - The transistor runs did not start in lock. The saved state dropped the BSIM-CMG internal nodes, so ``uic`` started them at 0 V, and fb−ref moved 31 to 110 ps over the ten cycles of the base run.
+     - serious
+     - The transistor runs start from a release run of the whole macro with the pump off, which ends only when the ring's frequency over its last 4 ns agrees with the 4 ns before within 200 ppm. The restart holds every node at its stored voltage while the operating point solves the internal nodes, with no ``uic``.
+     - Row loop_drift (fb−ref drift of the base run over ten cycles, at most 5 ps) at every corner, the release run's window agreement, and the state reader's tests in ``tests/test_loop.py``. LR1_RESULT
+   * - LR2
+     - The model oscillator followed ``vctrl`` at once, while the transistor ring answers a step through the V-to-I and replica loop with a delay and a pole.
+     - serious
+     - A ``vctrl`` step at each corner fits a delay and a pole, which the Verilog-A oscillator (``control_delay``, ``control_pole``) and the .ac model carry.
+     - The model and loop benches fit the step at every corner. LR2_RESULT
+   * - LR3
+     - The fitted oscillator was not the macro's ring: unloaded d2s outputs, a diode for the pump reference and 2 ns of start-up skipped, so the macro ran 0.29% to 0.36% fast of the fit.
+     - serious
+     - Ring points carry the next stages and skip about 10 ns. The release run of the whole macro checks its settled frequency against the fit.
+     - Row loop_fit_error (at most 500 ppm) at every corner, and the oscillator bench's context check of the lean deck against the whole macro. LR3_RESULT
+   * - LR4
+     - The ring's frequency at ``vmid`` spread with σ of about 18% over nine draws at tt, from a two-unit ``vbn`` diode, a small replica and a saturated load.
+     - serious
+     - LR4_FIX
+     - Row ring_spread (spread bench, nine seeds at tt, at most 6%). LR4_RESULT
+   * - LR5
+     - The pump current had σ of about 11% under mismatch, and the trim measures only the oscillator gain.
+     - serious
+     - Degenerated unit masters and region-switched servos in the pump, and a reference current of many degenerated units. The model's bandwidth takes the pump current measured at the trimmed code and the settled ``vctrl``.
+     - Rows pump_sigma and pump_static_phase (pump bench, 20 draws, every corner). LR5_RESULT
+   * - LR6
+     - 137 of 479 device lines used gate lengths of 40 to 400 nm.
+     - serious
+     - Every device is 20 nm. A long device is a series stack of 20 nm devices or a degenerated 20 nm device.
+     - ``tools/netlist.py`` refuses any other gate length, and ``tests/test_netlist.py`` checks every built leaf.
+   * - LR7
+     - CI took 451 CPU-minutes and could not finish on two cores.
+     - serious
+     - LR7_FIX
+     - Each bench prints its CPU and wall time, and the README's results give them by bench and corner. LR7_RESULT
+   * - LR8
+     - The README read range, bandwidth and calibration as delivered, called every figure a schematic one and re-judged rows itself.
+     - serious
+     - A status section of what is built and run, each figure naming its run, the spur labelled as estimated from the ``vctrl`` ripple, and each row's status taken from signoff's report.
+     - ``tests/test_results.py`` on a sample report.
+   * - LR9
+     - A pending row for a whole row hid a corner that was met once and later missed.
+     - serious
+     - Each pending row is the row's own item (``fagri:spec:ROW``), the narrowest item that signoff names, and its reason gives the corners and figures that fail.
+     - The pending list itself.
+   * - LR10
+     - The leaf schematics were grids of devices with a label on every pin and no wire.
+     - moderate
+     - Each leaf is to be drawn with its signal path wired, keeping every device and size.
+     - Not done yet. The leaves are still drawn as before.
+   * - LR11
+     - ``locked`` also required the static phase error to meet its limit.
+     - minor
+     - ``locked`` rests on the settling run's drift, the transistor runs' ring count and the correction sign only.
+     - Loop bench.
+   * - LR12
+     - The reference amplifier left 68 mV across its tail at -40 °C.
+     - minor
+     - LR12_FIX
+     - The loop bench prints x − vmid at every corner. LR12_RESULT
