@@ -293,7 +293,7 @@ def ngspice(deck, expect):
 
 
 def pool_size():
-    return max(1, len(os.sched_getaffinity(0)) // CORNERS_SIDE_BY_SIDE)
+    return max(1, -(-len(os.sched_getaffinity(0)) // CORNERS_SIDE_BY_SIDE))
 
 
 class Runs:

@@ -107,7 +107,9 @@ NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
 def pool_size(corners=CORNERS, cpus=None):
     """Worker processes for one corner when signoff runs the corners side by side."""
     cpus = len(os.sched_getaffinity(0)) if cpus is None else cpus
-    return max(1, cpus // max(1, corners))
+    # Round up, because signoff runs one bench after another and a corner
+    # that runs its workers one by one would leave the remaining CPUs idle.
+    return max(1, -(-cpus // max(1, corners)))
 
 
 def ideal_step(frequency, cap=MAX_STEP):

@@ -32,9 +32,10 @@ def write_run(tmp_path, t, positive, negative, nets=("xpll.ring_p0", "xpll.vbn")
 
 
 def test_pool_is_shared_by_the_corners():
-    assert oscillator.pool_size(5, cpus=8) == 1
+    assert oscillator.pool_size(5, cpus=8) == 2
     assert oscillator.pool_size(5, cpus=2) == 1
-    assert oscillator.pool_size(5, cpus=16) == 3
+    assert oscillator.pool_size(5, cpus=5) == 1
+    assert oscillator.pool_size(5, cpus=16) == 4
     assert oscillator.pool_size(1, cpus=4) == 4
 
 
