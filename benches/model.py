@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Behavioural loop bench"""
 
-import math
 import os
 import re
 import resource
@@ -36,6 +35,7 @@ from fagri.model import (
     ac_body,
     bandwidth_and_peaking,
     code_bits,
+    gain_for_bandwidth,
     geometric,
     ColdStart,
     ForcedControls,
@@ -43,12 +43,14 @@ from fagri.model import (
     loop_body,
     loop_figures,
     modulated_edges,
+    nearest_grid,
     phase_response,
+    quadratic_lock,
     read_transfer,
-    record_length,
     sampling_delay,
     scaled_bands,
     search_trials,
+    step_timing,
     trim_constant,
 )
 from fagri.spice import SPICE_DIR, Corner, SimulationError, code_lines, parse_values, read_table, run, write_deck
@@ -64,22 +66,33 @@ SEED = 11
 RATIOS = tuple(range(8, 17))
 PERIOD = 1 / REFERENCE
 
-# Design point of the trim, from the architecture's loop budget: Icp*Kvco/N,
-# the trim window and the pump's unit current with the span at tt.
-LOOP_GAIN = 5.0e3
+# Target of the trim, Icp*Kvco/N: the gain that centres the bandwidth in the
+# rows' 8 to 12 MHz with the fitted vctrl-to-frequency delay and pole (model
+# guide, section Trim target). With the trim window, the design span and the
+# pump's design unit current it gives the logic's TRIM_K.
+LOOP_GAIN = 3.85e3
 TRIM_WINDOW = 192
 
 # ring runs
-FIRST_TRIALS = (12, 8, 4)
+# The search bank starts cold in the top band, so that every band below it
+# chains down from a measured one and no other run starts cold.
+ROOT_BAND = 15
+FIRST_TRIAL = 8
 NEAR_TARGET = 0.03
 GRID = 0.05
 GRID_POINTS = 2
+
+# vctrl step, sized in ring periods: the fit's runs span the runner's ratio,
+# and eight of them must end before the step
 STEP_SIZE = 5e-3
-STEP_START = 8e-9
-STEP_BEFORE = 7.5e-9
-STEP_AFTER = 12e-9
+STEP_BEFORE_PERIODS = 27
+STEP_AFTER_PERIODS = 128
 STEP_CHECK = 0.75
-STEP_LONGEST = 80e-9
+
+# The step record takes 25 time steps a period (10 ps at 4 GHz). Its fit
+# compares frequencies within the one run, so the trap error, which only
+# scales every frequency alike, cancels.
+STEP_STEPS = 25
 
 # pump runs
 PUMP_STEP = 5e-12
@@ -108,8 +121,9 @@ MOD_PERIODS = 3
 DESIGN_SPAN = 0.30
 DESIGN_UNIT = 0.625e-6
 
-# .ac
+# .ac, and the bandwidth rows' edges
 AC_POINTS = 200
+BANDWIDTH_EDGES = (8e6, 12e6)
 
 PORTS = ("ref n0 n1 n2 n3 n4 pdiv0 pdiv1 band0 band1 band2 band3 icp0 icp1 icp2 icp3\n"
          "+ pump_en hold sel_lo sel_hi div_rst en clk_out fb up dn wide vctrl vdda 0")
@@ -338,17 +352,17 @@ class Bench:
     # fits
 
     def fit_ring(self, hold):
-        """Every band's tuning, the ring's vctrl step dynamics and the band that each ratio will use.
+        """The tuning of every band that the search uses, the ring's vctrl step dynamics and each ratio's band.
 
         The ring runs are the oscillator runner's, on the macro with the
-        ring's next stages in place. The codes of the search's first two
-        trials at vmid predict each ratio's band, from a bank taken as
-        geometric between measured codes. Each band so used is measured at
-        vlo, vmid and vhi, the expected lock voltages come from a quadratic
-        through those, and the two points of a grid of GRID about vmid
-        nearest each lock voltage are measured too. The search is replayed on the measured bands until
-        it uses no band without a fit and decides no trial near its target
-        from the geometric bank.
+        ring's next stages in place. The search is replayed at vmid on a bank
+        taken as geometric between measured codes, and each band that it
+        chooses, or that decides a trial within NEAR_TARGET of its target, is
+        measured at vmid until the replay no longer changes. Only the chosen
+        bands are then measured at vlo and vhi, the expected lock voltages
+        come from a quadratic through their three points, and the two points
+        of a grid of GRID about vmid nearest each lock voltage are measured
+        too, five or more points in each used band.
         """
         # control voltages to the runner's 0.1 mV, so that each names one run
         low, mid, high = (oscillator.control_key(volt) for volt in (hold.low, hold.mid, hold.high))
@@ -367,68 +381,43 @@ class Bench:
             known = {band: value for (band, vctrl), value in measured.items() if vctrl == mid}
             return geometric(known)
 
-        def quadratic(band):
-            volts = [low, mid, high]
-            return np.polyfit(np.array(volts) - mid, [measured[(band, volt)] for volt in volts], 2)
-
-        def lock_voltage(band, target):
-            coefficients = quadratic(band)
-            grid = np.linspace(low, high, 601)
-            values = np.polyval(coefficients, grid - mid)
-            return float(np.interp(target, values, grid)) if values[0] <= target <= values[-1] else (
-                low if target < values[0] else high)
-
-        def nearest_grid(volt):
-            """The two points of the grid about vmid nearest a lock voltage, vmid and the range ends left out."""
-            grid = [round(mid + index * GRID, 4) for index in range(-GRID_POINTS, GRID_POINTS + 1) if index]
-            return sorted(sorted(grid, key=lambda point: abs(point - volt))[:2])
-
-        take([(band, mid) for band in FIRST_TRIALS])
-        for _ in range(BANDS):
+        def replay():
             known = vmid_bank()
             near = set()
             for target in targets.values():
                 tried, _ = search_trials(known, target)
                 near |= {code for code in tried if (code, mid) not in measured
                          and abs(known[code] / target - 1) < NEAR_TARGET}
-            chosen = {ratio: search_trials(known, target)[1] for ratio, target in targets.items()}
-            used = set(chosen.values())
-            take([(code, mid) for code in near] + [(band, volt) for band in used for volt in (low, mid, high)])
-            known = vmid_bank()
-            if {ratio: search_trials(known, target)[1] for ratio, target in targets.items()} == chosen and not near:
+            return {ratio: search_trials(known, target)[1] for ratio, target in targets.items()}, near
+
+        # the search bank at vmid
+        take([(ROOT_BAND, mid), (FIRST_TRIAL, mid)])
+        for _ in range(BANDS):
+            chosen, near = replay()
+            take([(code, mid) for code in near] + [(band, mid) for band in chosen.values()])
+            if replay() == (chosen, set()):
                 break
         else:
             raise MeasureError("the band search does not settle on measured bands")
+        used = set(chosen.values())
 
-        # two grid points near each lock voltage
-        locks = {ratio: lock_voltage(chosen[ratio], target) for ratio, target in targets.items()}
-        take([(chosen[ratio], volt) for ratio in RATIOS for volt in nearest_grid(locks[ratio])])
+        # the used bands at the ends of the range, then two grid points near each lock voltage
+        take([(band, volt) for band in used for volt in (low, high)])
+        locks = {ratio: quadratic_lock(measured, chosen[ratio], target, low, mid, high)
+                 for ratio, target in targets.items()}
+        take([(chosen[ratio], volt) for ratio in RATIOS for volt in nearest_grid(locks[ratio], mid, GRID, GRID_POINTS)])
 
         # dynamics from a small step at the measured point nearest N = 16's lock voltage
         step_band = chosen[max(RATIOS)]
         start = min((volt for band, volt in measured if band == step_band),
                     key=lambda volt: abs(volt - locks[max(RATIOS)]))
-        control = (f"pwl(0 {start:.6g} {STEP_START - 10e-12:.6g} {start:.6g} {STEP_START + 10e-12:.6g}"
+        timing = step_timing(measured[(step_band, start)], STEP_BEFORE_PERIODS, STEP_AFTER_PERIODS, STEP_STEPS,
+                             oscillator.MAX_STEP)
+        control = (f"pwl(0 {start:.6g} {timing['step'] - 10e-12:.6g} {start:.6g} {timing['step'] + 10e-12:.6g}"
                    f" {start + STEP_SIZE:.6g})")
-
-        # A record too short for the corner's dynamics is run again, as long
-        # as a rough fit of the first says it needs.
-        length = STEP_AFTER
-        for attempt in range(2):
-            wave = ring.waveform(step_band, control, STEP_START + length)
-            fit = dict(before=STEP_BEFORE, span=ring_ratio(), stop=STEP_START + length, check=STEP_CHECK)
-            try:
-                step = StepFit(wave["time"], wave["ring"], STEP_START, **fit)
-                break
-            except MeasureError as error:
-                if "does not settle" not in str(error) or attempt:
-                    raise
-                rough = StepFit(wave["time"], wave["ring"], STEP_START, settled=0.0, drift=np.inf,
-                                tolerance=np.inf, **fit).dynamics
-                # whole nanoseconds, so that the stop time survives the deck's rounding
-                length = math.ceil(record_length(rough, STEP_CHECK, STEP_LONGEST) * 1e9) * 1e-9
-                progress(f"the step response has not settled in {STEP_AFTER * 1e9:g} ns: run again for"
-                         f" {length * 1e9:.0f} ns")
+        wave = ring.waveform(step_band, control, timing["stop"], maxstep=timing["maxstep"])
+        step = StepFit(wave["time"], wave["ring"], timing["step"], before=timing["before"], span=ring_ratio(),
+                       stop=timing["stop"], check=STEP_CHECK)
         dynamics = step.dynamics
         self.report(f"dynamics: ring in the macro's context on transistors (oscillator runner), mismatch seed {SEED},"
                     f" band {step_band}, {STEP_SIZE * 1e3:g} mV step of vctrl at {start:.4f} V", [
@@ -523,6 +512,14 @@ def trim_design():
     return trim_constant(LOOP_GAIN, TRIM_WINDOW, DESIGN_SPAN, DESIGN_UNIT)
 
 
+def logic_constant():
+    """The default of TRIM_K in the logic's source."""
+    found = re.findall(r"parameter\s+int\s+TRIM_K\s*=\s*(\d+)\s*,", (ROOT / "rtl" / "fagri_logic.sv").read_text())
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} defaults of TRIM_K in the logic, one expected")
+    return int(found[0])
+
+
 def main():
     started = time.monotonic()
     try:
@@ -532,6 +529,10 @@ def main():
         return 2
     if not LIBRARY.is_file():
         print(f"model: missing {LIBRARY.relative_to(ROOT)}: run make logic", file=sys.stderr)
+        return 2
+    constant = logic_constant()
+    if constant != round(trim_design()):
+        print(f"model: the logic's TRIM_K is {constant}, the design gives {trim_design():.1f}", file=sys.stderr)
         return 2
     processes = workers()
     status = 0
@@ -618,6 +619,19 @@ def main():
             for (ratio, offset, label), (bandwidth, peaking) in results.items():
                 name = f"n{ratio}_{('minus', 'trim', 'plus')[offset + 1]}_{label}"
                 figures += [(f"bw_{name}_mhz", bandwidth / 1e6), (f"peaking_{name}_db", peaking)]
+            # the window of Icp*Kvco/N that meets the bandwidth rows at this corner, for the trim target
+            window = {}
+            for ratio in RATIOS:
+                result = starts[ratio]
+                kvco = float(tuning.slope(result.band, result.vctrl))
+                trimmed = 0.5 * sum(measured[ratio])
+                loop = bench.linear_loop(trimmed, kvco, ratio, dynamics, delay)
+                gain = trimmed * kvco / ratio
+                window[ratio] = tuple(gain * gain_for_bandwidth(loop, edge) for edge in BANDWIDTH_EDGES)
+                figures += [(f"gain_{round(edge / 1e6)}mhz_n{ratio}", value)
+                            for edge, value in zip(BANDWIDTH_EDGES, window[ratio])]
+            figures += [("gain_low_edge", max(low for low, _ in window.values())),
+                        ("gain_high_edge", min(high for _, high in window.values()))]
             for label in delays:
                 low, high, peak = loop_figures([value for (ratio, offset, name), value in results.items()
                                                 if offset == 0 and name == label])

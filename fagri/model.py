@@ -180,6 +180,79 @@ def record_length(dynamics, check, longest, settled=0.99):
     return float(lengths[np.argmax(reached >= settled)])
 
 
+def step_timing(frequency, before, after, steps, longest_step):
+    """Times of a vctrl step record sized in ring periods: step, stop, fit window before the step, time step.
+
+    The record starts settled, so the step comes after before periods, and
+    the fit takes the runs that end ahead of it from one period in. The
+    stop lies half a time step off the step grid, because a run that ends a
+    rounding error short of its stop fails.
+    """
+    if not (np.isfinite(frequency) and frequency > 0):
+        raise MeasureError(f"no step record for a ring at {frequency} Hz")
+    if before < 2 or after < 1 or steps < 1 or not longest_step > 0:
+        raise MeasureError("a step record needs periods before and after the step and a time step")
+    period = 1.0 / frequency
+    maxstep = float(f"{min(longest_step, period / steps):.4g}")
+    step = before * period
+    stop = (np.ceil((step + after * period) / maxstep) + 0.5) * maxstep
+    return {"step": float(f"{step:.6g}"), "stop": float(f"{stop:.6g}"), "before": (before - 1) * period,
+            "maxstep": maxstep}
+
+
+def quadratic_lock(measured, band, target, low, mid, high):
+    """Lock voltage of a band from a quadratic through its frequencies at low, mid and high, clipped to the range."""
+    try:
+        volts = [low, mid, high]
+        freqs = [measured[(band, volt)] for volt in volts]
+    except KeyError as missing:
+        raise MeasureError(f"band {band} is not measured at {missing.args[0][1]:.4f} V") from None
+    if not (np.all(np.isfinite(freqs)) and freqs[0] < freqs[1] < freqs[2]):
+        raise MeasureError(f"band {band} does not rise through vlo, vmid and vhi")
+    coefficients = np.polyfit(np.array(volts) - mid, freqs, 2)
+    grid = np.linspace(low, high, 601)
+    values = np.polyval(coefficients, grid - mid)
+    if np.any(np.diff(values) <= 0):
+        raise MeasureError(f"the quadratic of band {band} folds over between vlo and vhi")
+    return float(np.interp(target, values, grid)) if values[0] <= target <= values[-1] else (
+        low if target < values[0] else high)
+
+
+def nearest_grid(volt, mid, step, points):
+    """The two points of a grid of step about mid (points each side) nearest a voltage, mid left out."""
+    if not (np.isfinite(volt) and step > 0 and points >= 1):
+        raise MeasureError(f"no grid point near {volt} V")
+    grid = [round(mid + index * step, 4) for index in range(-points, points + 1) if index]
+    return sorted(sorted(grid, key=lambda point: (abs(point - volt), point))[:2])
+
+
+def gain_for_bandwidth(loop, bandwidth, low=0.2, high=5.0, points=2000):
+    """Scale of a loop's gain Icp*Kvco/N at which its -3 dB bandwidth is the one given.
+
+    The bandwidth rises with the gain, so the scale is found by bisection
+    between low and high, each tried on a log grid of points from 100 kHz
+    to 1 GHz.
+    """
+    frequency = np.logspace(5, 9, points)
+
+    def measured(scale):
+        trial = LinearLoop(loop.current * scale, loop.kvco, loop.ratio, loop.resistor, loop.zero_cap,
+                           loop.pole_cap, loop.dynamics, loop.sampling_delay)
+        return bandwidth_and_peaking(frequency, trial.closed_loop(frequency))[0]
+
+    if not (np.isfinite(bandwidth) and bandwidth > 0):
+        raise MeasureError(f"no gain for a bandwidth of {bandwidth} Hz")
+    if not measured(low) < bandwidth < measured(high):
+        raise MeasureError(f"a bandwidth of {bandwidth / 1e6:.4g} MHz lies outside gains of {low} to {high} times")
+    for _ in range(60):
+        middle = np.sqrt(low * high)
+        if measured(middle) < bandwidth:
+            low = middle
+        else:
+            high = middle
+    return float(np.sqrt(low * high))
+
+
 # blocks of the behavioural loop
 
 REFERENCE = 250e6

@@ -26,17 +26,21 @@ from fagri.model import (
     Tuning,
     ac_body,
     bandwidth_and_peaking,
+    gain_for_bandwidth,
     geometric,
     loop_body,
     loop_figures,
     modulated_edges,
+    nearest_grid,
     period_means,
     phase_response,
+    quadratic_lock,
     read_transfer,
     record_length,
     sampling_delay,
     scaled_bands,
     search_trials,
+    step_timing,
     trim_code,
     trim_constant,
 )
@@ -280,6 +284,46 @@ def test_loop_figures_pick_the_extremes_in_either_order():
 # trim rule and pump
 
 
+def test_trim_constant_of_the_target_gain():
+    # 3.85e3 A*Hz/V gives 1419, code 4.3 at the logic bench's 69.8 counts
+    assert trim_constant(3.85e3, 192, 0.3, 0.625e-6) == pytest.approx(1419.264)
+    assert trim_code(1419.264 / 20.33, 1419.264) == (4, False)
+    assert trim_code(1419.264 / 15.4, 1419.264) == (0, True)
+
+
+def test_gain_for_bandwidth_gives_back_the_bandwidth():
+    frequency = np.logspace(5, 9, 2000)
+    loop = design_loop(sampling_delay=0.0, dynamics=Dynamics(1.8e-9, 1.6e-9))
+    for target in (8e6, 12e6):
+        scale = gain_for_bandwidth(loop, target)
+        scaled = design_loop(gain=scale, sampling_delay=0.0, dynamics=Dynamics(1.8e-9, 1.6e-9))
+        assert bandwidth_and_peaking(frequency, scaled.closed_loop(frequency))[0] == pytest.approx(target, rel=1e-3)
+    assert gain_for_bandwidth(loop, 12e6) > 1.3 * gain_for_bandwidth(loop, 8e6)
+
+
+def test_gain_for_bandwidth_of_a_first_order_loop():
+    # with a zero cap far larger than the pole cap and no delay or pole, the
+    # loop is first order above the zero, with a -3 dB bandwidth of
+    # Icp*R*Kvco/(2*pi*N)
+    loop = LinearLoop(10e-6, 5e9, 16, 9e3, 1e-6, 0.0, Dynamics(0.0, 0.0), 0.0)
+    expected = 10e-6 * 9e3 * 5e9 / (2 * np.pi * 16)
+    assert gain_for_bandwidth(loop, expected) == pytest.approx(1.0, rel=2e-3)
+    assert gain_for_bandwidth(loop, 2 * expected) == pytest.approx(2.0, rel=2e-3)
+
+
+def test_slower_control_path_needs_less_gain_for_the_same_bandwidth():
+    fast = design_loop(sampling_delay=0.0, dynamics=Dynamics(1.8e-9, 1.6e-9))
+    slow = design_loop(sampling_delay=0.0, dynamics=Dynamics(4.2e-9, 3.4e-9))
+    assert gain_for_bandwidth(slow, 12e6) < 0.95 * gain_for_bandwidth(fast, 12e6)
+
+
+def test_gain_for_bandwidth_fails_out_of_reach():
+    loop = design_loop(sampling_delay=0.0)
+    for target in (float("nan"), -1.0, 1e3, 5e8):
+        with pytest.raises(MeasureError):
+            gain_for_bandwidth(loop, target)
+
+
 def test_trim_constant_of_the_design_point():
     # 5.0e3 A*Hz/V over a 0.3 V span at 0.625 uA a unit and 250 MHz
     assert trim_constant(5.0e3, 192, 0.3, 0.625e-6) == pytest.approx(1843.2)
@@ -516,6 +560,69 @@ def test_unmeasured_bands_take_the_nearest_fitted_shape():
     bands = scaled_bands({10: curve}, bank, 0.35)
     assert bands[10] == pytest.approx((4e9, 5.2e9, 2e9, 0.0), abs=1e-3 * 4e9)
     assert bands[12][0] == pytest.approx(bank[12]) and bands[12][1] == pytest.approx(5.2e9 * 1.12**2, rel=1e-6)
+
+
+def test_step_timing_in_periods():
+    timing = step_timing(4e9, 27, 128, 25, 10e-12)
+    assert timing["step"] == pytest.approx(6.75e-9)
+    assert timing["before"] == pytest.approx(6.5e-9)
+    assert timing["maxstep"] == pytest.approx(10e-12)
+    steps = timing["stop"] / timing["maxstep"]
+    assert steps - np.floor(steps) == pytest.approx(0.5, abs=1e-3)
+    assert timing["stop"] - timing["step"] == pytest.approx(32e-9, abs=timing["maxstep"])
+
+    # a slower ring stretches every part, with its time step capped
+    slow = step_timing(2e9, 27, 128, 25, 10e-12)
+    assert slow["step"] == pytest.approx(2 * timing["step"]) and slow["maxstep"] == pytest.approx(10e-12)
+    assert step_timing(8e9, 27, 128, 25, 10e-12)["maxstep"] == pytest.approx(5e-12)
+
+
+def test_step_timing_fails_on_garbled_input():
+    for frequency in (0.0, -4e9, float("nan")):
+        with pytest.raises(MeasureError):
+            step_timing(frequency, 27, 128, 25, 10e-12)
+    with pytest.raises(MeasureError):
+        step_timing(4e9, 1, 128, 25, 10e-12)
+
+
+def test_step_record_of_that_length_fits_slow_dynamics():
+    timing = step_timing(4e9, 27, 128, 25, 10e-12)
+    dt = 1e-12
+    t = np.arange(0, timing["stop"], dt)
+    dynamics = Dynamics(4.2e-9, 3.4e-9)
+    phase = 4e9 * t + 30e6 * dynamics.integral(t - timing["step"])
+    fit = StepFit(t, np.sin(2 * np.pi * phase), timing["step"], before=timing["before"], span=16,
+                  stop=timing["stop"], check=0.75)
+    assert fit.delay == pytest.approx(4.2e-9, rel=0.03) and fit.pole == pytest.approx(3.4e-9, rel=0.03)
+
+
+def test_lock_voltage_from_a_quadratic():
+    low, mid, high = 0.2, 0.35, 0.5
+    curve = lambda v: 4e9 * (1 + 1.3 * (v - mid) + 0.4 * (v - mid) ** 2)
+    measured = {(7, volt): curve(volt) for volt in (low, mid, high)}
+    assert quadratic_lock(measured, 7, curve(0.31), low, mid, high) == pytest.approx(0.31, abs=1e-3)
+    assert quadratic_lock(measured, 7, curve(0.45), low, mid, high) == pytest.approx(0.45, abs=1e-3)
+    assert quadratic_lock(measured, 7, 1e9, low, mid, high) == low
+    assert quadratic_lock(measured, 7, 9e9, low, mid, high) == high
+
+
+def test_lock_voltage_fails_on_missing_or_falling_points():
+    low, mid, high = 0.2, 0.35, 0.5
+    with pytest.raises(MeasureError, match="not measured"):
+        quadratic_lock({(7, low): 3e9, (7, mid): 4e9}, 7, 4e9, low, mid, high)
+    with pytest.raises(MeasureError):
+        quadratic_lock({(7, low): 4.5e9, (7, mid): 4e9, (7, high): 5e9}, 7, 4e9, low, mid, high)
+    with pytest.raises(MeasureError):
+        quadratic_lock({(7, low): 3e9, (7, mid): float("nan"), (7, high): 5e9}, 7, 4e9, low, mid, high)
+
+
+def test_nearest_grid_points_in_either_direction():
+    assert nearest_grid(0.36, 0.35, 0.05, 2) == [0.3, 0.4]
+    assert nearest_grid(0.39, 0.35, 0.05, 2) == [0.4, 0.45]
+    assert nearest_grid(0.31, 0.35, 0.05, 2) == [0.25, 0.3]
+    assert nearest_grid(0.6, 0.35, 0.05, 2) == [0.4, 0.45]
+    with pytest.raises(MeasureError):
+        nearest_grid(float("nan"), 0.35, 0.05, 2)
 
 
 def test_record_length_for_slow_dynamics():
