@@ -36,6 +36,7 @@ from fagri.model import (
     bandwidth_and_peaking,
     code_bits,
     gain_for_bandwidth,
+    gain_window,
     geometric,
     ColdStart,
     ForcedControls,
@@ -172,7 +173,7 @@ class Bench:
         self.netlist = Netlist(corner.netlist.read_text(), levels)
         self.probes = {label: self.netlist.first_device(self.netlist.instance_subckt("fagri", block), f"xpll.{block}")
                        for label, block in PROBES.items()}
-        self.ring = oscillator.Ring(corner, pool, SEED)
+        self.ring = oscillator.Ring(corner, pool, SEED, context="lean")
         self.variants = {
             "pump": self.variant("pump", PUMP_BLOCKS, ports=("upb", "dnb")),
             "hold": self.variant("hold", HOLD_BLOCKS, ports=("vz",)),
@@ -630,8 +631,8 @@ def main():
                 window[ratio] = tuple(gain * gain_for_bandwidth(loop, edge) for edge in BANDWIDTH_EDGES)
                 figures += [(f"gain_{round(edge / 1e6)}mhz_n{ratio}", value)
                             for edge, value in zip(BANDWIDTH_EDGES, window[ratio])]
-            figures += [("gain_low_edge", max(low for low, _ in window.values())),
-                        ("gain_high_edge", min(high for _, high in window.values()))]
+            low, high = gain_window(window.values())
+            figures += [("gain_low_edge", low), ("gain_high_edge", high)]
             for label in delays:
                 low, high, peak = loop_figures([value for (ratio, offset, name), value in results.items()
                                                 if offset == 0 and name == label])

@@ -257,3 +257,15 @@ Runs one period short
 
 Chained points all run twice
    A retried point took the kind of its retry, so the next band in its chain no longer found the band ratio of the step before, sized its step from the parent's frequency and missed the step range, and every chained point ran twice (ring bench at tt). The planned kind is now kept apart from the kind of each attempt.
+
+Model bench
+-----------
+
+Bandwidth above 12 MHz after trim
+   The trim target of 5.0e3 A·Hz/V (K = 1843) came from the linear loop without the vctrl-to-frequency delay and pole. With them the bandwidth came to 12.05 to 12.64 MHz at tt and 14.61 to 15.20 MHz at ss_hot (model bench, seed 11), because the control path's phase lag raises the -3 dB point and is more than twice as slow at ss_hot. The target is now 3.85e3 A·Hz/V (K = 1419), chosen on the linear loop with the fitted delay and pole so that the fastest and the slowest corner lie equally far inside 8 to 12 MHz, and the bench prints each corner's window of gain.
+
+Trim range short of 0.7 of the gain
+   With K = 1843 the logic bench's design Kvco/N trimmed to code 8, so 0.7 of it asked for code 16.9 and clipped at 15 with ``trim_fail`` (case ``trim_x0p7``). The logic bench's design reach is now 2/11 about ``vmid``, which trims to code 4.3 at K = 1419, and 0.7, 1.0 and 1.25 of it give codes 13, 5 and 0 against 12.96, 4.87 and -0.23.
+
+Bench CPU spent on cold starts and a second step record
+   The bench took 1650 to 1791 s of CPU a corner, 1457 to 1569 s of it in 51 to 53 ring runs (model bench at tt and ss_hot, seed 11). Two of those runs started cold (about 117 s each), because the search bank was rooted at band 12 and the bands above it had no state to start from, and the vctrl step ran twice at ss_hot (93 s and 187 s), because its first record of 12 ns was too short for the corner's dynamics. The bank is now rooted at band 15, so every other band chains down from a measured one, the used bands alone are measured away from ``vmid``, the step record is sized once in ring periods (27 before and 128 after the step, at 25 steps a period), and the ring runs use the runner's lean context.

@@ -190,7 +190,7 @@ The trim counts ``fb`` over 192 cycles at ``vlo`` and at ``vhi``, each after an 
 
    K = (Icp·Kvco/N)·W·(vhi - vlo) / (I_unit·fref)
 
-With the design values (5.0e3 A·Hz/V, W = 192, ``vhi`` - ``vlo`` = 0.3 V, I_unit = 0.625 µA, fref = 250 MHz) K is 1843 and Δc is about 77 counts, which gives code 8. The code is K/Δc - 16 rounded half up in integer arithmetic, by a four-step binary search that compares (2·(16 + code) - 1)·Δc with 2·K. A result below 0 or above 15 is clipped to that end and raises ``trim_fail``. A Δc of zero or less gives code 15 and ``trim_fail``. The result is written to ICP during the close, before the pump turns on.
+With the design values (3.85e3 A·Hz/V, W = 192, ``vhi`` - ``vlo`` = 0.3 V, I_unit = 0.625 µA, fref = 250 MHz) K is 1419. A design Kvco/N of about 70 counts of Δc then gives code 4, so the code spans 0.65 to 1.27 of it. The target gain is the one that centres the loop bandwidth in 8 to 12 MHz once the vctrl-to-frequency delay and pole are in the loop (see the model guide, section Trim target). The code is K/Δc - 16 rounded half up in integer arithmetic, by a four-step binary search that compares (2·(16 + code) - 1)·Δc with 2·K. A result below 0 or above 15 is clipped to that end and raises ``trim_fail``. A Δc of zero or less gives code 15 and ``trim_fail``. The result is written to ICP during the close, before the pump turns on.
 
 Lock and loss of lock
 ---------------------
@@ -210,7 +210,7 @@ Parameters
      - Default
      - Meaning
    * - ``TRIM_K``
-     - 1843
+     - 1419
      - trim constant K in counts times pump units. The model sets the design value from the formula above
    * - ``DRIFT_RESERVE``
      - 10
@@ -280,4 +280,4 @@ Checks
    * - ``cfg_err``, ``status_w1c``, ``count_read``, ``manual_modes``
      - refused writes, the write-1-to-clear bits, the COUNT byte order and the manual modes
 
-Two planted faults, applied to a copy of ``rtl/`` by the tests, show that the checks can fail: a register left out of reset makes the reset test fail, and a synchroniser that samples the count on the rising edge makes ``lock_count_sampling`` fail. ``trim_tb`` checks the trim's rounding for every Δc from -40 to 2047 at K = 1536, 1683 and 1843 against a real-number reference.
+Two planted faults, applied to a copy of ``rtl/`` by the tests, show that the checks can fail: a register left out of reset makes the reset test fail, and a synchroniser that samples the count on the rising edge makes ``lock_count_sampling`` fail. ``trim_tb`` checks the trim's rounding for every Δc from -40 to 2047 at K = 1419, 1536, 1683 and 1843 against a real-number reference.

@@ -17,13 +17,13 @@ Synthetic fits
    * - Bank
      - 16 linear bands from 1.12 GHz at ``vmid``, steps of 13% with one of 15% between bands 9 and 10, up to 7.1 GHz
    * - Reach
-     - ±20% about ``vmid`` between ``vlo`` = 0.2 V and ``vhi`` = 0.5 V, scaled with the oscillator gain in the trim cases
+     - ±2/11 (18.2%) about ``vmid`` between ``vlo`` = 0.2 V and ``vhi`` = 0.5 V, scaled with the oscillator gain in the trim cases. The design Kvco/N then gives Δc = 69.8 counts, which trims to code 4.3, and the counts at ``vlo`` and ``vhi`` can be made whole at 0.7, 1.0 and 1.25 of it
    * - Control path
      - 1 ns delay and 1.5 ns pole from ``vctrl`` to frequency
    * - Filter and hold path
      - 9 kΩ, 15 pF and 0.3 pF, hold ladder of 110 Ω, switches of 50 Ω to Cz and 2 kΩ to ``vctrl``
    * - Pump
-     - 0.625 µA a unit, UP equal to DN, so that Icp·Kvco/N = 5.0e3 A·Hz/V gives K = 1843.2 (the logic's ``TRIM_K`` is 1843)
+     - 0.625 µA a unit, UP equal to DN, so that Icp·Kvco/N = 3.85e3 A·Hz/V gives K = 1419.3 (the logic's ``TRIM_K`` is 1419)
    * - Phase detector
      - 40 ps reset delay, ``wide`` sampled 50 ps after each pulse starts
 

@@ -38,7 +38,7 @@ The phase detector is two XSPICE flops with an AND reset of 40 ps and a ``wide``
 Control logic
 -------------
 
-The logic's Verilator library (``make logic``) runs through one d_cosim instance on its input and output vectors. The deck releases the logic's reset, writes N to its register and then writes ``start``, and the cold start is timed from the reference edge that samples ``start``. The trim constant of the logic is the design value K = (Icp·Kvco/N)·W·(vhi - vlo)/(I_unit·fref) = 5.0e3 · 192 · 0.30 / (0.625 µA · 250 MHz) = 1843. The unit current of 0.625 µA is the pump's design value at tt (vmid over the reference resistor, mirrored 2:4 onto the 8-unit diode), and a standalone probe of the pump at tt without mismatch gave 0.628 µA from code 0 and 0.620 µA per code.
+The logic's Verilator library (``make logic``) runs through one d_cosim instance on its input and output vectors. The deck releases the logic's reset, writes N to its register and then writes ``start``, and the cold start is timed from the reference edge that samples ``start``. The trim constant of the logic is K = (Icp·Kvco/N)·W·(vhi - vlo)/(I_unit·fref) = 3.85e3 · 192 · 0.30 / (0.625 µA · 250 MHz) = 1419, from the target gain of the section Trim target. The bench stops before any run when the logic's ``TRIM_K`` differs from this. The unit current of 0.625 µA is the pump's design value at tt (vmid over the reference resistor, mirrored 2:4 onto the 8-unit diode), and a standalone probe of the pump at tt without mismatch gave 0.628 µA from code 0 and 0.620 µA per code.
 
 The run ends once the logic's lock flag, delayed through an RC of 300 ns, crosses half the supply. The lock time runs to the later of the lock flag and the reference edge from which the phase error stays within 2 ps of its final value (the mean of the last 20 cycles). A run whose phase error still moves by more than that over its last 20 cycles fails.
 
@@ -47,19 +47,49 @@ Linear loop
 
 The .ac deck is the phase-domain loop in reference cycles: the pump's mean current Icp·e, the filter module at the corner's spreads, the control path with the exact delay (a matched lossless line) and its pole, the oscillator's local slope at the settled ``vctrl`` as an integrator, and 1/N. Icp is the mean of UP and DN measured on transistors at the trimmed code and the settled ``vctrl`` of each cold start, and one LSB each way adds or takes the fitted unit current. The phase detector's sampling delay is taken from the transient loop itself: at N = 16, forced to its trimmed band and code and started at its settled ``vctrl``, the reference phase is modulated by 20 ps at 5 and 12 MHz, and the delay in 0 to half a reference period whose .ac transfer fits both responses best is the one the rows use. The figures at no delay and at half a period are printed beside them. A standalone probe of this kind on a loop like the one at tt (6.6 GHz/V, 12.8 µA, delay 1.7 ns, pole 1.6 ns) gave |H| of 1.099, 0.895, 0.693 and 0.429 at 4, 8, 12 and 20 MHz against 1.097, 0.899, 0.702 and 0.436 from the .ac with no delay and 1.129, 0.977, 0.786 and 0.478 with 2 ns, so the pump's charge packets act at the sampling instant and add no delay of their own. The bandwidth is where the phase transfer falls through half power, and the peaking is its maximum in dB from a parabola through the three highest points.
 
+Trim target
+-----------
+
+The trim holds Icp·Kvco/N, and iref holds Icp·R, but the bandwidth at a given gain also depends on the vctrl-to-frequency path. Its delay and pole add phase lag near the crossover, which raises the closed-loop peak and moves the -3 dB point up. The linear loop at N = 16 with the fits of the first model runs (seed 11) gives:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Icp·Kvco/N (A·Hz/V)
+     - 3.5e3
+     - 3.85e3
+     - 5.0e3
+   * - tt (delay 1.83 ns, pole 1.63 ns)
+     - 7.5 MHz
+     - 8.3 MHz
+     - 11.2 MHz
+   * - ss_hot (4.18 ns, 3.40 ns, R and C at 1.2)
+     - 11.2 MHz
+     - 12.7 MHz
+     - 17.0 MHz
+
+The trim measures Kvco/N but not the pump's unit current, so the gain it reaches follows that current: at the first target, 5.0e3 A·Hz/V (K = 1843), it trimmed to 5.29e3 to 5.49e3 at tt (0.649 µA a unit) and to 4.34e3 to 4.49e3 at ss_hot (0.486 µA), and the bandwidth came to 12.05 to 12.64 MHz at tt and 14.61 to 15.20 MHz at ss_hot. That first target was set without the control path. The gain scales with K, and the bandwidth a little faster than the gain, so the target that leaves the fastest corner as far under 12 MHz as the slowest lies over 8 MHz is 0.77 of the first, 3.85e3 A·Hz/V (K = 1419). The same trimmed gains scaled by 0.77 give 8.8 to 9.2 MHz at tt and 10.5 to 11.0 MHz at ss_hot (linear loop, by calculation), about 10% inside each limit, with 1.1 dB of peaking.
+
+Each run of the bench prints its corner's window as ``gain_low_edge`` and ``gain_high_edge``: the least Icp·Kvco/N that gives 8 MHz at every N and the greatest that gives at most 12 MHz, with the corner's fits, pump currents and lock voltages. The trimmed gains (``loop_gain_nN``) must lie inside it with margin.
+
+The code has 16 fixed units, so the trim can lower the gain no further than code 0. At K = 1419 a ring whose Δc exceeds 91.5 counts clips at code 0 and raises ``trim_fail``, and its loop gain ends above target by the ratio of Δc to 1419/16.
+
 Bench
 -----
 
 Every transistor run of the bench uses mismatch seed 11 and checks that each block draws the same offsets in every deck. The ring runs are those of the oscillator runner (``fagri/oscillator.py``), on the macro with the ring's next stages in place and the real pump reference, each point started from the end state of an earlier one.
 
 1. Hold path: twelve operating points.
-2. Band search: the ring at ``vmid`` in codes 12, 8 and 4, the first two trials of the search. With the bank taken as geometric between measured codes, the logic's search is replayed for N = 8 to 16 to predict each ratio's band.
-3. Each predicted band is measured at ``vlo``, ``vmid`` and ``vhi``, and so is every trial that the replay decides within 3% of its target from the geometric bank. The replay runs again on what was measured until it settles.
+2. Band search: the ring at ``vmid``, started cold in band 15 and then in band 8, the search's first trial. Every other band runs from the end state of a band above it at the same control voltage, so the bench has one cold run. With the bank taken as geometric between measured codes, the logic's search is replayed for N = 8 to 16, and each band that it chooses, or that decides a trial within 3% of its target, is measured at ``vmid`` until the replay no longer changes.
+3. Each chosen band is measured at ``vlo`` and ``vhi``.
 4. A quadratic through ``vlo``, ``vmid`` and ``vhi`` places each ratio's lock voltage, and the two points of a 50 mV grid about ``vmid`` nearest it (``vmid`` and the range ends left out) are measured. A cubic through the five or more points of each used band is its tuning.
-5. Dynamics: a 5 mV vctrl step in the band of N = 16, from the measured point nearest its lock voltage, 8 ns into a run started from that point's end state, recorded for 12 ns after the step. The fit averages over runs of 16 ring periods, the runner's divider ratio, because the running divider kicks the ring at its own period.
+5. Dynamics: a 5 mV vctrl step in the band of N = 16, from the measured point nearest its lock voltage and started from that point's end state. The record is sized in ring periods, 27 before the step and 128 after it (32 ns at 4 GHz), at 25 time steps a period and at most 10 ps. The fit averages over runs of 16 ring periods, the runner's divider ratio, because the running divider kicks the ring at its own period, and it compares frequencies within the one run, so the trap error, which scales every frequency of the run alike, cancels.
 6. Pump: one pulsed run for each of codes 0, 8 and 15 at the lock voltage of N = 16.
 7. Cold starts through the logic at N = 8 to 16.
 8. Pump at each trimmed code and settled ``vctrl``, the two modulated runs at N = 16, then the .ac at every N, at the trimmed code and one LSB each way.
+
+The ring runs use the runner's lean context: the bias, the ring with its decoder and banks, both d2s and the divider stages that load them, with the pump padded to its draws and a diode standing for its input. The bench prints the CPU time of each run and ``cpu_s`` for the whole bench, and it sizes its process pool from the CPUs available and the five corners that signoff runs side by side.
 
 Bands that the search never uses are scaled from the nearest fitted band to the geometric bank's frequency at ``vmid``.
 

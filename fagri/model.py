@@ -253,6 +253,21 @@ def gain_for_bandwidth(loop, bandwidth, low=0.2, high=5.0, points=2000):
     return float(np.sqrt(low * high))
 
 
+def gain_window(edges):
+    """Window of loop gain that meets both bandwidth edges at every ratio: the greatest low edge and least high one.
+
+    edges holds, for each ratio, the gain that gives the least bandwidth
+    allowed and the gain that gives the greatest.
+    """
+    edges = [(float(low), float(high)) for low, high in edges]
+    if not edges:
+        raise MeasureError("no gain edges to choose from")
+    for low, high in edges:
+        if not (np.isfinite(low) and np.isfinite(high) and 0 < low < high):
+            raise MeasureError(f"gain edges {low:.4g} and {high:.4g} are not finite, positive and rising")
+    return max(low for low, _ in edges), min(high for _, high in edges)
+
+
 # blocks of the behavioural loop
 
 REFERENCE = 250e6

@@ -27,6 +27,7 @@ from fagri.model import (
     ac_body,
     bandwidth_and_peaking,
     gain_for_bandwidth,
+    gain_window,
     geometric,
     loop_body,
     loop_figures,
@@ -315,6 +316,15 @@ def test_slower_control_path_needs_less_gain_for_the_same_bandwidth():
     fast = design_loop(sampling_delay=0.0, dynamics=Dynamics(1.8e-9, 1.6e-9))
     slow = design_loop(sampling_delay=0.0, dynamics=Dynamics(4.2e-9, 3.4e-9))
     assert gain_for_bandwidth(slow, 12e6) < 0.95 * gain_for_bandwidth(fast, 12e6)
+
+
+def test_gain_window_in_either_order():
+    edges = [(3.2e3, 4.9e3), (3.6e3, 4.6e3), (3.4e3, 5.1e3)]
+    for ordered in (edges, edges[::-1]):
+        assert gain_window(ordered) == (3.6e3, 4.6e3)
+    for garbled in ([], [(4.0e3, 3.0e3)], [(float("nan"), 4e3)], [(-1.0, 4e3)]):
+        with pytest.raises(MeasureError):
+            gain_window(garbled)
 
 
 def test_gain_for_bandwidth_fails_out_of_reach():
