@@ -90,10 +90,14 @@ STEP_BEFORE_PERIODS = 27
 STEP_AFTER_PERIODS = 128
 STEP_CHECK = 0.75
 
-# The step record takes 25 time steps a period (10 ps at 4 GHz). Its fit
+# The step record takes 25 time steps a period, at most 8 ps. Its fit
 # compares frequencies within the one run, so the trap error, which only
-# scales every frequency alike, cancels.
+# scales every frequency alike, cancels. At 10 ps the swing target's ladder
+# tap failed to converge once (tt), so the cap sits below that, and a failed
+# record runs once more at half the step.
 STEP_STEPS = 25
+STEP_CAP = 8e-12
+STEP_RUNS = 2
 
 # pump runs
 PUMP_STEP = 5e-12
@@ -412,17 +416,26 @@ class Bench:
         step_band = chosen[max(RATIOS)]
         start = min((volt for band, volt in measured if band == step_band),
                     key=lambda volt: abs(volt - locks[max(RATIOS)]))
-        timing = step_timing(measured[(step_band, start)], STEP_BEFORE_PERIODS, STEP_AFTER_PERIODS, STEP_STEPS,
-                             oscillator.MAX_STEP)
-        control = (f"pwl(0 {start:.6g} {timing['step'] - 10e-12:.6g} {start:.6g} {timing['step'] + 10e-12:.6g}"
-                   f" {start + STEP_SIZE:.6g})")
-        wave = ring.waveform(step_band, control, timing["stop"], maxstep=timing["maxstep"])
+        for attempt in range(STEP_RUNS):
+            timing = step_timing(measured[(step_band, start)], STEP_BEFORE_PERIODS, STEP_AFTER_PERIODS,
+                                 STEP_STEPS * 2**attempt, STEP_CAP * 0.5**attempt)
+            control = (f"pwl(0 {start:.6g} {timing['step'] - 10e-12:.6g} {start:.6g}"
+                       f" {timing['step'] + 10e-12:.6g} {start + STEP_SIZE:.6g})")
+            try:
+                wave = ring.waveform(step_band, control, timing["stop"], maxstep=timing["maxstep"])
+                break
+            except SimulationError as error:
+                if attempt + 1 >= STEP_RUNS:
+                    raise
+                progress(f"the step record failed ({error}): again at half the step")
         step = StepFit(wave["time"], wave["ring"], timing["step"], before=timing["before"], span=ring_ratio(),
                        stop=timing["stop"], check=STEP_CHECK)
         dynamics = step.dynamics
         self.report(f"dynamics: ring in the macro's context on transistors (oscillator runner), mismatch seed {SEED},"
                     f" band {step_band}, {STEP_SIZE * 1e3:g} mV step of vctrl at {start:.4f} V", [
                         ("step_band", step_band), ("step_vctrl_v", start),
+                        ("step_record_ns", (timing["stop"] - timing["step"]) * 1e9),
+                        ("step_maxstep_ps", timing["maxstep"] * 1e12),
                         ("step_f_before_ghz", step.f_before / 1e9), ("step_f_after_ghz", step.f_after / 1e9),
                         ("step_kvco_ghz_per_v", step.f_step / STEP_SIZE / 1e9),
                         ("delay_ns", dynamics.delay * 1e9), ("pole_ns", dynamics.pole * 1e9),

@@ -230,10 +230,11 @@ def gain_for_bandwidth(loop, bandwidth, low=0.2, high=5.0, points=2000):
     """Scale of a loop's gain Icp*Kvco/N at which its -3 dB bandwidth is the one given.
 
     The bandwidth rises with the gain, so the scale is found by bisection
-    between low and high, each tried on a log grid of points from 100 kHz
-    to 1 GHz.
+    between low and high, each tried on a log grid of points from 1 kHz to
+    3 GHz. The grid starts lower than the .ac's, because at a low gain the
+    zero lifts the transfer by more than 1% near 100 kHz.
     """
-    frequency = np.logspace(5, 9, points)
+    frequency = np.logspace(3, 9.5, points)
 
     def measured(scale):
         trial = LinearLoop(loop.current * scale, loop.kvco, loop.ratio, loop.resistor, loop.zero_cap,
