@@ -50,6 +50,7 @@ from fagri.model import (
     read_transfer,
     sampling_delay,
     scaled_bands,
+    search_choices,
     search_trials,
     step_timing,
     trim_constant,
@@ -80,6 +81,7 @@ TRIM_WINDOW = 192
 ROOT_BAND = 15
 FIRST_TRIAL = 8
 NEAR_TARGET = 0.03
+COUNT_MARGIN = 1.0
 GRID = 0.05
 GRID_POINTS = 2
 
@@ -395,6 +397,14 @@ class Bench:
                          and abs(known[code] / target - 1) < NEAR_TARGET}
             return {ratio: search_trials(known, target)[1] for ratio, target in targets.items()}, near
 
+        def candidates():
+            """Every band that a ratio's search can choose once its counts are whole."""
+            known = vmid_bank()
+            found = set()
+            for target in targets.values():
+                found |= search_choices(known, target, COUNT_MARGIN)
+            return found
+
         # the search bank at vmid
         take([(ROOT_BAND, mid), (FIRST_TRIAL, mid)])
         for _ in range(BANDS):
@@ -404,7 +414,9 @@ class Bench:
                 break
         else:
             raise MeasureError("the band search does not settle on measured bands")
-        used = set(chosen.values())
+        # the search counts whole cycles, so a band that a count can tip to is fitted too
+        used = set(chosen.values()) | candidates()
+        take([(band, mid) for band in used])
 
         # the used bands at the ends of the range, then two grid points near each lock voltage
         take([(band, volt) for band in used for volt in (low, high)])

@@ -269,3 +269,13 @@ Trim range short of 0.7 of the gain
 
 Bench CPU spent on cold starts and a second step record
    The bench took 1650 to 1791 s of CPU a corner, 1457 to 1569 s of it in 51 to 53 ring runs (model bench at tt and ss_hot, seed 11). Two of those runs started cold (about 117 s each), because the search bank was rooted at band 12 and the bands above it had no state to start from, and the vctrl step ran twice at ss_hot (93 s and 187 s), because its first record of 12 ns was too short for the corner's dynamics. The bank is now rooted at band 15, so every other band chains down from a measured one, the used bands alone are measured away from ``vmid``, the step record is sized once in ring periods (27 before and 128 after the step, at 25 steps a period), and the ring runs use the runner's lean context.
+
+Step record failing at the swing target's ladder tap
+   The vctrl step record at tt, at 25 steps a period and 10 ps, stopped with "timestep too small" at ``xpll.xbias.vswtap`` 0.8 ns after the step (model bench at tt, seed 11), and a band 2 point at ff_cold failed the same way at 8.5 ps. The runner retries its own points by count, but the bench ran the step record once. The record is now capped at 8 ps and runs once more at half the step when it fails.
+
+Bench failing late at ss_cold
+   In an earlier CI run the bench exited 1 at ss_cold after 2186 s of wall time, with no cause kept. Its late stages were run again on the present circuits at ss_cold with the old trim constant 1843 (the cold starts at N = 8 to 16, the pump at each trimmed code and settled vctrl, both modulated runs, and the linear loops at one LSB each way and half a period of sampling delay, standalone probe), and all of them passed. The likeliest cause is the failure of the entry above: at that time the step record, the bench's last ring run, had no retry, and a ring point had at most two retries shared with its sizing reruns. The step record now has its own retry, and the runner retries every failed run by count. The bench then ran through at ss_cold (model bench, seed 11).
+
+Gain window lost at 100 kHz
+   At ss_hot the bench failed after every other figure, because the gain window's search tried 0.2 of the trimmed gain, where the zero lifts the transfer 1% above 1 at 100 kHz, the start of the .ac grid (model bench at ss_hot, seed 11). The window's own grid now starts at 1 kHz.
+

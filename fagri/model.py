@@ -758,6 +758,29 @@ def search_trials(known, target):
     return tried, result + 1
 
 
+def search_choices(known, target, margin=1.0):
+    """Bands that the search can choose for a target once its counts are whole.
+
+    The logic counts whole cycles, so a count can stand up to a count off the
+    real number 64 * f / target. When c and c + 1 lie within margin counts of
+    equally near the target, either can be chosen, and both are returned.
+    None while a code that the walk needs is not known.
+    """
+    if not (np.isfinite(target) and target > 0 and margin >= 0):
+        raise MeasureError(f"no search for a target of {target} Hz")
+    _, choice = search_trials(known, target)
+    if choice is None:
+        return None
+    choices = {choice}
+    # the choice is c, below the target, or c + 1, at or above it
+    low, high = (choice - 1, choice) if known[choice] >= target else (choice, choice + 1)
+    if low in known and high in known and 0 <= low < high < BANDS:
+        below, above = (abs(SEARCH_TARGET * known[band] / target - SEARCH_TARGET) for band in (low, high))
+        if abs(below - above) <= margin:
+            choices |= {low, high}
+    return choices
+
+
 # Input and output vectors of the logic's d_cosim wrapper, most significant bit first.
 LOGIC_INPUTS = ("ref_d", "rst_n_d", "fb_d", "wide_d", "reg_we_d", "reg_addr2_d", "reg_addr1_d", "reg_addr0_d",
                 *(f"reg_wdata{bit}_d" for bit in range(7, -1, -1)))

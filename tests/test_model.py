@@ -40,6 +40,7 @@ from fagri.model import (
     record_length,
     sampling_delay,
     scaled_bands,
+    search_choices,
     search_trials,
     step_timing,
     trim_code,
@@ -418,6 +419,30 @@ def test_band_search_takes_the_nearer_of_c_and_c_plus_one():
     tried, chosen = search_trials(known, 2.15e9)
     assert chosen == 5
     assert search_trials(known, 4.0e9) == ({8, 12, 10, 9}, 10)
+
+
+def test_search_choices_take_both_bands_of_a_near_tie():
+    # band 4 counts 60.2 and band 5 67.6 for 2 GHz: 3.8 and 3.6 counts off, within a count of a tie
+    bank = {band: 1.88134e9 * 1.1232 ** (band - 4) for band in range(16)}
+    assert search_choices(bank, 2e9) == {4, 5}
+    assert search_trials(bank, 2e9)[1] == 5
+
+    # the same tie seen from the other side: c + 1 is now the nearer one
+    mirrored = {band: 1.99e9 / 1.06 * 1.1232 ** (band - 4) for band in range(16)}
+    assert search_choices(mirrored, 2e9) == {4, 5}
+
+    # a clear choice: band 4 counts 63.2, band 5 71.0
+    clear = {band: 1.975e9 * 1.1232 ** (band - 4) for band in range(16)}
+    assert search_choices(clear, 2e9) == {4}
+    assert search_choices(bank, 2e9, margin=0.0) == {5}
+
+
+def test_search_choices_of_an_unknown_or_garbled_search():
+    assert search_choices({8: 3e9}, 2e9) is None
+    bank = {band: 1.2e9 * 1.13**band for band in range(16)}
+    for target in (0.0, -2e9, float("nan")):
+        with pytest.raises(MeasureError):
+            search_choices(bank, target)
 
 
 def test_band_search_ends_at_the_bank_ends():
