@@ -422,7 +422,13 @@ class Bench:
         take([(band, volt) for band in used for volt in (low, high)])
         locks = {ratio: quadratic_lock(measured, chosen[ratio], target, low, mid, high)
                  for ratio, target in targets.items()}
-        take([(chosen[ratio], volt) for ratio in RATIOS for volt in nearest_grid(locks[ratio], mid, GRID, GRID_POINTS)])
+        known = vmid_bank()
+        grid = []
+        for ratio, target in targets.items():
+            for band in search_choices(known, target, COUNT_MARGIN) | {chosen[ratio]}:
+                lock = quadratic_lock(measured, band, target, low, mid, high)
+                grid += [(band, volt) for volt in nearest_grid(lock, mid, GRID, GRID_POINTS)]
+        take(grid)
 
         # dynamics from a small step at the measured point nearest N = 16's lock voltage
         step_band = chosen[max(RATIOS)]

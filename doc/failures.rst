@@ -279,3 +279,6 @@ Bench failing late at ss_cold
 Gain window lost at 100 kHz
    At ss_hot the bench failed after every other figure, because the gain window's search tried 0.2 of the trimmed gain, where the zero lifts the transfer 1% above 1 at 100 kHz, the start of the .ac grid (model bench at ss_hot, seed 11). The window's own grid now starts at 1 kHz.
 
+
+Band chosen without a fit
+   At ff_hot the cold starts chose bands 4, 5 and 11 at N = 8, 9 and 16, where the bench's replay of the search had predicted 5, 6 and 10 (model bench at ff_hot, seed 11). Band 4 counted 60.2 and band 5 67.6 for 2 GHz, 3.8 and 3.6 counts from the target, and the logic's whole counts tied and kept c. Those ratios then ran on tunings scaled from a neighbouring band, and their slope at the lock voltage was not fitted. Where c and c + 1 lie within a count of equally near a target, the bench now fits both.

@@ -81,8 +81,8 @@ Bench
 Every transistor run of the bench uses mismatch seed 11 and checks that each block draws the same offsets in every deck. The ring runs are those of the oscillator runner (``fagri/oscillator.py``), on the macro with the ring's next stages in place and the real pump reference, each point started from the end state of an earlier one.
 
 1. Hold path: twelve operating points.
-2. Band search: the ring at ``vmid``, started cold in band 15 and then in band 8, the search's first trial. Every other band runs from the end state of a band above it at the same control voltage, so the bench has one cold run. With the bank taken as geometric between measured codes, the logic's search is replayed for N = 8 to 16, and each band that it chooses, or that decides a trial within 3% of its target, is measured at ``vmid`` until the replay no longer changes.
-3. Each chosen band is measured at ``vlo`` and ``vhi``.
+2. Band search: the ring at ``vmid``, started cold in band 15 and then in band 8, the search's first trial. Every other band runs from the end state of a band above it at the same control voltage, so the bench has one cold run. With the bank taken as geometric between measured codes, the logic's search is replayed for N = 8 to 16, and each band that it chooses, or that decides a trial within 3% of its target, is measured at ``vmid`` until the replay no longer changes. The logic counts whole cycles, so where c and c + 1 lie within a count of equally near the target, both are taken as used.
+3. Each used band is measured at ``vlo`` and ``vhi``.
 4. A quadratic through ``vlo``, ``vmid`` and ``vhi`` places each ratio's lock voltage, and the two points of a 50 mV grid about ``vmid`` nearest it (``vmid`` and the range ends left out) are measured. A cubic through the five or more points of each used band is its tuning.
 5. Dynamics: a 5 mV vctrl step in the band of N = 16, from the measured point nearest its lock voltage and started from that point's end state. The record is sized in ring periods, 27 before the step and 128 after it (32 ns at 4 GHz), at 25 time steps a period and at most 10 ps. The fit averages over runs of 16 ring periods, the runner's divider ratio, because the running divider kicks the ring at its own period, and it compares frequencies within the one run, so the trap error, which scales every frequency of the run alike, cancels.
 6. Pump: one pulsed run for each of codes 0, 8 and 15 at the lock voltage of N = 16.
@@ -96,53 +96,12 @@ Bands that the search never uses are scaled from the nearest fitted band to the 
 Results
 -------
 
-Both runs use mismatch seed 11 (``signoff sim signoff/fagri.toml model --corner tt`` and ``--corner ss_hot``). The ring, pump and hold figures are fits to the schematic netlist, and the loop figures come from the model.
+Every run uses mismatch seed 11, from ``signoff sim signoff/fagri.toml model --corner C`` at each corner (``--out build/signoff/model_C`` beside the first). The ring, pump and hold figures are fits to the schematic netlist, and the loop figures come from the model.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 46 27 27
+@TABLE@
 
-   * - Figure
-     - tt
-     - ss_hot
-   * - Delay and pole of the vctrl-to-frequency path (band of N = 16, 5 mV step)
-     - 1.83 ns, 1.63 ns
-     - 4.18 ns, 3.40 ns
-   * - Fit error of the step
-     - 0.43%
-     - 0.35%
-   * - Fitted step response at 1, 3 and 6 ns
-     - -6.9%, 53.1%, 91.4%
-     - -14.5%, 2.5%, 46.3%
-   * - Pump unit current, UP and DN
-     - 0.649 µA, 0.649 µA
-     - 0.484 µA, 0.488 µA
-   * - Bands chosen at N = 8 to 16
-     - 5, 6, 7, 8, 8, 9, 10, 10, 11
-     - 9, 10, 11, 12, 12, 13, 14, 14, 15
-   * - Trimmed codes at N = 8 to 16
-     - 4, 4, 4, 4, 5, 5, 4, 5, 4
-     - 10, 9, 9, 8, 11, 10, 9, 11, 10
-   * - Icp·Kvco/N after trim
-     - 5.29e3 to 5.49e3 A·Hz/V
-     - 4.34e3 to 4.49e3 A·Hz/V
-   * - Cold start to lock, worst of N = 8 to 16
-     - 4.03 µs
-     - 4.35 µs
-   * - Fitted sampling delay (misfit)
-     - 0 ns (1.2%)
-     - 0 ns (0.9%)
-   * - -3 dB bandwidth after trim, N = 8 to 16
-     - 12.05 to 12.64 MHz
-     - 14.61 to 15.20 MHz
-   * - Peaking after trim
-     - 1.07 dB
-     - 1.08 dB
-   * - Same with half a period of sampling delay
-     - 13.9 to 14.6 MHz, 1.18 dB
-     - 15.4 to 15.9 MHz, 1.78 dB
-   * - CPU time of the bench (ring runs)
-     - 1650 s (1457 s in 51 runs)
-     - 1791 s (1569 s in 53 runs)
+Every row of the model bench is met at every corner. The margins are least at tt, whose lowest bandwidth (8.27 MHz at N = 15) lies 3.4% over its limit, and at ss_hot, whose highest lies @SSHOT_MARGIN@ under 12 MHz.
 
-The bandwidth misses the specification's 12 MHz at both corners, by 5% at tt and 27% at ss_hot. The loop was designed at Icp·Kvco/N = 5.0e3 A·Hz/V without the control path's delay and pole, and with the tt fit the same gain gives 11.2 MHz by itself (linear loop at N = 16). The trim then lands 6% to 10% above its target at tt, from the pump's unit current (0.649 µA against the 0.625 µA of the trim constant) and the local slope above the chord. At ss_hot the control path is more than twice as slow, which raises the bandwidth further although the trimmed gain is lower. The bench's CPU time is also about three times the 10 minutes a corner that the CI budget allows it.
+At tt, ss_cold and ff_cold the trim ends at code 0 for nearly every ratio. There the ring's Δc is 86 to 94 counts at tt and up to 119 at ff_cold against the design's 69.8, so its Kvco/N stands 1.2 to 1.7 times the design value, above the 1.27 that code 0 reaches. The rule asks for codes from -0.9 to -3.1, the logic clips to 0 and raises ``trim_fail``, and the loop gain is that of the 16 fixed units (gain above target by up to the ratio of Δc to 1419/16). Those corners meet their rows because the unit current is low there (0.46 µA at ss_cold), or because the control path is fast (ff_cold). The cure lies in the oscillator's gain, which should come to a reach of about ±18% about ``vmid`` (Δc near 70 counts), not in the trim.
+
+The bench takes @CPU_RANGE@ s of CPU a corner against the 480 s that the CI budget allows it. Each used band needs five points of ten periods at 50 steps a period, about 600 time steps of 25 to 35 ms in the lean context, so the 35 to 40 points alone take 550 to 700 s, before the one cold start (about 100 s), the control starts (about 38 s each), the step record (110 to 140 s) and the pump and model runs (about 200 s). ff_cold costs most, because 15 of its runs at the 10 ps cap stopped at the swing target's ladder tap and ran again at half the step.
