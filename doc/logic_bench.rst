@@ -93,9 +93,9 @@ A run that fails, a table that is missing or garbled, a level that does not sit 
 Results
 -------
 
-From ``signoff sim signoff/fagri.toml logic --corner tt`` at commit 4783cb6 (model figures): one check failed, so ``failures`` is 1 and row logic_bench is missed, while ``unreachable_flag`` is 1 and ``unknown_outputs`` is 0. The bench took 163 s of CPU.
+From ``signoff sim signoff/fagri.toml logic`` at commit 1dfb1a8 (model figures): no check failed, so ``failures`` is 0 and row logic_bench is met, ``unreachable_flag`` is 1 and ``unknown_outputs`` is 0. The bench took 136 s of CPU.
 
-The miss is ``trim_x0p7``. With K = 1843 the design gain trims to code 8, so the code covers Kvco/N from 0.76 to 1.55 of the design value, where K = 1536 covered 0.64 to 1.29. At 0.7 of the gain the rule asks for code 16.9, and the logic clips to 15 and raises ``trim_fail``, as its rule says. The loop gain is then about 10% low. The logic is right, and the trim range no longer reaches 0.7.
+With K = 1419 and the design reach of 2/11 the design gain trims to code 4 or 5, and 0.7 and 1.25 of it land on codes 13 and 0, each within half a code of the rule's real value and without ``trim_fail``. K = 1843 with a reach of 0.2 had put the design gain at code 8, so that 0.7 of it clipped at 15.
 
 .. list-table::
    :header-rows: 1
@@ -104,28 +104,28 @@ The miss is ``trim_x0p7``. With K = 1843 the design gain trims to code 8, so the
    * - Case
      - Result
    * - ``cold_n8``
-     - lock 4.11 µs after reset in band 5, counts 159 and 237, code 8 (the table's real code 7.26)
+     - lock 4.11 µs after reset in band 5, counts 162 and 234, code 4 (the table's real code 3.70)
    * - ``cold_n12``
-     - lock 3.60 µs in band 8, counts 152 and 228, code 8
+     - lock 3.60 µs in band 8, counts 156 and 225, code 5 (4.48)
    * - ``cold_n16``
-     - lock 3.98 µs in band 10, counts 148 and 223, code 9
+     - lock 3.98 µs in band 10, counts 152 and 219, code 5 (5.02)
    * - ``unreachable_*``
      - band 0 and band 15, ``band_fail`` 1 at both ends
    * - ``trim_x0p7``
-     - counts 172 and 228, code 15 with ``trim_fail`` against 16.91 (missed)
+     - counts 168 and 217, code 13 against 12.96
    * - ``trim_x1``
-     - counts 154 and 231, code 8 against 7.94
+     - counts 153 and 221, code 5 against 4.87
    * - ``trim_x1p25``
-     - counts 144 and 240, code 3 against 3.20
+     - counts 153 and 243, code 0 against -0.23
    * - ``step_*``
      - bands 9, 10 and 0 as expected, no ``band_fail``
    * - ``pinned_*``
      - ``fb`` held -1.00% and +1.00% off, ``lost`` 7 cycles after the pin
    * - ``coincident``
-     - lock held 1040 cycles, edge offsets 3.6 ps rms and 9.9 ps at most, ``lost`` 0
+     - lock held 1040 cycles, edge offsets 3.8 ps rms and 10.9 ps at most, ``lost`` 0
    * - ``registers``
      - every refused write set ``cfg_err`` and changed nothing else, STATUS 0x21 at the end
 
-The phase error at the lock flag was 0.37 to 0.44 ps with at most 0.13 ps of drift over the lock window.
+The phase error at the lock flag was 0.36 to 0.44 ps with at most 0.08 ps of drift over the lock window.
 
 ``tests/test_logic_bench.py`` holds known-answer tests of the bench's expected results, stimulus and record reading, and three planted faults applied to a copy of ``rtl/``: a synchroniser that samples the count on the rising edge fails ``coincident``, a trim rule without the pump's 16 fixed units fails ``trim_x1``, and a search that always keeps c fails ``step_above``. The same three cases pass on the project itself.

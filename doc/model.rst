@@ -98,10 +98,127 @@ Results
 
 Every run uses mismatch seed 11, from ``signoff sim signoff/fagri.toml model --corner C`` at each corner (``--out build/signoff/model_C`` beside the first). The ring, pump and hold figures are fits to the schematic netlist, and the loop figures come from the model.
 
-@TABLE@
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 14 14 16
 
-Every row of the model bench is met at every corner. The margins are least at tt, whose lowest bandwidth (8.27 MHz at N = 15) lies 3.4% over its limit, and at ss_hot, whose highest lies @SSHOT_MARGIN@ under 12 MHz.
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - lock_us (at most 5)
+     - 4.03
+     - 4.29
+     - 4.03
+     - 4.13
+     - 4.10
+   * - bw_min_mhz (at least 8)
+     - 8.27
+     - 10.57
+     - 8.62
+     - 9.22
+     - 9.41
+   * - bw_max_mhz (at most 12)
+     - 9.06
+     - 11.07
+     - 9.56
+     - 9.98
+     - 10.20
+   * - peaking_db (at most 2)
+     - 1.33
+     - 1.11
+     - 1.30
+     - 1.60
+     - 1.33
+   * - Bandwidth with half a period of sampling delay (MHz)
+     - 9.14 to 10.12
+     - 11.50 to 12.02
+     - 9.56 to 10.76
+     - 10.21 to 11.19
+     - 10.51 to 11.48
+   * - Delay and pole of the control path (ns)
+     - 1.89, 1.55
+     - 4.15, 3.44
+     - 1.80, 1.16
+     - 0.80, 0.92
+     - 1.86, 2.37
+   * - Fit error of the step (%)
+     - 0.56
+     - 0.57
+     - 0.46
+     - 0.13
+     - 0.60
+   * - Bands chosen at N = 8 to 16
+     - 5, 6, 7, 8, 8, 9, 10, 10, 11
+     - 9, 10, 11, 12, 12, 13, 14, 14, 15
+     - 5, 6, 7, 8, 8, 9, 10, 10, 11
+     - 1, 2, 3, 3, 4, 5, 6, 6, 7
+     - 4, 5, 6, 7, 8, 9, 9, 10, 11
+   * - Trimmed codes at N = 8 to 16
+     - 0, 0, 0, 0, 1, 0, 0, 0, 0
+     - 4, 3, 3, 3, 5, 4, 3, 5, 4
+     - 0, 0, 0, 0, 0, 0, 0, 0, 0
+     - 0, 0, 0, 0, 0, 0, 0, 0, 0
+     - 3, 4, 4, 3, 3, 2, 3, 3, 2
+   * - Code the rule asks for, from the fitted counts
+     - -0.94 to 0.43
+     - 2.84 to 4.56
+     - -2.10 to -0.76
+     - -3.05 to -1.66
+     - 1.95 to 3.72 (N = 9 to 15)
+   * - Pump unit current, UP and DN (µA)
+     - 0.597, 0.594
+     - 0.438, 0.439
+     - 0.465, 0.462
+     - 0.804, 0.786
+     - 0.764, 0.764
+   * - Pump current at the trimmed code and settled vctrl (µA)
+     - 9.75 to 10.51
+     - 9.60 to 10.65
+     - 7.51 to 7.56
+     - 12.76 to 12.86
+     - 15.81 to 17.70
+   * - Icp·Kvco/N after trim (A·Hz/V)
+     - 3849 to 4172
+     - 3348 to 3470
+     - 3388 to 3717
+     - 5562 to 6037
+     - 5223 to 5589
+   * - Gain window for 8 to 12 MHz (A·Hz/V)
+     - 3734 to 5272
+     - 2712 to 3692
+     - 3163 to 4507
+     - 4777 to 7240
+     - 4529 to 6377
+   * - Fitted sampling delay (misfit)
+     - 0.0 ns (0.9%)
+     - 0.0 ns (0.8%)
+     - 0.0 ns (1.2%)
+     - 0.0 ns (0.9%)
+     - 0.0 ns (0.8%)
+   * - Ring runs, of them run again
+     - 48, 2
+     - 47, 1
+     - 50, 5
+     - 73, 23
+     - 50, 3
+   * - CPU of the ring runs (s)
+     - 985
+     - 965
+     - 1077
+     - 1964
+     - 1138
+   * - CPU of the bench, cpu_s (s)
+     - 1187
+     - 1210
+     - 1311
+     - 2216
+     - 1400
 
-At tt, ss_cold and ff_cold the trim ends at code 0 for nearly every ratio. There the ring's Δc is 86 to 94 counts at tt and up to 119 at ff_cold against the design's 69.8, so its Kvco/N stands 1.2 to 1.7 times the design value, above the 1.27 that code 0 reaches. The rule asks for codes from -0.9 to -3.1, the logic clips to 0 and raises ``trim_fail``, and the loop gain is that of the 16 fixed units (gain above target by up to the ratio of Δc to 1419/16). Those corners meet their rows because the unit current is low there (0.46 µA at ss_cold), or because the control path is fast (ff_cold). The cure lies in the oscillator's gain, which should come to a reach of about ±18% about ``vmid`` (Δc near 70 counts), not in the trim.
+Every row of the model bench is met at every corner. The ff_hot run came before the bench fitted both bands of a near tie (see the failure notes), and its cold starts at N = 8, 9 and 16 chose bands 4, 5 and 11, which it had not fitted, so those three ratios ran on tunings scaled from a neighbouring band. The bench as it stands has not run at ff_hot. The margins are least at tt, whose lowest bandwidth (8.27 MHz at N = 15) lies 3.4% over its limit, and at ss_hot, whose highest lies 7.7% under 12 MHz.
 
-The bench takes @CPU_RANGE@ s of CPU a corner against the 480 s that the CI budget allows it. Each used band needs five points of ten periods at 50 steps a period, about 600 time steps of 25 to 35 ms in the lean context, so the 35 to 40 points alone take 550 to 700 s, before the one cold start (about 100 s), the control starts (about 38 s each), the step record (110 to 140 s) and the pump and model runs (about 200 s). ff_cold costs most, because 15 of its runs at the 10 ps cap stopped at the swing target's ladder tap and ran again at half the step.
+At tt, ss_cold and ff_cold the trim ends at code 0 for nearly every ratio. There the ring's Δc is 86 to 94 counts at tt, 93 to 102 at ss_cold and 99 to 110 at ff_cold against the design's 69.8, so its Kvco/N stands 1.24 to 1.57 times the design value, at and above the 1.27 that code 0 reaches. The rule asks for codes down to -0.9 at tt, -2.1 at ss_cold and -3.1 at ff_cold, the logic clips to 0 and raises ``trim_fail`` wherever the ask lies below -0.5 (three ratios at tt, all nine at the cold corners), and the loop gain is that of the 16 fixed units. Those corners meet their rows because the unit current is low there (0.46 µA at ss_cold), or because the control path is fast (ff_cold). The cure lies in the oscillator's gain, which should come to a reach of about ±18% about ``vmid`` (Δc near 70 counts), not in the trim.
+
+The bench takes 1187 to 2216 s of CPU a corner against the 480 s that the CI budget allows it. Each used band needs five points of ten periods at 50 steps a period, about 600 time steps of 25 to 35 ms in the lean context, so the 35 to 40 points alone take 550 to 700 s, before the one cold start (about 100 s), the control starts (about 38 s each), the step record (110 to 140 s) and the pump and model runs (about 200 s). ff_cold costs most, because 15 of its runs at the 10 ps cap stopped at the swing target's ladder tap and ran again at half the step.
