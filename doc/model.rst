@@ -71,7 +71,7 @@ The trim holds Icp·Kvco/N, and iref holds Icp·R, but the bandwidth at a given 
 
 The trim measures Kvco/N but not the pump's unit current, so the gain it reaches follows that current: at the first target, 5.0e3 A·Hz/V (K = 1843), it trimmed to 5.29e3 to 5.49e3 at tt (0.649 µA a unit) and to 4.34e3 to 4.49e3 at ss_hot (0.486 µA), and the bandwidth came to 12.05 to 12.64 MHz at tt and 14.61 to 15.20 MHz at ss_hot. That first target was set without the control path. The gain scales with K, and the bandwidth a little faster than the gain, so the target that leaves the fastest corner as far under 12 MHz as the slowest lies over 8 MHz is 0.77 of the first, 3.85e3 A·Hz/V (K = 1419). The same trimmed gains scaled by 0.77 give 8.8 to 9.2 MHz at tt and 10.5 to 11.0 MHz at ss_hot (linear loop, by calculation), about 10% inside each limit, with 1.1 dB of peaking.
 
-Each run of the bench prints its corner's window as ``gain_low_edge`` and ``gain_high_edge``: the least Icp·Kvco/N that gives 8 MHz at every N and the greatest that gives at most 12 MHz, with the corner's fits, pump currents and lock voltages. The trimmed gains (``loop_gain_nN``) must lie inside it with margin.
+Each run of the bench prints its corner's window as ``gain_low_edge`` and ``gain_high_edge``: the least Icp·Kvco/N that gives 8 MHz at every N and the greatest that gives at most 12 MHz, with the corner's fits, pump currents and lock voltages. The trimmed gains (``loop_gain_nN``) must lie inside it with margin. In the runs of the section Results they lie 3% over the low edge at tt (N = 15) and 6% under the high edge at ss_hot. The margin at tt is less than the calculation gave, because the pump's unit current at tt has since fallen from 0.649 to 0.597 µA and the trim there already sits at code 0.
 
 The code has 16 fixed units, so the trim can lower the gain no further than code 0. At K = 1419 a ring whose Δc exceeds 91.5 counts clips at code 0 and raises ``trim_fail``, and its loop gain ends above target by the ratio of Δc to 1419/16.
 
