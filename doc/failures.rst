@@ -268,7 +268,7 @@ Trim range short of 0.7 of the gain
    With K = 1843 the logic bench's design Kvco/N trimmed to code 8, so 0.7 of it asked for code 16.9 and clipped at 15 with ``trim_fail`` (case ``trim_x0p7``). The logic bench's design reach is now 2/11 about ``vmid``, which trims to code 4.3 at K = 1419, and 0.7, 1.0 and 1.25 of it give codes 13, 5 and 0 against 12.96, 4.87 and -0.23.
 
 Bench CPU spent on cold starts and a second step record
-   The bench took 1650 to 1791 s of CPU a corner, 1457 to 1569 s of it in 51 to 53 ring runs (model bench at tt and ss_hot, seed 11). Two of those runs started cold (about 117 s each), because the search bank was rooted at band 12 and the bands above it had no state to start from, and the vctrl step ran twice at ss_hot (93 s and 187 s), because its first record of 12 ns was too short for the corner's dynamics. The bank is now rooted at band 15, so every other band chains down from a measured one, the used bands alone are measured away from ``vmid``, the step record is sized once in ring periods (27 before and 128 after the step, at 25 steps a period), and the ring runs use the runner's lean context. The bench then took 1138 to 1400 s of CPU at tt, ss_hot, ss_cold and ff_hot and 2216 s at ff_cold, still above the 480 s that the CI budget allows, because five ten-period points in each of seven used bands cost 550 to 700 s on their own.
+   The bench took 1650 to 1791 s of CPU a corner, 1457 to 1569 s of it in 51 to 53 ring runs (model bench at tt and ss_hot, seed 11). Two of those runs started cold (about 117 s each), because the search bank was rooted at band 12 and the bands above it had no state to start from, and the vctrl step ran twice at ss_hot (93 s and 187 s), because its first record of 12 ns was too short for the corner's dynamics. The bank is now rooted at band 15, so every other band chains down from a measured one, the used bands alone are measured away from ``vmid``, the step record is sized once in ring periods (27 before and 128 after the step, at 25 steps a period), and the ring runs use the runner's lean context. The bench then took 1187 to 1400 s of CPU at tt, ss_hot, ss_cold and ff_hot and 2216 s at ff_cold, still above the 480 s that the CI budget allows, because five ten-period points in each of seven used bands cost 550 to 700 s on their own.
 
 Step record failing at the swing target's ladder tap
    The vctrl step record at tt, at 25 steps a period and 10 ps, stopped with "timestep too small" at ``xpll.xbias.vswtap`` 0.8 ns after the step (model bench at tt, seed 11), and a band 2 point at ff_cold failed the same way at 8.5 ps. The runner retries its own points by count, but the bench ran the step record once. The record is now capped at 8 ps and runs once more at half the step when it fails.
