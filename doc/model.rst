@@ -217,7 +217,7 @@ Every run uses mismatch seed 11, from ``signoff sim signoff/fagri.toml model --c
      - 2216
      - 1400
 
-Every row of the model bench is met at every corner. The ff_hot run came before the bench fitted both bands of a near tie (see the failure notes), and its cold starts at N = 8, 9 and 16 chose bands 4, 5 and 11, which it had not fitted, so those three ratios ran on tunings scaled from a neighbouring band. The bench as it stands has not run at ff_hot. The margins are least at tt, whose lowest bandwidth (8.27 MHz at N = 15) lies 3.4% over its limit, and at ss_hot, whose highest lies 7.7% under 12 MHz.
+Every row of the model bench is met at every corner. The ff_hot run came before the bench fitted both bands of a near tie (see the failure notes), and its cold starts at N = 8, 9 and 16 chose bands 4, 5 and 11, which it had not fitted, so those three ratios ran on tunings scaled from a neighbouring band. The bench as it stands has not run through at ff_hot: a run of it was stopped after its ``vlo`` and ``vhi`` points, by which it had measured bands 4 and 11 as used bands. The margins are least at tt, whose lowest bandwidth (8.27 MHz at N = 15) lies 3.4% over its limit, and at ss_hot, whose highest lies 7.7% under 12 MHz.
 
 At tt, ss_cold and ff_cold the trim ends at code 0 for nearly every ratio. There the ring's Δc is 86 to 94 counts at tt, 93 to 102 at ss_cold and 99 to 110 at ff_cold against the design's 69.8, so its Kvco/N stands 1.24 to 1.57 times the design value, at and above the 1.27 that code 0 reaches. The rule asks for codes down to -0.9 at tt, -2.1 at ss_cold and -3.1 at ff_cold, the logic clips to 0 and raises ``trim_fail`` wherever the ask lies below -0.5 (three ratios at tt, all nine at the cold corners), and the loop gain is that of the 16 fixed units. Those corners meet their rows because the unit current is low there (0.46 µA at ss_cold), or because the control path is fast (ff_cold). The cure lies in the oscillator's gain, which should come to a reach of about ±18% about ``vmid`` (Δc near 70 counts), not in the trim.
 
