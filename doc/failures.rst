@@ -323,3 +323,28 @@ Context check read without its state
 
 Decoder outputs from tied kit buffers
    Two kit buffers with their inputs tied to the rails, each decoder output switched to one of them through 10 Ω, cut the lean deck from 478 to 380 devices but added 100 RC nodes of the extracted buffers. Its steps took 23 ms against 25.5 ms for the lean deck run at the same time on a loaded machine, and band 14 at vmid read about 100 ppm lower after a different cold start (standalone probe, tt). The saving did not justify replacing the decoder's own drive of the bank gates, so the lean context keeps the decoder.
+
+Model bench
+-----------
+
+Bandwidth above 12 MHz after trim
+   The trim target of 5.0e3 A·Hz/V (K = 1843) came from the linear loop without the vctrl-to-frequency delay and pole. With them the bandwidth came to 12.05 to 12.64 MHz at tt and 14.61 to 15.20 MHz at ss_hot (model bench, seed 11), because the control path's phase lag raises the -3 dB point and is more than twice as slow at ss_hot. The target is now 3.85e3 A·Hz/V (K = 1419), chosen on the linear loop with the fitted delay and pole so that the fastest and the slowest corner lie equally far inside 8 to 12 MHz, and the bench prints each corner's window of gain.
+
+Trim range short of 0.7 of the gain
+   With K = 1843 the logic bench's design Kvco/N trimmed to code 8, so 0.7 of it asked for code 16.9 and clipped at 15 with ``trim_fail`` (case ``trim_x0p7``). The logic bench's design reach is now 2/11 about ``vmid``, which trims to code 4.3 at K = 1419, and 0.7, 1.0 and 1.25 of it give codes 13, 5 and 0 against 12.96, 4.87 and -0.23.
+
+Bench CPU spent on cold starts and a second step record
+   The bench took 1650 to 1791 s of CPU a corner, 1457 to 1569 s of it in 51 to 53 ring runs (model bench at tt and ss_hot, seed 11). Two of those runs started cold (about 117 s each), because the search bank was rooted at band 12 and the bands above it had no state to start from, and the vctrl step ran twice at ss_hot (93 s and 187 s), because its first record of 12 ns was too short for the corner's dynamics. The bank is now rooted at band 15, so every other band chains down from a measured one, the used bands alone are measured away from ``vmid``, the step record is sized once in ring periods (27 before and 128 after the step, at 25 steps a period), and the ring runs use the runner's lean context. The bench then took 1187 to 1400 s of CPU at tt, ss_hot, ss_cold and ff_hot and 2216 s at ff_cold, still above the 480 s that the CI budget allows, because five ten-period points in each of seven used bands cost 550 to 700 s on their own.
+
+Step record failing at the swing target's ladder tap
+   The vctrl step record at tt, at 25 steps a period and 10 ps, stopped with "timestep too small" at ``xpll.xbias.vswtap`` 0.8 ns after the step (model bench at tt, seed 11), and a band 2 point at ff_cold failed the same way at 8.5 ps. The runner retries its own points by count, but the bench ran the step record once. The record is now capped at 8 ps and runs once more at half the step when it fails.
+
+Bench failing late at ss_cold
+   In an earlier CI run the bench exited 1 at ss_cold after 2186 s of wall time, with no cause kept. Its late stages were run again on the present circuits at ss_cold with the old trim constant 1843 (the cold starts at N = 8 to 16, the pump at each trimmed code and settled vctrl, both modulated runs, and the linear loops at one LSB each way and half a period of sampling delay, standalone probe), and all of them passed. The likeliest cause is the failure of the entry above: at that time the step record, the bench's last ring run, had no retry, and a ring point had at most two retries shared with its sizing reruns. The step record now has its own retry, and the runner retries every failed run by count. The bench then ran through at ss_cold (model bench, seed 11).
+
+Gain window lost at 100 kHz
+   At ss_hot the bench failed after every other figure, because the gain window's search tried 0.2 of the trimmed gain, where the zero lifts the transfer 1% above 1 at 100 kHz, the start of the .ac grid (model bench at ss_hot, seed 11). The window's own grid now starts at 1 kHz.
+
+
+Band chosen without a fit
+   At ff_hot the cold starts chose bands 4, 5 and 11 at N = 8, 9 and 16, where the bench's replay of the search had predicted 5, 6 and 10 (model bench at ff_hot, seed 11). Band 4 counted 60.2 and band 5 67.6 for 2 GHz, 3.8 and 3.6 counts from the target, and the logic's whole counts tied and kept c. Those ratios then ran on tunings scaled from a neighbouring band, and their slope at the lock voltage was not fitted. Where c and c + 1 lie within a count of equally near a target, the bench now fits both.

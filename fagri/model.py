@@ -180,6 +180,95 @@ def record_length(dynamics, check, longest, settled=0.99):
     return float(lengths[np.argmax(reached >= settled)])
 
 
+def step_timing(frequency, before, after, steps, longest_step):
+    """Times of a vctrl step record sized in ring periods: step, stop, fit window before the step, time step.
+
+    The record starts settled, so the step comes after before periods, and
+    the fit takes the runs that end ahead of it from one period in. The
+    stop lies half a time step off the step grid, because a run that ends a
+    rounding error short of its stop fails.
+    """
+    if not (np.isfinite(frequency) and frequency > 0):
+        raise MeasureError(f"no step record for a ring at {frequency} Hz")
+    if before < 2 or after < 1 or steps < 1 or not longest_step > 0:
+        raise MeasureError("a step record needs periods before and after the step and a time step")
+    period = 1.0 / frequency
+    maxstep = float(f"{min(longest_step, period / steps):.4g}")
+    step = before * period
+    stop = (np.ceil((step + after * period) / maxstep) + 0.5) * maxstep
+    return {"step": float(f"{step:.6g}"), "stop": float(f"{stop:.6g}"), "before": (before - 1) * period,
+            "maxstep": maxstep}
+
+
+def quadratic_lock(measured, band, target, low, mid, high):
+    """Lock voltage of a band from a quadratic through its frequencies at low, mid and high, clipped to the range."""
+    try:
+        volts = [low, mid, high]
+        freqs = [measured[(band, volt)] for volt in volts]
+    except KeyError as missing:
+        raise MeasureError(f"band {band} is not measured at {missing.args[0][1]:.4f} V") from None
+    if not (np.all(np.isfinite(freqs)) and freqs[0] < freqs[1] < freqs[2]):
+        raise MeasureError(f"band {band} does not rise through vlo, vmid and vhi")
+    coefficients = np.polyfit(np.array(volts) - mid, freqs, 2)
+    grid = np.linspace(low, high, 601)
+    values = np.polyval(coefficients, grid - mid)
+    if np.any(np.diff(values) <= 0):
+        raise MeasureError(f"the quadratic of band {band} folds over between vlo and vhi")
+    return float(np.interp(target, values, grid)) if values[0] <= target <= values[-1] else (
+        low if target < values[0] else high)
+
+
+def nearest_grid(volt, mid, step, points):
+    """The two points of a grid of step about mid (points each side) nearest a voltage, mid left out."""
+    if not (np.isfinite(volt) and step > 0 and points >= 1):
+        raise MeasureError(f"no grid point near {volt} V")
+    grid = [round(mid + index * step, 4) for index in range(-points, points + 1) if index]
+    return sorted(sorted(grid, key=lambda point: (abs(point - volt), point))[:2])
+
+
+def gain_for_bandwidth(loop, bandwidth, low=0.2, high=5.0, points=2000):
+    """Scale of a loop's gain Icp*Kvco/N at which its -3 dB bandwidth is the one given.
+
+    The bandwidth rises with the gain, so the scale is found by bisection
+    between low and high, each tried on a log grid of points from 1 kHz to
+    3 GHz. The grid starts lower than the .ac's, because at a low gain the
+    zero lifts the transfer by more than 1% near 100 kHz.
+    """
+    frequency = np.logspace(3, 9.5, points)
+
+    def measured(scale):
+        trial = LinearLoop(loop.current * scale, loop.kvco, loop.ratio, loop.resistor, loop.zero_cap,
+                           loop.pole_cap, loop.dynamics, loop.sampling_delay)
+        return bandwidth_and_peaking(frequency, trial.closed_loop(frequency))[0]
+
+    if not (np.isfinite(bandwidth) and bandwidth > 0):
+        raise MeasureError(f"no gain for a bandwidth of {bandwidth} Hz")
+    if not measured(low) < bandwidth < measured(high):
+        raise MeasureError(f"a bandwidth of {bandwidth / 1e6:.4g} MHz lies outside gains of {low} to {high} times")
+    for _ in range(60):
+        middle = np.sqrt(low * high)
+        if measured(middle) < bandwidth:
+            low = middle
+        else:
+            high = middle
+    return float(np.sqrt(low * high))
+
+
+def gain_window(edges):
+    """Window of loop gain that meets both bandwidth edges at every ratio: the greatest low edge and least high one.
+
+    edges holds, for each ratio, the gain that gives the least bandwidth
+    allowed and the gain that gives the greatest.
+    """
+    edges = [(float(low), float(high)) for low, high in edges]
+    if not edges:
+        raise MeasureError("no gain edges to choose from")
+    for low, high in edges:
+        if not (np.isfinite(low) and np.isfinite(high) and 0 < low < high):
+            raise MeasureError(f"gain edges {low:.4g} and {high:.4g} are not finite, positive and rising")
+    return max(low for low, _ in edges), min(high for _, high in edges)
+
+
 # blocks of the behavioural loop
 
 REFERENCE = 250e6
@@ -667,6 +756,29 @@ def search_trials(known, target):
     if result == 15 or rejected is None or (kept is not None and abs(kept - SEARCH_TARGET) <= abs(rejected - SEARCH_TARGET)):
         return tried, result
     return tried, result + 1
+
+
+def search_choices(known, target, margin=1.0):
+    """Bands that the search can choose for a target once its counts are whole.
+
+    The logic counts whole cycles, so a count can stand up to a count off the
+    real number 64 * f / target. When c and c + 1 lie within margin counts of
+    equally near the target, either can be chosen, and both are returned.
+    None while a code that the walk needs is not known.
+    """
+    if not (np.isfinite(target) and target > 0 and margin >= 0):
+        raise MeasureError(f"no search for a target of {target} Hz")
+    _, choice = search_trials(known, target)
+    if choice is None:
+        return None
+    choices = {choice}
+    # the choice is c, below the target, or c + 1, at or above it
+    low, high = (choice - 1, choice) if known[choice] >= target else (choice, choice + 1)
+    if low in known and high in known and 0 <= low < high < BANDS:
+        below, above = (abs(SEARCH_TARGET * known[band] / target - SEARCH_TARGET) for band in (low, high))
+        if abs(below - above) <= margin:
+            choices |= {low, high}
+    return choices
 
 
 # Input and output vectors of the logic's d_cosim wrapper, most significant bit first.
