@@ -16,27 +16,27 @@ The plan was reviewed against the specification before any design work, by revie
      - R 11 kΩ, Cz 10 pF, Cp 0.5 pF at 20 µA gave 10 MHz only in the second-order formula. With the Cp pole and the sampling delay the bandwidth is 11.6 to 15 MHz, so bandwidth_high fails at every corner and N.
      - serious
      - The loop is designed on its third-order transfer with the sampling delay: R 9 kΩ, Cz 15 pF, Cp 0.3 pF at Icp·Kvco/N = 5.0e3 A·Hz/V. The filter leaf carries these values.
-     - Model .ac at every corner and N with the trim code forced one LSB each way, and a known-answer test of the bandwidth and peaking extraction: not built yet.
+     - The model bench's .ac of the trimmed loop at every corner and N (rows bandwidth_low, bandwidth_high and peaking), and ``test_bandwidth_and_peaking_of_a_third_order_loop`` in ``tests/test_model.py``. The control path's fitted delay and pole raised the bandwidth at a given gain by about 21% at ss_hot against tt, so the trim target is 3.85e3 A·Hz/V (K = 1419), not 5.0e3 (the model guide, section Trim target). The forced one-LSB cases are not run.
    * - DR2
      - The trim rule code·Δc = constant leaves out the pump's 16 fixed units, so the code never moves for Δc from 67 to 85 and the loop gain ends at ×0.79.
      - serious
      - The trim chooses the code that makes (16 + code)·Δc equal a constant, clipped to 0 to 15, with trim_fail on a clip. The pump gives I_unit·(16 + code).
-     - Logic-bench cases at Kvco/N ×0.7, ×1.0 and ×1.25: not built yet.
+     - Logic-bench cases ``trim_x0p7``, ``trim_x1`` and ``trim_x1p25``, each checked to half an LSB (row logic_bench).
    * - DR3
      - A binary bank from 1.2 to 6.7 GHz steps 31% at its fast end, and a binary search can stop a whole step from vmid, beyond the band's reach.
      - serious
      - Band steps of at most 15% from a decoded bank, a span with 5% to spare at each end, a reach of ±20% about vmid, and a search that keeps every count and chooses the nearer of c and c + 1.
-     - Ring bench band steps and logic cases at the edges of the largest step: not built yet.
+     - The oscillator bench's 16 bands at every corner (rows range_low, range_high and band_overlap, and each band's step printed), and logic-bench cases ``step_below``, ``step_above`` and ``step_band0``.
    * - DR4
      - Two equal 32-cycle counts cannot see a frequency error under 3.1%, so a ring 1% slow slips phase while lock stays asserted.
      - serious
      - Lock on 128 cycles of equal counts with ``wide`` low, loss of lock on four consecutive wide pulses or a count difference, lock_timeout after 1024 cycles. The PFD leaf provides ``wide``.
-     - Logic case with a pinned 1% offset, and a model run with the ring ramped past its band: not built yet.
+     - Logic-bench cases ``pinned_slow`` and ``pinned_fast`` with a 1% offset, which must raise ``lost``. The model run with the ring ramped past its band is not built yet.
    * - DR5
      - At ss, 4 GHz locks near vdd - 0.15 V, where pump mismatch of up to 30% over an overlap of 40 to 60 ps gives 23 to 24 ps of static phase error.
      - serious
      - A current-steering pump whose replica branch and amplifier match UP to DN over the control range, with mirrors of unit devices and the overlap budgeted from slow-corner flop delays.
-     - static_phase from the loop bench's settling run with one fixed mismatch draw, at every corner: 3.0 to 8.1 ps over the five corners (CI run of the whole sign-off). The replica branch of the first cut could not match UP to DN, because every unit draws its own offset, so the pump matches them by a servo that holds the idle dump node, fed by both arrays, at ``vctrl`` with zero net current (Design failures, "PFD, pump and filter"). The pump bench over 20 draws is not built yet.
+     - static_phase from the loop bench's settling run with one fixed mismatch draw, at every corner: 3.0 to 8.1 ps over the five corners (CI run of the whole sign-off). The replica branch of the first cut could not match UP to DN, because every unit draws its own offset, so the pump matches them by a servo that holds the idle dump node, fed by both arrays, at ``vctrl`` with zero net current (Design failures, "PFD, pump and filter"). The pump bench over 20 draws at every corner holds rows pump_sigma and pump_static_phase.
    * - DR6
      - A 200 ns settling run ends with 14 to 17 ps of a 400 ps start error left, and an all-transistor run to 0.5 ps would take 1.5 to 2 hours.
      - serious
@@ -51,7 +51,7 @@ The plan was reviewed against the specification before any design work, by revie
      - 3 ns ring runs hold 1.7 to 2.9 periods in the lowest band at ss and tt, so range_low reads a start-up transient.
      - moderate
      - Each frequency point runs start-up plus at least ten periods and fails with fewer than eight measured.
-     - ``test_frequency_fails_on_a_short_record`` in ``tests/test_measure.py`` and the loop bench's ring fit. The ring bench at ss_cold is not built yet.
+     - ``test_frequency_fails_on_a_short_record`` in ``tests/test_measure.py``, and every point of the oscillator bench at every corner, ss_cold among them, runs start-up plus at least ten whole periods.
    * - DR9
      - The bench table summed to 179 CPU-minutes, 230 with fault reruns, about 115 minutes on two cores.
      - serious
@@ -71,7 +71,7 @@ The plan was reviewed against the specification before any design work, by revie
      - A single degenerated V-to-I gives a current ratio of 4.4 to 12 across the control range, and its local slope at vlo is 0.60 to 0.82 of the chord that the trim measures.
      - serious
      - About 80% of the tail current fixed from ``iref`` plus a linear V-to-I part whose local slope stays within ±5% of the chord, and the model's .ac taken at the local slope.
-     - The loop bench fits f(vctrl) from points dense near the lock voltage. At tt its local slope at the lock voltage is 1.048 of the chord (closed-loop bench at tt, schematic). ``test_curve_recovers_a_known_cubic`` in ``tests/test_loop.py`` checks the fit and its local slope. The ring bench's local Kvco in each band is not built yet.
+     - The loop bench fits f(vctrl) from points dense near the lock voltage. At tt its local slope at the lock voltage is 1.048 of the chord (closed-loop bench at tt, schematic). ``test_curve_recovers_a_known_cubic`` in ``tests/test_loop.py`` checks the fit and its local slope. The oscillator bench prints the local slope over the chord from the quadratic through each band's three points, and from a cubic through five points in the lowest, middle and highest used band. The model bench fits each used band from five or more points near its lock voltage.
    * - DR13
      - In a ten-cycle run from a preset, a 1 mV preset error drifts 16 ps in 40 ns, 16% of a 100 ps step.
      - moderate
@@ -81,7 +81,7 @@ The plan was reviewed against the specification before any design work, by revie
      - A ladder of about 10 kΩ source impedance settles a hold step into Cz with τ of 105 to 150 ns, so 74% of the step remains after the 8-cycle wait.
      - moderate
      - A ladder source impedance of 2.5 kΩ or less, and a bias settle long enough for it.
-     - The hold path is now a hold-only ladder at about 110 Ω (SR5 below), and the hold bench holds a step between any two ladder voltages to 0.5% after the 8-cycle wait at every corner (rows hold_vctrl and hold_vz). Cold start in the model with the transistor ladder and switches: not built yet.
+     - The hold path is now a hold-only ladder at about 110 Ω (SR5 below), and the hold bench holds a step between any two ladder voltages to 0.5% after the 8-cycle wait at every corner (rows hold_vctrl and hold_vz). The model bench measures the hold path's resistance on transistors and gives it to the model's filter, and its cold starts run through it.
    * - DR15
      - The divider bench cannot read the ring's top frequency from the ring bench, because benches share no results.
      - low
@@ -91,7 +91,7 @@ The plan was reviewed against the specification before any design work, by revie
      - A band switch in series at the ring node sees 0.3 V or less of gate drive, so its capacitor is barely connected.
      - low
      - Each switch must see full gate drive. The bank places one switch between the inner plates of a capacitor pair across the differential outputs, where it sits at the plates' bias level (200 kΩ to the thermometer line), not in series at a ring node. This departs from the plan's switch to ground and halves the switch count.
-     - Ring bench band steps at ss_cold: not built yet.
+     - The oscillator bench's 16 bands at every corner, ss_cold among them.
 
 Second review
 -------------
@@ -111,7 +111,7 @@ A second reading of the plan and the specification found five more cases, by rea
      - In lock, ``fb`` and ``ref_clk`` edges coincide within about 20 ps, so the first synchroniser flop samples the Gray count as it changes. A 64-cycle window then reads 63, 64 or 65, the count difference sets ``lost``, and with ``auto_relock`` the sequence reopens the loop under a running interface.
      - serious
      - Sample the Gray count on the falling edge of ``ref_clk``, half a reference period from the ``fb`` edge in lock.
-     - Logic-bench case with jittered, coincident ``fb`` and ``ref_clk`` edges: not built yet (``case.lock_count_sampling`` in ``signoff/pending``).
+     - Logic-bench case ``coincident`` with jittered, coincident ``fb`` and ``ref_clk`` edges, under which lock must hold for 1024 cycles, and a planted rising-edge synchroniser that makes ``lock_count_sampling`` fail (``tests/test_logic.py``).
    * - SR2
      - The plan's block table gives the output buffer only a ring stage, its ``d2s`` and the driver, so the post-divider could be left out of ``clk_out``, and a duty bench of ring, buffer and stand-in leaves the ÷1 select's mismatch out of the duty row.
      - moderate
@@ -126,12 +126,12 @@ A second reading of the plan and the specification found five more cases, by rea
      - The trim measures only the oscillator gain and assumes that the pump gives I_unit·(16 + code). The control range allows the pump 10% from nominal, which makes the loop-gain error up to 20% where the budget holds 10%.
      - serious
      - Hold the pump's current error inside the ±10% total, and compute bandwidth from the pump current measured at each corner at the trimmed code and the settled ``vctrl``.
-     - The loop bench prints the pump's UP and DN currents at the fitted lock voltage. The model bench's bandwidth from them: not built yet (``case.pump_current_in_bandwidth``).
+     - The loop bench prints the pump's UP and DN currents at the fitted lock voltage, and the model bench takes the pump current measured per code at the settled ``vctrl`` into its bandwidth.
    * - SR5
      - The trim counts 8 cycles (32 ns) after a hold step, but 2.5 kΩ into Cz of 15 pF is 37.5 ns, and 54 ns at ss_hot. The vlo and vhi counts then read the span about 6% short, which sets the pump about 6% high.
      - moderate
      - Hold the whole hold path, switch included, to 500 Ω at every corner (buffered if needed), and give the model's filter the measured hold resistance.
-     - Fixed in the hold path. A hold-only ladder of gated dividers drives ``hold_v`` at about 110 Ω, and the Cz gate is 64/96 fins, so a step between any two of vlo, vmid and vhi leaves at most 0.32% on ``vctrl`` and ``vz`` after 32 ns over the five corners, where the first cut left 32% to 38% at tt (standalone probes of the ladder, hold and filter leaves, schematic). The hold bench holds every corner to it (rows hold_vctrl and hold_vz, at most 0.5% after 32 ns), and it leaves at most 0.45% on ``vz`` at ss_hot and 0.017% at tt (CI run of the whole sign-off, seed 11, schematic), so the slow hot corner has little margin. A buffered hold path was tried first and rejected for its leakage and offset (Design failures, "PFD, pump and filter"). The model's filter with the measured hold resistance, and the cold start through it, are not built yet.
+     - Fixed in the hold path. A hold-only ladder of gated dividers drives ``hold_v`` at about 110 Ω, and the Cz gate is 64/96 fins, so a step between any two of vlo, vmid and vhi leaves at most 0.32% on ``vctrl`` and ``vz`` after 32 ns over the five corners, where the first cut left 32% to 38% at tt (standalone probes of the ladder, hold and filter leaves, schematic). The hold bench holds every corner to it (rows hold_vctrl and hold_vz, at most 0.5% after 32 ns), and it leaves at most 0.45% on ``vz`` at ss_hot and 0.017% at tt (CI run of the whole sign-off, seed 11, schematic), so the slow hot corner has little margin. A buffered hold path was tried first and rejected for its leakage and offset (Design failures, "PFD, pump and filter"). The model bench gives the model's filter the measured hold resistance, and its cold starts run through it.
 
 Review of the first closed loop
 -------------------------------
