@@ -89,7 +89,10 @@ KICK = 0.01
 
 # vctrl step from a settled point near the lock voltage
 CONTROL_STEP = 0.01
-CONTROL_STEP_AT = 4e-9
+# The fit takes means over runs of the divider's ratio, which average out its
+# kick on the ring, so the step waits for eight such runs.
+CONTROL_STEP_AT = 8e-9
+CONTROL_BEFORE = 7.5e-9
 CONTROL_RECORD = 18e-9
 
 # settling run
@@ -395,7 +398,7 @@ class Bench:
             stop = float(f"{off_grid(CONTROL_STEP_AT + record, FIT_STEP):.6g}")
             data = self.ring.waveform(band, f"pwl({source})", stop, maxstep=FIT_STEP)
             try:
-                fit = StepFit(data["time"], data["ring"], CONTROL_STEP_AT)
+                fit = StepFit(data["time"], data["ring"], CONTROL_STEP_AT, before=CONTROL_BEFORE, span=RATIO)
                 break
             except MeasureError as error:
                 if record > CONTROL_RECORD:
