@@ -276,6 +276,12 @@ Fit error from the time step
 vctrl step stop written short
    With the 2.5 ps cap the vctrl step's stop, half a step off the grid, was 22.00125 ns. The ring runner writes a stop with six digits, so the deck stopped at 22.0012 ns, and the runner then refused the record as short of the 22.00125 ns it had been given (closed-loop bench at ff_hot, seed 11, which then printed ``# failed: fit: simulation failed`` and exited 1). The bench now passes a stop that six digits hold exactly.
 
+vctrl step fit spoiled by the divider's kick
+   After the bias redesign the closed-loop bench at tt stopped in its fit, because the delay-and-pole fit to the vctrl step left 3.28% of the step against the 3% it accepts, over both the 18 ns and the 36 ns record (CI run of the whole sign-off, seed 11). The fit took the frequency of each ring period, and in the macro's context the feedback divider loads the ring once every 16 periods, which the faster control path (delay 1.1 ns, pole 0.4 ns) no longer hides. Fitted again on runs of 16 periods, the same record left 1.03% (standalone probe). The step now comes 8 ns into the record and the fit takes means over runs of the divider's ratio, as the model bench's fit does.
+
+Operating point lost at ff_hot in the macro's context
+   At ff_hot the band search's cold start in band 15 at 0.3675 V failed its transient operating point three times, through gmin and source stepping, with singular-matrix notes at a decoder device and the post-divider's select (CI run of the whole sign-off, seed 11). The oscillator bench, which starts the same band in the lean context, ran at ff_hot. The bench then stops before the settling and transistor runs, so every closed-loop row has no figure at ff_hot.
+
 Oscillator bench
 ----------------
 
@@ -348,3 +354,6 @@ Gain window lost at 100 kHz
 
 Band chosen without a fit
    At ff_hot the cold starts chose bands 4, 5 and 11 at N = 8, 9 and 16, where the bench's replay of the search had predicted 5, 6 and 10 (model bench at ff_hot, seed 11). Band 4 counted 60.2 and band 5 67.6 for 2 GHz, 3.8 and 3.6 counts from the target, and the logic's whole counts tied and kept c. Those ratios then ran on tunings scaled from a neighbouring band, and their slope at the lock voltage was not fitted. Where c and c + 1 lie within a count of equally near a target, the bench now fits both.
+
+Trim target set for the old control path
+   The trim target of 3.85e3 A·Hz/V was chosen for the control path's delay and pole of the first bias (1.9 and 1.6 ns at tt, 4.2 and 3.4 ns at ss_hot). The redesigned bias answers in 1.07 and 0.46 ns at tt and 0.98 and 0.32 ns at ss_cold, so the trimmed loop came out at 7.39 to 7.84 MHz at tt and 7.44 to 7.63 MHz at ss_cold, under the 8 MHz of bandwidth_low (CI run of the whole sign-off, seed 11). At ss_cold the trim also clipped at code 0 for every N, because the ring's Kvco/N lies above the range that code 0 can trim. The target is to be derived again from the present control path, with the V-to-I's reach brought back toward the design's.
