@@ -75,6 +75,12 @@ PERIOD = 1 / REFERENCE
 LOOP_GAIN = 3.85e3
 TRIM_WINDOW = 192
 
+# A pump run whose operating point fails goes again once with Newton
+# iteration first and a larger gmin, as the pump at ff_cold needed.
+PUMP_OPTIONS = ".options method=trap noopiter"
+PUMP_RETRY_OPTIONS = ".options method=trap gmin=1e-11 itl1=500"
+PUMP_EXPECT = ("current_off", "current_up", "current_down", "finished")
+
 # ring runs
 # The search bank starts cold in the top band, so that every band below it
 # chains down from a measured one and no other run starts cold.
@@ -340,13 +346,27 @@ class Bench:
                              vctrl=f"{vctrl:.6g}", step=f"{PUMP_STEP / 5:.3g}", stop=f"{stop:.6g}",
                              maxstep=f"{PUMP_STEP:.3g}", measures="\n".join(measures),
                              probes=self.probe_lines(("bias", "pump")))
-            jobs.append(self.submit(f"{name}{index}", path, ("current_off", "current_up", "current_down", "finished")))
+            jobs.append(self.submit(f"{name}{index}", path, PUMP_EXPECT))
         return jobs
+
+    def pump_retry(self, job):
+        """The same pump run with Newton iteration before gmin stepping, for an operating point that failed."""
+        label, path, _ = job
+        text = path.read_text()
+        if PUMP_OPTIONS not in text:
+            raise SimulationError(f"{path.name}: no '{PUMP_OPTIONS}' line to retry with")
+        retry = path.with_name(f"{path.stem}_retry.cir")
+        retry.write_text(text.replace(PUMP_OPTIONS, PUMP_RETRY_OPTIONS))
+        return self.submit(f"{label}_retry", retry, PUMP_EXPECT)
 
     def pump_currents(self, jobs, points):
         currents = []
         for job, (code, vctrl) in zip(jobs, points):
-            values, _ = self.collect(job)
+            try:
+                values, _ = self.collect(job)
+            except SimulationError as error:
+                progress(f"{job[1].stem}: {error}; again with the operating point's own iteration and gmin")
+                values, _ = self.collect(self.pump_retry(job))
             self.check_draws(job[1].stem, values, ("bias", "pump"))
             up = values["current_up"] - values["current_off"]
             down = values["current_off"] - values["current_down"]
