@@ -1035,6 +1035,7 @@ def netlist_leaf(path):
 
 def main(names=None):
     started = time.process_time()
+    wall_started = time.monotonic()
     try:
         corner = Corner()
         netlist_leaf(corner.netlist)
@@ -1097,6 +1098,7 @@ def main(names=None):
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = time.process_time() - started + usage.ru_utime + usage.ru_stime
     print(f"cpu_s = {cpu:.1f}")
+    print(f"wall_s = {time.monotonic() - wall_started:.1f}")
     if broken:
         progress("a run failed or could not be read")
         return 1

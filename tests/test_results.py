@@ -139,3 +139,9 @@ def test_a_bench_without_cpu_time_fails(tmp_path):
 def test_an_empty_run_folder_fails(tmp_path):
     (tmp_path / "spec").mkdir()
     assert results.main(write(tmp_path) + ["--times", str(tmp_path / "spec")]) == 1
+
+
+def test_a_bench_without_wall_time_says_so(tmp_path):
+    bench_log(tmp_path, "logic", "tt", "failures = 0\ncpu_s = 120\n")
+    assert results.main(write(tmp_path) + ["--times", str(tmp_path / "spec")]) == 0
+    assert "| logic | 1 | tt 2.0 | 2.0 | not printed |" in (tmp_path / "README.md").read_text()

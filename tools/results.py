@@ -111,8 +111,6 @@ def read_times(folder):
         if "cpu_s" not in figures:
             raise ResultsError(f"{path}: the {bench} bench printed no cpu_s")
         wall = figures.get("wall_s", figures.get("total_wall_s"))
-        if wall is None:
-            raise ResultsError(f"{path}: the {bench} bench printed no wall_s")
         times.setdefault(bench, {})[corner] = (figures["cpu_s"], wall)
     return times
 
@@ -125,8 +123,9 @@ def times_table(times):
         cpu = sum(value for value, _ in corners.values())
         total += cpu
         each = ", ".join(f"{name} {corners[name][0] / 60:.1f}" for name in sorted(corners, key=corner_order))
-        wall = max(value for _, value in corners.values())
-        lines.append(f"| {bench} | {len(corners)} | {each} | {cpu / 60:.1f} | {wall / 60:.1f} |")
+        walls = [value for _, value in corners.values()]
+        wall = f"{max(walls) / 60:.1f}" if None not in walls else "not printed"
+        lines.append(f"| {bench} | {len(corners)} | {each} | {cpu / 60:.1f} | {wall} |")
     lines.append(f"| all benches | | | {total / 60:.1f} | |")
     return lines
 
