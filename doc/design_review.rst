@@ -165,13 +165,13 @@ The first closed loop, with every block as a first-cut transistor leaf and lock 
    * - LR4
      - The ring's frequency at ``vmid`` spread with σ of about 18% over nine draws at tt, from a two-unit ``vbn`` diode, a small replica and a saturated load.
      - serious
-     - LR4_FIX
-     - Row ring_spread (spread bench, nine seeds at tt, at most 6%). LR4_RESULT
+     - Ring and replica tails and loads are built from the same separately drawn units with symmetric loads and a resistor-set replica current, the ``vbn`` diode, the V-to-I and the amplifiers from many degenerated units (Design failures, "Ring and bias").
+     - Row ring_spread (spread bench, nine seeds at tt, at most 6%). 5.37% over seeds 1 to 9 in band 9 at ``vmid``, the band nearest 4 GHz (spread bench at tt, CI run of 36bbcdb, schematic).
    * - LR5
      - The pump current had σ of about 11% under mismatch, and the trim measures only the oscillator gain.
      - serious
      - Degenerated unit masters and region-switched servos in the pump, and a reference current of many degenerated units. The model's bandwidth takes the pump current measured at the trimmed code and the settled ``vctrl``.
-     - Rows pump_sigma and pump_static_phase (pump bench, 20 draws, every corner). LR5_RESULT
+     - Rows pump_sigma and pump_static_phase (pump bench, 20 draws, every corner). UP σ is 6.2% to 7.1% over the five corners (pump bench, CI run of 36bbcdb), set by the reference current iref_cp, which alone spreads 5.3% over 20 draws at tt (standalone probe), so pump_sigma stays open. The model bench's pump runs per code feed its bandwidth.
    * - LR6
      - 137 of 479 device lines used gate lengths of 40 to 400 nm.
      - serious
@@ -180,8 +180,8 @@ The first closed loop, with every block as a first-cut transistor leaf and lock 
    * - LR7
      - CI took 451 CPU-minutes and could not finish on two cores.
      - serious
-     - LR7_FIX
-     - Each bench prints its CPU and wall time, and the README's results give them by bench and corner. LR7_RESULT
+     - Runs start from stored states and fork base and step from one prefix, chgtol stays at 1e-17 C in the whole-macro runs, because an A/B at tt moved the step error by 0.85% of the step at 1e-16 C, the ring points run in a lean context checked against the whole macro, the settling run starts near lock, and each bench sizes its pool from the CPUs.
+     - Each bench prints its CPU and wall time, and the README's results give them by bench and corner. The whole CI is not yet within 300 CPU-minutes: the CI run of 36bbcdb took 379 CPU-minutes and 64 minutes on eight cores with three closed-loop corners stopped early, and a whole closed-loop corner takes about 65 CPU-minutes (``ci.run_time`` in ``signoff/pending``).
    * - LR8
      - The README read range, bandwidth and calibration as delivered, called every figure a schematic one and re-judged rows itself.
      - serious
@@ -205,5 +205,5 @@ The first closed loop, with every block as a first-cut transistor leaf and lock 
    * - LR12
      - The reference amplifier left 68 mV across its tail at -40 °C.
      - minor
-     - LR12_FIX
+     - The reference amplifier's tail keeps 135 mV at ss_cold and 186 mV at tt with ``vctrl`` at vdd/2 (standalone probes of the bias, schematic).
      - The loop bench prints x − vmid at every corner. LR12_RESULT
