@@ -145,3 +145,14 @@ def test_a_bench_without_wall_time_says_so(tmp_path):
     bench_log(tmp_path, "logic", "tt", "failures = 0\ncpu_s = 120\n")
     assert results.main(write(tmp_path) + ["--times", str(tmp_path / "spec")]) == 0
     assert "| logic | 1 | tt 2.0 | 2.0 | not printed |" in (tmp_path / "README.md").read_text()
+
+
+def test_a_stopped_run_is_named_and_left_out_of_the_sums(tmp_path):
+    bench_log(tmp_path, "loop", "tt", "cpu_s = 600\nwall_s = 600\n")
+    bench_log(tmp_path, "loop", "ss_hot", "fit_band = 11\n")
+    arguments = write(tmp_path) + ["--times", str(tmp_path / "spec")]
+    assert results.main(arguments) == 1
+    assert results.main(arguments + ["--stopped", "loop/ss_hot"]) == 0
+    text = (tmp_path / "README.md").read_text()
+    assert "| loop | 2 | tt 10.0, ss_hot stopped | 10.0 | 10.0 |" in text
+    assert "A stopped run printed no times" in text

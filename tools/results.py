@@ -98,8 +98,12 @@ def read_log(argument):
     return bench, figures
 
 
-def read_times(folder):
-    """CPU and wall seconds that each bench printed at each corner of a run."""
+def read_times(folder, stopped=()):
+    """CPU and wall seconds that each bench printed at each corner of a run.
+
+    A run named in stopped (BENCH/CORNER) was stopped before it printed its
+    times, and stands in the table as stopped.
+    """
     root = Path(folder)
     logs = sorted(root.glob("*/*/command.log"))
     if not logs:
@@ -107,6 +111,9 @@ def read_times(folder):
     times = {}
     for path in logs:
         bench, corner = path.parent.parent.name, path.parent.name
+        if f"{bench}/{corner}" in stopped:
+            times.setdefault(bench, {})[corner] = None
+            continue
         figures = parse_values(path.read_text(errors="replace"))
         if "cpu_s" not in figures:
             raise ResultsError(f"{path}: the {bench} bench printed no cpu_s")
@@ -119,14 +126,20 @@ def times_table(times):
     lines = ["| Bench | Corners | CPU min, each corner | CPU min, all corners | Longest wall min |",
              "|---|---|---|---|---|"]
     total = 0.0
-    for bench, corners in sorted(times.items(), key=lambda item: -sum(cpu for cpu, _ in item[1].values())):
-        cpu = sum(value for value, _ in corners.values())
+    def printed(corners):
+        return [pair for pair in corners.values() if pair is not None]
+
+    for bench, corners in sorted(times.items(), key=lambda item: -sum(cpu for cpu, _ in printed(item[1]))):
+        cpu = sum(value for value, _ in printed(corners))
         total += cpu
-        each = ", ".join(f"{name} {corners[name][0] / 60:.1f}" for name in sorted(corners, key=corner_order))
-        walls = [value for _, value in corners.values()]
+        each = ", ".join(f"{name} stopped" if corners[name] is None else f"{name} {corners[name][0] / 60:.1f}"
+                         for name in sorted(corners, key=corner_order))
+        walls = [value for _, value in printed(corners)]
         wall = f"{max(walls) / 60:.1f}" if None not in walls else "not printed"
         lines.append(f"| {bench} | {len(corners)} | {each} | {cpu / 60:.1f} | {wall} |")
     lines.append(f"| all benches | | | {total / 60:.1f} | |")
+    if any(pair is None for corners in times.values() for pair in corners.values()):
+        lines += ["", "A stopped run printed no times, so the sums leave it out."]
     return lines
 
 
@@ -199,6 +212,8 @@ def main(argv=None):
     parser.add_argument("--values", nargs="*", default=[], help="values.csv of the same run")
     parser.add_argument("--log", action="append", default=[], help="BENCH=PATH of a bench's command.log at tt")
     parser.add_argument("--times", help="spec folder of the run, whose BENCH/CORNER/command.log give CPU and wall time")
+    parser.add_argument("--stopped", nargs="*", default=[], help="BENCH/CORNER runs that were stopped before they"
+                        " printed their times")
     parser.add_argument("--run", required=True, help="the run that made the figures, as it is named in the table")
     parser.add_argument("--limits", nargs="+", default=[str(ROOT / "signoff" / "fagri.limits.toml"),
                                                         str(ROOT / "signoff" / "fagri.toml")],
@@ -211,7 +226,7 @@ def main(argv=None):
         verdict, items = read_report(options.report)
         values = [row for path in options.values for row in read_values(path)]
         logs = dict(read_log(argument) for argument in options.log)
-        times = read_times(options.times) if options.times else None
+        times = read_times(options.times, set(options.stopped)) if options.times else None
         readme = Path(options.readme)
         readme.write_text(replace_block(readme.read_text(), table(verdict, items, values, specs, logs, options.run, times)))
     except (OSError, KeyError, ResultsError, tomllib.TOMLDecodeError) as error:
