@@ -282,6 +282,9 @@ vctrl step fit spoiled by the divider's kick
 Operating point lost at ff_hot in the macro's context
    At ff_hot the band search's cold start in band 15 at 0.3675 V failed its transient operating point three times, through gmin and source stepping, with singular-matrix notes at a decoder device and the post-divider's select (CI run of the whole sign-off, seed 11). The oscillator bench, which starts the same band in the lean context, ran at ff_hot. The bench then stops before the settling and transistor runs, so every closed-loop row has no figure at ff_hot.
 
+Operating point lost at ff_cold in the core deck
+   With the step fit on 16-period runs, the bench at ff_cold passed its fit (control delay 0.51 ns, pole 0.19 ns) and then lost the transient operating point of the core deck, the macro without its dividers at the fitted lock voltage, after 572 s of CPU, with singular-matrix notes at band-bank switches (closed-loop bench at ff_cold, seed 11, run after the CI run of 36bbcdb). The bench exits 1 there. The core and point decks have no retry with the convergence aids that the oscillator runner's operating points have.
+
 Oscillator bench
 ----------------
 
