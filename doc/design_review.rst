@@ -151,17 +151,17 @@ The first closed loop, with every block as a first-cut transistor leaf and lock 
      - The transistor runs did not start in lock. The saved state dropped the BSIM-CMG internal nodes, so ``uic`` started them at 0 V, and fb−ref moved 31 to 110 ps over the ten cycles of the base run.
      - serious
      - The transistor runs start from a release run of the whole macro with the pump off, which ends only when the ring's frequency over its last 4 ns agrees with the 4 ns before within 200 ppm. The restart holds every node at its stored voltage while the operating point solves the internal nodes, with no ``uic``.
-     - Row loop_drift (fb−ref drift of the base run over ten cycles, at most 5 ps) at every corner, the release run's window agreement, and the state reader's tests in ``tests/test_loop.py``. LR1_RESULT
+     - Row loop_drift (fb−ref drift of the base run over ten cycles, at most 5 ps) at every corner, the release run's window agreement, and the state reader's tests in ``tests/test_loop.py``. The base run's fb−ref drift over ten cycles is 0.93 ps at tt, 3.62 ps at ss_hot and 1.50 ps at ss_cold, and the release windows agree within 14 to 31 ppm (closed-loop bench at 6a3a62f, seed 11, schematic). ff_cold and ff_hot have no figure, because an operating point is lost before the transistor runs.
    * - LR2
      - The model oscillator followed ``vctrl`` at once, while the transistor ring answers a step through the V-to-I and replica loop with a delay and a pole.
      - serious
      - A ``vctrl`` step at each corner fits a delay and a pole, which the Verilog-A oscillator (``control_delay``, ``control_pole``) and the .ac model carry.
-     - The model and loop benches fit the step at every corner. LR2_RESULT
+     - The model and loop benches fit the step at every corner. The model bench's fits give a delay and pole of 1.07 and 0.46 ns at tt, 1.82 and 1.61 ns at ss_hot, 0.98 and 0.32 ns at ss_cold, 0.51 and 0.19 ns at ff_cold and 1.07 and 0.69 ns at ff_hot (CI run of 36bbcdb, schematic). step_agreement reads 5.5% at tt, 6.3% at ss_hot and 6.9% at ss_cold (closed-loop bench at 6a3a62f), and has no figure at ff_cold and ff_hot.
    * - LR3
      - The fitted oscillator was not the macro's ring: unloaded d2s outputs, a diode for the pump reference and 2 ns of start-up skipped, so the macro ran 0.29% to 0.36% fast of the fit.
      - serious
      - Ring points carry the next stages and skip about 10 ns. The release run of the whole macro checks its settled frequency against the fit.
-     - Row loop_fit_error (at most 500 ppm) at every corner, and the oscillator bench's context check of the lean deck against the whole macro. LR3_RESULT
+     - Row loop_fit_error (at most 500 ppm) at every corner, and the oscillator bench's context check of the lean deck against the whole macro. The fit error is 27 ppm at tt and 25 ppm at ss_cold, but 738 ppm at ss_hot, where the fit's context pads the idle hold mux, whose leakage moves vmid (closed-loop bench at 6a3a62f). The oscillator bench's lean context, which keeps the hold mux, stands 3 to 26 ppm off the whole macro at every corner (CI run of 36bbcdb).
    * - LR4
      - The ring's frequency at ``vmid`` spread with σ of about 18% over nine draws at tt, from a two-unit ``vbn`` diode, a small replica and a saturated load.
      - serious
@@ -206,4 +206,4 @@ The first closed loop, with every block as a first-cut transistor leaf and lock 
      - The reference amplifier left 68 mV across its tail at -40 °C.
      - minor
      - The reference amplifier's tail keeps 135 mV at ss_cold and 186 mV at tt with ``vctrl`` at vdd/2 (standalone probes of the bias, schematic).
-     - The loop bench prints x − vmid at every corner. LR12_RESULT
+     - The loop bench prints x − vmid at every corner. x − vmid reads 17.0 mV at tt, 19.7 mV at ss_hot and 14.4 mV at ss_cold at the lock voltage (closed-loop bench at 6a3a62f).

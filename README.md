@@ -101,6 +101,27 @@ A stopped run printed no times, so the sums leave it out.
 Rows and corners that are not met or not measured yet stand in `signoff/pending` with their reasons.
 <!-- end of results -->
 
+### Runs after the CI run
+
+The CI run above stopped the closed-loop bench in its fit at tt and ss_cold, because the per-period fit of the vctrl step read the feedback divider's kick on the ring (Design failures, "vctrl step fit spoiled by the divider's kick"), and the model bench at ff_cold lost one pump run's operating point. After the fixes in 6a3a62f and 57be149, `signoff sim signoff/fagri.toml loop --corner C` ran the closed-loop bench again at tt, ss_hot, ss_cold and ff_cold, and `signoff sim signoff/fagri.toml model --corner ff_cold` the model bench at ff_cold (seed 11, schematic netlists). The closed-loop figures come from its transistor runs, except that static phase and spur come from its settling run with the fitted behavioural oscillator, and the spur is estimated from the vctrl ripple there.
+
+| Closed-loop bench | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| locked (lock_typical, lock_corners) | 1 | 1 | 1 | no figure, core deck's operating point lost |
+| step_error_pct (step_agreement, at most 20) | 5.53 | 6.29 | 6.93 | |
+| base_drift_ps (loop_drift, at most 5) | 0.93 | 3.62 | 1.50 | |
+| fit_error_ppm (loop_fit_error, at most 500) | 27 | 738 | 25 | |
+| release window agreement, ppm (at most 200) | -31 | -14 | -25 | |
+| static_phase_ps (at most 20) | 5.2 | 7.0 | 8.7 | |
+| spur_dbc, estimated (at most -32) | -71.7 | -74.5 | -68.4 | |
+| power_mw (tt, at most 20) | 2.65 | 1.96 | 1.94 | |
+| control delay / pole, ns | 1.10 / 0.44 | 1.78 / 1.70 | 1.01 / 0.31 | 0.51 / 0.19 |
+| x − vmid of the reference amplifier, mV | 17.0 | 19.7 | 14.4 | |
+| band, lock voltage | 10, 0.337 V | 13, 0.307 V | 10, 0.311 V | |
+| CPU s | 4809 | 3992 | 4745 | |
+
+At ff_hot the CI run's closed-loop bench lost the operating point of its first band-search point, so no closed-loop row has a figure there. The model bench at ff_cold gave lock_us 4.06, bw_min_mhz 7.46, bw_max_mhz 8.05 and peaking_db 1.79, in 2882 s of CPU.
+
 ## Macro ports
 
 The analog macro is the subcircuit `fagri` in `spice/fagri.spice`. Every digital input is driven by the control logic (`rtl/fagri_logic.sv`) at core levels, 0 V and `vdd`.
