@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Charge-pump bench"""
 
-import os
 import re
 import resource
 import sys
@@ -16,6 +15,7 @@ import numpy as np
 
 from fagri.loop import bits, level_pwl
 from fagri.measure import MeasureError
+from fagri.oscillator import pool_size
 from fagri.spice import SPICE_DIR, Corner, SimulationError, code_lines, header_with_seed, run, with_mismatch
 
 BENCHES = Path(__file__).resolve().parent
@@ -292,10 +292,6 @@ def ngspice(deck, expect):
     return values, log, cpu, time.monotonic() - start, failure
 
 
-def pool_size():
-    return max(1, -(-len(os.sched_getaffinity(0)) // CORNERS_SIDE_BY_SIDE))
-
-
 class Runs:
     def __init__(self, pool):
         self.pool = pool
@@ -331,7 +327,7 @@ def main(argv):
     except MeasureError as error:
         print(f"pump: {error}", file=sys.stderr)
         return 1
-    workers = pool_size()
+    workers = pool_size(CORNERS_SIDE_BY_SIDE)
     progress(f"corner {corner.name}: {len(SEEDS)} draws ({mode}) at "
              f"{', '.join(f'{v:.3f} V' for v in points.values())}, code {ICP_CODE}, {workers} worker(s)")
 
