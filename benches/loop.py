@@ -928,8 +928,7 @@ def main():
     except SimulationError as error:
         print(f"loop: {error}", file=sys.stderr)
         return 2
-    # FAGRI_CORNERS gives the number of corners run at once where it is not five
-    processes = pool_size(int(os.environ.get("FAGRI_CORNERS", CORNERS)))
+    processes = pool_size(CORNERS)
     status = 0
     stages = {}
     done = set()

@@ -157,8 +157,7 @@ def template(name):
 def workers():
     """Processes for one corner: the CPUs shared by the corners that signoff runs side by side."""
     limits = tomllib.loads((ROOT / "signoff" / "fagri.limits.toml").read_text())
-    corners = max(1, len(limits.get("corner", [])))
-    return max(1, len(os.sched_getaffinity(0)) // corners)
+    return oscillator.pool_size(max(1, len(limits.get("corner", []))))
 
 
 def ngspice(deck, expect):

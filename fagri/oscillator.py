@@ -107,6 +107,9 @@ NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
 def pool_size(corners=CORNERS, cpus=None):
     """Worker processes for one corner when signoff runs the corners side by side."""
     cpus = len(os.sched_getaffinity(0)) if cpus is None else cpus
+    # FAGRI_CORNERS gives the number of corners run at once, for a run of one
+    # corner alone
+    corners = int(os.environ.get("FAGRI_CORNERS", corners))
     # Round up. signoff starts about one job a CPU over every bench and
     # corner, so the workers share CPUs while all jobs run, but the last
     # long jobs can then use the CPUs that the finished ones leave.

@@ -391,3 +391,10 @@ def test_ring_that_does_not_oscillate_fails_at_once():
     with pytest.raises(MeasureError):
         ring.execute({point.key: point})
     assert len(ring.runs_made) == 1
+
+
+def test_pool_size_takes_corners_from_environment(monkeypatch):
+    monkeypatch.setenv("FAGRI_CORNERS", "1")
+    assert oscillator.pool_size(5, cpus=4) == 4
+    monkeypatch.setenv("FAGRI_CORNERS", "2")
+    assert oscillator.pool_size(5, cpus=3) == 2
