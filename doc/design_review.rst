@@ -170,8 +170,8 @@ The first closed loop, with every block as a first-cut transistor leaf and lock 
    * - LR5
      - The pump current had σ of about 11% under mismatch, and the trim measures only the oscillator gain.
      - serious
-     - Degenerated unit masters and region-switched servos in the pump, and a reference current of many degenerated units. The model's bandwidth takes the pump current measured at the trimmed code and the settled ``vctrl``.
-     - Rows pump_sigma and pump_static_phase (pump bench, 20 draws, every corner). UP σ is 6.2% to 7.1% over the five corners (pump bench, CI run of 36bbcdb), set by the reference current iref_cp, which alone spreads 5.3% over 20 draws at tt (standalone probe), so pump_sigma stays open. The model bench's pump runs per code feed its bandwidth.
+     - Degenerated unit masters and region-switched servos with twelve input and six load units a side in the pump, and a reference current set by 0.35 vdd across a resistor, held by an amplifier of 24 input units a side with the pass devices inside its loop. The model's bandwidth takes the pump current measured at the trimmed code and the settled ``vctrl``.
+     - Rows pump_sigma and pump_static_phase (pump bench, 20 draws, every corner). UP σ is 2.93% at tt, 3.55% at ss_hot, 2.78% at ss_cold, 2.68% at ff_cold and 3.28% at ff_hot, and the static phase budget 2.15, 5.07, 1.94, 1.17 and 3.81 ps (pump bench at e4809f4, schematic). The reference alone spreads 1.2% to 1.6% (standalone probe). The worst points are at vdd - 0.15 V, where the servo's offset moves the squeezed UP trim along its knee, so both rows stay open at ss_hot and pump_sigma at ff_hot. The model bench's pump runs per code feed its bandwidth.
    * - LR6
      - 137 of 479 device lines used gate lengths of 40 to 400 nm.
      - serious
@@ -205,5 +205,5 @@ The first closed loop, with every block as a first-cut transistor leaf and lock 
    * - LR12
      - The reference amplifier left 68 mV across its tail at -40 °C.
      - minor
-     - The reference amplifier's tail keeps 135 mV at ss_cold and 186 mV at tt with ``vctrl`` at vdd/2 (standalone probes of the bias, schematic).
-     - The loop bench prints x − vmid at every corner. x − vmid reads 17.0 mV at tt, 19.7 mV at ss_hot and 14.4 mV at ss_cold at the lock voltage (closed-loop bench at 6a3a62f).
+     - The reference amplifier now has a resistor tail, whose node sits at 0.22 V at ss_cold and 0.28 V at tt (standalone probe of the reference leaf, schematic at e4809f4).
+     - x − vmid read 17.0 mV at tt, 19.7 mV at ss_hot and 14.4 mV at ss_cold at the lock voltage for the earlier vmid-forced reference (closed-loop bench at 6a3a62f). Node x is now the forced node at 0.65 vdd, so the loop bench's x − vmid no longer reads the amplifier's offset, which is x less the 0.65 vdd tap (2.8 mV at tt and 8.7 mV at ss_cold with mismatch off, standalone probe).

@@ -67,7 +67,7 @@ Operating point lost at one control voltage
    At ff_cold the runner's operating point of the macro at vctrl = 0.2887 V failed (gmin stepping, source stepping and the transient start all gave up), while 0.2888 V and eight other points from vlo to vhi converged. The committed circuit converged there but failed at vlo itself. The point at which it fails moves with any change of the netlist, so it comes from the starting-guess-free solve of the whole ring rather than from one block.
 
 Pump reference spread
-   The current at iref_cp spreads by 5.3% sigma over seeds 1 to 20 at tt (5.11 µA mean, standalone probe of the macro's bias and pump, schematic). The four output units and eight masters, each with 0.15 V of degeneration, give about 3.9% and 2.8%, and the reference amplifier's ten input units a side about 1.9%. A resistor-degenerated mirror would need about a hundred units a side for 1.5%, because the copies' drains sit at the pump's diode, 0.379 V at ff_cold, which leaves no room for more than 0.15 V of degeneration. A source regulated against vmid with its resistor in the output path cannot work, since that diode voltage lies above vmid (0.3675 V at ff_cold). Regulated against vhi it keeps only about 0.2 V across its resistor, so its amplifier would need about fifty input units a side. None of these fits the device budget, so this stays open.
+   The current at iref_cp spread by 5.3% sigma over seeds 1 to 20 at tt (5.10 µA mean). With one group drawn at a time, the four pMOS output units gave 3.58%, the eight masters 2.36%, the reference amplifier's ten input units a side 2.45%, its eight degenerated loads 1.81% and its tail 0.22% (standalone probe of the reference leaf, the ladder and a copy of the pump's input diode, schematic at 8d5cfd6). A mirror of degenerated units would have needed about a hundred units a side, because the copies' drains sit at the pump's diode (0.369 V at ss_cold, 0.379 V at ff_cold). The mirror was replaced by a source that holds 0.35 vdd across a 48.2 kΩ resistor from vdd, in series with four 4-fin nMOS pass devices into the pump's diode. The resistor's lower end is held at a 0.65 vdd divider tap by an amplifier of 24 nMOS input units a side with degenerated pMOS mirror loads, whose output drives the pass gates. The pass device's offset is inside the loop, so only the amplifier's offset counts (1.42% from the inputs, 0.50% from the loads and 0.12% from the pass devices at tt). The reference now spreads by 1.58% at tt, 1.53% at ss_hot, 1.36% at ss_cold, 1.52% at ff_cold and 1.18% at ff_hot, with means of 5.03, 4.06, 3.87, 6.57 and 6.85 µA, within 1.2% of the mirror's (same probe, schematic at 9924f23). The pass gate needs about 0.56 V at ss_cold, so the pass devices are 4-fin slvt units. With 2-fin units the amplifier's finite gain left the forced node 12 mV high there, and with 4-fin units it is 8.7 mV high at ss_cold, 6.1 mV low at ff_hot and within 4 mV at the other corners (mismatch off). The leaf went from 47 to 69 devices.
 
 PFD, pump and filter
 --------------------
@@ -133,7 +133,13 @@ Operating point without a starting guess
    Each run's operating point took about 630 Newton iterations, as much as the transient, and one draw at tt failed on the bias's swing tap. The bench solves each control point once with mismatch off and starts every draw from those node voltages, which takes 6 to 8 iterations.
 
 Servo offset at the squeezed end
-   At vdd - 0.15 V the UP trim has about 0.14 V across it, where its current moves by 0.7% per 10 mV at tt and more at the hot corners. The servo's offset of about 15 to 35 mV (six input units a side) moves the trim's idle point into the knee, so a draw with the dump 36 mV above vctrl read UP 9.4% above DN at tt (standalone probe, pump devices only). This is open; it sets most of the pump's mismatch and the static phase estimate at ss_hot.
+   At vdd - 0.15 V the UP trim has about 0.1 V across it (0.098 V at ss_hot, where the steering gate drops 35 mV and the always-on gate 17 mV), so its current moves by about 3% per 10 mV of its drain at ss_hot. The servo's offset moves the trim's idle point along that slope. With only the pump drawn at ss_hot and vdd - 0.15 V, the servo's six input units a side gave 2.60% sigma of UP-to-DN mismatch and its two load units a side 2.02% (pump bench decks with one group drawn at a time, 20 draws, schematic at 9924f23). The servos now have twelve input units and six load units a side (1-fin loads, same 0.05 V of degeneration), and the enable and always-on gates in the current paths are 16-fin slvt. At ss_hot this took the worst mismatch at vdd - 0.15 V from 7.92% to 4.16% and the static phase budget from 9.65 ps to 5.07 ps (pump bench at ss_hot, 9924f23 against e4809f4; e6c6339 with 8-fin slvt gates gave 4.80% and 5.85 ps). With twelve inputs the inputs still give 2.00% and the loads 0.99% at that point, so the mismatch there stays above the 3.3% that 4 ps allows against the 122 ps reset overlap.
+
+Servo inputs doubled again
+   Twelve more input units a side on the upper servo, appended after every other pump device so that no earlier draw moved, gave 4.28% worst mismatch at vdd - 0.15 V and 5.21 ps at ss_hot, against 4.16% and 5.07 ps with twelve (pump bench at ss_hot, schematic on e4809f4 with the units added). The worst draws are set by more than the input offset, so the 24 devices were not kept. A first try of this variant placed the new units on the lower servo's pins and wired one of them into its load, because xschem joins pins that share a position. It shifted the dump 6.8 mV off ``vctrl`` with mismatch off, and a listing of the servo's connections in the leaf netlist showed the fault.
+
+Wider steering gates
+   Steering gates of 6+6 fins with 16-fin enable gates would cut the switch drop at the range ends from about 52 mV to about 32 mV, but the net charge of a coincident reset pulse went from -5.73, -0.21 and -3.76 ps of UP to -10.05, -4.67 and -6.85 ps at 0.15 V, vmid and vdd - 0.15 V at ss_hot (phase detector deck of the pump bench with the pump enabled, mismatch off, charge over 1.15 ns after the edge, schematic). The steering gates stay at 4+4 fins. The 16-fin enable gates alone give -6.25, -1.47 and -4.16 ps, and they were kept for their headroom.
 
 Slow take-over after a region change
    The idle trim is parked at its rail, and with a 1 pF integrator and 1.3 uA of tail the servo slewed its gate at about 1 mV/ns, so after vctrl crossed vref the newly trimmed side stayed off for about 250 ns while the dump ran 200 mV from vctrl (standalone probe, vctrl ramped at 3 mV/ns through vref at tt). The integrator is 300 fF, the kick capacitor 150 fF and the upper servo's tail four master units, which brings the slew to about 5 mV/ns and the take-over to about 40 ns. The region changes during the gain trim, with the pump off and hundreds of cycles to settle, and at most once more during acquisition.
