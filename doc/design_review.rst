@@ -171,7 +171,7 @@ The first closed loop, with every block as a first-cut transistor leaf and lock 
      - The pump current had σ of about 11% under mismatch, and the trim measures only the oscillator gain.
      - serious
      - Degenerated unit masters and region-switched servos with twelve input and six load units a side in the pump, and a reference current set by 0.35 vdd across a resistor, held by an amplifier of 24 input units a side with the pass devices inside its loop. The model's bandwidth takes the pump current measured at the trimmed code and the settled ``vctrl``.
-     - Rows pump_sigma and pump_static_phase (pump bench, 20 draws, every corner). UP σ is 2.93% at tt, 3.55% at ss_hot, 2.78% at ss_cold, 2.68% at ff_cold and 3.28% at ff_hot, and the static phase budget 2.15, 5.07, 1.94, 1.17 and 3.81 ps (pump bench at e4809f4, schematic). The reference alone spreads 1.2% to 1.6% (standalone probe). The worst points are at vdd - 0.15 V, where the servo's offset moves the squeezed UP trim along its knee, so both rows stay open at ss_hot and pump_sigma at ff_hot. The model bench's pump runs per code feed its bandwidth.
+     - Rows pump_sigma and pump_static_phase (pump bench, 20 draws, every corner). UP σ is 2.93% at tt, 3.55% at ss_hot, 2.78% at ss_cold, 2.68% at ff_cold and 3.28% at ff_hot, and the static phase budget 2.15, 5.07, 1.94, 1.17 and 3.81 ps (pump bench at e4809f4, schematic). The reference alone spreads 1.2% to 1.6% (standalone probe). The worst figures come from the control range ends (UP σ at vdd - 0.15 V, and mismatch at vdd - 0.15 V at ss_hot and at 0.15 V at ff_hot), where the servo's offset moves the squeezed trim along its knee, so both rows stay open at ss_hot and pump_sigma at ff_hot. The model bench's pump runs per code feed its bandwidth.
    * - LR6
      - 137 of 479 device lines used gate lengths of 40 to 400 nm.
      - serious
