@@ -133,7 +133,7 @@ Operating point without a starting guess
    Each run's operating point took about 630 Newton iterations, as much as the transient, and one draw at tt failed on the bias's swing tap. The bench solves each control point once with mismatch off and starts every draw from those node voltages, which takes 6 to 8 iterations.
 
 Servo offset at the squeezed end
-   At vdd - 0.15 V the UP trim has about 0.1 V across it (0.098 V at ss_hot, where the steering gate drops 35 mV and the always-on gate 17 mV), so its current moves by about 3% per 10 mV of its drain at ss_hot. The servo's offset moves the trim's idle point along that slope. With only the pump drawn at ss_hot and vdd - 0.15 V, the servo's six input units a side gave 2.60% sigma of UP-to-DN mismatch and its two load units a side 2.02% (pump bench decks with one group drawn at a time, 20 draws, schematic at 9924f23). The servos now have twelve input units and six load units a side (1-fin loads, same 0.05 V of degeneration), and the enable and always-on gates in the current paths are 16-fin slvt. At ss_hot this took the worst mismatch at vdd - 0.15 V from 7.92% to 4.16% and the static phase budget from 9.65 ps to 5.07 ps (pump bench at ss_hot, 9924f23 against e4809f4; e6c6339 with 8-fin slvt gates gave 4.80% and 5.85 ps). With twelve inputs the inputs still give 2.00% and the loads 0.99% at that point, so the mismatch there stays above the 3.3% that 4 ps allows against the 122 ps reset overlap. At ff_hot the worst mismatch is at 0.15 V (5.25%, 3.81 ps against a 73 ps overlap). There, with only the pump drawn, the lower servo's inputs give 0.95% sigma and its loads 0.83%, and with mismatch off UP already sits 1.2% below DN, which is not yet explained (pump bench decks at ff_hot, e4809f4).
+   At vdd - 0.15 V the UP trim has about 0.1 V across it (0.098 V at ss_hot at e6c6339, where the steering gate drops 35 mV and the always-on gate 17 mV), so its current moves by about 3% per 10 mV of its drain at ss_hot. The servo's offset moves the trim's idle point along that slope. With only the pump drawn at ss_hot and vdd - 0.15 V, the servo's six input units a side gave 2.60% sigma of UP-to-DN mismatch and its two load units a side 2.02% (pump bench decks with one group drawn at a time, 20 draws, schematic at 9924f23). The servos now have twelve input units and six load units a side (1-fin loads, same 0.05 V of degeneration), and the enable and always-on gates in the current paths are 16-fin slvt. At ss_hot this took the worst mismatch at vdd - 0.15 V from 7.92% to 4.16% and the static phase budget from 9.65 ps to 5.07 ps (pump bench at ss_hot, 9924f23 against e4809f4; e6c6339 with 8-fin slvt gates gave 4.80% and 5.85 ps). With twelve inputs the inputs still give 2.00% and the loads 0.99% at that point (same decks at e6c6339), so the mismatch there stays above the 3.3% that 4 ps allows against the 122 ps reset overlap. At ff_hot the worst mismatch is at 0.15 V (5.25%, 3.81 ps against a 73 ps overlap). There, with only the pump drawn, the lower servo's inputs give 0.95% sigma and its loads 0.83%, and with mismatch off UP already sits 1.2% below DN, which is not yet explained (pump bench decks at ff_hot, e4809f4).
 
 Servo inputs doubled again
    Twelve more input units a side on the upper servo, appended after every other pump device so that no earlier draw moved, gave 4.28% worst mismatch at vdd - 0.15 V and 5.21 ps at ss_hot, against 4.16% and 5.07 ps with twelve (pump bench at ss_hot, schematic on e4809f4 with the units added). The worst draws are set by more than the input offset, so the 24 devices were not kept. A first try of this variant placed the new units on the lower servo's pins and wired one of them into its load, because xschem joins pins that share a position. It shifted the dump 6.8 mV off ``vctrl`` with mismatch off, and a listing of the servo's connections in the leaf netlist showed the fault.
