@@ -21,6 +21,7 @@ LEVELS = ("bias.spice", "ring.spice", "divider.spice", "fagri.spice")
 PORTS = ("ref n0 n1 n2 n3 n4 pdiv0 pdiv1 band0 band1 band2 band3 icp0 icp1 icp2 icp3\n"
          "+ pump_en hold sel_lo sel_hi div_rst en clk_out fb up dn wide vctrl vdda 0 upb dnb")
 TOP_NETS = PORTS.replace("+", " ").split()
+OUTPUTS = ("fb", "clk_out", "wide")
 CORNERS = 5
 BANDS = 16
 RATIO = 16
@@ -49,6 +50,8 @@ LEAN_KEEP = ("xbias", "xhold", "xring", "xd2s_divider", "xd2s_output", "xfbdiv",
 LEAN_OP_KEEP = ("xbias", "xhold", "xring", "xd2s_divider", "xd2s_output")
 LEAN_PROBES = {"ring": "xring", "bias": "xbias"}
 PUMP = "xcp"
+RING = "xring"
+DECODER = "band_decode"
 PUMP_INPUT = "iref_cp"
 UNIT_LENGTH = 20e-9
 CONTEXTS = ("macro", "lean")
@@ -340,10 +343,11 @@ class Ring:
     """
 
     def __init__(self, corner, pool, seed, mismatch=True, label="ring", start_skip=START_SKIP, dividers=True,
-                 context="macro"):
+                 context="macro", decoder_sources=False):
         if context not in CONTEXTS:
             raise MeasureError(f"context {context!r} is none of {', '.join(CONTEXTS)}")
         self.context = context
+        self.decoder_sources = bool(decoder_sources)
         self.corner = corner
         self.pool = pool
         self.seed = int(seed)
@@ -367,6 +371,9 @@ class Ring:
         self._decoder_table = None
         # step cap, the retries of a failed run and the convergence options of a retry
         self.max_step = MAX_STEP
+        # whole periods a frequency is read over, and the skip of a control start
+        self.periods = PERIODS
+        self.control_skip = CONTROL_SKIP
         self.retries = RETRIES
         self.retry_options = RETRY_OPTIONS
         self.retried = []
@@ -387,15 +394,28 @@ class Ring:
         self.point_variant = self.variant if dividers else self.op_variant
         flat = Netlist(leaves, levels + [text, op_text])
         self.flat = flat
-        self.classify(flat)
+        if self.decoder_sources:
+            # Sort the nets on the variant with the decoder, then drop the
+            # decoder's own nets and outputs, which the sources now hold.
+            self.classify(Netlist(leaves, levels + list(self.variants(sources=False))))
+            held = self.decoder_nets | set(self.decoder_outputs)
+            self.nets = [net for net in self.nets if net not in held]
+        else:
+            self.classify(flat)
         probes = LEAN_PROBES if context == "lean" else PROBES
-        self.probes = {name: self.netlist.first_device(self.netlist.instance_subckt("fagri", block), f"xpll.{block}")
+        self.probes = {name: flat.first_device(flat.instance_subckt(self.macro, block), f"xpll.{block}")
                        for name, block in probes.items()}
 
     # netlists
 
-    def variants(self):
-        """The transient variant with the divider input stages, and the operating-point variant without dividers."""
+    def variants(self, sources=None):
+        """The transient variant with the divider input stages, and the operating-point variant without dividers.
+
+        With sources, the ring's band decoder is padded to its draws and each
+        of its outputs is a source at the level that the deck's parameters
+        give for the band.
+        """
+        sources = self.decoder_sources if sources is None else sources
         if self.context == "lean":
             load = pump_load(self.netlist)
             keep, op_keep, names, replace = LEAN_KEEP, LEAN_OP_KEEP, ("fagri_lean", "fagri_lean_op"), {PUMP: load}
@@ -404,19 +424,46 @@ class Ring:
         parts = []
         for block, (subckt, kept) in DIVIDER_INPUTS.items():
             parts.append(self.netlist.variant(subckt, f"{subckt}_input", kept))
+        renamed = {block: (subckt, f"{subckt}_input") for block, (subckt, _) in DIVIDER_INPUTS.items()}
+        ring_part = ""
+        if sources:
+            ring = self.netlist.instance_subckt("fagri", RING)
+            ring_part = self.decoder_source_variant(ring)
+            renamed[RING] = (ring, f"{ring}_sources")
         macro = self.netlist.variant("fagri", names[0], keep, replace=replace, ports=("upb", "dnb"))
-        lines = []
-        for line in macro.splitlines():
-            words = line.split()
-            if words and words[0].lower() in DIVIDER_INPUTS:
-                subckt = DIVIDER_INPUTS[words[0].lower()][0]
-                if words[-1].lower() != subckt:
-                    raise MeasureError(f"{words[0]} in the macro is not an instance of {subckt}")
-                line = " ".join(words[:-1] + [f"{subckt}_input"])
-            lines.append(line)
-        parts.append("\n".join(lines))
+        parts.append(rename_instances(macro, renamed))
         op_macro = self.netlist.variant("fagri", names[1], op_keep, replace=replace, ports=("upb", "dnb"))
-        return unique_padding("\n".join(parts)), unique_padding(op_macro)
+        op_macro = rename_instances(op_macro, {RING: renamed[RING]} if sources else {})
+        return unique_padding("\n".join([ring_part] + parts)), unique_padding("\n".join([ring_part, op_macro]))
+
+    def decoder_source_variant(self, ring):
+        """The ring with its band decoder padded to its draws and a source on each decoder output."""
+        entry = self.netlist.definition(ring)
+        decoders = [line.split() for line in entry["lines"] if line.split()[0].lower().startswith("x")
+                    and self.netlist.instance(line.split())[1] == DECODER]
+        if len(decoders) != 1:
+            raise MeasureError(f"the ring holds {len(decoders)} band decoders, 1 expected")
+        nodes, _ = self.netlist.instance(decoders[0])
+        ground = entry["ports"][-1]
+        outputs = [node for node in nodes if node not in entry["ports"]]
+        if not outputs:
+            raise MeasureError("the band decoder drives no net of the ring")
+        keep = [line.split()[0] for line in entry["lines"] if line.split()[0].lower().startswith("x")
+                and line.split() != decoders[0]]
+        lines = [f"v{DECODER}_{node} {node} {ground} {{{DECODER}_{node}}}" for node in outputs]
+        return self.netlist.variant(ring, f"{ring}_sources", keep, replace={decoders[0][0]: lines})
+
+    def decoder_levels(self, band):
+        """Parameter lines that set each decoder output source to its level in a band."""
+        if not self.decoder_sources:
+            return []
+        prefix = f"xpll.{RING}."
+        table = self.decoder_table()
+        if int(band) not in table:
+            raise MeasureError(f"the decoder table holds no band {band}")
+        levels = table[int(band)]
+        return [f".param {DECODER}_{net[len(prefix):]}={self.vdd if high else 0.0:.6g}"
+                for net, high in sorted(levels.items())]
 
     def classify(self, flat):
         """Sort the nets of the variant: what a start state holds, and which belong to bias, dividers and band code."""
@@ -424,7 +471,7 @@ class Ring:
         if len(entry["ports"]) != len(TOP_NETS):
             raise MeasureError(f"{self.macro} has {len(entry['ports'])} ports, the decks connect {len(TOP_NETS)}")
         mapping = {port: net for port, net in zip(entry["ports"], TOP_NETS)}
-        inputs = set(TOP_NETS) - {"fb", "clk_out", "wide"}
+        inputs = set(TOP_NETS) - set(OUTPUTS)
         self.elements = list(flat.elements(self.macro, "xpll", mapping))
         drivers = {}
         nets = set()
@@ -483,7 +530,7 @@ class Ring:
         values.update(levels)
         for net in drop:
             values.pop(net, None)
-        return code_lines(values, sources)
+        return "\n".join([code_lines(values, sources)] + self.decoder_levels(band))
 
     def probe_lines(self):
         lines = []
@@ -673,7 +720,7 @@ class Ring:
         low = point.low if point.low is not None else self.cold_guess(point.band)
         # A run sized from its own frequency must hold ten whole periods
         # after the skip at any phase, so it spans one and a half more.
-        stop = float(f"{point.skip + (PERIODS + 1.5) / low:.6g}")
+        stop = float(f"{point.skip + (self.periods + 1.5) / low:.6g}")
         name = self.name(f"band{point.band:02d}_{round(point.vctrl * 1e4):04d}")
         state_lines = print_lines(self.nets, f"{name}.state", "[last]")
         path = self.write(name, "ring_point.spice", f"Ring frequency, band {point.band} at {point.vctrl:.4f} V",
@@ -690,11 +737,12 @@ class Ring:
         _, record = self.finish(path, future, "point", band=point.band, vctrl=point.vctrl, start=point.start,
                                 skip=point.skip, maxstep=point.maxstep)
         point.record_cpu = record["cpu"]
-        result = read_run(path.with_suffix(".txt"), path.with_suffix(".state"), self.nets, point.skip, point.stop)
+        result = read_run(path.with_suffix(".txt"), path.with_suffix(".state"), self.nets, point.skip, point.stop,
+                          self.periods)
         point.state = result["state"]
         point.frequency = result["frequency"]
         record.update(points=result["points"], periods=result["periods"])
-        if result["periods"] < PERIODS:
+        if result["periods"] < self.periods:
             return "periods"
         frequency = result["frequency"]
         record.update(frequency=frequency, steps_per_period=1.0 / (frequency * point.maxstep))
@@ -745,10 +793,10 @@ class Ring:
             if above:
                 first = Point(top, key, "band", ("state", (min(above), key)), skip=BAND_SKIP)
             elif key != reference and top in groups[reference]:
-                first = Point(top, key, "control", (top, reference), skip=CONTROL_SKIP)
+                first = Point(top, key, "control", (top, reference), skip=self.control_skip)
             elif same:
                 nearest = min(same, key=lambda other: abs(other - key))
-                first = Point(top, key, "control", ("state", (top, nearest)), skip=CONTROL_SKIP)
+                first = Point(top, key, "control", ("state", (top, nearest)), skip=self.control_skip)
             else:
                 first = Point(top, key, "cold", None, skip=self.start_skip)
             nodes[first.key] = first
@@ -882,7 +930,12 @@ class Ring:
     # context
 
     def whole_macro_nets(self):
-        """Nets of the whole macro that a start from a point's end state holds at 0 V: every divider's own nets."""
+        """Nets of the whole macro that a start from a point's end state holds at 0 V: every divider's own nets.
+
+        These include the macro outputs that only a divider drives (fb), which
+        a context without the divider stages has no value for. Left free with
+        the dividers held, they stop the whole macro's first solution.
+        """
         ports = WHOLE_PORTS
         entry = self.flat.definition("fagri")
         if len(entry["ports"]) != len(ports):
@@ -895,7 +948,8 @@ class Ring:
                 for net in (nodes[0], nodes[2]):
                     drivers.setdefault(net, set()).add(path)
         dividers = tuple(f"xpll.{block}." for block in DIVIDER_INPUTS)
-        return sorted(net for net, paths in drivers.items() if "#" not in net and net not in ports
+        inputs = set(ports) - set(OUTPUTS)
+        return sorted(net for net, paths in drivers.items() if "#" not in net and net not in inputs
                       and all(path.startswith(dividers) for path in paths))
 
     def context_error(self, band, vctrl):
@@ -922,7 +976,7 @@ class Ring:
         for attempt in range(self.retries + 1):
             scale, options = retry_plan(attempt, self.options, self.retry_options)
             maxstep = (self.fixed_step or ideal_step(frequency * 1.003, self.max_step)) * scale
-            stop = float(f"{CONTEXT_SKIP + (PERIODS + 1.5) / (frequency / 1.003):.6g}")
+            stop = float(f"{CONTEXT_SKIP + (self.periods + 1.5) / (frequency / 1.003):.6g}")
             jobs = []
             for context, macro, ports, codes, initial in (
                     (self.context, self.macro, PORTS, self.codes(band), state),
@@ -942,9 +996,9 @@ class Ring:
                     _, record = self.finish(path, future, "context", band=int(band), vctrl=float(vctrl),
                                             context=context, maxstep=maxstep)
                     result = read_run(path.with_suffix(".txt"), path.with_suffix(".state"), nets[context],
-                                      CONTEXT_SKIP, stop)
-                    if result["periods"] < PERIODS:
-                        raise MeasureError(f"{path.stem}: {result['periods']} whole periods, {PERIODS} needed")
+                                      CONTEXT_SKIP, stop, self.periods)
+                    if result["periods"] < self.periods:
+                        raise MeasureError(f"{path.stem}: {result['periods']} whole periods, {self.periods} needed")
                     record.update(points=result["points"], periods=result["periods"], frequency=result["frequency"])
                     found[context] = result["frequency"]
                 except (SimulationError, MeasureError) as error:
@@ -1004,11 +1058,11 @@ class Ring:
         print(f"{self.label}: {text}", file=sys.stderr, flush=True)
 
 
-def read_run(table, state_file, nets, skip, stop):
+def read_run(table, state_file, nets, skip, stop, periods=PERIODS):
     """Frequency, whole periods after skip, time points and end state of one frequency run.
 
-    A run that holds fewer than ten periods gives the frequency of what it
-    holds, so that it can be sized again; fewer than two fail.
+    A run that holds fewer than the periods asked for gives the frequency of
+    what it holds, so that it can be sized again; fewer than two fail.
     """
     data = increasing(read_table(table))
     t = data["time"]
@@ -1024,11 +1078,11 @@ def read_run(table, state_file, nets, skip, stop):
         raise MeasureError(f"{Path(table).name}: the ring does not oscillate ({edges.size} rising crossings"
                            f" after {skip * 1e9:.3g} ns)")
     state = parse_state(read_text(state_file), nets)
-    if edges.size - 1 < PERIODS:
-        frequency, periods = (edges.size - 1) / (edges[-1] - edges[0]), int(edges.size - 1)
+    if edges.size - 1 < periods:
+        frequency, found = (edges.size - 1) / (edges[-1] - edges[0]), int(edges.size - 1)
     else:
-        frequency, periods = ring_frequency(t, positive, negative, skip)
-    return {"frequency": float(frequency), "periods": periods, "points": int(t.size), "state": state}
+        frequency, found = ring_frequency(t, positive, negative, skip, min(periods, MIN_PERIODS))
+    return {"frequency": float(frequency), "periods": found, "points": int(t.size), "state": state}
 
 
 def print_lines(names, path, suffix=""):
@@ -1114,6 +1168,20 @@ def pump_load(netlist):
     if model is None:
         raise MeasureError(f"the pump has no diode on {PUMP_INPUT}")
     return diode_stack(total, model, node)
+
+
+def rename_instances(text, renamed):
+    """Point instances of a subcircuit text at other subcircuits: instance name to (subcircuit, new subcircuit)."""
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() in renamed:
+            subckt, new = renamed[words[0].lower()]
+            if words[-1].lower() != subckt:
+                raise MeasureError(f"{words[0]} in the macro is not an instance of {subckt}")
+            line = " ".join(words[:-1] + [new])
+        lines.append(line)
+    return "\n".join(lines)
 
 
 def unique_padding(text):

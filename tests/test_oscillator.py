@@ -398,3 +398,87 @@ def test_pool_size_takes_corners_from_environment(monkeypatch):
     assert oscillator.pool_size(5, cpus=4) == 4
     monkeypatch.setenv("FAGRI_CORNERS", "2")
     assert oscillator.pool_size(5, cpus=3) == 2
+
+
+# decoder outputs as sources
+
+
+def source_ring(decoder_sources=True):
+    from fagri.loop import Netlist
+
+    ring = object.__new__(oscillator.Ring)
+    ring.netlist = Netlist((Path(__file__).parent / "cases" / "ring_decoder_sources.spice").read_text())
+    ring.decoder_sources = decoder_sources
+    ring.vdd = 0.7
+    return ring
+
+
+def test_decoder_sources_pad_the_decoder_to_its_draws_and_drive_its_outputs():
+    from fagri.loop import Netlist
+
+    ring = source_ring()
+    text = ring.decoder_source_variant("ring")
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    assert ["xdecode", "draws_2"] in lines
+    assert ["vband_decode_on1", "on1", "vss", "{band_decode_on1}"] in lines
+    assert ["vband_decode_t1", "t1", "vss", "{band_decode_t1}"] in lines
+    assert not any(words[0].lower() == "vband_decode_band0" for words in lines)
+    assert any(words[0] == "Xcell0" and words[-1] == "ring_cell" for words in lines)
+    both = Netlist((Path(__file__).parent / "cases" / "ring_decoder_sources.spice").read_text(), [text])
+    assert both.draws("ring_sources") == both.draws("ring") == 6
+    first = next(element for element, letter, _ in both.elements("ring_sources", "xpll.xring") if letter == "n")
+    assert first == "n.xpll.xring.xcell0.nm1"
+
+
+def test_decoder_sources_need_exactly_one_decoder():
+    ring = source_ring()
+    text = (Path(__file__).parent / "cases" / "ring_decoder_sources.spice").read_text()
+    from fagri.loop import Netlist
+
+    ring.netlist = Netlist(text.replace("Xdecode band0 band1 on1 t1 vdd vss band_decode",
+                                        "Xdecode band0 band1 on1 t1 vdd vss band_decode\n"
+                                        "Xdecode2 band0 band1 on1 t1 vdd vss band_decode"))
+    with pytest.raises(MeasureError):
+        ring.decoder_source_variant("ring")
+    ring.netlist = Netlist(text.replace("Xdecode band0 band1 on1 t1 vdd vss band_decode", ""))
+    with pytest.raises(MeasureError):
+        ring.decoder_source_variant("ring")
+
+
+def test_decoder_levels_follow_the_band_and_stay_off_without_sources():
+    ring = source_ring()
+    ring._decoder_table = {2: {"xpll.xring.on1": True, "xpll.xring.t1": False},
+                           3: {"xpll.xring.on1": False, "xpll.xring.t1": True}}
+    assert ring.decoder_levels(2) == [".param band_decode_on1=0.7", ".param band_decode_t1=0"]
+    assert ring.decoder_levels(3) == [".param band_decode_on1=0", ".param band_decode_t1=0.7"]
+    with pytest.raises(MeasureError):
+        ring.decoder_levels(4)
+    assert source_ring(decoder_sources=False).decoder_levels(2) == []
+
+
+def test_instances_are_pointed_at_their_variants():
+    text = ".subckt fagri a b\nxring a b ring\nxbias a bias\n.ends fagri"
+    out = oscillator.rename_instances(text, {"xring": ("ring", "ring_sources")})
+    assert "xring a b ring_sources" in out.splitlines() and "xbias a bias" in out.splitlines()
+    with pytest.raises(MeasureError):
+        oscillator.rename_instances(text, {"xbias": ("ring", "ring_sources")})
+
+
+def test_run_reader_reads_the_periods_asked_for(tmp_path):
+    nets = ["xpll.ring_p0", "xpll.vbn"]
+    t, positive, negative = ring_record(5e9, 7)
+    table, state = write_run(tmp_path, t, positive, negative, nets)
+    result = oscillator.read_run(table, state, nets, 0.5e-9, t[-1], periods=6)
+    assert result["periods"] == 6 and result["frequency"] == pytest.approx(5e9, rel=1e-6)
+    t, positive, negative = ring_record(4e9, 6, phase=-0.3)
+    table, state = write_run(tmp_path, t, positive, negative, nets)
+    short = oscillator.read_run(table, state, nets, 0.5e-9, t[-1], periods=6)
+    assert short["periods"] == 5 and short["frequency"] == pytest.approx(4e9, rel=1e-6)
+
+
+def test_whole_macro_holds_what_only_a_divider_drives_and_no_input():
+    from fagri.loop import Netlist
+
+    ring = object.__new__(oscillator.Ring)
+    ring.flat = Netlist((Path(__file__).parent / "cases" / "ring_whole_dividers.spice").read_text())
+    assert ring.whole_macro_nets() == ["fb", "xpll.xfbdiv.inner"]
