@@ -14,7 +14,6 @@ from fagri.measure import MeasureError
 from fagri.oscillator import (
     BANDS,
     CONTEXT_SKIP,
-    PERIODS,
     Ring,
     control_key,
     largest_step_pct,
@@ -53,9 +52,30 @@ MAX_STEP = 10e-12
 # point is measured again from its end state at 50 steps a period.
 COLD_STEP = 5e-12
 
+# Four whole periods read a band start within 20 ppm of ten in the bands
+# below 5 GHz, and within about 50 ppm in the top bands, where a chain still
+# settles from its start (tt, seed 11). The count is kept even because single
+# periods at 50 steps alternate long and short by up to 200 ppm.
+PERIODS = 4
+
+# The decks leave out the divider input stages and drive the band decoder's
+# outputs from sources, which cuts the devices a step from 526 to 341. The
+# context check against the whole macro prints what that costs.
+DIVIDERS = False
+DECODER_SOURCES = True
+
 
 def progress(text):
     print(f"ring: {text}", file=sys.stderr, flush=True)
+
+
+def runner(corner, pool, **options):
+    """A ring runner with the bench's context, step, periods and start settings."""
+    ring = Ring(corner, pool, SEED, context="lean", dividers=DIVIDERS, decoder_sources=DECODER_SOURCES, **options)
+    ring.max_step = MAX_STEP
+    ring.cold_step = COLD_STEP
+    ring.periods = PERIODS
+    return ring
 
 
 def report(comment, figures):
@@ -113,8 +133,7 @@ def compare(corner, pool, ring, low, middle, high):
         chained = next(record for record in reversed(ring.runs) if record["kind"] == "point"
                        and record.get("band") == band and control_key(record.get("vctrl", -1)) == control_key(vctrl)
                        and "frequency" in record)
-        long = Ring(corner, pool, SEED, label=f"long{band:02d}_{name}", start_skip=LONG_SKIP, context="lean")
-        long.max_step = MAX_STEP
+        long = runner(corner, pool, label=f"long{band:02d}_{name}", start_skip=LONG_SKIP)
         long.cold_step = chained["maxstep"]
         long.step_range = (0.0, float("inf"))
         frequency = chained["frequency"]
@@ -140,9 +159,7 @@ def main():
     comparing = float(os.environ.get("SIGNOFF_COMPARE", "0")) > 0
     status = 0
     with ProcessPoolExecutor(max_workers=pool_size()) as pool:
-        ring = Ring(corner, pool, SEED, context="lean")
-        ring.max_step = MAX_STEP
-        ring.cold_step = COLD_STEP
+        ring = runner(corner, pool)
         try:
             progress(f"corner {corner.name}: ladder and band decoder")
             low, middle, high = ring.ladder()
@@ -175,9 +192,11 @@ def main():
     time_points = sum(record["points"] for record in points)
     point_cpu = sum(record["cpu"] for record in points)
 
-    report(f"ring: the ring in the lean context (bias, ring, both d2s, the divider input stages and a diode for the"
-           f" pump's input) on transistors, mismatch seed {SEED}, every band at vlo, vmid and vhi, each point start-up"
-           f" plus at least ten periods", [
+    kept = ["bias", "hold mux", "ring" + (" with its band decoder's outputs from sources" if DECODER_SOURCES else ""),
+            "both d2s"] + (["the divider input stages"] if DIVIDERS else [])
+    report(f"ring: the ring in the lean context ({', '.join(kept)} and a diode for the pump's input) on transistors,"
+           f" mismatch seed {SEED}, every band at vlo, vmid and vhi, each point start-up plus at least {PERIODS}"
+           f" periods", [
                ("fmin_ghz", table["vlo"][0] / 1e9),
                ("fmax_ghz", table["vhi"][BANDS - 1] / 1e9),
                ("overlap_pct", overlap),
