@@ -40,26 +40,36 @@ COMPARED = (("vmid", "top"), ("vmid", 8), ("vlo", 3))
 # the loop's 4 GHz at vmid, where the loop runs.
 CONTEXT_TARGET = 4.0e9
 
-# The step is 50 a period, at most 10 ps, so bands below 2 GHz run at more
-# steps a period. With steps of 11 ps and more, trap fails to converge at the
-# ladder tap that feeds the swing target (time step too small at vswtap, at
-# 13.7 ps in band 2 at vmid, tt), whatever itl4, trtol or xmu. A run that fails
-# to converge goes again at half the step, then at a quarter with convergence
-# aids, before the bench fails.
+# The step is at most 10 ps, so bands below 2.5 GHz run at more steps a
+# period than STEPS below. With steps of 11 ps and more, trap fails to
+# converge at the ladder tap that feeds the swing target (time step too small
+# at vswtap, at 13.7 ps in band 2 at vmid, tt), whatever itl4, trtol or xmu.
+# A run that fails to converge goes again at half the step, then at a quarter
+# with convergence aids, before the bench fails.
 MAX_STEP = 10e-12
 
 # The cold run only settles the slow nodes, so it takes 5 ps steps, and the
-# point is measured again from its end state at 50 steps a period.
+# point is measured again from its end state at the bench's steps a period.
 COLD_STEP = 5e-12
+
+# Forty steps a period read about 0.2% lower than fifty wherever the 10 ps
+# cap does not bind, as the square of the step, and about 0.55% below the
+# settled frequency. Band steps, reach, overlap and slopes are ratios of
+# points at the same steps a period and move far less.
+STEPS = 40
+
+# A control start settles within about 130 ppm of its 5 ns value after 3 ns,
+# and the chain below settles further (tt, seed 11).
+CONTROL_SKIP = 3e-9
 
 # Four whole periods read a band start within 20 ppm of ten in the bands
 # below 5 GHz, and within about 50 ppm in the top bands, where a chain still
-# settles from its start (tt, seed 11). The count is kept even because single
-# periods at 50 steps alternate long and short by up to 200 ppm.
+# settles from its start (tt, seed 11, 50 steps a period). The count is kept
+# even because single periods alternate long and short by up to 200 ppm.
 PERIODS = 4
 
 # The decks leave out the divider input stages and drive the band decoder's
-# outputs from sources, which cuts the devices a step from 526 to 341. The
+# outputs from sources, which cuts the devices a step from 638 to 453. The
 # context check against the whole macro prints what that costs.
 DIVIDERS = False
 DECODER_SOURCES = True
@@ -74,7 +84,9 @@ def runner(corner, pool, **options):
     ring = Ring(corner, pool, SEED, context="lean", dividers=DIVIDERS, decoder_sources=DECODER_SOURCES, **options)
     ring.max_step = MAX_STEP
     ring.cold_step = COLD_STEP
+    ring.steps = STEPS
     ring.periods = PERIODS
+    ring.control_skip = CONTROL_SKIP
     return ring
 
 

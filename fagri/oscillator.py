@@ -119,11 +119,13 @@ def pool_size(corners=CORNERS, cpus=None):
     return max(1, -(-cpus // max(1, corners)))
 
 
-def ideal_step(frequency, cap=MAX_STEP):
+def ideal_step(frequency, cap=MAX_STEP, steps=STEPS):
     """Largest time step for a frequency run at this oscillator frequency."""
     if not frequency > 0:
         raise MeasureError(f"no time step for a frequency of {frequency} Hz")
-    return min(cap, 1.0 / (STEPS * frequency))
+    if not steps > 0:
+        raise MeasureError(f"{steps} steps a period")
+    return min(cap, 1.0 / (steps * frequency))
 
 
 def retry_plan(attempt, options, retry_options):
@@ -371,7 +373,8 @@ class Ring:
         self._decoder_table = None
         # step cap, the retries of a failed run and the convergence options of a retry
         self.max_step = MAX_STEP
-        # whole periods a frequency is read over, and the skip of a control start
+        # steps a period and whole periods of a frequency run, and the skip of a control start
+        self.steps = STEPS
         self.periods = PERIODS
         self.control_skip = CONTROL_SKIP
         self.retries = RETRIES
@@ -714,7 +717,7 @@ class Ring:
 
     def point_job(self, point, start_state):
         """Write and submit the run of one point."""
-        maxstep = (self.cold_step if point.high is None else ideal_step(point.high, self.max_step)) * point.step_scale
+        maxstep = (self.cold_step if point.high is None else ideal_step(point.high, self.max_step, self.steps)) * point.step_scale
         if self.fixed_step is not None:
             maxstep = self.fixed_step * point.step_scale
         low = point.low if point.low is not None else self.cold_guess(point.band)
@@ -747,7 +750,7 @@ class Ring:
         frequency = result["frequency"]
         record.update(frequency=frequency, steps_per_period=1.0 / (frequency * point.maxstep))
         point.record = record
-        ratio = point.maxstep / (ideal_step(frequency, self.max_step) * point.step_scale)
+        ratio = point.maxstep / (ideal_step(frequency, self.max_step, self.steps) * point.step_scale)
         if self.fixed_step is None and not self.step_range[0] <= ratio <= self.step_range[1] * (1 + 1e-6):
             return "numerics"
         return None
@@ -975,7 +978,7 @@ class Ring:
         start = {net: value for net, value in start.items() if not net.startswith("xpll.load_")}
         for attempt in range(self.retries + 1):
             scale, options = retry_plan(attempt, self.options, self.retry_options)
-            maxstep = (self.fixed_step or ideal_step(frequency * 1.003, self.max_step)) * scale
+            maxstep = (self.fixed_step or ideal_step(frequency * 1.003, self.max_step, self.steps)) * scale
             stop = float(f"{CONTEXT_SKIP + (self.periods + 1.5) / (frequency / 1.003):.6g}")
             jobs = []
             for context, macro, ports, codes, initial in (

@@ -482,3 +482,11 @@ def test_whole_macro_holds_what_only_a_divider_drives_and_no_input():
     ring = object.__new__(oscillator.Ring)
     ring.flat = Netlist((Path(__file__).parent / "cases" / "ring_whole_dividers.spice").read_text())
     assert ring.whole_macro_nets() == ["fb", "xpll.xfbdiv.inner"]
+
+
+def test_time_step_follows_the_steps_a_period():
+    assert oscillator.ideal_step(5e9, steps=40) == pytest.approx(5e-12)
+    assert oscillator.ideal_step(2e9, steps=40) == pytest.approx(10e-12)
+    assert oscillator.ideal_step(1e9, steps=40) == pytest.approx(10e-12)
+    with pytest.raises(MeasureError):
+        oscillator.ideal_step(4e9, steps=0)
