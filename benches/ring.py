@@ -40,7 +40,7 @@ COMPARED = (("vmid", "top"), ("vmid", 8), ("vlo", 3))
 # the loop's 4 GHz at vmid, where the loop runs.
 CONTEXT_TARGET = 4.0e9
 
-# The step is at most 10 ps, so bands below 2.5 GHz run at more steps a
+# The step is at most 10 ps, so bands below 2 GHz run at more steps a
 # period than STEPS below. With steps of 11 ps and more, trap fails to
 # converge at the ladder tap that feeds the swing target (time step too small
 # at vswtap, at 13.7 ps in band 2 at vmid, tt), whatever itl4, trtol or xmu.
@@ -52,11 +52,10 @@ MAX_STEP = 10e-12
 # point is measured again from its end state at the bench's steps a period.
 COLD_STEP = 5e-12
 
-# Forty steps a period read about 0.2% lower than fifty wherever the 10 ps
-# cap does not bind, as the square of the step, and about 0.55% below the
-# settled frequency. Band steps, reach, overlap and slopes are ratios of
-# points at the same steps a period and move far less.
-STEPS = 40
+# Fifty steps a period. Forty cut the time points by a fifth but took more
+# Newton iterations a step, so the bench took 6% less CPU for points read
+# about 0.14% lower (tt, seed 11).
+STEPS = 50
 
 # A control start settles within about 130 ppm of its 5 ns value after 3 ns,
 # and the chain below settles further (tt, seed 11).
