@@ -50,8 +50,8 @@ The plan was reviewed against the specification before any design work, by revie
    * - DR8
      - 3 ns ring runs hold 1.7 to 2.9 periods in the lowest band at ss and tt, so range_low reads a start-up transient.
      - moderate
-     - Each frequency point runs start-up plus at least ten periods and fails with fewer than eight measured.
-     - ``test_frequency_fails_on_a_short_record`` in ``tests/test_measure.py``, and every point of the oscillator bench at every corner, ss_cold among them, runs start-up plus at least ten whole periods.
+     - Each frequency point runs start-up plus at least ten periods and fails with fewer than eight measured. The oscillator bench reads four whole periods after the start-up skip, which read band starts within 52 ppm of ten at tt.
+     - ``test_frequency_fails_on_a_short_record`` in ``tests/test_measure.py`` and ``test_run_reader_reads_the_periods_asked_for`` in ``tests/test_oscillator.py``. Every point of the model and loop benches runs start-up plus at least ten whole periods, and every point of the oscillator bench at every corner, ss_cold among them, start-up plus at least four.
    * - DR9
      - The bench table summed to 179 CPU-minutes, 230 with fault reruns, about 115 minutes on two cores.
      - serious

@@ -333,6 +333,12 @@ Context check read without its state
 Decoder outputs from tied kit buffers
    Two kit buffers with their inputs tied to the rails, each decoder output switched to one of them through 10 Ω, cut the lean deck from 478 to 380 devices but added 100 RC nodes of the extracted buffers. Its steps took 23 ms against 25.5 ms for the lean deck run at the same time on a loaded machine, and band 14 at vmid read about 100 ppm lower after a different cold start (standalone probe, tt). The saving did not justify replacing the decoder's own drive of the bank gates, so the lean context keeps the decoder.
 
+Oscillator bench over its CPU share
+   The bench took 2373 s of CPU at tt against a share of 12 CPU-minutes a corner (ring bench at 8d5cfd6, on two cores shared with another run), and 1604 s to 2170 s a corner in CI. Its 50,524 time points were 48 band points and 6 curve points of ten periods each after their skips, four control starts of 5 ns, a 12 ns cold start and the context check, at 3.6 iterations a step on 638 devices. Solver options saved at most 7% of the iterations. The bench now reads four whole periods, leaves the divider input stages out, drives the band decoder's outputs from sources (453 devices) and skips 3 ns after a control start. It took 905 s of CPU at tt on 27,289 time points, every band point within 60 ppm of the run before but for the top three bands at vlo and vhi (up to 128 ppm) and band 0 at vlo, which the run before had read at half the step (ring bench at ab94850, shared likewise).
+
+Whole macro started with fb free
+   With the divider input stages padded in the lean deck, the context check's whole-macro run started with every divider net held at 0 V but ``fb`` free, because ``fb`` is a port of the macro and only nets inside the dividers were held. Its transient operating point failed through gmin and source stepping, with "timestep too small" at ``xpll.vlo`` (standalone probe, tt, seed 11). Holding ``fb`` at 0 V as well let the same deck start. The whole macro's start now holds every net that only divider devices drive, the macro outputs among them, and never a net that the deck drives.
+
 Model bench
 -----------
 

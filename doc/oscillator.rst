@@ -14,53 +14,73 @@ Each run instantiates the macro ``fagri`` as a variant whose blocks keep their m
    * - Block
      - Devices
      - ``macro`` context (model and loop benches)
-     - ``lean`` context (oscillator and spread benches)
+     - ``lean`` context (spread bench)
+     - ``lean`` context as the oscillator bench runs it
    * - Bias with ladder, V-to-I, replica and servo amplifiers
-     - 100
+     - 215
      - whole
      - whole
-   * - Ring: five cells, five band banks, band decoder
-     - 60 + 75 + 110
+     - whole
+   * - Ring: five cells, five band banks
+     - 70 + 75
      - whole
      - whole
+     - whole
+   * - Band decoder
+     - 110
+     - whole
+     - whole
+     - padded, a source on each of its 29 outputs
    * - Both d2s
      - 2 × 28
+     - whole
      - whole
      - whole
    * - Feedback divider
      - 138
      - its control and first 2/3 cell (48), counting at N = 16
-     - the same
+     - padded (``dividers=False``)
+     - padded
    * - Post-divider
      - 36
      - its first halving stage and the select at ÷1 (27)
-     - the same
+     - padded (``dividers=False``)
+     - padded
    * - Pump
-     - 85
+     - 166
      - whole, with ``pump_en`` low
-     - a diode of 20 nm devices on ``iref_cp`` in its place
+     - a diode on ``iref_cp`` in its place
+     - a diode on ``iref_cp`` in its place
    * - Hold mux, idle
      - 36
      - padded
      - whole
+     - whole
    * - PFD, filter, output driver
-     - 126, 6, 14
+     - 134, 6, 14
      - padded, the PFD outputs held idle through kit buffers
+     - padded
      - padded
    * - Code buffers of the bench
      - 2 × 6
      - two
      - two
-   * - Total a deck
+     - two
+   * - Total a deck, without the code buffers
      -
-     - 573 devices
-     - 526 devices
+     - 767 devices
+     - 563 devices (638 with the divider input stages)
+     - 453 devices
 
-The ring's frequency depends on its bias, its banks and the decoder that switches them, and on what loads its last stage, so the lean context keeps exactly these. The hold mux sets ``vctrl`` only in hold, but while idle it parks ``hold_v`` on the main ladder's ``vmid``, and at the hot corners its leakage moves ``vmid`` and with it the V-to-I's reference, so it stays whole. The pump sits on the bias only through ``iref_cp``, the drain of the bias's pump reference branch, and the pump's input there is a diode (eight one-fin devices of 400 nm today). The lean context puts a diode of the same fins per length in its place, made of 20 nm one-fin devices in series (two today), which draws no mismatch. The PFD, the filter and the output driver are left out, because ``vctrl`` is the bench's own source and nothing of them reaches the ring.
+The device counts are those of the netlist at 984a818, counted from the runner's own flattened variants. The whole macro has 1056 devices.
 
-The bench measures what the lean context leaves out at every corner. It runs the band nearest 4 GHz at vmid again from that point's own end state, once in the lean deck and once in the whole macro with every block (842 devices, its other divider stages started low), at the same step and options, and prints the difference as ``context_error_ppm``. Against the per-point differences that matter here (band steps of about 12% and an overlap read to 1%), an error of a few tens of ppm is negligible.
+The ring's frequency depends on its bias, its banks and the decoder that switches them, and on what loads its last stage, so the lean context keeps exactly these. The hold mux sets ``vctrl`` only in hold, but while idle it parks ``hold_v`` on the main ladder's ``vmid``, and at the hot corners its leakage moves ``vmid`` and with it the V-to-I's reference, so it stays whole. The pump sits on the bias only through ``iref_cp``, the drain of the bias's pump reference branch, and the pump's input there is a diode (sixteen one-fin devices of 20 nm today, each with its own source degeneration). The lean context puts a diode of the same fins per length in its place, made of 20 nm devices (one of 16 fins today, without the degeneration), which draws no mismatch. The PFD, the filter and the output driver are left out, because ``vctrl`` is the bench's own source and nothing of them reaches the ring.
 
-Measured in standalone probes at tt, seed 11, from one cold start of band 15 at vmid at a 5 ps step:
+The oscillator bench cuts the lean context further, because its cost is almost all time steps of the lean deck and a step costs about the same for every device. With ``dividers=False`` the divider input stages are padded, so the d2s outputs see no divider load. With ``decoder_sources=True`` the band decoder is padded to its draws and a source holds each of its outputs at the rail that the decoder table gives for the band, so the bank switches' gates sit on ideal sources instead of the decoder's output devices. The decoder's nets and outputs are then no part of a start state. Together the two cuts moved bands 15 to 10 at vmid by −6 to +12 ppm (standalone probe at tt, seed 11, against the oscillator bench at 8d5cfd6, both at 50 steps a period from the same cold start, the probe reading six periods and the bench ten), and a band point took 12 s of CPU against 25 s to 28 s.
+
+The bench measures what the lean context leaves out at every corner. It runs the band nearest 4 GHz at vmid again from that point's own end state, once in the lean deck and once in the whole macro with every block (1056 devices, every net that only its dividers drive started low, ``fb`` among them), at the same step and options, and prints the difference as ``context_error_ppm``. Against the per-point differences that matter here (band steps of about 12% and an overlap read to 1%), an error of a few tens of ppm is negligible.
+
+Measured in standalone probes at tt, seed 11, from one cold start of band 15 at vmid at a 5 ps step, on the circuits before the bias was redesigned:
 
 .. list-table::
    :header-rows: 1
@@ -82,7 +102,7 @@ Measured in standalone probes at tt, seed 11, from one cold start of band 15 at 
      - 17.5
      - +28
 
-The cost of a step follows the device count at about 40 µs a device, so most of the ring bench's cost is the ring and its bias themselves. A lean context whose band decoder was replaced by two kit buffers with tied inputs (380 devices and 100 more RC nodes) ran no faster, at 23 ms a step on a loaded machine, and moved the frequency by about −100 ppm, so it was not adopted (standalone probe, tt).
+The cost of a step follows the device count at about 40 µs a device, so most of the ring bench's cost is the ring and its bias themselves. A lean context whose band decoder was replaced by two kit buffers with tied inputs (380 devices and 100 more RC nodes) ran no faster, at 23 ms a step on a loaded machine, and moved the frequency by about −100 ppm, so it was not adopted (standalone probe, tt). Sources add neither nodes nor devices, and the oscillator bench uses them.
 
 Start states
 ------------
@@ -92,7 +112,9 @@ The TSPC dividers have no operating point that ngspice finds, so no run starts f
 Every other run starts from the node voltages that an earlier run printed at its end, solved with them held, so it starts oscillating and its slow nodes start settled. BSIM-CMG internal nodes (names with ``#``) take no ``.ic`` and are solved with the rest. Points at one control voltage run as a chain from the highest band down:
 
 - A band start takes the end state of the band above. The band decoder is solved again, and each capacitor switch that changes takes the plate voltages of the nearest switch of its bank that already holds its new state. It skips 0.3 ns.
-- A control start takes the end state of the same band at another control voltage, with every bias and pump node from an operating point at the new control voltage. It skips 5 ns.
+- A control start takes the end state of the same band at another control voltage, with every bias and pump node from an operating point at the new control voltage. It skips 5 ns (``control_skip``), and 3 ns in the oscillator bench.
+
+After a control start at band 15 the frequency, read over four periods, still moved by about 130 ppm between 3 ns and 5 ns, rising at vhi and falling at vlo, and by up to 70 ppm more up to 6.4 ns (ring bench at tt, seed 11, at 8d5cfd6). The bench's 3 ns skip therefore reads its band 15 at vlo and vhi about 130 ppm off the 5 ns figure, and the chain below settles as it goes.
 
 A chain runs downward because a capacitor that switches on starts close to its settled state, while one that switches off takes about 1.5 ns to lose the error of its copied plates (standalone probe, tt).
 
@@ -125,9 +147,11 @@ Against cold runs that skip 30 ns, at the same step, the chained points agree wi
 Time step and run length
 ------------------------
 
-Each run takes a maximum step of one fiftieth of the period it expects, never above 10 ps, and its measurement is kept only if the step lies within 0.9 to 1.01 of that for the frequency it found. Otherwise it runs again from its own end state. Bands below 2 GHz therefore run at more than 50 steps a period (100 at 1 GHz), because from 11 ps on trap fails to converge at the ladder tap that feeds the swing target. At 50 steps a period the frequency reads about 0.34% low, as the square of the step (3.5993, 3.6088 and 3.6112 GHz at 50, 100 and 200 steps a period, band 10 at vmid, tt, seed 11, standalone probe), so runs that are compared must use the same steps a period, and every point records its steps a period. A band at 100 steps a period reads about 0.25% higher than it would at 50, which is small against the band steps of about 12% and the overlap of adjacent bands.
+Each run takes a maximum step of one fiftieth of the period it expects (``steps``, 40 in the oscillator bench), never above 10 ps, and its measurement is kept only if the step lies within 0.9 to 1.01 of that for the frequency it found. Otherwise it runs again from its own end state. Bands below 2 GHz therefore run at more than 50 steps a period (100 at 1 GHz), because from 11 ps on trap fails to converge at the ladder tap that feeds the swing target. At 50 steps a period the frequency reads about 0.34% low, as the square of the step (3.5993, 3.6088 and 3.6112 GHz at 50, 100 and 200 steps a period, band 10 at vmid, tt, seed 11, standalone probe), so runs that are compared must use the same steps a period, and every point records its steps a period. A band at 100 steps a period reads about 0.25% higher than it would at 50, which is small against the band steps of about 12% and the overlap of adjacent bands. At 40 steps a period the same law gives about 0.55% low, so the oscillator bench reads every point above 2.5 GHz about 0.2% lower than at 50 steps. Its ratios (band steps, reach, overlap and slope over the chord) move far less, because both points of a ratio run at the same steps a period wherever the cap does not bind.
 
-Each point runs for its skip plus 11.5 periods of the lowest frequency it expects, so that at least ten whole periods follow the skip, and it fails with fewer than eight. A run that finds fewer than ten periods runs again from its end state, sized from what it saw.
+Each point runs for its skip plus 1.5 more periods than it must hold (``periods``, ten by default) at the lowest frequency it expects, so that those whole periods follow the skip at any phase. A run that finds fewer runs again from its end state, sized from what it saw, and one of ten or more periods fails with fewer than eight.
+
+The oscillator bench reads four periods. Single periods at 50 steps a period alternate long and short by up to 200 ppm, so the count is even, and over the band starts of the ring bench at tt (seed 11, at 8d5cfd6) the first four whole periods after the skip read within 18 ppm of the first ten in the bands below 5 GHz, and within 52 ppm in the top bands, where a chain still settles from its cold or control start. Six periods read within 33 ppm, and odd counts read further off than the even counts around them.
 
 Failed runs
 -----------
@@ -139,9 +163,9 @@ The oscillator bench at ss_hot stopped in CI on the operating point at vlo that 
 Cost
 ----
 
-The BSIM-CMG model costs about 14 µs per device and Newton iteration, and a time step takes about 3 iterations, so a step costs about 40 µs a device. On a machine shared with other runs, the lean deck takes 19 ms to 26 ms a step. A chained point costs 12 s to 20 s of CPU, a control start 35 s to 55 s and the cold start about 50 s. Ten periods at 50 steps a period are at least 500 steps, so the 48 points of the band table cost at least 48 × 500 × 19 ms, about 7.6 minutes, before any start-up.
+The BSIM-CMG model costs about 14 µs per device and Newton iteration, and a time step of a frequency run takes 3.6 to 3.8 iterations at 50 steps a period, so the cost of a run follows its devices times its steps. Matrix loads are about 90% of a run's time, factoring and solving about 5%, and a band start's own operating point under the held state about 40 iterations (standalone probes, tt). Loosening reltol to 2e-3 or 5e-3, or vntol to 1e-5, saved only 3% to 7% of the iterations (standalone probes of band 15 at vmid, tt), and is not used. At 40 steps a period a step took more iterations, so the time points fell by a fifth and the bench's CPU by 6% (ring bench at tt, seed 11, at 984a818), and the bench stays at 50.
 
-signoff runs the five corners of a bench side by side, so the process pool of the oscillator bench has ``os.sched_getaffinity(0)`` divided by five workers, at least one. The spread bench runs at tt alone and takes ``os.sched_getaffinity(0)`` workers.
+signoff runs the five corners of a bench side by side, so the process pool of the oscillator bench has ``os.sched_getaffinity(0)`` divided by five workers, rounded up, or divided by ``FAGRI_CORNERS`` where that is set. The spread bench runs at tt alone and takes ``os.sched_getaffinity(0)`` workers.
 
 Interface
 ---------
@@ -151,8 +175,8 @@ Interface
 
    * - Call
      - Returns
-   * - ``Ring(corner, pool, seed, mismatch=True, label="ring", start_skip=12e-9, dividers=True, context="macro")``
-     - the runner for one corner (``fagri.spice.Corner``) and draw, in the ``macro`` or the ``lean`` context
+   * - ``Ring(corner, pool, seed, mismatch=True, label="ring", start_skip=12e-9, dividers=True, context="macro", decoder_sources=False)``
+     - the runner for one corner (``fagri.spice.Corner``) and draw, in the ``macro`` or the ``lean`` context, with the divider input stages unless ``dividers=False``, and with the band decoder's outputs driven by sources if ``decoder_sources=True``
    * - ``ladder()``
      - vlo, vmid and vhi from an operating point
    * - ``frequencies(points)``
@@ -190,6 +214,12 @@ These attributes can be set after the runner is made:
    * - ``cold_step``
      - 2.5 ps
      - the maximum step of a cold run
+   * - ``periods``
+     - 10
+     - the whole periods that a frequency run must hold after its skip, in the context check as well
+   * - ``control_skip``
+     - 5 ns
+     - the skip of a control start
    * - ``retries``
      - 2
      - retries of a failed run before the bench fails
@@ -200,7 +230,7 @@ These attributes can be set after the runner is made:
 Oscillator bench
 ----------------
 
-The ``ring`` bench runs all 16 bands at vlo, vmid and vhi on seed 11, the loop bench's draw, in the lean context. It finds vlo, vmid and vhi from an operating point of the ladder and the band decoder's levels from a run of the decoder, so it depends on no device name inside the blocks. The local slope over the chord comes from the quadratic through the three points of each band whose vlo-to-vhi range reaches into 2.0 to 4.0 GHz, because only those bands carry the loop. It prints:
+The ``ring`` bench runs all 16 bands at vlo, vmid and vhi on seed 11, the loop bench's draw, in the lean context without the divider input stages and with the band decoder's outputs from sources. Each point reads four whole periods at 50 steps a period after its skip, and a control start skips 3 ns. It finds vlo, vmid and vhi from an operating point of the ladder and the band decoder's levels from a run of the decoder, so it depends on no device name inside the blocks. The local slope over the chord comes from the quadratic through the three points of each band whose vlo-to-vhi range reaches into 2.0 to 4.0 GHz, because only those bands carry the loop. It prints:
 
 .. list-table::
    :header-rows: 1
@@ -228,63 +258,82 @@ The ``ring`` bench runs all 16 bands at vlo, vmid and vhi on seed 11, the loop b
 
 With ``--at compare=1`` the bench also runs three of its points cold with a 30 ns skip at the same step as the chained point: the top band at vmid, band 8 at vmid and band 3 at vlo.
 
-Results of the oscillator bench on the schematic netlists, seed 11, in the lean context, from ``signoff sim signoff/fagri.toml ring --corner CORNER``. The cubic slope from five points comes from the later run at tt, which adds those points; its other figures agree with the first run's within 0.01%. The CPU before is that of the earlier runs of this bench here in the macro context, with two more points in every used band.
+Results of the oscillator bench on the schematic netlists, seed 11, from ``signoff sim signoff/fagri.toml ring --corner CORNER``. The runs after are at ab94850 (four periods, the two cuts of the lean context and a 3 ns control skip). The run before at tt is the bench at 8d5cfd6 on the same netlist and header, run as signoff runs it. All ran on two cores shared with one or two other runs, which makes their CPU seconds higher than in CI.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
+     - tt, before
      - tt
-     - ss_hot
      - ss_cold
+     - ff_hot
    * - fmin_ghz (at most 2.0)
-     - 0.861
-     - 0.549
-     - 0.858
+     - 1.01892
+     - 1.01835
+     - 1.03974
+     - FFHOT_FMIN
    * - fmax_ghz (at least 4.0)
-     - 7.82
-     - 4.82
-     - 7.93
-   * - overlap_pct (at least 10)
-     - 78.3
-     - 70.6
-     - 78.8
-   * - Largest band step at vmid (%)
-     - 12.5
-     - 13.0
-     - 12.4
+     - 8.64256
+     - 8.6417
+     - 8.86814
+     - FFHOT_FMAX
+   * - overlap_pct (at least 10), band
+     - 76.269 (14)
+     - 76.249 (14)
+     - 79.944 (14)
+     - FFHOT_OVERLAP
+   * - Largest band step at vmid (%), band
+     - 12.235 (0)
+     - 12.233 (0)
+     - 12.088 (0)
+     - FFHOT_STEP
    * - Least reach below and above vmid (%)
-     - -22.6, +21.3
-     - -18.8, +17.1
-     - -23.3, +21.2
-   * - Worst local slope over the chord, quadratic through three points
-     - 0.957 (band 13 at vhi)
-     - 0.907 (band 15 at vhi)
-     - 1.073 (band 13 at vlo)
-   * - Worst local slope over the chord, cubic through five points
-     - 0.867 (band 13 at vhi)
-     - not run
-     - not run
-   * - context_error_ppm (band, at vmid)
-     - -7.5 (band 11)
-     - -3.7 (band 15)
-     - -0.7 (band 11)
+     - −19.341, +20.918
+     - −19.332, +20.904
+     - −20.704, +24.018
+     - FFHOT_REACH
+   * - Local slope over the chord farthest from 1, quadratic through three points
+     - 1.0917 (band 4 at vhi)
+     - 1.0915 (band 4 at vhi)
+     - 0.8072 (band 3 at vlo)
+     - FFHOT_SLOPE
+   * - The same, cubic through five points
+     - 0.8915 (band 7 at vlo)
+     - 0.8923 (band 7 at vlo)
+     - 0.7967 (band 7 at vlo)
+     - FFHOT_SLOPE5
+   * - context_error_ppm (band 10 at vmid)
+     - +4.6
+     - +15.3
+     - +28.1
+     - FFHOT_CONTEXT
    * - Frequency points, with runs again; retries
-     - 51; 1
-     - 50; 0
-     - 50; 0
-   * - CPU of the bench (s), lean context
-     - 1390
-     - 1472
-     - 1408
-   * - CPU of the bench (s) before, macro context
-     - 2176
-     - 1950
-     - 2475
+     - 56; 1
+     - 55; 0
+     - 58; 0
+     - FFHOT_POINTS
+   * - Time points
+     - 50,524
+     - 27,289
+     - 28,489
+     - FFHOT_TIME
+   * - CPU of the bench (s)
+     - 2373
+     - 905
+     - 1060
+     - FFHOT_CPU
+   * - Wall time of the bench (s)
+     - 2401
+     - 1342
+     - 1508
+     - FFHOT_WALL
 
-The rows are met at every corner run. The quadratic through three points sees only the curve's bow, about ±4% at tt, while the cubic through five points also sees its bend and reads 0.867 at tt, so the local slope misses the architecture's ±5%, and the reach at ss_hot misses its ±20%. The later run at tt with the five-point slopes took 1528 s of CPU for its 57 points.
+Against the run before, every point of the band table at tt moved by less than 60 ppm, except band 0 at vlo (−559 ppm), which failed to converge at 10 ps in the run before and was read again at half the step, so at twice the steps a period. Bands 15 to 13 at vlo read 128, 86 and 55 ppm higher and at vhi 100, 61 and 53 ppm lower, from the shorter control skip. The slopes over the chord moved by at most 0.0013 (the cubic in band 11, whose halfway points run from a control start), and the ratios of band steps, reach and overlap by at most 0.02 points of a percent. A band whose quadratic is near symmetric reads its slope farthest from 1 at either end, so ``bandNN_slope_worst`` of bands 5, 6 and 10 flipped between about 0.91 and 1.09 at unchanged curvature. Without the shorter control skip, the same bench at 744c495 read every point within 56 ppm of the run before, band 0 at vlo aside, and took 952 s of CPU.
 
-The bench takes 23 to 25 CPU-minutes a corner (1390 s to 1472 s) against the 6 planned, on a machine shared with other runs at 23 ms to 29 ms a step. Most of it is the band table itself: 48 points of at least 11.5 periods at 50 steps a period, and the bands below 2 GHz at the 10 ps cap, which gives 45,000 to 54,000 time points a corner. The lean deck's 526 devices cost about 40 µs each a step, so no context that keeps the ring, its decoder and its bias whole can bring the table under about 48 × 500 × 20 ms, 8 minutes. signoff runs the five corners side by side, so on a CI machine of two cores each corner's bench gets 0.4 of a core, and the bench's ``minutes`` is 110.
+The rows are met at every corner run. The local slope over the chord misses the architecture's ±5% at every corner run, which is a property of the circuit.
+
+The bench took 905 s of CPU at tt against 2373 s before, 0.38 of it, on 27,289 time points against 50,524. Of the 905 s, the band points at 50 steps a period took about 410 s, those at the 10 ps cap 184 s, the four control starts 121 s, the cold start 76 s, the context check's whole-macro run 63 s and its lean run 13 s, and the operating points and the decoder run 37 s. The rest of the saving comes from the cheaper step of the 453-device deck (29 ms against 44 ms a time point here).
 
 Spread bench
 ------------
@@ -293,4 +342,4 @@ The ``spread`` bench runs at vmid over seeds 1 to 9 at tt, with ``delvtrand`` of
 
 The row is held at tt alone, and ``signoff run`` evaluates it at tt alone. At any other corner (``signoff sim ... spread --corner ss_hot``, for example) the bench reads the netlist, checks that it holds the ring's leaves, prints ``measured_corner = 0`` and why nothing is measured, and exits 0 in about 0.1 s of CPU.
 
-On the present circuits the nominal band search found band 10 (3.82 GHz) nearest 4 GHz, and the nine draws ran from 2.245 to 5.432 GHz about a mean of 3.878 GHz, a sigma of 23.7%, so the row is missed (``signoff sim signoff/fagri.toml spread --corner tt``, schematic, 347 s of CPU). The operating point of seed 1 failed once and went again from the nominal bias. A run before the hold mux joined the lean context read the same sigma within 0.001% in 283 s of CPU.
+On the present circuits the nominal band search found band 9 (3.894 GHz) nearest 4 GHz, and the nine draws ran from 3.553 to 4.104 GHz about a mean of 3.757 GHz, a sigma of 5.37%, so the row is met (``signoff sim signoff/fagri.toml spread --corner tt`` at ab94850, schematic, 454 s of CPU and 610 s of wall time on two cores shared with two oscillator bench runs). No run went again.
