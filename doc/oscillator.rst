@@ -147,7 +147,7 @@ Against cold runs that skip 30 ns, at the same step, the chained points agree wi
 Time step and run length
 ------------------------
 
-Each run takes a maximum step of one fiftieth of the period it expects (``steps``, 40 in the oscillator bench), never above 10 ps, and its measurement is kept only if the step lies within 0.9 to 1.01 of that for the frequency it found. Otherwise it runs again from its own end state. Bands below 2 GHz therefore run at more than 50 steps a period (100 at 1 GHz), because from 11 ps on trap fails to converge at the ladder tap that feeds the swing target. At 50 steps a period the frequency reads about 0.34% low, as the square of the step (3.5993, 3.6088 and 3.6112 GHz at 50, 100 and 200 steps a period, band 10 at vmid, tt, seed 11, standalone probe), so runs that are compared must use the same steps a period, and every point records its steps a period. A band at 100 steps a period reads about 0.25% higher than it would at 50, which is small against the band steps of about 12% and the overlap of adjacent bands. At 40 steps a period the same law gives about 0.55% low, so the oscillator bench reads every point above 2.5 GHz about 0.2% lower than at 50 steps. Its ratios (band steps, reach, overlap and slope over the chord) move far less, because both points of a ratio run at the same steps a period wherever the cap does not bind.
+Each run takes a maximum step of one fiftieth of the period it expects (``steps``, 50), never above 10 ps, and its measurement is kept only if the step lies within 0.9 to 1.01 of that for the frequency it found. Otherwise it runs again from its own end state. Bands below 2 GHz therefore run at more than 50 steps a period (100 at 1 GHz), because from 11 ps on trap fails to converge at the ladder tap that feeds the swing target. At 50 steps a period the frequency reads about 0.34% low, as the square of the step (3.5993, 3.6088 and 3.6112 GHz at 50, 100 and 200 steps a period, band 10 at vmid, tt, seed 11, standalone probe), so runs that are compared must use the same steps a period, and every point records its steps a period. A band at 100 steps a period reads about 0.25% higher than it would at 50, which is small against the band steps of about 12% and the overlap of adjacent bands. At 40 steps a period the oscillator bench read every point above 2.5 GHz about 0.14% lower than at 50 (ring bench at tt, seed 11, at 984a818), and it stays at 50, because the time saved was small (see Cost).
 
 Each point runs for its skip plus 1.5 more periods than it must hold (``periods``, ten by default) at the lowest frequency it expects, so that those whole periods follow the skip at any phase. A run that finds fewer runs again from its end state, sized from what it saw, and one of ten or more periods fails with fewer than eight.
 
@@ -214,6 +214,9 @@ These attributes can be set after the runner is made:
    * - ``cold_step``
      - 2.5 ps
      - the maximum step of a cold run
+   * - ``steps``
+     - 50
+     - the steps a period of a frequency run's maximum step, below the cap
    * - ``periods``
      - 10
      - the whole periods that a frequency run must hold after its skip, in the context check as well
