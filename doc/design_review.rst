@@ -161,7 +161,7 @@ The first closed loop, with every block as a first-cut transistor leaf and lock 
      - The fitted oscillator was not the macro's ring: unloaded d2s outputs, a diode for the pump reference and 2 ns of start-up skipped, so the macro ran 0.29% to 0.36% fast of the fit.
      - serious
      - Ring points carry the next stages and skip about 10 ns. The release run of the whole macro checks its settled frequency against the fit.
-     - Row loop_fit_error (at most 500 ppm) at every corner, and the oscillator bench's context check of the lean deck against the whole macro. The fit error is 27 ppm at tt and 25 ppm at ss_cold, but 738 ppm at ss_hot, where the fit's context pads the idle hold mux, whose leakage moves vmid (closed-loop bench at 6a3a62f). The oscillator bench's lean context, which keeps the hold mux, stood 3 to 26 ppm off the whole macro at every corner (CI run of 36bbcdb). With its divider input stages padded and its decoder outputs from sources it stands +15.3 ppm off at tt, +28.1 ppm at ss_cold, +2.5 ppm at ff_hot and +11.6 ppm at ss_hot (oscillator bench at ab94850). The loop bench's fit keeps the divider input stages.
+     - Row loop_fit_error (at most 500 ppm) at every corner, and the oscillator bench's context check of the lean deck against the whole macro. The fit error is 27 ppm at tt and 25 ppm at ss_cold, but 738 ppm at ss_hot, where the fit's context pads the idle hold mux, whose leakage moves vmid (closed-loop bench at 6a3a62f). The oscillator bench's lean context, which keeps the hold mux, stood 3 to 26 ppm off the whole macro at every corner (CI run of 36bbcdb). With its divider input stages padded and its decoder outputs from sources it stands +15.3 ppm off at tt, +28.1 ppm at ss_cold, +2.5 ppm at ff_hot, +11.6 ppm at ss_hot and +3.2 ppm at ff_cold (oscillator bench at ab94850). The loop bench's fit keeps the divider input stages.
    * - LR4
      - The ring's frequency at ``vmid`` spread with σ of about 18% over nine draws at tt, from a two-unit ``vbn`` diode, a small replica and a saturated load.
      - serious

@@ -272,82 +272,95 @@ Results of the oscillator bench on the schematic netlists, seed 11, from ``signo
      - ss_cold
      - ff_hot
      - ss_hot
+     - ff_cold
    * - fmin_ghz (at most 2.0)
      - 1.01892
      - 1.01835
      - 1.03974
      - 1.12857
      - 0.721112
+     - 1.55818
    * - fmax_ghz (at least 4.0)
      - 8.64256
      - 8.6417
      - 8.86814
      - 8.99506
      - 6.19218
+     - 12.1238
    * - overlap_pct (at least 10), band
      - 76.269 (14)
      - 76.249 (14)
      - 79.944 (14)
      - 71.564 (13)
      - 71.353 (14)
+     - 78.749 (9)
    * - Largest band step at vmid (%), band
      - 12.235 (0)
      - 12.233 (0)
      - 12.088 (0)
      - 12.267 (3)
      - 12.685 (11)
+     - 11.957 (0)
    * - Least reach below and above vmid (%)
      - −19.341, +20.918
      - −19.332, +20.904
      - −20.704, +24.018
      - −16.641, +17.783
      - −17.818, +18.234
+     - −19.396, +21.349
    * - Local slope over the chord farthest from 1, quadratic through three points
      - 1.0917 (band 4 at vhi)
      - 1.0915 (band 4 at vhi)
      - 0.8072 (band 3 at vlo)
      - 1.0768 (band 3 at vhi)
      - 1.0496 (band 7 at vhi)
+     - 1.0967 (band 2 at vhi)
    * - The same, cubic through five points
      - 0.8915 (band 7 at vlo)
      - 0.8923 (band 7 at vlo)
      - 0.7967 (band 7 at vlo)
      - 0.8852 (band 6 at vlo)
      - 0.9060 (band 6 at vlo)
+     - 0.8936 (band 8 at vlo)
    * - context_error_ppm (band at vmid)
      - +4.6 (band 10)
      - +15.3 (band 10)
      - +28.1 (band 10)
      - +2.5 (band 9)
      - +11.6 (band 13)
+     - +3.2 (band 6)
    * - Frequency points, with runs again; retries
      - 56; 1
      - 55; 0
      - 58; 0
      - 56; 0
      - 55; 0
+     - 62; 6
    * - Time points
      - 50,524
      - 27,289
      - 28,489
      - 27,543
      - 28,757
+     - 31,100
    * - CPU of the bench (s)
      - 2373
      - 905
      - 1060
      - 818
      - 790
+     - 1123
    * - Wall time of the bench (s)
      - 2401
      - 1342
      - 1508
      - 1218
      - 1200
+     - 1522
 
 Against the run before, every point of the band table at tt moved by less than 60 ppm, except band 0 at vlo (−559 ppm), which failed to converge at 10 ps in the run before and was read again at half the step, so at twice the steps a period. Bands 15 to 13 at vlo read 128, 86 and 55 ppm higher and at vhi 100, 61 and 53 ppm lower, from the shorter control skip. The slopes over the chord moved by at most 0.0013 (the cubic in band 11, whose halfway points run from a control start), and the ratios of band steps, reach and overlap by at most 0.02 points of a percent. A band whose quadratic is near symmetric reads its slope farthest from 1 at either end, so ``bandNN_slope_worst`` of bands 5, 6 and 10 flipped between about 0.91 and 1.09 at unchanged curvature. Without the shorter control skip, the same bench at 744c495 read every point within 56 ppm of the run before, band 0 at vlo aside, and took 952 s of CPU.
 
-The rows are met at every corner run. The local slope over the chord misses the architecture's ±5% at every corner run, which is a property of the circuit.
+The rows are met at every corner. At ff_cold six runs in bands 0 to 2 failed to converge at the 10 ps cap and went again at half the step. The local slope over the chord misses the architecture's ±5% at every corner run, which is a property of the circuit.
 
 The bench took 905 s of CPU at tt against 2373 s before, 0.38 of it, on 27,289 time points against 50,524. Of the 905 s, the band points at 50 steps a period took about 410 s, those at the 10 ps cap 184 s, the four control starts 121 s, the cold start 76 s, the context check's whole-macro run 63 s and its lean run 13 s, and the operating points and the decoder run 37 s. The rest of the saving comes from the cheaper step of the 453-device deck (29 ms against 44 ms a time point here).
 
