@@ -83,7 +83,7 @@ CORNERS = 5
 # run takes a 2.5 ps maximum step, which most of their steps reach.
 RING_STEP = 2.5e-12
 FIT_STEP = RING_STEP
-CHGTOL = "chgtol=1e-17"
+CHGTOL = ""
 MIDDLE = 0.15
 KICK = 0.01
 
@@ -147,6 +147,14 @@ PUMP_BLOCKS = ("xbias", "xcp")
 PROBES = {"ring": "xring", "bias": "xbias", "pump": "xcp"}
 NODE_LINE = re.compile(r"^(\S+) = ([-+]?\d\.\d+e[-+]\d+)$")
 AMPLIFIER_NODES = ("xpll.xbias.x", "xpll.vmid")
+# The core deck's operating point goes again once with Newton iteration
+# first and a larger gmin, as it needed at ff_cold.
+CORE_OPTIONS = "noopiter"
+CORE_RETRY_OPTIONS = "gmin=1e-11 itl1=500"
+CORE_EXPECT = ("load_vbn", "load_vbp", "finished")
+
+# the lean context's stand-in for the pump input, which the macro lacks
+STAND_IN = "xpll.load_"
 
 # vectors read from the whole-macro runs
 RELEASE_VECTORS = ("v(ref_source)", "v(ref)", "v(fb)", "v(vctrl)", "v(xpll.ring_p4)", "v(xpll.ring_n4)")
@@ -311,8 +319,10 @@ class Bench:
     # fit
 
     def fit(self):
-        """The operating band and its tuning curve near 4 GHz, from ring points in the macro's context."""
-        self.ring = Ring(self.corner, self.pool, SEED, label="fit")
+        """The operating band and its tuning curve near 4 GHz, from ring points in the lean context."""
+        # The lean context keeps the idle hold mux, whose leakage sets vmid at
+        # the hot corners, so its ring matches the whole macro's.
+        self.ring = Ring(self.corner, self.pool, SEED, label="fit", context="lean")
         self.ring.fixed_step = FIT_STEP
         self.ring.options = CHGTOL
         try:
@@ -364,7 +374,7 @@ class Bench:
         self.kvco = float(self.curve.slope(self.lock))
         self.ladder = (low, vmid, high)
         points = [record for record in self.ring.runs if record["kind"] == "point"]
-        self.report(f"fit: ring points in the macro's context, mismatch seed {SEED}, band search at vmid, then"
+        self.report(f"fit: ring points in the lean context, mismatch seed {SEED}, band search at vmid, then"
                     " tuning points of the band near the lock voltage and one vctrl step", [
                         ("fit_band", band),
                         ("fit_points", volts.size),
@@ -406,7 +416,7 @@ class Bench:
                 progress(f"vctrl step over {record * 1e9:g} ns: {error}; run again over {2 * record * 1e9:g} ns")
         self.step_fit = fit
         self.dynamics = (fit.delay, fit.pole)
-        self.report(f"control: ring in the macro's context, a {CONTROL_STEP * 1e3:g} mV vctrl step from"
+        self.report(f"control: ring in the lean context, a {CONTROL_STEP * 1e3:g} mV vctrl step from"
                     f" {start:.4f} V, {CONTROL_STEP_AT * 1e9:g} ns into a run started from that point's end state,"
                     " delay and pole fitted to the frequency of each ring period", [
                         ("control_delay_ns", fit.delay * 1e9),
@@ -536,14 +546,26 @@ class Bench:
             terms = [f"@{name}[cgg]" for name in found["devices"]]
             terms += [f"@{name}[capacitance]" for name in found["capacitors"]]
             lines += [f"let load_{net} = {' + '.join(terms)}", f"print load_{net}"]
+        self.core_prints = "\n".join(lines)
+        return self.core_job("core", CORE_OPTIONS, "")
+
+    def core_job(self, name, options, nodeset):
         sources = {"div_rst": "dc {vdd}", "pump_en": "dc 0", "ref": "dc 0"}
-        path = self.deck("core", "loop_core.spice", "Loop transistor run, start state", variant=self.variants["core"],
-                         codes=code_lines(self.codes(), sources), preset=f"{self.lock:.6g}", prints="\n".join(lines),
-                         probes=self.probe_lines(("ring", "bias", "pump")))
-        return self.submit("core", path, ("load_vbn", "load_vbp", "finished"))
+        path = self.deck(name, "loop_core.spice", "Loop transistor run, start state", variant=self.variants["core"],
+                         codes=code_lines(self.codes(), sources), preset=f"{self.lock:.6g}", prints=self.core_prints,
+                         options=options, nodeset=nodeset, probes=self.probe_lines(("ring", "bias", "pump")))
+        return self.submit(name, path, CORE_EXPECT)
 
     def core(self, job):
-        values, _ = self.collect(job)
+        try:
+            values, _ = self.collect(job)
+        except SimulationError as error:
+            # go again once with Newton first, a larger gmin and the fit's bias as the first guess
+            progress(f"core: {error}; again with Newton iteration first, gmin and the fit's bias as a nodeset")
+            guess = {net: value for net, value in self.ring.op_guess.items() if not net.startswith(STAND_IN)}
+            nodeset = "\n".join(f".nodeset v({net})={value:.9g}" for net, value in sorted(guess.items()))
+            job = self.core_job("core_retry", CORE_RETRY_OPTIONS, nodeset)
+            values, _ = self.collect(job)
         log = job[1].with_suffix(".log").read_text(errors="replace")
         self.check_draws("core", values, ("ring", "bias", "pump"))
         self.loads = {net: values[f"load_{net}"] for net in ("vbn", "vbp")}
@@ -755,7 +777,7 @@ class Bench:
         state, _ = self.ring.states[(self.band, self.fit_start)]
         preset = dict(self.core_state)
         preset.update({net: value for net, value in state.items()
-                       if net.startswith("xpll.") and not net.startswith(DIVIDERS)})
+                       if net.startswith("xpll.") and not net.startswith(DIVIDERS + (STAND_IN,))})
         for _, _, nodes in self.netlist.elements("fagri", "xpll"):
             preset.update({node: 0.0 for node in nodes if node.startswith(DIVIDERS) and "#" not in node})
         preset["vctrl"] = self.lock

@@ -15,7 +15,9 @@ ${codes}
 * filter held at the preset for this operating point only
 vpreset vctrl 0 ${preset}
 
-.options noopiter rshunt=1e9 abstol=1e-10
+${nodeset}
+
+.options rshunt=1e9 abstol=1e-10 ${options}
 
 .control
 op
