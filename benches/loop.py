@@ -75,15 +75,15 @@ SEED = 11
 CORNERS = 5
 
 # In trap the ring runs slow by about the square of the time step, 0.35% at
-# 5 ps and 0.09% at 2.5 ps at 4 GHz. chgtol at 1e-17 C refines the step
-# wherever charge moves, and at 1e-16 C or the default the step error of the
-# transistor runs moved by 0.85% and 0.97% of the step at tt, so it stays.
-# Under a 5 ps cap the whole-macro runs averaged 2.3 ps steps against 3.4 ps
-# in the ring points, whose frequencies are compared with them, so every such
-# run takes a 2.5 ps maximum step, which most of their steps reach.
+# 5 ps and 0.09% at 2.5 ps at 4 GHz, so every run whose ring frequency is
+# compared with another's takes a 2.5 ps maximum step. chgtol at 1e-17 C keeps
+# the kit flops' edges under truncation control. With the default chgtol under
+# the 2.5 ps cap the whole-macro runs took every step at the cap, but the base
+# run at tt drifted 22.5 ps and the step error read 26.7% of the step, against
+# 0.9 ps and 5.5% at 1e-17 C, so chgtol stays in the fit and every such run.
 RING_STEP = 2.5e-12
 FIT_STEP = RING_STEP
-CHGTOL = ""
+CHGTOL = "chgtol=1e-17"
 MIDDLE = 0.15
 KICK = 0.01
 
