@@ -76,11 +76,12 @@ CORNERS = 5
 
 # In trap the ring runs slow by about the square of the time step, 0.35% at
 # 5 ps and 0.09% at 2.5 ps at 4 GHz, so every run whose ring frequency is
-# compared with another's takes a 2.5 ps maximum step. chgtol at 1e-17 C keeps
-# the kit flops' edges under truncation control. With the default chgtol under
-# the 2.5 ps cap the whole-macro runs took every step at the cap, but the base
-# run at tt drifted 22.5 ps and the step error read 26.7% of the step, against
-# 0.9 ps and 5.5% at 1e-17 C, so chgtol stays in the fit and every such run.
+# compared with another's takes a 2.5 ps maximum step. chgtol stays at 1e-17 C
+# in the fit and every such run. With the default chgtol there, and the fit in
+# the lean context, the base run at tt drifted 22.5 ps and the step error read
+# 26.7% of the step, against 0.9 ps and 5.5% at 1e-17 C with the fit in the
+# macro's context. The base and step runs again at 1e-17 C from the same fork
+# state still read 27.0%, so the cause lies before the fork and is not found.
 RING_STEP = 2.5e-12
 FIT_STEP = RING_STEP
 CHGTOL = "chgtol=1e-17"

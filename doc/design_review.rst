@@ -161,7 +161,7 @@ The first closed loop, with every block as a first-cut transistor leaf and lock 
      - The fitted oscillator was not the macro's ring: unloaded d2s outputs, a diode for the pump reference and 2 ns of start-up skipped, so the macro ran 0.29% to 0.36% fast of the fit.
      - serious
      - Ring points carry the next stages and skip about 10 ns. The release run of the whole macro checks its settled frequency against the fit.
-     - Row loop_fit_error (at most 500 ppm) at every corner, and the oscillator bench's context check of the lean deck against the whole macro. The fit error is 27 ppm at tt and 25 ppm at ss_cold, but 738 ppm at ss_hot, where the fit's context pads the idle hold mux, whose leakage moves vmid (closed-loop bench at 6a3a62f). The oscillator bench's lean context, which keeps the hold mux, stands 3 to 26 ppm off the whole macro at every corner (CI run of 36bbcdb).
+     - Row loop_fit_error (at most 500 ppm) at every corner, and the oscillator bench's context check of the lean deck against the whole macro. The fit error is 27 ppm at tt and 25 ppm at ss_cold, but 738 ppm at ss_hot, where the fit's context pads the idle hold mux, whose leakage moves vmid (closed-loop bench at 6a3a62f). The oscillator bench's lean context, which keeps the hold mux, stands 3 to 26 ppm off the whole macro at every corner (CI run of 36bbcdb). The fit now runs in the lean context, and the macro stood 7.9 ppm off it at tt (closed-loop bench at 368c700), 10.7 ppm at ff_hot and 12.5 ppm at ss_hot (standalone runs of the bench at 368c700), all with the default chgtol in the fit and the release run, which the present bench does not use (Design failures, "Default chgtol under the 2.5 ps cap").
    * - LR4
      - The ring's frequency at ``vmid`` spread with σ of about 18% over nine draws at tt, from a two-unit ``vbn`` diode, a small replica and a saturated load.
      - serious
