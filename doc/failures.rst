@@ -286,7 +286,7 @@ Operating point lost at ff_cold in the core deck
    With the step fit on 16-period runs, the bench at ff_cold passed its fit (control delay 0.51 ns, pole 0.19 ns) and then lost the transient operating point of the core deck, the macro without its dividers at the fitted lock voltage, after 572 s of CPU, with singular-matrix notes at band-bank switches (closed-loop bench at ff_cold, seed 11, run after the CI run of 36bbcdb). The bench exits 1 there. The core and point decks have no retry with the convergence aids that the oscillator runner's operating points have. The core deck now goes again once with Newton iteration first, gmin at 1e-11 and itl1 at 500, and the fit's bias as a nodeset. With the lean fit the lock voltage at ff_cold moved to 0.3901 V, and the core deck converged at its first attempt there (standalone run of the closed-loop bench at ff_cold at 368c700, seed 11), so the retry was not exercised on a failing deck. The retry's options alone, run on that core deck, gave the same ring gate loads within 1e-8 (standalone probe).
 
 Fit error at ss_hot from the padded hold mux
-   The fit's ring points ran in the macro's context, which pads the idle hold mux, and its leakage moves vmid at ss_hot, so the whole macro stood 738 ppm off the fit there (closed-loop bench at ss_hot at 6a3a62f, seed 11). The fit now runs in the lean context, which keeps the hold mux. At tt the macro then stood 7.9 ppm off the fit, with a fit residual of 5.6 ppm (closed-loop bench at tt at 368c700, seed 11, chgtol at the default in the fit and the release run). At ff_hot the macro stood 10.7 ppm off the fit and at ss_hot 12.5 ppm, with the release windows 3.8 and 9.0 ppm apart (standalone runs of the closed-loop bench at 368c700, seed 11, with the same chgtol). The fit took 972 s of CPU at tt there, against 1004 s in the macro's context at 1e-17 C, because the vctrl step and the control starts dominate it.
+   The fit's ring points ran in the macro's context, which pads the idle hold mux, and its leakage moves vmid at ss_hot, so the whole macro stood 738 ppm off the fit there (closed-loop bench at ss_hot at 6a3a62f, seed 11). The fit now runs in the lean context, which keeps the hold mux. At tt the macro then stood 7.9 ppm off the fit, with a fit residual of 5.6 ppm (closed-loop bench at tt at 368c700, seed 11, chgtol at the default in the fit and the release run). At ff_hot the macro stood 10.7 ppm off the fit and at ss_hot 12.5 ppm, with the release windows 3.8 and 9.0 ppm apart (standalone runs of the closed-loop bench at 368c700, seed 11, with the same chgtol). At f33ef05, with chgtol at 1e-17 C, the macro stood 61.0 ppm off the fit at ff_hot, with the release windows 15.6 ppm apart (closed-loop bench at ff_hot, seed 11, stopped before its transistor runs). The fit took 972 s of CPU at tt there, against 1004 s in the macro's context at 1e-17 C, because the vctrl step and the control starts dominate it.
 
 Default chgtol under the 2.5 ps cap
    The default chgtol was tried again in the fit and in every whole-macro run, with the 2.5 ps cap kept. Every step then reached the cap, with no rejected point and 3.4 Newton iterations a point, but the transistor runs went wrong: the base run drifted 22.5 ps over its ten cycles, the loop took back 60.1% of the step against 84.6% for the behavioural loop, and the step error read 26.7% of the step (closed-loop bench at tt at 368c700, seed 11), against 0.93 ps and 5.53% at 1e-17 C (closed-loop bench at tt at 6a3a62f, whose fit ran in the macro's context). The whole-macro runs took 448 s (release), 249 s (common part), 812 s (base) and 814 s (step) of CPU, with the corner's runs sharing three cores with three other runs of the bench, against 388, 222, 889 and 843 s at 1e-17 C in the run given under "Bench over its CPU budget", so the default chgtol saved little CPU in them. The base and step runs were repeated at 1e-17 C from the same fork state (standalone probe, 1124 s and 1133 s of CPU): they read a step error of 26.97%, a correction of 59.9% and a drift of 23.7 ps, so chgtol in those two runs moves the step error by only 0.26% of the step, and the fault lies before the fork, either in the release and common runs at the default chgtol or in the start state that the lean fit gives the release run. Which of the two it is was not run. chgtol is back at 1e-17 C in the fit and every whole-macro run, and that commit (f33ef05) has not yet been run through its transistor runs.
