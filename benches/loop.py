@@ -75,12 +75,13 @@ SEED = 11
 CORNERS = 5
 
 # In trap the ring runs slow by about the square of the time step, 0.35% at
-# 5 ps and 0.09% at 2.5 ps at 4 GHz. chgtol at 1e-17 C refines the step
-# wherever charge moves, and at 1e-16 C or the default the step error of the
-# transistor runs moved by 0.85% and 0.97% of the step at tt, so it stays.
-# Under a 5 ps cap the whole-macro runs averaged 2.3 ps steps against 3.4 ps
-# in the ring points, whose frequencies are compared with them, so every such
-# run takes a 2.5 ps maximum step, which most of their steps reach.
+# 5 ps and 0.09% at 2.5 ps at 4 GHz, so every run whose ring frequency is
+# compared with another's takes a 2.5 ps maximum step. chgtol stays at 1e-17 C
+# in the fit and every such run. With the default chgtol there, and the fit in
+# the lean context, the base run at tt drifted 22.5 ps and the step error read
+# 26.7% of the step, against 0.9 ps and 5.5% at 1e-17 C with the fit in the
+# macro's context. The base and step runs again at 1e-17 C from the same fork
+# state still read 27.0%, so the cause lies before the fork and is not found.
 RING_STEP = 2.5e-12
 FIT_STEP = RING_STEP
 CHGTOL = "chgtol=1e-17"
@@ -146,7 +147,15 @@ CORE_BLOCKS = ("xbias", "xhold", "xring", "xpfd", "xcp", "xfilter", "xd2s_divide
 PUMP_BLOCKS = ("xbias", "xcp")
 PROBES = {"ring": "xring", "bias": "xbias", "pump": "xcp"}
 NODE_LINE = re.compile(r"^(\S+) = ([-+]?\d\.\d+e[-+]\d+)$")
-AMPLIFIER_NODES = ("xpll.xbias.x", "xpll.vmid")
+AMPLIFIER_NODES = ("xpll.xbias.x", "xpll.xbias.xiref.vr", "xpll.vmid")
+# The core deck's operating point goes again once with Newton iteration
+# first and a larger gmin, as it needed at ff_cold.
+CORE_OPTIONS = "noopiter"
+CORE_RETRY_OPTIONS = "gmin=1e-11 itl1=500"
+CORE_EXPECT = ("load_vbn", "load_vbp", "finished")
+
+# the lean context's stand-in for the pump input, which the macro lacks
+STAND_IN = "xpll.load_"
 
 # vectors read from the whole-macro runs
 RELEASE_VECTORS = ("v(ref_source)", "v(ref)", "v(fb)", "v(vctrl)", "v(xpll.ring_p4)", "v(xpll.ring_n4)")
@@ -311,8 +320,10 @@ class Bench:
     # fit
 
     def fit(self):
-        """The operating band and its tuning curve near 4 GHz, from ring points in the macro's context."""
-        self.ring = Ring(self.corner, self.pool, SEED, label="fit")
+        """The operating band and its tuning curve near 4 GHz, from ring points in the lean context."""
+        # The lean context keeps the idle hold mux, whose leakage sets vmid at
+        # the hot corners, so its ring matches the whole macro's.
+        self.ring = Ring(self.corner, self.pool, SEED, label="fit", context="lean")
         self.ring.fixed_step = FIT_STEP
         self.ring.options = CHGTOL
         try:
@@ -364,7 +375,7 @@ class Bench:
         self.kvco = float(self.curve.slope(self.lock))
         self.ladder = (low, vmid, high)
         points = [record for record in self.ring.runs if record["kind"] == "point"]
-        self.report(f"fit: ring points in the macro's context, mismatch seed {SEED}, band search at vmid, then"
+        self.report(f"fit: ring points in the lean context, mismatch seed {SEED}, band search at vmid, then"
                     " tuning points of the band near the lock voltage and one vctrl step", [
                         ("fit_band", band),
                         ("fit_points", volts.size),
@@ -406,7 +417,7 @@ class Bench:
                 progress(f"vctrl step over {record * 1e9:g} ns: {error}; run again over {2 * record * 1e9:g} ns")
         self.step_fit = fit
         self.dynamics = (fit.delay, fit.pole)
-        self.report(f"control: ring in the macro's context, a {CONTROL_STEP * 1e3:g} mV vctrl step from"
+        self.report(f"control: ring in the lean context, a {CONTROL_STEP * 1e3:g} mV vctrl step from"
                     f" {start:.4f} V, {CONTROL_STEP_AT * 1e9:g} ns into a run started from that point's end state,"
                     " delay and pole fitted to the frequency of each ring period", [
                         ("control_delay_ns", fit.delay * 1e9),
@@ -536,14 +547,26 @@ class Bench:
             terms = [f"@{name}[cgg]" for name in found["devices"]]
             terms += [f"@{name}[capacitance]" for name in found["capacitors"]]
             lines += [f"let load_{net} = {' + '.join(terms)}", f"print load_{net}"]
+        self.core_prints = "\n".join(lines)
+        return self.core_job("core", CORE_OPTIONS, "")
+
+    def core_job(self, name, options, nodeset):
         sources = {"div_rst": "dc {vdd}", "pump_en": "dc 0", "ref": "dc 0"}
-        path = self.deck("core", "loop_core.spice", "Loop transistor run, start state", variant=self.variants["core"],
-                         codes=code_lines(self.codes(), sources), preset=f"{self.lock:.6g}", prints="\n".join(lines),
-                         probes=self.probe_lines(("ring", "bias", "pump")))
-        return self.submit("core", path, ("load_vbn", "load_vbp", "finished"))
+        path = self.deck(name, "loop_core.spice", "Loop transistor run, start state", variant=self.variants["core"],
+                         codes=code_lines(self.codes(), sources), preset=f"{self.lock:.6g}", prints=self.core_prints,
+                         options=options, nodeset=nodeset, probes=self.probe_lines(("ring", "bias", "pump")))
+        return self.submit(name, path, CORE_EXPECT)
 
     def core(self, job):
-        values, _ = self.collect(job)
+        try:
+            values, _ = self.collect(job)
+        except SimulationError as error:
+            # go again once with Newton first, a larger gmin and the fit's bias as the first guess
+            progress(f"core: {error}; again with Newton iteration first, gmin and the fit's bias as a nodeset")
+            guess = {net: value for net, value in self.ring.op_guess.items() if not net.startswith(STAND_IN)}
+            nodeset = "\n".join(f".nodeset v({net})={value:.9g}" for net, value in sorted(guess.items()))
+            job = self.core_job("core_retry", CORE_RETRY_OPTIONS, nodeset)
+            values, _ = self.collect(job)
         log = job[1].with_suffix(".log").read_text(errors="replace")
         self.check_draws("core", values, ("ring", "bias", "pump"))
         self.loads = {net: values[f"load_{net}"] for net in ("vbn", "vbp")}
@@ -555,9 +578,10 @@ class Bench:
         missing = [node for node in AMPLIFIER_NODES if node not in state]
         if missing:
             raise MeasureError(f"the core operating point printed no {', '.join(missing)}")
-        amplifier, middle = (state[node] for node in AMPLIFIER_NODES)
+        forced, tap, middle = (state[node] for node in AMPLIFIER_NODES)
         self.report("core: operating point of the macro without its dividers at the fitted lock voltage, ring"
-                    " static", [("bias_x_vmid_mv", (amplifier - middle) * 1e3), ("core_vmid_v", middle)])
+                    " static; x less its tap is the pump reference amplifier's error", [
+                        ("bias_x_tap_mv", (forced - tap) * 1e3), ("core_vmid_v", middle)])
         self.core_state = state
 
     def pump_job(self):
@@ -755,7 +779,7 @@ class Bench:
         state, _ = self.ring.states[(self.band, self.fit_start)]
         preset = dict(self.core_state)
         preset.update({net: value for net, value in state.items()
-                       if net.startswith("xpll.") and not net.startswith(DIVIDERS)})
+                       if net.startswith("xpll.") and not net.startswith(DIVIDERS + (STAND_IN,))})
         for _, _, nodes in self.netlist.elements("fagri", "xpll"):
             preset.update({node: 0.0 for node in nodes if node.startswith(DIVIDERS) and "#" not in node})
         preset["vctrl"] = self.lock
