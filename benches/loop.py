@@ -27,6 +27,7 @@ from fagri.loop import (
     differential_edges,
     excursion,
     first_guess,
+    fit_plan,
     increasing,
     initial_conditions,
     level_pwl,
@@ -356,17 +357,12 @@ class Bench:
         measured.update(zip(pair, self.ring.frequencies([(band, v) for v in pair])))
         volts = sorted(measured)
         estimate = lock_estimate(volts, [measured[v] for v in volts], TARGET, TUNING_SPACING)
-        start = control_key(min(max(estimate, low), high - CONTROL_STEP))
-        extra = [start] if start not in measured else []
-        keys = set(measured) | set(extra) | {control_key(start + CONTROL_STEP)}
-        below = control_key(start - TUNING_SPACING / 2)
-        if min(keys) > start - TUNING_SPACING / 4 or len(keys) < 5:
-            extra.append(below)
-        extra = sorted(set(extra) - set(measured))
+        start, extra, stepped_new = fit_plan(measured, estimate, low, high, TUNING_SPACING, CONTROL_STEP)
         measured.update(zip(extra, self.ring.frequencies([(band, v) for v in extra])))
         self.fit_start = start
         self.control_step(band, start)
-        measured[control_key(start + CONTROL_STEP)] = self.step_fit.f_after
+        if stepped_new:
+            measured[control_key(start + CONTROL_STEP)] = self.step_fit.f_after
 
         volts = np.array(sorted(measured))
         freqs = np.array([measured[v] for v in volts])

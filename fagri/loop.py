@@ -169,6 +169,39 @@ def tuning_pair(vmid, guess, spacing, low, high):
     return tuple(float(min(max(v, low), high)) for v in pair)
 
 
+def fit_plan(measured, estimate, low, high, spacing, step, points=5):
+    """Start of the vctrl step and the tuning points still to run, none nearer than a quarter spacing to another.
+
+    A point that close to one already measured would only add its noise to
+    the cubic, so the step starts from a measured point near the estimate, and
+    the step's settled frequency counts as a point only where none lies near
+    it. Returns the start, the new voltages and whether the step's end is new.
+    """
+    if not low < high or spacing <= 0 or step <= 0 or not measured:
+        raise MeasureError(f"no fit plan in {low} to {high} V with a spacing of {spacing} V")
+    near = spacing / 4
+    keys = {round(float(v), 4) for v in measured}
+    wanted = min(max(estimate, low), high - step)
+    close = [v for v in keys if abs(v - wanted) <= near and low <= v <= high - step]
+    start = min(close, key=lambda v: abs(v - wanted)) if close else round(wanted, 4)
+    extra = [] if start in keys else [start]
+    stepped = round(start + step, 4)
+    stepped_new = all(abs(v - stepped) > near for v in keys | set(extra))
+    chosen = keys | set(extra) | ({stepped} if stepped_new else set())
+
+    # points below the start, then between the start and the step's end
+    for candidate in (start - spacing / 2, start + step / 2, start - spacing, start + step + spacing / 2):
+        if len(chosen) >= points and min(chosen) <= start - near:
+            break
+        candidate = round(candidate, 4)
+        if low <= candidate <= high and all(abs(v - candidate) > near for v in chosen):
+            extra.append(candidate)
+            chosen.add(candidate)
+    if len(chosen) < points:
+        raise MeasureError(f"{len(chosen)} tuning points in {low} to {high} V, {points} needed")
+    return start, sorted(extra), stepped_new
+
+
 def lock_estimate(volts, freqs, target, reach):
     """Control voltage where a line (two points) or a quadratic (three or more) through the points reaches target.
 

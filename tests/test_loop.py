@@ -14,6 +14,7 @@ from fagri.loop import (
     correction,
     excursion,
     first_guess,
+    fit_plan,
     increasing,
     initial_conditions,
     level_pwl,
@@ -542,3 +543,46 @@ def test_solver_stats_refuse_a_missing_or_garbled_log():
         solver_stats("")
     with pytest.raises(MeasureError):
         solver_stats(text.replace("Transient iterations = 61184", "Transient iterations = 100"))
+
+
+def spaced(points, near):
+    points = sorted(points)
+    return all(b - a > near for a, b in zip(points, points[1:]))
+
+
+def test_fit_plan_starts_from_a_measured_point_near_the_estimate():
+    # the estimate fell 0.1 mV from a measured point, and the step's end 0.1 mV from another
+    measured = [0.35, 0.3775, 0.3875]
+    start, extra, stepped_new = fit_plan(measured, 0.37738, 0.2, 0.5, 0.01, 0.01)
+    assert start == 0.3775
+    assert not stepped_new
+    assert extra == [0.3725, 0.3825]
+    assert spaced(measured + extra, 0.0025)
+
+
+def test_fit_plan_keeps_a_new_start_and_step_end():
+    measured = [0.35, 0.40, 0.41]
+    start, extra, stepped_new = fit_plan(measured, 0.4213, 0.2, 0.5, 0.01, 0.01)
+    assert start == 0.4213 and stepped_new
+    assert extra == [0.4213]
+    assert spaced(measured + extra + [start + 0.01], 0.0025)
+
+
+def test_fit_plan_drops_a_step_end_beside_a_measured_point():
+    measured = [0.35, 0.38, 0.39]
+    start, extra, stepped_new = fit_plan(measured, 0.3712, 0.2, 0.5, 0.01, 0.01)
+    assert start == 0.3712 and not stepped_new
+    assert extra == [0.3662, 0.3712]
+
+
+def test_fit_plan_clamps_the_start_below_the_top():
+    start, extra, stepped_new = fit_plan([0.35, 0.44, 0.45], 0.499, 0.2, 0.5, 0.01, 0.01)
+    assert start == 0.49 and stepped_new
+    assert all(0.2 <= v <= 0.5 for v in extra)
+
+
+def test_fit_plan_refuses_a_range_without_room():
+    with pytest.raises(MeasureError):
+        fit_plan([0.35], 0.35, 0.3, 0.302, 0.01, 0.01)
+    with pytest.raises(MeasureError):
+        fit_plan([], 0.35, 0.2, 0.5, 0.01, 0.01)
