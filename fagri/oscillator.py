@@ -359,6 +359,8 @@ class Ring:
         self.counter = 0
         self.cold_step = COLD_STEP
         self.step_range = STEP_RANGE
+        # whole periods of each frequency run
+        self.periods = PERIODS
         # one time step and one set of options for every run, where frequencies
         # from several runs are compared
         self.fixed_step = None
@@ -671,9 +673,9 @@ class Ring:
         if self.fixed_step is not None:
             maxstep = self.fixed_step * point.step_scale
         low = point.low if point.low is not None else self.cold_guess(point.band)
-        # A run sized from its own frequency must hold ten whole periods
+        # A run sized from its own frequency must hold its whole periods
         # after the skip at any phase, so it spans one and a half more.
-        stop = float(f"{point.skip + (PERIODS + 1.5) / low:.6g}")
+        stop = float(f"{point.skip + (self.periods + 1.5) / low:.6g}")
         name = self.name(f"band{point.band:02d}_{round(point.vctrl * 1e4):04d}")
         state_lines = print_lines(self.nets, f"{name}.state", "[last]")
         path = self.write(name, "ring_point.spice", f"Ring frequency, band {point.band} at {point.vctrl:.4f} V",
@@ -690,11 +692,12 @@ class Ring:
         _, record = self.finish(path, future, "point", band=point.band, vctrl=point.vctrl, start=point.start,
                                 skip=point.skip, maxstep=point.maxstep)
         point.record_cpu = record["cpu"]
-        result = read_run(path.with_suffix(".txt"), path.with_suffix(".state"), self.nets, point.skip, point.stop)
+        result = read_run(path.with_suffix(".txt"), path.with_suffix(".state"), self.nets, point.skip, point.stop,
+                          self.periods)
         point.state = result["state"]
         point.frequency = result["frequency"]
         record.update(points=result["points"], periods=result["periods"])
-        if result["periods"] < PERIODS:
+        if result["periods"] < self.periods:
             return "periods"
         frequency = result["frequency"]
         record.update(frequency=frequency, steps_per_period=1.0 / (frequency * point.maxstep))
@@ -1004,7 +1007,7 @@ class Ring:
         print(f"{self.label}: {text}", file=sys.stderr, flush=True)
 
 
-def read_run(table, state_file, nets, skip, stop):
+def read_run(table, state_file, nets, skip, stop, periods=PERIODS):
     """Frequency, whole periods after skip, time points and end state of one frequency run.
 
     A run that holds fewer than ten periods gives the frequency of what it
@@ -1024,11 +1027,11 @@ def read_run(table, state_file, nets, skip, stop):
         raise MeasureError(f"{Path(table).name}: the ring does not oscillate ({edges.size} rising crossings"
                            f" after {skip * 1e9:.3g} ns)")
     state = parse_state(read_text(state_file), nets)
-    if edges.size - 1 < PERIODS:
-        frequency, periods = (edges.size - 1) / (edges[-1] - edges[0]), int(edges.size - 1)
+    if edges.size - 1 < periods:
+        frequency, found = (edges.size - 1) / (edges[-1] - edges[0]), int(edges.size - 1)
     else:
-        frequency, periods = ring_frequency(t, positive, negative, skip)
-    return {"frequency": float(frequency), "periods": periods, "points": int(t.size), "state": state}
+        frequency, found = ring_frequency(t, positive, negative, skip, min(MIN_PERIODS, periods))
+    return {"frequency": float(frequency), "periods": found, "points": int(t.size), "state": state}
 
 
 def print_lines(names, path, suffix=""):
