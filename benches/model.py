@@ -16,10 +16,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np
 
 from fagri import measure, oscillator
-from fagri.loop import Curve, Netlist, clock_pwl, increasing, level_pwl
+from fagri.loop import Netlist, clock_pwl, increasing, level_pwl
 from fagri.measure import MeasureError
 from fagri.model import (
     BANDS,
+    BandCubic,
     POLE_CAP,
     REFERENCE,
     RESISTOR,
@@ -49,7 +50,7 @@ from fagri.model import (
     quadratic_lock,
     read_transfer,
     sampling_delay,
-    scaled_bands,
+    shaped_bands,
     search_choices,
     search_trials,
     step_timing,
@@ -91,11 +92,31 @@ COUNT_MARGIN = 1.0
 GRID = 0.05
 GRID_POINTS = 2
 
+# The bank scales the ring's load, so every band's tuning divided by its
+# frequency at vmid moves little and smoothly with that frequency (0.798 to
+# 0.794 at vlo and 1.222 to 1.227 at vhi over bands 10 to 4, model bench at
+# tt, seed 11). Interpolated linearly in frequency between bands 4 and 10 it
+# missed bands 5 to 9 by at most 610 ppm there, and their count difference
+# by at most 0.13%. A check band that the shape misses by more than this
+# fails the bench.
+SHAPE_TOLERANCE = 2e-3
+
+# Each ring point runs three whole periods, where the runner takes ten, at
+# its 50 steps a period. At 25 steps a period a point cost 53 ms a step
+# against 33 ms, for more Newton iterations, and read up to 0.8% low. The
+# cold start in band 15 at tt stood within 100 ppm of its final frequency
+# from 1.8 ns on and within 10 ppm from 4.3 ns (model bench, seed 11), so it
+# skips 4 ns, not the runner's 12, at 6 ps steps, and then runs again at the
+# runner's step from its own end state.
+RING_PERIODS = 3
+RING_COLD_STEP = 6e-12
+RING_COLD_SKIP = 4e-9
+
 # vctrl step, sized in ring periods: the fit's runs span the runner's ratio,
 # and eight of them must end before the step
 STEP_SIZE = 5e-3
 STEP_BEFORE_PERIODS = 27
-STEP_AFTER_PERIODS = 128
+STEP_AFTER_PERIODS = 56
 STEP_CHECK = 0.75
 
 # The step record takes 25 time steps a period, at most 8 ps. Its fit
@@ -109,9 +130,14 @@ STEP_RUNS = 2
 
 # pump runs
 PUMP_STEP = 5e-12
-PUMP_IDLE = 2e-9
-PUMP_PULSE = 1e-9
+PUMP_IDLE = 1e-9
+PUMP_PULSE = 0.5e-9
 PUMP_CODES = (0, 8, 15)
+
+# The trimmed pump runs at the settled vctrl rounded to this, so that ratios
+# that trim to the same code and settle within it share one run. At tt the
+# trimmed current moved by about 2 uA/V with vctrl (model bench, seed 11).
+PUMP_GRID = 0.02
 
 # cold starts
 FIRST_EDGE = 1e-9
@@ -184,7 +210,9 @@ class Bench:
         self.netlist = Netlist(corner.netlist.read_text(), levels)
         self.probes = {label: self.netlist.first_device(self.netlist.instance_subckt("fagri", block), f"xpll.{block}")
                        for label, block in PROBES.items()}
-        self.ring = oscillator.Ring(corner, pool, SEED, context="lean")
+        self.ring = oscillator.Ring(corner, pool, SEED, context="lean", start_skip=RING_COLD_SKIP)
+        self.ring.periods = RING_PERIODS
+        self.ring.cold_step = RING_COLD_STEP
         self.variants = {
             "pump": self.variant("pump", PUMP_BLOCKS, ports=("upb", "dnb")),
             "hold": self.variant("hold", HOLD_BLOCKS, ports=("vz",)),
@@ -384,11 +412,13 @@ class Bench:
         ring's next stages in place. The search is replayed at vmid on a bank
         taken as geometric between measured codes, and each band that it
         chooses, or that decides a trial within NEAR_TARGET of its target, is
-        measured at vmid until the replay no longer changes. Only the chosen
-        bands are then measured at vlo and vhi, the expected lock voltages
-        come from a quadratic through their three points, and the two points
-        of a grid of GRID about vmid nearest each lock voltage are measured
-        too, five or more points in each used band.
+        measured at vmid until the replay no longer changes. The bands of the
+        lowest and highest ratio are then measured at vlo, vhi and the grid
+        point of GRID about vmid nearest the median lock voltage, a cubic
+        through their four points is their tuning, and every other band takes
+        the shape of its tuning from those two, scaled to its own frequency
+        at vmid. One band between them, measured at vlo, checks that shape,
+        where it missed most in the bench's first runs.
         """
         # control voltages to the runner's 0.1 mV, so that each names one run
         low, mid, high = (oscillator.control_key(volt) for volt in (hold.low, hold.mid, hold.high))
@@ -437,17 +467,37 @@ class Bench:
         used = set(chosen.values()) | candidates()
         take([(band, mid) for band in used])
 
-        # the used bands at the ends of the range, then two grid points near each lock voltage
-        take([(band, volt) for band in used for volt in (low, high)])
-        locks = {ratio: quadratic_lock(measured, chosen[ratio], target, low, mid, high)
+        # the shape bands at the ends of the range, and the check band at vlo
+        shape = sorted({chosen[min(RATIOS)], chosen[max(RATIOS)]})
+        between = [band for band in sorted(used) if shape[0] < band < shape[-1]]
+        check = between[len(between) // 2] if between else None
+        take([(band, volt) for band in shape for volt in (low, high)] + ([(check, low)] if check is not None else []))
+
+        def shaped(band, volt):
+            """A band's frequency at a measured voltage of the shape bands, from its own at vmid."""
+            ratios = [measured[(code, volt)] / measured[(code, mid)] for code in shape]
+            if len(shape) == 1:
+                return measured[(band, mid)] * ratios[0]
+            slowest, fastest = (measured[(code, mid)] for code in (shape[0], shape[-1]))
+            weight = float(np.clip((measured[(band, mid)] - slowest) / (fastest - slowest), 0.0, 1.0))
+            return measured[(band, mid)] * ((1 - weight) * ratios[0] + weight * ratios[-1])
+
+        shape_error = None
+        if check is not None:
+            shape_error = shaped(check, low) / measured[(check, low)] - 1
+            if abs(shape_error) > SHAPE_TOLERANCE:
+                raise MeasureError(f"band {check} at vlo stands {shape_error * 1e6:.0f} ppm off the shape of bands"
+                                   f" {shape[0]} and {shape[-1]}, {SHAPE_TOLERANCE * 1e6:.0f} allowed")
+
+        # the grid point nearest the median lock voltage, in the shape bands
+        ends = {(band, volt): (measured[(band, volt)] if (band, volt) in measured else shaped(band, volt))
+                for band in used for volt in (low, high)}
+        ends.update({(band, mid): measured[(band, mid)] for band in used})
+        locks = {ratio: quadratic_lock(ends, chosen[ratio], target, low, mid, high)
                  for ratio, target in targets.items()}
-        known = vmid_bank()
-        grid = []
-        for ratio, target in targets.items():
-            for band in search_choices(known, target, COUNT_MARGIN) | {chosen[ratio]}:
-                lock = quadratic_lock(measured, band, target, low, mid, high)
-                grid += [(band, volt) for volt in nearest_grid(lock, mid, GRID, GRID_POINTS)]
-        take(grid)
+        centre = float(np.median(list(locks.values())))
+        inside = min(nearest_grid(centre, mid, GRID, GRID_POINTS), key=lambda volt: (abs(volt - centre), volt))
+        take([(band, inside) for band in shape])
 
         # dynamics from a small step at the measured point nearest N = 16's lock voltage
         step_band = chosen[max(RATIOS)]
@@ -481,26 +531,31 @@ class Bench:
                         ("step_at_3ns_pct", float(dynamics.step(3e-9)) * 100),
                         ("step_at_6ns_pct", float(dynamics.step(6e-9)) * 100)])
 
-        # a cubic through every point of each used band
+        # a cubic through every point of each shape band, and the shape for the others
         curves = {}
-        figures = []
-        for band in sorted(used):
+        for band in shape:
             points = sorted((volt, value) for (code, volt), value in measured.items() if code == band)
             volts, freqs = zip(*points)
-            curves[band] = Curve(volts, freqs, mid, low, high)
-            figures += [(f"band{band}_points", len(points)),
-                        (f"band{band}_f_vlo_ghz", measured[(band, low)] / 1e9),
-                        (f"band{band}_f_vmid_ghz", measured[(band, mid)] / 1e9),
-                        (f"band{band}_f_vhi_ghz", measured[(band, high)] / 1e9),
-                        (f"band{band}_fit_residual_ppm", curves[band].residual() * 1e6)]
+            curves[band] = BandCubic(volts, freqs, mid, low, high)
         vmid = {band: value for (band, vctrl), value in measured.items() if vctrl == mid}
+        tuning = Tuning(shaped_bands(curves, geometric(vmid), mid), mid, low, high)
+        figures = [("shape_band_low", shape[0]), ("shape_band_high", shape[-1])]
+        if check is not None:
+            figures += [("shape_check_band", check), ("shape_error_vlo_ppm", shape_error * 1e6)]
+        for band in sorted(used):
+            figures += [(f"band{band}_points", sum(1 for code, _ in measured if code == band)),
+                        (f"band{band}_f_vlo_ghz", float(tuning.frequency(band, low)) / 1e9),
+                        (f"band{band}_f_vmid_ghz", measured[(band, mid)] / 1e9),
+                        (f"band{band}_f_vhi_ghz", float(tuning.frequency(band, high)) / 1e9)]
+            if band in curves:
+                figures.append((f"band{band}_fit_residual_ppm", curves[band].residual() * 1e6))
         figures += [(f"vmid_band{code}_ghz", value / 1e9) for code, value in sorted(vmid.items())]
         figures += [(f"expected_band_n{ratio}", band) for ratio, band in chosen.items()]
         figures += [(f"expected_vctrl_n{ratio}_v", locks[ratio]) for ratio in RATIOS]
         self.report(f"ring: frequencies of the ring in the macro's context (oscillator runner), mismatch seed {SEED},"
-                    " at vmid for the search and at vlo, vmid, vhi and two points about each lock voltage in the used"
-                    " bands", figures)
-        tuning = Tuning(scaled_bands(curves, geometric(vmid), mid), mid, low, high)
+                    " at vmid for the search, at vlo, vhi and the grid points nearest the lock voltages in the shape"
+                    " bands, and at vlo in the check band; the f_vlo and f_vhi of the other used bands come from the"
+                    " shape", figures)
         return tuning, dynamics, chosen
 
     # model runs
@@ -551,6 +606,13 @@ class Bench:
         self.collect(job)
         frequency, transfer = read_transfer(path.with_suffix(".txt"))
         return bandwidth_and_peaking(frequency, transfer)
+
+
+def trimmed_point(code, vctrl):
+    """The pump run that stands for a trimmed code and settled vctrl."""
+    if not (0 <= code <= 15 and np.isfinite(vctrl)):
+        raise MeasureError(f"no pump run for code {code} at {vctrl} V")
+    return int(code), round(round(vctrl / PUMP_GRID) * PUMP_GRID, 4)
 
 
 def ring_ratio():
@@ -627,12 +689,15 @@ def main():
             figures.append(("lock_us", max(result.lock_time for result in starts.values()) * 1e6))
 
             # pump at each trimmed code and settled vctrl, and the transient loop's response at N = 16
-            points = [(starts[ratio].code, starts[ratio].vctrl) for ratio in RATIOS]
+            wanted = {ratio: trimmed_point(starts[ratio].code, starts[ratio].vctrl) for ratio in RATIOS}
+            points = sorted(set(wanted.values()))
             pump_jobs = bench.pump_jobs("pump_trimmed", points)
             top = max(RATIOS)
             modulations = {frequency: bench.modulation_job(fits, starts[top], top, frequency)
                            for frequency in MOD_FREQUENCIES}
-            measured = dict(zip(RATIOS, bench.pump_currents(pump_jobs, points)))
+            found = dict(zip(points, bench.pump_currents(pump_jobs, points)))
+            measured = {ratio: found[wanted[ratio]] for ratio in RATIOS}
+            figures.append(("pump_trimmed_runs", len(points)))
             responses = [bench.modulation(job, frequency) for frequency, job in modulations.items()]
 
             # the sampling delay whose .ac fits the transient loop, with the transient's own pump and slope

@@ -718,6 +718,82 @@ def scaled_bands(curves, bank, mid):
     return bands
 
 
+class BandCubic:
+    """Cubic of a band's frequency against control voltage through four or more points, fitted about center."""
+
+    def __init__(self, volts, freqs, center, low, high):
+        volts = np.asarray(volts, dtype=float)
+        freqs = np.asarray(freqs, dtype=float)
+        if volts.shape != freqs.shape or volts.ndim != 1:
+            raise MeasureError("voltages and frequencies differ in shape")
+        if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(freqs))):
+            raise MeasureError("tuning points that are not finite")
+        if np.unique(np.round(volts, 6)).size < 4:
+            raise MeasureError(f"{np.unique(np.round(volts, 6)).size} distinct tuning points, 4 needed for a cubic")
+        order = np.argsort(volts)
+        if not np.all(np.diff(freqs[order]) > 0):
+            raise MeasureError("frequency does not rise with control voltage")
+        self.center = float(center)
+        self.volts = volts
+        self.freqs = freqs
+        self.coefficients = tuple(float(value) for value in np.polyfit(volts - self.center, freqs, 3)[::-1])
+        grid = np.linspace(low, high, 601)
+        if np.any(np.diff(self.frequency(grid)) <= 0):
+            raise MeasureError(f"the cubic folds over between {low} and {high} V")
+
+    def frequency(self, v):
+        c0, c1, c2, c3 = self.coefficients
+        x = np.asarray(v, dtype=float) - self.center
+        return c0 + c1 * x + c2 * x**2 + c3 * x**3
+
+    def residual(self):
+        """Largest fit error relative to the measured frequency, zero through exactly four points."""
+        return float(np.max(np.abs(self.frequency(self.volts) - self.freqs) / self.freqs))
+
+    def about(self, center):
+        """Taylor coefficients (f, k1, k2, k3) of the cubic about another voltage."""
+        c0, c1, c2, c3 = self.coefficients
+        x = center - self.center
+        return (float(c0 + c1 * x + c2 * x**2 + c3 * x**3), float(c1 + 2 * c2 * x + 3 * c3 * x**2),
+                float(c2 + 3 * c3 * x), float(c3))
+
+
+def shaped_bands(curves, bank, mid):
+    """Every band's cubic about vmid from the bank's frequency there and a shape taken from the fitted bands.
+
+    The shape is the cubic divided by its frequency at vmid. It is
+    interpolated linearly in that frequency between the nearest fitted bands
+    on either side and held at the end fitted band beyond them, because the
+    bank scales the ring's load and leaves its tuning nearly unchanged.
+    """
+    if not curves:
+        raise MeasureError("no fitted band to take the shape from")
+    shapes = {}
+    for code, curve in curves.items():
+        f, k1, k2, k3 = curve.about(mid)
+        if not f > 0:
+            raise MeasureError(f"band {code} has no positive frequency at {mid} V")
+        shapes[code] = (f, np.array([1.0, k1 / f, k2 / f, k3 / f]))
+    codes = sorted(shapes)
+    bands = []
+    for band in range(BANDS):
+        if band in curves:
+            bands.append(curves[band].about(mid))
+            continue
+        if not bank.get(band, 0) > 0:
+            raise MeasureError(f"the bank gives band {band} no positive frequency")
+        below = [code for code in codes if code < band]
+        above = [code for code in codes if code > band]
+        if below and above:
+            (low, low_shape), (high, high_shape) = shapes[below[-1]], shapes[above[0]]
+            weight = (bank[band] - low) / (high - low)
+            shape = (1 - weight) * low_shape + weight * high_shape
+        else:
+            shape = shapes[below[-1] if below else above[0]][1]
+        bands.append(tuple(float(value) for value in bank[band] * shape))
+    return bands
+
+
 # control logic
 
 SEARCH_TARGET = 64

@@ -40,6 +40,7 @@ from fagri.model import (
     record_length,
     sampling_delay,
     scaled_bands,
+    shaped_bands,
     search_choices,
     search_trials,
     step_timing,
@@ -595,6 +596,39 @@ def test_unmeasured_bands_take_the_nearest_fitted_shape():
     bands = scaled_bands({10: curve}, bank, 0.35)
     assert bands[10] == pytest.approx((4e9, 5.2e9, 2e9, 0.0), abs=1e-3 * 4e9)
     assert bands[12][0] == pytest.approx(bank[12]) and bands[12][1] == pytest.approx(5.2e9 * 1.12**2, rel=1e-6)
+
+
+def test_unmeasured_bands_take_the_shape_interpolated_between_fitted_bands():
+    volts = np.linspace(0.2, 0.5, 5)
+    low = Curve(volts, 2e9 * (1 + 1.2 * (volts - 0.35)), 0.35, 0.2, 0.5)
+    high = Curve(volts, 4e9 * (1 + 1.4 * (volts - 0.35) + 0.4 * (volts - 0.35) ** 2), 0.35, 0.2, 0.5)
+    bank = {band: 2e9 + (band - 4) * 2e9 / 6 for band in range(16)}
+    bands = shaped_bands({4: low, 10: high}, bank, 0.35)
+
+    # fitted bands keep their own cubic
+    assert bands[4] == pytest.approx((2e9, 2.4e9, 0.0, 0.0), abs=1e-3 * 2e9)
+    assert bands[10] == pytest.approx((4e9, 5.6e9, 1.6e9, 0.0), abs=1e-3 * 4e9)
+
+    # a third of the way in frequency from band 4 to 10 the shape is a third of the way too
+    assert bands[6][0] == pytest.approx(bank[6])
+    assert bands[6][1] / bank[6] == pytest.approx(1.2 + (1.4 - 1.2) / 3, rel=1e-6)
+    assert bands[6][2] / bank[6] == pytest.approx(0.4 / 3, rel=1e-6)
+
+    # beyond the fitted bands the end shape holds, on either side
+    assert bands[1][1] / bank[1] == pytest.approx(1.2, rel=1e-6)
+    assert bands[13][1] / bank[13] == pytest.approx(1.4, rel=1e-6)
+    assert bands[13][2] / bank[13] == pytest.approx(0.4, rel=1e-6)
+
+
+def test_shaped_bands_fail_without_a_fit_or_a_bank_frequency():
+    volts = np.linspace(0.2, 0.5, 5)
+    curve = Curve(volts, 4e9 * (1 + 1.3 * (volts - 0.35)), 0.35, 0.2, 0.5)
+    bank = {band: 4e9 * 1.12 ** (band - 10) for band in range(16)}
+    with pytest.raises(MeasureError):
+        shaped_bands({}, bank, 0.35)
+    del bank[3]
+    with pytest.raises(MeasureError):
+        shaped_bands({10: curve}, bank, 0.35)
 
 
 def test_step_timing_in_periods():

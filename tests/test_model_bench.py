@@ -6,6 +6,9 @@ from types import SimpleNamespace
 
 import pytest
 
+import numpy as np
+
+from fagri import oscillator
 from fagri.spice import SimulationError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -45,3 +48,42 @@ def test_retry_of_a_deck_without_the_options_line_fails(tmp_path):
 
 def test_the_pump_template_holds_the_line_that_the_retry_replaces():
     assert bench.PUMP_OPTIONS in (ROOT / "benches" / "model_pump.spice").read_text()
+
+
+def ring_run(tmp_path, frequency, periods, nets):
+    """A runner's table and state file of a ring at a known frequency after 0.5 ns at rest."""
+    start = 0.5e-9
+    t = np.linspace(0, start + periods / frequency, int((start * frequency + periods) * 200) + 1)
+    swing = np.where(t < start, 0.0, 0.15) * np.sin(2 * np.pi * frequency * (t - start) + 0.3)
+    table = tmp_path / "point.txt"
+    table.write_text(" time v(xpll.ring_p4) v(xpll.ring_n4)\n" + "\n".join(
+        f"{a:.12e} {0.55 + b:.9e} {0.55 - b:.9e}" for a, b in zip(t, swing)) + "\n")
+    state = tmp_path / "point.state"
+    state.write_text("".join(f"v({net})[last] = 0.1\n" for net in nets))
+    return table, state, t[-1]
+
+
+def test_ring_points_of_three_periods_are_read_whole(tmp_path):
+    nets = ["xpll.ring_p0"]
+    table, state, stop = ring_run(tmp_path, 3e9, 4, nets)
+    result = oscillator.read_run(table, state, nets, 0.5e-9, stop, bench.RING_PERIODS)
+    assert result["periods"] == 3 and result["frequency"] == pytest.approx(3e9, rel=1e-6)
+
+    # the runner's own ten periods take the same record as short
+    short = oscillator.read_run(table, state, nets, 0.5e-9, stop)
+    assert short["periods"] == 3 and short["periods"] < oscillator.PERIODS
+
+    # two periods are short of three
+    table, state, stop = ring_run(tmp_path, 3e9, 3.5, nets)
+    assert oscillator.read_run(table, state, nets, 0.5e-9, stop, bench.RING_PERIODS)["periods"] == 2
+
+
+def test_trimmed_pump_runs_share_a_code_and_rounded_vctrl():
+    assert bench.trimmed_point(1, 0.3365) == (1, 0.34)
+    assert bench.trimmed_point(1, 0.3309) == bench.trimmed_point(1, 0.3487)
+    assert bench.trimmed_point(2, 0.3383) != bench.trimmed_point(1, 0.3383)
+    assert bench.trimmed_point(1, 0.3299) == (1, 0.32)
+    assert bench.trimmed_point(1, 0.3301) == (1, 0.34)
+    for code, vctrl in ((16, 0.33), (-1, 0.33), (1, float("nan"))):
+        with pytest.raises(bench.MeasureError):
+            bench.trimmed_point(code, vctrl)
