@@ -47,12 +47,12 @@ FIRST_EDGE = 1e-9
 RESET_EDGE = 1
 AUTO_START = 4
 
-# Design values of the loop. The reach of 2/11 about vmid puts the design
-# Kvco/N at 69.8 counts, which trims to code 4.3, and makes the counts at
-# vlo and vhi whole at 0.7, 1.0 and 1.25 of it.
-LOOP_GAIN = 3.85e3
+# Design values of the loop. The reach of 2/9 about vmid, near the ring's
+# own, puts the design Kvco/N at 85.3 counts, which trims to code 5.2, and
+# makes the counts at vlo and vhi whole at 0.7, 1.0 and 1.25 of it.
+LOOP_GAIN = 4.9e3
 PUMP_UNIT = 0.625e-6
-REACH = 2 / 11
+REACH = 2 / 9
 HOLD = dict(hold_low=0.2, hold_mid=0.35, hold_high=0.5, hold_idle=0.35, r_low=110.0, r_mid=110.0, r_high=110.0,
             r_idle=10e3, r_zero=50.0, r_control=2e3)
 CONTROL_DELAY = 1e-9

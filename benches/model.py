@@ -73,7 +73,7 @@ PERIOD = 1 / REFERENCE
 # rows' 8 to 12 MHz with the fitted vctrl-to-frequency delay and pole (model
 # guide, section Trim target). With the trim window, the design span and the
 # pump's design unit current it gives the logic's TRIM_K.
-LOOP_GAIN = 3.85e3
+LOOP_GAIN = 4.9e3
 TRIM_WINDOW = 192
 
 # A pump run whose operating point fails goes again once with Newton

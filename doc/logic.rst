@@ -190,7 +190,7 @@ The trim counts ``fb`` over 192 cycles at ``vlo`` and at ``vhi``, each after an 
 
    K = (Icp·Kvco/N)·W·(vhi - vlo) / (I_unit·fref)
 
-With the design values (3.85e3 A·Hz/V, W = 192, ``vhi`` - ``vlo`` = 0.3 V, I_unit = 0.625 µA, fref = 250 MHz) K is 1419. A design Kvco/N of about 70 counts of Δc then gives code 4, so the code spans 0.65 to 1.27 of it. The target gain is the one that centres the loop bandwidth in 8 to 12 MHz once the vctrl-to-frequency delay and pole are in the loop (see the model guide, section Trim target). The code is K/Δc - 16 rounded half up in integer arithmetic, by a four-step binary search that compares (2·(16 + code) - 1)·Δc with 2·K. A result below 0 or above 15 is clipped to that end and raises ``trim_fail``. A Δc of zero or less gives code 15 and ``trim_fail``. The result is written to ICP during the close, before the pump turns on.
+With the design values (4.9e3 A·Hz/V, W = 192, ``vhi`` - ``vlo`` = 0.3 V, I_unit = 0.625 µA, fref = 250 MHz) K is 1806. A design Kvco/N of about 85 counts of Δc, the ring's reach of about ±22% about ``vmid``, then gives code 5, so the code spans 0.68 to 1.32 of it. The target gain is the one that centres the loop bandwidth in 8 to 12 MHz once the vctrl-to-frequency delay and pole are in the loop (see the model guide, section Trim target). The code is K/Δc - 16 rounded half up in integer arithmetic, by a four-step binary search that compares (2·(16 + code) - 1)·Δc with 2·K. A result below 0 or above 15 is clipped to that end and raises ``trim_fail``. A Δc of zero or less gives code 15 and ``trim_fail``. The result is written to ICP during the close, before the pump turns on.
 
 Lock and loss of lock
 ---------------------
@@ -210,7 +210,7 @@ Parameters
      - Default
      - Meaning
    * - ``TRIM_K``
-     - 1419
+     - 1806
      - trim constant K in counts times pump units. The model sets the design value from the formula above
    * - ``DRIFT_RESERVE``
      - 10

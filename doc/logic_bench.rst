@@ -17,13 +17,13 @@ Synthetic fits
    * - Bank
      - 16 linear bands from 1.12 GHz at ``vmid``, steps of 13% with one of 15% between bands 9 and 10, up to 7.1 GHz
    * - Reach
-     - ±2/11 (18.2%) about ``vmid`` between ``vlo`` = 0.2 V and ``vhi`` = 0.5 V, scaled with the oscillator gain in the trim cases. The design Kvco/N then gives Δc = 69.8 counts, which trims to code 4.3, and the counts at ``vlo`` and ``vhi`` can be made whole at 0.7, 1.0 and 1.25 of it
+     - ±2/9 (22.2%) about ``vmid`` between ``vlo`` = 0.2 V and ``vhi`` = 0.5 V, near the ring's own, scaled with the oscillator gain in the trim cases. The design Kvco/N then gives Δc = 85.3 counts, which trims to code 5.2, and the counts at ``vlo`` and ``vhi`` can be made whole at 0.7, 1.0 and 1.25 of it
    * - Control path
      - 1 ns delay and 1.5 ns pole from ``vctrl`` to frequency
    * - Filter and hold path
      - 9 kΩ, 15 pF and 0.3 pF, hold ladder of 110 Ω, switches of 50 Ω to Cz and 2 kΩ to ``vctrl``
    * - Pump
-     - 0.625 µA a unit, UP equal to DN, so that Icp·Kvco/N = 3.85e3 A·Hz/V gives K = 1419.3 (the logic's ``TRIM_K`` is 1419)
+     - 0.625 µA a unit, UP equal to DN, so that Icp·Kvco/N = 4.9e3 A·Hz/V gives K = 1806.3 (the logic's ``TRIM_K`` is 1806)
    * - Phase detector
      - 40 ps reset delay, ``wide`` sampled 50 ps after each pulse starts
 
@@ -93,9 +93,9 @@ A run that fails, a table that is missing or garbled, a level that does not sit 
 Results
 -------
 
-From ``signoff sim signoff/fagri.toml logic`` at commit 1dfb1a8 (model figures): no check failed, so ``failures`` is 0 and row logic_bench is met, ``unreachable_flag`` is 1 and ``unknown_outputs`` is 0. The bench took 136 s of CPU.
+From ``signoff sim signoff/fagri.toml logic`` with K = 1806 and the reach of 2/9 (the sources of the commit that set them, model figures): no check failed, so ``failures`` is 0 and row logic_bench is met, ``unreachable_flag`` is 1 and ``unknown_outputs`` is 0. The bench took 141 s of CPU and 113 s of wall time.
 
-With K = 1419 and the design reach of 2/11 the design gain trims to code 4 or 5, and 0.7 and 1.25 of it land on codes 13 and 0, each within half a code of the rule's real value and without ``trim_fail``. K = 1843 with a reach of 0.2 had put the design gain at code 8, so that 0.7 of it clipped at 15.
+With K = 1806 and the design reach of 2/9 the design gain trims to code 5 or 6, and 0.7 and 1.25 of it land on codes 13 and 0, each within half a code of the rule's real value and without ``trim_fail``. The reach of 2/11 that K = 1419 was set for would put the design gain at code 10.4 under K = 1806, so that 0.7 of it would clip at 15.
 
 .. list-table::
    :header-rows: 1
@@ -104,28 +104,28 @@ With K = 1419 and the design reach of 2/11 the design gain trims to code 4 or 5,
    * - Case
      - Result
    * - ``cold_n8``
-     - lock 4.11 µs after reset in band 5, counts 162 and 234, code 4 (the table's real code 3.70)
+     - lock 4.11 µs after reset in band 5, counts 154 and 242, code 5 (the table's real code 4.52)
    * - ``cold_n12``
-     - lock 3.60 µs in band 8, counts 156 and 225, code 5 (4.48)
+     - lock 3.60 µs in band 8, counts 148 and 233, code 5 (5.33)
    * - ``cold_n16``
-     - lock 3.98 µs in band 10, counts 152 and 219, code 5 (5.02)
+     - lock 3.98 µs in band 10, counts 144 and 227, code 6 (5.88)
    * - ``unreachable_*``
      - band 0 and band 15, ``band_fail`` 1 at both ends
    * - ``trim_x0p7``
-     - counts 168 and 217, code 13 against 12.96
+     - counts 171 and 234, code 13 against 12.67
    * - ``trim_x1``
-     - counts 153 and 221, code 5 against 4.87
+     - counts 147 and 231, code 6 against 5.50
    * - ``trim_x1p25``
-     - counts 153 and 243, code 0 against -0.23
+     - counts 143 and 253, code 0 against 0.42
    * - ``step_*``
      - bands 9, 10 and 0 as expected, no ``band_fail``
    * - ``pinned_*``
      - ``fb`` held -1.00% and +1.00% off, ``lost`` 7 cycles after the pin
    * - ``coincident``
-     - lock held 1040 cycles, edge offsets 3.8 ps rms and 10.9 ps at most, ``lost`` 0
+     - lock held 1040 cycles, edge offsets 4.0 ps rms and 11.0 ps at most, ``lost`` 0
    * - ``registers``
      - every refused write set ``cfg_err`` and changed nothing else, STATUS 0x21 at the end
 
-The phase error at the lock flag was 0.36 to 0.44 ps with at most 0.08 ps of drift over the lock window.
+The phase error at the lock flag was 0.37 to 0.44 ps with at most 0.12 ps of drift over the lock window.
 
 ``tests/test_logic_bench.py`` holds known-answer tests of the bench's expected results, stimulus and record reading, and three planted faults applied to a copy of ``rtl/``: a synchroniser that samples the count on the rising edge fails ``coincident``, a trim rule without the pump's 16 fixed units fails ``trim_x1``, and a search that always keeps c fails ``step_above``. The same three cases pass on the project itself.

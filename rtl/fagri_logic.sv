@@ -6,13 +6,13 @@ module fagri_logic #(
     // Trim constant in counts times pump units, the design value of
     // (16 + code) * (c(vhi) - c(vlo)):
     //   K = Icp*Kvco/N * W * (vhi - vlo) / (I_unit * fref)
-    // with W = 192 cycles. The default is 3.85e3 A*Hz/V * 192 * 0.3 V /
-    // (0.625 uA * 250 MHz) = 1419, code 4 at 70 counts. The target gain is
+    // with W = 192 cycles. The default is 4.9e3 A*Hz/V * 192 * 0.3 V /
+    // (0.625 uA * 250 MHz) = 1806, code 5 at 85 counts. The target gain is
     // the one that centres the bandwidth in 8 to 12 MHz with the fitted
     // vctrl-to-frequency delay and pole, which raise the bandwidth at a
     // given gain. 0.625 uA is the pump's unit current at tt: vmid over the
     // reference resistor, mirrored 2:4 and divided over the 8-unit diode.
-    parameter int TRIM_K = 1419,
+    parameter int TRIM_K = 1806,
 
     // Counts of the 192-cycle window kept free at each end of a band's reach
     // (about 5%), so that the lock voltage stays between vlo and vhi while

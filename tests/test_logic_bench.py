@@ -26,9 +26,9 @@ PERIOD = bench.PERIOD
 
 
 def test_design_and_logic_constants():
-    # 3.85e3 A*Hz/V over a 0.3 V span at 0.625 uA a unit and 250 MHz
-    assert bench.design_constant() == pytest.approx(1419.264)
-    assert bench.logic_constant() == 1419
+    # 4.9e3 A*Hz/V over a 0.3 V span at 0.625 uA a unit and 250 MHz
+    assert bench.design_constant() == pytest.approx(1806.336)
+    assert bench.logic_constant() == 1806
 
 
 def test_logic_constant_read_from_the_source(tmp_path):
@@ -68,31 +68,31 @@ def test_expected_code_from_a_table():
     target = 16 * bench.REFERENCE
     table = bench.tuning([target * 1.02**band for band in range(16)])
     low, high = bench.trim_counts(table, 0, 16)
-    assert (low, high) == pytest.approx((192 * 9 / 11, 192 * 13 / 11))
-    assert bench.ideal_code(high - low, 1536) == pytest.approx(1536 * 11 / 768 - 16)
+    assert (low, high) == pytest.approx((192 * 7 / 9, 192 * 11 / 9))
+    assert bench.ideal_code(high - low, 1536) == pytest.approx(1536 * 9 / 768 - 16)
 
     # a third less gain narrows the difference, and vhi stays above vlo
     table = bench.tuning([target * 1.02**band for band in range(16)], gain=0.7)
     low, high = bench.trim_counts(table, 0, 16)
-    assert (low, high) == pytest.approx((192 * (1 - 1.4 / 11), 192 * (1 + 1.4 / 11)))
-    assert bench.ideal_code(high - low, 1536) == pytest.approx(1536 * 11 / (384 * 1.4) - 16)
+    assert (low, high) == pytest.approx((192 * (1 - 1.4 / 9), 192 * (1 + 1.4 / 9)))
+    assert bench.ideal_code(high - low, 1536) == pytest.approx(1536 * 9 / (384 * 1.4) - 16)
 
 
 def test_whole_counts_at_each_gain():
     constant = bench.design_constant()
-    for gain, pair in ((0.7, (168, 217)), (1.0, (153, 221)), (1.25, (153, 243))):
-        assert bench.exact_pair(1 - 2 / 11 * gain, 1 + 2 / 11 * gain, constant) == pair
-    assert bench.rule_code(221 - 153, 1419) == (5, False)
-    assert bench.ideal_code(221 - 153, constant) == pytest.approx(4.872, abs=1e-3)
+    for gain, pair in ((0.7, (171, 234)), (1.0, (147, 231)), (1.25, (143, 253))):
+        assert bench.exact_pair(1 - 2 / 9 * gain, 1 + 2 / 9 * gain, constant) == pair
+    assert bench.rule_code(231 - 147, 1806) == (6, False)
+    assert bench.ideal_code(231 - 147, constant) == pytest.approx(5.504, abs=1e-3)
 
     # 0.7 and 1.25 of the gain stay inside the code range, within half a code
-    assert bench.rule_code(217 - 168, 1419) == (13, False)
-    assert bench.ideal_code(217 - 168, constant) == pytest.approx(12.965, abs=1e-3)
-    assert bench.rule_code(243 - 153, 1419) == (0, False)
-    assert bench.ideal_code(243 - 153, constant) == pytest.approx(-0.230, abs=1e-3)
+    assert bench.rule_code(234 - 171, 1806) == (13, False)
+    assert bench.ideal_code(234 - 171, constant) == pytest.approx(12.672, abs=1e-3)
+    assert bench.rule_code(253 - 143, 1806) == (0, False)
+    assert bench.ideal_code(253 - 143, constant) == pytest.approx(0.421, abs=1e-3)
 
-    # the gain that the old constant 1843 was set for clips at 0.7
-    assert bench.rule_code(228 - 172, 1843) == (15, True)
+    # the reach of 2/11 that K = 1419 was set for clips at 0.7 under K = 1806
+    assert bench.rule_code(217 - 168, 1806) == (15, True)
 
 
 def test_whole_counts_pass_over_a_clip_edge():

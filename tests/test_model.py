@@ -288,10 +288,11 @@ def test_loop_figures_pick_the_extremes_in_either_order():
 
 
 def test_trim_constant_of_the_target_gain():
-    # 3.85e3 A*Hz/V gives 1419, code 4.3 at the logic bench's 69.8 counts
-    assert trim_constant(3.85e3, 192, 0.3, 0.625e-6) == pytest.approx(1419.264)
-    assert trim_code(1419.264 / 20.33, 1419.264) == (4, False)
-    assert trim_code(1419.264 / 15.4, 1419.264) == (0, True)
+    # 4.9e3 A*Hz/V gives 1806, code 5.2 at the logic bench's 85.3 counts
+    assert trim_constant(4.9e3, 192, 0.3, 0.625e-6) == pytest.approx(1806.336)
+    assert trim_code(1806.336 / 21.17, 1806.336) == (5, False)
+    assert trim_code(1806.336 / 15.4, 1806.336) == (0, True)
+    assert trim_code(1806.336 / 31.6, 1806.336) == (15, True)
 
 
 def test_gain_for_bandwidth_gives_back_the_bandwidth():
