@@ -16,7 +16,7 @@ The plan was reviewed against the specification before any design work, by revie
      - R 11 kΩ, Cz 10 pF, Cp 0.5 pF at 20 µA gave 10 MHz only in the second-order formula. With the Cp pole and the sampling delay the bandwidth is 11.6 to 15 MHz, so bandwidth_high fails at every corner and N.
      - serious
      - The loop is designed on its third-order transfer with the sampling delay: R 9 kΩ, Cz 15 pF, Cp 0.3 pF at Icp·Kvco/N = 5.0e3 A·Hz/V. The filter leaf carries these values.
-     - The model bench's .ac of the trimmed loop at every corner and N (rows bandwidth_low, bandwidth_high and peaking), and ``test_bandwidth_and_peaking_of_a_third_order_loop`` in ``tests/test_model.py``. The control path's fitted delay and pole raised the bandwidth at a given gain by about 21% at ss_hot against tt, so the trim target is 3.85e3 A·Hz/V (K = 1419), not 5.0e3 (the model guide, section Trim target). The forced one-LSB cases are not run.
+     - The model bench's .ac of the trimmed loop at every corner and N (rows bandwidth_low, bandwidth_high and peaking), and ``test_bandwidth_and_peaking_of_a_third_order_loop`` in ``tests/test_model.py``. The first bias's slow control path raised the bandwidth at a given gain by about 21% at ss_hot against tt, and the target was lowered to 3.85e3 A·Hz/V (K = 1419). The redesigned bias answers about twice as fast, so the trim target is now 4.9e3 A·Hz/V (K = 1806), which trimmed tt to 9.23 to 9.95 MHz (model bench at a5506e8, tt, seed 11; the model guide, section Trim target). The forced one-LSB cases are not run.
    * - DR2
      - The trim rule code·Δc = constant leaves out the pump's 16 fixed units, so the code never moves for Δc from 67 to 85 and the loop gain ends at ×0.79.
      - serious
@@ -71,7 +71,7 @@ The plan was reviewed against the specification before any design work, by revie
      - A single degenerated V-to-I gives a current ratio of 4.4 to 12 across the control range, and its local slope at vlo is 0.60 to 0.82 of the chord that the trim measures.
      - serious
      - About 80% of the tail current fixed from ``iref`` plus a linear V-to-I part whose local slope stays within ±5% of the chord, and the model's .ac taken at the local slope.
-     - The loop bench fits f(vctrl) from points dense near the lock voltage. At tt its local slope at the lock voltage is 1.048 of the chord (closed-loop bench at tt, schematic). ``test_curve_recovers_a_known_cubic`` in ``tests/test_loop.py`` checks the fit and its local slope. The oscillator bench prints the local slope over the chord from the quadratic through each band's three points, and from a cubic through five points in the lowest, middle and highest used band. The model bench fits each used band from five or more points near its lock voltage.
+     - The loop bench fits f(vctrl) from points dense near the lock voltage. At tt its local slope at the lock voltage is 1.048 of the chord (closed-loop bench at tt, schematic). ``test_curve_recovers_a_known_cubic`` in ``tests/test_loop.py`` checks the fit and its local slope. The oscillator bench prints the local slope over the chord from the quadratic through each band's three points, and from a cubic through five points in the lowest, middle and highest used band. The model bench fits the bands of N = 8 and N = 16 from a cubic through ``vlo``, ``vmid``, ``vhi`` and the grid point nearest the median lock voltage, which gave band 7's local slope within 0.15% of a cubic through seven points at tt, and every other used band takes their shape scaled to its own frequency at ``vmid``, checked in one band at ``vlo`` (the model guide, section Bench).
    * - DR13
      - In a ten-cycle run from a preset, a 1 mV preset error drifts 16 ps in 40 ns, 16% of a 100 ps step.
      - moderate

@@ -359,4 +359,10 @@ Band chosen without a fit
    At ff_hot the cold starts chose bands 4, 5 and 11 at N = 8, 9 and 16, where the bench's replay of the search had predicted 5, 6 and 10 (model bench at ff_hot, seed 11). Band 4 counted 60.2 and band 5 67.6 for 2 GHz, 3.8 and 3.6 counts from the target, and the logic's whole counts tied and kept c. Those ratios then ran on tunings scaled from a neighbouring band, and their slope at the lock voltage was not fitted. Where c and c + 1 lie within a count of equally near a target, the bench now fits both.
 
 Trim target set for the old control path
-   The trim target of 3.85e3 A·Hz/V was chosen for the control path's delay and pole of the first bias (1.9 and 1.6 ns at tt, 4.2 and 3.4 ns at ss_hot). The redesigned bias answers in 1.07 and 0.46 ns at tt and 0.98 and 0.32 ns at ss_cold, so the trimmed loop came out at 7.39 to 7.84 MHz at tt and 7.44 to 7.63 MHz at ss_cold, under the 8 MHz of bandwidth_low (CI run of the whole sign-off, seed 11). At ss_cold the trim also clipped at code 0 for every N, because the ring's Kvco/N lies above the range that code 0 can trim. The target is to be derived again from the present control path, with the V-to-I's reach brought back toward the design's.
+   The trim target of 3.85e3 A·Hz/V was chosen for the control path's delay and pole of the first bias (1.9 and 1.6 ns at tt, 4.2 and 3.4 ns at ss_hot). The redesigned bias answers in 1.07 and 0.46 ns at tt and 0.98 and 0.32 ns at ss_cold, so the trimmed loop came out at 7.39 to 7.84 MHz at tt and 7.44 to 7.63 MHz at ss_cold, under the 8 MHz of bandwidth_low (CI run of the whole sign-off, seed 11). At ss_cold the trim also clipped at code 0 for every N, because the ring's Kvco/N lies above the range that code 0 can trim. The target is now 4.9e3 A·Hz/V (K = 1806), 1.273 of the old, from the present control path (the model guide, section Trim target). It trimmed tt to codes 5 to 7 and 9.23 to 9.95 MHz and ss_cold to codes 2 to 5 and 8.43 to 9.75 MHz, without a clip (model bench at a5506e8, seed 11). On that run's Δc of 87 to 98 counts the rule at K = 1419 would ask for codes -1.47 to 0.30 (by calculation), so the clip at code 0 was what held ss_cold under 8 MHz.
+
+Bench still four times its CPU share
+   The bench took 2106 s of CPU at tt against the 720 s a corner that the CI allows it: 1491 s in 39 ring points, 214 s in the step record, 239 s in 12 pump runs, 89 s in the cold starts and 36 s in the hold path (model bench at 8d5cfd6, tt, seed 11). Every used band was measured at five or more control voltages of ten periods each, and each new control voltage starts with a 5 ns settle. The bank scales the ring's load and leaves the shape of its tuning nearly unchanged, so only the bands of N = 8 and N = 16 are now measured away from ``vmid`` (at ``vlo``, ``vhi`` and one grid point), and every other used band takes their shape, interpolated in its frequency at ``vmid``, with one check band. Points ran four periods, the cold start skipped 6 ns instead of 12, the step record ran 56 periods after the step instead of 128, the pump pulses lasted 0.5 ns instead of 1 ns, and ratios that trimmed to the same code within 10 mV of vctrl shared a pump run. The bench then took 839 s at tt, 449 s of it in 17 ring points, with every band, code and lock time unchanged, the lowest bandwidth 0.55% lower and the control path's pole 5% longer (model bench at tt, seed 11, with the check band at ``vlo`` and ``vhi``, before the last cuts of 751fe0d). Points now run three periods, the cold start skips 4 ns, the check band runs at ``vlo`` alone, where it missed by 356 ppm against 18 ppm at ``vhi``, and trimmed pump runs are shared within 20 mV.
+
+Logic bench's design reach too narrow for the new trim constant
+   With K = 1806 the logic bench's design reach of 2/11 about ``vmid`` put the design Kvco/N at code 10.4, so 0.7 of it asked for code 21.6 and clipped at 15 with ``trim_fail`` (case ``trim_x0p7``, by the bench's own rule on its whole counts). Its reach is now 2/9, near the ring's own, which puts the design gain at code 5.2, and 0.7, 1.0 and 1.25 of it trim to codes 13, 6 and 0 against 12.67, 5.50 and 0.42.

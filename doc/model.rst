@@ -38,7 +38,7 @@ The phase detector is two XSPICE flops with an AND reset of 40 ps and a ``wide``
 Control logic
 -------------
 
-The logic's Verilator library (``make logic``) runs through one d_cosim instance on its input and output vectors. The deck releases the logic's reset, writes N to its register and then writes ``start``, and the cold start is timed from the reference edge that samples ``start``. The trim constant of the logic is K = (Icp·Kvco/N)·W·(vhi - vlo)/(I_unit·fref) = 3.85e3 · 192 · 0.30 / (0.625 µA · 250 MHz) = 1419, from the target gain of the section Trim target. The bench stops before any run when the logic's ``TRIM_K`` differs from this. The unit current of 0.625 µA is the pump's design value at tt (vmid over the reference resistor, mirrored 2:4 onto the 8-unit diode), and a standalone probe of the pump at tt without mismatch gave 0.628 µA from code 0 and 0.620 µA per code.
+The logic's Verilator library (``make logic``) runs through one d_cosim instance on its input and output vectors. The deck releases the logic's reset, writes N to its register and then writes ``start``, and the cold start is timed from the reference edge that samples ``start``. The trim constant of the logic is K = (Icp·Kvco/N)·W·(vhi - vlo)/(I_unit·fref) = 4.9e3 · 192 · 0.30 / (0.625 µA · 250 MHz) = 1806, from the target gain of the section Trim target. The bench stops before any run when the logic's ``TRIM_K`` differs from this. The unit current of 0.625 µA is the pump's design value at tt (vmid over the reference resistor, mirrored 2:4 onto the 8-unit diode), and a standalone probe of the pump at tt without mismatch gave 0.628 µA from code 0 and 0.620 µA per code.
 
 The run ends once the logic's lock flag, delayed through an RC of 300 ns, crosses half the supply. The lock time runs to the later of the lock flag and the reference edge from which the phase error stays within 2 ps of its final value (the mean of the last 20 cycles). A run whose phase error still moves by more than that over its last 20 cycles fails.
 
@@ -50,30 +50,38 @@ The .ac deck is the phase-domain loop in reference cycles: the pump's mean curre
 Trim target
 -----------
 
-The trim holds Icp·Kvco/N, and iref holds Icp·R, but the bandwidth at a given gain also depends on the vctrl-to-frequency path. Its delay and pole add phase lag near the crossover, which raises the closed-loop peak and moves the -3 dB point up. The linear loop at N = 16 with the fits of the first model runs (seed 11) gives:
+The trim holds (16 + code)·Δc at K, so it holds Icp·Kvco/N in units of the pump's design unit current: the gain it reaches is the target times the corner's unit current over 0.625 µA, as long as the code does not clip. The bandwidth at a given gain also depends on the vctrl-to-frequency path, whose delay and pole add phase lag near the crossover, raise the closed-loop peak and move the -3 dB point up.
+
+The first target, 5.0e3 A·Hz/V (K = 1843), was set without the control path. With the first bias, whose path answered in 1.9 and 1.6 ns at tt and 4.2 and 3.4 ns at ss_hot, it trimmed to 12.05 to 12.64 MHz at tt and 14.61 to 15.20 MHz at ss_hot, and the target was lowered to 3.85e3 A·Hz/V (K = 1419). The redesigned bias answers in about 1.06 and 0.48 ns at tt, so that target left the trimmed loop under 8 MHz. The table gives tt at both targets (model bench, seed 11).
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 40 30 30
 
-   * - Icp·Kvco/N (A·Hz/V)
-     - 3.5e3
-     - 3.85e3
-     - 5.0e3
-   * - tt (delay 1.83 ns, pole 1.63 ns)
-     - 7.5 MHz
-     - 8.3 MHz
-     - 11.2 MHz
-   * - ss_hot (4.18 ns, 3.40 ns, R and C at 1.2)
-     - 11.2 MHz
-     - 12.7 MHz
-     - 17.0 MHz
+   * - tt, N = 8 to 16
+     - K = 1419 (the bench's first cuts, before a5506e8)
+     - K = 1806 (a5506e8)
+   * - Codes
+     - 1, 1, 1, 1, 2, 2, 1, 2, 1
+     - 6, 6, 5, 5, 7, 6, 5, 7, 6
+   * - Icp·Kvco/N after trim (A·Hz/V)
+     - 3711 to 3941
+     - 4639 to 4975
+   * - Window for 8 to 12 MHz (A·Hz/V)
+     - 4040 to 5876
+     - 4041 to 5879
+   * - Bandwidth (MHz)
+     - 7.35 to 7.80
+     - 9.23 to 9.95
+   * - Peaking (dB)
+     - 1.29
+     - 1.10
 
-The trim measures Kvco/N but not the pump's unit current, so the gain it reaches follows that current: at the first target, 5.0e3 A·Hz/V (K = 1843), it trimmed to 5.29e3 to 5.49e3 at tt (0.649 µA a unit) and to 4.34e3 to 4.49e3 at ss_hot (0.486 µA), and the bandwidth came to 12.05 to 12.64 MHz at tt and 14.61 to 15.20 MHz at ss_hot. That first target was set without the control path. The gain scales with K, and the bandwidth a little faster than the gain, so the target that leaves the fastest corner as far under 12 MHz as the slowest lies over 8 MHz is 0.77 of the first, 3.85e3 A·Hz/V (K = 1419). The same trimmed gains scaled by 0.77 give 8.8 to 9.2 MHz at tt and 10.5 to 11.0 MHz at ss_hot (linear loop, by calculation), about 10% inside each limit, with 1.1 dB of peaking.
+The window is the same at every N, because the fitted sampling delay is 0 and the loop then depends on Icp·Kvco/N alone. At tt the trimmed gains rose by 1.25 to 1.30 and the lowest bandwidth by 1.26. In the CI run of 36bbcdb at K = 1419 the hot corners, where the trim did not clip, gave 8.11 to 8.62 MHz at ss_hot and 8.05 to 8.64 MHz at ff_hot, and the cold corners, where it clipped at code 0, 7.44 to 7.63 MHz at ss_cold and 7.46 to 8.05 MHz at ff_cold. The new target of 4.9e3 A·Hz/V is 1.273 of the old. By calculation from those runs it puts the hot corners at about 10.3 to 11.0 MHz, 8% under 12 MHz, and tt 15% over 8 MHz, and it lifts the cold corners off the clip where their Δc allows. A higher target would help the cold corners only by pushing the hot ones toward 12 MHz, because the gain at every unclipped corner scales with K and with the corner's unit current, which spans 0.44 to 0.80 µA.
 
-Each run of the bench prints its corner's window as ``gain_low_edge`` and ``gain_high_edge``: the least Icp·Kvco/N that gives 8 MHz at every N and the greatest that gives at most 12 MHz, with the corner's fits, pump currents and lock voltages. The trimmed gains (``loop_gain_nN``) must lie inside it with margin. In the runs of the section Results they lie 3% over the low edge at tt (N = 15) and 6% under the high edge at ss_hot. The margin at tt is less than the calculation gave, because the pump's unit current at tt has since fallen from 0.649 to 0.597 µA and the trim there already sits at code 0.
+Each run of the bench prints its corner's window as ``gain_low_edge`` and ``gain_high_edge``: the least Icp·Kvco/N that gives 8 MHz at every N and the greatest that gives at most 12 MHz, with the corner's fits, pump currents and lock voltages. The trimmed gains (``loop_gain_nN``) must lie inside it with margin. At tt they lie 15% over the low edge and 18% under the high edge.
 
-The code has 16 fixed units, so the trim can lower the gain no further than code 0. At K = 1419 a ring whose Δc exceeds 91.5 counts clips at code 0 and raises ``trim_fail``, and its loop gain ends above target by the ratio of Δc to 1419/16.
+The code has 16 fixed units, so the trim can lower the gain no further than code 0. At K = 1806 a ring whose Δc exceeds 116.5 counts clips at code 0 and raises ``trim_fail``, and its loop gain ends above target by the ratio of Δc to 1806/16.
 
 Bench
 -----
@@ -81,22 +89,22 @@ Bench
 Every transistor run of the bench uses mismatch seed 11 and checks that each block draws the same offsets in every deck. The ring runs are those of the oscillator runner (``fagri/oscillator.py``), on the macro with the ring's next stages in place and the real pump reference, each point started from the end state of an earlier one.
 
 1. Hold path: twelve operating points.
-2. Band search: the ring at ``vmid``, started cold in band 15 and then in band 8, the search's first trial. Every other band runs from the end state of a band above it at the same control voltage, so the bench has one cold run. With the bank taken as geometric between measured codes, the logic's search is replayed for N = 8 to 16, and each band that it chooses, or that decides a trial within 3% of its target, is measured at ``vmid`` until the replay no longer changes. The logic counts whole cycles, so where c and c + 1 lie within a count of equally near the target, both are taken as used.
-3. Each used band is measured at ``vlo`` and ``vhi``.
-4. A quadratic through ``vlo``, ``vmid`` and ``vhi`` places each ratio's lock voltage, and the two points of a 50 mV grid about ``vmid`` nearest it (``vmid`` and the range ends left out) are measured. A cubic through the five or more points of each used band is its tuning.
-5. Dynamics: a 5 mV vctrl step in the band of N = 16, from the measured point nearest its lock voltage and started from that point's end state. The record is sized in ring periods, 27 before the step and 128 after it (32 ns at 4 GHz), at 25 time steps a period and at most 10 ps. The fit averages over runs of 16 ring periods, the runner's divider ratio, because the running divider kicks the ring at its own period, and it compares frequencies within the one run, so the trap error, which scales every frequency of the run alike, cancels.
-6. Pump: one pulsed run for each of codes 0, 8 and 15 at the lock voltage of N = 16.
+2. Band search: the ring at ``vmid``, started cold in band 15 and then in band 8, the search's first trial. Every other band runs from the end state of a band above it at the same control voltage, so the bench has one cold run. With the bank taken as geometric between measured codes, the logic's search is replayed for N = 8 to 16, and each band that it chooses, or that decides a trial within 3% of its target, is measured at ``vmid`` until the replay no longer changes. The logic counts whole cycles, so where c and c + 1 lie within a count of equally near the target, both are taken as used, and every used band is measured at ``vmid``.
+3. Shape bands: the bands chosen at N = 8 and N = 16 are measured at ``vlo`` and ``vhi``, and the check band, the used band halfway between them, at ``vlo``.
+4. Each ratio's lock voltage comes from a quadratic through ``vlo``, ``vmid`` and ``vhi`` of its band, and the shape bands are measured at the point of a 50 mV grid about ``vmid`` nearest the median of those voltages. A cubic through the four points of each shape band is its tuning.
+5. Dynamics: a 5 mV vctrl step in the band of N = 16, from the measured point nearest its lock voltage and started from that point's end state. The record is sized in ring periods, 27 before the step and 56 after it (14 ns at 4 GHz), at 25 time steps a period and at most 8 ps. The fit averages over runs of 16 ring periods, the runner's divider ratio, because the running divider kicks the ring at its own period, and it compares frequencies within the one run, so the trap error, which scales every frequency of the run alike, cancels.
+6. Pump: one pulsed run for each of codes 0, 8 and 15 at the lock voltage of N = 16, each with 0.5 ns pulses of UP and of DN.
 7. Cold starts through the logic at N = 8 to 16.
-8. Pump at each trimmed code and settled ``vctrl``, the two modulated runs at N = 16, then the .ac at every N, at the trimmed code and one LSB each way.
+8. Pump at each trimmed code and settled ``vctrl`` rounded to 20 mV, one run for each pair that occurs (the trimmed current moved by about 2 µA/V with ``vctrl`` at tt), the two modulated runs at N = 16, then the .ac at every N, at the trimmed code and one LSB each way.
 
-The ring runs use the runner's lean context: the bias, the ring with its decoder and banks, both d2s and the divider stages that load them, with the pump padded to its draws and a diode standing for its input. The bench prints the CPU time of each run and ``cpu_s`` for the whole bench, and it sizes its process pool from the CPUs available and the five corners that signoff runs side by side.
+Every other band takes its tuning from the shape bands. The shape is the cubic divided by its frequency at ``vmid``, interpolated linearly in that frequency between the two shape bands and held beyond them, and a band's tuning is its own frequency at ``vmid`` (measured, or from the geometric bank where the search never uses it) times that shape. This works because the bank scales the ring's load and leaves its tuning nearly unchanged: over bands 4 to 10 at tt the frequency at ``vlo`` over that at ``vmid`` moves from 0.794 to 0.798 and at ``vhi`` from 1.227 to 1.222 (bench as it stood at 8d5cfd6, which measured every used band at five or more points). Interpolated from bands 4 and 10, that run's bands 5 to 9 came within 610 ppm at ``vlo`` and ``vhi``, and their count difference Δc within 0.13%. A cubic through ``vlo``, ``vmid``, ``vhi`` and one grid point gave band 7's local slope within 0.15% of the cubic through all seven of its points, where the quadratic through three points read 0.9% low near ``vmid``. The bench prints the check band's error at ``vlo``, where the shape missed most (``shape_error_vlo_ppm``), and stops when it exceeds 2000 ppm.
 
-Bands that the search never uses are scaled from the nearest fitted band to the geometric bank's frequency at ``vmid``.
+The ring runs use the runner's lean context: the bias, the ring with its decoder and banks, both d2s and the divider stages that load them, with the pump padded to its draws and a diode standing for its input. Each point runs three whole periods after its skip, where the runner's default is ten, at the runner's 50 steps a period. The divider's kick moved the frequency over two periods of a settled point by up to 200 ppm at tt (bench at 8d5cfd6), which at both ends of a band is up to 0.1% of Δc. The cold start skips 4 ns at 6 ps steps, where the runner's default is 12 ns at 2.5 ps, and runs again at the runner's step from its own end state: in the run at 8d5cfd6 the cold start in band 15 at tt stood within 100 ppm of its final frequency from 1.8 ns on and within 10 ppm from 4.3 ns. At 25 steps a period a point cost about 53 ms a time step against 33 ms, for more Newton iterations, and read up to 0.8% low, so the step count stays. The bench prints the CPU time of each run and ``cpu_s`` for the whole bench, and it sizes its process pool from the CPUs available and the five corners that signoff runs side by side.
 
 Results
 -------
 
-Every run uses mismatch seed 11, from ``signoff sim signoff/fagri.toml model --corner C`` at each corner (``--out build/signoff/model_C`` beside the first). The ring, pump and hold figures are fits to the schematic netlist, and the loop figures come from the model.
+Every run uses mismatch seed 11, from ``signoff sim signoff/fagri.toml model --corner C`` at commit a5506e8, each corner alone on two CPUs except ss_hot and ff_hot, which ran side by side with one process each. The ring, pump and hold figures are fits to the schematic netlist, and the loop figures come from the model. The ss_cold folder was overwritten by a later run before every figure had been read from it, so some of its cells are empty. ff_cold stopped at the shape check (below).
 
 .. list-table::
    :header-rows: 1
@@ -110,115 +118,103 @@ Every run uses mismatch seed 11, from ``signoff sim signoff/fagri.toml model --c
      - ff_hot
    * - lock_us (at most 5)
      - 4.03
-     - 4.29
+     - @ss_hot_lock
      - 4.03
-     - 4.13
-     - 4.10
+     - stopped
+     - @ff_hot_lock
    * - bw_min_mhz (at least 8)
-     - 8.27
-     - 10.57
-     - 8.62
-     - 9.22
-     - 9.41
+     - 9.23
+     - @ss_hot_bwmin
+     - 8.43
+     - stopped
+     - @ff_hot_bwmin
    * - bw_max_mhz (at most 12)
-     - 9.06
-     - 11.07
-     - 9.56
-     - 9.98
-     - 10.20
+     - 9.95
+     - @ss_hot_bwmax
+     - 9.75
+     - stopped
+     - @ff_hot_bwmax
    * - peaking_db (at most 2)
-     - 1.33
-     - 1.11
-     - 1.30
-     - 1.60
-     - 1.33
+     - 1.10
+     - @ss_hot_peak
+     - 1.19
+     - stopped
+     - @ff_hot_peak
    * - Bandwidth with half a period of sampling delay (MHz)
-     - 9.14 to 10.12
-     - 11.50 to 12.02
-     - 9.56 to 10.76
-     - 10.21 to 11.19
-     - 10.51 to 11.48
+     - 10.38 to 11.31
+     - @ss_hot_half
+     -
+     - stopped
+     - @ff_hot_half
    * - Delay and pole of the control path (ns)
-     - 1.89, 1.55
-     - 4.15, 3.44
-     - 1.80, 1.16
-     - 0.80, 0.92
-     - 1.86, 2.37
-   * - Fit error of the step (%)
-     - 0.56
-     - 0.57
-     - 0.46
-     - 0.13
-     - 0.60
+     - 1.06, 0.48
+     - @ss_hot_dyn
+     - 0.97, 0.34
+     - stopped
+     - @ff_hot_dyn
    * - Bands chosen at N = 8 to 16
-     - 5, 6, 7, 8, 8, 9, 10, 10, 11
-     - 9, 10, 11, 12, 12, 13, 14, 14, 15
-     - 5, 6, 7, 8, 8, 9, 10, 10, 11
-     - 1, 2, 3, 3, 4, 5, 6, 6, 7
-     - 4, 5, 6, 7, 8, 9, 9, 10, 11
+     - 4, 5, 6, 7, 7, 8, 9, 9, 10
+     - @ss_hot_bands
+     - 3, 5, 5, 6, 7, 8, 8, 9, 10
+     - stopped
+     - @ff_hot_bands
    * - Trimmed codes at N = 8 to 16
-     - 0, 0, 0, 0, 1, 0, 0, 0, 0
-     - 4, 3, 3, 3, 5, 4, 3, 5, 4
-     - 0, 0, 0, 0, 0, 0, 0, 0, 0
-     - 0, 0, 0, 0, 0, 0, 0, 0, 0
-     - 3, 4, 4, 3, 3, 2, 3, 3, 2
-   * - Code the rule asks for, from the fitted counts
-     - -0.94 to 0.43
-     - 2.84 to 4.56
-     - -2.10 to -0.76
-     - -3.05 to -1.66
-     - 1.95 to 3.72 (N = 9 to 15)
+     - 6, 6, 5, 5, 7, 6, 5, 7, 6
+     - @ss_hot_codes
+     - 5, 2, 5, 4, 4, 3, 5, 4, 3
+     - stopped
+     - @ff_hot_codes
    * - Pump unit current, UP and DN (µA)
-     - 0.597, 0.594
-     - 0.438, 0.439
-     - 0.465, 0.462
-     - 0.804, 0.786
-     - 0.764, 0.764
-   * - Pump current at the trimmed code and settled vctrl (µA)
-     - 9.75 to 10.51
-     - 9.60 to 10.65
-     - 7.51 to 7.56
-     - 12.76 to 12.86
-     - 15.81 to 17.70
+     - 0.605, 0.605
+     - @ss_hot_unit
+     - 0.468, 0.469
+     - stopped
+     - @ff_hot_unit
    * - Icp·Kvco/N after trim (A·Hz/V)
-     - 3849 to 4172
-     - 3348 to 3470
-     - 3388 to 3717
-     - 5562 to 6037
-     - 5223 to 5589
+     - 4639 to 4975
+     - @ss_hot_gain
+     - 3576 to 4114
+     - stopped
+     - @ff_hot_gain
    * - Gain window for 8 to 12 MHz (A·Hz/V)
-     - 3734 to 5272
-     - 2712 to 3692
-     - 3163 to 4507
-     - 4777 to 7240
-     - 4529 to 6377
-   * - Fitted sampling delay (misfit)
-     - 0.0 ns (0.9%)
-     - 0.0 ns (0.8%)
-     - 0.0 ns (1.2%)
-     - 0.0 ns (0.9%)
-     - 0.0 ns (0.8%)
-   * - Ring runs, of them run again
-     - 48, 2
-     - 47, 1
-     - 50, 5
-     - 73, 23
-     - 50, 3
+     - 4041 to 5879
+     - @ss_hot_window
+     - 3394 to 4975
+     - stopped
+     - @ff_hot_window
+   * - Shape bands, check band and its error at vlo (ppm)
+     - 4 and 10, 7, 602
+     - @ss_hot_shape
+     - 4 and 10, 7, 270
+     - 0 and 6, 3, -2095
+     - @ff_hot_shape
+   * - Ring runs, trimmed pump runs
+     - 22, 5
+     - @ss_hot_runs
+     - 28, 5
+     - stopped
+     - @ff_hot_runs
    * - CPU of the ring runs (s)
-     - 985
-     - 965
-     - 1077
-     - 1964
-     - 1138
+     - 522
+     - @ss_hot_ring
+     - 682
+     - stopped
+     - @ff_hot_ring
    * - CPU of the bench, cpu_s (s)
-     - 1187
-     - 1210
-     - 1311
-     - 2216
-     - 1400
+     - 758
+     - @ss_hot_cpu
+     - 925
+     - 665 to the stop
+     - @ff_hot_cpu
+   * - Wall time, wall_s (s)
+     - 708
+     - @ss_hot_wall
+     - 921
+     - 647
+     - @ff_hot_wall
 
-Every row of the model bench is met at every corner. The ff_hot run came before the bench fitted both bands of a near tie (see the failure notes), and its cold starts at N = 8, 9 and 16 chose bands 4, 5 and 11, which it had not fitted, so those three ratios ran on tunings scaled from a neighbouring band. The bench as it stands has not run through at ff_hot: a run of it was stopped after its ``vlo`` and ``vhi`` points, by which it had measured bands 4 and 11 as used bands. The margins are least at tt, whose lowest bandwidth (8.27 MHz at N = 15) lies 3.4% over its limit, and at ss_hot, whose highest lies 7.7% under 12 MHz.
+At tt and ss_cold every row of the bench is met, and the trim no longer clips at any N. The trimmed gains lie 15% over the window's low edge at tt and 5% over it at ss_cold, where N = 9 trims to code 2 on a Δc of 98 counts, the highest of that corner. At ss_cold the replay chose band 4 for N = 8 and the cold start chose band 3, its near-tie neighbour, which the bench had measured at ``vmid`` and which took the shape of band 4.
 
-At tt, ss_cold and ff_cold the trim ends at code 0 for nearly every ratio. There the ring's Δc is 86 to 94 counts at tt, 93 to 102 at ss_cold and 99 to 110 at ff_cold against the design's 69.8, so its Kvco/N stands 1.24 to 1.57 times the design value, at and above the 1.27 that code 0 reaches. The rule asks for codes down to -0.9 at tt, -2.1 at ss_cold and -3.1 at ff_cold, the logic clips to 0 and raises ``trim_fail`` wherever the ask lies below -0.5 (three ratios at tt, all nine at the cold corners), and the loop gain is that of the 16 fixed units. Those corners meet their rows because the unit current is low there (0.46 µA at ss_cold), or because the control path is fast (ff_cold). The cure lies in the oscillator's gain, which should come to a reach of about ±18% about ``vmid`` (Δc near 70 counts), not in the trim.
+At ff_cold the bench stopped after its ring points, because the check band 3 at ``vlo`` stood 2095 ppm off the shape interpolated between bands 0 and 6, against 2000 allowed. The shape bands there span a factor of 1.95 in frequency at ``vmid``, about as much as bands 4 to 10 at tt, but the shape bent more between bands 0 and 6, so the linear interpolation missed by more. An error of that size moves the band's Δc by about 0.5%. A probe of the same deck with the check widened to 3000 ppm, not committed, is reported beside the table where it ran through.
 
-The bench takes 1187 to 2216 s of CPU a corner against the 480 s that the CI budget allows it. Each used band needs five points of ten periods at 50 steps a period, about 600 time steps of 25 to 35 ms in the lean context, so the 35 to 40 points alone take 550 to 700 s, before the one cold start (about 100 s), the control starts (about 38 s each), the step record (110 to 140 s) and the pump and model runs (about 200 s). ff_cold costs most, because 15 of its runs at the 10 ps cap stopped at the swing target's ladder tap and ran again at half the step.
+The bench takes 758 s of CPU at tt and 925 s at ss_cold against the 720 s a corner that the CI allows it (2106 s at tt before the change, bench at 8d5cfd6). At tt 373 s go into 16 ring points, 130 s into the step record, 104 s into eight pump runs, 84 s into the cold starts and 41 s into the hold path's twelve operating points. Each control start (the first point at ``vlo``, ``vhi`` and the grid point) costs 40 to 60 s for its 5 ns settle, and at ss_cold three of them and two other points ran a second time because the runner's frequency guess missed its step window, about 80 s in all.
