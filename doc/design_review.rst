@@ -156,7 +156,7 @@ The first closed loop, with every block as a first-cut transistor leaf and lock 
      - The model oscillator followed ``vctrl`` at once, while the transistor ring answers a step through the V-to-I and replica loop with a delay and a pole.
      - serious
      - A ``vctrl`` step at each corner fits a delay and a pole, which the Verilog-A oscillator (``control_delay``, ``control_pole``) and the .ac model carry.
-     - The model and loop benches fit the step at every corner. The model bench's fits give a delay and pole of 1.07 and 0.46 ns at tt, 1.82 and 1.61 ns at ss_hot, 0.98 and 0.32 ns at ss_cold, 0.51 and 0.19 ns at ff_cold and 1.07 and 0.69 ns at ff_hot (CI run of 36bbcdb, schematic). step_agreement reads 5.5% at tt, 6.3% at ss_hot and 6.9% at ss_cold (closed-loop bench at 6a3a62f), and has no figure at ff_cold and ff_hot.
+     - The model and loop benches fit the step at every corner. The model bench's fits give a delay and pole of 1.06 and 0.48 ns at tt, 1.70 and 1.85 ns at ss_hot, 0.97 and 0.34 ns at ss_cold and 1.05 and 0.72 ns at ff_hot (model bench at a5506e8, seed 11, schematic), and 0.51 and 0.19 ns at ff_cold (CI run of 36bbcdb), where the bench at a5506e8 stops before its step record. step_agreement reads 5.5% at tt, 6.3% at ss_hot and 6.9% at ss_cold (closed-loop bench at 6a3a62f), and has no figure at ff_cold and ff_hot.
    * - LR3
      - The fitted oscillator was not the macro's ring: unloaded d2s outputs, a diode for the pump reference and 2 ns of start-up skipped, so the macro ran 0.29% to 0.36% fast of the fit.
      - serious

@@ -77,7 +77,7 @@ The first target, 5.0e3 A·Hz/V (K = 1843), was set without the control path. Wi
      - 1.29
      - 1.10
 
-The window is the same at every N, because the fitted sampling delay is 0 and the loop then depends on Icp·Kvco/N alone. At tt the trimmed gains rose by 1.25 to 1.30 and the lowest bandwidth by 1.26. In the CI run of 36bbcdb at K = 1419 the hot corners, where the trim did not clip, gave 8.11 to 8.62 MHz at ss_hot and 8.05 to 8.64 MHz at ff_hot, and the cold corners, where it clipped at code 0, 7.44 to 7.63 MHz at ss_cold and 7.46 to 8.05 MHz at ff_cold. The new target of 4.9e3 A·Hz/V is 1.273 of the old. By calculation from those runs it puts the hot corners at about 10.3 to 11.0 MHz, 8% under 12 MHz, and tt 15% over 8 MHz, and it lifts the cold corners off the clip where their Δc allows. A higher target would help the cold corners only by pushing the hot ones toward 12 MHz, because the gain at every unclipped corner scales with K and with the corner's unit current, which spans 0.44 to 0.80 µA.
+The window is the same at every N, because the fitted sampling delay is 0 and the loop then depends on Icp·Kvco/N alone. At tt the trimmed gains rose by 1.25 to 1.30 and the lowest bandwidth by 1.26. In the CI run of 36bbcdb at K = 1419 the hot corners, where the trim did not clip, gave 8.11 to 8.62 MHz at ss_hot and 8.05 to 8.64 MHz at ff_hot, and the cold corners, where it clipped at code 0, 7.44 to 7.63 MHz at ss_cold and 7.46 to 8.05 MHz at ff_cold. The new target of 4.9e3 A·Hz/V is 1.273 of the old. By calculation from those runs it puts the hot corners at about 10.3 to 11.0 MHz and tt 15% over 8 MHz, and it lifts the cold corners off the clip where their Δc allows. The runs of the section Results gave 10.77 to 11.72 MHz at ss_hot, whose control path fitted slower than in the CI run (pole 1.85 ns against 1.61 ns), 10.11 to 10.81 MHz at ff_hot and 8.43 to 9.75 MHz at ss_cold. A higher target would help the cold corners only by pushing the hot ones toward 12 MHz, because the gain at every unclipped corner scales with K and with the corner's unit current, which spans 0.44 to 0.80 µA.
 
 Each run of the bench prints its corner's window as ``gain_low_edge`` and ``gain_high_edge``: the least Icp·Kvco/N that gives 8 MHz at every N and the greatest that gives at most 12 MHz, with the corner's fits, pump currents and lock voltages. The trimmed gains (``loop_gain_nN``) must lie inside it with margin. At tt they lie 15% over the low edge and 18% under the high edge.
 
@@ -118,103 +118,103 @@ Every run uses mismatch seed 11, from ``signoff sim signoff/fagri.toml model --c
      - ff_hot
    * - lock_us (at most 5)
      - 4.03
-     - @ss_hot_lock
+     - 4.29
      - 4.03
      - stopped
-     - @ff_hot_lock
+     - 3.97
    * - bw_min_mhz (at least 8)
      - 9.23
-     - @ss_hot_bwmin
+     - 10.77
      - 8.43
      - stopped
-     - @ff_hot_bwmin
+     - 10.11
    * - bw_max_mhz (at most 12)
      - 9.95
-     - @ss_hot_bwmax
+     - 11.72
      - 9.75
      - stopped
-     - @ff_hot_bwmax
+     - 10.81
    * - peaking_db (at most 2)
      - 1.10
-     - @ss_hot_peak
+     - 0.86
      - 1.19
      - stopped
-     - @ff_hot_peak
+     - 1.08
    * - Bandwidth with half a period of sampling delay (MHz)
      - 10.38 to 11.31
-     - @ss_hot_half
+     - 12.23 to 13.36
      -
      - stopped
-     - @ff_hot_half
+     - 11.51 to 12.43
    * - Delay and pole of the control path (ns)
      - 1.06, 0.48
-     - @ss_hot_dyn
+     - 1.70, 1.85
      - 0.97, 0.34
      - stopped
-     - @ff_hot_dyn
+     - 1.05, 0.72
    * - Bands chosen at N = 8 to 16
      - 4, 5, 6, 7, 7, 8, 9, 9, 10
-     - @ss_hot_bands
+     - 7, 8, 9, 10, 10, 11, 12, 12, 13
      - 3, 5, 5, 6, 7, 8, 8, 9, 10
      - stopped
-     - @ff_hot_bands
+     - 3, 4, 5, 6, 7, 7, 8, 9, 9
    * - Trimmed codes at N = 8 to 16
      - 6, 6, 5, 5, 7, 6, 5, 7, 6
-     - @ss_hot_codes
+     - 8, 8, 8, 7, 9, 9, 8, 10, 9
      - 5, 2, 5, 4, 4, 3, 5, 4, 3
      - stopped
-     - @ff_hot_codes
+     - 10, 11, 10, 10, 9, 11, 10, 9, 11
    * - Pump unit current, UP and DN (µA)
      - 0.605, 0.605
-     - @ss_hot_unit
+     - 0.458, 0.463
      - 0.468, 0.469
      - stopped
-     - @ff_hot_unit
+     - 0.797, 0.799
    * - Icp·Kvco/N after trim (A·Hz/V)
      - 4639 to 4975
-     - @ss_hot_gain
+     - 3964 to 4233
      - 3576 to 4114
      - stopped
-     - @ff_hot_gain
+     - 6231 to 6620
    * - Gain window for 8 to 12 MHz (A·Hz/V)
      - 4041 to 5879
-     - @ss_hot_window
+     - 3116 to 4312
      - 3394 to 4975
      - stopped
-     - @ff_hot_window
+     - 4991 to 7255
    * - Shape bands, check band and its error at vlo (ppm)
      - 4 and 10, 7, 602
-     - @ss_hot_shape
+     - 7 and 13, 10, 841
      - 4 and 10, 7, 270
      - 0 and 6, 3, -2095
-     - @ff_hot_shape
+     - 3 and 9, 6, 490
    * - Ring runs, trimmed pump runs
      - 22, 5
-     - @ss_hot_runs
+     - 22, 7
      - 28, 5
      - stopped
-     - @ff_hot_runs
+     - 22, 5
    * - CPU of the ring runs (s)
      - 522
-     - @ss_hot_ring
+     - 455
      - 682
      - stopped
-     - @ff_hot_ring
+     - 481
    * - CPU of the bench, cpu_s (s)
      - 758
-     - @ss_hot_cpu
+     - 643
      - 925
      - 665 to the stop
-     - @ff_hot_cpu
+     - 685
    * - Wall time, wall_s (s)
      - 708
-     - @ss_hot_wall
+     - 820
      - 921
      - 647
-     - @ff_hot_wall
+     - 918
 
-At tt and ss_cold every row of the bench is met, and the trim no longer clips at any N. The trimmed gains lie 15% over the window's low edge at tt and 5% over it at ss_cold, where N = 9 trims to code 2 on a Δc of 98 counts, the highest of that corner. At ss_cold the replay chose band 4 for N = 8 and the cold start chose band 3, its near-tie neighbour, which the bench had measured at ``vmid`` and which took the shape of band 4.
+At tt, ss_cold, ss_hot and ff_hot every row of the bench is met, and the trim no longer clips at any N. The trimmed gains lie 15% over the window's low edge at tt and 5% over it at ss_cold, where N = 9 trims to code 2 on a Δc of 98 counts, the highest of that corner. At ss_cold the replay chose band 4 for N = 8 and the cold start chose band 3, its near-tie neighbour, which the bench had measured at ``vmid`` and which took the shape of band 4. The margins are least at ss_hot, whose highest bandwidth lies 2.3% under 12 MHz (trimmed gains 1.8% under the window's high edge, with the slowest control path, 1.70 and 1.85 ns), and at ss_cold, whose lowest lies 5.4% over 8 MHz. By calculation on the linear loop with these runs' fits, a target 2% lower, 4.8e3 A·Hz/V (K = 1769), would put ss_hot at 10.50 to 11.24 MHz, tt at 9.14 to 9.61 MHz and ff_hot at 10.11 to 10.62 MHz, and ss_cold about 2% lower than now. That target has not been run.
 
 At ff_cold the bench stopped after its ring points, because the check band 3 at ``vlo`` stood 2095 ppm off the shape interpolated between bands 0 and 6, against 2000 allowed. The shape bands there span a factor of 1.95 in frequency at ``vmid``, about as much as bands 4 to 10 at tt, but the shape bent more between bands 0 and 6, so the linear interpolation missed by more. An error of that size moves the band's Δc by about 0.5%. A probe of the same deck with the check widened to 3000 ppm, not committed, is reported beside the table where it ran through.
 
-The bench takes 758 s of CPU at tt and 925 s at ss_cold against the 720 s a corner that the CI allows it (2106 s at tt before the change, bench at 8d5cfd6). At tt 373 s go into 16 ring points, 130 s into the step record, 104 s into eight pump runs, 84 s into the cold starts and 41 s into the hold path's twelve operating points. Each control start (the first point at ``vlo``, ``vhi`` and the grid point) costs 40 to 60 s for its 5 ns settle, and at ss_cold three of them and two other points ran a second time because the runner's frequency guess missed its step window, about 80 s in all.
+The bench takes 643 s of CPU at ss_hot, 685 s at ff_hot, 758 s at tt and 925 s at ss_cold against the 720 s a corner that the CI allows it (2106 s at tt before the change, bench at 8d5cfd6), so tt and ss_cold are still over it. At tt 373 s go into 16 ring points, 130 s into the step record, 104 s into eight pump runs, 84 s into the cold starts and 41 s into the hold path's twelve operating points. Each control start (the first point at ``vlo``, ``vhi`` and the grid point) costs 40 to 60 s for its 5 ns settle, and at ss_cold three of them and two other points ran a second time because the runner's frequency guess missed its step window, about 80 s in all. Accepting a step down to 0.8 of the ideal in this bench's ring, a shorter settle for control starts and a hold path solved once per select code are the next cuts, none of them run yet.
