@@ -215,6 +215,6 @@ Every run uses mismatch seed 11, from ``signoff sim signoff/fagri.toml model --c
 
 At tt, ss_cold, ss_hot and ff_hot every row of the bench is met, and the trim no longer clips at any N. The trimmed gains lie 15% over the window's low edge at tt and 5% over it at ss_cold, where N = 9 trims to code 2 on a Δc of 98 counts, the highest of that corner. At ss_cold the replay chose band 4 for N = 8 and the cold start chose band 3, its near-tie neighbour, which the bench had measured at ``vmid`` and which took the shape of band 4. The margins are least at ss_hot, whose highest bandwidth lies 2.3% under 12 MHz (trimmed gains 1.8% under the window's high edge, with the slowest control path, 1.70 and 1.85 ns), and at ss_cold, whose lowest lies 5.4% over 8 MHz. By calculation on the linear loop with these runs' fits, a target 2% lower, 4.8e3 A·Hz/V (K = 1769), would put ss_hot at 10.50 to 11.24 MHz, tt at 9.14 to 9.61 MHz and ff_hot at 10.11 to 10.62 MHz, and ss_cold about 2% lower than now. That target has not been run.
 
-At ff_cold the bench stopped after its ring points, because the check band 3 at ``vlo`` stood 2095 ppm off the shape interpolated between bands 0 and 6, against 2000 allowed. The shape bands there span a factor of 1.95 in frequency at ``vmid``, about as much as bands 4 to 10 at tt, but the shape bent more between bands 0 and 6, so the linear interpolation missed by more. An error of that size at ``vlo`` moves the band's Δc by about 0.4%. A probe of the same deck with the check widened to 3000 ppm, not committed, is reported beside the table where it ran through.
+At ff_cold the bench stopped after its ring points, because the check band 3 at ``vlo`` stood 2095 ppm off the shape interpolated between bands 0 and 6, against 2000 allowed. The shape bands there span a factor of 1.95 in frequency at ``vmid``, about as much as bands 4 to 10 at tt, but the shape bent more between bands 0 and 6, so the linear interpolation missed by more. An error of that size at ``vlo`` moves the band's Δc by about 0.4%. A probe of the bench at a5506e8 with only the check widened to 3000 ppm, not committed, ran through at ff_cold: lock 4.06 µs, 9.40 to 9.87 MHz, 1.48 dB of peaking, codes 5 and 6 at every N without a clip, delay and pole 0.51 and 0.19 ns, 0.802 µA a unit, and 1076 s of CPU in 32 ring runs, many of them retried after failed steps. The bench as committed still stops there, and the shape needs a third band near the low end of the bank, or a bound set from its effect on Δc, before ff_cold can run through.
 
 The bench takes 643 s of CPU at ss_hot, 685 s at ff_hot, 758 s at tt and 925 s at ss_cold against the 720 s a corner that the CI allows it (2106 s at tt before the change, bench at 8d5cfd6), so tt and ss_cold are still over it. At tt 373 s go into 16 ring points, 130 s into the step record, 104 s into eight pump runs, 84 s into the cold starts and 41 s into the hold path's twelve operating points. Each control start (the first point at ``vlo``, ``vhi`` and the grid point) costs 40 to 60 s for its 5 ns settle, and at ss_cold three of them and two other points ran a second time because the runner's frequency guess missed its step window, about 80 s in all. Accepting a step down to 0.8 of the ideal in this bench's ring, a shorter settle for control starts and a hold path solved once per select code are the next cuts, none of them run yet.
