@@ -418,7 +418,9 @@ class Bench:
         through their four points is their tuning, and every other band takes
         the shape of its tuning from those two, scaled to its own frequency
         at vmid. One band between them, measured at vlo, checks that shape,
-        where it missed most in the bench's first runs.
+        where it missed most in the bench's first runs. Where the check
+        misses by more than SHAPE_TOLERANCE, every used band is measured at
+        the shape bands' points and takes a cubic of its own.
         """
         # control voltages to the runner's 0.1 mV, so that each names one run
         low, mid, high = (oscillator.control_key(volt) for volt in (hold.low, hold.mid, hold.high))
@@ -485,9 +487,12 @@ class Bench:
         shape_error = None
         if check is not None:
             shape_error = shaped(check, low) / measured[(check, low)] - 1
-            if abs(shape_error) > SHAPE_TOLERANCE:
-                raise MeasureError(f"band {check} at vlo stands {shape_error * 1e6:.0f} ppm off the shape of bands"
-                                   f" {shape[0]} and {shape[-1]}, {SHAPE_TOLERANCE * 1e6:.0f} allowed")
+            fitted = fitted_bands(shape, used, shape_error)
+            if fitted != shape:
+                progress(f"band {check} at vlo stands {shape_error * 1e6:.0f} ppm off the shape of bands {shape[0]}"
+                         f" and {shape[-1]}, {SHAPE_TOLERANCE * 1e6:.0f} allowed: every used band is measured in full")
+                shape = fitted
+                take([(band, volt) for band in shape for volt in (low, high)])
 
         # the grid point nearest the median lock voltage, in the shape bands
         ends = {(band, volt): (measured[(band, volt)] if (band, volt) in measured else shaped(band, volt))
@@ -539,7 +544,7 @@ class Bench:
             curves[band] = BandCubic(volts, freqs, mid, low, high)
         vmid = {band: value for (band, vctrl), value in measured.items() if vctrl == mid}
         tuning = Tuning(shaped_bands(curves, geometric(vmid), mid), mid, low, high)
-        figures = [("shape_band_low", shape[0]), ("shape_band_high", shape[-1])]
+        figures = [("shape_band_low", shape[0]), ("shape_band_high", shape[-1]), ("fitted_bands", len(shape))]
         if check is not None:
             figures += [("shape_check_band", check), ("shape_error_vlo_ppm", shape_error * 1e6)]
         for band in sorted(used):
@@ -606,6 +611,15 @@ class Bench:
         self.collect(job)
         frequency, transfer = read_transfer(path.with_suffix(".txt"))
         return bandwidth_and_peaking(frequency, transfer)
+
+
+def fitted_bands(shape, used, error):
+    """The bands that take a cubic of their own: the shape bands, or every used band where the check misses."""
+    if not np.isfinite(error):
+        raise MeasureError(f"the shape check gives {error}")
+    if abs(error) <= SHAPE_TOLERANCE:
+        return list(shape)
+    return sorted(set(used) | set(shape))
 
 
 def trimmed_point(code, vctrl):

@@ -87,3 +87,25 @@ def test_trimmed_pump_runs_share_a_code_and_rounded_vctrl():
     for code, vctrl in ((16, 0.33), (-1, 0.33), (1, float("nan"))):
         with pytest.raises(bench.MeasureError):
             bench.trimmed_point(code, vctrl)
+
+
+def test_a_shape_check_within_tolerance_keeps_the_shape_bands():
+    print("model bench: shape check inside its tolerance")
+    for error in (0.0, 1.9e-3, -1.9e-3, bench.SHAPE_TOLERANCE):
+        assert bench.fitted_bands([0, 6], {0, 1, 3, 5, 6}, error) == [0, 6]
+
+
+def test_a_shape_check_that_misses_fits_every_used_band():
+    print("model bench: shape check that misses either way")
+    for error in (-2.095e-3, 2.095e-3, 4.2e-3, -1.0):
+        assert bench.fitted_bands([0, 6], {6, 3, 0, 5, 1}, error) == [0, 1, 3, 5, 6]
+
+    # a band that the search chose but the used set lacks still stays fitted
+    assert bench.fitted_bands([2, 9], {3, 5}, 3e-3) == [2, 3, 5, 9]
+
+
+def test_a_shape_check_that_is_not_a_number_fails():
+    print("model bench: shape check with no figure")
+    for error in (float("nan"), float("inf"), -float("inf")):
+        with pytest.raises(bench.MeasureError):
+            bench.fitted_bands([0, 6], {0, 3, 6}, error)
