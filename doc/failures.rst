@@ -370,5 +370,8 @@ Trim target set for the old control path
 Bench still four times its CPU share
    The bench took 2106 s of CPU at tt against the 720 s a corner that the CI allows it: 1491 s in 39 ring points, 214 s in the step record, 239 s in 12 pump runs, 89 s in the cold starts and 36 s in the hold path (model bench at 8d5cfd6, tt, seed 11). Every used band was measured at five or more control voltages of ten periods each, and each new control voltage starts with a 5 ns settle. The bank scales the ring's load and leaves the shape of its tuning nearly unchanged, so only the bands of N = 8 and N = 16 are now measured away from ``vmid`` (at ``vlo``, ``vhi`` and one grid point), and every other used band takes their shape, interpolated in its frequency at ``vmid``, with one check band. Points ran four periods, the cold start skipped 6 ns instead of 12, the step record ran 56 periods after the step instead of 128, the pump pulses lasted 0.5 ns instead of 1 ns, and ratios that trimmed to the same code within 10 mV of vctrl shared a pump run. The bench then took 839 s at tt, 449 s of it in 17 ring points, with every band, code and lock time unchanged, the lowest bandwidth 0.55% lower and the control path's pole 5% longer (model bench at tt, seed 11, with the check band at ``vlo`` and ``vhi``, before the last cuts of 751fe0d). Points now run three periods, the cold start skips 4 ns, the check band runs at ``vlo`` alone, where it missed by 356 ppm against 18 ppm at ``vhi``, and trimmed pump runs are shared within 20 mV.
 
+Shape check stopping the bench at ff_cold
+   At ff_cold the check band 3 at ``vlo`` stood 2095 ppm off the shape interpolated between bands 0 and 6, against the 2000 ppm that the bench accepts, so the bench exited 1 after its ring points and every model row at that corner had no figure (model bench at a5506e8, seed 11). The bank bent the shape more between bands 0 and 6 than between bands 4 and 10 at tt, so the linear interpolation missed by more. Widening the check would have let an untrusted shape into the loop gain, so the bound stays. Where the check misses, every used band is now measured at the shape bands' points and takes its own cubic, and the bench goes on. After the pump reference and servos changed the mismatch draws, ff_cold chose bands 0 to 5, the check band 3 stood 453 ppm off the shape of bands 0 and 5, and the bench ran through with the shape (model bench at d645771, seed 11), so the full fit was not needed there. ``fitted_bands`` gives the number of bands fitted in full.
+
 Logic bench's design reach too narrow for the new trim constant
    With K = 1806 the logic bench's design reach of 2/11 about ``vmid`` put the design Kvco/N at code 10.4, so 0.7 of it asked for code 21.6 and clipped at 15 with ``trim_fail`` (case ``trim_x0p7``, by the bench's own rule on its whole counts). Its reach is now 2/9, near the ring's own, which puts the design gain at code 5.2, and 0.7, 1.0 and 1.25 of it trim to codes 13, 6 and 0 against 12.67, 5.50 and 0.42.

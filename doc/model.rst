@@ -90,14 +90,14 @@ Every transistor run of the bench uses mismatch seed 11 and checks that each blo
 
 1. Hold path: twelve operating points.
 2. Band search: the ring at ``vmid``, started cold in band 15 and then in band 8, the search's first trial. Every other band runs from the end state of a band above it at the same control voltage, so the bench has one cold run. With the bank taken as geometric between measured codes, the logic's search is replayed for N = 8 to 16, and each band that it chooses, or that decides a trial within 3% of its target, is measured at ``vmid`` until the replay no longer changes. The logic counts whole cycles, so where c and c + 1 lie within a count of equally near the target, both are taken as used, and every used band is measured at ``vmid``.
-3. Shape bands: the bands chosen at N = 8 and N = 16 are measured at ``vlo`` and ``vhi``, and the check band, the used band halfway between them, at ``vlo``.
+3. Shape bands: the bands chosen at N = 8 and N = 16 are measured at ``vlo`` and ``vhi``, and the check band, the used band halfway between them, at ``vlo``. Where the check misses by more than 2000 ppm, every used band is measured at ``vlo`` and ``vhi`` and becomes a shape band.
 4. Each ratio's lock voltage comes from a quadratic through ``vlo``, ``vmid`` and ``vhi`` of its band, and the shape bands are measured at the point of a 50 mV grid about ``vmid`` nearest the median of those voltages. A cubic through the four points of each shape band is its tuning.
 5. Dynamics: a 5 mV vctrl step in the band of N = 16, from the measured point nearest its lock voltage and started from that point's end state. The record is sized in ring periods, 27 before the step and 56 after it (14 ns at 4 GHz), at 25 time steps a period and at most 8 ps. The fit averages over runs of 16 ring periods, the runner's divider ratio, because the running divider kicks the ring at its own period, and it compares frequencies within the one run, so the trap error, which scales every frequency of the run alike, cancels.
 6. Pump: one pulsed run for each of codes 0, 8 and 15 at the lock voltage of N = 16, each with 0.5 ns pulses of UP and of DN.
 7. Cold starts through the logic at N = 8 to 16.
 8. Pump at each trimmed code and settled ``vctrl`` rounded to 20 mV, one run for each pair that occurs (the trimmed current moved by about 2 µA/V with ``vctrl`` at tt), the two modulated runs at N = 16, then the .ac at every N, at the trimmed code and one LSB each way.
 
-Every other band takes its tuning from the shape bands. The shape is the cubic divided by its frequency at ``vmid``, interpolated linearly in that frequency between the two shape bands and held beyond them, and a band's tuning is its own frequency at ``vmid`` (measured, or from the geometric bank where the search never uses it) times that shape. This works because the bank scales the ring's load and leaves its tuning nearly unchanged: over bands 4 to 10 at tt the frequency at ``vlo`` over that at ``vmid`` moves from 0.794 to 0.798 and at ``vhi`` from 1.227 to 1.222 (bench as it stood at 8d5cfd6, which measured every used band at five or more points). Interpolated from bands 4 and 10, that run's bands 5 to 9 came within 610 ppm at ``vlo`` and ``vhi``, and their count difference Δc within 0.13%. A cubic through ``vlo``, ``vmid``, ``vhi`` and one grid point gave band 7's local slope within 0.15% of the cubic through all seven of its points, where the quadratic through three points read 0.9% low near ``vmid``. The bench prints the check band's error at ``vlo``, where the shape missed most (``shape_error_vlo_ppm``), and stops when it exceeds 2000 ppm.
+Every other band takes its tuning from the shape bands. The shape is the cubic divided by its frequency at ``vmid``, interpolated linearly in that frequency between the two shape bands and held beyond them, and a band's tuning is its own frequency at ``vmid`` (measured, or from the geometric bank where the search never uses it) times that shape. This works because the bank scales the ring's load and leaves its tuning nearly unchanged: over bands 4 to 10 at tt the frequency at ``vlo`` over that at ``vmid`` moves from 0.794 to 0.798 and at ``vhi`` from 1.227 to 1.222 (bench as it stood at 8d5cfd6, which measured every used band at five or more points). Interpolated from bands 4 and 10, that run's bands 5 to 9 came within 610 ppm at ``vlo`` and ``vhi``, and their count difference Δc within 0.13%. A cubic through ``vlo``, ``vmid``, ``vhi`` and one grid point gave band 7's local slope within 0.15% of the cubic through all seven of its points, where the quadratic through three points read 0.9% low near ``vmid``. The bench prints the check band's error at ``vlo``, where the shape missed most (``shape_error_vlo_ppm``). When it exceeds 2000 ppm, about 0.4% of Δc, the shape is not used: every used band is measured at the same four points as the shape bands and fitted with its own cubic, which costs three ring points a band. ``fitted_bands`` gives the number of bands fitted in full, two where the shape held.
 
 The ring runs use the runner's lean context: the bias, the ring with its decoder and banks, both d2s and the divider stages that load them, with the pump padded to its draws and a diode standing for its input. Each point runs three whole periods after its skip, where the runner's default is ten, at the runner's 50 steps a period. The divider's kick moved the frequency over two periods of a settled point by up to 200 ppm at tt (bench at 8d5cfd6), which at both ends of a band is up to 0.1% of Δc. The cold start skips 4 ns at 6 ps steps, where the runner's default is 12 ns at 2.5 ps, and runs again at the runner's step from its own end state: in the run at 8d5cfd6 the cold start in band 15 at tt stood within 100 ppm of its final frequency from 1.8 ns on and within 10 ppm from 4.3 ns. At 25 steps a period a point cost about 53 ms a time step against 33 ms, for more Newton iterations, and read up to 0.8% low, so the step count stays. The bench prints the CPU time of each run and ``cpu_s`` for the whole bench, and it sizes its process pool from the CPUs available and the five corners that signoff runs side by side.
 
