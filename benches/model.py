@@ -32,6 +32,7 @@ from fagri.model import (
     LinearLoop,
     Pump,
     StepFit,
+    UnsettledStep,
     Tuning,
     ac_body,
     bandwidth_and_peaking,
@@ -127,6 +128,12 @@ STEP_CHECK = 0.75
 STEP_STEPS = 25
 STEP_CAP = 8e-12
 STEP_RUNS = 2
+
+# A record in which the fitted response does not settle runs once more with
+# twice the periods after the step. At ss_hot the record of 56 periods
+# (14.9 ns) left the fit at 0.957 of its step 0.75 of the way in (model
+# bench at d645771, seed 11).
+STEP_LONGER = 2
 
 # pump runs
 PUMP_STEP = 5e-12
@@ -508,20 +515,28 @@ class Bench:
         step_band = chosen[max(RATIOS)]
         start = min((volt for band, volt in measured if band == step_band),
                     key=lambda volt: abs(volt - locks[max(RATIOS)]))
-        for attempt in range(STEP_RUNS):
-            timing = step_timing(measured[(step_band, start)], STEP_BEFORE_PERIODS, STEP_AFTER_PERIODS,
-                                 STEP_STEPS * 2**attempt, STEP_CAP * 0.5**attempt)
-            control = (f"pwl(0 {start:.6g} {timing['step'] - 10e-12:.6g} {start:.6g}"
-                       f" {timing['step'] + 10e-12:.6g} {start + STEP_SIZE:.6g})")
+        for length in range(STEP_LONGER):
+            for attempt in range(STEP_RUNS):
+                timing = step_timing(measured[(step_band, start)], STEP_BEFORE_PERIODS,
+                                     STEP_AFTER_PERIODS * 2**length, STEP_STEPS * 2**attempt,
+                                     STEP_CAP * 0.5**attempt)
+                control = (f"pwl(0 {start:.6g} {timing['step'] - 10e-12:.6g} {start:.6g}"
+                           f" {timing['step'] + 10e-12:.6g} {start + STEP_SIZE:.6g})")
+                try:
+                    wave = ring.waveform(step_band, control, timing["stop"], maxstep=timing["maxstep"])
+                    break
+                except SimulationError as error:
+                    if attempt + 1 >= STEP_RUNS:
+                        raise
+                    progress(f"the step record failed ({error}): again at half the step")
             try:
-                wave = ring.waveform(step_band, control, timing["stop"], maxstep=timing["maxstep"])
+                step = StepFit(wave["time"], wave["ring"], timing["step"], before=timing["before"],
+                               span=ring_ratio(), stop=timing["stop"], check=STEP_CHECK)
                 break
-            except SimulationError as error:
-                if attempt + 1 >= STEP_RUNS:
+            except UnsettledStep as error:
+                if length + 1 >= STEP_LONGER:
                     raise
-                progress(f"the step record failed ({error}): again at half the step")
-        step = StepFit(wave["time"], wave["ring"], timing["step"], before=timing["before"], span=ring_ratio(),
-                       stop=timing["stop"], check=STEP_CHECK)
+                progress(f"{error}: again with twice the periods after the step")
         dynamics = step.dynamics
         self.report(f"dynamics: ring in the macro's context on transistors (oscillator runner), mismatch seed {SEED},"
                     f" band {step_band}, {STEP_SIZE * 1e3:g} mV step of vctrl at {start:.4f} V", [

@@ -8,6 +8,10 @@ import numpy as np
 from fagri.measure import MeasureError, crossings
 from fagri.spice import read_table
 
+
+class UnsettledStep(MeasureError):
+    """A step record too short for the fitted response to settle in it."""
+
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 
 
@@ -140,7 +144,7 @@ class StepFit:
                                f" the step of {abs(self.f_step) / 1e6:.4g} MHz: start-up has not settled")
         reached = float(self.dynamics.step(self.record * check))
         if reached < settled:
-            raise MeasureError(f"the fitted response reaches {reached:.3f} of its step {check:.2f} of the way into"
+            raise UnsettledStep(f"the fitted response reaches {reached:.3f} of its step {check:.2f} of the way into"
                                f" the {self.record * 1e9:.3g} ns after the step: the record does not settle")
         if self.residual > tolerance:
             raise MeasureError(f"fit error {self.residual:.3g} of the step, {tolerance} allowed")

@@ -11,6 +11,7 @@ import pytest
 from fagri.loop import Curve, clock_pwl, increasing
 from fagri.measure import MeasureError, crossings
 from fagri.model import (
+    UnsettledStep,
     POLE_CAP,
     RESISTOR,
     ZERO_CAP,
@@ -137,6 +138,16 @@ def test_fit_fails_on_a_record_that_never_settles():
     phase = 4e9 * t + 30e6 / 20e-9 * ramp**2 / 2
     with pytest.raises(MeasureError, match="settle"):
         StepFit(t, np.sin(2 * np.pi * phase), 5e-9)
+
+
+def test_a_slow_step_in_a_short_record_is_unsettled_and_fits_in_a_longer_one():
+    print("model: slow control path in a short and a long step record")
+    t, signal = ring_record(1e-9, 4e-9, stop=25e-9)
+    with pytest.raises(UnsettledStep):
+        StepFit(t, signal, 5e-9)
+    t, signal = ring_record(1e-9, 4e-9, stop=45e-9)
+    fit = StepFit(t, signal, 5e-9)
+    assert fit.pole == pytest.approx(4e-9, rel=0.03) and fit.delay == pytest.approx(1e-9, rel=0.05)
 
 
 def test_fit_fails_on_a_record_too_short_after_the_step():
