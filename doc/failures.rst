@@ -373,5 +373,8 @@ Bench still four times its CPU share
 Shape check stopping the bench at ff_cold
    At ff_cold the check band 3 at ``vlo`` stood 2095 ppm off the shape interpolated between bands 0 and 6, against the 2000 ppm that the bench accepts, so the bench exited 1 after its ring points and every model row at that corner had no figure (model bench at a5506e8, seed 11). The bank bent the shape more between bands 0 and 6 than between bands 4 and 10 at tt, so the linear interpolation missed by more. Widening the check would have let an untrusted shape into the loop gain, so the bound stays. Where the check misses, every used band is now measured at the shape bands' points and takes its own cubic, and the bench goes on. After the pump reference and servos changed the mismatch draws, ff_cold chose bands 0 to 5, the check band 3 stood 453 ppm off the shape of bands 0 and 5, and the bench ran through with the shape (model bench at d645771, seed 11), so the full fit was not needed there. ``fitted_bands`` gives the number of bands fitted in full.
 
+Step record too short for the slower control path
+   After the pump reference and servos changed the mismatch draws, the control path fitted slower (1.33 and 0.96 ns at tt against 1.06 and 0.48 ns at a5506e8), and at ss_hot the fitted step response reached only 0.957 of its step 0.75 of the way into the record's 14.9 ns after the step, so the bench stopped after its ring points (model bench at d645771, seed 11). A record in which the fit does not settle now runs once more with twice the periods after the step.
+
 Logic bench's design reach too narrow for the new trim constant
    With K = 1806 the logic bench's design reach of 2/11 about ``vmid`` put the design Kvco/N at code 10.4, so 0.7 of it asked for code 21.6 and clipped at 15 with ``trim_fail`` (case ``trim_x0p7``, by the bench's own rule on its whole counts). Its reach is now 2/9, near the ring's own, which puts the design gain at code 5.2, and 0.7, 1.0 and 1.25 of it trim to codes 13, 6 and 0 against 12.67, 5.50 and 0.42.

@@ -104,6 +104,74 @@ The ring runs use the runner's lean context: the bias, the ring with its decoder
 Results
 -------
 
+The pump reference and its servos changed every mismatch draw after the bias, so the runs below replace those at a5506e8 at the corners they cover. Each is ``FAGRI_CORNERS=1 taskset -c 5-7 signoff sim signoff/fagri.toml model --corner C`` on three CPUs of their own, one corner after another, mismatch seed 11. ff_cold and tt ran at d645771. The change of f2ea015 only runs a step record again where its fitted response does not settle, which neither of them met, so their decks are the same at f2ea015. The ring, pump and hold figures are fits to the schematic netlist, and the loop figures come from the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - tt
+     - ff_cold
+   * - lock_us (at most 5)
+     - 4.03
+     - 4.13
+   * - bw_min_mhz (at least 8)
+     - 10.06
+     - 9.39
+   * - bw_max_mhz (at most 12)
+     - 10.93
+     - 10.26
+   * - peaking_db (at most 2)
+     - 1.09
+     - 1.52
+   * - Bandwidth with half a period of sampling delay (MHz)
+     - 11.43 to 12.58
+     - 10.43 to 11.56
+   * - Delay and pole of the control path (ns)
+     - 1.33, 0.96
+     - 0.82, 0.35
+   * - Bands chosen at N = 8 to 16
+     - 2, 3, 4, 5, 6, 7, 7, 8, 8
+     - 0, 0, 0, 1, 2, 3, 3, 4, 5
+   * - Trimmed codes at N = 8 to 16
+     - 8, 8, 8, 7, 7, 6, 8, 7, 9
+     - 2, 5, 7, 7, 6, 5, 7, 6, 5
+   * - Pump unit current, UP and DN (µA)
+     - 0.633, 0.630
+     - 0.831, 0.824
+   * - Icp·Kvco/N after trim (A·Hz/V)
+     - 4827 to 5190
+     - 5823 to 6395
+   * - Gain window for 8 to 12 MHz (A·Hz/V)
+     - 3913 to 5619
+     - 4888 to 7489
+   * - Shape bands, check band and its error at vlo (ppm)
+     - 2 and 8, 5, 1020
+     - 0 and 5, 3, 453
+   * - Bands fitted in full (``fitted_bands``)
+     - 2
+     - 2
+   * - Ring runs, trimmed pump runs
+     - 22, 6
+     - 28, 5
+   * - CPU of the ring runs (s)
+     - 388
+     - 640
+   * - CPU of the bench, cpu_s (s)
+     - 587
+     - 850
+   * - Wall time, wall_s (s)
+     - 447
+     - 697
+
+Both corners meet every row of the bench, and the shape held at both, so no band was fitted in full. At ff_cold the bench now runs through: the bands used are 0 to 5, the check band 3 lies 453 ppm off the shape of bands 0 and 5, and the trimmed bandwidth lies 17.3% over 8 MHz and 16.9% under 12 MHz. At tt the control path fitted slower than at a5506e8 (1.33 and 0.96 ns against 1.06 and 0.48 ns), and the trimmed loop lies 25.7% over 8 MHz and 9.8% under 12 MHz. At ff_cold three band 0 points failed in ngspice and ran again at half the time step, the cold start in band 15 and the first band 8 point ran again for their numerics, and the step record failed once and ran again at half the step (22 s and 120 s), which accounts for most of its 262 s of CPU above tt.
+
+The first run at ss_hot at d645771 stopped after its ring points (384 s of CPU, 359 s of wall time), because the fitted step response reached only 0.957 of its step 0.75 of the way into the 14.9 ns record after the step. The step record now runs once more with twice the periods after the step when that happens (f2ea015).
+
+Runs at a5506e8
+~~~~~~~~~~~~~~~
+
 Every run uses mismatch seed 11, from ``signoff sim signoff/fagri.toml model --corner C`` at commit a5506e8 on two CPUs. tt shared them with the logic bench and the test suite, and ss_hot and ff_hot ran side by side with one process each and beside a probe at ff_cold, so their wall times are longer than a run alone. The ring, pump and hold figures are fits to the schematic netlist, and the loop figures come from the model. The ss_cold folder was overwritten by a later run before every figure had been read from it, so some of its cells are empty. ff_cold stopped at the shape check (below).
 
 .. list-table::
