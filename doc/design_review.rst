@@ -16,7 +16,7 @@ The plan was reviewed against the specification before any design work, by revie
      - R 11 kΩ, Cz 10 pF, Cp 0.5 pF at 20 µA gave 10 MHz only in the second-order formula. With the Cp pole and the sampling delay the bandwidth is 11.6 to 15 MHz, so bandwidth_high fails at every corner and N.
      - serious
      - The loop is designed on its third-order transfer with the sampling delay: R 9 kΩ, Cz 15 pF, Cp 0.3 pF at Icp·Kvco/N = 5.0e3 A·Hz/V. The filter leaf carries these values.
-     - The model bench's .ac of the trimmed loop at every corner and N (rows bandwidth_low, bandwidth_high and peaking), and ``test_bandwidth_and_peaking_of_a_third_order_loop`` in ``tests/test_model.py``. The first bias's slow control path raised the bandwidth at a given gain by about 21% at ss_hot against tt, and the target was lowered to 3.85e3 A·Hz/V (K = 1419). The redesigned bias answers about twice as fast, so the trim target is now 4.9e3 A·Hz/V (K = 1806), which trimmed tt to 9.23 to 9.95 MHz (model bench at a5506e8, tt, seed 11; the model guide, section Trim target). The forced one-LSB cases are not run.
+     - The model bench's .ac of the trimmed loop at every corner and N (rows bandwidth_low, bandwidth_high and peaking), and ``test_bandwidth_and_peaking_of_a_third_order_loop`` in ``tests/test_model.py``. The first bias's slow control path raised the bandwidth at a given gain by about 21% at ss_hot against tt, and the target was lowered to 3.85e3 A·Hz/V (K = 1419). The redesigned bias answers about twice as fast, so the trim target is now 4.9e3 A·Hz/V (K = 1806), which trimmed tt to 9.23 to 9.95 MHz (model bench at a5506e8, tt, seed 11; the model guide, section Trim target). After the pump reference merge the control path fitted slower, tt trimmed to 10.06 to 10.93 MHz and ff_cold to 9.39 to 10.26 MHz (model bench at d645771), and ss_hot to 12.06 to 13.40 MHz, over the 12 MHz of bandwidth_high (model bench at f2ea015; the model guide, section Results). The target has not been lowered, because ss_cold has not been run after the merge. The forced one-LSB cases are not run.
    * - DR2
      - The trim rule code·Δc = constant leaves out the pump's 16 fixed units, so the code never moves for Δc from 67 to 85 and the loop gain ends at ×0.79.
      - serious

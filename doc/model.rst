@@ -67,6 +67,7 @@ The first target, 5.0e3 A·Hz/V (K = 1843), was set without the control path. Wi
    * - Icp·Kvco/N after trim (A·Hz/V)
      - 3711 to 3941
      - 4639 to 4975
+     - 4152 to 4502
    * - Window for 8 to 12 MHz (A·Hz/V)
      - 4040 to 5876
      - 4041 to 5879
@@ -104,70 +105,87 @@ The ring runs use the runner's lean context: the bias, the ring with its decoder
 Results
 -------
 
-The pump reference and its servos changed every mismatch draw after the bias, so the runs below replace those at a5506e8 at the corners they cover. Each is ``FAGRI_CORNERS=1 taskset -c 5-7 signoff sim signoff/fagri.toml model --corner C`` on three CPUs of their own, one corner after another, mismatch seed 11. ff_cold and tt ran at d645771. The change of f2ea015 only runs a step record again where its fitted response does not settle, which neither of them met, so their decks are the same at f2ea015. The ring, pump and hold figures are fits to the schematic netlist, and the loop figures come from the model.
+The pump reference and its servos changed every mismatch draw after the bias, so the runs below replace those at a5506e8 at the corners they cover. Each is ``FAGRI_CORNERS=1 taskset -c 5-7 signoff sim signoff/fagri.toml model --corner C`` on three CPUs of their own, one corner after another, mismatch seed 11. ff_cold and tt ran at d645771 and ss_hot at f2ea015. The change of f2ea015 only runs a step record again where its fitted response does not settle, which ff_cold and tt never met, so their decks are the same at f2ea015. The ring, pump and hold figures are fits to the schematic netlist, and the loop figures come from the model.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 34 22 22 22
 
    * - Figure
      - tt
      - ff_cold
+     - ss_hot
    * - lock_us (at most 5)
      - 4.03
      - 4.13
+     - 4.35
    * - bw_min_mhz (at least 8)
      - 10.06
      - 9.39
+     - 12.06
    * - bw_max_mhz (at most 12)
      - 10.93
      - 10.26
+     - 13.40 (missed)
    * - peaking_db (at most 2)
      - 1.09
      - 1.52
+     - 0.87
    * - Bandwidth with half a period of sampling delay (MHz)
      - 11.43 to 12.58
      - 10.43 to 11.56
+     - 13.57 to 15.03
    * - Delay and pole of the control path (ns)
      - 1.33, 0.96
      - 0.82, 0.35
+     - 2.05, 2.46
    * - Bands chosen at N = 8 to 16
      - 2, 3, 4, 5, 6, 7, 7, 8, 8
      - 0, 0, 0, 1, 2, 3, 3, 4, 5
+     - 6, 7, 8, 8, 9, 10, 10, 11, 11
    * - Trimmed codes at N = 8 to 16
      - 8, 8, 8, 7, 7, 6, 8, 7, 9
      - 2, 5, 7, 7, 6, 5, 7, 6, 5
+     - 9, 9, 9, 12, 11, 11, 12, 11, 14
    * - Pump unit current, UP and DN (µA)
      - 0.633, 0.630
      - 0.831, 0.824
+     - 0.484, 0.486
    * - Icp·Kvco/N after trim (A·Hz/V)
      - 4827 to 5190
      - 5823 to 6395
    * - Gain window for 8 to 12 MHz (A·Hz/V)
      - 3913 to 5619
      - 4888 to 7489
+     - 3008 to 4136
    * - Shape bands, check band and its error at vlo (ppm)
      - 2 and 8, 5, 1020
      - 0 and 5, 3, 453
+     - 6 and 11, 9, 505
    * - Bands fitted in full (``fitted_bands``)
+     - 2
      - 2
      - 2
    * - Ring runs, trimmed pump runs
      - 22, 6
      - 28, 5
+     - 23, 7
    * - CPU of the ring runs (s)
      - 388
      - 640
+     - 460
    * - CPU of the bench, cpu_s (s)
      - 587
      - 850
+     - 665
    * - Wall time, wall_s (s)
      - 447
      - 697
+     - 520
 
-Both corners meet every row of the bench, and the shape held at both, so no band was fitted in full. At ff_cold the bench now runs through: the bands used are 0 to 5, the check band 3 lies 453 ppm off the shape of bands 0 and 5, and the trimmed bandwidth lies 17.3% over 8 MHz and 16.9% under 12 MHz. At tt the control path fitted slower than at a5506e8 (1.33 and 0.96 ns against 1.06 and 0.48 ns), and the trimmed loop lies 25.7% over 8 MHz and 9.8% under 12 MHz. At ff_cold three band 0 points failed in ngspice and ran again at half the time step, the cold start in band 15 and the first band 8 point ran again for their numerics, and the step record failed once and ran again at half the step (22 s and 120 s), which accounts for most of its 262 s of CPU above tt.
+tt and ff_cold meet every row of the bench, and the shape held at all three corners, so no band was fitted in full. ss_hot misses bandwidth_high at 12.06 to 13.40 MHz: its control path fitted at 2.05 and 2.46 ns, against 1.70 and 1.85 ns at a5506e8, which lowers the window of gain to 3008 to 4136 A·Hz/V, and every trimmed gain (4152 to 4502) lies above it. By calculation on these windows, a target of 0.878 of the present one (about 4.3e3 A·Hz/V, K = 1586) would leave ff_cold and ss_hot equally far inside their windows, about 4.6% in gain, but ss_cold has not been run after the pump merge, and at a5506e8 its trimmed gains lay only 5% over its low edge, so that target has not been set or run. At ff_cold the bench now runs through: the bands used are 0 to 5, the check band 3 lies 453 ppm off the shape of bands 0 and 5, and the trimmed bandwidth lies 17.3% over 8 MHz and 16.9% under 12 MHz. At tt the control path fitted slower than at a5506e8 (1.33 and 0.96 ns against 1.06 and 0.48 ns), and the trimmed loop lies 25.7% over 8 MHz and 9.8% under 12 MHz. At ff_cold three band 0 points failed in ngspice and ran again at half the time step, the cold start in band 15 and the first band 8 point ran again for their numerics, and the step record failed once and ran again at half the step (22 s and 120 s), which accounts for most of its 262 s of CPU above tt.
 
-The first run at ss_hot at d645771 stopped after its ring points (384 s of CPU, 359 s of wall time), because the fitted step response reached only 0.957 of its step 0.75 of the way into the 14.9 ns record after the step. The step record now runs once more with twice the periods after the step when that happens (f2ea015).
+The first run at ss_hot at d645771 stopped after its ring points (384 s of CPU, 359 s of wall time), because the fitted step response reached only 0.957 of its step 0.75 of the way into the 14.9 ns record after the step. The step record now runs once more with twice the periods after the step when that happens (f2ea015), and at ss_hot the 29.7 ns record settled with a fit error of 1.27% of the step.
 
 Runs at a5506e8
 ~~~~~~~~~~~~~~~
