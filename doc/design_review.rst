@@ -16,7 +16,7 @@ The plan was reviewed against the specification before any design work, by revie
      - R 11 kΩ, Cz 10 pF, Cp 0.5 pF at 20 µA gave 10 MHz only in the second-order formula. With the Cp pole and the sampling delay the bandwidth is 11.6 to 15 MHz, so bandwidth_high fails at every corner and N.
      - serious
      - The loop is designed on its third-order transfer with the sampling delay: R 9 kΩ, Cz 15 pF, Cp 0.3 pF at Icp·Kvco/N = 5.0e3 A·Hz/V. The filter leaf carries these values.
-     - The model bench's .ac of the trimmed loop at every corner and N (rows bandwidth_low, bandwidth_high and peaking), and ``test_bandwidth_and_peaking_of_a_third_order_loop`` in ``tests/test_model.py``. The control path's fitted delay and pole raised the bandwidth at a given gain by about 21% at ss_hot against tt, so the trim target is 3.85e3 A·Hz/V (K = 1419), not 5.0e3 (the model guide, section Trim target). The forced one-LSB cases are not run.
+     - The model bench's .ac of the trimmed loop at every corner and N (rows bandwidth_low, bandwidth_high and peaking), and ``test_bandwidth_and_peaking_of_a_third_order_loop`` in ``tests/test_model.py``. The first bias's slow control path raised the bandwidth at a given gain by about 21% at ss_hot against tt, and the target was lowered to 3.85e3 A·Hz/V (K = 1419). The redesigned bias answers about twice as fast, so the trim target is now 4.9e3 A·Hz/V (K = 1806), which trimmed tt to 9.23 to 9.95 MHz (model bench at a5506e8, tt, seed 11; the model guide, section Trim target). After the pump reference merge the control path fitted slower, tt trimmed to 10.06 to 10.93 MHz and ff_cold to 9.39 to 10.26 MHz (model bench at d645771), and ss_hot to 12.06 to 13.40 MHz, over the 12 MHz of bandwidth_high (model bench at f2ea015; the model guide, section Results). The target has not been lowered, because ss_cold has not been run after the merge. The forced one-LSB cases are not run.
    * - DR2
      - The trim rule code·Δc = constant leaves out the pump's 16 fixed units, so the code never moves for Δc from 67 to 85 and the loop gain ends at ×0.79.
      - serious
@@ -71,7 +71,7 @@ The plan was reviewed against the specification before any design work, by revie
      - A single degenerated V-to-I gives a current ratio of 4.4 to 12 across the control range, and its local slope at vlo is 0.60 to 0.82 of the chord that the trim measures.
      - serious
      - About 80% of the tail current fixed from ``iref`` plus a linear V-to-I part whose local slope stays within ±5% of the chord, and the model's .ac taken at the local slope.
-     - The loop bench fits f(vctrl) from points dense near the lock voltage. At tt its local slope at the lock voltage is 1.048 of the chord (closed-loop bench at tt, schematic). ``test_curve_recovers_a_known_cubic`` in ``tests/test_loop.py`` checks the fit and its local slope. The oscillator bench prints the local slope over the chord from the quadratic through each band's three points, and from a cubic through five points in the lowest, middle and highest used band. The model bench fits each used band from five or more points near its lock voltage.
+     - The loop bench fits f(vctrl) from points dense near the lock voltage. At tt its local slope at the lock voltage is 1.048 of the chord (closed-loop bench at tt, schematic). ``test_curve_recovers_a_known_cubic`` in ``tests/test_loop.py`` checks the fit and its local slope. The oscillator bench prints the local slope over the chord from the quadratic through each band's three points, and from a cubic through five points in the lowest, middle and highest used band. The model bench fits the bands of N = 8 and N = 16 from a cubic through ``vlo``, ``vmid``, ``vhi`` and the grid point nearest the median lock voltage, which gave band 7's local slope within 0.15% of a cubic through seven points at tt, and every other used band takes their shape scaled to its own frequency at ``vmid``, checked in one band at ``vlo`` (the model guide, section Bench).
    * - DR13
      - In a ten-cycle run from a preset, a 1 mV preset error drifts 16 ps in 40 ns, 16% of a 100 ps step.
      - moderate
@@ -156,7 +156,7 @@ The first closed loop, with every block as a first-cut transistor leaf and lock 
      - The model oscillator followed ``vctrl`` at once, while the transistor ring answers a step through the V-to-I and replica loop with a delay and a pole.
      - serious
      - A ``vctrl`` step at each corner fits a delay and a pole, which the Verilog-A oscillator (``control_delay``, ``control_pole``) and the .ac model carry.
-     - The model and loop benches fit the step at every corner. The model bench's fits give a delay and pole of 1.07 and 0.46 ns at tt, 1.82 and 1.61 ns at ss_hot, 0.98 and 0.32 ns at ss_cold, 0.51 and 0.19 ns at ff_cold and 1.07 and 0.69 ns at ff_hot (CI run of 36bbcdb, schematic). step_agreement reads 5.5% at tt, 6.3% at ss_hot and 6.9% at ss_cold (closed-loop bench at 6a3a62f), and has no figure at ff_cold and ff_hot.
+     - The model and loop benches fit the step at every corner. The model bench's fits give a delay and pole of 1.06 and 0.48 ns at tt, 1.70 and 1.85 ns at ss_hot, 0.97 and 0.34 ns at ss_cold and 1.05 and 0.72 ns at ff_hot (model bench at a5506e8, seed 11, schematic), and 0.51 and 0.19 ns at ff_cold (CI run of 36bbcdb), where the bench at a5506e8 stops before its step record. step_agreement reads 5.5% at tt, 6.3% at ss_hot and 6.9% at ss_cold (closed-loop bench at 6a3a62f), and has no figure at ff_cold and ff_hot.
    * - LR3
      - The fitted oscillator was not the macro's ring: unloaded d2s outputs, a diode for the pump reference and 2 ns of start-up skipped, so the macro ran 0.29% to 0.36% fast of the fit.
      - serious

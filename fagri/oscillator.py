@@ -721,7 +721,7 @@ class Ring:
         if self.fixed_step is not None:
             maxstep = self.fixed_step * point.step_scale
         low = point.low if point.low is not None else self.cold_guess(point.band)
-        # A run sized from its own frequency must hold ten whole periods
+        # A run sized from its own frequency must hold its whole periods
         # after the skip at any phase, so it spans one and a half more.
         stop = float(f"{point.skip + (self.periods + 1.5) / low:.6g}")
         name = self.name(f"band{point.band:02d}_{round(point.vctrl * 1e4):04d}")

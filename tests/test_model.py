@@ -11,6 +11,7 @@ import pytest
 from fagri.loop import Curve, clock_pwl, increasing
 from fagri.measure import MeasureError, crossings
 from fagri.model import (
+    UnsettledStep,
     POLE_CAP,
     RESISTOR,
     ZERO_CAP,
@@ -40,6 +41,7 @@ from fagri.model import (
     record_length,
     sampling_delay,
     scaled_bands,
+    shaped_bands,
     search_choices,
     search_trials,
     step_timing,
@@ -136,6 +138,16 @@ def test_fit_fails_on_a_record_that_never_settles():
     phase = 4e9 * t + 30e6 / 20e-9 * ramp**2 / 2
     with pytest.raises(MeasureError, match="settle"):
         StepFit(t, np.sin(2 * np.pi * phase), 5e-9)
+
+
+def test_a_slow_step_in_a_short_record_is_unsettled_and_fits_in_a_longer_one():
+    print("model: slow control path in a short and a long step record")
+    t, signal = ring_record(1e-9, 4e-9, stop=25e-9)
+    with pytest.raises(UnsettledStep):
+        StepFit(t, signal, 5e-9)
+    t, signal = ring_record(1e-9, 4e-9, stop=45e-9)
+    fit = StepFit(t, signal, 5e-9)
+    assert fit.pole == pytest.approx(4e-9, rel=0.03) and fit.delay == pytest.approx(1e-9, rel=0.05)
 
 
 def test_fit_fails_on_a_record_too_short_after_the_step():
@@ -287,10 +299,11 @@ def test_loop_figures_pick_the_extremes_in_either_order():
 
 
 def test_trim_constant_of_the_target_gain():
-    # 3.85e3 A*Hz/V gives 1419, code 4.3 at the logic bench's 69.8 counts
-    assert trim_constant(3.85e3, 192, 0.3, 0.625e-6) == pytest.approx(1419.264)
-    assert trim_code(1419.264 / 20.33, 1419.264) == (4, False)
-    assert trim_code(1419.264 / 15.4, 1419.264) == (0, True)
+    # 4.9e3 A*Hz/V gives 1806, code 5.2 at the logic bench's 85.3 counts
+    assert trim_constant(4.9e3, 192, 0.3, 0.625e-6) == pytest.approx(1806.336)
+    assert trim_code(1806.336 / 21.17, 1806.336) == (5, False)
+    assert trim_code(1806.336 / 15.4, 1806.336) == (0, True)
+    assert trim_code(1806.336 / 31.6, 1806.336) == (15, True)
 
 
 def test_gain_for_bandwidth_gives_back_the_bandwidth():
@@ -595,6 +608,39 @@ def test_unmeasured_bands_take_the_nearest_fitted_shape():
     bands = scaled_bands({10: curve}, bank, 0.35)
     assert bands[10] == pytest.approx((4e9, 5.2e9, 2e9, 0.0), abs=1e-3 * 4e9)
     assert bands[12][0] == pytest.approx(bank[12]) and bands[12][1] == pytest.approx(5.2e9 * 1.12**2, rel=1e-6)
+
+
+def test_unmeasured_bands_take_the_shape_interpolated_between_fitted_bands():
+    volts = np.linspace(0.2, 0.5, 5)
+    low = Curve(volts, 2e9 * (1 + 1.2 * (volts - 0.35)), 0.35, 0.2, 0.5)
+    high = Curve(volts, 4e9 * (1 + 1.4 * (volts - 0.35) + 0.4 * (volts - 0.35) ** 2), 0.35, 0.2, 0.5)
+    bank = {band: 2e9 + (band - 4) * 2e9 / 6 for band in range(16)}
+    bands = shaped_bands({4: low, 10: high}, bank, 0.35)
+
+    # fitted bands keep their own cubic
+    assert bands[4] == pytest.approx((2e9, 2.4e9, 0.0, 0.0), abs=1e-3 * 2e9)
+    assert bands[10] == pytest.approx((4e9, 5.6e9, 1.6e9, 0.0), abs=1e-3 * 4e9)
+
+    # a third of the way in frequency from band 4 to 10 the shape is a third of the way too
+    assert bands[6][0] == pytest.approx(bank[6])
+    assert bands[6][1] / bank[6] == pytest.approx(1.2 + (1.4 - 1.2) / 3, rel=1e-6)
+    assert bands[6][2] / bank[6] == pytest.approx(0.4 / 3, rel=1e-6)
+
+    # beyond the fitted bands the end shape holds, on either side
+    assert bands[1][1] / bank[1] == pytest.approx(1.2, rel=1e-6)
+    assert bands[13][1] / bank[13] == pytest.approx(1.4, rel=1e-6)
+    assert bands[13][2] / bank[13] == pytest.approx(0.4, rel=1e-6)
+
+
+def test_shaped_bands_fail_without_a_fit_or_a_bank_frequency():
+    volts = np.linspace(0.2, 0.5, 5)
+    curve = Curve(volts, 4e9 * (1 + 1.3 * (volts - 0.35)), 0.35, 0.2, 0.5)
+    bank = {band: 4e9 * 1.12 ** (band - 10) for band in range(16)}
+    with pytest.raises(MeasureError):
+        shaped_bands({}, bank, 0.35)
+    del bank[3]
+    with pytest.raises(MeasureError):
+        shaped_bands({10: curve}, bank, 0.35)
 
 
 def test_step_timing_in_periods():
