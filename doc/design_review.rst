@@ -151,12 +151,12 @@ The first closed loop, with every block as a first-cut transistor leaf and lock 
      - The transistor runs did not start in lock. The saved state dropped the BSIM-CMG internal nodes, so ``uic`` started them at 0 V, and fb−ref moved 31 to 110 ps over the ten cycles of the base run.
      - serious
      - The transistor runs start from a release run of the whole macro with the pump off, which ends only when the ring's frequency over its last 4 ns agrees with the 4 ns before within 200 ppm. The restart holds every node at its stored voltage while the operating point solves the internal nodes, with no ``uic``.
-     - Row loop_drift (fb−ref drift of the base run over ten cycles, at most 5 ps) at every corner, the release run's window agreement, and the state reader's tests in ``tests/test_loop.py``. The base run's fb−ref drift over ten cycles is 0.93 ps at tt, 3.62 ps at ss_hot and 1.50 ps at ss_cold, and the release windows agree within 14 to 31 ppm (closed-loop bench at 6a3a62f, seed 11, schematic). ff_cold and ff_hot have no figure, because an operating point is lost before the transistor runs.
+     - Row loop_drift (fb−ref drift of the base run over ten cycles, at most 5 ps) at every corner, the release run's window agreement, and the state reader's tests in ``tests/test_loop.py``. The base run's fb−ref drift over ten cycles was 0.93 ps at tt, 3.62 ps at ss_hot and 1.50 ps at ss_cold with the fit in the macro's context (closed-loop bench at 6a3a62f, seed 11, schematic). With the fit in the lean context it is 16.9 ps at tt, 37.2 ps at ss_hot, 23.3 ps at ss_cold and 12.3 ps at ff_cold, and ff_hot stops at its release run, where the released divider counted 8 for N = 16 (CI run of a47e713). The repair is not met (row loop_drift in ``signoff/pending``).
    * - LR2
      - The model oscillator followed ``vctrl`` at once, while the transistor ring answers a step through the V-to-I and replica loop with a delay and a pole.
      - serious
      - A ``vctrl`` step at each corner fits a delay and a pole, which the Verilog-A oscillator (``control_delay``, ``control_pole``) and the .ac model carry.
-     - The model and loop benches fit the step at every corner. The model bench's fits give a delay and pole of 1.06 and 0.48 ns at tt, 1.70 and 1.85 ns at ss_hot, 0.97 and 0.34 ns at ss_cold and 1.05 and 0.72 ns at ff_hot (model bench at a5506e8, seed 11, schematic), and 0.51 and 0.19 ns at ff_cold (CI run of 36bbcdb), where the bench at a5506e8 stops before its step record. step_agreement reads 5.5% at tt, 6.3% at ss_hot and 6.9% at ss_cold (closed-loop bench at 6a3a62f), and has no figure at ff_cold and ff_hot.
+     - The model and loop benches fit the step at every corner. The model bench's fits give a delay and pole of 1.06 and 0.48 ns at tt, 1.70 and 1.85 ns at ss_hot, 0.97 and 0.34 ns at ss_cold and 1.05 and 0.72 ns at ff_hot (model bench at a5506e8, seed 11, schematic), and 0.51 and 0.19 ns at ff_cold (CI run of 36bbcdb), where the bench at a5506e8 stops before its step record. In the CI run of a47e713 the model bench's fits give 1.33 and 0.96 ns at tt, 2.05 and 2.46 ns at ss_hot, 1.40 and 0.85 ns at ss_cold, 0.82 and 0.35 ns at ff_cold and 1.18 and 1.21 ns at ff_hot, on the draws that the new pump reference moved. step_agreement read 5.5% at tt, 6.3% at ss_hot and 6.9% at ss_cold at 6a3a62f, and reads 25.3%, 25.4%, 26.5% and 16.0% at tt, ss_hot, ss_cold and ff_cold in the CI run of a47e713, where the transistor runs no longer start in lock.
    * - LR3
      - The fitted oscillator was not the macro's ring: unloaded d2s outputs, a diode for the pump reference and 2 ns of start-up skipped, so the macro ran 0.29% to 0.36% fast of the fit.
      - serious
@@ -181,7 +181,7 @@ The first closed loop, with every block as a first-cut transistor leaf and lock 
      - CI took 451 CPU-minutes and could not finish on two cores.
      - serious
      - Runs start from stored states and fork base and step from one prefix, chgtol stays at 1e-17 C in the whole-macro runs, because an A/B at tt moved the step error by 0.85% of the step at 1e-16 C, the ring points run in a lean context checked against the whole macro, the settling run starts near lock, and each bench sizes its pool from the CPUs.
-     - Each bench prints its CPU and wall time, and the README's results give them by bench and corner. The whole CI is not yet within 300 CPU-minutes: the CI run of 36bbcdb took 379 CPU-minutes and 64 minutes on eight cores with three closed-loop corners stopped early, and a whole closed-loop corner takes about 65 CPU-minutes (``ci.run_time`` in ``signoff/pending``).
+     - Each bench prints its CPU and wall time, and the README's results give them by bench and corner. The whole CI is not yet within 300 CPU-minutes: the CI run of a47e713 took 579 CPU-minutes and 90 minutes on eight cores, of which the closed-loop bench took 398, the oscillator bench 74 and the model bench 73 (``ci.run_time`` in ``signoff/pending``). The oscillator and model benches were cut from 27 to 37 CPU-minutes a corner to 13 to 20 by fewer periods a point, a leaner deck and shaped bands.
    * - LR8
      - The README read range, bandwidth and calibration as delivered, called every figure a schematic one and re-judged rows itself.
      - serious

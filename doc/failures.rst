@@ -274,7 +274,7 @@ Settling run started five cycles late
    The settling run started from its operating point with uic, which left the oscillator's control-path nodes (internal nodes of the Verilog-A model) at 0 V, so the oscillator saw no control voltage for its first nanoseconds. Its first feedback edge came at 2.304 ns against 1.025 ns planned, the loop pulled in from about 1.3 ns, and after 125 cycles it still drifted 3.87 ps over its last 20 cycles (closed-loop bench at tt, seed 11). This is also why the first settling runs needed 1 µs, whatever their planned start error. The run now holds its start state while its own operating point solves the internal nodes, without uic. Its first feedback edge then came at 1.025 ns, 6.1 ps after the buffered reference, and the phase error settled at 6.7 ps within 30 ns (standalone probe, 60 ns of the same deck, KLU, 68 s of CPU). From a 50 ps start the bench's run then drifted 0.13 ps over the last 20 of its 100 cycles and took 514 s of CPU against 1130 s for the 250 cycles before (closed-loop bench at tt, seed 11).
 
 Divider counting 8 at ff_hot
-   At ff_hot the released feedback divider counted 16 and then 8 ring cycles for N = 16 in the whole macro, with feedback edges at 6.104, 10.098 and 12.094 ns and the ring at 4.0069 GHz (closed-loop bench at ff_hot, seed 11). The bench then stopped its transistor runs, but it printed the cause on stderr alone and left exit 0 for a failed measurement, so the CI log ended after the fit lines and showed locked = 0. Every failure now prints a line ``# failed: stage: kind: cause`` in the bench's output, a failed simulation or a crash exits non-zero, and a miscount gives the counts over every stored feedback edge with their times. The divider itself is not changed here.
+   At ff_hot the released feedback divider counted 16 and then 8 ring cycles for N = 16 in the whole macro, with feedback edges at 6.104, 10.098 and 12.094 ns and the ring at 4.0069 GHz (closed-loop bench at ff_hot, seed 11). The bench then stopped its transistor runs, but it printed the cause on stderr alone and left exit 0 for a failed measurement, so the CI log ended after the fit lines and showed locked = 0. Every failure now prints a line ``# failed: stage: kind: cause`` in the bench's output, a failed simulation or a crash exits non-zero, and a miscount gives the counts over every stored feedback edge with their times. The divider itself is not changed here. Once the lean fit let ff_hot reach its release run, the same miscount came back, with edges at 6.096, 10.096 and 12.096 ns and the ring at 4.0001 GHz (CI run of a47e713, seed 11), so the count after the divider's reset is released is open at ff_hot and the closed-loop bench has no figure there.
 
 Fit error from the time step
    The fit's ring points ran at a 5 ps cap and averaged 3.36 ps steps (37% of them at the cap), while the whole-macro runs averaged 2.32 ps (10% at the cap), so the macro ran 757 ppm fast of the fit in its release run at tt (closed-loop bench, seed 11). Band 11 at vmid read 4.0514 GHz at the 5 ps cap and 4.0580 GHz at a 2.5 ps cap, 1630 ppm apart, so the fit alone at 2.5 ps would leave the macro about 870 ppm slow of it. Every run whose ring frequency is compared with another's now takes the 2.5 ps cap, which most steps of both contexts reach, and the macro then stood 97 ppm off the fit at tt, with a fit residual of 3.8 ppm (closed-loop bench at tt, seed 11). The fit's CPU rose from 741 s to 1004 s and the release run's from 330 s to 388 s.
@@ -296,6 +296,9 @@ Fit error at ss_hot from the padded hold mux
 
 Default chgtol under the 2.5 ps cap
    The default chgtol was tried again in the fit and in every whole-macro run, with the 2.5 ps cap kept. Every step then reached the cap, with no rejected point and 3.4 Newton iterations a point, but the transistor runs went wrong: the base run drifted 22.5 ps over its ten cycles, the loop took back 60.1% of the step against 84.6% for the behavioural loop, and the step error read 26.7% of the step (closed-loop bench at tt at 368c700, seed 11), against 0.93 ps and 5.53% at 1e-17 C (closed-loop bench at tt at 6a3a62f, whose fit ran in the macro's context). The whole-macro runs took 448 s (release), 249 s (common part), 812 s (base) and 814 s (step) of CPU, with the corner's runs sharing three cores with three other runs of the bench, against 388, 222, 889 and 843 s at 1e-17 C in the run given under "Bench over its CPU budget", so the default chgtol saved little CPU in them. The base and step runs were repeated at 1e-17 C from the same fork state (standalone probe, 1124 s and 1133 s of CPU): they read a step error of 26.97%, a correction of 59.9% and a drift of 23.7 ps, so chgtol in those two runs moves the step error by only 0.26% of the step, and the fault lies before the fork, either in the release and common runs at the default chgtol or in the start state that the lean fit gives the release run. Which of the two it is was not run. chgtol is back at 1e-17 C in the fit and every whole-macro run, and that commit (f33ef05) has not yet been run through its transistor runs.
+
+Transistor runs off lock after the lean fit
+   With the fit moved to the lean context and chgtol at 1e-17 C in every whole-macro run, the base run's fb−ref drift rose to 16.9 ps at tt, 37.2 ps at ss_hot, 23.3 ps at ss_cold and 12.3 ps at ff_cold, and the step error to 25.3%, 25.4%, 26.5% and 16.0%, while the macro's settled frequency stood within 37 to 77 ppm of the fit (CI run of a47e713, seed 11). The same rise was seen at tt with the default chgtol before the new pump reference, and rerunning only the base and step runs at 1e-17 C from their fork state moved the step error by 0.26 point, so the cause lies before the fork, in what the lean fit hands the settling and release runs. It is not fixed yet.
 
 Oscillator bench
 ----------------

@@ -156,3 +156,20 @@ def test_a_stopped_run_is_named_and_left_out_of_the_sums(tmp_path):
     text = (tmp_path / "README.md").read_text()
     assert "| loop | 2 | tt 10.0, ss_hot stopped | 10.0 | 10.0 |" in text
     assert "A stopped run printed no times" in text
+
+
+def test_a_stale_pending_row_stands_after_the_rows(tmp_path):
+    report = json.loads((CASES / "results_report.json").read_text())
+    report["checks"]["spec"]["items"].insert(0, {"name": "pending/ref_spur", "status": "fail",
+                                                 "text": "nothing fails under the pending row"})
+    assert results.main(write(tmp_path, report=json.dumps(report))) == 0
+    text = (tmp_path / "README.md").read_text()
+    stale = line_of(text, "| pending/ref_spur |")
+    assert "| fail | nothing fails under the pending row |" in stale
+    assert text.index("| ref_spur | Reference spur |") < text.index("| pending/ref_spur |")
+
+
+def test_a_pending_item_of_an_unknown_row_fails(tmp_path):
+    report = json.loads((CASES / "results_report.json").read_text())
+    report["checks"]["spec"]["items"].append({"name": "pending/nokit_row", "status": "fail", "text": "stale"})
+    assert results.main(write(tmp_path, report=json.dumps(report))) == 1

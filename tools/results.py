@@ -156,6 +156,8 @@ def limit_text(spec):
         parts.append(f"≤ {spec['max']:g}{unit}")
     return ", ".join(parts)
 
+PENDING_ITEM = "pending/"
+
 
 def number(value):
     return f"{value:.4g}"
@@ -165,11 +167,18 @@ def table(verdict, items, values, specs, logs, run, times=None):
     lines = [f"Run: {run}. signoff's verdict: {verdict}. Figures come from the schematic netlists or the model, as each"
              " row says; no layout is extracted.", ""]
     lines += ["| Row | Description | Limit | Status | signoff's summary |", "|---|---|---|---|---|"]
+    stale = []
     for name, item in items.items():
+        # signoff's own items on the pending list name the row after "pending/"
+        if name.startswith(PENDING_ITEM) and name[len(PENDING_ITEM):] in specs:
+            stale.append(f"| {name} | the pending list's row for {name[len(PENDING_ITEM):]} | | {item['status']} |"
+                         f" {item['text']} |")
+            continue
         spec = specs.get(name)
         if spec is None:
             raise ResultsError(f"row {name} of the report is not in the limits")
         lines.append(f"| {name} | {spec['about']} | {limit_text(spec)} | {item['status']} | {item['text']} |")
+    lines += stale
 
     by_row = {}
     for row in values:
