@@ -5,21 +5,14 @@ import re
 
 import numpy as np
 
-from fagri.measure import MeasureError, crossings
+from fagri.measure import MeasureError, crossings, tuning_points
 
 
 class Curve:
     """Cubic fit of oscillator frequency against control voltage."""
 
     def __init__(self, volts, freqs, center, low, high):
-        volts = np.asarray(volts, dtype=float)
-        freqs = np.asarray(freqs, dtype=float)
-        if volts.shape != freqs.shape or volts.ndim != 1:
-            raise MeasureError("voltages and frequencies differ in shape")
-        if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(freqs))):
-            raise MeasureError("tuning points that are not finite")
-        if np.unique(np.round(volts, 6)).size < 5:
-            raise MeasureError(f"{np.unique(volts).size} distinct tuning points, 5 needed for a cubic")
+        volts, freqs = tuning_points(volts, freqs, 5)
         if not low < high:
             raise MeasureError(f"fit range {low} to {high} V is empty")
         if not np.all(np.diff(freqs[np.argsort(volts)]) > 0):

@@ -175,3 +175,17 @@ def worst(values):
     if not values or not all(np.isfinite(values)):
         raise MeasureError("no finite values to choose the worst of")
     return max(values, key=abs)
+
+
+def tuning_points(volts, freqs, least, use="a cubic"):
+    """Control voltages and frequencies as arrays, refused unless finite, alike in shape and least distinct voltages."""
+    volts = np.asarray(volts, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    if volts.shape != freqs.shape or volts.ndim != 1:
+        raise MeasureError("voltages and frequencies differ in shape")
+    if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(freqs))):
+        raise MeasureError("tuning points that are not finite")
+    distinct = np.unique(np.round(volts, 6)).size
+    if distinct < least:
+        raise MeasureError(f"{distinct} distinct tuning points, {least} needed for {use}")
+    return volts, freqs

@@ -5,7 +5,7 @@ from string import Template
 
 import numpy as np
 
-from fagri.measure import MeasureError, crossings
+from fagri.measure import MeasureError, crossings, tuning_points
 from fagri.spice import read_table
 
 
@@ -726,14 +726,7 @@ class BandCubic:
     """Cubic of a band's frequency against control voltage through four or more points, fitted about center."""
 
     def __init__(self, volts, freqs, center, low, high):
-        volts = np.asarray(volts, dtype=float)
-        freqs = np.asarray(freqs, dtype=float)
-        if volts.shape != freqs.shape or volts.ndim != 1:
-            raise MeasureError("voltages and frequencies differ in shape")
-        if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(freqs))):
-            raise MeasureError("tuning points that are not finite")
-        if np.unique(np.round(volts, 6)).size < 4:
-            raise MeasureError(f"{np.unique(np.round(volts, 6)).size} distinct tuning points, 4 needed for a cubic")
+        volts, freqs = tuning_points(volts, freqs, 4)
         order = np.argsort(volts)
         if not np.all(np.diff(freqs[order]) > 0):
             raise MeasureError("frequency does not rise with control voltage")

@@ -254,15 +254,8 @@ def slope_over_chord(volts, freqs, low, high, points=401):
     The slope comes from a polynomial through the measured points, of degree
     3 with five or more points and 2 with three or four.
     """
-    volts = np.asarray(volts, dtype=float)
-    freqs = np.asarray(freqs, dtype=float)
-    if volts.shape != freqs.shape or volts.ndim != 1:
-        raise MeasureError("voltages and frequencies differ in shape")
-    if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(freqs))):
-        raise MeasureError("tuning points that are not finite")
+    volts, freqs = measure.tuning_points(volts, freqs, 3, "a local slope")
     distinct = np.unique(np.round(volts, 6)).size
-    if distinct < 3:
-        raise MeasureError(f"{distinct} distinct tuning points, 3 needed for a local slope")
     if not (low < high and volts.min() <= low + 1e-9 and volts.max() >= high - 1e-9):
         raise MeasureError(f"points from {volts.min():.4g} to {volts.max():.4g} V"
                            f" do not span {low:.4g} to {high:.4g} V")

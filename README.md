@@ -131,7 +131,7 @@ Rows and corners that are not met or not measured yet stand in `signoff/pending`
 
 ### After the CI run
 
-The run above ended SIGNOFF FAIL only because the pending list still held rows ref_spur and static_phase, which it met at every corner (ff_hot's closed-loop bench printed both before it stopped at its release run). Those two rows were then removed from `signoff/pending`, and the results generator learned to list signoff's items on the pending list; no circuit, bench, logic or model changed after the run. The closed-loop bench's transistor runs no longer start in lock since its fit moved to the lean context (base-run drift 12 to 37 ps, step error 16% to 26%), and at ff_hot the released feedback divider counted 8 for N = 16, so it has no transistor figures there. `signoff/pending` gives each open row with its figures.
+The run above ended SIGNOFF FAIL only because the pending list still held rows ref_spur and static_phase, which it met at every corner (ff_hot's closed-loop bench printed both before it stopped at its release run). Those two rows were then removed from `signoff/pending`, the results generator learned to list signoff's items on the pending list, and the three checks of tuning points in the loop, model and oscillator code were joined into one with the same refusals; no circuit, deck, logic or model changed after the run. The closed-loop bench's transistor runs no longer start in lock since its fit moved to the lean context (base-run drift 12 to 37 ps, step error 16% to 26%), and at ff_hot the released feedback divider counted 8 for N = 16, so it has no transistor figures there. `signoff/pending` gives each open row with its figures.
 
 ## Macro ports
 
