@@ -11,8 +11,11 @@ from fagri.measure import MeasureError, crossings, tuning_points
 class Curve:
     """Cubic fit of oscillator frequency against control voltage."""
 
+    # distinct tuning points that a fit needs
+    LEAST = 5
+
     def __init__(self, volts, freqs, center, low, high):
-        volts, freqs = tuning_points(volts, freqs, 5)
+        volts, freqs = tuning_points(volts, freqs, self.LEAST)
         if not low < high:
             raise MeasureError(f"fit range {low} to {high} V is empty")
         if not np.all(np.diff(freqs[np.argsort(volts)]) > 0):

@@ -5,7 +5,8 @@ from string import Template
 
 import numpy as np
 
-from fagri.measure import MeasureError, crossings, tuning_points
+from fagri.loop import Curve
+from fagri.measure import MeasureError, crossings
 from fagri.spice import read_table
 
 
@@ -722,37 +723,17 @@ def scaled_bands(curves, bank, mid):
     return bands
 
 
-class BandCubic:
-    """Cubic of a band's frequency against control voltage through four or more points, fitted about center."""
+class BandCubic(Curve):
+    """Cubic of a band's frequency against control voltage through four or more points, which must rise over the
+    whole control range."""
+
+    LEAST = 4
 
     def __init__(self, volts, freqs, center, low, high):
-        volts, freqs = tuning_points(volts, freqs, 4)
-        order = np.argsort(volts)
-        if not np.all(np.diff(freqs[order]) > 0):
-            raise MeasureError("frequency does not rise with control voltage")
-        self.center = float(center)
-        self.volts = volts
-        self.freqs = freqs
-        self.coefficients = tuple(float(value) for value in np.polyfit(volts - self.center, freqs, 3)[::-1])
+        super().__init__(volts, freqs, center, low, high)
         grid = np.linspace(low, high, 601)
         if np.any(np.diff(self.frequency(grid)) <= 0):
             raise MeasureError(f"the cubic folds over between {low} and {high} V")
-
-    def frequency(self, v):
-        c0, c1, c2, c3 = self.coefficients
-        x = np.asarray(v, dtype=float) - self.center
-        return c0 + c1 * x + c2 * x**2 + c3 * x**3
-
-    def residual(self):
-        """Largest fit error relative to the measured frequency, zero through exactly four points."""
-        return float(np.max(np.abs(self.frequency(self.volts) - self.freqs) / self.freqs))
-
-    def about(self, center):
-        """Taylor coefficients (f, k1, k2, k3) of the cubic about another voltage."""
-        c0, c1, c2, c3 = self.coefficients
-        x = center - self.center
-        return (float(c0 + c1 * x + c2 * x**2 + c3 * x**3), float(c1 + 2 * c2 * x + 3 * c3 * x**2),
-                float(c2 + 3 * c3 * x), float(c3))
 
 
 def shaped_bands(curves, bank, mid):
