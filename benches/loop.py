@@ -30,14 +30,15 @@ from fagri.loop import (
     fit_plan,
     increasing,
     initial_conditions,
+    idle_schedule,
     level_pwl,
     lock_estimate,
-    lock_schedule,
     node_state,
     off_grid,
     phase_drift,
     raw_signals,
     read_raw,
+    release_test_edge,
     ring_cycles,
     search_band,
     solver_stats,
@@ -48,7 +49,7 @@ from fagri.loop import (
 )
 from fagri.measure import MeasureError
 from fagri.model import StepFit
-from fagri.oscillator import Ring, control_key, pool_size
+from fagri.oscillator import Ring, control_key, parse_state, pool_size, print_lines, read_text
 from fagri.spice import SPICE_DIR, Corner, SimulationError, code_lines, parse_values, read_table, run, write_deck
 
 BENCHES = Path(__file__).resolve().parent
@@ -125,7 +126,12 @@ WINDOW_AGREEMENT = 200e-6
 STORED = 8.5e-9
 TEST_WIDTH = 1e-9
 CLEAR_MARGIN = 0.3e-9
-EARLIEST = 2e-9
+# The restart is taken with the phase detector idle, between the reset that
+# the test edge gives it and the next feedback edge, RESTART_LEAD before that
+# edge. The divider's first edge comes 16 of its clock cycles after the clock
+# edge that samples div_rst low, on average half a cycle after the release.
+RESTART_LEAD = 1e-9
+FIRST_FB_CYCLES = RATIO + 0.5
 
 # transistor runs from the release state
 CYCLES = 10
@@ -222,6 +228,9 @@ class Bench:
         self.netlist = Netlist(corner.netlist.read_text(), levels)
         self.probes = {label: self.netlist.first_device(self.netlist.instance_subckt("fagri", block), f"xpll.{block}")
                        for label, block in PROBES.items()}
+        self.pump_nets = sorted({node for _, _, nodes in self.netlist.elements("fagri", "xpll") for node in nodes
+                                 if node.startswith("xpll.xcp.") and "#" not in node})
+        self.pump_state = None
 
         self.variants = {
             "core": self.variant("core", CORE_BLOCKS),
@@ -432,7 +441,7 @@ class Bench:
         name = "settle" + ("" if cycles == SETTLE_CYCLES[0] else f"_{cycles}") + ("" if maxstep == SETTLE_STEP else "_fine")
         first = 1e-9
         edges = first + PERIOD * np.arange(cycles + 1)
-        self.settle_stop = float(f"{first + cycles * PERIOD - PERIOD / 4:.9g}")
+        self.settle_stop = float(f"{first + cycles * PERIOD - RESTART_LEAD:.9g}")
         fcenter, k1, k2, k3 = self.curve.about(self.lock)
         oscillator = [
             "* fitted oscillator and dividers in place of the ring",
@@ -456,10 +465,14 @@ class Bench:
         state = node_voltages(log)
         if sum(node.startswith("xpll.") for node in state) < 10:
             raise MeasureError(f"the settling deck's operating point gave {len(state)} node voltages")
+        # The run ends RESTART_LEAD before a reference edge, where the
+        # transistor runs restart, and the pump's nodes there are its settled
+        # state between two detector events.
+        pump = "\n".join(["let last = length(time) - 1"] + print_lines(self.pump_nets, f"{name}.pump", "[last]"))
         path = self.deck(name, "loop_settle.spice", "Loop settling run", initial=initial_conditions(state),
                          solver="klu", analysis=f".tran {EDGE_STEP / 5:.3g} {self.settle_stop:.9g} 0 {maxstep:.3g}",
                          commands=f"run\nrusage all\nset wr_singlescale\nset wr_vecnames\nwrdata {name}.txt v(ref) v(fb) v(vctrl)"
-                                  " v(xpll.vz)", **common)
+                                  f" v(xpll.vz)\n{pump}", **common)
         self.profiled.add(name)
         return self.submit(name, path)
 
@@ -487,7 +500,9 @@ class Bench:
                 raise
             progress(f"settling run failed to converge with {SETTLE_STEP * 1e12:.0f} ps steps, rerun with"
                      f" {SETTLE_RETRY_STEP * 1e12:.0f} ps")
-            values, data = self.collect(self.settle_job(SETTLE_RETRY_STEP, cycles), self.settle_stop)
+            job = self.settle_job(SETTLE_RETRY_STEP, cycles)
+            values, data = self.collect(job, self.settle_stop)
+        self.pump_state = parse_state(read_text(job[1].with_suffix(".pump")), self.pump_nets)
         return values, data
 
     def settle_record(self, result):
@@ -620,10 +635,10 @@ class Bench:
                         ("pump_idle_na", values["current_off"] * 1e9),
                     ])
 
-    def whole(self, name, title, sources, state, stop, output, tstart=0.0, save="", uic=""):
+    def whole(self, name, title, sources, state, stop, output, tstart=0.0, save="", uic="", levels=None):
         """A run of the whole macro on transistors from a state."""
         path = self.deck(name, "loop_transistor.spice", title, includes=LEVELS + ("fagri.spice",),
-                         codes=code_lines(self.codes(), sources), initial=initial_conditions(state), uic=uic,
+                         codes=code_lines(self.codes(**(levels or {})), sources), initial=initial_conditions(state), uic=uic,
                          step=f"{RING_STEP / 5:.3g}", stop=f"{stop:.12g}", tstart=f"{tstart:.12g}",
                          maxstep=f"{RING_STEP:.3g}", chgtol=CHGTOL, save=save, output=output,
                          probes=self.probe_lines(("ring", "bias", "pump")))
@@ -646,20 +661,27 @@ class Bench:
         return variables, samples, data
 
     def release(self):
-        """A settled, oscillating state of the whole macro, pump off and dividers running.
+        """A settled, oscillating state of the whole macro, dividers running and the phase detector idle.
 
-        The first run starts from the core operating point with the filter at
-        the lock voltage and the ring kicked, and each further run starts from
-        the end of the one before, until the ring's frequency over the last
-        window agrees with the window before it. Only the last two windows are
-        stored, with every vector, for the state. A test edge through the
-        reference buffer at the start of the stored part gives its delay.
+        The first run starts from the fit's ring state with the filter at the
+        lock voltage (or, where that fails, kicked from the core operating
+        point), pump off, and each further run starts from the end of the one
+        before, until the ring's frequency over the last window agrees with
+        the window before it and the restart below falls in the stored part.
+        Only the last two windows are stored, with every vector. One test edge
+        through the reference buffer clears the phase detector's DN flop,
+        which the feedback edges alone leave set, and gives the buffer's
+        delay. The restart is taken RESTART_LEAD before the next feedback
+        edge, with the detector idle; the transistor runs give it the settled
+        pump (pump_restart).
         """
         start, kicked = self.ring_preset(), False
         stop = off_step(RELEASE_TIME)
+        fb_period = RATIO / TARGET
+        first_fb = RELEASE_RESET + FIRST_FB_CYCLES / TARGET
         half = self.vdd / 2
         for segment in range(1 + RELEASE_EXTENSIONS):
-            test = stop - 2 * WINDOW
+            test, _ = release_test_edge(first_fb, fb_period, stop, RESTART_LEAD, STORED)
             sources = {
                 "div_rst": f"pwl({level_pwl([(0, 1), (RELEASE_RESET, 0)], self.vdd)})" if segment == 0 else "dc 0",
                 "ref": f"pwl({level_pwl([(0, 0), (test, 1), (test + TEST_WIDTH, 0)], self.vdd)})",
@@ -678,7 +700,7 @@ class Bench:
                 progress(f"release from the fit's ring state failed ({error}), again from the core operating point")
                 start, kicked = self.preset(self.core_state), True
                 stop = off_step(RELEASE_KICKED_TIME)
-                test = stop - 2 * WINDOW
+                test, _ = release_test_edge(first_fb, fb_period, stop, RESTART_LEAD, STORED)
                 sources["ref"] = f"pwl({level_pwl([(0, 0), (test, 1), (test + TEST_WIDTH, 0)], self.vdd)})"
                 output = RAW_OUTPUT.format(name="release0_kicked", vectors=" ".join(RELEASE_VECTORS))
                 job = self.whole("release0_kicked", "Loop divider release, run 1", sources, start, stop, output,
@@ -688,51 +710,45 @@ class Bench:
             ring = differential_edges(t, data["v(xpll.ring_p4)"], data["v(xpll.ring_n4)"])
             before, last = window_frequencies(ring, t[-1], WINDOW)
             agreement = last / before - 1
-            progress(f"release{segment}: {last / 1e9:.6f} GHz over the last {WINDOW * 1e9:g} ns,"
+            fb_period = RATIO / last
+            stored_fb = measure.crossings(t, data["v(fb)"], half, "rise")
+            stored_fb = stored_fb[(stored_fb > ring[0]) & (stored_fb < ring[-1])]
+            counts = ring_cycles(stored_fb, ring) if stored_fb.size >= 2 else np.array([RATIO])
+            if np.any(counts != RATIO):
+                times = ", ".join(f"{edge * 1e9:.3f}" for edge in stored_fb)
+                raise MeasureError(f"the released divider counts {counts.tolist()} ring cycles per feedback cycle"
+                                   f" for N = {RATIO}, with the ring at {last / 1e9:.4f} GHz and feedback edges at"
+                                   f" {times} ns")
+            progress(f"{name}: {last / 1e9:.6f} GHz over the last {WINDOW * 1e9:g} ns,"
                      f" {agreement * 1e6:+.1f} ppm against the window before")
-            if abs(agreement) <= WINDOW_AGREEMENT:
+            try:
+                if stored_fb.size < 1:
+                    raise MeasureError("no feedback edge in the stored windows")
+                restart = self.idle_restart(t, data, stored_fb, fb_period)
+                if abs(agreement) > WINDOW_AGREEMENT:
+                    raise MeasureError(f"the ring's frequency moves {agreement * 1e6:+.0f} ppm between its last two"
+                                       f" {WINDOW * 1e9:g} ns windows")
                 break
+            except MeasureError as error:
+                if segment == RELEASE_EXTENSIONS:
+                    raise MeasureError(f"{error} after {RELEASE_EXTENSIONS + 1} release runs") from None
+                progress(f"{name}: {error}; the next run goes on from its end")
             start = node_state(variables, samples[-1])
+            first_fb = float(stored_fb[-1] + fb_period - t[-1]) if stored_fb.size else first_fb
             stop = off_step(RELEASE_EXTENSION)
             job[1].with_suffix(".raw").unlink()
-        else:
-            raise MeasureError(f"the ring's frequency still moves {agreement * 1e6:+.0f} ppm between its last two"
-                               f" {WINDOW * 1e9:g} ns windows after {RELEASE_EXTENSIONS + 1} release runs")
 
-        # reference buffer delay and feedback phase
-        source = measure.crossings(t, data["v(ref_source)"], half, "rise")
-        buffer = measure.crossings(t, data["v(ref)"], half, "rise")
-        if source.size != 1 or buffer.size != 1:
-            raise MeasureError("the reference buffer's test edge was not seen exactly once")
-        self.ref_delay = float(buffer[0] - source[0])
-        stored_fb = measure.crossings(t, data["v(fb)"], half, "rise")
-        stored_fb = stored_fb[(stored_fb > ring[0]) & (stored_fb < ring[-1])]
-        fb_edges = stored_fb[stored_fb > buffer[0] + CLEAR_MARGIN]
-        fb_period = RATIO / last
-        if fb_edges.size < 1:
-            raise MeasureError("no feedback edge after the reference buffer's test edge")
-        counts = ring_cycles(stored_fb, ring) if stored_fb.size >= 2 else np.array([RATIO])
-        if np.any(counts != RATIO):
-            times = ", ".join(f"{edge * 1e9:.3f}" for edge in stored_fb)
-            raise MeasureError(f"the released divider counts {counts.tolist()} ring cycles per feedback cycle for"
-                               f" N = {RATIO}, with the ring at {last / 1e9:.4f} GHz and feedback edges at {times} ns")
-
-        # The state is taken where the next feedback edge is EARLIEST away, and
-        # the clearing edge of the next run resets the DN flop that the last
-        # feedback edge left set.
-        chosen = fb_edges[fb_edges + fb_period - EARLIEST <= t[-1]]
-        if chosen.size < 1:
-            raise MeasureError("no feedback edge early enough in the stored windows for the start state")
-        index = int(np.searchsorted(t, chosen[-1] + fb_period - EARLIEST))
-        row = int(np.nonzero(samples[:, 0] >= t[index] * (1 - 1e-12))[0][0])
+        source_edge, buffer_edge, next_fb, restart_time = restart
+        row = int(np.nonzero(samples[:, 0] >= restart_time * (1 - 1e-12))[0][0])
+        self.ref_delay = buffer_edge - source_edge
         state = node_state(variables, samples[row])
         self.state_time = float(samples[row, 0])
-        self.last_fb = float(chosen[-1]) - self.state_time
+        self.next_fb = next_fb - self.state_time
         self.fb_period = fb_period
         levels = {name: state[name] / self.vdd for name in ("up", "dn")}
-        if levels["dn"] < 0.9 or levels["up"] > 0.1:
+        if levels["dn"] > 0.1 or levels["up"] > 0.1:
             raise MeasureError(f"the phase detector's UP and DN sit at {levels['up']:.2f} and {levels['dn']:.2f}"
-                               " of vdd at the start state, not at 0 and 1")
+                               " of vdd at the restart, not idle")
 
         # settled frequency against the fit
         inside = t >= t[-1] - WINDOW
@@ -748,7 +764,8 @@ class Bench:
         job[1].with_suffix(".raw").unlink()
         self.report("release: whole macro on transistors from the fit's ring state, or kicked from the core operating"
                     " point, pump off, until the ring's"
-                    f" frequency over the last {WINDOW * 1e9:g} ns agrees with the {WINDOW * 1e9:g} ns before", [
+                    f" frequency over the last {WINDOW * 1e9:g} ns agrees with the {WINDOW * 1e9:g} ns before and the"
+                    " phase detector stands idle after the test edge", [
                         ("release_runs", segment + 1),
                         ("release_kicked", int(kicked)),
                         ("release_time_ns", ((RELEASE_KICKED_TIME if kicked else RELEASE_TIME)
@@ -760,8 +777,24 @@ class Bench:
                         ("fit_error_ppm", abs(error) * 1e6),
                         ("release_ref_delay_ps", self.ref_delay * 1e12),
                         ("release_state_ns", self.state_time * 1e9),
+                        ("restart_next_fb_ns", self.next_fb * 1e9),
                         ("restart_vctrl_step_mv", correction * 1e3),
                     ])
+
+    def idle_restart(self, t, data, stored_fb, fb_period):
+        """Where the release run's phase detector is idle: the test edge, its delay, the next feedback edge and the row."""
+        half = self.vdd / 2
+        source = measure.crossings(t, data["v(ref_source)"], half, "rise")
+        buffer = measure.crossings(t, data["v(ref)"], half, "rise")
+        if source.size != 1 or buffer.size != 1:
+            raise MeasureError("the reference buffer's test edge was not seen exactly once")
+        later = stored_fb[stored_fb > buffer[0]]
+        next_fb = float(later[0]) if later.size else float(stored_fb[-1] + fb_period)
+        restart = next_fb - RESTART_LEAD
+        if restart < buffer[0] + CLEAR_MARGIN or restart > t[-1]:
+            raise MeasureError(f"the test edge at {buffer[0] * 1e9:.3f} ns and the next feedback edge at"
+                               f" {next_fb * 1e9:.3f} ns leave no idle restart before {t[-1] * 1e9:.3f} ns")
+        return float(source[0]), float(buffer[0]), next_fb, restart
 
     def ring_preset(self):
         """Start state of the first release run from the fit's ring point at the lock estimate.
@@ -774,13 +807,29 @@ class Bench:
         """
         state, _ = self.ring.states[(self.band, self.fit_start)]
         preset = dict(self.core_state)
+        # The lean context's stand-in diode held the pump's input net about
+        # 120 mV below the pump's own degenerated diode units, and its 1 pF
+        # filter capacitor then slewed for tens of nanoseconds in the whole
+        # macro, starving DN through every transistor run. The nets that the
+        # pump shares with the other blocks take the core operating point,
+        # which has the whole pump.
+        shared = self.block_nets("xcp")
         preset.update({net: value for net, value in state.items()
-                       if net.startswith("xpll.") and not net.startswith(DIVIDERS + (STAND_IN,))})
+                       if net.startswith("xpll.") and not net.startswith(DIVIDERS + (STAND_IN,)) and net not in shared})
         for _, _, nodes in self.netlist.elements("fagri", "xpll"):
             preset.update({node: 0.0 for node in nodes if node.startswith(DIVIDERS) and "#" not in node})
         preset["vctrl"] = self.lock
         preset["xpll.vz"] = self.lock
         return preset
+
+    def block_nets(self, block):
+        """Nets inside the macro that one block's instance line connects, as the whole-macro runs name them."""
+        top = self.netlist.definition("fagri")
+        line = next((line.split() for line in top["lines"] if line.split()[0].lower() == block), None)
+        if line is None:
+            raise MeasureError(f"the macro has no block {block}")
+        nodes, _ = self.netlist.instance(line)
+        return {f"xpll.{node}" for node in nodes if node not in top["ports"] and node != "0"}
 
     def preset(self, state):
         """Start state of the first release run: the filter at the lock voltage and the ring kicked."""
@@ -791,15 +840,13 @@ class Bench:
         return preset
 
     def schedule(self):
-        """Detector edges from the restart: one clearing edge, then the counted ones, and the same with the step."""
+        """Detector edges from the idle restart: the counted ones, and the same with the step."""
         error = self.static_estimate if self.static_estimate is not None else 0.0
-        clear, edges, first = lock_schedule(self.last_fb, self.fb_period, PERIOD, CYCLES, error, EARLIEST / 2)
+        edges = idle_schedule(self.next_fb, PERIOD, CYCLES, error, RESTART_LEAD / 2)
         stepped = edges.copy()
         stepped[STEP_CYCLE:] += STEP
         self.target_error = error
-        self.first_fb = first
-        self.clear = clear
-        self.pump_on = 0.5 * (clear + edges[0])
+        self.first_fb = self.next_fb
         self.fork = off_step(edges[STEP_CYCLE - 1] + FORK * PERIOD)
         self.tran_stop = self.fork + off_step(edges[CYCLES] + PERIOD / 8 - self.fork)
         return {"base": edges, "step": stepped}
@@ -810,25 +857,22 @@ class Bench:
 
     def prefix(self, edges):
         """The part common to the base and step runs, up to the fork before the stepped edge."""
-        sources = {
-            "div_rst": "dc 0",
-            "pump_en": f"pwl({level_pwl([(0, 0), (self.pump_on, 1)], self.vdd)})",
-            "ref": self.reference(np.concatenate(([self.clear], edges[:STEP_CYCLE + 1]))),
-        }
+        sources = {"div_rst": "dc 0", "ref": self.reference(edges[:STEP_CYCLE + 1])}
         job = self.whole("transistor_prefix", "Loop transistor run, common part", sources, self.restart, self.fork,
-                         RAW_OUTPUT.format(name="transistor_prefix", vectors=" ".join(TRAN_VECTORS)))
+                         RAW_OUTPUT.format(name="transistor_prefix", vectors=" ".join(TRAN_VECTORS)),
+                         levels={"pump_en": 1})
         variables, samples, data = self.collect_raw(job, self.fork, TRAN_VECTORS)
         self.fork_state = node_state(variables, samples[-1])
         job[1].with_suffix(".raw").unlink()
         return data
 
     def continuation_job(self, label, edges):
-        sources = {"div_rst": "dc 0", "pump_en": "dc {vdd}", "ref": self.reference(edges[STEP_CYCLE:], self.fork)}
+        sources = {"div_rst": "dc 0", "ref": self.reference(edges[STEP_CYCLE:], self.fork)}
         name = f"transistor_{label}"
-        self.tran_codes = code_lines(self.codes(), sources)
+        self.tran_codes = code_lines(self.codes(pump_en=1), sources)
         return self.whole(name, f"Loop transistor run, {label}", sources, self.fork_state, self.tran_stop - self.fork,
                           TABLE_OUTPUT.format(table=f"{name}.txt", vectors=" ".join(TRAN_VECTORS)),
-                          save=".save " + " ".join(TRAN_VECTORS))
+                          save=".save " + " ".join(TRAN_VECTORS), levels={"pump_en": 1})
 
     def model_job(self, label, edges):
         """The behavioural loop on the same detector edges, whose phase detector starts clear."""
@@ -837,7 +881,7 @@ class Bench:
         delay, pole = self.dynamics
         body = template("loop_model.spice").safe_substitute(
             table=f"model_{label}.txt", reference=clock_pwl(edges, self.vdd),
-            pump=level_pwl([(0, 0), (self.pump_on, 1)], 1.0),
+            pump=level_pwl([(0, 1)], 1.0),
             fcenter=f"{fcenter:.9g}", vcenter=f"{self.lock:.9g}", k1=f"{k1:.9g}", k2=f"{k2:.9g}", k3=f"{k3:.9g}",
             vmin=f"{self.curve.low:.6g}", vmax=f"{self.curve.high:.6g}", fnominal=f"{TARGET:.9g}", ratio=RATIO,
             delay=f"{self.first_fb:.9g}", control_delay=f"{delay:.6g}", control_pole=f"{pole:.6g}",
@@ -849,7 +893,27 @@ class Bench:
         path.write_text(f"* Loop model run, {label}\n{self.corner.header.read_text()}\n{body.strip()}\n.end\n")
         return self.submit(f"model_{label}", path)
 
+    def pump_restart(self):
+        """The restart with the pump on: its nodes from the settling run's end, and pump_en a static code.
+
+        The release runs keep the pump off, and a pump turned on at the start
+        of the transistor runs moved their first detector events by several
+        times the static phase. The settling run, whose pump has run in lock
+        for its whole record, ends RESTART_LEAD before a reference edge, where
+        the restart stands.
+        """
+        if self.pump_state is None:
+            raise MeasureError("no settled pump state from the settling run")
+        missing = sorted(set(self.pump_state) - set(self.restart))
+        if missing:
+            raise MeasureError(f"the whole macro has no {', '.join(missing[:3])} of the settled pump")
+        self.restart.update(self.pump_state)
+        for node in [node for node in self.restart if node.startswith(("xpump_en_buffer.", "pump_en_"))]:
+            del self.restart[node]
+        self.restart["pump_en"] = self.restart["code_high"]
+
     def transistor(self):
+        self.pump_restart()
         schedules = self.schedule()
         models = {label: self.model_job(label, edges) for label, edges in schedules.items()}
         common = self.prefix(schedules["base"])
@@ -869,7 +933,7 @@ class Bench:
         half = self.vdd / 2
         base = runs["base"]
         t = base["time"]
-        start = 0.5 * (self.clear + self.first_fb - self.target_error)
+        start = max(0.0, self.first_fb - self.target_error - PERIOD / 2)
         ref_edges = measure.crossings(t, base["v(ref)"], half, "rise")
         ref_edges = ref_edges[ref_edges >= start]
         if ref_edges.size < CYCLES + 1:
@@ -973,7 +1037,7 @@ def main():
             bench.pump(pump)
             stages["blocks"] = time.monotonic() - started
             steps = (("release", bench.release, ()), ("settle", lambda: bench.settle(settle), ()),
-                     ("transistor", bench.transistor, ("release",)))
+                     ("transistor", bench.transistor, ("release", "settle")))
         except Exception as error:
             status = failed("blocks", error, status)
         for name, step, needs in steps:

@@ -174,6 +174,9 @@ Slow transient in the dividers
 Dynamic nodes leaking at ff_hot
    An lvt divider at 1 GHz at ff_hot counted 8 for N = 16 and gave no output for N = 31, because its dynamic nodes leak 5 to 12 nA per fin at 125 °C over half-periods of 4 to 16 ns. Every divider device is rvt, and that version counted right at 0.5 GHz at ff_hot and at 20 GHz at ff_cold.
 
+Swallow node sharing its charge at ff_hot
+   In the whole macro at ff_hot the released feedback divider counted 16 and then 8 ring cycles for N = 16 (CI run of a47e713, seed 11). The last 2/3 cell's output rose again 0.32 ns after it fell, because its ``next`` node floated at 0.21 V through the latch's evaluate phase and held the latch's input device half on. With the program bit cleared, the modulus device on top of the pull-down stack had joined ``next`` to the ``swallow`` node, which leakage had pulled up to 0.57 V while the program device below it was off. The program device now sits on top and the modulus device at the foot, so a cleared bit keeps ``next`` off the ``swallow`` node and a set bit makes the two one node. The same release run with the stack swapped counted 16 and 16 (that run's deck at ff_hot with the swap applied to its div23, seed 11, standalone), and the closed-loop bench at ff_hot then passed its release run with the swap in the schematic.
+
 Divider too large
    The first cut had 154 devices in fbdiv and 42 in postdiv. A clocked AOI and a two-level select cut them to 138 and 36, at the cost of the top speed (right at 18 GHz at ff_cold, wrong at 20).
 
@@ -298,7 +301,12 @@ Default chgtol under the 2.5 ps cap
    The default chgtol was tried again in the fit and in every whole-macro run, with the 2.5 ps cap kept. Every step then reached the cap, with no rejected point and 3.4 Newton iterations a point, but the transistor runs went wrong: the base run drifted 22.5 ps over its ten cycles, the loop took back 60.1% of the step against 84.6% for the behavioural loop, and the step error read 26.7% of the step (closed-loop bench at tt at 368c700, seed 11), against 0.93 ps and 5.53% at 1e-17 C (closed-loop bench at tt at 6a3a62f, whose fit ran in the macro's context). The whole-macro runs took 448 s (release), 249 s (common part), 812 s (base) and 814 s (step) of CPU, with the corner's runs sharing three cores with three other runs of the bench, against 388, 222, 889 and 843 s at 1e-17 C in the run given under "Bench over its CPU budget", so the default chgtol saved little CPU in them. The base and step runs were repeated at 1e-17 C from the same fork state (standalone probe, 1124 s and 1133 s of CPU): they read a step error of 26.97%, a correction of 59.9% and a drift of 23.7 ps, so chgtol in those two runs moves the step error by only 0.26% of the step, and the fault lies before the fork, either in the release and common runs at the default chgtol or in the start state that the lean fit gives the release run. Which of the two it is was not run. chgtol is back at 1e-17 C in the fit and every whole-macro run, and that commit (f33ef05) has not yet been run through its transistor runs.
 
 Transistor runs off lock after the lean fit
-   With the fit moved to the lean context and chgtol at 1e-17 C in every whole-macro run, the base run's fb−ref drift rose to 16.9 ps at tt, 37.2 ps at ss_hot, 23.3 ps at ss_cold and 12.3 ps at ff_cold, and the step error to 25.3%, 25.4%, 26.5% and 16.0%, while the macro's settled frequency stood within 37 to 77 ppm of the fit (CI run of a47e713, seed 11). The same rise was seen at tt with the default chgtol before the new pump reference, and rerunning only the base and step runs at 1e-17 C from their fork state moved the step error by 0.26 point, so the cause lies before the fork, in what the lean fit hands the settling and release runs. It is not fixed yet.
+   With the fit moved to the lean context and chgtol at 1e-17 C in every whole-macro run, the base run's fb−ref drift rose to 16.9 ps at tt, 37.2 ps at ss_hot, 23.3 ps at ss_cold and 12.3 ps at ff_cold, and the step error to 25.3%, 25.4%, 26.5% and 16.0%, while the macro's settled frequency stood within 37 to 77 ppm of the fit (CI run of a47e713, seed 11). The same rise was seen at tt with the default chgtol before the new pump reference, and rerunning only the base and step runs at 1e-17 C from their fork state moved the step error by 0.26 point, so the cause lies before the fork, in what the lean fit hands the settling and release runs. The next entry gives it.
+
+Pump input net taken from the lean context
+   The transistor runs started off lock because the first release run took the pump's input net ``iref_cp`` from the lean fit's ring state, in which a single 20 nm diode stands for the pump's sixteen degenerated input units. There it sat at 198 mV against 320 mV with the whole pump at ff_hot, and the pump's 1 pF filter capacitor on that net charged at about 4 mV/ns, so it still stood at 201 mV when the transistor runs began and rose through them. The DN masters were starved, and each detector event at −4.5 ps gave 0.68 fC of net UP charge (whole-macro run from the restart state at ff_hot, seed 11, with a meter in series with the pump's output, standalone probe), against 0.044 fC in the settling run's deck from its own operating point at the same phase. With ``iref_cp`` set to the core operating point's 320 mV in the same deck, the event gave 0.060 fC. The first release run now takes every net that the pump shares with the other blocks from the core operating point, which has the whole pump. The same probe at tt read 0.68 fC too, and the per-event UP charge, which changed as the net rose, is what made the base run drift and read as a loop gain of about 0.55 of the behavioural loop's (behavioural loop rerun with the pump currents scaled, standalone).
+
+   The restart also changed. The release runs' one test edge now clears the detector's DN flop half a feedback period before the last feedback edge, and the restart is taken 1 ns before that edge with the detector idle, so the transistor runs need no clearing edge and keep ``pump_en`` high from their first instant. The pump's own nodes there take the settling run's end state, which stands 1 ns before a reference edge after 100 cycles in lock and agreed with the pump's operating point within 0.02 mV at ff_hot (closed-loop bench at ff_hot, seed 11), so the pump has no slow memory of its own.
 
 Oscillator bench
 ----------------

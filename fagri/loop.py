@@ -621,24 +621,40 @@ def window_frequencies(edges, stop, window, min_periods=8):
     return tuple(result)
 
 
-def lock_schedule(last_fb, fb_period, period, cycles, error, earliest):
-    """Phase detector edges for a run restarted at time 0 in lock.
+def release_test_edge(first_fb, fb_period, stop, lead, stored):
+    """Reference test edge of a release run and the restart time after it.
 
-    last_fb is the last feedback edge before the restart (at or before 0),
-    and feedback edges follow every fb_period. The counted reference edges
-    start error ahead of the first feedback edge after earliest and run for
-    cycles periods. One clearing edge goes before them, because the feedback
-    edges of a run without reference edges leave the detector's DN flop set.
-    Returns the clearing edge, the counted edges and that feedback edge.
+    Feedback edges are expected at first_fb + k fb_period. The one test edge
+    goes half a feedback period after the last expected edge whose follower,
+    less lead, still falls before stop. It clears the DN flop that the
+    feedback edges without reference edges leave set, so the phase detector
+    stands idle from its reset until the next feedback edge, and the restart
+    is taken lead before that edge. Both must fall within the stored part, the
+    last stored before stop. Returns the test edge and the restart time.
     """
-    if last_fb > 0 or fb_period <= 0 or period <= 0 or earliest <= 0 or cycles < 1:
-        raise MeasureError("a lock schedule needs a past feedback edge, positive periods and a start")
+    if fb_period <= 0 or lead <= 0 or lead >= fb_period / 2 or stored <= 0 or stop <= 0:
+        raise MeasureError("a test edge needs positive periods, a lead under half a period and a stored part")
+    k = math.floor((stop + lead - first_fb) / fb_period) - 1
+    test = first_fb + k * fb_period + fb_period / 2
+    restart = first_fb + (k + 1) * fb_period - lead
+    if k < 0 or test < stop - stored or restart > stop:
+        raise MeasureError(f"no test edge with feedback edges from {first_fb:.4g} s every {fb_period:.4g} s"
+                           f" falls in the stored part before {stop:.4g} s")
+    return float(test), float(restart)
+
+
+def idle_schedule(next_fb, period, cycles, error, earliest):
+    """Phase detector edges for a run restarted at time 0 in lock, with the detector idle.
+
+    next_fb is the first feedback edge after the restart, at least earliest
+    after it. The counted reference edges start error ahead of it, where
+    error is fb less ref, and run for cycles periods.
+    """
+    if next_fb < earliest or period <= 0 or earliest <= 0 or cycles < 1:
+        raise MeasureError("an idle schedule needs a feedback edge after the start, positive periods and a cycle")
     if abs(error) > 0.1 * period:
         raise MeasureError(f"a phase error of {error * 1e12:.4g} ps is not in lock")
-    first = last_fb + math.ceil((earliest - last_fb) / fb_period) * fb_period
-    edges = first - error + period * np.arange(cycles + 1)
-    clear = edges[0] - min(period / 2, edges[0] / 2)
-    return float(clear), edges, float(first)
+    return next_fb - error + period * np.arange(cycles + 1)
 
 
 def phase_drift(errors):

@@ -20,7 +20,8 @@ from fagri.loop import (
     level_pwl,
     lock_estimate,
     lock_guess,
-    lock_schedule,
+    idle_schedule,
+    release_test_edge,
     node_state,
     off_grid,
     padding,
@@ -424,22 +425,37 @@ def test_window_frequencies_see_a_change_between_windows():
         window_frequencies(steady, 20e-9, 4e-9)
 
 
-def test_lock_schedule_places_the_edges_ahead_of_the_feedback():
-    clear, edges, first = lock_schedule(-2.5e-9, 4.001e-9, 4e-9, 10, 5e-12, 1e-9)
-    assert first == pytest.approx(1.501e-9, abs=1e-18)
+def test_idle_schedule_places_the_edges_ahead_of_the_feedback():
+    edges = idle_schedule(1e-9, 4e-9, 10, -5e-12, 0.5e-9)
     assert edges.size == 11
-    assert edges[0] == pytest.approx(1.496e-9, abs=1e-18)
+    # fb less ref is -5 ps, so the reference edge comes 5 ps after the feedback edge
+    assert edges[0] == pytest.approx(1.005e-9, abs=1e-18)
     assert edges[-1] - edges[0] == pytest.approx(40e-9, abs=1e-18)
-    assert clear == pytest.approx(0.748e-9, abs=1e-18)
-    # a late first edge keeps the clearing edge half a period ahead
-    clear, edges, first = lock_schedule(0.0, 4e-9, 4e-9, 10, -5e-12, 1e-9)
-    assert first == pytest.approx(4e-9, abs=1e-18)
-    assert clear == pytest.approx(edges[0] - 2e-9, abs=1e-18)
-    assert clear > first - 4e-9
+    assert idle_schedule(1e-9, 4e-9, 10, 5e-12, 0.5e-9)[0] == pytest.approx(0.995e-9, abs=1e-18)
     with pytest.raises(MeasureError):
-        lock_schedule(1e-9, 4e-9, 4e-9, 10, 0.0, 1e-9)
+        idle_schedule(0.2e-9, 4e-9, 10, 0.0, 0.5e-9)
     with pytest.raises(MeasureError):
-        lock_schedule(-1e-9, 4e-9, 4e-9, 10, 1e-9, 1e-9)
+        idle_schedule(1e-9, 4e-9, 10, 1e-9, 0.5e-9)
+
+
+def test_release_test_edge_clears_the_detector_before_the_last_feedback_edge():
+    test, restart = release_test_edge(6.15e-9, 4e-9, 14e-9, 1e-9, 8.5e-9)
+    # edges at 6.15, 10.15 and 14.15 ns: the test edge halfway between the last two
+    assert test == pytest.approx(12.15e-9, abs=1e-18)
+    assert restart == pytest.approx(13.15e-9, abs=1e-18)
+    # an edge that falls just after stop less the lead moves both back a period
+    test, restart = release_test_edge(7.1e-9, 4e-9, 14e-9, 1e-9, 8.5e-9)
+    assert test == pytest.approx(9.1e-9, abs=1e-18)
+    assert restart == pytest.approx(10.1e-9, abs=1e-18)
+    # a later phase that still fits keeps the later pair
+    test, restart = release_test_edge(5.9e-9, 4e-9, 14e-9, 1e-9, 8.5e-9)
+    assert restart == pytest.approx(12.9e-9, abs=1e-18)
+    with pytest.raises(MeasureError):
+        release_test_edge(6.15e-9, 4e-9, 14e-9, 1e-9, 1e-9)
+    with pytest.raises(MeasureError):
+        release_test_edge(6.15e-9, 4e-9, 14e-9, 2.5e-9, 8.5e-9)
+    with pytest.raises(MeasureError):
+        release_test_edge(20e-9, 4e-9, 14e-9, 1e-9, 8.5e-9)
 
 
 def test_phase_drift_is_the_largest_change_from_the_first_cycle():

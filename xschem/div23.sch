@@ -51,16 +51,16 @@ C {devices/lab_pin.sym} 1480 0 0 0 {name=l22 lab=out}
 C {devices/lab_pin.sym} 1520 30 0 0 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 1520 0 0 0 {name=l24 lab=vss}
 C {symbols/nfet.sym} 0 200 0 0 {name=M7 model=nmos_rvt l=20n nfin=2}
-T {2 fins: swallows one cycle when the modulus arrives} 40 130 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 20 170 0 0 {name=l25 lab=next}
+T {2 fins: swallows one cycle when the modulus arrives; at the foot of the stack} 40 130 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 170 0 0 {name=l25 lab=swallow}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l26 lab=mod_out}
-C {devices/lab_pin.sym} 20 230 0 0 {name=l27 lab=swallow}
+C {devices/lab_pin.sym} 20 230 0 0 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l28 lab=vss}
 C {symbols/nfet.sym} 300 200 0 0 {name=M8 model=nmos_rvt l=20n nfin=2}
-T {2 fins: only when the program bit is set} 340 130 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 320 170 0 0 {name=l29 lab=swallow}
+T {2 fins: only when the program bit is set; on top, so a cleared bit keeps next off the swallow node} 340 130 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 320 170 0 0 {name=l29 lab=next}
 C {devices/lab_pin.sym} 280 200 0 0 {name=l30 lab=program}
-C {devices/lab_pin.sym} 320 230 0 0 {name=l31 lab=vss}
+C {devices/lab_pin.sym} 320 230 0 0 {name=l31 lab=swallow}
 C {devices/lab_pin.sym} 320 200 0 0 {name=l32 lab=vss}
 C {symbols/nfet.sym} 600 200 0 0 {name=M9 model=nmos_rvt l=20n nfin=1}
 T {1 fin: reset holds out low while the clock runs} 640 130 0 0 0.2 0.2 {}
