@@ -595,7 +595,7 @@ class Bench:
                         ("bias_x_tap_mv", (forced - tap) * 1e3), ("core_vmid_v", middle)])
         self.core_state = state
 
-    def pump_job(self):
+    def pump_job(self, name="pump", options=CORE_OPTIONS):
         """Pump currents into the lock voltage within a pulse of UP alone and then of DN alone."""
         up_on, down_on = PUMP_IDLE, 2 * PUMP_IDLE + PUMP_PULSE
         up = [(0, 0), (up_on, 1), (up_on + PUMP_PULSE, 0)]
@@ -610,15 +610,23 @@ class Bench:
         windows = dict(off_from=up_on / 2, off_to=up_on - settle / 2, up_from=up_on + settle,
                        up_to=up_on + PUMP_PULSE - settle / 2, up_late=up_on + PUMP_PULSE / 2,
                        down_from=down_on + settle, down_to=down_on + PUMP_PULSE - settle / 2)
-        path = self.deck("pump", "loop_pump.spice", "Loop pump currents", variant=self.variants["pump"],
+        path = self.deck(name, "loop_pump.spice", "Loop pump currents", variant=self.variants["pump"], options=options,
                          codes=code_lines(self.codes(pump_en=1), sources), vctrl=f"{self.lock:.6g}",
                          step=f"{RING_STEP / 5:.3g}", stop=f"{down_on + PUMP_PULSE + PUMP_IDLE / 2:.6g}",
                          maxstep=f"{RING_STEP:.3g}", probes=self.probe_lines(("bias", "pump")),
-                         **{name: f"{value:.6g}" for name, value in windows.items()})
-        return self.submit("pump", path, ("current_up", "current_off", "current_down", "current_up_late", "finished"))
+                         **{key: f"{value:.6g}" for key, value in windows.items()})
+        return self.submit(name, path, ("current_up", "current_off", "current_down", "current_up_late", "finished"))
 
     def pump(self, job):
-        values, _ = self.collect(job)
+        try:
+            values, _ = self.collect(job)
+        except SimulationError as error:
+            # Go again once with Newton first and a larger gmin. At ff_cold the
+            # deck's transient operating point failed through gmin and source
+            # stepping at 0.3354 V, and passed so (CI run of 8a9803c, seed 11).
+            progress(f"pump: {error}; again with Newton iteration first and gmin")
+            job = self.pump_job("pump_retry", CORE_RETRY_OPTIONS)
+            values, _ = self.collect(job)
         self.check_draws("pump", values, ("bias", "pump"))
         up = values["current_up"] - values["current_off"]
         down = values["current_off"] - values["current_down"]

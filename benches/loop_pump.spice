@@ -17,7 +17,7 @@ vcontrol vctrl 0 ${vctrl}
 * The pump's UP source is trimmed by a servo on the idle dump node, which
 * rails when UP is held on, so each current is read within a short pulse
 * from the idle state, as the loop uses the pump.
-.options method=trap noopiter rshunt=1e9 abstol=1e-10 chgtol=1e-17
+.options method=trap rshunt=1e9 abstol=1e-10 chgtol=1e-17 ${options}
 .tran ${step} ${stop} 0 ${maxstep}
 
 .control

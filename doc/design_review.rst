@@ -50,8 +50,8 @@ The plan was reviewed against the specification before any design work, by revie
    * - DR8
      - 3 ns ring runs hold 1.7 to 2.9 periods in the lowest band at ss and tt, so range_low reads a start-up transient.
      - moderate
-     - Each frequency point runs start-up plus at least ten periods and fails with fewer than eight measured. The oscillator bench reads four whole periods after the start-up skip, which read band starts within 52 ppm of ten at tt.
-     - ``test_frequency_fails_on_a_short_record`` in ``tests/test_measure.py`` and ``test_run_reader_reads_the_periods_asked_for`` in ``tests/test_oscillator.py``. Every point of the model and loop benches runs start-up plus at least ten whole periods, and every point of the oscillator bench at every corner, ss_cold among them, start-up plus at least four.
+     - The ring runner's frequency points run start-up plus ten whole periods by default and fail with fewer than eight measured. For their CPU the oscillator bench reads four whole periods after the start-up skip, which read band starts within 20 ppm of ten below 5 GHz and within about 50 ppm in the top bands at tt, and the model bench three; the closed-loop bench's fit keeps ten.
+     - ``test_frequency_fails_on_a_short_record`` in ``tests/test_measure.py`` and ``test_run_reader_reads_the_periods_asked_for`` in ``tests/test_oscillator.py``. Every point of the closed-loop bench's fit runs start-up plus ten whole periods, every point of the oscillator bench at every corner start-up plus four, and every ring point of the model bench start-up plus three. The oscillator bench's four periods fall short of the ten that the bench is to run (``ring.periods`` in ``signoff/pending``).
    * - DR9
      - The bench table summed to 179 CPU-minutes, 230 with fault reruns, about 115 minutes on two cores.
      - serious
