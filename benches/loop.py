@@ -623,7 +623,8 @@ class Bench:
         except SimulationError as error:
             # Go again once with Newton first and a larger gmin. At ff_cold the
             # deck's transient operating point failed through gmin and source
-            # stepping at 0.3354 V, and passed so (CI run of 8a9803c, seed 11).
+            # stepping at 0.3413 V (CI run of 8a9803c, seed 11), and the same
+            # deck passed so (standalone rerun).
             progress(f"pump: {error}; again with Newton iteration first and gmin")
             job = self.pump_job("pump_retry", CORE_RETRY_OPTIONS)
             values, _ = self.collect(job)

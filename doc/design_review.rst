@@ -150,18 +150,18 @@ The first closed loop, with every block as a first-cut transistor leaf and lock 
    * - LR1
      - The transistor runs did not start in lock. The saved state dropped the BSIM-CMG internal nodes, so ``uic`` started them at 0 V, and fb−ref moved 31 to 110 ps over the ten cycles of the base run.
      - serious
-     - The transistor runs start from a release run of the whole macro with the pump off, which ends only when the ring's frequency over its last 4 ns agrees with the 4 ns before within 200 ppm. The restart holds every node at its stored voltage while the operating point solves the internal nodes, with no ``uic``.
-     - Row loop_drift (fb−ref drift of the base run over ten cycles, at most 5 ps) at every corner, the release run's window agreement, and the state reader's tests in ``tests/test_loop.py``. The base run's fb−ref drift over ten cycles was 0.93 ps at tt, 3.62 ps at ss_hot and 1.50 ps at ss_cold with the fit in the macro's context (closed-loop bench at 6a3a62f, seed 11, schematic). With the fit in the lean context it is 16.9 ps at tt, 37.2 ps at ss_hot, 23.3 ps at ss_cold and 12.3 ps at ff_cold, and ff_hot stops at its release run, where the released divider counted 8 for N = 16 (CI run of a47e713). The repair is not met (row loop_drift in ``signoff/pending``).
+     - The transistor runs start from a release run of the whole macro with the pump off, which ends only when the ring's frequency over its last 4 ns agrees with the 4 ns before within 200 ppm. The restart holds every node at its stored voltage while the operating point solves the internal nodes, with no ``uic``. The first release run takes the nets that the pump shares with the other blocks from the core operating point, because the lean fit's stand-in for the pump's input held ``iref_cp`` 120 mV low and starved DN through the transistor runs (Design failures, "Pump input net taken from the lean context"). The release runs' one test edge leaves the phase detector idle, the restart is taken 1 ns before the next feedback edge, and the pump's nodes there come from the settling run's end, so the pump runs from the first instant of the transistor runs.
+     - Row loop_drift (fb−ref drift of the base run over ten cycles, at most 5 ps) at every corner, the release run's window agreement, and the state reader's and restart schedule's tests in ``tests/test_loop.py``. The drift was 0.93 ps at tt, 3.62 ps at ss_hot and 1.50 ps at ss_cold with the fit in the macro's context (closed-loop bench at 6a3a62f), and 12.3 to 37.2 ps once the fit moved to the lean context (CI run of a47e713). With the pump's shared nets from the core operating point and the idle restart it is 5.80 ps at tt, 9.58 ps at ss_hot, 7.43 ps at ss_cold, 2.74 ps at ff_cold and 2.29 ps at ff_hot, every one toward an earlier fb (CI run of 422b8a0, seed 11, schematic). Each detector event still gives some net UP charge at the settling run's static phase, so the transistor loop's own static phase lies a few ps more negative than the settling run's; the repair is not met at tt, ss_hot and ss_cold (row loop_drift in ``signoff/pending``).
    * - LR2
      - The model oscillator followed ``vctrl`` at once, while the transistor ring answers a step through the V-to-I and replica loop with a delay and a pole.
      - serious
      - A ``vctrl`` step at each corner fits a delay and a pole, which the Verilog-A oscillator (``control_delay``, ``control_pole``) and the .ac model carry.
-     - The model and loop benches fit the step at every corner. The model bench's fits give a delay and pole of 1.06 and 0.48 ns at tt, 1.70 and 1.85 ns at ss_hot, 0.97 and 0.34 ns at ss_cold and 1.05 and 0.72 ns at ff_hot (model bench at a5506e8, seed 11, schematic), and 0.51 and 0.19 ns at ff_cold (CI run of 36bbcdb), where the bench at a5506e8 stops before its step record. In the CI run of a47e713 the model bench's fits give 1.33 and 0.96 ns at tt, 2.05 and 2.46 ns at ss_hot, 1.40 and 0.85 ns at ss_cold, 0.82 and 0.35 ns at ff_cold and 1.18 and 1.21 ns at ff_hot, on the draws that the new pump reference moved. step_agreement read 5.5% at tt, 6.3% at ss_hot and 6.9% at ss_cold at 6a3a62f, and reads 25.3%, 25.4%, 26.5% and 16.0% at tt, ss_hot, ss_cold and ff_cold in the CI run of a47e713, where the transistor runs no longer start in lock.
+     - The model and loop benches fit the step at every corner. The model bench's fits give a delay and pole of 1.06 and 0.48 ns at tt, 1.70 and 1.85 ns at ss_hot, 0.97 and 0.34 ns at ss_cold and 1.05 and 0.72 ns at ff_hot (model bench at a5506e8, seed 11, schematic), and 0.51 and 0.19 ns at ff_cold (CI run of 36bbcdb), where the bench at a5506e8 stops before its step record. In the CI run of a47e713 the model bench's fits give 1.33 and 0.96 ns at tt, 2.05 and 2.46 ns at ss_hot, 1.40 and 0.85 ns at ss_cold, 0.82 and 0.35 ns at ff_cold and 1.18 and 1.21 ns at ff_hot, on the draws that the new pump reference moved. step_agreement read 5.5% at tt, 6.3% at ss_hot and 6.9% at ss_cold at 6a3a62f, and 25.3%, 25.4%, 26.5% and 16.0% at tt, ss_hot, ss_cold and ff_cold in the CI run of a47e713, where the pump's input net started 120 mV low. In the CI run of 422b8a0 it reads 6.03% at tt, 3.74% at ss_hot, 7.05% at ss_cold, 5.65% at ff_cold and 2.34% at ff_hot, with the closed-loop bench's own fits of 1.36 and 0.91 ns at tt, 2.10 and 2.37 ns at ss_hot, 1.45 and 0.76 ns at ss_cold, 0.82 and 0.34 ns at ff_cold and 1.25 and 1.13 ns at ff_hot.
    * - LR3
      - The fitted oscillator was not the macro's ring: unloaded d2s outputs, a diode for the pump reference and 2 ns of start-up skipped, so the macro ran 0.29% to 0.36% fast of the fit.
      - serious
      - Ring points carry the next stages and skip about 10 ns. The release run of the whole macro checks its settled frequency against the fit.
-     - Row loop_fit_error (at most 500 ppm) at every corner, and the oscillator bench's context check of the lean deck against the whole macro. The fit error is 27 ppm at tt and 25 ppm at ss_cold, but 738 ppm at ss_hot, where the fit's context pads the idle hold mux, whose leakage moves vmid (closed-loop bench at 6a3a62f). The oscillator bench's lean context, which keeps the hold mux, stands 3 to 26 ppm off the whole macro at every corner (CI run of 36bbcdb). The fit now runs in the lean context, and the macro stood 7.9 ppm off it at tt (closed-loop bench at 368c700), 10.7 ppm at ff_hot and 12.5 ppm at ss_hot (standalone runs of the bench at 368c700), all with the default chgtol in the fit and the release run, which the present bench does not use (Design failures, "Default chgtol under the 2.5 ps cap"). With its divider input stages padded and its decoder outputs from sources, the oscillator bench's lean deck stands +15.3 ppm off at tt, +28.1 ppm at ss_cold, +2.5 ppm at ff_hot, +11.6 ppm at ss_hot and +3.2 ppm at ff_cold (oscillator bench at ab94850). The loop bench's fit keeps the divider input stages.
+     - Row loop_fit_error (at most 500 ppm) at every corner, and the oscillator bench's context check of the lean deck against the whole macro. The fit error is 27 ppm at tt and 25 ppm at ss_cold, but 738 ppm at ss_hot, where the fit's context pads the idle hold mux, whose leakage moves vmid (closed-loop bench at 6a3a62f). The oscillator bench's lean context, which keeps the hold mux, stands 3 to 26 ppm off the whole macro at every corner (CI run of 36bbcdb). The fit now runs in the lean context, and the macro stood 7.9 ppm off it at tt (closed-loop bench at 368c700), 10.7 ppm at ff_hot and 12.5 ppm at ss_hot (standalone runs of the bench at 368c700), all with the default chgtol in the fit and the release run, which the present bench does not use (Design failures, "Default chgtol under the 2.5 ps cap"). With its divider input stages padded and its decoder outputs from sources, the oscillator bench's lean deck stands +15.3 ppm off at tt, +28.1 ppm at ss_cold, +2.5 ppm at ff_hot, +11.6 ppm at ss_hot and +3.2 ppm at ff_cold (oscillator bench at ab94850). The loop bench's fit keeps the divider input stages. In the CI run of 422b8a0 the macro stands 55 ppm off the fit at tt, 48 ppm at ss_hot, 75 ppm at ss_cold, 84 ppm at ff_cold and 44 ppm at ff_hot, so loop_fit_error is met at every corner.
    * - LR4
      - The ring's frequency at ``vmid`` spread with σ of about 18% over nine draws at tt, from a two-unit ``vbn`` diode, a small replica and a saturated load.
      - serious
@@ -181,7 +181,7 @@ The first closed loop, with every block as a first-cut transistor leaf and lock 
      - CI took 451 CPU-minutes and could not finish on two cores.
      - serious
      - Runs start from stored states and fork base and step from one prefix, chgtol stays at 1e-17 C in the whole-macro runs, because an A/B at tt moved the step error by 0.85% of the step at 1e-16 C, the ring points run in a lean context checked against the whole macro, the settling run starts near lock, and each bench sizes its pool from the CPUs.
-     - Each bench prints its CPU and wall time, and the README's results give them by bench and corner. The whole CI is not yet within 300 CPU-minutes: the CI run of a47e713 took 579 CPU-minutes and 90 minutes on eight cores, of which the closed-loop bench took 398, the oscillator bench 74 and the model bench 73 (``ci.run_time`` in ``signoff/pending``). The oscillator and model benches were cut from 27 to 37 CPU-minutes a corner to 13 to 20 by fewer periods a point, a leaner deck and shaped bands.
+     - Each bench prints its CPU and wall time, and the README's results give them by bench and corner. The whole CI is not yet within 300 CPU-minutes: the CI run of 422b8a0 took 602 CPU-minutes and 90 minutes on eight cores, of which the closed-loop bench took 422, the oscillator bench 74 and the model bench 74 (``ci.run_time`` in ``signoff/pending``). The oscillator and model benches were cut from 27 to 37 CPU-minutes a corner to 13 to 20 by fewer periods a point, a leaner deck and shaped bands.
    * - LR8
      - The README read range, bandwidth and calibration as delivered, called every figure a schematic one and re-judged rows itself.
      - serious
@@ -206,4 +206,4 @@ The first closed loop, with every block as a first-cut transistor leaf and lock 
      - The reference amplifier left 68 mV across its tail at -40 °C.
      - minor
      - The reference amplifier now has a resistor tail, whose node sits at 0.22 V at ss_cold and 0.28 V at tt (standalone probe of the reference leaf, schematic at e4809f4).
-     - x − vmid read 17.0 mV at tt, 19.7 mV at ss_hot and 14.4 mV at ss_cold at the lock voltage for the earlier vmid-forced reference (closed-loop bench at 6a3a62f). Node x is now the forced node at 0.65 vdd, so the loop bench now prints the amplifier's error as x less the 0.65 vdd tap (``bias_x_tap_mv``), which read 2.8 mV at tt and 8.7 mV at ss_cold with mismatch off (standalone probe).
+     - x − vmid read 17.0 mV at tt, 19.7 mV at ss_hot and 14.4 mV at ss_cold at the lock voltage for the earlier vmid-forced reference (closed-loop bench at 6a3a62f). Node x is now the forced node at 0.65 vdd, so the loop bench now prints the amplifier's error as x less the 0.65 vdd tap (``bias_x_tap_mv``), which read 2.8 mV at tt and 8.7 mV at ss_cold with mismatch off (standalone probe). In the CI run of 422b8a0 ``bias_x_tap_mv`` reads 6.48 mV at tt, 1.29 mV at ss_hot, 10.46 mV at ss_cold, 7.51 mV at ff_cold and −5.28 mV at ff_hot with seed 11's mismatch.

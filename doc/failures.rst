@@ -294,6 +294,9 @@ Operating point lost at ff_hot in the macro's context
 Operating point lost at ff_cold in the core deck
    With the step fit on 16-period runs, the bench at ff_cold passed its fit (control delay 0.51 ns, pole 0.19 ns) and then lost the transient operating point of the core deck, the macro without its dividers at the fitted lock voltage, after 572 s of CPU, with singular-matrix notes at band-bank switches (closed-loop bench at ff_cold, seed 11, run after the CI run of 36bbcdb). The bench exits 1 there. The core and point decks have no retry with the convergence aids that the oscillator runner's operating points have. The core deck now goes again once with Newton iteration first, gmin at 1e-11 and itl1 at 500, and the fit's bias as a nodeset. With the lean fit the lock voltage at ff_cold moved to 0.3901 V, and the core deck converged at its first attempt there (standalone run of the closed-loop bench at ff_cold at 368c700, seed 11), so the retry was not exercised on a failing deck. The retry's options alone, run on that core deck, gave the same ring gate loads within 1e-8 (standalone probe).
 
+Pump deck's operating point lost at ff_cold
+   After the divider's swallow stack was swapped, the fit at ff_cold put the lock voltage in band 5 at 0.3413 V, and the closed-loop bench's pump deck (bias and pump alone, ``vctrl`` held there) then failed its transient operating point through gmin and source stepping, with a singular-matrix note at a pump device, so the bench stopped before its release run (CI run of 8a9803c, seed 11, which was stopped there). The same deck with Newton iteration first, gmin at 1e-11 and itl1 at 500 ran and read 20.19 µA up and 19.74 µA down (standalone rerun of that deck). The pump deck now goes again once so, as the core deck already did.
+
 Fit error at ss_hot from the padded hold mux
    The fit's ring points ran in the macro's context, which pads the idle hold mux, and its leakage moves vmid at ss_hot, so the whole macro stood 738 ppm off the fit there (closed-loop bench at ss_hot at 6a3a62f, seed 11). The fit now runs in the lean context, which keeps the hold mux. At tt the macro then stood 7.9 ppm off the fit, with a fit residual of 5.6 ppm (closed-loop bench at tt at 368c700, seed 11, chgtol at the default in the fit and the release run). At ff_hot the macro stood 10.7 ppm off the fit and at ss_hot 12.5 ppm, with the release windows 3.8 and 9.0 ppm apart (standalone runs of the closed-loop bench at 368c700, seed 11, with the same chgtol). At f33ef05, with chgtol at 1e-17 C, the macro stood 61.0 ppm off the fit at ff_hot, with the release windows 15.6 ppm apart (closed-loop bench at ff_hot, seed 11, stopped before its transistor runs). The fit took 972 s of CPU at tt there, against 1004 s in the macro's context at 1e-17 C, because the vctrl step and the control starts dominate it.
 
@@ -306,7 +309,7 @@ Transistor runs off lock after the lean fit
 Pump input net taken from the lean context
    The transistor runs started off lock because the first release run took the pump's input net ``iref_cp`` from the lean fit's ring state, in which a single 20 nm diode stands for the pump's sixteen degenerated input units. There it sat at 198 mV against 320 mV with the whole pump at ff_hot, and the pump's 1 pF filter capacitor on that net charged at about 4 mV/ns, so it still stood at 201 mV when the transistor runs began and rose through them. The DN masters were starved, and each detector event at −4.5 ps gave 0.68 fC of net UP charge (whole-macro run from the restart state at ff_hot, seed 11, with a meter in series with the pump's output, standalone probe), against 0.044 fC in the settling run's deck from its own operating point at the same phase. With ``iref_cp`` set to the core operating point's 320 mV in the same deck, the event gave 0.060 fC. The first release run now takes every net that the pump shares with the other blocks from the core operating point, which has the whole pump. The same probe at tt read 0.68 fC too, and the per-event UP charge, which changed as the net rose, is what made the base run drift and read as a loop gain of about 0.55 of the behavioural loop's (behavioural loop rerun with the pump currents scaled, standalone).
 
-   The restart also changed. The release runs' one test edge now clears the detector's DN flop half a feedback period before the last feedback edge, and the restart is taken 1 ns before that edge with the detector idle, so the transistor runs need no clearing edge and keep ``pump_en`` high from their first instant. The pump's own nodes there take the settling run's end state, which stands 1 ns before a reference edge after 100 cycles in lock and agreed with the pump's operating point within 0.02 mV at ff_hot (closed-loop bench at ff_hot, seed 11), so the pump has no slow memory of its own.
+   The restart also changed. The release runs' one test edge now clears the detector's DN flop half a feedback period before the last feedback edge, and the restart is taken 1 ns before that edge with the detector idle, so the transistor runs need no clearing edge and keep ``pump_en`` high from their first instant. The pump's own nodes there take the settling run's end state, which stands 1 ns before a reference edge after 100 cycles in lock and agreed with the pump's operating point within 0.02 mV at ff_hot (closed-loop bench at ff_hot, seed 11), so the pump has no slow memory of its own. With both changes the step error read 6.03% at tt, 3.74% at ss_hot, 7.05% at ss_cold, 5.65% at ff_cold and 2.34% at ff_hot, every corner locked, and the base run drifted 5.80, 9.58, 7.43, 2.74 and 2.29 ps (CI run of 422b8a0, seed 11). The first detector events still gave a 0.4 to 1.0 mV jump on ``vctrl``, against about 0.08 mV in the settling run, so the drift at tt, ss_hot and ss_cold is open.
 
 Oscillator bench
 ----------------
