@@ -127,10 +127,10 @@ STORED = 8.5e-9
 TEST_WIDTH = 1e-9
 CLEAR_MARGIN = 0.3e-9
 # The restart is taken with the phase detector idle, between the reset that
-# the test edge gives it and the next feedback edge, RESTART_LEAD before that
+# the test edge gives it and the next feedback edge, RESTART_AHEAD before that
 # edge. The divider's first edge comes 16 of its clock cycles after the clock
 # edge that samples div_rst low, on average half a cycle after the release.
-RESTART_LEAD = 1e-9
+RESTART_AHEAD = 1e-9
 FIRST_FB_CYCLES = RATIO + 0.5
 
 # transistor runs from the release state
@@ -441,7 +441,7 @@ class Bench:
         name = "settle" + ("" if cycles == SETTLE_CYCLES[0] else f"_{cycles}") + ("" if maxstep == SETTLE_STEP else "_fine")
         first = 1e-9
         edges = first + PERIOD * np.arange(cycles + 1)
-        self.settle_stop = float(f"{first + cycles * PERIOD - RESTART_LEAD:.9g}")
+        self.settle_stop = float(f"{first + cycles * PERIOD - RESTART_AHEAD:.9g}")
         fcenter, k1, k2, k3 = self.curve.about(self.lock)
         oscillator = [
             "* fitted oscillator and dividers in place of the ring",
@@ -465,7 +465,7 @@ class Bench:
         state = node_voltages(log)
         if sum(node.startswith("xpll.") for node in state) < 10:
             raise MeasureError(f"the settling deck's operating point gave {len(state)} node voltages")
-        # The run ends RESTART_LEAD before a reference edge, where the
+        # The run ends RESTART_AHEAD before a reference edge, where the
         # transistor runs restart, and the pump's nodes there are its settled
         # state between two detector events.
         pump = "\n".join(["let last = length(time) - 1"] + print_lines(self.pump_nets, f"{name}.pump", "[last]"))
@@ -680,7 +680,7 @@ class Bench:
         Only the last two windows are stored, with every vector. One test edge
         through the reference buffer clears the phase detector's DN flop,
         which the feedback edges alone leave set, and gives the buffer's
-        delay. The restart is taken RESTART_LEAD before the next feedback
+        delay. The restart is taken RESTART_AHEAD before the next feedback
         edge, with the detector idle; the transistor runs give it the settled
         pump (pump_restart).
         """
@@ -690,7 +690,7 @@ class Bench:
         first_fb = RELEASE_RESET + FIRST_FB_CYCLES / TARGET
         half = self.vdd / 2
         for segment in range(1 + RELEASE_EXTENSIONS):
-            test, _ = release_test_edge(first_fb, fb_period, stop, RESTART_LEAD, STORED)
+            test, _ = release_test_edge(first_fb, fb_period, stop, RESTART_AHEAD, STORED)
             sources = {
                 "div_rst": f"pwl({level_pwl([(0, 1), (RELEASE_RESET, 0)], self.vdd)})" if segment == 0 else "dc 0",
                 "ref": f"pwl({level_pwl([(0, 0), (test, 1), (test + TEST_WIDTH, 0)], self.vdd)})",
@@ -709,7 +709,7 @@ class Bench:
                 progress(f"release from the fit's ring state failed ({error}), again from the core operating point")
                 start, kicked = self.preset(self.core_state), True
                 stop = off_step(RELEASE_KICKED_TIME)
-                test, _ = release_test_edge(first_fb, fb_period, stop, RESTART_LEAD, STORED)
+                test, _ = release_test_edge(first_fb, fb_period, stop, RESTART_AHEAD, STORED)
                 sources["ref"] = f"pwl({level_pwl([(0, 0), (test, 1), (test + TEST_WIDTH, 0)], self.vdd)})"
                 output = RAW_OUTPUT.format(name="release0_kicked", vectors=" ".join(RELEASE_VECTORS))
                 job = self.whole("release0_kicked", "Loop divider release, run 1", sources, start, stop, output,
@@ -791,7 +791,7 @@ class Bench:
                     ])
 
     def idle_restart(self, t, data, stored_fb, fb_period):
-        """Where the release run's phase detector is idle: the test edge, its delay, the next feedback edge and the row."""
+        """Where the release run's phase detector is idle: the test edge at its source and at the detector, the next feedback edge and the restart time."""
         half = self.vdd / 2
         source = measure.crossings(t, data["v(ref_source)"], half, "rise")
         buffer = measure.crossings(t, data["v(ref)"], half, "rise")
@@ -799,7 +799,7 @@ class Bench:
             raise MeasureError("the reference buffer's test edge was not seen exactly once")
         later = stored_fb[stored_fb > buffer[0]]
         next_fb = float(later[0]) if later.size else float(stored_fb[-1] + fb_period)
-        restart = next_fb - RESTART_LEAD
+        restart = next_fb - RESTART_AHEAD
         if restart < buffer[0] + CLEAR_MARGIN or restart > t[-1]:
             raise MeasureError(f"the test edge at {buffer[0] * 1e9:.3f} ns and the next feedback edge at"
                                f" {next_fb * 1e9:.3f} ns leave no idle restart before {t[-1] * 1e9:.3f} ns")
@@ -833,12 +833,8 @@ class Bench:
 
     def block_nets(self, block):
         """Nets inside the macro that one block's instance line connects, as the whole-macro runs name them."""
-        top = self.netlist.definition("fagri")
-        line = next((line.split() for line in top["lines"] if line.split()[0].lower() == block), None)
-        if line is None:
-            raise MeasureError(f"the macro has no block {block}")
-        nodes, _ = self.netlist.instance(line)
-        return {f"xpll.{node}" for node in nodes if node not in top["ports"] and node != "0"}
+        ports = self.netlist.definition("fagri")["ports"]
+        return {f"xpll.{node}" for node in self.netlist.instance_nodes("fagri", block) if node not in ports and node != "0"}
 
     def preset(self, state):
         """Start state of the first release run: the filter at the lock voltage and the ring kicked."""
@@ -851,7 +847,7 @@ class Bench:
     def schedule(self):
         """Detector edges from the idle restart: the counted ones, and the same with the step."""
         error = self.static_estimate if self.static_estimate is not None else 0.0
-        edges = idle_schedule(self.next_fb, PERIOD, CYCLES, error, RESTART_LEAD / 2)
+        edges = idle_schedule(self.next_fb, PERIOD, CYCLES, error, RESTART_AHEAD / 2)
         stepped = edges.copy()
         stepped[STEP_CYCLE:] += STEP
         self.target_error = error
@@ -905,11 +901,11 @@ class Bench:
     def pump_restart(self):
         """The restart with the pump on: its nodes from the settling run's end, and pump_en a static code.
 
-        The release runs keep the pump off, and a pump turned on at the start
-        of the transistor runs moved their first detector events by several
-        times the static phase. The settling run, whose pump has run in lock
-        for its whole record, ends RESTART_LEAD before a reference edge, where
-        the restart stands.
+        The release runs keep the pump off. A pump_en raised inside the
+        transistor runs put about 0.5 mV on vctrl through the enable gates at
+        tt, so the restart has the pump on from its first instant. The
+        settling run, whose pump has run in lock for its whole record, ends
+        RESTART_AHEAD before a reference edge, where the restart stands.
         """
         if self.pump_state is None:
             raise MeasureError("no settled pump state from the settling run")

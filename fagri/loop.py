@@ -461,10 +461,17 @@ class Netlist:
 
     def instance_subckt(self, top, instance):
         """Subcircuit of one instance line of top."""
+        return self.instance_line(top, instance)[1]
+
+    def instance_nodes(self, top, instance):
+        """Nodes of one instance line of top, as top names them."""
+        return self.instance_line(top, instance)[0]
+
+    def instance_line(self, top, instance):
         for line in self.definition(top)["lines"]:
             words = line.split()
             if words[0].lower() == instance.lower():
-                return self.instance(words)[1]
+                return self.instance(words)
         raise MeasureError(f"{top} has no instance {instance}")
 
     def first_device(self, name, path):
@@ -621,22 +628,22 @@ def window_frequencies(edges, stop, window, min_periods=8):
     return tuple(result)
 
 
-def release_test_edge(first_fb, fb_period, stop, lead, stored):
+def release_test_edge(first_fb, fb_period, stop, ahead, stored):
     """Reference test edge of a release run and the restart time after it.
 
     Feedback edges are expected at first_fb + k fb_period. The one test edge
     goes half a feedback period after the last expected edge whose follower,
-    less lead, still falls before stop. It clears the DN flop that the
+    less ahead, still falls before stop. It clears the DN flop that the
     feedback edges without reference edges leave set, so the phase detector
     stands idle from its reset until the next feedback edge, and the restart
-    is taken lead before that edge. Both must fall within the stored part, the
+    is taken ahead of that edge by ahead. Both must fall within the stored part, the
     last stored before stop. Returns the test edge and the restart time.
     """
-    if fb_period <= 0 or lead <= 0 or lead >= fb_period / 2 or stored <= 0 or stop <= 0:
-        raise MeasureError("a test edge needs positive periods, a lead under half a period and a stored part")
-    k = math.floor((stop + lead - first_fb) / fb_period) - 1
+    if fb_period <= 0 or ahead <= 0 or ahead >= fb_period / 2 or stored <= 0 or stop <= 0:
+        raise MeasureError("a test edge needs positive periods, a restart under half a period ahead and a stored part")
+    k = math.floor((stop + ahead - first_fb) / fb_period) - 1
     test = first_fb + k * fb_period + fb_period / 2
-    restart = first_fb + (k + 1) * fb_period - lead
+    restart = first_fb + (k + 1) * fb_period - ahead
     if k < 0 or test < stop - stored or restart > stop:
         raise MeasureError(f"no test edge with feedback edges from {first_fb:.4g} s every {fb_period:.4g} s"
                            f" falls in the stored part before {stop:.4g} s")

@@ -1146,9 +1146,7 @@ def pump_load(netlist):
     entry = netlist.definition(subckt)
     if PUMP_INPUT not in entry["ports"]:
         raise MeasureError(f"the pump {subckt} has no port {PUMP_INPUT}")
-    line = next(line.split() for line in netlist.definition("fagri")["lines"] if line.split()[0].lower() == PUMP)
-    nodes, _ = netlist.instance(line)
-    node = nodes[entry["ports"].index(PUMP_INPUT)]
+    node = netlist.instance_nodes("fagri", PUMP)[entry["ports"].index(PUMP_INPUT)]
     total, model = 0.0, None
     for device in entry["lines"]:
         words = device.split()

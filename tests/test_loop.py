@@ -443,7 +443,7 @@ def test_release_test_edge_clears_the_detector_before_the_last_feedback_edge():
     # edges at 6.15, 10.15 and 14.15 ns: the test edge halfway between the last two
     assert test == pytest.approx(12.15e-9, abs=1e-18)
     assert restart == pytest.approx(13.15e-9, abs=1e-18)
-    # an edge that falls just after stop less the lead moves both back a period
+    # a next edge that falls more than 1 ns after stop moves both back a period
     test, restart = release_test_edge(7.1e-9, 4e-9, 14e-9, 1e-9, 8.5e-9)
     assert test == pytest.approx(9.1e-9, abs=1e-18)
     assert restart == pytest.approx(10.1e-9, abs=1e-18)
