@@ -1,0 +1,773 @@
+#!/usr/bin/env python3
+"""Random jitter bench at 4 GHz"""
+
+import importlib.util
+import resource
+import sys
+import time
+import traceback
+from string import Template
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np
+
+from fagri import measure, noise
+from fagri.loop import Netlist, bits, increasing, search_band
+from fagri.measure import MeasureError
+from fagri.model import (
+    POLE_CAP,
+    REFERENCE,
+    RESISTOR,
+    ZERO_CAP,
+    BandCubic,
+    LinearLoop,
+    StepFit,
+    UnsettledStep,
+    quadratic_lock,
+    step_timing,
+    trim_code,
+)
+from fagri.oscillator import (PORTS, TOP_NETS, Ring, control_key, initial_conditions, ngspice, pool_size,
+                              rename_instances)
+from fagri.spice import SPICE_DIR, Corner, SimulationError, read_table, with_mismatch
+
+BENCHES = Path(__file__).resolve().parent
+
+
+def bench_module(name):
+    spec = importlib.util.spec_from_file_location(f"{name}_bench", BENCHES / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+MODEL = bench_module("model")
+LOOP = bench_module("loop")
+PUMP = bench_module("pump")
+
+CORNERS = ("ss_hot", "ss_cold")
+RATIO = 16
+TARGET = RATIO * REFERENCE
+SEED = LOOP.SEED
+BANDS = 16
+
+# ring points: the model bench's short cold start and three periods, four here
+RING_PERIODS = 4
+CONTROL_SKIP = 3e-9
+
+# Kicks: triangles of 4 ps on the output, complement and tail of the first
+# cell and on the bias lines. A ring node recovers within a period, vbp and
+# vbn within a few nanoseconds, so their kicks stand farther apart. The
+# spacings are no whole number of periods, so that the phases spread.
+CELL = "xpll.xring.xcell0"
+STAGE = ("xpll.ring_p1", "xpll.ring_n1")
+KICK_NODES = {"output": STAGE[0], "complement": STAGE[1], "tail": f"{CELL}.tail",
+              "vbn": "xpll.vbn", "vbp": "xpll.vbp"}
+RING_KINDS = ("output", "complement", "tail")
+BIAS_KINDS = ("vbn", "vbp")
+CHARGES = {"output": 0.5e-15, "complement": 0.5e-15, "tail": 0.5e-15, "vbn": 1e-15, "vbp": 0.1e-15}
+KICK_WIDTH = 4e-12
+RING_KICKS = 10
+BIAS_KICKS = 2
+LINEARITY_KICKS = 3
+LEAD_PERIODS = 4.25
+RING_SPACING_PERIODS = 3.382
+RING_SETTLE_PERIODS = 1.5
+BIAS_SPACING_PERIODS = 24.382
+BIAS_SETTLE = 4.5e-9
+ISF_HARMONICS = 3
+ISF_STEP = 5e-12
+# device and bias .noise: ten points a decade, the white and flicker fit
+# below 1 GHz, and the pump's table far enough up for its gated noise
+DEVICE_SAMPLES = 32
+NOISE_POINTS = 10
+DEVICE_BAND = (1e3, 1e10)
+DEVICE_FIT_TOP = 1e9
+NOISE_BAND = (1e3, 1e10)
+PUMP_TOP = 1e11
+GAIN_STEP = 5e-3
+
+# The model bench fits no sampling delay (model guide, section Linear loop).
+SAMPLING_DELAY = 0.0
+CELLS = 5
+SOURCE_CODES = {"ring": 1, "bias": 2, "pump": 3, "filter": 4}
+
+# the pump legs' nets on the dump side of their steering
+DUMP = "dump"
+DUMP_LEGS = {"up": "nud", "dn": "ndd"}
+
+# bias lines by device path; the ring, the tail copy and the fixtures are left out
+BIAS_GROUPS = {
+    "iref": ("xpll.xbias.xiref.",),
+    "vtoi": ("xpll.xbias.xvtoi.",),
+    "mirror": tuple(f"xpll.xbias.xreplica.{name}" for name in ("nm6", "nm7", "nm8", "r8", "c2", "nm9")),
+    "replica": ("xpll.xbias.xreplica.", "xpll.xbias.xamp_swing."),
+    "ladder": ("xpll.xbias.xladder.", "xpll.xhold."),
+}
+
+ISF_VECTORS = ("v(xpll.ring_p4)", "v(xpll.ring_n4)", "v(xpll.ring_p0)", "v(xpll.ring_n0)", "v(xpll.ring_p1)",
+               "v(xpll.ring_n1)", f"v({CELL}.tail)", "v(xpll.vbn)", "v(xpll.vbp)", "v(vctrl)")
+
+
+def progress(text):
+    print(f"noise: {text}", file=sys.stderr, flush=True)
+
+
+def report(comment, figures):
+    print(f"# {comment}")
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    sys.stdout.flush()
+
+
+def other_corner(corner):
+    """Read the netlist and header that signoff hands the bench, and print that nothing is measured here."""
+    netlist = Netlist(corner.netlist.read_text())
+    missing = [name for name in ("ring_cell", "vtoi", "replica", "cp") if name not in netlist.definitions]
+    if missing:
+        print(f"noise: the netlist holds no {', '.join(missing)}", file=sys.stderr)
+        return 1
+    corner.header.read_text()
+    print(f"# noise: nothing is measured at {corner.name}, because the jitter rows hold at {' and '.join(CORNERS)};"
+          " the netlist was read and holds the ring, bias and pump leaves")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print("measured_corner = 0")
+    print(f"cpu_s = {children.ru_utime + children.ru_stime:.6g}")
+    return 0
+
+
+def template(name):
+    path = BENCHES / name
+    if not path.is_file():
+        raise SimulationError(f"missing {path}")
+    return Template(path.read_text())
+
+
+def sensed_pump(netlist, name="cp_sensed"):
+    """The pump with a sensing source where each leg enters the dump node, and its current as a voltage.
+
+    The idle pump steers UP and DN into the dump node, whose servo holds it
+    at vctrl, so the legs carry the currents that reach vctrl when the
+    detector switches them. The sense outputs are 1 V per A.
+    """
+    subckt = netlist.instance_subckt("fagri", "xcp")
+    entry = netlist.definition(subckt)
+    lines, found = [], {leg: 0 for leg in DUMP_LEGS}
+    for line in entry["lines"]:
+        words = line.split()
+        if words[0][0].lower() == "n" and len(words) >= 5:
+            channel = [words[1].lower(), words[3].lower()]
+            for leg, net in DUMP_LEGS.items():
+                if DUMP in channel and net in channel:
+                    words = [f"{net}_sensed" if word.lower() == net and position in (1, 3) else word
+                             for position, word in enumerate(words)]
+                    found[leg] += 1
+            line = " ".join(words)
+        lines.append(line)
+    if not all(found.values()):
+        raise MeasureError(f"the pump has no device between {DUMP} and {', '.join(leg for leg, n in found.items() if not n)}")
+    ground = entry["ports"][-1]
+    lines += [f"vsense_up {DUMP_LEGS['up']} {DUMP_LEGS['up']}_sensed 0",
+              f"vsense_dn {DUMP_LEGS['dn']}_sensed {DUMP_LEGS['dn']} 0",
+              f"hsense_up sensed_up {ground} vsense_up 1", f"hsense_dn sensed_dn {ground} vsense_dn 1"]
+    return "\n".join([f".subckt {name} {' '.join(entry['ports'])}"] + lines + [f".ends {name}"]) + "\n"
+
+
+def cell_devices(netlist, cell="ring_cell"):
+    """Devices of the ring cell: nodes, model, parameters, and the resistor that degenerates a source, if any."""
+    entry = netlist.definition(cell)
+    resistors = {}
+    for line in entry["lines"]:
+        words = line.split()
+        if words[0][0].lower() == "r" and len(words) >= 4:
+            for near, far in ((words[1].lower(), words[2].lower()), (words[2].lower(), words[1].lower())):
+                resistors.setdefault(near, []).append((far, words[3]))
+    channels = {}
+    for line in entry["lines"]:
+        words = line.split()
+        if words[0][0].lower() == "n" and len(words) >= 6:
+            for net in (words[1].lower(), words[3].lower()):
+                channels[net] = channels.get(net, 0) + 1
+    devices = {}
+    for line in entry["lines"]:
+        words = line.split()
+        if words[0][0].lower() != "n" or len(words) < 6:
+            continue
+        drain, gate, source, bulk = (word.lower() for word in words[1:5])
+        parameters = [word for word in words[6:] if not word.lower().startswith("delvtrand")]
+        device = {"drain": drain, "gate": gate, "source": source, "bulk": bulk, "model": words[5],
+                  "parameters": " ".join(parameters), "resistor": None}
+        # a source net of its own with one resistor to a port is a degeneration
+        if source not in entry["ports"] and channels[source] == 1:
+            found = resistors.get(source, [])
+            if len(found) != 1 or found[0][0] not in entry["ports"]:
+                raise MeasureError(f"{cell} device {words[0]} has its source on {source}, which is no degeneration")
+            device["resistor"] = found[0][1]
+            device["source"] = found[0][0]
+        devices[words[0].lower()] = device
+    if not devices:
+        raise MeasureError(f"{cell} holds no device")
+    return devices
+
+
+def cell_nets(netlist, cell_port_names):
+    """Nets of the deck that the first cell's ports and tail sit on."""
+    fagri_ports = netlist.definition("fagri")["ports"]
+    top = dict(zip(fagri_ports, TOP_NETS))
+    ring_nodes = netlist.instance_nodes("fagri", "xring")
+    ring_ports = netlist.definition(netlist.instance_subckt("fagri", "xring"))["ports"]
+    ring_nets = {port: top.get(node, f"xpll.{node}") for port, node in zip(ring_ports, ring_nodes)}
+    ring_name = netlist.instance_subckt("fagri", "xring")
+    cell_nodes = netlist.instance_nodes(ring_name, CELL.rsplit(".", 1)[1])
+    nets = {port: ring_nets.get(node, f"xpll.xring.{node}") for port, node in zip(cell_port_names, cell_nodes)}
+    nets["tail"] = f"{CELL}.tail"
+    return nets
+
+
+def read_isf_table(path, stop):
+    data = increasing(read_table(path))
+    missing = [name for name in ISF_VECTORS if name not in data]
+    if missing:
+        raise SimulationError(f"{Path(path).name} holds no {', '.join(missing)}")
+    if data["time"][-1] < stop * (1 - 1e-6):
+        raise SimulationError(f"{Path(path).name}: analysis ended at {data['time'][-1]:.4g} s of {stop:.4g} s")
+    return data
+
+
+def signal_edges(data):
+    """Both crossings of the last stage's differential output, in time order."""
+    signal = data["v(xpll.ring_p4)"] - data["v(xpll.ring_n4)"]
+    return np.sort(measure.crossings(data["time"], signal, 0.0, "both"))
+
+
+class Bench:
+    def __init__(self, corner, pool):
+        self.corner = corner
+        self.pool = pool
+        self.vdd = corner.vdd
+        self.workdir = corner.workdir
+        self.runs = []
+        self.ring = Ring(corner, pool, SEED, label="noise", context="lean", start_skip=MODEL.RING_COLD_SKIP)
+        self.ring.periods = RING_PERIODS
+        self.ring.cold_step = MODEL.RING_COLD_STEP
+        self.ring.control_skip = CONTROL_SKIP
+
+    def submit(self, label, path, expect=("finished",)):
+        return label, Path(path), self.pool.submit(ngspice, str(path), tuple(expect))
+
+    def collect(self, job):
+        label, path, future = job
+        values, cpu, wall, failure = future.result()
+        self.runs.append({"name": path.stem, "cpu": cpu, "wall": wall})
+        if failure:
+            raise SimulationError(failure)
+        return values
+
+    # fit
+
+    def fit(self):
+        """Band near 4 GHz, trim code, lock voltage, local gain and control path of the ring at this corner."""
+        ring = self.ring
+        low, mid, high = (control_key(volt) for volt in ring.ladder())
+        searched = {}
+
+        def at_vmid(codes):
+            values = ring.frequencies([(code, mid) for code in codes])
+            searched.update(zip(codes, values))
+            for code, value in zip(codes, values):
+                progress(f"band {code} at vmid {mid:.4f} V: {value / 1e9:.4f} GHz")
+            return values
+
+        band, _ = search_band(at_vmid, TARGET, BANDS, width=len(LOOP.FIRST_BANDS), first=LOOP.FIRST_BANDS)
+        measured = {(band, mid): searched[band]}
+        ends = ring.frequencies([(band, low), (band, high)])
+        measured.update({(band, low): ends[0], (band, high): ends[1]})
+
+        # trim from whole counts at vlo and vhi, as the logic counts them
+        counts = [int(np.floor(MODEL.TRIM_WINDOW * value / (RATIO * REFERENCE))) for value in ends]
+        difference = counts[1] - counts[0]
+        code, clipped = trim_code(difference, MODEL.trim_design())
+
+        # a fourth point at the quadratic's lock voltage, then the cubic
+        estimate = control_key(quadratic_lock(measured, band, TARGET, low, mid, high))
+        if (band, estimate) not in measured:
+            measured[(band, estimate)] = ring.frequency(band, estimate)
+        volts = sorted(volt for _, volt in measured)
+        curve = BandCubic(volts, [measured[(band, volt)] for volt in volts], mid, low, high)
+        lock = curve.lock_voltage(TARGET)
+        self.band, self.ladder, self.estimate = band, (low, mid, high), estimate
+        self.lock, self.kvco, self.code = lock, float(curve.slope(lock)), code
+        self.f_estimate = measured[(band, estimate)]
+        report(f"fit: ring in the lean context (oscillator runner), mismatch seed {SEED}, band search at vmid, the"
+               f" band at vlo, vhi and the quadratic's lock voltage; trim from whole counts over"
+               f" {MODEL.TRIM_WINDOW} reference cycles (K = {MODEL.trim_design():.0f})", [
+                   ("band", band), ("vlo_v", low), ("vmid_v", mid), ("vhi_v", high),
+                   ("f_vlo_ghz", ends[0] / 1e9), ("f_vmid_ghz", searched[band] / 1e9), ("f_vhi_ghz", ends[1] / 1e9),
+                   ("count_vlo", counts[0]), ("count_vhi", counts[1]), ("count_difference", difference),
+                   ("trim_code", code), ("trim_clipped", int(clipped)), ("estimate_v", estimate),
+                   ("f_estimate_ghz", self.f_estimate / 1e9), ("vlock_v", lock),
+                   ("kvco_ghz_per_v", self.kvco / 1e9), ("fit_residual_ppm", curve.residual() * 1e6)])
+
+    def control_step(self):
+        """Delay and pole of the vctrl-to-frequency path from the model bench's step at the lock estimate."""
+        ring, band, start = self.ring, self.band, self.estimate
+        # The slow corners start with the model bench's longer record, which
+        # ss_hot needed there (model bench at d645771) and here.
+        for length in range(1, MODEL.STEP_LONGER + 1):
+            for attempt in range(MODEL.STEP_RUNS):
+                timing = step_timing(self.f_estimate, MODEL.STEP_BEFORE_PERIODS,
+                                     MODEL.STEP_AFTER_PERIODS * 2**length, MODEL.STEP_STEPS * 2**attempt,
+                                     MODEL.STEP_CAP * 0.5**attempt)
+                control = (f"pwl(0 {start:.6g} {timing['step'] - 10e-12:.6g} {start:.6g}"
+                           f" {timing['step'] + 10e-12:.6g} {start + MODEL.STEP_SIZE:.6g})")
+                try:
+                    wave = ring.waveform(band, control, timing["stop"], maxstep=timing["maxstep"])
+                    break
+                except SimulationError as error:
+                    if attempt + 1 >= MODEL.STEP_RUNS:
+                        raise
+                    progress(f"the step record failed ({error}): again at half the step")
+            try:
+                step = StepFit(wave["time"], wave["ring"], timing["step"], before=timing["before"],
+                               span=MODEL.ring_ratio(), stop=timing["stop"], check=MODEL.STEP_CHECK)
+                break
+            except UnsettledStep as error:
+                if length >= MODEL.STEP_LONGER:
+                    raise
+                progress(f"{error}: again with twice the periods after the step")
+        self.dynamics = step.dynamics
+        report(f"control: a {MODEL.STEP_SIZE * 1e3:g} mV vctrl step at {start:.4f} V in band {band}, delay and pole"
+               " fitted as the model bench fits them", [
+                   ("control_delay_ns", step.delay * 1e9), ("control_pole_ns", step.pole * 1e9),
+                   ("control_gain_ghz_per_v", step.f_step / MODEL.STEP_SIZE / 1e9),
+                   ("control_fit_error_pct", step.residual * 100)])
+
+    # impulse sensitivity
+
+    def kick_plan(self, frequency):
+        """Kick times, node kinds and charges: three on the output first, then the ring's nodes in turn, then the bias."""
+        period = 1.0 / frequency
+        kinds = ["output"] * LINEARITY_KICKS
+        kinds += [RING_KINDS[index % len(RING_KINDS)] for index in range(len(RING_KINDS) * RING_KICKS - LINEARITY_KICKS)]
+        kinds += [BIAS_KINDS[index % len(BIAS_KINDS)] for index in range(len(BIAS_KINDS) * BIAS_KICKS)]
+        times, settles, moment = [], [], LEAD_PERIODS * period
+        for kind in kinds:
+            times.append(moment)
+            if kind in RING_KINDS:
+                settles.append(RING_SETTLE_PERIODS * period)
+                moment += RING_SPACING_PERIODS * period
+            else:
+                settles.append(BIAS_SETTLE)
+                moment += BIAS_SPACING_PERIODS * period
+        return kinds, np.array(times), np.array(settles), moment
+
+    def kick_lines(self, kinds, times, scale):
+        lines = []
+        for kind, node in KICK_NODES.items():
+            chosen = [index for index, name in enumerate(kinds) if name == kind]
+            charges = [CHARGES[kind] * scale[index] for index in chosen]
+            lines.append(f"ikick_{kind} 0 {node} {noise.kick_pwl(times[chosen], charges, KICK_WIDTH)}")
+        return "\n".join(lines)
+
+    def isf_job(self, label, kinds, times, scale, stop):
+        ring, band = self.ring, self.band
+        state, frequency = ring.states[(band, self.estimate)]
+        maxstep = ISF_STEP
+        name = ring.name(f"isf_{label}")
+        prints = [f"let draw_cell_{device} = @n.{CELL}.{device}[delvtrand]" for device in self.cell_devices]
+        prints += [f"print draw_cell_{device}" for device in self.cell_devices]
+        path = ring.write(name, "noise_isf.spice", f"Noise bench, {label} run of the ring at {self.estimate:.4f} V",
+                          variant=str(ring.point_variant), macro=ring.macro, ports=PORTS, codes=ring.codes(band),
+                          control=f"dc {self.estimate:.6g}", kicks=self.kick_lines(kinds, times, scale),
+                          initial=initial_conditions(state), step=f"{maxstep / 5:.3g}", stop=f"{stop:.6g}",
+                          maxstep=f"{maxstep:.4g}", table=f"{name}.txt", vectors=" ".join(ISF_VECTORS),
+                          prints="\n".join(prints), probes=ring.probe_lines())
+        return label, path, ring.submit(path), stop
+
+    def isf_collect(self, job):
+        label, path, future, stop = job
+        values, record = self.ring.finish(path, future, "isf", label=label)
+        data = read_isf_table(path.with_suffix(".txt"), stop)
+        record["points"] = int(data["time"].size)
+        progress(f"{label} run: {data['time'].size} time points, {record['cpu']:.1f} s CPU")
+        return values, data
+
+    def isf_start(self):
+        """Submit the unkicked, the kicked and the short doubled-charge runs from the lock estimate's end state."""
+        self.cell_devices = cell_devices(self.ring.netlist)
+        kinds, times, settles, stop = self.kick_plan(self.f_estimate)
+        stop = float(f"{stop + 2 / self.f_estimate:.6g}")
+        ones = np.ones(len(kinds))
+        doubled = ones.copy()
+        doubled[:LINEARITY_KICKS] = 2.0
+        short = float(f"{times[LINEARITY_KICKS] - 0.5 * RING_SPACING_PERIODS / self.f_estimate:.6g}")
+        self.kicks = (kinds, times, settles, short)
+        self.isf_jobs = [self.isf_job("reference", kinds, times, 0 * ones, stop),
+                         self.isf_job("kicked", kinds, times, ones, stop),
+                         self.isf_job("doubled", kinds, times, doubled, short)]
+
+    def isf(self):
+        """Phase shift per charge on each node kind from kicks against an unkicked run, and the linearity ratio."""
+        kinds, times, settles, short = self.kicks
+        results = {job[0]: self.isf_collect(job) for job in self.isf_jobs}
+        values, reference = results["reference"]
+        self.draws = {device: values[f"draw_cell_{device}"] for device in self.cell_devices}
+
+        # crossings and the frequency of the reference run
+        edges = {label: signal_edges(data) for label, (_, data) in results.items()}
+        ring_edges = edges["reference"]
+        frequency = (ring_edges.size - 1) / (ring_edges[-1] - ring_edges[0]) / 2
+        stage = measure.crossings(reference["time"], reference[f"v({STAGE[0]})"] - reference[f"v({STAGE[1]})"],
+                                  0.0, "rise")
+        shifts, moved = noise.kick_shifts(ring_edges, edges["kicked"], times, frequency, settles)
+        phases = noise.kick_phases(times, stage)
+        first = edges["reference"][edges["reference"] < short]
+        twice, _ = noise.kick_shifts(first, edges["doubled"], times[:LINEARITY_KICKS], frequency,
+                                     settles[:LINEARITY_KICKS])
+        ratio = float(np.sum(np.abs(twice)) / np.sum(np.abs(shifts[:LINEARITY_KICKS])))
+        charges = np.array([CHARGES[kind] for kind in kinds])
+        self.isf_points = {kind: (phases[[k == kind for k in kinds]], (shifts / charges)[[k == kind for k in kinds]])
+                           for kind in KICK_NODES}
+        self.isfs = {kind: noise.Isf(*points, harmonics=ISF_HARMONICS if kind in RING_KINDS else 0)
+                     for kind, points in self.isf_points.items()}
+        self.frequency, self.reference, self.stage_edges = frequency, reference, stage
+        figures = [("isf_kicks", len(kinds)), ("isf_frequency_ghz", frequency / 1e9),
+                   ("isf_linearity_ratio", ratio), ("isf_largest_drift_fs", float(np.max(np.abs(moved))) * 1e15)]
+        for kind, isf in self.isfs.items():
+            figures += [(f"isf_{kind}_rms_rad_per_fc", isf.rms() * 1e-15),
+                        (f"isf_{kind}_mean_rad_per_fc", isf.mean() * 1e-15),
+                        (f"isf_{kind}_fit_error_rad_per_fc", isf.residual * 1e-15)]
+        report(f"isf: {len(kinds)} kicks of {KICK_WIDTH * 1e12:g} ps ({', '.join(f'{k} {q * 1e15:g} fC' for k, q in CHARGES.items())})"
+               f" in band {self.band} at {self.estimate:.4f} V against an unkicked run of the same deck and numerics;"
+               f" phase shift per charge in rad/fC, the mean being the flicker weight; the first {LINEARITY_KICKS}"
+               " output kicks again at twice the charge for the linearity ratio", figures)
+
+    # ring devices
+
+    def device_samples(self):
+        """Times of uniform phase samples over one cycle of the reference run before the first kick."""
+        edges = self.stage_edges[self.stage_edges < LEAD_PERIODS / self.frequency]
+        if edges.size < 2:
+            raise MeasureError("no whole cycle of the first stage before the first kick")
+        start, stop = edges[-2], edges[-1]
+        phases = (np.arange(DEVICE_SAMPLES) + 0.5) / DEVICE_SAMPLES
+        return phases, start + phases * (stop - start)
+
+    def device_jobs(self):
+        """One .noise deck a device of the first cell, each with the device's sampled terminal voltages."""
+        netlist = self.ring.netlist
+        ports = netlist.definition("ring_cell")["ports"]
+        nets = cell_nets(netlist, ports)
+        phases, moments = self.device_samples()
+        data = self.reference
+        supply = {"vdda": self.vdd, "0": 0.0}
+
+        def voltages(port):
+            net = nets[port]
+            if net in supply:
+                return np.full(moments.size, supply[net])
+            return np.interp(moments, data["time"], data[f"v({net})"])
+
+        jobs = {}
+        for name, device in self.cell_devices.items():
+            drain, gate, source, bulk = (voltages(device[key]) for key in ("drain", "gate", "source", "bulk"))
+            inner = "degenerated" if device["resistor"] else "source"
+            lines = [f"n{name} drain gate {inner} bulk {device['model']} {device['parameters']}"
+                     f" delvtrand={self.draws[name]:.9g}"]
+            if device["resistor"]:
+                lines.append(f"r{name} degenerated source {device['resistor']}")
+            points = []
+            for index in range(phases.size):
+                points += [f"alter vdrain dc = {drain[index]:.9g}", f"alter vgate dc = {gate[index]:.9g}",
+                           f"alter vsource dc = {source[index]:.9g}",
+                           f"noise v(sensed) vgate dec {NOISE_POINTS} {DEVICE_BAND[0]:.6g} {DEVICE_BAND[1]:.6g}",
+                           f"setplot noise{2 * index + 1}",
+                           f"wrdata device_{name}_{index:02d}.txt onoise_spectrum"]
+            body = template("noise_device.spice").substitute(device="\n".join(lines), bulk=f"{bulk[0]:.6g}",
+                                                              points="\n".join(points))
+            path = self.workdir / f"device_{name}.cir"
+            path.write_text(f"* Noise bench, drain current noise of {CELL}.{name} over one cycle\n"
+                            f"{self.corner.header.read_text()}\n{body.strip()}\n.end\n")
+            jobs[name] = self.submit(f"device_{name}", path)
+        return jobs, phases
+
+    def devices(self, jobs, phases):
+        """Open-loop phase noise of the ring from every device of one cell, times the five cells."""
+        kinds = {net: kind for kind, net in KICK_NODES.items()}
+        nets = cell_nets(self.ring.netlist, self.ring.netlist.definition("ring_cell")["ports"])
+        self.ring_lines, figures = {}, []
+        for name, job in jobs.items():
+            self.collect(job)
+            device = self.cell_devices[name]
+
+            def node_isf(port):
+                net = nets[port]
+                if net in ("vdda", "0"):
+                    return np.zeros(phases.size)
+                if net not in kinds or kinds[net] not in RING_KINDS:
+                    raise MeasureError(f"device {name} has a channel terminal on {net}, which was not kicked")
+                return self.isfs[kinds[net]](phases)
+
+            # drain noise current leaves the drain node and enters the source node
+            isf = node_isf(device["source"]) - node_isf(device["drain"])
+            white, flicker = [], []
+            for index in range(phases.size):
+                frequency, table = noise.read_noise_table(self.workdir / f"device_{name}_{index:02d}.txt",
+                                                          ["onoise_spectrum"])
+                fitted = frequency <= DEVICE_FIT_TOP
+                parts = noise.white_flicker(frequency[fitted], table["onoise_spectrum"][fitted])
+                white.append(parts[0])
+                flicker.append(parts[1])
+            white, flicker = np.array(white), np.array(flicker)
+            self.ring_lines[name] = (isf, white, flicker)
+            figures += [(f"device_{name}_white_pa", float(np.sqrt(np.mean(white))) * 1e12),
+                        (f"device_{name}_corner_mhz", float(np.mean(flicker) / np.mean(white)) / 1e6),
+                        (f"device_{name}_isf_rms_rad_per_fc", float(np.sqrt(np.mean(isf**2))) * 1e-15),
+                        (f"device_{name}_isf_flicker_rad_per_fc", float(np.mean(isf * np.sqrt(flicker))
+                                                                         / np.sqrt(np.mean(flicker))) * 1e-15)]
+        report(f"devices: drain current noise of each device of {CELL} from .noise of a copy held at its terminal"
+               f" voltages at {phases.size} phases of one cycle, fitted as white plus 1/f below"
+               f" {DEVICE_FIT_TOP / 1e6:g} MHz (white in pA/rtHz rms over the cycle, corner in MHz); flicker from"
+               " BSIM-CMG's defaults, because the model card's noise section is empty", figures)
+
+    def ring_phase_noise(self, frequency):
+        return CELLS * sum(noise.ring_device_noise(frequency, *line) for line in self.ring_lines.values())
+
+    # bias
+
+    def bias_job(self):
+        """.noise of the bias with a copy of the first cell's tail held at its mean tail voltage, and its gain."""
+        ring = self.ring
+        tail = [name for name, device in self.cell_devices.items() if device["drain"] == "tail"]
+        if not tail:
+            raise MeasureError("the ring cell has no tail device")
+        lines = []
+        for name in tail:
+            device = self.cell_devices[name]
+            inner = f"tail_{name}" if device["resistor"] else "0"
+            lines.append(f"ntail_{name} tail_drain xpll.vbn {inner} 0 {device['model']} {device['parameters']}"
+                         f" delvtrand={self.draws[name]:.9g}")
+            if device["resistor"]:
+                lines.append(f"rtail_{name} {inner} 0 {device['resistor']}")
+        drain = float(np.mean(self.reference[f"v({CELL}.tail)"]))
+        volts = {"lock": self.lock, "low": self.lock - GAIN_STEP, "high": self.lock + GAIN_STEP}
+        commands = []
+        for label, volt in volts.items():
+            commands += [f"alter vcontrol dc = {volt:.6g}", "op", f"let current_{label} = -i(vtail)",
+                         f"print current_{label}"]
+        commands += [f"alter vcontrol dc = {self.lock:.6g}",
+                     f"noise v(sensed) vcontrol dec {NOISE_POINTS} {NOISE_BAND[0]:.6g} {NOISE_BAND[1]:.6g}",
+                     "setplot noise1", "set filetype=ascii", "write bias_noise.raw"]
+        nodeset = "\n".join(f".nodeset v({net})={value:.9g}" for net, value in sorted(ring.op_guess.items()))
+        path = ring.write(ring.name("bias_noise"), "noise_bias.spice", "Noise bench, a tail's current noise from the bias",
+                          variant=str(ring.op_variant), macro=ring.op_macro, ports=PORTS, codes=ring.codes(self.band),
+                          control=f"{self.lock:.6g}", tail="\n".join(lines), drain=f"{drain:.6g}", nodeset=nodeset,
+                          commands="\n".join(commands), probes=ring.probe_lines())
+        self.bias_path = path
+        return ring.submit(path, expect=[f"current_{label}" for label in volts] + ["finished"])
+
+    def bias(self, future):
+        values, _ = self.ring.finish(self.bias_path, future, "bias")
+        current = values["current_lock"]
+        slope = (values["current_high"] - values["current_low"]) / (2 * GAIN_STEP)
+        if not (current > 0 and slope > 0):
+            raise MeasureError(f"the tail copy carries {current:.4g} A and moves {slope:.4g} A/V with vctrl")
+        self.tail_gain = self.kvco / slope
+        frequency, table, twice = noise.read_noise_raw(self.workdir / "bias_noise.raw")
+        totals = noise.device_totals(table, twice)
+        sums, rest = noise.group_power(totals, BIAS_GROUPS)
+        whole = table["onoise_spectrum"] ** 2
+        error = float(np.max(np.abs((sum(sums.values()) + rest) / whole - 1)))
+        if error > 1e-3:
+            raise MeasureError(f"the contributions add to the total noise only within {error:.2%}")
+        self.bias_lines = (frequency, sums)
+        index = int(np.argmin(np.abs(frequency - 1e6)))
+        figures = [("tail_ua", current * 1e6), ("tail_slope_ua_per_v", slope * 1e6),
+                   ("tail_gain_hz_per_ua", self.tail_gain * 1e-6),
+                   ("tail_gain_relative", self.tail_gain * current / self.frequency),
+                   ("bias_tail_noise_1mhz_pa", float(np.sqrt(sum(sums.values())[index])) * 1e12),
+                   ("bias_other_noise_1mhz_pa", float(np.sqrt(rest[index])) * 1e12)]
+        figures += [(f"bias_{group}_noise_1mhz_pa", float(np.sqrt(power[index])) * 1e12)
+                    for group, power in sums.items()]
+        report("bias: .noise of the bias, hold mux and static ring with a copy of the first cell's tail held at its"
+               f" mean tail voltage, split by device; the ring, the tail copy and the fixtures (other) are left out,"
+               f" because the ring's lines hold them; current-to-frequency gain from Kvco over the tail's slope with"
+               f" vctrl (+-{GAIN_STEP * 1e3:g} mV); noise in pA/rtHz at 1 MHz", figures)
+
+    # pump
+
+    def pump_job(self):
+        """.noise of the idle pump at the trimmed code and the lock voltage, with its UP and DN legs sensed."""
+        text = sensed_pump(self.ring.netlist)
+        netlist = Netlist(self.corner.netlist.read_text(),
+                          [(SPICE_DIR / name).read_text() for name in ("bias.spice", "ring.spice", "divider.spice",
+                                                                       "fagri.spice")])
+        variant = netlist.variant("fagri", "fagri_pump_noise", ("xbias", "xhold", "xcp"), ports=("upb", "dnb"))
+        variant = rename_instances(variant, {"xcp": (netlist.instance_subckt("fagri", "xcp"), "cp_sensed")})
+        path = self.workdir / "fagri_pump_noise.spice"
+        path.write_text(with_mismatch(text) + variant)
+        levels = {f"icp{i}": bit for i, bit in enumerate(bits(self.code, 4))}
+        codes = self.ring.codes(self.band, pump_en=1, **levels)
+        outputs = {"up": "v(xpll.xcp.sensed_up)", "dn": "v(xpll.xcp.sensed_dn)",
+                   "net": "v(xpll.xcp.sensed_up,xpll.xcp.sensed_dn)"}
+        commands = ["op", "let current_up = v(xpll.xcp.sensed_up)", "let current_dn = v(xpll.xcp.sensed_dn)",
+                    "print current_up current_dn"]
+        for index, (label, output) in enumerate(outputs.items()):
+            commands += [f"noise {output} vcontrol dec {NOISE_POINTS} {NOISE_BAND[0]:.6g} {PUMP_TOP:.6g}",
+                         f"setplot noise{2 * index + 1}", f"wrdata pump_{label}.txt onoise_spectrum"]
+        self.pump_path = self.ring.write(self.ring.name("pump_noise"), "noise_pump.spice",
+                                         "Noise bench, pump current noise at the lock voltage",
+                                         variant=str(path), codes=codes, vctrl=f"{self.lock:.6g}",
+                                         commands="\n".join(commands),
+                                         probes=f"let draw_bias = @{self.ring.probes['bias']}[delvtrand]\nprint draw_bias")
+        return self.submit("pump_noise", self.pump_path, ("current_up", "current_dn", "draw_bias", "finished"))
+
+    def pump(self, job, overlap_job):
+        values = self.collect(job)
+        if values["draw_bias"] != self.ring.draws["bias"][1]:
+            raise MeasureError("the pump deck's bias draws other offsets than the ring's runs")
+        up, down = values["current_up"], values["current_dn"]
+        if not (up > 0 and down > 0):
+            raise MeasureError(f"pump legs of {up:.4g} A up and {down:.4g} A down: check their signs")
+        self.pump_current = 0.5 * (up + down)
+        overlap_values = self.collect(overlap_job)
+        self.overlap = PUMP.overlap(*(overlap_values[name] for name in ("up_rise", "up_fall", "dn_rise", "dn_fall")))
+        tables = {}
+        for label in ("up", "dn", "net"):
+            frequency, table = noise.read_noise_table(self.workdir / f"pump_{label}.txt", ["onoise_spectrum"])
+            tables[label] = table["onoise_spectrum"] ** 2
+        self.pump_noise = (frequency, tables["net"])
+        index = int(np.argmin(np.abs(frequency - 1e6)))
+        report(f"pump: .noise of bias and pump, idle at code {self.code} and {self.lock:.4f} V, UP and DN legs"
+               " sensed where they enter the dump node (noise in pA/rtHz at 1 MHz); the net current UP - DN"
+               " reaches vctrl for the reset overlap of the phase detector leaf (pump bench's deck)", [
+                   ("pump_up_ua", up * 1e6), ("pump_dn_ua", down * 1e6), ("pump_current_ua", self.pump_current * 1e6),
+                   ("pump_overlap_ps", self.overlap * 1e12), ("pump_duty_pct", 100 * self.overlap * REFERENCE),
+                   *((f"pump_{label}_noise_1mhz_pa", float(np.sqrt(power[index])) * 1e12)
+                     for label, power in tables.items())])
+
+    # budget
+
+    def linear_loop(self, sampling_delay=SAMPLING_DELAY):
+        return LinearLoop(self.pump_current, self.kvco, RATIO, RESISTOR * self.corner.res_spread,
+                          ZERO_CAP * self.corner.cap_spread, POLE_CAP * self.corner.cap_spread, self.dynamics,
+                          sampling_delay)
+
+    def sources(self, loop, frequency):
+        """Closed-loop phase noise of every source and bias line at the output, rad^2/Hz."""
+        vco = noise.vco_shaping(loop, frequency)
+        bias_frequency, sums = self.bias_lines
+        lines = {f"bias_{group}": noise.frequency_noise_phase(
+            frequency, self.tail_gain, noise.interpolate(frequency, bias_frequency, power)) * vco
+                 for group, power in sums.items()}
+        pump_frequency, pump_power = self.pump_noise
+        sources = {
+            "ring": self.ring_phase_noise(frequency) * vco,
+            "bias": sum(lines.values()),
+            "pump": noise.folded(frequency, pump_frequency, pump_power, self.overlap * REFERENCE, 1 / REFERENCE)
+            * noise.pump_shaping(loop, frequency),
+            "filter": noise.resistor_voltage(loop, self.corner.temp, frequency) * noise.control_shaping(loop, frequency),
+        }
+        return sources, lines
+
+    def budget(self):
+        frequency = noise.grid()
+        loop = self.linear_loop()
+        sources, lines = self.sources(loop, frequency)
+        total, jitter, shares, largest = noise.budget(frequency, sources, TARGET)
+        half, _, _, _ = noise.budget(frequency, self.sources(self.linear_loop(0.5 / REFERENCE), frequency)[0], TARGET)
+        whole = sum(sources.values())
+        figures = [("jitter_ps", total * 1e12)]
+        figures += [(f"jitter_{name}_ps", value * 1e12) for name, value in jitter.items()]
+        figures += [(f"share_{name}_pct", value) for name, value in shares.items()]
+        for name, value in lines.items():
+            line = noise.integrated_jitter(frequency, value, TARGET)
+            figures += [(f"jitter_{name}_ps", line * 1e12), (f"share_{name}_pct", 100 * (line / total) ** 2)]
+        figures += [(f"pn_{round(offset / 1e6)}mhz_dbc", value)
+                    for offset, value in noise.at_offsets(frequency, whole).items()]
+        for name, value in sources.items():
+            figures += [(f"pn_{name}_{round(offset / 1e6)}mhz_dbc", level)
+                        for offset, level in noise.at_offsets(frequency, value).items()]
+        figures += [("largest_" + str(rank + 1), SOURCE_CODES[name]) for rank, name in enumerate(largest[:3])]
+        figures += [("jitter_half_delay_ps", half * 1e12), ("loop_current_ua", loop.current * 1e6),
+                    ("loop_kvco_ghz_per_v", loop.kvco / 1e9)]
+        report(f"budget: model estimate of random jitter from ISF-weighted device noise, {noise.BAND[0] / 1e3:g} kHz"
+               f" to {noise.BAND[1] / 1e6:g} MHz at {TARGET / 1e9:g} GHz, each source through the model's linear"
+               f" loop at this corner (N = {RATIO}, fitted pump current, Kvco, control delay and pole, filter at the"
+               f" corner's spreads, sampling delay {SAMPLING_DELAY * 1e9:g} ns as the model bench fits it, and"
+               " half a period beside it); flicker from BSIM-CMG's defaults, because the model card's noise section"
+               " is empty; largest_N codes the sources (" + ", ".join(f"{code} {name}" for name, code
+                                                                    in SOURCE_CODES.items()) + ")", figures)
+        table = self.workdir / "noise_phase.csv"
+        names = list(sources) + list(lines)
+        with open(table, "w") as handle:
+            handle.write(f"# corner {self.corner.name}, seed {SEED}, band {self.band}, model estimate in rad^2/Hz\n")
+            handle.write(",".join(["frequency"] + names + ["total"]) + "\n")
+            for index, value in enumerate(frequency):
+                row = [sources[name][index] if name in sources else lines[name][index] for name in names]
+                handle.write(",".join(f"{number:.6e}" for number in [value] + row + [whole[index]]) + "\n")
+        progress(f"phase noise by source written to {table}")
+
+
+def failed(stage, error):
+    cause = " ".join(str(error).split())
+    kind = {MeasureError: "measurement failed", SimulationError: "simulation failed"}.get(type(error))
+    if kind is None:
+        kind = f"crashed ({type(error).__name__})"
+        traceback.print_exception(error, file=sys.stderr)
+    print(f"# failed: {stage}: {kind}: {cause}", flush=True)
+    progress(f"{stage} {kind}: {cause}")
+    return 1
+
+
+def main():
+    started = time.monotonic()
+    try:
+        corner = Corner()
+    except SimulationError as error:
+        print(f"noise: {error}", file=sys.stderr)
+        return 2
+    if corner.name not in CORNERS:
+        return other_corner(corner)
+    processes = pool_size()
+    status, stage = 0, "fit"
+    with ProcessPoolExecutor(max_workers=processes) as pool:
+        bench = Bench(corner, pool)
+        try:
+            progress(f"corner {corner.name}: {processes} worker processes")
+            overlap = bench.submit("pump_pfd", PUMP.pfd_deck(corner, PUMP.block_netlist(corner.netlist.read_text())),
+                                   ("up_rise", "up_fall", "dn_rise", "dn_fall", "finished"))
+            bench.fit()
+            stage = "isf"
+            pump = bench.pump_job()
+            bench.isf_start()
+            stage = "control"
+            bench.control_step()
+            stage = "isf"
+            bench.isf()
+            stage = "noise"
+            devices = bench.device_jobs()
+            bias = bench.bias_job()
+            bench.devices(*devices)
+            bench.bias(bias)
+            bench.pump(pump, overlap)
+            stage = "budget"
+            bench.budget()
+        except Exception as error:
+            status = failed(stage, error)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    runs = bench.ring.runs + bench.runs
+    report("cpu: CPU seconds of each run, of the bench's ngspice and Python processes, and wall seconds",
+           [(f"cpu_{run['name']}_s", run["cpu"]) for run in runs]
+           + [("processes", processes), ("runs", len(runs)), ("cpu_runs_s", sum(run["cpu"] for run in runs)),
+              ("cpu_s", children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime),
+              ("wall_s", time.monotonic() - started)])
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,278 @@
+"""Noise budget and ISF measurement tests"""
+
+import importlib.util
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from fagri import noise
+from fagri.loop import Netlist
+from fagri.measure import MeasureError
+from fagri.model import Dynamics, LinearLoop
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location("noise_bench", ROOT / "benches" / "noise.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# kicks
+
+
+def ring_edges(frequency, stop, shifts=()):
+    """Both crossings of a ring, each later by the sum of the (time, delay) shifts before it."""
+    edges = np.arange(0.0, stop, 0.5 / frequency) + 0.1 / frequency
+    for moment, delay in shifts:
+        edges[edges > moment] += delay
+    return edges
+
+
+def test_a_kick_that_advances_the_ring_reads_positive_and_a_delay_negative():
+    frequency = 4e9
+    kicks = np.array([1.1e-9, 2.2e-9])
+    reference = ring_edges(frequency, 4e-9)
+    kicked = ring_edges(frequency, 4e-9, [(1.1e-9, -0.8e-12), (2.2e-9, 0.3e-12)])
+    shifts, moved = noise.kick_shifts(reference, kicked, kicks, frequency, 0.3e-9)
+    assert shifts[0] == pytest.approx(2 * np.pi * frequency * 0.8e-12, rel=1e-6)
+    assert shifts[1] == pytest.approx(-2 * np.pi * frequency * 0.3e-12, rel=1e-6)
+    assert np.all(np.abs(moved) < 1e-18)
+
+
+def test_a_kick_whose_window_still_drifts_fails():
+    frequency = 4e9
+    reference = ring_edges(frequency, 4e-9)
+    # the delay grows through the window, as a bias line that has not recovered
+    kicked = reference + np.where(reference > 1e-9, -2e-12 * (reference - 1e-9) / 3e-9, 0.0)
+    with pytest.raises(MeasureError, match="still moves"):
+        noise.kick_shifts(reference, kicked, np.array([1e-9]), frequency, 0.2e-9)
+
+
+def test_runs_that_do_not_pair_fail():
+    frequency = 4e9
+    reference = ring_edges(frequency, 4e-9)
+    with pytest.raises(MeasureError, match="crossings"):
+        noise.kick_shifts(reference, reference[:-4], np.array([1e-9]), frequency, 0.2e-9)
+    with pytest.raises(MeasureError, match="do not pair"):
+        noise.kick_shifts(reference, reference + 100e-12, np.array([1e-9]), frequency, 0.2e-9)
+
+
+def test_kick_phases_from_the_stage_crossings():
+    edges = np.array([0.0, 250e-12, 500e-12, 750e-12])
+    phases = noise.kick_phases([100e-12, 300e-12, 740e-12], edges)
+    assert phases == pytest.approx([0.4, 0.2, 0.96])
+    with pytest.raises(MeasureError, match="whole period"):
+        noise.kick_phases([800e-12], edges)
+
+
+def test_kick_pwl_carries_the_charge():
+    text = noise.kick_pwl([1e-9, 2e-9], [0.5e-15, 1e-15], 4e-12)
+    values = [float(word) for word in text[4:-1].split()]
+    times, currents = np.array(values[0::2]), np.array(values[1::2])
+    first = times < 1.5e-9
+    assert np.trapezoid(currents[first], times[first]) == pytest.approx(0.5e-15, rel=1e-6)
+    assert np.trapezoid(currents[~first], times[~first]) == pytest.approx(1e-15, rel=1e-6)
+    with pytest.raises(MeasureError, match="overlap"):
+        noise.kick_pwl([1e-9, 1.002e-9], 1e-15, 4e-12)
+
+
+def test_isf_fit_gives_its_rms_and_mean():
+    phases = (np.arange(12) + 0.3) / 12
+    values = 2.0 + 3.0 * np.cos(2 * np.pi * phases) - 1.0 * np.sin(4 * np.pi * phases)
+    isf = noise.Isf(phases, values)
+    assert isf.mean() == pytest.approx(2.0, rel=1e-9)
+    assert isf.rms() == pytest.approx(math.sqrt(4 + 9 / 2 + 1 / 2), rel=1e-9)
+    assert isf(0.25)[0] == pytest.approx(2.0 + 3.0 * 0.0 - 1.0 * np.sin(np.pi), abs=1e-9)
+    constant = noise.Isf([0.1, 0.6], [5.0, 7.0], harmonics=0)
+    assert constant.mean() == pytest.approx(6.0) and constant.rms() == pytest.approx(6.0)
+
+
+# device noise
+
+
+def test_synthetic_isf_gives_the_expected_white_and_flicker_phase_noise():
+    phases = (np.arange(32) + 0.5) / 32
+    mean, swing = 1e12, 4e13
+    isf = mean + swing * np.cos(2 * np.pi * phases)
+    white = np.full(32, 2e-23)
+    flicker = np.full(32, 3e-17)
+    frequency = np.array([1e4, 1e6, 1e8])
+    found = noise.ring_device_noise(frequency, isf, white, flicker)
+    expected = ((mean**2 + swing**2 / 2) * 2e-23 + mean**2 * 3e-17 / frequency) / (2 * np.pi * frequency) ** 2
+    assert found == pytest.approx(expected, rel=1e-9)
+    # flicker sees the mean only: a zero-mean ISF takes none of it
+    odd = noise.ring_device_noise(frequency, isf - mean, white, flicker)
+    assert odd == pytest.approx(swing**2 / 2 * 2e-23 / (2 * np.pi * frequency) ** 2, rel=1e-9)
+    # flicker present only where the zero-mean ISF is positive is no longer cancelled: mean = swing/pi
+    gate = np.where(np.cos(2 * np.pi * phases) > 0, 1.0, 0.0)
+    gated = noise.ring_device_noise(frequency, isf - mean, 0 * white, flicker * gate)
+    cycles = np.mean(np.cos(2 * np.pi * phases) * gate)
+    assert cycles == pytest.approx(1 / np.pi, rel=0.01)
+    assert gated == pytest.approx((swing * cycles) ** 2 * 3e-17 / frequency / (2 * np.pi * frequency) ** 2,
+                                  rel=1e-9)
+
+
+def test_white_and_flicker_fit_of_a_noise_table():
+    frequency, table = noise.read_noise_table(CASES / "noise_table_clean.txt", ["onoise_spectrum"])
+    white, flicker = noise.white_flicker(frequency, table["onoise_spectrum"])
+    assert white == pytest.approx(16e-24, rel=1e-6)
+    assert flicker == pytest.approx(1.6e-17, rel=1e-6)
+    # a noise falling as 1/f^2 is no white plus 1/f
+    with pytest.raises(MeasureError, match="white plus 1/f"):
+        noise.white_flicker(frequency, np.sqrt(1e-12 / frequency**2))
+
+
+def test_missing_or_garbled_noise_tables_fail():
+    with pytest.raises(MeasureError, match="missing"):
+        noise.read_noise_table(CASES / "noise_table_absent.txt", ["onoise_spectrum"])
+    with pytest.raises(MeasureError, match="garbled"):
+        noise.read_noise_table(CASES / "noise_table_garbled.txt", ["onoise_spectrum"])
+    with pytest.raises(MeasureError, match="at least 5"):
+        noise.read_noise_table(CASES / "noise_table_short.txt", ["onoise_spectrum"])
+    with pytest.raises(MeasureError, match="holds no onoise_spectrum"):
+        noise.read_noise_table(CASES / "noise_table_columns.txt", ["onoise_spectrum"])
+
+
+def test_noise_raw_gives_each_element_and_its_group():
+    frequency, table, twice = noise.read_noise_raw(CASES / "noise_raw_clean.raw")
+    assert frequency.size == 7 and not twice
+    totals = noise.device_totals(table, twice)
+    assert sorted(totals) == ["n.xpll.xbias.xvtoi.nm1", "r.xpll.xring.xcell0.r3a"]
+    groups = {"vtoi": ("xpll.xbias.xvtoi.",), "bias": ("xpll.xbias.",)}
+    sums, rest = noise.group_power(totals, groups)
+    assert sums["vtoi"] == pytest.approx(np.full(7, 9e-24))
+    assert np.all(sums["bias"] == 0) and rest == pytest.approx(np.full(7, 16e-24))
+    # the longest prefix decides, in either order of the groups
+    sums, _ = noise.group_power(totals, dict(reversed(list(groups.items()))))
+    assert sums["vtoi"] == pytest.approx(np.full(7, 9e-24))
+
+
+def test_missing_garbled_or_doubled_noise_raw_fails():
+    with pytest.raises(MeasureError, match="missing"):
+        noise.read_noise_raw(CASES / "noise_raw_absent.raw")
+    with pytest.raises(MeasureError, match="values for"):
+        noise.read_noise_raw(CASES / "noise_raw_garbled.raw")
+    frequency, table, twice = noise.read_noise_raw(CASES / "noise_raw_twice.raw")
+    with pytest.raises(MeasureError, match="twice"):
+        noise.device_totals(table, twice)
+
+
+# gated pump noise
+
+
+def test_a_gated_white_noise_takes_the_duty_and_a_slow_noise_its_square():
+    table = np.geomspace(1e3, 1e11, 81)
+    duty, period = 0.03, 4e-9
+    frequency = np.array([1e4, 1e6, 1e8])
+    white = noise.folded(frequency, table, np.full(table.size, 1e-22), duty, period)
+    assert white == pytest.approx(duty * 1e-22, rel=1e-3)
+    slow = noise.folded(frequency, table, 1e-14 / table, duty, period)
+    assert slow == pytest.approx(duty**2 * 1e-14 / frequency, rel=0.02)
+    with pytest.raises(MeasureError, match="duty"):
+        noise.folded(frequency, table, np.full(table.size, 1e-22), 1.2, period)
+
+
+# loop shaping
+
+
+def second_order(current=15e-6, kvco=5e9, ratio=16, resistor=9e3, zero_cap=15e-12):
+    return LinearLoop(current, kvco, ratio, resistor, zero_cap, 0.0, Dynamics(0.0, 0.0), 0.0)
+
+
+def test_loop_shaping_of_oscillator_and_input_sources_on_a_closed_form_loop():
+    loop = second_order()
+    frequency = np.array([1e5, 1e6, 5e6, 2e7, 1e8])
+    s = 2j * np.pi * frequency
+    gain = loop.current * loop.kvco / (loop.ratio * loop.zero_cap)
+    zero = loop.resistor * loop.zero_cap
+    denominator = s**2 + gain * zero * s + gain
+    assert noise.vco_shaping(loop, frequency) == pytest.approx(np.abs(s**2 / denominator) ** 2, rel=1e-9)
+    closed = (gain * zero * s + gain) / denominator
+    expected = np.abs(2 * np.pi * loop.ratio * closed / loop.current) ** 2
+    assert noise.pump_shaping(loop, frequency) == pytest.approx(expected, rel=1e-9)
+    control = np.abs(2 * np.pi * loop.kvco / s * s**2 / denominator) ** 2
+    assert noise.control_shaping(loop, frequency) == pytest.approx(control, rel=1e-9)
+    # far inside the loop an oscillator's noise is taken out, an input's passes times N
+    assert noise.vco_shaping(loop, [1e3])[0] < 1e-6
+    assert noise.pump_shaping(loop, [1e3])[0] == pytest.approx((2 * np.pi * 16 / 15e-6) ** 2, rel=1e-3)
+
+
+def test_resistor_noise_through_the_filter():
+    loop = second_order()
+    temperature = 125.0
+    found = noise.resistor_voltage(loop, temperature, [1e6])[0]
+    assert found == pytest.approx(4 * noise.BOLTZMANN * (temperature + 273.15) * 9e3, rel=1e-12)
+    loop = LinearLoop(15e-6, 5e9, 16, 9e3, 15e-12, 15e-12, Dynamics(0.0, 0.0), 0.0)
+    assert noise.resistor_voltage(loop, temperature, [1.0])[0] == pytest.approx(found / 4, rel=1e-6)
+
+
+# integration and budget
+
+
+def test_a_flat_phase_noise_integrates_to_its_closed_form_jitter():
+    frequency = noise.grid()
+    level = 1e-12
+    found = noise.integrated_jitter(frequency, np.full(frequency.size, level), 4e9)
+    expected = math.sqrt(level * (noise.BAND[1] - noise.BAND[0])) / (2 * np.pi * 4e9)
+    assert found == pytest.approx(expected, rel=1e-9)
+    assert noise.dbc(np.array([2e-12]))[0] == pytest.approx(-120.0)
+
+
+def test_a_phase_noise_short_of_the_band_or_negative_fails():
+    frequency = np.geomspace(1e5, 1e8, 100)
+    with pytest.raises(MeasureError, match="cover"):
+        noise.integrated_jitter(frequency, np.ones(100), 4e9)
+    frequency = noise.grid()
+    values = np.ones(frequency.size)
+    values[5] = -1
+    with pytest.raises(MeasureError, match="positive"):
+        noise.integrated_jitter(frequency, values, 4e9)
+
+
+def test_budget_total_shares_and_largest_in_either_order():
+    frequency = noise.grid()
+    sources = {"ring": np.full(frequency.size, 4e-13), "pump": np.full(frequency.size, 1e-13),
+               "bias": np.full(frequency.size, 9e-13)}
+    for order in (list(sources), list(reversed(list(sources)))):
+        total, jitter, shares, largest = noise.budget(frequency, {name: sources[name] for name in order}, 4e9)
+        assert total == pytest.approx(math.sqrt(sum(value**2 for value in jitter.values())), rel=1e-9)
+        assert shares["bias"] == pytest.approx(100 * 9 / 14) and shares["ring"] == pytest.approx(100 * 4 / 14)
+        assert sum(shares.values()) == pytest.approx(100.0)
+        assert largest == ["bias", "ring", "pump"]
+    with pytest.raises(MeasureError, match="no jitter"):
+        noise.budget(frequency, {"ring": np.zeros(frequency.size)}, 4e9)
+
+
+# netlist helpers of the bench
+
+
+def test_cell_devices_find_the_degenerated_tail():
+    bench = load_bench()
+    netlist = Netlist((CASES / "noise_leaves.spice").read_text())
+    devices = bench.cell_devices(netlist)
+    assert sorted(devices) == ["nm1", "nm2", "nm3a", "nm4a1", "nm6"]
+    assert devices["nm3a"]["resistor"] == "{375*res_spread}" and devices["nm3a"]["source"] == "vss"
+    assert devices["nm1"]["source"] == "tail" and devices["nm1"]["resistor"] is None
+    assert devices["nm4a1"]["bulk"] == "vdd" and "nfin=14" in devices["nm4a1"]["parameters"]
+
+
+def test_sensed_pump_breaks_both_legs_at_the_dump_node():
+    bench = load_bench()
+    netlist = Netlist((CASES / "noise_leaves.spice").read_text())
+    text = bench.sensed_pump(netlist)
+    lines = {line.split()[0]: line.split() for line in text.splitlines() if line.strip()}
+    assert lines["NM64"][3] == "nud_sensed" and lines["NM65"][3] == "nud_sensed"
+    assert lines["NM58"][3] == "ndd_sensed" and lines["NM54"][1] == "nud"
+    assert lines["vsense_up"][1:3] == ["nud", "nud_sensed"]
+    assert lines["vsense_dn"][1:3] == ["ndd_sensed", "ndd"]
+    # a pump with no leg into the dump node fails
+    broken = Netlist((CASES / "noise_leaves.spice").read_text().replace("dump vdd ndd", "other vdd ndd")
+                     .replace("dump vss ndd", "other vss ndd"))
+    with pytest.raises(MeasureError, match="ndd|dn"):
+        bench.sensed_pump(broken)
