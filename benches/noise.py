@@ -32,7 +32,7 @@ from fagri.model import (
 )
 from fagri.oscillator import (PORTS, TOP_NETS, Ring, control_key, initial_conditions, ngspice, pool_size,
                               rename_instances)
-from fagri.spice import SPICE_DIR, Corner, SimulationError, read_table, with_mismatch
+from fagri.spice import SPICE_DIR, Corner, SimulationError, parse_values, read_table, with_mismatch
 
 BENCHES = Path(__file__).resolve().parent
 
@@ -90,9 +90,14 @@ NOISE_BAND = (1e3, 1e10)
 PUMP_TOP = 1e11
 GAIN_STEP = 5e-3
 
+# bias lines at vbn and vbp, and the tail copy beside them
+BIAS_NODES = ("vbn", "vbp")
+BIAS_OUTPUTS = {"vbn": "v(xpll.vbn)", "vbp": "v(xpll.vbp)", "apart": "v(xpll.vbn,xpll.vbp)", "tail": "v(sensed)"}
+PROBE_CURRENT = 50e-9
+GAIN_TOLERANCE = 0.15
+
 # The model bench fits no sampling delay (model guide, section Linear loop).
 SAMPLING_DELAY = 0.0
-CELLS = 5
 SOURCE_CODES = {"ring": 1, "bias": 2, "pump": 3, "filter": 4}
 
 # the pump legs' nets on the dump side of their steering
@@ -403,7 +408,7 @@ class Bench:
         ones = np.ones(len(kinds))
         doubled = ones.copy()
         doubled[:LINEARITY_KICKS] = 2.0
-        short = float(f"{times[LINEARITY_KICKS] - 0.5 * RING_SPACING_PERIODS / self.f_estimate:.6g}")
+        short = float(f"{times[LINEARITY_KICKS] - KICK_WIDTH:.6g}")
         self.kicks = (kinds, times, settles, short)
         self.isf_jobs = [self.isf_job("reference", kinds, times, 0 * ones, stop),
                          self.isf_job("kicked", kinds, times, ones, stop),
@@ -411,8 +416,10 @@ class Bench:
 
     def isf(self):
         """Phase shift per charge on each node kind from kicks against an unkicked run, and the linearity ratio."""
+        self.isf_analyse({job[0]: self.isf_collect(job) for job in self.isf_jobs})
+
+    def isf_analyse(self, results):
         kinds, times, settles, short = self.kicks
-        results = {job[0]: self.isf_collect(job) for job in self.isf_jobs}
         values, reference = results["reference"]
         self.draws = {device: values[f"draw_cell_{device}"] for device in self.cell_devices}
 
@@ -484,7 +491,7 @@ class Bench:
                 points += [f"alter vdrain dc = {drain[index]:.9g}", f"alter vgate dc = {gate[index]:.9g}",
                            f"alter vsource dc = {source[index]:.9g}",
                            f"noise v(sensed) vgate dec {NOISE_POINTS} {DEVICE_BAND[0]:.6g} {DEVICE_BAND[1]:.6g}",
-                           f"setplot noise{2 * index + 1}",
+                           "setplot previous",
                            f"wrdata device_{name}_{index:02d}.txt onoise_spectrum"]
             body = template("noise_device.spice").substitute(device="\n".join(lines), bulk=f"{bulk[0]:.6g}",
                                                               points="\n".join(points))
@@ -534,12 +541,19 @@ class Bench:
                " BSIM-CMG's defaults, because the model card's noise section is empty", figures)
 
     def ring_phase_noise(self, frequency):
-        return CELLS * sum(noise.ring_device_noise(frequency, *line) for line in self.ring_lines.values())
+        """Every cell of the ring alike: one cell's devices times the cells, each cell's noise its own."""
+        netlist = self.ring.netlist
+        ring = netlist.definition(netlist.instance_subckt("fagri", "xring"))
+        cells = sum(1 for line in ring["lines"] if line.split()[0].lower().startswith("x")
+                    and netlist.instance(line.split())[1] == "ring_cell")
+        if cells < 3:
+            raise MeasureError(f"the ring holds {cells} cells")
+        return cells * sum(noise.ring_device_noise(frequency, *line) for line in self.ring_lines.values())
 
     # bias
 
     def bias_job(self):
-        """.noise of the bias with a copy of the first cell's tail held at its mean tail voltage, and its gain."""
+        """.noise of the bias at vbn and vbp, its DC transimpedances there, and a copy of the first cell's tail."""
         ring = self.ring
         tail = [name for name, device in self.cell_devices.items() if device["drain"] == "tail"]
         if not tail:
@@ -552,50 +566,96 @@ class Bench:
                          f" delvtrand={self.draws[name]:.9g}")
             if device["resistor"]:
                 lines.append(f"rtail_{name} {inner} 0 {device['resistor']}")
+        lines += [f"iprobe_{node} 0 xpll.{node} dc 0" for node in BIAS_NODES]
         drain = float(np.mean(self.reference[f"v({CELL}.tail)"]))
         volts = {"lock": self.lock, "low": self.lock - GAIN_STEP, "high": self.lock + GAIN_STEP}
         commands = []
+
+        def point(label):
+            return ["op", f"let current_{label} = -i(vtail)", f"print current_{label}"] + [
+                f"let {node}_{label} = v(xpll.{node})\nprint {node}_{label}" for node in BIAS_NODES]
+
         for label, volt in volts.items():
-            commands += [f"alter vcontrol dc = {volt:.6g}", "op", f"let current_{label} = -i(vtail)",
-                         f"print current_{label}"]
-        commands += [f"alter vcontrol dc = {self.lock:.6g}",
-                     f"noise v(sensed) vcontrol dec {NOISE_POINTS} {NOISE_BAND[0]:.6g} {NOISE_BAND[1]:.6g}",
-                     "setplot noise1", "set filetype=ascii", "write bias_noise.raw"]
+            commands += [f"alter vcontrol dc = {volt:.6g}"] + point(label)
+        commands.append(f"alter vcontrol dc = {self.lock:.6g}")
+        for node in BIAS_NODES:
+            commands += [f"alter iprobe_{node} dc = {PROBE_CURRENT:.6g}"] + point(f"probe_{node}")
+            commands.append(f"alter iprobe_{node} dc = 0")
+        for label, output in BIAS_OUTPUTS.items():
+            commands += [f"noise {output} vcontrol dec {NOISE_POINTS} {NOISE_BAND[0]:.6g} {NOISE_BAND[1]:.6g} 1",
+                         "setplot previous", "set filetype=ascii", f"write bias_{label}.raw"]
+        self.bias_expect = [f"{kind}_{label}" for label in list(volts) + [f"probe_{node}" for node in BIAS_NODES]
+                            for kind in ("current",) + BIAS_NODES]
         nodeset = "\n".join(f".nodeset v({net})={value:.9g}" for net, value in sorted(ring.op_guess.items()))
-        path = ring.write(ring.name("bias_noise"), "noise_bias.spice", "Noise bench, a tail's current noise from the bias",
+        path = ring.write(ring.name("bias_noise"), "noise_bias.spice", "Noise bench, bias noise at vbn and vbp",
                           variant=str(ring.op_variant), macro=ring.op_macro, ports=PORTS, codes=ring.codes(self.band),
                           control=f"{self.lock:.6g}", tail="\n".join(lines), drain=f"{drain:.6g}", nodeset=nodeset,
                           commands="\n".join(commands), probes=ring.probe_lines())
         self.bias_path = path
-        return ring.submit(path, expect=[f"current_{label}" for label in volts] + ["finished"])
+        return ring.submit(path, expect=self.bias_expect + ["finished"])
 
     def bias(self, future):
+        """Bias noise as frequency: a*v(vbn) + b*v(vbp), with a and b from the kicks and the DC transimpedances."""
         values, _ = self.ring.finish(self.bias_path, future, "bias")
+        nodes = BIAS_NODES
+
+        # transimpedance of a current into each bias node, at both nodes
+        impedance = np.array([[(values[f"{node}_probe_{into}"] - values[f"{node}_lock"]) / PROBE_CURRENT
+                               for into in nodes] for node in nodes])
+        shifts = np.array([self.isfs[node].mean() for node in nodes])
+        # h_into = 2*pi * sum over node of gain_node * Z[node, into]
+        gains = np.linalg.solve(2 * np.pi * impedance.T, shifts)
+        moved = np.array([(values[f"{node}_high"] - values[f"{node}_low"]) / (2 * GAIN_STEP) for node in nodes])
+        check = float(gains @ moved / self.kvco)
+        if not 1 - GAIN_TOLERANCE <= check <= 1 + GAIN_TOLERANCE:
+            raise MeasureError(f"the kicks' gains at vbn and vbp give {check:.3f} of the fitted Kvco for a vctrl"
+                               f" step, {GAIN_TOLERANCE:.0%} allowed")
+        self.bias_gains = dict(zip(nodes, gains))
+
+        # each element's frequency noise from its densities at vbn, vbp and their difference
+        tables = {}
+        for label in BIAS_OUTPUTS:
+            frequency, table, twice = noise.read_noise_raw(self.workdir / f"bias_{label}.raw")
+            tables[label] = (noise.device_totals(table, twice), table["onoise_spectrum"])
+        (first, at_first), (second, at_second), (apart, _) = (tables[label] for label in ("vbn", "vbp", "apart"))
+        if not set(first) == set(second) == set(apart):
+            raise MeasureError("the bias noise runs list different elements")
+        a, b = gains
+        power = {name: a**2 * first[name]**2 + b**2 * second[name]**2
+                 + a * b * (first[name]**2 + second[name]**2 - apart[name]**2) for name in first}
+        worst = min(float(np.min(value)) for value in power.values())
+        if worst < -1e-6 * float(np.max(sum(power.values()))):
+            raise MeasureError("an element's frequency noise comes out negative: the runs do not agree")
+        sums, rest = noise.group_power({name: np.sqrt(np.maximum(value, 0)) for name, value in power.items()},
+                                       BIAS_GROUPS)
+        self.bias_lines = (frequency, sums)
+
+        # the tail copy's current through the vctrl gain, printed beside it
         current = values["current_lock"]
         slope = (values["current_high"] - values["current_low"]) / (2 * GAIN_STEP)
         if not (current > 0 and slope > 0):
             raise MeasureError(f"the tail copy carries {current:.4g} A and moves {slope:.4g} A/V with vctrl")
         self.tail_gain = self.kvco / slope
-        frequency, table, twice = noise.read_noise_raw(self.workdir / "bias_noise.raw")
-        totals = noise.device_totals(table, twice)
-        sums, rest = noise.group_power(totals, BIAS_GROUPS)
-        whole = table["onoise_spectrum"] ** 2
-        error = float(np.max(np.abs((sum(sums.values()) + rest) / whole - 1)))
-        if error > 1e-3:
-            raise MeasureError(f"the contributions add to the total noise only within {error:.2%}")
-        self.bias_lines = (frequency, sums)
+        tail_sums, _ = noise.group_power(tables["tail"][0], BIAS_GROUPS)
+        self.tail_lines = (frequency, tail_sums)
         index = int(np.argmin(np.abs(frequency - 1e6)))
-        figures = [("tail_ua", current * 1e6), ("tail_slope_ua_per_v", slope * 1e6),
+        figures = [("gain_vbn_mhz_per_mv", a * 1e-9), ("gain_vbp_mhz_per_mv", b * 1e-9),
+                   ("gain_kvco_check", check),
+                   *((f"z_{node}_{into}_kohm", impedance[i, j] * 1e-3)
+                     for i, node in enumerate(nodes) for j, into in enumerate(nodes)),
+                   ("bias_frequency_noise_1mhz_hz", float(np.sqrt(sum(sums.values())[index]))),
+                   ("bias_other_noise_1mhz_hz", float(np.sqrt(rest[index]))),
+                   *((f"bias_{group}_noise_1mhz_hz", float(np.sqrt(value[index]))) for group, value in sums.items()),
+                   ("tail_ua", current * 1e6), ("tail_slope_ua_per_v", slope * 1e6),
                    ("tail_gain_hz_per_ua", self.tail_gain * 1e-6),
                    ("tail_gain_relative", self.tail_gain * current / self.frequency),
-                   ("bias_tail_noise_1mhz_pa", float(np.sqrt(sum(sums.values())[index])) * 1e12),
-                   ("bias_other_noise_1mhz_pa", float(np.sqrt(rest[index])) * 1e12)]
-        figures += [(f"bias_{group}_noise_1mhz_pa", float(np.sqrt(power[index])) * 1e12)
-                    for group, power in sums.items()]
-        report("bias: .noise of the bias, hold mux and static ring with a copy of the first cell's tail held at its"
-               f" mean tail voltage, split by device; the ring, the tail copy and the fixtures (other) are left out,"
-               f" because the ring's lines hold them; current-to-frequency gain from Kvco over the tail's slope with"
-               f" vctrl (+-{GAIN_STEP * 1e3:g} mV); noise in pA/rtHz at 1 MHz", figures)
+                   ("tail_noise_1mhz_pa", float(np.sqrt(sum(tail_sums.values())[index])) * 1e12)]
+        report("bias: .noise of the bias, hold mux and static ring at vbn, at vbp and across them, each element"
+               " weighted by the ring's frequency gains a at vbn and b at vbp, which solve the vbn and vbp kicks"
+               f" against the DC transimpedances there ({PROBE_CURRENT * 1e9:g} nA into each node) and are checked"
+               f" on a +-{GAIN_STEP * 1e3:g} mV vctrl step against Kvco; the ring and the fixtures (other) are left"
+               " out, because the ring's lines hold them; noise in Hz/rtHz at 1 MHz. Beside it, a copy of the first"
+               " cell's tail held at its mean tail voltage, through Kvco over the tail's slope with vctrl", figures)
 
     # pump
 
@@ -617,10 +677,10 @@ class Bench:
                     "print current_up current_dn"]
         for index, (label, output) in enumerate(outputs.items()):
             commands += [f"noise {output} vcontrol dec {NOISE_POINTS} {NOISE_BAND[0]:.6g} {PUMP_TOP:.6g}",
-                         f"setplot noise{2 * index + 1}", f"wrdata pump_{label}.txt onoise_spectrum"]
+                         "setplot previous", f"wrdata pump_{label}.txt onoise_spectrum"]
         self.pump_path = self.ring.write(self.ring.name("pump_noise"), "noise_pump.spice",
                                          "Noise bench, pump current noise at the lock voltage",
-                                         variant=str(path), codes=codes, vctrl=f"{self.lock:.6g}",
+                                         variant=str(path), ports=PORTS, codes=codes, vctrl=f"{self.lock:.6g}",
                                          commands="\n".join(commands),
                                          probes=f"let draw_bias = @{self.ring.probes['bias']}[delvtrand]\nprint draw_bias")
         return self.submit("pump_noise", self.pump_path, ("current_up", "current_dn", "draw_bias", "finished"))
@@ -661,7 +721,7 @@ class Bench:
         vco = noise.vco_shaping(loop, frequency)
         bias_frequency, sums = self.bias_lines
         lines = {f"bias_{group}": noise.frequency_noise_phase(
-            frequency, self.tail_gain, noise.interpolate(frequency, bias_frequency, power)) * vco
+            frequency, 1.0, noise.interpolate(frequency, bias_frequency, power)) * vco
                  for group, power in sums.items()}
         pump_frequency, pump_power = self.pump_noise
         sources = {
@@ -679,6 +739,9 @@ class Bench:
         sources, lines = self.sources(loop, frequency)
         total, jitter, shares, largest = noise.budget(frequency, sources, TARGET)
         half, _, _, _ = noise.budget(frequency, self.sources(self.linear_loop(0.5 / REFERENCE), frequency)[0], TARGET)
+        tail_frequency, tail_sums = self.tail_lines
+        tail = noise.frequency_noise_phase(frequency, self.tail_gain, noise.interpolate(
+            frequency, tail_frequency, sum(tail_sums.values()))) * noise.vco_shaping(loop, frequency)
         whole = sum(sources.values())
         figures = [("jitter_ps", total * 1e12)]
         figures += [(f"jitter_{name}_ps", value * 1e12) for name, value in jitter.items()]
@@ -692,13 +755,16 @@ class Bench:
             figures += [(f"pn_{name}_{round(offset / 1e6)}mhz_dbc", level)
                         for offset, level in noise.at_offsets(frequency, value).items()]
         figures += [("largest_" + str(rank + 1), SOURCE_CODES[name]) for rank, name in enumerate(largest[:3])]
-        figures += [("jitter_half_delay_ps", half * 1e12), ("loop_current_ua", loop.current * 1e6),
+        figures += [("jitter_bias_tail_ps", noise.integrated_jitter(frequency, tail, TARGET) * 1e12),
+                    ("jitter_half_delay_ps", half * 1e12), ("loop_current_ua", loop.current * 1e6),
                     ("loop_kvco_ghz_per_v", loop.kvco / 1e9)]
         report(f"budget: model estimate of random jitter from ISF-weighted device noise, {noise.BAND[0] / 1e3:g} kHz"
                f" to {noise.BAND[1] / 1e6:g} MHz at {TARGET / 1e9:g} GHz, each source through the model's linear"
                f" loop at this corner (N = {RATIO}, fitted pump current, Kvco, control delay and pole, filter at the"
                f" corner's spreads, sampling delay {SAMPLING_DELAY * 1e9:g} ns as the model bench fits it, and"
-               " half a period beside it); flicker from BSIM-CMG's defaults, because the model card's noise section"
+               " half a period beside it, jitter_half_delay_ps); jitter_bias_tail_ps is the bias through one tail's"
+               " current and the vctrl gain instead, not in the total; flicker from BSIM-CMG's defaults, because the"
+               " model card's noise section"
                " is empty; largest_N codes the sources (" + ", ".join(f"{code} {name}" for name, code
                                                                     in SOURCE_CODES.items()) + ")", figures)
         table = self.workdir / "noise_phase.csv"

@@ -85,7 +85,9 @@ def kick_shifts(reference, kicked, kicks, frequency, settle, drift=0.2, floor=20
         window = delays[inside]
         mean = float(np.mean(window))
         shift = mean - previous
-        spread = float(window[-1] - window[0])
+        # rising and falling crossings differ a little, so each end takes one of each
+        ends = 2 if window.size >= 4 else 1
+        spread = float(np.mean(window[-ends:]) - np.mean(window[:ends]))
         if abs(spread) > drift * abs(shift) + floor:
             raise MeasureError(f"the delay still moves by {spread * 1e15:.3g} fs after the kick at"
                                f" {moment * 1e9:.4g} ns against a shift of {shift * 1e15:.3g} fs")
