@@ -2,7 +2,7 @@
 
 * bias, hold mux and the pump with its legs sensed, every other block padded to its draws
 .include ${variant}
-xpll ${ports} upb dnb fagri_pump_noise
+xpll ${ports} fagri_pump_noise
 
 * supplies, the fixtures on their own
 vanalog vdda 0 {vdd}
