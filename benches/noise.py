@@ -128,7 +128,7 @@ def report(comment, figures):
     sys.stdout.flush()
 
 
-def other_corner(corner):
+def other_corner(corner, started):
     """Read the netlist and header that signoff hands the bench, and print that nothing is measured here."""
     netlist = Netlist(corner.netlist.read_text())
     missing = [name for name in ("ring_cell", "vtoi", "replica", "cp") if name not in netlist.definitions]
@@ -141,6 +141,7 @@ def other_corner(corner):
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print("measured_corner = 0")
     print(f"cpu_s = {children.ru_utime + children.ru_stime:.6g}")
+    print(f"wall_s = {time.monotonic() - started:.6g}")
     return 0
 
 
@@ -319,9 +320,7 @@ class Bench:
     def control_step(self):
         """Delay and pole of the vctrl-to-frequency path from the model bench's step at the lock estimate."""
         ring, band, start = self.ring, self.band, self.estimate
-        # The slow corners start with the model bench's longer record, which
-        # ss_hot needed there (model bench at d645771) and here.
-        for length in range(1, MODEL.STEP_LONGER + 1):
+        for length in range(MODEL.STEP_LONGER):
             for attempt in range(MODEL.STEP_RUNS):
                 timing = step_timing(self.f_estimate, MODEL.STEP_BEFORE_PERIODS,
                                      MODEL.STEP_AFTER_PERIODS * 2**length, MODEL.STEP_STEPS * 2**attempt,
@@ -340,7 +339,7 @@ class Bench:
                                span=MODEL.ring_ratio(), stop=timing["stop"], check=MODEL.STEP_CHECK)
                 break
             except UnsettledStep as error:
-                if length >= MODEL.STEP_LONGER:
+                if length + 1 >= MODEL.STEP_LONGER:
                     raise
                 progress(f"{error}: again with twice the periods after the step")
         self.dynamics = step.dynamics
@@ -797,7 +796,7 @@ def main():
         print(f"noise: {error}", file=sys.stderr)
         return 2
     if corner.name not in CORNERS:
-        return other_corner(corner)
+        return other_corner(corner, started)
     processes = pool_size()
     status, stage = 0, "fit"
     with ProcessPoolExecutor(max_workers=processes) as pool:

@@ -404,3 +404,21 @@ Step record too short for the slower control path
 
 Logic bench's design reach too narrow for the new trim constant
    With K = 1806 the logic bench's design reach of 2/11 about ``vmid`` put the design Kvco/N at code 10.4, so 0.7 of it asked for code 21.6 and clipped at 15 with ``trim_fail`` (case ``trim_x0p7``, by the bench's own rule on its whole counts). Its reach is now 2/9, near the ring's own, which puts the design gain at code 5.2, and 0.7, 1.0 and 1.25 of it trim to codes 13, 6 and 0 against 12.67, 5.50 and 0.42.
+
+Noise bench
+-----------
+
+vbp kick too large to pair the runs
+   A 5 fC kick on ``vbp`` moved the ring by 141 ps, more than half a period, because ``vbp`` sits on about 100 fF behind the swing amplifier and recovers over several nanoseconds, so the kicked run's crossings no longer paired with the unkicked run's (standalone probe of the bench's ISF runs, ss_hot, seed 11). The ``vbp`` kick is now 0.1 fC and the ``vbn`` kick 1 fC, and both are read 4.5 ns after the kick. A 0.5 fC kick on a ring node moves it by 0.1 to 1 ps.
+
+Drift check tripped by the crossing edges
+   Rising and falling crossings of the last stage shifted by up to 26 fs apart after a kick, so a kick near a zero of the ISF (23 fs of shift) failed the recovery check on the alternation alone. Each end of the window now takes the mean of one rising and one falling crossing.
+
+Plot names after an operating point
+   ``setplot noise1`` after three operating points selected no plot, because ngspice numbers a noise plot after every plot made before it (``op3``, then ``noise4``), so the bias deck wrote the integrated noise in place of the densities. Every deck now takes ``setplot previous`` after each ``noise``, which is the density plot of the last analysis. Without a points-per-summary argument ``.noise`` also keeps no density of each element, so the bias deck's analyses end in 1.
+
+One tail's current overstating the vbn mirror
+   Referred through Kvco over one tail's slope with vctrl, the vbn diode and its mirrors gave 5.0 ps and the replica with the swing amplifier 4.0 ps at ss_hot. A vctrl step moves ``vbp`` with ``vbn``, but the mirror's own noise moves ``vbn`` alone, and with ``vbp`` held the ring's frequency hardly follows the tail current: the tail node's kicks average 0.0014 rad/fC, where the vctrl gain would give about -0.019 rad/fC for one cell. The bias is now weighted at ``vbn`` and ``vbp`` with gains that solve the kicks on both nodes against their DC transimpedances, which reproduce Kvco within 0.4% on a vctrl step. The mirror then gives 0.33 ps and the replica with the swing amplifier 6.1 ps, and the bias total moves from 12.2 to 12.0 ps (noise bench at 65030ec, ss_hot, seed 11).
+
+Step record too short at ss_hot again
+   The model bench's first step record (56 periods after the step) left the fitted response at 0.940 of its step three quarters of the way in at ss_hot, as the model bench met before, and its second record cost 84 s after the first's 50 s. Starting with the longer record at both slow corners then cost 153 s at ss_cold, whose control path (1.47 and 0.75 ns) settles within the first record (noise bench at 65030ec, seed 11). The bench keeps the model bench's order: the first record, and the longer one only where the fit does not settle.

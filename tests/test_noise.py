@@ -276,3 +276,17 @@ def test_sensed_pump_breaks_both_legs_at_the_dump_node():
                      .replace("dump vss ndd", "other vss ndd"))
     with pytest.raises(MeasureError, match="ndd|dn"):
         bench.sensed_pump(broken)
+
+
+def test_other_corners_read_the_netlist_and_measure_nothing(tmp_path, capsys):
+    bench = load_bench()
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param vdd=0.7\n")
+    corner = type("Corner", (), {"name": "tt", "netlist": CASES / "noise_leaves.spice", "header": header})()
+    assert bench.other_corner(corner, 0.0) == 0
+    printed = capsys.readouterr().out
+    assert "measured_corner = 0" in printed and "jitter_ps" not in printed and "wall_s" in printed
+    broken = tmp_path / "cells.spice"
+    broken.write_text((CASES / "noise_leaves.spice").read_text().replace("ring_cell", "other_cell"))
+    corner.netlist = broken
+    assert bench.other_corner(corner, 0.0) == 1

@@ -20,3 +20,9 @@ NM62 vctrl up nuv vss nmos_slvt l=20n nfin=4
 .subckt fagri up upb dn dnb vctrl vdd vss
 xcp up upb dn dnb vctrl vdd vss cp
 .ends
+.subckt vtoi vctrl out vss
+NM1 out vctrl vss vss nmos_slvt l=20n nfin=8
+.ends
+.subckt replica vbn vbp vdd vss
+NM6 vbn vbp vdd vdd pmos_slvt l=20n nfin=7
+.ends
