@@ -6,9 +6,9 @@ import resource
 import sys
 import time
 import traceback
-from string import Template
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
+from string import Template
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
@@ -80,6 +80,7 @@ BIAS_SPACING_PERIODS = 24.382
 BIAS_SETTLE = 4.5e-9
 ISF_HARMONICS = 3
 ISF_STEP = 5e-12
+
 # device and bias .noise: ten points a decade, the white and flicker fit
 # below 1 GHz, and the pump's table far enough up for its gated noise
 DEVICE_SAMPLES = 32
@@ -174,7 +175,8 @@ def sensed_pump(netlist, name="cp_sensed"):
             line = " ".join(words)
         lines.append(line)
     if not all(found.values()):
-        raise MeasureError(f"the pump has no device between {DUMP} and {', '.join(leg for leg, n in found.items() if not n)}")
+        legs = ", ".join(DUMP_LEGS[leg] for leg, count in found.items() if not count)
+        raise MeasureError(f"the pump has no device between {DUMP} and {legs}")
     ground = entry["ports"][-1]
     lines += [f"vsense_up {DUMP_LEGS['up']} {DUMP_LEGS['up']}_sensed 0",
               f"vsense_dn {DUMP_LEGS['dn']}_sensed {DUMP_LEGS['dn']} 0",

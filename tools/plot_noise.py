@@ -45,7 +45,8 @@ def main(argv):
     # read the bench's table
     table, comments = read_table(args.table)
     offset = table["frequency"]
-    print(f"plot_noise: {offset.size} offsets from {args.table}", file=sys.stderr)
+    print(f"plot_noise: {offset.size} offsets from {args.table}" + (f", {comments[0]}" if comments else ""),
+          file=sys.stderr)
 
     # draw each source in dBc/Hz
     figure, axes = plt.subplots(figsize=(6.4, 4.2), dpi=100)
@@ -61,9 +62,8 @@ def main(argv):
     axes.set_xlim(offset[0], offset[-1])
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, ncol=2, loc="lower left")
-    axes.set_title(f"Model estimate, closed loop: {args.run}", fontsize=8)
-    if comments:
-        figure.text(0.01, 0.005, comments[0], fontsize=6)
+    axes.set_title("Model estimate from ISF-weighted device noise, closed loop, BSIM-CMG default flicker\n"
+                   f"{args.run}", fontsize=8)
     figure.tight_layout()
 
     # write a small PNG
