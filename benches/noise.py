@@ -70,7 +70,7 @@ RING_KINDS = ("output", "complement", "tail")
 BIAS_KINDS = ("vbn", "vbp")
 CHARGES = {"output": 0.5e-15, "complement": 0.5e-15, "tail": 0.5e-15, "vbn": 1e-15, "vbp": 0.1e-15}
 KICK_WIDTH = 4e-12
-RING_KICKS = 10
+RING_KICKS = 20
 BIAS_KICKS = 2
 LINEARITY_KICKS = 3
 LEAD_PERIODS = 4.25
@@ -357,7 +357,7 @@ class Bench:
         """Kick times, node kinds and charges: three on the output first, then the ring's nodes in turn, then the bias."""
         period = 1.0 / frequency
         kinds = ["output"] * LINEARITY_KICKS
-        kinds += [RING_KINDS[index % len(RING_KINDS)] for index in range(len(RING_KINDS) * RING_KICKS - LINEARITY_KICKS)]
+        kinds += [RING_KINDS[index % len(RING_KINDS)] for index in range(len(RING_KINDS) * RING_KICKS)]
         kinds += [BIAS_KINDS[index % len(BIAS_KINDS)] for index in range(len(BIAS_KINDS) * BIAS_KICKS)]
         times, settles, moment = [], [], LEAD_PERIODS * period
         for kind in kinds:
