@@ -6,7 +6,6 @@ import re
 import resource
 import sys
 import time
-import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 from string import Template
@@ -185,12 +184,6 @@ def progress(text):
 
 def template(name):
     return Template((BENCHES / name).read_text())
-
-
-def workers():
-    """Processes for one corner: the CPUs shared by the corners that signoff runs side by side."""
-    limits = tomllib.loads((ROOT / "signoff" / "fagri.limits.toml").read_text())
-    return oscillator.pool_size(max(1, len(limits.get("corner", []))))
 
 
 def ngspice(deck, expect):
@@ -676,7 +669,11 @@ def main():
     if constant != round(trim_design()):
         print(f"model: the logic's TRIM_K is {constant}, the design gives {trim_design():.1f}", file=sys.stderr)
         return 2
-    processes = workers()
+    try:
+        processes = oscillator.pool_size()
+    except MeasureError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 2
     status = 0
     figures = []
     with ProcessPoolExecutor(max_workers=processes) as pool:

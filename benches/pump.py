@@ -23,7 +23,6 @@ BENCHES = Path(__file__).resolve().parent
 SEEDS = tuple(range(1, 21))
 ICP_CODE = 8
 CODE_ENDS = (0, 15)
-CORNERS_SIDE_BY_SIDE = 5
 
 # Control points: the ends of the control range and vmid, the ladder's middle tap.
 RANGE_MARGIN = 0.15
@@ -324,10 +323,10 @@ def main(argv):
     try:
         netlist = block_netlist(text)
         probe = first_pump_device(text)
+        workers = pool_size()
     except MeasureError as error:
         print(f"pump: {error}", file=sys.stderr)
         return 1
-    workers = pool_size(CORNERS_SIDE_BY_SIDE)
     progress(f"corner {corner.name}: {len(SEEDS)} draws ({mode}) at "
              f"{', '.join(f'{v:.3f} V' for v in points.values())}, code {ICP_CODE}, {workers} worker(s)")
 

@@ -164,12 +164,13 @@ def main():
     started = time.monotonic()
     try:
         corner = Corner()
-    except SimulationError as error:
+        processes = pool_size()
+    except (SimulationError, MeasureError) as error:
         print(f"ring: {error}", file=sys.stderr)
         return 2
     comparing = float(os.environ.get("SIGNOFF_COMPARE", "0")) > 0
     status = 0
-    with ProcessPoolExecutor(max_workers=pool_size()) as pool:
+    with ProcessPoolExecutor(max_workers=processes) as pool:
         ring = runner(corner, pool)
         try:
             progress(f"corner {corner.name}: ladder and band decoder")
@@ -252,7 +253,7 @@ def main():
         ("time_points", time_points),
         ("point_cpu_s", point_cpu / len(points)),
         ("time_point_cpu_ms", 1e3 * point_cpu / time_points),
-        ("processes", pool_size()),
+        ("processes", processes),
         ("retries", len(ring.retried)),
         ("cpu_s", children.ru_utime + children.ru_stime),
         ("wall_s", time.monotonic() - started),

@@ -18,11 +18,9 @@ from fagri.spice import Corner, SimulationError
 
 SEEDS = tuple(range(1, 10))
 
-# The row is held at tt alone, and signoff runs this bench at tt alone, so
-# one corner takes the whole pool. At any other corner the bench measures
+# The row is held at tt alone. At any other corner the bench measures
 # nothing and says so.
 CORNER = "tt"
-CORNERS = 1
 
 # The band nearest 4 GHz at vmid comes from a search of the ring without
 # mismatch, and every draw runs in that band.
@@ -95,10 +93,14 @@ def main():
         return 2
     if corner.name != CORNER:
         return other_corner(corner)
+    try:
+        processes = pool_size()
+    except MeasureError as error:
+        print(f"spread: {error}", file=sys.stderr)
+        return 2
     found, rings = {}, []
     band = None
     status = 0
-    processes = pool_size(CORNERS)
     with ProcessPoolExecutor(max_workers=processes) as pool:
         try:
             band, nominal = nominal_band(corner, pool)

@@ -5,6 +5,7 @@ import re
 import resource
 import sys
 import time
+import tomllib
 from concurrent.futures import FIRST_COMPLETED, wait
 from pathlib import Path
 from string import Template
@@ -17,6 +18,7 @@ from fagri.measure import MeasureError
 from fagri.spice import ROOT, SPICE_DIR, SimulationError, code_lines, read_table, run, write_deck
 
 BENCHES = ROOT / "benches"
+CONFIGURATION = ROOT / "signoff" / "fagri.toml"
 LEVELS = ("bias.spice", "ring.spice", "divider.spice", "fagri.spice")
 PORTS = ("ref n0 n1 n2 n3 n4 pdiv0 pdiv1 band0 band1 band2 band3 icp0 icp1 icp2 icp3\n"
          "+ pump_en hold sel_lo sel_hi div_rst en clk_out fb up dn wide vctrl vdda 0 upb dnb")
@@ -107,16 +109,65 @@ OP_LINE = re.compile(r"^v\((\S+)\) = (\S+)$")
 NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
 
 
-def pool_size(corners=CORNERS, cpus=None):
-    """Worker processes for one corner when signoff runs the corners side by side."""
-    cpus = len(os.sched_getaffinity(0)) if cpus is None else cpus
-    # FAGRI_CORNERS gives the number of corners run at once, for a run of one
-    # corner alone
-    corners = int(os.environ.get("FAGRI_CORNERS", corners))
-    # Round up. signoff starts about one job a CPU over every bench and
-    # corner, so the workers share CPUs while all jobs run, but the last
-    # long jobs can then use the CPUs that the finished ones leave.
-    return max(1, -(-cpus // max(1, corners)))
+class ConfigurationError(MeasureError):
+    pass
+
+
+def configured_jobs(configuration=CONFIGURATION):
+    """Jobs of a whole signoff run: each bench once at every corner, or once where it has no_corners."""
+    tables = read_configuration(configuration)
+    corners = [entry.get("name") for table in tables for entry in table.get("corner", [])]
+    benches = [entry for table in tables for entry in table.get("bench", [])]
+    if not corners or not all(isinstance(name, str) for name in corners):
+        raise ConfigurationError(f"{configuration} and its includes name no corners")
+    if not benches:
+        raise ConfigurationError(f"{configuration} and its includes hold no [[bench]]")
+    return sum(1 if "no_corners" in bench else len(corners) for bench in benches)
+
+
+def read_configuration(path, seen=()):
+    """A signoff configuration and every file it includes, as TOML tables."""
+    path = Path(path)
+    if path in seen:
+        raise ConfigurationError(f"{path} includes itself")
+    try:
+        table = tomllib.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise ConfigurationError(f"cannot read the signoff configuration {path}: {error}") from None
+    included = table.get("include", [])
+    included = [included] if isinstance(included, str) else included
+    if not isinstance(included, list) or not all(isinstance(name, str) for name in included):
+        raise ConfigurationError(f"{path}: include is neither a path nor a list of paths")
+    tables = [table]
+    for name in included:
+        tables += read_configuration(ROOT / name, seen + (path,))
+    return tables
+
+
+def jobs_at_once(cpus, configuration=CONFIGURATION, environ=None):
+    """Bench jobs that run side by side: FAGRI_JOBS where set, else one a CPU up to every job of the run."""
+    environ = os.environ if environ is None else environ
+    # FAGRI_CORNERS is the older name of the same setting
+    for name in ("FAGRI_JOBS", "FAGRI_CORNERS"):
+        text = environ.get(name)
+        if text is None:
+            continue
+        if not re.fullmatch(r"\s*[1-9]\d*\s*", text):
+            raise ConfigurationError(f"{name}={text!r} is not a whole number of jobs")
+        return int(text)
+    return min(cpus, configured_jobs(configuration))
+
+
+def pool_size(corners=None, cpus=None, configuration=CONFIGURATION, environ=None):
+    """Worker processes of one bench job: the CPUs over the jobs that signoff runs at once, at least one.
+
+    signoff starts one job a CPU, a bench at one corner or a bench without
+    corners once, and the next as one ends, so the jobs at once are the
+    CPUs up to the jobs of the whole run. The corners argument is kept for
+    callers and no longer sizes the pool.
+    """
+    cpus = len(os.sched_getaffinity(0)) if cpus is None else int(cpus)
+    return max(1, cpus // jobs_at_once(cpus, configuration, environ))
 
 
 def ideal_step(frequency, cap=MAX_STEP, steps=STEPS):

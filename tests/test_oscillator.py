@@ -31,12 +31,47 @@ def write_run(tmp_path, t, positive, negative, nets=("xpll.ring_p0", "xpll.vbn")
 # pool and time step
 
 
-def test_pool_is_shared_by_the_corners():
-    assert oscillator.pool_size(5, cpus=8) == 2
-    assert oscillator.pool_size(5, cpus=2) == 1
-    assert oscillator.pool_size(5, cpus=5) == 1
-    assert oscillator.pool_size(5, cpus=16) == 4
-    assert oscillator.pool_size(1, cpus=4) == 4
+CASES = Path(__file__).parent / "cases"
+
+
+def test_jobs_of_a_run_count_every_corner_of_a_bench_and_one_for_no_corners():
+    assert oscillator.configured_jobs(CASES / "pool_signoff.toml") == 5
+    # the project's run: every bench but the logic at five corners
+    assert oscillator.configured_jobs() >= 31
+
+
+def test_pool_shares_the_cpus_with_the_jobs_at_once():
+    # 31 or more jobs in the project's run: one worker a job up to 31 CPUs
+    for cpus in (2, 5, 8, 16):
+        assert oscillator.pool_size(cpus=cpus, environ={}) == 1
+    # 5 jobs: every job runs at once from 5 CPUs on
+    small = CASES / "pool_signoff.toml"
+    assert [oscillator.pool_size(cpus=cpus, configuration=small, environ={}) for cpus in (2, 5, 8, 16)] == [1, 1, 1, 3]
+    assert oscillator.pool_size(cpus=64, configuration=small, environ={}) == 12
+
+
+def test_pool_takes_the_jobs_at_once_from_the_environment():
+    assert oscillator.pool_size(cpus=2, environ={"FAGRI_JOBS": "1"}) == 2
+    assert oscillator.pool_size(cpus=8, environ={"FAGRI_JOBS": "3"}) == 2
+    assert oscillator.pool_size(cpus=2, environ={"FAGRI_JOBS": "2"}) == 1
+    assert oscillator.pool_size(cpus=16, environ={"FAGRI_CORNERS": "2"}) == 8
+    assert oscillator.pool_size(cpus=16, environ={"FAGRI_JOBS": "4", "FAGRI_CORNERS": "1"}) == 4
+    # the override needs no configuration
+    assert oscillator.pool_size(cpus=4, configuration=CASES / "none.toml", environ={"FAGRI_JOBS": "1"}) == 4
+    for text in ("0", "two", "-1", "1.5", ""):
+        with pytest.raises(MeasureError):
+            oscillator.pool_size(cpus=4, environ={"FAGRI_JOBS": text})
+
+
+def test_pool_fails_on_a_configuration_that_cannot_be_read():
+    for name in ("none.toml", "pool_garbled.toml", "pool_missing_include.toml", "pool_limits.toml"):
+        with pytest.raises(oscillator.ConfigurationError):
+            oscillator.pool_size(cpus=8, configuration=CASES / name, environ={})
+
+
+def test_pool_keeps_its_corners_argument_for_callers():
+    assert oscillator.pool_size(5, cpus=8, environ={}) == 1
+    assert oscillator.pool_size(5, cpus=2, environ={"FAGRI_JOBS": "1"}) == 2
 
 
 def test_time_step_is_fifty_a_period_and_capped():
@@ -393,11 +428,13 @@ def test_ring_that_does_not_oscillate_fails_at_once():
     assert len(ring.runs_made) == 1
 
 
-def test_pool_size_takes_corners_from_environment(monkeypatch):
+def test_pool_size_reads_the_environment_by_default(monkeypatch):
+    monkeypatch.setenv("FAGRI_JOBS", "1")
     monkeypatch.setenv("FAGRI_CORNERS", "1")
-    assert oscillator.pool_size(5, cpus=4) == 4
+    assert oscillator.pool_size(cpus=4) == 4
+    monkeypatch.delenv("FAGRI_JOBS")
     monkeypatch.setenv("FAGRI_CORNERS", "2")
-    assert oscillator.pool_size(5, cpus=3) == 2
+    assert oscillator.pool_size(5, cpus=3) == 1
 
 
 # decoder outputs as sources
@@ -490,3 +527,4 @@ def test_time_step_follows_the_steps_a_period():
     assert oscillator.ideal_step(1e9, steps=40) == pytest.approx(10e-12)
     with pytest.raises(MeasureError):
         oscillator.ideal_step(4e9, steps=0)
+

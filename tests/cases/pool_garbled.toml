@@ -1,0 +1,4 @@
+include = "tests/cases/pool_limits.toml"
+
+[[bench]
+name = "ring"

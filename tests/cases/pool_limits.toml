@@ -1,0 +1,7 @@
+kind = "models"
+
+[[corner]]
+name = "tt"
+
+[[corner]]
+name = "ss_hot"

@@ -1,0 +1,4 @@
+include = "tests/cases/pool_missing.toml"
+
+[[bench]]
+name = "ring"
