@@ -21,6 +21,7 @@ ${nodeset}
 
 .control
 op
+rusage all
 ${prints}
 ${probes}
 let finished = 1

@@ -24,6 +24,7 @@ ${initial}
 
 .control
 run
+rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata ${table} v(xpll.ring_p4) v(xpll.ring_n4) v(vctrl) v(xpll.vbn) v(xpll.vbp)

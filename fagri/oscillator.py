@@ -13,7 +13,7 @@ from string import Template
 import numpy as np
 
 from fagri import measure
-from fagri.loop import Netlist, bits, increasing, level_pwl
+from fagri.loop import Netlist, bits, increasing, level_pwl, solver_stats
 from fagri.measure import MeasureError
 from fagri.spice import ROOT, SPICE_DIR, SimulationError, code_lines, read_table, run, write_deck
 
@@ -87,6 +87,11 @@ CONTEXT_SKIP = 1e-9
 STEPS = 50
 MAX_STEP = 10e-12
 STEP_RANGE = (0.9, 1.01)
+
+# Trap reads a ring's frequency low by about this over the square of the
+# steps a period (0.34% at 50, standalone probe at tt), so a run again after
+# a coarse one expects its frequency that much higher.
+TRAP_ERROR = 8.5
 
 # A cold run knows no frequency, so it steps at most 2.5 ps (50 a period at
 # 8 GHz), and its length comes from about the bank's design table at tt.
@@ -177,6 +182,14 @@ def ideal_step(frequency, cap=MAX_STEP, steps=STEPS):
     if not steps > 0:
         raise MeasureError(f"{steps} steps a period")
     return min(cap, 1.0 / (steps * frequency))
+
+
+def rerun_bound(frequency, maxstep, steps=STEPS):
+    """Upper frequency bound of a run again from a run's own end state, with the trap error of that run's step."""
+    if not (frequency > 0 and maxstep > 0):
+        raise MeasureError(f"no bound from {frequency} Hz at a {maxstep} s step")
+    taken = 1.0 / (frequency * maxstep)
+    return frequency * (1.0 + max(0.003, TRAP_ERROR / taken**2 - TRAP_ERROR / steps**2))
 
 
 def retry_plan(attempt, options, retry_options):
@@ -373,6 +386,8 @@ class Point:
         self.record_cpu = 0.0
         self.failures = 0
         self.options = None
+        self.cap = None
+        self.chain_cap = None
 
     @property
     def key(self):
@@ -387,6 +402,13 @@ class Ring:
     the draw of one ring and one bias device (and one pump device in the macro
     context) to prove it.
     """
+
+    # upper bound of a control start over its guess, and of a run again
+    # after a coarse one from the trap error of that run's step
+    control_margin = 1.1
+    rerun_trap = False
+    # the share of a failed step that caps the later points of its chain
+    failed_share = None
 
     def __init__(self, corner, pool, seed, mismatch=True, label="ring", start_skip=START_SKIP, dividers=True,
                  context="macro", decoder_sources=False):
@@ -618,6 +640,7 @@ class Ring:
         if failure:
             raise SimulationError(failure)
         self.check_draws(path.stem, values)
+        record.update(run_stats(read_text(path.with_suffix(".log")), transient=kind != "op"))
         return values, record
 
     # operating point
@@ -759,9 +782,24 @@ class Ring:
 
     # frequency runs
 
+    @staticmethod
+    def inherit_cap(point, nodes):
+        """A band start takes the step cap that a failure earlier in its chain left."""
+        parent = nodes.get(point.parent)
+        if parent is not None and parent.chain_cap is not None:
+            point.cap = parent.chain_cap if point.cap is None else min(point.cap, parent.chain_cap)
+            point.chain_cap = point.cap
+
+    def point_cap(self, point):
+        """The step cap of a point: the runner's, or less after a failure earlier in its chain."""
+        if point.cap is None:
+            return self.max_step
+        return min(self.max_step, point.cap)
+
     def point_job(self, point, start_state):
         """Write and submit the run of one point."""
-        maxstep = (self.cold_step if point.high is None else ideal_step(point.high, self.max_step, self.steps)) * point.step_scale
+        cap = self.point_cap(point)
+        maxstep = (self.cold_step if point.high is None else ideal_step(point.high, cap, self.steps)) * point.step_scale
         if self.fixed_step is not None:
             maxstep = self.fixed_step * point.step_scale
         low = point.low if point.low is not None else self.cold_guess(point.band)
@@ -794,7 +832,7 @@ class Ring:
         frequency = result["frequency"]
         record.update(frequency=frequency, steps_per_period=1.0 / (frequency * point.maxstep))
         point.record = record
-        ratio = point.maxstep / (ideal_step(frequency, self.max_step, self.steps) * point.step_scale)
+        ratio = point.maxstep / (ideal_step(frequency, self.point_cap(point), self.steps) * point.step_scale)
         if self.fixed_step is None and not self.step_range[0] <= ratio <= self.step_range[1] * (1 + 1e-6):
             return "numerics"
         return None
@@ -889,11 +927,12 @@ class Ring:
                     point.low = max(point.low, guess / (1.05 if ratio else 1.08))
             else:
                 guess = frequency * max(1 + DESIGN_GAIN * (point.vctrl - key[1]), 0.5)
-                point.high = guess * 1.1
+                point.high = guess * self.control_margin
                 point.low = guess / 1.15
         if point.start == "same":
             return dict(state)
         if point.start == "band":
+            self.inherit_cap(point, nodes)
             start, missing = self.band_start(state, key[0], point.band)
             point.missing = missing
             return start
@@ -943,6 +982,9 @@ class Ring:
                         raise MeasureError(f"band {point.band} at {point.vctrl:.4f} V failed in {point.failures}"
                                            f" runs, the last: {error}") from None
                     self.retried.append((path.stem, str(error)))
+                    if self.failed_share is not None:
+                        failed = self.failed_share * point.maxstep
+                        point.chain_cap = failed if point.chain_cap is None else min(point.chain_cap, failed)
                     point.step_scale, point.options = plan
                     self.progress(f"band {point.band} at {point.vctrl:.4f} V failed ({error}), again at"
                                   f" {point.step_scale:g} of the step" + (f" with {point.options}"
@@ -966,7 +1008,8 @@ class Ring:
                 point.start = "same"
                 point.parent = ("state", ("retry",) + point.key)
                 point.low = point.frequency
-                point.high = point.frequency * 1.003
+                point.high = (rerun_bound(point.frequency, point.maxstep, self.steps) if self.rerun_trap
+                              else point.frequency * 1.003)
                 point.skip = BAND_SKIP
                 point.retry = reason
         return nodes
@@ -1130,6 +1173,22 @@ def read_run(table, state_file, nets, skip, stop, periods=PERIODS):
     else:
         frequency, found = ring_frequency(t, positive, negative, skip, min(periods, MIN_PERIODS))
     return {"frequency": float(frequency), "periods": found, "points": int(t.size), "state": state}
+
+
+def run_stats(text, transient=True):
+    """Newton iterations of a run from ngspice's rusage all: in all, in its operating point, and its time points."""
+    found = re.findall(r"^Total iterations = (\d+)\s*$", text, re.M)
+    if len(found) != 1:
+        raise MeasureError(f"the log gives {len(found)} totals of Newton iterations, one expected")
+    total = int(found[0])
+    if not transient:
+        return {"iterations": total, "op_iterations": total}
+    stats = solver_stats(text)
+    iterations = int(stats["iterations"])
+    if iterations > total:
+        raise MeasureError(f"{iterations} transient iterations of {total} in all")
+    return {"iterations": total, "op_iterations": total - iterations, "accepted": int(stats["accepted"]),
+            "rejected": int(stats.get("rejected", 0))}
 
 
 def print_lines(names, path, suffix=""):

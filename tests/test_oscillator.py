@@ -528,3 +528,70 @@ def test_time_step_follows_the_steps_a_period():
     with pytest.raises(MeasureError):
         oscillator.ideal_step(4e9, steps=0)
 
+
+# solver statistics of a run
+
+
+def test_run_statistics_from_rusage_known_answer():
+    text = (CASES / "ring_rusage.log").read_text()
+    stats = oscillator.run_stats(text)
+    assert stats == {"iterations": 1459, "op_iterations": 141, "accepted": 367, "rejected": 0}
+    assert oscillator.run_stats("Total iterations = 52\n", transient=False) == {"iterations": 52,
+                                                                                  "op_iterations": 52}
+
+
+def test_run_statistics_fail_on_a_missing_or_garbled_log():
+    text = (CASES / "ring_rusage.log").read_text()
+    for broken in ("", text.replace("Total iterations = 1459", ""), text + "Total iterations = 12\n",
+                   text.replace("Transient iterations = 1318", "Transient iterations = 13x8"),
+                   text.replace("Total iterations = 1459", "Total iterations = 1000"),
+                   text.replace("Accepted timepoints = 367", "")):
+        with pytest.raises(MeasureError):
+            oscillator.run_stats(broken)
+    with pytest.raises(MeasureError):
+        oscillator.run_stats("Total iterations = many\n", transient=False)
+
+
+# reruns and step caps
+
+
+def test_rerun_bound_allows_for_the_trap_error_of_a_coarse_run():
+    # 8.43 GHz read at 5 ps is 23.7 steps a period: 1.51% low against 0.34% at 50
+    assert oscillator.rerun_bound(8.4287e9, 5e-12) == pytest.approx(8.4287e9 * (1 + 8.5 / 23.725**2 - 8.5 / 2500),
+                                                                      rel=1e-4)
+    assert oscillator.rerun_bound(8.4287e9, 5e-12) / 8.4287e9 == pytest.approx(1.0117, abs=2e-4)
+    # a run at 50 steps a period or finer keeps the margin of 0.3%
+    for maxstep in (1 / (50 * 4e9), 1 / (100 * 4e9)):
+        assert oscillator.rerun_bound(4e9, maxstep) == pytest.approx(4e9 * 1.003)
+    for frequency, maxstep in ((0.0, 5e-12), (4e9, 0.0), (float("nan"), 5e-12)):
+        with pytest.raises(MeasureError):
+            oscillator.rerun_bound(frequency, maxstep)
+
+
+def test_a_failure_caps_the_later_points_of_its_chain_only():
+    ring = ScriptedRing(1)
+    ring.failed_share = 0.85
+    ring.max_step = 10e-12
+    point = oscillator.Point(3, 0.35, "cold")
+    point.maxstep = 8e-12
+    ring.execute({point.key: point})
+    assert point.chain_cap == pytest.approx(0.85 * 8e-12)
+    assert point.cap is None and ring.point_cap(point) == 10e-12
+    child = oscillator.Point(2, 0.35, "band", point.key)
+    oscillator.Ring.inherit_cap(child, {point.key: point})
+    assert child.cap == pytest.approx(6.8e-12) and ring.point_cap(child) == pytest.approx(6.8e-12)
+    grandchild = oscillator.Point(1, 0.35, "band", child.key)
+    oscillator.Ring.inherit_cap(grandchild, {child.key: child})
+    assert grandchild.cap == pytest.approx(6.8e-12)
+    # another chain keeps the runner's cap
+    other = oscillator.Point(2, 0.2, "band", (3, 0.2))
+    oscillator.Ring.inherit_cap(other, {point.key: point})
+    assert other.cap is None
+
+
+def test_without_a_failed_share_a_failure_leaves_the_chain_cap_alone():
+    ring = ScriptedRing(1)
+    point = oscillator.Point(3, 0.35, "cold")
+    point.maxstep = 8e-12
+    ring.execute({point.key: point})
+    assert point.chain_cap is None
