@@ -35,6 +35,12 @@ SKIP = 1.5e-9
 STEP = ideal_step(NOMINAL)
 STEP_RANGE = (0.5, 1.3)
 
+# Each draw reads four whole periods, as the oscillator bench does, and the
+# band decoder's outputs come from sources. Both cut a draw's CPU, and the
+# decoder's own offsets do not reach its outputs, which sit at the rails.
+PERIODS = 4
+DECODER_SOURCES = True
+
 
 def progress(text):
     print(f"spread: {text}", file=sys.stderr, flush=True)
@@ -59,9 +65,10 @@ def other_corner(corner):
 def nominal_band(corner, pool):
     """The band nearest 4 GHz at vmid without mismatch, and the runs of its search."""
     ring = Ring(corner, pool, SEEDS[0], mismatch=False, label="nominal", start_skip=SKIP, dividers=False,
-                context="lean")
+                context="lean", decoder_sources=DECODER_SOURCES)
     ring.cold_step = STEP
     ring.step_range = STEP_RANGE
+    ring.periods = PERIODS
     _, middle, _ = ring.ladder()
     band, seen = search_band(lambda codes: ring.frequencies([(code, middle) for code in codes]), NOMINAL)
     progress("nominal band search: " + ", ".join(f"{code}: {value / 1e9:.4f} GHz" for code, value in sorted(seen.items())))
@@ -69,9 +76,11 @@ def nominal_band(corner, pool):
 
 
 def draw_ring(corner, pool, seed):
-    ring = Ring(corner, pool, seed, label=f"seed{seed}", start_skip=SKIP, dividers=False, context="lean")
+    ring = Ring(corner, pool, seed, label=f"seed{seed}", start_skip=SKIP, dividers=False, context="lean",
+                decoder_sources=DECODER_SOURCES)
     ring.cold_step = STEP
     ring.step_range = STEP_RANGE
+    ring.periods = PERIODS
     ring.cold_guess = lambda _: NOMINAL / 1.1
     return ring
 
@@ -129,9 +138,9 @@ def main():
         figures += [("draws", len(values)), ("band", band), ("mean_ghz", mean / 1e9), ("sigma_mhz", sigma / 1e6),
                     ("sigma_pct", 100 * sigma / mean),
                     ("min_pct", 100 * (values.min() / mean - 1)), ("max_pct", 100 * (values.max() / mean - 1))]
-    print(f"# spread: ring in the lean context ({', '.join(LEAN_KEEP[:4])}, without divider stages) on transistors"
-          f" at vmid in band {band}, delvtrand of vt_sigma on every device, seeds {SEEDS[0]} to {SEEDS[-1]};"
-          f" sample sigma over the mean")
+    print(f"# spread: ring in the lean context ({', '.join(LEAN_KEEP[:4])}, without divider stages, the band"
+          f" decoder's outputs from sources) on transistors at vmid in band {band}, delvtrand of vt_sigma on every"
+          f" device, seeds {SEEDS[0]} to {SEEDS[-1]}; sample sigma over the mean")
     retries = sum(len(ring.retried) for ring in rings)
     for name, value in figures + runs + [("retries", retries), ("processes", processes),
                                           ("cpu_s", children.ru_utime + children.ru_stime),
