@@ -61,11 +61,29 @@ STEPS = 50
 # and the chain below settles further (tt, seed 11).
 CONTROL_SKIP = 3e-9
 
-# Four whole periods read a band start within 20 ppm of ten in the bands
-# below 5 GHz, and within about 50 ppm in the top bands, where a chain still
-# settles from its start (tt, seed 11, 50 steps a period). The count is kept
-# even because single periods alternate long and short by up to 200 ppm.
-PERIODS = 4
+# Two whole periods read every band point within 113 ppm of the four or
+# five that a run of four holds, 35 to 49 ppm rms (tt and ff_cold, seed 11,
+# 50 steps a period), against rows with margins of 3% and more. The count
+# is kept even because single periods alternate long and short by up to
+# 200 ppm.
+PERIODS = 2
+
+# The context check compares two decks from one start over four periods,
+# because two read the lean and the whole macro 130 ppm apart at ff_cold,
+# where four read them within 45 ppm (seed 11).
+CONTEXT_PERIODS = 4
+
+# A control start is guessed from the design gain and lands 0.97 to 1.06
+# of the guess over the corners, so its step is set for 1.06 of it and no
+# start runs again for its step. A run again after the coarse cold start
+# expects the trap error of that start's step.
+CONTROL_MARGIN = 1.06
+
+# At ff_cold every point above about 8 ps failed to converge at the ladder
+# tap and went again at half the step, while 7.4 ps ran (ring bench at ff_cold,
+# seed 11). After a failure the later points of the chain take at most this
+# share of the failed step.
+FAILED_SHARE = 0.85
 
 # The decks leave out the divider input stages and drive the band decoder's
 # outputs from sources, which cuts the devices a step from 638 to 453. The
@@ -86,6 +104,9 @@ def runner(corner, pool, **options):
     ring.steps = STEPS
     ring.periods = PERIODS
     ring.control_skip = CONTROL_SKIP
+    ring.control_margin = CONTROL_MARGIN
+    ring.rerun_trap = True
+    ring.failed_share = FAILED_SHARE
     return ring
 
 
@@ -182,7 +203,7 @@ def main():
             curved = curve_slopes(ring, table, sorted(sloped), low, middle, high)
             checked = nearest_band(table["vmid"], CONTEXT_TARGET)
             progress(f"band {checked} at vmid in the lean context and in the whole macro")
-            context = ring.context_error(checked, middle)
+            context = ring.context_error(checked, middle, CONTEXT_PERIODS)
             extra = compare(corner, pool, ring, low, middle, high) if comparing else []
         except (SimulationError, MeasureError) as error:
             print(f"ring: {error}", file=sys.stderr)
@@ -242,7 +263,7 @@ def main():
            " between, in the lowest, middle and highest used band; the value farthest from 1", figures)
     here, whole, error = context
     report(f"band {checked} at vmid in the lean context and in the whole macro, from the same start state, at the"
-           f" same step and options, {PERIODS} periods after {CONTEXT_SKIP * 1e9:g} ns", [
+           f" same step and options, {CONTEXT_PERIODS} periods after {CONTEXT_SKIP * 1e9:g} ns", [
                ("context_band", checked), ("context_lean_ghz", here / 1e9), ("context_whole_ghz", whole / 1e9),
                ("context_error_ppm", error)])
     if extra:
@@ -253,6 +274,9 @@ def main():
         ("time_points", time_points),
         ("point_cpu_s", point_cpu / len(points)),
         ("time_point_cpu_ms", 1e3 * point_cpu / time_points),
+        ("iterations", sum(record.get("iterations", 0) for record in ring.runs)),
+        ("op_iterations", sum(record.get("op_iterations", 0) for record in ring.runs)),
+        ("rejected_points", sum(record.get("rejected", 0) for record in ring.runs)),
         ("processes", processes),
         ("retries", len(ring.retried)),
         ("cpu_s", children.ru_utime + children.ru_stime),

@@ -448,6 +448,8 @@ class Ring:
         self.retried = []
         # bias node voltages of an earlier operating point, the start of a retried one
         self.op_guess = {}
+        # maximum steps of the runs that failed to converge
+        self.failed_steps = []
 
         leaves = corner.netlist.read_text()
         levels = [(SPICE_DIR / name).read_text() for name in LEVELS]
@@ -790,6 +792,12 @@ class Ring:
             point.cap = parent.chain_cap if point.cap is None else min(point.cap, parent.chain_cap)
             point.chain_cap = point.cap
 
+    def learned_cap(self):
+        """The step cap that failed runs leave for later calls: failed_share of the least failed step, or None."""
+        if self.failed_share is None or not self.failed_steps:
+            return None
+        return self.failed_share * min(self.failed_steps)
+
     def point_cap(self, point):
         """The step cap of a point: the runner's, or less after a failure earlier in its chain."""
         if point.cap is None:
@@ -858,6 +866,13 @@ class Ring:
             if (band, key) not in self.frequencies_found:
                 groups.setdefault(key, set()).add(band)
         plan = self.plan(groups)
+        # Failures of earlier calls cap every new point. A call's own
+        # failures cap only the rest of their chain, which runs in order, so
+        # that no point depends on which chain ran first.
+        cap = self.learned_cap()
+        if cap is not None:
+            for point in plan.values():
+                point.cap = point.chain_cap = cap
         self.execute(plan)
         return [self.frequencies_found[key] for key in [(band, key) for band, key in wanted]]
 
@@ -982,6 +997,7 @@ class Ring:
                         raise MeasureError(f"band {point.band} at {point.vctrl:.4f} V failed in {point.failures}"
                                            f" runs, the last: {error}") from None
                     self.retried.append((path.stem, str(error)))
+                    self.failed_steps.append(point.maxstep)
                     if self.failed_share is not None:
                         failed = self.failed_share * point.maxstep
                         point.chain_cap = failed if point.chain_cap is None else min(point.chain_cap, failed)
@@ -1042,15 +1058,16 @@ class Ring:
         return sorted(net for net, paths in drivers.items() if "#" not in net and net not in inputs
                       and all(path.startswith(dividers) for path in paths))
 
-    def context_error(self, band, vctrl):
+    def context_error(self, band, vctrl, periods=None):
         """The ring's frequency at one point in this context and in the whole macro, from the same start, step and options.
 
         Both runs start from the end state of the point's own run here, the
         whole macro's other dividers start low, and both skip CONTEXT_SKIP
-        before ten periods are counted. A failed run sends both again by the
-        same count and plan as a point. Returns this context's frequency, the
-        whole macro's and their difference in ppm.
+        before the runner's periods, or those given, are counted. A failed run
+        sends both again by the same count and plan as a point. Returns this
+        context's frequency, the whole macro's and their difference in ppm.
         """
+        periods = self.periods if periods is None else int(periods)
         key = (int(band), control_key(vctrl))
         if key not in self.states:
             raise MeasureError(f"band {band} at {vctrl:.4f} V has not run, so it has no start state")
@@ -1066,7 +1083,7 @@ class Ring:
         for attempt in range(self.retries + 1):
             scale, options = retry_plan(attempt, self.options, self.retry_options)
             maxstep = (self.fixed_step or ideal_step(frequency * 1.003, self.max_step, self.steps)) * scale
-            stop = float(f"{CONTEXT_SKIP + (self.periods + 1.5) / (frequency / 1.003):.6g}")
+            stop = float(f"{CONTEXT_SKIP + (periods + 1.5) / (frequency / 1.003):.6g}")
             jobs = []
             for context, macro, ports, codes, initial in (
                     (self.context, self.macro, PORTS, self.codes(band), state),
@@ -1086,9 +1103,9 @@ class Ring:
                     _, record = self.finish(path, future, "context", band=int(band), vctrl=float(vctrl),
                                             context=context, maxstep=maxstep)
                     result = read_run(path.with_suffix(".txt"), path.with_suffix(".state"), nets[context],
-                                      CONTEXT_SKIP, stop, self.periods)
-                    if result["periods"] < self.periods:
-                        raise MeasureError(f"{path.stem}: {result['periods']} whole periods, {self.periods} needed")
+                                      CONTEXT_SKIP, stop, periods)
+                    if result["periods"] < periods:
+                        raise MeasureError(f"{path.stem}: {result['periods']} whole periods, {periods} needed")
                     record.update(points=result["points"], periods=result["periods"], frequency=result["frequency"])
                     found[context] = result["frequency"]
                 except (SimulationError, MeasureError) as error:
