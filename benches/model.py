@@ -112,6 +112,17 @@ RING_PERIODS = 3
 RING_COLD_STEP = 6e-12
 RING_COLD_SKIP = 4e-9
 
+# The ring decks leave out the divider input stages and drive the band
+# decoder's outputs from sources, as the oscillator bench does (453 devices
+# against 638), and a control start settles for 3 ns, not the runner's 5.
+# A failure caps no later step here, as it does in the oscillator bench,
+# because band 0 at ff_cold reads 0.19% apart at its planned step and at
+# half of it, and its cubic turns that into 0.1 to 0.2 MHz of trimmed
+# bandwidth (model bench at ff_cold, seed 11).
+RING_DIVIDERS = False
+RING_DECODER_SOURCES = True
+RING_CONTROL_SKIP = 3e-9
+
 # vctrl step, sized in ring periods: the fit's runs span the runner's ratio,
 # and eight of them must end before the step
 STEP_SIZE = 5e-3
@@ -210,9 +221,11 @@ class Bench:
         self.netlist = Netlist(corner.netlist.read_text(), levels)
         self.probes = {label: self.netlist.first_device(self.netlist.instance_subckt("fagri", block), f"xpll.{block}")
                        for label, block in PROBES.items()}
-        self.ring = oscillator.Ring(corner, pool, SEED, context="lean", start_skip=RING_COLD_SKIP)
+        self.ring = oscillator.Ring(corner, pool, SEED, context="lean", start_skip=RING_COLD_SKIP,
+                                    dividers=RING_DIVIDERS, decoder_sources=RING_DECODER_SOURCES)
         self.ring.periods = RING_PERIODS
         self.ring.cold_step = RING_COLD_STEP
+        self.ring.control_skip = RING_CONTROL_SKIP
         self.variants = {
             "pump": self.variant("pump", PUMP_BLOCKS, ports=("upb", "dnb")),
             "hold": self.variant("hold", HOLD_BLOCKS, ports=("vz",)),
@@ -638,7 +651,7 @@ def trimmed_point(code, vctrl):
 
 
 def ring_ratio():
-    """Division ratio of the feedback divider in the oscillator runner's decks, whose kick the fits average out."""
+    """Division ratio of the feedback divider, the span of the step record's averages."""
     return oscillator.RATIO
 
 
