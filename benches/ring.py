@@ -81,9 +81,10 @@ CONTROL_MARGIN = 1.06
 
 # At ff_cold every point above about 8 ps failed to converge at the ladder
 # tap and went again at half the step, while 7.4 ps ran (ring bench at ff_cold,
-# seed 11). After a failure the later points of the chain take at most this
-# share of the failed step.
-FAILED_SHARE = 0.85
+# seed 11). After a failure the later points of the chain take at most half
+# the failed step, the step of the failed point's own retry. At 0.85 of it
+# band 0 at vlo, range_low, read 980 ppm lower than after its own failure.
+FAILED_SHARE = 0.5
 
 # The decks leave out the divider input stages and drive the band decoder's
 # outputs from sources, which cuts the devices a step from 638 to 453. The
