@@ -365,6 +365,15 @@ Oscillator bench over its CPU share
 Whole macro started with fb free
    With the divider input stages padded in the lean deck, the context check's whole-macro run started with every divider net held at 0 V but ``fb`` free, because ``fb`` is a port of the macro and only nets inside the dividers were held. Its transient operating point failed through gmin and source stepping, with "timestep too small" at ``xpll.vlo`` (standalone probe, tt, seed 11). Holding ``fb`` at 0 V as well let the same deck start. The whole macro's start now holds every net that only divider devices drive, the macro outputs among them, and never a net that the deck drives.
 
+Points failing above 8 ps at ff_cold
+   At ff_cold every band point whose step lay above about 8 ps (bands 0 to 2, 8.2 ps to 10 ps) stopped with "timestep too small" at ``xpll.vlo`` and went again at half the step, while points at 7.4 ps ran (ring bench at ff_cold, seed 11, at e5f764c). Each of the five failures cost the failed run and a run at twice the time points. After a failure the rest of its chain and every later call now take at most half the failed step, the step of the failed point's own retry, so two points failed where five had. With 0.85 of the failed step band 0 at ``vlo`` (range_low) read 980 ppm lower than after its own failure, and with half of it 107 ppm higher (ring bench at ff_cold, seed 11).
+
+Control start run twice for its step
+   A control start took its step from 1.1 of the frequency it guessed from the design gain and kept only a reading within 0.9 to 1.01 of that. Band 15 at ``vhi`` landed at 0.984 of its guess at tt and at 0.987 at ff_cold, and ran again from its own end state (ring bench, seed 11, at e5f764c). A control start lands at 0.97 to 1.06 of its guess over the corners, so its step is now set for 1.06 of it. The reading then comes after 3 ns of settling, not after the 4.7 ns that the run again had added, and band 15 at ``vhi`` reads 200 ppm higher at tt.
+
+Cold start run three times at ff_cold
+   The cold start runs at 5 ps, 17 steps a period in band 15 at ff_cold, where trap reads 2% low. The run again from its end state took its step from 1.003 of that reading, found 2.0% more, missed the step window and ran a third time (ring bench at ff_cold, seed 11, at e5f764c). A run again after a coarse run now expects the frequency higher by the trap error of the coarse step, 8.5 over the square of its steps a period less that at 50.
+
 Model bench
 -----------
 
@@ -404,3 +413,6 @@ Step record too short for the slower control path
 
 Logic bench's design reach too narrow for the new trim constant
    With K = 1806 the logic bench's design reach of 2/11 about ``vmid`` put the design Kvco/N at code 10.4, so 0.7 of it asked for code 21.6 and clipped at 15 with ``trim_fail`` (case ``trim_x0p7``, by the bench's own rule on its whole counts). Its reach is now 2/9, near the ring's own, which puts the design gain at code 5.2, and 0.7, 1.0 and 1.25 of it trim to codes 13, 6 and 0 against 12.67, 5.50 and 0.42.
+
+Band 0 and the step record at ff_cold read at the step that a failure left
+   With the decoder and the divider stages in the ring decks, band 0 at ``vmid`` and at the grid point and the step record failed at ff_cold at 7.8 ps to 8.2 ps and read again at half the step. With the lean decks of the oscillator bench the same runs went through at their planned steps. Band 0 then read 0.19% lower at both points, as trap's error at 52 against 130 steps a period, the step record fitted the gain 3.0% lower, and the trimmed bandwidth came to 9.29 to 10.25 MHz against 9.39 to 10.26 MHz (model bench at ff_cold, seed 11, at e5f764c and with the lean decks). With those points held at their half steps and the record at 4 ps, the lean decks gave 9.39 to 10.27 MHz. Which points fail also changed with a control start's margin, a rerun's step and a cap after a failure, and three such runs read 9.29 to 9.59 MHz at N = 8, because the cubic through band 0's four points turns a 0.06% change of one point into 2% of the gain near ``vlo``. The bench keeps the lean decks and the runner's retry by count, so at ff_cold its bandwidth is reproducible to about 0.2 MHz. This is not fixed: it needs every point of a fitted band, and the step record, at one number of steps a period at every corner, or a fit that does not pass exactly through four points.

@@ -93,17 +93,107 @@ Every transistor run of the bench uses mismatch seed 11 and checks that each blo
 2. Band search: the ring at ``vmid``, started cold in band 15 and then in band 8, the search's first trial. Every other band runs from the end state of a band above it at the same control voltage, so the bench has one cold run. With the bank taken as geometric between measured codes, the logic's search is replayed for N = 8 to 16, and each band that it chooses, or that decides a trial within 3% of its target, is measured at ``vmid`` until the replay no longer changes. The logic counts whole cycles, so where c and c + 1 lie within a count of equally near the target, both are taken as used, and every used band is measured at ``vmid``.
 3. Shape bands: the bands chosen at N = 8 and N = 16 are measured at ``vlo`` and ``vhi``, and the check band, the used band halfway between them, at ``vlo``. Where the check misses by more than 2000 ppm, every used band is measured at ``vlo`` and ``vhi`` and becomes a shape band.
 4. Each ratio's lock voltage comes from a quadratic through ``vlo``, ``vmid`` and ``vhi`` of its band, and the shape bands are measured at the point of a 50 mV grid about ``vmid`` nearest the median of those voltages. A cubic through the four points of each shape band is its tuning.
-5. Dynamics: a 5 mV vctrl step in the band of N = 16, from the measured point nearest its lock voltage and started from that point's end state. The record is sized in ring periods, 27 before the step and 56 after it (14 ns at 4 GHz), at 25 time steps a period and at most 8 ps. The fit averages over runs of 16 ring periods, the runner's divider ratio, because the running divider kicks the ring at its own period, and it compares frequencies within the one run, so the trap error, which scales every frequency of the run alike, cancels.
+5. Dynamics: a 5 mV vctrl step in the band of N = 16, from the measured point nearest its lock voltage and started from that point's end state. The record is sized in ring periods, 27 before the step and 56 after it (14 ns at 4 GHz), at 25 time steps a period and at most 8 ps. The fit averages over runs of 16 ring periods, the divider ratio at which a running divider would kick the ring, and it compares frequencies within the one run, so the trap error, which scales every frequency of the run alike, cancels to first order. The record's own step still shows in the fit: at ff_cold a record at 4 ps fitted the gain 3.0% higher and the delay and pole 1.5% and 2.3% longer than one at 8 ps from the same start (model bench at ff_cold, seed 11).
 6. Pump: one pulsed run for each of codes 0, 8 and 15 at the lock voltage of N = 16, each with 0.5 ns pulses of UP and of DN.
 7. Cold starts through the logic at N = 8 to 16.
 8. Pump at each trimmed code and settled ``vctrl`` rounded to 20 mV, one run for each pair that occurs (the trimmed current moved by about 2 µA/V with ``vctrl`` at tt), the two modulated runs at N = 16, then the .ac at every N, at the trimmed code and one LSB each way.
 
 Every other band takes its tuning from the shape bands. The shape is the cubic divided by its frequency at ``vmid``, interpolated linearly in that frequency between the two shape bands and held beyond them, and a band's tuning is its own frequency at ``vmid`` (measured, or from the geometric bank where the search never uses it) times that shape. This works because the bank scales the ring's load and leaves its tuning nearly unchanged: over bands 4 to 10 at tt the frequency at ``vlo`` over that at ``vmid`` moves from 0.794 to 0.798 and at ``vhi`` from 1.227 to 1.222 (bench as it stood at 8d5cfd6, which measured every used band at five or more points). Interpolated from bands 4 and 10, that run's bands 5 to 9 came within 610 ppm at ``vlo`` and ``vhi``, and their count difference Δc within 0.13%. A cubic through ``vlo``, ``vmid``, ``vhi`` and one grid point gave band 7's local slope within 0.15% of the cubic through all seven of its points, where the quadratic through three points read 0.9% low near ``vmid``. The bench prints the check band's error at ``vlo``, where the shape missed most (``shape_error_vlo_ppm``). When it exceeds 2000 ppm, about 0.4% of Δc, the shape is not used: every used band is measured at the same four points as the shape bands and fitted with its own cubic, which costs three ring points a band. ``fitted_bands`` gives the number of bands fitted in full, two where the shape held.
 
-The ring runs use the runner's lean context: the bias, the ring with its decoder and banks, both d2s and the divider stages that load them, with the pump padded to its draws and a diode standing for its input. Each point runs three whole periods after its skip, where the runner's default is ten, at the runner's 50 steps a period. The divider's kick moved the frequency over two periods of a settled point by up to 200 ppm at tt (bench at 8d5cfd6), which at both ends of a band is up to 0.1% of Δc. The cold start skips 4 ns at 6 ps steps, where the runner's default is 12 ns at 2.5 ps, and runs again at the runner's step from its own end state: in the run at 8d5cfd6 the cold start in band 15 at tt stood within 100 ppm of its final frequency from 1.8 ns on and within 10 ppm from 4.3 ns. At 25 steps a period a point cost about 53 ms a time step against 33 ms, for more Newton iterations, and read up to 0.8% low, so the step count stays. The bench prints the CPU time of each run and ``cpu_s`` for the whole bench, and it sizes its process pool from the CPUs available and the five corners that signoff runs side by side.
+The ring runs use the runner's lean context as the oscillator bench runs it: the bias, the hold mux, the ring with its banks and both d2s, with the band decoder padded to its draws and a source on each of its outputs, the divider input stages padded, the pump padded to its draws and a diode standing for its input (453 devices against 638 with the decoder and the divider stages). Each point runs three whole periods after its skip, where the runner's default is ten, at the runner's 50 steps a period, and a control start skips 3 ns, where the runner's default is 5 ns. With the divider stages the divider's kick had moved the frequency over two periods of a settled point by up to 200 ppm at tt (bench at 8d5cfd6), which at both ends of a band is up to 0.1% of Δc. Without them the points that ran alike moved by at most 160 ppm, and the trimmed bandwidth by 0.0014 to 0.008 MHz at ff_cold, where the failed steps of the earlier run were held (model bench at ff_cold, seed 11, see Results). A point that fails goes again by the runner's retries, at half its step, and caps no later step as it does in the oscillator bench, because band 0 at ff_cold reads 0.19% apart at its planned step and at half of it, and its cubic turns that into 0.1 to 0.2 MHz of trimmed bandwidth. The cold start skips 4 ns at 6 ps steps, where the runner's default is 12 ns at 2.5 ps, and runs again at the runner's step from its own end state: in the run at 8d5cfd6 the cold start in band 15 at tt stood within 100 ppm of its final frequency from 1.8 ns on and within 10 ppm from 4.3 ns. At 25 steps a period a point cost about 53 ms a time step against 33 ms, for more Newton iterations, and read up to 0.8% low, so the step count stays. The bench prints the CPU time of each run and ``cpu_s`` for the whole bench, and its process pool has one worker a job of the signoff run on up to 31 CPUs, or the CPUs over ``FAGRI_JOBS`` where that is set (Oscillator runs, section Cost).
 
 Results
 -------
+
+The runs below compare the bench at e5f764c with the bench at 55cb234, whose ring runs use the lean decks and a 3 ns control skip. Each is ``FAGRI_JOBS=1 taskset -c 6-7 signoff sim signoff/fagri.toml model --corner C``, or ``taskset -c 6`` or ``-c 7`` for one worker, on cores shared with other runs, mismatch seed 11. The ring, pump and hold figures are fits to the schematic netlist, and the loop figures come from the model. The ff_cold run at e5f764c had ``rusage all`` added to its ring decks. The last column is a probe at ff_cold of the bench with the lean decks and the runner's 5 ns control skip, in which band 0 at ``vmid`` and at the grid point ran at half their planned step and the step record at 4 ps, as the failures at e5f764c had left them. The same bench with its own steps read 9.2934 to 10.2532 MHz and 1.5279 dB, within 0.002 MHz and 0.0001 dB of 55cb234, so the 3 ns control skip moves nothing that matters.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure
+     - tt, e5f764c
+     - tt, 55cb234
+     - ff_cold, e5f764c
+     - ff_cold, 55cb234
+     - ff_cold, steps held
+   * - lock_us (at most 5)
+     - 4.032
+     - 4.032
+     - 4.128
+     - 4.128
+     - 4.128
+   * - bw_min_mhz (at least 8)
+     - 10.0543
+     - 10.0521
+     - 9.3898
+     - 9.2927
+     - 9.3884
+   * - bw_max_mhz (at most 12)
+     - 10.9256
+     - 10.9223
+     - 10.2578
+     - 10.2512
+     - 10.2658
+   * - peaking_db (at most 2)
+     - 1.0916
+     - 1.0923
+     - 1.5180
+     - 1.5280
+     - 1.5185
+   * - Delay and pole of the control path (ns)
+     - 1.328, 0.959
+     - 1.337, 0.957
+     - 0.817, 0.351
+     - 0.810, 0.340
+     - 0.822, 0.348
+   * - Gain of the step record (GHz/V), its step (ps)
+     - 5.128, 8
+     - 5.124, 8
+     - 5.750, 4
+     - 5.584, 8
+     - 5.751, 4
+   * - Bands and trimmed codes at N = 8 to 16
+     - as at d645771 (below)
+     - unchanged
+     - as at d645771
+     - unchanged
+     - unchanged
+   * - Ring runs, of them failed and run again
+     - 22, 0
+     - 22, 0
+     - 28, 4
+     - 25, 1
+     - 25, 1
+   * - Newton iterations of the ring runs
+     - not recorded
+     - 47,497
+     - 92,685
+     - 86,526
+     -
+   * - Devices of a ring deck
+     - 638
+     - 453
+     - 638
+     - 453
+     - 453
+   * - CPU of the ring runs, of the bench (s)
+     - 345, 467
+     - 195, 357
+     - 531, 695
+     - 494, 704
+     -
+   * - Workers
+     - 2
+     - 1
+     - 1
+     - 2
+     - 2
+
+At tt the lean decks and the shorter control skip moved the bandwidth by 0.002 to 0.003 MHz and the peaking by 0.001 dB, and cut the ring runs from 345 s to 195 s of CPU. At ff_cold they moved the points that ran alike by at most 160 ppm, and with the steps of e5f764c held the lean decks moved the bandwidth by 0.001 to 0.008 MHz. In the lean decks band 0 at ``vmid`` and at the grid point and the step record no longer fail at ff_cold, so they run at their planned steps, and the bench reads the lowest bandwidth 0.097 MHz lower (Design failures, "Band 0 and the step record at ff_cold read at the step that a failure left"). The CPU seconds of one deck move by a third with the load of the machine, so the iterations and the devices give the better measure: at ff_cold the ring runs took 7% fewer iterations on 29% fewer devices, about a third less CPU. The pump runs (57 s to 114 s), the cold starts through the logic (36 s to 64 s) and the hold path (15 s to 36 s) are unchanged.
+
+Runs at d645771 and f2ea015
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The pump reference and its servos changed every mismatch draw after the bias, so the runs below replace those at a5506e8 at the corners they cover. Each is ``FAGRI_CORNERS=1 taskset -c 5-7 signoff sim signoff/fagri.toml model --corner C`` on three CPUs of their own, one corner after another, mismatch seed 11. ff_cold and tt ran at d645771 and ss_hot at f2ea015. The change of f2ea015 only runs a step record again where its fitted response does not settle, which ff_cold and tt never met, so their decks are the same at f2ea015. The ring, pump and hold figures are fits to the schematic netlist, and the loop figures come from the model.
 

@@ -151,12 +151,16 @@ Each run takes a maximum step of one fiftieth of the period it expects (``steps`
 
 Each point runs for its skip plus 1.5 more periods than it must hold (``periods``, ten by default) at the lowest frequency it expects, so that those whole periods follow the skip at any phase. A run that finds fewer runs again from its end state, sized from what it saw, and one of ten or more periods fails with fewer than eight.
 
-The oscillator bench reads four periods. Single periods at 50 steps a period alternate long and short by up to 200 ppm, so the count is even, and over the band starts of the ring bench at tt (seed 11, at 8d5cfd6) the first four whole periods after the skip read within 18 ppm of the first ten in the bands below 5 GHz, and within 52 ppm in the top bands, where a chain still settles from its cold or control start. Six periods read within 33 ppm, and odd counts read further off than the even counts around them.
+The oscillator bench reads two periods and the spread bench four. Single periods at 50 steps a period alternate long and short by up to 200 ppm, so the count is even. Over the band starts of the ring bench at tt (seed 11, at 8d5cfd6) the first four whole periods after the skip read within 18 ppm of the first ten in the bands below 5 GHz, and within 52 ppm in the top bands, where a chain still settles from its cold or control start. Six periods read within 33 ppm, and odd counts read further off than the even counts around them. Over the 52 band points of the ring bench at tt and at ff_cold (seed 11, runs of the bench as at 22c7015 but with four periods), the first two whole periods read within 113 ppm of the four or five that each run held, 35 and 49 ppm rms. In the context check two periods read the lean deck and the whole macro 129 ppm apart at ff_cold, where four had read them within 45 ppm, so the check reads four.
+
+A control start takes its step from ``control_margin`` times the frequency it guesses from the design gain of 1.33 per volt, 1.1 by default. Band 15 lands at 0.97 to 1.06 of that guess over the corners, so with 1.1 the top band at ``vhi`` missed the step window at tt and ran again. The oscillator bench sets 1.06, so a control start keeps the reading it takes after its skip. A cold run steps at 5 ps or 6 ps, which is 17 to 24 steps a period in band 15, and trap reads it 1% to 3% low. With ``rerun_trap`` set, as the oscillator bench sets it, the run again from its end state expects its frequency higher by ``TRAP_ERROR`` (8.5) over the square of the coarse run's steps a period, less that at 50, so it lands in the step window at once. Without it the run again expects 1.003 of the reading, and at ff_cold the cold start ran a third time.
 
 Failed runs
 -----------
 
 A run that fails (an ngspice error, a time step too small, an analysis that stops short or an unreadable record) goes again from the same start, at most twice: first at half the step, then at a quarter of it with ``gmin=1e-11 itl1=500 itl4=50 chgtol=1e-17``. An operating point that fails goes again, at most twice, with those options and with ``.nodeset`` on every bias node at the value of the runner's first operating point (in the spread bench, that of the ring without mismatch). The bench fails, with a non-zero exit, on the third failure of one run, on a ring that does not oscillate, and on any other error. Every retry is printed with its cause, and the bench prints their count as ``retries``. A retried point records its steps a period, which are then more than 50.
+
+At ff_cold the ladder tap fails to converge from about 8 ps on, where 10 ps runs at tt. With ``failed_share`` set (0.5 in the oscillator bench), a failure caps the step of every later point of its chain at that share of the failed step, and every point of a later call of ``frequencies`` at that share of the least step that failed so far. A chain runs in order and a call starts after the last one has ended, so no point depends on which chain ran first or on the size of the pool. At 0.5 the points below such a cap run at the step of the failed point's own retry, at about 100 steps a period, which keeps range_low at ff_cold within 107 ppm of a run in which they had failed themselves, where 0.85 of the failed step read it 980 ppm lower. The model bench sets no share (Behavioural loop model, section Bench).
 
 The oscillator bench at ss_hot stopped in CI on the operating point at vlo that starts the vlo chain, after 82 s of CPU, where the same deck takes about 1 s here (ring bench at ss_hot). Its log was not kept, so the cause is not known. The runner now retries such an operating point with the convergence aids.
 
@@ -165,7 +169,9 @@ Cost
 
 The BSIM-CMG model costs about 14 µs per device and Newton iteration, and a time step of a frequency run takes 3.6 to 3.8 iterations at 50 steps a period, so the cost of a run follows its devices times its steps. Matrix loads are about 90% of a run's time, factoring and solving about 5%, and a band start's own operating point under the held state about 40 iterations (standalone probes, tt). Loosening reltol to 2e-3 or 5e-3, or vntol to 1e-5, saved only 3% to 7% of the iterations (standalone probes of band 15 at vmid, tt), and is not used. At 40 steps a period a step took more iterations, so the time points fell by a fifth and the bench's CPU by 6% (ring bench at tt, seed 11, at 984a818), and the bench stays at 50.
 
-signoff runs the five corners of a bench side by side, so the process pool of the oscillator bench has ``os.sched_getaffinity(0)`` divided by five workers, rounded up, or divided by ``FAGRI_CORNERS`` where that is set. The spread bench runs at tt alone and takes ``os.sched_getaffinity(0)`` workers.
+Every point and operating-point deck ends with ``rusage all``, and the runner keeps the Newton iterations of each run, those of its operating point and its accepted and rejected time points in the run's record. The oscillator bench prints their sums as ``iterations``, ``op_iterations`` and ``rejected_points``. Iterations are the measure to compare runs by, because the CPU seconds of one deck move by up to a third with the load that other jobs put on the machine. A band start's operating point under its held state takes 40 to 150 iterations through dynamic gmin stepping, because direct Newton from the held nodes does not converge within 400 iterations, with or without ``gshunt``, and ``uic`` stops the ring. That is about a tenth of a band point's iterations, and each of them costs about 2.7 times a transient iteration (standalone probes, tt).
+
+signoff starts one job a CPU, a bench at one corner or a bench without corners once, in the order of the configuration, and the next as one ends. Every bench therefore sizes its process pool as the CPUs (``os.sched_getaffinity(0)``) over the jobs that run at once, rounded down and at least one. The jobs at once are the CPUs up to every job of the run, counted from ``signoff/fagri.toml`` and the corners of the files it includes. Reruns of faults are not counted. With six benches at five corners and the logic bench once (31 jobs), every bench has one worker on up to 31 CPUs, so that eight jobs run eight ngspice processes on eight CPUs. For a run of one bench at one corner, ``FAGRI_JOBS`` gives the jobs at once instead, so that ``FAGRI_JOBS=1`` gives that bench every CPU of its ``taskset``. ``FAGRI_CORNERS`` is read as the older name of the same setting where ``FAGRI_JOBS`` is not set. A configuration that cannot be read, or a setting that is not a whole number of jobs, stops the bench with exit code 2. The logic bench still caps its own pool at two workers and the CPUs.
 
 Interface
 ---------
@@ -188,11 +194,17 @@ Interface
    * - ``waveform(band, control, stop, maxstep=None)``
      - time, the differential ring output, ``vctrl``, ``vbn`` and ``vbp`` of one run whose control source is an ngspice ``dc`` or ``pwl`` text, started from the end state of that band at the source's first value where one exists
    * - ``runs``
-     - one record per run: name, kind, CPU and wall seconds, time points, and for a frequency point its band, control voltage, start, skip, step, periods and steps a period
+     - one record per run: name, kind, CPU and wall seconds, time points, Newton iterations in all and in its operating point, accepted and rejected time points, and for a frequency point its band, control voltage, start, skip, step, periods and steps a period
    * - ``retried``
      - one (run, cause) pair per retry
+   * - ``failed_steps``, ``learned_cap()``
+     - the maximum step of every run that failed, and the cap that they leave for later calls (None without ``failed_share``)
    * - ``adopt_decoder_table(other)``
      - nothing; the runner takes the band decoder table of another runner on the same netlist, which saves the decoder run of each mismatch draw
+   * - ``pool_size(corners=None, cpus=None, configuration=CONFIGURATION, environ=None)``
+     - the workers of one bench job; ``corners`` is still accepted from older callers and no longer sizes the pool
+   * - ``configured_jobs(configuration)``
+     - the jobs of a whole signoff run of that configuration
 
 These attributes can be set after the runner is made:
 
@@ -229,11 +241,20 @@ These attributes can be set after the runner is made:
    * - ``retry_options``
      - ``gmin=1e-11 itl1=500 itl4=50 chgtol=1e-17``
      - options added from the second retry on
+   * - ``control_margin``
+     - 1.1
+     - the frequency a control start takes its step from, over its guess
+   * - ``rerun_trap``
+     - False
+     - a run again from a run's own end state expects the trap error of that run's step
+   * - ``failed_share``
+     - None
+     - the share of a failed step that caps the rest of its chain and later calls
 
 Oscillator bench
 ----------------
 
-The ``ring`` bench runs all 16 bands at vlo, vmid and vhi on seed 11, the loop bench's draw, in the lean context without the divider input stages and with the band decoder's outputs from sources. Each point reads four whole periods at 50 steps a period after its skip, and a control start skips 3 ns. It finds vlo, vmid and vhi from an operating point of the ladder and the band decoder's levels from a run of the decoder, so it depends on no device name inside the blocks. The local slope over the chord comes from the quadratic through the three points of each band whose vlo-to-vhi range reaches into 2.0 to 4.0 GHz, because only those bands carry the loop. It prints:
+The ``ring`` bench runs all 16 bands at vlo, vmid and vhi on seed 11, the loop bench's draw, in the lean context without the divider input stages and with the band decoder's outputs from sources. Each point reads two whole periods at 50 steps a period after its skip, a control start skips 3 ns and keeps the reading it takes after them, and a failed step caps the rest of its chain and every later call at half of that step. The context check reads four periods. It finds vlo, vmid and vhi from an operating point of the ladder and the band decoder's levels from a run of the decoder, so it depends on no device name inside the blocks. The local slope over the chord comes from the quadratic through the three points of each band whose vlo-to-vhi range reaches into 2.0 to 4.0 GHz, because only those bands carry the loop. It prints:
 
 .. list-table::
    :header-rows: 1
@@ -261,7 +282,90 @@ The ``ring`` bench runs all 16 bands at vlo, vmid and vhi on seed 11, the loop b
 
 With ``--at compare=1`` the bench also runs three of its points cold with a 30 ns skip at the same step as the chained point: the top band at vmid, band 8 at vmid and band 3 at vlo.
 
-Results of the oscillator bench on the schematic netlists, seed 11, from ``signoff sim signoff/fagri.toml ring --corner CORNER``. The runs after are at ab94850 (four periods, the two cuts of the lean context and a 3 ns control skip). The run before at tt is the bench at 8d5cfd6 on the same netlist and header, run as signoff runs it. All ran on two cores shared with one or two other runs, which makes their CPU seconds higher than in CI.
+Results of the oscillator bench on the schematic netlists, seed 11, from ``FAGRI_JOBS=1 taskset -c CORES signoff sim signoff/fagri.toml ring --corner CORNER`` on cores shared with other runs. The runs before are at e5f764c with ``rusage all`` added to its decks, one worker each. The run after at tt is at 22c7015 (one worker) and the run after at ff_cold at 4e1aaf5 (two workers), which differ only in the cap after a failed step, and tt met no failure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, e5f764c
+     - tt, after
+     - ff_cold, e5f764c
+     - ff_cold, after
+   * - fmin_ghz (at most 2.0)
+     - 1.22432
+     - 1.22428
+     - 1.86622
+     - 1.86642
+   * - fmax_ghz (at least 4.0)
+     - 10.0240
+     - 10.0264
+     - 14.3108
+     - 14.3157
+   * - overlap_pct (at least 10), band
+     - 73.673 (14)
+     - 73.693 (14)
+     - 77.886 (14)
+     - 77.917 (13)
+   * - Largest band step at vmid (%), band
+     - 12.242 (2)
+     - 12.244 (2)
+     - 11.895 (1)
+     - 11.889 (1)
+   * - Least reach below and above vmid (%)
+     - −18.369, +18.016
+     - −18.387, +18.032
+     - −19.430, +19.287
+     - −19.445, +19.329
+   * - Local slope over the chord farthest from 1, quadratic (band)
+     - 0.9688 (2)
+     - 0.9687 (2)
+     - 0.9370 (1)
+     - 0.9370 (1)
+   * - The same, cubic through five points (band)
+     - 0.9622 (1)
+     - 0.9635 (1)
+     - 0.9328 (3)
+     - 0.9327 (0)
+   * - context_error_ppm (band at vmid)
+     - +4.7 (8)
+     - +6.2 (8)
+     - −0.9 (5)
+     - −23.5 (5)
+   * - Frequency points; retries
+     - 56; 0
+     - 55; 0
+     - 62; 5
+     - 57; 2
+   * - Time points
+     - 27,995
+     - 21,135
+     - 32,254
+     - 24,778
+   * - Newton iterations of every run, failed runs included
+     - 119,679
+     - 93,459
+     - 180,103
+     - 135,759
+   * - CPU of the bench (s), workers
+     - 696, 1
+     - 514, 1
+     - 809, 1
+     - 582, 2
+   * - Wall time of the bench (s)
+     - 704
+     - 515
+     - 815
+     - 374
+
+Every band point moved by −110 to +239 ppm at tt, and by −184 to +342 ppm at ff_cold but for band 2 at vlo (−2210 ppm), which had failed at 8.3 ps at e5f764c and read again at half the step, so at twice the steps a period, and now runs at its planned step. range_high moved by +239 and +342 ppm, the top band at vhi now keeping the reading of its control start after 3 ns where it had run again. range_low moved by −33 and +107 ppm and the least overlap by 0.03 points. The slopes over the chord moved by at most 0.0013. At ff_cold two runs failed to converge, band 1 at vlo and band 0 at vmid, where five had, and the least overlap now lies between bands 13 and 14 instead of 14 and 15. The bench took 22% and 25% fewer Newton iterations, and its CPU seconds fell by 26% and 28%, though those move by up to a third with the load of the machine.
+
+At e5f764c the 119,679 iterations at tt went into the band points at 50 steps a period (56,641 in 38 runs), the points at the 10 ps cap (21,458 in 11 runs), the four control starts (19,560), the cold start (11,674), the two runs again from their own end states (2,805), the context check (4,414, of them 2,507 in the whole macro, whose iterations cost about 2.3 times those of the lean deck) and five operating points (3,127). After the cut the band points took 40,982, the points at the cap 15,201 and the control starts 17,407, while the cold start (11,396) and the context check (4,300) stayed.
+
+Runs at ab94850
+~~~~~~~~~~~~~~~
+
+The runs after are at ab94850 (four periods, the two cuts of the lean context and a 3 ns control skip). The run before at tt is the bench at 8d5cfd6 on the same netlist and header, run as signoff runs it. All ran on two cores shared with one or two other runs, which makes their CPU seconds higher than in CI.
 
 .. list-table::
    :header-rows: 1
@@ -367,8 +471,8 @@ The bench took 905 s of CPU at tt against 2373 s before, 0.38 of it, on 27,289 t
 Spread bench
 ------------
 
-The ``spread`` bench runs at vmid over seeds 1 to 9 at tt, with ``delvtrand`` of ``vt_sigma`` on every device, in the lean context without the divider stages. It first finds the band nearest 4 GHz at vmid on the ring without mismatch, by the band search of the loop bench, and every draw runs in that band. Each draw is other silicon, so each starts cold and skips 1.5 ns, which reads within about 0.3% of the settled frequency against a spread of several percent. It prints each seed's frequency, the mean and ``sigma_pct``, the sample standard deviation over the mean (row ring_spread, at most 6%), and each run's CPU.
+The ``spread`` bench runs at vmid over seeds 1 to 9 at tt, with ``delvtrand`` of ``vt_sigma`` on every device, in the lean context without the divider stages and with the band decoder's outputs from sources, as the oscillator bench runs it. It first finds the band nearest 4 GHz at vmid on the ring without mismatch, by the band search of the loop bench, and every draw runs in that band. Each draw is other silicon, so each starts cold and skips 1.5 ns, which reads within about 0.3% of the settled frequency against a spread of several percent, and then reads four whole periods. It prints each seed's frequency, the mean and ``sigma_pct``, the sample standard deviation over the mean (row ring_spread, at most 6%), and each run's CPU.
 
 The row is held at tt alone, and ``signoff run`` evaluates it at tt alone. At any other corner (``signoff sim ... spread --corner ss_hot``, for example) the bench reads the netlist, checks that it holds the ring's leaves, prints ``measured_corner = 0`` and why nothing is measured, and exits 0 in about 0.1 s of CPU.
 
-On the present circuits the nominal band search found band 9 (3.894 GHz) nearest 4 GHz, and the nine draws ran from 3.553 to 4.104 GHz about a mean of 3.757 GHz, a sigma of 5.37%, so the row is met (``signoff sim signoff/fagri.toml spread --corner tt`` at ab94850, schematic, 454 s of CPU and 610 s of wall time on two cores shared with two oscillator bench runs). No run went again.
+Against ten periods with the decoder in the deck, the four periods and the decoder's sources moved the draws by −525 to +109 ppm and ``sigma_pct`` from 4.2428% to 4.2365%, and cut the bench from 219.5 s to 130.4 s of CPU and its time points from 12,234 to 7,609 (``signoff sim signoff/fagri.toml spread --corner tt``, nominal search without mismatch and seeds 1 to 9, schematic, at e5f764c with two workers and at dfd9f0c with one, on cores shared with other runs). The nominal band search found band 9 nearest 4 GHz, and the nine draws ran from 3.569 to 4.048 GHz about a mean of 3.783 GHz, so the row is met with 1.76 points of margin.
