@@ -375,6 +375,7 @@ class ScriptedRing(oscillator.Ring):
         self.retry_options = "gmin=1e-11"
         self.options = ""
         self.retried = []
+        self.failed_steps = []
         self.states = {}
         self.frequencies_found = {}
         self.fixed_step = None
@@ -595,3 +596,15 @@ def test_without_a_failed_share_a_failure_leaves_the_chain_cap_alone():
     point.maxstep = 8e-12
     ring.execute({point.key: point})
     assert point.chain_cap is None
+    assert ring.failed_steps == [8e-12] and ring.learned_cap() is None
+
+
+def test_failures_leave_a_cap_for_later_calls_from_the_least_failed_step():
+    ring = ScriptedRing(2)
+    ring.failed_share = 0.85
+    assert ring.learned_cap() is None
+    first, second = oscillator.Point(3, 0.35, "cold"), oscillator.Point(5, 0.2, "cold")
+    first.maxstep, second.maxstep = 9e-12, 7.8e-12
+    ring.execute({first.key: first, second.key: second})
+    assert sorted(ring.failed_steps) == [7.8e-12, 9e-12]
+    assert ring.learned_cap() == pytest.approx(0.85 * 7.8e-12)
