@@ -5,6 +5,7 @@ import re
 import resource
 import sys
 import time
+import tomllib
 from concurrent.futures import FIRST_COMPLETED, wait
 from pathlib import Path
 from string import Template
@@ -12,11 +13,12 @@ from string import Template
 import numpy as np
 
 from fagri import measure
-from fagri.loop import Netlist, bits, increasing, level_pwl
+from fagri.loop import Netlist, bits, increasing, level_pwl, solver_stats
 from fagri.measure import MeasureError
 from fagri.spice import ROOT, SPICE_DIR, SimulationError, code_lines, read_table, run, write_deck
 
 BENCHES = ROOT / "benches"
+CONFIGURATION = ROOT / "signoff" / "fagri.toml"
 LEVELS = ("bias.spice", "ring.spice", "divider.spice", "fagri.spice")
 PORTS = ("ref n0 n1 n2 n3 n4 pdiv0 pdiv1 band0 band1 band2 band3 icp0 icp1 icp2 icp3\n"
          "+ pump_en hold sel_lo sel_hi div_rst en clk_out fb up dn wide vctrl vdda 0 upb dnb")
@@ -86,6 +88,11 @@ STEPS = 50
 MAX_STEP = 10e-12
 STEP_RANGE = (0.9, 1.01)
 
+# Trap reads a ring's frequency low by about this over the square of the
+# steps a period (0.34% at 50, standalone probe at tt), so a run again after
+# a coarse one expects its frequency that much higher.
+TRAP_ERROR = 8.5
+
 # A cold run knows no frequency, so it steps at most 2.5 ps (50 a period at
 # 8 GHz), and its length comes from about the bank's design table at tt.
 COLD_STEP = 2.5e-12
@@ -107,16 +114,65 @@ OP_LINE = re.compile(r"^v\((\S+)\) = (\S+)$")
 NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
 
 
-def pool_size(corners=CORNERS, cpus=None):
-    """Worker processes for one corner when signoff runs the corners side by side."""
-    cpus = len(os.sched_getaffinity(0)) if cpus is None else cpus
-    # FAGRI_CORNERS gives the number of corners run at once, for a run of one
-    # corner alone
-    corners = int(os.environ.get("FAGRI_CORNERS", corners))
-    # Round up. signoff starts about one job a CPU over every bench and
-    # corner, so the workers share CPUs while all jobs run, but the last
-    # long jobs can then use the CPUs that the finished ones leave.
-    return max(1, -(-cpus // max(1, corners)))
+class ConfigurationError(MeasureError):
+    pass
+
+
+def configured_jobs(configuration=CONFIGURATION):
+    """Jobs of a whole signoff run: each bench once at every corner, or once where it has no_corners."""
+    tables = read_configuration(configuration)
+    corners = [entry.get("name") for table in tables for entry in table.get("corner", [])]
+    benches = [entry for table in tables for entry in table.get("bench", [])]
+    if not corners or not all(isinstance(name, str) for name in corners):
+        raise ConfigurationError(f"{configuration} and its includes name no corners")
+    if not benches:
+        raise ConfigurationError(f"{configuration} and its includes hold no [[bench]]")
+    return sum(1 if "no_corners" in bench else len(corners) for bench in benches)
+
+
+def read_configuration(path, seen=()):
+    """A signoff configuration and every file it includes, as TOML tables."""
+    path = Path(path)
+    if path in seen:
+        raise ConfigurationError(f"{path} includes itself")
+    try:
+        table = tomllib.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise ConfigurationError(f"cannot read the signoff configuration {path}: {error}") from None
+    included = table.get("include", [])
+    included = [included] if isinstance(included, str) else included
+    if not isinstance(included, list) or not all(isinstance(name, str) for name in included):
+        raise ConfigurationError(f"{path}: include is neither a path nor a list of paths")
+    tables = [table]
+    for name in included:
+        tables += read_configuration(ROOT / name, seen + (path,))
+    return tables
+
+
+def jobs_at_once(cpus, configuration=CONFIGURATION, environ=None):
+    """Bench jobs that run side by side: FAGRI_JOBS where set, else one a CPU up to every job of the run."""
+    environ = os.environ if environ is None else environ
+    # FAGRI_CORNERS is the older name of the same setting
+    for name in ("FAGRI_JOBS", "FAGRI_CORNERS"):
+        text = environ.get(name)
+        if text is None:
+            continue
+        if not re.fullmatch(r"\s*[1-9]\d*\s*", text):
+            raise ConfigurationError(f"{name}={text!r} is not a whole number of jobs")
+        return int(text)
+    return min(cpus, configured_jobs(configuration))
+
+
+def pool_size(corners=None, cpus=None, configuration=CONFIGURATION, environ=None):
+    """Worker processes of one bench job: the CPUs over the jobs that signoff runs at once, at least one.
+
+    signoff starts one job a CPU, a bench at one corner or a bench without
+    corners once, and the next as one ends, so the jobs at once are the
+    CPUs up to the jobs of the whole run. The corners argument is kept for
+    callers and no longer sizes the pool.
+    """
+    cpus = len(os.sched_getaffinity(0)) if cpus is None else int(cpus)
+    return max(1, cpus // jobs_at_once(cpus, configuration, environ))
 
 
 def ideal_step(frequency, cap=MAX_STEP, steps=STEPS):
@@ -126,6 +182,14 @@ def ideal_step(frequency, cap=MAX_STEP, steps=STEPS):
     if not steps > 0:
         raise MeasureError(f"{steps} steps a period")
     return min(cap, 1.0 / (steps * frequency))
+
+
+def rerun_bound(frequency, maxstep, steps=STEPS):
+    """Upper frequency bound of a run again from a run's own end state, with the trap error of that run's step."""
+    if not (frequency > 0 and maxstep > 0):
+        raise MeasureError(f"no bound from {frequency} Hz at a {maxstep} s step")
+    taken = 1.0 / (frequency * maxstep)
+    return frequency * (1.0 + max(0.003, TRAP_ERROR / taken**2 - TRAP_ERROR / steps**2))
 
 
 def retry_plan(attempt, options, retry_options):
@@ -322,6 +386,8 @@ class Point:
         self.record_cpu = 0.0
         self.failures = 0
         self.options = None
+        self.cap = None
+        self.chain_cap = None
 
     @property
     def key(self):
@@ -336,6 +402,13 @@ class Ring:
     the draw of one ring and one bias device (and one pump device in the macro
     context) to prove it.
     """
+
+    # upper bound of a control start over its guess, and of a run again
+    # after a coarse one from the trap error of that run's step
+    control_margin = 1.1
+    rerun_trap = False
+    # the share of a failed step that caps the later points of its chain
+    failed_share = None
 
     def __init__(self, corner, pool, seed, mismatch=True, label="ring", start_skip=START_SKIP, dividers=True,
                  context="macro", decoder_sources=False):
@@ -375,6 +448,8 @@ class Ring:
         self.retried = []
         # bias node voltages of an earlier operating point, the start of a retried one
         self.op_guess = {}
+        # maximum steps of the runs that failed to converge
+        self.failed_steps = []
 
         leaves = corner.netlist.read_text()
         levels = [(SPICE_DIR / name).read_text() for name in LEVELS]
@@ -567,6 +642,7 @@ class Ring:
         if failure:
             raise SimulationError(failure)
         self.check_draws(path.stem, values)
+        record.update(run_stats(read_text(path.with_suffix(".log")), transient=kind != "op"))
         return values, record
 
     # operating point
@@ -708,9 +784,30 @@ class Ring:
 
     # frequency runs
 
+    @staticmethod
+    def inherit_cap(point, nodes):
+        """A band start takes the step cap that a failure earlier in its chain left."""
+        parent = nodes.get(point.parent)
+        if parent is not None and parent.chain_cap is not None:
+            point.cap = parent.chain_cap if point.cap is None else min(point.cap, parent.chain_cap)
+            point.chain_cap = point.cap
+
+    def learned_cap(self):
+        """The step cap that failed runs leave for later calls: failed_share of the least failed step, or None."""
+        if self.failed_share is None or not self.failed_steps:
+            return None
+        return self.failed_share * min(self.failed_steps)
+
+    def point_cap(self, point):
+        """The step cap of a point: the runner's, or less after a failure earlier in its chain."""
+        if point.cap is None:
+            return self.max_step
+        return min(self.max_step, point.cap)
+
     def point_job(self, point, start_state):
         """Write and submit the run of one point."""
-        maxstep = (self.cold_step if point.high is None else ideal_step(point.high, self.max_step, self.steps)) * point.step_scale
+        cap = self.point_cap(point)
+        maxstep = (self.cold_step if point.high is None else ideal_step(point.high, cap, self.steps)) * point.step_scale
         if self.fixed_step is not None:
             maxstep = self.fixed_step * point.step_scale
         low = point.low if point.low is not None else self.cold_guess(point.band)
@@ -743,7 +840,7 @@ class Ring:
         frequency = result["frequency"]
         record.update(frequency=frequency, steps_per_period=1.0 / (frequency * point.maxstep))
         point.record = record
-        ratio = point.maxstep / (ideal_step(frequency, self.max_step, self.steps) * point.step_scale)
+        ratio = point.maxstep / (ideal_step(frequency, self.point_cap(point), self.steps) * point.step_scale)
         if self.fixed_step is None and not self.step_range[0] <= ratio <= self.step_range[1] * (1 + 1e-6):
             return "numerics"
         return None
@@ -769,6 +866,13 @@ class Ring:
             if (band, key) not in self.frequencies_found:
                 groups.setdefault(key, set()).add(band)
         plan = self.plan(groups)
+        # Failures of earlier calls cap every new point. A call's own
+        # failures cap only the rest of their chain, which runs in order, so
+        # that no point depends on which chain ran first.
+        cap = self.learned_cap()
+        if cap is not None:
+            for point in plan.values():
+                point.cap = point.chain_cap = cap
         self.execute(plan)
         return [self.frequencies_found[key] for key in [(band, key) for band, key in wanted]]
 
@@ -838,11 +942,12 @@ class Ring:
                     point.low = max(point.low, guess / (1.05 if ratio else 1.08))
             else:
                 guess = frequency * max(1 + DESIGN_GAIN * (point.vctrl - key[1]), 0.5)
-                point.high = guess * 1.1
+                point.high = guess * self.control_margin
                 point.low = guess / 1.15
         if point.start == "same":
             return dict(state)
         if point.start == "band":
+            self.inherit_cap(point, nodes)
             start, missing = self.band_start(state, key[0], point.band)
             point.missing = missing
             return start
@@ -892,6 +997,10 @@ class Ring:
                         raise MeasureError(f"band {point.band} at {point.vctrl:.4f} V failed in {point.failures}"
                                            f" runs, the last: {error}") from None
                     self.retried.append((path.stem, str(error)))
+                    self.failed_steps.append(point.maxstep)
+                    if self.failed_share is not None:
+                        failed = self.failed_share * point.maxstep
+                        point.chain_cap = failed if point.chain_cap is None else min(point.chain_cap, failed)
                     point.step_scale, point.options = plan
                     self.progress(f"band {point.band} at {point.vctrl:.4f} V failed ({error}), again at"
                                   f" {point.step_scale:g} of the step" + (f" with {point.options}"
@@ -915,7 +1024,8 @@ class Ring:
                 point.start = "same"
                 point.parent = ("state", ("retry",) + point.key)
                 point.low = point.frequency
-                point.high = point.frequency * 1.003
+                point.high = (rerun_bound(point.frequency, point.maxstep, self.steps) if self.rerun_trap
+                              else point.frequency * 1.003)
                 point.skip = BAND_SKIP
                 point.retry = reason
         return nodes
@@ -948,15 +1058,16 @@ class Ring:
         return sorted(net for net, paths in drivers.items() if "#" not in net and net not in inputs
                       and all(path.startswith(dividers) for path in paths))
 
-    def context_error(self, band, vctrl):
+    def context_error(self, band, vctrl, periods=None):
         """The ring's frequency at one point in this context and in the whole macro, from the same start, step and options.
 
         Both runs start from the end state of the point's own run here, the
         whole macro's other dividers start low, and both skip CONTEXT_SKIP
-        before ten periods are counted. A failed run sends both again by the
-        same count and plan as a point. Returns this context's frequency, the
-        whole macro's and their difference in ppm.
+        before the runner's periods, or those given, are counted. A failed run
+        sends both again by the same count and plan as a point. Returns this
+        context's frequency, the whole macro's and their difference in ppm.
         """
+        periods = self.periods if periods is None else int(periods)
         key = (int(band), control_key(vctrl))
         if key not in self.states:
             raise MeasureError(f"band {band} at {vctrl:.4f} V has not run, so it has no start state")
@@ -972,7 +1083,7 @@ class Ring:
         for attempt in range(self.retries + 1):
             scale, options = retry_plan(attempt, self.options, self.retry_options)
             maxstep = (self.fixed_step or ideal_step(frequency * 1.003, self.max_step, self.steps)) * scale
-            stop = float(f"{CONTEXT_SKIP + (self.periods + 1.5) / (frequency / 1.003):.6g}")
+            stop = float(f"{CONTEXT_SKIP + (periods + 1.5) / (frequency / 1.003):.6g}")
             jobs = []
             for context, macro, ports, codes, initial in (
                     (self.context, self.macro, PORTS, self.codes(band), state),
@@ -992,9 +1103,9 @@ class Ring:
                     _, record = self.finish(path, future, "context", band=int(band), vctrl=float(vctrl),
                                             context=context, maxstep=maxstep)
                     result = read_run(path.with_suffix(".txt"), path.with_suffix(".state"), nets[context],
-                                      CONTEXT_SKIP, stop, self.periods)
-                    if result["periods"] < self.periods:
-                        raise MeasureError(f"{path.stem}: {result['periods']} whole periods, {self.periods} needed")
+                                      CONTEXT_SKIP, stop, periods)
+                    if result["periods"] < periods:
+                        raise MeasureError(f"{path.stem}: {result['periods']} whole periods, {periods} needed")
                     record.update(points=result["points"], periods=result["periods"], frequency=result["frequency"])
                     found[context] = result["frequency"]
                 except (SimulationError, MeasureError) as error:
@@ -1079,6 +1190,22 @@ def read_run(table, state_file, nets, skip, stop, periods=PERIODS):
     else:
         frequency, found = ring_frequency(t, positive, negative, skip, min(periods, MIN_PERIODS))
     return {"frequency": float(frequency), "periods": found, "points": int(t.size), "state": state}
+
+
+def run_stats(text, transient=True):
+    """Newton iterations of a run from ngspice's rusage all: in all, in its operating point, and its time points."""
+    found = re.findall(r"^Total iterations = (\d+)\s*$", text, re.M)
+    if len(found) != 1:
+        raise MeasureError(f"the log gives {len(found)} totals of Newton iterations, one expected")
+    total = int(found[0])
+    if not transient:
+        return {"iterations": total, "op_iterations": total}
+    stats = solver_stats(text)
+    iterations = int(stats["iterations"])
+    if iterations > total:
+        raise MeasureError(f"{iterations} transient iterations of {total} in all")
+    return {"iterations": total, "op_iterations": total - iterations, "accepted": int(stats["accepted"]),
+            "rejected": int(stats.get("rejected", 0))}
 
 
 def print_lines(names, path, suffix=""):

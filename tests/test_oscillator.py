@@ -31,12 +31,47 @@ def write_run(tmp_path, t, positive, negative, nets=("xpll.ring_p0", "xpll.vbn")
 # pool and time step
 
 
-def test_pool_is_shared_by_the_corners():
-    assert oscillator.pool_size(5, cpus=8) == 2
-    assert oscillator.pool_size(5, cpus=2) == 1
-    assert oscillator.pool_size(5, cpus=5) == 1
-    assert oscillator.pool_size(5, cpus=16) == 4
-    assert oscillator.pool_size(1, cpus=4) == 4
+CASES = Path(__file__).parent / "cases"
+
+
+def test_jobs_of_a_run_count_every_corner_of_a_bench_and_one_for_no_corners():
+    assert oscillator.configured_jobs(CASES / "pool_signoff.toml") == 5
+    # the project's run: every bench but the logic at five corners
+    assert oscillator.configured_jobs() >= 31
+
+
+def test_pool_shares_the_cpus_with_the_jobs_at_once():
+    # 31 or more jobs in the project's run: one worker a job up to 31 CPUs
+    for cpus in (2, 5, 8, 16):
+        assert oscillator.pool_size(cpus=cpus, environ={}) == 1
+    # 5 jobs: every job runs at once from 5 CPUs on
+    small = CASES / "pool_signoff.toml"
+    assert [oscillator.pool_size(cpus=cpus, configuration=small, environ={}) for cpus in (2, 5, 8, 16)] == [1, 1, 1, 3]
+    assert oscillator.pool_size(cpus=64, configuration=small, environ={}) == 12
+
+
+def test_pool_takes_the_jobs_at_once_from_the_environment():
+    assert oscillator.pool_size(cpus=2, environ={"FAGRI_JOBS": "1"}) == 2
+    assert oscillator.pool_size(cpus=8, environ={"FAGRI_JOBS": "3"}) == 2
+    assert oscillator.pool_size(cpus=2, environ={"FAGRI_JOBS": "2"}) == 1
+    assert oscillator.pool_size(cpus=16, environ={"FAGRI_CORNERS": "2"}) == 8
+    assert oscillator.pool_size(cpus=16, environ={"FAGRI_JOBS": "4", "FAGRI_CORNERS": "1"}) == 4
+    # the override needs no configuration
+    assert oscillator.pool_size(cpus=4, configuration=CASES / "none.toml", environ={"FAGRI_JOBS": "1"}) == 4
+    for text in ("0", "two", "-1", "1.5", ""):
+        with pytest.raises(MeasureError):
+            oscillator.pool_size(cpus=4, environ={"FAGRI_JOBS": text})
+
+
+def test_pool_fails_on_a_configuration_that_cannot_be_read():
+    for name in ("none.toml", "pool_garbled.toml", "pool_missing_include.toml", "pool_limits.toml"):
+        with pytest.raises(oscillator.ConfigurationError):
+            oscillator.pool_size(cpus=8, configuration=CASES / name, environ={})
+
+
+def test_pool_keeps_its_corners_argument_for_callers():
+    assert oscillator.pool_size(5, cpus=8, environ={}) == 1
+    assert oscillator.pool_size(5, cpus=2, environ={"FAGRI_JOBS": "1"}) == 2
 
 
 def test_time_step_is_fifty_a_period_and_capped():
@@ -340,6 +375,7 @@ class ScriptedRing(oscillator.Ring):
         self.retry_options = "gmin=1e-11"
         self.options = ""
         self.retried = []
+        self.failed_steps = []
         self.states = {}
         self.frequencies_found = {}
         self.fixed_step = None
@@ -393,11 +429,13 @@ def test_ring_that_does_not_oscillate_fails_at_once():
     assert len(ring.runs_made) == 1
 
 
-def test_pool_size_takes_corners_from_environment(monkeypatch):
+def test_pool_size_reads_the_environment_by_default(monkeypatch):
+    monkeypatch.setenv("FAGRI_JOBS", "1")
     monkeypatch.setenv("FAGRI_CORNERS", "1")
-    assert oscillator.pool_size(5, cpus=4) == 4
+    assert oscillator.pool_size(cpus=4) == 4
+    monkeypatch.delenv("FAGRI_JOBS")
     monkeypatch.setenv("FAGRI_CORNERS", "2")
-    assert oscillator.pool_size(5, cpus=3) == 2
+    assert oscillator.pool_size(5, cpus=3) == 1
 
 
 # decoder outputs as sources
@@ -490,3 +528,83 @@ def test_time_step_follows_the_steps_a_period():
     assert oscillator.ideal_step(1e9, steps=40) == pytest.approx(10e-12)
     with pytest.raises(MeasureError):
         oscillator.ideal_step(4e9, steps=0)
+
+
+# solver statistics of a run
+
+
+def test_run_statistics_from_rusage_known_answer():
+    text = (CASES / "ring_rusage.log").read_text()
+    stats = oscillator.run_stats(text)
+    assert stats == {"iterations": 1459, "op_iterations": 141, "accepted": 367, "rejected": 0}
+    assert oscillator.run_stats("Total iterations = 52\n", transient=False) == {"iterations": 52,
+                                                                                  "op_iterations": 52}
+
+
+def test_run_statistics_fail_on_a_missing_or_garbled_log():
+    text = (CASES / "ring_rusage.log").read_text()
+    for broken in ("", text.replace("Total iterations = 1459", ""), text + "Total iterations = 12\n",
+                   text.replace("Transient iterations = 1318", "Transient iterations = 13x8"),
+                   text.replace("Total iterations = 1459", "Total iterations = 1000"),
+                   text.replace("Accepted timepoints = 367", "")):
+        with pytest.raises(MeasureError):
+            oscillator.run_stats(broken)
+    with pytest.raises(MeasureError):
+        oscillator.run_stats("Total iterations = many\n", transient=False)
+
+
+# reruns and step caps
+
+
+def test_rerun_bound_allows_for_the_trap_error_of_a_coarse_run():
+    # 8.43 GHz read at 5 ps is 23.7 steps a period: 1.51% low against 0.34% at 50
+    assert oscillator.rerun_bound(8.4287e9, 5e-12) == pytest.approx(8.4287e9 * (1 + 8.5 / 23.725**2 - 8.5 / 2500),
+                                                                      rel=1e-4)
+    assert oscillator.rerun_bound(8.4287e9, 5e-12) / 8.4287e9 == pytest.approx(1.0117, abs=2e-4)
+    # a run at 50 steps a period or finer keeps the margin of 0.3%
+    for maxstep in (1 / (50 * 4e9), 1 / (100 * 4e9)):
+        assert oscillator.rerun_bound(4e9, maxstep) == pytest.approx(4e9 * 1.003)
+    for frequency, maxstep in ((0.0, 5e-12), (4e9, 0.0), (float("nan"), 5e-12)):
+        with pytest.raises(MeasureError):
+            oscillator.rerun_bound(frequency, maxstep)
+
+
+def test_a_failure_caps_the_later_points_of_its_chain_only():
+    ring = ScriptedRing(1)
+    ring.failed_share = 0.85
+    ring.max_step = 10e-12
+    point = oscillator.Point(3, 0.35, "cold")
+    point.maxstep = 8e-12
+    ring.execute({point.key: point})
+    assert point.chain_cap == pytest.approx(0.85 * 8e-12)
+    assert point.cap is None and ring.point_cap(point) == 10e-12
+    child = oscillator.Point(2, 0.35, "band", point.key)
+    oscillator.Ring.inherit_cap(child, {point.key: point})
+    assert child.cap == pytest.approx(6.8e-12) and ring.point_cap(child) == pytest.approx(6.8e-12)
+    grandchild = oscillator.Point(1, 0.35, "band", child.key)
+    oscillator.Ring.inherit_cap(grandchild, {child.key: child})
+    assert grandchild.cap == pytest.approx(6.8e-12)
+    # another chain keeps the runner's cap
+    other = oscillator.Point(2, 0.2, "band", (3, 0.2))
+    oscillator.Ring.inherit_cap(other, {point.key: point})
+    assert other.cap is None
+
+
+def test_without_a_failed_share_a_failure_leaves_the_chain_cap_alone():
+    ring = ScriptedRing(1)
+    point = oscillator.Point(3, 0.35, "cold")
+    point.maxstep = 8e-12
+    ring.execute({point.key: point})
+    assert point.chain_cap is None
+    assert ring.failed_steps == [8e-12] and ring.learned_cap() is None
+
+
+def test_failures_leave_a_cap_for_later_calls_from_the_least_failed_step():
+    ring = ScriptedRing(2)
+    ring.failed_share = 0.85
+    assert ring.learned_cap() is None
+    first, second = oscillator.Point(3, 0.35, "cold"), oscillator.Point(5, 0.2, "cold")
+    first.maxstep, second.maxstep = 9e-12, 7.8e-12
+    ring.execute({first.key: first, second.key: second})
+    assert sorted(ring.failed_steps) == [7.8e-12, 9e-12]
+    assert ring.learned_cap() == pytest.approx(0.85 * 7.8e-12)
