@@ -2,7 +2,6 @@
 """Control logic bench around the loop model"""
 
 import math
-import os
 import re
 import resource
 import subprocess
@@ -32,12 +31,12 @@ from fagri.model import (  # noqa: E402
     level_source,
     trim_constant,
 )
+from fagri.oscillator import pool_size  # noqa: E402
 from fagri.spice import Corner, SimulationError, read_table, run  # noqa: E402
 
 LIBRARY = ROOT / "build" / "logic" / "fagri_logic.so"
 RTL = ROOT / "rtl"
 RESET_BENCH = ROOT / "tests" / "logic" / "reset_tb.sv"
-WORKERS = 2
 VDD = 0.7
 PERIOD = 1 / REFERENCE
 
@@ -1048,11 +1047,11 @@ def main(names=None):
                 raise BenchError(f"no case named {', '.join(names)}")
         progress("reset test in Icarus")
         unknown = reset_test(folder)
+        workers = pool_size()
     except (SimulationError, MeasureError, BenchError, OSError) as error:
         progress(f"error: {error}")
         return 2
 
-    workers = max(1, min(WORKERS, len(os.sched_getaffinity(0))))
     progress(f"{len(made)} runs, {workers} at a time")
     results = []
     with ProcessPoolExecutor(workers) as pool:

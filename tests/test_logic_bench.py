@@ -367,7 +367,7 @@ def run_bench(root, folder, names):
 
 def project_copy(folder, file, old, new):
     root = folder / "project"
-    for part in ("benches", "fagri", "rtl", "tests/logic"):
+    for part in ("benches", "fagri", "rtl", "signoff", "tests/logic"):
         shutil.copytree(ROOT / part, root / part, ignore=shutil.ignore_patterns("__pycache__"))
     shutil.copy(ROOT / "Makefile", root / "Makefile")
     source = root / "rtl" / file
