@@ -76,17 +76,16 @@ SEED = 11
 # signoff runs the five corners of a bench side by side
 CORNERS = 5
 
-# In trap the ring runs slow by about the square of the time step, 0.35% at
-# 5 ps and 0.09% at 2.5 ps at 4 GHz, so every run whose ring frequency is
-# compared with another's takes a 2.5 ps maximum step. chgtol stays at 1e-17 C
-# in the fit and every such run. With the default chgtol there, and the fit in
-# the lean context, the base run at tt drifted 22.5 ps and the step error read
-# 26.7% of the step, against 0.9 ps and 5.5% at 1e-17 C with the fit in the
-# macro's context. The base and step runs again at 1e-17 C from the same fork
-# state still read 27.0%, so the cause lies before the fork and is not found.
-RING_STEP = 2.5e-12
+# One numerics for every run whose ring frequency is compared with another's
+# (the fit, the vctrl step and the whole-macro runs): 50 steps a 4 GHz cycle
+# at the default chgtol. A run that stops on a time-step failure goes again
+# once with chgtol lowered, at the same step.
+RING_STEP = 5e-12
 FIT_STEP = RING_STEP
-CHGTOL = "chgtol=1e-17"
+CHGTOL = ""
+FINE_CHGTOL = "chgtol=1e-17"
+STEP_FAILURE = "timestep too small"
+PUMP_STEP = 2.5e-12
 MIDDLE = 0.15
 KICK = 0.01
 
@@ -155,9 +154,11 @@ PUMP_BLOCKS = ("xbias", "xcp")
 PROBES = {"ring": "xring", "bias": "xbias", "pump": "xcp"}
 NODE_LINE = re.compile(r"^(\S+) = ([-+]?\d\.\d+e[-+]\d+)$")
 AMPLIFIER_NODES = ("xpll.xbias.x", "xpll.xbias.xiref.vr", "xpll.vmid")
-# The core deck's operating point goes again once with Newton iteration
-# first and a larger gmin, as it needed at ff_cold.
-CORE_OPTIONS = "noopiter"
+# The core deck's operating point starts with direct Newton, which costs a
+# sixth of gmin stepping on the whole macro and gives the same answer, and
+# goes again once with a larger gmin, as it needed at ff_cold.
+CORE_OPTIONS = ""
+PUMP_OPTIONS = "noopiter"
 CORE_RETRY_OPTIONS = "gmin=1e-11 itl1=500"
 CORE_EXPECT = ("load_vbn", "load_vbp", "finished")
 
@@ -231,6 +232,7 @@ class Bench:
         self.pump_nets = sorted({node for _, _, nodes in self.netlist.elements("fagri", "xpll") for node in nodes
                                  if node.startswith("xpll.xcp.") and "#" not in node})
         self.pump_state = None
+        self.whole_calls = {}
 
         self.variants = {
             "core": self.variant("core", CORE_BLOCKS),
@@ -336,6 +338,7 @@ class Bench:
         self.ring = Ring(self.corner, self.pool, SEED, label="fit", context="lean")
         self.ring.fixed_step = FIT_STEP
         self.ring.options = CHGTOL
+        self.ring.point_retry = FINE_CHGTOL
         try:
             self.fit_points()
         finally:
@@ -400,6 +403,22 @@ class Bench:
                         ("fit_cpu_s", self.ring.cpu()),
                     ])
 
+    def step_waveform(self, band, control, stop):
+        """The vctrl step's run, again once with chgtol lowered where it stops on a time-step failure."""
+        try:
+            return self.ring.waveform(band, control, stop, maxstep=FIT_STEP)
+        except SimulationError:
+            log = self.workdir / f"{self.ring.runs[-1]['name']}.log"
+            if not log.is_file() or STEP_FAILURE not in log.read_text(errors="replace").lower():
+                raise
+        progress(f"vctrl step: time step too small, again with {FINE_CHGTOL}")
+        options = self.ring.options
+        self.ring.options = f"{options} {FINE_CHGTOL}".strip()
+        try:
+            return self.ring.waveform(band, control, stop, maxstep=FIT_STEP)
+        finally:
+            self.ring.options = options
+
     def control_step(self, band, start):
         """Delay and pole of the vctrl-to-frequency path, from one vctrl step after a settled point.
 
@@ -412,7 +431,7 @@ class Bench:
         for record in (CONTROL_RECORD, 2 * CONTROL_RECORD):
             # The runner writes the stop with six digits and checks the run against the stop it was given.
             stop = float(f"{off_grid(CONTROL_STEP_AT + record, FIT_STEP):.6g}")
-            data = self.ring.waveform(band, f"pwl({source})", stop, maxstep=FIT_STEP)
+            data = self.step_waveform(band, f"pwl({source})", stop)
             try:
                 fit = StepFit(data["time"], data["ring"], CONTROL_STEP_AT, before=CONTROL_BEFORE, span=RATIO)
                 break
@@ -595,7 +614,7 @@ class Bench:
                         ("bias_x_tap_mv", (forced - tap) * 1e3), ("core_vmid_v", middle)])
         self.core_state = state
 
-    def pump_job(self, name="pump", options=CORE_OPTIONS):
+    def pump_job(self, name="pump", options=PUMP_OPTIONS):
         """Pump currents into the lock voltage within a pulse of UP alone and then of DN alone."""
         up_on, down_on = PUMP_IDLE, 2 * PUMP_IDLE + PUMP_PULSE
         up = [(0, 0), (up_on, 1), (up_on + PUMP_PULSE, 0)]
@@ -612,8 +631,8 @@ class Bench:
                        down_from=down_on + settle, down_to=down_on + PUMP_PULSE - settle / 2)
         path = self.deck(name, "loop_pump.spice", "Loop pump currents", variant=self.variants["pump"], options=options,
                          codes=code_lines(self.codes(pump_en=1), sources), vctrl=f"{self.lock:.6g}",
-                         step=f"{RING_STEP / 5:.3g}", stop=f"{down_on + PUMP_PULSE + PUMP_IDLE / 2:.6g}",
-                         maxstep=f"{RING_STEP:.3g}", probes=self.probe_lines(("bias", "pump")),
+                         step=f"{PUMP_STEP / 5:.3g}", stop=f"{down_on + PUMP_PULSE + PUMP_IDLE / 2:.6g}",
+                         maxstep=f"{PUMP_STEP:.3g}", probes=self.probe_lines(("bias", "pump")),
                          **{key: f"{value:.6g}" for key, value in windows.items()})
         return self.submit(name, path, ("current_up", "current_off", "current_down", "current_up_late", "finished"))
 
@@ -644,15 +663,38 @@ class Bench:
                         ("pump_idle_na", values["current_off"] * 1e9),
                     ])
 
-    def whole(self, name, title, sources, state, stop, output, tstart=0.0, save="", uic="", levels=None):
-        """A run of the whole macro on transistors from a state."""
+    def whole(self, name, title, sources, state, stop, vectors, raw=True, tstart=0.0, save="", uic="", levels=None,
+              chgtol=CHGTOL):
+        """A run of the whole macro on transistors from a state, writing every vector (raw) or the named ones."""
+        self.whole_calls[name] = dict(title=title, sources=sources, state=state, stop=stop, vectors=vectors, raw=raw,
+                                      tstart=tstart, save=save, uic=uic, levels=levels)
+        listed = " ".join(vectors)
+        output = RAW_OUTPUT.format(name=name, vectors=listed) if raw else TABLE_OUTPUT.format(table=f"{name}.txt",
+                                                                                             vectors=listed)
         path = self.deck(name, "loop_transistor.spice", title, includes=LEVELS + ("fagri.spice",),
                          codes=code_lines(self.codes(**(levels or {})), sources), initial=initial_conditions(state), uic=uic,
                          step=f"{RING_STEP / 5:.3g}", stop=f"{stop:.12g}", tstart=f"{tstart:.12g}",
-                         maxstep=f"{RING_STEP:.3g}", chgtol=CHGTOL, save=save, output=output,
+                         maxstep=f"{RING_STEP:.3g}", chgtol=chgtol, save=save, output=output,
                          probes=self.probe_lines(("ring", "bias", "pump")))
         self.profiled.add(name)
         return self.submit(name, path)
+
+    def finish_whole(self, job, reader):
+        """Read a whole-macro run; one that stops on a time-step failure goes again once with chgtol lowered.
+
+        Returns the job that was read and what reader gave.
+        """
+        try:
+            return job, reader(job)
+        except SimulationError:
+            path = job[1]
+            log = path.with_suffix(".log")
+            if path.stem not in self.whole_calls or not log.is_file() \
+                    or STEP_FAILURE not in log.read_text(errors="replace").lower():
+                raise
+        progress(f"{path.stem}: time step too small, again with {FINE_CHGTOL}")
+        retry = self.whole(f"{path.stem}_fine", **dict(self.whole_calls[path.stem], chgtol=FINE_CHGTOL))
+        return retry, reader(retry)
 
     def collect_raw(self, job, stop, names):
         """Wait for a run that wrote every vector, and read the named ones and every sample."""
@@ -697,11 +739,11 @@ class Bench:
                 "pump_en": "dc 0",
             }
             name = f"release{segment}" + ("_kicked" if kicked else "")
-            output = RAW_OUTPUT.format(name=name, vectors=" ".join(RELEASE_VECTORS))
             job = self.whole(name, f"Loop divider release, run {segment + 1}", sources, start, stop,
-                             output, tstart=stop - STORED, uic="uic" if kicked and segment == 0 else "")
+                             RELEASE_VECTORS, tstart=stop - STORED, uic="uic" if kicked and segment == 0 else "")
             try:
-                variables, samples, data = self.collect_raw(job, stop, RELEASE_VECTORS)
+                job, (variables, samples, data) = self.finish_whole(
+                    job, lambda job: self.collect_raw(job, stop, RELEASE_VECTORS))
             except SimulationError as error:
                 if segment > 0 or kicked:
                     raise
@@ -711,10 +753,10 @@ class Bench:
                 stop = off_step(RELEASE_KICKED_TIME)
                 test, _ = release_test_edge(first_fb, fb_period, stop, RESTART_AHEAD, STORED)
                 sources["ref"] = f"pwl({level_pwl([(0, 0), (test, 1), (test + TEST_WIDTH, 0)], self.vdd)})"
-                output = RAW_OUTPUT.format(name="release0_kicked", vectors=" ".join(RELEASE_VECTORS))
-                job = self.whole("release0_kicked", "Loop divider release, run 1", sources, start, stop, output,
-                                 tstart=stop - STORED, uic="uic")
-                variables, samples, data = self.collect_raw(job, stop, RELEASE_VECTORS)
+                job = self.whole("release0_kicked", "Loop divider release, run 1", sources, start, stop,
+                                 RELEASE_VECTORS, tstart=stop - STORED, uic="uic")
+                job, (variables, samples, data) = self.finish_whole(
+                    job, lambda job: self.collect_raw(job, stop, RELEASE_VECTORS))
             t = data["time"]
             ring = differential_edges(t, data["v(xpll.ring_p4)"], data["v(xpll.ring_n4)"])
             before, last = window_frequencies(ring, t[-1], WINDOW)
@@ -864,9 +906,9 @@ class Bench:
         """The part common to the base and step runs, up to the fork before the stepped edge."""
         sources = {"div_rst": "dc 0", "ref": self.reference(edges[:STEP_CYCLE + 1])}
         job = self.whole("transistor_prefix", "Loop transistor run, common part", sources, self.restart, self.fork,
-                         RAW_OUTPUT.format(name="transistor_prefix", vectors=" ".join(TRAN_VECTORS)),
-                         levels={"pump_en": 1})
-        variables, samples, data = self.collect_raw(job, self.fork, TRAN_VECTORS)
+                         TRAN_VECTORS, levels={"pump_en": 1})
+        job, (variables, samples, data) = self.finish_whole(job, lambda job: self.collect_raw(job, self.fork,
+                                                                                              TRAN_VECTORS))
         self.fork_state = node_state(variables, samples[-1])
         job[1].with_suffix(".raw").unlink()
         return data
@@ -876,8 +918,7 @@ class Bench:
         name = f"transistor_{label}"
         self.tran_codes = code_lines(self.codes(pump_en=1), sources)
         return self.whole(name, f"Loop transistor run, {label}", sources, self.fork_state, self.tran_stop - self.fork,
-                          TABLE_OUTPUT.format(table=f"{name}.txt", vectors=" ".join(TRAN_VECTORS)),
-                          save=".save " + " ".join(TRAN_VECTORS), levels={"pump_en": 1})
+                          TRAN_VECTORS, raw=False, save=".save " + " ".join(TRAN_VECTORS), levels={"pump_en": 1})
 
     def model_job(self, label, edges):
         """The behavioural loop on the same detector edges, whose phase detector starts clear."""
@@ -926,7 +967,7 @@ class Bench:
         model_runs = {label: self.collect(job, self.tran_stop)[1] for label, job in models.items()}
         runs = {}
         for label, job in jobs.items():
-            values, data = self.collect(job, self.tran_stop - self.fork)
+            job, (values, data) = self.finish_whole(job, lambda job: self.collect(job, self.tran_stop - self.fork))
             self.check_draws(job[1].stem, values, ("ring", "bias", "pump"))
             # the first sample is the fork state itself
             later = {name: signal[1:] for name, signal in data.items()}

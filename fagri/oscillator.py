@@ -373,6 +373,9 @@ class Ring:
         self.retries = RETRIES
         self.retry_options = RETRY_OPTIONS
         self.retried = []
+        # Options of every retry of a failed point at its own step, in place of
+        # the halved steps of retry_plan, for runs that must keep one step.
+        self.point_retry = None
         # bias node voltages of an earlier operating point, the start of a retried one
         self.op_guess = {}
 
@@ -888,6 +891,8 @@ class Ring:
                         raise
                     point.failures += 1
                     plan = retry_plan(point.failures, self.options, self.retry_options)
+                    if self.point_retry is not None:
+                        plan = (1.0, f"{self.options} {self.point_retry}".strip())
                     if point.failures > self.retries:
                         raise MeasureError(f"band {point.band} at {point.vctrl:.4f} V failed in {point.failures}"
                                            f" runs, the last: {error}") from None
