@@ -337,6 +337,10 @@ class Ring:
     context) to prove it.
     """
 
+    # Options of every retry of a failed point at its own step, in place of
+    # the halved steps of retry_plan, for runs that must keep one step.
+    point_retry = None
+
     def __init__(self, corner, pool, seed, mismatch=True, label="ring", start_skip=START_SKIP, dividers=True,
                  context="macro", decoder_sources=False):
         if context not in CONTEXTS:
@@ -373,9 +377,6 @@ class Ring:
         self.retries = RETRIES
         self.retry_options = RETRY_OPTIONS
         self.retried = []
-        # Options of every retry of a failed point at its own step, in place of
-        # the halved steps of retry_plan, for runs that must keep one step.
-        self.point_retry = None
         # bias node voltages of an earlier operating point, the start of a retried one
         self.op_guess = {}
 
