@@ -335,6 +335,100 @@ def correction(difference, step_index, step):
     return float((difference[-1] - difference[step_index]) / step)
 
 
+def cycle_charges(t, vz, vctrl, times, zero_cap, pole_cap):
+    """Net charge into the filter over each interval between consecutive times, from Cz*vz + Cp*vctrl.
+
+    R only moves charge between the two capacitors, so their sum counts
+    what the pump gave whether or not it has spread out yet.
+    """
+    t = np.asarray(t, dtype=float)
+    times = np.asarray(times, dtype=float)
+    vz = np.asarray(vz, dtype=float)
+    vctrl = np.asarray(vctrl, dtype=float)
+    if t.ndim != 1 or t.shape != vz.shape or t.shape != vctrl.shape or t.size < 2:
+        raise MeasureError("filter records and their times differ in shape")
+    if times.ndim != 1 or times.size < 2 or np.any(np.diff(times) <= 0):
+        raise MeasureError("charge intervals need two or more increasing times")
+    if times[0] < t[0] or times[-1] > t[-1]:
+        raise MeasureError(f"charge intervals from {times[0]:.4g} to {times[-1]:.4g} s lie outside the record")
+    if not (zero_cap > 0 and pole_cap >= 0):
+        raise MeasureError(f"filter capacitors of {zero_cap} and {pole_cap} F")
+    charge = zero_cap * np.interp(times, t, vz) + pole_cap * np.interp(times, t, vctrl)
+    if not np.all(np.isfinite(charge)):
+        raise MeasureError("filter records that are not finite")
+    return np.diff(charge)
+
+
+def zero_charge_phase(errors, charges, least=4, leverage=20e-12, fit=0.9):
+    """Phase error where a cycle's net charge is zero, from a line fitted to charge against fb - ref.
+
+    The cycles must spread over at least leverage of phase, the charge must
+    rise with fb - ref, and the line must explain at least fit of the
+    charge's variance. Returns the phase, the slope in C/s (the pump
+    current) and the rms residual in C.
+    """
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.ndim != 1 or errors.shape != charges.shape:
+        raise MeasureError(f"{errors.size} phase errors for {charges.size} charges")
+    if errors.size < least:
+        raise MeasureError(f"{errors.size} cycles for a charge regression, {least} needed")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise MeasureError("cycle charges or phase errors that are not finite")
+    spread = float(np.ptp(errors))
+    if spread < leverage:
+        raise MeasureError(f"the cycles spread over {spread * 1e12:.3g} ps of phase, {leverage * 1e12:.3g} ps needed")
+    slope, intercept = np.polyfit(errors, charges, 1)
+    residual = charges - (slope * errors + intercept)
+    variance = float(np.var(charges))
+    explained = 1 - float(np.var(residual)) / variance if variance > 0 else 0.0
+    if not slope > 0:
+        raise MeasureError(f"the net charge falls with fb - ref ({slope * 1e6:.4g} uA)")
+    if explained < fit:
+        raise MeasureError(f"a line explains {explained:.3f} of the cycle charges, {fit} needed")
+    return float(-intercept / slope), float(slope), float(np.sqrt(np.mean(residual**2)))
+
+
+def larger_magnitude(first, second):
+    """The one of two values with the larger magnitude."""
+    values = np.array([first, second], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"values {first} and {second} are not both finite")
+    return float(first) if abs(first) >= abs(second) else float(second)
+
+
+def rise_times(t, v, low, high, start=0.0):
+    """Time from low to high of every rising edge after start that crosses both."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if not low < high:
+        raise MeasureError(f"rise levels {low} and {high} are out of order")
+    lows = crossings(t, v, low, "rise")
+    highs = crossings(t, v, high, "rise")
+    highs = highs[highs >= start]
+    times = []
+    for top in highs:
+        before = lows[lows <= top]
+        if before.size:
+            times.append(top - before[-1])
+    if not times:
+        raise MeasureError(f"no rising edge from {low:.4g} to {high:.4g} V after {start:.4g} s")
+    return np.array(times)
+
+
+def linearity_error(full, half, step_index, step):
+    """Largest difference of a step response from twice the response to half the step, as a share of the step."""
+    full = np.asarray(full, dtype=float)
+    half = np.asarray(half, dtype=float)
+    if full.shape != half.shape or full.ndim != 1:
+        raise MeasureError(f"step responses of {full.size} and {half.size} cycles")
+    if not 0 <= step_index < full.size or step <= 0:
+        raise MeasureError(f"step at cycle {step_index} of {full.size}, size {step}")
+    if not (np.all(np.isfinite(full)) and np.all(np.isfinite(half))):
+        raise MeasureError("step responses that are not finite")
+    return float(np.max(np.abs(full[step_index:] - 2 * half[step_index:])) / step)
+
+
 def join_lines(text):
     lines = []
     for raw in text.splitlines():

@@ -12,12 +12,15 @@ from fagri.loop import (
     bits,
     clock_pwl,
     correction,
+    cycle_charges,
     excursion,
     first_guess,
     fit_plan,
     increasing,
     initial_conditions,
+    larger_magnitude,
     level_pwl,
+    linearity_error,
     lock_estimate,
     lock_guess,
     idle_schedule,
@@ -29,6 +32,7 @@ from fagri.loop import (
     raw_header,
     raw_signals,
     read_raw,
+    rise_times,
     ring_cycles,
     search_band,
     solver_stats,
@@ -36,6 +40,7 @@ from fagri.loop import (
     step_response,
     tuning_pair,
     window_frequencies,
+    zero_charge_phase,
 )
 from fagri.measure import MeasureError, crossings
 
@@ -602,3 +607,91 @@ def test_fit_plan_refuses_a_range_without_room():
         fit_plan([0.35], 0.35, 0.3, 0.302, 0.01, 0.01)
     with pytest.raises(MeasureError):
         fit_plan([], 0.35, 0.2, 0.5, 0.01, 0.01)
+
+
+# the macro's own static phase
+
+
+def charge_record(static, current=15e-6, cycles=10, step=200e-12, step_index=2):
+    """fb - ref of a loop taking back a reference step, and each cycle's charge from a pump of current."""
+    errors = np.full(cycles, static)
+    errors[step_index:] = static - step * 0.8 ** np.arange(cycles - step_index)
+    return errors, current * (errors - static)
+
+
+@pytest.mark.parametrize("static", [-7e-12, 4e-12])
+def test_zero_charge_phase_of_a_known_record(static):
+    errors, charges = charge_record(static)
+    phase, slope, residual = zero_charge_phase(errors, charges)
+    assert phase == pytest.approx(static, abs=1e-15)
+    assert slope == pytest.approx(15e-6, rel=1e-9)
+    assert residual < 1e-21
+
+
+def test_zero_charge_phase_sees_a_fixed_charge_per_event():
+    errors, charges = charge_record(0.0)
+    # 0.09 fC of UP charge each event moves the zero by -6 ps at 15 uA
+    phase, _, _ = zero_charge_phase(errors, charges + 0.09e-15)
+    assert phase == pytest.approx(-6e-12, rel=1e-6)
+
+
+def test_zero_charge_phase_refuses_few_flat_or_falling_records():
+    errors, charges = charge_record(-3e-12)
+    with pytest.raises(MeasureError):
+        zero_charge_phase(errors[:3], charges[:3])
+    with pytest.raises(MeasureError):
+        zero_charge_phase(np.full(10, -3e-12), charges)
+    with pytest.raises(MeasureError):
+        zero_charge_phase(errors, np.full(10, 1e-16) + 1e-19 * np.sin(np.arange(10)))
+    with pytest.raises(MeasureError):
+        zero_charge_phase(errors, -charges)
+    with pytest.raises(MeasureError):
+        zero_charge_phase(errors, charges[:-1])
+    with pytest.raises(MeasureError):
+        zero_charge_phase(errors, np.where(np.arange(10) == 4, np.nan, charges))
+
+
+def test_cycle_charges_count_both_capacitors():
+    t = np.linspace(0, 12e-9, 1201)
+    # 2 mV on vz and 1 mV on vctrl in each 4 ns cycle
+    vz = 0.35 + 0.5e6 * t
+    vctrl = 0.35 + 0.25e6 * t
+    charges = cycle_charges(t, vz, vctrl, [2e-9, 6e-9, 10e-9], 15e-12, 0.3e-12)
+    assert charges == pytest.approx([2e-3 * 15e-12 + 1e-3 * 0.3e-12] * 2, rel=1e-9)
+    with pytest.raises(MeasureError):
+        cycle_charges(t, vz, vctrl, [2e-9, 16e-9], 15e-12, 0.3e-12)
+    with pytest.raises(MeasureError):
+        cycle_charges(t, vz, vctrl, [6e-9, 2e-9], 15e-12, 0.3e-12)
+    with pytest.raises(MeasureError):
+        cycle_charges(t, vz[:-1], vctrl, [2e-9, 6e-9], 15e-12, 0.3e-12)
+
+
+def test_larger_magnitude_in_either_order():
+    assert larger_magnitude(-6.5e-12, 4e-12) == -6.5e-12
+    assert larger_magnitude(4e-12, -6.5e-12) == -6.5e-12
+    assert larger_magnitude(7e-12, -2e-12) == 7e-12
+    assert larger_magnitude(-2e-12, 7e-12) == 7e-12
+    with pytest.raises(MeasureError):
+        larger_magnitude(np.nan, 1e-12)
+
+
+def test_rise_times_of_known_edges():
+    t = np.arange(0, 10e-9, 0.5e-12)
+    # 0 to 0.7 V in 50 ps at 2 ns, in 100 ps at 6 ns, so 20% to 80% takes 30 ps and 60 ps
+    v = 0.7 * (np.clip((t - 2e-9) / 50e-12, 0, 1) - np.clip((t - 4e-9) / 50e-12, 0, 1)
+               + np.clip((t - 6e-9) / 100e-12, 0, 1))
+    assert rise_times(t, v, 0.14, 0.56) == pytest.approx([30e-12, 60e-12], abs=0.1e-12)
+    assert rise_times(t, v, 0.14, 0.56, start=5e-9) == pytest.approx([60e-12], abs=0.1e-12)
+    with pytest.raises(MeasureError):
+        rise_times(t, v, 0.56, 0.14)
+    with pytest.raises(MeasureError):
+        rise_times(t, v, 0.14, 0.56, start=8e-9)
+
+
+def test_linearity_error_of_a_linear_and_a_bent_loop():
+    full = -200e-12 * 0.8 ** np.arange(8)
+    assert linearity_error(full, full / 2, 0, 200e-12) == pytest.approx(0.0, abs=1e-12)
+    # a response 3% larger at the full step
+    assert linearity_error(full * 1.03, full / 2, 0, 200e-12) == pytest.approx(0.03, rel=1e-9)
+    with pytest.raises(MeasureError):
+        linearity_error(full, full[:-1] / 2, 0, 200e-12)
