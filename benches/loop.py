@@ -429,8 +429,12 @@ class Bench:
         source = " ".join(f"{time} {start + CONTROL_STEP * float(level):.6g}"
                           for time, level in zip(edge[0::2], edge[1::2]))
         for record in (CONTROL_RECORD, 2 * CONTROL_RECORD):
-            # The runner writes the stop with six digits and checks the run against the stop it was given.
-            stop = float(f"{off_grid(CONTROL_STEP_AT + record, FIT_STEP):.6g}")
+            # The step's breakpoints shift the grid of whole steps by half a
+            # step, so a stop half a step off the first grid lands on the
+            # second, and the run then stops on a last step too small to take.
+            # The runner writes the stop with six digits and checks the run
+            # against the stop it was given.
+            stop = float(f"{CONTROL_STEP_AT + record + 0.3 * FIT_STEP:.6g}")
             data = self.step_waveform(band, f"pwl({source})", stop)
             try:
                 fit = StepFit(data["time"], data["ring"], CONTROL_STEP_AT, before=CONTROL_BEFORE, span=RATIO)
