@@ -24,6 +24,7 @@ from fagri.loop import (
     bits,
     clock_pwl,
     correction,
+    cycle_changes,
     differential_edges,
     excursion,
     first_guess,
@@ -31,14 +32,16 @@ from fagri.loop import (
     increasing,
     initial_conditions,
     idle_schedule,
+    larger_magnitude,
     level_pwl,
+    linearity_error,
     lock_estimate,
     node_state,
     off_grid,
-    phase_drift,
     raw_signals,
     read_raw,
     release_test_edge,
+    rise_times,
     ring_cycles,
     search_band,
     solver_stats,
@@ -46,6 +49,7 @@ from fagri.loop import (
     step_response,
     tuning_pair,
     window_frequencies,
+    zero_charge_phase,
 )
 from fagri.measure import MeasureError
 from fagri.model import StepFit
@@ -132,11 +136,14 @@ CLEAR_MARGIN = 0.3e-9
 RESTART_AHEAD = 1e-9
 FIRST_FB_CYCLES = RATIO + 0.5
 
-# transistor runs from the release state
+# transistor run from the release state
+# The step is many times the drift of a start off rest and small against the
+# reference period, so no run without it is needed, and the behavioural loop
+# must answer half of it with half its response within LINEARITY.
 CYCLES = 10
-STEP = 50e-12
+STEP = 200e-12
 STEP_CYCLE = 2
-FORK = 0.75
+LINEARITY = 0.02
 MIN_CORRECTION = 0.1
 
 # behavioural loop for the phase step
@@ -162,8 +169,10 @@ PUMP_OPTIONS = "noopiter"
 CORE_RETRY_OPTIONS = "gmin=1e-11 itl1=500"
 CORE_EXPECT = ("load_vbn", "load_vbp", "finished")
 
-# the lean context's stand-in for the pump input, which the macro lacks
+# the lean context's stand-in for the pump input, which the macro lacks, and
+# the bias's reference that drives that input
 STAND_IN = "xpll.load_"
+PUMP_REFERENCE = ("xbias", "xiref")
 
 # vectors read from the whole-macro runs
 RELEASE_VECTORS = ("v(ref_source)", "v(ref)", "v(fb)", "v(vctrl)", "v(xpll.ring_p4)", "v(xpll.ring_n4)")
@@ -224,6 +233,7 @@ class Bench:
         self.draws = {}
         self.settled = self.counted = self.corrected = False
         self.static_estimate = None
+        self.fb_rise = None
         self.band = 0
         levels = [(SPICE_DIR / name).read_text() for name in LEVELS + ("fagri.spice",)]
         self.netlist = Netlist(corner.netlist.read_text(), levels)
@@ -358,7 +368,7 @@ class Bench:
                 progress(f"band {code} at {vmid:.4f} V: {value / 1e9:.4f} GHz")
             return values
 
-        band, _ = search_band(at_vmid, TARGET, BANDS, width=len(FIRST_BANDS), first=FIRST_BANDS)
+        band, _ = search_band(at_vmid, TARGET, BANDS, width=len(FIRST_BANDS), first=FIRST_BANDS, predict=True)
         self.band = band
         reach = searched[band]
         measured = {control_key(vmid): reach}
@@ -557,10 +567,11 @@ class Bench:
             ("settle_load_vbn_ff", self.loads["vbn"] * 1e15),
             ("settle_load_vbp_ff", self.loads["vbp"] * 1e15),
         ]
+        rise = rise_times(t, data["v(fb)"], 0.2 * self.vdd, 0.8 * self.vdd, start=window_start)
+        self.fb_rise = float(np.median(rise))
         if self.settled:
             figures += [
                 ("settle_phase_error_ps", static * 1e12),
-                ("static_phase_ps", abs(static) * 1e12),
                 ("vctrl_ripple_mv", measure.ripple(t, data["v(vctrl)"], FREF, window_start, window_stop) * 1e3),
                 ("spur_dbc", measure.spur_dbc(t, data["v(vctrl)"], self.kvco, FREF, window_start, window_stop)),
             ]
@@ -862,13 +873,13 @@ class Bench:
         """
         state, _ = self.ring.states[(self.band, self.fit_start)]
         preset = dict(self.core_state)
-        # The lean context's stand-in diode held the pump's input net about
-        # 120 mV below the pump's own degenerated diode units, and its 1 pF
-        # filter capacitor then slewed for tens of nanoseconds in the whole
-        # macro, starving DN through every transistor run. The nets that the
-        # pump shares with the other blocks take the core operating point,
-        # which has the whole pump.
-        shared = self.block_nets("xcp")
+        # The lean context's stand-in diode holds the pump's input net low, and
+        # the pump reference that feeds it (its gate line 190 mV low at tt)
+        # then takes tens of nanoseconds to recover in the whole macro,
+        # starving DN through every transistor run. The nets that the pump
+        # shares with the other blocks and every net of that reference take
+        # the core operating point, which has the whole pump.
+        shared = self.block_nets("xcp") | self.reference_nets()
         preset.update({net: value for net, value in state.items()
                        if net.startswith("xpll.") and not net.startswith(DIVIDERS + (STAND_IN,)) and net not in shared})
         for _, _, nodes in self.netlist.elements("fagri", "xpll"):
@@ -876,6 +887,18 @@ class Bench:
         preset["vctrl"] = self.lock
         preset["xpll.vz"] = self.lock
         return preset
+
+    def reference_nets(self):
+        """Nets of the bias's pump reference, which drives the pump's input, as the whole-macro runs name them."""
+        block, instance = PUMP_REFERENCE
+        subckt = self.netlist.instance_subckt("fagri", block)
+        ports = self.netlist.definition(subckt)["ports"]
+        path = f"xpll.{block}"
+        nets = {f"{path}.{node}" for node in self.netlist.instance_nodes(subckt, instance) if node not in ports}
+        nets |= {net for net in self.core_state if net.startswith(f"{path}.{instance}.")}
+        if len(nets) < 3:
+            raise MeasureError(f"the core operating point holds {len(nets)} nets of the pump reference")
+        return nets
 
     def block_nets(self, block):
         """Nets inside the macro that one block's instance line connects, as the whole-macro runs name them."""
@@ -891,38 +914,21 @@ class Bench:
         return preset
 
     def schedule(self):
-        """Detector edges from the idle restart: the counted ones, and the same with the step."""
+        """Detector edges from the idle restart, without the step, with it and with half of it."""
         error = self.static_estimate if self.static_estimate is not None else 0.0
         edges = idle_schedule(self.next_fb, PERIOD, CYCLES, error, RESTART_AHEAD / 2)
-        stepped = edges.copy()
-        stepped[STEP_CYCLE:] += STEP
+        schedules = {}
+        for label, step in (("base", 0.0), ("step", STEP), ("half", STEP / 2)):
+            schedules[label] = edges.copy()
+            schedules[label][STEP_CYCLE:] += step
         self.target_error = error
         self.first_fb = self.next_fb
-        self.fork = off_step(edges[STEP_CYCLE - 1] + FORK * PERIOD)
-        self.tran_stop = self.fork + off_step(edges[CYCLES] + PERIOD / 8 - self.fork)
-        return {"base": edges, "step": stepped}
+        self.tran_stop = off_step(edges[CYCLES] + PERIOD / 8)
+        return schedules
 
-    def reference(self, edges, offset=0.0):
-        """Reference source of a run starting at offset: the detector edges less the buffer's delay."""
-        return f"pwl({clock_pwl(np.asarray(edges) - self.ref_delay - offset, self.vdd)})"
-
-    def prefix(self, edges):
-        """The part common to the base and step runs, up to the fork before the stepped edge."""
-        sources = {"div_rst": "dc 0", "ref": self.reference(edges[:STEP_CYCLE + 1])}
-        job = self.whole("transistor_prefix", "Loop transistor run, common part", sources, self.restart, self.fork,
-                         TRAN_VECTORS, levels={"pump_en": 1})
-        job, (variables, samples, data) = self.finish_whole(job, lambda job: self.collect_raw(job, self.fork,
-                                                                                              TRAN_VECTORS))
-        self.fork_state = node_state(variables, samples[-1])
-        job[1].with_suffix(".raw").unlink()
-        return data
-
-    def continuation_job(self, label, edges):
-        sources = {"div_rst": "dc 0", "ref": self.reference(edges[STEP_CYCLE:], self.fork)}
-        name = f"transistor_{label}"
-        self.tran_codes = code_lines(self.codes(pump_en=1), sources)
-        return self.whole(name, f"Loop transistor run, {label}", sources, self.fork_state, self.tran_stop - self.fork,
-                          TRAN_VECTORS, raw=False, save=".save " + " ".join(TRAN_VECTORS), levels={"pump_en": 1})
+    def reference(self, edges):
+        """Reference source of a run: the detector edges less the buffer's delay."""
+        return f"pwl({clock_pwl(np.asarray(edges) - self.ref_delay, self.vdd)})"
 
     def model_job(self, label, edges):
         """The behavioural loop on the same detector edges, whose phase detector starts clear."""
@@ -963,68 +969,93 @@ class Bench:
         self.restart["pump_en"] = self.restart["code_high"]
 
     def transistor(self):
+        """The whole macro from the idle restart over the counted cycles with the step, against the behavioural loop."""
         self.pump_restart()
         schedules = self.schedule()
         models = {label: self.model_job(label, edges) for label, edges in schedules.items()}
-        common = self.prefix(schedules["base"])
-        jobs = {label: self.continuation_job(label, edges) for label, edges in schedules.items()}
+        sources = {"div_rst": "dc 0", "ref": self.reference(schedules["step"])}
+        self.tran_codes = code_lines(self.codes(pump_en=1), sources)
+        job = self.whole("transistor", "Loop transistor run", sources, self.restart, self.tran_stop, TRAN_VECTORS,
+                         raw=False, save=".save " + " ".join(TRAN_VECTORS), levels={"pump_en": 1})
         model_runs = {label: self.collect(job, self.tran_stop)[1] for label, job in models.items()}
-        runs = {}
-        for label, job in jobs.items():
-            job, (values, data) = self.finish_whole(job, lambda job: self.collect(job, self.tran_stop - self.fork))
-            self.check_draws(job[1].stem, values, ("ring", "bias", "pump"))
-            # the first sample is the fork state itself
-            later = {name: signal[1:] for name, signal in data.items()}
-            later["time"] = later["time"] + common["time"][-1]
-            runs[label] = increasing({name: np.concatenate((common[name], later[name])) for name in common})
-        self.transistor_cycles(runs, model_runs)
+        job, (values, data) = self.finish_whole(job, lambda job: self.collect(job, self.tran_stop))
+        self.check_draws(job[1].stem, values, ("ring", "bias", "pump"))
+        self.transistor_cycles(data, model_runs)
 
-    def transistor_cycles(self, runs, model_runs):
+    def transistor_cycles(self, run, model_runs):
         half = self.vdd / 2
-        base = runs["base"]
-        t = base["time"]
+        t = run["time"]
         start = max(0.0, self.first_fb - self.target_error - PERIOD / 2)
-        ref_edges = measure.crossings(t, base["v(ref)"], half, "rise")
+        ref_edges = measure.crossings(t, run["v(ref)"], half, "rise")
         ref_edges = ref_edges[ref_edges >= start]
         if ref_edges.size < CYCLES + 1:
             raise MeasureError(f"{ref_edges.size} reference edges in the transistor run, {CYCLES + 1} needed")
-        ring = differential_edges(t, base["v(xpll.ring_p4)"], base["v(xpll.ring_n4)"])
+        ring = differential_edges(t, run["v(xpll.ring_p4)"], run["v(xpll.ring_n4)"])
         counts = ring_cycles(ref_edges[: CYCLES + 1], ring)
-        errors, differences = {}, {}
-        for source, pair in (("tran", runs), ("model", model_runs)):
-            errors[source] = {label: measure.edge_errors(data["time"], data["v(ref)"], data["v(fb)"], half,
-                                                         start=start)[:CYCLES]
-                              for label, data in pair.items()}
-            differences[source] = step_response(errors[source]["base"], errors[source]["step"], STEP_CYCLE, STEP)
-        taken = correction(differences["tran"], STEP_CYCLE, STEP)
+
+        # step responses: the model's against its own run without the step,
+        # the transistors' against their cycles before it
+        errors = measure.edge_errors(t, run["v(ref)"], run["v(fb)"], half, start=start)[:CYCLES]
+        model = {label: measure.edge_errors(data["time"], data["v(ref)"], data["v(fb)"], half, start=start)[:CYCLES]
+                 for label, data in model_runs.items()}
+        rest = float(np.mean(errors[:STEP_CYCLE]))
+        tran_response = step_response(np.full(CYCLES, rest), errors, STEP_CYCLE, STEP)
+        model_response = step_response(model["base"], model["step"], STEP_CYCLE, STEP)
+        half_response = step_response(model["base"], model["half"], STEP_CYCLE, STEP / 2)
+        linearity = linearity_error(model_response, half_response, STEP_CYCLE, STEP)
+        taken = correction(tran_response, STEP_CYCLE, STEP)
 
         # The delayed reference must first pull the zero capacitor down. It
         # comes back once the phase is taken back, so the sign is that of the
         # largest excursion.
-        vz_change = excursion(t, base["v(xpll.vz)"], runs["step"]["time"], runs["step"]["v(xpll.vz)"],
-                              ref_edges[STEP_CYCLE] - PERIOD / 2)
-        vctrl_end = float(runs["step"]["v(vctrl)"][-1] - base["v(vctrl)"][-1])
-        drift = phase_drift(errors["tran"]["base"])
+        before = ref_edges[STEP_CYCLE] - PERIOD / 2
+        vz_before = float(np.interp(before, t, run["v(xpll.vz)"]))
+        vz_change = excursion(t, np.full(t.size, vz_before), t, run["v(xpll.vz)"], before)
+
+        # macro's own static phase from each cycle's charge, counted between
+        # idle instants half a period after each event
+        times = np.concatenate(([ref_edges[0] - PERIOD / 8], ref_edges[:CYCLES] + PERIOD / 2))
+        zero_cap, pole_cap = (FILTER[name] * self.corner.cap_spread for name in ("zero_cap", "pole_cap"))
+        charges = zero_cap * cycle_changes(t, run["v(xpll.vz)"], times)
+        control = cycle_changes(t, run["v(vctrl)"], times)
+        phase, pump, control_cap, residual = zero_charge_phase(errors, charges, control,
+                                                               cap_range=(pole_cap / 2, 4 * pole_cap))
+        offset = errors[:STEP_CYCLE] - phase
+        start_offset = float(offset[np.argmax(np.abs(offset))])
+        static = larger_magnitude(phase, self.static_estimate) if self.settled else None
+
+        rise = rise_times(t, run["v(fb)"], 0.2 * self.vdd, 0.8 * self.vdd, start=start)
         self.counted = bool(np.all(counts == RATIO))
         self.corrected = taken >= MIN_CORRECTION and vz_change < 0
         figures = [
             ("tran_ring_cycles_min", int(counts.min())),
             ("tran_ring_cycles_max", int(counts.max())),
             ("tran_target_error_ps", self.target_error * 1e12),
-            ("tran_start_error_ps", errors["tran"]["base"][0] * 1e12),
-            ("tran_end_error_ps", errors["tran"]["base"][-1] * 1e12),
-            ("base_drift_signed_ps", drift * 1e12),
-            ("base_drift_ps", abs(drift) * 1e12),
-            ("tran_vctrl_end_v", float(base["v(vctrl)"][-1])),
+            ("tran_start_error_ps", errors[0] * 1e12),
+            ("tran_before_step_drift_ps", (errors[STEP_CYCLE - 1] - errors[0]) * 1e12),
+            ("tran_end_error_ps", errors[-1] * 1e12),
+            ("tran_vctrl_end_v", float(run["v(vctrl)"][-1])),
             ("tran_step_ps", STEP * 1e12),
             ("tran_correction_pct", taken * 100),
             ("tran_vz_change_mv", vz_change * 1e3),
-            ("tran_vctrl_end_change_mv", vctrl_end * 1e3),
-            ("model_correction_pct", correction(differences["model"], STEP_CYCLE, STEP) * 100),
-            ("step_error_pct", step_disagreement(differences["tran"], differences["model"], STEP_CYCLE, STEP) * 100),
+            ("model_correction_pct", correction(model_response, STEP_CYCLE, STEP) * 100),
+            ("model_linearity_pct", linearity * 100),
+            ("macro_static_phase_ps", phase * 1e12),
+            ("macro_pump_ua", pump * 1e6),
+            ("macro_vctrl_cap_pf", control_cap * 1e12),
+            ("macro_charge_residual_fc", residual * 1e15),
+            ("start_offset_signed_ps", start_offset * 1e12),
+            ("start_offset_ps", abs(start_offset) * 1e12),
+            ("tran_fb_rise_ps", float(np.median(rise)) * 1e12),
         ]
+        if self.fb_rise is not None:
+            figures.append(("model_fb_rise_ps", self.fb_rise * 1e12))
+        if static is not None:
+            figures.append(("static_phase_ps", abs(static) * 1e12))
+        if linearity <= LINEARITY:
+            figures.append(("step_error_pct", step_disagreement(tran_response, model_response, STEP_CYCLE, STEP) * 100))
         if self.counted:
-            power = measure.average_power(t, -base["i(vanalog)"], self.vdd, ref_edges[CYCLES // 2], ref_edges[CYCLES])
+            power = measure.average_power(t, -run["i(vanalog)"], self.vdd, ref_edges[0], ref_edges[STEP_CYCLE])
             figures.append(("power_mw", power * 1e3))
         buffers = self.tran_codes.count("_buffer ")
         figures += [
@@ -1032,8 +1063,12 @@ class Bench:
             ("tran_fixture_devices", self.netlist.draws("strobe_load") + buffers * self.netlist.draws("code_buf")),
         ]
         self.report(f"tran: every block on transistors, mismatch seed {SEED}, {CYCLES} reference cycles from the"
-                    " release run's state, base and step runs forked before the step, against the behavioural loop",
-                    figures)
+                    f" release run's state with a {STEP * 1e12:g} ps reference step at cycle {STEP_CYCLE}, against the"
+                    " behavioural loop with the step, without it and with half of it", figures)
+        if linearity > LINEARITY:
+            raise MeasureError(f"the behavioural loop's response to half the step is {linearity * 100:.2f}% of the"
+                               f" step off half its response to the whole step, {LINEARITY * 100:g}% allowed, so the"
+                               " step is too large to compare")
 
 
 def failed(stage, error, status):

@@ -73,13 +73,16 @@ class Curve:
         )
 
 
-def search_band(measure, target, codes=16, width=3, first=None):
+def search_band(measure, target, codes=16, width=3, first=None, predict=False):
     """Band code whose frequency at vmid is nearest target, measuring up to width codes a round.
 
     measure(list of codes) returns their frequencies at vmid. The first round
     measures the codes in first, or codes spread evenly, and each later round
     codes spread over the bracket still open, so the search ends on two
-    neighbouring codes that straddle target, or on an end code.
+    neighbouring codes that straddle target, or on an end code. With predict,
+    a later round measures only the codes either side of where the log of
+    frequency, taken as linear in the code through the two measured codes
+    nearest target, reaches it.
     """
     if width < 2 or codes < 2:
         raise MeasureError("a band search needs two codes a round and two codes")
@@ -117,13 +120,29 @@ def search_band(measure, target, codes=16, width=3, first=None):
         open_codes = [code for code in range(low, high + 1) if code not in seen]
         if not open_codes:
             break
-        if len(open_codes) > width:
+        if predict:
+            guess = predicted_code(seen, target)
+            around = [code for code in (math.floor(guess), math.ceil(guess)) if code in open_codes]
+            open_codes = sorted(set(around)) or [min(open_codes, key=lambda code: abs(code - guess))]
+        elif len(open_codes) > width:
             spread = np.linspace(0, len(open_codes) - 1, width)
             open_codes = [open_codes[int(round(index))] for index in spread]
         take(open_codes)
     candidates = [code for code in (low, high) if code in seen]
     best = min(candidates, key=lambda code: abs(seen[code] - target))
     return best, dict(seen)
+
+
+def predicted_code(seen, target):
+    """Code where log frequency, linear in the code through the two measured codes nearest target, reaches it."""
+    nearest = sorted(seen, key=lambda code: abs(math.log(seen[code] / target)))[:2]
+    if len(nearest) < 2:
+        raise MeasureError("a band prediction needs two measured codes")
+    (first, second) = nearest
+    slope = (math.log(seen[second]) - math.log(seen[first])) / (second - first)
+    if slope == 0:
+        raise MeasureError(f"bands {first} and {second} run at the same frequency")
+    return first + (math.log(target) - math.log(seen[first])) / slope
 
 
 def first_guess(vmid, frequency, target, low, high, gain=1.33):
@@ -335,58 +354,69 @@ def correction(difference, step_index, step):
     return float((difference[-1] - difference[step_index]) / step)
 
 
-def cycle_charges(t, vz, vctrl, times, zero_cap, pole_cap):
-    """Net charge into the filter over each interval between consecutive times, from Cz*vz + Cp*vctrl.
-
-    R only moves charge between the two capacitors, so their sum counts
-    what the pump gave whether or not it has spread out yet.
-    """
+def cycle_changes(t, values, times):
+    """Change of a record over each interval between consecutive times."""
     t = np.asarray(t, dtype=float)
+    values = np.asarray(values, dtype=float)
     times = np.asarray(times, dtype=float)
-    vz = np.asarray(vz, dtype=float)
-    vctrl = np.asarray(vctrl, dtype=float)
-    if t.ndim != 1 or t.shape != vz.shape or t.shape != vctrl.shape or t.size < 2:
-        raise MeasureError("filter records and their times differ in shape")
+    if t.ndim != 1 or t.shape != values.shape or t.size < 2:
+        raise MeasureError("a record and its times differ in shape")
     if times.ndim != 1 or times.size < 2 or np.any(np.diff(times) <= 0):
-        raise MeasureError("charge intervals need two or more increasing times")
+        raise MeasureError("cycle changes need two or more increasing times")
     if times[0] < t[0] or times[-1] > t[-1]:
-        raise MeasureError(f"charge intervals from {times[0]:.4g} to {times[-1]:.4g} s lie outside the record")
-    if not (zero_cap > 0 and pole_cap >= 0):
-        raise MeasureError(f"filter capacitors of {zero_cap} and {pole_cap} F")
-    charge = zero_cap * np.interp(times, t, vz) + pole_cap * np.interp(times, t, vctrl)
-    if not np.all(np.isfinite(charge)):
-        raise MeasureError("filter records that are not finite")
-    return np.diff(charge)
+        raise MeasureError(f"intervals from {times[0]:.4g} to {times[-1]:.4g} s lie outside the record")
+    sampled = np.interp(times, t, values)
+    if not np.all(np.isfinite(sampled)):
+        raise MeasureError("a record that is not finite")
+    return np.diff(sampled)
 
 
-def zero_charge_phase(errors, charges, least=4, leverage=20e-12, fit=0.9):
-    """Phase error where a cycle's net charge is zero, from a line fitted to charge against fb - ref.
+def zero_charge_phase(errors, charges, control=None, cap_range=None, least=5, leverage=20e-12, fit=0.9):
+    """Phase error where a cycle's net pump charge is zero, from a fit of each cycle's charge against fb - ref.
 
-    The cycles must spread over at least leverage of phase, the charge must
-    rise with fb - ref, and the line must explain at least fit of the
-    charge's variance. Returns the phase, the slope in C/s (the pump
-    current) and the rms residual in C.
+    charges holds each cycle's charge into the zero capacitor. With control,
+    each cycle's change of vctrl, the charge that stayed on the vctrl node is
+    fitted as a capacitance within cap_range and added, since the pump, the
+    V-to-I and the hold switches load that node beside the pole capacitor.
+    The cycles must spread over leverage of phase, the charge must rise
+    with fb - ref, and the fit must explain fit of the variance of charges.
+    Returns the phase, the slope in C/s (the pump current), the vctrl
+    node's capacitance (0 without control) and the rms residual in C.
     """
     errors = np.asarray(errors, dtype=float)
     charges = np.asarray(charges, dtype=float)
+    columns = [np.ones_like(errors), errors]
+    if control is not None:
+        control = np.asarray(control, dtype=float)
+        if control.shape != errors.shape:
+            raise MeasureError(f"{control.size} vctrl changes for {errors.size} phase errors")
+        if cap_range is None or not 0 <= cap_range[0] < cap_range[1]:
+            raise MeasureError(f"a vctrl capacitance range of {cap_range}")
+        columns.append(-control)
     if errors.ndim != 1 or errors.shape != charges.shape:
         raise MeasureError(f"{errors.size} phase errors for {charges.size} charges")
     if errors.size < least:
         raise MeasureError(f"{errors.size} cycles for a charge regression, {least} needed")
-    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+    if not all(np.all(np.isfinite(column)) for column in columns + [charges]):
         raise MeasureError("cycle charges or phase errors that are not finite")
     spread = float(np.ptp(errors))
     if spread < leverage:
         raise MeasureError(f"the cycles spread over {spread * 1e12:.3g} ps of phase, {leverage * 1e12:.3g} ps needed")
-    slope, intercept = np.polyfit(errors, charges, 1)
-    residual = charges - (slope * errors + intercept)
+    matrix = np.column_stack(columns)
+    solution, *_ = np.linalg.lstsq(matrix, charges, rcond=None)
+    intercept, slope = float(solution[0]), float(solution[1])
+    capacitance = float(solution[2]) if control is not None else 0.0
+    residual = charges - matrix @ solution
     variance = float(np.var(charges))
     explained = 1 - float(np.var(residual)) / variance if variance > 0 else 0.0
     if not slope > 0:
         raise MeasureError(f"the net charge falls with fb - ref ({slope * 1e6:.4g} uA)")
     if explained < fit:
-        raise MeasureError(f"a line explains {explained:.3f} of the cycle charges, {fit} needed")
-    return float(-intercept / slope), float(slope), float(np.sqrt(np.mean(residual**2)))
+        raise MeasureError(f"the fit explains {explained:.3f} of the cycle charges, {fit} needed")
+    if control is not None and not cap_range[0] <= capacitance <= cap_range[1]:
+        raise MeasureError(f"the vctrl node fits {capacitance * 1e12:.4g} pF, outside {cap_range[0] * 1e12:.4g}"
+                           f" to {cap_range[1] * 1e12:.4g} pF")
+    return float(-intercept / slope), slope, capacitance, float(np.sqrt(np.mean(residual**2)))
 
 
 def larger_magnitude(first, second):
@@ -756,15 +786,6 @@ def idle_schedule(next_fb, period, cycles, error, earliest):
     if abs(error) > 0.1 * period:
         raise MeasureError(f"a phase error of {error * 1e12:.4g} ps is not in lock")
     return next_fb - error + period * np.arange(cycles + 1)
-
-
-def phase_drift(errors):
-    """Largest change of a per-cycle phase error from its first cycle, with its sign."""
-    errors = np.asarray(errors, dtype=float)
-    if errors.ndim != 1 or errors.size < 2 or not np.all(np.isfinite(errors)):
-        raise MeasureError("a phase drift needs two or more finite cycles")
-    change = errors[1:] - errors[0]
-    return float(change[np.argmax(np.abs(change))])
 
 
 def excursion(t, reference, t_other, other, start):

@@ -12,7 +12,7 @@ from fagri.loop import (
     bits,
     clock_pwl,
     correction,
-    cycle_charges,
+    cycle_changes,
     excursion,
     first_guess,
     fit_plan,
@@ -28,7 +28,6 @@ from fagri.loop import (
     node_state,
     off_grid,
     padding,
-    phase_drift,
     raw_header,
     raw_signals,
     read_raw,
@@ -122,6 +121,28 @@ def test_search_band_finds_the_nearest_band_in_either_direction(rising, target):
     assert len(visited) == len(set(visited)) <= 9
     assert len(rounds) <= 3
     assert seen[best] == freqs[best]
+
+
+@pytest.mark.parametrize("rising", [True, False])
+@pytest.mark.parametrize("target", [1.5e9, 2.6e9, 4e9, 5.3e9, 6.9e9])
+def test_predicted_search_finds_the_nearest_band_with_few_codes(rising, target):
+    freqs = bank(rising)
+    measure, rounds = rounds_of(freqs)
+    first = (9, 12, 15) if rising else (6, 3, 0)
+    best, seen = search_band(measure, target, width=3, first=first, predict=True)
+    assert best == int(np.argmin(np.abs(np.array(freqs) - target)))
+    visited = [code for codes in rounds for code in codes]
+    assert len(visited) == len(set(visited)) <= 6
+
+
+def test_predicted_search_on_a_bent_bank():
+    # steps shrinking from 25% to 5% along the bank
+    freqs = list(1.2e9 * np.cumprod([1.0] + [1.25 - 0.0133 * code for code in range(15)]))
+    for target in (1.9e9, 3.3e9, 4e9, 6.1e9):
+        measure, rounds = rounds_of(freqs)
+        best, _ = search_band(measure, target, first=(9, 12, 15), predict=True)
+        assert best == int(np.argmin(np.abs(np.array(freqs) - target)))
+        assert sum(len(codes) for codes in rounds) <= 9
 
 
 @pytest.mark.parametrize("target", [0.5e9, 20e9])
@@ -463,17 +484,6 @@ def test_release_test_edge_clears_the_detector_before_the_last_feedback_edge():
         release_test_edge(20e-9, 4e-9, 14e-9, 1e-9, 8.5e-9)
 
 
-def test_phase_drift_is_the_largest_change_from_the_first_cycle():
-    errors = np.array([4e-12, 4.5e-12, 3e-12, 2.5e-12, 3.5e-12])
-    assert phase_drift(errors) == pytest.approx(-1.5e-12)
-    assert phase_drift(-errors) == pytest.approx(1.5e-12)
-    assert phase_drift([1e-12, 3e-12, 0.5e-12]) == pytest.approx(2e-12)
-    with pytest.raises(MeasureError):
-        phase_drift([1e-12])
-    with pytest.raises(MeasureError):
-        phase_drift([1e-12, np.nan])
-
-
 def test_excursion_keeps_the_sign_of_the_larger_swing():
     t = np.linspace(0, 10e-9, 1001)
     base = np.full(t.size, 0.35)
@@ -612,58 +622,64 @@ def test_fit_plan_refuses_a_range_without_room():
 # the macro's own static phase
 
 
-def charge_record(static, current=15e-6, cycles=10, step=200e-12, step_index=2):
-    """fb - ref of a loop taking back a reference step, and each cycle's charge from a pump of current."""
+def charge_record(static, current=15e-6, cap=0.45e-12, cycles=10, step=200e-12, step_index=2):
+    """fb - ref of a loop taking back a reference step, each cycle's vctrl change, and the charge left on Cz."""
     errors = np.full(cycles, static)
     errors[step_index:] = static - step * 0.8 ** np.arange(cycles - step_index)
-    return errors, current * (errors - static)
+    control = 1e-3 * np.sin(np.arange(cycles))
+    return errors, current * (errors - static) - cap * control, control
 
 
 @pytest.mark.parametrize("static", [-7e-12, 4e-12])
 def test_zero_charge_phase_of_a_known_record(static):
-    errors, charges = charge_record(static)
-    phase, slope, residual = zero_charge_phase(errors, charges)
+    errors, charges, control = charge_record(static)
+    phase, slope, cap, residual = zero_charge_phase(errors, charges, control, cap_range=(0.15e-12, 1.2e-12))
     assert phase == pytest.approx(static, abs=1e-15)
     assert slope == pytest.approx(15e-6, rel=1e-9)
+    assert cap == pytest.approx(0.45e-12, rel=1e-9)
     assert residual < 1e-21
 
 
 def test_zero_charge_phase_sees_a_fixed_charge_per_event():
-    errors, charges = charge_record(0.0)
+    errors, charges, _ = charge_record(0.0, cap=0.0)
     # 0.09 fC of UP charge each event moves the zero by -6 ps at 15 uA
-    phase, _, _ = zero_charge_phase(errors, charges + 0.09e-15)
+    phase, _, cap, _ = zero_charge_phase(errors, charges + 0.09e-15)
     assert phase == pytest.approx(-6e-12, rel=1e-6)
+    assert cap == 0.0
 
 
 def test_zero_charge_phase_refuses_few_flat_or_falling_records():
-    errors, charges = charge_record(-3e-12)
+    errors, charges, control = charge_record(-3e-12)
+    limits = {"cap_range": (0.15e-12, 1.2e-12)}
     with pytest.raises(MeasureError):
-        zero_charge_phase(errors[:3], charges[:3])
+        zero_charge_phase(errors[:4], charges[:4], control[:4], **limits)
     with pytest.raises(MeasureError):
-        zero_charge_phase(np.full(10, -3e-12), charges)
+        zero_charge_phase(np.full(10, -3e-12), charges, control, **limits)
     with pytest.raises(MeasureError):
-        zero_charge_phase(errors, np.full(10, 1e-16) + 1e-19 * np.sin(np.arange(10)))
+        zero_charge_phase(errors, np.full(10, 1e-16) + 1e-19 * np.cos(np.arange(10)), control, **limits)
     with pytest.raises(MeasureError):
-        zero_charge_phase(errors, -charges)
+        zero_charge_phase(errors, -charges, -control, **limits)
     with pytest.raises(MeasureError):
-        zero_charge_phase(errors, charges[:-1])
+        zero_charge_phase(errors, charges, control, cap_range=(0.15e-12, 0.3e-12))
     with pytest.raises(MeasureError):
-        zero_charge_phase(errors, np.where(np.arange(10) == 4, np.nan, charges))
+        zero_charge_phase(errors, charges, control)
+    with pytest.raises(MeasureError):
+        zero_charge_phase(errors, charges[:-1], control, **limits)
+    with pytest.raises(MeasureError):
+        zero_charge_phase(errors, np.where(np.arange(10) == 4, np.nan, charges), control, **limits)
 
 
-def test_cycle_charges_count_both_capacitors():
+def test_cycle_changes_between_given_times():
     t = np.linspace(0, 12e-9, 1201)
-    # 2 mV on vz and 1 mV on vctrl in each 4 ns cycle
-    vz = 0.35 + 0.5e6 * t
-    vctrl = 0.35 + 0.25e6 * t
-    charges = cycle_charges(t, vz, vctrl, [2e-9, 6e-9, 10e-9], 15e-12, 0.3e-12)
-    assert charges == pytest.approx([2e-3 * 15e-12 + 1e-3 * 0.3e-12] * 2, rel=1e-9)
+    # 2 mV in each 4 ns cycle
+    v = 0.35 + 0.5e6 * t
+    assert cycle_changes(t, v, [2e-9, 6e-9, 10e-9]) == pytest.approx([2e-3, 2e-3], rel=1e-9)
     with pytest.raises(MeasureError):
-        cycle_charges(t, vz, vctrl, [2e-9, 16e-9], 15e-12, 0.3e-12)
+        cycle_changes(t, v, [2e-9, 16e-9])
     with pytest.raises(MeasureError):
-        cycle_charges(t, vz, vctrl, [6e-9, 2e-9], 15e-12, 0.3e-12)
+        cycle_changes(t, v, [6e-9, 2e-9])
     with pytest.raises(MeasureError):
-        cycle_charges(t, vz[:-1], vctrl, [2e-9, 6e-9], 15e-12, 0.3e-12)
+        cycle_changes(t, v[:-1], [2e-9, 6e-9])
 
 
 def test_larger_magnitude_in_either_order():
