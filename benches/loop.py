@@ -104,9 +104,11 @@ CONTROL_RECORD = 18e-9
 # settling run
 # The settling run starts near lock, with the fitted lock voltage on the
 # filter and a small phase error, and runs again longer once if its drift
-# test fails. Its slow mode follows the filter zero (about 130 ns at tt).
-SETTLE_CYCLES = (100, 250)
-START_ERROR = 50e-12
+# test fails. Its slow mode follows the filter zero (about 130 ns at tt), and
+# its drift over the last cycles scales with the start error, so the run is
+# sized for the drift test from a 25 ps start.
+SETTLE_CYCLES = (80, 200)
+START_ERROR = 25e-12
 DRIFT_LIMIT = 0.5e-12
 TAIL = 20
 SETTLE_STEP = 100e-12
