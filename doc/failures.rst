@@ -311,6 +311,51 @@ Pump input net taken from the lean context
 
    The restart also changed. The release runs' one test edge now clears the detector's DN flop half a feedback period before the last feedback edge, and the restart is taken 1 ns before that edge with the detector idle, so the transistor runs need no clearing edge and keep ``pump_en`` high from their first instant. The pump's own nodes there take the settling run's end state, which stands 1 ns before a reference edge after 100 cycles in lock and agreed with the pump's operating point within 0.02 mV at ff_hot (closed-loop bench at ff_hot, seed 11), so the pump has no slow memory of its own. With both changes the step error read 6.03% at tt, 3.74% at ss_hot, 7.05% at ss_cold, 5.65% at ff_cold and 2.34% at ff_hot, every corner locked, and the base run drifted 5.80, 9.58, 7.43, 2.74 and 2.29 ps (CI run of 422b8a0, seed 11). The first detector events still gave a 0.4 to 1.0 mV jump on ``vctrl``, against about 0.08 mV in the settling run, so the drift at tt, ss_hot and ss_cold is open.
 
+One numerics for the compared runs
+   Every run whose ring frequency is compared with another's (the fit's ring points and vctrl step, the release run and the transistor runs) now takes 50 steps a 4 GHz cycle, a 5 ps cap, at the default chgtol, and goes again once at 1e-17 C only where it stops on a time-step failure. The core deck solves its operating point by direct Newton first, with the larger gmin kept as its retry. The A side is the CI run of 422b8a0, whose closed-loop bench differs from the B side's only by a refactor of the pump's shared-nets lookup and a renamed constant, which cannot change a figure (``git diff 422b8a0 e5f764c -- benches fagri spice xschem``). The B side is ``signoff sim signoff/fagri.toml loop --corner tt,ss_cold`` at dc6fc4c, two corners at once on four cores, seed 11.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt, 1e-17 C and 2.5 ps
+        - tt, default and 5 ps
+        - ss_cold, 1e-17 C and 2.5 ps
+        - ss_cold, default and 5 ps
+        - Tolerance
+      * - ``step_error_pct``
+        - 6.03
+        - 5.89
+        - 7.05
+        - 7.29
+        - 1 point
+      * - ``base_drift_ps``
+        - 5.80
+        - 5.26
+        - 7.43
+        - 6.94
+        - 1 ps
+      * - ``fit_error_ppm``
+        - 55.05
+        - 14.72
+        - 74.7
+        - 49.06
+        - 50 ppm
+      * - CPU of the bench (s)
+        - 5183
+        - 1859
+        - 5100
+        - 1912
+        -
+
+   Every figure is within its tolerance. The fit took 432 s and 478 s of CPU, the release run 282 s and 238 s, the settling run (whose numerics did not change) 489 s and 497 s, the common part 50 s and 71 s, and the base and step runs 264 to 293 s each. The release and transistor runs rejected no time point and stepped at the 5 ps cap (2829 accepted points in the 14 ns release run at tt). A first B run at e58631b missed at ss_cold, with a step error of 10.37% and a fit error of 155.1 ppm, because of the next entry.
+
+vctrl step stopped on its last step
+   At 5 ps steps the fit's vctrl step stopped at tt and ss_cold with "timestep too small" at 26.0025 ns, its stop, with the record complete (closed-loop bench at e58631b, seed 11). The step's ramp is a breakpoint, after which the grid of whole steps lies half a step from the first, so a stop half a step off the first grid landed on the second and ended on a last step of 6e-24 s. The retry at 1e-17 C then ran with 3.35 ps steps on average, so its settled point ran about 0.2% fast of the fit's other points, and at ss_cold, where it counted as a tuning point, it bent the cubic by 302 ppm and moved the fit error to 155 ppm and the step error to 10.4%. The step's stop now lies 0.3 of a step past the first grid, off both, and the same run at dc6fc4c ran once at the default chgtol at both corners, with a fit residual of 5.8 ppm at tt and 68 ppm at ss_cold.
+
+Four periods a fit point
+   Four periods after a 4 ns skip, read from the same control-start records of the fit as ten periods after 5 ns, differed from them by −86, +56, −30, +42 and −28 ppm (closed-loop bench at tt and ss_cold at e58631b, seed 11), because the feedback divider loads the ring once every 16 periods and four periods do not average that. This misses the 20 ppm that the cut needs, so the fit keeps ten periods after 5 ns.
+
 Oscillator bench
 ----------------
 
