@@ -41,6 +41,7 @@ from fagri.loop import (
     raw_signals,
     read_raw,
     release_test_edge,
+    rest_phase,
     rise_times,
     ring_cycles,
     search_band,
@@ -49,7 +50,6 @@ from fagri.loop import (
     step_response,
     tuning_pair,
     window_frequencies,
-    zero_charge_phase,
 )
 from fagri.measure import MeasureError
 from fagri.model import StepFit
@@ -104,11 +104,12 @@ CONTROL_RECORD = 18e-9
 # settling run
 # The settling run starts near lock, with the fitted lock voltage on the
 # filter and a small phase error, and runs again longer once if its drift
-# test fails. Its slow mode follows the filter zero (about 130 ns at tt), and
-# its drift over the last cycles scales with the start error, so the run is
-# sized for the drift test from a 25 ps start.
-SETTLE_CYCLES = (80, 200)
-START_ERROR = 25e-12
+# test fails. Its slow mode follows the filter zero (about 130 ns at tt). The
+# reference buffer delays the reference by about 20 ps, so the detector
+# first sees about 30 ps of error, and the drift test passes after about 85
+# cycles at tt and ss_cold.
+SETTLE_CYCLES = (100, 250)
+START_ERROR = 50e-12
 DRIFT_LIMIT = 0.5e-12
 TAIL = 20
 SETTLE_STEP = 100e-12
@@ -992,12 +993,16 @@ class Bench:
         ref_edges = ref_edges[ref_edges >= start]
         if ref_edges.size < CYCLES + 1:
             raise MeasureError(f"{ref_edges.size} reference edges in the transistor run, {CYCLES + 1} needed")
+        # Ring cycles are counted between the feedback edges paired with the
+        # reference edges, because the step moves the reference by most of a
+        # ring period and a window between reference edges then counts 15 or 17.
+        paired = measure.edge_errors(t, run["v(ref)"], run["v(fb)"], half, start=start)[:CYCLES + 1]
         ring = differential_edges(t, run["v(xpll.ring_p4)"], run["v(xpll.ring_n4)"])
-        counts = ring_cycles(ref_edges[: CYCLES + 1], ring)
+        counts = ring_cycles(ref_edges[: CYCLES + 1] + paired, ring)
 
         # step responses: the model's against its own run without the step,
         # the transistors' against their cycles before it
-        errors = measure.edge_errors(t, run["v(ref)"], run["v(fb)"], half, start=start)[:CYCLES]
+        errors = paired[:CYCLES]
         model = {label: measure.edge_errors(data["time"], data["v(ref)"], data["v(fb)"], half, start=start)[:CYCLES]
                  for label, data in model_runs.items()}
         rest = float(np.mean(errors[:STEP_CYCLE]))
@@ -1020,10 +1025,9 @@ class Bench:
         zero_cap, pole_cap = (FILTER[name] * self.corner.cap_spread for name in ("zero_cap", "pole_cap"))
         charges = zero_cap * cycle_changes(t, run["v(xpll.vz)"], times)
         control = cycle_changes(t, run["v(vctrl)"], times)
-        phase, pump, control_cap, residual = zero_charge_phase(errors, charges, control,
-                                                               cap_range=(pole_cap / 2, 4 * pole_cap))
-        offset = errors[:STEP_CYCLE] - phase
-        start_offset = float(offset[np.argmax(np.abs(offset))])
+        phase, offsets, pump, control_cap, line = rest_phase(errors, charges, control, STEP_CYCLE,
+                                                             cap_range=(pole_cap / 2, 4 * pole_cap))
+        start_offset = float(offsets[np.argmax(np.abs(offsets))])
         static = larger_magnitude(phase, self.static_estimate) if self.settled else None
 
         rise = rise_times(t, run["v(fb)"], 0.2 * self.vdd, 0.8 * self.vdd, start=start)
@@ -1045,7 +1049,7 @@ class Bench:
             ("macro_static_phase_ps", phase * 1e12),
             ("macro_pump_ua", pump * 1e6),
             ("macro_vctrl_cap_pf", control_cap * 1e12),
-            ("macro_charge_residual_fc", residual * 1e15),
+            ("macro_line_phase_ps", line * 1e12),
             ("start_offset_signed_ps", start_offset * 1e12),
             ("start_offset_ps", abs(start_offset) * 1e12),
             ("tran_fb_rise_ps", float(np.median(rise)) * 1e12),

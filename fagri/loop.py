@@ -419,6 +419,24 @@ def zero_charge_phase(errors, charges, control=None, cap_range=None, least=5, le
     return float(-intercept / slope), slope, capacitance, float(np.sqrt(np.mean(residual**2)))
 
 
+def rest_phase(errors, charges, control, rest, cap_range, **limits):
+    """The static phase from the first cycles, at rest, with the pump's gain and the vctrl node fitted over every cycle.
+
+    A large step leaves the pump's servos off their rest for some cycles, so
+    the zero of the line through every cycle moves with the step, while its
+    slope does not. Each rest cycle's charge over that slope is its offset
+    from the static phase. Returns the static phase, the rest cycles'
+    offsets, the slope, the vctrl node's capacitance and the line's own zero.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if not 1 <= rest < errors.size:
+        raise MeasureError(f"{rest} cycles at rest of {errors.size}")
+    line, slope, capacitance, _ = zero_charge_phase(errors, charges, control, cap_range, **limits)
+    held = np.asarray(charges, dtype=float)[:rest] + capacitance * np.asarray(control, dtype=float)[:rest]
+    offsets = held / slope
+    return float(np.mean(errors[:rest] - offsets)), offsets, slope, capacitance, line
+
+
 def larger_magnitude(first, second):
     """The one of two values with the larger magnitude."""
     values = np.array([first, second], dtype=float)

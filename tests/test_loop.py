@@ -32,6 +32,7 @@ from fagri.loop import (
     raw_signals,
     read_raw,
     rise_times,
+    rest_phase,
     ring_cycles,
     search_band,
     solver_stats,
@@ -626,7 +627,8 @@ def charge_record(static, current=15e-6, cap=0.45e-12, cycles=10, step=200e-12, 
     """fb - ref of a loop taking back a reference step, each cycle's vctrl change, and the charge left on Cz."""
     errors = np.full(cycles, static)
     errors[step_index:] = static - step * 0.8 ** np.arange(cycles - step_index)
-    control = 1e-3 * np.sin(np.arange(cycles))
+    # vctrl moves little at rest and by about a millivolt a cycle after the step
+    control = np.where(np.arange(cycles) < step_index, 0.02e-3, 1e-3 * np.sin(np.arange(cycles)))
     return errors, current * (errors - static) - cap * control, control
 
 
@@ -667,6 +669,24 @@ def test_zero_charge_phase_refuses_few_flat_or_falling_records():
         zero_charge_phase(errors, charges[:-1], control, **limits)
     with pytest.raises(MeasureError):
         zero_charge_phase(errors, np.where(np.arange(10) == 4, np.nan, charges), control, **limits)
+
+
+@pytest.mark.parametrize("static, start", [(-6e-12, 1.5e-12), (5e-12, -2e-12)])
+def test_rest_phase_ignores_the_pump_memory_after_the_step(static, start):
+    errors, charges, control = charge_record(static)
+    errors[:2] += start
+    charges[:2] += 15e-6 * start
+    # extra UP charge from the pump's servos in the cycles after the step
+    charges[2:] += 0.15e-15 * 0.6 ** np.arange(8)
+    phase, offsets, slope, cap, line = rest_phase(errors, charges, control, 2, cap_range=(0.15e-12, 1.2e-12))
+    assert phase == pytest.approx(static, abs=0.2e-12)
+    assert offsets == pytest.approx([start, start], abs=0.2e-12)
+    assert slope == pytest.approx(15e-6, rel=0.06)
+    assert abs(line - static) > 1e-12
+    with pytest.raises(MeasureError):
+        rest_phase(errors, charges, control, 0, cap_range=(0.15e-12, 1.2e-12))
+    with pytest.raises(MeasureError):
+        rest_phase(errors[:4], charges[:4], control[:4], 2, cap_range=(0.15e-12, 1.2e-12))
 
 
 def test_cycle_changes_between_given_times():
