@@ -868,11 +868,12 @@ class Bench:
     def ring_preset(self):
         """Start state of the first release run from the fit's ring point at the lock estimate.
 
-        The ring, bias, pump reference and d2s take that point's end state, so
-        they start oscillating and settled, the other blocks take the core
-        operating point, the dividers start at 0 V under reset and the filter
-        at the fitted lock voltage. The run holds these while the operating
-        point solves the BSIM-CMG internal nodes, without uic.
+        The ring, the rest of the bias and the d2s take that point's end
+        state, so they start oscillating and settled, the pump reference and
+        the other blocks take the core operating point, the dividers start at
+        0 V under reset and the filter at the fitted lock voltage. The run
+        holds these while the operating point solves the BSIM-CMG internal
+        nodes, without uic.
         """
         state, _ = self.ring.states[(self.band, self.fit_start)]
         preset = dict(self.core_state)
