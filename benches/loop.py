@@ -115,6 +115,8 @@ TAIL = 20
 SETTLE_STEP = 100e-12
 SETTLE_RETRY_STEP = 20e-12
 EDGE_STEP = 5e-12
+# 20% to 80% of the behavioural divider's tanh edge, as a share of its 10% to 90%
+TANH_20_80 = math.atanh(0.6) / math.atanh(0.8)
 
 # pump currents
 PUMP_IDLE = 2e-9
@@ -237,6 +239,7 @@ class Bench:
         self.settled = self.counted = self.corrected = False
         self.static_estimate = None
         self.fb_rise = None
+        self.fb_edge = None
         self.band = 0
         levels = [(SPICE_DIR / name).read_text() for name in LEVELS + ("fagri.spice",)]
         self.netlist = Netlist(corner.netlist.read_text(), levels)
@@ -485,7 +488,7 @@ class Bench:
             f"+ k1={k1:.9g} k2={k2:.9g} k3={k3:.9g} vmin={self.curve.low:.6g} vmax={self.curve.high:.6g}",
             f"+ fnominal={TARGET:.9g} ratio={RATIO} delay={first + START_ERROR:.9g} edge_step={EDGE_STEP:.3g}",
             f"+ cvbn={self.loads['vbn']:.6g} cvbp={self.loads['vbp']:.6g}",
-            f"+ control_delay={self.dynamics[0]:.6g} control_pole={self.dynamics[1]:.6g}",
+            f"+ control_delay={self.dynamics[0]:.6g} control_pole={self.dynamics[1]:.6g} fb_edge={self.fb_edge:.4g}",
         ]
         common = dict(includes=LEVELS + ("settle.spice",), variant=self.variant("settle", SETTLE_BLOCKS,
                                                                                replace={"xring": oscillator}),
@@ -512,8 +515,9 @@ class Bench:
         self.profiled.add(name)
         return self.submit(name, path)
 
-    def settle(self, job):
+    def settle(self):
         """The settling run, again with the longer record once where the first fails its drift test."""
+        job = self.settle_job(SETTLE_STEP)
         cycles = self.settle_cycles
         figures = self.settle_record(self.settle_run(job))
         runs = 1
@@ -521,7 +525,7 @@ class Bench:
             progress(f"settling run not settled after {cycles} cycles, again over {SETTLE_CYCLES[-1]} cycles")
             figures = self.settle_record(self.settle_run(self.settle_job(SETTLE_STEP, SETTLE_CYCLES[-1])))
             runs = 2
-        figures += [("settle_runs", runs), ("settle_cycles", self.settle_cycles)]
+        figures += [("settle_runs", runs), ("settle_cycles", self.settle_cycles), ("settle_fb_edge_ps", self.fb_edge * 1e12)]
         self.report(f"settle: transistor bias, hold, PFD, pump and filter around the fitted behavioural oscillator"
                     f" and dividers from {START_ERROR * 1e12:g} ps off lock, mismatch seed {SEED}, last {TAIL}"
                     " cycles", figures)
@@ -819,6 +823,12 @@ class Bench:
             raise MeasureError(f"the phase detector's UP and DN sit at {levels['up']:.2f} and {levels['dn']:.2f}"
                                " of vdd at the restart, not idle")
 
+        # The settling run's behavioural divider takes the macro's fb edge,
+        # because the detector's flops answer a slower edge later, which
+        # moved the settling run's static phase by 3.3 ps at ss_hot.
+        rise = float(np.median(rise_times(t, data["v(fb)"], 0.2 * self.vdd, 0.8 * self.vdd)))
+        self.fb_edge = rise / TANH_20_80
+
         # settled frequency against the fit
         inside = t >= t[-1] - WINDOW
         vctrl = float(np.mean(data["v(vctrl)"][inside]))
@@ -845,6 +855,7 @@ class Bench:
                         ("release_error_ppm", error * 1e6),
                         ("fit_error_ppm", abs(error) * 1e6),
                         ("release_ref_delay_ps", self.ref_delay * 1e12),
+                        ("release_fb_rise_ps", rise * 1e12),
                         ("release_state_ns", self.state_time * 1e9),
                         ("restart_next_fb_ns", self.next_fb * 1e9),
                         ("restart_vctrl_step_mv", correction * 1e3),
@@ -1124,11 +1135,9 @@ def main():
             core = bench.state()
             pump = bench.pump_job()
             bench.core(core)
-            progress("settling run beside the transistor runs")
-            settle = bench.settle_job(SETTLE_STEP)
             bench.pump(pump)
             stages["blocks"] = time.monotonic() - started
-            steps = (("release", bench.release, ()), ("settle", lambda: bench.settle(settle), ()),
+            steps = (("release", bench.release, ()), ("settle", bench.settle, ("release",)),
                      ("transistor", bench.transistor, ("release", "settle")))
         except Exception as error:
             status = failed("blocks", error, status)

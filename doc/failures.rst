@@ -356,6 +356,15 @@ vctrl step stopped on its last step
 Four periods a fit point
    Four periods after a 4 ns skip, read from the same control-start records of the fit as ten periods after 5 ns, differed from them by −86, +56, −30, +42 and −28 ppm (closed-loop bench at tt and ss_cold at e58631b, seed 11), because the feedback divider loads the ring once every 16 periods and four periods do not average that. This misses the 20 ppm that the cut needs, so the fit keeps ten periods after 5 ns.
 
+Pump reference started from the lean fit
+   The transistor runs still started with net UP charge after the pump's shared nets were taken from the core operating point. At the restart of the tt run at e58631b, ``iref_cp`` stood at 0.3046 V against 0.3475 V at the core operating point, because the first release run took the nets inside the bias's pump reference from the fit's lean ring state, in which the stand-in diode on ``iref_cp`` sets them: the reference's gate line ``pbias`` started at 0.3007 V against 0.4900 V, was still at 0.4432 V at the restart, and dragged ``iref_cp`` down with it while the reference's loop recovered (closed-loop bench at tt, seed 11, restart state against ``core.log``). The DN masters were starved, so the first two detector events at fb−ref of −5.6 ps gave 0.25 fC and 0.19 fC of net charge, with 0.44 mV on ``vctrl`` in the first cycle, where the macro at rest gives about 0.01 fC. The ring then ran fast and fb moved 5.3 ps earlier over four cycles before the loop pulled it back, which is what the base run's drift and the 0.4 to 1.0 mV per event had shown. The first release run now takes every net of the pump reference from the core operating point as well. In the tt run at 45a7439 those nets stood within 0.1 mV of the core operating point at the restart, the two cycles before the step moved 0.006 ps, and their charges put the start 1.3 ps and −0.1 ps from the macro's own static phase.
+
+Ring cycles counted across the step
+   With the 200 ps step the transistor run counted 15 and 17 ring cycles in some reference cycles, so ``locked`` read 0 and the bench printed no power (closed-loop bench at tt at 45a7439, seed 11). The counting windows ran between reference edges, and the step moves the reference by 0.8 of a ring period, past the half period that the windows keep from the ring's edges. The ring cycles are now counted between the feedback edges paired with the reference edges, which read 16 in every cycle of the same record.
+
+Static phase from the line through every cycle
+   A line of each cycle's charge against fb−ref through all ten cycles of the tt run at 45a7439 put its zero at 0.06 ps with the drawn 0.3 pF on ``vctrl`` and at −6.94 ps with the node's capacitance fitted (0.40 pF), and left residuals of up to 0.15 fC that follow one another from cycle to cycle after the step. The long DN pulses of the step move the pump's servos off their rest, so a cycle's charge there depends on the cycles before it as well as on its own phase. The line now gives only the pump's gain (15.39 µA, against 15.21 µA of DN from the pump deck) and the node's capacitance, and the macro's static phase comes from the two cycles before the step, at rest, which read −6.04 ps against the settling run's −4.85 ps.
+
 Oscillator bench
 ----------------
 

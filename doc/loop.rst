@@ -1,0 +1,97 @@
+Closed-loop bench
+=================
+
+The closed-loop bench (``loop``) runs the PLL at 4 GHz, with N = 16, the ÷1 output, pump code 8 and the band from its own search, at one corner and on mismatch seed 11. A settling run of the whole macro on transistors would take far more than 30 minutes a corner, so the bench makes the two runs that the specification allows in its place: a settling run of the transistor bias, hold mux, PFD, pump and filter around a behavioural oscillator and dividers fitted at the same corner, and ten reference cycles of the whole macro on transistors, started in lock, with a step of the reference phase. Every figure names the run it comes from. Run the bench at one corner with::
+
+    signoff sim signoff/fagri.toml loop --corner tt
+
+Runs
+----
+
+The bench makes these runs at each corner. Its process pool comes from ``pool_size()``, so two corners on four cores get two workers each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - What it does
+   * - ``fit_*``
+     - Ring points in the oscillator runner's lean context: a band search at ``vmid`` that starts cold in band 15, four tuning points near the lock voltage, and a 10 mV ``vctrl`` step 8 ns into a run, which gives the control path's delay and pole. Every point reads ten periods after its skip.
+   * - ``core``
+     - Operating point of the macro without its dividers at the fitted lock voltage, with the ring's gate loads on ``vbn`` and ``vbp``.
+   * - ``pump``
+     - UP and DN currents of the transistor pump into the lock voltage, from 1 ns pulses of each alone.
+   * - ``settle``
+     - 100 reference cycles of the transistor bias, hold mux, PFD, pump and filter around the fitted Verilog-A oscillator and dividers, from the fitted lock voltage and 50 ps of phase error. It runs again over 250 cycles once if its drift test fails.
+   * - ``release0``
+     - 14 ns of the whole macro with the pump off, from the fit's ring state, until the ring's frequency over its last 4 ns agrees with the 4 ns before within 200 ppm. It gives the restart state and the macro's frequency against the fit.
+   * - ``transistor``
+     - Ten reference cycles of the whole macro from the restart, with the reference delayed by 200 ps from cycle 2 on.
+   * - ``model_base``, ``model_step``, ``model_half``
+     - The behavioural loop on the same detector edges, without the step, with it and with half of it.
+
+Every run whose ring frequency is compared with another's (the fit's points and its ``vctrl`` step, the release run and the transistor run) takes 50 steps a 4 GHz cycle, a 5 ps cap, at the default chgtol. A run that stops on a time-step failure goes again once at the same step with chgtol at 1e-17 C, and the bench prints that it did. The settling run keeps its own numerics (a 100 ps cap, chgtol at 1e-17 C and KLU), because no ring frequency is compared there and its long steps need truncation control on the kit cells. The core deck solves its operating point by direct Newton first and goes again once with a larger gmin.
+
+Start in lock
+-------------
+
+The release run ends with one test edge of the reference, which clears the phase detector's DN flop, and the restart is taken 1 ns before the next feedback edge with the detector idle. At the restart the pump's own nodes take the settling run's end state, which stands 1 ns before a reference edge after 100 cycles in lock, ``pump_en`` is a static high code, and ``vctrl`` and the Cz node move together by the frequency error over the fitted slope, so that the ring runs at 4 GHz. The counted reference edges are placed at the settling run's static phase ahead of the feedback edges.
+
+The first release run takes the ring and the d2s from the fit's ring state, so that they start oscillating. The pump's shared nets and every net of the bias's pump reference take the core operating point instead, because the lean context's stand-in diode holds the pump's input low and the reference then recovers over tens of nanoseconds (Design failures, "Pump reference started from the lean fit").
+
+Step comparison
+---------------
+
+The transistor response is fb−ref of each cycle less the mean of the two cycles before the step, and the behavioural loop's response is its run with the step less its run without it. ``step_error_pct`` is the largest difference of the two from the step on, as a share of the step, for row step_agreement. The step is about 40 times the drift of the cycles before it, so no second transistor run without the step is needed. The behavioural loop must answer half the step with half its response within 2% of the step (``model_linearity_pct``). Otherwise the bench prints no ``step_error_pct`` and fails the stage.
+
+Static phase of the macro
+-------------------------
+
+Each cycle's charge into the filter is counted between idle instants half a reference period after each detector event. The charge on Cz comes from the change of the Cz node's voltage, with Cz at 15 pF times ``cap_spread``. The charge left on the ``vctrl`` node is the change of ``vctrl`` times that node's capacitance, which is fitted, because the pump's output switches, the V-to-I's inputs and the hold switches load the node beside the drawn 0.3 pF. A line of charge against fb−ref over the ten cycles, with the step giving the leverage, gives the pump's gain (``macro_pump_ua``) and the node's capacitance (``macro_vctrl_cap_pf``). The fit fails with fewer than five cycles, less than 20 ps of spread in fb−ref, a falling or flat charge, less than 0.9 of the charge's variance explained, or a capacitance outside 0.5 to 4 times the drawn pole capacitor.
+
+The long DN pulses of the step leave the pump's servos off their rest for several cycles, so the line's own zero (``macro_line_phase_ps``) moves with the step and with the capacitance that is assumed. The macro's static phase (``macro_static_phase_ps``) is therefore taken from the two cycles before the step, which are at rest: each one's fb−ref less its charge over the fitted gain. ``static_phase_ps``, for row static_phase, is the magnitude of the larger of the macro's static phase and the settling run's (``settle_phase_error_ps``).
+
+``start_offset_ps``, for row loop_drift, is the largest of the two cycles' charges over the fitted gain: how far each cycle before the step stands from the macro's own static phase. A start off rest by some offset gives that offset here in full, where a base run's drift over ten cycles showed about four fifths of it.
+
+Figures
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Run
+     - Meaning
+   * - ``locked``
+     - settle, transistor
+     - 1 when the settling run passes its drift test (under 0.5 ps over its last 20 cycles), every feedback cycle of the transistor run holds 16 ring cycles, and the transistor loop takes back at least 10% of the step with the Cz node first pulled down (rows lock_typical and lock_corners)
+   * - ``step_error_pct``
+     - transistor, model runs
+     - row step_agreement
+   * - ``static_phase_ps``
+     - settle, transistor
+     - row static_phase
+   * - ``macro_static_phase_ps``, ``settle_phase_error_ps``
+     - transistor, settle
+     - the two static phases, signed
+   * - ``start_offset_ps``
+     - transistor
+     - row loop_drift
+   * - ``spur_dbc``, ``vctrl_ripple_mv``
+     - settle
+     - row ref_spur, estimated from the ripple of ``vctrl`` over the last 20 cycles
+   * - ``power_mw``
+     - transistor
+     - supply power of the macro over the two cycles before the step (row power)
+   * - ``fit_error_ppm``
+     - release0
+     - the macro's settled frequency against the fitted oscillator at the same ``vctrl`` (row loop_fit_error)
+   * - ``tran_fb_rise_ps``, ``model_fb_rise_ps``
+     - transistor, settle
+     - median 20% to 80% rise time of ``fb`` at the phase detector
+   * - ``tran_correction_pct``, ``model_correction_pct``
+     - transistor, model runs
+     - share of the step taken back by the tenth cycle
+   * - ``cpu_s``, ``cpu_RUN_s``, ``total_wall_s``
+     - every run
+     - CPU seconds of the bench and of each run, and the bench's wall time
