@@ -129,6 +129,7 @@ DIVIDERS = ("xpll.xfbdiv.", "xpll.xpostdiv.")
 RELEASE_RESET = 2e-9
 RELEASE_EXTENSION = 8.5e-9
 RELEASE_EXTENSIONS = 2
+RELEASE_MARGIN = 0.5e-9
 WINDOW = 4e-9
 WINDOW_AGREEMENT = 200e-6
 STORED = 8.5e-9
@@ -753,6 +754,7 @@ class Bench:
         fb_period = RATIO / TARGET
         first_fb = RELEASE_RESET + FIRST_FB_CYCLES / TARGET
         half = self.vdd / 2
+        simulated = 0.0
         for segment in range(1 + RELEASE_EXTENSIONS):
             test, _ = release_test_edge(first_fb, fb_period, stop, RESTART_AHEAD, STORED)
             sources = {
@@ -764,8 +766,7 @@ class Bench:
             job = self.whole(name, f"Loop divider release, run {segment + 1}", sources, start, stop,
                              RELEASE_VECTORS, tstart=stop - STORED, uic="uic" if kicked and segment == 0 else "")
             try:
-                job, (variables, samples, data) = self.finish_whole(
-                    job, lambda job: self.collect_raw(job, stop, RELEASE_VECTORS))
+                (variables, samples, data), failed_at = self.release_record(job, stop)
             except SimulationError as error:
                 if segment > 0 or kicked:
                     raise
@@ -777,9 +778,25 @@ class Bench:
                 sources["ref"] = f"pwl({level_pwl([(0, 0), (test, 1), (test + TEST_WIDTH, 0)], self.vdd)})"
                 job = self.whole("release0_kicked", "Loop divider release, run 1", sources, start, stop,
                                  RELEASE_VECTORS, tstart=stop - STORED, uic="uic")
-                job, (variables, samples, data) = self.finish_whole(
-                    job, lambda job: self.collect_raw(job, stop, RELEASE_VECTORS))
+                (variables, samples, data), failed_at = self.release_record(job, stop)
             t = data["time"]
+            if failed_at is not None:
+                # go on from short of the failure at the same numerics, since a
+                # lower chgtol runs the ring about 1500 ppm fast of the fit
+                if segment == RELEASE_EXTENSIONS:
+                    raise SimulationError(f"{name} stopped on a time step after {RELEASE_EXTENSIONS + 1} release runs")
+                progress(f"{name}: time step too small, the next run goes on from {t[-1] * 1e9:.3f} ns")
+                simulated += t[-1]
+                stored_fb = measure.crossings(t, data["v(fb)"], half, "rise")
+                if stored_fb.size:
+                    first_fb = float(stored_fb[-1] + fb_period * math.ceil((t[-1] - stored_fb[-1]) / fb_period) - t[-1])
+                else:
+                    first_fb = float(first_fb + fb_period * math.ceil((t[-1] - first_fb) / fb_period) - t[-1])
+                start = node_state(variables, samples[-1])
+                stop = off_step(RELEASE_EXTENSION)
+                job[1].with_suffix(".raw").unlink()
+                continue
+            simulated += stop
             ring = differential_edges(t, data["v(xpll.ring_p4)"], data["v(xpll.ring_n4)"])
             before, last = window_frequencies(ring, t[-1], WINDOW)
             agreement = last / before - 1
@@ -847,8 +864,7 @@ class Bench:
                     " phase detector stands idle after the test edge", [
                         ("release_runs", segment + 1),
                         ("release_kicked", int(kicked)),
-                        ("release_time_ns", ((RELEASE_KICKED_TIME if kicked else RELEASE_TIME)
-                                             + segment * RELEASE_EXTENSION) * 1e9),
+                        ("release_time_ns", simulated * 1e9),
                         ("release_f_ghz", last / 1e9),
                         ("release_window_ppm", agreement * 1e6),
                         ("release_vctrl_v", vctrl),
@@ -860,6 +876,23 @@ class Bench:
                         ("restart_next_fb_ns", self.next_fb * 1e9),
                         ("restart_vctrl_step_mv", correction * 1e3),
                     ])
+
+    def release_record(self, job, stop):
+        """A release run's vectors and samples, and None, or for a run that stopped on a time-step failure, what it
+        stored up to RELEASE_MARGIN short of the failure and the time it failed."""
+        try:
+            return self.collect_raw(job, stop, RELEASE_VECTORS), None
+        except SimulationError:
+            path = job[1]
+            log, raw = path.with_suffix(".log"), path.with_suffix(".raw")
+            if not (log.is_file() and raw.is_file() and STEP_FAILURE in log.read_text(errors="replace").lower()):
+                raise
+        variables, samples = read_raw(raw)
+        failed = float(samples[-1, 0])
+        samples = np.array(samples[samples[:, 0] <= failed - RELEASE_MARGIN])
+        if samples.shape[0] < 2:
+            raise SimulationError(f"{path.stem} stopped on a time step at {failed * 1e9:.4g} ns, before its stored part")
+        return (variables, samples, increasing(raw_signals(variables, samples, RELEASE_VECTORS))), failed
 
     def idle_restart(self, t, data, stored_fb, fb_period):
         """Where the release run's phase detector is idle: the test edge at its source and at the detector, the next feedback edge and the restart time."""
