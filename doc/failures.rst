@@ -365,6 +365,18 @@ Ring cycles counted across the step
 Static phase from the line through every cycle
    A line of each cycle's charge against fb−ref through all ten cycles of the tt run at 45a7439 put its zero at 0.06 ps with the drawn 0.3 pF on ``vctrl`` and at −6.94 ps with the node's capacitance fitted (0.40 pF), and left residuals of up to 0.15 fC that follow one another from cycle to cycle after the step. The long DN pulses of the step move the pump's servos off their rest, so a cycle's charge there depends on the cycles before it as well as on its own phase. The line now gives only the pump's gain (15.39 µA, against 15.21 µA of DN from the pump deck) and the node's capacitance, and the macro's static phase comes from the two cycles before the step, at rest, which read −6.04 ps against the settling run's −4.85 ps.
 
+Settling run's fb edge faster than the macro's
+   With the restart at rest, the macro's own static phase still lay below the settling run's, by 1.2 ps at tt and 4.6 ps at ss_hot (−10.30 ps against −5.70 ps), so the transistor run at ss_hot started 5.5 ps from rest (closed-loop bench at ss_hot at 37dbe14, seed 11). Its ``fb`` edge took 17.0 ps from 20% to 80% at the detector, where the settling run's behavioural divider gave 9.8 ps, and the detector's flops answer a slower edge later. The same settling deck with the behavioural edge slowed to 17.2 ps settled at −9.00 ps (standalone probe, ss_hot). The settling run now follows the release run and takes the macro's measured rise time for its behavioural ``fb`` edge.
+
+Release run stopped on a time step at ff_cold
+   At ff_cold the first release run stopped with "timestep too small" at 12.2125 ns, 80 ps after its test edge, with the step cut to 6e-24 s and ``xpll.vlo`` named (closed-loop bench at ff_cold at 37dbe14, seed 11). Its retry at chgtol 1e-17 C ran through, but its steps averaged 2.1 ps, so the ring ran 1456 ppm fast of the fit, the restart moved ``vctrl`` by −1.0 mV to match, and the transistor run at the default chgtol then drifted 5.4 ps over the two cycles before its step. The same deck stopped at the same instant with itl4 at 50, with gmin at 1e-11, without KLU, with xmu at 0.49, with tstep at 0.8 ps and with the test edge 10 ps later, and at 6.35 ns with the cap at 4.995 ps (standalone probes). A release run that stops so now keeps what it stored up to 0.5 ns short of the failure, and the next release run goes on from there at the same numerics.
+
+Shorter skips in the fit
+   Ten periods after a 3 ns or a 4 ns skip, read from the same control-start records as ten periods after 5 ns, differed from them by up to 49 ppm at tt, 29 ppm at ss_hot and ff_cold and 32 ppm at ss_cold (closed-loop bench at 45a7439 and 37dbe14, seed 11), over the 20 ppm that a cut needs, so the fit keeps its 5 ns skip.
+
+chgtol of 1e-16 C in the settling run
+   The settling deck at ss_hot with chgtol at 1e-16 C stopped with "timestep too small" at ``xpll.vlo`` 37 ns into its run (standalone probe of the deck at 37dbe14), so the settling run keeps 1e-17 C.
+
 Oscillator bench
 ----------------
 

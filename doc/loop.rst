@@ -8,7 +8,7 @@ The closed-loop bench (``loop``) runs the PLL at 4 GHz, with N = 16, the ÷1 out
 Runs
 ----
 
-The bench makes these runs at each corner. Its process pool comes from ``pool_size()``, so two corners on four cores get two workers each.
+The bench makes these runs at each corner, in this order. The fit's points, the core deck and the pump deck share the process pool, which comes from ``pool_size()``, so two corners on four cores get two workers each. The settling run follows the release run and the transistor run follows both.
 
 .. list-table::
    :header-rows: 1
@@ -21,16 +21,16 @@ The bench makes these runs at each corner. Its process pool comes from ``pool_si
      - Operating point of the macro without its dividers at the fitted lock voltage, with the ring's gate loads on ``vbn`` and ``vbp``.
    * - ``pump``
      - UP and DN currents of the transistor pump into the lock voltage, from 1 ns pulses of each alone.
-   * - ``settle``
-     - 100 reference cycles of the transistor bias, hold mux, PFD, pump and filter around the fitted Verilog-A oscillator and dividers, from the fitted lock voltage and 50 ps of phase error. It runs again over 250 cycles once if its drift test fails.
    * - ``release0``
-     - 14 ns of the whole macro with the pump off, from the fit's ring state, until the ring's frequency over its last 4 ns agrees with the 4 ns before within 200 ppm. It gives the restart state and the macro's frequency against the fit.
+     - 14 ns of the whole macro with the pump off, from the fit's ring state, until the ring's frequency over its last 4 ns agrees with the 4 ns before within 200 ppm. It gives the restart state, the macro's frequency against the fit and the rise time of the macro's ``fb`` edge. A release run that stops on a time-step failure is followed by ``release1``, which goes on at the same numerics from 0.5 ns short of the failure.
+   * - ``settle``
+     - 100 reference cycles of the transistor bias, hold mux, PFD, pump and filter around the fitted Verilog-A oscillator and dividers, from the fitted lock voltage and 50 ps of phase error, which the reference buffer's delay leaves at about 30 ps at the detector. The behavioural divider's ``fb`` edge takes the macro's 20% to 80% rise time from the release run. It runs again over 250 cycles once if its drift test fails.
    * - ``transistor``
      - Ten reference cycles of the whole macro from the restart, with the reference delayed by 200 ps from cycle 2 on.
    * - ``model_base``, ``model_step``, ``model_half``
      - The behavioural loop on the same detector edges, without the step, with it and with half of it.
 
-Every run whose ring frequency is compared with another's (the fit's points and its ``vctrl`` step, the release run and the transistor run) takes 50 steps a 4 GHz cycle, a 5 ps cap, at the default chgtol. A run that stops on a time-step failure goes again once at the same step with chgtol at 1e-17 C, and the bench prints that it did. The settling run keeps its own numerics (a 100 ps cap, chgtol at 1e-17 C and KLU), because no ring frequency is compared there and its long steps need truncation control on the kit cells. The core deck solves its operating point by direct Newton first and goes again once with a larger gmin.
+Every run whose ring frequency is compared with another's (the fit's points and its ``vctrl`` step, the release run and the transistor run) takes 50 steps a 4 GHz cycle, a 5 ps cap, at the default chgtol. A fit point, the ``vctrl`` step or the transistor run that stops on a time-step failure goes again once at the same step with chgtol at 1e-17 C, and the bench prints that it did. Note that such a retry is not at the same numerics as the runs it is compared with: at 1e-17 C the truncation control shortens the steps, and the release run at ff_cold ran 1456 ppm fast of the fit so. The release run therefore goes on from short of the failure instead. The settling run keeps its own numerics (a 100 ps cap, chgtol at 1e-17 C and KLU), because no ring frequency is compared there and its long steps need truncation control on the kit cells. The core deck solves its operating point by direct Newton first and goes again once with a larger gmin.
 
 Start in lock
 -------------
