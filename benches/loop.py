@@ -99,7 +99,10 @@ CONTROL_STEP = 0.01
 # kick on the ring, so the step waits for eight such runs.
 CONTROL_STEP_AT = 8e-9
 CONTROL_BEFORE = 7.5e-9
-CONTROL_RECORD = 18e-9
+# At ss_hot the path answers in about 2.1 ns with a 2.4 ns pole, so an 18 ns
+# record reached only 0.977 of its step two thirds of the way in and ran again
+# over 36 ns.
+CONTROL_RECORD = 21e-9
 
 # settling run
 # The settling run starts near lock, with the fitted lock voltage on the
