@@ -252,6 +252,7 @@ class Bench:
         self.pump_nets = sorted({node for _, _, nodes in self.netlist.elements("fagri", "xpll") for node in nodes
                                  if node.startswith("xpll.xcp.") and "#" not in node})
         self.pump_state = None
+        self.whole_calls = {}
 
         self.variants = {
             "core": self.variant("core", CORE_BLOCKS),
@@ -688,18 +689,38 @@ class Bench:
                         ("pump_idle_na", values["current_off"] * 1e9),
                     ])
 
-    def whole(self, name, title, sources, state, stop, vectors, raw=True, tstart=0.0, save="", uic="", levels=None):
+    def whole(self, name, title, sources, state, stop, vectors, raw=True, tstart=0.0, save="", uic="", levels=None,
+              chgtol=CHGTOL):
         """A run of the whole macro on transistors from a state, writing every vector (raw) or the named ones."""
+        self.whole_calls[name] = dict(title=title, sources=sources, state=state, stop=stop, vectors=vectors, raw=raw,
+                                      tstart=tstart, save=save, uic=uic, levels=levels)
         listed = " ".join(vectors)
         output = RAW_OUTPUT.format(name=name, vectors=listed) if raw else TABLE_OUTPUT.format(table=f"{name}.txt",
                                                                                              vectors=listed)
         path = self.deck(name, "loop_transistor.spice", title, includes=LEVELS + ("fagri.spice",),
                          codes=code_lines(self.codes(**(levels or {})), sources), initial=initial_conditions(state), uic=uic,
                          step=f"{RING_STEP / 5:.3g}", stop=f"{stop:.12g}", tstart=f"{tstart:.12g}",
-                         maxstep=f"{RING_STEP:.3g}", chgtol=CHGTOL, save=save, output=output,
+                         maxstep=f"{RING_STEP:.3g}", chgtol=chgtol, save=save, output=output,
                          probes=self.probe_lines(("ring", "bias", "pump")))
         self.profiled.add(name)
         return self.submit(name, path)
+
+    def finish_whole(self, job, reader):
+        """Read a whole-macro run; one that stops on a time-step failure goes again once with chgtol lowered.
+
+        Returns the job that was read and what reader gave.
+        """
+        try:
+            return job, reader(job)
+        except SimulationError:
+            path = job[1]
+            log = path.with_suffix(".log")
+            if path.stem not in self.whole_calls or not log.is_file() \
+                    or STEP_FAILURE not in log.read_text(errors="replace").lower():
+                raise
+        progress(f"{path.stem}: time step too small, again with {FINE_CHGTOL}")
+        retry = self.whole(f"{path.stem}_fine", **dict(self.whole_calls[path.stem], chgtol=FINE_CHGTOL))
+        return retry, reader(retry)
 
     def collect_raw(self, job, stop, names):
         """Wait for a run that wrote every vector, and read the named ones and every sample."""
@@ -866,8 +887,8 @@ class Bench:
             return self.collect_raw(job, stop, RELEASE_VECTORS), None
         except SimulationError:
             path = job[1]
-            raw = path.with_suffix(".raw")
-            if not (raw.is_file() and self.stopped_on_step(job)):
+            log, raw = path.with_suffix(".log"), path.with_suffix(".raw")
+            if not (log.is_file() and raw.is_file() and STEP_FAILURE in log.read_text(errors="replace").lower()):
                 raise
         variables, samples = read_raw(raw)
         failed = float(samples[-1, 0])
@@ -1003,66 +1024,14 @@ class Bench:
         self.pump_restart()
         schedules = self.schedule()
         models = {label: self.model_job(label, edges) for label, edges in schedules.items()}
-        run = self.transistor_run(schedules["step"])
-        model_runs = {label: self.collect(job, self.tran_stop)[1] for label, job in models.items()}
-        self.transistor_cycles(run, model_runs)
-
-    def transistor_run(self, edges):
-        """The transistor run's record, gone on at the same numerics where it stops on a time-step failure.
-
-        A lower chgtol would run the ring about 1500 ppm fast, so a run that
-        stops is run again, which stops at the same instant, storing every
-        vector from just before the last idle instant (RESTART_AHEAD before a
-        detector edge) short of the failure, and the rest goes on from there.
-        """
-        sources = {"div_rst": "dc 0", "ref": self.reference(edges)}
+        sources = {"div_rst": "dc 0", "ref": self.reference(schedules["step"])}
         self.tran_codes = code_lines(self.codes(pump_en=1), sources)
-        save = ".save " + " ".join(TRAN_VECTORS)
         job = self.whole("transistor", "Loop transistor run", sources, self.restart, self.tran_stop, TRAN_VECTORS,
-                         raw=False, save=save, levels={"pump_en": 1})
-        try:
-            values, data = self.collect(job, self.tran_stop)
-            self.check_draws(job[1].stem, values, ("ring", "bias", "pump"))
-            return data
-        except SimulationError:
-            if not self.stopped_on_step(job):
-                raise
-        early = increasing(read_table(job[1].with_suffix(".txt")))
-        failed = float(early["time"][-1])
-        idle = [edge - RESTART_AHEAD for edge in edges if 0 < edge - RESTART_AHEAD <= failed - CLEAR_MARGIN]
-        if not idle:
-            raise SimulationError(f"transistor run stopped on a time step at {failed * 1e9:.4g} ns, before an idle instant")
-        progress(f"transistor: time step too small at {failed * 1e9:.4f} ns, again to go on from {idle[-1] * 1e9:.3f} ns")
-        repeat = self.whole("transistor_repeat", "Loop transistor run, repeated", sources, self.restart, self.tran_stop,
-                            TRAN_VECTORS, tstart=idle[-1] - 4 * RING_STEP, levels={"pump_en": 1})
-        try:
-            self.collect(repeat)
-        except SimulationError:
-            if not self.stopped_on_step(repeat):
-                raise
-        variables, samples = read_raw(repeat[1].with_suffix(".raw"))
-        rows = np.nonzero(samples[:, 0] <= idle[-1])[0]
-        if rows.size == 0:
-            raise SimulationError("the repeated transistor run stored nothing before its idle instant")
-        resume = float(samples[rows[-1], 0])
-        state = node_state(variables, samples[rows[-1]])
-        repeat[1].with_suffix(".raw").unlink()
-
-        later = [edge - resume for edge in edges if edge > resume]
-        rest_sources = {"div_rst": "dc 0", "ref": self.reference(later)}
-        stop = off_step(self.tran_stop - resume)
-        rest = self.whole("transistor_rest", "Loop transistor run, rest", rest_sources, state, stop, TRAN_VECTORS,
-                          raw=False, save=save, levels={"pump_en": 1})
-        values, data = self.collect(rest, stop)
-        self.check_draws(rest[1].stem, values, ("ring", "bias", "pump"))
-        before = {name: signal[early["time"] <= resume] for name, signal in early.items()}
-        after = {name: signal[1:] for name, signal in data.items()}
-        after["time"] = after["time"] + resume
-        return increasing({name: np.concatenate((before[name], after[name])) for name in before})
-
-    def stopped_on_step(self, job):
-        log = job[1].with_suffix(".log")
-        return log.is_file() and STEP_FAILURE in log.read_text(errors="replace").lower()
+                         raw=False, save=".save " + " ".join(TRAN_VECTORS), levels={"pump_en": 1})
+        model_runs = {label: self.collect(job, self.tran_stop)[1] for label, job in models.items()}
+        job, (values, data) = self.finish_whole(job, lambda job: self.collect(job, self.tran_stop))
+        self.check_draws(job[1].stem, values, ("ring", "bias", "pump"))
+        self.transistor_cycles(data, model_runs)
 
     def transistor_cycles(self, run, model_runs):
         half = self.vdd / 2
