@@ -26,11 +26,11 @@ The bench makes these runs at each corner, in this order. The fit's points, the 
    * - ``settle``
      - 100 reference cycles of the transistor bias, hold mux, PFD, pump and filter around the fitted Verilog-A oscillator and dividers, from the fitted lock voltage and 50 ps of phase error, which the reference buffer's delay leaves at about 30 ps at the detector. The behavioural divider's ``fb`` edge takes the macro's 20% to 80% rise time from the release run. It runs again over 250 cycles once if its drift test fails.
    * - ``transistor``
-     - Ten reference cycles of the whole macro from the restart, with the reference delayed by 200 ps from cycle 2 on. A transistor run that stops on a time-step failure is run again as ``transistor_repeat``, which stops at the same instant and stores every vector from just before the last idle instant short of it, and ``transistor_rest`` goes on from there at the same numerics.
+     - Ten reference cycles of the whole macro from the restart, with the reference delayed by 200 ps from cycle 2 on. A transistor run that stops on a time-step failure goes again whole as ``transistor_fine`` at chgtol 1e-17 C.
    * - ``model_base``, ``model_step``, ``model_half``
      - The behavioural loop on the same detector edges, without the step, with it and with half of it.
 
-Every run whose ring frequency is compared with another's (the fit's points and its ``vctrl`` step, the release run and the transistor run) takes 50 steps a 4 GHz cycle, a 5 ps cap, at the default chgtol. A fit point or the ``vctrl`` step that stops on a time-step failure goes again once at the same step with chgtol at 1e-17 C, and the bench prints that it did. Note that such a retry is not at the same numerics as the runs it is compared with: at 1e-17 C the truncation control shortens the steps, and a release run at ff_cold ran 1456 ppm fast of the fit so. The release and transistor runs therefore go on from short of the failure at the same numerics instead, as the table above says. The settling run keeps its own numerics (a 100 ps cap, chgtol at 1e-17 C and KLU), because no ring frequency is compared there and its long steps need truncation control on the kit cells. The core deck solves its operating point by direct Newton first and goes again once with a larger gmin.
+Every run whose ring frequency is compared with another's (the fit's points and its ``vctrl`` step, the release run and the transistor run) takes 50 steps a 4 GHz cycle, a 5 ps cap, at the default chgtol. A fit point, the ``vctrl`` step or the transistor run that stops on a time-step failure goes again once at the same step with chgtol at 1e-17 C, and the bench prints that it did. Note that such a retry is not at the same numerics as the runs it is compared with: at 1e-17 C the truncation control shortens the steps, and a release run at ff_cold ran 1456 ppm fast of the fit so. The release run therefore goes on from short of the failure at the same numerics instead, as the table above says. The transistor run at ff_cold failed again at the same detector event when it went on so, and its retry at 1e-17 C leaves ``start_offset_ps`` and ``step_error_pct`` at that corner judged across two numerics (Design failures, "Transistor run stopped on a time step at ff_cold"). The settling run keeps its own numerics (a 100 ps cap, chgtol at 1e-17 C and KLU), because no ring frequency is compared there and its long steps need truncation control on the kit cells. The core deck solves its operating point by direct Newton first and goes again once with a larger gmin.
 
 Start in lock
 -------------
