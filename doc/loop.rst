@@ -95,3 +95,119 @@ Figures
    * - ``cpu_s``, ``cpu_RUN_s``, ``total_wall_s``
      - every run
      - CPU seconds of the bench and of each run, and the bench's wall time
+
+Results
+-------
+
+Figures of the closed-loop bench on the schematic netlists, seed 11, from ``signoff sim signoff/fagri.toml loop --corner CORNER`` with two corners at once on four cores. tt ran at 8d1cb94, ss_hot and ff_cold at 2855abb, whose transistor stage is the one that stands (tt's transistor run had no time-step failure, so its path is the same). Static phase, spur and settling drift come from the settling run with the fitted behavioural oscillator, the macro's static phase, the start offset, the count, power and fb rise time from the transistor run, and the fit error from the release run. At ff_cold the release run went on once past a time-step failure and the transistor run was retried whole at 1e-17 C, so its start offset and step error mix two numerics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - ``locked``
+     - 1
+     - 1
+     - 1
+   * - ``step_error_pct`` (at most 20)
+     - 3.30
+     - 5.62
+     - 11.88
+   * - ``static_phase_ps`` (at most 20)
+     - 6.05
+     - 9.32
+     - 3.65
+   * - ``macro_static_phase_ps``
+     - −6.05
+     - −9.32
+     - −2.72
+   * - ``settle_phase_error_ps``
+     - −5.77
+     - −9.05
+     - −3.65
+   * - ``start_offset_ps`` (at most 5)
+     - 0.80
+     - 0.97
+     - 9.31
+   * - ``tran_before_step_drift_ps``
+     - 0.009
+     - −0.055
+     - −5.55
+   * - ``spur_dbc`` (at most −32)
+     - −72.4
+     - −75.0
+     - −69.5
+   * - ``power_mw`` (at most 20 at tt)
+     - 2.65
+     - 2.02
+     - 3.50
+   * - ``fit_error_ppm`` (at most 500)
+     - 14.7
+     - 54.0
+     - 0.94
+   * - ``tran_fb_rise_ps``, ``model_fb_rise_ps``
+     - 10.9, 11.6
+     - 17.0, 17.3
+     - 6.8, 8.4
+   * - ``macro_pump_ua`` (pump deck's DN)
+     - 15.36 (15.21)
+     - 11.38 (12.52)
+     - 19.44 (19.73)
+   * - ``macro_vctrl_cap_pf``
+     - 0.401
+     - 0.433
+     - 0.318
+   * - ``tran_correction_pct``, ``model_correction_pct``
+     - 80.9, 81.2
+     - 65.6, 70.7
+     - 81.7, 89.8
+   * - ``model_linearity_pct`` (at most 2)
+     - 0.17
+     - 0.26
+     - 0.26
+
+Cost
+----
+
+CPU seconds of each run in the same runs. The CPU seconds of a run rise by up to about a third when the machine is loaded by other runs, so the same run read 50 to 106 s for the fit's cold start.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - tt
+     - ss_hot
+     - ff_cold
+   * - fit (ring points and ``vctrl`` step)
+     - 443
+     - 432
+     - 665
+   * - core, pump and settling operating point
+     - 45
+     - 52
+     - 70
+   * - release
+     - 274
+     - 173
+     - 247 + 95
+   * - settle
+     - 421
+     - 515
+     - 562
+   * - transistor
+     - 297
+     - 410
+     - 293 + 1218 at 1e-17 C
+   * - behavioural loop
+     - 1
+     - 2
+     - 1
+   * - bench (``cpu_s``), wall
+     - 1482, 1487
+     - 1583, 1583
+     - 3151, 3147
+
+tt and ss_hot take 25 to 26 CPU-minutes. ff_cold takes 53, 20 of them in the transistor run's retry, so the five corners stay within 150 CPU-minutes only while no transistor run needs that retry.
