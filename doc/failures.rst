@@ -380,6 +380,9 @@ Shorter skips in the fit
 chgtol of 1e-16 C in the settling run
    The settling deck at ss_hot with chgtol at 1e-16 C stopped with "timestep too small" at ``xpll.vlo`` 37 ns into its run (standalone probe of the deck at 37dbe14), so the settling run keeps 1e-17 C.
 
+One transistor run a corner
+   To bring the bench toward 150 CPU-minutes over five corners, the base run and the common part went, and one transistor run a corner takes a 200 ps step, about 40 times the old base run's drift at tt, with the behavioural loop checked for half the step. The band search predicts the band from the first three bands, which saved two to four band points a corner. At the A/B's numerics the bench took 1859 s at tt and 1912 s at ss_cold with base and step runs (dc6fc4c), and 1482 s at tt and 1583 s at ss_hot in this form (8d1cb94 and 2855abb), but 3151 s at ff_cold, where the transistor run's retry at 1e-17 C took 1218 s (entry above). The fit (432 to 665 s) and the settling run (421 to 562 s) are now the largest parts, and neither could be cut by the probes recorded here.
+
 Oscillator bench
 ----------------
 

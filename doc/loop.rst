@@ -210,4 +210,4 @@ CPU seconds of each run in the same runs. The CPU seconds of a run rise by up to
      - 1583, 1583
      - 3151, 3147
 
-tt and ss_hot take 25 to 26 CPU-minutes. ff_cold takes 53, 20 of them in the transistor run's retry, so the five corners stay within 150 CPU-minutes only while no transistor run needs that retry.
+tt and ss_hot take 25 to 26 CPU-minutes. ff_cold takes 53, 20 of them in the transistor run's retry. ss_cold and ff_hot have not run in this form. Taken near tt and ss_hot, the five corners come to about 160 CPU-minutes with ff_cold's retry and about 140 without it, against the 150 that the bench may take.
