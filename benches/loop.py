@@ -24,6 +24,7 @@ from fagri.loop import (
     bits,
     clock_pwl,
     correction,
+    cycle_changes,
     differential_edges,
     excursion,
     first_guess,
@@ -31,14 +32,17 @@ from fagri.loop import (
     increasing,
     initial_conditions,
     idle_schedule,
+    larger_magnitude,
     level_pwl,
+    linearity_error,
     lock_estimate,
     node_state,
     off_grid,
-    phase_drift,
     raw_signals,
     read_raw,
     release_test_edge,
+    rest_phase,
+    rise_times,
     ring_cycles,
     search_band,
     solver_stats,
@@ -76,17 +80,16 @@ SEED = 11
 # signoff runs the five corners of a bench side by side
 CORNERS = 5
 
-# In trap the ring runs slow by about the square of the time step, 0.35% at
-# 5 ps and 0.09% at 2.5 ps at 4 GHz, so every run whose ring frequency is
-# compared with another's takes a 2.5 ps maximum step. chgtol stays at 1e-17 C
-# in the fit and every such run. With the default chgtol there, and the fit in
-# the lean context, the base run at tt drifted 22.5 ps and the step error read
-# 26.7% of the step, against 0.9 ps and 5.5% at 1e-17 C with the fit in the
-# macro's context. The base and step runs again at 1e-17 C from the same fork
-# state still read 27.0%, so the cause lies before the fork and is not found.
-RING_STEP = 2.5e-12
+# One numerics for every run whose ring frequency is compared with another's
+# (the fit, the vctrl step and the whole-macro runs): 50 steps a 4 GHz cycle
+# at the default chgtol. A run that stops on a time-step failure goes again
+# once with chgtol lowered, at the same step.
+RING_STEP = 5e-12
 FIT_STEP = RING_STEP
-CHGTOL = "chgtol=1e-17"
+CHGTOL = ""
+FINE_CHGTOL = "chgtol=1e-17"
+STEP_FAILURE = "timestep too small"
+PUMP_STEP = 2.5e-12
 MIDDLE = 0.15
 KICK = 0.01
 
@@ -96,12 +99,18 @@ CONTROL_STEP = 0.01
 # kick on the ring, so the step waits for eight such runs.
 CONTROL_STEP_AT = 8e-9
 CONTROL_BEFORE = 7.5e-9
-CONTROL_RECORD = 18e-9
+# At ss_hot the path answers in about 2.1 ns with a 2.4 ns pole, so an 18 ns
+# record reached only 0.977 of its step two thirds of the way in and ran again
+# over 36 ns.
+CONTROL_RECORD = 21e-9
 
 # settling run
 # The settling run starts near lock, with the fitted lock voltage on the
 # filter and a small phase error, and runs again longer once if its drift
-# test fails. Its slow mode follows the filter zero (about 130 ns at tt).
+# test fails. Its slow mode follows the filter zero (about 130 ns at tt). The
+# reference buffer delays the reference by about 20 ps, so the detector
+# first sees about 30 ps of error, and the drift test passes after about 85
+# cycles at tt and ss_cold.
 SETTLE_CYCLES = (100, 250)
 START_ERROR = 50e-12
 DRIFT_LIMIT = 0.5e-12
@@ -109,6 +118,8 @@ TAIL = 20
 SETTLE_STEP = 100e-12
 SETTLE_RETRY_STEP = 20e-12
 EDGE_STEP = 5e-12
+# 20% to 80% of the behavioural divider's tanh edge, as a share of its 10% to 90%
+TANH_20_80 = math.atanh(0.6) / math.atanh(0.8)
 
 # pump currents
 PUMP_IDLE = 2e-9
@@ -121,6 +132,7 @@ DIVIDERS = ("xpll.xfbdiv.", "xpll.xpostdiv.")
 RELEASE_RESET = 2e-9
 RELEASE_EXTENSION = 8.5e-9
 RELEASE_EXTENSIONS = 2
+RELEASE_MARGIN = 0.5e-9
 WINDOW = 4e-9
 WINDOW_AGREEMENT = 200e-6
 STORED = 8.5e-9
@@ -133,11 +145,14 @@ CLEAR_MARGIN = 0.3e-9
 RESTART_AHEAD = 1e-9
 FIRST_FB_CYCLES = RATIO + 0.5
 
-# transistor runs from the release state
+# transistor run from the release state
+# The step is many times the drift of a start off rest and small against the
+# reference period, so no run without it is needed, and the behavioural loop
+# must answer half of it with half its response within LINEARITY.
 CYCLES = 10
-STEP = 50e-12
+STEP = 200e-12
 STEP_CYCLE = 2
-FORK = 0.75
+LINEARITY = 0.02
 MIN_CORRECTION = 0.1
 
 # behavioural loop for the phase step
@@ -155,14 +170,18 @@ PUMP_BLOCKS = ("xbias", "xcp")
 PROBES = {"ring": "xring", "bias": "xbias", "pump": "xcp"}
 NODE_LINE = re.compile(r"^(\S+) = ([-+]?\d\.\d+e[-+]\d+)$")
 AMPLIFIER_NODES = ("xpll.xbias.x", "xpll.xbias.xiref.vr", "xpll.vmid")
-# The core deck's operating point goes again once with Newton iteration
-# first and a larger gmin, as it needed at ff_cold.
-CORE_OPTIONS = "noopiter"
+# The core deck's operating point starts with direct Newton, which costs a
+# sixth of gmin stepping on the whole macro and gives the same answer, and
+# goes again once with a larger gmin, as it needed at ff_cold.
+CORE_OPTIONS = ""
+PUMP_OPTIONS = "noopiter"
 CORE_RETRY_OPTIONS = "gmin=1e-11 itl1=500"
 CORE_EXPECT = ("load_vbn", "load_vbp", "finished")
 
-# the lean context's stand-in for the pump input, which the macro lacks
+# the lean context's stand-in for the pump input, which the macro lacks, and
+# the bias's reference that drives that input
 STAND_IN = "xpll.load_"
+PUMP_REFERENCE = ("xbias", "xiref")
 
 # vectors read from the whole-macro runs
 RELEASE_VECTORS = ("v(ref_source)", "v(ref)", "v(fb)", "v(vctrl)", "v(xpll.ring_p4)", "v(xpll.ring_n4)")
@@ -223,6 +242,8 @@ class Bench:
         self.draws = {}
         self.settled = self.counted = self.corrected = False
         self.static_estimate = None
+        self.fb_rise = None
+        self.fb_edge = None
         self.band = 0
         levels = [(SPICE_DIR / name).read_text() for name in LEVELS + ("fagri.spice",)]
         self.netlist = Netlist(corner.netlist.read_text(), levels)
@@ -231,6 +252,7 @@ class Bench:
         self.pump_nets = sorted({node for _, _, nodes in self.netlist.elements("fagri", "xpll") for node in nodes
                                  if node.startswith("xpll.xcp.") and "#" not in node})
         self.pump_state = None
+        self.whole_calls = {}
 
         self.variants = {
             "core": self.variant("core", CORE_BLOCKS),
@@ -336,6 +358,7 @@ class Bench:
         self.ring = Ring(self.corner, self.pool, SEED, label="fit", context="lean")
         self.ring.fixed_step = FIT_STEP
         self.ring.options = CHGTOL
+        self.ring.point_retry = FINE_CHGTOL
         try:
             self.fit_points()
         finally:
@@ -355,7 +378,7 @@ class Bench:
                 progress(f"band {code} at {vmid:.4f} V: {value / 1e9:.4f} GHz")
             return values
 
-        band, _ = search_band(at_vmid, TARGET, BANDS, width=len(FIRST_BANDS), first=FIRST_BANDS)
+        band, _ = search_band(at_vmid, TARGET, BANDS, width=len(FIRST_BANDS), first=FIRST_BANDS, predict=True)
         self.band = band
         reach = searched[band]
         measured = {control_key(vmid): reach}
@@ -400,6 +423,22 @@ class Bench:
                         ("fit_cpu_s", self.ring.cpu()),
                     ])
 
+    def step_waveform(self, band, control, stop):
+        """The vctrl step's run, again once with chgtol lowered where it stops on a time-step failure."""
+        try:
+            return self.ring.waveform(band, control, stop, maxstep=FIT_STEP)
+        except SimulationError:
+            log = self.workdir / f"{self.ring.runs[-1]['name']}.log"
+            if not log.is_file() or STEP_FAILURE not in log.read_text(errors="replace").lower():
+                raise
+        progress(f"vctrl step: time step too small, again with {FINE_CHGTOL}")
+        options = self.ring.options
+        self.ring.options = f"{options} {FINE_CHGTOL}".strip()
+        try:
+            return self.ring.waveform(band, control, stop, maxstep=FIT_STEP)
+        finally:
+            self.ring.options = options
+
     def control_step(self, band, start):
         """Delay and pole of the vctrl-to-frequency path, from one vctrl step after a settled point.
 
@@ -410,9 +449,13 @@ class Bench:
         source = " ".join(f"{time} {start + CONTROL_STEP * float(level):.6g}"
                           for time, level in zip(edge[0::2], edge[1::2]))
         for record in (CONTROL_RECORD, 2 * CONTROL_RECORD):
-            # The runner writes the stop with six digits and checks the run against the stop it was given.
-            stop = float(f"{off_grid(CONTROL_STEP_AT + record, FIT_STEP):.6g}")
-            data = self.ring.waveform(band, f"pwl({source})", stop, maxstep=FIT_STEP)
+            # The step's breakpoints shift the grid of whole steps by half a
+            # step, so a stop half a step off the first grid lands on the
+            # second, and the run then stops on a last step too small to take.
+            # The runner writes the stop with six digits and checks the run
+            # against the stop it was given.
+            stop = float(f"{CONTROL_STEP_AT + record + 0.3 * FIT_STEP:.6g}")
+            data = self.step_waveform(band, f"pwl({source})", stop)
             try:
                 fit = StepFit(data["time"], data["ring"], CONTROL_STEP_AT, before=CONTROL_BEFORE, span=RATIO)
                 break
@@ -449,7 +492,7 @@ class Bench:
             f"+ k1={k1:.9g} k2={k2:.9g} k3={k3:.9g} vmin={self.curve.low:.6g} vmax={self.curve.high:.6g}",
             f"+ fnominal={TARGET:.9g} ratio={RATIO} delay={first + START_ERROR:.9g} edge_step={EDGE_STEP:.3g}",
             f"+ cvbn={self.loads['vbn']:.6g} cvbp={self.loads['vbp']:.6g}",
-            f"+ control_delay={self.dynamics[0]:.6g} control_pole={self.dynamics[1]:.6g}",
+            f"+ control_delay={self.dynamics[0]:.6g} control_pole={self.dynamics[1]:.6g} fb_edge={self.fb_edge:.4g}",
         ]
         common = dict(includes=LEVELS + ("settle.spice",), variant=self.variant("settle", SETTLE_BLOCKS,
                                                                                replace={"xring": oscillator}),
@@ -476,8 +519,9 @@ class Bench:
         self.profiled.add(name)
         return self.submit(name, path)
 
-    def settle(self, job):
+    def settle(self):
         """The settling run, again with the longer record once where the first fails its drift test."""
+        job = self.settle_job(SETTLE_STEP)
         cycles = self.settle_cycles
         figures = self.settle_record(self.settle_run(job))
         runs = 1
@@ -485,7 +529,7 @@ class Bench:
             progress(f"settling run not settled after {cycles} cycles, again over {SETTLE_CYCLES[-1]} cycles")
             figures = self.settle_record(self.settle_run(self.settle_job(SETTLE_STEP, SETTLE_CYCLES[-1])))
             runs = 2
-        figures += [("settle_runs", runs), ("settle_cycles", self.settle_cycles)]
+        figures += [("settle_runs", runs), ("settle_cycles", self.settle_cycles), ("settle_fb_edge_ps", self.fb_edge * 1e12)]
         self.report(f"settle: transistor bias, hold, PFD, pump and filter around the fitted behavioural oscillator"
                     f" and dividers from {START_ERROR * 1e12:g} ps off lock, mismatch seed {SEED}, last {TAIL}"
                     " cycles", figures)
@@ -534,10 +578,11 @@ class Bench:
             ("settle_load_vbn_ff", self.loads["vbn"] * 1e15),
             ("settle_load_vbp_ff", self.loads["vbp"] * 1e15),
         ]
+        rise = rise_times(t, data["v(fb)"], 0.2 * self.vdd, 0.8 * self.vdd, start=window_start)
+        self.fb_rise = float(np.median(rise))
         if self.settled:
             figures += [
                 ("settle_phase_error_ps", static * 1e12),
-                ("static_phase_ps", abs(static) * 1e12),
                 ("vctrl_ripple_mv", measure.ripple(t, data["v(vctrl)"], FREF, window_start, window_stop) * 1e3),
                 ("spur_dbc", measure.spur_dbc(t, data["v(vctrl)"], self.kvco, FREF, window_start, window_stop)),
             ]
@@ -595,7 +640,7 @@ class Bench:
                         ("bias_x_tap_mv", (forced - tap) * 1e3), ("core_vmid_v", middle)])
         self.core_state = state
 
-    def pump_job(self, name="pump", options=CORE_OPTIONS):
+    def pump_job(self, name="pump", options=PUMP_OPTIONS):
         """Pump currents into the lock voltage within a pulse of UP alone and then of DN alone."""
         up_on, down_on = PUMP_IDLE, 2 * PUMP_IDLE + PUMP_PULSE
         up = [(0, 0), (up_on, 1), (up_on + PUMP_PULSE, 0)]
@@ -612,8 +657,8 @@ class Bench:
                        down_from=down_on + settle, down_to=down_on + PUMP_PULSE - settle / 2)
         path = self.deck(name, "loop_pump.spice", "Loop pump currents", variant=self.variants["pump"], options=options,
                          codes=code_lines(self.codes(pump_en=1), sources), vctrl=f"{self.lock:.6g}",
-                         step=f"{RING_STEP / 5:.3g}", stop=f"{down_on + PUMP_PULSE + PUMP_IDLE / 2:.6g}",
-                         maxstep=f"{RING_STEP:.3g}", probes=self.probe_lines(("bias", "pump")),
+                         step=f"{PUMP_STEP / 5:.3g}", stop=f"{down_on + PUMP_PULSE + PUMP_IDLE / 2:.6g}",
+                         maxstep=f"{PUMP_STEP:.3g}", probes=self.probe_lines(("bias", "pump")),
                          **{key: f"{value:.6g}" for key, value in windows.items()})
         return self.submit(name, path, ("current_up", "current_off", "current_down", "current_up_late", "finished"))
 
@@ -644,15 +689,38 @@ class Bench:
                         ("pump_idle_na", values["current_off"] * 1e9),
                     ])
 
-    def whole(self, name, title, sources, state, stop, output, tstart=0.0, save="", uic="", levels=None):
-        """A run of the whole macro on transistors from a state."""
+    def whole(self, name, title, sources, state, stop, vectors, raw=True, tstart=0.0, save="", uic="", levels=None,
+              chgtol=CHGTOL):
+        """A run of the whole macro on transistors from a state, writing every vector (raw) or the named ones."""
+        self.whole_calls[name] = dict(title=title, sources=sources, state=state, stop=stop, vectors=vectors, raw=raw,
+                                      tstart=tstart, save=save, uic=uic, levels=levels)
+        listed = " ".join(vectors)
+        output = RAW_OUTPUT.format(name=name, vectors=listed) if raw else TABLE_OUTPUT.format(table=f"{name}.txt",
+                                                                                             vectors=listed)
         path = self.deck(name, "loop_transistor.spice", title, includes=LEVELS + ("fagri.spice",),
                          codes=code_lines(self.codes(**(levels or {})), sources), initial=initial_conditions(state), uic=uic,
                          step=f"{RING_STEP / 5:.3g}", stop=f"{stop:.12g}", tstart=f"{tstart:.12g}",
-                         maxstep=f"{RING_STEP:.3g}", chgtol=CHGTOL, save=save, output=output,
+                         maxstep=f"{RING_STEP:.3g}", chgtol=chgtol, save=save, output=output,
                          probes=self.probe_lines(("ring", "bias", "pump")))
         self.profiled.add(name)
         return self.submit(name, path)
+
+    def finish_whole(self, job, reader):
+        """Read a whole-macro run; one that stops on a time-step failure goes again once with chgtol lowered.
+
+        Returns the job that was read and what reader gave.
+        """
+        try:
+            return job, reader(job)
+        except SimulationError:
+            path = job[1]
+            log = path.with_suffix(".log")
+            if path.stem not in self.whole_calls or not log.is_file() \
+                    or STEP_FAILURE not in log.read_text(errors="replace").lower():
+                raise
+        progress(f"{path.stem}: time step too small, again with {FINE_CHGTOL}")
+        retry = self.whole(f"{path.stem}_fine", **dict(self.whole_calls[path.stem], chgtol=FINE_CHGTOL))
+        return retry, reader(retry)
 
     def collect_raw(self, job, stop, names):
         """Wait for a run that wrote every vector, and read the named ones and every sample."""
@@ -689,6 +757,7 @@ class Bench:
         fb_period = RATIO / TARGET
         first_fb = RELEASE_RESET + FIRST_FB_CYCLES / TARGET
         half = self.vdd / 2
+        simulated = 0.0
         for segment in range(1 + RELEASE_EXTENSIONS):
             test, _ = release_test_edge(first_fb, fb_period, stop, RESTART_AHEAD, STORED)
             sources = {
@@ -697,11 +766,10 @@ class Bench:
                 "pump_en": "dc 0",
             }
             name = f"release{segment}" + ("_kicked" if kicked else "")
-            output = RAW_OUTPUT.format(name=name, vectors=" ".join(RELEASE_VECTORS))
             job = self.whole(name, f"Loop divider release, run {segment + 1}", sources, start, stop,
-                             output, tstart=stop - STORED, uic="uic" if kicked and segment == 0 else "")
+                             RELEASE_VECTORS, tstart=stop - STORED, uic="uic" if kicked and segment == 0 else "")
             try:
-                variables, samples, data = self.collect_raw(job, stop, RELEASE_VECTORS)
+                (variables, samples, data), failed_at = self.release_record(job, stop)
             except SimulationError as error:
                 if segment > 0 or kicked:
                     raise
@@ -711,11 +779,27 @@ class Bench:
                 stop = off_step(RELEASE_KICKED_TIME)
                 test, _ = release_test_edge(first_fb, fb_period, stop, RESTART_AHEAD, STORED)
                 sources["ref"] = f"pwl({level_pwl([(0, 0), (test, 1), (test + TEST_WIDTH, 0)], self.vdd)})"
-                output = RAW_OUTPUT.format(name="release0_kicked", vectors=" ".join(RELEASE_VECTORS))
-                job = self.whole("release0_kicked", "Loop divider release, run 1", sources, start, stop, output,
-                                 tstart=stop - STORED, uic="uic")
-                variables, samples, data = self.collect_raw(job, stop, RELEASE_VECTORS)
+                job = self.whole("release0_kicked", "Loop divider release, run 1", sources, start, stop,
+                                 RELEASE_VECTORS, tstart=stop - STORED, uic="uic")
+                (variables, samples, data), failed_at = self.release_record(job, stop)
             t = data["time"]
+            if failed_at is not None:
+                # go on from short of the failure at the same numerics, since a
+                # lower chgtol runs the ring about 1500 ppm fast of the fit
+                if segment == RELEASE_EXTENSIONS:
+                    raise SimulationError(f"{name} stopped on a time step after {RELEASE_EXTENSIONS + 1} release runs")
+                progress(f"{name}: time step too small, the next run goes on from {t[-1] * 1e9:.3f} ns")
+                simulated += t[-1]
+                stored_fb = measure.crossings(t, data["v(fb)"], half, "rise")
+                if stored_fb.size:
+                    first_fb = float(stored_fb[-1] + fb_period * math.ceil((t[-1] - stored_fb[-1]) / fb_period) - t[-1])
+                else:
+                    first_fb = float(first_fb + fb_period * math.ceil((t[-1] - first_fb) / fb_period) - t[-1])
+                start = node_state(variables, samples[-1])
+                stop = off_step(RELEASE_EXTENSION)
+                job[1].with_suffix(".raw").unlink()
+                continue
+            simulated += stop
             ring = differential_edges(t, data["v(xpll.ring_p4)"], data["v(xpll.ring_n4)"])
             before, last = window_frequencies(ring, t[-1], WINDOW)
             agreement = last / before - 1
@@ -759,6 +843,12 @@ class Bench:
             raise MeasureError(f"the phase detector's UP and DN sit at {levels['up']:.2f} and {levels['dn']:.2f}"
                                " of vdd at the restart, not idle")
 
+        # The settling run's behavioural divider takes the macro's fb edge,
+        # because the detector's flops answer a slower edge later, which
+        # moved the settling run's static phase by 3.3 ps at ss_hot.
+        rise = float(np.median(rise_times(t, data["v(fb)"], 0.2 * self.vdd, 0.8 * self.vdd)))
+        self.fb_edge = rise / TANH_20_80
+
         # settled frequency against the fit
         inside = t >= t[-1] - WINDOW
         vctrl = float(np.mean(data["v(vctrl)"][inside]))
@@ -777,18 +867,35 @@ class Bench:
                     " phase detector stands idle after the test edge", [
                         ("release_runs", segment + 1),
                         ("release_kicked", int(kicked)),
-                        ("release_time_ns", ((RELEASE_KICKED_TIME if kicked else RELEASE_TIME)
-                                             + segment * RELEASE_EXTENSION) * 1e9),
+                        ("release_time_ns", simulated * 1e9),
                         ("release_f_ghz", last / 1e9),
                         ("release_window_ppm", agreement * 1e6),
                         ("release_vctrl_v", vctrl),
                         ("release_error_ppm", error * 1e6),
                         ("fit_error_ppm", abs(error) * 1e6),
                         ("release_ref_delay_ps", self.ref_delay * 1e12),
+                        ("release_fb_rise_ps", rise * 1e12),
                         ("release_state_ns", self.state_time * 1e9),
                         ("restart_next_fb_ns", self.next_fb * 1e9),
                         ("restart_vctrl_step_mv", correction * 1e3),
                     ])
+
+    def release_record(self, job, stop):
+        """A release run's vectors and samples, and None, or for a run that stopped on a time-step failure, what it
+        stored up to RELEASE_MARGIN short of the failure and the time it failed."""
+        try:
+            return self.collect_raw(job, stop, RELEASE_VECTORS), None
+        except SimulationError:
+            path = job[1]
+            log, raw = path.with_suffix(".log"), path.with_suffix(".raw")
+            if not (log.is_file() and raw.is_file() and STEP_FAILURE in log.read_text(errors="replace").lower()):
+                raise
+        variables, samples = read_raw(raw)
+        failed = float(samples[-1, 0])
+        samples = np.array(samples[samples[:, 0] <= failed - RELEASE_MARGIN])
+        if samples.shape[0] < 2:
+            raise SimulationError(f"{path.stem} stopped on a time step at {failed * 1e9:.4g} ns, before its stored part")
+        return (variables, samples, increasing(raw_signals(variables, samples, RELEASE_VECTORS))), failed
 
     def idle_restart(self, t, data, stored_fb, fb_period):
         """Where the release run's phase detector is idle: the test edge at its source and at the detector, the next feedback edge and the restart time."""
@@ -808,21 +915,22 @@ class Bench:
     def ring_preset(self):
         """Start state of the first release run from the fit's ring point at the lock estimate.
 
-        The ring, bias, pump reference and d2s take that point's end state, so
-        they start oscillating and settled, the other blocks take the core
-        operating point, the dividers start at 0 V under reset and the filter
-        at the fitted lock voltage. The run holds these while the operating
-        point solves the BSIM-CMG internal nodes, without uic.
+        The ring, the rest of the bias and the d2s take that point's end
+        state, so they start oscillating and settled, the pump reference and
+        the other blocks take the core operating point, the dividers start at
+        0 V under reset and the filter at the fitted lock voltage. The run
+        holds these while the operating point solves the BSIM-CMG internal
+        nodes, without uic.
         """
         state, _ = self.ring.states[(self.band, self.fit_start)]
         preset = dict(self.core_state)
-        # The lean context's stand-in diode held the pump's input net about
-        # 120 mV below the pump's own degenerated diode units, and its 1 pF
-        # filter capacitor then slewed for tens of nanoseconds in the whole
-        # macro, starving DN through every transistor run. The nets that the
-        # pump shares with the other blocks take the core operating point,
-        # which has the whole pump.
-        shared = self.block_nets("xcp")
+        # The lean context's stand-in diode holds the pump's input net low, and
+        # the pump reference that feeds it (its gate line 190 mV low at tt)
+        # then takes tens of nanoseconds to recover in the whole macro,
+        # starving DN through every transistor run. The nets that the pump
+        # shares with the other blocks and every net of that reference take
+        # the core operating point, which has the whole pump.
+        shared = self.block_nets("xcp") | self.reference_nets()
         preset.update({net: value for net, value in state.items()
                        if net.startswith("xpll.") and not net.startswith(DIVIDERS + (STAND_IN,)) and net not in shared})
         for _, _, nodes in self.netlist.elements("fagri", "xpll"):
@@ -830,6 +938,18 @@ class Bench:
         preset["vctrl"] = self.lock
         preset["xpll.vz"] = self.lock
         return preset
+
+    def reference_nets(self):
+        """Nets of the bias's pump reference, which drives the pump's input, as the whole-macro runs name them."""
+        block, instance = PUMP_REFERENCE
+        subckt = self.netlist.instance_subckt("fagri", block)
+        ports = self.netlist.definition(subckt)["ports"]
+        path = f"xpll.{block}"
+        nets = {f"{path}.{node}" for node in self.netlist.instance_nodes(subckt, instance) if node not in ports}
+        nets |= {net for net in self.core_state if net.startswith(f"{path}.{instance}.")}
+        if len(nets) < 3:
+            raise MeasureError(f"the core operating point holds {len(nets)} nets of the pump reference")
+        return nets
 
     def block_nets(self, block):
         """Nets inside the macro that one block's instance line connects, as the whole-macro runs name them."""
@@ -845,39 +965,21 @@ class Bench:
         return preset
 
     def schedule(self):
-        """Detector edges from the idle restart: the counted ones, and the same with the step."""
+        """Detector edges from the idle restart, without the step, with it and with half of it."""
         error = self.static_estimate if self.static_estimate is not None else 0.0
         edges = idle_schedule(self.next_fb, PERIOD, CYCLES, error, RESTART_AHEAD / 2)
-        stepped = edges.copy()
-        stepped[STEP_CYCLE:] += STEP
+        schedules = {}
+        for label, step in (("base", 0.0), ("step", STEP), ("half", STEP / 2)):
+            schedules[label] = edges.copy()
+            schedules[label][STEP_CYCLE:] += step
         self.target_error = error
         self.first_fb = self.next_fb
-        self.fork = off_step(edges[STEP_CYCLE - 1] + FORK * PERIOD)
-        self.tran_stop = self.fork + off_step(edges[CYCLES] + PERIOD / 8 - self.fork)
-        return {"base": edges, "step": stepped}
+        self.tran_stop = off_step(edges[CYCLES] + PERIOD / 8)
+        return schedules
 
-    def reference(self, edges, offset=0.0):
-        """Reference source of a run starting at offset: the detector edges less the buffer's delay."""
-        return f"pwl({clock_pwl(np.asarray(edges) - self.ref_delay - offset, self.vdd)})"
-
-    def prefix(self, edges):
-        """The part common to the base and step runs, up to the fork before the stepped edge."""
-        sources = {"div_rst": "dc 0", "ref": self.reference(edges[:STEP_CYCLE + 1])}
-        job = self.whole("transistor_prefix", "Loop transistor run, common part", sources, self.restart, self.fork,
-                         RAW_OUTPUT.format(name="transistor_prefix", vectors=" ".join(TRAN_VECTORS)),
-                         levels={"pump_en": 1})
-        variables, samples, data = self.collect_raw(job, self.fork, TRAN_VECTORS)
-        self.fork_state = node_state(variables, samples[-1])
-        job[1].with_suffix(".raw").unlink()
-        return data
-
-    def continuation_job(self, label, edges):
-        sources = {"div_rst": "dc 0", "ref": self.reference(edges[STEP_CYCLE:], self.fork)}
-        name = f"transistor_{label}"
-        self.tran_codes = code_lines(self.codes(pump_en=1), sources)
-        return self.whole(name, f"Loop transistor run, {label}", sources, self.fork_state, self.tran_stop - self.fork,
-                          TABLE_OUTPUT.format(table=f"{name}.txt", vectors=" ".join(TRAN_VECTORS)),
-                          save=".save " + " ".join(TRAN_VECTORS), levels={"pump_en": 1})
+    def reference(self, edges):
+        """Reference source of a run: the detector edges less the buffer's delay."""
+        return f"pwl({clock_pwl(np.asarray(edges) - self.ref_delay, self.vdd)})"
 
     def model_job(self, label, edges):
         """The behavioural loop on the same detector edges, whose phase detector starts clear."""
@@ -918,68 +1020,96 @@ class Bench:
         self.restart["pump_en"] = self.restart["code_high"]
 
     def transistor(self):
+        """The whole macro from the idle restart over the counted cycles with the step, against the behavioural loop."""
         self.pump_restart()
         schedules = self.schedule()
         models = {label: self.model_job(label, edges) for label, edges in schedules.items()}
-        common = self.prefix(schedules["base"])
-        jobs = {label: self.continuation_job(label, edges) for label, edges in schedules.items()}
+        sources = {"div_rst": "dc 0", "ref": self.reference(schedules["step"])}
+        self.tran_codes = code_lines(self.codes(pump_en=1), sources)
+        job = self.whole("transistor", "Loop transistor run", sources, self.restart, self.tran_stop, TRAN_VECTORS,
+                         raw=False, save=".save " + " ".join(TRAN_VECTORS), levels={"pump_en": 1})
         model_runs = {label: self.collect(job, self.tran_stop)[1] for label, job in models.items()}
-        runs = {}
-        for label, job in jobs.items():
-            values, data = self.collect(job, self.tran_stop - self.fork)
-            self.check_draws(job[1].stem, values, ("ring", "bias", "pump"))
-            # the first sample is the fork state itself
-            later = {name: signal[1:] for name, signal in data.items()}
-            later["time"] = later["time"] + common["time"][-1]
-            runs[label] = increasing({name: np.concatenate((common[name], later[name])) for name in common})
-        self.transistor_cycles(runs, model_runs)
+        job, (values, data) = self.finish_whole(job, lambda job: self.collect(job, self.tran_stop))
+        self.check_draws(job[1].stem, values, ("ring", "bias", "pump"))
+        self.transistor_cycles(data, model_runs)
 
-    def transistor_cycles(self, runs, model_runs):
+    def transistor_cycles(self, run, model_runs):
         half = self.vdd / 2
-        base = runs["base"]
-        t = base["time"]
+        t = run["time"]
         start = max(0.0, self.first_fb - self.target_error - PERIOD / 2)
-        ref_edges = measure.crossings(t, base["v(ref)"], half, "rise")
+        ref_edges = measure.crossings(t, run["v(ref)"], half, "rise")
         ref_edges = ref_edges[ref_edges >= start]
         if ref_edges.size < CYCLES + 1:
             raise MeasureError(f"{ref_edges.size} reference edges in the transistor run, {CYCLES + 1} needed")
-        ring = differential_edges(t, base["v(xpll.ring_p4)"], base["v(xpll.ring_n4)"])
-        counts = ring_cycles(ref_edges[: CYCLES + 1], ring)
-        errors, differences = {}, {}
-        for source, pair in (("tran", runs), ("model", model_runs)):
-            errors[source] = {label: measure.edge_errors(data["time"], data["v(ref)"], data["v(fb)"], half,
-                                                         start=start)[:CYCLES]
-                              for label, data in pair.items()}
-            differences[source] = step_response(errors[source]["base"], errors[source]["step"], STEP_CYCLE, STEP)
-        taken = correction(differences["tran"], STEP_CYCLE, STEP)
+        # Ring cycles are counted between the feedback edges paired with the
+        # reference edges, because the step moves the reference by most of a
+        # ring period and a window between reference edges then counts 15 or 17.
+        paired = measure.edge_errors(t, run["v(ref)"], run["v(fb)"], half, start=start)[:CYCLES + 1]
+        ring = differential_edges(t, run["v(xpll.ring_p4)"], run["v(xpll.ring_n4)"])
+        counts = ring_cycles(ref_edges[: CYCLES + 1] + paired, ring)
+
+        # step responses: the model's against its own run without the step,
+        # the transistors' against their cycles before it
+        errors = paired[:CYCLES]
+        model = {label: measure.edge_errors(data["time"], data["v(ref)"], data["v(fb)"], half, start=start)[:CYCLES]
+                 for label, data in model_runs.items()}
+        rest = float(np.mean(errors[:STEP_CYCLE]))
+        tran_response = step_response(np.full(CYCLES, rest), errors, STEP_CYCLE, STEP)
+        model_response = step_response(model["base"], model["step"], STEP_CYCLE, STEP)
+        half_response = step_response(model["base"], model["half"], STEP_CYCLE, STEP / 2)
+        linearity = linearity_error(model_response, half_response, STEP_CYCLE, STEP)
+        taken = correction(tran_response, STEP_CYCLE, STEP)
 
         # The delayed reference must first pull the zero capacitor down. It
         # comes back once the phase is taken back, so the sign is that of the
         # largest excursion.
-        vz_change = excursion(t, base["v(xpll.vz)"], runs["step"]["time"], runs["step"]["v(xpll.vz)"],
-                              ref_edges[STEP_CYCLE] - PERIOD / 2)
-        vctrl_end = float(runs["step"]["v(vctrl)"][-1] - base["v(vctrl)"][-1])
-        drift = phase_drift(errors["tran"]["base"])
+        before = ref_edges[STEP_CYCLE] - PERIOD / 2
+        vz_before = float(np.interp(before, t, run["v(xpll.vz)"]))
+        vz_change = excursion(t, np.full(t.size, vz_before), t, run["v(xpll.vz)"], before)
+
+        # macro's own static phase from each cycle's charge, counted between
+        # idle instants half a period after each event
+        times = np.concatenate(([ref_edges[0] - PERIOD / 8], ref_edges[:CYCLES] + PERIOD / 2))
+        zero_cap, pole_cap = (FILTER[name] * self.corner.cap_spread for name in ("zero_cap", "pole_cap"))
+        charges = zero_cap * cycle_changes(t, run["v(xpll.vz)"], times)
+        control = cycle_changes(t, run["v(vctrl)"], times)
+        phase, offsets, pump, control_cap, line = rest_phase(errors, charges, control, STEP_CYCLE,
+                                                             cap_range=(pole_cap / 2, 4 * pole_cap))
+        start_offset = float(offsets[np.argmax(np.abs(offsets))])
+        static = larger_magnitude(phase, self.static_estimate) if self.settled else None
+
+        rise = rise_times(t, run["v(fb)"], 0.2 * self.vdd, 0.8 * self.vdd, start=start)
         self.counted = bool(np.all(counts == RATIO))
         self.corrected = taken >= MIN_CORRECTION and vz_change < 0
         figures = [
             ("tran_ring_cycles_min", int(counts.min())),
             ("tran_ring_cycles_max", int(counts.max())),
             ("tran_target_error_ps", self.target_error * 1e12),
-            ("tran_start_error_ps", errors["tran"]["base"][0] * 1e12),
-            ("tran_end_error_ps", errors["tran"]["base"][-1] * 1e12),
-            ("base_drift_signed_ps", drift * 1e12),
-            ("base_drift_ps", abs(drift) * 1e12),
-            ("tran_vctrl_end_v", float(base["v(vctrl)"][-1])),
+            ("tran_start_error_ps", errors[0] * 1e12),
+            ("tran_before_step_drift_ps", (errors[STEP_CYCLE - 1] - errors[0]) * 1e12),
+            ("tran_end_error_ps", errors[-1] * 1e12),
+            ("tran_vctrl_end_v", float(run["v(vctrl)"][-1])),
             ("tran_step_ps", STEP * 1e12),
             ("tran_correction_pct", taken * 100),
             ("tran_vz_change_mv", vz_change * 1e3),
-            ("tran_vctrl_end_change_mv", vctrl_end * 1e3),
-            ("model_correction_pct", correction(differences["model"], STEP_CYCLE, STEP) * 100),
-            ("step_error_pct", step_disagreement(differences["tran"], differences["model"], STEP_CYCLE, STEP) * 100),
+            ("model_correction_pct", correction(model_response, STEP_CYCLE, STEP) * 100),
+            ("model_linearity_pct", linearity * 100),
+            ("macro_static_phase_ps", phase * 1e12),
+            ("macro_pump_ua", pump * 1e6),
+            ("macro_vctrl_cap_pf", control_cap * 1e12),
+            ("macro_line_phase_ps", line * 1e12),
+            ("start_offset_signed_ps", start_offset * 1e12),
+            ("start_offset_ps", abs(start_offset) * 1e12),
+            ("tran_fb_rise_ps", float(np.median(rise)) * 1e12),
         ]
+        if self.fb_rise is not None:
+            figures.append(("model_fb_rise_ps", self.fb_rise * 1e12))
+        if static is not None:
+            figures.append(("static_phase_ps", abs(static) * 1e12))
+        if linearity <= LINEARITY:
+            figures.append(("step_error_pct", step_disagreement(tran_response, model_response, STEP_CYCLE, STEP) * 100))
         if self.counted:
-            power = measure.average_power(t, -base["i(vanalog)"], self.vdd, ref_edges[CYCLES // 2], ref_edges[CYCLES])
+            power = measure.average_power(t, -run["i(vanalog)"], self.vdd, ref_edges[0], ref_edges[STEP_CYCLE])
             figures.append(("power_mw", power * 1e3))
         buffers = self.tran_codes.count("_buffer ")
         figures += [
@@ -987,8 +1117,12 @@ class Bench:
             ("tran_fixture_devices", self.netlist.draws("strobe_load") + buffers * self.netlist.draws("code_buf")),
         ]
         self.report(f"tran: every block on transistors, mismatch seed {SEED}, {CYCLES} reference cycles from the"
-                    " release run's state, base and step runs forked before the step, against the behavioural loop",
-                    figures)
+                    f" release run's state with a {STEP * 1e12:g} ps reference step at cycle {STEP_CYCLE}, against the"
+                    " behavioural loop with the step, without it and with half of it", figures)
+        if linearity > LINEARITY:
+            raise MeasureError(f"the behavioural loop's response to half the step is {linearity * 100:.2f}% of the"
+                               f" step off half its response to the whole step, {LINEARITY * 100:g}% allowed, so the"
+                               " step is too large to compare")
 
 
 def failed(stage, error, status):
@@ -1037,11 +1171,9 @@ def main():
             core = bench.state()
             pump = bench.pump_job()
             bench.core(core)
-            progress("settling run beside the transistor runs")
-            settle = bench.settle_job(SETTLE_STEP)
             bench.pump(pump)
             stages["blocks"] = time.monotonic() - started
-            steps = (("release", bench.release, ()), ("settle", lambda: bench.settle(settle), ()),
+            steps = (("release", bench.release, ()), ("settle", bench.settle, ("release",)),
                      ("transistor", bench.transistor, ("release", "settle")))
         except Exception as error:
             status = failed("blocks", error, status)

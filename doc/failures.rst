@@ -311,6 +311,78 @@ Pump input net taken from the lean context
 
    The restart also changed. The release runs' one test edge now clears the detector's DN flop half a feedback period before the last feedback edge, and the restart is taken 1 ns before that edge with the detector idle, so the transistor runs need no clearing edge and keep ``pump_en`` high from their first instant. The pump's own nodes there take the settling run's end state, which stands 1 ns before a reference edge after 100 cycles in lock and agreed with the pump's operating point within 0.02 mV at ff_hot (closed-loop bench at ff_hot, seed 11), so the pump has no slow memory of its own. With both changes the step error read 6.03% at tt, 3.74% at ss_hot, 7.05% at ss_cold, 5.65% at ff_cold and 2.34% at ff_hot, every corner locked, and the base run drifted 5.80, 9.58, 7.43, 2.74 and 2.29 ps (CI run of 422b8a0, seed 11). The first detector events still gave a 0.4 to 1.0 mV jump on ``vctrl``, against about 0.08 mV in the settling run, so the drift at tt, ss_hot and ss_cold is open.
 
+One numerics for the compared runs
+   Every run whose ring frequency is compared with another's (the fit's ring points and vctrl step, the release run and the transistor runs) now takes 50 steps a 4 GHz cycle, a 5 ps cap, at the default chgtol, and goes again once at 1e-17 C only where it stops on a time-step failure. The core deck solves its operating point by direct Newton first, with the larger gmin kept as its retry. The A side is the CI run of 422b8a0, whose closed-loop bench differs from the B side's only by a refactor of the pump's shared-nets lookup and a renamed constant, which cannot change a figure (``git diff 422b8a0 e5f764c -- benches fagri spice xschem``). The B side is ``signoff sim signoff/fagri.toml loop --corner tt,ss_cold`` at dc6fc4c, two corners at once on four cores, seed 11.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt, 1e-17 C and 2.5 ps
+        - tt, default and 5 ps
+        - ss_cold, 1e-17 C and 2.5 ps
+        - ss_cold, default and 5 ps
+        - Tolerance
+      * - ``step_error_pct``
+        - 6.03
+        - 5.89
+        - 7.05
+        - 7.29
+        - 1 point
+      * - ``base_drift_ps``
+        - 5.80
+        - 5.26
+        - 7.43
+        - 6.94
+        - 1 ps
+      * - ``fit_error_ppm``
+        - 55.05
+        - 14.72
+        - 74.7
+        - 49.06
+        - 50 ppm
+      * - CPU of the bench (s)
+        - 5183
+        - 1859
+        - 5100
+        - 1912
+        -
+
+   Every figure is within its tolerance. The fit took 432 s and 478 s of CPU, the release run 282 s and 238 s, the settling run (whose numerics did not change) 489 s and 497 s, the common part 50 s and 71 s, and the base and step runs 264 to 293 s each. The release and transistor runs rejected no time point and stepped at the 5 ps cap (2829 accepted points in the 14 ns release run at tt). A first B run at e58631b missed at ss_cold, with a step error of 10.37% and a fit error of 155.1 ppm, because of the next entry.
+
+vctrl step stopped on its last step
+   At 5 ps steps the fit's vctrl step stopped at tt and ss_cold with "timestep too small" at 26.0025 ns, its stop, with the record complete (closed-loop bench at e58631b, seed 11). The step's ramp is a breakpoint, after which the grid of whole steps lies half a step from the first, so a stop half a step off the first grid landed on the second and ended on a last step of 6e-24 s. The retry at 1e-17 C then ran with 3.35 ps steps on average, so its settled point ran about 0.2% fast of the fit's other points, and at ss_cold, where it counted as a tuning point, it bent the cubic by 302 ppm and moved the fit error to 155 ppm and the step error to 10.4%. The step's stop now lies 0.3 of a step past the first grid, off both, and the same run at dc6fc4c ran once at the default chgtol at both corners, with a fit residual of 5.8 ppm at tt and 68 ppm at ss_cold.
+
+Four periods a fit point
+   Four periods after a 4 ns skip, read from the same control-start records of the fit as ten periods after 5 ns, differed from them by −86, +56, −30, +42 and −28 ppm (closed-loop bench at tt and ss_cold at e58631b, seed 11), because the feedback divider loads the ring once every 16 periods and four periods do not average that. This misses the 20 ppm that the cut needs, so the fit keeps ten periods after 5 ns.
+
+Pump reference started from the lean fit
+   The transistor runs still started with net UP charge after the pump's shared nets were taken from the core operating point. At the restart of the tt run at e58631b, ``iref_cp`` stood at 0.3046 V against 0.3475 V at the core operating point, because the first release run took the nets inside the bias's pump reference from the fit's lean ring state, in which the stand-in diode on ``iref_cp`` sets them: the reference's gate line ``pbias`` started at 0.3007 V against 0.4900 V, was still at 0.4432 V at the restart, and dragged ``iref_cp`` down with it while the reference's loop recovered (closed-loop bench at tt, seed 11, restart state against ``core.log``). The DN masters were starved, so the first two detector events at fb−ref of −5.6 ps gave 0.25 fC and 0.19 fC of net charge, with 0.44 mV on ``vctrl`` in the first cycle, where the macro at rest gives about 0.01 fC. The ring then ran fast and fb moved 5.3 ps earlier over four cycles before the loop pulled it back, which is what the base run's drift and the 0.4 to 1.0 mV per event had shown. The first release run now takes every net of the pump reference from the core operating point as well. In the tt run at 45a7439 those nets stood within 0.1 mV of the core operating point at the restart, the two cycles before the step moved 0.006 ps, and their charges put the start 1.3 ps and −0.1 ps from the macro's own static phase.
+
+Ring cycles counted across the step
+   With the 200 ps step the transistor run counted 15 and 17 ring cycles in some reference cycles, so ``locked`` read 0 and the bench printed no power (closed-loop bench at tt at 45a7439, seed 11). The counting windows ran between reference edges, and the step moves the reference by 0.8 of a ring period, past the half period that the windows keep from the ring's edges. The ring cycles are now counted between the feedback edges paired with the reference edges, which read 16 in every cycle of the same record.
+
+Static phase from the line through every cycle
+   A line of each cycle's charge against fb−ref through all ten cycles of the tt run at 45a7439 put its zero at 0.06 ps with the drawn 0.3 pF on ``vctrl`` and at −6.94 ps with the node's capacitance fitted (0.40 pF), and left residuals of up to 0.15 fC that follow one another from cycle to cycle after the step. The long DN pulses of the step move the pump's servos off their rest, so a cycle's charge there depends on the cycles before it as well as on its own phase. The line now gives only the pump's gain (15.39 µA, against 15.21 µA of DN from the pump deck) and the node's capacitance, and the macro's static phase comes from the two cycles before the step, at rest, which read −6.04 ps against the settling run's −4.85 ps.
+
+Settling run's fb edge faster than the macro's
+   With the restart at rest, the macro's own static phase still lay below the settling run's, by 1.2 ps at tt and 4.6 ps at ss_hot (−10.30 ps against −5.70 ps), so the transistor run at ss_hot started 5.5 ps from rest (closed-loop bench at ss_hot at 37dbe14, seed 11). Its ``fb`` edge took 17.0 ps from 20% to 80% at the detector, where the settling run's behavioural divider gave 9.8 ps, and the detector's flops answer a slower edge later. The same settling deck with the behavioural edge slowed to 17.2 ps settled at −9.00 ps (standalone probe, ss_hot). The settling run now follows the release run and takes the macro's measured rise time for its behavioural ``fb`` edge.
+
+Release run stopped on a time step at ff_cold
+   At ff_cold the first release run stopped with "timestep too small" at 12.2125 ns, 80 ps after its test edge, with the step cut to 6e-24 s and ``xpll.vlo`` named (closed-loop bench at ff_cold at 37dbe14, seed 11). Its retry at chgtol 1e-17 C ran through, but its steps averaged 2.1 ps, so the ring ran 1456 ppm fast of the fit, the restart moved ``vctrl`` by −1.0 mV to match, and the transistor run at the default chgtol then drifted 5.4 ps over the two cycles before its step. The same deck stopped at the same instant with itl4 at 50, with gmin at 1e-11, without KLU, with xmu at 0.49, with tstep at 0.8 ps and with the test edge 10 ps later, and at 6.35 ns with the cap at 4.995 ps (standalone probes). A release run that stops so now keeps what it stored up to 0.5 ns short of the failure, and the next release run goes on from there at the same numerics.
+
+Transistor run stopped on a time step at ff_cold
+   With the release run gone on past its own failure, the transistor run at ff_cold stopped with "timestep too small" at 25.18 ns, at the step's fifth detector event, naming ``xpll.xbias.x`` (closed-loop bench at ff_cold at 2855abb, seed 11). Its retry at chgtol 1e-17 C ran through in 1218 s of CPU against 293 s for the 25 ns before the failure, but its ring ran fast of the restart's correction, so fb moved 5.55 ps earlier over the two cycles before the step, ``start_offset_ps`` read 9.31 ps and ``step_error_pct`` 11.88%. Going on at the same numerics did not help here: the same run again stopped at the same instant, and the rest of it, started from the state stored 1 ns before that detector event, stopped 12 ps before the event's reference edge, again naming ``xpll.vlo`` (closed-loop bench at ff_cold at 8d1cb94, seed 11), so the failure belongs to that event at the default chgtol and not to the history of steps. The transistor run keeps its retry at 1e-17 C, and at ff_cold ``start_offset_ps`` and ``step_error_pct`` stay judged across two numerics. The same kind of failure, at a ladder tap or the pump reference's node after a detector event, stopped the release runs and the settling deck at 1e-16 C (entries above and below), so the stiff taps of a few hundred ohms with a fraction of a femtofarad are the likely cause, and the fix would lie in the circuit.
+
+Shorter skips in the fit
+   Ten periods after a 3 ns or a 4 ns skip, read from the same control-start records as ten periods after 5 ns, differed from them by up to 49 ppm at tt, 29 ppm at ss_hot and ff_cold and 32 ppm at ss_cold (closed-loop bench at 45a7439 and 37dbe14, seed 11), over the 20 ppm that a cut needs, so the fit keeps its 5 ns skip.
+
+chgtol of 1e-16 C in the settling run
+   The settling deck at ss_hot with chgtol at 1e-16 C stopped with "timestep too small" at ``xpll.vlo`` 37 ns into its run (standalone probe of the deck at 37dbe14), so the settling run keeps 1e-17 C.
+
+One transistor run a corner
+   To bring the bench toward 150 CPU-minutes over five corners, the base run and the common part went, and one transistor run a corner takes a 200 ps step, about 40 times the old base run's drift at tt, with the behavioural loop checked for half the step. The band search predicts the band from the first three bands, which saved two to four band points a corner. At the A/B's numerics the bench took 1859 s at tt and 1912 s at ss_cold with base and step runs (dc6fc4c), and 1482 s at tt and 1583 s at ss_hot in this form (8d1cb94 and 2855abb), but 3151 s at ff_cold, where the transistor run's retry at 1e-17 C took 1218 s (entry above). The fit (432 to 665 s) and the settling run (421 to 562 s) are now the largest parts, and neither could be cut by the probes recorded here.
+
 Oscillator bench
 ----------------
 

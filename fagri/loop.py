@@ -73,13 +73,16 @@ class Curve:
         )
 
 
-def search_band(measure, target, codes=16, width=3, first=None):
+def search_band(measure, target, codes=16, width=3, first=None, predict=False):
     """Band code whose frequency at vmid is nearest target, measuring up to width codes a round.
 
     measure(list of codes) returns their frequencies at vmid. The first round
     measures the codes in first, or codes spread evenly, and each later round
     codes spread over the bracket still open, so the search ends on two
-    neighbouring codes that straddle target, or on an end code.
+    neighbouring codes that straddle target, or on an end code. With predict,
+    a later round measures only the codes either side of where the log of
+    frequency, taken as linear in the code through the two measured codes
+    nearest target, reaches it.
     """
     if width < 2 or codes < 2:
         raise MeasureError("a band search needs two codes a round and two codes")
@@ -117,13 +120,29 @@ def search_band(measure, target, codes=16, width=3, first=None):
         open_codes = [code for code in range(low, high + 1) if code not in seen]
         if not open_codes:
             break
-        if len(open_codes) > width:
+        if predict:
+            guess = predicted_code(seen, target)
+            around = [code for code in (math.floor(guess), math.ceil(guess)) if code in open_codes]
+            open_codes = sorted(set(around)) or [min(open_codes, key=lambda code: abs(code - guess))]
+        elif len(open_codes) > width:
             spread = np.linspace(0, len(open_codes) - 1, width)
             open_codes = [open_codes[int(round(index))] for index in spread]
         take(open_codes)
     candidates = [code for code in (low, high) if code in seen]
     best = min(candidates, key=lambda code: abs(seen[code] - target))
     return best, dict(seen)
+
+
+def predicted_code(seen, target):
+    """Code where log frequency, linear in the code through the two measured codes nearest target, reaches it."""
+    nearest = sorted(seen, key=lambda code: abs(math.log(seen[code] / target)))[:2]
+    if len(nearest) < 2:
+        raise MeasureError("a band prediction needs two measured codes")
+    (first, second) = nearest
+    slope = (math.log(seen[second]) - math.log(seen[first])) / (second - first)
+    if slope == 0:
+        raise MeasureError(f"bands {first} and {second} run at the same frequency")
+    return first + (math.log(target) - math.log(seen[first])) / slope
 
 
 def first_guess(vmid, frequency, target, low, high, gain=1.33):
@@ -333,6 +352,129 @@ def correction(difference, step_index, step):
     """Share of the step taken back by the end of the record (positive for the right sign)."""
     difference = np.asarray(difference, dtype=float)
     return float((difference[-1] - difference[step_index]) / step)
+
+
+def cycle_changes(t, values, times):
+    """Change of a record over each interval between consecutive times."""
+    t = np.asarray(t, dtype=float)
+    values = np.asarray(values, dtype=float)
+    times = np.asarray(times, dtype=float)
+    if t.ndim != 1 or t.shape != values.shape or t.size < 2:
+        raise MeasureError("a record and its times differ in shape")
+    if times.ndim != 1 or times.size < 2 or np.any(np.diff(times) <= 0):
+        raise MeasureError("cycle changes need two or more increasing times")
+    if times[0] < t[0] or times[-1] > t[-1]:
+        raise MeasureError(f"intervals from {times[0]:.4g} to {times[-1]:.4g} s lie outside the record")
+    sampled = np.interp(times, t, values)
+    if not np.all(np.isfinite(sampled)):
+        raise MeasureError("a record that is not finite")
+    return np.diff(sampled)
+
+
+def zero_charge_phase(errors, charges, control=None, cap_range=None, least=5, leverage=20e-12, fit=0.9):
+    """Phase error where a cycle's net pump charge is zero, from a fit of each cycle's charge against fb - ref.
+
+    charges holds each cycle's charge into the zero capacitor. With control,
+    each cycle's change of vctrl, the charge that stayed on the vctrl node is
+    fitted as a capacitance within cap_range and added, since the pump, the
+    V-to-I and the hold switches load that node beside the pole capacitor.
+    The cycles must spread over leverage of phase, the charge must rise
+    with fb - ref, and the fit must explain fit of the variance of charges.
+    Returns the phase, the slope in C/s (the pump current), the vctrl
+    node's capacitance (0 without control) and the rms residual in C.
+    """
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    columns = [np.ones_like(errors), errors]
+    if control is not None:
+        control = np.asarray(control, dtype=float)
+        if control.shape != errors.shape:
+            raise MeasureError(f"{control.size} vctrl changes for {errors.size} phase errors")
+        if cap_range is None or not 0 <= cap_range[0] < cap_range[1]:
+            raise MeasureError(f"a vctrl capacitance range of {cap_range}")
+        columns.append(-control)
+    if errors.ndim != 1 or errors.shape != charges.shape:
+        raise MeasureError(f"{errors.size} phase errors for {charges.size} charges")
+    if errors.size < least:
+        raise MeasureError(f"{errors.size} cycles for a charge regression, {least} needed")
+    if not all(np.all(np.isfinite(column)) for column in columns + [charges]):
+        raise MeasureError("cycle charges or phase errors that are not finite")
+    spread = float(np.ptp(errors))
+    if spread < leverage:
+        raise MeasureError(f"the cycles spread over {spread * 1e12:.3g} ps of phase, {leverage * 1e12:.3g} ps needed")
+    matrix = np.column_stack(columns)
+    solution, *_ = np.linalg.lstsq(matrix, charges, rcond=None)
+    intercept, slope = float(solution[0]), float(solution[1])
+    capacitance = float(solution[2]) if control is not None else 0.0
+    residual = charges - matrix @ solution
+    variance = float(np.var(charges))
+    explained = 1 - float(np.var(residual)) / variance if variance > 0 else 0.0
+    if not slope > 0:
+        raise MeasureError(f"the net charge falls with fb - ref ({slope * 1e6:.4g} uA)")
+    if explained < fit:
+        raise MeasureError(f"the fit explains {explained:.3f} of the cycle charges, {fit} needed")
+    if control is not None and not cap_range[0] <= capacitance <= cap_range[1]:
+        raise MeasureError(f"the vctrl node fits {capacitance * 1e12:.4g} pF, outside {cap_range[0] * 1e12:.4g}"
+                           f" to {cap_range[1] * 1e12:.4g} pF")
+    return float(-intercept / slope), slope, capacitance, float(np.sqrt(np.mean(residual**2)))
+
+
+def rest_phase(errors, charges, control, rest, cap_range, **limits):
+    """The static phase from the first cycles, at rest, with the pump's gain and the vctrl node fitted over every cycle.
+
+    A large step leaves the pump's servos off their rest for some cycles, so
+    the zero of the line through every cycle moves with the step, while its
+    slope does not. Each rest cycle's charge over that slope is its offset
+    from the static phase. Returns the static phase, the rest cycles'
+    offsets, the slope, the vctrl node's capacitance and the line's own zero.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if not 1 <= rest < errors.size:
+        raise MeasureError(f"{rest} cycles at rest of {errors.size}")
+    line, slope, capacitance, _ = zero_charge_phase(errors, charges, control, cap_range, **limits)
+    held = np.asarray(charges, dtype=float)[:rest] + capacitance * np.asarray(control, dtype=float)[:rest]
+    offsets = held / slope
+    return float(np.mean(errors[:rest] - offsets)), offsets, slope, capacitance, line
+
+
+def larger_magnitude(first, second):
+    """The one of two values with the larger magnitude."""
+    values = np.array([first, second], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"values {first} and {second} are not both finite")
+    return float(first) if abs(first) >= abs(second) else float(second)
+
+
+def rise_times(t, v, low, high, start=0.0):
+    """Time from low to high of every rising edge after start that crosses both."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if not low < high:
+        raise MeasureError(f"rise levels {low} and {high} are out of order")
+    lows = crossings(t, v, low, "rise")
+    highs = crossings(t, v, high, "rise")
+    highs = highs[highs >= start]
+    times = []
+    for top in highs:
+        before = lows[lows <= top]
+        if before.size:
+            times.append(top - before[-1])
+    if not times:
+        raise MeasureError(f"no rising edge from {low:.4g} to {high:.4g} V after {start:.4g} s")
+    return np.array(times)
+
+
+def linearity_error(full, half, step_index, step):
+    """Largest difference of a step response from twice the response to half the step, as a share of the step."""
+    full = np.asarray(full, dtype=float)
+    half = np.asarray(half, dtype=float)
+    if full.shape != half.shape or full.ndim != 1:
+        raise MeasureError(f"step responses of {full.size} and {half.size} cycles")
+    if not 0 <= step_index < full.size or step <= 0:
+        raise MeasureError(f"step at cycle {step_index} of {full.size}, size {step}")
+    if not (np.all(np.isfinite(full)) and np.all(np.isfinite(half))):
+        raise MeasureError("step responses that are not finite")
+    return float(np.max(np.abs(full[step_index:] - 2 * half[step_index:])) / step)
 
 
 def join_lines(text):
@@ -662,15 +804,6 @@ def idle_schedule(next_fb, period, cycles, error, earliest):
     if abs(error) > 0.1 * period:
         raise MeasureError(f"a phase error of {error * 1e12:.4g} ps is not in lock")
     return next_fb - error + period * np.arange(cycles + 1)
-
-
-def phase_drift(errors):
-    """Largest change of a per-cycle phase error from its first cycle, with its sign."""
-    errors = np.asarray(errors, dtype=float)
-    if errors.ndim != 1 or errors.size < 2 or not np.all(np.isfinite(errors)):
-        raise MeasureError("a phase drift needs two or more finite cycles")
-    change = errors[1:] - errors[0]
-    return float(change[np.argmax(np.abs(change))])
 
 
 def excursion(t, reference, t_other, other, start):

@@ -410,6 +410,10 @@ class Ring:
     # the share of a failed step that caps the later points of its chain
     failed_share = None
 
+    # Options of every retry of a failed point at its own step, in place of
+    # the halved steps of retry_plan, for runs that must keep one step.
+    point_retry = None
+
     def __init__(self, corner, pool, seed, mismatch=True, label="ring", start_skip=START_SKIP, dividers=True,
                  context="macro", decoder_sources=False):
         if context not in CONTEXTS:
@@ -993,6 +997,8 @@ class Ring:
                         raise
                     point.failures += 1
                     plan = retry_plan(point.failures, self.options, self.retry_options)
+                    if self.point_retry is not None:
+                        plan = (1.0, f"{self.options} {self.point_retry}".strip())
                     if point.failures > self.retries:
                         raise MeasureError(f"band {point.band} at {point.vctrl:.4f} V failed in {point.failures}"
                                            f" runs, the last: {error}") from None

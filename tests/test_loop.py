@@ -12,12 +12,15 @@ from fagri.loop import (
     bits,
     clock_pwl,
     correction,
+    cycle_changes,
     excursion,
     first_guess,
     fit_plan,
     increasing,
     initial_conditions,
+    larger_magnitude,
     level_pwl,
+    linearity_error,
     lock_estimate,
     lock_guess,
     idle_schedule,
@@ -25,10 +28,11 @@ from fagri.loop import (
     node_state,
     off_grid,
     padding,
-    phase_drift,
     raw_header,
     raw_signals,
     read_raw,
+    rise_times,
+    rest_phase,
     ring_cycles,
     search_band,
     solver_stats,
@@ -36,6 +40,7 @@ from fagri.loop import (
     step_response,
     tuning_pair,
     window_frequencies,
+    zero_charge_phase,
 )
 from fagri.measure import MeasureError, crossings
 
@@ -117,6 +122,28 @@ def test_search_band_finds_the_nearest_band_in_either_direction(rising, target):
     assert len(visited) == len(set(visited)) <= 9
     assert len(rounds) <= 3
     assert seen[best] == freqs[best]
+
+
+@pytest.mark.parametrize("rising", [True, False])
+@pytest.mark.parametrize("target", [1.5e9, 2.6e9, 4e9, 5.3e9, 6.9e9])
+def test_predicted_search_finds_the_nearest_band_with_few_codes(rising, target):
+    freqs = bank(rising)
+    measure, rounds = rounds_of(freqs)
+    first = (9, 12, 15) if rising else (6, 3, 0)
+    best, seen = search_band(measure, target, width=3, first=first, predict=True)
+    assert best == int(np.argmin(np.abs(np.array(freqs) - target)))
+    visited = [code for codes in rounds for code in codes]
+    assert len(visited) == len(set(visited)) <= 6
+
+
+def test_predicted_search_on_a_bent_bank():
+    # steps shrinking from 25% to 5% along the bank
+    freqs = list(1.2e9 * np.cumprod([1.0] + [1.25 - 0.0133 * code for code in range(15)]))
+    for target in (1.9e9, 3.3e9, 4e9, 6.1e9):
+        measure, rounds = rounds_of(freqs)
+        best, _ = search_band(measure, target, first=(9, 12, 15), predict=True)
+        assert best == int(np.argmin(np.abs(np.array(freqs) - target)))
+        assert sum(len(codes) for codes in rounds) <= 9
 
 
 @pytest.mark.parametrize("target", [0.5e9, 20e9])
@@ -458,17 +485,6 @@ def test_release_test_edge_clears_the_detector_before_the_last_feedback_edge():
         release_test_edge(20e-9, 4e-9, 14e-9, 1e-9, 8.5e-9)
 
 
-def test_phase_drift_is_the_largest_change_from_the_first_cycle():
-    errors = np.array([4e-12, 4.5e-12, 3e-12, 2.5e-12, 3.5e-12])
-    assert phase_drift(errors) == pytest.approx(-1.5e-12)
-    assert phase_drift(-errors) == pytest.approx(1.5e-12)
-    assert phase_drift([1e-12, 3e-12, 0.5e-12]) == pytest.approx(2e-12)
-    with pytest.raises(MeasureError):
-        phase_drift([1e-12])
-    with pytest.raises(MeasureError):
-        phase_drift([1e-12, np.nan])
-
-
 def test_excursion_keeps_the_sign_of_the_larger_swing():
     t = np.linspace(0, 10e-9, 1001)
     base = np.full(t.size, 0.35)
@@ -602,3 +618,116 @@ def test_fit_plan_refuses_a_range_without_room():
         fit_plan([0.35], 0.35, 0.3, 0.302, 0.01, 0.01)
     with pytest.raises(MeasureError):
         fit_plan([], 0.35, 0.2, 0.5, 0.01, 0.01)
+
+
+# the macro's own static phase
+
+
+def charge_record(static, current=15e-6, cap=0.45e-12, cycles=10, step=200e-12, step_index=2):
+    """fb - ref of a loop taking back a reference step, each cycle's vctrl change, and the charge left on Cz."""
+    errors = np.full(cycles, static)
+    errors[step_index:] = static - step * 0.8 ** np.arange(cycles - step_index)
+    # vctrl moves little at rest and by about a millivolt a cycle after the step
+    control = np.where(np.arange(cycles) < step_index, 0.02e-3, 1e-3 * np.sin(np.arange(cycles)))
+    return errors, current * (errors - static) - cap * control, control
+
+
+@pytest.mark.parametrize("static", [-7e-12, 4e-12])
+def test_zero_charge_phase_of_a_known_record(static):
+    errors, charges, control = charge_record(static)
+    phase, slope, cap, residual = zero_charge_phase(errors, charges, control, cap_range=(0.15e-12, 1.2e-12))
+    assert phase == pytest.approx(static, abs=1e-15)
+    assert slope == pytest.approx(15e-6, rel=1e-9)
+    assert cap == pytest.approx(0.45e-12, rel=1e-9)
+    assert residual < 1e-21
+
+
+def test_zero_charge_phase_sees_a_fixed_charge_per_event():
+    errors, charges, _ = charge_record(0.0, cap=0.0)
+    # 0.09 fC of UP charge each event moves the zero by -6 ps at 15 uA
+    phase, _, cap, _ = zero_charge_phase(errors, charges + 0.09e-15)
+    assert phase == pytest.approx(-6e-12, rel=1e-6)
+    assert cap == 0.0
+
+
+def test_zero_charge_phase_refuses_few_flat_or_falling_records():
+    errors, charges, control = charge_record(-3e-12)
+    limits = {"cap_range": (0.15e-12, 1.2e-12)}
+    with pytest.raises(MeasureError):
+        zero_charge_phase(errors[:4], charges[:4], control[:4], **limits)
+    with pytest.raises(MeasureError):
+        zero_charge_phase(np.full(10, -3e-12), charges, control, **limits)
+    with pytest.raises(MeasureError):
+        zero_charge_phase(errors, np.full(10, 1e-16) + 1e-19 * np.cos(np.arange(10)), control, **limits)
+    with pytest.raises(MeasureError):
+        zero_charge_phase(errors, -charges, -control, **limits)
+    with pytest.raises(MeasureError):
+        zero_charge_phase(errors, charges, control, cap_range=(0.15e-12, 0.3e-12))
+    with pytest.raises(MeasureError):
+        zero_charge_phase(errors, charges, control)
+    with pytest.raises(MeasureError):
+        zero_charge_phase(errors, charges[:-1], control, **limits)
+    with pytest.raises(MeasureError):
+        zero_charge_phase(errors, np.where(np.arange(10) == 4, np.nan, charges), control, **limits)
+
+
+@pytest.mark.parametrize("static, start", [(-6e-12, 1.5e-12), (5e-12, -2e-12)])
+def test_rest_phase_ignores_the_pump_memory_after_the_step(static, start):
+    errors, charges, control = charge_record(static)
+    errors[:2] += start
+    charges[:2] += 15e-6 * start
+    # extra UP charge from the pump's servos in the cycles after the step
+    charges[2:] += 0.15e-15 * 0.6 ** np.arange(8)
+    phase, offsets, slope, cap, line = rest_phase(errors, charges, control, 2, cap_range=(0.15e-12, 1.2e-12))
+    assert phase == pytest.approx(static, abs=0.2e-12)
+    assert offsets == pytest.approx([start, start], abs=0.2e-12)
+    assert slope == pytest.approx(15e-6, rel=0.06)
+    assert abs(line - static) > 1e-12
+    with pytest.raises(MeasureError):
+        rest_phase(errors, charges, control, 0, cap_range=(0.15e-12, 1.2e-12))
+    with pytest.raises(MeasureError):
+        rest_phase(errors[:4], charges[:4], control[:4], 2, cap_range=(0.15e-12, 1.2e-12))
+
+
+def test_cycle_changes_between_given_times():
+    t = np.linspace(0, 12e-9, 1201)
+    # 2 mV in each 4 ns cycle
+    v = 0.35 + 0.5e6 * t
+    assert cycle_changes(t, v, [2e-9, 6e-9, 10e-9]) == pytest.approx([2e-3, 2e-3], rel=1e-9)
+    with pytest.raises(MeasureError):
+        cycle_changes(t, v, [2e-9, 16e-9])
+    with pytest.raises(MeasureError):
+        cycle_changes(t, v, [6e-9, 2e-9])
+    with pytest.raises(MeasureError):
+        cycle_changes(t, v[:-1], [2e-9, 6e-9])
+
+
+def test_larger_magnitude_in_either_order():
+    assert larger_magnitude(-6.5e-12, 4e-12) == -6.5e-12
+    assert larger_magnitude(4e-12, -6.5e-12) == -6.5e-12
+    assert larger_magnitude(7e-12, -2e-12) == 7e-12
+    assert larger_magnitude(-2e-12, 7e-12) == 7e-12
+    with pytest.raises(MeasureError):
+        larger_magnitude(np.nan, 1e-12)
+
+
+def test_rise_times_of_known_edges():
+    t = np.arange(0, 10e-9, 0.5e-12)
+    # 0 to 0.7 V in 50 ps at 2 ns, in 100 ps at 6 ns, so 20% to 80% takes 30 ps and 60 ps
+    v = 0.7 * (np.clip((t - 2e-9) / 50e-12, 0, 1) - np.clip((t - 4e-9) / 50e-12, 0, 1)
+               + np.clip((t - 6e-9) / 100e-12, 0, 1))
+    assert rise_times(t, v, 0.14, 0.56) == pytest.approx([30e-12, 60e-12], abs=0.1e-12)
+    assert rise_times(t, v, 0.14, 0.56, start=5e-9) == pytest.approx([60e-12], abs=0.1e-12)
+    with pytest.raises(MeasureError):
+        rise_times(t, v, 0.56, 0.14)
+    with pytest.raises(MeasureError):
+        rise_times(t, v, 0.14, 0.56, start=8e-9)
+
+
+def test_linearity_error_of_a_linear_and_a_bent_loop():
+    full = -200e-12 * 0.8 ** np.arange(8)
+    assert linearity_error(full, full / 2, 0, 200e-12) == pytest.approx(0.0, abs=1e-12)
+    # a response 3% larger at the full step
+    assert linearity_error(full * 1.03, full / 2, 0, 200e-12) == pytest.approx(0.03, rel=1e-9)
+    with pytest.raises(MeasureError):
+        linearity_error(full, full[:-1] / 2, 0, 200e-12)
