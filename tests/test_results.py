@@ -68,7 +68,23 @@ def test_figures_by_corner(tmp_path):
     text = (tmp_path / "README.md").read_text()
     assert "| Row | tt | ss_hot | ss_cold | ff_cold | ff_hot |" in text
     assert "| ref_spur | -61.2 | -20 |  |  |  |" in text
-    assert "| Reference spur, estimated from the vctrl ripple | -61.2 | dBc | loop bench, settling run" in text
+    assert "| Reference spur, estimated from the vctrl ripple | -61.2 | dBc | loop bench at tt, settling run" in text
+
+
+def test_a_bench_log_names_its_corner(tmp_path):
+    arguments = write(tmp_path)
+    (tmp_path / "noise.log").write_text("jitter_ps = 12.5\njitter_bias_ps = 11.9\n")
+    assert results.main(arguments + ["--log", f"noise@ss_hot={tmp_path / 'noise.log'}"]) == 0
+    text = (tmp_path / "README.md").read_text()
+    assert "| Random jitter, 10 kHz to 100 MHz (model estimate) | 12.5 | ps rms | noise bench at ss_hot," in text
+    assert "| Share of the bias | 11.9 | ps rms | noise bench at ss_hot," in text
+
+
+def test_a_bench_log_at_an_unknown_corner_fails(tmp_path):
+    arguments = write(tmp_path)
+    (tmp_path / "noise.log").write_text("jitter_ps = 12.5\n")
+    for argument in (f"noise@nowhere={tmp_path / 'noise.log'}", f"noise@={tmp_path / 'noise.log'}"):
+        assert results.main(arguments + ["--log", argument]) == 1
 
 
 def test_the_table_is_replaced_not_added(tmp_path):

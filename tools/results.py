@@ -25,23 +25,41 @@ BENCH_FIGURES = (
     ("loop", "fit_band", "Band chosen by the search at vmid", "", "fit runs of ring and bias"),
     ("loop", "fit_vlock_v", "Fitted lock voltage", "V", "fit runs of ring and bias"),
     ("loop", "fit_kvco_ghz_per_v", "Local oscillator gain at the lock voltage", "GHz/V", "fit runs of ring and bias"),
-    ("loop", "fit_slope_to_chord", "Local slope over the vlo-to-vhi chord", "", "fit runs of ring and bias"),
+    ("loop", "control_delay_ns", "Delay of the vctrl-to-frequency path", "ns", "fit's vctrl step"),
+    ("loop", "control_pole_ns", "Pole of the vctrl-to-frequency path", "ns", "fit's vctrl step"),
     ("loop", "pump_up_ua", "Pump UP current at the lock voltage", "µA", "pump pulse run"),
     ("loop", "pump_mismatch_pct", "Pump UP-DN mismatch", "%", "pump pulse run"),
     ("loop", "settle_drift_ps", "Drift over the last 20 cycles", "ps", "settling run, fitted behavioural oscillator"),
-    ("loop", "static_phase_ps", "Static phase error", "ps", "settling run, fitted behavioural oscillator"),
+    ("loop", "settle_phase_error_ps", "Static phase error of the settling run", "ps",
+     "settling run, fitted behavioural oscillator"),
+    ("loop", "macro_static_phase_ps", "Static phase error of the whole macro, from each cycle's charge", "ps",
+     "transistor run"),
+    ("loop", "static_phase_ps", "Static phase error, the larger magnitude of the two above", "ps",
+     "transistor run and settling run"),
+    ("loop", "start_offset_ps", "Start's offset from the macro's own static phase", "ps", "transistor run"),
     ("loop", "vctrl_ripple_mv", "vctrl ripple at fref", "mV", "settling run, fitted behavioural oscillator"),
     ("loop", "spur_dbc", "Reference spur, estimated from the vctrl ripple", "dBc",
      "settling run, fitted behavioural oscillator"),
-    ("loop", "tran_ring_cycles_min", "Fewest ring cycles in a reference cycle", "", "transistor runs"),
-    ("loop", "tran_ring_cycles_max", "Most ring cycles in a reference cycle", "", "transistor runs"),
-    ("loop", "tran_correction_pct", "Share of a 50 ps reference step taken back by the tenth cycle", "%",
-     "transistor runs"),
+    ("loop", "tran_ring_cycles_min", "Fewest ring cycles in a reference cycle", "", "transistor run"),
+    ("loop", "tran_ring_cycles_max", "Most ring cycles in a reference cycle", "", "transistor run"),
+    ("loop", "tran_correction_pct", "Share of a 200 ps reference step taken back by the tenth cycle", "%",
+     "transistor run"),
     ("loop", "model_correction_pct", "Share of the same step taken back", "%", "behavioural loop runs"),
-    ("loop", "power_mw", "Analog supply power in lock", "mW", "transistor runs"),
-    ("loop", "tran_devices", "Devices of the macro", "", "transistor runs"),
-    ("loop", "total_cpu_s", "CPU time of the bench", "s", "every run of the bench"),
-    ("loop", "locked", "Lock verdict of the bench", "", "settling run and transistor runs"),
+    ("loop", "tran_fb_rise_ps", "20% to 80% rise of fb at the phase detector", "ps", "transistor run"),
+    ("loop", "model_fb_rise_ps", "20% to 80% rise of fb at the phase detector", "ps", "behavioural loop runs"),
+    ("loop", "power_mw", "Analog supply power in lock", "mW", "transistor run"),
+    ("loop", "tran_devices", "Devices of the macro", "", "transistor run"),
+    ("loop", "cpu_s", "CPU time of the bench", "s", "every run of the bench"),
+    ("loop", "locked", "Lock verdict of the bench", "", "settling run and transistor run"),
+    ("noise", "jitter_ps", "Random jitter, 10 kHz to 100 MHz (model estimate)", "ps rms",
+     "ISF and .noise runs through the linear loop"),
+    ("noise", "jitter_bias_ps", "Share of the bias", "ps rms", "ISF and .noise runs through the linear loop"),
+    ("noise", "jitter_ring_ps", "Share of the ring", "ps rms", "ISF and .noise runs through the linear loop"),
+    ("noise", "jitter_filter_ps", "Share of the filter resistor", "ps rms",
+     "ISF and .noise runs through the linear loop"),
+    ("noise", "jitter_pump_ps", "Share of the pump", "ps rms", "ISF and .noise runs through the linear loop"),
+    ("noise", "pn_1mhz_dbc", "Phase noise at 1 MHz (model estimate)", "dBc/Hz",
+     "ISF and .noise runs through the linear loop"),
 )
 
 
@@ -90,14 +108,16 @@ def read_values(path):
 
 
 def read_log(argument):
-    """BENCH=PATH: the 'name = number' lines that one bench printed at tt."""
-    bench, separator, path = argument.partition("=")
-    if not separator or not bench or not path:
-        raise ResultsError(f"--log takes BENCH=PATH, not {argument!r}")
+    """BENCH=PATH or BENCH@CORNER=PATH: the 'name = number' lines that one bench printed at a corner, tt by default."""
+    name, separator, path = argument.partition("=")
+    bench, at, corner = name.partition("@")
+    corner = corner if at else "tt"
+    if not separator or not bench or not path or corner not in CORNERS:
+        raise ResultsError(f"--log takes BENCH=PATH or BENCH@CORNER=PATH with a known corner, not {argument!r}")
     figures = parse_values(Path(path).read_text(errors="replace"))
     if not figures:
         raise ResultsError(f"{path}: the {bench} bench printed no figures")
-    return bench, figures
+    return bench, (corner, figures)
 
 
 def read_times(folder, stopped=()):
@@ -195,11 +215,12 @@ def table(verdict, items, values, specs, logs, run, times=None):
             lines.append(f"| {name} | " + " | ".join(cells) + " |")
 
     shown = [(bench, name, label, unit, source) for bench, name, label, unit, source in BENCH_FIGURES
-             if name in logs.get(bench, {})]
+             if name in logs.get(bench, ("", {}))[1]]
     if shown:
-        lines += ["", "| Bench figure at tt | Value | Unit | Run |", "|---|---|---|---|"]
+        lines += ["", "| Bench figure | Value | Unit | Run |", "|---|---|---|---|"]
         for bench, name, label, unit, source in shown:
-            lines.append(f"| {label} | {number(logs[bench][name])} | {unit} | {bench} bench, {source} |")
+            corner, figures = logs[bench]
+            lines.append(f"| {label} | {number(figures[name])} | {unit} | {bench} bench at {corner}, {source} |")
     if times:
         lines += ["", "Bench CPU and wall time, as each bench printed them (`cpu_s` of its ngspice and Python"
                   " processes, `wall_s`):", ""] + times_table(times)
@@ -219,7 +240,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--report", required=True, help="report.json of the signoff run")
     parser.add_argument("--values", nargs="*", default=[], help="values.csv of the same run")
-    parser.add_argument("--log", action="append", default=[], help="BENCH=PATH of a bench's command.log at tt")
+    parser.add_argument("--log", action="append", default=[], help="BENCH=PATH (tt) or BENCH@CORNER=PATH of a bench's command.log")
     parser.add_argument("--times", help="spec folder of the run, whose BENCH/CORNER/command.log give CPU and wall time")
     parser.add_argument("--stopped", nargs="*", default=[], help="BENCH/CORNER runs that were stopped before they"
                         " printed their times")
