@@ -31,6 +31,7 @@ from fagri.loop import (
     fit_plan,
     increasing,
     initial_conditions,
+    joined_pieces,
     idle_schedule,
     larger_magnitude,
     level_pwl,
@@ -45,6 +46,7 @@ from fagri.loop import (
     rise_times,
     ring_cycles,
     search_band,
+    shifted_pwl,
     solver_stats,
     step_disagreement,
     step_response,
@@ -155,6 +157,15 @@ STEP_CYCLE = 2
 LINEARITY = 0.02
 MIN_CORRECTION = 0.1
 
+# A transistor run that stops on a time step goes on at the same numerics
+# from RELEASE_MARGIN short of the failure, through one nanosecond about the
+# failing detector event at the lower chgtol, at most FINE_WINDOWS times. A
+# rerun to that instant stores the state there, of which only the last
+# STATE_STORED is written.
+FINE_WINDOW = 1e-9
+FINE_WINDOWS = 3
+STATE_STORED = 50e-12
+
 # behavioural loop for the phase step
 MODEL_STEP = 2e-12
 MODEL_EDGE_STEP = 0.5e-12
@@ -252,7 +263,6 @@ class Bench:
         self.pump_nets = sorted({node for _, _, nodes in self.netlist.elements("fagri", "xpll") for node in nodes
                                  if node.startswith("xpll.xcp.") and "#" not in node})
         self.pump_state = None
-        self.whole_calls = {}
 
         self.variants = {
             "core": self.variant("core", CORE_BLOCKS),
@@ -692,8 +702,6 @@ class Bench:
     def whole(self, name, title, sources, state, stop, vectors, raw=True, tstart=0.0, save="", uic="", levels=None,
               chgtol=CHGTOL):
         """A run of the whole macro on transistors from a state, writing every vector (raw) or the named ones."""
-        self.whole_calls[name] = dict(title=title, sources=sources, state=state, stop=stop, vectors=vectors, raw=raw,
-                                      tstart=tstart, save=save, uic=uic, levels=levels)
         listed = " ".join(vectors)
         output = RAW_OUTPUT.format(name=name, vectors=listed) if raw else TABLE_OUTPUT.format(table=f"{name}.txt",
                                                                                              vectors=listed)
@@ -704,23 +712,6 @@ class Bench:
                          probes=self.probe_lines(("ring", "bias", "pump")))
         self.profiled.add(name)
         return self.submit(name, path)
-
-    def finish_whole(self, job, reader):
-        """Read a whole-macro run; one that stops on a time-step failure goes again once with chgtol lowered.
-
-        Returns the job that was read and what reader gave.
-        """
-        try:
-            return job, reader(job)
-        except SimulationError:
-            path = job[1]
-            log = path.with_suffix(".log")
-            if path.stem not in self.whole_calls or not log.is_file() \
-                    or STEP_FAILURE not in log.read_text(errors="replace").lower():
-                raise
-        progress(f"{path.stem}: time step too small, again with {FINE_CHGTOL}")
-        retry = self.whole(f"{path.stem}_fine", **dict(self.whole_calls[path.stem], chgtol=FINE_CHGTOL))
-        return retry, reader(retry)
 
     def collect_raw(self, job, stop, names):
         """Wait for a run that wrote every vector, and read the named ones and every sample."""
@@ -977,9 +968,10 @@ class Bench:
         self.tran_stop = off_step(edges[CYCLES] + PERIOD / 8)
         return schedules
 
-    def reference(self, edges):
-        """Reference source of a run: the detector edges less the buffer's delay."""
-        return f"pwl({clock_pwl(np.asarray(edges) - self.ref_delay, self.vdd)})"
+    def reference(self, edges, offset=0.0):
+        """Reference source of a run that starts at offset: the detector edges less the buffer's delay."""
+        points = clock_pwl(np.asarray(edges) - self.ref_delay, self.vdd)
+        return f"pwl({shifted_pwl(points, offset) if offset else points})"
 
     def model_job(self, label, edges):
         """The behavioural loop on the same detector edges, whose phase detector starts clear."""
@@ -1024,14 +1016,85 @@ class Bench:
         self.pump_restart()
         schedules = self.schedule()
         models = {label: self.model_job(label, edges) for label, edges in schedules.items()}
-        sources = {"div_rst": "dc 0", "ref": self.reference(schedules["step"])}
-        self.tran_codes = code_lines(self.codes(pump_en=1), sources)
-        job = self.whole("transistor", "Loop transistor run", sources, self.restart, self.tran_stop, TRAN_VECTORS,
-                         raw=False, save=".save " + " ".join(TRAN_VECTORS), levels={"pump_en": 1})
+        edges = schedules["step"]
+        self.tran_codes = code_lines(self.codes(pump_en=1), self.transistor_sources(edges, 0.0))
         model_runs = {label: self.collect(job, self.tran_stop)[1] for label, job in models.items()}
-        job, (values, data) = self.finish_whole(job, lambda job: self.collect(job, self.tran_stop))
+        self.transistor_cycles(self.transistor_run(edges), model_runs)
+
+    def transistor_sources(self, edges, offset):
+        return {"div_rst": "dc 0", "ref": self.reference(edges, offset)}
+
+    def transistor_run(self, edges):
+        """The transistor run's record, in pieces where it stops on a time step.
+
+        A piece that stops is run again at the same numerics to RELEASE_MARGIN
+        short of its failure, to store the state there, and the failing event
+        runs FINE_WINDOW at FINE_CHGTOL before the next piece goes on at the
+        same numerics as the first, so that the ring keeps its frequency
+        outside those windows.
+        """
+        pieces, state, offset = [], self.restart, 0.0
+        self.fine_windows = 0
+        common = dict(levels={"pump_en": 1})
+        while True:
+            name = "transistor" + (f"_{self.fine_windows}" if self.fine_windows else "")
+            stop = float(f"{off_step(self.tran_stop - offset):.12g}")
+            job = self.whole(name, "Loop transistor run", self.transistor_sources(edges, offset), state, stop,
+                             TRAN_VECTORS, raw=False, save=".save " + " ".join(TRAN_VECTORS), **common)
+            try:
+                values, data = self.collect(job, stop)
+                self.check_draws(name, values, ("ring", "bias", "pump"))
+                pieces.append((offset, data))
+                break
+            except SimulationError as error:
+                log = job[1].with_suffix(".log")
+                if not log.is_file() or STEP_FAILURE not in log.read_text(errors="replace").lower():
+                    raise
+                if self.fine_windows == FINE_WINDOWS:
+                    raise SimulationError(f"{name} stopped on a time step after {FINE_WINDOWS} windows at"
+                                          f" {FINE_CHGTOL}: {error}") from None
+            failed = increasing(read_table(job[1].with_suffix(".txt")))
+            before = float(f"{off_step(failed['time'][-1] - RELEASE_MARGIN):.12g}")
+            if before <= STATE_STORED:
+                raise SimulationError(f"{name} stopped on a time step {failed['time'][-1] * 1e9:.4g} ns into its run")
+            self.fine_windows += 1
+            progress(f"{name}: time step too small at {(offset + failed['time'][-1]) * 1e9:.4f} ns, again to"
+                     f" {(offset + before) * 1e9:.4f} ns, then {FINE_WINDOW * 1e9:g} ns with {FINE_CHGTOL}")
+            kept = failed["time"] < before
+            pieces.append((offset, {key: signal[kept] for key, signal in failed.items()}))
+
+            # state short of the failure, at the same numerics
+            label = f"transistor_{self.fine_windows}"
+            job = self.whole(f"{label}_state", "Loop transistor run, state short of a failure",
+                             self.transistor_sources(edges, offset), state, before, TRAN_VECTORS,
+                             tstart=before - STATE_STORED, **common)
+            _, state, _ = self.collect_state(job, before)
+            offset += before
+
+            # the failing event at the lower chgtol
+            stop = float(f"{off_step(FINE_WINDOW):.12g}")
+            job = self.whole(f"{label}_fine", "Loop transistor run, failing event", self.transistor_sources(edges, offset),
+                             state, stop, TRAN_VECTORS, chgtol=FINE_CHGTOL, **common)
+            data, state, reached = self.collect_state(job, stop)
+            pieces.append((offset, data))
+            offset += reached
+        return increasing(joined_pieces(pieces))
+
+    def collect_state(self, job, stop):
+        """A run's table of its named vectors, its node state at its last sample, and the time of that sample."""
+        values, data = self.collect(job, stop)
         self.check_draws(job[1].stem, values, ("ring", "bias", "pump"))
-        self.transistor_cycles(data, model_runs)
+        raw = job[1].with_suffix(".raw")
+        if not raw.is_file():
+            raise SimulationError(f"{job[1].stem} wrote no {raw.name}")
+        variables, samples = read_raw(raw)
+        reached = float(samples[-1, 0])
+        if reached < stop * (1 - 1e-9):
+            raise SimulationError(f"{job[1].stem}: its raw file ends at {reached:.4g} s of {stop:.4g} s")
+        state = node_state(variables, samples[-1])
+        del samples
+        raw.unlink()
+        return data, state, reached
 
     def transistor_cycles(self, run, model_runs):
         half = self.vdd / 2
@@ -1090,6 +1153,7 @@ class Bench:
             ("tran_end_error_ps", errors[-1] * 1e12),
             ("tran_vctrl_end_v", float(run["v(vctrl)"][-1])),
             ("tran_step_ps", STEP * 1e12),
+            ("tran_fine_windows", self.fine_windows),
             ("tran_correction_pct", taken * 100),
             ("tran_vz_change_mv", vz_change * 1e3),
             ("model_correction_pct", correction(model_response, STEP_CYCLE, STEP) * 100),

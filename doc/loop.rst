@@ -26,11 +26,11 @@ The bench makes these runs at each corner, in this order. The fit's points, the 
    * - ``settle``
      - 100 reference cycles of the transistor bias, hold mux, PFD, pump and filter around the fitted Verilog-A oscillator and dividers, from the fitted lock voltage and 50 ps of phase error, which the reference buffer's delay leaves at about 30 ps at the detector. The behavioural divider's ``fb`` edge takes the macro's 20% to 80% rise time from the release run. It runs again over 250 cycles once if its drift test fails.
    * - ``transistor``
-     - Ten reference cycles of the whole macro from the restart, with the reference delayed by 200 ps from cycle 2 on. A transistor run that stops on a time-step failure goes again whole as ``transistor_fine`` at chgtol 1e-17 C.
+     - Ten reference cycles of the whole macro from the restart, with the reference delayed by 200 ps from cycle 2 on. A transistor run that stops on a time-step failure runs again as ``transistor_1_state`` to 0.5 ns short of the failure, to store the state there, then ``transistor_1_fine`` takes 1 ns about the failing detector event at chgtol 1e-17 C, and ``transistor_1`` goes on at the bench's numerics, at most three times.
    * - ``model_base``, ``model_step``, ``model_half``
      - The behavioural loop on the same detector edges, without the step, with it and with half of it.
 
-Every run whose ring frequency is compared with another's (the fit's points and its ``vctrl`` step, the release run and the transistor run) takes 50 steps a 4 GHz cycle, a 5 ps cap, at the default chgtol. A fit point, the ``vctrl`` step or the transistor run that stops on a time-step failure goes again once at the same step with chgtol at 1e-17 C, and the bench prints that it did. Note that such a retry is not at the same numerics as the runs it is compared with: at 1e-17 C the truncation control shortens the steps, and a release run at ff_cold ran 1456 ppm fast of the fit so. The release run therefore goes on from short of the failure at the same numerics instead, as the table above says. The transistor run at ff_cold failed again at the same detector event when it went on so, and its retry at 1e-17 C leaves ``start_offset_ps`` and ``step_error_pct`` at that corner judged across two numerics (Design failures, "Transistor run stopped on a time step at ff_cold"). The settling run keeps its own numerics (a 100 ps cap, chgtol at 1e-17 C and KLU), because no ring frequency is compared there and its long steps need truncation control on the kit cells. The core deck solves its operating point by direct Newton first and goes again once with a larger gmin.
+Every run whose ring frequency is compared with another's (the fit's points and its ``vctrl`` step, the release run and the transistor run) takes 50 steps a 4 GHz cycle, a 5 ps cap, at the default chgtol. A fit point or the ``vctrl`` step that stops on a time-step failure goes again once at the same step with chgtol at 1e-17 C, and the bench prints that it did. Note that such a retry is not at the same numerics as the runs it is compared with: at 1e-17 C the truncation control shortens the steps, and a release run at ff_cold ran 1456 ppm fast of the fit so. The release run therefore goes on from short of the failure at the same numerics instead, as the table above says. The transistor run at ff_cold failed again at the same detector event when it went on so, so it takes only the 1 ns about that event at 1e-17 C and goes on at the bench's numerics after it. The ring runs about 1500 ppm fast inside the window, which moves fb by about 1.5 ps against the 200 ps step, and ``tran_fine_windows`` gives the number of windows (Design failures, "Transistor run stopped on a time step at ff_cold"). The settling run keeps its own numerics (a 100 ps cap, chgtol at 1e-17 C and KLU), because no ring frequency is compared there and its long steps need truncation control on the kit cells. The core deck solves its operating point by direct Newton first and goes again once with a larger gmin.
 
 Start in lock
 -------------
@@ -92,6 +92,9 @@ Figures
    * - ``tran_correction_pct``, ``model_correction_pct``
      - transistor, model runs
      - share of the step taken back by the tenth cycle
+   * - ``tran_fine_windows``
+     - transistor
+     - windows of 1 ns at 1e-17 C about a detector event where the run stopped on a time step
    * - ``cpu_s``, ``cpu_RUN_s``, ``total_wall_s``
      - every run
      - CPU seconds of the bench and of each run, and the bench's wall time
@@ -99,7 +102,7 @@ Figures
 Results
 -------
 
-Figures of the closed-loop bench on the schematic netlists, seed 11, from ``signoff sim signoff/fagri.toml loop --corner CORNER`` with two corners at once on four cores. tt ran at 8d1cb94, ss_hot and ff_cold at 2855abb, whose transistor stage is the one that stands (tt's transistor run had no time-step failure, so its path is the same). Static phase, spur and settling drift come from the settling run with the fitted behavioural oscillator, the macro's static phase, the start offset, the count, power and fb rise time from the transistor run, and the fit error from the release run. At ff_cold the release run went on once past a time-step failure and the transistor run was retried whole at 1e-17 C, so its start offset and step error mix two numerics.
+Figures of the closed-loop bench on the schematic netlists, seed 11, from ``signoff sim signoff/fagri.toml loop --corner CORNER`` with two corners at once on four to eight cores. tt ran at 8d1cb94 and ss_hot at 2855abb, whose transistor stage is the one that stands where the run has no time-step failure, ss_cold and ff_hot at b9d7b41, and ff_cold at the commit that added the transistor run's windows (Design failures, "Transistor run stopped on a time step at ff_cold"). Static phase, spur and settling drift come from the settling run with the fitted behavioural oscillator, the macro's static phase, the start offset, the count, power and fb rise time from the transistor run, and the fit error from the release run. At ff_cold the release run went on once past a time-step failure at the same numerics, and the transistor run took one window of 1 ns at 1e-17 C about its fifth detector event after the step.
 
 .. list-table::
    :header-rows: 1
@@ -107,72 +110,110 @@ Figures of the closed-loop bench on the schematic netlists, seed 11, from ``sign
    * - Figure
      - tt
      - ss_hot
+     - ss_cold
      - ff_cold
+     - ff_hot
    * - ``locked``
+     - 1
+     - 1
      - 1
      - 1
      - 1
    * - ``step_error_pct`` (at most 20)
      - 3.30
      - 5.62
-     - 11.88
+     - 5.43
+     - 3.03
+     - 2.54
    * - ``static_phase_ps`` (at most 20)
      - 6.05
      - 9.32
+     - 7.73
      - 3.65
+     - 4.78
    * - ``macro_static_phase_ps``
      - −6.05
      - −9.32
-     - −2.72
+     - −7.73
+     - −2.98
+     - −4.05
    * - ``settle_phase_error_ps``
      - −5.77
      - −9.05
+     - −7.33
      - −3.65
+     - −4.78
    * - ``start_offset_ps`` (at most 5)
      - 0.80
      - 0.97
-     - 9.31
+     - 0.77
+     - 0.90
+     - 1.59
    * - ``tran_before_step_drift_ps``
      - 0.009
      - −0.055
-     - −5.55
+     - −0.071
+     - 0.560
+     - 0.071
    * - ``spur_dbc`` (at most −32)
      - −72.4
      - −75.0
+     - −68.6
      - −69.5
+     - −76.3
    * - ``power_mw`` (at most 20 at tt)
      - 2.65
      - 2.02
+     - 1.92
      - 3.50
+     - 3.75
    * - ``fit_error_ppm`` (at most 500)
      - 14.7
      - 54.0
+     - 43.6
      - 0.94
+     - 26.2
    * - ``tran_fb_rise_ps``, ``model_fb_rise_ps``
      - 10.9, 11.6
      - 17.0, 17.3
-     - 6.8, 8.4
+     - 11.5, 11.8
+     - 8.0, 8.4
+     - 10.8, 11.0
    * - ``macro_pump_ua`` (pump deck's DN)
      - 15.36 (15.21)
      - 11.38 (12.52)
-     - 19.44 (19.73)
+     - 11.45 (11.78)
+     - 19.57 (19.73)
+     - 21.32 (21.40)
    * - ``macro_vctrl_cap_pf``
      - 0.401
      - 0.433
      - 0.318
+     - 0.327
+     - 0.469
    * - ``tran_correction_pct``, ``model_correction_pct``
      - 80.9, 81.2
      - 65.6, 70.7
-     - 81.7, 89.8
+     - 82.6, 85.4
+     - 87.3, 89.8
+     - 78.6, 78.5
    * - ``model_linearity_pct`` (at most 2)
      - 0.17
      - 0.26
+     - 0.18
      - 0.26
+     - 0.20
+   * - ``tran_fine_windows``
+     - 0
+     - 0
+     - 0
+     - 1
+     - 0
 
 Cost
 ----
 
-CPU seconds of each run in the same runs. The CPU seconds of a run rise by up to about a third when the machine is loaded by other runs, so the same run read 50 to 106 s for the fit's cold start.
+CPU seconds of each run in the same runs. The CPU seconds of a run rise by up to about a third when the machine is loaded by other runs, so the same run read 50 to 106 s for the fit's cold start. At ff_cold the transistor run's parts are the run that stopped, its rerun to 0.5 ns short of the failure, the window at 1e-17 C and the rest.
 
 .. list-table::
    :header-rows: 1
@@ -180,34 +221,50 @@ CPU seconds of each run in the same runs. The CPU seconds of a run rise by up to
    * - Run
      - tt
      - ss_hot
+     - ss_cold
      - ff_cold
+     - ff_hot
    * - fit (ring points and ``vctrl`` step)
      - 443
      - 432
-     - 665
+     - 355
+     - 388
+     - 324
    * - core, pump and settling operating point
      - 45
      - 52
-     - 70
+     - 35
+     - 31
+     - 36
    * - release
      - 274
      - 173
-     - 247 + 95
+     - 141
+     - 226 + 67
+     - 140
    * - settle
      - 421
      - 515
-     - 562
+     - 400
+     - 356
+     - 380
    * - transistor
      - 297
      - 410
-     - 293 + 1218 at 1e-17 C
+     - 278
+     - 164 + 271 + 26 + 141
+     - 279
    * - behavioural loop
      - 1
      - 2
      - 1
+     - 1
+     - 1
    * - bench (``cpu_s``), wall
      - 1482, 1487
      - 1583, 1583
-     - 3151, 3147
+     - 1211, 1202
+     - 1672, 1668
+     - 1161, 1156
 
-tt and ss_hot take 25 to 26 CPU-minutes. ff_cold takes 53, 20 of them in the transistor run's retry. ss_cold and ff_hot have not run in this form. Taken near tt and ss_hot, the five corners come to about 160 CPU-minutes with ff_cold's retry and about 140 without it, against the 150 that the bench may take.
+The five corners took 7109 CPU-seconds, about 118 CPU-minutes against the 150 that the bench may take. A window at 1e-17 C costs a rerun of the transistor run up to the failure, about 300 s, where the whole run at 1e-17 C cost 1218 s and ran the ring about 1500 ppm fast from the failure on.

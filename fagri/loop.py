@@ -267,6 +267,51 @@ def clock_pwl(edges, vdd, rise=20e-12, width=None):
     return " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
 
 
+def shifted_pwl(points, offset):
+    """PWL points of a source for a run that starts at offset: its value there at time 0, then every later point."""
+    words = points.split()
+    if not words or len(words) % 2:
+        raise MeasureError("PWL points must come in pairs of time and value")
+    try:
+        values = np.array([float(word) for word in words]).reshape(-1, 2)
+    except ValueError:
+        raise MeasureError("PWL points that are not numbers") from None
+    times, levels = values[:, 0], values[:, 1]
+    if np.any(np.diff(times) <= 0) or not np.all(np.isfinite(values)):
+        raise MeasureError("PWL times must be finite and increasing")
+    if not 0 <= offset < times[-1]:
+        raise MeasureError(f"a restart at {offset:.4g} s lies outside the source's points")
+    later = times > offset
+    shifted = [(0.0, float(np.interp(offset, times, levels)))]
+    shifted += [(float(time - offset), float(level)) for time, level in zip(times[later], levels[later])]
+    return " ".join(f"{time:.6e} {level:.6g}" for time, level in shifted)
+
+
+def joined_pieces(pieces):
+    """One record from pieces of runs, each (offset, data) with its own time from 0, in order.
+
+    A piece's first sample is the state that the piece before it ended
+    on, so it is dropped wherever an earlier piece reaches that time.
+    """
+    if not pieces:
+        raise MeasureError("no pieces to join")
+    names = set(pieces[0][1])
+    parts = {name: [] for name in names}
+    reached = -np.inf
+    for offset, data in pieces:
+        if set(data) != names or "time" not in names:
+            raise MeasureError("the pieces of a run hold different vectors")
+        time = np.asarray(data["time"], dtype=float) + offset
+        if offset < reached - 1e-15:
+            raise MeasureError(f"a piece starts at {offset:.6g} s, before the {reached:.6g} s that the last one reached")
+        keep = time > reached + 1e-15
+        for name in names:
+            parts[name].append(time[keep] if name == "time" else np.asarray(data[name])[keep])
+        if np.any(keep):
+            reached = float(time[keep][-1])
+    return {name: np.concatenate(parts[name]) for name in names}
+
+
 def level_pwl(changes, vdd, rise=20e-12):
     """PWL points of a logic level: changes is a list of (time, 0 or 1), the first at time 0."""
     if not changes or changes[0][0] != 0:

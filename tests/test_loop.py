@@ -18,6 +18,7 @@ from fagri.loop import (
     fit_plan,
     increasing,
     initial_conditions,
+    joined_pieces,
     larger_magnitude,
     level_pwl,
     linearity_error,
@@ -35,6 +36,7 @@ from fagri.loop import (
     rest_phase,
     ring_cycles,
     search_band,
+    shifted_pwl,
     solver_stats,
     step_disagreement,
     step_response,
@@ -197,6 +199,53 @@ def test_clock_pwl_refuses_crowded_edges():
         clock_pwl([1e-9, 1.05e-9], 0.7)
     with pytest.raises(MeasureError):
         clock_pwl([1e-9], 0.7)
+
+
+def test_shifted_pwl_restarts_a_clock_at_an_offset():
+    edges = 1e-9 + 4e-9 * np.arange(4)
+    points = clock_pwl(edges, 0.7)
+    t, v = pwl_wave(points)
+    offset = 7.5e-9
+    shifted_t, shifted_v = pwl_wave(shifted_pwl(points, offset))
+    assert crossings(shifted_t, shifted_v, 0.35, "rise") == pytest.approx(edges[edges > offset] - offset, abs=1e-14)
+    assert shifted_v[0] == pytest.approx(0.0)
+
+    # a restart while the clock is high starts high, and one on its edge halfway up
+    assert pwl_wave(shifted_pwl(points, 2e-9))[1][0] == pytest.approx(0.7)
+    assert pwl_wave(shifted_pwl(points, 1e-9))[1][0] == pytest.approx(0.35, abs=1e-6)
+
+
+def test_shifted_pwl_refuses_garbled_points_and_offsets():
+    for text in ("", "0 0 1e-9", "0 0 x 1", "0 0 2e-9 1 1e-9 0"):
+        with pytest.raises(MeasureError):
+            shifted_pwl(text, 0.5e-9)
+    for offset in (-1e-12, 3e-9):
+        with pytest.raises(MeasureError):
+            shifted_pwl("0 0 1e-9 1 2e-9 0", offset)
+
+
+def test_joined_pieces_follow_each_other_without_repeats():
+    first = {"time": np.array([0.0, 1.0, 2.0]), "v": np.array([0.0, 1.0, 2.0])}
+    second = {"time": np.array([0.0, 0.5, 1.0]), "v": np.array([2.0, 2.5, 3.0])}
+    third = {"time": np.array([0.0, 2.0]), "v": np.array([3.0, 5.0])}
+    joined = joined_pieces([(0.0, first), (2.0, second), (3.0, third)])
+    assert joined["time"] == pytest.approx([0.0, 1.0, 2.0, 2.5, 3.0, 5.0])
+    assert joined["v"] == pytest.approx([0.0, 1.0, 2.0, 2.5, 3.0, 5.0])
+
+    # a piece cut short of the next one's start keeps the next one's first sample
+    cut = {"time": np.array([0.0, 1.0]), "v": np.array([0.0, 1.0])}
+    joined = joined_pieces([(0.0, cut), (1.5, second)])
+    assert joined["time"] == pytest.approx([0.0, 1.0, 1.5, 2.0, 2.5])
+
+
+def test_joined_pieces_refuse_overlaps_and_mixed_vectors():
+    piece = {"time": np.array([0.0, 1.0]), "v": np.array([0.0, 1.0])}
+    with pytest.raises(MeasureError):
+        joined_pieces([(0.0, piece), (0.5, piece)])
+    with pytest.raises(MeasureError):
+        joined_pieces([(0.0, piece), (1.0, {"time": np.array([0.0, 1.0]), "w": np.array([0.0, 1.0])})])
+    with pytest.raises(MeasureError):
+        joined_pieces([])
 
 
 def test_level_pwl_changes_at_the_given_times():
