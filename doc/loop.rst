@@ -102,7 +102,7 @@ Figures
 Results
 -------
 
-Figures of the closed-loop bench on the schematic netlists, seed 11, from ``signoff sim signoff/fagri.toml loop --corner CORNER`` with two corners at once on four to eight cores. tt ran at 8d1cb94 and ss_hot at 2855abb, whose transistor stage is the one that stands where the run has no time-step failure, ss_cold and ff_hot at b9d7b41, and ff_cold at the commit that added the transistor run's windows (Design failures, "Transistor run stopped on a time step at ff_cold"). Static phase, spur and settling drift come from the settling run with the fitted behavioural oscillator, the macro's static phase, the start offset, the count, power and fb rise time from the transistor run, and the fit error from the release run. At ff_cold the release run went on once past a time-step failure at the same numerics, and the transistor run took one window of 1 ns at 1e-17 C about its fifth detector event after the step.
+Figures of the closed-loop bench on the schematic netlists, seed 11, from ``signoff sim signoff/fagri.toml loop --corner CORNER`` with two corners at once on four to eight cores. tt ran at 8d1cb94 and ss_hot at 2855abb, whose transistor stage is the one that stands where the run has no time-step failure, ss_cold and ff_hot at b9d7b41, and ff_cold at 7e97ef7, whose bench code the run used (Design failures, "Transistor run stopped on a time step at ff_cold"). Static phase, spur and settling drift come from the settling run with the fitted behavioural oscillator, the macro's static phase, the start offset, the count, power and fb rise time from the transistor run, and the fit error from the release run. At ff_cold the release run went on once past a time-step failure at the same numerics, and the transistor run took one window of 1 ns at 1e-17 C about its fifth detector event after the step.
 
 .. list-table::
    :header-rows: 1
