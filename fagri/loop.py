@@ -511,15 +511,7 @@ def rise_times(t, v, low, high, start=0.0):
 
 def linearity_error(full, half, step_index, step):
     """Largest difference of a step response from twice the response to half the step, as a share of the step."""
-    full = np.asarray(full, dtype=float)
-    half = np.asarray(half, dtype=float)
-    if full.shape != half.shape or full.ndim != 1:
-        raise MeasureError(f"step responses of {full.size} and {half.size} cycles")
-    if not 0 <= step_index < full.size or step <= 0:
-        raise MeasureError(f"step at cycle {step_index} of {full.size}, size {step}")
-    if not (np.all(np.isfinite(full)) and np.all(np.isfinite(half))):
-        raise MeasureError("step responses that are not finite")
-    return float(np.max(np.abs(full[step_index:] - 2 * half[step_index:])) / step)
+    return step_disagreement(full, 2 * np.asarray(half, dtype=float), step_index, step)
 
 
 def join_lines(text):
