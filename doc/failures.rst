@@ -506,3 +506,6 @@ One tail's current overstating the vbn mirror
 
 Step record too short at ss_hot again
    The model bench's first step record (56 periods after the step) left the fitted response at 0.940 of its step three quarters of the way in at ss_hot, as the model bench met before, and its second record cost 84 s after the first's 50 s. Starting with the longer record at both slow corners then cost 153 s at ss_cold, whose control path (1.47 and 0.75 ns) settles within the first record (noise bench at 65030ec, seed 11). The bench keeps the model bench's order: the first record, and the longer one only where the fit does not settle.
+
+Noise decks without solver statistics
+   In the CI run of 8673b0d the noise bench stopped at ss_hot and ss_cold after its kicked runs with "the log gives 0 totals of Newton iterations". The ring runner had begun to read every run's Newton iterations from ``rusage all`` in its log after the noise bench's last standalone run, and the ISF and bias decks printed none, so the jitter row had no value. Both decks now end their analyses with ``rusage all``, the bias deck's log is read as an operating point's, and a unit test checks both templates for the line.

@@ -27,6 +27,8 @@ OUTPUTS = ("fb", "clk_out", "wide")
 CORNERS = 5
 BANDS = 16
 RATIO = 16
+# runs with no transient, whose logs hold only the totals of rusage all
+STATIC_KINDS = ("op", "bias")
 
 # The ring, its bias and the pump reference run whole, and both d2s see the
 # stages that load them: the feedback divider's control and first 2/3 cell,
@@ -646,7 +648,8 @@ class Ring:
         if failure:
             raise SimulationError(failure)
         self.check_draws(path.stem, values)
-        record.update(run_stats(read_text(path.with_suffix(".log")), transient=kind != "op"))
+        transient = kind not in STATIC_KINDS
+        record.update(run_stats(read_text(path.with_suffix(".log")), transient=transient))
         return values, record
 
     # operating point

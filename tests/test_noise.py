@@ -290,3 +290,10 @@ def test_other_corners_read_the_netlist_and_measure_nothing(tmp_path, capsys):
     broken.write_text((CASES / "noise_leaves.spice").read_text().replace("ring_cell", "other_cell"))
     corner.netlist = broken
     assert bench.other_corner(corner, 0.0) == 1
+
+
+def test_ring_runner_decks_print_rusage():
+    """The ISF and bias decks end their runs with rusage all, which the ring runner's statistics read."""
+    for name in ("noise_isf.spice", "noise_bias.spice"):
+        text = (Path(__file__).resolve().parents[1] / "benches" / name).read_text()
+        assert "\nrusage all\n" in text, name
