@@ -207,3 +207,108 @@ The first closed loop, with every block as a first-cut transistor leaf and lock 
      - minor
      - The reference amplifier now has a resistor tail, whose node sits at 0.22 V at ss_cold and 0.28 V at tt (standalone probe of the reference leaf, schematic at e4809f4).
      - x − vmid read 17.0 mV at tt, 19.7 mV at ss_hot and 14.4 mV at ss_cold at the lock voltage for the earlier vmid-forced reference (closed-loop bench at 6a3a62f). Node x is now the forced node at 0.65 vdd, so the loop bench now prints the amplifier's error as x less the 0.65 vdd tap (``bias_x_tap_mv``), which read 2.8 mV at tt and 8.7 mV at ss_cold with mismatch off (standalone probe). In the CI run of 422b8a0 ``bias_x_tap_mv`` reads 6.48 mV at tt, 1.29 mV at ss_hot, 10.46 mV at ss_cold, 7.51 mV at ff_cold and −5.28 mV at ff_hot with seed 11's mismatch.
+
+Review of the calibrated loop
+-----------------------------
+
+The loop with its control logic, model, ring, spread, pump and hold benches was reviewed by reading every leaf, level, bench, the logic and the documents, by a closed-form third-order loop written afresh and checked against the model bench's printed windows, by ``.noise`` of the bias with one sensed tail at tt and ss_hot, by 2 ns A/B runs of the whole macro at tt, and by Icarus and Yosys probes of the logic. Every noise figure of the review is an estimate with the model card's default flicker. The table gives each finding, its fix here or the reason there is none yet, and the run or test that covers it. "Not built yet" marks a fix that stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - CR1
+     - The bias alone gives an estimated 9 ps rms of jitter at tt and 11 ps at ss_hot (10 kHz to 100 MHz at 4 GHz) against 4 ps for the whole loop. The V-to-I works through a 37 kΩ core and a ×16 mirror whose input units sit on 100 kΩ each, so its current noise is about four times that of a unity mirror at the same drop, and the ring's frequency goes as about the square of the tail current at the lock point, which doubles the effect of every tail-current noise.
+     - serious
+     - Not built yet. A quiet bias is the next step of the design: a V-to-I near unity mirror ratio with a large degeneration drop, the fixed part of the tail current filtered well below the loop bandwidth, and branch currents sized from the noise bench.
+     - The noise bench measures it: 12.53 ps rms at ss_hot with 11.89 ps from the bias (V-to-I 10.13 ps, replica 6.06 ps), 3.65 ps from the ring, 1.43 ps from the filter and 0.55 ps from the pump, and 11.47 ps at ss_cold with 10.99 ps from the bias (noise bench at 6db820a, seed 11, schematic, model estimate with BSIM-CMG's default flicker); the jitter row stands in the pending list with these shares.
+   * - CR2
+     - bandwidth_high misses at ss_hot (13.40 MHz). The slow control path (2.05 ns delay and 2.46 ns pole at ss_hot against 0.82 and 0.35 ns at ff_cold), the filter's R·Cp pole and a trimmed gain above the trim rule add up, and the crossover window common to the five corners is only ±12.6%.
+     - serious
+     - Not built yet. A control path of at most 1.0 ns delay and 0.6 ns pole, Cp lowered, the trim target re-centred and the trim's span counted nearer the lock voltage. The model bench is to print, for each N, the code, Δc, the fitted gain and the pump current against the rule.
+     - Model bench rows bandwidth_low, bandwidth_high and peaking at every corner. The per-N print is not built yet.
+   * - CR3
+     - The pending reason of bandwidth_high compared the corners' windows of Icp·Kvco/N in amperes, but the trim holds that product scaled by the unit current over the span, which goes as 1/R. So scaled, a trim constant of about 1586 (the logic's ``TRIM_K`` is 1806) meets all five corners on those draws with ±4.6% to spare.
+     - moderate
+     - The reason is corrected. A target change alone is not the fix, because ±4.6% lies inside the trim's own error (0.94 to 1.125 of the rule seen so far).
+     - The pending list.
+   * - CR4
+     - static_phase was the settling run's, where fb is the behavioural edge, and the whole macro's own static phase was not measured. The base run did not start at rest: at tt ``vctrl`` stood 0.28 mV above the settling run's, the ring ran about 500 ppm fast and fb moved 5.8 ps earlier and back, so loop_drift read the restart's kick.
+     - moderate
+     - The first release run took the pump's reference nets from the lean fit deck (pbias 0.30 V against 0.49 V in the core), which pumped ``vctrl`` up; they now come from the core's operating point. The loop bench no longer restarts: one whole-macro transistor run starts in lock and steps ref by 200 ps at cycle 2, and the macro's static phase comes from its two pre-step cycles, with the pump gain and the ``vctrl`` capacitance fitted over the step. ``static_phase`` takes the larger magnitude of the macro's figure and the settling run's, the fb edge's 20 to 80% time is printed for the transistor run and the model, and loop_drift reads the transistor run's start offset.
+     - Closed-loop bench, standalone at seed 11 (tt 8d1cb94, ss_hot 2855abb, ss_cold and ff_hot b9d7b41, ff_cold 7e97ef7): macro static phase −6.05, −9.32, −7.73, −2.98 and −4.05 ps beside the settling run's −5.77, −9.05, −7.33, −3.65 and −4.78 ps; start offset 0.80 to 1.59 ps. Unit cases of the regression and the start offset in ``tests/test_loop.py``.
+   * - CR5
+     - Every compared whole-macro run used chgtol 1e-17 C and a 2.5 ps cap, 72 s of CPU per 2 ns against 31 s at the default chgtol and a 5 ps cap, while the setting moved the ring by 107 ppm within one deck.
+     - serious
+     - Every compared deck runs at 50 steps a 4 GHz cycle (5 ps) at the default chgtol, with ``noopiter`` dropped from the whole-macro deck. Only a run that stops on a time-step failure is retried: the fit and the ``vctrl`` step at chgtol 1e-17, a release piece continued at the same numerics, and the transistor run over a 1 ns window at 1e-17 from the state 0.5 ns before the failure, then at the default again.
+     - A/B of the closed-loop bench, CI of 422b8a0 against dc6fc4c, in the closed-loop bench's failure notes: step_error 6.03 to 5.89% at tt and 7.05 to 7.29% at ss_cold, base drift 5.80 to 5.26 ps and 7.43 to 6.94 ps, fit error 55.05 to 14.72 ppm and 74.7 to 49.06 ppm, CPU 5183 to 1859 s and 5100 to 1912 s.
+   * - CR6
+     - CI took 602 CPU-minutes and 90 minutes at 422b8a0. The process pools were sized as a fifth of the CPUs, so a loop corner ran serially on a small machine, and the spread bench took every CPU beside about 16 other ngspice processes.
+     - serious
+     - One transistor run a loop corner with the band search predicted from the fitted bank, every pool sized as the CPUs over the number of benches the whole run holds at once (``FAGRI_JOBS`` overrides it), the oscillator bench at two periods a point, the model bench on lean decks and the spread bench at four periods.
+     - ``.ci/run`` of 8673b0d on eight cores with HOME empty: 38 minutes and 217 CPU-minutes, the closed-loop bench 114 CPU-minutes over five corners (19 to 30 a corner), the oscillator bench 31, the model bench 29 and the noise bench 28 up to the stop noted in the noise bench's failure notes (Design failures, "Noise decks without solver statistics").
+   * - CR7
+     - The oscillator gain is 5.2 GHz/V with a reach of about ±20% about ``vmid``, and the bank covers 0.85 to 14.3 GHz over the corners for a 2 to 4 GHz product. The ring drifts about 13.7% at worst after a calibration over temperature and supply, so the reach cannot shrink much.
+     - moderate
+     - Not built yet. The span is to be narrowed from the top to steps near 10%, with the reach kept near ±20% and the noise cut in the bias itself.
+     - Not built yet (oscillator bench rows, a drift probe over temperature and supply, and the noise bench's shares).
+   * - CR8
+     - The planned divider bench drives band 0 with ``vctrl`` near vdd, but band 0 is the slowest band of the built bank. The top is band 15 with ``vctrl`` at vdd (11.98 GHz at tt, 17.55 GHz at ff_cold), where a probe of the whole macro counted N = 8 and 16 and ÷2 and ÷4 right.
+     - moderate
+     - Not built yet. The divider bench is to run from band 15 at ``vctrl`` = vdd at every corner, stepping n[4:0] through one run.
+     - Not built yet (divider_ratios, ``bench.divider``).
+   * - CR9
+     - The hardening covers the ring outputs only. The TSPC dynamic nodes have no keeper, and ``vbp``, ``vctrl`` and ``vbn`` are weaker than any ring node.
+     - moderate
+     - Not built yet. The strike sweep is to cover these nodes and the post-divider's dynamic nodes, and the datasheet is to state the charge each one tolerates.
+     - Not built yet (``bench.strike``).
+   * - CR10
+     - With ``icp_manual`` set, band_fail never rises for a rate that no band reaches, because the flag is judged at the end of the trim, which that mode skips.
+     - moderate
+     - Not built yet. The reach windows are to run in every mode, with only the pump write skipped.
+     - Not built yet (a unit case and a logic-bench case).
+   * - CR11
+     - The logic bench misses two rules it is cited for: with the count-difference term removed from loss, the pinned cases still pass because ``wide`` fires first, and with N and PDIV compared on their low bits only, every refused value in the bench is still refused.
+     - moderate
+     - Not built yet. A pinned case with ``wide`` held low, refused values 40, 48, PDIV 4 and 0x80, and both slips as planted cases.
+     - Not built yet (logic bench).
+   * - CR12
+     - Sequencer, band search, lock detection and registers share one 520-line module, and the stock flow's default front end stops at ``fb_sync.sv`` line 48.
+     - moderate
+     - Not built yet. One module a part, and the flow script sets the slang front end or the RTL avoids the construct.
+     - Not built yet (``bench.flow``).
+   * - CR13
+     - ``auto_relock`` never retries after lock_timeout or a failed rerun.
+     - low
+     - Not built yet. A bounded number of retries, or a plain statement in the logic guide that none is made.
+     - Not built yet (unit case).
+   * - CR14
+     - The fb clock is constrained for 1.4 GHz, but fb reaches 2.19 GHz at N = 8 in band 15 with ``vctrl`` at vdd at ff_cold.
+     - low
+     - Not built yet. The fb domain is to be constrained at the measured top frequency over 8.
+     - Not built yet (flow_setup).
+   * - CR15
+     - The model's ``wide`` rises beyond about 10 ps of phase error, the circuit's beyond 20 to 60 ps, so the bench's loss detection is optimistic.
+     - low
+     - Not built yet. ``wide`` from a delay fitted at each corner, and ``wide`` recorded in the pump bench.
+     - Not built yet (logic bench).
+   * - CR16
+     - The band search keeps a drift reserve of 10 counts (5.2%) against the 13.7% drift measured after a calibration, and with 15% band steps half a step plus the drift does not fit in ±20% of reach.
+     - moderate
+     - Not built yet. The reserve is to hold the measured drift together with the narrower steps of CR7.
+     - Not built yet (logic-bench reserve case, a drift point set recorded by the oscillator bench).
+   * - CR17
+     - With ÷2 selected, the TSPC ÷2 output loaded by the select's pass gates swings only 0.10 to 0.65 V at tt. It still counts and ``clk_out`` is full swing.
+     - low
+     - Not built yet. An inverter between the ÷2 and the select, if the buffer bench shows it costs duty.
+     - Not built yet (buffer bench at ÷2, divider bench printing the ÷2 swing).
+   * - CR18
+     - The corners pair ss with 0.665 V and ff with 0.735 V, but with ``vctrl`` at the ladder's ``vmid`` the ring runs 1.6% faster at 0.665 V, so ff at -40 °C and 0.665 V lies beyond the corners for range_low (about 1.92 GHz by estimate).
+     - low
+     - Not built yet. The bank's low end is to be sized for the supply that makes it fastest.
+     - Not built yet (oscillator bench at the new span).

@@ -45,7 +45,7 @@ The run ends once the logic's lock flag, delayed through an RC of 300 ns, crosse
 Linear loop
 -----------
 
-The .ac deck is the phase-domain loop in reference cycles: the pump's mean current Icp·e, the filter module at the corner's spreads, the control path with the exact delay (a matched lossless line) and its pole, the oscillator's local slope at the settled ``vctrl`` as an integrator, and 1/N. Icp is the mean of UP and DN measured on transistors at the trimmed code and the settled ``vctrl`` of each cold start, and one LSB each way adds or takes the fitted unit current. The phase detector's sampling delay is taken from the transient loop itself: at N = 16, forced to its trimmed band and code and started at its settled ``vctrl``, the reference phase is modulated by 20 ps at 5 and 12 MHz, and the delay in 0 to half a reference period whose .ac transfer fits both responses best is the one the rows use. The figures at no delay and at half a period are printed beside them. A standalone probe of this kind on a loop like the one at tt (6.6 GHz/V, 12.8 µA, delay 1.7 ns, pole 1.6 ns) gave |H| of 1.099, 0.895, 0.693 and 0.429 at 4, 8, 12 and 20 MHz against 1.097, 0.899, 0.702 and 0.436 from the .ac with no delay and 1.129, 0.977, 0.786 and 0.478 with 2 ns, so the pump's charge packets act at the sampling instant and add no delay of their own. The bandwidth is where the phase transfer falls through half power, and the peaking is its maximum in dB from a parabola through the three highest points.
+The .ac deck is the phase-domain loop in reference cycles: the pump's mean current Icp·e, the filter module at the corner's spreads, the control path with the exact delay (a matched lossless line) and its pole, the oscillator's local slope at the settled ``vctrl`` as an integrator, and 1/N. Icp is the mean of UP and DN measured on transistors at the trimmed code and the settled ``vctrl`` of each cold start, and one LSB each way adds or takes the fitted unit current. The phase detector's sampling delay is taken from the transient loop itself: at N = 16, forced to its trimmed band and code and started at its settled ``vctrl``, the reference phase is modulated by 20 ps at 5 and 12 MHz, and the delay in 0 to half a reference period whose .ac transfer fits both responses best is the one the rows use. The figures at no delay and at half a period are printed beside them. A standalone probe of this kind on a loop like the one at tt (6.6 GHz/V, 12.8 µA, delay 1.7 ns, pole 1.6 ns) gave ``|H|`` of 1.099, 0.895, 0.693 and 0.429 at 4, 8, 12 and 20 MHz against 1.097, 0.899, 0.702 and 0.436 from the .ac with no delay and 1.129, 0.977, 0.786 and 0.478 with 2 ns, so the pump's charge packets act at the sampling instant and add no delay of their own. The bandwidth is where the phase transfer falls through half power, and the peaking is its maximum in dB from a parabola through the three highest points.
 
 Trim target
 -----------
@@ -67,7 +67,6 @@ The first target, 5.0e3 A·Hz/V (K = 1843), was set without the control path. Wi
    * - Icp·Kvco/N after trim (A·Hz/V)
      - 3711 to 3941
      - 4639 to 4975
-     - 4152 to 4502
    * - Window for 8 to 12 MHz (A·Hz/V)
      - 4040 to 5876
      - 4041 to 5879
@@ -244,6 +243,7 @@ The pump reference and its servos changed every mismatch draw after the bias, so
    * - Icp·Kvco/N after trim (A·Hz/V)
      - 4827 to 5190
      - 5823 to 6395
+     - 4152 to 4502
    * - Gain window for 8 to 12 MHz (A·Hz/V)
      - 3913 to 5619
      - 4888 to 7489

@@ -50,7 +50,7 @@ The ring runs from the fourth point's end state for about 50 ns at a 5 ps step, 
      - 0.1 fC
      - as above
 
-The ring nodes take 20 kicks or more each, spread over the cycle. The bias nodes take two each, because a kick there moves all five cells through the bias's slow recovery, so its phase shift is nearly the same wherever in the cycle it lands: at ss_hot the two ``vbp`` kicks stood within 0.1% of their mean and the two ``vbn`` kicks within about 10% (noise bench with these kick counts, ``signoff sim`` at ss_hot, seed 11, schematic). Each ring node's ISF is a Fourier series of three harmonics fitted to its kicks, in rad/C (printed in rad/fC), not normalised to a q_max. Its mean is the flicker weight. A short third run repeats the first three output kicks at twice the charge, and ``isf_linearity_ratio`` is the sum of their shifts over the sum at the single charge. It is printed, not judged, and should lie within a few percent of 2. A window whose delay still moves by more than 20% of its shift and 20 fs fails the bench.
+The ring nodes take 20 kicks or more each, spread over the cycle. The bias nodes take two each, because a kick there moves all five cells through the bias's slow recovery, so its phase shift is nearly the same wherever in the cycle it lands: at ss_hot the two ``vbp`` kicks stood within 0.1% of their mean and the two ``vbn`` kicks within about 10% (noise bench at 83fccd9, ``signoff sim`` at ss_hot, seed 11, schematic). Each ring node's ISF is a Fourier series of three harmonics fitted to its kicks, in rad/C (printed in rad/fC), not normalised to a q_max. Its mean is the flicker weight. A short third run repeats the first three output kicks at twice the charge, and ``isf_linearity_ratio`` is the sum of their shifts over the sum at the single charge. It is printed, not judged, and should lie within a few percent of 2. A window whose delay still moves by more than 20% of its shift and 20 fs fails the bench.
 
 Ring devices
 ------------
@@ -73,7 +73,7 @@ Beside it, a copy of the first cell's tail, held at the cell's mean tail voltage
 Pump and filter
 ---------------
 
-The pump runs idle at the trimmed code with ``vctrl`` held at the lock voltage, so its servo holds the dump node, and a sense source breaks each leg where it enters the dump node. ``.noise`` gives the UP, DN and net (UP − DN) current noise, and the idle currents give the loop's pump current. In lock the net current reaches ``vctrl`` only during the phase detector's reset overlap, measured on the pump bench's deck of the PFD leaf, so its density is that of the gated current, Σ |W_k|² S(|f − k·fref|) with W_k = d·sinc(k·d) and d the overlap over the reference period. White noise thus takes d and slow noise d².
+The pump runs idle at the trimmed code with ``vctrl`` held at the lock voltage, so its servo holds the dump node, and a sense source breaks each leg where it enters the dump node. ``.noise`` gives the UP, DN and net (UP − DN) current noise, and the idle currents give the loop's pump current. In lock the net current reaches ``vctrl`` only during the phase detector's reset overlap, measured on the pump bench's deck of the PFD leaf, so its density is that of the gated current, ``Σ |W_k|² S(|f − k·fref|)`` with W_k = d·sinc(k·d) and d the overlap over the reference period. White noise thus takes d and slow noise d².
 
 The filter resistor is 9 kΩ times ``res_spread``, with 4kTR at the corner's temperature through R, Cz and Cp to ``vctrl``.
 
@@ -118,7 +118,7 @@ The bench writes the closed-loop phase noise of every source and bias line to ``
 Results
 -------
 
-Both runs are ``FAGRI_CORNERS=1 FAGRI_JOBS=1 taskset -c 4-5 signoff sim signoff/fagri.toml noise --corner C`` at a4390a1 on two CPUs, mismatch seed 11, from the schematic netlist (nothing is extracted). Every jitter and phase noise figure is a model estimate from ISF-weighted device noise with BSIM-CMG's default flicker. Both corners miss the row's 4 ps, and the bias holds 90% and more of the variance, as the design review's first estimate (CR1) said it would.
+Both runs are ``FAGRI_CORNERS=2 FAGRI_JOBS=2 taskset -c 6-7 signoff sim signoff/fagri.toml noise --corner C`` at 6db820a, run side by side on two CPUs, mismatch seed 11, from the schematic netlist (nothing is extracted). Every jitter and phase noise figure is a model estimate from ISF-weighted device noise with BSIM-CMG's default flicker. Both corners miss the row's 4 ps, and the bias holds 90% and more of the variance, as the design review's first estimate (CR1) said it would. The three largest sources are the bias, the ring and the filter resistor at both corners.
 
 .. list-table::
    :header-rows: 1
@@ -140,29 +140,29 @@ Both runs are ``FAGRI_CORNERS=1 FAGRI_JOBS=1 taskset -c 4-5 signoff sim signoff/
      - 14.94 µA, 121.9 ps
      - 10.59 µA, 114.8 ps
    * - ISF rms (mean) of output, complement, tail (rad/fC)
-     - 0.0341 (0.0027), 0.0351 (0.0044), 0.0167 (0.0014)
-     - 0.0321 (0.0055), 0.0340 (0.0074), 0.0232 (0.0058)
+     - 0.0345 (0.0030), 0.0354 (0.0046), 0.0167 (0.0013)
+     - 0.0324 (0.0056), 0.0347 (0.0075), 0.0226 (0.0061)
    * - ISF of vbn, vbp (rad/fC)
-     - -0.0164, -0.690
-     - -0.0822, -0.758
+     - -0.0193, -0.684
+     - -0.0893, -0.757
    * - ``isf_linearity_ratio``
      - 1.979
      - 1.961
    * - ``gain_kvco_check``
-     - 0.996
-     - 1.001
+     - 0.983
+     - 0.987
    * - ``jitter_ps`` (at most 4, stretch 3)
-     - 12.66 (missed)
-     - 11.55 (missed)
+     - 12.53 (missed)
+     - 11.47 (missed)
    * - Ring
-     - 3.61 ps, 8.1%
-     - 2.84 ps, 6.0%
+     - 3.65 ps, 8.5%
+     - 2.89 ps, 6.3%
    * - Bias
-     - 12.03 ps, 90.4%
-     - 11.09 ps, 92.2%
+     - 11.89 ps, 90.0%
+     - 10.99 ps, 91.9%
    * - Bias lines: V-to-I, replica and swing amplifier, ladder, mirror, iref (ps)
-     - 10.27, 6.12, 1.27, 0.33, 0.56
-     - 9.30, 5.72, 1.27, 1.45, 0.17
+     - 10.13, 6.06, 1.26, 0.39, 0.56
+     - 9.18, 5.70, 1.28, 1.57, 0.17
    * - Pump
      - 0.55 ps, 0.2%
      - 0.54 ps, 0.2%
@@ -170,23 +170,23 @@ Both runs are ``FAGRI_CORNERS=1 FAGRI_JOBS=1 taskset -c 4-5 signoff sim signoff/
      - 1.43 ps, 1.3%
      - 1.43 ps, 1.5%
    * - Phase noise at 1 and 10 MHz (dBc/Hz)
-     - -86.2, -86.4
-     - -87.5, -87.9
+     - -86.3, -86.4
+     - -87.5, -88.0
    * - With half a period of sampling delay
-     - 13.40 ps
-     - 12.18 ps
+     - 13.27 ps
+     - 12.09 ps
    * - Bias through one tail's current (not counted)
      - 12.18 ps
      - 11.29 ps
    * - CPU and wall time of the bench
-     - 704 s, 517 s
-     - 808 s, 586 s
+     - 1000 s, 1353 s
+     - 1029 s, 1311 s
 
-The V-to-I's output noise enters the replica as a vctrl change does, and the replica's half-cell and swing amplifier move ``vbp``, whose gain is about 5 times that of ``vbn`` at ss_hot and 2 times at ss_cold. With the ring, pump and filter as they are, the row's 4 ps leaves the bias 0.8 ps at ss_hot and 2.4 ps at ss_cold.
+The V-to-I's output noise enters the replica as a vctrl change does, and the replica's half-cell and swing amplifier move ``vbp``, whose gain is about 5 times that of ``vbn`` at ss_hot and 2 times at ss_cold. With the ring, pump and filter as they are, the row's 4 ps leaves the bias 0.6 ps at ss_hot and 2.3 ps at ss_cold.
 
 .. figure:: phase_noise_ss_hot.png
 
-   Closed-loop phase noise by source and bias line at ss_hot, model estimate from ISF-weighted device noise with BSIM-CMG's default flicker, from the schematic netlist. Noise bench at a4390a1, ``signoff sim`` at ss_hot, mismatch seed 11, drawn by ``tools/plot_noise.py`` from the run's ``noise_phase.csv``.
+   Closed-loop phase noise by source and bias line at ss_hot, model estimate from ISF-weighted device noise with BSIM-CMG's default flicker, from the schematic netlist. Noise bench at 6db820a, ``signoff sim`` at ss_hot, mismatch seed 11, drawn by ``tools/plot_noise.py`` from the run's ``noise_phase.csv``.
 
 Time step of the kicks
 ----------------------
