@@ -1,5 +1,6 @@
 """Behavioural loop model"""
 
+import re
 from pathlib import Path
 from string import Template
 
@@ -283,6 +284,12 @@ ZERO_CAP = 15e-12
 POLE_CAP = 0.3e-12
 UNITS = 16
 
+# the trim's count window in reference cycles, and the design's span vhi - vlo
+# and pump unit current at tt, which turn a trim constant into Icp*Kvco/N
+TRIM_WINDOW = 192
+DESIGN_SPAN = 0.30
+DESIGN_UNIT = 0.625e-6
+
 
 class Tuning:
     """f(band, vctrl) of every band, each a cubic (f, k1, k2, k3) about one center voltage."""
@@ -438,6 +445,21 @@ def trim_constant(loop_gain, window, span, unit, reference=REFERENCE):
     return loop_gain * window * span / (unit * reference)
 
 
+def trim_gain(constant, window, span, unit, reference=REFERENCE):
+    """Icp*Kvco/N that the trim rule with constant K gives before its code rounds, the inverse of trim_constant."""
+    if min(constant, window, span, unit, reference) <= 0:
+        raise MeasureError("trim gain from values that are not positive")
+    return constant * unit * reference / (window * span)
+
+
+def logic_constant(source):
+    """The default of TRIM_K in the logic's source."""
+    found = re.findall(r"parameter\s+int\s+TRIM_K\s*=\s*(\d+)\s*,", Path(source).read_text())
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} defaults of TRIM_K in {Path(source).name}, one expected")
+    return int(found[0])
+
+
 def trim_code(count_difference, constant):
     """Pump code that the trim rule chooses, and whether it clips."""
     if count_difference <= 0:
@@ -447,6 +469,11 @@ def trim_code(count_difference, constant):
 
 
 # linear phase-domain loop
+
+def filter_impedance(s, resistor, zero_cap, pole_cap):
+    """R in series with Cz, and Cp across both."""
+    return (1 + s * resistor * zero_cap) / (s * (zero_cap + pole_cap + s * resistor * zero_cap * pole_cap))
+
 
 class LinearLoop:
     """Phase transfer of the trimmed loop, phases in reference cycles.
@@ -470,8 +497,7 @@ class LinearLoop:
         self.sampling_delay = float(sampling_delay)
 
     def filter(self, s):
-        return (1 + s * self.resistor * self.zero_cap) / (
-            s * (self.zero_cap + self.pole_cap + s * self.resistor * self.zero_cap * self.pole_cap))
+        return filter_impedance(s, self.resistor, self.zero_cap, self.pole_cap)
 
     def open_loop(self, frequency):
         s = 2j * np.pi * np.asarray(frequency, dtype=float)
@@ -481,6 +507,15 @@ class LinearLoop:
     def closed_loop(self, frequency):
         gain = self.open_loop(frequency)
         return gain / (1 + gain)
+
+    def scaled(self, scale):
+        """The same loop with its gain Icp*Kvco/N scaled."""
+        return LinearLoop(self.current * scale, self.kvco, self.ratio, self.resistor, self.zero_cap, self.pole_cap,
+                          self.dynamics, self.sampling_delay)
+
+    @property
+    def gain(self):
+        return self.current * self.kvco / self.ratio
 
 
 def bandwidth_and_peaking(frequency, transfer):
@@ -518,6 +553,198 @@ def bandwidth_and_peaking(frequency, transfer):
         if a < 0:
             peak = float(c - b * b / (4 * a))
     return bandwidth, max(peak, 0.0)
+
+
+# crossover window of the trimmed loop
+
+SCAN = np.logspace(3, 9.5, 2000)
+
+
+def loop_peaking(loop):
+    return bandwidth_and_peaking(SCAN, loop.closed_loop(SCAN))[1]
+
+
+def gain_for_peaking(loop, limit, low=0.02, high=50.0, steps=121):
+    """Scales of a loop's gain below and above which its peaking exceeds limit in dB.
+
+    The peaking is least at one gain and rises on both sides, toward low gain
+    as the damping falls and toward high gain as the control path, Cp and
+    the sampling delay take the phase margin. Each edge is bracketed by a
+    walk on a log grid outward from the least peaking, which stops at the
+    first point over the limit and so never reaches an unstable loop, and is
+    then found by bisection.
+    """
+    if not (np.isfinite(limit) and limit > 0):
+        raise MeasureError(f"no gain for a peaking of {limit} dB")
+    scales = np.logspace(np.log10(low), np.log10(high), steps)
+    known = {}
+
+    def peaking(index):
+        if index not in known:
+            known[index] = loop_peaking(loop.scaled(scales[index]))
+        return known[index]
+
+    # walk downhill from the loop's own gain to the least peaking
+    least = int(np.argmin(np.abs(np.log(scales))))
+    while True:
+        lower = [index for index in (least - 1, least + 1) if 0 <= index < steps and peaking(index) < peaking(least)]
+        if not lower:
+            break
+        least = min(lower, key=peaking)
+    if peaking(least) >= limit:
+        raise MeasureError(f"the peaking is {peaking(least):.3g} dB at its least, over the {limit:g} dB allowed")
+
+    edges = []
+    for direction in (-1, 1):
+        index = least
+        while peaking(index) < limit:
+            index += direction
+            if not 0 <= index < steps:
+                raise MeasureError(f"the peaking stays under {limit:g} dB from {scales[least]:.3g} to"
+                                   f" {scales[index - direction]:.3g} times the gain")
+        inside, outside = scales[index - direction], scales[index]
+        for _ in range(50):
+            middle = np.sqrt(inside * outside)
+            if loop_peaking(loop.scaled(middle)) < limit:
+                inside = middle
+            else:
+                outside = middle
+        edges.append(float(np.sqrt(inside * outside)))
+    return edges[0], edges[1]
+
+
+def loop_window(loop, bandwidths, peaking):
+    """Scales of a loop's gain that meet the bandwidth edges and the peaking limit: the edges of each and the window."""
+    low, high = bandwidths
+    bandwidth = (gain_for_bandwidth(loop, low), gain_for_bandwidth(loop, high))
+    calm = gain_for_peaking(loop, peaking)
+    return {"bandwidth": bandwidth, "peaking": calm, "window": (max(bandwidth[0], calm[0]), min(bandwidth[1], calm[1]))}
+
+
+def common_window(windows):
+    """Intersection of windows (low, high): the greatest low edge and the least high one, empty when low >= high."""
+    windows = [(float(low), float(high)) for low, high in windows]
+    if not windows:
+        raise MeasureError("no windows to intersect")
+    for low, high in windows:
+        if not (np.isfinite(low) and np.isfinite(high) and low > 0 and high > 0):
+            raise MeasureError(f"window {low:.4g} to {high:.4g} is not finite and positive")
+    return max(low for low, _ in windows), min(high for _, high in windows)
+
+
+def window_margin(low, high, target):
+    """Room of a target inside a window below and above it, as shares of the target, negative outside."""
+    if not (np.isfinite(target) and target > 0):
+        raise MeasureError(f"no margin about a target of {target}")
+    return 1 - low / target, high / target - 1
+
+
+def window_centre(low, high):
+    """Centre of a window and its half width as a share of the centre, negative when the window is empty."""
+    return 0.5 * (low + high), (high - low) / (high + low)
+
+
+class CornerLoop:
+    """One corner's loop as the trim sees it.
+
+    It holds the filter's spreads, the control path, the sampling delay, the
+    pump's unit current and the trim's span vhi - vlo, and the trimmed
+    Icp*Kvco/N over the rule's at each N (ratios). The trim holds the gain
+    at K*unit*fref/(window*span), so a window of gain maps onto a window of
+    the trim constant K through the unit current and the span, and the
+    corners' windows can be compared in K.
+    """
+
+    # The loop depends on Icp*Kvco/N alone, so any split of it will do.
+    KVCO = 5e9
+    RATIO = 16
+
+    def __init__(self, name, res_spread, cap_spread, dynamics, sampling_delay, unit, span, ratios=(),
+                 window=TRIM_WINDOW):
+        values = (res_spread, cap_spread, unit, span, window)
+        if not all(np.isfinite(values)) or min(values) <= 0:
+            raise MeasureError(f"{name}: spreads, unit current, span and window must be finite and positive")
+        if not (np.isfinite(sampling_delay) and sampling_delay >= 0):
+            raise MeasureError(f"{name}: sampling delay {sampling_delay} is negative or not finite")
+        ratios = [float(ratio) for ratio in ratios]
+        if not all(np.isfinite(ratio) and ratio > 0 for ratio in ratios):
+            raise MeasureError(f"{name}: trimmed gains over the rule must be finite and positive")
+        self.name = name
+        self.res_spread, self.cap_spread = float(res_spread), float(cap_spread)
+        self.dynamics = dynamics
+        self.sampling_delay = float(sampling_delay)
+        self.unit, self.span, self.window = float(unit), float(span), int(window)
+        self.ratios = ratios
+
+    def loop(self, gain, pole_cap=POLE_CAP):
+        """The linear loop at a gain Icp*Kvco/N, with the filter at this corner's spreads."""
+        return LinearLoop(gain * self.RATIO / self.KVCO, self.KVCO, self.RATIO, RESISTOR * self.res_spread,
+                          ZERO_CAP * self.cap_spread, pole_cap * self.cap_spread, self.dynamics, self.sampling_delay)
+
+    def gain(self, constant):
+        """Icp*Kvco/N that the rule gives for a trim constant at this corner."""
+        return trim_gain(constant, self.window, self.span, self.unit)
+
+    def constant(self, gain):
+        return trim_constant(gain, self.window, self.span, self.unit)
+
+    def windows(self, bandwidths, peaking, pole_cap=POLE_CAP, reference=5.0e3):
+        """Edges of gain for the bandwidths and the peaking, and the window, in A*Hz/V and in K."""
+        scales = loop_window(self.loop(reference, pole_cap), bandwidths, peaking)
+        gains = {key: tuple(reference * scale for scale in pair) for key, pair in scales.items()}
+        constants = {key: tuple(self.constant(gain) for gain in pair) for key, pair in gains.items()}
+        if self.ratios:
+            low, high = constants["window"]
+            constants["draws"] = (low / min(self.ratios), high / max(self.ratios))
+        return gains, constants
+
+    def figures(self, constant, pole_cap=POLE_CAP):
+        """Least and greatest bandwidth and greatest peaking at a trim constant: at the rule and on the draws."""
+        rule = bandwidth_and_peaking(SCAN, self.loop(self.gain(constant), pole_cap).closed_loop(SCAN))
+        draws = [bandwidth_and_peaking(SCAN, self.loop(self.gain(constant) * ratio, pole_cap).closed_loop(SCAN))
+                 for ratio in self.ratios or [1.0]]
+        return rule, loop_figures(draws)
+
+
+def ripple_ratio(res_spread, cap_spread, pole_cap, present=POLE_CAP, frequency=REFERENCE):
+    """Filter impedance at fref with a pole cap over that with the present one, which the ripple and spur follow."""
+    if not (pole_cap >= 0 and present > 0):
+        raise MeasureError("pole caps must be positive")
+    s = 2j * np.pi * frequency
+    new, old = (abs(filter_impedance(s, RESISTOR * res_spread, ZERO_CAP * cap_spread, cap * cap_spread))
+                for cap in (pole_cap, present))
+    return float(new / old)
+
+
+def design_filter(corners, candidates, bandwidths, peaking, aim, ripple_limit, slack=0.005):
+    """Cp and trim constant that centre the window common to every corner, for the given control paths.
+
+    For each candidate Cp the corners' windows of K are intersected and K is
+    put at the centre. Of the candidates whose ripple at fref stays within
+    ripple_limit times that of the present Cp at every corner, the largest
+    Cp whose common window reaches aim on either side is chosen, because a
+    larger Cp filters the pump's pulses better. Where none reaches it, the
+    largest Cp whose window comes within slack of the widest is chosen,
+    because the width can change by less than that over a wide span of Cp.
+    """
+    if not corners or not candidates:
+        raise MeasureError("a filter design needs corners and candidate pole caps")
+    rows = []
+    for pole_cap in sorted(float(cap) for cap in candidates):
+        windows = {corner.name: corner.windows(bandwidths, peaking, pole_cap)[1]["window"] for corner in corners}
+        low, high = common_window(windows.values())
+        centre, half = window_centre(low, high)
+        ripple = max(ripple_ratio(corner.res_spread, corner.cap_spread, pole_cap) for corner in corners)
+        rows.append({"pole_cap": pole_cap, "low": low, "high": high, "constant": centre, "margin": half,
+                     "windows": windows, "ripple": ripple, "allowed": ripple <= ripple_limit})
+    allowed = [row for row in rows if row["allowed"]]
+    if not allowed:
+        raise MeasureError(f"every candidate Cp raises the ripple at fref over {ripple_limit:.3g} times the present")
+    meeting = [row for row in allowed if row["margin"] >= aim]
+    if not meeting:
+        widest = max(row["margin"] for row in allowed)
+        meeting = [row for row in allowed if row["margin"] >= widest - slack]
+    return max(meeting, key=lambda row: row["pole_cap"]), rows
 
 
 def delay_lines(name, source, output, delay):

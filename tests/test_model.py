@@ -24,14 +24,20 @@ from fagri.model import (
     LogicControls,
     Pump,
     StepFit,
+    CornerLoop,
     Tuning,
     ac_body,
     bandwidth_and_peaking,
+    common_window,
+    design_filter,
     gain_for_bandwidth,
+    gain_for_peaking,
     gain_window,
     geometric,
     loop_body,
     loop_figures,
+    loop_peaking,
+    loop_window,
     modulated_edges,
     nearest_grid,
     period_means,
@@ -39,6 +45,7 @@ from fagri.model import (
     quadratic_lock,
     read_transfer,
     record_length,
+    ripple_ratio,
     sampling_delay,
     scaled_bands,
     shaped_bands,
@@ -47,6 +54,9 @@ from fagri.model import (
     step_timing,
     trim_code,
     trim_constant,
+    trim_gain,
+    window_centre,
+    window_margin,
 )
 from fagri.spice import read_table
 
@@ -737,3 +747,166 @@ def test_transient_loop_follows_the_linear_loop_at_a_corner_spread(tmp_path):
           f" linear {abs(expected):.4f} at {np.degrees(np.angle(expected)):.1f} deg")
     assert abs(measured) == pytest.approx(abs(expected), rel=0.03)
     assert np.degrees(np.angle(measured)) == pytest.approx(np.degrees(np.angle(expected)), abs=3)
+
+
+# crossover window of the trimmed loop
+
+
+def second_order_loop(gain=5.0e3, resistor=RESISTOR, zero_cap=ZERO_CAP, sampling=0.2e-9):
+    """A loop with no Cp and no control path, second order up to a sampling delay far above its crossover."""
+    return LinearLoop(gain * 16 / 5e9, 5e9, 16, resistor, zero_cap, 0.0, Dynamics(0.0, 0.0), sampling)
+
+
+def second_order_peaking(damping):
+    """Peaking in dB of (2*z*s + 1)/(s^2 + 2*z*s + 1), at its closed-form peak frequency."""
+    x2 = (np.sqrt(1 + 8 * damping**2) - 1) / (4 * damping**2)
+    return 10 * np.log10((1 + 4 * damping**2 * x2) / ((1 - x2) ** 2 + 4 * damping**2 * x2))
+
+
+def test_peaking_edge_of_a_second_order_loop_in_closed_form():
+    # the damping is (R/2)*sqrt(g*Cz), so a damping of 0.8 needs g = (1.6/R)^2/Cz
+    print("model: low peaking edge of a second-order loop")
+    limit = second_order_peaking(0.8)
+    expected = (1.6 / RESISTOR) ** 2 / ZERO_CAP
+    low, high = gain_for_peaking(second_order_loop(), limit, high=1000.0, steps=200)
+    assert low * 5.0e3 == pytest.approx(expected, rel=1e-2)
+    assert high > 20 * low
+
+    # twice the resistor needs a quarter of the gain for the same damping
+    low, _ = gain_for_peaking(second_order_loop(resistor=2 * RESISTOR), limit, high=1000.0, steps=200)
+    assert low * 5.0e3 == pytest.approx(expected / 4, rel=1e-2)
+
+
+def test_peaking_edges_bound_the_limit_and_move_with_the_control_path():
+    loop = design_loop(sampling_delay=0.0)
+    low, high = gain_for_peaking(loop, 2.0)
+    for scale in (low, high):
+        assert loop_peaking(loop.scaled(scale)) == pytest.approx(2.0, abs=1e-3)
+    assert loop_peaking(loop.scaled(np.sqrt(low * high))) < 2.0
+    assert loop_peaking(loop.scaled(0.97 * low)) > 2.0 and loop_peaking(loop.scaled(1.03 * high)) > 2.0
+
+    # a slower path takes phase margin, so the high edge falls
+    slow = design_loop(sampling_delay=0.0, dynamics=Dynamics(2.0e-9, 2.5e-9))
+    assert gain_for_peaking(slow, 2.0)[1] < 0.8 * high
+
+
+def test_peaking_edges_fail_out_of_reach():
+    loop = design_loop(sampling_delay=0.0)
+    for limit in (float("nan"), -1.0, 0.0, 0.05):
+        with pytest.raises(MeasureError):
+            gain_for_peaking(loop, limit)
+    # with no Cp and almost no delay the peaking never rises again within 50 times
+    with pytest.raises(MeasureError, match="stays under"):
+        gain_for_peaking(second_order_loop(sampling=0.05e-9), 2.0)
+
+
+def test_loop_window_is_the_tighter_of_bandwidth_and_peaking():
+    loop = design_loop(sampling_delay=0.0)
+    edges = loop_window(loop, (8e6, 12e6), 2.0)
+    assert edges["bandwidth"] == pytest.approx((gain_for_bandwidth(loop, 8e6), gain_for_bandwidth(loop, 12e6)))
+    assert edges["window"] == (max(edges["bandwidth"][0], edges["peaking"][0]),
+                               min(edges["bandwidth"][1], edges["peaking"][1]))
+    # at 1 dB the peaking sets the low edge
+    tight = loop_window(loop, (8e6, 12e6), 1.0)
+    assert tight["window"][0] == pytest.approx(tight["peaking"][0]) and tight["window"][0] > edges["window"][0]
+
+
+def test_common_window_in_either_order_and_empty():
+    windows = [(1400.0, 2000.0), (1650.0, 2450.0), (1340.0, 1960.0)]
+    for ordered in (windows, windows[::-1]):
+        assert common_window(ordered) == (1650.0, 1960.0)
+    centre, half = window_centre(1650.0, 1960.0)
+    assert centre == pytest.approx(1805.0) and half == pytest.approx(155.0 / 1805.0)
+    assert window_centre(*common_window([(1400.0, 1600.0), (1700.0, 2000.0)]))[1] < 0
+    for garbled in ([], [(float("nan"), 2000.0)], [(-1.0, 2000.0)], [(1400.0, float("inf"))]):
+        with pytest.raises(MeasureError):
+            common_window(garbled)
+
+
+def test_window_margin_about_a_target():
+    assert window_margin(1600.0, 2100.0, 2000.0) == pytest.approx((0.2, 0.05))
+    below, above = window_margin(1600.0, 1900.0, 2000.0)
+    assert below == pytest.approx(0.2) and above == pytest.approx(-0.05)
+    with pytest.raises(MeasureError):
+        window_margin(1600.0, 2100.0, float("nan"))
+
+
+def test_trim_gain_undoes_the_trim_constant():
+    assert trim_gain(trim_constant(4.9e3, 192, 0.3, 0.625e-6), 192, 0.3, 0.625e-6) == pytest.approx(4.9e3)
+    # the rule's gain follows the unit current and goes as one over the span
+    assert trim_gain(1806, 192, 0.3, 1.25e-6) == pytest.approx(2 * trim_gain(1806, 192, 0.3, 0.625e-6))
+    assert trim_gain(1806, 192, 0.6, 0.625e-6) == pytest.approx(0.5 * trim_gain(1806, 192, 0.3, 0.625e-6))
+    with pytest.raises(MeasureError):
+        trim_gain(1806, 192, 0.0, 0.625e-6)
+
+
+def corner(unit=0.63e-6, span=0.3, ratios=(0.95, 1.05), dynamics=None, res_spread=1.0, cap_spread=1.0):
+    return CornerLoop("tt", res_spread, cap_spread, dynamics or Dynamics(1.33e-9, 0.96e-9), 0.0, unit, span, ratios)
+
+
+def test_corner_window_in_gain_and_in_trim_constants():
+    print("model: a corner's window in gain and in K")
+    gains, constants = corner().windows((8e6, 12e6), 2.0)
+    # the tt loop of the model guide, 3913 to 5619 A*Hz/V for 8 to 12 MHz
+    assert gains["window"] == pytest.approx((3913, 5619), rel=1e-3)
+    assert constants["window"] == pytest.approx(tuple(gain * 192 * 0.3 / (0.63e-6 * 250e6) for gain in gains["window"]))
+    assert constants["draws"] == pytest.approx((constants["window"][0] / 0.95, constants["window"][1] / 1.05))
+
+    # twice the unit current halves the window in K and leaves the gain alone
+    doubled_gains, doubled = corner(unit=1.26e-6).windows((8e6, 12e6), 2.0)
+    assert doubled_gains["window"] == pytest.approx(gains["window"])
+    assert doubled["window"] == pytest.approx(tuple(value / 2 for value in constants["window"]))
+
+
+def test_corner_figures_at_a_trim_constant():
+    loop = corner()
+    _, constants = loop.windows((8e6, 12e6), 2.0)
+    (low_edge, _), _ = loop.figures(constants["window"][0])
+    (high_edge, _), _ = loop.figures(constants["window"][1])
+    assert low_edge == pytest.approx(8e6, rel=2e-3) and high_edge == pytest.approx(12e6, rel=2e-3)
+    (bandwidth, _), (least, most, _) = loop.figures(1806)
+    assert least < bandwidth < most
+
+
+def test_corner_loop_fails_on_garbled_values():
+    for values in (dict(unit=0.0), dict(span=float("nan")), dict(ratios=(1.0, -0.5)), dict(res_spread=0.0)):
+        with pytest.raises(MeasureError):
+            corner(**values)
+
+
+def test_ripple_follows_the_filter_at_fref():
+    assert ripple_ratio(1.0, 1.0, POLE_CAP) == pytest.approx(1.0)
+    # far above the zero the filter is R in parallel with Cp
+    s = 2j * np.pi * 250e6
+    expected = abs(RESISTOR / (1 + s * RESISTOR * 0.15e-12)) / abs(RESISTOR / (1 + s * RESISTOR * 0.3e-12))
+    assert ripple_ratio(1.0, 1.0, 0.15e-12) == pytest.approx(expected, rel=2e-3)
+    assert ripple_ratio(1.2, 0.8, 0.15e-12) > ripple_ratio(1.2, 0.8, 0.2e-12) > 1
+    with pytest.raises(MeasureError):
+        ripple_ratio(1.0, 1.0, -1e-12)
+
+
+def test_filter_design_takes_the_largest_cp_that_meets_the_aim():
+    print("model: filter design over two corners")
+    corners = [corner(), CornerLoop("ss_hot", 1.2, 1.2, Dynamics(2.05e-9, 2.46e-9), 0.0, 0.485e-6, 0.3, (1.0,))]
+    candidates = (0.1e-12, 0.2e-12, 0.3e-12)
+    chosen, rows = design_filter(corners, candidates, (8e6, 12e6), 2.0, 0.0, 10.0)
+    assert chosen["pole_cap"] == 0.3e-12
+    margins = [row["margin"] for row in rows]
+    assert margins[0] > margins[-1]
+    assert chosen["constant"] == pytest.approx(0.5 * (rows[-1]["low"] + rows[-1]["high"]))
+
+    # the same in the other order of corners and candidates
+    again, _ = design_filter(corners[::-1], candidates[::-1], (8e6, 12e6), 2.0, 0.0, 10.0)
+    assert again["pole_cap"] == chosen["pole_cap"] and again["constant"] == pytest.approx(chosen["constant"])
+
+    # an aim out of reach takes the widest window, or the largest Cp within the slack of it
+    widest, _ = design_filter(corners, candidates, (8e6, 12e6), 2.0, 1.0, 10.0, slack=0.0)
+    assert widest["pole_cap"] == 0.1e-12 and widest["margin"] == max(margins)
+    near, _ = design_filter(corners, candidates, (8e6, 12e6), 2.0, 1.0, 10.0, slack=max(margins) - margins[-1] + 1e-6)
+    assert near["pole_cap"] == 0.3e-12
+
+    # a ripple bound leaves out the smallest Cp
+    bound, _ = design_filter(corners, candidates, (8e6, 12e6), 2.0, 1.0, ripple_ratio(1.2, 1.2, 0.2e-12), slack=0.0)
+    assert bound["pole_cap"] == 0.2e-12
+    with pytest.raises(MeasureError):
+        design_filter(corners, candidates, (8e6, 12e6), 2.0, 1.0, 0.5)
