@@ -2,7 +2,6 @@
 """Behavioural loop bench"""
 
 import os
-import re
 import resource
 import sys
 import time
@@ -20,10 +19,15 @@ from fagri.measure import MeasureError
 from fagri.model import (
     BANDS,
     BandCubic,
+    DESIGN_SPAN,
+    DESIGN_UNIT,
     POLE_CAP,
     REFERENCE,
     RESISTOR,
+    TRIM_WINDOW,
+    UNITS,
     ZERO_CAP,
+    CornerLoop,
     CosimLogic,
     Dynamics,
     Fits,
@@ -54,8 +58,12 @@ from fagri.model import (
     search_choices,
     search_trials,
     step_timing,
+    trim_code,
     trim_constant,
+    trim_gain,
+    window_margin,
 )
+from fagri.model import logic_constant as source_constant
 from fagri.spice import SPICE_DIR, Corner, SimulationError, code_lines, parse_values, read_table, run, write_deck
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -74,7 +82,9 @@ PERIOD = 1 / REFERENCE
 # guide, section Trim target). With the trim window, the design span and the
 # pump's design unit current it gives the logic's TRIM_K.
 LOOP_GAIN = 4.9e3
-TRIM_WINDOW = 192
+
+# the plan's design point of Icp*Kvco/N, which the trimmed gains are set against
+DESIGN_GAIN = 5.0e3
 
 # A pump run whose operating point fails goes again once with Newton
 # iteration first and a larger gmin, as the pump at ff_cold needed.
@@ -173,13 +183,10 @@ MOD_START = 1.0e-6
 MOD_FIT = 1.5e-6
 MOD_PERIODS = 3
 
-# design span vhi - vlo and unit pump current at tt, for the trim constant
-DESIGN_SPAN = 0.30
-DESIGN_UNIT = 0.625e-6
-
-# .ac, and the bandwidth rows' edges
+# .ac, and the edges of the bandwidth and peaking rows
 AC_POINTS = 200
 BANDWIDTH_EDGES = (8e6, 12e6)
+PEAKING_LIMIT = 2.0
 
 PORTS = ("ref n0 n1 n2 n3 n4 pdiv0 pdiv1 band0 band1 band2 band3 icp0 icp1 icp2 icp3\n"
          "+ pump_en hold sel_lo sel_hi div_rst en clk_out fb up dn wide vctrl vdda 0")
@@ -662,10 +669,23 @@ def trim_design():
 
 def logic_constant():
     """The default of TRIM_K in the logic's source."""
-    found = re.findall(r"parameter\s+int\s+TRIM_K\s*=\s*(\d+)\s*,", (ROOT / "rtl" / "fagri_logic.sv").read_text())
-    if len(found) != 1:
-        raise MeasureError(f"{len(found)} defaults of TRIM_K in the logic, one expected")
-    return int(found[0])
+    return source_constant(ROOT / "rtl" / "fagri_logic.sv")
+
+
+def trim_attribution(constant, unit, span, code, count_difference, current, slope, chord, ratio):
+    """The trimmed gain against the rule's, split into the code's step, the pump and the local slope.
+
+    The rule makes (16 + code) * dc equal K, which at a pump of exactly
+    unit * (16 + code) and a ring whose local slope equals the vlo-to-vhi
+    chord gives Icp*Kvco/N = K * unit * fref / (window * span). The trimmed
+    gain over that is the product of the three shares returned.
+    """
+    rule = trim_gain(constant, TRIM_WINDOW, span, unit)
+    shares = {"trim_step": (UNITS + code) * count_difference / constant,
+              "pump_over_units": current / ((UNITS + code) * unit),
+              "slope_over_chord": slope / chord}
+    gain = current * slope / ratio
+    return rule, gain, shares
 
 
 def main():
@@ -678,7 +698,11 @@ def main():
     if not LIBRARY.is_file():
         print(f"model: missing {LIBRARY.relative_to(ROOT)}: run make logic", file=sys.stderr)
         return 2
-    constant = logic_constant()
+    try:
+        constant = logic_constant()
+    except MeasureError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 2
     if constant != round(trim_design()):
         print(f"model: the logic's TRIM_K is {constant}, the design gives {trim_design():.1f}", file=sys.stderr)
         return 2
@@ -793,6 +817,54 @@ def main():
                 suffix = "" if label == "fit" else f"_{label}"
                 figures += [(f"bw_min{suffix}_mhz", low / 1e6), (f"bw_max{suffix}_mhz", high / 1e6),
                             (f"peaking{suffix}_db", peak)]
+
+            # the trimmed gain at every N against the rule and the design point
+            unit = 0.5 * (pump.up_unit + pump.down_unit)
+            span = hold.high - hold.low
+            ratios = {}
+            for ratio in RATIOS:
+                result = starts[ratio]
+                kvco = float(tuning.slope(result.band, result.vctrl))
+                ends = [float(tuning.frequency(result.band, volt)) for volt in (hold.low, hold.high)]
+                chord = (ends[1] - ends[0]) / span
+                count_difference = TRIM_WINDOW * (ends[1] - ends[0]) / (ratio * REFERENCE)
+                rule_code, _ = trim_code(count_difference, constant)
+                trimmed = 0.5 * sum(measured[ratio])
+                rule, gain, shares = trim_attribution(constant, unit, span, result.code, count_difference, trimmed,
+                                                      kvco, chord, ratio)
+                ratios[ratio] = gain / rule
+                figures += [(f"dc_n{ratio}", count_difference), (f"rule_code_n{ratio}", rule_code),
+                            (f"icp_rule_n{ratio}_ua", constant * unit / count_difference * 1e6),
+                            (f"icp_design_n{ratio}_ua", DESIGN_GAIN * ratio / kvco * 1e6),
+                            (f"gain_over_rule_n{ratio}", ratios[ratio]),
+                            (f"gain_over_design_n{ratio}", gain / DESIGN_GAIN)]
+                figures += [(f"{name}_n{ratio}", value) for name, value in shares.items()]
+                progress(f"N = {ratio}: code {result.code} (rule {rule_code}), dc {count_difference:.2f},"
+                         f" Icp {trimmed * 1e6:.3f} uA against {constant * unit / count_difference * 1e6:.3f} uA by the"
+                         f" rule, Icp*Kvco/N {gain:.0f} A*Hz/V, {gain / rule:.3f} of the rule's {rule:.0f} and"
+                         f" {gain / DESIGN_GAIN:.3f} of {DESIGN_GAIN:.0f} (code step {shares['trim_step']:.3f},"
+                         f" pump {shares['pump_over_units']:.3f}, slope {shares['slope_over_chord']:.3f})")
+            figures += [("trim_k", constant), ("trim_unit_ua", unit * 1e6), ("trim_span_v", span),
+                        ("rule_gain", trim_gain(constant, TRIM_WINDOW, span, unit)),
+                        ("gain_over_rule_min", min(ratios.values())), ("gain_over_rule_max", max(ratios.values()))]
+
+            # this corner's window of gain for the bandwidth and peaking rows, and in trim constants
+            corner_loop = CornerLoop(corner.name, corner.res_spread, corner.cap_spread, dynamics, delay, unit, span,
+                                     ratios.values())
+            gains, constants = corner_loop.windows(BANDWIDTH_EDGES, PEAKING_LIMIT)
+            below, above = window_margin(*constants["window"], constant)
+            draws_below, draws_above = window_margin(*constants["draws"], constant)
+            figures += [("peaking_gain_low", gains["peaking"][0]), ("peaking_gain_high", gains["peaking"][1]),
+                        ("window_gain_low", gains["window"][0]), ("window_gain_high", gains["window"][1]),
+                        ("window_k_low", constants["window"][0]), ("window_k_high", constants["window"][1]),
+                        ("window_below_pct", below * 100), ("window_above_pct", above * 100),
+                        ("window_margin_pct", min(below, above) * 100),
+                        ("draws_k_low", constants["draws"][0]), ("draws_k_high", constants["draws"][1]),
+                        ("draws_margin_pct", min(draws_below, draws_above) * 100)]
+            progress(f"window of K for {BANDWIDTH_EDGES[0] / 1e6:g} to {BANDWIDTH_EDGES[1] / 1e6:g} MHz and"
+                     f" {PEAKING_LIMIT:g} dB: {constants['window'][0]:.0f} to {constants['window'][1]:.0f},"
+                     f" -{below * 100:.1f}% and +{above * 100:.1f}% about {constant}; on these draws"
+                     f" {constants['draws'][0]:.0f} to {constants['draws'][1]:.0f}")
         except (SimulationError, MeasureError) as error:
             print(f"model: {error}", file=sys.stderr)
             status = 1

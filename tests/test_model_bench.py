@@ -1,4 +1,4 @@
-"""Model bench tests: the pump run's retry"""
+"""Model bench tests"""
 
 import importlib.util
 from pathlib import Path
@@ -8,7 +8,8 @@ import pytest
 
 import numpy as np
 
-from fagri import oscillator
+from fagri import model, oscillator
+from fagri.measure import MeasureError
 from fagri.spice import SimulationError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -109,3 +110,32 @@ def test_a_shape_check_that_is_not_a_number_fails():
     for error in (float("nan"), float("inf"), -float("inf")):
         with pytest.raises(bench.MeasureError):
             bench.fitted_bands([0, 6], {0, 3, 6}, error)
+
+
+def test_trim_attribution_splits_the_gain_over_the_rule():
+    # K = 1806 at 0.6 uA over 0.3 V: the rule gives 1806 * 0.6e-6 * 250e6 / (192 * 0.3) = 4703 A*Hz/V
+    rule, gain, shares = bench.trim_attribution(1806, 0.6e-6, 0.3, 6, 80.0, 13.5e-6, 5.5e9, 5.0e9, 16)
+    assert rule == pytest.approx(4703.125)
+    assert gain == pytest.approx(13.5e-6 * 5.5e9 / 16)
+    assert shares["trim_step"] == pytest.approx(22 * 80.0 / 1806)
+    assert shares["pump_over_units"] == pytest.approx(13.5e-6 / (22 * 0.6e-6))
+    assert shares["slope_over_chord"] == pytest.approx(1.1)
+    # the shares multiply to the gain over the rule when dc follows the chord
+    dc = 192 * 5.0e9 * 0.3 / (16 * 250e6)
+    rule, gain, shares = bench.trim_attribution(1806, 0.6e-6, 0.3, 6, dc, 13.5e-6, 5.5e9, 5.0e9, 16)
+    assert np.prod(list(shares.values())) == pytest.approx(gain / rule, rel=1e-12)
+    # twice the pump current doubles its share and nothing else
+    _, _, doubled = bench.trim_attribution(1806, 0.6e-6, 0.3, 6, dc, 27e-6, 5.5e9, 5.0e9, 16)
+    assert doubled["pump_over_units"] == pytest.approx(2 * shares["pump_over_units"])
+    assert doubled["trim_step"] == pytest.approx(shares["trim_step"])
+
+
+def test_the_logic_constant_is_read_once(tmp_path):
+    assert bench.logic_constant() == 1806
+    source = tmp_path / "logic.sv"
+    source.write_text("module m #(parameter int TRIM_K = 1806, parameter int W = 192) ();\nendmodule\n")
+    assert model.logic_constant(source) == 1806
+    for text in ("module m #(parameter int W = 192) ();\n", "parameter int TRIM_K = 1806,\nparameter int TRIM_K = 1586,\n"):
+        source.write_text(text)
+        with pytest.raises(MeasureError):
+            model.logic_constant(source)
