@@ -688,6 +688,60 @@ def trim_attribution(constant, unit, span, code, count_difference, current, slop
     return rule, gain, shares
 
 
+def trim_figures(corner, constant, pump, hold, tuning, starts, measured, dynamics, delay):
+    """Each N's trimmed gain against the rule and the design point, and the corner's window of gain and of K."""
+    figures = []
+
+    # the trimmed gain at every N against the rule and the design point
+    unit = 0.5 * (pump.up_unit + pump.down_unit)
+    span = hold.high - hold.low
+    ratios = {}
+    for ratio in RATIOS:
+        result = starts[ratio]
+        kvco = float(tuning.slope(result.band, result.vctrl))
+        ends = [float(tuning.frequency(result.band, volt)) for volt in (hold.low, hold.high)]
+        chord = (ends[1] - ends[0]) / span
+        count_difference = TRIM_WINDOW * (ends[1] - ends[0]) / (ratio * REFERENCE)
+        rule_code, _ = trim_code(count_difference, constant)
+        trimmed = 0.5 * sum(measured[ratio])
+        rule, gain, shares = trim_attribution(constant, unit, span, result.code, count_difference, trimmed,
+                                              kvco, chord, ratio)
+        ratios[ratio] = gain / rule
+        figures += [(f"dc_n{ratio}", count_difference), (f"rule_code_n{ratio}", rule_code),
+                    (f"icp_rule_n{ratio}_ua", constant * unit / count_difference * 1e6),
+                    (f"icp_design_n{ratio}_ua", DESIGN_GAIN * ratio / kvco * 1e6),
+                    (f"gain_over_rule_n{ratio}", ratios[ratio]),
+                    (f"gain_over_design_n{ratio}", gain / DESIGN_GAIN)]
+        figures += [(f"{name}_n{ratio}", value) for name, value in shares.items()]
+        progress(f"N = {ratio}: code {result.code} (rule {rule_code}), dc {count_difference:.2f},"
+                 f" Icp {trimmed * 1e6:.3f} uA against {constant * unit / count_difference * 1e6:.3f} uA by the"
+                 f" rule, Icp*Kvco/N {gain:.0f} A*Hz/V, {gain / rule:.3f} of the rule's {rule:.0f} and"
+                 f" {gain / DESIGN_GAIN:.3f} of {DESIGN_GAIN:.0f} (code step {shares['trim_step']:.3f},"
+                 f" pump {shares['pump_over_units']:.3f}, slope {shares['slope_over_chord']:.3f})")
+    figures += [("trim_k", constant), ("trim_unit_ua", unit * 1e6), ("trim_span_v", span),
+                ("rule_gain", trim_gain(constant, TRIM_WINDOW, span, unit)),
+                ("gain_over_rule_min", min(ratios.values())), ("gain_over_rule_max", max(ratios.values()))]
+
+    # this corner's window of gain for the bandwidth and peaking rows, and in trim constants
+    corner_loop = CornerLoop(corner.name, corner.res_spread, corner.cap_spread, dynamics, delay, unit, span,
+                             ratios.values())
+    gains, constants = corner_loop.windows(BANDWIDTH_EDGES, PEAKING_LIMIT)
+    below, above = window_margin(*constants["window"], constant)
+    draws_below, draws_above = window_margin(*constants["draws"], constant)
+    figures += [("peaking_gain_low", gains["peaking"][0]), ("peaking_gain_high", gains["peaking"][1]),
+                ("window_gain_low", gains["window"][0]), ("window_gain_high", gains["window"][1]),
+                ("window_k_low", constants["window"][0]), ("window_k_high", constants["window"][1]),
+                ("window_below_pct", below * 100), ("window_above_pct", above * 100),
+                ("window_margin_pct", min(below, above) * 100),
+                ("draws_k_low", constants["draws"][0]), ("draws_k_high", constants["draws"][1]),
+                ("draws_margin_pct", min(draws_below, draws_above) * 100)]
+    progress(f"window of K for {BANDWIDTH_EDGES[0] / 1e6:g} to {BANDWIDTH_EDGES[1] / 1e6:g} MHz and"
+             f" {PEAKING_LIMIT:g} dB: {constants['window'][0]:.0f} to {constants['window'][1]:.0f},"
+             f" {-below * 100:+.1f}% and {above * 100:+.1f}% about {constant}; on these draws"
+             f" {constants['draws'][0]:.0f} to {constants['draws'][1]:.0f}")
+    return figures
+
+
 def main():
     started = time.monotonic()
     try:
@@ -818,53 +872,7 @@ def main():
                 figures += [(f"bw_min{suffix}_mhz", low / 1e6), (f"bw_max{suffix}_mhz", high / 1e6),
                             (f"peaking{suffix}_db", peak)]
 
-            # the trimmed gain at every N against the rule and the design point
-            unit = 0.5 * (pump.up_unit + pump.down_unit)
-            span = hold.high - hold.low
-            ratios = {}
-            for ratio in RATIOS:
-                result = starts[ratio]
-                kvco = float(tuning.slope(result.band, result.vctrl))
-                ends = [float(tuning.frequency(result.band, volt)) for volt in (hold.low, hold.high)]
-                chord = (ends[1] - ends[0]) / span
-                count_difference = TRIM_WINDOW * (ends[1] - ends[0]) / (ratio * REFERENCE)
-                rule_code, _ = trim_code(count_difference, constant)
-                trimmed = 0.5 * sum(measured[ratio])
-                rule, gain, shares = trim_attribution(constant, unit, span, result.code, count_difference, trimmed,
-                                                      kvco, chord, ratio)
-                ratios[ratio] = gain / rule
-                figures += [(f"dc_n{ratio}", count_difference), (f"rule_code_n{ratio}", rule_code),
-                            (f"icp_rule_n{ratio}_ua", constant * unit / count_difference * 1e6),
-                            (f"icp_design_n{ratio}_ua", DESIGN_GAIN * ratio / kvco * 1e6),
-                            (f"gain_over_rule_n{ratio}", ratios[ratio]),
-                            (f"gain_over_design_n{ratio}", gain / DESIGN_GAIN)]
-                figures += [(f"{name}_n{ratio}", value) for name, value in shares.items()]
-                progress(f"N = {ratio}: code {result.code} (rule {rule_code}), dc {count_difference:.2f},"
-                         f" Icp {trimmed * 1e6:.3f} uA against {constant * unit / count_difference * 1e6:.3f} uA by the"
-                         f" rule, Icp*Kvco/N {gain:.0f} A*Hz/V, {gain / rule:.3f} of the rule's {rule:.0f} and"
-                         f" {gain / DESIGN_GAIN:.3f} of {DESIGN_GAIN:.0f} (code step {shares['trim_step']:.3f},"
-                         f" pump {shares['pump_over_units']:.3f}, slope {shares['slope_over_chord']:.3f})")
-            figures += [("trim_k", constant), ("trim_unit_ua", unit * 1e6), ("trim_span_v", span),
-                        ("rule_gain", trim_gain(constant, TRIM_WINDOW, span, unit)),
-                        ("gain_over_rule_min", min(ratios.values())), ("gain_over_rule_max", max(ratios.values()))]
-
-            # this corner's window of gain for the bandwidth and peaking rows, and in trim constants
-            corner_loop = CornerLoop(corner.name, corner.res_spread, corner.cap_spread, dynamics, delay, unit, span,
-                                     ratios.values())
-            gains, constants = corner_loop.windows(BANDWIDTH_EDGES, PEAKING_LIMIT)
-            below, above = window_margin(*constants["window"], constant)
-            draws_below, draws_above = window_margin(*constants["draws"], constant)
-            figures += [("peaking_gain_low", gains["peaking"][0]), ("peaking_gain_high", gains["peaking"][1]),
-                        ("window_gain_low", gains["window"][0]), ("window_gain_high", gains["window"][1]),
-                        ("window_k_low", constants["window"][0]), ("window_k_high", constants["window"][1]),
-                        ("window_below_pct", below * 100), ("window_above_pct", above * 100),
-                        ("window_margin_pct", min(below, above) * 100),
-                        ("draws_k_low", constants["draws"][0]), ("draws_k_high", constants["draws"][1]),
-                        ("draws_margin_pct", min(draws_below, draws_above) * 100)]
-            progress(f"window of K for {BANDWIDTH_EDGES[0] / 1e6:g} to {BANDWIDTH_EDGES[1] / 1e6:g} MHz and"
-                     f" {PEAKING_LIMIT:g} dB: {constants['window'][0]:.0f} to {constants['window'][1]:.0f},"
-                     f" -{below * 100:.1f}% and +{above * 100:.1f}% about {constant}; on these draws"
-                     f" {constants['draws'][0]:.0f} to {constants['draws'][1]:.0f}")
+            figures += trim_figures(corner, constant, pump, hold, tuning, starts, measured, dynamics, delay)
         except (SimulationError, MeasureError) as error:
             print(f"model: {error}", file=sys.stderr)
             status = 1

@@ -139,3 +139,47 @@ def test_the_logic_constant_is_read_once(tmp_path):
         source.write_text(text)
         with pytest.raises(MeasureError):
             model.logic_constant(source)
+
+
+def trim_case(current_scale=1.0):
+    """A corner whose pump is exactly I_unit*(16 + code) and whose bands are straight, so slope and chord agree."""
+    unit = 0.6e-6
+    bands = [(1.2e9 * 1.13**band, 1.33 * 1.2e9 * 1.13**band, 0.0, 0.0) for band in range(16)]
+    tuning = model.Tuning(bands, 0.35, 0.2, 0.5)
+    hold = model.Hold(hold_low=0.2, hold_mid=0.35, hold_high=0.5, hold_idle=0.35, r_low=110, r_mid=110,
+                      r_high=110, r_idle=5e3, r_zero=60, r_control=2e3)
+    pump = model.Pump(16 * unit, unit, 16 * unit, unit)
+    starts, measured, codes = {}, {}, {}
+    for ratio in bench.RATIOS:
+        count_difference = 192 * tuning.slope(10, 0.35) * 0.3 / (ratio * 250e6)
+        codes[ratio] = model.trim_code(count_difference, 1806)[0]
+        starts[ratio] = SimpleNamespace(band=10, code=codes[ratio], vctrl=0.35)
+        measured[ratio] = (current_scale * unit * (16 + codes[ratio]),) * 2
+    corner = SimpleNamespace(name="tt", res_spread=1.0, cap_spread=1.0)
+    figures = dict(bench.trim_figures(corner, 1806, pump, hold, tuning, starts, measured,
+                                      model.Dynamics(1.33e-9, 0.96e-9), 0.0))
+    return figures, tuning, codes
+
+
+def test_trim_figures_of_an_exact_pump_and_straight_bands():
+    print("model: trim figures of a synthetic corner")
+    figures, tuning, codes = trim_case()
+    slope = tuning.slope(10, 0.35)
+    for ratio in (8, 16):
+        count_difference = 192 * slope * 0.3 / (ratio * 250e6)
+        assert figures[f"dc_n{ratio}"] == pytest.approx(count_difference)
+        assert figures[f"rule_code_n{ratio}"] == codes[ratio]
+        assert figures[f"slope_over_chord_n{ratio}"] == pytest.approx(1.0)
+        assert figures[f"pump_over_units_n{ratio}"] == pytest.approx(1.0)
+        assert figures[f"gain_over_rule_n{ratio}"] == pytest.approx((16 + codes[ratio]) * count_difference / 1806)
+        assert figures[f"icp_rule_n{ratio}_ua"] == pytest.approx(1806 * 0.6 / count_difference)
+    assert figures["rule_gain"] == pytest.approx(1806 * 0.6e-6 * 250e6 / (192 * 0.3))
+    assert figures["window_gain_low"] == pytest.approx(3913, rel=1e-3)
+    assert figures["window_k_low"] == pytest.approx(figures["window_gain_low"] * 192 * 0.3 / (0.6e-6 * 250e6))
+    assert figures["window_margin_pct"] == pytest.approx(min(figures["window_below_pct"], figures["window_above_pct"]))
+
+    # twice the pump current doubles the gain over the rule and moves no window
+    doubled, _, _ = trim_case(2.0)
+    assert doubled["gain_over_rule_n12"] == pytest.approx(2 * figures["gain_over_rule_n12"])
+    assert doubled["window_k_low"] == pytest.approx(figures["window_k_low"])
+    assert doubled["draws_k_high"] == pytest.approx(figures["draws_k_high"] / 2)
