@@ -80,9 +80,291 @@ The first target, 5.0e3 A·Hz/V (K = 1843), was set without the control path. Wi
 
 The window is the same at every N, because the fitted sampling delay is 0 and the loop then depends on Icp·Kvco/N alone. At tt the trimmed gains rose by 1.25 to 1.30 and the lowest bandwidth by 1.26. In the CI run of 36bbcdb at K = 1419 the hot corners, where the trim did not clip, gave 8.11 to 8.62 MHz at ss_hot and 8.05 to 8.64 MHz at ff_hot, and the cold corners, where it clipped at code 0, 7.44 to 7.63 MHz at ss_cold and 7.46 to 8.05 MHz at ff_cold. The new target of 4.9e3 A·Hz/V is 1.273 of the old. By calculation from those runs it puts the hot corners at about 10.3 to 11.0 MHz and tt 15% over 8 MHz, and it lifts the cold corners off the clip where their Δc allows. The runs of the section Results gave 10.77 to 11.72 MHz at ss_hot, whose control path fitted slower than in the CI run (pole 1.85 ns against 1.61 ns), 10.11 to 10.81 MHz at ff_hot and 8.43 to 9.75 MHz at ss_cold. A higher target would help the cold corners only by pushing the hot ones toward 12 MHz, because the gain at every unclipped corner scales with K and with the corner's unit current, which spans 0.44 to 0.80 µA.
 
-Each run of the bench prints its corner's window as ``gain_low_edge`` and ``gain_high_edge``: the least Icp·Kvco/N that gives 8 MHz at every N and the greatest that gives at most 12 MHz, with the corner's fits, pump currents and lock voltages. The trimmed gains (``loop_gain_nN``) must lie inside it with margin. At tt they lie 15% over the low edge and 18% under the high edge.
+Each run of the bench prints its corner's window as ``gain_low_edge`` and ``gain_high_edge``: the least Icp·Kvco/N that gives 8 MHz at every N and the greatest that gives at most 12 MHz, with the corner's fits, pump currents and lock voltages (section Window common to the corners adds the peaking limit and the trim constants). The trimmed gains (``loop_gain_nN``) must lie inside it with margin. At tt they lie 15% over the low edge and 18% under the high edge.
 
 The code has 16 fixed units, so the trim can lower the gain no further than code 0. At K = 1806 a ring whose Δc exceeds 116.5 counts clips at code 0 and raises ``trim_fail``, and its loop gain ends above target by the ratio of Δc to 1806/16.
+
+Gain against the rule
+~~~~~~~~~~~~~~~~~~~~~
+
+The rule makes (16 + code)·Δc equal K. With a pump of exactly I_unit·(16 + code) and a ring whose local slope equals the ``vlo``-to-``vhi`` chord, that gives Icp·Kvco/N = K·I_unit·fref/(W·(vhi - vlo)), with W the 192-cycle window. The bench prints this gain as ``rule_gain``, with ``trim_k``, ``trim_unit_ua`` (the mean of the fitted UP and DN units) and ``trim_span_v`` (the hold voltages' span), and for every N the figures below, so that the trimmed gain's departure from the rule can be traced to its cause. The bench also prints one line for each N with the same figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Meaning
+   * - ``dc_nN``
+     - count difference W·(f(vhi) - f(vlo))/(N·fref) of the chosen band, from the fitted tuning, as a real number
+   * - ``code_nN``, ``rule_code_nN``
+     - the code that the logic chose from its whole counts, and the code that the rule gives for ``dc_nN``
+   * - ``icp_nN_ua``, ``icp_rule_nN_ua``
+     - pump current at the trimmed code and settled ``vctrl`` (mean of UP and DN, transistors), and K·I_unit/Δc, the current that the rule asks for before the code rounds
+   * - ``icp_design_nN_ua``
+     - the current that gives the plan's design point of 5.0e3 A·Hz/V at the local slope
+   * - ``trim_step_nN``
+     - (16 + code)·Δc/K, the share of the code's step and of the whole counts
+   * - ``pump_over_units_nN``
+     - measured current over I_unit·(16 + code)
+   * - ``slope_over_chord_nN``
+     - local slope at the settled ``vctrl`` over the chord
+   * - ``gain_over_rule_nN``
+     - trimmed Icp·Kvco/N over ``rule_gain``, the product of the three shares above
+   * - ``gain_over_design_nN``
+     - trimmed Icp·Kvco/N over 5.0e3 A·Hz/V
+
+The table gives tt from the run at 1429691 (model bench, seed 11, K = 1806).
+
+.. list-table::
+   :header-rows: 1
+
+   * - N
+     - Code (rule)
+     - Δc
+     - Icp (µA)
+     - By the rule (µA)
+     - For 5.0e3 (µA)
+     - Icp·Kvco/N (A·Hz/V)
+     - Over the rule
+     - Over 5.0e3
+     - Code step
+     - Pump
+     - Slope over chord
+     - Bandwidth (MHz)
+   * - 8
+     - 8 (8)
+     - 75.32
+     - 15.249
+     - 15.143
+     - 15.110
+     - 5046
+     - 1.017
+     - 1.009
+     - 1.001
+     - 1.006
+     - 1.010
+     - 10.58
+   * - 9
+     - 8 (8)
+     - 74.96
+     - 15.249
+     - 15.215
+     - 15.163
+     - 5028
+     - 1.014
+     - 1.006
+     - 0.996
+     - 1.006
+     - 1.011
+     - 10.54
+   * - 10
+     - 8 (8)
+     - 75.50
+     - 15.249
+     - 15.106
+     - 15.055
+     - 5065
+     - 1.021
+     - 1.013
+     - 1.003
+     - 1.006
+     - 1.011
+     - 10.63
+   * - 11
+     - 7 (8)
+     - 76.78
+     - 14.370
+     - 14.854
+     - 14.816
+     - 4849
+     - 0.978
+     - 0.970
+     - 0.978
+     - 0.989
+     - 1.011
+     - 10.11
+   * - 12
+     - 7 (7)
+     - 78.70
+     - 14.322
+     - 14.493
+     - 14.485
+     - 4944
+     - 0.997
+     - 0.989
+     - 1.002
+     - 0.986
+     - 1.009
+     - 10.34
+   * - 13
+     - 6 (6)
+     - 81.16
+     - 13.609
+     - 14.053
+     - 14.104
+     - 4824
+     - 0.973
+     - 0.965
+     - 0.989
+     - 0.980
+     - 1.004
+     - 10.05
+   * - 14
+     - 8 (8)
+     - 75.36
+     - 15.206
+     - 15.133
+     - 15.024
+     - 5061
+     - 1.020
+     - 1.012
+     - 1.002
+     - 1.003
+     - 1.015
+     - 10.62
+   * - 15
+     - 7 (7)
+     - 78.51
+     - 14.322
+     - 14.527
+     - 14.466
+     - 4950
+     - 0.998
+     - 0.990
+     - 1.000
+     - 0.986
+     - 1.012
+     - 10.35
+   * - 16
+     - 9 (9)
+     - 73.61
+     - 15.911
+     - 15.495
+     - 15.339
+     - 5186
+     - 1.046
+     - 1.037
+     - 1.019
+     - 1.008
+     - 1.018
+     - 10.92
+
+The rule's gain at tt is 4960 A·Hz/V, the 4.9e3 of the target scaled by the corner's unit of 0.6315 µA and span of 0.2994 V against the design's 0.625 µA and 0.30 V. The trimmed gains lie 0.973 to 1.046 of it. The code's step gives 0.978 to 1.019 of it, and at N = 11 the logic's whole counts chose code 7 where the rule gives 8 on the real Δc of 76.78. The pump gives 0.980 to 1.008 of its units at the settled ``vctrl``, and the local slope 1.004 to 1.018 of the chord.
+
+Window common to the corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop depends on Icp·Kvco/N alone at a given sampling delay, so each corner has one window of gain for every N: the gains that give 8 to 12 MHz (``gain_low_edge``, ``gain_high_edge``), those that give at most 2 dB of peaking (``peaking_gain_low``, ``peaking_gain_high``), and their intersection (``window_gain_low``, ``window_gain_high``). The trim holds the rule's gain in proportion to the unit current over the span, and the unit current goes as 1/R, so windows of different corners must be compared as trim constants. ``window_k_low`` and ``window_k_high`` are the K that put the rule's gain on the window's edges, and ``window_below_pct``, ``window_above_pct`` and ``window_margin_pct`` give the room of the logic's ``TRIM_K`` inside it. ``draws_k_low`` and ``draws_k_high`` are the same edges divided by the greatest and least ``gain_over_rule_nN``, the constants that keep every N's trimmed gain inside on these draws. They take the trimmed gain as proportional to K, which the code's rounding makes approximate.
+
+The window common to all corners needs all five logs, so ``tools/loop_window.py`` reads them and prints each corner's window, the intersection with its centre and half width, and the room of ``TRIM_K`` inside it::
+
+    python3 tools/loop_window.py build/signoff/fagri/spec/model
+
+It takes the spreads and the bandwidth and peaking limits from ``signoff/fagri.limits.toml`` and the rest from figures that every run of the bench prints (the control path, sampling delay, pump units, hold voltages and trimmed gains), through the same ``fagri.model.CornerLoop`` as the bench, so it reads logs of earlier runs too. It fails when a corner's log is missing or lacks a figure. The table gives the CI run of 8673b0d (model bench, seed 11, K = 1806, Cp 0.3 pF), read by the tool at 1429691. The fits come from the schematic netlists and the windows from the linear loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 14 20 18 16
+
+   * - Corner
+     - Delay, pole (ns)
+     - I_unit (µA)
+     - Window (A·Hz/V)
+     - Window of K
+     - Trimmed over the rule
+   * - tt
+     - 1.34, 0.96
+     - 0.632
+     - 3912 to 5617
+     - 1424 to 2045
+     - 0.973 to 1.046
+   * - ss_hot
+     - 2.06, 2.46
+     - 0.485
+     - 3008 to 4135
+     - 1357 to 1865
+     - 1.037 to 1.124
+   * - ss_cold
+     - 1.49, 0.82
+     - 0.493
+     - 3249 to 4677
+     - 1441 to 2074
+     - 0.967 to 1.022
+   * - ff_cold
+     - 0.81, 0.34
+     - 0.827
+     - 4892 to 7498
+     - 1427 to 2187
+     - 0.931 to 1.033
+   * - ff_hot
+     - 1.18, 1.21
+     - 0.805
+     - 4862 to 6997
+     - 1457 to 2096
+     - 1.078 to 1.128
+
+The common window runs from K = 1457 (ff_hot) to 1865 (ss_hot), ±12.3% about 1661, and ``TRIM_K`` = 1806 lies 19.3% above its low edge and 3.3% under its high edge. On these draws it narrows to 1532 to 1660, ±4.0% about 1596, and 1806 lies outside it, which is the miss of bandwidth_high at ss_hot (13.39 MHz in that run). The peaking limit sets no edge at any corner: its window is widest at ff_cold (3925 to 39681 A·Hz/V) and narrowest at ss_hot (1211 to 8494 A·Hz/V).
+
+Filter design by model calculation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With ``--design`` the tool chooses Cp and K together for the control paths it is given. For each Cp from 0.05 pF to the present 0.3 pF in steps of 0.01 pF it intersects the corners' windows of K and puts K at the centre. It estimates the ripple at fref from the filter's impedance there against that at 0.3 pF, at the corner where it rises most, and drops every Cp whose ripple would bring the spur measured at the present Cp (``--spur-dbc``) within ``--spur-room`` dB (30 by default) of its limit. Of the rest it takes the largest Cp whose common window reaches ``--aim`` (15% by default) on either side, because a larger Cp filters the pump's pulses better, and where none reaches it, the largest Cp within half a point of the widest window. ``--path CORNER=DELAY,POLE`` (or ``all=DELAY,POLE``, in ns) replaces a corner's fitted control path, so once the faster bias lands, its own fits give Cp and ``TRIM_K`` in one step::
+
+    python3 tools/loop_window.py build/signoff/fagri/spec/model --design --spur-dbc -68.43
+
+The table gives this model calculation on the CI run of 8673b0d, with the worst spur of the closed-loop bench at Cp = 0.3 pF (-68.43 dBc at ss_cold, CI run of 422b8a0, estimated from the ``vctrl`` ripple). It has not been run in a bench, and Cp and ``TRIM_K`` of the product are unchanged. The trimmed gains over the rule are those of the run (0.931 to 1.128), held at the new K.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 8 9 17 17 15 10
+
+   * - Control path
+     - Cp (pF)
+     - TRIM_K
+     - Common window of K
+     - On these draws
+     - Bandwidth on these draws (MHz)
+     - Peaking (dB)
+   * - as fitted
+     - 0.19
+     - 1717
+     - 1498 to 1937, ±12.8%
+     - 1560 to 1723, ±5.0%
+     - 8.71 to 11.94
+     - 1.54
+   * - as fitted, Cp 0.15 pF
+     - 0.15
+     - 1744
+     - 1515 to 1974, ±13.2%
+     - 1571 to 1756, ±5.6%
+     - 8.77 to 11.89
+     - 1.51
+   * - 1.0 and 0.6 ns at every corner
+     - 0.30
+     - 1823
+     - 1521 to 2125, ±16.6%
+     - 1538 to 1918, ±11.0%
+     - 9.55 to 11.29
+     - 1.54
+   * - 1.0 and 0.6 ns, Cp 0.15 pF
+     - 0.15
+     - 1913
+     - 1616 to 2210, ±15.5%
+     - 1601 to 2065, ±12.6%
+     - 9.55 to 11.05
+     - 1.43
+   * - 1.0 and 0.6 ns, ff_cold as fitted
+     - 0.30
+     - 1827
+     - 1521 to 2133, ±16.8%
+     - 1538 to 1918, ±11.0%
+     - 9.39 to 11.32
+     - 1.52
+
+The rows at Cp 0.15 pF were run with ``--candidates 0.15``. At the chosen K every corner lies inside 8 to 12 MHz and 2 dB by this calculation, and in the first row ss_hot reaches 11.94 MHz on these draws.
+
+With the present control paths no Cp reaches ±15%: lowering Cp from 0.3 pF to 0.15 pF widens the common window only from ±12.3% to ±13.2%, and the ripple bound stops it at 0.14 pF (±13.3%), because the slow path at ss_hot, not Cp, sets its high edge. With a path of 1.0 ns and 0.6 ns at every corner the window reaches ±16.6% at 0.3 pF and narrows as Cp falls (±15.5% at 0.15 pF), so Cp stays and K moves to 1823. The pump's unit current does not follow 1/R exactly (I_unit times res_spread is 0.582 µA at ss_hot and 0.662 µA at ff_cold), which moves the corners' windows of K against each other, and the trim's error on these draws leaves ±11.0% about K = 1728 at 0.3 pF and ±12.6% about 1833 at 0.15 pF.
 
 Bench
 -----

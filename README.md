@@ -236,7 +236,7 @@ Run one bench at one corner while you work on it:
 | `model/` | Verilog-A oscillator and loop filter of the behavioural model |
 | `benches/` | bench scripts and deck templates that signoff runs |
 | `fagri/` | Python measurements and simulation helpers used by the benches |
-| `tools/` | the leaf netlister and the results generator |
+| `tools/` | the leaf netlister, the results generator and the trim window over the corners (`loop_window.py`) |
 | `rtl/` | the control logic in SystemVerilog |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests, with project-written inputs in `tests/cases/` |
