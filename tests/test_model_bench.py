@@ -183,3 +183,17 @@ def test_trim_figures_of_an_exact_pump_and_straight_bands():
     assert doubled["gain_over_rule_n12"] == pytest.approx(2 * figures["gain_over_rule_n12"])
     assert doubled["window_k_low"] == pytest.approx(figures["window_k_low"])
     assert doubled["draws_k_high"] == pytest.approx(figures["draws_k_high"] / 2)
+
+
+def test_trim_figures_fail_on_a_falling_band():
+    unit = 0.6e-6
+    bands = [(1.2e9 * 1.13**band, -1.33 * 1.2e9 * 1.13**band, 0.0, 0.0) for band in range(16)]
+    tuning = model.Tuning(bands, 0.35, 0.2, 0.5)
+    hold = model.Hold(hold_low=0.2, hold_mid=0.35, hold_high=0.5, hold_idle=0.35, r_low=110, r_mid=110,
+                      r_high=110, r_idle=5e3, r_zero=60, r_control=2e3)
+    starts = {ratio: SimpleNamespace(band=10, code=8, vctrl=0.35) for ratio in bench.RATIOS}
+    measured = {ratio: (24 * unit, 24 * unit) for ratio in bench.RATIOS}
+    corner = SimpleNamespace(name="tt", res_spread=1.0, cap_spread=1.0)
+    with pytest.raises(MeasureError, match="count difference"):
+        bench.trim_figures(corner, 1806, model.Pump(16 * unit, unit, 16 * unit, unit), hold, tuning, starts,
+                           measured, model.Dynamics(1.33e-9, 0.96e-9), 0.0)
