@@ -252,7 +252,7 @@ The table gives tt from the run at 1429691 (model bench, seed 11, K = 1806).
 
 The rule's gain at tt is 4960 A·Hz/V, the 4.9e3 of the target scaled by the corner's unit of 0.6315 µA and span of 0.2994 V against the design's 0.625 µA and 0.30 V. The trimmed gains lie 0.973 to 1.046 of it. The code's step gives 0.978 to 1.019 of it, and at N = 11 the logic's whole counts chose code 7 where the rule gives 8 on the real Δc of 76.78. The pump gives 0.980 to 1.008 of its units at the settled ``vctrl``, and the local slope 1.004 to 1.018 of the chord.
 
-At ss_hot (run at 1429691, the same figures as the CI run of 8673b0d) the trimmed gains lie 1.037 to 1.124 of the rule's 4004 A·Hz/V, and nearly all of that is the pump's: it gives 1.037 to 1.128 of its units, where the code's step gives 0.973 to 1.028 and the local slope 0.996 to 1.017. The pump's fit there has 17.85 fixed units for UP and 17.70 for DN where the rule counts 16, so at codes 9 to 14 it stands 6% to 7% above I_unit·(16 + code) before the settled ``vctrl`` adds its own share (N = 10 settles at 0.287 V and reads 1.128). The CI run's pump fit at ff_hot shows 18.64 and 18.52 fixed units, and tt, ss_cold and ff_cold 15.8 to 16.0, so the trim's gain error above the rule at the hot corners comes from the pump's fixed part.
+At ss_hot (run at 1429691, the same figures as the CI run of 8673b0d) the trimmed gains lie 1.037 to 1.124 of the rule's 4004 A·Hz/V, and nearly all of that is the pump's: it gives 1.037 to 1.128 of its units, where the code's step gives 0.973 to 1.028 and the local slope 0.996 to 1.017. The pump's fit there has 17.85 fixed units for UP and 17.70 for DN where the rule counts 16, so at codes 9 to 14 it stands 6% to 7% above I_unit·(16 + code) before the settled ``vctrl`` adds its own share (N = 10 settles at 0.287 V and reads 1.128). At ff_hot (a run of the same bench) the pump's fit has 18.64 and 18.52 fixed units, and it gives 1.079 to 1.098 of its units, which puts the trimmed gains at 1.078 to 1.128 of the rule's 6027 A·Hz/V. The CI run's pump fits at tt, ss_cold and ff_cold have 15.8 to 16.0 fixed units, so the trim's gain error above the rule at the hot corners comes from the pump's fixed part.
 
 Window common to the corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
