@@ -1,4 +1,4 @@
-"""Model bench tests: the pump run's retry"""
+"""Model bench tests"""
 
 import importlib.util
 from pathlib import Path
@@ -8,7 +8,8 @@ import pytest
 
 import numpy as np
 
-from fagri import oscillator
+from fagri import model, oscillator
+from fagri.measure import MeasureError
 from fagri.spice import SimulationError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -109,3 +110,90 @@ def test_a_shape_check_that_is_not_a_number_fails():
     for error in (float("nan"), float("inf"), -float("inf")):
         with pytest.raises(bench.MeasureError):
             bench.fitted_bands([0, 6], {0, 3, 6}, error)
+
+
+def test_trim_attribution_splits_the_gain_over_the_rule():
+    # K = 1806 at 0.6 uA over 0.3 V: the rule gives 1806 * 0.6e-6 * 250e6 / (192 * 0.3) = 4703 A*Hz/V
+    rule, gain, shares = bench.trim_attribution(1806, 0.6e-6, 0.3, 6, 80.0, 13.5e-6, 5.5e9, 5.0e9, 16)
+    assert rule == pytest.approx(4703.125)
+    assert gain == pytest.approx(13.5e-6 * 5.5e9 / 16)
+    assert shares["trim_step"] == pytest.approx(22 * 80.0 / 1806)
+    assert shares["pump_over_units"] == pytest.approx(13.5e-6 / (22 * 0.6e-6))
+    assert shares["slope_over_chord"] == pytest.approx(1.1)
+    # the shares multiply to the gain over the rule when dc follows the chord
+    dc = 192 * 5.0e9 * 0.3 / (16 * 250e6)
+    rule, gain, shares = bench.trim_attribution(1806, 0.6e-6, 0.3, 6, dc, 13.5e-6, 5.5e9, 5.0e9, 16)
+    assert np.prod(list(shares.values())) == pytest.approx(gain / rule, rel=1e-12)
+    # twice the pump current doubles its share and nothing else
+    _, _, doubled = bench.trim_attribution(1806, 0.6e-6, 0.3, 6, dc, 27e-6, 5.5e9, 5.0e9, 16)
+    assert doubled["pump_over_units"] == pytest.approx(2 * shares["pump_over_units"])
+    assert doubled["trim_step"] == pytest.approx(shares["trim_step"])
+
+
+def test_the_logic_constant_is_read_once(tmp_path):
+    assert bench.logic_constant() == 1806
+    source = tmp_path / "logic.sv"
+    source.write_text("module m #(parameter int TRIM_K = 1806, parameter int W = 192) ();\nendmodule\n")
+    assert model.logic_constant(source) == 1806
+    for text in ("module m #(parameter int W = 192) ();\n", "parameter int TRIM_K = 1806,\nparameter int TRIM_K = 1586,\n"):
+        source.write_text(text)
+        with pytest.raises(MeasureError):
+            model.logic_constant(source)
+
+
+def trim_case(current_scale=1.0):
+    """A corner whose pump is exactly I_unit*(16 + code) and whose bands are straight, so slope and chord agree."""
+    unit = 0.6e-6
+    bands = [(1.2e9 * 1.13**band, 1.33 * 1.2e9 * 1.13**band, 0.0, 0.0) for band in range(16)]
+    tuning = model.Tuning(bands, 0.35, 0.2, 0.5)
+    hold = model.Hold(hold_low=0.2, hold_mid=0.35, hold_high=0.5, hold_idle=0.35, r_low=110, r_mid=110,
+                      r_high=110, r_idle=5e3, r_zero=60, r_control=2e3)
+    pump = model.Pump(16 * unit, unit, 16 * unit, unit)
+    starts, measured, codes = {}, {}, {}
+    for ratio in bench.RATIOS:
+        count_difference = 192 * tuning.slope(10, 0.35) * 0.3 / (ratio * 250e6)
+        codes[ratio] = model.trim_code(count_difference, 1806)[0]
+        starts[ratio] = SimpleNamespace(band=10, code=codes[ratio], vctrl=0.35)
+        measured[ratio] = (current_scale * unit * (16 + codes[ratio]),) * 2
+    corner = SimpleNamespace(name="tt", res_spread=1.0, cap_spread=1.0)
+    figures = dict(bench.trim_figures(corner, 1806, pump, hold, tuning, starts, measured,
+                                      model.Dynamics(1.33e-9, 0.96e-9), 0.0))
+    return figures, tuning, codes
+
+
+def test_trim_figures_of_an_exact_pump_and_straight_bands():
+    print("model: trim figures of a synthetic corner")
+    figures, tuning, codes = trim_case()
+    slope = tuning.slope(10, 0.35)
+    for ratio in (8, 16):
+        count_difference = 192 * slope * 0.3 / (ratio * 250e6)
+        assert figures[f"dc_n{ratio}"] == pytest.approx(count_difference)
+        assert figures[f"rule_code_n{ratio}"] == codes[ratio]
+        assert figures[f"slope_over_chord_n{ratio}"] == pytest.approx(1.0)
+        assert figures[f"pump_over_units_n{ratio}"] == pytest.approx(1.0)
+        assert figures[f"gain_over_rule_n{ratio}"] == pytest.approx((16 + codes[ratio]) * count_difference / 1806)
+        assert figures[f"icp_rule_n{ratio}_ua"] == pytest.approx(1806 * 0.6 / count_difference)
+    assert figures["rule_gain"] == pytest.approx(1806 * 0.6e-6 * 250e6 / (192 * 0.3))
+    assert figures["window_gain_low"] == pytest.approx(3913, rel=1e-3)
+    assert figures["window_k_low"] == pytest.approx(figures["window_gain_low"] * 192 * 0.3 / (0.6e-6 * 250e6))
+    assert figures["window_margin_pct"] == pytest.approx(min(figures["window_below_pct"], figures["window_above_pct"]))
+
+    # twice the pump current doubles the gain over the rule and moves no window
+    doubled, _, _ = trim_case(2.0)
+    assert doubled["gain_over_rule_n12"] == pytest.approx(2 * figures["gain_over_rule_n12"])
+    assert doubled["window_k_low"] == pytest.approx(figures["window_k_low"])
+    assert doubled["draws_k_high"] == pytest.approx(figures["draws_k_high"] / 2)
+
+
+def test_trim_figures_fail_on_a_falling_band():
+    unit = 0.6e-6
+    bands = [(1.2e9 * 1.13**band, -1.33 * 1.2e9 * 1.13**band, 0.0, 0.0) for band in range(16)]
+    tuning = model.Tuning(bands, 0.35, 0.2, 0.5)
+    hold = model.Hold(hold_low=0.2, hold_mid=0.35, hold_high=0.5, hold_idle=0.35, r_low=110, r_mid=110,
+                      r_high=110, r_idle=5e3, r_zero=60, r_control=2e3)
+    starts = {ratio: SimpleNamespace(band=10, code=8, vctrl=0.35) for ratio in bench.RATIOS}
+    measured = {ratio: (24 * unit, 24 * unit) for ratio in bench.RATIOS}
+    corner = SimpleNamespace(name="tt", res_spread=1.0, cap_spread=1.0)
+    with pytest.raises(MeasureError, match="count difference"):
+        bench.trim_figures(corner, 1806, model.Pump(16 * unit, unit, 16 * unit, unit), hold, tuning, starts,
+                           measured, model.Dynamics(1.33e-9, 0.96e-9), 0.0)
