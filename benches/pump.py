@@ -24,6 +24,11 @@ SEEDS = tuple(range(1, 21))
 ICP_CODE = 8
 CODE_ENDS = (0, 15)
 
+# Codes of the nominal unit runs: no leg, each leg alone, and every leg.
+UNITS = 16
+UNIT_CODES = (0, 1, 2, 4, 8, 15)
+LEGS = 4
+
 # Control points: the ends of the control range and vmid, the ladder's middle tap.
 RANGE_MARGIN = 0.15
 VMID_SHARE = 0.5
@@ -111,6 +116,45 @@ def overlap(up_rise, up_fall, dn_rise, dn_fall):
     if both <= 0:
         raise MeasureError("UP and DN do not overlap in the reset pulse")
     return both
+
+
+def leg_units(currents):
+    """Fixed part and each leg in switched units, and the worst departure from I_unit*(16 + code) in percent.
+
+    currents[code] holds one side's current at each of UNIT_CODES. The switched
+    unit is the current of every leg over 15, and I_unit is the least-squares
+    fit of I_unit*(16 + code) to all the codes.
+    """
+    missing = [code for code in UNIT_CODES if code not in currents]
+    if missing:
+        raise MeasureError(f"no current at code {', '.join(map(str, missing))}")
+    values = {code: float(currents[code]) for code in UNIT_CODES}
+    if not all(np.isfinite(list(values.values()))) or min(values.values()) <= 0:
+        raise MeasureError("unit currents must be finite and positive")
+    full = 2**LEGS - 1
+    switched = (values[full] - values[0]) / full
+    if switched <= 0:
+        raise MeasureError(f"every leg on gives {values[full] * 1e6:.4g} uA against {values[0] * 1e6:.4g} uA with none")
+    figures = {"fixed_units": values[0] / switched}
+    for leg in range(LEGS):
+        figures[f"leg{leg}_units"] = (values[2**leg] - values[0]) / switched
+
+    # departure from the rule's pump at the fitted unit
+    weights = np.array([UNITS + code for code in UNIT_CODES], dtype=float)
+    measured = np.array([values[code] for code in UNIT_CODES])
+    unit = float(np.dot(measured, weights) / np.dot(weights, weights))
+    figures["unit_error_pct"] = float(np.max(np.abs(measured / (unit * weights) - 1)) * 100)
+    figures["unit_ua"] = unit * 1e6
+    return figures
+
+
+def worst_units(units):
+    """Extremes of the fixed part and the worst departure over sides and control points."""
+    if not units:
+        raise MeasureError("no unit runs to summarise")
+    return {"fixed_units_max": max(values["fixed_units"] for values in units.values()),
+            "fixed_units_min": min(values["fixed_units"] for values in units.values()),
+            "unit_error_pct_max": max(values["unit_error_pct"] for values in units.values())}
 
 
 def summarise(draws, points):
@@ -232,6 +276,17 @@ def run_lines(probe, vdd, with_codes):
     return "\n".join(lines)
 
 
+def unit_lines(vdd):
+    lines = []
+    for code in UNIT_CODES:
+        lines += code_lines_at(code, vdd) + ["run"] + read_lines(f"unit{code}")
+    return "\n".join(lines)
+
+
+def unit_expected():
+    return ("finished",) + tuple(f"{kind}_unit{code}" for code in UNIT_CODES for kind in ("ioff", "inet", "iup"))
+
+
 def expected(with_codes):
     names = ["draw_pump", "finished"] + [f"{kind}_main" for kind in ("ioff", "inet", "iup")]
     if with_codes:
@@ -260,6 +315,12 @@ def pump_deck(corner, netlist, probe, seed, point, vctrl, nodeset, bias, with_co
     path = corner.workdir / f"pump_{seed:02d}_{point}.cir"
     text = body(corner, vctrl, run_lines(probe, corner.vdd, with_codes), nodeset)
     return write_deck(path, corner, netlist, text, f"Pump bench, draw {seed} at {point}", seed, 1, bias)
+
+
+def unit_deck(corner, netlist, point, vctrl, nodeset):
+    path = corner.workdir / f"pump_units_{point}.cir"
+    text = body(corner, vctrl, unit_lines(corner.vdd), nodeset)
+    return write_deck(path, corner, netlist, text, f"Pump bench, nominal units of each leg at {point}", 1, 0, 0)
 
 
 def pfd_deck(corner, netlist):
@@ -348,6 +409,9 @@ def main(argv):
             for failure in runs.failures:
                 print(f"pump: {failure}", file=sys.stderr)
             return 1
+        unit_jobs = {point: runs.submit(f"units at {point}", unit_deck(corner, netlist, point, volts, nodesets[point]),
+                                        unit_expected())
+                     for point, volts in points.items()}
         jobs = {}
         for seed in SEEDS:
             for point, volts in points.items():
@@ -355,6 +419,7 @@ def main(argv):
                 path = pump_deck(corner, netlist, probe, seed, point, volts, nodesets[point], SETS[mode], codes)
                 jobs[(seed, point)] = runs.submit(f"draw {seed} at {point}", path, expected(codes))
         results = {key: runs.collect(job)[0] for key, job in jobs.items()}
+        unit_results = {point: runs.collect(job)[0] for point, job in unit_jobs.items()}
         pfd_values, _ = runs.collect(pfd_job)
     if runs.failures:
         for failure in runs.failures:
@@ -374,6 +439,11 @@ def main(argv):
         nominal = pump_currents(first, "main")
         codes = {code: pump_currents(first, f"code{code}") for code in CODE_ENDS}
         both = overlap(*(pfd_values[name] for name in ("up_rise", "up_fall", "dn_rise", "dn_fall")))
+        units = {}
+        for point, values in unit_results.items():
+            pairs = {code: pump_currents(values, f"unit{code}") for code in UNIT_CODES}
+            for index, side in enumerate(("up", "dn")):
+                units[(side, point)] = leg_units({code: pair[index] for code, pair in pairs.items()})
     except MeasureError as error:
         print(f"pump: {error}", file=sys.stderr)
         return 1
@@ -398,6 +468,13 @@ def main(argv):
         print(f"{prefix}up_code{code}_ua = {up * 1e6:.6g}")
         print(f"{prefix}dn_code{code}_ua = {dn * 1e6:.6g}")
         print(f"{prefix}code{code}_step_error_pct = {(up / nominal[0] * (16 + ICP_CODE) / (16 + code) - 1) * 100:.6g}")
+    print(f"# pump: mismatch off, units of the switched unit at codes {', '.join(map(str, UNIT_CODES))}, and the worst"
+          f" departure from I_unit*({UNITS} + code)")
+    for (side, point), values in units.items():
+        for name, value in values.items():
+            print(f"{prefix}{side}_{point}_{name} = {value:.6g}")
+    for name, value in worst_units(units).items():
+        print(f"{prefix}{name} = {value:.6g}")
     print(f"{prefix}leak_off_na = {max(abs(first['ileak']), abs(first['ileak_up'])) * 1e9:.6g}")
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.6g}")
     print(f"wall_s = {time.monotonic() - started:.6g}")

@@ -110,3 +110,68 @@ def test_every_device_is_drawn_at_20_nm(leaf):
     lengths = re.findall(r"symbols/[np]fet\.sym\}.*?\bl=(\S+)", text)
     assert lengths, f"no devices found in {leaf}.sch"
     assert set(lengths) == {"20n"}
+
+
+def rule_pump(unit, fixed=16, legs=(1, 2, 4, 8), leak=0.0):
+    """Currents at the unit codes of a pump whose legs carry the given units and whose off legs leak."""
+    currents = {}
+    for code in pump.UNIT_CODES:
+        on = sum(units for leg, units in enumerate(legs) if code >> leg & 1)
+        off = sum(units for leg, units in enumerate(legs) if not code >> leg & 1)
+        currents[code] = unit * (fixed + on + leak * off)
+    return currents
+
+
+def test_an_exact_pump_reads_sixteen_units_and_binary_legs():
+    figures = pump.leg_units(rule_pump(0.6e-6))
+    assert figures["fixed_units"] == pytest.approx(16, rel=1e-9)
+    assert [figures[f"leg{leg}_units"] for leg in range(4)] == pytest.approx([1, 2, 4, 8], rel=1e-9)
+    assert figures["unit_error_pct"] == pytest.approx(0, abs=1e-9)
+    assert figures["unit_ua"] == pytest.approx(0.6, rel=1e-9)
+
+
+def test_a_large_fixed_part_and_swapped_legs_are_read_as_such():
+    figures = pump.leg_units(rule_pump(0.6e-6, fixed=18))
+    assert figures["fixed_units"] == pytest.approx(18, rel=1e-9)
+    assert figures["unit_error_pct"] > 2
+    figures = pump.leg_units(rule_pump(0.6e-6, legs=(1, 4, 2, 8)))
+    assert [figures[f"leg{leg}_units"] for leg in range(4)] == pytest.approx([1, 4, 2, 8], rel=1e-9)
+
+
+def test_leaking_off_legs_raise_the_fixed_part():
+    # every off unit carrying 5% of a unit, as the slvt switches did at 125 C
+    figures = pump.leg_units(rule_pump(0.6e-6, leak=0.05))
+    assert figures["fixed_units"] == pytest.approx(16.75 / 0.95, rel=1e-9)
+    assert figures["leg3_units"] == pytest.approx(8, rel=1e-9)
+
+
+def test_the_worst_departure_is_taken_in_either_order():
+    low = rule_pump(0.6e-6)
+    low[1] *= 1.02
+    high = rule_pump(0.6e-6)
+    high[15] *= 1.02
+    assert 1.5 < pump.leg_units(low)["unit_error_pct"] < 2.0
+    assert 1.0 < pump.leg_units(high)["unit_error_pct"] < 2.0
+    exact, large = pump.leg_units(rule_pump(0.6e-6)), pump.leg_units(rule_pump(0.6e-6, fixed=18))
+    for first, second in ((exact, large), (large, exact)):
+        worst = pump.worst_units({("up", "low"): first, ("dn", "high"): second})
+        assert worst["fixed_units_max"] == pytest.approx(18)
+        assert worst["fixed_units_min"] == pytest.approx(16)
+        assert worst["unit_error_pct_max"] == pytest.approx(large["unit_error_pct"])
+    with pytest.raises(MeasureError):
+        pump.worst_units({})
+
+
+def test_missing_or_garbled_unit_currents_fail():
+    currents = rule_pump(0.6e-6)
+    del currents[4]
+    with pytest.raises(MeasureError, match="code 4"):
+        pump.leg_units(currents)
+    currents = rule_pump(0.6e-6)
+    currents[2] = float("nan")
+    with pytest.raises(MeasureError, match="finite"):
+        pump.leg_units(currents)
+    currents = rule_pump(0.6e-6)
+    currents[15] = currents[0]
+    with pytest.raises(MeasureError, match="every leg"):
+        pump.leg_units(currents)
