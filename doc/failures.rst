@@ -145,7 +145,7 @@ Slow take-over after a region change
    The idle trim is parked at its rail, and with a 1 pF integrator and 1.3 uA of tail the servo slewed its gate at about 1 mV/ns, so after vctrl crossed vref the newly trimmed side stayed off for about 250 ns while the dump ran 200 mV from vctrl (standalone probe, vctrl ramped at 3 mV/ns through vref at tt). The integrator is 300 fF, the kick capacitor 150 fF and the upper servo's tail four master units, which brings the slew to about 5 mV/ns and the take-over to about 40 ns. The region changes during the gain trim, with the pump off and hundreds of cycles to settle, and at most once more during acquisition.
 
 Fixed part above sixteen switched units at the hot corners
-   The gain trim counts the pump as I_unit·(16 + code), but the model bench's pump fits read 17.70 to 18.64 fixed units at ss_hot and ff_hot (CI run of 8673b0d). The drop on the legs' switches was only a small part of it: in a DC probe of the leaf at ``vmid`` with mismatch off (schematic at f55135a), a switched unit carried 0.992 of a fixed unit at every corner, with 1.5 to 2.0 mV on its slvt switch, while every unit of an off leg still carried 4.2% of a unit at ss_hot and 5.6% at ff_hot through its off switch (0.4% at tt). At code 0 the off legs so added 0.62 and 0.84 units, and every leg turned on added less than its units. An always-on slvt switch under the fixed units would have matched the drop but left the leakage. The legs' switches are now rvt at 2 fins a unit, and the sixteen fixed units return through one 32-fin rvt switch that is always on, so every unit sits on the same drop. In the same probe an off unit now carries 0.2% of a unit and a switched unit 1.000 of a fixed one, with 2.1 to 2.3 mV on the rvt switches at ss_hot and ff_hot.
+   The gain trim counts the pump as I_unit·(16 + code), but the model bench's pump fits read 17.70 and 17.85 fixed units at ss_hot (CI run of 8673b0d) and 18.52 and 18.64 at ff_hot (model guide, section Gain against the rule). The drop on the legs' switches was only a small part of it: in a DC probe of the leaf at ``vmid`` with mismatch off (schematic at f55135a), a switched unit carried 0.992 of a fixed unit at tt, ss_hot and ff_hot, with 1.5 to 2.0 mV on its slvt switch, while every unit of an off leg still carried 4.2% of a unit at ss_hot and 5.6% at ff_hot through its off switch (0.4% at tt). At code 0 the off legs so added 0.62 and 0.84 units, and every leg turned on added less than its units. An always-on slvt switch under the fixed units would have matched the drop but left the leakage. The legs' switches are now rvt at 2 fins a unit, and the sixteen fixed units return through one 32-fin rvt switch that is always on, so every unit sits on the same drop. In the same probe an off unit now carries 0.2% of a unit and a switched unit 1.000 of a fixed one, with 2.1 to 2.3 mV on the rvt switches at ss_hot and ff_hot.
 
 pMOS diode's regulator at the end of its range
    Below ``vref`` the UP master copies the DN master through the regulated pMOS diode. At low codes at ss_hot the regulator's output had to sit within 20 mV of its own tail node (0.447 V against 0.467 V at code 0), so it could not lower the diode's current enough and left the diode's drain 75 mV above ``vref`` at code 0 and 7 mV at code 15. The diode then ran at its knee, and the UP copy stood 3.8% above the diode at code 0 and 2.4% at code 15 (DC probe at 0.15 V, ss_hot, mismatch off, schematic at 6a09a41). rvt input pairs lift the tail node by about 65 mV, and a 100 kΩ tail in place of 150 kΩ keeps their current, which holds the drain within 17 mV of ``vref`` over the codes at ss_hot and within 5 mV at ss_cold, and the copy at 2.5% to 2.3% above the diode. lvt inputs lifted the tail by only 20 mV and left the drain 38 mV high at code 0, and were not kept. The change costs take-over time: with ``vctrl`` ramped at 3 mV/ns from 0.36 V down through ``vref`` to 0.27 V at tt, the dump came back within 5 mV of ``vctrl`` 148 ns after the crossing against 127 ns with the slvt inputs, and the regulator's output came down from its parked level more slowly (0.611 V against 0.583 V 20 ns after the crossing) (standalone probe of bias and pump, mismatch off, schematic at 4ee8706 against f55135a). The leaf at 6cb620b, with the regulator changed and the trims not yet, took 147 ns, and the leaf at 6a09a41 the 127 ns of f55135a, so the delay is the regulator's. The ramp up through ``vref`` took the same time with both.
