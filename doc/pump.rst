@@ -134,4 +134,4 @@ The same bench on the leaf of f55135a, where the legs' switches were slvt, the f
 
 The worst departures are those of DN at 0.15 V at the hot corners. There DN follows UP within 1% up to code 8 but stands 3.6% (ss_hot) and 8.2% (ff_hot) above it at code 15, which inflates DN's switched unit, so that its legs read 0.92 and 0.85 of it. The draws at code 8 stay within the mismatch above. The lower servo leaves the dump node about 15 mV under ``vctrl`` at code 15 at 0.15 V (DC probe of the leaf at ss_hot, schematic at 6a09a41), which would give the squeezed DN trim more current in the pulse, when its drain moves to ``vctrl``. That cause has not been tested further. Rows pump_sigma and pump_static_phase are still missed at ss_hot, where the servo's offset on the squeezed UP trim sets the mismatch at vdd - 0.15 V (Design failures, "Servo offset at the squeezed end").
 
-The model bench's pump fits at the lock voltage of N = 16 (seed 11, mismatch on) read 15.75 fixed units for UP and 15.58 for DN at ss_hot and 15.78 and 15.63 at ff_hot, where the CI run of 8673b0d read 17.85 and 17.70 and a run of the same bench at ff_hot 18.64 and 18.52 (model bench at 4ee8706, schematic). The draw now sets the fixed part, since sixteen fixed units average their offsets and the legs do not. The trimmed gains lie 0.956 to 1.009 of the trim rule's at ss_hot and 0.971 to 1.025 at ff_hot, against 1.037 to 1.124 and 1.078 to 1.128 before, and the pump gives 0.962 to 1.006 and 0.975 to 0.998 of its units at the trimmed codes. bandwidth_high is 12.50 MHz at ss_hot and 11.34 MHz at ff_hot, so ss_hot still misses its 12 MHz on the slow control path and the filter's pole.
+The model bench's pump fits at the lock voltage of N = 16 (seed 11, mismatch on) read 15.75 fixed units for UP and 15.58 for DN at ss_hot and 15.78 and 15.63 at ff_hot, where the CI run of 8673b0d read 17.85 and 17.70 and a run of the same bench at ff_hot 18.64 and 18.52 (model bench at 4ee8706, schematic). The nominal unit runs of the pump bench read 15.95 to 16.31 at ``vmid`` and vdd - 0.15 V, so the rest is likely the draw's, since sixteen fixed units average their offsets and each leg has fewer. The trimmed gains lie 0.956 to 1.009 of the trim rule's at ss_hot and 0.971 to 1.025 at ff_hot, against 1.037 to 1.124 and 1.078 to 1.128 before, and the pump gives 0.962 to 1.006 and 0.975 to 0.998 of its units at the trimmed codes. bandwidth_high is 12.50 MHz at ss_hot and 11.34 MHz at ff_hot, so ss_hot still misses its 12 MHz, which the design review puts on the slow control path and the filter's pole as well (Design review, section Review of the calibrated loop).
