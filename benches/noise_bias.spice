@@ -27,6 +27,7 @@ ${nodeset}
 
 .control
 ${commands}
+rusage all
 ${probes}
 let finished = 1
 print finished

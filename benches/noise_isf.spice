@@ -28,6 +28,7 @@ ${initial}
 
 .control
 run
+rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata ${table} ${vectors}

@@ -16,12 +16,16 @@ from fagri.oscillator import (
     CONTEXT_SKIP,
     Ring,
     control_key,
+    drift_pct,
+    drift_span_pct,
     largest_step_pct,
     nearest_band,
     overlap_pct,
     pool_size,
     reach_pct,
+    reserve_counts,
     slope_over_chord,
+    worst_drift_pct,
 )
 from fagri.spice import Corner, SimulationError
 
@@ -85,6 +89,24 @@ CONTROL_MARGIN = 1.06
 # the failed step, the step of the failed point's own retry. At 0.85 of it
 # band 0 at vlo, range_low, read 980 ppm lower than after its own failure.
 FAILED_SHARE = 0.5
+
+# Drift after a calibration: at tt the band nearest 4 GHz at vmid runs again
+# at each end of the temperature and supply range, with its band code held
+# and vctrl at that condition's own vmid, as the hold ladder gives it. Each
+# run starts from the tt point's end state with the bias solved at the new
+# condition, as a control start does.
+DRIFT_CORNER = "tt"
+DRIFT = (("hot", {"temp": 125}), ("cold", {"temp": -40}), ("low_supply", {"vdd": 0.665}),
+         ("high_supply", {"vdd": 0.735}))
+DRIFT_TEMPERATURES = ("hot", "cold")
+DRIFT_SUPPLIES = ("low_supply", "high_supply")
+
+# A drifted point lands about 5% either side of its guess, so its step is
+# set for 1.05 of it and the step window still holds it.
+DRIFT_MARGIN = 1.05
+
+# the logic's trim window, in which the drift reserve is counted
+TRIM_WINDOW = 192
 
 # The decks leave out the divider input stages and drive the band decoder's
 # outputs from sources, which cuts the devices a step from 638 to 453. The
@@ -156,6 +178,42 @@ def slopes(table, low, middle, high):
 
 
 
+def drift_points(corner, pool, ring, band, middle):
+    """The band at vmid at each end of the temperature and supply range, from the corner's own point."""
+    key = (band, control_key(middle))
+    if key not in ring.states:
+        raise MeasureError(f"band {band} at {middle:.4f} V has not run, so it has no start state")
+    state, base = ring.states[key]
+    found, runners = {}, []
+    for name, change in DRIFT:
+        drifted = runner(corner.shifted(f"drift_{name}", **change), pool, label=f"drift_{name}")
+        drifted.control_margin = DRIFT_MARGIN
+        drifted.adopt_decoder_table(ring)
+        drifted.states[key] = (state, base)
+        runners.append(drifted)
+        _, vmid, _ = drifted.ladder()
+        frequency = drifted.frequency(band, vmid)
+        found[name] = (vmid, frequency, drift_pct(base, frequency))
+        progress(f"band {band} at {', '.join(f'{item}={value:g}' for item, value in change.items())}:"
+                 f" vmid {vmid:.4f} V, {frequency / 1e9:.5f} GHz, {found[name][2]:+.3f}%")
+    return base, found, runners
+
+
+def drift_figures(band, middle, base, found):
+    """The drift points, their spans and the reserve that the worst of them needs."""
+    temperature = [found[name][2] for name in DRIFT_TEMPERATURES]
+    supply = [found[name][2] for name in DRIFT_SUPPLIES]
+    worst = worst_drift_pct(temperature, supply)
+    figures = [("drift_band", band), ("drift_vmid_v", middle), ("drift_base_ghz", base / 1e9)]
+    for name, (vmid, frequency, drift) in found.items():
+        figures += [(f"drift_{name}_vmid_v", vmid), (f"drift_{name}_ghz", frequency / 1e9),
+                    (f"drift_{name}_pct", drift)]
+    figures += [("drift_temperature_span_pct", drift_span_pct(temperature)),
+                ("drift_supply_span_pct", drift_span_pct(supply)), ("drift_worst_pct", worst),
+                ("drift_reserve_counts", reserve_counts(worst, TRIM_WINDOW))]
+    return figures
+
+
 def compare(corner, pool, ring, low, middle, high):
     """Chained short-skip points against cold runs with a long start-up skip, at the same time step."""
     figures = []
@@ -192,6 +250,7 @@ def main():
         return 2
     comparing = float(os.environ.get("SIGNOFF_COMPARE", "0")) > 0
     status = 0
+    drift = None
     with ProcessPoolExecutor(max_workers=processes) as pool:
         ring = runner(corner, pool)
         try:
@@ -205,12 +264,16 @@ def main():
             checked = nearest_band(table["vmid"], CONTEXT_TARGET)
             progress(f"band {checked} at vmid in the lean context and in the whole macro")
             context = ring.context_error(checked, middle, CONTEXT_PERIODS)
+            if corner.name == DRIFT_CORNER:
+                progress(f"band {checked} at vmid at each end of the temperature and supply range")
+                drift = drift_points(corner, pool, ring, checked, middle)
             extra = compare(corner, pool, ring, low, middle, high) if comparing else []
         except (SimulationError, MeasureError) as error:
             print(f"ring: {error}", file=sys.stderr)
             status = 1
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    runs = [(f"cpu_{record['name']}_s", record["cpu"]) for record in ring.runs]
+    records = ring.runs + [record for drifted in (drift[2] if drift else []) for record in drifted.runs]
+    runs = [(f"cpu_{record['name']}_s", record["cpu"]) for record in records]
     if status:
         report("runs made before the failure, CPU seconds of each", runs)
         return status
@@ -222,7 +285,7 @@ def main():
     up_band = min(reaches, key=lambda band: reaches[band][1])
     worst_band = max(sloped, key=lambda band: abs(sloped[band][0][0] - 1))
     (worst, where), _, _ = sloped[worst_band]
-    points = [record for record in ring.runs if record["kind"] == "point"]
+    points = [record for record in records if record["kind"] == "point"]
     time_points = sum(record["points"] for record in points)
     point_cpu = sum(record["cpu"] for record in points)
 
@@ -267,19 +330,24 @@ def main():
            f" same step and options, {CONTEXT_PERIODS} periods after {CONTEXT_SKIP * 1e9:g} ns", [
                ("context_band", checked), ("context_lean_ghz", here / 1e9), ("context_whole_ghz", whole / 1e9),
                ("context_error_ppm", error)])
+    if drift:
+        report(f"band {checked} at vmid at {corner.name} run again at 125 C, -40 C, 0.665 V and 0.735 V with its band"
+               f" and pump code held and vctrl at each condition's vmid, as % of the {corner.name} point; the worst"
+               f" takes both spans, and the reserve is in counts of the {TRIM_WINDOW}-cycle trim window",
+               drift_figures(checked, middle, *drift[:2]))
     if extra:
         report(f"chained points against cold runs skipping {LONG_SKIP * 1e9:g} ns, at the same time step", extra)
     report("CPU seconds: the bench, each run, and the cost of a frequency point", runs + [
-        ("runs", len(ring.runs)),
+        ("runs", len(records)),
         ("frequency_points", len(points)),
         ("time_points", time_points),
         ("point_cpu_s", point_cpu / len(points)),
         ("time_point_cpu_ms", 1e3 * point_cpu / time_points),
-        ("iterations", sum(record.get("iterations", 0) for record in ring.runs)),
-        ("op_iterations", sum(record.get("op_iterations", 0) for record in ring.runs)),
-        ("rejected_points", sum(record.get("rejected", 0) for record in ring.runs)),
+        ("iterations", sum(record.get("iterations", 0) for record in records)),
+        ("op_iterations", sum(record.get("op_iterations", 0) for record in records)),
+        ("rejected_points", sum(record.get("rejected", 0) for record in records)),
         ("processes", processes),
-        ("retries", len(ring.retried)),
+        ("retries", len(ring.retried) + sum(len(drifted.retried) for drifted in (drift[2] if drift else []))),
         ("cpu_s", children.ru_utime + children.ru_stime),
         ("wall_s", time.monotonic() - started),
     ])

@@ -1,5 +1,6 @@
 """Ring oscillator runs in the macro's own context"""
 
+import math
 import os
 import re
 import resource
@@ -57,6 +58,8 @@ DECODER = "band_decode"
 PUMP_INPUT = "iref_cp"
 UNIT_LENGTH = 20e-9
 CONTEXTS = ("macro", "lean")
+# runs without a transient, whose logs give Newton iterations but no time points
+STATIC_KINDS = ("op", "bias")
 # the whole macro's own PFD drives these, so its deck leaves them to it
 WHOLE_DROPPED = ("upb", "dnb", "up", "dn")
 WHOLE_PORTS = [net for net in PORTS.replace("+", " ").split() if net not in ("upb", "dnb")]
@@ -335,6 +338,44 @@ def slope_over_chord(volts, freqs, low, high, points=401):
     ratio = slope / chord
     index = int(np.argmax(np.abs(ratio - 1.0)))
     return float(ratio[index]), float(grid[index])
+
+
+def drift_pct(base, frequency):
+    """A frequency against the calibration point's, in %."""
+    values = np.array([base, frequency], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise MeasureError(f"drift frequencies {base} and {frequency} Hz are not finite and positive")
+    return float(100.0 * (frequency / base - 1.0))
+
+
+def drift_span_pct(drifts):
+    """Largest frequency ratio between two conditions of one range, the calibration point (0%) among them, in %."""
+    values = np.array([0.0] + [float(value) for value in drifts], dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)) or np.any(values <= -100.0):
+        raise MeasureError(f"drifts {list(drifts)} % are not one or more finite values above -100%")
+    return float(100.0 * ((1.0 + values.max() / 100.0) / (1.0 + values.min() / 100.0) - 1.0))
+
+
+def worst_drift_pct(temperature, supply):
+    """Worst drift after a calibration: the ring calibrated where it runs fastest and run where it runs slowest.
+
+    temperature and supply hold the drift in % from the calibration point at
+    each end of their range, and the worst case takes both spans together.
+    """
+    spans = [1.0 + drift_span_pct(drifts) / 100.0 for drifts in (temperature, supply)]
+    return float(100.0 * (spans[0] * spans[1] - 1.0))
+
+
+def reserve_counts(worst_pct, window):
+    """Whole counts of a window that hold a drift of worst_pct at the top of a band's reach.
+
+    A ring that slows by the drift after its trim needs a count at vhi of the
+    target times (1 + drift), and one that speeds up needs a count at vlo of
+    the target over (1 + drift), which is the smaller reserve.
+    """
+    if not (np.isfinite(worst_pct) and worst_pct >= 0 and window > 0):
+        raise MeasureError(f"no reserve for a drift of {worst_pct}% in a window of {window}")
+    return int(math.ceil(window * worst_pct / 100.0 - 1e-9))
 
 
 # runs
@@ -646,7 +687,7 @@ class Ring:
         if failure:
             raise SimulationError(failure)
         self.check_draws(path.stem, values)
-        record.update(run_stats(read_text(path.with_suffix(".log")), transient=kind != "op"))
+        record.update(run_stats(read_text(path.with_suffix(".log")), transient=kind not in STATIC_KINDS))
         return values, record
 
     # operating point

@@ -1,5 +1,6 @@
 """ngspice runs for the benches"""
 
+import copy
 import os
 import re
 import subprocess
@@ -41,6 +42,35 @@ class Corner:
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise SimulationError(f"missing {path}")
+
+    def shifted(self, label, temp=None, vdd=None):
+        """The same corner at another temperature or supply, with a header of its own in the run folder.
+
+        The process, spreads and seed stay, so that a run of the shifted
+        corner is the same silicon as the corner's own.
+        """
+        moved = copy.copy(self)
+        text = shifted_header(self.header.read_text(), temp, vdd)
+        moved.header = self.workdir / f"header_{label}.spice"
+        moved.header.write_text(text)
+        moved.temp = self.temp if temp is None else float(temp)
+        moved.vdd = self.vdd if vdd is None else float(vdd)
+        moved.name = f"{self.name}_{label}"
+        return moved
+
+
+def shifted_header(text, temp=None, vdd=None):
+    """A corner header with its .temp line and its vdd parameter replaced, each of which it must hold once."""
+    lines = text.splitlines()
+    changes = (("temp", temp, re.compile(r"^\.temp\s+\S+\s*$", re.I), ".temp {:g}"),
+               ("vdd", vdd, re.compile(r"^\.param\s+vdd\s*=\s*\S+\s*$", re.I), ".param vdd={:g}"))
+    for name, value, pattern, form in changes:
+        found = [index for index, line in enumerate(lines) if pattern.match(line.strip())]
+        if len(found) != 1:
+            raise SimulationError(f"the header sets {name} {len(found)} times, once expected")
+        if value is not None:
+            lines[found[0]] = form.format(float(value))
+    return "\n".join(lines) + "\n"
 
 
 def header_with_seed(text, seed):

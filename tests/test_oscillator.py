@@ -608,3 +608,45 @@ def test_failures_leave_a_cap_for_later_calls_from_the_least_failed_step():
     ring.execute({first.key: first, second.key: second})
     assert sorted(ring.failed_steps) == [7.8e-12, 9e-12]
     assert ring.learned_cap() == pytest.approx(0.85 * 7.8e-12)
+
+
+# drift after a calibration
+
+
+def test_drift_known_answer_and_sign():
+    assert oscillator.drift_pct(4.0e9, 3.796e9) == pytest.approx(-5.1)
+    assert oscillator.drift_pct(4.0e9, 4.2e9) == pytest.approx(5.0)
+    for base, frequency in ((0.0, 4e9), (4e9, float("nan")), (4e9, -1.0)):
+        with pytest.raises(MeasureError):
+            oscillator.drift_pct(base, frequency)
+
+
+def test_drift_span_holds_the_calibration_point_in_either_order():
+    assert oscillator.drift_span_pct([-5.1, 5.0]) == pytest.approx(100 * (1.05 / 0.949 - 1))
+    assert oscillator.drift_span_pct([5.0, -5.1]) == pytest.approx(100 * (1.05 / 0.949 - 1))
+    # both ends on one side: the calibration point bounds the span
+    assert oscillator.drift_span_pct([1.6, 0.8]) == pytest.approx(1.6)
+    assert oscillator.drift_span_pct([-1.2, -0.4]) == pytest.approx(100 * (1 / 0.988 - 1))
+    for garbled in ([], [float("nan"), 1.0], [-100.0]):
+        with pytest.raises(MeasureError):
+            oscillator.drift_span_pct(garbled)
+
+
+def test_worst_drift_takes_both_spans_together():
+    # temperature -5.1% and +5.0%, supply +1.6% and -1.2%: about 13.8%
+    worst = oscillator.worst_drift_pct([-5.1, 5.0], [1.6, -1.2])
+    assert worst == pytest.approx(100 * (1.05 / 0.949 * 1.016 / 0.988 - 1))
+    assert worst == pytest.approx(13.78, abs=0.01)
+    assert oscillator.worst_drift_pct([5.0, -5.1], [-1.2, 1.6]) == pytest.approx(worst)
+    with pytest.raises(MeasureError):
+        oscillator.worst_drift_pct([], [1.6, -1.2])
+
+
+def test_reserve_counts_round_up_in_the_window():
+    assert oscillator.reserve_counts(13.78, 192) == 27
+    assert oscillator.reserve_counts(5.2, 192) == 10
+    assert oscillator.reserve_counts(100 * 10 / 192, 192) == 10
+    assert oscillator.reserve_counts(0.0, 192) == 0
+    for worst, window in ((-1.0, 192), (float("nan"), 192), (5.0, 0)):
+        with pytest.raises(MeasureError):
+            oscillator.reserve_counts(worst, window)

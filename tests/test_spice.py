@@ -37,3 +37,34 @@ def test_missing_table_and_environment_fail(tmp_path):
         spice.read_table(garbled)
     with pytest.raises(spice.SimulationError):
         spice.Corner({})
+
+
+def test_shifted_header_replaces_temperature_and_supply_once():
+    header = "* tt\n.include models.pm\n.option seed=1 \n.temp 25\n.param vdd=0.7\n.param res_spread=1.0\n"
+    text = spice.shifted_header(header, temp=125)
+    assert ".temp 125\n" in text and ".temp 25" not in text and ".param vdd=0.7\n" in text
+    text = spice.shifted_header(header, vdd=0.665)
+    assert ".param vdd=0.665\n" in text and ".temp 25\n" in text and "vdd=0.7" not in text
+    assert ".param res_spread=1.0" in text
+    assert spice.shifted_header(header, temp=-40, vdd=0.735).count("\n") == header.count("\n")
+    for garbled in (header.replace(".temp 25\n", ""), header + ".temp 27\n", header.replace(".param vdd=0.7\n", "")):
+        with pytest.raises(spice.SimulationError):
+            spice.shifted_header(garbled, temp=125)
+
+
+def test_shifted_corner_has_a_header_of_its_own(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.temp 25\n.param vdd=0.7\n")
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text("* leaves\n")
+    environ = {"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+               "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "0.7", "SIGNOFF_TEMP": "25", "SIGNOFF_PROCESS": "tt",
+               "SIGNOFF_RES_SPREAD": "1", "SIGNOFF_CAP_SPREAD": "1", "SIGNOFF_WIRE_CAP": "1.5e-16",
+               "SIGNOFF_VT_SIGMA": "0.015"}
+    corner = spice.Corner(environ)
+    hot = corner.shifted("hot", temp=125)
+    assert (hot.temp, hot.vdd, hot.process, hot.name) == (125.0, 0.7, "tt", "tt_hot")
+    assert hot.header != corner.header and ".temp 125" in hot.header.read_text()
+    assert corner.temp == 25.0 and ".temp 25" in header.read_text()
+    low = corner.shifted("low", vdd=0.665)
+    assert (low.temp, low.vdd) == (25.0, 0.665) and ".param vdd=0.665" in low.header.read_text()
