@@ -97,10 +97,13 @@ STEP_RANGE = (0.9, 1.01)
 TRAP_ERROR = 8.5
 
 # A cold run knows no frequency, so it steps at most 2.5 ps (50 a period at
-# 8 GHz), and its length comes from about the bank's design table at tt.
+# 8 GHz). Its length comes from a table of 9.5% steps set about 10% below the
+# bank at ss_hot, its slowest corner, because a run guessed too fast holds too
+# few crossings to size its run again, while one guessed too slow only runs a
+# little longer.
 COLD_STEP = 2.5e-12
-COLD_GUESS = 1.0e9
-COLD_RATIO = 1.13
+COLD_GUESS = 0.9e9
+COLD_RATIO = 1.095
 
 # Frequency guesses: a band step is at most 15% by design, and the frequency
 # moves by about 1.33 of itself per volt of control.
