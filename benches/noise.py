@@ -61,14 +61,17 @@ CONTROL_SKIP = 3e-9
 # Kicks: triangles of 4 ps on the output, complement and tail of the first
 # cell and on the bias lines. A ring node recovers within a period, vbp and
 # vbn within a few nanoseconds, so their kicks stand farther apart. The
-# spacings are no whole number of periods, so that the phases spread.
+# spacings are no whole number of periods, so that the phases spread. The
+# charges scale with the ring's capacitance: at half of them the doubled
+# ring's smallest shifts fell to the size of the numerical drift between the
+# kicked and unkicked runs (26 fs against 28 fs at ss_cold).
 CELL = "xpll.xring.xcell0"
 STAGE = ("xpll.ring_p1", "xpll.ring_n1")
 KICK_NODES = {"output": STAGE[0], "complement": STAGE[1], "tail": f"{CELL}.tail",
               "vbn": "xpll.vbn", "vbp": "xpll.vbp"}
 RING_KINDS = ("output", "complement", "tail")
 BIAS_KINDS = ("vbn", "vbp")
-CHARGES = {"output": 0.5e-15, "complement": 0.5e-15, "tail": 0.5e-15, "vbn": 1e-15, "vbp": 0.1e-15}
+CHARGES = {"output": 1e-15, "complement": 1e-15, "tail": 1e-15, "vbn": 2e-15, "vbp": 0.2e-15}
 KICK_WIDTH = 4e-12
 RING_KICKS = 20
 BIAS_KICKS = 2
