@@ -70,7 +70,7 @@ BANDS = 16
 SEARCH_WINDOW = 64
 TRIM_WINDOW = 192
 LOCK_WINDOW = 16
-DRIFT_RESERVE = 10
+DRIFT_RESERVE = 25
 VLO_CYCLE = 320
 EXTRA_WINDOW = 72
 CLOSE_CYCLE = 720
@@ -159,12 +159,12 @@ def design_constant():
     return trim_constant(LOOP_GAIN, TRIM_WINDOW, HOLD["hold_high"] - HOLD["hold_low"], PUMP_UNIT)
 
 
-def logic_constant(source=None):
-    """The logic's own trim constant, the default of TRIM_K in its source."""
+def logic_constant(source=None, name="TRIM_K"):
+    """The logic's own trim constant, or another integer parameter's default in its source."""
     text = Path(source or RTL / "fagri_logic.sv").read_text()
-    found = re.findall(r"parameter\s+int\s+TRIM_K\s*=\s*(\d+)\s*,", text)
+    found = re.findall(rf"parameter\s+int\s+{name}\s*=\s*(\d+)\s*,", text)
     if len(found) != 1:
-        raise BenchError(f"{len(found)} defaults of TRIM_K in the logic, one expected")
+        raise BenchError(f"{len(found)} defaults of {name} in the logic, one expected")
     return int(found[0])
 
 
@@ -751,6 +751,48 @@ def judge_trim(record, table, gain, want_band, reads):
     return case
 
 
+def reserve_counts_of(kind):
+    """Whole counts at vlo and vhi two counts inside the drift reserve at both ends, or two outside at one end."""
+    inside_low, inside_high = TRIM_WINDOW - DRIFT_RESERVE - 2, TRIM_WINDOW + DRIFT_RESERVE + 2
+    return {"inside": (inside_low, inside_high), "top": (inside_low, inside_high - 4),
+            "bottom": (inside_low + 4, inside_high)}[kind]
+
+
+def reserve_case(kind):
+    """A target in band 10 whose trim counts lie just inside the drift reserve, or just outside it at the top or bottom.
+
+    The reach is scaled so that the counts at vlo and vhi are whole, and the
+    count at vmid, their mean, puts the target within 1% of the band's vmid.
+    """
+    band = 10
+    low, high = reserve_counts_of(kind)
+    share = (high - low) / (high + low)
+    place = (high + low) / (2 * TRIM_WINDOW)
+    scale = place * 16 * REFERENCE / bank()[band]
+    table = tuning(bank(scale), share / REACH)
+    want = reach_fails(low, high)
+    if want != (kind != "inside"):
+        raise BenchError(f"counts {low} and {high} do not place the {kind} reserve case as planned")
+    run = Run(f"reserve_{kind}", table, stop_cycle=CLOSE_CYCLE + 24)
+    reads = trim_reads(run)
+    return run, lambda record: judge_reserve(record, table, band, reads, want)
+
+
+def judge_reserve(record, table, want_band, reads, want):
+    case = Case(record.name)
+    edge = record.start_edge + CLOSE_CYCLE + 20
+    band = record.code_at("v(band)", edge_time(edge))
+    code = record.code_at("v(code)", edge_time(edge))
+    status = record.status(edge)
+    case.check(band == want_band, f"band {band}, {want_band} expected")
+    judge_counts(case, record, table, band, 16, reads, code, status)
+    case.check(status["band_fail"] == want, f"band_fail {status['band_fail']} with a reserve of {DRIFT_RESERVE}"
+                                            f" counts, {int(want)} expected")
+    case.figure("band", band)
+    case.figure("band_fail", status["band_fail"])
+    return case
+
+
 def step_case(kind):
     """Targets by the largest step, either side of where its bands count equally far, and in the band 0 window.
 
@@ -964,7 +1006,8 @@ def judge_registers(record, rounds, final, band, code):
 def cases():
     """Every run of the bench with its judge."""
     return [cold_start(8), cold_start(12), cold_start(16), unreachable("slow"), unreachable("fast"),
-            trim_case(0.7), trim_case(1.0), trim_case(1.25), step_case("below"), step_case("above"),
+            trim_case(0.7), trim_case(1.0), trim_case(1.25), reserve_case("inside"), reserve_case("top"),
+            reserve_case("bottom"), step_case("below"), step_case("above"),
             step_case("band0"), pinned_case("slow"), pinned_case("fast"), coincident_case(), register_case()]
 
 

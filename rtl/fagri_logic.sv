@@ -15,9 +15,11 @@ module fagri_logic #(
     parameter int TRIM_K = 1806,
 
     // Counts of the 192-cycle window kept free at each end of a band's reach
-    // (about 5%), so that the lock voltage stays between vlo and vhi while
-    // temperature and supply drift after calibration.
-    parameter int DRIFT_RESERVE = 10,
+    // (13%), so that the lock voltage stays between vlo and vhi while
+    // temperature and supply drift after calibration. The ring drifts 12.6%
+    // at worst from the coldest and lowest supply to the hottest and highest,
+    // which a target needs at vhi as 192 * 0.126 = 24.2 counts.
+    parameter int DRIFT_RESERVE = 25,
 
     // Feedback count width. A 192-cycle window at the fastest fb (about
     // 1.4 GHz, 5.5 counts a cycle) stays below 2048.

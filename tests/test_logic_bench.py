@@ -102,9 +102,23 @@ def test_whole_counts_pass_over_a_clip_edge():
 
 
 def test_reach_with_the_drift_reserve():
-    assert not bench.reach_fails(182, 202)
-    assert bench.reach_fails(183, 240)
-    assert bench.reach_fails(150, 201)
+    reserve = bench.DRIFT_RESERVE
+    assert reserve == bench.logic_constant(name="DRIFT_RESERVE")
+    assert not bench.reach_fails(192 - reserve, 192 + reserve)
+    assert bench.reach_fails(193 - reserve, 240)
+    assert bench.reach_fails(150, 191 + reserve)
+
+
+def test_reserve_cases_straddle_the_reserve():
+    reserve = bench.DRIFT_RESERVE
+    assert bench.reserve_counts_of("inside") == (190 - reserve, 194 + reserve)
+    assert not bench.reach_fails(*bench.reserve_counts_of("inside"))
+    low, high = bench.reserve_counts_of("top")
+    assert high - 192 == reserve - 2 and low + reserve <= 192 and bench.reach_fails(low, high)
+    low, high = bench.reserve_counts_of("bottom")
+    assert low + reserve - 192 == 2 and high - 192 >= reserve and bench.reach_fails(low, high)
+    with pytest.raises(KeyError):
+        bench.reserve_counts_of("middle")
 
 
 # band search

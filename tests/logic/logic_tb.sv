@@ -13,9 +13,9 @@ module logic_tb;
     localparam real VMIN = 0.15;
     localparam real VMAX = 0.55;
 
-    // oscillator: 12.4% band steps from 1.1 GHz, +-20% reach between vlo and vhi
+    // oscillator: 9.5% band steps from 1.1 GHz, +-20% reach between vlo and vhi
     localparam real BAND0 = 1.1;
-    localparam real BAND_STEP = 1.124;
+    localparam real BAND_STEP = 1.095;
     localparam real GAIN = 0.2 / 0.15;
 
     // loop, per reference cycle, in volts per cycle of phase error at 20 pump units
@@ -449,15 +449,15 @@ module logic_tb;
         end
     endtask
 
-    // DR3: a 15% step, with the target near each of its edges
+    // DR3: the bank's largest step, 10%, with the target near each of its edges
     task automatic case_band_search_step_edges();
         real above [4];
         int  want [4];
         int  found;
         above[0] = 1.01;
-        above[1] = 1.06;
-        above[2] = 1.09;
-        above[3] = 1.14;
+        above[1] = 1.045;
+        above[2] = 1.055;
+        above[3] = 1.09;
         want[0] = 9;
         want[1] = 9;
         want[2] = 10;
@@ -465,15 +465,15 @@ module logic_tb;
         for (int i = 0; i < 4; i++) begin
             reset_model();
             for (int b = 0; b < 16; b++) begin
-                band_freq[b] = 4.0 / above[i] * (1.12 ** (b - 9));
-                if (b >= 10) band_freq[b] = band_freq[b] * 1.15 / 1.12;
+                band_freq[b] = 4.0 / above[i] * (1.095 ** (b - 9));
+                if (b >= 10) band_freq[b] = band_freq[b] * 1.10 / 1.095;
             end
             restart(16, 8'd0);
             searched_band(found);
             wait_step(1'b1, 2'b01, 800, found);
             wait_step(1'b1, 2'b11, 800, found);
             check(band == want[i] && !dut.band_fail,
-                  $sformatf("target %0.0f%% above band 9 of a 15%% step: band %0d, band_fail %0d",
+                  $sformatf("target %0.1f%% above band 9 of a 10%% step: band %0d, band_fail %0d",
                             (above[i] - 1) * 100, band, dut.band_fail));
         end
     endtask
@@ -522,22 +522,24 @@ module logic_tb;
 
     // band_fail from the reach less the drift reserve
     task automatic case_band_reserve();
-        real place [2];
-        bit  want [2];
+        real place [3];
+        bit  want [3];
         int  waited;
         place[0] = 1.0;
-        place[1] = 1.055;
+        place[1] = 1.04;
+        place[2] = 0.965;
         want[0] = 0;
         want[1] = 1;
-        for (int i = 0; i < 2; i++) begin
+        want[2] = 1;
+        for (int i = 0; i < 3; i++) begin
             reset_model();
-            gain_scale = 0.3;
+            gain_scale = 0.735;
             bank_at(10, 4.0, place[i]);
             restart(16, 8'd0);
             wait_step(1'b1, 2'b01, 1200, waited);
             wait_step(1'b1, 2'b11, 1200, waited);
             check(band == 10 && dut.band_fail == want[i],
-                  $sformatf("reach +-6%%, target %0.1f%% above band %0d (counts %0d to %0d): band_fail %0d",
+                  $sformatf("reach +-14.7%%, target %+0.1f%% from band %0d (counts %0d to %0d): band_fail %0d",
                             (place[i] - 1) * 100, band, dut.lo_count, dut.hi_count, dut.band_fail));
         end
     endtask
