@@ -48,6 +48,9 @@ Cases
    * - ``trim_x0p7``, ``trim_x1``, ``trim_x1p25``
      - Kvco/N at 0.7, 1.0 and 1.25 of the design value, target in band 10
      - band 10, trim at ``vlo`` from cycle 320, counts as the table gives them, the code within half a code of K/Δc - 16 from the table, the code and ``trim_fail`` as the rule gives them from the counts read
+   * - ``reserve_inside``, ``reserve_top``, ``reserve_bottom``
+     - the reach scaled so that band 10 counts whole numbers at ``vlo`` and ``vhi``, two counts inside the drift reserve at both ends, or two outside it at ``vhi`` or at ``vlo``, with the target within 1% of the band's ``vmid``
+     - band 10, the counts read from COUNT against the table and the code against the rule on them, ``band_fail`` low inside the reserve and high outside it
    * - ``step_below``, ``step_above``
      - the largest step with the bands counting 60 and 69, or 59 and 67.85
      - the nearer band (9, then 10), no ``band_fail``, trim from cycle 320
@@ -93,7 +96,7 @@ A run that fails, a table that is missing or garbled, a level that does not sit 
 Results
 -------
 
-From ``signoff sim signoff/fagri.toml logic`` with K = 1806 and the reach of 2/9 (the sources of the commit that set them, model figures): no check failed, so ``failures`` is 0 and row logic_bench is met, ``unreachable_flag`` is 1 and ``unknown_outputs`` is 0. The bench took 141 s of CPU and 113 s of wall time.
+From ``signoff sim signoff/fagri.toml logic`` with K = 1806, the reach of 2/9 and a drift reserve of 25 counts (at f47266f, model figures): no check failed, so ``failures`` is 0 and row logic_bench is met, ``unreachable_flag`` is 1 and ``unknown_outputs`` is 0. The bench took 91 s of CPU and 50 s of wall time on two workers beside another run. Every case but the three reserve cases read as it did with the reserve of 10 counts, which took 141 s of CPU.
 
 With K = 1806 and the design reach of 2/9 the design gain trims to code 5 or 6, and 0.7 and 1.25 of it land on codes 13 and 0, each within half a code of the rule's real value and without ``trim_fail``. The reach of 2/11 that K = 1419 was set for would put the design gain at code 10.4 under K = 1806, so that 0.7 of it would clip at 15.
 
@@ -117,6 +120,8 @@ With K = 1806 and the design reach of 2/9 the design gain trims to code 5 or 6, 
      - counts 147 and 231, code 6 against 5.50
    * - ``trim_x1p25``
      - counts 143 and 253, code 0 against 0.42
+   * - ``reserve_*``
+     - band 10 at counts 165 and 219 with ``band_fail`` 0, and at 165 and 215 and at 169 and 219 with ``band_fail`` 1, each at code 15 with ``trim_fail``, as the rule gives for the reduced reach
    * - ``step_*``
      - bands 9, 10 and 0 as expected, no ``band_fail``
    * - ``pinned_*``

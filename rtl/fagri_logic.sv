@@ -16,9 +16,9 @@ module fagri_logic #(
 
     // Counts of the 192-cycle window kept free at each end of a band's reach
     // (13%), so that the lock voltage stays between vlo and vhi while
-    // temperature and supply drift after calibration. The ring drifts 12.6%
-    // at worst from the coldest and lowest supply to the hottest and highest,
-    // which a target needs at vhi as 192 * 0.126 = 24.2 counts.
+    // temperature and supply drift after calibration. The ring drifts 12.7%
+    // at worst, calibrated cold at the low supply and run hot at the high
+    // one, which a target needs at vhi as 192 * 0.127 = 24.4 counts.
     parameter int DRIFT_RESERVE = 25,
 
     // Feedback count width. A 192-cycle window at the fastest fb (about

@@ -38,15 +38,15 @@ C {devices/ipin.sym} -300 500 0 0 {name=p31 lab=t14}
 C {devices/ipin.sym} -300 530 0 0 {name=p32 lab=t15}
 C {devices/iopin.sym} -300 560 0 0 {name=p33 lab=vdd}
 C {devices/iopin.sym} -300 590 0 0 {name=p34 lab=vss}
-C {devices/capa.sym} 200 0 0 0 {name=Cfix value=27.87f m=1}
-T {27.87 fF across the pair: sets the top band} 230 -60 0 0 0.2 0.2 {}
+C {devices/capa.sym} 200 0 0 0 {name=Cfix value=28.2f m=1}
+T {28.2 fF across the pair: sets the top band} 230 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 200 -30 0 0 {name=l35 lab=p}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l36 lab=n}
-C {devices/capa.sym} 600 0 0 0 {name=C1p value=28.46f m=1}
-T {28.46 fF: the 9.5% step from band 1 down to band 0} 630 -60 0 0 0.2 0.2 {}
+C {devices/capa.sym} 600 0 0 0 {name=C1p value=32.18f m=1}
+T {32.18 fF: the 10% step from band 1 down to band 0} 630 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l37 lab=p}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l38 lab=ap1}
-C {devices/capa.sym} 1000 0 0 0 {name=C1n value=28.46f m=1}
+C {devices/capa.sym} 1000 0 0 0 {name=C1n value=32.18f m=1}
 T {segment 1: matched to C1p} 1030 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1000 -30 0 0 {name=l39 lab=n}
 C {devices/lab_pin.sym} 1000 30 0 0 {name=l40 lab=an1}
@@ -64,11 +64,11 @@ C {devices/res.sym} 2200 0 0 0 {name=R1n value=100k m=1}
 T {plate to ground when on, to vdd when off, high against the plate at the ring frequency} 2230 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2200 -30 0 0 {name=l47 lab=an1}
 C {devices/lab_pin.sym} 2200 30 0 0 {name=l48 lab=t1}
-C {devices/capa.sym} 2600 0 0 0 {name=C2p value=26.05f m=1}
-T {26.05 fF: the 9.5% step from band 2 down to band 1} 2630 -60 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2600 0 0 0 {name=C2p value=29.36f m=1}
+T {29.36 fF: the 10% step from band 2 down to band 1} 2630 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2600 -30 0 0 {name=l49 lab=p}
 C {devices/lab_pin.sym} 2600 30 0 0 {name=l50 lab=ap2}
-C {devices/capa.sym} 3000 0 0 0 {name=C2n value=26.05f m=1}
+C {devices/capa.sym} 3000 0 0 0 {name=C2n value=29.36f m=1}
 T {segment 2: matched to C2p} 3030 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3000 -30 0 0 {name=l51 lab=n}
 C {devices/lab_pin.sym} 3000 30 0 0 {name=l52 lab=an2}
@@ -86,11 +86,11 @@ C {devices/res.sym} 1000 300 0 0 {name=R2n value=100k m=1}
 T {plate to ground when on, to vdd when off, high against the plate at the ring frequency} 1030 240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1000 270 0 0 {name=l59 lab=an2}
 C {devices/lab_pin.sym} 1000 330 0 0 {name=l60 lab=t2}
-C {devices/capa.sym} 1400 300 0 0 {name=C3p value=23.85f m=1}
-T {23.85 fF: the 9.5% step from band 3 down to band 2} 1430 240 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1400 300 0 0 {name=C3p value=26.75f m=1}
+T {26.75 fF: the 10% step from band 3 down to band 2} 1430 240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1400 270 0 0 {name=l61 lab=p}
 C {devices/lab_pin.sym} 1400 330 0 0 {name=l62 lab=ap3}
-C {devices/capa.sym} 1800 300 0 0 {name=C3n value=23.85f m=1}
+C {devices/capa.sym} 1800 300 0 0 {name=C3n value=26.75f m=1}
 T {segment 3: matched to C3p} 1830 240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1800 270 0 0 {name=l63 lab=n}
 C {devices/lab_pin.sym} 1800 330 0 0 {name=l64 lab=an3}
@@ -108,11 +108,11 @@ C {devices/res.sym} 3000 300 0 0 {name=R3n value=100k m=1}
 T {plate to ground when on, to vdd when off, high against the plate at the ring frequency} 3030 240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3000 270 0 0 {name=l71 lab=an3}
 C {devices/lab_pin.sym} 3000 330 0 0 {name=l72 lab=t3}
-C {devices/capa.sym} 200 600 0 0 {name=C4p value=21.81f m=1}
-T {21.81 fF: the 9.5% step from band 4 down to band 3} 230 540 0 0 0.2 0.2 {}
+C {devices/capa.sym} 200 600 0 0 {name=C4p value=24.38f m=1}
+T {24.38 fF: the 10% step from band 4 down to band 3} 230 540 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 200 570 0 0 {name=l73 lab=p}
 C {devices/lab_pin.sym} 200 630 0 0 {name=l74 lab=ap4}
-C {devices/capa.sym} 600 600 0 0 {name=C4n value=21.81f m=1}
+C {devices/capa.sym} 600 600 0 0 {name=C4n value=24.38f m=1}
 T {segment 4: matched to C4p} 630 540 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 600 570 0 0 {name=l75 lab=n}
 C {devices/lab_pin.sym} 600 630 0 0 {name=l76 lab=an4}
@@ -130,11 +130,11 @@ C {devices/res.sym} 1800 600 0 0 {name=R4n value=100k m=1}
 T {plate to ground when on, to vdd when off, high against the plate at the ring frequency} 1830 540 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1800 570 0 0 {name=l83 lab=an4}
 C {devices/lab_pin.sym} 1800 630 0 0 {name=l84 lab=t4}
-C {devices/capa.sym} 2200 600 0 0 {name=C5p value=19.99f m=1}
-T {19.99 fF: the 9.5% step from band 5 down to band 4} 2230 540 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2200 600 0 0 {name=C5p value=22.2f m=1}
+T {22.2 fF: the 10% step from band 5 down to band 4} 2230 540 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2200 570 0 0 {name=l85 lab=p}
 C {devices/lab_pin.sym} 2200 630 0 0 {name=l86 lab=ap5}
-C {devices/capa.sym} 2600 600 0 0 {name=C5n value=19.99f m=1}
+C {devices/capa.sym} 2600 600 0 0 {name=C5n value=22.2f m=1}
 T {segment 5: matched to C5p} 2630 540 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2600 570 0 0 {name=l87 lab=n}
 C {devices/lab_pin.sym} 2600 630 0 0 {name=l88 lab=an5}
@@ -152,11 +152,11 @@ C {devices/res.sym} 600 900 0 0 {name=R5n value=100k m=1}
 T {plate to ground when on, to vdd when off, high against the plate at the ring frequency} 630 840 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 600 870 0 0 {name=l95 lab=an5}
 C {devices/lab_pin.sym} 600 930 0 0 {name=l96 lab=t5}
-C {devices/capa.sym} 1000 900 0 0 {name=C6p value=18.34f m=1}
-T {18.34 fF: the 9.5% step from band 6 down to band 5} 1030 840 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1000 900 0 0 {name=C6p value=20.3f m=1}
+T {20.3 fF: the 10% step from band 6 down to band 5} 1030 840 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1000 870 0 0 {name=l97 lab=p}
 C {devices/lab_pin.sym} 1000 930 0 0 {name=l98 lab=ap6}
-C {devices/capa.sym} 1400 900 0 0 {name=C6n value=18.34f m=1}
+C {devices/capa.sym} 1400 900 0 0 {name=C6n value=20.3f m=1}
 T {segment 6: matched to C6p} 1430 840 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1400 870 0 0 {name=l99 lab=n}
 C {devices/lab_pin.sym} 1400 930 0 0 {name=l100 lab=an6}
@@ -174,11 +174,11 @@ C {devices/res.sym} 2600 900 0 0 {name=R6n value=100k m=1}
 T {plate to ground when on, to vdd when off, high against the plate at the ring frequency} 2630 840 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2600 870 0 0 {name=l107 lab=an6}
 C {devices/lab_pin.sym} 2600 930 0 0 {name=l108 lab=t6}
-C {devices/capa.sym} 3000 900 0 0 {name=C7p value=16.83f m=1}
-T {16.83 fF: the 9.5% step from band 7 down to band 6} 3030 840 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3000 900 0 0 {name=C7p value=18.54f m=1}
+T {18.54 fF: the 10% step from band 7 down to band 6} 3030 840 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3000 870 0 0 {name=l109 lab=p}
 C {devices/lab_pin.sym} 3000 930 0 0 {name=l110 lab=ap7}
-C {devices/capa.sym} 200 1200 0 0 {name=C7n value=16.83f m=1}
+C {devices/capa.sym} 200 1200 0 0 {name=C7n value=18.54f m=1}
 T {segment 7: matched to C7p} 230 1140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 200 1170 0 0 {name=l111 lab=n}
 C {devices/lab_pin.sym} 200 1230 0 0 {name=l112 lab=an7}
@@ -196,11 +196,11 @@ C {devices/res.sym} 1400 1200 0 0 {name=R7n value=100k m=1}
 T {plate to ground when on, to vdd when off, high against the plate at the ring frequency} 1430 1140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1400 1170 0 0 {name=l119 lab=an7}
 C {devices/lab_pin.sym} 1400 1230 0 0 {name=l120 lab=t7}
-C {devices/capa.sym} 1800 1200 0 0 {name=C8p value=15.44f m=1}
-T {15.44 fF: the 9.5% step from band 8 down to band 7} 1830 1140 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1800 1200 0 0 {name=C8p value=16.94f m=1}
+T {16.94 fF: the 10% step from band 8 down to band 7} 1830 1140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1800 1170 0 0 {name=l121 lab=p}
 C {devices/lab_pin.sym} 1800 1230 0 0 {name=l122 lab=ap8}
-C {devices/capa.sym} 2200 1200 0 0 {name=C8n value=15.44f m=1}
+C {devices/capa.sym} 2200 1200 0 0 {name=C8n value=16.94f m=1}
 T {segment 8: matched to C8p} 2230 1140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2200 1170 0 0 {name=l123 lab=n}
 C {devices/lab_pin.sym} 2200 1230 0 0 {name=l124 lab=an8}
@@ -218,11 +218,11 @@ C {devices/res.sym} 200 1500 0 0 {name=R8n value=100k m=1}
 T {plate to ground when on, to vdd when off, high against the plate at the ring frequency} 230 1440 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 200 1470 0 0 {name=l131 lab=an8}
 C {devices/lab_pin.sym} 200 1530 0 0 {name=l132 lab=t8}
-C {devices/capa.sym} 600 1500 0 0 {name=C9p value=14.18f m=1}
-T {14.18 fF: the 9.5% step from band 9 down to band 8} 630 1440 0 0 0.2 0.2 {}
+C {devices/capa.sym} 600 1500 0 0 {name=C9p value=15.47f m=1}
+T {15.47 fF: the 10% step from band 9 down to band 8} 630 1440 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 600 1470 0 0 {name=l133 lab=p}
 C {devices/lab_pin.sym} 600 1530 0 0 {name=l134 lab=ap9}
-C {devices/capa.sym} 1000 1500 0 0 {name=C9n value=14.18f m=1}
+C {devices/capa.sym} 1000 1500 0 0 {name=C9n value=15.47f m=1}
 T {segment 9: matched to C9p} 1030 1440 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1000 1470 0 0 {name=l135 lab=n}
 C {devices/lab_pin.sym} 1000 1530 0 0 {name=l136 lab=an9}
@@ -240,11 +240,11 @@ C {devices/res.sym} 2200 1500 0 0 {name=R9n value=100k m=1}
 T {plate to ground when on, to vdd when off, high against the plate at the ring frequency} 2230 1440 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2200 1470 0 0 {name=l143 lab=an9}
 C {devices/lab_pin.sym} 2200 1530 0 0 {name=l144 lab=t9}
-C {devices/capa.sym} 2600 1500 0 0 {name=C10p value=13.03f m=1}
-T {13.03 fF: the 9.5% step from band 10 down to band 9} 2630 1440 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2600 1500 0 0 {name=C10p value=14.16f m=1}
+T {14.16 fF: the 10% step from band 10 down to band 9} 2630 1440 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2600 1470 0 0 {name=l145 lab=p}
 C {devices/lab_pin.sym} 2600 1530 0 0 {name=l146 lab=ap10}
-C {devices/capa.sym} 3000 1500 0 0 {name=C10n value=13.03f m=1}
+C {devices/capa.sym} 3000 1500 0 0 {name=C10n value=14.16f m=1}
 T {segment 10: matched to C10p} 3030 1440 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3000 1470 0 0 {name=l147 lab=n}
 C {devices/lab_pin.sym} 3000 1530 0 0 {name=l148 lab=an10}
@@ -262,11 +262,11 @@ C {devices/res.sym} 1000 1800 0 0 {name=R10n value=100k m=1}
 T {plate to ground when on, to vdd when off, high against the plate at the ring frequency} 1030 1740 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1000 1770 0 0 {name=l155 lab=an10}
 C {devices/lab_pin.sym} 1000 1830 0 0 {name=l156 lab=t10}
-C {devices/capa.sym} 1400 1800 0 0 {name=C11p value=11.99f m=1}
-T {11.99 fF: the 9.5% step from band 11 down to band 10} 1430 1740 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1400 1800 0 0 {name=C11p value=12.96f m=1}
+T {12.96 fF: the 10% step from band 11 down to band 10} 1430 1740 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1400 1770 0 0 {name=l157 lab=p}
 C {devices/lab_pin.sym} 1400 1830 0 0 {name=l158 lab=ap11}
-C {devices/capa.sym} 1800 1800 0 0 {name=C11n value=11.99f m=1}
+C {devices/capa.sym} 1800 1800 0 0 {name=C11n value=12.96f m=1}
 T {segment 11: matched to C11p} 1830 1740 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1800 1770 0 0 {name=l159 lab=n}
 C {devices/lab_pin.sym} 1800 1830 0 0 {name=l160 lab=an11}
@@ -284,11 +284,11 @@ C {devices/res.sym} 3000 1800 0 0 {name=R11n value=100k m=1}
 T {plate to ground when on, to vdd when off, high against the plate at the ring frequency} 3030 1740 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3000 1770 0 0 {name=l167 lab=an11}
 C {devices/lab_pin.sym} 3000 1830 0 0 {name=l168 lab=t11}
-C {devices/capa.sym} 200 2100 0 0 {name=C12p value=11.02f m=1}
-T {11.02 fF: the 9.5% step from band 12 down to band 11} 230 2040 0 0 0.2 0.2 {}
+C {devices/capa.sym} 200 2100 0 0 {name=C12p value=11.86f m=1}
+T {11.86 fF: the 10% step from band 12 down to band 11} 230 2040 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 200 2070 0 0 {name=l169 lab=p}
 C {devices/lab_pin.sym} 200 2130 0 0 {name=l170 lab=ap12}
-C {devices/capa.sym} 600 2100 0 0 {name=C12n value=11.02f m=1}
+C {devices/capa.sym} 600 2100 0 0 {name=C12n value=11.86f m=1}
 T {segment 12: matched to C12p} 630 2040 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 600 2070 0 0 {name=l171 lab=n}
 C {devices/lab_pin.sym} 600 2130 0 0 {name=l172 lab=an12}
@@ -306,11 +306,11 @@ C {devices/res.sym} 1800 2100 0 0 {name=R12n value=100k m=1}
 T {plate to ground when on, to vdd when off, high against the plate at the ring frequency} 1830 2040 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1800 2070 0 0 {name=l179 lab=an12}
 C {devices/lab_pin.sym} 1800 2130 0 0 {name=l180 lab=t12}
-C {devices/capa.sym} 2200 2100 0 0 {name=C13p value=10.18f m=1}
-T {10.18 fF: the 9.5% step from band 13 down to band 12} 2230 2040 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2200 2100 0 0 {name=C13p value=10.91f m=1}
+T {10.91 fF: the 10% step from band 13 down to band 12} 2230 2040 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2200 2070 0 0 {name=l181 lab=p}
 C {devices/lab_pin.sym} 2200 2130 0 0 {name=l182 lab=ap13}
-C {devices/capa.sym} 2600 2100 0 0 {name=C13n value=10.18f m=1}
+C {devices/capa.sym} 2600 2100 0 0 {name=C13n value=10.91f m=1}
 T {segment 13: matched to C13p} 2630 2040 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2600 2070 0 0 {name=l183 lab=n}
 C {devices/lab_pin.sym} 2600 2130 0 0 {name=l184 lab=an13}
@@ -328,11 +328,11 @@ C {devices/res.sym} 600 2400 0 0 {name=R13n value=100k m=1}
 T {plate to ground when on, to vdd when off, high against the plate at the ring frequency} 630 2340 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 600 2370 0 0 {name=l191 lab=an13}
 C {devices/lab_pin.sym} 600 2430 0 0 {name=l192 lab=t13}
-C {devices/capa.sym} 1000 2400 0 0 {name=C14p value=9.37f m=1}
-T {9.37 fF: the 9.5% step from band 14 down to band 13} 1030 2340 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1000 2400 0 0 {name=C14p value=9.99f m=1}
+T {9.99 fF: the 10% step from band 14 down to band 13} 1030 2340 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1000 2370 0 0 {name=l193 lab=p}
 C {devices/lab_pin.sym} 1000 2430 0 0 {name=l194 lab=ap14}
-C {devices/capa.sym} 1400 2400 0 0 {name=C14n value=9.37f m=1}
+C {devices/capa.sym} 1400 2400 0 0 {name=C14n value=9.99f m=1}
 T {segment 14: matched to C14p} 1430 2340 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1400 2370 0 0 {name=l195 lab=n}
 C {devices/lab_pin.sym} 1400 2430 0 0 {name=l196 lab=an14}
@@ -350,11 +350,11 @@ C {devices/res.sym} 2600 2400 0 0 {name=R14n value=100k m=1}
 T {plate to ground when on, to vdd when off, high against the plate at the ring frequency} 2630 2340 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2600 2370 0 0 {name=l203 lab=an14}
 C {devices/lab_pin.sym} 2600 2430 0 0 {name=l204 lab=t14}
-C {devices/capa.sym} 3000 2400 0 0 {name=C15p value=8.66f m=1}
-T {8.66 fF: the 9.5% step from band 15 down to band 14} 3030 2340 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3000 2400 0 0 {name=C15p value=9.24f m=1}
+T {9.24 fF: the 10% step from band 15 down to band 14} 3030 2340 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3000 2370 0 0 {name=l205 lab=p}
 C {devices/lab_pin.sym} 3000 2430 0 0 {name=l206 lab=ap15}
-C {devices/capa.sym} 200 2700 0 0 {name=C15n value=8.66f m=1}
+C {devices/capa.sym} 200 2700 0 0 {name=C15n value=9.24f m=1}
 T {segment 15: matched to C15p} 230 2640 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 200 2670 0 0 {name=l207 lab=n}
 C {devices/lab_pin.sym} 200 2730 0 0 {name=l208 lab=an15}
