@@ -446,6 +446,15 @@ Control start run twice for its step
 Cold start run three times at ff_cold
    The cold start runs at 5 ps, 17 steps a period in band 15 at ff_cold, where trap reads 2% low. The run again from its end state took its step from 1.003 of that reading, found 2.0% more, missed the step window and ran a third time (ring bench at ff_cold, seed 11, at e5f764c). A run again after a coarse run now expects the frequency higher by the trap error of the coarse step, 8.5 over the square of its steps a period less that at 50.
 
+Top band of the narrowed bank slow
+   The first cut of the 9.5% bank took its capacitors from the doubled ring's own table at tt, frequency against the bank's capacitance per node, with the fixed capacitor across the pair counted twice and each switched pair once. Band 0 landed within 1.3% of its target, but the steps fell from 9.65% at the bottom to 8.86% at the top, and band 15 at vmid read 5.520 GHz against 5.763 GHz, which left range_high 4.46 GHz at ss_hot (oscillator bench at a0d4f9b, tt and ss_hot, seed 11). A switched pair sits behind its switch's on-resistance, so near 5 GHz it loads the ring less than the same capacitance across the pair, and the table, taken from a bank whose top bands held mostly switched pairs, overstated what the larger fixed capacitor would give. One correction of every capacitor by its band's error, at the table's local slope, gave steps of 9.41% to 9.52% at tt with band 0 unchanged (oscillator bench at d9146da).
+
+Bank of 9.5% steps short of the drift reserve at its ends
+   The corrected bank of 9.5% steps met every range row with 12% to 15% to spare, but with the drift reserve of 25 counts the search flags a target that lies within 13% of the reach's end. At ff_cold band 0 ran 1.7844 GHz at vlo, so 2 GHz (N = 8) counted 171 at vlo where the reserve allows 167, and at the low supply (``--at vdd=0.665``) band 0 ran 1.8775 GHz. At ss_hot band 15 reached 4.60 GHz at vhi, 1.8% above the 4.52 GHz that 4 GHz needs (oscillator bench at d9146da and fa1b042, seed 11). The bank now takes steps of 10% from a band 0 7.6% lower, which keeps the top band at ss_hot within 1% of where it was.
+
+Cold start too short for the narrowed bank
+   The cold run of band 15 at vmid was sized from a guess of 1.0 GHz · 1.13^band, 6.25 GHz, where the narrowed bank runs at 3.85 GHz at ss_hot. Its two periods after the 12 ns skip then held two crossings, and the run failed as a ring that does not oscillate instead of running again for its periods (oscillator bench at a0d4f9b, ss_hot, seed 11). Cold runs are now sized from 0.9 GHz · 1.095^band, about 10% below the bank at ss_hot, because a run guessed too slow only runs a little longer.
+
 Model bench
 -----------
 
@@ -503,6 +512,12 @@ Plot names after an operating point
 
 One tail's current overstating the vbn mirror
    Referred through Kvco over one tail's slope with vctrl, the vbn diode and its mirrors gave 5.0 ps and the replica with the swing amplifier 4.0 ps at ss_hot. A vctrl step moves ``vbp`` with ``vbn``, but the mirror's own noise moves ``vbn`` alone, and with ``vbp`` held the ring's frequency hardly follows the tail current: the tail node's kicks average 0.0014 rad/fC, where the vctrl gain would give about -0.019 rad/fC for one cell. The bias is now weighted at ``vbn`` and ``vbp`` with gains that solve the kicks on both nodes against their DC transimpedances, which reproduce Kvco within 0.4% on a vctrl step. The mirror then gives 0.33 ps and the replica with the swing amplifier 6.1 ps, and the bias total moves from 12.2 to 12.0 ps (noise bench at 65030ec, ss_hot, seed 11).
+
+ISF and bias decks without solver statistics
+   The ring runner reads the Newton iterations of every run that it finishes from ``rusage all`` in the run's log, but the ISF and bias decks printed none, so the bench stopped on its first ISF run at both slow corners with "the log gives 0 totals of Newton iterations" (noise bench at 7e0ca4c, seed 11). Both decks now end their analyses with ``rusage all``, and the bias deck, which runs no transient, is read for its total alone.
+
+Kicks too small for the doubled ring
+   With every fin and band capacitor of the ring doubled, a 0.5 fC kick moves a ring node half as far, and at ss_cold one kick near a zero of the ISF shifted the ring by 25.8 fs while its window still moved by 27.7 fs, which failed the recovery check (noise bench at a0d4f9b, seed 11). The kick charges now scale with the ring (1 fC on the ring nodes, 2 fC on ``vbn`` and 0.2 fC on ``vbp``), which keeps each kick's share of the node's charge as before.
 
 Step record too short at ss_hot again
    The model bench's first step record (56 periods after the step) left the fitted response at 0.940 of its step three quarters of the way in at ss_hot, as the model bench met before, and its second record cost 84 s after the first's 50 s. Starting with the longer record at both slow corners then cost 153 s at ss_cold, whose control path (1.47 and 0.75 ns) settles within the first record (noise bench at 65030ec, seed 11). The bench keeps the model bench's order: the first record, and the longer one only where the fit does not settle.

@@ -181,7 +181,7 @@ The search is a binary search over the four band bits at ``vmid``. Each trial se
 
    c(vlo) + R ≤ 192 ≤ c(vhi) - R
 
-where R is the drift reserve, 10 counts (about 5%). The reserve keeps the lock voltage inside ``vlo`` to ``vhi`` while temperature and supply drift after calibration. With ``icp_manual`` set no trim counts are taken and ``band_fail`` stays low. The run goes on to close the loop whatever the flag.
+where R is the drift reserve, 25 counts (13%). The reserve keeps the lock voltage inside ``vlo`` to ``vhi`` while temperature and supply drift after calibration. The oscillator bench at tt puts the ring's worst drift at 12.7%, from -40 °C and 0.665 V to 125 °C and 0.735 V, which needs 24.3 counts at ``vhi`` (oscillator bench at 56e2660, seed 11, schematic; the oscillator guide, section Drift after a calibration). With band steps of 10% a target lies within 4.9% of its band's ``vmid``, so the reserve needs a reach of about +18.5% and -17.1% there, which the ring has at tt (-18.8% and +18.7%) but not at ss_hot (-16.7% and +15.8%) or ff_hot (-16.5% and +16.2%). Where the reach is smaller, ``band_fail`` rises for targets near the edge between two bands, and lock then holds over a smaller drift after calibration. With ``icp_manual`` set no trim counts are taken and ``band_fail`` stays low. The run goes on to close the loop whatever the flag.
 
 Gain trim
 ---------
@@ -213,7 +213,7 @@ Parameters
      - 1806
      - trim constant K in counts times pump units. The model sets the design value from the formula above
    * - ``DRIFT_RESERVE``
-     - 10
+     - 25
      - counts of the 192-cycle window kept free at each end of a band's reach
    * - ``COUNT_BITS``
      - 11
@@ -260,7 +260,7 @@ Checks
    * - ``band_search_every_n``
      - the band nearest the target by count at N = 8 to 16
    * - ``band_search_step_edges``
-     - a 15% step with the target 1%, 6%, 9% and 14% above its lower band
+     - a 10% step with the target 1%, 4.5%, 5.5% and 9% above its lower band
    * - ``band_search_zero``
      - the extra window and the choice between bands 0 and 1
    * - ``band_unreachable``, ``band_reserve``

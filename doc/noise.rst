@@ -31,26 +31,26 @@ The ring runs from the fourth point's end state for about 50 ns at a 5 ps step, 
      - Recovery before reading
    * - ``outp`` (``ring_p1``), the output
      - 23, of which the first 3 also at twice the charge
-     - 0.5 fC
+     - 1 fC
      - 1.5 periods, kicks 3.382 periods apart
    * - ``outn`` (``ring_n1``), the complement
      - 20
-     - 0.5 fC
+     - 1 fC
      - as above
    * - the tail
      - 20
-     - 0.5 fC
+     - 1 fC
      - as above
    * - ``vbn``
      - 2
-     - 1 fC
+     - 2 fC
      - 4.5 ns, kicks 24.382 periods apart
    * - ``vbp``
      - 2
-     - 0.1 fC
+     - 0.2 fC
      - as above
 
-The ring nodes take 20 kicks or more each, spread over the cycle. The bias nodes take two each, because a kick there moves all five cells through the bias's slow recovery, so its phase shift is nearly the same wherever in the cycle it lands: at ss_hot the two ``vbp`` kicks stood within 0.1% of their mean and the two ``vbn`` kicks within about 10% (noise bench with these kick counts, ``signoff sim`` at ss_hot, seed 11, schematic). Each ring node's ISF is a Fourier series of three harmonics fitted to its kicks, in rad/C (printed in rad/fC), not normalised to a q_max. Its mean is the flicker weight. A short third run repeats the first three output kicks at twice the charge, and ``isf_linearity_ratio`` is the sum of their shifts over the sum at the single charge. It is printed, not judged, and should lie within a few percent of 2. A window whose delay still moves by more than 20% of its shift and 20 fs fails the bench.
+The charges scale with the ring: they were half as large before every fin and capacitor of the ring was doubled. The ring nodes take 20 kicks or more each, spread over the cycle. The bias nodes take two each, because a kick there moves all five cells through the bias's slow recovery, so its phase shift is nearly the same wherever in the cycle it lands: at ss_hot the two ``vbp`` kicks stood within 0.1% of their mean and the two ``vbn`` kicks within about 10% (noise bench with these kick counts, ``signoff sim`` at ss_hot, seed 11, schematic). Each ring node's ISF is a Fourier series of three harmonics fitted to its kicks, in rad/C (printed in rad/fC), not normalised to a q_max. Its mean is the flicker weight. A short third run repeats the first three output kicks at twice the charge, and ``isf_linearity_ratio`` is the sum of their shifts over the sum at the single charge. It is printed, not judged, and should lie within a few percent of 2. A window whose delay still moves by more than 20% of its shift and 20 fs fails the bench.
 
 Ring devices
 ------------
@@ -183,6 +183,51 @@ Both runs are ``FAGRI_CORNERS=1 FAGRI_JOBS=1 taskset -c 4-5 signoff sim signoff/
      - 808 s, 586 s
 
 The V-to-I's output noise enters the replica as a vctrl change does, and the replica's half-cell and swing amplifier move ``vbp``, whose gain is about 5 times that of ``vbn`` at ss_hot and 2 times at ss_cold. With the ring, pump and filter as they are, the row's 4 ps leaves the bias 0.8 ps at ss_hot and 2.4 ps at ss_cold.
+
+Every fin and band capacitor of the ring was then doubled (the oscillator guide, section Doubled ring and narrowed bank), which halves the ring's noise against its charge. The runs below are ``FAGRI_JOBS=3 taskset -c 0-2 signoff sim signoff/fagri.toml noise --corner C`` at fa1b042 with the bank of 9.5% steps and the kicks at twice the charge, one worker each beside other runs, mismatch seed 11, from the schematic netlist. The figures are model estimates with BSIM-CMG's default flicker. The ring's share fell from 3.61 to 2.27 ps at ss_hot and from 2.84 to 1.99 ps at ss_cold, at or below the 1/√2 of a ring at twice the current (at ss_hot 4 GHz now falls in another band at another lock voltage), while the bias is unchanged and still misses the row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Figure
+     - ss_hot
+     - ss_cold
+   * - Band, trimmed code (counts at vlo and vhi)
+     - 15, 13 (158, 220)
+     - 10, 6 (152, 235)
+   * - Lock voltage, Kvco
+     - 0.3385 V, 4.95 GHz/V
+     - 0.3269 V, 5.92 GHz/V
+   * - Control delay and pole (ns)
+     - 2.14, 2.55
+     - 1.49, 0.85
+   * - One tail's current at the lock voltage
+     - 806 µA
+     - 804 µA
+   * - ISF rms (mean) of output, complement, tail (rad/fC)
+     - 0.0158 (0.0014), 0.0156 (0.0023), 0.0084 (0.0004)
+     - 0.0155 (0.0027), 0.0169 (0.0038), 0.0111 (0.0031)
+   * - ``isf_linearity_ratio``
+     - 2.027
+     - 1.982
+   * - ``jitter_ps`` (at most 4, stretch 3)
+     - 12.05 (missed)
+     - 11.76 (missed)
+   * - Ring
+     - 2.27 ps, 3.6%
+     - 1.99 ps, 2.9%
+   * - Bias, of it V-to-I and replica with the swing amplifier
+     - 11.72 ps, 94.6% (10.04, 5.89 ps)
+     - 11.49 ps, 95.5% (9.62, 5.93 ps)
+   * - Pump, filter resistor
+     - 0.59 ps, 1.52 ps
+     - 0.54 ps, 1.42 ps
+   * - CPU and wall time of the bench
+     - 854 s, 856 s
+     - 840 s, 842 s
+
+The white drain noise of the first cell's devices at ss_hot is 9.0 and 9.1 pA/√Hz for the pair, 6.7 and 6.8 for the tails, 6.1 to 6.2 for the vbp loads, 1.4 to 1.7 for the diode loads and 3.6 for the restoring pair, with flicker corners of 1.0, 0.35, 1.2, 0.3 and 0.03 MHz. The pair and the vbp loads carry the most. A ring of about 1.6 ps at ss_hot would take it doubled again, with its current, at about 3.6 mW more at tt. With the ring at 2.27 ps, the pump at 0.59 ps and the filter at 1.52 ps, the row's 4 ps leaves the bias 2.9 ps at ss_hot and 3.1 ps at ss_cold.
 
 .. figure:: phase_noise_ss_hot.png
 

@@ -78,7 +78,7 @@ The ring's frequency depends on its bias, its banks and the decoder that switche
 
 The oscillator bench cuts the lean context further, because its cost is almost all time steps of the lean deck and a step costs about the same for every device. With ``dividers=False`` the divider input stages are padded, so the d2s outputs see no divider load. With ``decoder_sources=True`` the band decoder is padded to its draws and a source holds each of its outputs at the rail that the decoder table gives for the band, so the bank switches' gates sit on ideal sources instead of the decoder's output devices. The decoder's nets and outputs are then no part of a start state. Together the two cuts moved bands 15 to 10 at vmid by −6 to +12 ppm (standalone probe at tt, seed 11, against the oscillator bench at 8d5cfd6, both at 50 steps a period from the same cold start, the probe reading six periods and the bench ten), and a band point took 12 s of CPU against 25 s to 28 s.
 
-The bench measures what the lean context leaves out at every corner. It runs the band nearest 4 GHz at vmid again from that point's own end state, once in the lean deck and once in the whole macro with every block (1056 devices, every net that only its dividers drive started low, ``fb`` among them), at the same step and options, and prints the difference as ``context_error_ppm``. Against the per-point differences that matter here (band steps of about 12% and an overlap read to 1%), an error of a few tens of ppm is negligible.
+The bench measures what the lean context leaves out at every corner. It runs the band nearest 4 GHz at vmid again from that point's own end state, once in the lean deck and once in the whole macro with every block (1056 devices, every net that only its dividers drive started low, ``fb`` among them), at the same step and options, and prints the difference as ``context_error_ppm``. Against the per-point differences that matter here (band steps of about 9.5% and an overlap read to 1%), an error of a few tens of ppm is negligible.
 
 Measured in standalone probes at tt, seed 11, from one cold start of band 15 at vmid at a 5 ps step, on the circuits before the bias was redesigned:
 
@@ -147,7 +147,7 @@ Against cold runs that skip 30 ns, at the same step, the chained points agree wi
 Time step and run length
 ------------------------
 
-Each run takes a maximum step of one fiftieth of the period it expects (``steps``, 50), never above 10 ps, and its measurement is kept only if the step lies within 0.9 to 1.01 of that for the frequency it found. Otherwise it runs again from its own end state. Bands below 2 GHz therefore run at more than 50 steps a period (100 at 1 GHz), because from 11 ps on trap fails to converge at the ladder tap that feeds the swing target. At 50 steps a period the frequency reads about 0.34% low, as the square of the step (3.5993, 3.6088 and 3.6112 GHz at 50, 100 and 200 steps a period, band 10 at vmid, tt, seed 11, standalone probe), so runs that are compared must use the same steps a period, and every point records its steps a period. A band at 100 steps a period reads about 0.25% higher than it would at 50, which is small against the band steps of about 12% and the overlap of adjacent bands. At 40 steps a period the oscillator bench read every point above 2.5 GHz about 0.14% lower than at 50 (ring bench at tt, seed 11, at 984a818), and it stays at 50, because the time saved was small (see Cost).
+Each run takes a maximum step of one fiftieth of the period it expects (``steps``, 50), never above 10 ps, and its measurement is kept only if the step lies within 0.9 to 1.01 of that for the frequency it found. Otherwise it runs again from its own end state. Bands below 2 GHz therefore run at more than 50 steps a period (100 at 1 GHz), because from 11 ps on trap fails to converge at the ladder tap that feeds the swing target. At 50 steps a period the frequency reads about 0.34% low, as the square of the step (3.5993, 3.6088 and 3.6112 GHz at 50, 100 and 200 steps a period, band 10 at vmid, tt, seed 11, standalone probe), so runs that are compared must use the same steps a period, and every point records its steps a period. A band at 100 steps a period reads about 0.25% higher than it would at 50, which is small against the band steps of about 9.5% and the overlap of adjacent bands. At 40 steps a period the oscillator bench read every point above 2.5 GHz about 0.14% lower than at 50 (ring bench at tt, seed 11, at 984a818), and it stays at 50, because the time saved was small (see Cost).
 
 Each point runs for its skip plus 1.5 more periods than it must hold (``periods``, ten by default) at the lowest frequency it expects, so that those whole periods follow the skip at any phase. A run that finds fewer runs again from its end state, sized from what it saw, and one of ten or more periods fails with fewer than eight.
 
@@ -275,12 +275,20 @@ The ``ring`` bench runs all 16 bands at vlo, vmid and vhi on seed 11, the loop b
      - the local slope over the chord farthest from 1, from the quadratic through the three points of each used band
    * - ``context_band``, ``context_error_ppm``
      - the band nearest 4 GHz at vmid, and its frequency in the lean context against the whole macro's
+   * - ``drift_hot_pct``, ``drift_cold_pct``, ``drift_low_supply_pct``, ``drift_high_supply_pct``
+     - at tt only, that band at vmid again at 125 °C, -40 °C, 0.665 V and 0.735 V, against the tt point
+   * - ``drift_temperature_span_pct``, ``drift_supply_span_pct``, ``drift_worst_pct``
+     - the largest ratio between two temperatures and between two supplies, the tt point among them, and both spans together
+   * - ``drift_reserve_counts``
+     - the counts of the logic's 192-cycle trim window that hold the worst drift at the top of a band's reach
    * - ``retries``
      - runs that failed and went again
    * - ``cpu_s``, ``cpu_NAME_s``
      - CPU seconds of the bench and of each run
 
 With ``--at compare=1`` the bench also runs three of its points cold with a 30 ns skip at the same step as the chained point: the top band at vmid, band 8 at vmid and band 3 at vlo.
+
+At tt the bench also records how far the ring drifts after a calibration. The band nearest 4 GHz at vmid, the band that the search chooses, runs again at each end of the temperature range and at each end of the supply range, with its band code held and ``vctrl`` at the ``vmid`` that the ladder gives there, because the hold ladder sets the calibration's control voltages from the supply. The pump code plays no part in the lean context. Each drift point starts from the tt point's end state with the bias solved at its own condition, as a control start does, and keeps the same skip and step. The corner's header is copied into the run folder with its ``.temp`` line or its ``vdd`` parameter replaced (``Corner.shifted``), so that process, spreads and mismatch draw stay those of tt. The worst drift is that of a ring calibrated where it runs fastest and run where it runs slowest, (1 + span over temperature) · (1 + span over supply) − 1. A ring that slows by that much needs a count at ``vhi`` of 192 · (1 + drift), which gives ``drift_reserve_counts`` (the logic's ``DRIFT_RESERVE``, the logic guide, section Band search). The four points cost about 55 s of CPU at tt.
 
 Results of the oscillator bench on the schematic netlists, seed 11, from ``FAGRI_JOBS=1 taskset -c CORES signoff sim signoff/fagri.toml ring --corner CORNER`` on cores shared with other runs. The runs before are at e5f764c with ``rusage all`` added to its decks, one worker each. The run after at tt is at 22c7015 (one worker) and the run after at ff_cold at 4e1aaf5 (two workers), which differ only in the cap after a failed step, and tt met no failure.
 
@@ -467,6 +475,119 @@ Against the run before, every point of the band table at tt moved by less than 6
 The rows are met at every corner. At ff_cold six runs in bands 0 to 2 failed to converge at the 10 ps cap and went again at half the step. The local slope over the chord misses the architecture's ±5% at every corner run, which is a property of the circuit.
 
 The bench took 905 s of CPU at tt against 2373 s before, 0.38 of it, on 27,289 time points against 50,524. Of the 905 s, the band points at 50 steps a period took about 410 s, those at the 10 ps cap 184 s, the four control starts 121 s, the cold start 76 s, the context check's whole-macro run 63 s and its lean run 13 s, and the operating points and the decoder run 37 s. The rest of the saving comes from the cheaper step of the 453-device deck (29 ms against 44 ms a time point here).
+
+Doubled ring and narrowed bank
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ring's noise goes as the inverse of its current when every device and capacitor scales together, so every fin of the delay cell and every band capacitor and switch were doubled, with the tail degeneration and the plate resistors halved. The tails mirror ``vbn``, so the tail current doubles at the same bias. With the bank unchanged, the doubled ring ran 0.4% faster in band 0 and 6.4% faster in band 15, because the fixed wire load and the d2s input weigh half as much against its own capacitance: fmin_ghz 1.22889 against 1.22428, fmax_ghz 10.6652 against 10.0264, the least overlap 71.35% against 73.69% and the largest step 12.73% against 12.24% (oscillator bench at tt, seed 11, at 7e0ca4c against 22c7015). The lean context's supply current at tt with ``vctrl`` at vmid rose from 3.34 mA to 5.94 mA (standalone operating points of the bench's deck, schematic), which puts the macro's analog power at about 4.5 mW against the 2.64 mW of the closed-loop bench in the CI run of 422b8a0. The closed-loop bench was not run on the doubled ring.
+
+The bank was then narrowed from the top. Its 15 pairs and its fixed capacitor give steps of 10% at tt, where the old bank took 12.4%, and its band 0 sits 12% below the doubled ring's. The span from band 0 at vlo to band 15 at vhi is then a ratio of 6.2 at tt, against 8.2 before and 8.7 for the doubled ring with the old bank. Two cuts came first (Design failures, section Oscillator bench): steps of 9.5% whose top band came out 3% slow, and, corrected, steps of 9.41% to 9.52% that met every range row but left too little of the reach for the drift reserve at the ends of the range. Results of the oscillator bench on the schematic netlists, seed 11, at 56e2660, ``FAGRI_JOBS=3 taskset -c 0-2 signoff sim signoff/fagri.toml ring --corner CORNER`` with one worker a corner, three corners at once beside other runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - fmin_ghz (at most 2.0)
+     - 1.08165
+     - 0.748144
+     - 1.19424
+     - 1.65446
+     - 1.12926
+   * - fmax_ghz (at least 4.0)
+     - 6.70514
+     - 4.56335
+     - 7.42967
+     - 9.91429
+     - 6.66663
+   * - overlap_pct (at least 10), band
+     - 78.23 (14)
+     - 73.22 (14)
+     - 80.74 (14)
+     - 81.19 (14)
+     - 74.34 (14)
+   * - Largest band step at vmid (%), band
+     - 10.026 (8)
+     - 10.371 (13)
+     - 9.920 (0)
+     - 9.793 (0)
+     - 10.063 (7)
+   * - Least reach below and above vmid (%)
+     - −18.81, +18.74
+     - −16.75, +15.77
+     - −20.18, +20.08
+     - −19.86, +20.24
+     - −16.50, +16.23
+   * - Local slope over the chord farthest from 1, quadratic (band)
+     - 1.0244 (4)
+     - 1.0563 (15)
+     - 1.0429 (2)
+     - 0.9414 (2)
+     - 0.9900 (13)
+   * - The same, cubic through five points
+     - 0.9677
+     - 0.9072
+     - 0.9427
+     - 0.9379
+     - 0.9694
+   * - context_error_ppm (band at vmid)
+     - +12.2 (11)
+     - +8.7 (15)
+     - +15.8 (10)
+     - −0.6 (7)
+     - +5.7 (11)
+   * - Frequency points; retries
+     - 59; 0
+     - 54; 0
+     - 55; 0
+     - 57; 2
+     - 55; 0
+   * - Newton iterations
+     - 113,535
+     - 83,582
+     - 100,992
+     - 129,789
+     - 84,177
+   * - CPU of the bench (s)
+     - 493
+     - 409
+     - 396
+     - 539
+     - 355
+
+At tt the steps run from 9.93% to 10.03%. range_high keeps 14% at ss_hot and range_low 17% at ff_cold, the two corners that bound them. The logic's drift reserve of 25 counts needs a little more: 4 GHz needs 4.52 GHz at ``vhi`` in its band and 2 GHz needs 1.74 GHz at ``vlo``, which ss_hot and ff_cold hold with 1.0% and 5.1% to spare. The top band reaches 9.91 GHz at ff_cold with ``vctrl`` at vhi, against 14.31 GHz before, so the dividers see a lower top frequency. At ss_hot 4 GHz falls in band 15, 1.5% above its vmid. The tt CPU holds the four drift points (about 55 s), and a band point costs about the same as before, since the device count did not change. The Newton iterations of the five corners add up to 512,075, against 93,459 at tt and 135,759 at ff_cold before.
+
+The ring runs fastest at ff and -40 °C at the low supply (design review of the calibrated loop, CR18), a condition that the corners leave out. On the corrected 9.5% bank the bench at ff_cold with ``--at vdd=0.665`` read fmin_ghz 1.87753, 5.2% above the 1.7844 GHz at 0.735 V, with the ladder's vlo at 0.190 V against 0.210 V (oscillator bench at fa1b042, seed 11). The design review's 1.6% was the shift with ``vctrl`` at vmid, and band 0 at vlo moves by more. On the bank above the same run read fmin_ghz 1.74082 (oscillator bench at 56e2660, seed 11, 453 s of CPU), so range_low holds there with 15% to spare, but 2 GHz then counts 167.1 at ``vlo`` against the 167 that the drift reserve allows, which is at the reserve's edge.
+
+Drift after a calibration
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The drift points of the runs above at tt, band 11 at vmid (3.8608 GHz at 0.3500 V), with the band held and ``vctrl`` at each condition's vmid:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - vmid (V)
+     - Drift (%)
+   * - 125 °C
+     - 0.3507
+     - −4.95
+   * - −40 °C
+     - 0.3500
+     - +4.87
+   * - 0.665 V
+     - 0.3325
+     - +1.20
+   * - 0.735 V
+     - 0.3675
+     - −0.89
+
+The spans are 10.33% over temperature and 2.12% over supply, and 12.67% together, from −40 °C at 0.665 V to 125 °C at 0.735 V. That needs 24.3 counts of the 192-cycle trim window at the top of a band's reach, and the logic keeps 25 (``DRIFT_RESERVE``). The doubled ring with the old bank drifted −4.98%, +4.95%, +1.28% and −0.94% in band 8 (12.93% together, oscillator bench at 7e0ca4c), and the bank of 9.5% steps 12.71% in band 11 (d9146da), so the drift hardly depends on the bank. With a half step of 4.9% on top of the reserve a band needs a reach of about +18.5% and −17.1%, which tt, ss_cold and ff_cold have and ss_hot and ff_hot, at +15.8% and +16.2%, do not. There the logic raises ``band_fail`` for a target in the upper part of a band, and lock holds over a smaller drift after calibration.
 
 Spread bench
 ------------
