@@ -184,7 +184,7 @@ Both runs are ``FAGRI_CORNERS=1 FAGRI_JOBS=1 taskset -c 4-5 signoff sim signoff/
 
 The V-to-I's output noise enters the replica as a vctrl change does, and the replica's half-cell and swing amplifier move ``vbp``, whose gain is about 5 times that of ``vbn`` at ss_hot and 2 times at ss_cold. With the ring, pump and filter as they are, the row's 4 ps leaves the bias 0.8 ps at ss_hot and 2.4 ps at ss_cold.
 
-Every fin and band capacitor of the ring was then doubled (the oscillator guide, section Doubled ring and narrowed bank), which halves the ring's noise against its charge. The runs below are ``FAGRI_JOBS=3 taskset -c 0-2 signoff sim signoff/fagri.toml noise --corner C`` at fa1b042 with the bank of 9.5% steps and the kicks at twice the charge, one worker each beside other runs, mismatch seed 11, from the schematic netlist. The figures are model estimates with BSIM-CMG's default flicker. The ring's share fell from 3.61 to 2.27 ps at ss_hot and from 2.84 to 1.99 ps at ss_cold, at or below the 1/√2 of a ring at twice the current (at ss_hot 4 GHz now falls in another band at another lock voltage), while the bias is unchanged and still misses the row.
+Every fin and band capacitor of the ring was then doubled (the oscillator guide, section Doubled ring and narrowed bank), which halves the ring's noise against its charge. The runs below are ``FAGRI_JOBS=3 taskset -c 0-2 signoff sim signoff/fagri.toml noise --corner ss_hot,ss_cold`` at 56e2660 with the bank of 10% steps and the kicks at twice the charge, one worker a corner beside another run, mismatch seed 11, from the schematic netlist. The figures are model estimates with BSIM-CMG's default flicker. The ring's share fell from 3.61 to 2.31 ps at ss_hot and from 2.84 to 1.89 ps at ss_cold, at or below the 1/√2 of a ring at twice the current (4 GHz now falls in other bands at other lock voltages), while the bias is unchanged and still misses the row. The same bench on the bank of 9.5% steps (at fa1b042) gave the ring 2.27 and 1.99 ps.
 
 .. list-table::
    :header-rows: 1
@@ -194,40 +194,43 @@ Every fin and band capacitor of the ring was then doubled (the oscillator guide,
      - ss_hot
      - ss_cold
    * - Band, trimmed code (counts at vlo and vhi)
-     - 15, 13 (158, 220)
-     - 10, 6 (152, 235)
+     - 15, 13 (157, 219)
+     - 10, 6 (147, 228)
    * - Lock voltage, Kvco
-     - 0.3385 V, 4.95 GHz/V
-     - 0.3269 V, 5.92 GHz/V
+     - 0.3457 V, 4.71 GHz/V
+     - 0.3468 V, 6.00 GHz/V
    * - Control delay and pole (ns)
-     - 2.14, 2.55
-     - 1.49, 0.85
+     - 2.13, 2.56
+     - 1.51, 0.82
    * - One tail's current at the lock voltage
-     - 806 µA
-     - 804 µA
+     - 811 µA
+     - 818 µA
    * - ISF rms (mean) of output, complement, tail (rad/fC)
-     - 0.0158 (0.0014), 0.0156 (0.0023), 0.0084 (0.0004)
-     - 0.0155 (0.0027), 0.0169 (0.0038), 0.0111 (0.0031)
+     - 0.0155 (0.0013), 0.0159 (0.0022), 0.0079 (0.0006)
+     - 0.0158 (0.0029), 0.0154 (0.0035), 0.0119 (0.0027)
    * - ``isf_linearity_ratio``
-     - 2.027
-     - 1.982
+     - 2.024
+     - 1.895
    * - ``jitter_ps`` (at most 4, stretch 3)
-     - 12.05 (missed)
-     - 11.76 (missed)
+     - 12.14 (missed)
+     - 11.32 (missed)
    * - Ring
-     - 2.27 ps, 3.6%
-     - 1.99 ps, 2.9%
+     - 2.31 ps, 3.6%
+     - 1.89 ps, 2.8%
    * - Bias, of it V-to-I and replica with the swing amplifier
-     - 11.72 ps, 94.6% (10.04, 5.89 ps)
-     - 11.49 ps, 95.5% (9.62, 5.93 ps)
+     - 11.81 ps, 94.7% (10.12, 5.94 ps)
+     - 11.06 ps, 95.4% (9.27, 5.70 ps)
    * - Pump, filter resistor
-     - 0.59 ps, 1.52 ps
-     - 0.54 ps, 1.42 ps
+     - 0.57 ps, 1.47 ps
+     - 0.54 ps, 1.43 ps
+   * - With half a period of sampling delay
+     - 12.88 ps
+     - 11.94 ps
    * - CPU and wall time of the bench
-     - 854 s, 856 s
-     - 840 s, 842 s
+     - 976 s, 978 s
+     - 1018 s, 1020 s
 
-The white drain noise of the first cell's devices at ss_hot is 9.0 and 9.1 pA/√Hz for the pair, 6.7 and 6.8 for the tails, 6.1 to 6.2 for the vbp loads, 1.4 to 1.7 for the diode loads and 3.6 for the restoring pair, with flicker corners of 1.0, 0.35, 1.2, 0.3 and 0.03 MHz. The pair and the vbp loads carry the most. A ring of about 1.6 ps at ss_hot would take it doubled again, with its current, at about 3.6 mW more at tt. With the ring at 2.27 ps, the pump at 0.59 ps and the filter at 1.52 ps, the row's 4 ps leaves the bias 2.9 ps at ss_hot and 3.1 ps at ss_cold.
+The white drain noise of the first cell's devices at ss_hot is 9.0 and 9.1 pA/√Hz for the pair, 6.8 for each tail, 6.1 to 6.3 for the vbp loads, 1.4 to 1.7 for the diode loads and 3.5 to 3.6 for the restoring pair, with flicker corners of about 1.0, 0.35, 1.2, 0.3 and 0.03 MHz. The pair and the vbp loads carry the most. A ring of about 1.6 ps at ss_hot would take it doubled again, with its current, at about 3.6 mW more at tt. At ss_cold the three output kicks at twice the charge shifted the ring 1.895 times as far, 5% short of linear, where the runs before the doubling read 1.961 at half the charges; the ratio is printed, not judged. With the ring at 2.31 ps, the pump at 0.57 ps and the filter at 1.47 ps, the row's 4 ps leaves the bias 2.9 ps at ss_hot and 3.2 ps at ss_cold.
 
 .. figure:: phase_noise_ss_hot.png
 

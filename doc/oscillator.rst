@@ -479,7 +479,7 @@ The bench took 905 s of CPU at tt against 2373 s before, 0.38 of it, on 27,289 t
 Doubled ring and narrowed bank
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The ring's noise goes as the inverse of its current when every device and capacitor scales together, so every fin of the delay cell and every band capacitor and switch were doubled, with the tail degeneration and the plate resistors halved. The tails mirror ``vbn``, so the tail current doubles at the same bias. With the bank unchanged, the doubled ring ran 0.4% faster in band 0 and 6.4% faster in band 15, because the fixed wire load and the d2s input weigh half as much against its own capacitance: fmin_ghz 1.22889 against 1.22428, fmax_ghz 10.6652 against 10.0264, the least overlap 71.35% against 73.69% and the largest step 12.73% against 12.24% (oscillator bench at tt, seed 11, at 7e0ca4c against 22c7015). The lean context's supply current at tt with ``vctrl`` at vmid rose from 3.34 mA to 5.94 mA (standalone operating points of the bench's deck, schematic), which puts the macro's analog power at about 4.5 mW against the 2.64 mW of the closed-loop bench in the CI run of 422b8a0. The closed-loop bench was not run on the doubled ring.
+The ring's noise goes as the inverse of its current when every device and capacitor scales together, so every fin of the delay cell and every band capacitor and switch were doubled, with the tail degeneration and the plate resistors halved. The tails mirror ``vbn``, so the tail current doubles at the same bias. With the bank unchanged, the doubled ring ran 0.4% faster in band 0 and 6.4% faster in band 15, as fits a fixed wire load and d2s input that weigh half as much against its own capacitance: fmin_ghz 1.22889 against 1.22428, fmax_ghz 10.6652 against 10.0264, the least overlap 71.35% against 73.69% and the largest step 12.73% against 12.24% (oscillator bench at tt, seed 11, at 7e0ca4c against 22c7015). The lean context's supply current at tt with ``vctrl`` at vmid rose from 3.34 mA to 5.94 mA (standalone operating points of the bench's deck, schematic), which puts the macro's analog power at about 4.5 mW against the 2.64 mW of the closed-loop bench in the CI run of 422b8a0. The closed-loop bench was not run on the doubled ring.
 
 The bank was then narrowed from the top. Its 15 pairs and its fixed capacitor give steps of 10% at tt, where the old bank took 12.4%, and its band 0 sits 12% below the doubled ring's. The span from band 0 at vlo to band 15 at vhi is then a ratio of 6.2 at tt, against 8.2 before and 8.7 for the doubled ring with the old bank. Two cuts came first (Design failures, section Oscillator bench): steps of 9.5% whose top band came out 3% slow, and, corrected, steps of 9.41% to 9.52% that met every range row but left too little of the reach for the drift reserve at the ends of the range. Results of the oscillator bench on the schematic netlists, seed 11, at 56e2660, ``FAGRI_JOBS=3 taskset -c 0-2 signoff sim signoff/fagri.toml ring --corner CORNER`` with one worker a corner, three corners at once beside other runs:
 
@@ -596,4 +596,4 @@ The ``spread`` bench runs at vmid over seeds 1 to 9 at tt, with ``delvtrand`` of
 
 The row is held at tt alone, and ``signoff run`` evaluates it at tt alone. At any other corner (``signoff sim ... spread --corner ss_hot``, for example) the bench reads the netlist, checks that it holds the ring's leaves, prints ``measured_corner = 0`` and why nothing is measured, and exits 0 in about 0.1 s of CPU.
 
-Against ten periods with the decoder in the deck, the four periods and the decoder's sources moved the draws by −525 to +109 ppm and ``sigma_pct`` from 4.2428% to 4.2365%, and cut the bench from 219.5 s to 130.4 s of CPU and its time points from 12,234 to 7,609 (``signoff sim signoff/fagri.toml spread --corner tt``, nominal search without mismatch and seeds 1 to 9, schematic, at e5f764c with two workers and at dfd9f0c with one, on cores shared with other runs). The nominal band search found band 9 nearest 4 GHz, and the nine draws ran from 3.569 to 4.048 GHz about a mean of 3.783 GHz, so the row is met with 1.76 points of margin.
+Against ten periods with the decoder in the deck, the four periods and the decoder's sources moved the draws by −525 to +109 ppm and ``sigma_pct`` from 4.2428% to 4.2365%, and cut the bench from 219.5 s to 130.4 s of CPU and its time points from 12,234 to 7,609 (``signoff sim signoff/fagri.toml spread --corner tt``, nominal search without mismatch and seeds 1 to 9, schematic, at e5f764c with two workers and at dfd9f0c with one, on cores shared with other runs). The nominal band search found band 9 nearest 4 GHz, and the nine draws ran from 3.569 to 4.048 GHz about a mean of 3.783 GHz, so the row is met with 1.76 points of margin. On the doubled ring with the bank of 10% steps the nominal search found band 12, and the nine draws ran from 3.521 to 3.984 GHz about a mean of 3.728 GHz with ``sigma_pct`` 4.1472%, 1.85 points inside the row (spread bench at 56e2660, tt, seeds 1 to 9, 232 s of CPU beside two other runs).
