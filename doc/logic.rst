@@ -260,7 +260,7 @@ Checks
    * - ``band_search_every_n``
      - the band nearest the target by count at N = 8 to 16
    * - ``band_search_step_edges``
-     - a 10% step with the target 1%, 4.5%, 5.5% and 9% above its lower band
+     - a 10% step with the target 1%, 4%, 7% and 9% above its lower band
    * - ``band_search_zero``
      - the extra window and the choice between bands 0 and 1
    * - ``band_unreachable``, ``band_reserve``

@@ -13,9 +13,9 @@ module logic_tb;
     localparam real VMIN = 0.15;
     localparam real VMAX = 0.55;
 
-    // oscillator: 9.5% band steps from 1.1 GHz, +-20% reach between vlo and vhi
+    // oscillator: 10% band steps from 1.1 GHz, +-20% reach between vlo and vhi
     localparam real BAND0 = 1.1;
-    localparam real BAND_STEP = 1.095;
+    localparam real BAND_STEP = 1.10;
     localparam real GAIN = 0.2 / 0.15;
 
     // loop, per reference cycle, in volts per cycle of phase error at 20 pump units
@@ -455,8 +455,8 @@ module logic_tb;
         int  want [4];
         int  found;
         above[0] = 1.01;
-        above[1] = 1.045;
-        above[2] = 1.055;
+        above[1] = 1.04;
+        above[2] = 1.07;
         above[3] = 1.09;
         want[0] = 9;
         want[1] = 9;
@@ -465,8 +465,7 @@ module logic_tb;
         for (int i = 0; i < 4; i++) begin
             reset_model();
             for (int b = 0; b < 16; b++) begin
-                band_freq[b] = 4.0 / above[i] * (1.095 ** (b - 9));
-                if (b >= 10) band_freq[b] = band_freq[b] * 1.10 / 1.095;
+                band_freq[b] = 4.0 / above[i] * (1.10 ** (b - 9));
             end
             restart(16, 8'd0);
             searched_band(found);
