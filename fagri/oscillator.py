@@ -1,5 +1,6 @@
 """Ring oscillator runs in the macro's own context"""
 
+import math
 import os
 import re
 import resource
@@ -27,8 +28,6 @@ OUTPUTS = ("fb", "clk_out", "wide")
 CORNERS = 5
 BANDS = 16
 RATIO = 16
-# runs with no transient, whose logs hold only the totals of rusage all
-STATIC_KINDS = ("op", "bias")
 
 # The ring, its bias and the pump reference run whole, and both d2s see the
 # stages that load them: the feedback divider's control and first 2/3 cell,
@@ -59,6 +58,8 @@ DECODER = "band_decode"
 PUMP_INPUT = "iref_cp"
 UNIT_LENGTH = 20e-9
 CONTEXTS = ("macro", "lean")
+# runs without a transient, whose logs give Newton iterations but no time points
+STATIC_KINDS = ("op", "bias")
 # the whole macro's own PFD drives these, so its deck leaves them to it
 WHOLE_DROPPED = ("upb", "dnb", "up", "dn")
 WHOLE_PORTS = [net for net in PORTS.replace("+", " ").split() if net not in ("upb", "dnb")]
@@ -96,10 +97,13 @@ STEP_RANGE = (0.9, 1.01)
 TRAP_ERROR = 8.5
 
 # A cold run knows no frequency, so it steps at most 2.5 ps (50 a period at
-# 8 GHz), and its length comes from about the bank's design table at tt.
+# 8 GHz). Its length comes from a table of 9.5% steps set about 10% below the
+# bank at ss_hot, its slowest corner, because a run guessed too fast holds too
+# few crossings to size its run again, while one guessed too slow only runs a
+# little longer.
 COLD_STEP = 2.5e-12
-COLD_GUESS = 1.0e9
-COLD_RATIO = 1.13
+COLD_GUESS = 0.9e9
+COLD_RATIO = 1.095
 
 # Frequency guesses: a band step is at most 15% by design, and the frequency
 # moves by about 1.33 of itself per volt of control.
@@ -337,6 +341,44 @@ def slope_over_chord(volts, freqs, low, high, points=401):
     ratio = slope / chord
     index = int(np.argmax(np.abs(ratio - 1.0)))
     return float(ratio[index]), float(grid[index])
+
+
+def drift_pct(base, frequency):
+    """A frequency against the calibration point's, in %."""
+    values = np.array([base, frequency], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise MeasureError(f"drift frequencies {base} and {frequency} Hz are not finite and positive")
+    return float(100.0 * (frequency / base - 1.0))
+
+
+def drift_span_pct(drifts):
+    """Largest frequency ratio between two conditions of one range, the calibration point (0%) among them, in %."""
+    values = np.array([0.0] + [float(value) for value in drifts], dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)) or np.any(values <= -100.0):
+        raise MeasureError(f"drifts {list(drifts)} % are not one or more finite values above -100%")
+    return float(100.0 * ((1.0 + values.max() / 100.0) / (1.0 + values.min() / 100.0) - 1.0))
+
+
+def worst_drift_pct(temperature, supply):
+    """Worst drift after a calibration: the ring calibrated where it runs fastest and run where it runs slowest.
+
+    temperature and supply hold the drift in % from the calibration point at
+    each end of their range, and the worst case takes both spans together.
+    """
+    spans = [1.0 + drift_span_pct(drifts) / 100.0 for drifts in (temperature, supply)]
+    return float(100.0 * (spans[0] * spans[1] - 1.0))
+
+
+def reserve_counts(worst_pct, window):
+    """Whole counts of a window that hold a drift of worst_pct at the top of a band's reach.
+
+    A ring that slows by the drift after its trim needs a count at vhi of the
+    target times (1 + drift), and one that speeds up needs a count at vlo of
+    the target over (1 + drift), which is the smaller reserve.
+    """
+    if not (np.isfinite(worst_pct) and worst_pct >= 0 and window > 0):
+        raise MeasureError(f"no reserve for a drift of {worst_pct}% in a window of {window}")
+    return int(math.ceil(window * worst_pct / 100.0 - 1e-9))
 
 
 # runs
@@ -648,8 +690,7 @@ class Ring:
         if failure:
             raise SimulationError(failure)
         self.check_draws(path.stem, values)
-        transient = kind not in STATIC_KINDS
-        record.update(run_stats(read_text(path.with_suffix(".log")), transient=transient))
+        record.update(run_stats(read_text(path.with_suffix(".log")), transient=kind not in STATIC_KINDS))
         return values, record
 
     # operating point
