@@ -28,6 +28,7 @@ ${nodeset}
 .control
 ${commands}
 ${probes}
+rusage all
 let finished = 1
 print finished
 .endc

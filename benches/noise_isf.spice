@@ -33,6 +33,7 @@ set wr_vecnames
 wrdata ${table} ${vectors}
 ${prints}
 ${probes}
+rusage all
 let finished = 1
 print finished
 .endc
