@@ -1,7 +1,7 @@
 * Hold bench: ladder, hold select and filter
 
 * hold path of the macro
-xladder vlo vmid vhi vswtap vdda 0 ladder
+xladder vlo vmid vhi vswtap vquiet vdda 0 ladder
 xhold vlo vmid vhi sel_lo sel_hi hold_v vdda 0 hold_mux
 xfilter vctrl vz hold hold_v vdda 0 loop_filter
 

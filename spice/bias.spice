@@ -3,16 +3,16 @@
 .subckt bias vctrl en vbn vbp vlo vmid vhi iref_cp vdd vss
 
 * ladder taps
-Xladder vlo vmid vhi vtap vdd vss ladder
+Xladder vlo vmid vhi vtap vquiet vdd vss ladder
 
 * vmid forced across a resistor, mirrored on pbias
 Xiref vmid x pbias pamp iref_cp en enb vdd vss iref
 
 * control part of the replica current
-Xvtoi vctrl vmid vtap enb rep vdd vss vtoi
+Xvtoi vctrl vquiet vtap enb rep vdd vss vtoi
 
 * replica half-cell held at vmid sets vbp, and its copy sets vbn
 Xreplica vbn vbp rep en enb vdd vss replica
-Xamp_swing rep vmid vbp pamp vdd vss amp5t
+Xamp_swing rep vquiet vbp pamp vdd vss amp5t
 
 .ends bias
