@@ -68,7 +68,10 @@ KICK_NODES = {"output": STAGE[0], "complement": STAGE[1], "tail": f"{CELL}.tail"
               "vbn": "xpll.vbn", "vbp": "xpll.vbp"}
 RING_KINDS = ("output", "complement", "tail")
 BIAS_KINDS = ("vbn", "vbp")
-CHARGES = {"output": 0.5e-15, "complement": 0.5e-15, "tail": 0.5e-15, "vbn": 1e-15, "vbp": 0.1e-15}
+# The bias nodes' kicks are sized to the bias's transimpedance there: about
+# 0.3 kOhm at vbn and 0.2 kOhm at vbp at ss_hot, where 0.1 fC on vbp moved the
+# ring by less than the spread of two kicks.
+CHARGES = {"output": 0.5e-15, "complement": 0.5e-15, "tail": 0.5e-15, "vbn": 4e-15, "vbp": 2e-15}
 KICK_WIDTH = 4e-12
 RING_KICKS = 20
 BIAS_KICKS = 2

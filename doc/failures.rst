@@ -69,6 +69,21 @@ Operating point lost at one control voltage
 Pump reference spread
    The current at iref_cp spread by 5.3% sigma over seeds 1 to 20 at tt (5.10 µA mean). With one group drawn at a time, the four pMOS output units gave 3.58%, the eight masters 2.36%, the reference amplifier's ten input units a side 2.45%, its eight degenerated loads 1.81% and its tail 0.22% (standalone probe of the reference leaf, the ladder and a copy of the pump's input diode, schematic at 8d5cfd6). A mirror of degenerated units would have needed about a hundred units a side, because the copies' drains sit at the pump's diode (0.369 V at ss_cold, 0.379 V at ff_cold). The mirror was replaced by a source that holds 0.35 vdd across a 48.2 kΩ resistor from vdd, in series with four 4-fin nMOS pass devices into the pump's diode. The resistor's lower end is held at a 0.65 vdd divider tap by an amplifier of 24 nMOS input units a side with degenerated pMOS mirror loads, whose output drives the pass gates. The pass device's offset is inside the loop, so only the amplifier's offset counts (1.42% from the inputs, 0.50% from the loads and 0.12% from the pass devices at tt). The reference now spreads by 1.58% at tt, 1.53% at ss_hot, 1.36% at ss_cold, 1.52% at ff_cold and 1.18% at ff_hot, with means of 5.03, 4.06, 3.87, 6.57 and 6.85 µA, within 1.2% of the mirror's (same probe, schematic at 9924f23). The pass gate needs about 0.56 V at ss_cold, so the pass devices are 4-fin slvt units. With 2-fin units the amplifier's finite gain left the forced node 12 mV high there, and with 4-fin units it is 8.7 mV high at ss_cold, 6.1 mV low at ff_hot and within 4 mV at the other corners (mismatch off). The leaf went from 47 to 69 devices.
 
+V-to-I as a flipped follower without its servo
+   With the servo removed and M14's gate taken straight from d2, M2's current came from R8 alone, so it fell as d2 rose with M14's current. The V-to-I gave 0.61 of its design gain at ss_hot, and the loss grew at low current, where 1/gm of M14 weighs more, so the slope would have moved with vctrl (standalone .noise and operating-point probe of the noise bench's bias deck, ss_hot, seed 11). The servo stays, with more current.
+
+Separate filters on vmid
+   A 200 kΩ and 4 pF filter on vmid inside the V-to-I and another inside the swing amplifier cut the ladder's noise, but each resistor's own noise near 1 MHz, where the capacitor shunts it only a few times, gave 1.2 ps through the amplifier. With vmid unfiltered into both, the ladder gave 1.7 ps, because the V-to-I and the swing target then answer the same vmid noise with different gains instead of cancelling most of it (same probe). One 1 MΩ and 10 pF filter in the ladder now feeds both (``vquiet``), and a second one filters vtap for the V-to-I's servo.
+
+Tail bias filtered through a resistor
+   A 100 kΩ resistor between ``pamp`` and the swing amplifier's tail gates, with 1 pF to vdd, put the resistor's noise on a tail that now copies the bias diode about 300 times, and it reached vbp through the amplifier's unbalance (142 Hz/√Hz of frequency noise at 1 MHz, same probe). A 20 pF capacitor from ``pamp`` to vdd alone filters the diode instead.
+
+V-to-I output mirror out of room at ss_cold
+   With 11.5 kΩ of degeneration the M14 units dropped up to 0.23 V, more than s2 (0.18 V at ss_cold) leaves them, so M14 ran in triode while M15 did not, and the output copied M14 by more than its unit ratio: Kvco came out 13% high at ss_cold (same probe). The degeneration is 5 kΩ, and a cascode M18 at the density of M2 holds M15's drain at M14's drain voltage, so the two match at every corner.
+
+Servo loop ringing near 3 GHz
+   With the servo at sixteen times its first current and 50 fF on its output, its loop rang: at tt ``vbp`` oscillated between 0.14 and 0.35 V at 2.7 GHz, band 8 at vmid read 4.10, 3.60 and 3.95 GHz in three runs, and the oscillator bench stopped (oscillator bench at bd46eda, tt, seed 11). An .ac of the bias deck from vctrl peaked at 9.7 at 3.2 GHz at tt. 2.5 pF on the servo output leaves a peak of at most 1.06 over the corners and vlo to vhi, with the response at half power above 350 MHz (same .ac probe at each corner's header).
+
 PFD, pump and filter
 --------------------
 
@@ -491,6 +506,12 @@ Band 0 and the step record at ff_cold read at the step that a failure left
 
 Noise bench
 -----------
+
+Bias kicks too small for the stiffer bias
+   With the redesigned bias, ``vbp`` and ``vbn`` sit behind about 0.2 and 0.3 kΩ at ss_hot, against 9.8 and 1.2 kΩ before, so the 0.1 fC kick on ``vbp`` moved the ring by only 0.003 rad. At ss_cold its two kicks differed by half their mean, and the gains they gave put a vctrl step at 1.457 of the fitted Kvco, so the bench stopped (noise bench at 3dc46c0, ss_cold, seed 11). The kicks are now 4 fC on ``vbn`` and 2 fC on ``vbp``, which move the ring by about as much as the old kicks did on the old bias.
+
+Bias and kicked decks without rusage
+   After the ring runner began reading the Newton iterations of every run from ngspice's ``rusage all``, the noise bench stopped after its control step with "the log gives 0 totals of Newton iterations", because its kicked runs and its bias deck printed none (noise bench at 8673b0d, ss_hot, seed 11). Both decks print it now, and the bias deck, which holds no transient, is read as an operating point.
 
 vbp kick too large to pair the runs
    A 5 fC kick on ``vbp`` moved the ring by 141 ps, more than half a period, because ``vbp`` sits on about 100 fF behind the swing amplifier and recovers over several nanoseconds, so the kicked run's crossings no longer paired with the unkicked run's (standalone probe of the bench's ISF runs, ss_hot, seed 11). The ``vbp`` kick is now 0.1 fC and the ``vbn`` kick 1 fC, and both are read 4.5 ns after the kick. A 0.5 fC kick on a ring node moves it by 0.1 to 1 ps.

@@ -43,11 +43,11 @@ The ring runs from the fourth point's end state for about 50 ns at a 5 ps step, 
      - as above
    * - ``vbn``
      - 2
-     - 1 fC
+     - 4 fC
      - 4.5 ns, kicks 24.382 periods apart
    * - ``vbp``
      - 2
-     - 0.1 fC
+     - 2 fC
      - as above
 
 The ring nodes take 20 kicks or more each, spread over the cycle. The bias nodes take two each, because a kick there moves all five cells through the bias's slow recovery, so its phase shift is nearly the same wherever in the cycle it lands: at ss_hot the two ``vbp`` kicks stood within 0.1% of their mean and the two ``vbn`` kicks within about 10% (noise bench with these kick counts, ``signoff sim`` at ss_hot, seed 11, schematic). Each ring node's ISF is a Fourier series of three harmonics fitted to its kicks, in rad/C (printed in rad/fC), not normalised to a q_max. Its mean is the flicker weight. A short third run repeats the first three output kicks at twice the charge, and ``isf_linearity_ratio`` is the sum of their shifts over the sum at the single charge. It is printed, not judged, and should lie within a few percent of 2. A window whose delay still moves by more than 20% of its shift and 20 fs fails the bench.
