@@ -74,7 +74,7 @@ BIAS_KINDS = ("vbn", "vbp")
 CHARGES = {"output": 0.5e-15, "complement": 0.5e-15, "tail": 0.5e-15, "vbn": 4e-15, "vbp": 2e-15}
 KICK_WIDTH = 4e-12
 RING_KICKS = 20
-BIAS_KICKS = 2
+BIAS_KICKS = 8
 LINEARITY_KICKS = 3
 LEAD_PERIODS = 4.25
 RING_SPACING_PERIODS = 3.382
@@ -82,6 +82,11 @@ RING_SETTLE_PERIODS = 1.5
 BIAS_SPACING_PERIODS = 24.382
 BIAS_SETTLE = 4.5e-9
 ISF_HARMONICS = 3
+
+# A lock estimate this near a measured point leaves the cubic's local slope to
+# the scatter of two nearly equal runs, so the curve takes a point this far off.
+NEAR_POINT = 5e-3
+SPREAD_OFFSET = 20e-3
 ISF_STEP = 5e-12
 
 # device and bias .noise: ten points a decade, the white and flicker fit
@@ -147,6 +152,15 @@ def other_corner(corner, started):
     print(f"cpu_s = {children.ru_utime + children.ru_stime:.6g}")
     print(f"wall_s = {time.monotonic() - started:.6g}")
     return 0
+
+
+def spread_point(estimate, volts, high, near=NEAR_POINT, offset=SPREAD_OFFSET):
+    """An extra curve point when the lock estimate lies within near of a measured control voltage, else None."""
+    if not volts:
+        raise MeasureError("no measured control voltages to compare the lock estimate with")
+    if min(abs(volt - estimate) for volt in volts) >= near:
+        return None
+    return control_key(estimate + offset if estimate + offset <= high else estimate - offset)
 
 
 def template(name):
@@ -304,8 +318,12 @@ class Bench:
 
         # a fourth point at the quadratic's lock voltage, then the cubic
         estimate = control_key(quadratic_lock(measured, band, TARGET, low, mid, high))
+        extra = spread_point(estimate, [low, mid, high], high)
         if (band, estimate) not in measured:
             measured[(band, estimate)] = ring.frequency(band, estimate)
+        if extra is not None and (band, extra) not in measured:
+            progress(f"lock estimate {estimate:.4f} V lies near a measured point: the curve takes {extra:.4f} V too")
+            measured[(band, extra)] = ring.frequency(band, extra)
         volts = sorted(volt for _, volt in measured)
         curve = BandCubic(volts, [measured[(band, volt)] for volt in volts], mid, low, high)
         lock = curve.lock_voltage(TARGET)

@@ -84,6 +84,9 @@ V-to-I output mirror out of room at ss_cold
 Servo loop ringing near 3 GHz
    With the servo at sixteen times its first current and 50 fF on its output, its loop rang: at tt ``vbp`` oscillated between 0.14 and 0.35 V at 2.7 GHz, band 8 at vmid read 4.10, 3.60 and 3.95 GHz in three runs, and the oscillator bench stopped (oscillator bench at bd46eda, tt, seed 11). An .ac of the bias deck from vctrl peaked at 9.7 at 3.2 GHz at tt. 2.5 pF on the servo output leaves a peak of at most 1.06 over the corners and vlo to vhi, with the response at half power above 350 MHz (same .ac probe at each corner's header).
 
+Servo pole slowing the control path
+   With 2.5 pF alone on the servo output, the model bench fitted the control path at 0.33 ns of delay and a 0.93 ns pole at ss_hot, against the 0.6 ns the plan allows (model bench at 3dc46c0, ss_hot, seed 11). A 250 Ω resistor in series with the capacitor adds a zero: the .ac from vctrl then shows no peaking at tt, ss_hot, ff_cold and ff_hot at the ends of the control range, and half power above 1.5 GHz at ss_hot (.ac probe of the bias deck at each corner's header).
+
 PFD, pump and filter
 --------------------
 
@@ -506,6 +509,9 @@ Band 0 and the step record at ff_cold read at the step that a failure left
 
 Noise bench
 -----------
+
+Two bias kicks on a fast bias
+   With 4 fC and 2 fC the two kicks on each bias node still differed by 24% to 31% of their mean, because the redesigned bias recovers within about a period and a kick's shift then depends on its phase in the cycle, and the gains gave 1.442 of the fitted Kvco at ss_cold (noise bench at 5419dd1, ss_cold, seed 11). That fitted Kvco was itself off: the lock estimate fell 0.3 mV from vmid, and the cubic's slope there came from two nearly equal runs (8.6 GHz/V against 6.4 GHz/V from the vctrl step). Each bias node now takes eight kicks, and a lock estimate within 5 mV of a measured point adds a curve point 20 mV away.
 
 Bias kicks too small for the stiffer bias
    With the redesigned bias, ``vbp`` and ``vbn`` sit behind about 0.2 and 0.3 kΩ at ss_hot, against 9.8 and 1.2 kΩ before, so the 0.1 fC kick on ``vbp`` moved the ring by only 0.003 rad. At ss_cold its two kicks differed by half their mean, and the gains they gave put a vctrl step at 1.457 of the fitted Kvco, so the bench stopped (noise bench at 3dc46c0, ss_cold, seed 11). The kicks are now 4 fC on ``vbn`` and 2 fC on ``vbp``, which move the ring by about as much as the old kicks did on the old bias.

@@ -12,7 +12,7 @@ Benches share no results, so the bench fits its own ring at the corner with the 
 
 1. Band search at ``vmid``, as the loop bench runs it (first bands 9, 12 and 15), for the band nearest 4 GHz.
 2. That band at ``vlo`` and ``vhi``. The trim takes whole counts over 192 reference cycles at both ends, as the logic counts them, and the rule of ``fagri.model.trim_code`` with the model bench's constant (K = 1806) gives the pump code.
-3. A fourth point at the lock voltage of the quadratic through the three, and a cubic through all four for the lock voltage and the local Kvco.
+3. A fourth point at the lock voltage of the quadratic through the three, and a cubic through all four for the lock voltage and the local Kvco. Where that lock voltage lies within 5 mV of one of the three, the cubic takes a fifth point 20 mV beside it, because two runs a fraction of a millivolt apart leave the local slope to their scatter (at ss_cold such a pair, 0.3 mV apart, read 8.6 GHz/V where the vctrl step read 6.4).
 4. The model bench's 5 mV vctrl step from the fourth point, with the model bench's fit of delay and pole, and its longer record where the first does not settle (at ss_hot).
 
 The points run four periods after the model bench's short cold start (4 ns at 6 ps), at the runner's 50 steps a period.
@@ -42,15 +42,15 @@ The ring runs from the fourth point's end state for about 50 ns at a 5 ps step, 
      - 0.5 fC
      - as above
    * - ``vbn``
-     - 2
+     - 8
      - 4 fC
      - 4.5 ns, kicks 24.382 periods apart
    * - ``vbp``
-     - 2
+     - 8
      - 2 fC
      - as above
 
-The ring nodes take 20 kicks or more each, spread over the cycle. The bias nodes take two each, because a kick there moves all five cells through the bias's slow recovery, so its phase shift is nearly the same wherever in the cycle it lands: at ss_hot the two ``vbp`` kicks stood within 0.1% of their mean and the two ``vbn`` kicks within about 10% (noise bench with these kick counts, ``signoff sim`` at ss_hot, seed 11, schematic). Each ring node's ISF is a Fourier series of three harmonics fitted to its kicks, in rad/C (printed in rad/fC), not normalised to a q_max. Its mean is the flicker weight. A short third run repeats the first three output kicks at twice the charge, and ``isf_linearity_ratio`` is the sum of their shifts over the sum at the single charge. It is printed, not judged, and should lie within a few percent of 2. A window whose delay still moves by more than 20% of its shift and 20 fs fails the bench.
+The ring nodes take 20 kicks or more each, spread over the cycle. The bias nodes take eight each. A kick there moves all five cells, and the bias recovers within about a period, so its shift depends on where in the cycle it lands, and the mean over kicks that fall at spread phases is the quasi-static gain that bias noise below 100 MHz sees. With the first bias, which recovered over nanoseconds, two kicks stood within 0.1% (``vbp``) and 10% (``vbn``) of their mean at ss_hot. With the present one, two kicks differed by a quarter to a half of their mean (noise bench at 5419dd1, ss_cold, seed 11, schematic). Each ring node's ISF is a Fourier series of three harmonics fitted to its kicks, in rad/C (printed in rad/fC), not normalised to a q_max. Its mean is the flicker weight. A short third run repeats the first three output kicks at twice the charge, and ``isf_linearity_ratio`` is the sum of their shifts over the sum at the single charge. It is printed, not judged, and should lie within a few percent of 2. A window whose delay still moves by more than 20% of its shift and 20 fs fails the bench.
 
 Ring devices
 ------------

@@ -290,3 +290,15 @@ def test_other_corners_read_the_netlist_and_measure_nothing(tmp_path, capsys):
     broken.write_text((CASES / "noise_leaves.spice").read_text().replace("ring_cell", "other_cell"))
     corner.netlist = broken
     assert bench.other_corner(corner, 0.0) == 1
+
+
+def test_a_lock_estimate_near_a_measured_point_adds_a_spread_point():
+    bench = load_bench()
+    volts = [0.19, 0.3325, 0.475]
+    assert bench.spread_point(0.3328, volts, 0.475) == pytest.approx(0.3528)
+    assert bench.spread_point(0.3325, volts, 0.475) == pytest.approx(0.3525)
+    assert bench.spread_point(0.472, volts, 0.475) == pytest.approx(0.452)
+    assert bench.spread_point(0.36, volts, 0.475) is None
+    assert bench.spread_point(0.3376, volts, 0.475) is None
+    with pytest.raises(MeasureError):
+        bench.spread_point(0.36, [], 0.475)
