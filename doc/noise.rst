@@ -118,7 +118,7 @@ The bench writes the closed-loop phase noise of every source and bias line to ``
 Results
 -------
 
-Both runs are ``FAGRI_CORNERS=1 FAGRI_JOBS=1 taskset -c 4-5 signoff sim signoff/fagri.toml noise --corner C`` at a4390a1 on two CPUs, mismatch seed 11, from the schematic netlist (nothing is extracted). Every jitter and phase noise figure is a model estimate from ISF-weighted device noise with BSIM-CMG's default flicker. Both corners miss the row's 4 ps, and the bias holds 90% and more of the variance, as the design review's first estimate (CR1) said it would.
+Both runs are ``FAGRI_CORNERS=1 FAGRI_JOBS=1 taskset -c 3-4 signoff sim signoff/fagri.toml noise --corner C`` at ea6006a on two CPUs, mismatch seed 11, from the schematic netlist (nothing is extracted), with the redesigned bias and the doubled ring. Every jitter and phase noise figure is a model estimate from ISF-weighted device noise with BSIM-CMG's default flicker. ss_hot meets the row's 4 ps by 0.02 ps and ss_cold misses it by 0.07 ps. The bias still holds about half the variance.
 
 .. list-table::
    :header-rows: 1
@@ -128,65 +128,65 @@ Both runs are ``FAGRI_CORNERS=1 FAGRI_JOBS=1 taskset -c 4-5 signoff sim signoff/
      - ss_hot
      - ss_cold
    * - Band, trimmed code (count difference)
-     - 11, 13 (62)
-     - 7, 6 (81)
+     - 11, 10 (69)
+     - 7, 5 (88)
    * - Lock voltage, Kvco
-     - 0.3793 V, 4.54 GHz/V
-     - 0.3587 V, 6.00 GHz/V
+     - 0.3659 V, 5.06 GHz/V
+     - 0.3328 V, 6.49 GHz/V
    * - Control delay and pole (ns)
-     - 2.08, 2.43
-     - 1.44, 0.81
+     - 0.00, 1.12
+     - 0.03, 0.53
    * - Pump current at the code, reset overlap
-     - 14.94 µA, 121.9 ps
-     - 10.59 µA, 114.8 ps
+     - 12.90 µA, 121.9 ps
+     - 9.73 µA, 114.8 ps
    * - ISF rms (mean) of output, complement, tail (rad/fC)
-     - 0.0341 (0.0027), 0.0351 (0.0044), 0.0167 (0.0014)
-     - 0.0321 (0.0055), 0.0340 (0.0074), 0.0232 (0.0058)
+     - 0.0186 (0.0030), 0.0193 (0.0014), 0.0090 (0.0012)
+     - 0.0186 (0.0053), 0.0204 (0.0027), 0.0136 (0.0043)
    * - ISF of vbn, vbp (rad/fC)
-     - -0.0164, -0.690
-     - -0.0822, -0.758
+     - -0.0055, -0.0169
+     - -0.0271, -0.0192
    * - ``isf_linearity_ratio``
-     - 1.979
-     - 1.961
+     - 1.987
+     - 2.016
    * - ``gain_kvco_check``
-     - 0.996
-     - 1.001
+     - 1.013
+     - 1.144
    * - ``jitter_ps`` (at most 4, stretch 3)
-     - 12.66 (missed)
-     - 11.55 (missed)
+     - 3.98 (met)
+     - 4.07 (missed)
    * - Ring
-     - 3.61 ps, 8.1%
-     - 2.84 ps, 6.0%
+     - 2.49 ps, 39.2%
+     - 2.12 ps, 27.0%
    * - Bias
-     - 12.03 ps, 90.4%
-     - 11.09 ps, 92.2%
+     - 2.66 ps, 44.6%
+     - 3.10 ps, 57.9%
    * - Bias lines: V-to-I, replica and swing amplifier, ladder, mirror, iref (ps)
-     - 10.27, 6.12, 1.27, 0.33, 0.56
-     - 9.30, 5.72, 1.27, 1.45, 0.17
+     - 2.00, 1.72, 0.19, 0.20, 0.18
+     - 2.12, 2.07, 0.27, 0.86, 0.09
    * - Pump
-     - 0.55 ps, 0.2%
-     - 0.54 ps, 0.2%
+     - 0.56 ps, 2.0%
+     - 0.57 ps, 2.0%
    * - Filter resistor
-     - 1.43 ps, 1.3%
-     - 1.43 ps, 1.5%
+     - 1.50 ps, 14.2%
+     - 1.48 ps, 13.2%
    * - Phase noise at 1 and 10 MHz (dBc/Hz)
-     - -86.2, -86.4
-     - -87.5, -87.9
+     - -94.7, -97.2
+     - -94.7, -97.5
    * - With half a period of sampling delay
-     - 13.40 ps
-     - 12.18 ps
+     - 4.19 ps
+     - 4.28 ps
    * - Bias through one tail's current (not counted)
-     - 12.18 ps
-     - 11.29 ps
+     - 3.30 ps
+     - 3.28 ps
    * - CPU and wall time of the bench
-     - 704 s, 517 s
-     - 808 s, 586 s
+     - 1272 s, 748 s
+     - 1792 s, 1096 s
 
-The V-to-I's output noise enters the replica as a vctrl change does, and the replica's half-cell and swing amplifier move ``vbp``, whose gain is about 5 times that of ``vbn`` at ss_hot and 2 times at ss_cold. With the ring, pump and filter as they are, the row's 4 ps leaves the bias 0.8 ps at ss_hot and 2.4 ps at ss_cold.
+The first bias gave 12.53 ps at ss_hot and 11.47 ps at ss_cold, of which the bias 11.89 and 10.99 ps, the V-to-I alone 10.13 and 9.18 ps (noise bench at 0775520 with the first ring, seed 11). The V-to-I's output noise enters the replica as a vctrl change does, and its largest parts are now the fixed current's resistor R8, the output mirror's degeneration and the core resistor R1 (about 0.8, 0.7 and 0.7 ps at ss_hot by a standalone .noise of the first run's bias deck with these leaves at 3dc46c0, weighted by that run's kick gains). The replica's own load units, whose noise is largely flicker, give about 1.2 ps at ss_hot and 1.9 ps at ss_cold by the same probe. At ss_cold the lock estimate fell 0.3 mV from vmid, so the cubic took a point at 0.3528 V, and the bias kicks' gains stand 14% above the fitted Kvco.
 
 .. figure:: phase_noise_ss_hot.png
 
-   Closed-loop phase noise by source and bias line at ss_hot, model estimate from ISF-weighted device noise with BSIM-CMG's default flicker, from the schematic netlist. Noise bench at a4390a1, ``signoff sim`` at ss_hot, mismatch seed 11, drawn by ``tools/plot_noise.py`` from the run's ``noise_phase.csv``.
+   Closed-loop phase noise by source and bias line at ss_hot, model estimate from ISF-weighted device noise with BSIM-CMG's default flicker, from the schematic netlist. Noise bench at ea6006a, ``signoff sim`` at ss_hot, mismatch seed 11, drawn by ``tools/plot_noise.py`` from the run's ``noise_phase.csv``.
 
 Time step of the kicks
 ----------------------

@@ -17,7 +17,7 @@ Each run instantiates the macro ``fagri`` as a variant whose blocks keep their m
      - ``lean`` context (spread bench)
      - ``lean`` context as the oscillator bench runs it
    * - Bias with ladder, V-to-I, replica and servo amplifiers
-     - 215
+     - 282
      - whole
      - whole
      - whole
