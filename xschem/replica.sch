@@ -170,19 +170,19 @@ T {dominant pole of the swing loop} 1030 840 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1000 870 0 0 {name=l110 lab=vbp}
 C {devices/lab_pin.sym} 1000 930 0 0 {name=l111 lab=vdd}
 C {symbols/pfet.sym} 1400 900 0 0 {name=M6 model=pmos_slvt l=20n nfin=28}
-T {1 of the replica load, copies its current into the tail diode} 1440 840 0 0 0.2 0.2 {}
+T {28 fins: equal to the replica load, copies its current into the tail diode} 1440 840 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1420 870 0 0 {name=l112 lab=vbn}
 C {devices/lab_pin.sym} 1380 900 0 0 {name=l113 lab=vbp}
 C {devices/lab_pin.sym} 1420 930 0 0 {name=l114 lab=vdd}
 C {devices/lab_pin.sym} 1420 900 0 0 {name=l115 lab=vdd}
 C {symbols/pfet.sym} 1800 900 0 0 {name=M7 model=pmos_slvt l=20n nfin=16}
-T {1 of the replica diode, gate at the replica's low level} 1840 840 0 0 0.2 0.2 {}
+T {16 fins: equal to the replica diode, gate at the replica's low level} 1840 840 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1820 870 0 0 {name=l116 lab=vbn}
 C {devices/lab_pin.sym} 1780 900 0 0 {name=l117 lab=rep}
 C {devices/lab_pin.sym} 1820 930 0 0 {name=l118 lab=vdd}
 C {devices/lab_pin.sym} 1820 900 0 0 {name=l119 lab=vdd}
 C {symbols/nfet.sym} 2200 900 0 0 {name=M8a model=nmos_lvt l=20n nfin=24}
-T {24 fins, one of 4: tail diode, a cell tail copies it 1 times, so its noise weighs less} 2240 840 0 0 0.2 0.2 {}
+T {24 fins, one of 4: tail diode, a cell tail copies it twice, four times the first diode's current so its noise weighs less} 2240 840 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2220 870 0 0 {name=l120 lab=vbn}
 C {devices/lab_pin.sym} 2180 900 0 0 {name=l121 lab=vbn}
 C {devices/lab_pin.sym} 2220 930 0 0 {name=l122 lab=e8a}
@@ -192,7 +192,7 @@ T {matched to the tail degeneration} 2630 840 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2600 870 0 0 {name=l124 lab=e8a}
 C {devices/lab_pin.sym} 2600 930 0 0 {name=l125 lab=vss}
 C {symbols/nfet.sym} 3000 900 0 0 {name=M8b model=nmos_lvt l=20n nfin=24}
-T {24 fins, one of 4: tail diode, a cell tail copies it 1 times, so its noise weighs less} 3040 840 0 0 0.2 0.2 {}
+T {24 fins, one of 4: tail diode, a cell tail copies it twice, four times the first diode's current so its noise weighs less} 3040 840 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3020 870 0 0 {name=l126 lab=vbn}
 C {devices/lab_pin.sym} 2980 900 0 0 {name=l127 lab=vbn}
 C {devices/lab_pin.sym} 3020 930 0 0 {name=l128 lab=e8b}
@@ -202,7 +202,7 @@ T {matched to the tail degeneration} 230 1140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 200 1170 0 0 {name=l130 lab=e8b}
 C {devices/lab_pin.sym} 200 1230 0 0 {name=l131 lab=vss}
 C {symbols/nfet.sym} 600 1200 0 0 {name=M8c model=nmos_lvt l=20n nfin=24}
-T {24 fins, one of 4: tail diode, a cell tail copies it 1 times, so its noise weighs less} 640 1140 0 0 0.2 0.2 {}
+T {24 fins, one of 4: tail diode, a cell tail copies it twice, four times the first diode's current so its noise weighs less} 640 1140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 1170 0 0 {name=l132 lab=vbn}
 C {devices/lab_pin.sym} 580 1200 0 0 {name=l133 lab=vbn}
 C {devices/lab_pin.sym} 620 1230 0 0 {name=l134 lab=e8c}
@@ -212,7 +212,7 @@ T {matched to the tail degeneration} 1030 1140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1000 1170 0 0 {name=l136 lab=e8c}
 C {devices/lab_pin.sym} 1000 1230 0 0 {name=l137 lab=vss}
 C {symbols/nfet.sym} 1400 1200 0 0 {name=M8d model=nmos_lvt l=20n nfin=24}
-T {24 fins, one of 4: tail diode, a cell tail copies it 1 times, so its noise weighs less} 1440 1140 0 0 0.2 0.2 {}
+T {24 fins, one of 4: tail diode, a cell tail copies it twice, four times the first diode's current so its noise weighs less} 1440 1140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1420 1170 0 0 {name=l138 lab=vbn}
 C {devices/lab_pin.sym} 1380 1200 0 0 {name=l139 lab=vbn}
 C {devices/lab_pin.sym} 1420 1230 0 0 {name=l140 lab=e8d}
