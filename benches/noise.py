@@ -71,10 +71,13 @@ KICK_NODES = {"output": STAGE[0], "complement": STAGE[1], "tail": f"{CELL}.tail"
               "vbn": "xpll.vbn", "vbp": "xpll.vbp"}
 RING_KINDS = ("output", "complement", "tail")
 BIAS_KINDS = ("vbn", "vbp")
-CHARGES = {"output": 1e-15, "complement": 1e-15, "tail": 1e-15, "vbn": 2e-15, "vbp": 0.2e-15}
+# The bias nodes' kicks are sized to the bias's transimpedance there: about
+# 0.3 kOhm at vbn and 0.2 kOhm at vbp at ss_hot, where 0.1 fC on vbp moved the
+# ring by less than the spread of two kicks.
+CHARGES = {"output": 1e-15, "complement": 1e-15, "tail": 1e-15, "vbn": 4e-15, "vbp": 2e-15}
 KICK_WIDTH = 4e-12
 RING_KICKS = 20
-BIAS_KICKS = 2
+BIAS_KICKS = 8
 LINEARITY_KICKS = 3
 LEAD_PERIODS = 4.25
 RING_SPACING_PERIODS = 3.382
@@ -82,6 +85,11 @@ RING_SETTLE_PERIODS = 1.5
 BIAS_SPACING_PERIODS = 24.382
 BIAS_SETTLE = 4.5e-9
 ISF_HARMONICS = 3
+
+# A lock estimate this near a measured point leaves the cubic's local slope to
+# the scatter of two nearly equal runs, so the curve takes a point this far off.
+NEAR_POINT = 5e-3
+SPREAD_OFFSET = 20e-3
 ISF_STEP = 5e-12
 
 # device and bias .noise: ten points a decade, the white and flicker fit
@@ -147,6 +155,15 @@ def other_corner(corner, started):
     print(f"cpu_s = {children.ru_utime + children.ru_stime:.6g}")
     print(f"wall_s = {time.monotonic() - started:.6g}")
     return 0
+
+
+def spread_point(estimate, volts, high, near=NEAR_POINT, offset=SPREAD_OFFSET):
+    """An extra curve point when the lock estimate lies within near of a measured control voltage, else None."""
+    if not volts:
+        raise MeasureError("no measured control voltages to compare the lock estimate with")
+    if min(abs(volt - estimate) for volt in volts) >= near:
+        return None
+    return control_key(estimate + offset if estimate + offset <= high else estimate - offset)
 
 
 def template(name):
@@ -304,8 +321,12 @@ class Bench:
 
         # a fourth point at the quadratic's lock voltage, then the cubic
         estimate = control_key(quadratic_lock(measured, band, TARGET, low, mid, high))
+        extra = spread_point(estimate, [low, mid, high], high)
         if (band, estimate) not in measured:
             measured[(band, estimate)] = ring.frequency(band, estimate)
+        if extra is not None and (band, extra) not in measured:
+            progress(f"lock estimate {estimate:.4f} V lies near a measured point: the curve takes {extra:.4f} V too")
+            measured[(band, extra)] = ring.frequency(band, extra)
         volts = sorted(volt for _, volt in measured)
         curve = BandCubic(volts, [measured[(band, volt)] for volt in volts], mid, low, high)
         lock = curve.lock_voltage(TARGET)
@@ -600,7 +621,8 @@ class Bench:
 
     def bias(self, future):
         """Bias noise as frequency: a*v(vbn) + b*v(vbp), with a and b from the kicks and the DC transimpedances."""
-        values, _ = self.ring.finish(self.bias_path, future, "bias")
+        # the deck holds no transient, so its log is read as an operating point
+        values, _ = self.ring.finish(self.bias_path, future, "op")
         nodes = BIAS_NODES
 
         # transimpedance of a current into each bias node, at both nodes

@@ -12,7 +12,7 @@ Benches share no results, so the bench fits its own ring at the corner with the 
 
 1. Band search at ``vmid``, as the loop bench runs it (first bands 9, 12 and 15), for the band nearest 4 GHz.
 2. That band at ``vlo`` and ``vhi``. The trim takes whole counts over 192 reference cycles at both ends, as the logic counts them, and the rule of ``fagri.model.trim_code`` with the model bench's constant (K = 1806) gives the pump code.
-3. A fourth point at the lock voltage of the quadratic through the three, and a cubic through all four for the lock voltage and the local Kvco.
+3. A fourth point at the lock voltage of the quadratic through the three, and a cubic through all four for the lock voltage and the local Kvco. Where that lock voltage lies within 5 mV of one of the three, the cubic takes a fifth point 20 mV beside it, because two runs a fraction of a millivolt apart leave the local slope to their scatter (at ss_cold such a pair, 0.3 mV apart, read 8.6 GHz/V where the vctrl step read 6.4).
 4. The model bench's 5 mV vctrl step from the fourth point, with the model bench's fit of delay and pole, and its longer record where the first does not settle (at ss_hot).
 
 The points run four periods after the model bench's short cold start (4 ns at 6 ps), at the runner's 50 steps a period.
@@ -42,15 +42,15 @@ The ring runs from the fourth point's end state for about 50 ns at a 5 ps step, 
      - 1 fC
      - as above
    * - ``vbn``
-     - 2
-     - 2 fC
+     - 8
+     - 4 fC
      - 4.5 ns, kicks 24.382 periods apart
    * - ``vbp``
-     - 2
-     - 0.2 fC
+     - 8
+     - 2 fC
      - as above
 
-The charges scale with the ring: they were half as large before every fin and capacitor of the ring was doubled. The ring nodes take 20 kicks or more each, spread over the cycle. The bias nodes take two each, because a kick there moves all five cells through the bias's slow recovery, so its phase shift is nearly the same wherever in the cycle it lands: at ss_hot the two ``vbp`` kicks stood within 0.1% of their mean and the two ``vbn`` kicks within about 10% (noise bench with these kick counts, ``signoff sim`` at ss_hot, seed 11, schematic). Each ring node's ISF is a Fourier series of three harmonics fitted to its kicks, in rad/C (printed in rad/fC), not normalised to a q_max. Its mean is the flicker weight. A short third run repeats the first three output kicks at twice the charge, and ``isf_linearity_ratio`` is the sum of their shifts over the sum at the single charge. It is printed, not judged, and should lie within a few percent of 2. A window whose delay still moves by more than 20% of its shift and 20 fs fails the bench.
+The ring nodes' charges scale with the ring: they were half as large before every fin and capacitor of the ring was doubled. The ring nodes take 20 kicks or more each, spread over the cycle. The bias nodes take eight each. A kick there moves all five cells, and the bias recovers within about a period, so its shift depends on where in the cycle it lands, and the mean over kicks that fall at spread phases is the quasi-static gain that bias noise below 100 MHz sees. With the first bias, which recovered over nanoseconds, two kicks stood within 0.1% (``vbp``) and 10% (``vbn``) of their mean at ss_hot. With the present one, two kicks differed by a quarter to a half of their mean (noise bench at 5419dd1, ss_cold, seed 11, schematic). Each ring node's ISF is a Fourier series of three harmonics fitted to its kicks, in rad/C (printed in rad/fC), not normalised to a q_max. Its mean is the flicker weight. A short third run repeats the first three output kicks at twice the charge, and ``isf_linearity_ratio`` is the sum of their shifts over the sum at the single charge. It is printed, not judged, and should lie within a few percent of 2. A window whose delay still moves by more than 20% of its shift and 20 fs fails the bench.
 
 Ring devices
 ------------
@@ -73,7 +73,7 @@ Beside it, a copy of the first cell's tail, held at the cell's mean tail voltage
 Pump and filter
 ---------------
 
-The pump runs idle at the trimmed code with ``vctrl`` held at the lock voltage, so its servo holds the dump node, and a sense source breaks each leg where it enters the dump node. ``.noise`` gives the UP, DN and net (UP − DN) current noise, and the idle currents give the loop's pump current. In lock the net current reaches ``vctrl`` only during the phase detector's reset overlap, measured on the pump bench's deck of the PFD leaf, so its density is that of the gated current, ``Σ |W_k|² S(|f − k·fref|)`` with W_k = d·sinc(k·d) and d the overlap over the reference period. White noise thus takes d and slow noise d².
+The pump runs idle at the trimmed code with ``vctrl`` held at the lock voltage, so its servo holds the dump node, and a sense source breaks each leg where it enters the dump node. ``.noise`` gives the UP, DN and net (UP − DN) current noise, and the idle currents give the loop's pump current. In lock the net current reaches ``vctrl`` only during the phase detector's reset overlap, measured on the pump bench's deck of the PFD leaf, so its density is that of the gated current, Σ |W_k|² S(|f − k·fref|) with W_k = d·sinc(k·d) and d the overlap over the reference period. White noise thus takes d and slow noise d².
 
 The filter resistor is 9 kΩ times ``res_spread``, with 4kTR at the corner's temperature through R, Cz and Cp to ``vctrl``.
 
@@ -118,7 +118,7 @@ The bench writes the closed-loop phase noise of every source and bias line to ``
 Results
 -------
 
-Both runs are ``FAGRI_CORNERS=2 FAGRI_JOBS=2 taskset -c 6-7 signoff sim signoff/fagri.toml noise --corner C`` at 6db820a, run side by side on two CPUs, mismatch seed 11, from the schematic netlist (nothing is extracted). Every jitter and phase noise figure is a model estimate from ISF-weighted device noise with BSIM-CMG's default flicker. Both corners miss the row's 4 ps, and the bias holds 90% and more of the variance, as the design review's first estimate (CR1) said it would. The three largest sources are the bias, the ring and the filter resistor at both corners.
+Both runs are ``FAGRI_CORNERS=1 FAGRI_JOBS=1 taskset -c 3-4 signoff sim signoff/fagri.toml noise --corner C`` at ea6006a on two CPUs, mismatch seed 11, from the schematic netlist (nothing is extracted), with the redesigned bias and the doubled ring. Every jitter and phase noise figure is a model estimate from ISF-weighted device noise with BSIM-CMG's default flicker. ss_hot meets the row's 4 ps by 0.02 ps and ss_cold misses it by 0.07 ps. The bias still holds about half the variance.
 
 .. list-table::
    :header-rows: 1
@@ -128,113 +128,65 @@ Both runs are ``FAGRI_CORNERS=2 FAGRI_JOBS=2 taskset -c 6-7 signoff sim signoff/
      - ss_hot
      - ss_cold
    * - Band, trimmed code (count difference)
-     - 11, 13 (62)
-     - 7, 6 (81)
+     - 11, 10 (69)
+     - 7, 5 (88)
    * - Lock voltage, Kvco
-     - 0.3793 V, 4.54 GHz/V
-     - 0.3587 V, 6.00 GHz/V
+     - 0.3659 V, 5.06 GHz/V
+     - 0.3328 V, 6.49 GHz/V
    * - Control delay and pole (ns)
-     - 2.08, 2.43
-     - 1.44, 0.81
+     - 0.00, 1.12
+     - 0.03, 0.53
    * - Pump current at the code, reset overlap
-     - 14.94 µA, 121.9 ps
-     - 10.59 µA, 114.8 ps
+     - 12.90 µA, 121.9 ps
+     - 9.73 µA, 114.8 ps
    * - ISF rms (mean) of output, complement, tail (rad/fC)
-     - 0.0345 (0.0030), 0.0354 (0.0046), 0.0167 (0.0013)
-     - 0.0324 (0.0056), 0.0347 (0.0075), 0.0226 (0.0061)
+     - 0.0186 (0.0030), 0.0193 (0.0014), 0.0090 (0.0012)
+     - 0.0186 (0.0053), 0.0204 (0.0027), 0.0136 (0.0043)
    * - ISF of vbn, vbp (rad/fC)
-     - -0.0193, -0.684
-     - -0.0893, -0.757
+     - -0.0055, -0.0169
+     - -0.0271, -0.0192
    * - ``isf_linearity_ratio``
-     - 1.979
-     - 1.961
+     - 1.987
+     - 2.016
    * - ``gain_kvco_check``
-     - 0.983
-     - 0.987
+     - 1.013
+     - 1.144
    * - ``jitter_ps`` (at most 4, stretch 3)
-     - 12.53 (missed)
-     - 11.47 (missed)
+     - 3.98 (met)
+     - 4.07 (missed)
    * - Ring
-     - 3.65 ps, 8.5%
-     - 2.89 ps, 6.3%
+     - 2.49 ps, 39.2%
+     - 2.12 ps, 27.0%
    * - Bias
-     - 11.89 ps, 90.0%
-     - 10.99 ps, 91.9%
+     - 2.66 ps, 44.6%
+     - 3.10 ps, 57.9%
    * - Bias lines: V-to-I, replica and swing amplifier, ladder, mirror, iref (ps)
-     - 10.13, 6.06, 1.26, 0.39, 0.56
-     - 9.18, 5.70, 1.28, 1.57, 0.17
+     - 2.00, 1.72, 0.19, 0.20, 0.18
+     - 2.12, 2.07, 0.27, 0.86, 0.09
    * - Pump
-     - 0.55 ps, 0.2%
-     - 0.54 ps, 0.2%
+     - 0.56 ps, 2.0%
+     - 0.57 ps, 2.0%
    * - Filter resistor
-     - 1.43 ps, 1.3%
-     - 1.43 ps, 1.5%
+     - 1.50 ps, 14.2%
+     - 1.48 ps, 13.2%
    * - Phase noise at 1 and 10 MHz (dBc/Hz)
-     - -86.3, -86.4
-     - -87.5, -88.0
+     - -94.7, -97.2
+     - -94.7, -97.5
    * - With half a period of sampling delay
-     - 13.27 ps
-     - 12.09 ps
+     - 4.19 ps
+     - 4.28 ps
    * - Bias through one tail's current (not counted)
-     - 12.18 ps
-     - 11.29 ps
+     - 3.30 ps
+     - 3.28 ps
    * - CPU and wall time of the bench
-     - 1000 s, 1353 s
-     - 1029 s, 1311 s
+     - 1272 s, 748 s
+     - 1792 s, 1096 s
 
-The V-to-I's output noise enters the replica as a vctrl change does, and the replica's half-cell and swing amplifier move ``vbp``, whose gain is about 5 times that of ``vbn`` at ss_hot and 2 times at ss_cold. With the ring, pump and filter as they are, the row's 4 ps leaves the bias 0.6 ps at ss_hot and 2.3 ps at ss_cold.
-
-Every fin and band capacitor of the ring was then doubled (the oscillator guide, section Doubled ring and narrowed bank), which halves the ring's noise against its charge. The runs below are ``FAGRI_JOBS=3 taskset -c 0-2 signoff sim signoff/fagri.toml noise --corner ss_hot,ss_cold`` at 56e2660 with the bank of 10% steps and the kicks at twice the charge, one worker a corner beside another run, mismatch seed 11, from the schematic netlist. The figures are model estimates with BSIM-CMG's default flicker. The ring's share fell from 3.61 to 2.31 ps at ss_hot and from 2.84 to 1.89 ps at ss_cold, at or below the 1/√2 of a ring at twice the current (4 GHz now falls in other bands at other lock voltages), while the bias is unchanged and still misses the row. The same bench on the bank of 9.5% steps (at fa1b042) gave the ring 2.27 and 1.99 ps.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 46 27 27
-
-   * - Figure
-     - ss_hot
-     - ss_cold
-   * - Band, trimmed code (counts at vlo and vhi)
-     - 15, 13 (157, 219)
-     - 10, 6 (147, 228)
-   * - Lock voltage, Kvco
-     - 0.3457 V, 4.71 GHz/V
-     - 0.3468 V, 6.00 GHz/V
-   * - Control delay and pole (ns)
-     - 2.13, 2.56
-     - 1.51, 0.82
-   * - One tail's current at the lock voltage
-     - 811 µA
-     - 818 µA
-   * - ISF rms (mean) of output, complement, tail (rad/fC)
-     - 0.0155 (0.0013), 0.0159 (0.0022), 0.0079 (0.0006)
-     - 0.0158 (0.0029), 0.0154 (0.0035), 0.0119 (0.0027)
-   * - ``isf_linearity_ratio``
-     - 2.024
-     - 1.895
-   * - ``jitter_ps`` (at most 4, stretch 3)
-     - 12.14 (missed)
-     - 11.32 (missed)
-   * - Ring
-     - 2.31 ps, 3.6%
-     - 1.89 ps, 2.8%
-   * - Bias, of it V-to-I and replica with the swing amplifier
-     - 11.81 ps, 94.7% (10.12, 5.94 ps)
-     - 11.06 ps, 95.4% (9.27, 5.70 ps)
-   * - Pump, filter resistor
-     - 0.57 ps, 1.47 ps
-     - 0.54 ps, 1.43 ps
-   * - With half a period of sampling delay
-     - 12.88 ps
-     - 11.94 ps
-   * - CPU and wall time of the bench
-     - 976 s, 978 s
-     - 1018 s, 1020 s
-
-The white drain noise of the first cell's devices at ss_hot is 9.0 and 9.1 pA/√Hz for the pair, 6.8 for each tail, 6.1 to 6.3 for the vbp loads, 1.4 to 1.7 for the diode loads and 3.5 to 3.6 for the restoring pair, with flicker corners of about 1.0, 0.35, 1.2, 0.3 and 0.03 MHz. The pair and the vbp loads carry the most. A ring of about 1.6 ps at ss_hot would take it doubled again, with its current, at about 3.6 mW more at tt. At ss_cold the three output kicks at twice the charge shifted the ring 1.895 times as far, 5% short of linear, where the runs before the doubling read 1.961 at half the charges; the ratio is printed, not judged. With the ring at 2.31 ps, the pump at 0.57 ps and the filter at 1.47 ps, the row's 4 ps leaves the bias 2.9 ps at ss_hot and 3.2 ps at ss_cold.
+The first bias gave 12.53 ps at ss_hot and 11.47 ps at ss_cold, of which the bias 11.89 and 10.99 ps, the V-to-I alone 10.13 and 9.18 ps (noise bench at 0775520 with the first ring, seed 11). The V-to-I's output noise enters the replica as a vctrl change does, and its largest parts are now the fixed current's resistor R8, the output mirror's degeneration and the core resistor R1 (about 0.8, 0.7 and 0.7 ps at ss_hot by a standalone .noise of the first run's bias deck with these leaves at 3dc46c0, weighted by that run's kick gains). The replica's own load units, whose noise is largely flicker, give about 1.2 ps at ss_hot and 1.9 ps at ss_cold by the same probe. At ss_cold the lock estimate fell 0.3 mV from vmid, so the cubic took a point at 0.3528 V, and the bias kicks' gains stand 14% above the fitted Kvco.
 
 .. figure:: phase_noise_ss_hot.png
 
-   Closed-loop phase noise by source and bias line at ss_hot, model estimate from ISF-weighted device noise with BSIM-CMG's default flicker, from the schematic netlist. Noise bench at 6db820a, ``signoff sim`` at ss_hot, mismatch seed 11, drawn by ``tools/plot_noise.py`` from the run's ``noise_phase.csv``.
+   Closed-loop phase noise by source and bias line at ss_hot, model estimate from ISF-weighted device noise with BSIM-CMG's default flicker, from the schematic netlist. Noise bench at ea6006a, ``signoff sim`` at ss_hot, mismatch seed 11, drawn by ``tools/plot_noise.py`` from the run's ``noise_phase.csv``.
 
 Time step of the kicks
 ----------------------

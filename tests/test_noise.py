@@ -297,3 +297,15 @@ def test_ring_runner_decks_print_rusage():
     for name in ("noise_isf.spice", "noise_bias.spice"):
         text = (Path(__file__).resolve().parents[1] / "benches" / name).read_text()
         assert "\nrusage all\n" in text, name
+
+
+def test_a_lock_estimate_near_a_measured_point_adds_a_spread_point():
+    bench = load_bench()
+    volts = [0.19, 0.3325, 0.475]
+    assert bench.spread_point(0.3328, volts, 0.475) == pytest.approx(0.3528)
+    assert bench.spread_point(0.3325, volts, 0.475) == pytest.approx(0.3525)
+    assert bench.spread_point(0.472, volts, 0.475) == pytest.approx(0.452)
+    assert bench.spread_point(0.36, volts, 0.475) is None
+    assert bench.spread_point(0.3376, volts, 0.475) is None
+    with pytest.raises(MeasureError):
+        bench.spread_point(0.36, [], 0.475)
