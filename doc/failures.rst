@@ -534,9 +534,6 @@ Two bias kicks on a fast bias
 Bias kicks too small for the stiffer bias
    With the redesigned bias, ``vbp`` and ``vbn`` sit behind about 0.2 and 0.3 kΩ at ss_hot, against 9.8 and 1.2 kΩ before, so the 0.1 fC kick on ``vbp`` moved the ring by only 0.003 rad. At ss_cold its two kicks differed by half their mean, and the gains they gave put a vctrl step at 1.457 of the fitted Kvco, so the bench stopped (noise bench at 3dc46c0, ss_cold, seed 11). The kicks are now 4 fC on ``vbn`` and 2 fC on ``vbp``, which move the ring by about as much as the old kicks did on the old bias.
 
-Bias and kicked decks without rusage
-   After the ring runner began reading the Newton iterations of every run from ngspice's ``rusage all``, the noise bench stopped after its control step with "the log gives 0 totals of Newton iterations", because its kicked runs and its bias deck printed none (noise bench at 8673b0d, ss_hot, seed 11). Both decks print it now, and the bias deck, which holds no transient, is read as an operating point.
-
 vbp kick too large to pair the runs
    A 5 fC kick on ``vbp`` moved the ring by 141 ps, more than half a period, because ``vbp`` sits on about 100 fF behind the swing amplifier and recovers over several nanoseconds, so the kicked run's crossings no longer paired with the unkicked run's (standalone probe of the bench's ISF runs, ss_hot, seed 11). The ``vbp`` kick is now 0.1 fC and the ``vbn`` kick 1 fC, and both are read 4.5 ns after the kick. A 0.5 fC kick on a ring node moves it by 0.1 to 1 ps.
 
@@ -548,9 +545,6 @@ Plot names after an operating point
 
 One tail's current overstating the vbn mirror
    Referred through Kvco over one tail's slope with vctrl, the vbn diode and its mirrors gave 5.0 ps and the replica with the swing amplifier 4.0 ps at ss_hot. A vctrl step moves ``vbp`` with ``vbn``, but the mirror's own noise moves ``vbn`` alone, and with ``vbp`` held the ring's frequency hardly follows the tail current: the tail node's kicks average 0.0014 rad/fC, where the vctrl gain would give about -0.019 rad/fC for one cell. The bias is now weighted at ``vbn`` and ``vbp`` with gains that solve the kicks on both nodes against their DC transimpedances, which reproduce Kvco within 0.4% on a vctrl step. The mirror then gives 0.33 ps and the replica with the swing amplifier 6.1 ps, and the bias total moves from 12.2 to 12.0 ps (noise bench at 65030ec, ss_hot, seed 11).
-
-ISF and bias decks without solver statistics
-   The ring runner reads the Newton iterations of every run that it finishes from ``rusage all`` in the run's log, but the ISF and bias decks printed none, so the bench stopped on its first ISF run at both slow corners with "the log gives 0 totals of Newton iterations" (noise bench at 7e0ca4c, seed 11). Both decks now end their analyses with ``rusage all``, and the bias deck, which runs no transient, is read for its total alone.
 
 Kicks too small for the doubled ring
    With every fin and band capacitor of the ring doubled, a 0.5 fC kick moves a ring node half as far, and at ss_cold one kick near a zero of the ISF shifted the ring by 25.8 fs while its window still moved by 27.7 fs, which failed the recovery check (noise bench at a0d4f9b, seed 11). The kick charges now scale with the ring (1 fC on the ring nodes, 2 fC on ``vbn`` and 0.2 fC on ``vbp``), which keeps each kick's share of the node's charge as before.

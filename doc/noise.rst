@@ -73,7 +73,7 @@ Beside it, a copy of the first cell's tail, held at the cell's mean tail voltage
 Pump and filter
 ---------------
 
-The pump runs idle at the trimmed code with ``vctrl`` held at the lock voltage, so its servo holds the dump node, and a sense source breaks each leg where it enters the dump node. ``.noise`` gives the UP, DN and net (UP − DN) current noise, and the idle currents give the loop's pump current. In lock the net current reaches ``vctrl`` only during the phase detector's reset overlap, measured on the pump bench's deck of the PFD leaf, so its density is that of the gated current, Σ |W_k|² S(|f − k·fref|) with W_k = d·sinc(k·d) and d the overlap over the reference period. White noise thus takes d and slow noise d².
+The pump runs idle at the trimmed code with ``vctrl`` held at the lock voltage, so its servo holds the dump node, and a sense source breaks each leg where it enters the dump node. ``.noise`` gives the UP, DN and net (UP − DN) current noise, and the idle currents give the loop's pump current. In lock the net current reaches ``vctrl`` only during the phase detector's reset overlap, measured on the pump bench's deck of the PFD leaf, so its density is that of the gated current, ``Σ |W_k|² S(|f − k·fref|)`` with W_k = d·sinc(k·d) and d the overlap over the reference period. White noise thus takes d and slow noise d².
 
 The filter resistor is 9 kΩ times ``res_spread``, with 4kTR at the corner's temperature through R, Cz and Cp to ``vctrl``.
 

@@ -39,7 +39,7 @@ Figures
    * - ``up_sigma_pct``
      - row pump_sigma: σ of UP over the draws in percent of its mean, the worst of the three points (``up_POINT_sigma_pct`` at each)
    * - ``mismatch_pct_max``
-     - the largest |UP − DN| over the mean of the two, over every draw and point
+     - the largest magnitude of UP − DN over the mean of the two, over every draw and point
    * - ``overlap_ps``
      - the time that UP and DN are both high in the reset pulse
    * - ``static_phase_ps``
