@@ -730,13 +730,19 @@ def exact_pair(low_share, high_share, constant):
     return best[1], best[2]
 
 
-def judge_trim(record, table, gain, want_band, reads):
+def settled_state(record, want_band):
+    """Case, band, code and status flags 20 cycles after the loop closes, with the band checked."""
     case = Case(record.name)
     edge = record.start_edge + CLOSE_CYCLE + 20
     band = record.code_at("v(band)", edge_time(edge))
     code = record.code_at("v(code)", edge_time(edge))
     status = record.status(edge)
     case.check(band == want_band, f"band {band}, {want_band} expected")
+    return case, band, code, status
+
+
+def judge_trim(record, table, gain, want_band, reads):
+    case, band, code, status = settled_state(record, want_band)
     vlo = record.select_change((1, 0), record.start)
     vlo_cycle = round(record.cycle_of(vlo)) if vlo is not None else -1
     case.check(vlo_cycle == VLO_CYCLE, f"trim at vlo from cycle {vlo_cycle}, {VLO_CYCLE} expected")
@@ -779,12 +785,7 @@ def reserve_case(kind):
 
 
 def judge_reserve(record, table, want_band, reads, want):
-    case = Case(record.name)
-    edge = record.start_edge + CLOSE_CYCLE + 20
-    band = record.code_at("v(band)", edge_time(edge))
-    code = record.code_at("v(code)", edge_time(edge))
-    status = record.status(edge)
-    case.check(band == want_band, f"band {band}, {want_band} expected")
+    case, band, code, status = settled_state(record, want_band)
     judge_counts(case, record, table, band, 16, reads, code, status)
     case.check(status["band_fail"] == want, f"band_fail {status['band_fail']} with a reserve of {DRIFT_RESERVE}"
                                             f" counts, {int(want)} expected")
