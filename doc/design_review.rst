@@ -225,13 +225,13 @@ The loop with its control logic, model, ring, spread, pump and hold benches was 
    * - CR1
      - The bias alone gives an estimated 9 ps rms of jitter at tt and 11 ps at ss_hot (10 kHz to 100 MHz at 4 GHz) against 4 ps for the whole loop. The V-to-I works through a 37 kΩ core and a ×16 mirror whose input units sit on 100 kΩ each, so its current noise is about four times that of a unity mirror at the same drop, and the ring's frequency goes as about the square of the tail current at the lock point, which doubles the effect of every tail-current noise.
      - serious
-     - Not built yet. A quiet bias is the next step of the design: a V-to-I near unity mirror ratio with a large degeneration drop, the fixed part of the tail current filtered well below the loop bandwidth, and branch currents sized from the noise bench.
-     - The noise bench measures it: 12.53 ps rms at ss_hot with 11.89 ps from the bias (V-to-I 10.13 ps, replica 6.06 ps), 3.65 ps from the ring, 1.43 ps from the filter and 0.55 ps from the pump, and 11.47 ps at ss_cold with 10.99 ps from the bias (noise bench at 6db820a, seed 11, schematic, model estimate with BSIM-CMG's default flicker); the jitter row stands in the pending list with these shares.
+     - The V-to-I runs at eight times its core current with output copies of two where they were sixteen, the replica and the vbn diode carry more current, the swing amplifier runs at about 1 mA, and the amplifier and the V-to-I share one filtered ``vmid`` from the ladder. The ring was doubled (every fin and band capacitor twice) for its own share. The bias's share is still above the 2 ps aimed.
+     - Noise bench in the CI run of 83cc55a: 3.80 ps at ss_hot with the bias at 2.60 ps (V-to-I 1.96, replica 1.69), the ring at 2.28 ps and the filter at 1.46 ps; at ss_cold the bench stopped on a bias kick's recovery check, and at ea6006a, before the bank was narrowed, it read 4.07 ps with the bias at 3.10 ps (model estimates with BSIM-CMG's default flicker). The jitter row and ``design.bias_share`` stand in the pending list.
    * - CR2
      - bandwidth_high misses at ss_hot (13.40 MHz). The slow control path (2.05 ns delay and 2.46 ns pole at ss_hot against 0.82 and 0.35 ns at ff_cold), the filter's R·Cp pole and a trimmed gain above the trim rule add up, and the crossover window common to the five corners is only ±12.6%.
      - serious
-     - Not built yet. A control path of at most 1.0 ns delay and 0.6 ns pole, Cp lowered, the trim target re-centred and the trim's span counted nearer the lock voltage. The model bench is to print, for each N, the code, Δc, the fitted gain and the pump current against the rule.
-     - Model bench rows bandwidth_low, bandwidth_high and peaking at every corner. The per-N print is not built yet.
+     - The redesigned bias answers with a delay of 0.01 ns or less at every corner, the pump's fixed part holds 16 switched units within 2% (rvt switches, an always-on switch under the fixed units, the diode's regulator on rvt inputs), and the model bench prints each N's code, count difference, gain and pump current against the trim rule. Cp and the trim constant are not changed.
+     - Model bench in the CI run of 83cc55a: bandwidth 8.76 to 9.94 MHz and peaking at most 1.51 dB over the five corners, so bandwidth_low, bandwidth_high and peaking are met; the control path's pole reads 0.52, 1.14, 0.58, 0.28 and 0.57 ns at tt, ss_hot, ss_cold, ff_cold and ff_hot, so ss_hot misses the 0.6 ns aimed. ``tools/loop_window.py`` on those logs gives a common window of K = 1634 to 2206 (centre 1920, ±14.9%), with TRIM_K = 1806 9.5% over its low edge (``design.trim_range``).
    * - CR3
      - The pending reason of bandwidth_high compared the corners' windows of Icp·Kvco/N in amperes, but the trim holds that product scaled by the unit current over the span, which goes as 1/R. So scaled, a trim constant of about 1586 (the logic's ``TRIM_K`` is 1806) meets all five corners on those draws with ±4.6% to spare.
      - moderate
@@ -255,8 +255,8 @@ The loop with its control logic, model, ring, spread, pump and hold benches was 
    * - CR7
      - The oscillator gain is 5.2 GHz/V with a reach of about ±20% about ``vmid``, and the bank covers 0.85 to 14.3 GHz over the corners for a 2 to 4 GHz product. The ring drifts about 13.7% at worst after a calibration over temperature and supply, so the reach cannot shrink much.
      - moderate
-     - Not built yet. The span is to be narrowed from the top to steps near 10%, with the reach kept near ±20% and the noise cut in the bias itself.
-     - Not built yet (oscillator bench rows, a drift probe over temperature and supply, and the noise bench's shares).
+     - The bank has steps of 10% from a band 0 7.6% lower than before, with the ring doubled, so band 15 at ``vhi`` reaches 4.49 GHz at ss_hot where it reached 6.99 GHz.
+     - Oscillator bench in the CI run of 83cc55a: range_low 1.57 GHz at ff_cold, range_high 4.49 GHz at ss_hot, overlap at least 76.1%, largest step 10.4% at ss_hot; at ff_cold and 0.665 V the lowest band reached 1.74 GHz (oscillator bench at 56e2660 with the first bias).
    * - CR8
      - The planned divider bench drives band 0 with ``vctrl`` near vdd, but band 0 is the slowest band of the built bank. The top is band 15 with ``vctrl`` at vdd (11.98 GHz at tt, 17.55 GHz at ff_cold), where a probe of the whole macro counted N = 8 and 16 and ÷2 and ÷4 right.
      - moderate
@@ -300,8 +300,8 @@ The loop with its control logic, model, ring, spread, pump and hold benches was 
    * - CR16
      - The band search keeps a drift reserve of 10 counts (5.2%) against the 13.7% drift measured after a calibration, and with 15% band steps half a step plus the drift does not fit in ±20% of reach.
      - moderate
-     - Not built yet. The reserve is to hold the measured drift together with the narrower steps of CR7.
-     - Not built yet (logic-bench reserve case, a drift point set recorded by the oscillator bench).
+     - The band search keeps 25 counts (13%), sized for the 12.7% that the first bias drifted at worst, and the oscillator bench records the drift points at tt. With the redesigned bias the drift grew, so the reserve is short again.
+     - Logic bench's reserve cases (just inside and just outside the reserve) in the CI run of 83cc55a; oscillator bench's drift points in that run: -6.58%, +7.40%, +1.70% and -1.34%, 18.5% at worst, which needs 36 counts (``design.drift_reserve``).
    * - CR17
      - With ÷2 selected, the TSPC ÷2 output loaded by the select's pass gates swings only 0.10 to 0.65 V at tt. It still counts and ``clk_out`` is full swing.
      - low
@@ -310,5 +310,5 @@ The loop with its control logic, model, ring, spread, pump and hold benches was 
    * - CR18
      - The corners pair ss with 0.665 V and ff with 0.735 V, but with ``vctrl`` at the ladder's ``vmid`` the ring runs 1.6% faster at 0.665 V, so ff at -40 °C and 0.665 V lies beyond the corners for range_low (about 1.92 GHz by estimate).
      - low
-     - Not built yet. The bank's low end is to be sized for the supply that makes it fastest.
-     - Not built yet (oscillator bench at the new span).
+     - The bank's low end is sized with the ring at ff, -40 °C and 0.665 V.
+     - Oscillator bench at ff_cold with ``--at vdd=0.665`` at 56e2660: lowest frequency 1.74 GHz against 2 GHz, with the first bias; not run with the redesigned bias.

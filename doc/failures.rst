@@ -189,6 +189,9 @@ Gating switches in the hold ladder's current
 rvt gating switches leaking in lock
    rvt headers leaked 0.74 µA at ff_hot through the parking gate into the main ``vmid`` (2.1 mV at ``hold_v``). sram-flavour switches cost 15% more resistance and cut this to 0.42 µA and 0.52 mV on ``vmid``.
 
+Pump rows moved by the bias's new devices
+   In the CI run of 83cc55a, after the redesigned bias and the doubled ring were merged with the pump's fixed-part change, pump_sigma read 3.18% to 3.93% at every corner and pump_static_phase 6.28 ps at ss_hot and 5.95 ps at ff_hot, where the pump bench at 4ee8706 gave 2.68% to 3.31% and 4.89 ps. The bias comes before the pump in the netlist and gained devices, so each pump device takes another offset from every seed, and the 20 draws are another sample of the same pump. That the draws alone account for the change has not been checked by a run of the old bias on the new draws. Not fixed.
+
 Dividers and output buffer
 --------------------------
 
@@ -482,6 +485,9 @@ Bank of 9.5% steps short of the drift reserve at its ends
 Cold start too short for the narrowed bank
    The cold run of band 15 at vmid was sized from a guess of 1.0 GHz · 1.13^band, 6.25 GHz, where the narrowed bank runs at 3.85 GHz at ss_hot. Its two periods after the 12 ns skip then held two crossings, and the run failed as a ring that does not oscillate instead of running again for its periods (oscillator bench at a0d4f9b, ss_hot, seed 11). Cold runs are now sized from 0.9 GHz · 1.095^band, about 10% below the bank at ss_hot, because a run guessed too slow only runs a little longer.
 
+Drift after a calibration grown with the redesigned bias
+   The drift points at tt read -6.58% at 125 °C and +7.40% at -40 °C with the redesigned bias, against -4.95% and +4.87% with the first one, so the worst drift after a calibration grew from 12.7% to 18.5% and needs 36 counts of reserve where the band search keeps 25 (CI run of 83cc55a, oscillator bench, band 11 at vmid). Not fixed.
+
 Model bench
 -----------
 
@@ -554,3 +560,6 @@ Step record too short at ss_hot again
 
 Noise decks without solver statistics
    In the CI run of 8673b0d the noise bench stopped at ss_hot and ss_cold after its kicked runs with "the log gives 0 totals of Newton iterations". The ring runner had begun to read every run's Newton iterations from ``rusage all`` in its log after the noise bench's last standalone run, and the ISF and bias decks printed none, so the jitter row had no value. Both decks now end their analyses with ``rusage all``, the bias deck's log is read as an operating point's, and a unit test checks both templates for the line.
+
+Bias kick not settled at ss_cold
+   In the CI run of 83cc55a the noise bench stopped at ss_cold on its recovery check, because the delay after the ``vbp`` kick at 121.4 ns still moved by -277 fs against its shift of 537 fs. Read from that run's waveforms, the step of each bias kick settles within about 2 ns and then stays flat to within 10 fs, but before the next kick, about 5 ns after this one, the delay dipped by about 0.5 ps. The runs that set eight kicks a bias node passed at ss_cold on the ring before its bank was narrowed (noise bench at ea6006a). Not fixed, so the jitter row has no figure at ss_cold in that run.
