@@ -561,5 +561,5 @@ Step record too short at ss_hot again
 Noise decks without solver statistics
    In the CI run of 8673b0d the noise bench stopped at ss_hot and ss_cold after its kicked runs with "the log gives 0 totals of Newton iterations". The ring runner had begun to read every run's Newton iterations from ``rusage all`` in its log after the noise bench's last standalone run, and the ISF and bias decks printed none, so the jitter row had no value. Both decks now end their analyses with ``rusage all``, the bias deck's log is read as an operating point's, and a unit test checks both templates for the line.
 
-Bias kick not settled at ss_cold
-   In the CI run of 83cc55a the noise bench stopped at ss_cold on its recovery check, because the delay after the ``vbp`` kick at 121.4 ns still moved by -277 fs against its shift of 537 fs. Read from that run's waveforms, the step of each bias kick settles within about 2 ns and then stays flat to within 10 fs, but before the next kick, about 5 ns after this one, the delay dipped by about 0.5 ps. The runs that set eight kicks a bias node passed at ss_cold on the ring before its bank was narrowed (noise bench at ea6006a). Not fixed, so the jitter row has no figure at ss_cold in that run.
+Bias kick window past the next kick at ss_cold
+   In the CI run of 83cc55a the noise bench stopped at ss_cold on its recovery check, because the delay after the ``vbp`` kick at 121.4 ns still moved by -277 fs against its shift of 537 fs. By then the kicks had delayed the kicked run by about 25 ps, a tenth of a period, and each window ended at the next kick in the reference run's time, so its last crossing already fell after the next ``vbn`` kick in the kicked run, whose first response moved it by about -280 fs. A kick with a small shift then failed the check. The windows are now placed on the kicked run's crossing times, with a unit case, and on that run's waveforms every window passes, the largest drift being 25 fs.

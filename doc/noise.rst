@@ -118,7 +118,7 @@ The bench writes the closed-loop phase noise of every source and bias line to ``
 Results
 -------
 
-Both runs are ``FAGRI_CORNERS=1 FAGRI_JOBS=1 taskset -c 3-4 signoff sim signoff/fagri.toml noise --corner C`` at ea6006a on two CPUs, mismatch seed 11, from the schematic netlist (nothing is extracted), with the redesigned bias and the doubled ring. Every jitter and phase noise figure is a model estimate from ISF-weighted device noise with BSIM-CMG's default flicker. ss_hot meets the row's 4 ps by 0.02 ps and ss_cold misses it by 0.07 ps. The bias still holds about half the variance.
+Both runs are ``FAGRI_CORNERS=1 FAGRI_JOBS=1 taskset -c 3-4 signoff sim signoff/fagri.toml noise --corner C`` at ea6006a on two CPUs, mismatch seed 11, from the schematic netlist (nothing is extracted), with the redesigned bias and the doubled ring. Every jitter and phase noise figure is a model estimate from ISF-weighted device noise with BSIM-CMG's default flicker. ss_hot meets the row's 4 ps by 0.02 ps and ss_cold misses it by 0.07 ps. The bias still holds about half the variance. These runs came before the bank of 10% steps and the 1 fC ring kicks. With both, the CI run of 83cc55a read 3.80 ps at ss_hot (bias 2.60 ps, ring 2.28 ps, filter 1.46 ps, pump 0.54 ps), and at ss_cold the bench stopped on the recovery check of a ``vbp`` kick, whose window had run past the next kick (Design failures, "Bias kick window past the next kick at ss_cold").
 
 .. list-table::
    :header-rows: 1

@@ -63,6 +63,9 @@ def kick_shifts(reference, kicked, kicks, frequency, settle, drift=0.2, floor=20
     the mean delay of the crossings between settle after it and the next
     kick (or the end) against the same mean before it. A window whose
     delay still moves by more than drift of its shift and floor fails.
+    Windows are placed on the kicked run's crossing times, because once the
+    delays have added up a crossing that the reference run places before
+    the next kick can fall after it in the kicked run.
     """
     kicks = np.asarray(kicks, dtype=float)
     if kicks.size == 0 or np.any(np.diff(kicks) <= 0):
@@ -72,6 +75,7 @@ def kick_shifts(reference, kicked, kicks, frequency, settle, drift=0.2, floor=20
         raise MeasureError(f"a ring at {frequency} Hz")
     period = 1.0 / frequency
     times, delays = paired_delays(reference, kicked, period / 4)
+    times = times + delays
     stops = np.append(kicks[1:], times[-1] + period)
     before = delays[times < kicks[0]]
     if before.size < 2:

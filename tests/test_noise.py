@@ -45,6 +45,22 @@ def test_a_kick_that_advances_the_ring_reads_positive_and_a_delay_negative():
     assert np.all(np.abs(moved) < 1e-18)
 
 
+def test_windows_follow_the_kicked_run_once_the_delays_add_up():
+    frequency = 4e9
+    reference = ring_edges(frequency, 10e-9)
+    kicks = [(2.03e-9, 30e-12), (5.03e-9, 1e-12), (7.79e-9, -3e-12)]
+    kicked = reference.copy()
+    # each kick moves the crossings that the kicked run makes after it
+    for moment, delay in kicks:
+        kicked[kicked > moment] += delay
+    # this reference crossing lies before the last kick, its kicked one after it
+    assert np.any((reference < kicks[2][0]) & (kicked > kicks[2][0]))
+    shifts, moved = noise.kick_shifts(reference, kicked, np.array([k[0] for k in kicks]), frequency, 0.3e-9)
+    expected = [-2 * np.pi * frequency * delay for _, delay in kicks]
+    assert shifts == pytest.approx(expected, rel=1e-6)
+    assert np.all(np.abs(moved) < 1e-18)
+
+
 def test_a_kick_whose_window_still_drifts_fails():
     frequency = 4e9
     reference = ring_edges(frequency, 4e-9)

@@ -21,9 +21,9 @@ Fagri is not signed off. The table says what is built and what has been run, and
 | Analog leaves (`xschem/`) and levels (`spice/`) | every block of the macro, all on 20 nm gates | by the benches below, from the schematic netlists; no layout is drawn or extracted |
 | Control logic (`rtl/`) | sequencer, band search, gain trim, lock and loss-of-lock detection, registers | unit benches in Verilator, a reset test in Icarus, and the logic bench around the model |
 | Behavioural model (`model/`, `fagri/model.py`) | Verilog-A oscillator with the fitted control delay and pole, filter, hold path, and the .ac loop | model bench at every corner, from fits to the transistor netlists |
-| Oscillator bench (`ring`) | 16 bands at `vlo`, `vmid` and `vhi` in the lean context, checked against the whole macro at one point | every corner |
+| Oscillator bench (`ring`) | 16 bands of 10% steps at `vlo`, `vmid` and `vhi` in the lean context, checked against the whole macro at one point, and the drift of the band nearest 4 GHz over temperature and supply at tt | every corner |
 | Spread bench (`spread`) | nine mismatch draws at `vmid` in the band nearest 4 GHz | tt |
-| Pump bench (`pump`) | 20 mismatch draws of bias and pump at three control voltages | every corner |
+| Pump bench (`pump`) | 20 mismatch draws of bias and pump at three control voltages, and the fixed part and each leg in switched units from nominal runs over the codes | every corner |
 | Hold bench (`hold`) | hold steps between `vlo`, `vmid` and `vhi` | every corner |
 | Closed-loop bench (`loop`) | settling run with the fitted behavioural oscillator and the transistor pump, release run, and one whole-macro transistor run that starts in lock and takes a 200 ps reference step at its second cycle, at N = 16, band from a search predicted from the fitted bank, pump code 8 | every corner |
 | Logic bench (`logic`) | cold starts, trim cases, lock and loss of lock, register writes, through `d_cosim` around the model | once, with no corner |
