@@ -155,8 +155,28 @@ def test_missing_or_garbled_noise_tables_fail():
         noise.read_noise_table(CASES / "noise_table_columns.txt", ["onoise_spectrum"])
 
 
-def test_noise_raw_gives_each_element_and_its_group():
-    frequency, table, twice = noise.read_noise_raw(CASES / "noise_raw_clean.raw")
+NOISE_NAMES = ["frequency", "inoise_spectrum", "onoise_n.xpll.xbias.xvtoi.nm1", "onoise_n.xpll.xbias.xvtoi.nm1_id",
+               "onoise_n.xpll.xbias.xvtoi.nm1_1overf", "onoise_r.xpll.xring.xcell0.r3a", "onoise_spectrum"]
+NOISE_ROW = ["5.0000000000e-12", "3.0000000000e-12", "2.1213203436e-12", "2.1213203436e-12", "4.0000000000e-12",
+             "5.0000000000e-12"]
+
+
+def write_noise_raw(path, names=NOISE_NAMES, garble=None):
+    """An ASCII ngspice noise plot of seven decades, one value replaced by garble at (point, column)."""
+    lines = ["Title: noise bench test", "Date: none", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", "No. Points: 7", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(7):
+        lines.append(f" {point}\t{10.0 ** (3 + point):.10e}")
+        for column, value in enumerate(NOISE_ROW):
+            lines.append(f"\t{garble[2] if garble and garble[:2] == (point, column) else value}")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_noise_raw_gives_each_element_and_its_group(tmp_path):
+    frequency, table, twice = noise.read_noise_raw(write_noise_raw(tmp_path / "clean.raw"))
     assert frequency.size == 7 and not twice
     totals = noise.device_totals(table, twice)
     assert sorted(totals) == ["n.xpll.xbias.xvtoi.nm1", "r.xpll.xring.xcell0.r3a"]
@@ -169,12 +189,13 @@ def test_noise_raw_gives_each_element_and_its_group():
     assert sums["vtoi"] == pytest.approx(np.full(7, 9e-24))
 
 
-def test_missing_garbled_or_doubled_noise_raw_fails():
+def test_missing_garbled_or_doubled_noise_raw_fails(tmp_path):
     with pytest.raises(MeasureError, match="missing"):
-        noise.read_noise_raw(CASES / "noise_raw_absent.raw")
+        noise.read_noise_raw(tmp_path / "absent.raw")
     with pytest.raises(MeasureError, match="values for"):
-        noise.read_noise_raw(CASES / "noise_raw_garbled.raw")
-    frequency, table, twice = noise.read_noise_raw(CASES / "noise_raw_twice.raw")
+        noise.read_noise_raw(write_noise_raw(tmp_path / "garbled.raw", garble=(6, 3, "garbage")))
+    doubled = NOISE_NAMES[:5] + ["onoise_n.xpll.xbias.xvtoi.nm1"] + NOISE_NAMES[6:]
+    frequency, table, twice = noise.read_noise_raw(write_noise_raw(tmp_path / "twice.raw", doubled))
     with pytest.raises(MeasureError, match="twice"):
         noise.device_totals(table, twice)
 
