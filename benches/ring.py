@@ -27,6 +27,7 @@ from fagri.oscillator import (
     slope_over_chord,
     worst_drift_pct,
 )
+from fagri.model import TRIM_WINDOW
 from fagri.spice import Corner, SimulationError
 
 # one draw of mismatch, the loop bench's, so that both benches measure the same silicon
@@ -105,8 +106,6 @@ DRIFT_SUPPLIES = ("low_supply", "high_supply")
 # set for 1.05 of it and the step window still holds it.
 DRIFT_MARGIN = 1.05
 
-# the logic's trim window, in which the drift reserve is counted
-TRIM_WINDOW = 192
 
 # The decks leave out the divider input stages and drive the band decoder's
 # outputs from sources, which cuts the devices a step from 638 to 453. The
