@@ -621,8 +621,7 @@ class Bench:
 
     def bias(self, future):
         """Bias noise as frequency: a*v(vbn) + b*v(vbp), with a and b from the kicks and the DC transimpedances."""
-        # the deck holds no transient, so its log is read as an operating point
-        values, _ = self.ring.finish(self.bias_path, future, "op")
+        values, _ = self.ring.finish(self.bias_path, future, "bias")
         nodes = BIAS_NODES
 
         # transimpedance of a current into each bias node, at both nodes
