@@ -101,20 +101,24 @@ CONTROL_STEP = 0.01
 # kick on the ring, so the step waits for eight such runs.
 CONTROL_STEP_AT = 8e-9
 CONTROL_BEFORE = 7.5e-9
-# At ss_hot the path answers in about 2.1 ns with a 2.4 ns pole, so an 18 ns
-# record reached only 0.977 of its step two thirds of the way in and ran again
-# over 36 ns.
-CONTROL_RECORD = 21e-9
+# The path's pole is at most about 1.2 ns (ss_hot), so 12 ns after the step
+# is ten of its time constants. The first bias answered in 2.1 ns with a
+# 2.4 ns pole there, and an 18 ns record reached only 0.977 of its step two
+# thirds of the way in.
+CONTROL_RECORD = 12e-9
 
 # settling run
 # The settling run starts near lock, with the fitted lock voltage on the
-# filter and a small phase error, and runs again longer once if its drift
-# test fails. Its slow mode follows the filter zero (about 130 ns at tt). The
-# reference buffer delays the reference by about 20 ps, so the detector
-# first sees about 30 ps of error, and the drift test passes after about 85
-# cycles at tt and ss_cold.
-SETTLE_CYCLES = (100, 250)
-START_ERROR = 50e-12
+# filter and a small phase error at the detector beyond the reference
+# buffer's delay from the release run, and runs again longer once if its
+# drift test fails. Its slow mode follows the filter zero (about 130 ns at
+# tt), and its tail scales with the start's error against the static phase.
+# From 30 ps at the detector the drift test passed after about 85 cycles at
+# tt and the error still moved 0.1 ps over the last 20 of 100 cycles. From
+# 1.4 ps it came within 0.1 ps of its end by cycle 20, and the last 20 of 50
+# cycles moved 0.04 ps and stood 0.03 ps off those of 60.
+SETTLE_CYCLES = (50, 150)
+START_ERROR = 2e-12
 DRIFT_LIMIT = 0.5e-12
 TAIL = 20
 SETTLE_STEP = 100e-12
@@ -135,6 +139,11 @@ RELEASE_RESET = 2e-9
 RELEASE_EXTENSION = 8.5e-9
 RELEASE_EXTENSIONS = 2
 RELEASE_MARGIN = 0.5e-9
+# The first release run's operating point, with the fit's ring state and the
+# dividers under reset held, did not converge by direct Newton at tt (400
+# iterations) or ff_cold, and cost 152 s and 64 s of CPU that way against
+# 99 s and 18 s with gmin stepping alone, so that run starts with it.
+RELEASE_OPTIONS = "noopiter"
 WINDOW = 4e-9
 WINDOW_AGREEMENT = 200e-6
 STORED = 8.5e-9
@@ -159,12 +168,10 @@ MIN_CORRECTION = 0.1
 
 # A transistor run that stops on a time step goes on at the same numerics
 # from RELEASE_MARGIN short of the failure, through one nanosecond about the
-# failing detector event at the lower chgtol, at most FINE_WINDOWS times. A
-# rerun to that instant stores the state there, of which only the last
-# STATE_STORED is written.
+# failing detector event at the lower chgtol, at most FINE_WINDOWS times. The
+# run keeps every vector, so the state there comes from its own record.
 FINE_WINDOW = 1e-9
 FINE_WINDOWS = 3
-STATE_STORED = 50e-12
 
 # behavioural loop for the phase step
 MODEL_STEP = 2e-12
@@ -500,7 +507,8 @@ class Bench:
             "* fitted oscillator and dividers in place of the ring",
             f"xoscillator vctrl vbn vbp fb vdd vss settle_oscillator fcenter={fcenter:.9g} vcenter={self.lock:.9g}",
             f"+ k1={k1:.9g} k2={k2:.9g} k3={k3:.9g} vmin={self.curve.low:.6g} vmax={self.curve.high:.6g}",
-            f"+ fnominal={TARGET:.9g} ratio={RATIO} delay={first + START_ERROR:.9g} edge_step={EDGE_STEP:.3g}",
+            f"+ fnominal={TARGET:.9g} ratio={RATIO} delay={first + self.ref_delay + START_ERROR:.9g}"
+            f" edge_step={EDGE_STEP:.3g}",
             f"+ cvbn={self.loads['vbn']:.6g} cvbp={self.loads['vbp']:.6g}",
             f"+ control_delay={self.dynamics[0]:.6g} control_pole={self.dynamics[1]:.6g} fb_edge={self.fb_edge:.4g}",
         ]
@@ -541,7 +549,7 @@ class Bench:
             runs = 2
         figures += [("settle_runs", runs), ("settle_cycles", self.settle_cycles), ("settle_fb_edge_ps", self.fb_edge * 1e12)]
         self.report(f"settle: transistor bias, hold, PFD, pump and filter around the fitted behavioural oscillator"
-                    f" and dividers from {START_ERROR * 1e12:g} ps off lock, mismatch seed {SEED}, last {TAIL}"
+                    f" and dividers from {START_ERROR * 1e12:g} ps off lock at the detector, mismatch seed {SEED}, last {TAIL}"
                     " cycles", figures)
 
     def settle_run(self, job):
@@ -700,7 +708,7 @@ class Bench:
                     ])
 
     def whole(self, name, title, sources, state, stop, vectors, raw=True, tstart=0.0, save="", uic="", levels=None,
-              chgtol=CHGTOL):
+              chgtol=CHGTOL, options=""):
         """A run of the whole macro on transistors from a state, writing every vector (raw) or the named ones."""
         listed = " ".join(vectors)
         output = RAW_OUTPUT.format(name=name, vectors=listed) if raw else TABLE_OUTPUT.format(table=f"{name}.txt",
@@ -708,7 +716,7 @@ class Bench:
         path = self.deck(name, "loop_transistor.spice", title, includes=LEVELS + ("fagri.spice",),
                          codes=code_lines(self.codes(**(levels or {})), sources), initial=initial_conditions(state), uic=uic,
                          step=f"{RING_STEP / 5:.3g}", stop=f"{stop:.12g}", tstart=f"{tstart:.12g}",
-                         maxstep=f"{RING_STEP:.3g}", chgtol=chgtol, save=save, output=output,
+                         maxstep=f"{RING_STEP:.3g}", chgtol=chgtol, options=options, save=save, output=output,
                          probes=self.probe_lines(("ring", "bias", "pump")))
         self.profiled.add(name)
         return self.submit(name, path)
@@ -758,7 +766,8 @@ class Bench:
             }
             name = f"release{segment}" + ("_kicked" if kicked else "")
             job = self.whole(name, f"Loop divider release, run {segment + 1}", sources, start, stop,
-                             RELEASE_VECTORS, tstart=stop - STORED, uic="uic" if kicked and segment == 0 else "")
+                             RELEASE_VECTORS, tstart=stop - STORED, uic="uic" if kicked and segment == 0 else "",
+                             options=RELEASE_OPTIONS if segment == 0 and not kicked else "")
             try:
                 (variables, samples, data), failed_at = self.release_record(job, stop)
             except SimulationError as error:
@@ -1027,11 +1036,11 @@ class Bench:
     def transistor_run(self, edges):
         """The transistor run's record, in pieces where it stops on a time step.
 
-        A piece that stops is run again at the same numerics to RELEASE_MARGIN
-        short of its failure, to store the state there, and the failing event
-        runs FINE_WINDOW at FINE_CHGTOL before the next piece goes on at the
-        same numerics as the first, so that the ring keeps its frequency
-        outside those windows.
+        A piece that stops gives its state at its last sample RELEASE_MARGIN
+        short of its failure, and the failing event runs FINE_WINDOW at
+        FINE_CHGTOL from there before the next piece goes on at the same
+        numerics as the first, so that the ring keeps its frequency outside
+        those windows.
         """
         pieces, state, offset = [], self.restart, 0.0
         self.fine_windows = 0
@@ -1040,11 +1049,13 @@ class Bench:
             name = "transistor" + (f"_{self.fine_windows}" if self.fine_windows else "")
             stop = float(f"{off_step(self.tran_stop - offset):.12g}")
             job = self.whole(name, "Loop transistor run", self.transistor_sources(edges, offset), state, stop,
-                             TRAN_VECTORS, raw=False, save=".save " + " ".join(TRAN_VECTORS), **common)
+                             TRAN_VECTORS, **common)
+            raw = job[1].with_suffix(".raw")
             try:
                 values, data = self.collect(job, stop)
                 self.check_draws(name, values, ("ring", "bias", "pump"))
                 pieces.append((offset, data))
+                raw.unlink()
                 break
             except SimulationError as error:
                 log = job[1].with_suffix(".log")
@@ -1053,22 +1064,26 @@ class Bench:
                 if self.fine_windows == FINE_WINDOWS:
                     raise SimulationError(f"{name} stopped on a time step after {FINE_WINDOWS} windows at"
                                           f" {FINE_CHGTOL}: {error}") from None
-            failed = increasing(read_table(job[1].with_suffix(".txt")))
-            before = float(f"{off_step(failed['time'][-1] - RELEASE_MARGIN):.12g}")
-            if before <= STATE_STORED:
-                raise SimulationError(f"{name} stopped on a time step {failed['time'][-1] * 1e9:.4g} ns into its run")
-            self.fine_windows += 1
-            progress(f"{name}: time step too small at {(offset + failed['time'][-1]) * 1e9:.4f} ns, again to"
-                     f" {(offset + before) * 1e9:.4f} ns, then {FINE_WINDOW * 1e9:g} ns with {FINE_CHGTOL}")
-            kept = failed["time"] < before
-            pieces.append((offset, {key: signal[kept] for key, signal in failed.items()}))
+            if not raw.is_file():
+                raise SimulationError(f"{name} stopped on a time step and wrote no {raw.name}")
 
-            # state short of the failure, at the same numerics
+            # state at the last sample short of the failure, from the run's own record
+            variables, samples = read_raw(raw)
+            failed_at = float(samples[-1, 0])
+            rows = np.nonzero(samples[:, 0] <= failed_at - RELEASE_MARGIN)[0]
+            if rows.size == 0 or samples[rows[-1], 0] <= 0:
+                raise SimulationError(f"{name} stopped on a time step {failed_at * 1e9:.4g} ns into its run")
+            before = float(samples[rows[-1], 0])
+            state = node_state(variables, samples[rows[-1]])
+            del samples
+            raw.unlink()
+            failed = increasing(read_table(job[1].with_suffix(".txt")))
+            self.fine_windows += 1
+            progress(f"{name}: time step too small at {(offset + failed_at) * 1e9:.4f} ns, the state at"
+                     f" {(offset + before) * 1e9:.4f} ns, then {FINE_WINDOW * 1e9:g} ns with {FINE_CHGTOL}")
+            kept = failed["time"] <= before
+            pieces.append((offset, {key: signal[kept] for key, signal in failed.items()}))
             label = f"transistor_{self.fine_windows}"
-            job = self.whole(f"{label}_state", "Loop transistor run, state short of a failure",
-                             self.transistor_sources(edges, offset), state, before, TRAN_VECTORS,
-                             tstart=before - STATE_STORED, **common)
-            _, state, _ = self.collect_state(job, before)
             offset += before
 
             # the failing event at the lower chgtol

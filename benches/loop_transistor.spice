@@ -19,7 +19,7 @@ ${codes}
 * without its dividers, because the TSPC dividers have none that ngspice finds.
 ${initial}
 
-.options method=trap rshunt=1e9 abstol=1e-10 ${chgtol} klu
+.options method=trap rshunt=1e9 abstol=1e-10 ${chgtol} ${options} klu
 ${save}
 .tran ${step} ${stop} ${tstart} ${maxstep} ${uic}
 

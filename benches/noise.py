@@ -77,12 +77,16 @@ BIAS_KINDS = ("vbn", "vbp")
 CHARGES = {"output": 1e-15, "complement": 1e-15, "tail": 1e-15, "vbn": 4e-15, "vbp": 2e-15}
 KICK_WIDTH = 4e-12
 RING_KICKS = 20
-BIAS_KICKS = 8
+# The bias lines' kicks are printed beside the gains from the stepped lines,
+# which the bias noise takes, so four a line serve.
+BIAS_KICKS = 4
 LINEARITY_KICKS = 3
 LEAD_PERIODS = 4.25
 RING_SPACING_PERIODS = 3.382
 RING_SETTLE_PERIODS = 1.5
-BIAS_SPACING_PERIODS = 24.382
+# A bias line's kicks stand twice this apart, so their phases step by about
+# 0.618 of a period and spread over the cycle.
+BIAS_SPACING_PERIODS = 24.309
 BIAS_SETTLE = 4.5e-9
 ISF_HARMONICS = 3
 
@@ -101,6 +105,19 @@ DEVICE_FIT_TOP = 1e9
 NOISE_BAND = (1e3, 1e10)
 PUMP_TOP = 1e11
 GAIN_STEP = 5e-3
+
+# The ring's gains at vbn and vbp come from steps of its own bias lines, each
+# once up and once down, off the bias's nets. A kick on a bias line shifts the
+# ring by an amount that hangs on the ring's phase, and eight kicks left the
+# mean, and with it the gains, about a quarter uncertain at ss_cold.
+LINE_STEP = 2e-3
+LINE_PLAN = (("vbn", 1), ("vbn", -1), ("vbp", 1), ("vbp", -1))
+LINE_SEGMENT_PERIODS = 15
+LINE_SKIP_PERIODS = 5
+LINE_RAMP = 20e-12
+LINE_SETTLED = 0.1
+LINE_VECTORS = ("v(xpll.ring_p4)", "v(xpll.ring_n4)", "v(xpll.vbn)", "v(xpll.vbn_ring)", "v(xpll.vbp)",
+                "v(xpll.vbp_ring)")
 
 # bias lines at vbn and vbp, and the tail copy beside them
 BIAS_NODES = ("vbn", "vbp")
@@ -255,9 +272,9 @@ def cell_nets(netlist, cell_port_names):
     return nets
 
 
-def read_isf_table(path, stop):
+def read_isf_table(path, stop, vectors=ISF_VECTORS):
     data = increasing(read_table(path))
-    missing = [name for name in ISF_VECTORS if name not in data]
+    missing = [name for name in vectors if name not in data]
     if missing:
         raise SimulationError(f"{Path(path).name} holds no {', '.join(missing)}")
     if data["time"][-1] < stop * (1 - 1e-6):
@@ -477,6 +494,61 @@ class Bench:
                f" phase shift per charge in rad/fC, the mean being the flicker weight; the first {LINEARITY_KICKS}"
                " output kicks again at twice the charge for the linearity ratio", figures)
 
+    # ring gains at its bias lines
+
+    def line_job(self):
+        """The ring from the lock estimate's end state, its own vbn and vbp stepped off the bias's lines in turn."""
+        ring, band = self.ring, self.band
+        state, frequency = ring.states[(band, self.estimate)]
+        segment = float(f"{LINE_SEGMENT_PERIODS / frequency:.6g}")
+        sources = {node: noise.step_pwl([sign * LINE_STEP if line == node else 0.0 for line, sign in LINE_PLAN],
+                                        segment, LINE_RAMP) for node in BIAS_NODES}
+        variant = self.workdir / "noise_lines_macro.spice"
+        variant.write_text(noise.split_instance(ring.point_variant.read_text(), ring.macro, "xring", BIAS_NODES,
+                                                sources))
+        stop = float(f"{segment * len(LINE_PLAN):.6g}")
+        name = ring.name("lines")
+        path = ring.write(name, "noise_lines.spice", f"Noise bench, the ring's bias lines stepped at {self.estimate:.4f} V",
+                          variant=str(variant), macro=ring.macro, ports=PORTS, codes=ring.codes(band),
+                          control=f"dc {self.estimate:.6g}", initial=initial_conditions(state),
+                          step=f"{ISF_STEP / 5:.3g}", stop=f"{stop:.6g}", maxstep=f"{ISF_STEP:.4g}",
+                          table=f"{name}.txt", vectors=" ".join(LINE_VECTORS), probes=ring.probe_lines())
+        self.line_run = (path, segment, stop, LINE_SKIP_PERIODS / frequency)
+        return ring.submit(path)
+
+    def lines(self, future):
+        """Frequency gain of the ring at vbn and vbp from its stepped lines."""
+        path, segment, stop, skip = self.line_run
+        _, record = self.ring.finish(path, future, "lines")
+        data = read_isf_table(path.with_suffix(".txt"), stop, LINE_VECTORS)
+        record["points"] = int(data["time"].size)
+        progress(f"lines run: {data['time'].size} time points, {record['cpu']:.1f} s CPU")
+        t = data["time"]
+        for index, (line, sign) in enumerate(LINE_PLAN):
+            inside = (t >= index * segment + skip) & (t < (index + 1) * segment)
+            for node in BIAS_NODES:
+                offset = float(np.mean(data[f"v(xpll.{node}_ring)"][inside] - data[f"v(xpll.{node})"][inside]))
+                wanted = sign * LINE_STEP if node == line else 0.0
+                if abs(offset - wanted) > 0.01 * LINE_STEP:
+                    raise MeasureError(f"the ring's {node} stands {offset * 1e3:.3f} mV off the bias's in segment"
+                                       f" {index + 1}, where {wanted * 1e3:g} mV was set")
+        edges = measure.crossings(t, data["v(xpll.ring_p4)"] - data["v(xpll.ring_n4)"], 0.0, "rise")
+        found = noise.segment_frequencies(edges, segment, len(LINE_PLAN), skip)
+        gains = noise.line_gains(found[:, 0], LINE_PLAN, LINE_STEP)
+        for index, (line, sign) in enumerate(LINE_PLAN):
+            moved = abs(found[index, 2] - found[index, 1])
+            if moved > LINE_SETTLED * abs(gains[line]) * 2 * LINE_STEP:
+                raise MeasureError(f"the ring still moves {moved / 1e6:.3g} MHz across segment {index + 1} with {line}"
+                                   f" stepped, against {abs(gains[line]) * 2 * LINE_STEP / 1e6:.3g} MHz between its"
+                                   " steps")
+        self.line_gains = gains
+        figures = [(f"line_{index + 1}_{line}_{'up' if sign > 0 else 'down'}_ghz", found[index, 0] / 1e9)
+                   for index, (line, sign) in enumerate(LINE_PLAN)]
+        figures += [(f"line_gain_{line}_mhz_per_mv", gain * 1e-9) for line, gain in gains.items()]
+        report(f"lines: the ring's own vbn and vbp stepped {LINE_STEP * 1e3:g} mV up and down off the bias's lines in"
+               f" turn, in band {self.band} at {self.estimate:.4f} V, {LINE_SEGMENT_PERIODS} periods a step, the last"
+               f" {LINE_SEGMENT_PERIODS - LINE_SKIP_PERIODS} read; frequency gains by central differences", figures)
+
     # ring devices
 
     def device_samples(self):
@@ -620,22 +692,22 @@ class Bench:
         return ring.submit(path, expect=self.bias_expect + ["finished"])
 
     def bias(self, future):
-        """Bias noise as frequency: a*v(vbn) + b*v(vbp), with a and b from the kicks and the DC transimpedances."""
+        """Bias noise as frequency: a*v(vbn) + b*v(vbp), with a and b the ring's gains from its stepped lines."""
         values, _ = self.ring.finish(self.bias_path, future, "bias")
         nodes = BIAS_NODES
-
-        # transimpedance of a current into each bias node, at both nodes
-        impedance = np.array([[(values[f"{node}_probe_{into}"] - values[f"{node}_lock"]) / PROBE_CURRENT
-                               for into in nodes] for node in nodes])
-        shifts = np.array([self.isfs[node].mean() for node in nodes])
-        # h_into = 2*pi * sum over node of gain_node * Z[node, into]
-        gains = np.linalg.solve(2 * np.pi * impedance.T, shifts)
+        gains = np.array([self.line_gains[node] for node in nodes])
         moved = np.array([(values[f"{node}_high"] - values[f"{node}_low"]) / (2 * GAIN_STEP) for node in nodes])
         check = float(gains @ moved / self.kvco)
         if not 1 - GAIN_TOLERANCE <= check <= 1 + GAIN_TOLERANCE:
-            raise MeasureError(f"the kicks' gains at vbn and vbp give {check:.3f} of the fitted Kvco for a vctrl"
+            raise MeasureError(f"the ring's gains at vbn and vbp give {check:.3f} of the fitted Kvco for a vctrl"
                                f" step, {GAIN_TOLERANCE:.0%} allowed")
         self.bias_gains = dict(zip(nodes, gains))
+
+        # the gains that the kicks give through the DC transimpedances, h_into = 2*pi * sum of gain_node * Z[node, into]
+        impedance = np.array([[(values[f"{node}_probe_{into}"] - values[f"{node}_lock"]) / PROBE_CURRENT
+                               for into in nodes] for node in nodes])
+        shifts = np.array([self.isfs[node].mean() for node in nodes])
+        kicked = np.linalg.solve(2 * np.pi * impedance.T, shifts)
 
         # each element's frequency noise from its densities at vbn, vbp and their difference
         tables = {}
@@ -666,6 +738,8 @@ class Bench:
         index = int(np.argmin(np.abs(frequency - 1e6)))
         figures = [("gain_vbn_mhz_per_mv", a * 1e-9), ("gain_vbp_mhz_per_mv", b * 1e-9),
                    ("gain_kvco_check", check),
+                   ("kick_gain_vbn_mhz_per_mv", kicked[0] * 1e-9), ("kick_gain_vbp_mhz_per_mv", kicked[1] * 1e-9),
+                   ("kick_gain_kvco_check", float(kicked @ moved / self.kvco)),
                    *((f"z_{node}_{into}_kohm", impedance[i, j] * 1e-3)
                      for i, node in enumerate(nodes) for j, into in enumerate(nodes)),
                    ("bias_frequency_noise_1mhz_hz", float(np.sqrt(sum(sums.values())[index]))),
@@ -676,9 +750,10 @@ class Bench:
                    ("tail_gain_relative", self.tail_gain * current / self.frequency),
                    ("tail_noise_1mhz_pa", float(np.sqrt(sum(tail_sums.values())[index])) * 1e12)]
         report("bias: .noise of the bias, hold mux and static ring at vbn, at vbp and across them, each element"
-               " weighted by the ring's frequency gains a at vbn and b at vbp, which solve the vbn and vbp kicks"
-               f" against the DC transimpedances there ({PROBE_CURRENT * 1e9:g} nA into each node) and are checked"
-               f" on a +-{GAIN_STEP * 1e3:g} mV vctrl step against Kvco; the ring and the fixtures (other) are left"
+               " weighted by the ring's frequency gains a at vbn and b at vbp from its stepped lines, checked"
+               f" on a +-{GAIN_STEP * 1e3:g} mV vctrl step against Kvco, and beside them the gains that solve the vbn"
+               f" and vbp kicks against the DC transimpedances there ({PROBE_CURRENT * 1e9:g} nA into each node),"
+               " for comparison only; the ring and the fixtures (other) are left"
                " out, because the ring's lines hold them; noise in Hz/rtHz at 1 MHz. Beside it, a copy of the first"
                " cell's tail held at its mean tail voltage, through Kvco over the tail's slope with vctrl", figures)
 
@@ -835,6 +910,7 @@ def main():
             stage = "isf"
             pump = bench.pump_job()
             bench.isf_start()
+            lines = bench.line_job()
             stage = "control"
             bench.control_step()
             stage = "isf"
@@ -843,6 +919,7 @@ def main():
             devices = bench.device_jobs()
             bias = bench.bias_job()
             bench.devices(*devices)
+            bench.lines(lines)
             bench.bias(bias)
             bench.pump(pump, overlap)
             stage = "budget"

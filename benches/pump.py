@@ -27,6 +27,9 @@ CODE_ENDS = (0, 15)
 # Codes of the nominal unit runs: no leg, each leg alone, and every leg.
 UNITS = 16
 UNIT_CODES = (0, 1, 2, 4, 8, 15)
+# At vdd - 0.15 V the units read within 1.2% of vmid's at every corner (CI run
+# of f77310b), and they depart most at 0.15 V, so they run at these two points.
+UNIT_POINTS = ("low", "vmid")
 LEGS = 4
 
 # Control points: the ends of the control range and vmid, the ladder's middle tap.
@@ -411,7 +414,7 @@ def main(argv):
             return 1
         unit_jobs = {point: runs.submit(f"units at {point}", unit_deck(corner, netlist, point, volts, nodesets[point]),
                                         unit_expected())
-                     for point, volts in points.items()}
+                     for point, volts in points.items() if point in UNIT_POINTS}
         jobs = {}
         for seed in SEEDS:
             for point, volts in points.items():

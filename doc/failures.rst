@@ -565,4 +565,4 @@ Bias kick window past the next kick at ss_cold
    In the CI run of 83cc55a the noise bench stopped at ss_cold on its recovery check, because the delay after the ``vbp`` kick at 121.4 ns still moved by -277 fs against its shift of 537 fs. By then the kicks had delayed the kicked run by about 25 ps, a tenth of a period, and each window ended at the next kick in the reference run's time, so its last crossing already fell after the next ``vbn`` kick in the kicked run, whose first response moved it by about -280 fs. A kick with a small shift then failed the check. The windows are now placed on the kicked run's crossing times, with a unit case, and on that run's waveforms every window passes, the largest drift being 25 fs.
 
 Bias gains off the vctrl step at ss_cold
-   With the kick windows corrected, the noise bench at ss_cold went through its kicks and then stopped on its gain check: the gains that the kicks give at ``vbn`` and ``vbp`` put a vctrl step at 1.198 of the fitted Kvco, where 15% is allowed (CI run of f77310b). The same check read 1.14 before the bank was narrowed (noise bench at ea6006a). With the fast bias a kick's shift depends on where in the cycle it lands, so eight kicks a node leave the mean gain uncertain. Not fixed, so the jitter row has no figure at ss_cold in that run.
+   With the kick windows corrected, the noise bench at ss_cold went through its kicks and then stopped on its gain check: the gains that the kicks give at ``vbn`` and ``vbp`` put a vctrl step at 1.198 of the fitted Kvco, where 15% is allowed (CI run of f77310b). The same check read 1.14 before the bank was narrowed (noise bench at ea6006a). With the fast bias a kick's shift depends on where in the cycle it lands. The eight ``vbp`` kicks of that run read +0.002 to −0.035 rad/fC about a mean of −0.019 rad/fC, with a spread of 0.013 rad/fC, and at 24.382 periods apart, with the ring 0.03% slower than planned, a line's kicks fell on only four phases (0.27, 0.01, 0.76 and 0.51 of a period, each twice), so their mean sampled the sharp part of the response four times over (the run's tables, read again with the bench's own kick functions). Fixed by taking the ring's gains from one run in which the ring's own ``vbn`` and ``vbp`` sit on nets of their own and are stepped 2 mV up and down off the bias's lines, so the ring's frequency over ten periods at each step gives each gain by central differences with every phase averaged. The kicks on the bias lines are kept at four a line, 24.309 periods apart so that their phases step by about 0.618 of a period, and their gains are printed beside for comparison. The check of the gains against Kvco stays at 15%.

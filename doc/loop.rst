@@ -16,7 +16,7 @@ The bench makes these runs at each corner, in this order. The fit's points, the 
    * - Run
      - What it does
    * - ``fit_*``
-     - Ring points in the oscillator runner's lean context: a band search at ``vmid`` that starts cold in band 15, four tuning points near the lock voltage, and a 10 mV ``vctrl`` step 8 ns into a run, which gives the control path's delay and pole. Every point reads ten periods after its skip.
+     - Ring points in the oscillator runner's lean context: a band search at ``vmid`` that starts cold in band 15, four tuning points near the lock voltage, and a 10 mV ``vctrl`` step 8 ns into a run that goes on 12 ns after it, which gives the control path's delay and pole. Every point reads ten periods after its skip.
    * - ``core``
      - Operating point of the macro without its dividers at the fitted lock voltage, with the ring's gate loads on ``vbn`` and ``vbp``.
    * - ``pump``
@@ -24,18 +24,18 @@ The bench makes these runs at each corner, in this order. The fit's points, the 
    * - ``release0``
      - 14 ns of the whole macro with the pump off, from the fit's ring state, until the ring's frequency over its last 4 ns agrees with the 4 ns before within 200 ppm. It gives the restart state, the macro's frequency against the fit and the rise time of the macro's ``fb`` edge. A release run that stops on a time-step failure is followed by ``release1``, which goes on at the same numerics from 0.5 ns short of the failure.
    * - ``settle``
-     - 100 reference cycles of the transistor bias, hold mux, PFD, pump and filter around the fitted Verilog-A oscillator and dividers, from the fitted lock voltage and 50 ps of phase error, which the reference buffer's delay leaves at about 30 ps at the detector. The behavioural divider's ``fb`` edge takes the macro's 20% to 80% rise time from the release run. It runs again over 250 cycles once if its drift test fails.
+     - 50 reference cycles of the transistor bias, hold mux, PFD, pump and filter around the fitted Verilog-A oscillator and dividers, from the fitted lock voltage and 2 ps of phase error at the detector, beyond the reference buffer's delay from the release run. The behavioural divider's ``fb`` edge takes the macro's 20% to 80% rise time from the release run. It runs again over 150 cycles once if its drift test fails.
    * - ``transistor``
-     - Ten reference cycles of the whole macro from the restart, with the reference delayed by 200 ps from cycle 2 on. A transistor run that stops on a time-step failure runs again as ``transistor_1_state`` to 0.5 ns short of the failure, to store the state there, then ``transistor_1_fine`` takes 1 ns about the failing detector event at chgtol 1e-17 C, and ``transistor_1`` goes on at the bench's numerics, at most three times.
+     - Ten reference cycles of the whole macro from the restart, with the reference delayed by 200 ps from cycle 2 on. The run keeps every vector, so a transistor run that stops on a time-step failure gives the state at its last sample 0.5 ns short of the failure from its own record, then ``transistor_1_fine`` takes 1 ns about the failing detector event at chgtol 1e-17 C, and ``transistor_1`` goes on at the bench's numerics, at most three times.
    * - ``model_base``, ``model_step``, ``model_half``
      - The behavioural loop on the same detector edges, without the step, with it and with half of it.
 
-Every run whose ring frequency is compared with another's (the fit's points and its ``vctrl`` step, the release run and the transistor run) takes 50 steps a 4 GHz cycle, a 5 ps cap, at the default chgtol. A fit point or the ``vctrl`` step that stops on a time-step failure goes again once at the same step with chgtol at 1e-17 C, and the bench prints that it did. Note that such a retry is not at the same numerics as the runs it is compared with: at 1e-17 C the truncation control shortens the steps, and a release run at ff_cold ran 1456 ppm fast of the fit so. The release run therefore goes on from short of the failure at the same numerics instead, as the table above says. The transistor run at ff_cold failed again at the same detector event when it went on so, so it takes only the 1 ns about that event at 1e-17 C and goes on at the bench's numerics after it. The ring runs about 1500 ppm fast inside the window, which moves fb by about 1.5 ps against the 200 ps step, and ``tran_fine_windows`` gives the number of windows (Design failures, "Transistor run stopped on a time step at ff_cold"). The settling run keeps its own numerics (a 100 ps cap, chgtol at 1e-17 C and KLU), because no ring frequency is compared there and its long steps need truncation control on the kit cells. The core deck solves its operating point by direct Newton first and goes again once with a larger gmin.
+Every run whose ring frequency is compared with another's (the fit's points and its ``vctrl`` step, the release run and the transistor run) takes 50 steps a 4 GHz cycle, a 5 ps cap, at the default chgtol. A fit point or the ``vctrl`` step that stops on a time-step failure goes again once at the same step with chgtol at 1e-17 C, and the bench prints that it did. Note that such a retry is not at the same numerics as the runs it is compared with: at 1e-17 C the truncation control shortens the steps, and a release run at ff_cold ran 1456 ppm fast of the fit so. The release run therefore goes on from short of the failure at the same numerics instead, as the table above says. The transistor run at ff_cold failed again at the same detector event when it went on so, so it takes only the 1 ns about that event at 1e-17 C and goes on at the bench's numerics after it. The ring runs about 1500 ppm fast inside the window, which moves fb by about 1.5 ps against the 200 ps step, and ``tran_fine_windows`` gives the number of windows (Design failures, "Transistor run stopped on a time step at ff_cold"). The settling run keeps its own numerics (a 100 ps cap, chgtol at 1e-17 C and KLU), because no ring frequency is compared there and its long steps need truncation control on the kit cells. The core deck solves its operating point by direct Newton first and goes again once with a larger gmin. The first release run's operating point, which holds the fit's ring state and the dividers under reset, starts with gmin stepping (``noopiter``), because direct Newton did not converge there at tt and ff_cold. Cut to 20 ps after the operating point, the deck took 151.8 s of CPU at tt with direct Newton first, which failed over 100 iterations and again over 400, against 99.1 s with gmin stepping alone, and 63.8 s against 17.8 s at ff_cold, while at ss_hot, where direct Newton converges, it took 19.2 s and 17.0 s (standalone runs of the bench's first release decks, tt from a standalone run of the bench with a settling run of 60 cycles and the others from the CI run of f77310b, seed 11, schematic). Every other whole-macro run starts from a state of the macro's own, where direct Newton converges in a few iterations.
 
 Start in lock
 -------------
 
-The release run ends with one test edge of the reference, which clears the phase detector's DN flop, and the restart is taken 1 ns before the next feedback edge with the detector idle. At the restart the pump's own nodes take the settling run's end state, which stands 1 ns before a reference edge after 100 cycles in lock, ``pump_en`` is a static high code, and ``vctrl`` and the Cz node move together by the frequency error over the fitted slope, so that the ring runs at 4 GHz. The counted reference edges are placed at the settling run's static phase ahead of the feedback edges.
+The release run ends with one test edge of the reference, which clears the phase detector's DN flop, and the restart is taken 1 ns before the next feedback edge with the detector idle. At the restart the pump's own nodes take the settling run's end state, which stands 1 ns before a reference edge after 50 cycles in lock, ``pump_en`` is a static high code, and ``vctrl`` and the Cz node move together by the frequency error over the fitted slope, so that the ring runs at 4 GHz. The counted reference edges are placed at the settling run's static phase ahead of the feedback edges.
 
 The first release run takes the ring and the d2s from the fit's ring state, so that they start oscillating. The pump's shared nets and every net of the bias's pump reference take the core operating point instead, because the lean context's stand-in diode holds the pump's input low and the reference then recovers over tens of nanoseconds (Design failures, "Pump reference started from the lean fit").
 

@@ -20,7 +20,7 @@ The points run four periods after the model bench's short cold start (4 ns at 6 
 Impulse sensitivity
 -------------------
 
-The ring runs from the fourth point's end state for about 50 ns at a 5 ps step, once with the kicks and once with the same current sources at zero, so that both runs share every breakpoint and the same time grid. Before the first kick the two runs agree to the bit. Each kick is a triangle of 4 ps, and its phase shift is the change of the mean delay of the last stage's crossings (rising and falling) against the unkicked run, read after the node has recovered and before the next kick. A phase advance reads positive. The phase of a kick is taken against the rising crossing of the first cell's differential output.
+The ring runs from the fourth point's end state for about 100 ns at a 5 ps step, once with the kicks and once with the same current sources at zero, so that both runs share every breakpoint and the same time grid. Before the first kick the two runs agree to the bit. Each kick is a triangle of 4 ps, and its phase shift is the change of the mean delay of the last stage's crossings (rising and falling) against the unkicked run, read after the node has recovered and before the next kick. A phase advance reads positive. The phase of a kick is taken against the rising crossing of the first cell's differential output.
 
 .. list-table::
    :header-rows: 1
@@ -42,15 +42,15 @@ The ring runs from the fourth point's end state for about 50 ns at a 5 ps step, 
      - 1 fC
      - as above
    * - ``vbn``
-     - 8
+     - 4
      - 4 fC
-     - 4.5 ns, kicks 24.382 periods apart
+     - 4.5 ns, kicks 24.309 periods apart
    * - ``vbp``
-     - 8
+     - 4
      - 2 fC
      - as above
 
-The ring nodes' charges scale with the ring: they were half as large before every fin and capacitor of the ring was doubled. The ring nodes take 20 kicks or more each, spread over the cycle. The bias nodes take eight each. A kick there moves all five cells, and the bias recovers within about a period, so its shift depends on where in the cycle it lands, and the mean over kicks that fall at spread phases is the quasi-static gain that bias noise below 100 MHz sees. With the first bias, which recovered over nanoseconds, two kicks stood within 0.1% (``vbp``) and 10% (``vbn``) of their mean at ss_hot. With the present one, two kicks differed by a quarter to a half of their mean (noise bench at 5419dd1, ss_cold, seed 11, schematic). Each ring node's ISF is a Fourier series of three harmonics fitted to its kicks, in rad/C (printed in rad/fC), not normalised to a q_max. Its mean is the flicker weight. A short third run repeats the first three output kicks at twice the charge, and ``isf_linearity_ratio`` is the sum of their shifts over the sum at the single charge. It is printed, not judged, and should lie within a few percent of 2. A window whose delay still moves by more than 20% of its shift and 20 fs fails the bench.
+The ring nodes' charges scale with the ring: they were half as large before every fin and capacitor of the ring was doubled. The ring nodes take 20 kicks or more each, spread over the cycle. The bias nodes take four each, and a line's kicks stand 48.618 periods apart, so that their phases step by about 0.618 of a period. A kick there moves all five cells, and the bias recovers within about a period, so its shift depends on where in the cycle it lands. With the first bias, which recovered over nanoseconds, two kicks stood within 0.1% (``vbp``) and 10% (``vbn``) of their mean at ss_hot. With the present one, eight ``vbp`` kicks at ss_cold ranged from +0.002 to −0.035 rad/fC about a mean of −0.019 rad/fC, and at a spacing of 24.382 periods they fell on only four phases (CI run of f77310b, seed 11, schematic). Their mean then set the bias gains 20% high, so the gains now come from the stepped lines below, and the bias kicks are printed for comparison. Each ring node's ISF is a Fourier series of three harmonics fitted to its kicks, in rad/C (printed in rad/fC), not normalised to a q_max. Its mean is the flicker weight. A short third run repeats the first three output kicks at twice the charge, and ``isf_linearity_ratio`` is the sum of their shifts over the sum at the single charge. It is printed, not judged, and should lie within a few percent of 2. A window whose delay still moves by more than 20% of its shift and 20 fs fails the bench.
 
 Ring devices
 ------------
@@ -64,7 +64,7 @@ over the 32 phases, so that white noise weighs the ISF point by point and flicke
 Bias
 ----
 
-The bias feeds all five cells through ``vbn`` and ``vbp``, so its noise is common to them and is not averaged. ``.noise`` of the bias, hold mux and static ring runs at ``vbn``, at ``vbp`` and across the two, and each element's contribution is weighted by the ring's frequency gains a at ``vbn`` and b at ``vbp``: S_f = a²·S_n + b²·S_p + a·b·(S_n + S_p − S_n−p). The gains come from the mean phase shift of the ``vbn`` and ``vbp`` kicks, which is 2π times a and b against the DC transimpedances between the two nodes. Those come from 50 nA into each node at the operating point. The gains are checked on a ±5 mV vctrl step: a·dvbn/dvctrl + b·dvbp/dvctrl must lie within 15% of the fitted Kvco. Ring devices and fixtures are left out of the bias, because the ring's lines hold them.
+The bias feeds all five cells through ``vbn`` and ``vbp``, so its noise is common to them and is not averaged. ``.noise`` of the bias, hold mux and static ring runs at ``vbn``, at ``vbp`` and across the two, and each element's contribution is weighted by the ring's frequency gains a at ``vbn`` and b at ``vbp``: S_f = a²·S_n + b²·S_p + a·b·(S_n + S_p − S_n−p). The gains come from one run of the ring from the fourth point's end state, in which the ring's own ``vbn`` and ``vbp`` sit on nets of their own, each driven from the bias's line by a source. The sources step ``vbn`` 2 mV up, then down, then ``vbp`` up and down, 15 periods a step, and the ring's frequency over the last 10 periods of each step gives a and b by central differences (``line_gain_vbn_mhz_per_mv``, ``line_gain_vbp_mhz_per_mv``). The bias sees only the ring's gates, so it stays where it stood. The bench fails where a step's two halves differ by more than 10% of the change between its up and down steps, or where a line stands off its set step. The gains are checked on a ±5 mV vctrl step: a·dvbn/dvctrl + b·dvbp/dvctrl must lie within 15% of the fitted Kvco. Beside them, the gains that solve the mean phase shift of the ``vbn`` and ``vbp`` kicks against the DC transimpedances between the two nodes (50 nA into each node at the operating point) are printed as ``kick_gain_vbn_mhz_per_mv`` and ``kick_gain_vbp_mhz_per_mv``, with their own check against Kvco, and are not used. Ring devices and fixtures are left out of the bias, because the ring's lines hold them.
 
 The lines are the reference (``iref``), the V-to-I (``vtoi``), the vbn diode and its feeding mirrors (``mirror``: replica devices M6, M7, M8 and their resistors), the replica half-cell with the swing amplifier (``replica``), and the ladder with the hold mux (``ladder``).
 
@@ -103,8 +103,12 @@ Each source passes through ``fagri.model.LinearLoop`` at the corner: the idle pu
      - ISF of each node kind
    * - ``isf_linearity_ratio``
      - shift at twice the charge over the shift at the charge
+   * - ``line_gain_vbn_mhz_per_mv``, ``line_gain_vbp_mhz_per_mv``
+     - the ring's frequency gains a and b at its own ``vbn`` and ``vbp``
    * - ``gain_kvco_check``
      - the bias gains' vctrl step over Kvco
+   * - ``kick_gain_kvco_check``
+     - the same for the gains that the bias kicks give, for comparison
    * - ``cpu_s``, ``wall_s``, ``cpu_<run>_s``
      - CPU of the bench and of each run, wall time
 

@@ -24,7 +24,7 @@ The bench is ``benches/pump.py`` with its decks ``benches/pump.spice`` and ``ben
    * - ``pump_SEED_POINT``
      - the pulse pair at code 8 for each of the 20 mismatch draws (seeds 1 to 20) at each control point, every block drawn; draw 1 at ``vmid`` also runs codes 0 and 15 and the disabled pump
    * - ``pump_units_POINT``
-     - the pulse pair with mismatch off at codes 0, 1, 2, 4, 8 and 15 at each control point
+     - the pulse pair with mismatch off at codes 0, 1, 2, 4, 8 and 15 at 0.15 V and ``vmid``
    * - ``pump_pfd``
      - the phase detector leaf with coincident reference and feedback edges, for the reset overlap
 
@@ -53,7 +53,7 @@ Figures
    * - ``SIDE_POINT_unit_error_pct``, ``SIDE_POINT_unit_ua``
      - the worst departure from I_unit·(16 + code) over the six codes, with I_unit fitted to them by least squares, and that I_unit
    * - ``fixed_units_max``, ``fixed_units_min``, ``unit_error_pct_max``
-     - the extremes of the unit figures over both sides and the three points
+     - the extremes of the unit figures over both sides and the two points where the units run, 0.15 V and ``vmid``. At vdd - 0.15 V they read within 1.2% of ``vmid`` at every corner (CI run of f77310b), so they no longer run there.
    * - ``leak_off_na``
      - the current into ``vctrl`` with ``pump_en`` low, the larger of idle and UP
    * - ``cpu_s``, ``wall_s``

@@ -150,6 +150,92 @@ class Isf:
         return float(np.sqrt(self.coefficients[0] ** 2 + 0.5 * np.sum(self.coefficients[1:] ** 2)))
 
 
+# bias-line gains
+
+
+def step_pwl(levels, segment, ramp):
+    """PWL text of a source that holds levels[k] over segment k, ramping over ramp into each new level."""
+    levels = [float(level) for level in levels]
+    if not levels or not segment > 0 or not 0 < ramp < segment:
+        raise MeasureError("a stepped source needs levels, a segment and a ramp shorter than it")
+    points = [f"0 {levels[0]:.6g}"]
+    for index, level in enumerate(levels[1:], start=1):
+        points += [f"{index * segment:.9g} {levels[index - 1]:.6g}", f"{index * segment + ramp:.9g} {level:.6g}"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def split_instance(text, subckt, instance, nets, sources, suffix="_ring"):
+    """A variant text whose instance takes each of nets on a net of its own, driven from the net by a source.
+
+    sources[net] is the value of the source, which sets v(net + suffix)
+    less v(net). The instance must name the nets as whole nodes.
+    """
+    lines = text.splitlines()
+    begin = [index for index, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", subckt.lower()]]
+    if len(begin) != 1:
+        raise MeasureError(f"the variant holds {len(begin)} definitions of {subckt}")
+    for index in range(begin[0] + 1, len(lines)):
+        words = lines[index].split()
+        if words and words[0].lower() == ".ends":
+            break
+        if not (words and words[0].lower() == instance.lower()):
+            continue
+        if index + 1 < len(lines) and lines[index + 1].startswith("+"):
+            raise MeasureError(f"{instance} goes on over more than one line")
+        missing = [net for net in nets if words.count(net) != 1]
+        if missing:
+            raise MeasureError(f"{instance} does not take {', '.join(missing)} exactly once")
+        words = [word + suffix if word in nets else word for word in words]
+        added = [f"vshift_{net} {net}{suffix} {net} {sources[net]}" for net in nets]
+        return "\n".join(lines[:index] + [" ".join(words)] + added + lines[index + 1:]) + "\n"
+    raise MeasureError(f"{subckt} holds no instance {instance}")
+
+
+def segment_frequencies(edges, segment, count, skip):
+    """Mean frequency over each segment after its skip, and over the two halves of that window.
+
+    edges are the rising crossings of the ring's output; segment k runs
+    from k*segment to (k+1)*segment.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasureError("ring crossings that are not increasing")
+    if not 0 <= skip < segment:
+        raise MeasureError("the skip must fall inside the segment")
+
+    def mean(start, stop):
+        inside = edges[(edges >= start) & (edges < stop)]
+        if inside.size < 3:
+            raise MeasureError(f"{inside.size} crossings from {start * 1e9:.4g} ns to {stop * 1e9:.4g} ns,"
+                               " at least 3 needed")
+        return (inside.size - 1) / (inside[-1] - inside[0])
+
+    result = []
+    for index in range(int(count)):
+        start, stop = index * segment + skip, (index + 1) * segment
+        middle = (start + stop) / 2
+        result.append((mean(start, stop), mean(start, middle), mean(middle, stop)))
+    return np.array(result)
+
+
+def line_gains(frequencies, plan, step):
+    """Frequency gain in Hz/V of each line from the segments' frequencies, by central differences.
+
+    plan lists (line, sign) for each segment, each line once at +1 and
+    once at -1, the line then standing sign*step off its bias value.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.shape[0] != len(plan) or not step > 0:
+        raise MeasureError("the segments' frequencies do not follow the plan")
+    gains = {}
+    for line in dict.fromkeys(name for name, _ in plan):
+        signs = {sign: index for index, (name, sign) in enumerate(plan) if name == line}
+        if sorted(signs) != [-1, 1] or sum(name == line for name, _ in plan) != 2:
+            raise MeasureError(f"the plan steps {line} other than once up and once down")
+        gains[line] = float((frequencies[signs[1]] - frequencies[signs[-1]]) / (2 * step))
+    return gains
+
+
 # noise tables
 
 

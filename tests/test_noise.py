@@ -346,3 +346,96 @@ def test_a_lock_estimate_near_a_measured_point_adds_a_spread_point():
     assert bench.spread_point(0.3376, volts, 0.475) is None
     with pytest.raises(MeasureError):
         bench.spread_point(0.36, [], 0.475)
+
+
+# ring gains at its bias lines
+
+
+def stepped_ring(frequencies, segment, lag=0.0, drift=0.0):
+    """Rising crossings of a ring that runs frequencies[k] over segment k, reaching it lag into the segment,
+    and that drifts by drift (relative) over each segment."""
+    edges, phase, t, step = [], 0.0, 0.0, 1e-13
+    previous = frequencies[0]
+    while t < segment * len(frequencies):
+        index = min(int(t // segment), len(frequencies) - 1)
+        into = t - index * segment
+        wanted = frequencies[index] * (1 + drift * into / segment)
+        start = previous if index else wanted
+        now = wanted if into >= lag else start + (wanted - start) * into / lag
+        if into + step >= segment:
+            previous = wanted
+        before = phase
+        phase += now * step
+        if math.floor(phase) > math.floor(before):
+            edges.append(t + step * (math.floor(phase) - before) / (phase - before))
+        t += step
+    return np.array(edges)
+
+
+def test_a_stepped_source_holds_each_level_over_its_segment():
+    text = noise.step_pwl([2e-3, -2e-3, 0.0, 0.0], 3.75e-9, 20e-12)
+    values = [float(word) for word in text[4:-1].split()]
+    points = list(zip(values[::2], values[1::2]))
+    assert points[0] == (0.0, 2e-3)
+    assert points[1] == (pytest.approx(3.75e-9), 2e-3) and points[2] == (pytest.approx(3.77e-9), -2e-3)
+    assert points[-1] == (pytest.approx(3 * 3.75e-9 + 20e-12), 0.0)
+    with pytest.raises(MeasureError):
+        noise.step_pwl([1e-3], 1e-9, 2e-9)
+
+
+def test_the_split_instance_takes_its_lines_through_sources():
+    text = (".subckt top a vbn vbp vdd\nxbias a vbn vbp vdd bias\nxring vbn vbp out vdd ring\n.ends top\n"
+            ".subckt ring vbn vbp out vdd\nxcell vbn vbp out vdd cell\n.ends ring\n")
+    split = noise.split_instance(text, "top", "xring", ("vbn", "vbp"), {"vbn": "dc 1m", "vbp": "dc 0"})
+    lines = split.splitlines()
+    assert "xring vbn_ring vbp_ring out vdd ring" in lines
+    assert "vshift_vbn vbn_ring vbn dc 1m" in lines and "vshift_vbp vbp_ring vbp dc 0" in lines
+    # the bias and the ring's own definition keep their nets
+    assert "xbias a vbn vbp vdd bias" in lines and "xcell vbn vbp out vdd cell" in lines
+    with pytest.raises(MeasureError, match="no instance"):
+        noise.split_instance(text, "top", "xother", ("vbn",), {"vbn": "dc 0"})
+    with pytest.raises(MeasureError, match="exactly once"):
+        noise.split_instance(text.replace("xring vbn vbp", "xring vbn vbn"), "top", "xring", ("vbn", "vbp"),
+                             {"vbn": "dc 0", "vbp": "dc 0"})
+    with pytest.raises(MeasureError, match="definitions"):
+        noise.split_instance(text, "bottom", "xring", ("vbn",), {"vbn": "dc 0"})
+
+
+def test_segment_frequencies_read_each_step_after_its_skip():
+    segment = 3.75e-9
+    wanted = [4.02e9, 3.98e9, 3.99e9, 4.01e9]
+    edges = stepped_ring(wanted, segment, lag=0.5e-9)
+    found = noise.segment_frequencies(edges, segment, 4, 1.25e-9)
+    assert found[:, 0] == pytest.approx(wanted, rel=2e-5)
+    assert np.all(np.abs(found[:, 2] - found[:, 1]) < 2e-5 * 4e9)
+    # a ring that still drifts across its window shows it between the halves
+    drifting = noise.segment_frequencies(stepped_ring(wanted, segment, drift=0.01), segment, 4, 1.25e-9)
+    assert np.all(drifting[:, 2] - drifting[:, 1] > 0.002 * 4e9)
+
+
+def test_segment_frequencies_fail_on_a_short_or_garbled_record():
+    segment = 3.75e-9
+    edges = stepped_ring([4e9, 4e9], segment)
+    with pytest.raises(MeasureError, match="crossings"):
+        noise.segment_frequencies(edges, segment, 3, 1.25e-9)
+    with pytest.raises(MeasureError, match="increasing"):
+        noise.segment_frequencies(edges[::-1], segment, 2, 1.25e-9)
+    with pytest.raises(MeasureError, match="skip"):
+        noise.segment_frequencies(edges, segment, 2, segment)
+
+
+def test_line_gains_by_central_differences_keep_their_signs():
+    plan = (("vbn", 1), ("vbn", -1), ("vbp", 1), ("vbp", -1))
+    gains = noise.line_gains([4.03e9, 3.97e9, 3.99e9, 4.01e9], plan, 2e-3)
+    assert gains["vbn"] == pytest.approx(15e9) and gains["vbp"] == pytest.approx(-5e9)
+    swapped = noise.line_gains([3.97e9, 4.03e9, 4.01e9, 3.99e9], plan, 2e-3)
+    assert swapped["vbn"] == pytest.approx(-15e9) and swapped["vbp"] == pytest.approx(5e9)
+    with pytest.raises(MeasureError, match="plan"):
+        noise.line_gains([4e9, 4e9, 4e9], plan, 2e-3)
+    with pytest.raises(MeasureError, match="once up and once down"):
+        noise.line_gains([4e9] * 4, (("vbn", 1), ("vbn", 1), ("vbp", 1), ("vbp", -1)), 2e-3)
+
+
+def test_the_lines_deck_prints_rusage():
+    text = (ROOT / "benches" / "noise_lines.spice").read_text()
+    assert "\nrusage all\n" in text
