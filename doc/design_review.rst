@@ -226,7 +226,7 @@ The loop with its control logic, model, ring, spread, pump and hold benches was 
      - The bias alone gives an estimated 9 ps rms of jitter at tt and 11 ps at ss_hot (10 kHz to 100 MHz at 4 GHz) against 4 ps for the whole loop. The V-to-I works through a 37 kΩ core and a ×16 mirror whose input units sit on 100 kΩ each, so its current noise is about four times that of a unity mirror at the same drop, and the ring's frequency goes as about the square of the tail current at the lock point, which doubles the effect of every tail-current noise.
      - serious
      - The V-to-I runs at eight times its core current with output copies of two where they were sixteen, the replica and the vbn diode carry more current, the swing amplifier runs at about 1 mA, and the amplifier and the V-to-I share one filtered ``vmid`` from the ladder. The ring was doubled (every fin and band capacitor twice) for its own share. The bias's share is still above the 2 ps aimed.
-     - Noise bench in the CI run of 83cc55a: 3.80 ps at ss_hot with the bias at 2.60 ps (V-to-I 1.96, replica 1.69), the ring at 2.28 ps and the filter at 1.46 ps; at ss_cold the bench stopped on a bias kick's recovery check, and at ea6006a, before the bank was narrowed, it read 4.07 ps with the bias at 3.10 ps (model estimates with BSIM-CMG's default flicker). The jitter row and ``design.bias_share`` stand in the pending list.
+     - Noise bench at 67edea0, with the ring's gains from its stepped bias lines: 3.75 ps at ss_hot (bias 2.53, ring 2.28, filter 1.46, pump 0.54 ps) and 3.75 ps at ss_cold (bias 2.71, ring 2.07, filter 1.47, pump 0.56 ps), model estimates with BSIM-CMG's default flicker, so the jitter row is met; ``design.bias_share`` stands in the pending list.
    * - CR2
      - bandwidth_high misses at ss_hot (13.40 MHz). The slow control path (2.05 ns delay and 2.46 ns pole at ss_hot against 0.82 and 0.35 ns at ff_cold), the filter's R·Cp pole and a trimmed gain above the trim rule add up, and the crossover window common to the five corners is only ±12.6%.
      - serious

@@ -122,7 +122,7 @@ The bench writes the closed-loop phase noise of every source and bias line to ``
 Results
 -------
 
-Both runs are ``FAGRI_CORNERS=1 FAGRI_JOBS=1 taskset -c 3-4 signoff sim signoff/fagri.toml noise --corner C`` at ea6006a on two CPUs, mismatch seed 11, from the schematic netlist (nothing is extracted), with the redesigned bias and the doubled ring. Every jitter and phase noise figure is a model estimate from ISF-weighted device noise with BSIM-CMG's default flicker. ss_hot meets the row's 4 ps by 0.02 ps and ss_cold misses it by 0.07 ps. The bias still holds about half the variance. These runs came before the bank of 10% steps and the 1 fC ring kicks. With both, the CI run of 83cc55a read 3.80 ps at ss_hot (bias 2.60 ps, ring 2.28 ps, filter 1.46 ps, pump 0.54 ps), and at ss_cold the bench stopped on the recovery check of a ``vbp`` kick, whose window had run past the next kick (Design failures, "Bias kick window past the next kick at ss_cold").
+Both runs are ``FAGRI_JOBS=1 taskset -c 0 signoff sim signoff/fagri.toml noise --corner C`` at 67edea0 on one CPU each, mismatch seed 11, from the schematic netlist (nothing is extracted), with the redesigned bias, the doubled ring and its bank of 10% steps. Every jitter and phase noise figure is a model estimate from ISF-weighted device noise with BSIM-CMG's default flicker. Both corners meet the row's 4 ps with 0.25 ps to spare and miss the stretch row's 3 ps. The bias still holds about half the variance, against the 2 ps aimed for it.
 
 .. list-table::
    :header-rows: 1
@@ -132,59 +132,64 @@ Both runs are ``FAGRI_CORNERS=1 FAGRI_JOBS=1 taskset -c 3-4 signoff sim signoff/
      - ss_hot
      - ss_cold
    * - Band, trimmed code (count difference)
-     - 11, 10 (69)
-     - 7, 5 (88)
+     - 15, 11 (66)
+     - 10, 5 (85)
    * - Lock voltage, Kvco
-     - 0.3659 V, 5.06 GHz/V
-     - 0.3328 V, 6.49 GHz/V
+     - 0.3625 V, 4.86 GHz/V
+     - 0.3320 V, 6.34 GHz/V
    * - Control delay and pole (ns)
-     - 0.00, 1.12
+     - 0.00, 1.11
      - 0.03, 0.53
    * - Pump current at the code, reset overlap
-     - 12.90 µA, 121.9 ps
-     - 9.73 µA, 114.8 ps
+     - 13.02 µA, 121.9 ps
+     - 9.67 µA, 114.8 ps
    * - ISF rms (mean) of output, complement, tail (rad/fC)
-     - 0.0186 (0.0030), 0.0193 (0.0014), 0.0090 (0.0012)
-     - 0.0186 (0.0053), 0.0204 (0.0027), 0.0136 (0.0043)
-   * - ISF of vbn, vbp (rad/fC)
-     - -0.0055, -0.0169
-     - -0.0271, -0.0192
+     - 0.0164 (0.0028), 0.0169 (0.0011), 0.0098 (0.0008)
+     - 0.0179 (0.0048), 0.0194 (0.0026), 0.0127 (0.0039)
    * - ``isf_linearity_ratio``
-     - 1.987
-     - 2.016
+     - 2.030
+     - 1.972
+   * - Ring's gains at vbn, vbp from the stepped lines (MHz/mV)
+     - -2.43, -11.72
+     - -13.31, -25.70
    * - ``gain_kvco_check``
-     - 1.013
-     - 1.144
+     - 0.990
+     - 0.992
+   * - Gains from the bias kicks (MHz/mV), their check (not used)
+     - -2.37, -13.21, 1.129
+     - -13.15, -29.13, 1.183
    * - ``jitter_ps`` (at most 4, stretch 3)
-     - 3.98 (met)
-     - 4.07 (missed)
-   * - Ring
-     - 2.49 ps, 39.2%
-     - 2.12 ps, 27.0%
+     - 3.75 (met)
+     - 3.75 (met)
    * - Bias
-     - 2.66 ps, 44.6%
-     - 3.10 ps, 57.9%
-   * - Bias lines: V-to-I, replica and swing amplifier, ladder, mirror, iref (ps)
-     - 2.00, 1.72, 0.19, 0.20, 0.18
-     - 2.12, 2.07, 0.27, 0.86, 0.09
-   * - Pump
-     - 0.56 ps, 2.0%
-     - 0.57 ps, 2.0%
+     - 2.53 ps, 45.5%
+     - 2.71 ps, 52.0%
+   * - Bias lines: V-to-I, replica and swing amplifier, mirror, ladder, iref (ps)
+     - 1.90, 1.64, 0.18, 0.18, 0.17
+     - 1.82, 1.79, 0.85, 0.24, 0.08
+   * - Ring
+     - 2.28 ps, 37.1%
+     - 2.07 ps, 30.5%
    * - Filter resistor
-     - 1.50 ps, 14.2%
-     - 1.48 ps, 13.2%
+     - 1.46 ps, 15.2%
+     - 1.47 ps, 15.3%
+   * - Pump
+     - 0.54 ps, 2.1%
+     - 0.56 ps, 2.3%
    * - Phase noise at 1 and 10 MHz (dBc/Hz)
-     - -94.7, -97.2
-     - -94.7, -97.5
+     - -95.0, -97.8
+     - -95.4, -98.2
    * - With half a period of sampling delay
-     - 4.19 ps
-     - 4.28 ps
+     - 3.94 ps
+     - 3.94 ps
    * - Bias through one tail's current (not counted)
-     - 3.30 ps
-     - 3.28 ps
+     - 3.21 ps
+     - 3.26 ps
    * - CPU and wall time of the bench
-     - 1272 s, 748 s
-     - 1792 s, 1096 s
+     - 1085 s, 1088 s
+     - 1286 s, 1289 s
+
+The same bench with the gains from eight kicks a bias line, before the stepped lines, read 3.98 ps at ss_hot and 4.07 ps at ss_cold at ea6006a, before the bank of 10% steps and the 1 fC ring kicks, and 3.80 ps at ss_hot in the CI run of f77310b, where ss_cold stopped on the gain check at 1.198 (Design failures, "Bias gains off the vctrl step at ss_cold").
 
 The first bias gave 12.53 ps at ss_hot and 11.47 ps at ss_cold, of which the bias 11.89 and 10.99 ps, the V-to-I alone 10.13 and 9.18 ps (noise bench at 0775520 with the first ring, seed 11). The V-to-I's output noise enters the replica as a vctrl change does, and its largest parts are now the fixed current's resistor R8, the output mirror's degeneration and the core resistor R1 (about 0.8, 0.7 and 0.7 ps at ss_hot by a standalone .noise of the first run's bias deck with these leaves at 3dc46c0, weighted by that run's kick gains). The replica's own load units, whose noise is largely flicker, give about 1.2 ps at ss_hot and 1.9 ps at ss_cold by the same probe. At ss_cold the lock estimate fell 0.3 mV from vmid, so the cubic took a point at 0.3528 V, and the bias kicks' gains stand 14% above the fitted Kvco.
 
