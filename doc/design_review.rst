@@ -181,7 +181,7 @@ The first closed loop, with every block as a first-cut transistor leaf and lock 
      - CI took 451 CPU-minutes and could not finish on two cores.
      - serious
      - Runs start from stored states and fork base and step from one prefix, chgtol stays at 1e-17 C in the whole-macro runs, because an A/B at tt moved the step error by 0.85% of the step at 1e-16 C, the ring points run in a lean context checked against the whole macro, the settling run starts near lock, and each bench sizes its pool from the CPUs.
-     - Each bench prints its CPU and wall time, and the README's results give them by bench and corner. The whole CI is not yet within 300 CPU-minutes: the CI run of 422b8a0 took 602 CPU-minutes and 90 minutes on eight cores, of which the closed-loop bench took 422, the oscillator bench 74 and the model bench 74 (``ci.run_time`` in ``signoff/pending``). The oscillator and model benches were cut from 27 to 37 CPU-minutes a corner to 13 to 20 by fewer periods a point, a leaner deck and shaped bands.
+     - Each bench prints its CPU and wall time, and the README's results give them by bench and corner. The CI run of 422b8a0 took 602 CPU-minutes and 90 minutes on eight cores, of which the closed-loop bench took 422, the oscillator bench 74 and the model bench 74, and the CI run of 6a3b243 took 181 CPU-minutes and 27 minutes (see CR6). The oscillator and model benches were cut from 27 to 37 CPU-minutes a corner to 13 to 20 by fewer periods a point, a leaner deck and shaped bands.
    * - LR8
      - The README read range, bandwidth and calibration as delivered, called every figure a schematic one and re-judged rows itself.
      - serious
@@ -251,7 +251,7 @@ The loop with its control logic, model, ring, spread, pump and hold benches was 
      - CI took 602 CPU-minutes and 90 minutes at 422b8a0. The process pools were sized as a fifth of the CPUs, so a loop corner ran serially on a small machine, and the spread bench took every CPU beside about 16 other ngspice processes.
      - serious
      - One transistor run a loop corner with the band search predicted from the fitted bank, every pool sized as the CPUs over the number of benches the whole run holds at once (``FAGRI_JOBS`` overrides it), the oscillator bench at two periods a point, the model bench on lean decks and the spread bench at four periods.
-     - ``.ci/run`` of 8673b0d on eight cores with HOME empty: 38 minutes and 217 CPU-minutes, the closed-loop bench 114 CPU-minutes over five corners (19 to 30 a corner), the oscillator bench 31, the model bench 29 and the noise bench 28 up to the stop noted in the noise bench's failure notes (Design failures, "Noise decks without solver statistics").
+     - ``.ci/run`` of 8673b0d on eight cores with HOME empty: 38 minutes and 217 CPU-minutes, the closed-loop bench 114 CPU-minutes over five corners (19 to 30 a corner), the oscillator bench 31, the model bench 29 and the noise bench 28 up to the stop noted in the noise bench's failure notes (Design failures, "Noise decks without solver statistics"). ``.ci/run`` of 6a3b243 on eight cores with HOME empty: 27 minutes and 181 CPU-minutes (user and system time of the script), the closed-loop bench 67.0 CPU-minutes over five corners (11.5 to 17.0 a corner), the oscillator bench 38.3, the model bench 28.3, the noise bench 26.9 at its two corners and the pump bench 13.9. The closed-loop bench's settling run now starts 2 ps off lock at the detector and runs 50 cycles, its first release run solves its operating point by gmin stepping, and a failed transistor piece gives its state from its own record; part of the drop against the 340 CPU-minutes of f77310b is a quieter machine, since the same transistor run at tt took 493 s of CPU there and 288 s here.
    * - CR7
      - The oscillator gain is 5.2 GHz/V with a reach of about ±20% about ``vmid``, and the bank covers 0.85 to 14.3 GHz over the corners for a 2 to 4 GHz product. The ring drifts about 13.7% at worst after a calibration over temperature and supply, so the reach cannot shrink much.
      - moderate

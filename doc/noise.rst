@@ -195,7 +195,7 @@ The first bias gave 12.53 ps at ss_hot and 11.47 ps at ss_cold, of which the bia
 
 .. figure:: phase_noise_ss_hot.png
 
-   Closed-loop phase noise by source and bias line at ss_hot, model estimate from ISF-weighted device noise with BSIM-CMG's default flicker, from the schematic netlist. Noise bench at ea6006a, ``signoff sim`` at ss_hot, mismatch seed 11, drawn by ``tools/plot_noise.py`` from the run's ``noise_phase.csv``.
+   Closed-loop phase noise by source and bias line at ss_hot, model estimate from ISF-weighted device noise with BSIM-CMG's default flicker, from the schematic netlist. Noise bench in the CI run of 6a3b243 at ss_hot, mismatch seed 11, drawn by ``tools/plot_noise.py`` from the run's ``noise_phase.csv``.
 
 Time step of the kicks
 ----------------------
