@@ -21,6 +21,7 @@ from fagri.measure import MeasureError, crossings  # noqa: E402
 from fagri.model import (  # noqa: E402
     CONTROL_NETS,
     REFERENCE,
+    TRIM_WINDOW,
     CosimLogic,
     Dynamics,
     Fits,
@@ -68,7 +69,6 @@ BANDS = 16
 
 # the logic's windows, reserve and sequence, in reference cycles from the start of a run
 SEARCH_WINDOW = 64
-TRIM_WINDOW = 192
 LOCK_WINDOW = 16
 DRIFT_RESERVE = 25
 VLO_CYCLE = 320

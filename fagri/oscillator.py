@@ -372,9 +372,10 @@ def worst_drift_pct(temperature, supply):
 def reserve_counts(worst_pct, window):
     """Whole counts of a window that hold a drift of worst_pct at the top of a band's reach.
 
-    A ring that slows by the drift after its trim needs a count at vhi of the
-    target times (1 + drift), and one that speeds up needs a count at vlo of
-    the target over (1 + drift), which is the smaller reserve.
+    A ring that slows by the drift after its trim needs its count at vhi to
+    reach the window's target times (1 + drift), window * drift counts above
+    it. One that speeds up needs window * drift / (1 + drift) below it at
+    vlo, which is fewer, so the first sets the reserve.
     """
     if not (np.isfinite(worst_pct) and worst_pct >= 0 and window > 0):
         raise MeasureError(f"no reserve for a drift of {worst_pct}% in a window of {window}")
