@@ -115,9 +115,10 @@ CONTROL_RECORD = 12e-9
 # tt), and its tail scales with the start's error against the static phase.
 # From 30 ps at the detector the drift test passed after about 85 cycles at
 # tt and the error still moved 0.1 ps over the last 20 of 100 cycles. From
-# 1.4 ps it came within 0.1 ps of its end by cycle 20, and the last 20 of 50
-# cycles moved 0.04 ps and stood 0.03 ps off those of 60.
-SETTLE_CYCLES = (50, 150)
+# 2 ps it comes within 0.1 ps of its end by cycle 20, and over the last 20 of
+# 40 cycles it moved 0.02 to 0.11 ps and stood within 0.05 ps of the last 20
+# of 50 at every corner (CI run of 6a3b243's settling runs, read again).
+SETTLE_CYCLES = (40, 150)
 START_ERROR = 2e-12
 DRIFT_LIMIT = 0.5e-12
 TAIL = 20

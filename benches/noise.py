@@ -85,9 +85,11 @@ LEAD_PERIODS = 4.25
 RING_SPACING_PERIODS = 3.382
 RING_SETTLE_PERIODS = 1.5
 # A bias line's kicks stand twice this apart, so their phases step by about
-# 0.618 of a period and spread over the cycle.
-BIAS_SPACING_PERIODS = 24.309
-BIAS_SETTLE = 4.5e-9
+# 0.618 of a period and spread over the cycle. Read 3 ns after a kick in
+# place of 4.5 ns, the bias kicks' shifts moved by at most 0.00006 rad/fC
+# and their windows by at most 16 fs (CI run of 6a3b243, read again).
+BIAS_SPACING_PERIODS = 18.309
+BIAS_SETTLE = 3.0e-9
 ISF_HARMONICS = 3
 
 # A lock estimate this near a measured point leaves the cubic's local slope to

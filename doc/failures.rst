@@ -414,7 +414,7 @@ One transistor run a corner
    To bring the bench toward 150 CPU-minutes over five corners, the base run and the common part went, and one transistor run a corner takes a 200 ps step, about 40 times the old base run's drift at tt, with the behavioural loop checked for half the step. The band search predicts the band from the first three bands, which saved two to four band points a corner. At the A/B's numerics the bench took 1859 s at tt and 1912 s at ss_cold with base and step runs (dc6fc4c), and 1482 s at tt and 1583 s at ss_hot in this form (8d1cb94 and 2855abb), but 3151 s at ff_cold, where the transistor run's retry at 1e-17 C took 1218 s (entry above). The fit (432 to 665 s) and the settling run (421 to 562 s) are now the largest parts, and neither could be cut by the probes recorded here.
 
 Closed-loop bench over its share after the bias grew
-   With the redesigned bias the bench took 159.8 CPU-minutes over five corners and 41 minutes at ff_cold (CI run of f77310b), against 150 aimed. The settling run started 30 ps off lock at the detector and still moved 0.1 ps over its last 20 of 100 cycles at tt. The first release run spent its first 100 Newton iterations on a direct solve that never converged at tt and ff_cold before gmin stepping solved it, and a transistor piece that stopped on a time step ran again from its start to store its state. Fixed by starting the settling run 2 ps off lock at the detector beyond the reference buffer's delay, over 50 cycles, where its last 20 moved 0.08 ps at tt, by solving the first release run's operating point with gmin stepping alone, by keeping every vector of the transistor run so that a stopped piece gives its own state, and by ending the control step's record 12 ns after the step. The CI run of 6a3b243 took 67.0 CPU-minutes for the bench and 17 minutes at ff_cold, partly on a quieter machine (the same transistor run at tt took 288 s of CPU against 493 s).
+   With the redesigned bias the bench took 159.8 CPU-minutes over five corners and 41 minutes at ff_cold (CI run of f77310b), against 150 aimed. The settling run started 30 ps off lock at the detector and still moved 0.1 ps over its last 20 of 100 cycles at tt. The first release run spent its first 100 Newton iterations on a direct solve that never converged at tt and ff_cold before gmin stepping solved it, and a transistor piece that stopped on a time step ran again from its start to store its state. Fixed by starting the settling run 2 ps off lock at the detector beyond the reference buffer's delay, over 40 cycles, where its last 20 moved 0.02 to 0.11 ps, by solving the first release run's operating point with gmin stepping alone, by keeping every vector of the transistor run so that a stopped piece gives its own state, and by ending the control step's record 12 ns after the step. The CI run of 6a3b243 took 67.0 CPU-minutes for the bench and 17 minutes at ff_cold, partly on a quieter machine (the same transistor run at tt took 288 s of CPU against 493 s).
 
 Oscillator bench
 ----------------

@@ -24,7 +24,7 @@ The bench makes these runs at each corner, in this order. The fit's points, the 
    * - ``release0``
      - 14 ns of the whole macro with the pump off, from the fit's ring state, until the ring's frequency over its last 4 ns agrees with the 4 ns before within 200 ppm. It gives the restart state, the macro's frequency against the fit and the rise time of the macro's ``fb`` edge. A release run that stops on a time-step failure is followed by ``release1``, which goes on at the same numerics from 0.5 ns short of the failure.
    * - ``settle``
-     - 50 reference cycles of the transistor bias, hold mux, PFD, pump and filter around the fitted Verilog-A oscillator and dividers, from the fitted lock voltage and 2 ps of phase error at the detector, beyond the reference buffer's delay from the release run. The behavioural divider's ``fb`` edge takes the macro's 20% to 80% rise time from the release run. It runs again over 150 cycles once if its drift test fails.
+     - 40 reference cycles of the transistor bias, hold mux, PFD, pump and filter around the fitted Verilog-A oscillator and dividers, from the fitted lock voltage and 2 ps of phase error at the detector, beyond the reference buffer's delay from the release run. The behavioural divider's ``fb`` edge takes the macro's 20% to 80% rise time from the release run. It runs again over 150 cycles once if its drift test fails.
    * - ``transistor``
      - Ten reference cycles of the whole macro from the restart, with the reference delayed by 200 ps from cycle 2 on. The run keeps every vector, so a transistor run that stops on a time-step failure gives the state at its last sample 0.5 ns short of the failure from its own record, then ``transistor_1_fine`` takes 1 ns about the failing detector event at chgtol 1e-17 C, and ``transistor_1`` goes on at the bench's numerics, at most three times.
    * - ``model_base``, ``model_step``, ``model_half``
@@ -35,7 +35,7 @@ Every run whose ring frequency is compared with another's (the fit's points and 
 Start in lock
 -------------
 
-The release run ends with one test edge of the reference, which clears the phase detector's DN flop, and the restart is taken 1 ns before the next feedback edge with the detector idle. At the restart the pump's own nodes take the settling run's end state, which stands 1 ns before a reference edge after 50 cycles in lock, ``pump_en`` is a static high code, and ``vctrl`` and the Cz node move together by the frequency error over the fitted slope, so that the ring runs at 4 GHz. The counted reference edges are placed at the settling run's static phase ahead of the feedback edges.
+The release run ends with one test edge of the reference, which clears the phase detector's DN flop, and the restart is taken 1 ns before the next feedback edge with the detector idle. At the restart the pump's own nodes take the settling run's end state, which stands 1 ns before a reference edge after 40 cycles in lock, ``pump_en`` is a static high code, and ``vctrl`` and the Cz node move together by the frequency error over the fitted slope, so that the ring runs at 4 GHz. The counted reference edges are placed at the settling run's static phase ahead of the feedback edges.
 
 The first release run takes the ring and the d2s from the fit's ring state, so that they start oscillating. The pump's shared nets and every net of the bias's pump reference take the core operating point instead, because the lean context's stand-in diode holds the pump's input low and the reference then recovers over tens of nanoseconds (Design failures, "Pump reference started from the lean fit").
 

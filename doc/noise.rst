@@ -20,7 +20,7 @@ The points run four periods after the model bench's short cold start (4 ns at 6 
 Impulse sensitivity
 -------------------
 
-The ring runs from the fourth point's end state for about 100 ns at a 5 ps step, once with the kicks and once with the same current sources at zero, so that both runs share every breakpoint and the same time grid. Before the first kick the two runs agree to the bit. Each kick is a triangle of 4 ps, and its phase shift is the change of the mean delay of the last stage's crossings (rising and falling) against the unkicked run, read after the node has recovered and before the next kick. A phase advance reads positive. The phase of a kick is taken against the rising crossing of the first cell's differential output.
+The ring runs from the fourth point's end state for about 90 ns at a 5 ps step, once with the kicks and once with the same current sources at zero, so that both runs share every breakpoint and the same time grid. Before the first kick the two runs agree to the bit. Each kick is a triangle of 4 ps, and its phase shift is the change of the mean delay of the last stage's crossings (rising and falling) against the unkicked run, read after the node has recovered and before the next kick. A phase advance reads positive. The phase of a kick is taken against the rising crossing of the first cell's differential output.
 
 .. list-table::
    :header-rows: 1
@@ -44,13 +44,13 @@ The ring runs from the fourth point's end state for about 100 ns at a 5 ps step,
    * - ``vbn``
      - 4
      - 4 fC
-     - 4.5 ns, kicks 24.309 periods apart
+     - 3 ns, kicks 18.309 periods apart
    * - ``vbp``
      - 4
      - 2 fC
      - as above
 
-The ring nodes' charges scale with the ring: they were half as large before every fin and capacitor of the ring was doubled. The ring nodes take 20 kicks or more each, spread over the cycle. The bias nodes take four each, and a line's kicks stand 48.618 periods apart, so that their phases step by about 0.618 of a period. A kick there moves all five cells, and the bias recovers within about a period, so its shift depends on where in the cycle it lands. With the first bias, which recovered over nanoseconds, two kicks stood within 0.1% (``vbp``) and 10% (``vbn``) of their mean at ss_hot. With the present one, eight ``vbp`` kicks at ss_cold ranged from +0.002 to −0.035 rad/fC about a mean of −0.019 rad/fC, and at a spacing of 24.382 periods they fell on only four phases (CI run of f77310b, seed 11, schematic). Their mean then set the bias gains 20% high, so the gains now come from the stepped lines below, and the bias kicks are printed for comparison. Each ring node's ISF is a Fourier series of three harmonics fitted to its kicks, in rad/C (printed in rad/fC), not normalised to a q_max. Its mean is the flicker weight. A short third run repeats the first three output kicks at twice the charge, and ``isf_linearity_ratio`` is the sum of their shifts over the sum at the single charge. It is printed, not judged, and should lie within a few percent of 2. A window whose delay still moves by more than 20% of its shift and 20 fs fails the bench.
+The ring nodes' charges scale with the ring: they were half as large before every fin and capacitor of the ring was doubled. The ring nodes take 20 kicks or more each, spread over the cycle. The bias nodes take four each, and a line's kicks stand 36.618 periods apart, so that their phases step by about 0.618 of a period. Read 3 ns after each kick rather than 4.5 ns, the bias kicks of the CI run of 6a3b243 gave shifts within 0.00006 rad/fC of their own and windows that moved by at most 16 fs, so they now stand closer. A kick there moves all five cells, and the bias recovers within about a period, so its shift depends on where in the cycle it lands. With the first bias, which recovered over nanoseconds, two kicks stood within 0.1% (``vbp``) and 10% (``vbn``) of their mean at ss_hot. With the present one, eight ``vbp`` kicks at ss_cold ranged from +0.002 to −0.035 rad/fC about a mean of −0.019 rad/fC, and at a spacing of 24.382 periods they fell on only four phases (CI run of f77310b, seed 11, schematic). Their mean then set the bias gains 20% high, so the gains now come from the stepped lines below, and the bias kicks are printed for comparison. Each ring node's ISF is a Fourier series of three harmonics fitted to its kicks, in rad/C (printed in rad/fC), not normalised to a q_max. Its mean is the flicker weight. A short third run repeats the first three output kicks at twice the charge, and ``isf_linearity_ratio`` is the sum of their shifts over the sum at the single charge. It is printed, not judged, and should lie within a few percent of 2. A window whose delay still moves by more than 20% of its shift and 20 fs fails the bench.
 
 Ring devices
 ------------
