@@ -172,7 +172,10 @@ MIN_CORRECTION = 0.1
 # failing detector event at the lower chgtol, at most FINE_WINDOWS times. The
 # run keeps every vector, so the state there comes from its own record.
 FINE_WINDOW = 1e-9
-FINE_WINDOWS = 3
+# At ff_cold the stop comes back at the same instant of each reference cycle
+# after the step (17.39, 21.39, 25.39 and 29.39 ns in the CI run of 6d1e29f),
+# so there may be one window a detector event after the step.
+FINE_WINDOWS = CYCLES - STEP_CYCLE
 
 # behavioural loop for the phase step
 MODEL_STEP = 2e-12

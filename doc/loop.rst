@@ -26,7 +26,7 @@ The bench makes these runs at each corner, in this order. The fit's points, the 
    * - ``settle``
      - 40 reference cycles of the transistor bias, hold mux, PFD, pump and filter around the fitted Verilog-A oscillator and dividers, from the fitted lock voltage and 2 ps of phase error at the detector, beyond the reference buffer's delay from the release run. The behavioural divider's ``fb`` edge takes the macro's 20% to 80% rise time from the release run. It runs again over 150 cycles once if its drift test fails.
    * - ``transistor``
-     - Ten reference cycles of the whole macro from the restart, with the reference delayed by 200 ps from cycle 2 on. The run keeps every vector, so a transistor run that stops on a time-step failure gives the state at its last sample 0.5 ns short of the failure from its own record, then ``transistor_1_fine`` takes 1 ns about the failing detector event at chgtol 1e-17 C, and ``transistor_1`` goes on at the bench's numerics, at most three times.
+     - Ten reference cycles of the whole macro from the restart, with the reference delayed by 200 ps from cycle 2 on. The run keeps every vector, so a transistor run that stops on a time-step failure gives the state at its last sample 0.5 ns short of the failure from its own record, then ``transistor_1_fine`` takes 1 ns about the failing detector event at chgtol 1e-17 C, and ``transistor_1`` goes on at the bench's numerics, at most once for each detector event after the step (eight times).
    * - ``model_base``, ``model_step``, ``model_half``
      - The behavioural loop on the same detector edges, without the step, with it and with half of it.
 
