@@ -251,7 +251,7 @@ The loop with its control logic, model, ring, spread, pump and hold benches was 
      - CI took 602 CPU-minutes and 90 minutes at 422b8a0. The process pools were sized as a fifth of the CPUs, so a loop corner ran serially on a small machine, and the spread bench took every CPU beside about 16 other ngspice processes.
      - serious
      - One transistor run a loop corner with the band search predicted from the fitted bank, every pool sized as the CPUs over the number of benches the whole run holds at once (``FAGRI_JOBS`` overrides it), the oscillator bench at two periods a point, the model bench on lean decks and the spread bench at four periods.
-     - ``.ci/run`` of 8673b0d on eight cores with HOME empty: 38 minutes and 217 CPU-minutes, the closed-loop bench 114 CPU-minutes over five corners (19 to 30 a corner), the oscillator bench 31, the model bench 29 and the noise bench 28 up to the stop noted in the noise bench's failure notes (Design failures, "Noise decks without solver statistics"). ``.ci/run`` of 6a3b243 on eight cores with HOME empty: 27 minutes and 181 CPU-minutes (user and system time of the script), the closed-loop bench 67.0 CPU-minutes over five corners (11.5 to 17.0 a corner), the oscillator bench 38.3, the model bench 28.3, the noise bench 26.9 at its two corners and the pump bench 13.9. The closed-loop bench's settling run now starts 2 ps off lock at the detector and runs 50 cycles, its first release run solves its operating point by gmin stepping, and a failed transistor piece gives its state from its own record; part of the drop against the 340 CPU-minutes of f77310b is a quieter machine, since the same transistor run at tt took 493 s of CPU there and 288 s here.
+     - ``.ci/run`` of 8673b0d on eight cores with HOME empty: 38 minutes and 217 CPU-minutes, the closed-loop bench 114 CPU-minutes over five corners (19 to 30 a corner), the oscillator bench 31, the model bench 29 and the noise bench 28 up to the stop noted in the noise bench's failure notes (Design failures, "Noise decks without solver statistics"). ``.ci/run`` of 6a3b243 on eight cores with HOME empty: 27 minutes and 181 CPU-minutes (user and system time of the script), the closed-loop bench 67.0 CPU-minutes over five corners (11.5 to 17.0 a corner), the oscillator bench 38.3, the model bench 28.3, the noise bench 26.9 at its two corners and the pump bench 13.9. The closed-loop bench's settling run now starts 2 ps off lock at the detector, its first release run solves its operating point by gmin stepping, and a failed transistor piece gives its state from its own record. The machine's speed changes by up to 1.8 times between runs: the CI run of ddfe8d0, with the benches of 6a3b243, took 46.5 minutes and 319 CPU-minutes, and that of 3d3647a, with a settling run of 40 cycles and closer bias kicks, 46.2 minutes and 299 CPU-minutes, so ``ci.run_time`` stands in the pending list again.
    * - CR7
      - The oscillator gain is 5.2 GHz/V with a reach of about ±20% about ``vmid``, and the bank covers 0.85 to 14.3 GHz over the corners for a 2 to 4 GHz product. The ring drifts about 13.7% at worst after a calibration over temperature and supply, so the reach cannot shrink much.
      - moderate
