@@ -2,7 +2,7 @@
 
 * hold path of the macro
 xladder vlo vmid vhi vswtap vquiet vdda 0 ladder
-xhold vlo vmid vhi sel_lo sel_hi hold_v vdda 0 hold_mux
+xhold vmid sel_lo sel_hi hold_v vdda 0 hold_mux
 xfilter vctrl vz hold hold_v vdda 0 loop_filter
 
 * supplies, the fixtures on their own

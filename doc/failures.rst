@@ -402,7 +402,7 @@ Release run stopped on a time step at ff_cold
    At ff_cold the first release run stopped with "timestep too small" at 12.2125 ns, 80 ps after its test edge, with the step cut to 6e-24 s and ``xpll.vlo`` named (closed-loop bench at ff_cold at 37dbe14, seed 11). Its retry at chgtol 1e-17 C ran through, but its steps averaged 2.1 ps, so the ring ran 1456 ppm fast of the fit, the restart moved ``vctrl`` by −1.0 mV to match, and the transistor run at the default chgtol then drifted 5.4 ps over the two cycles before its step. The same deck stopped at the same instant with itl4 at 50, with gmin at 1e-11, without KLU, with xmu at 0.49, with tstep at 0.8 ps and with the test edge 10 ps later, and at 6.35 ns with the cap at 4.995 ps (standalone probes). A release run that stops so now keeps what it stored up to 0.5 ns short of the failure, and the next release run goes on from there at the same numerics.
 
 Transistor run stopped on a time step at ff_cold
-   With the release run gone on past its own failure, the transistor run at ff_cold stopped with "timestep too small" at 25.18 ns, at the step's fifth detector event, naming ``xpll.xbias.x`` (closed-loop bench at ff_cold at 2855abb, seed 11). Its retry at chgtol 1e-17 C ran through in 1218 s of CPU against 293 s for the 25 ns before the failure, but its ring ran fast of the restart's correction, so fb moved 5.55 ps earlier over the two cycles before the step, ``start_offset_ps`` read 9.31 ps and ``step_error_pct`` 11.88%. Going on at the same numerics did not help here: the same run again stopped at the same instant, and the rest of it, started from the state stored 1 ns before that detector event, stopped 12 ps before the event's reference edge, again naming ``xpll.vlo`` (closed-loop bench at ff_cold at 8d1cb94, seed 11), so the failure belongs to that event at the default chgtol and not to the history of steps. The transistor run now stores its state 0.5 ns short of the failure by a rerun at the same numerics, takes 1 ns about the failing event at 1e-17 C and goes on at the default chgtol. So run, ff_cold took one such window, ``start_offset_ps`` read 0.90 ps, ``step_error_pct`` 3.03% and the bench 1672 s of CPU (closed-loop bench at ff_cold at 7e97ef7, seed 11). The same kind of failure, at a ladder tap or the pump reference's node after a detector event, stopped the release runs and the settling deck at 1e-16 C (entries above and below), so the stiff taps of a few hundred ohms with a fraction of a femtofarad are the likely cause, and the fix would lie in the circuit. In the CI run of 6d1e29f, with the settling run over 40 cycles, the stop came back at the same instant of each reference cycle after the step (17.39, 21.39, 25.39 and 29.39 ns, each naming ``xpll.vlo``), and the bench failed at its fourth window, where three were allowed. A 20 fF capacitor on ``xpll.vlo`` in the deck of the CI run of f77310b stopped at the same instant as without it (standalone probe at ff_cold), so the tap named is not the cause. The bench now allows one window for each detector event after the step, eight in all, and the CI run of 3d3647a took five at ff_cold, with step_error_pct at 3.51% against 3.57% with two. Each window runs the ring about 1500 ppm fast for 1 ns, so eight would move fb by about 12 ps against the 200 ps step.
+   With the release run gone on past its own failure, the transistor run at ff_cold stopped with "timestep too small" at 25.18 ns, at the step's fifth detector event, naming ``xpll.xbias.x`` (closed-loop bench at ff_cold at 2855abb, seed 11). Its retry at chgtol 1e-17 C ran through in 1218 s of CPU against 293 s for the 25 ns before the failure, but its ring ran fast of the restart's correction, so fb moved 5.55 ps earlier over the two cycles before the step, ``start_offset_ps`` read 9.31 ps and ``step_error_pct`` 11.88%. Going on at the same numerics did not help here: the same run again stopped at the same instant, and the rest of it, started from the state stored 1 ns before that detector event, stopped 12 ps before the event's reference edge, again naming ``xpll.vlo`` (closed-loop bench at ff_cold at 8d1cb94, seed 11), so the failure belongs to that event at the default chgtol and not to the history of steps. The transistor run now stores its state 0.5 ns short of the failure by a rerun at the same numerics, takes 1 ns about the failing event at 1e-17 C and goes on at the default chgtol. So run, ff_cold took one such window, ``start_offset_ps`` read 0.90 ps, ``step_error_pct`` 3.03% and the bench 1672 s of CPU (closed-loop bench at ff_cold at 7e97ef7, seed 11). The same kind of failure, at a ladder tap or the pump reference's node after a detector event, stopped the release runs and the settling deck at 1e-16 C (entries above and below). It is not a circuit event: the stop comes at the same instant after every reference edge, with the step collapsed to 6.25e-24 s, the resolution of time at 17 ns, and a rerun of the same fine-window deck at the default chgtol ran through on the same time grid with UP, DN, the reset, the wide chain and the pump's comparator switching cleanly and ``vlo`` flat at 0.2100 V (probe at ff_cold recorded in the design review, section Review of the quiet bias). It is trapezoidal numerics on the grid that the reference's breakpoints restart, so the fix lies in the bench's numerics and not in the circuit. In the CI run of 6d1e29f, with the settling run over 40 cycles, the stop came back at the same instant of each reference cycle after the step (17.39, 21.39, 25.39 and 29.39 ns, each naming ``xpll.vlo``), and the bench failed at its fourth window, where three were allowed. A 20 fF capacitor on ``xpll.vlo`` in the deck of the CI run of f77310b stopped at the same instant as without it (standalone probe at ff_cold), so the tap named is not the cause. The bench now allows one window for each detector event after the step, eight in all, and the CI run of 3d3647a took five at ff_cold, with step_error_pct at 3.51% against 3.57% with two. Each window runs the ring about 1500 ppm fast for 1 ns, so eight would move fb by about 12 ps against the 200 ps step.
 
 Shorter skips in the fit
    Ten periods after a 3 ns or a 4 ns skip, read from the same control-start records as ten periods after 5 ns, differed from them by up to 49 ppm at tt, 29 ppm at ss_hot and ff_cold and 32 ppm at ss_cold (closed-loop bench at 45a7439 and 37dbe14, seed 11), over the 20 ppm that a cut needs, so the fit keeps its 5 ns skip.

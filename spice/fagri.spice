@@ -5,7 +5,7 @@
 
 * bias, ladder and hold voltages
 xbias vctrl en vbn vbp vlo vmid vhi iref_cp vdd vss bias
-xhold vlo vmid vhi sel_lo sel_hi hold_v vdd vss hold_mux
+xhold vmid sel_lo sel_hi hold_v vdd vss hold_mux
 
 * oscillator
 xring vbn vbp band0 band1 band2 band3 ring_p0 ring_p1 ring_p2 ring_p3 ring_p4

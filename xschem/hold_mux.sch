@@ -5,10 +5,7 @@ V {}
 S {}
 E {}
 T {sel_lo sel_hi: 00 idle with the hold ladder off and hold_v parked on vmid, 10 vlo, 01 vhi, 11 vmid} -400 -300 0 0 0.2 0.2 {}
-T {vlo and vhi are not used inside: each tap has its own divider in the main ladder's ratio} -400 -270 0 0 0.2 0.2 {}
-C {devices/ipin.sym} -400 -570 0 0 {name=p1 lab=vlo}
 C {devices/ipin.sym} -400 -540 0 0 {name=p2 lab=vmid}
-C {devices/ipin.sym} -400 -510 0 0 {name=p3 lab=vhi}
 C {devices/ipin.sym} -400 -480 0 0 {name=p4 lab=sel_lo}
 C {devices/ipin.sym} -400 -450 0 0 {name=p5 lab=sel_hi}
 C {devices/opin.sym} -400 -420 0 0 {name=p6 lab=hold_v}
