@@ -30,7 +30,6 @@ from fagri.model import (  # noqa: E402
     Tuning,
     loop_body,
     level_source,
-    trim_constant,
 )
 from fagri.oscillator import pool_size  # noqa: E402
 from fagri.spice import Corner, SimulationError, read_table, run  # noqa: E402
@@ -47,10 +46,12 @@ FIRST_EDGE = 1e-9
 RESET_EDGE = 1
 AUTO_START = 4
 
-# Design values of the loop. The reach of 2/9 about vmid, near the ring's
-# own, puts the design Kvco/N at 85.3 counts, which trims to code 5.2, and
-# makes the counts at vlo and vhi whole at 0.7, 1.0 and 1.25 of it.
-LOOP_GAIN = 4.9e3
+# Design values of the loop. The trim constant is the logic's own TRIM_K.
+# The reach of 2/9 about vmid, near the ring's own, puts the design Kvco/N
+# at 85.3 counts, which K = 1899 trims to code 6.25, next to 6.1, the
+# geometric centre of the codes (K over the count difference from 15.5 to
+# 31.5). It also makes the counts at vlo and vhi whole at 0.7, 1.0 and 1.25
+# of it, which trim to codes 14, 7 and 1.
 PUMP_UNIT = 0.625e-6
 REACH = 2 / 9
 HOLD = dict(hold_low=0.2, hold_mid=0.35, hold_high=0.5, hold_idle=0.35, r_low=110.0, r_mid=110.0, r_high=110.0,
@@ -152,11 +153,6 @@ def tuning(frequencies, gain=1.0):
 def fits(table):
     pump = Pump(16 * PUMP_UNIT, PUMP_UNIT, 16 * PUMP_UNIT, PUMP_UNIT)
     return Fits(VDD, 1.0, 1.0, table, Dynamics(CONTROL_DELAY, CONTROL_POLE), pump, Hold(**HOLD))
-
-
-def design_constant():
-    """The trim constant K from the design values."""
-    return trim_constant(LOOP_GAIN, TRIM_WINDOW, HOLD["hold_high"] - HOLD["hold_low"], PUMP_UNIT)
 
 
 def logic_constant(source=None, name="TRIM_K"):
@@ -622,7 +618,7 @@ def judge_counts(case, record, table, band, ratio, reads, code, status):
     case.figure("count_vlo", low_read)
     case.figure("count_vhi", high_read)
     case.figure("code", code)
-    return rule, ideal_code(high - low, design_constant())
+    return rule, ideal_code(high - low, logic_constant())
 
 
 def judge_cold(record, table, ratio, reads):
@@ -699,7 +695,7 @@ def trim_case(gain):
     band = 10
     low_share = 1 - REACH * gain
     high_share = 1 + REACH * gain
-    low, high = exact_pair(low_share, high_share, design_constant())
+    low, high = exact_pair(low_share, high_share, logic_constant())
     place = low / (TRIM_WINDOW * low_share)
     scale = place * 16 * REFERENCE / bank()[band]
     table = tuning(bank(scale), gain)

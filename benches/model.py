@@ -59,7 +59,6 @@ from fagri.model import (
     search_trials,
     step_timing,
     trim_code,
-    trim_constant,
     trim_gain,
     window_margin,
 )
@@ -76,12 +75,6 @@ SEED = 11
 
 RATIOS = tuple(range(8, 17))
 PERIOD = 1 / REFERENCE
-
-# Target of the trim, Icp*Kvco/N: the gain that centres the bandwidth in the
-# rows' 8 to 12 MHz with the fitted vctrl-to-frequency delay and pole (model
-# guide, section Trim target). With the trim window, the design span and the
-# pump's design unit current it gives the logic's TRIM_K.
-LOOP_GAIN = 4.9e3
 
 # the plan's design point of Icp*Kvco/N, which the trimmed gains are set against
 DESIGN_GAIN = 5.0e3
@@ -662,14 +655,14 @@ def ring_ratio():
     return oscillator.RATIO
 
 
-def trim_design():
-    """Trim constant K from the design: Icp*Kvco/N = LOOP_GAIN over the design span and unit current."""
-    return trim_constant(LOOP_GAIN, TRIM_WINDOW, DESIGN_SPAN, DESIGN_UNIT)
-
-
 def logic_constant():
-    """The default of TRIM_K in the logic's source."""
+    """The default of TRIM_K in the logic's source, the one value of the trim target."""
     return source_constant(ROOT / "rtl" / "fagri_logic.sv")
+
+
+def target_gain(constant):
+    """Icp*Kvco/N that a trim constant stands for at the design span and the pump's design unit current."""
+    return trim_gain(constant, TRIM_WINDOW, DESIGN_SPAN, DESIGN_UNIT)
 
 
 def trim_attribution(constant, unit, span, code, count_difference, current, slope, chord, ratio):
@@ -718,7 +711,8 @@ def trim_figures(corner, constant, pump, hold, tuning, starts, measured, dynamic
                  f" rule, Icp*Kvco/N {gain:.0f} A*Hz/V, {gain / rule:.3f} of the rule's {rule:.0f} and"
                  f" {gain / DESIGN_GAIN:.3f} of {DESIGN_GAIN:.0f} (code step {shares['trim_step']:.3f},"
                  f" pump {shares['pump_over_units']:.3f}, slope {shares['slope_over_chord']:.3f})")
-    figures += [("trim_k", constant), ("trim_unit_ua", unit * 1e6), ("trim_span_v", span),
+    figures += [("trim_k", constant), ("target_gain", target_gain(constant)), ("trim_unit_ua", unit * 1e6),
+                ("trim_span_v", span),
                 ("rule_gain", trim_gain(constant, TRIM_WINDOW, span, unit)),
                 ("gain_over_rule_min", min(ratios.values())), ("gain_over_rule_max", max(ratios.values()))]
 
@@ -734,11 +728,13 @@ def trim_figures(corner, constant, pump, hold, tuning, starts, measured, dynamic
                 ("window_below_pct", below * 100), ("window_above_pct", above * 100),
                 ("window_margin_pct", min(below, above) * 100),
                 ("draws_k_low", constants["draws"][0]), ("draws_k_high", constants["draws"][1]),
+                ("draws_below_pct", draws_below * 100), ("draws_above_pct", draws_above * 100),
                 ("draws_margin_pct", min(draws_below, draws_above) * 100)]
     progress(f"window of K for {BANDWIDTH_EDGES[0] / 1e6:g} to {BANDWIDTH_EDGES[1] / 1e6:g} MHz and"
-             f" {PEAKING_LIMIT:g} dB: {constants['window'][0]:.0f} to {constants['window'][1]:.0f},"
-             f" {-below * 100:+.1f}% and {above * 100:+.1f}% about {constant}; on these draws"
-             f" {constants['draws'][0]:.0f} to {constants['draws'][1]:.0f}")
+             f" {PEAKING_LIMIT:g} dB: {constants['window'][0]:.0f} to {constants['window'][1]:.0f}, TRIM_K ="
+             f" {constant} lies {below * 100:.1f}% over its low edge and {above * 100:.1f}% under its high edge;"
+             f" on these draws {constants['draws'][0]:.0f} to {constants['draws'][1]:.0f},"
+             f" {draws_below * 100:.1f}% and {draws_above * 100:.1f}%")
     return figures
 
 
@@ -756,9 +752,6 @@ def main():
         constant = logic_constant()
     except MeasureError as error:
         print(f"model: {error}", file=sys.stderr)
-        return 2
-    if constant != round(trim_design()):
-        print(f"model: the logic's TRIM_K is {constant}, the design gives {trim_design():.1f}", file=sys.stderr)
         return 2
     try:
         processes = oscillator.pool_size()
@@ -877,7 +870,8 @@ def main():
             print(f"model: {error}", file=sys.stderr)
             status = 1
     if figures:
-        bench.report(f"model: cold starts through the logic (trim constant {trim_design():.0f}), the transient loop's"
+        bench.report(f"model: cold starts through the logic (trim constant {constant}, {target_gain(constant):.0f}"
+                     f" A*Hz/V at the design span and unit), the transient loop's"
                      f" response to a modulated reference at N = {max(RATIOS)}, and the linear loop at the trimmed code"
                      f" with the fitted sampling delay (and with none and half a period), seed {SEED}", figures)
     runs = bench.ring.runs + bench.runs

@@ -336,7 +336,7 @@ class Bench:
         # trim from whole counts at vlo and vhi, as the logic counts them
         counts = [int(np.floor(MODEL.TRIM_WINDOW * value / (RATIO * REFERENCE))) for value in ends]
         difference = counts[1] - counts[0]
-        code, clipped = trim_code(difference, MODEL.trim_design())
+        code, clipped = trim_code(difference, MODEL.logic_constant())
 
         # a fourth point at the quadratic's lock voltage, then the cubic
         estimate = control_key(quadratic_lock(measured, band, TARGET, low, mid, high))
@@ -354,7 +354,7 @@ class Bench:
         self.f_estimate = measured[(band, estimate)]
         report(f"fit: ring in the lean context (oscillator runner), mismatch seed {SEED}, band search at vmid, the"
                f" band at vlo, vhi and the quadratic's lock voltage; trim from whole counts over"
-               f" {MODEL.TRIM_WINDOW} reference cycles (K = {MODEL.trim_design():.0f})", [
+               f" {MODEL.TRIM_WINDOW} reference cycles (K = {MODEL.logic_constant():.0f})", [
                    ("band", band), ("vlo_v", low), ("vmid_v", mid), ("vhi_v", high),
                    ("f_vlo_ghz", ends[0] / 1e9), ("f_vmid_ghz", searched[band] / 1e9), ("f_vhi_ghz", ends[1] / 1e9),
                    ("count_vlo", counts[0]), ("count_vhi", counts[1]), ("count_difference", difference),

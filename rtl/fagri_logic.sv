@@ -6,13 +6,15 @@ module fagri_logic #(
     // Trim constant in counts times pump units, the design value of
     // (16 + code) * (c(vhi) - c(vlo)):
     //   K = Icp*Kvco/N * W * (vhi - vlo) / (I_unit * fref)
-    // with W = 192 cycles. The default is 4.9e3 A*Hz/V * 192 * 0.3 V /
-    // (0.625 uA * 250 MHz) = 1806, code 5 at 85 counts. The target gain is
-    // the one that centres the bandwidth in 8 to 12 MHz with the fitted
-    // vctrl-to-frequency delay and pole, which raise the bandwidth at a
-    // given gain. 0.625 uA is the pump's unit current at tt: vmid over the
-    // reference resistor, mirrored 2:4 and divided over the 8-unit diode.
-    parameter int TRIM_K = 1806,
+    // with W = 192 cycles. The default is the geometric centre of the window
+    // of K that meets the bandwidth and peaking rows at all five corners,
+    // K = 1634 (ss_cold) to 2206 (ss_hot) in the model bench logs of the CI
+    // run of f052b5e, sqrt(1634 * 2206) = 1899, which lies 14.0% over the
+    // low edge and 16.2% under the high one.
+    // It stands for 5.15e3 A*Hz/V at the design span of 0.3 V and 0.625 uA,
+    // the pump's unit current at tt (vmid over the reference resistor,
+    // mirrored 2:4 and divided over the 8-unit diode), code 6 at 85 counts.
+    parameter int TRIM_K = 1899,
 
     // Counts of the 192-cycle window kept free at each end of a band's reach
     // (13%), so that the lock voltage stays between vlo and vhi while

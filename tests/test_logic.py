@@ -146,7 +146,7 @@ def test_count_sampling_catches_a_rising_edge_synchroniser(tmp_path):
     assert case_verdict(result, "lock_count_sampling") == "FAIL"
 
 
-@pytest.mark.parametrize("constant", [1419, 1536, 1683, 1806, 1843])
+@pytest.mark.parametrize("constant", [1419, 1536, 1683, 1806, 1843, 1899])
 def test_trim_rounding_over_every_difference(tmp_path, constant):
     image = compile_bench("trim_tb.sv", RTL, tmp_path, "-P", f"trim_tb.TRIM_K={constant}")
     result = simulate(image)

@@ -25,10 +25,16 @@ PERIOD = bench.PERIOD
 # trim rule
 
 
-def test_design_and_logic_constants():
-    # 4.9e3 A*Hz/V over a 0.3 V span at 0.625 uA a unit and 250 MHz
-    assert bench.design_constant() == pytest.approx(1806.336)
-    assert bench.logic_constant() == 1806
+def test_logic_constant_and_the_design_code():
+    # the logic's TRIM_K, the one trim constant of the bench
+    assert bench.logic_constant() == 1899
+
+    # the design table's Kvco/N of 2 * 2/9 * 192 = 85.33 counts trims to code 6.25
+    table = bench.tuning(bench.bank())
+    low, high = bench.trim_counts(table, 10, 16)
+    assert high - low == pytest.approx(192 * 4 / 9 * bench.bank()[10] / (16 * bench.REFERENCE))
+    assert bench.ideal_code(192 * 4 / 9, 1899) == pytest.approx(1899 * 9 / 768 - 16)
+    assert bench.ideal_code(192 * 4 / 9, 1899) == pytest.approx(6.254, abs=1e-3)
 
 
 def test_logic_constant_read_from_the_source(tmp_path):
@@ -79,20 +85,20 @@ def test_expected_code_from_a_table():
 
 
 def test_whole_counts_at_each_gain():
-    constant = bench.design_constant()
+    constant = bench.logic_constant()
     for gain, pair in ((0.7, (171, 234)), (1.0, (147, 231)), (1.25, (143, 253))):
         assert bench.exact_pair(1 - 2 / 9 * gain, 1 + 2 / 9 * gain, constant) == pair
-    assert bench.rule_code(231 - 147, 1806) == (6, False)
-    assert bench.ideal_code(231 - 147, constant) == pytest.approx(5.504, abs=1e-3)
+    assert bench.rule_code(231 - 147, 1899) == (7, False)
+    assert bench.ideal_code(231 - 147, constant) == pytest.approx(6.607, abs=1e-3)
 
     # 0.7 and 1.25 of the gain stay inside the code range, within half a code
-    assert bench.rule_code(234 - 171, 1806) == (13, False)
-    assert bench.ideal_code(234 - 171, constant) == pytest.approx(12.672, abs=1e-3)
-    assert bench.rule_code(253 - 143, 1806) == (0, False)
-    assert bench.ideal_code(253 - 143, constant) == pytest.approx(0.421, abs=1e-3)
+    assert bench.rule_code(234 - 171, 1899) == (14, False)
+    assert bench.ideal_code(234 - 171, constant) == pytest.approx(14.143, abs=1e-3)
+    assert bench.rule_code(253 - 143, 1899) == (1, False)
+    assert bench.ideal_code(253 - 143, constant) == pytest.approx(1.264, abs=1e-3)
 
-    # the reach of 2/11 that K = 1419 was set for clips at 0.7 under K = 1806
-    assert bench.rule_code(217 - 168, 1806) == (15, True)
+    # the reach of 2/11 that K = 1419 was set for clips at 0.7 under K = 1899
+    assert bench.rule_code(217 - 168, 1899) == (15, True)
 
 
 def test_whole_counts_pass_over_a_clip_edge():

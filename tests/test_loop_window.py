@@ -49,6 +49,15 @@ def test_windows_of_the_five_case_corners(capsys):
     assert figures["common_below_pct"] == pytest.approx(100 * (1 - figures["common_k_low"] / 1806), rel=1e-4)
     assert figures["common_above_pct"] == pytest.approx(100 * (figures["common_k_high"] / 1806 - 1), rel=1e-4)
 
+    # the logic's own TRIM_K, read from its source, against the same common window
+    logic = figures["logic_trim_k"]
+    assert logic == loop_window.logic_constant(loop_window.LOGIC) == 1899
+    assert figures["logic_below_pct"] == pytest.approx(100 * (1 - figures["common_k_low"] / logic), rel=1e-4)
+    assert figures["logic_above_pct"] == pytest.approx(100 * (figures["common_k_high"] / logic - 1), rel=1e-4)
+    assert figures["logic_margin_pct"] == pytest.approx(min(figures["logic_below_pct"], figures["logic_above_pct"]))
+    assert figures["logic_draws_below_pct"] == pytest.approx(100 * (1 - figures["draws_k_low"] / logic), rel=1e-4)
+    assert figures["logic_draws_above_pct"] == pytest.approx(100 * (figures["draws_k_high"] / logic - 1), rel=1e-4)
+
 
 def test_the_order_of_the_logs_does_not_matter(capsys):
     _, forward, _ = run(capsys, *logs())

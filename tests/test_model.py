@@ -309,11 +309,12 @@ def test_loop_figures_pick_the_extremes_in_either_order():
 
 
 def test_trim_constant_of_the_target_gain():
-    # 4.9e3 A*Hz/V gives 1806, code 5.2 at the logic bench's 85.3 counts
-    assert trim_constant(4.9e3, 192, 0.3, 0.625e-6) == pytest.approx(1806.336)
-    assert trim_code(1806.336 / 21.17, 1806.336) == (5, False)
-    assert trim_code(1806.336 / 15.4, 1806.336) == (0, True)
-    assert trim_code(1806.336 / 31.6, 1806.336) == (15, True)
+    # 5151.4 A*Hz/V gives 1899, code 6.25 at the logic bench's 85.3 counts
+    assert trim_constant(5151.367, 192, 0.3, 0.625e-6) == pytest.approx(1899.0, rel=1e-6)
+    assert trim_code(192 * 4 / 9, 1899) == (6, False)
+    assert trim_code(1899 / 22.6, 1899) == (7, False)
+    assert trim_code(1899 / 15.4, 1899) == (0, True)
+    assert trim_code(1899 / 31.6, 1899) == (15, True)
 
 
 def test_gain_for_bandwidth_gives_back_the_bandwidth():
@@ -834,10 +835,10 @@ def test_window_margin_about_a_target():
 def test_trim_gain_undoes_the_trim_constant():
     assert trim_gain(trim_constant(4.9e3, 192, 0.3, 0.625e-6), 192, 0.3, 0.625e-6) == pytest.approx(4.9e3)
     # the rule's gain follows the unit current and goes as one over the span
-    assert trim_gain(1806, 192, 0.3, 1.25e-6) == pytest.approx(2 * trim_gain(1806, 192, 0.3, 0.625e-6))
-    assert trim_gain(1806, 192, 0.6, 0.625e-6) == pytest.approx(0.5 * trim_gain(1806, 192, 0.3, 0.625e-6))
+    assert trim_gain(1899, 192, 0.3, 1.25e-6) == pytest.approx(2 * trim_gain(1899, 192, 0.3, 0.625e-6))
+    assert trim_gain(1899, 192, 0.6, 0.625e-6) == pytest.approx(0.5 * trim_gain(1899, 192, 0.3, 0.625e-6))
     with pytest.raises(MeasureError):
-        trim_gain(1806, 192, 0.0, 0.625e-6)
+        trim_gain(1899, 192, 0.0, 0.625e-6)
 
 
 def corner(unit=0.63e-6, span=0.3, ratios=(0.95, 1.05), dynamics=None, res_spread=1.0, cap_spread=1.0):
@@ -864,7 +865,7 @@ def test_corner_figures_at_a_trim_constant():
     (low_edge, _), _ = loop.figures(constants["window"][0])
     (high_edge, _), _ = loop.figures(constants["window"][1])
     assert low_edge == pytest.approx(8e6, rel=2e-3) and high_edge == pytest.approx(12e6, rel=2e-3)
-    (bandwidth, _), (least, most, _) = loop.figures(1806)
+    (bandwidth, _), (least, most, _) = loop.figures(1899)
     assert least < bandwidth < most
 
 

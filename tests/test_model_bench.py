@@ -113,32 +113,39 @@ def test_a_shape_check_that_is_not_a_number_fails():
 
 
 def test_trim_attribution_splits_the_gain_over_the_rule():
-    # K = 1806 at 0.6 uA over 0.3 V: the rule gives 1806 * 0.6e-6 * 250e6 / (192 * 0.3) = 4703 A*Hz/V
-    rule, gain, shares = bench.trim_attribution(1806, 0.6e-6, 0.3, 6, 80.0, 13.5e-6, 5.5e9, 5.0e9, 16)
-    assert rule == pytest.approx(4703.125)
+    # K = 1899 at 0.6 uA over 0.3 V: the rule gives 1899 * 0.6e-6 * 250e6 / (192 * 0.3) = 4945 A*Hz/V
+    rule, gain, shares = bench.trim_attribution(1899, 0.6e-6, 0.3, 6, 80.0, 13.5e-6, 5.5e9, 5.0e9, 16)
+    assert rule == pytest.approx(4945.3125)
     assert gain == pytest.approx(13.5e-6 * 5.5e9 / 16)
-    assert shares["trim_step"] == pytest.approx(22 * 80.0 / 1806)
+    assert shares["trim_step"] == pytest.approx(22 * 80.0 / 1899)
     assert shares["pump_over_units"] == pytest.approx(13.5e-6 / (22 * 0.6e-6))
     assert shares["slope_over_chord"] == pytest.approx(1.1)
     # the shares multiply to the gain over the rule when dc follows the chord
     dc = 192 * 5.0e9 * 0.3 / (16 * 250e6)
-    rule, gain, shares = bench.trim_attribution(1806, 0.6e-6, 0.3, 6, dc, 13.5e-6, 5.5e9, 5.0e9, 16)
+    rule, gain, shares = bench.trim_attribution(1899, 0.6e-6, 0.3, 6, dc, 13.5e-6, 5.5e9, 5.0e9, 16)
     assert np.prod(list(shares.values())) == pytest.approx(gain / rule, rel=1e-12)
     # twice the pump current doubles its share and nothing else
-    _, _, doubled = bench.trim_attribution(1806, 0.6e-6, 0.3, 6, dc, 27e-6, 5.5e9, 5.0e9, 16)
+    _, _, doubled = bench.trim_attribution(1899, 0.6e-6, 0.3, 6, dc, 27e-6, 5.5e9, 5.0e9, 16)
     assert doubled["pump_over_units"] == pytest.approx(2 * shares["pump_over_units"])
     assert doubled["trim_step"] == pytest.approx(shares["trim_step"])
 
 
 def test_the_logic_constant_is_read_once(tmp_path):
-    assert bench.logic_constant() == 1806
+    assert bench.logic_constant() == 1899
     source = tmp_path / "logic.sv"
-    source.write_text("module m #(parameter int TRIM_K = 1806, parameter int W = 192) ();\nendmodule\n")
-    assert model.logic_constant(source) == 1806
-    for text in ("module m #(parameter int W = 192) ();\n", "parameter int TRIM_K = 1806,\nparameter int TRIM_K = 1586,\n"):
+    source.write_text("module m #(parameter int TRIM_K = 1899, parameter int W = 192) ();\nendmodule\n")
+    assert model.logic_constant(source) == 1899
+    for text in ("module m #(parameter int W = 192) ();\n", "parameter int TRIM_K = 1899,\nparameter int TRIM_K = 1586,\n"):
         source.write_text(text)
         with pytest.raises(MeasureError):
             model.logic_constant(source)
+
+
+def test_target_gain_follows_the_logic_constant():
+    # 1899 * 0.625 uA * 250 MHz / (192 * 0.3 V) = 5151.4 A*Hz/V
+    assert bench.target_gain(1899) == pytest.approx(5151.367, rel=1e-6)
+    assert bench.target_gain(2 * 1899) == pytest.approx(2 * bench.target_gain(1899))
+    assert model.trim_constant(bench.target_gain(1899), 192, 0.3, 0.625e-6) == pytest.approx(1899)
 
 
 def trim_case(current_scale=1.0):
@@ -152,11 +159,11 @@ def trim_case(current_scale=1.0):
     starts, measured, codes = {}, {}, {}
     for ratio in bench.RATIOS:
         count_difference = 192 * tuning.slope(10, 0.35) * 0.3 / (ratio * 250e6)
-        codes[ratio] = model.trim_code(count_difference, 1806)[0]
+        codes[ratio] = model.trim_code(count_difference, 1899)[0]
         starts[ratio] = SimpleNamespace(band=10, code=codes[ratio], vctrl=0.35)
         measured[ratio] = (current_scale * unit * (16 + codes[ratio]),) * 2
     corner = SimpleNamespace(name="tt", res_spread=1.0, cap_spread=1.0)
-    figures = dict(bench.trim_figures(corner, 1806, pump, hold, tuning, starts, measured,
+    figures = dict(bench.trim_figures(corner, 1899, pump, hold, tuning, starts, measured,
                                       model.Dynamics(1.33e-9, 0.96e-9), 0.0))
     return figures, tuning, codes
 
@@ -171,12 +178,21 @@ def test_trim_figures_of_an_exact_pump_and_straight_bands():
         assert figures[f"rule_code_n{ratio}"] == codes[ratio]
         assert figures[f"slope_over_chord_n{ratio}"] == pytest.approx(1.0)
         assert figures[f"pump_over_units_n{ratio}"] == pytest.approx(1.0)
-        assert figures[f"gain_over_rule_n{ratio}"] == pytest.approx((16 + codes[ratio]) * count_difference / 1806)
-        assert figures[f"icp_rule_n{ratio}_ua"] == pytest.approx(1806 * 0.6 / count_difference)
-    assert figures["rule_gain"] == pytest.approx(1806 * 0.6e-6 * 250e6 / (192 * 0.3))
+        assert figures[f"gain_over_rule_n{ratio}"] == pytest.approx((16 + codes[ratio]) * count_difference / 1899)
+        assert figures[f"icp_rule_n{ratio}_ua"] == pytest.approx(1899 * 0.6 / count_difference)
+    assert figures["rule_gain"] == pytest.approx(1899 * 0.6e-6 * 250e6 / (192 * 0.3))
     assert figures["window_gain_low"] == pytest.approx(3913, rel=1e-3)
     assert figures["window_k_low"] == pytest.approx(figures["window_gain_low"] * 192 * 0.3 / (0.6e-6 * 250e6))
     assert figures["window_margin_pct"] == pytest.approx(min(figures["window_below_pct"], figures["window_above_pct"]))
+
+    # TRIM_K's room to both edges of the corner's window, as shares of it
+    assert figures["target_gain"] == pytest.approx(1899 * 0.625e-6 * 250e6 / (192 * 0.3))
+    assert figures["window_below_pct"] == pytest.approx(100 * (1 - figures["window_k_low"] / 1899))
+    assert figures["window_above_pct"] == pytest.approx(100 * (figures["window_k_high"] / 1899 - 1))
+    assert figures["window_k_low"] < 1899 < figures["window_k_high"]
+    assert figures["draws_below_pct"] == pytest.approx(100 * (1 - figures["draws_k_low"] / 1899))
+    assert figures["draws_above_pct"] == pytest.approx(100 * (figures["draws_k_high"] / 1899 - 1))
+    assert figures["draws_margin_pct"] == pytest.approx(min(figures["draws_below_pct"], figures["draws_above_pct"]))
 
     # twice the pump current doubles the gain over the rule and moves no window
     doubled, _, _ = trim_case(2.0)
@@ -195,5 +211,5 @@ def test_trim_figures_fail_on_a_falling_band():
     measured = {ratio: (24 * unit, 24 * unit) for ratio in bench.RATIOS}
     corner = SimpleNamespace(name="tt", res_spread=1.0, cap_spread=1.0)
     with pytest.raises(MeasureError, match="count difference"):
-        bench.trim_figures(corner, 1806, model.Pump(16 * unit, unit, 16 * unit, unit), hold, tuning, starts,
+        bench.trim_figures(corner, 1899, model.Pump(16 * unit, unit, 16 * unit, unit), hold, tuning, starts,
                            measured, model.Dynamics(1.33e-9, 0.96e-9), 0.0)

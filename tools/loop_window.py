@@ -172,6 +172,19 @@ def common_figures(label, window, target):
             (f"{label}_above_pct", above * 100), (f"{label}_margin_pct", min(below, above) * 100)]
 
 
+def logic_figures(rule, draws, constant):
+    """The room of the logic's TRIM_K inside the common windows, as shares of it."""
+    figures = [("logic_trim_k", constant)]
+    for label, (low, high) in (("logic", rule), ("logic_draws", draws)):
+        below, above = window_margin(low, high, constant)
+        print(f"TRIM_K = {constant} of the logic, {'on these draws' if label == 'logic_draws' else 'at the rule'}:"
+              f" {below * 100:.1f}% over the low edge of K = {low:.0f} and {above * 100:.1f}% under the high edge"
+              f" of {high:.0f}")
+        figures += [(f"{label}_below_pct", below * 100), (f"{label}_above_pct", above * 100),
+                    (f"{label}_margin_pct", min(below, above) * 100)]
+    return figures
+
+
 def design(loops, bandwidths, peaking, candidates, aim, spur, ripple_db):
     """The design calculation: Cp and K that centre the common window, with each corner's figures there."""
     chosen, rows = design_filter(loops, candidates, bandwidths, peaking, aim, 10 ** (ripple_db / 20))
@@ -232,7 +245,8 @@ def main(argv=None):
             if not separator or (name != "all" and name not in corners):
                 raise WindowError(f"--path takes CORNER=DELAY,POLE or all=DELAY,POLE, not {entry!r}")
             paths.update({corner: parse_path(value) for corner in (corners if name == "all" else [name])})
-        default = args.trim_k if args.trim_k is not None else logic_constant(LOGIC)
+        logic = logic_constant(LOGIC)
+        default = args.trim_k if args.trim_k is not None else logic
         loops, constants = [], set()
         for name in corners:
             loop, constant = corner_loop(name, logs[name], corners[name], default, paths.get(name))
@@ -245,6 +259,7 @@ def main(argv=None):
             raise WindowError(f"Cp of {args.pole_cap} pF")
         rule, draws, figures = windows(loops, bandwidths, peaking, target, args.pole_cap * 1e-12)
         figures += [("trim_k", target)] + common_figures("common", rule, target) + common_figures("draws", draws, target)
+        figures += logic_figures(rule, draws, logic)
         if args.design:
             if args.spur_dbc is None or not np.isfinite(args.spur_dbc):
                 raise WindowError("the design needs the worst reference spur at the present Cp (--spur-dbc)")
