@@ -13,11 +13,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from fagri import measure, oscillator
-from fagri.loop import Netlist, clock_pwl, increasing, level_pwl
+from fagri import oscillator
+from fagri.loop import Netlist, increasing, level_pwl
 from fagri.measure import MeasureError
 from fagri.model import (
     BANDS,
+    MOD_FREQUENCIES,
+    SAMPLING_RANGE,
     BandCubic,
     DESIGN_SPAN,
     DESIGN_UNIT,
@@ -44,13 +46,12 @@ from fagri.model import (
     gain_window,
     geometric,
     ColdStart,
-    ForcedControls,
     LogicControls,
     loop_body,
     loop_figures,
-    modulated_edges,
+    modulation_body,
+    modulation_response,
     nearest_grid,
-    phase_response,
     quadratic_lock,
     read_transfer,
     sampling_delay,
@@ -164,17 +165,6 @@ FIRST_EDGE = 1e-9
 COLD_STOP = 7e-6
 SETTLED = 2e-12
 LOCK_DELAY = 300e-9
-
-# The phase detector's sampling delay lies between none and half a reference
-# period. The .ac takes the one that fits the transient loop's own response
-# to a modulated reference phase, and prints both ends beside it.
-SAMPLING_RANGE = (0.0, PERIOD / 2)
-MOD_FREQUENCIES = (5e6, 12e6)
-MOD_AMPLITUDE = 20e-12
-MOD_RELEASE = 4
-MOD_START = 1.0e-6
-MOD_FIT = 1.5e-6
-MOD_PERIODS = 3
 
 # .ac, and the edges of the bandwidth and peaking rows
 AC_POINTS = 200
@@ -600,21 +590,16 @@ class Bench:
 
     def modulation_job(self, fits, result, ratio, frequency):
         """The loop at its trimmed code and settled vctrl, forced, with the reference phase modulated."""
-        release = FIRST_EDGE + MOD_RELEASE * PERIOD + 0.1e-9
-        stop = MOD_FIT + MOD_PERIODS / frequency + 10e-9
-        edges = modulated_edges(FIRST_EDGE, int(stop / PERIOD), MOD_START, MOD_AMPLITUDE, frequency)
-        controls = ForcedControls(result.band, result.code, ratio, release, hold=False)
-        body = loop_body(fits, controls, stop, f"modulation_{round(frequency / 1e6)}mhz.txt", start=result.vctrl,
-                         first_edge=FIRST_EDGE, reference=clock_pwl(edges, self.vdd, rise=2e-12))
-        path = self.model_deck(f"modulation_{round(frequency / 1e6)}mhz",
-                               f"Model bench, reference phase modulated at {frequency / 1e6:g} MHz", body)
+        name = f"modulation_{round(frequency / 1e6)}mhz"
+        body, stop = modulation_body(fits, result.band, result.code, ratio, result.vctrl, frequency, f"{name}.txt",
+                                     first_edge=FIRST_EDGE)
+        path = self.model_deck(name, f"Model bench, reference phase modulated at {frequency / 1e6:g} MHz", body)
         return self.submit(path.stem, path), stop
 
     def modulation(self, job, frequency):
         (label, path, future), stop = job
         _, data = self.collect((label, path, future), stop)
-        fb = measure.crossings(data["time"], data["v(fb)"], 0.5 * self.vdd, "rise")
-        return phase_response(fb, FIRST_EDGE, MOD_START, MOD_AMPLITUDE, frequency, MOD_FIT, MOD_PERIODS)
+        return modulation_response(data, self.vdd, frequency, first_edge=FIRST_EDGE)
 
     def linear_loop(self, current, kvco, ratio, dynamics, delay):
         """The linear loop with the filter at the corner's spreads."""

@@ -602,8 +602,13 @@ class Netlist:
                 total += self.draws(self.instance(words)[1], depth + 1)
         return total
 
-    def elements(self, name, path, nets=None, depth=0):
-        """Flattened elements under an instance: (ngspice name, element letter, nodes as nets of path)."""
+    def elements(self, name, path, nets=None, depth=0, letters="nc", values=False):
+        """Flattened elements under an instance: (ngspice name, element letter, nodes as nets of path).
+
+        letters picks the kinds of element (devices n, capacitors c,
+        resistors r), and with values each comes with the word after its
+        nodes, its model or value.
+        """
         if depth > 50:
             raise MeasureError(f"subcircuit {name} nests too deep")
         entry = self.definition(name)
@@ -621,10 +626,13 @@ class Netlist:
                 if len(ports) != len(nodes):
                     raise MeasureError(f"{path}.{head} has {len(nodes)} nodes for the {len(ports)} ports of {child}")
                 mapping = {port: net(node) for port, node in zip(ports, nodes)}
-                yield from self.elements(child, f"{path}.{head}", mapping, depth + 1)
-            elif head[0] in "nc" and len(words) >= 3:
+                yield from self.elements(child, f"{path}.{head}", mapping, depth + 1, letters, values)
+            elif head[0] in letters and head[0] in "ncr" and len(words) >= 3:
                 count = 4 if head[0] == "n" else 2
-                yield f"{head[0]}.{path}.{head}", head[0], [net(node.lower()) for node in words[1:1 + count]]
+                element = (f"{head[0]}.{path}.{head}", head[0], [net(node.lower()) for node in words[1:1 + count]])
+                if values:
+                    element += (words[1 + count] if len(words) > 1 + count else "",)
+                yield element
 
     def gate_loads(self, name, path, ports):
         """Devices whose gate, and capacitors with a plate, on each given port of a subcircuit."""

@@ -6,7 +6,7 @@ from string import Template
 
 import numpy as np
 
-from fagri.loop import Curve
+from fagri.loop import Curve, clock_pwl
 from fagri.measure import MeasureError, crossings
 from fagri.spice import read_table
 
@@ -1168,6 +1168,19 @@ class ColdStart:
 
 # the phase detector's sampling delay, from the transient loop
 
+# The sampling delay lies between none and half a reference period. The
+# .ac takes the one that fits the transient loop's own response to a
+# reference phase modulated by MOD_AMPLITUDE at each of MOD_FREQUENCIES,
+# read over MOD_PERIODS periods of the modulation from MOD_FIT.
+SAMPLING_RANGE = (0.0, 0.5 / REFERENCE)
+MOD_FREQUENCIES = (5e6, 12e6)
+MOD_AMPLITUDE = 20e-12
+MOD_RELEASE = 4
+MOD_START = 1.0e-6
+MOD_FIT = 1.5e-6
+MOD_PERIODS = 3
+
+
 def modulated_edges(first_edge, count, start, amplitude, frequency):
     """Reference edges of 250 MHz whose phase is modulated by a sine from start."""
     edges = first_edge + np.arange(count) / REFERENCE
@@ -1214,3 +1227,26 @@ def sampling_delay(loop, frequencies, responses, longest):
     errors = [misfit(delay) for delay in delays]
     best = int(np.argmin(errors))
     return float(delays[best]), errors[best]
+
+
+def modulation_body(fits, band, code, ratio, vctrl, frequency, table, first_edge=1e-9):
+    """Body and stop time of the transient loop, forced to a band and code from its settled vctrl, with the
+    reference phase modulated at a frequency.
+
+    The hold stays open, and the divider and the pump are released
+    MOD_RELEASE reference cycles after the first edge.
+    """
+    period = 1 / REFERENCE
+    release = first_edge + MOD_RELEASE * period + 0.1e-9
+    stop = MOD_FIT + MOD_PERIODS / frequency + 10e-9
+    edges = modulated_edges(first_edge, int(stop / period), MOD_START, MOD_AMPLITUDE, frequency)
+    controls = ForcedControls(band, code, ratio, release, hold=False)
+    body = loop_body(fits, controls, stop, table, start=vctrl, first_edge=first_edge,
+                     reference=clock_pwl(edges, fits.vdd, rise=2e-12))
+    return body, stop
+
+
+def modulation_response(data, vdd, frequency, first_edge=1e-9):
+    """Phase transfer of a modulated run from its table, the feedback edges against the modulated reference."""
+    fb = crossings(data["time"], data["v(fb)"], 0.5 * vdd, "rise")
+    return phase_response(fb, first_edge, MOD_START, MOD_AMPLITUDE, frequency, MOD_FIT, MOD_PERIODS)
