@@ -2,6 +2,7 @@
 """Random jitter bench at 4 GHz"""
 
 import importlib.util
+import re
 import resource
 import sys
 import time
@@ -15,23 +16,32 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np
 
 from fagri import measure, noise
-from fagri.loop import Netlist, bits, increasing, search_band
+from fagri.loop import Netlist, bits, clock_pwl, increasing, raw_signals, read_raw, search_band
 from fagri.measure import MeasureError
 from fagri.model import (
+    MOD_FREQUENCIES,
     POLE_CAP,
     REFERENCE,
     RESISTOR,
+    SAMPLING_RANGE,
     ZERO_CAP,
     BandCubic,
+    Fits,
+    Hold,
     LinearLoop,
+    Pump,
     StepFit,
+    Tuning,
     UnsettledStep,
+    modulation_body,
+    modulation_response,
     quadratic_lock,
+    sampling_delay,
     step_timing,
     trim_code,
 )
-from fagri.oscillator import (PORTS, TOP_NETS, Ring, control_key, initial_conditions, ngspice, pool_size,
-                              rename_instances)
+from fagri.oscillator import (LEAN_KEEP, PORTS, TOP_NETS, WHOLE_DROPPED, WHOLE_PORTS, Ring, control_key, ideal_step,
+                              initial_conditions, ngspice, pool_size, pump_load, rename_instances)
 from fagri.spice import SPICE_DIR, Corner, SimulationError, parse_values, read_table, with_mismatch
 
 BENCHES = Path(__file__).resolve().parent
@@ -127,9 +137,56 @@ BIAS_OUTPUTS = {"vbn": "v(xpll.vbn)", "vbp": "v(xpll.vbp)", "apart": "v(xpll.vbn
 PROBE_CURRENT = 50e-9
 GAIN_TOLERANCE = 0.15
 
-# The model bench fits no sampling delay (model guide, section Linear loop).
-SAMPLING_DELAY = 0.0
-SOURCE_CODES = {"ring": 1, "bias": 2, "pump": 3, "filter": 4}
+# The phase detector's sampling delay is fitted here as the model bench fits
+# it (model guide, section Linear loop): the behavioural loop at this
+# bench's ring, control path and pump, forced to its band and code, takes
+# a modulated reference, and the delay whose linear loop matches the
+# response is the budget's. The hold path stays open through those runs,
+# so its resistances only set an open switch's 1 pS leak, and the filter
+# module's defaults stand in for them.
+OPEN_HOLD = {"r_low": 110.0, "r_mid": 110.0, "r_high": 110.0, "r_idle": 10e3, "r_zero": 50.0, "r_control": 2e3}
+SOURCE_CODES = {"ring": 1, "bias": 2, "pump": 3, "filter": 4, "feedback": 5, "output": 6}
+
+# Paths after the ring, each a chain of stages from its input to the edge
+# that counts, given as (block, the block's nets, its output, its coupled
+# inputs). The feedback path ends where the phase detector's fb flop sets,
+# the reference flop adds its own edge to it, and the output path ends at
+# clk_out into the strobe-tree stand-in. A stage's edges are its output's
+# and those of its nets that drive a gate and swing over half the supply
+# between the stage before it and its output. A coupled input is biased
+# at its threshold through its resistor and slices the ring's swing, so
+# its noise is its own, sampled at each edge. Each path is (input, final
+# edge, stages).
+PATHS = {
+    "feedback": ("ring", "fall", (("d2s", "xpll.xd2s_divider.", "xpll.divider_clock",
+                                   ("xpll.xd2s_divider.gate_p", "xpll.xd2s_divider.gate_n")),
+                                  ("divider", "xpll.xfbdiv.xcell0.x2.", "xpll.xfbdiv.mod_outb0", ()),
+                                  ("divider", None, "fb", ()),
+                                  ("flop", "xpll.xpfd.x3.", "xpll.xpfd.qnd", ()))),
+    "reference": ("ref", "fall", (("flop", "xpll.xpfd.x2.", "xpll.xpfd.qnu", ()),)),
+    "output": ("ring", "rise", (("d2s", "xpll.xd2s_output.", "xpll.output_clock",
+                                 ("xpll.xd2s_output.gate_p", "xpll.xd2s_output.gate_n")),
+                                ("select", "xpll.xpostdiv.xselect.", "xpll.post_clock", ()),
+                                ("driver", "xpll.xdriver.", "clk_out", ()))),
+}
+# The feedback and reference paths act once a reference cycle at the
+# detector, the output path at every output edge.
+REFERENCE_SIDE = ("feedback", "reference")
+PATHS_KEEP = LEAN_KEEP + ("xpfd", "xdriver")
+PATH_BLOCKS = ("xd2s_divider", "xfbdiv", "xpfd", "xd2s_output", "xpostdiv", "xdriver")
+SUPPLIES = ("vdda", "vfix", "0")
+# The dividers start from 0 V a skip ahead of the record, as the context
+# runs do, the reference rises half a nanosecond into the record, and the
+# record holds a whole divided period more, so that fb's flop sets in it.
+PATH_SKIP = 1e-9
+PATH_REFERENCE = 0.5e-9
+PATH_PERIODS = RATIO + 2
+EDGE_GUARD_PERIODS = 0.25
+EDGE_SWING = 0.5
+INPUT_SWING = 0.02
+# a stage's conductance from its admittance at the first, its load's
+# capacitance at the second
+STAGE_AC = (1e6, 10e9)
 
 # the pump legs' nets on the dump side of their steering
 DUMP = "dump"
@@ -290,6 +347,110 @@ def signal_edges(data):
     return np.sort(measure.crossings(data["time"], signal, 0.0, "both"))
 
 
+class PathNets:
+    """The path blocks' nets as electrical groups, the kit cells' wiring joined, with their gates and channels."""
+
+    def __init__(self, elements, supplies=SUPPLIES, free=()):
+        elements = list(elements)
+        self.groups = noise.resistor_groups([(nodes, value) for _, letter, nodes, value in elements if letter == "r"])
+        self.gated, self.channels, self.resistors, nets = set(), {}, {}, set()
+        for _, letter, nodes, _ in elements:
+            if letter == "r":
+                one, other = (self.net(node) for node in nodes)
+                if one != other:
+                    self.resistors.setdefault(one, set()).add(other)
+                    self.resistors.setdefault(other, set()).add(one)
+                continue
+            found = [self.net(node) for node in nodes]
+            nets.update(found)
+            if letter == "n":
+                self.gated.add(found[1])
+                for one, other in ((found[0], found[2]), (found[2], found[0])):
+                    self.channels.setdefault(one, set()).add(other)
+        self.supplies = {self.net(net) for net in supplies}
+        self.free = {net for net in nets if net.startswith(tuple(free))}
+        self.nets = sorted(nets - self.supplies)
+
+    def net(self, node):
+        return self.groups.get(node, node)
+
+    def stack(self, node):
+        """A stage's group and the groups without a gate that reach it through device channels."""
+        start = self.net(node)
+        found, todo = {start}, [start]
+        while todo:
+            for other in self.channels.get(todo.pop(), ()):
+                if other not in found and other not in self.gated and other not in self.supplies:
+                    found.add(other)
+                    todo.append(other)
+        return found
+
+    def held(self, node):
+        """Every group that the stage's deck holds: all but the stage's own, its stack and the free ones."""
+        stack = self.stack(node)
+        return [net for net in self.nets if net not in stack and net not in self.free]
+
+
+def ring_crossing(data, before):
+    """The last crossing of the ring's differential output before a time."""
+    signal = data["v(xpll.ring_p4)"] - data["v(xpll.ring_n4)"]
+    found = measure.crossings(data["time"], signal, 0.0, "both")
+    found = found[found < before]
+    if found.size == 0:
+        raise MeasureError(f"the ring does not cross before {before * 1e9:.4g} ns")
+    return float(found[-1])
+
+
+def path_stages(data, nets, path, start, guard, swing):
+    """The edges of one path, in order: (block, net, edge, kind), the last the path's final edge.
+
+    The final edge is the last of its direction after start, each stage's
+    output the last crossing before the next stage's, and a block's other
+    nets those that drive a gate, swing by more than swing and cross
+    between the stage before it, less guard, and its output (kind
+    "switch"). A block's coupled inputs take their last crossing before
+    its first other edge (kind "input").
+    """
+    source, final, stages = PATHS[path]
+    t = data["time"]
+    outputs = []
+    before, edge = t[-1], final
+    for block, prefix, output, inputs in reversed(stages):
+        found = noise.stage_edge(t, data[f"v({nets.net(output)})"], before, after=start, least_swing=swing,
+                                 edge=edge)
+        outputs.append((block, prefix, output, inputs, found))
+        before, edge = found["time"], "both"
+    outputs.reverse()
+    if source == "ring":
+        begin = ring_crossing(data, outputs[0][4]["time"])
+    else:
+        begin = noise.stage_edge(t, data[f"v({nets.net(source)})"], outputs[0][4]["time"], after=start,
+                                 edge="rise")["time"]
+    edges = []
+    for block, prefix, output, inputs, found in outputs:
+        inside = []
+        if prefix is not None:
+            candidates = [net for net in nets.nets if net.startswith(prefix) and net in nets.gated
+                          and net != nets.net(output) and net not in nets.free and net not in inputs]
+            for net in candidates:
+                try:
+                    edge = noise.stage_edge(t, data[f"v({net})"], found["time"], after=begin - guard,
+                                            least_swing=swing)
+                except MeasureError:
+                    continue
+                if edge["time"] < found["time"]:
+                    inside.append((block, net, edge, "switch"))
+        inside.sort(key=lambda item: item[2]["time"])
+        first = inside[0][2]["time"] if inside else found["time"]
+        for net in inputs:
+            edge = noise.stage_edge(t, data[f"v({nets.net(net)})"], first, after=begin - guard,
+                                    least_swing=INPUT_SWING)
+            edges.append((block, nets.net(net), edge, "input"))
+        edges += inside + [(block, nets.net(output), found, "switch")]
+        begin = found["time"]
+    return edges
+
+
 class Bench:
     def __init__(self, corner, pool):
         self.corner = corner
@@ -349,7 +510,7 @@ class Bench:
         volts = sorted(volt for _, volt in measured)
         curve = BandCubic(volts, [measured[(band, volt)] for volt in volts], mid, low, high)
         lock = curve.lock_voltage(TARGET)
-        self.band, self.ladder, self.estimate = band, (low, mid, high), estimate
+        self.band, self.ladder, self.estimate, self.curve = band, (low, mid, high), estimate, curve
         self.lock, self.kvco, self.code = lock, float(curve.slope(lock)), code
         self.f_estimate = measured[(band, estimate)]
         report(f"fit: ring in the lean context (oscillator runner), mismatch seed {SEED}, band search at vmid, the"
@@ -794,6 +955,7 @@ class Bench:
         up, down = values["current_up"], values["current_dn"]
         if not (up > 0 and down > 0):
             raise MeasureError(f"pump legs of {up:.4g} A up and {down:.4g} A down: check their signs")
+        self.pump_legs = (up, down)
         self.pump_current = 0.5 * (up + down)
         overlap_values = self.collect(overlap_job)
         self.overlap = PUMP.overlap(*(overlap_values[name] for name in ("up_rise", "up_fall", "dn_rise", "dn_fall")))
@@ -811,9 +973,215 @@ class Bench:
                    *((f"pump_{label}_noise_1mhz_pa", float(np.sqrt(power[index])) * 1e12)
                      for label, power in tables.items())])
 
+    # paths after the ring
+
+    def paths_job(self):
+        """The ring from the lock estimate's end state with both paths whole, to the detector and to clk_out."""
+        ring, band = self.ring, self.band
+        state, frequency = ring.states[(band, self.estimate)]
+        netlist = ring.netlist
+        variant = self.workdir / "noise_paths_macro.spice"
+        variant.write_text(netlist.variant("fagri", "fagri_paths", PATHS_KEEP, replace={"xcp": pump_load(netlist)}))
+        stage_text = netlist.variant("fagri", "fagri_stage", PATH_BLOCKS)
+        self.stage_variant = self.workdir / "noise_stage_macro.spice"
+        self.stage_variant.write_text(stage_text)
+
+        # the stage decks' nets, which the record must hold
+        flat = Netlist(self.corner.netlist.read_text(),
+                       [(SPICE_DIR / name).read_text() for name in ("bias.spice", "ring.spice", "divider.spice",
+                                                                    "fagri.spice")] + [stage_text])
+        mapping = dict(zip(flat.definition("fagri_stage")["ports"], WHOLE_PORTS))
+        if len(mapping) != len(WHOLE_PORTS):
+            raise MeasureError("the stage macro's ports do not match the deck's")
+        elements = list(flat.elements("fagri_stage", "xpll", mapping, letters="ncr", values=True))
+        elements += list(flat.elements("strobe_load", "xload", {"in": "clk_out", "vdd": "vfix", "vss": "0"},
+                                       letters="ncr", values=True))
+        self.path_nets = PathNets(elements, free=("xload.",))
+        self.path_draw = flat.first_device(flat.instance_subckt("fagri_stage", PATH_BLOCKS[0]),
+                                           f"xpll.{PATH_BLOCKS[0]}")
+        recorded = sorted(set(net for net in self.path_nets.nets if net not in self.path_nets.free)
+                          | {"xpll.ring_p4", "xpll.ring_n4"})
+        bad = [net for net in recorded if not re.fullmatch(r"[\w.#]+", net)]
+        if bad:
+            raise MeasureError(f"nets that a record cannot name: {', '.join(bad[:3])}")
+        self.path_vectors = [f"v({net})" for net in recorded]
+
+        # start: the ring's state, the dividers' own nets at 0 V
+        start = dict(state)
+        for net in ring.whole_macro_nets():
+            start.setdefault(net, 0.0)
+        maxstep = ideal_step(frequency)
+        stop = float(f"{PATH_SKIP + PATH_PERIODS / frequency:.6g}")
+        edges = [PATH_SKIP + PATH_REFERENCE, PATH_SKIP + PATH_REFERENCE + 1 / REFERENCE]
+        codes = ring.codes(band, sources={"ref": f"pwl({clock_pwl(edges, self.vdd)})"}, drop=WHOLE_DROPPED)
+        save = [".save " + " ".join(self.path_vectors[index:index + 8]) for index in range(0, len(self.path_vectors), 8)]
+        name = ring.name("paths")
+        path = ring.write(name, "noise_paths.spice", f"Noise bench, the ring's paths at {self.estimate:.4f} V",
+                          variant=str(variant), macro="fagri_paths", ports=" ".join(WHOLE_PORTS), codes=codes,
+                          control=f"dc {self.estimate:.6g}", initial=initial_conditions(start), save="\n".join(save),
+                          step=f"{maxstep / 5:.3g}", stop=f"{stop:.6g}", start=f"{PATH_SKIP:.6g}",
+                          maxstep=f"{maxstep:.4g}", raw=f"{name}.raw",
+                          prints=f"let draw_path = @{self.path_draw}[delvtrand]\nprint draw_path",
+                          probes=ring.probe_lines())
+        self.path_run = (path, stop, frequency)
+        return ring.submit(path, expect=("draw_path", "finished"))
+
+    def paths(self, future):
+        """Each stage's crossing from the record, and a .noise deck of the stage held there."""
+        path, stop, frequency = self.path_run
+        values, record = self.ring.finish(path, future, "paths")
+        self.path_draw_value = values["draw_path"]
+        variables, samples = read_raw(path.with_suffix(".raw"))
+        data = increasing(raw_signals(variables, samples, self.path_vectors))
+        if data["time"][-1] < stop * (1 - 1e-6):
+            raise SimulationError(f"{path.stem}: analysis ended at {data['time'][-1]:.4g} s of {stop:.4g} s")
+        record["points"] = int(data["time"].size)
+        progress(f"paths run: {data['time'].size} time points, {record['cpu']:.1f} s CPU")
+        nets, t = self.path_nets, data["time"]
+        guard = EDGE_GUARD_PERIODS / frequency
+        self.path_stages, jobs = {}, []
+        draw = f"let draw_path = @{self.path_draw}[delvtrand]\nprint draw_path"
+
+        def level(net, moment):
+            return float(np.interp(moment, t, data[f"v({net})"]))
+
+        for name in PATHS:
+            self.path_stages[name] = path_stages(data, nets, name, float(t[0]), guard, EDGE_SWING * self.vdd)
+            for index, (block, net, edge, kind) in enumerate(self.path_stages[name]):
+                moment = edge["time"]
+                if kind == "switch":
+                    # the stage's output held at its level, its noise current and admittance sensed
+                    free = nets.stack(net)
+                    stage = [f"vstage {net} 0 dc {level(net, moment):.9g} ac 1", "hsense sensed 0 vstage 1"]
+                    operating = "let stage_current = i(vstage)\nprint stage_current"
+                    output, source = "v(sensed)", "vstage"
+                    admittance = []
+                    for label, point in zip(("conductance", "susceptance"), STAGE_AC):
+                        part = "real" if label == "conductance" else "imag"
+                        admittance += [f"ac lin 1 {point:.6g} {point:.6g}",
+                                       f"let stage_{label} = {part}(i(vstage))", f"print stage_{label}"]
+                    expect = ("stage_current", "stage_conductance", "stage_susceptance")
+                else:
+                    # the coupled input and what its bias resistor ties it to, free, at their own bias
+                    free = {net} | (nets.resistors.get(net, set()) - nets.supplies)
+                    stage = ["vnoise noise_input 0 dc 0 ac 1", "rnoise noise_input 0 1k"]
+                    admittance = []
+                    operating = f"let stage_level = v({net})\nprint stage_level"
+                    output, source = f"v({net})", "vnoise"
+                    expect = ("stage_level",)
+                held = [f"vhold{number} {other} 0 dc {level(other, moment):.9g}"
+                        for number, other in enumerate(other for other in nets.held(net) if other not in free)]
+                nodeset = [f".nodeset v({other})={level(other, moment):.9g}"
+                           for other in sorted(free - nets.free) if other != net or kind == "input"]
+                label = f"stage_{name}_{index:02d}"
+                deck = self.ring.write(label, "noise_stage.spice", f"Noise bench, {name} path stage {net}",
+                                       variant=str(self.stage_variant), macro="fagri_stage",
+                                       ports=" ".join(WHOLE_PORTS), held="\n".join(held), stage="\n".join(stage),
+                                       nodeset="\n".join(nodeset), operating=operating, output=output,
+                                       input=source, points=NOISE_POINTS, start=f"{NOISE_BAND[0]:.6g}",
+                                       stop=f"{PUMP_TOP:.6g}", table=f"{label}.txt",
+                                       admittance="\n".join(admittance), prints=draw)
+                jobs.append((name, block, net, edge, kind, self.submit(label, deck, expect + ("draw_path", "finished"))))
+        return jobs
+
+    def stages(self, jobs):
+        """Timing noise of every stage's edge, summed over the reference side and over the output path."""
+        frequency = noise.grid()
+        self.path_timing = {"feedback": np.zeros(frequency.size), "output": np.zeros(frequency.size)}
+        figures, names = [], set()
+        for name, block, net, edge, kind, job in jobs:
+            values = self.collect(job)
+            if values["draw_path"] != self.path_draw_value:
+                raise MeasureError(f"{job[1].stem} draws other offsets than the paths run")
+            table_frequency, table = noise.read_noise_table(job[1].with_suffix(".txt"), ["onoise_spectrum"])
+            power = table["onoise_spectrum"] ** 2
+            rate = REFERENCE if name in REFERENCE_SIDE else TARGET
+            short = re.sub(r"\W", "_", net.rsplit(".", 1)[-1])
+            label = f"{name}_{block}_{short}"
+            label = label if label not in names else f"{label}_{len(names)}"
+            names.add(label)
+            figures += [(f"{label}_slope_mv_per_ps", edge["slope"] * 1e-9)]
+            if kind == "switch":
+                conductance = -values["stage_conductance"]
+                capacitance = -values["stage_susceptance"] / (2 * np.pi * STAGE_AC[1])
+                if not (capacitance > 0 and conductance > -1e-7):
+                    raise MeasureError(f"{net} loads its stage with {capacitance:.4g} F and {conductance:.4g} S")
+                conductance = max(conductance, 0.0)
+                timing = noise.edge_timing(frequency, table_frequency, power, capacitance, edge["slope"],
+                                           edge["window"], rate, conductance)
+                white = float(np.sqrt(power[-1] * noise.edge_energy(edge["window"], conductance / capacitance) / 2))
+                figures += [(f"{label}_window_ps", edge["window"] * 1e12), (f"{label}_cap_ff", capacitance * 1e15),
+                            (f"{label}_conductance_us", conductance * 1e6),
+                            (f"{label}_dc_current_ua", values["stage_current"] * 1e6),
+                            (f"{label}_white_pa", float(np.sqrt(power[-1])) * 1e12),
+                            (f"{label}_edge_white_fs", white / abs(capacitance * edge["slope"]) * 1e15)]
+                detail = (f"{edge['slope'] * 1e-9:+.1f} mV/ps over {edge['window'] * 1e12:.2f} ps,"
+                          f" {capacitance * 1e15:.2f} fF, {conductance * 1e6:.1f} uS")
+            else:
+                timing = noise.sampled_timing(frequency, table_frequency, power, edge["slope"], rate)
+                figures += [(f"{label}_bias_v", values["stage_level"]),
+                            (f"{label}_noise_1mhz_nv", float(np.sqrt(noise.interpolate([1e6], table_frequency,
+                                                                                       power)[0])) * 1e9)]
+                detail = f"{edge['slope'] * 1e-9:+.2f} mV/ps, biased at {values['stage_level']:.4f} V"
+            self.path_timing["feedback" if name in REFERENCE_SIDE else "output"] += timing
+            figures.append((f"{label}_band_fs", float(np.sqrt(np.trapezoid(timing, frequency))) * 1e15))
+            progress(f"{name} path, {block} {net} ({kind}): crossing at {edge['time'] * 1e9:.4f} ns, {detail}")
+        figures += [(f"{source}_path_stages", sum(len(self.path_stages[name]) for name in PATHS
+                                                  if (name in REFERENCE_SIDE) == (source == "feedback")))
+                    for source in self.path_timing]
+        figures += [(f"{source}_path_band_fs", float(np.sqrt(np.trapezoid(timing, frequency))) * 1e15)
+                    for source, timing in self.path_timing.items()]
+        report("paths: edge estimate of the feedback path (d2s, divider, the detector's fb and reference flops) and of"
+               " the output path (d2s, post-divider select, driver into the strobe-tree stand-in) from one run of"
+               " the ring's paths: each switching stage held at its output's crossing with every other net of the"
+               " path blocks at its level there, its noise current from .noise and its conductance and load from"
+               f" its admittance at {STAGE_AC[0] / 1e6:g} MHz and {STAGE_AC[1] / 1e9:g} GHz, the charge over the"
+               " window from the rail it leaves to mid-swing over the load times the slope; each coupled input's"
+               " own noise at its bias over its slope; every edge once a reference cycle or once an output edge;"
+               " band_fs is the timing integrated over 10 kHz to 100 MHz before the loop", figures)
+
+    # sampling delay
+
+    def sampling(self):
+        """Sampling delay of the detector, fitted as the model bench fits it, at this bench's ring, path and pump."""
+        low, mid, high = self.ladder
+        tuning = Tuning([self.curve.about(mid)] * BANDS, mid, low, high)
+        up, down = self.pump_legs
+        units = 16 + self.code
+        pump = Pump(16 * up / units, up / units, 16 * down / units, down / units)
+        hold = Hold(hold_low=low, hold_mid=mid, hold_high=high, hold_idle=mid, **OPEN_HOLD)
+        fits = Fits(self.vdd, self.corner.res_spread, self.corner.cap_spread, tuning, self.dynamics, pump, hold)
+        jobs = []
+        for frequency in MOD_FREQUENCIES:
+            name = f"modulation_{round(frequency / 1e6)}mhz"
+            body, stop = modulation_body(fits, self.band, self.code, RATIO, self.lock, frequency, f"{name}.txt")
+            path = self.workdir / f"{name}.cir"
+            path.write_text(f"* Noise bench, reference phase modulated at {frequency / 1e6:g} MHz\n"
+                            f"{self.corner.header.read_text()}\n{body.strip()}\n.end\n")
+            jobs.append((frequency, stop, self.submit(name, path)))
+        responses = []
+        for frequency, stop, job in jobs:
+            self.collect(job)
+            data = increasing(read_table(job[1].with_suffix(".txt")))
+            if data["time"][-1] < stop * (1 - 1e-6):
+                raise SimulationError(f"{job[1].stem}: analysis ended at {data['time'][-1]:.4g} s of {stop:.4g} s")
+            responses.append(modulation_response(data, self.vdd, frequency))
+        self.sampling_delay, misfit = sampling_delay(self.linear_loop(0.0), MOD_FREQUENCIES, responses,
+                                                     SAMPLING_RANGE[1])
+        figures = [(f"sampling_h_{round(frequency / 1e6)}mhz", abs(response))
+                   for frequency, response in zip(MOD_FREQUENCIES, responses)]
+        figures += [(f"sampling_phase_{round(frequency / 1e6)}mhz_deg", float(np.degrees(np.angle(response))))
+                    for frequency, response in zip(MOD_FREQUENCIES, responses)]
+        figures += [("sampling_delay_ns", self.sampling_delay * 1e9), ("sampling_misfit", misfit)]
+        report(f"sampling: the behavioural loop at this bench's band cubic, control path and pump legs at code"
+               f" {self.code}, forced from {self.lock:.4f} V and its reference phase modulated at"
+               f" {', '.join(f'{frequency / 1e6:g}' for frequency in MOD_FREQUENCIES)} MHz, and the sampling delay"
+               f" in 0 to {SAMPLING_RANGE[1] * 1e9:g} ns whose linear loop fits both responses (model bench's fit)",
+               figures)
+
     # budget
 
-    def linear_loop(self, sampling_delay=SAMPLING_DELAY):
+    def linear_loop(self, sampling_delay):
         return LinearLoop(self.pump_current, self.kvco, RATIO, RESISTOR * self.corner.res_spread,
                           ZERO_CAP * self.corner.cap_spread, POLE_CAP * self.corner.cap_spread, self.dynamics,
                           sampling_delay)
@@ -832,12 +1200,14 @@ class Bench:
             "pump": noise.folded(frequency, pump_frequency, pump_power, self.overlap * REFERENCE, 1 / REFERENCE)
             * noise.pump_shaping(loop, frequency),
             "filter": noise.resistor_voltage(loop, self.corner.temp, frequency) * noise.control_shaping(loop, frequency),
+            "feedback": noise.reference_shaping(loop, frequency, REFERENCE) * self.path_timing["feedback"],
+            "output": noise.timing_phase(self.path_timing["output"], TARGET),
         }
         return sources, lines
 
     def budget(self):
         frequency = noise.grid()
-        loop = self.linear_loop()
+        loop = self.linear_loop(self.sampling_delay)
         sources, lines = self.sources(loop, frequency)
         total, jitter, shares, largest = noise.budget(frequency, sources, TARGET)
         half, _, _, _ = noise.budget(frequency, self.sources(self.linear_loop(0.5 / REFERENCE), frequency)[0], TARGET)
@@ -857,14 +1227,18 @@ class Bench:
             figures += [(f"pn_{name}_{round(offset / 1e6)}mhz_dbc", level)
                         for offset, level in noise.at_offsets(frequency, value).items()]
         figures += [("largest_" + str(rank + 1), SOURCE_CODES[name]) for rank, name in enumerate(largest[:3])]
+        none, _, _, _ = noise.budget(frequency, self.sources(self.linear_loop(0.0), frequency)[0], TARGET)
         figures += [("jitter_bias_tail_ps", noise.integrated_jitter(frequency, tail, TARGET) * 1e12),
-                    ("jitter_half_delay_ps", half * 1e12), ("loop_current_ua", loop.current * 1e6),
+                    ("jitter_half_delay_ps", half * 1e12), ("jitter_no_delay_ps", none * 1e12),
+                    ("loop_sampling_delay_ns", loop.sampling_delay * 1e9), ("loop_current_ua", loop.current * 1e6),
                     ("loop_kvco_ghz_per_v", loop.kvco / 1e9)]
         report(f"budget: model estimate of random jitter from ISF-weighted device noise, {noise.BAND[0] / 1e3:g} kHz"
                f" to {noise.BAND[1] / 1e6:g} MHz at {TARGET / 1e9:g} GHz, each source through the model's linear"
                f" loop at this corner (N = {RATIO}, fitted pump current, Kvco, control delay and pole, filter at the"
-               f" corner's spreads, sampling delay {SAMPLING_DELAY * 1e9:g} ns as the model bench fits it, and"
-               " half a period beside it, jitter_half_delay_ps); jitter_bias_tail_ps is the bias through one tail's"
+               f" corner's spreads, sampling delay {loop.sampling_delay * 1e9:.3g} ns fitted here as the model bench"
+               " fits it, and half a period and none beside it, jitter_half_delay_ps and jitter_no_delay_ps); the"
+               " feedback path's edges enter as reference-side timing through the closed loop times N, the output"
+               " path's reach the output whole, both edge estimates; jitter_bias_tail_ps is the bias through one tail's"
                " current and the vctrl gain instead, not in the total; flicker from BSIM-CMG's defaults, because the"
                " model card's noise section"
                " is empty; largest_N codes the sources (" + ", ".join(f"{code} {name}" for name, code
@@ -913,6 +1287,7 @@ def main():
             pump = bench.pump_job()
             bench.isf_start()
             lines = bench.line_job()
+            paths = bench.paths_job()
             stage = "control"
             bench.control_step()
             stage = "isf"
@@ -924,6 +1299,10 @@ def main():
             bench.lines(lines)
             bench.bias(bias)
             bench.pump(pump, overlap)
+            stage = "sampling"
+            bench.sampling()
+            stage = "paths"
+            bench.stages(bench.paths(paths))
             stage = "budget"
             bench.budget()
         except Exception as error:

@@ -348,6 +348,167 @@ def resistor_voltage(loop, temperature, frequency):
     return density * np.abs(shaping) ** 2
 
 
+# path stages
+
+
+def stage_edge(t, v, before, after=-np.inf, least_swing=0.1, edge="both"):
+    """The last crossing of a net through its mid-swing in (after, before]: time, slope, window, level, direction.
+
+    Mid-swing lies halfway between the net's extremes over the record. The
+    window is the time that a straight edge at the crossing's slope takes
+    from the extreme it leaves to mid-swing, over which the stage's noise
+    current charges its load before the crossing.
+    """
+    t, v = (np.asarray(value, dtype=float) for value in (t, v))
+    if t.ndim != 1 or t.shape != v.shape or t.size < 3 or np.any(np.diff(t) <= 0) or not np.all(np.isfinite(v)):
+        raise MeasureError("a stage's record needs increasing times and finite voltages")
+    low, high = float(np.min(v)), float(np.max(v))
+    if high - low < least_swing:
+        raise MeasureError(f"the net swings {(high - low) * 1e3:.3g} mV, {least_swing * 1e3:g} mV needed for an edge")
+    level = 0.5 * (low + high)
+    above = v >= level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    times = t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+    if edge not in ("rise", "fall", "both"):
+        raise MeasureError(f"unknown edge {edge!r}")
+    rising = v[index + 1] > v[index]
+    wanted = np.ones(index.size, dtype=bool) if edge == "both" else (rising if edge == "rise" else ~rising)
+    chosen = np.nonzero((times > after) & (times <= before) & wanted)[0]
+    if chosen.size == 0:
+        raise MeasureError(f"no {'' if edge == 'both' else edge + ' '}crossing of {level:.4g} V from"
+                           f" {after * 1e9:.4g} ns to {before * 1e9:.4g} ns")
+    last = int(chosen[-1])
+    at = int(index[last])
+    slope = float((v[at + 1] - v[at]) / (t[at + 1] - t[at]))
+    start = int(index[last - 1]) + 1 if last > 0 else 0
+    leaving = float(np.min(v[start:at + 1]) if slope > 0 else np.max(v[start:at + 1]))
+    return {"time": float(times[last]), "slope": slope, "window": abs(level - leaving) / abs(slope), "level": level,
+            "rising": slope > 0}
+
+
+def edge_kernel(frequency, window, rate_constant):
+    """|H(f)|^2 (s^2) of a node that integrates its noise current from the start of an edge's window to its end.
+
+    The node leaves its rail with no noise of its own, and its conductance
+    pulls the noise back at rate_constant (g/C), so a current at tau before
+    the crossing counts exp(-rate_constant * tau) over the window. With no
+    conductance this is window^2 * sinc^2(f * window).
+    """
+    omega = 2 * np.pi * np.asarray(frequency, dtype=float)
+    if rate_constant * window < 1e-6:
+        return window**2 * np.sinc(np.asarray(frequency, dtype=float) * window) ** 2
+    decay = np.exp(-rate_constant * window)
+    return (1 - 2 * decay * np.cos(omega * window) + decay**2) / (rate_constant**2 + omega**2)
+
+
+def edge_energy(window, rate_constant):
+    """The square integral (s) of edge_kernel's window: the white noise that one edge takes, per unit density."""
+    if rate_constant * window < 1e-6:
+        return float(window)
+    return float(-np.expm1(-2 * rate_constant * window) / (2 * rate_constant))
+
+
+def edge_timing(frequency, table_frequency, power, capacitance, slope, window, rate, conductance=0.0):
+    """Timing noise (s^2/Hz, one-sided) of a stage's edges at a rate, from the noise current into its output.
+
+    Over the window from the rail it leaves to mid-swing the node integrates
+    the noise current on its load C, less what its conductance g pulls back,
+    so the crossing moves by that charge over C times the slope. Taken once
+    an edge, every band folds down:
+        S_t(f) = sum over k of S_i(|f - k*rate|) * |H(f - k*rate)|^2 / (C * slope)^2
+    with |H|^2 from edge_kernel. Above the table S_i stays at its last
+    value, and the folded sum of that white part is exactly S_top times the
+    kernel's square integral over the rate for a window shorter than a
+    period, so only the table's departure from it is summed term by term.
+    """
+    frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
+    table_frequency = np.asarray(table_frequency, dtype=float)
+    power = np.asarray(power, dtype=float)
+    check_table(table_frequency, power)
+    current = capacitance * slope
+    if not (np.isfinite(current) and capacitance > 0 and slope != 0 and window > 0 and rate > 0 and conductance >= 0):
+        raise MeasureError(f"an edge of {capacitance:.4g} F at {slope:.4g} V/s over {window:.4g} s at {rate:.4g} Hz"
+                           f" with {conductance:.4g} S")
+    if window * rate >= 1:
+        raise MeasureError(f"an edge window of {window * 1e12:.3g} ps is not shorter than the period")
+    decay = conductance / capacitance
+    energy = edge_energy(window, decay)
+    top = float(table_frequency[-1])
+    white = float(power[-1])
+    harmonics = int(np.ceil((top + np.max(frequency)) / rate))
+    folded = np.full(frequency.shape, white * energy / rate)
+    for order in range(-harmonics, harmonics + 1):
+        offset = np.abs(frequency - order * rate)
+        inside = offset <= top
+        if np.any(inside):
+            excess = interpolate(offset[inside], table_frequency, power) - white
+            folded[inside] += excess * edge_kernel(offset[inside], window, decay)
+    return np.maximum(folded, 0.0) / current**2
+
+
+def sampled_timing(frequency, table_frequency, power, slope, rate):
+    """Timing noise (s^2/Hz, one-sided) of edges at a rate that slice a node's own voltage noise at a slope.
+
+    The node's noise is stationary, as at a coupled input whose bias holds
+    it at its threshold, and each edge samples it: S_t(f) = sum over k of
+    S_v(|f - k*rate|) / slope^2. The node's own pole must bring the table's
+    top density to a negligible level, since nothing is taken above it.
+    """
+    frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
+    table_frequency = np.asarray(table_frequency, dtype=float)
+    power = np.asarray(power, dtype=float)
+    check_table(table_frequency, power)
+    if not (slope != 0 and np.isfinite(slope) and rate > 0):
+        raise MeasureError(f"a slope of {slope:.4g} V/s at {rate:.4g} Hz")
+    if power[-1] > 1e-3 * np.max(power):
+        raise MeasureError(f"the node's noise at {table_frequency[-1]:.3g} Hz stands within 30 dB of its peak, so"
+                           " the edges' folding needs the table higher")
+    top = float(table_frequency[-1])
+    harmonics = int(np.ceil((top + np.max(frequency)) / rate))
+    folded = np.zeros(frequency.shape)
+    for order in range(-harmonics, harmonics + 1):
+        offset = np.abs(frequency - order * rate)
+        inside = offset <= top
+        if np.any(inside):
+            folded[inside] += interpolate(offset[inside], table_frequency, power)
+    return folded / slope**2
+
+
+def check_table(table_frequency, power):
+    if table_frequency.shape != power.shape or table_frequency.size < 2 or np.any(np.diff(table_frequency) <= 0):
+        raise MeasureError("a noise table needs increasing frequencies and one density each")
+    if not (np.all(np.isfinite(power)) and np.all(power >= 0)):
+        raise MeasureError("noise densities that are not finite and positive")
+
+
+def resistor_groups(resistors, limit=10e3):
+    """Nets joined by resistors of a plain value at most limit, each net mapped to its group's first name.
+
+    resistors holds (nodes, value) pairs. A value given as an expression,
+    such as a leaf's spread resistor, joins nothing, so that only the kit
+    cells' extracted wiring merges nets.
+    """
+    parent = {}
+
+    def root(net):
+        parent.setdefault(net, net)
+        while parent[net] != net:
+            parent[net] = parent[parent[net]]
+            net = parent[net]
+        return net
+
+    for nodes, value in resistors:
+        try:
+            ohms = float(value)
+        except ValueError:
+            continue
+        if len(nodes) != 2 or not 0 <= ohms <= limit:
+            continue
+        first, second = sorted((root(nodes[0]), root(nodes[1])), key=lambda net: (len(net), net))
+        parent[second] = first
+    return {net: root(net) for net in parent}
+
+
 # loop shaping
 
 
@@ -362,6 +523,21 @@ def control_shaping(loop, frequency):
     s = 2j * np.pi * frequency
     path = 2 * np.pi * loop.kvco * loop.dynamics.response(2 * np.pi * frequency) / s
     return np.abs(path * (1.0 - loop.closed_loop(frequency))) ** 2
+
+
+def timing_phase(timing, carrier):
+    """Phase noise (rad^2/Hz, one-sided) of a timing noise (s^2/Hz) of a carrier's own edges."""
+    return (2 * np.pi * carrier) ** 2 * np.asarray(timing, dtype=float)
+
+
+def reference_shaping(loop, frequency, reference):
+    """Output phase (rad^2/Hz) per s^2/Hz of timing noise of the reference or feedback edges at the detector.
+
+    A timing error dt of those edges is a reference phase of 2*pi*fref*dt,
+    which the closed loop passes as H and the divider multiplies by N at
+    the output: |H|^2 * (2*pi*N*fref)^2.
+    """
+    return np.abs(loop.closed_loop(frequency)) ** 2 * (2 * np.pi * loop.ratio * reference) ** 2
 
 
 def pump_shaping(loop, frequency):

@@ -215,6 +215,146 @@ def test_a_gated_white_noise_takes_the_duty_and_a_slow_noise_its_square():
         noise.folded(frequency, table, np.full(table.size, 1e-22), 1.2, period)
 
 
+# path stages
+
+
+def ramp_record():
+    """A net that rises from 0 to 0.7 V over 10 to 20 ps and falls back over 60 to 80 ps."""
+    t = np.array([0.0, 10e-12, 20e-12, 60e-12, 80e-12, 100e-12])
+    v = np.array([0.0, 0.0, 0.7, 0.7, 0.0, 0.0])
+    return t, v
+
+
+def test_an_edge_gives_its_crossing_slope_and_window():
+    print("noise: stage edges of a ramp")
+    t, v = ramp_record()
+    rising = noise.stage_edge(t, v, 50e-12)
+    assert rising["time"] == pytest.approx(15e-12) and rising["rising"]
+    assert rising["slope"] == pytest.approx(0.7 / 10e-12) and rising["level"] == pytest.approx(0.35)
+    # 0.35 V at 70 mV/ps from the rail it leaves
+    assert rising["window"] == pytest.approx(5e-12)
+    falling = noise.stage_edge(t, v, 100e-12)
+    assert falling["time"] == pytest.approx(70e-12) and not falling["rising"]
+    assert falling["slope"] == pytest.approx(-0.7 / 20e-12) and falling["window"] == pytest.approx(10e-12)
+    # the last crossing inside the bounds, whichever comes later in the record
+    assert noise.stage_edge(t, v, 100e-12, after=16e-12)["time"] == pytest.approx(70e-12)
+    assert noise.stage_edge(t, v, 69e-12)["time"] == pytest.approx(15e-12)
+    assert noise.stage_edge(t, v, 100e-12, edge="rise")["time"] == pytest.approx(15e-12)
+    assert noise.stage_edge(t, v, 100e-12, edge="fall")["time"] == pytest.approx(70e-12)
+
+
+def test_an_edge_of_a_net_that_does_not_switch_or_is_garbled_fails():
+    t, v = ramp_record()
+    with pytest.raises(MeasureError, match="swings"):
+        noise.stage_edge(t, 0.01 * v, 100e-12)
+    with pytest.raises(MeasureError, match="no crossing"):
+        noise.stage_edge(t, v, 14e-12)
+    with pytest.raises(MeasureError, match="no fall crossing"):
+        noise.stage_edge(t, v, 60e-12, edge="fall")
+    with pytest.raises(MeasureError):
+        noise.stage_edge(t, np.where(t > 50e-12, np.nan, v), 100e-12)
+    with pytest.raises(MeasureError):
+        noise.stage_edge(t[::-1], v, 100e-12)
+
+
+def test_a_white_noise_current_gives_the_edge_its_closed_form_jitter():
+    print("noise: edge timing of a white noise current")
+    table = np.geomspace(1e3, 1e11, 81)
+    density, capacitance, slope, window, rate = 1e-22, 1e-15, 20e9, 5e-12, 250e6
+    white = np.full(table.size, density)
+    frequency = np.array([1e4, 1e6, 1e8])
+    found = noise.edge_timing(frequency, table, white, capacitance, slope, window, rate)
+    # S_i * T / (I^2 * rate) with I = C * slope = 20 uA, flat up to half the rate
+    assert found == pytest.approx(density * window / ((capacitance * slope) ** 2 * rate), rel=1e-9)
+    # over 0 to rate/2 it gives back the edge's own variance S_i * T / (2 * I^2)
+    half = np.linspace(0, rate / 2, 2001)[1:]
+    variance = np.trapezoid(noise.edge_timing(half, table, white, capacitance, slope, window, rate), half)
+    assert variance == pytest.approx(density * window / (2 * (capacitance * slope) ** 2), rel=1e-3)
+    # a falling edge counts alike, and twice the slope halves the jitter
+    assert noise.edge_timing(frequency, table, white, capacitance, -slope, window, rate) == pytest.approx(found)
+    assert noise.edge_timing(frequency, table, white, capacitance, 2 * slope, window, rate) == pytest.approx(found / 4)
+
+
+def test_a_node_pulled_back_by_its_conductance_holds_kt_over_c():
+    # a thermal current 4kTg into C with g/C far above 1/T leaves kT/C on the node at every edge
+    temperature, capacitance, conductance, slope, window, rate = 398.15, 1e-15, 1e-3, 30e9, 20e-12, 250e6
+    table = np.geomspace(1e3, 1e11, 81)
+    thermal = np.full(table.size, 4 * noise.BOLTZMANN * temperature * conductance)
+    half = np.linspace(0, rate / 2, 4001)[1:]
+    timing = noise.edge_timing(half, table, thermal, capacitance, slope, window, rate, conductance)
+    voltage = np.trapezoid(timing, half) * slope**2
+    assert voltage == pytest.approx(noise.BOLTZMANN * temperature / capacitance, rel=1e-3)
+    # with no conductance the same current integrates over the whole window, far more
+    free = noise.edge_timing(half, table, thermal, capacitance, slope, window, rate)
+    assert np.trapezoid(free, half) * slope**2 > 10 * voltage
+    # one edge's white share is the kernel's square integral: kT/C once more
+    energy = noise.edge_energy(window, conductance / capacitance)
+    assert thermal[0] * energy / 2 / capacitance**2 == pytest.approx(voltage, rel=1e-3)
+    assert noise.edge_energy(window, 0.0) == window
+    # the kernel tends to the integrator's as the conductance vanishes
+    assert noise.edge_kernel([1e9], window, 1e-3) == pytest.approx(noise.edge_kernel([1e9], window, 0.0), rel=1e-6)
+
+
+def test_edge_timing_folds_as_the_sum_over_every_harmonic():
+    table = np.geomspace(1e3, 1e11, 81)
+    power = 1e-23 + 1e-15 / table
+    capacitance, slope, window, rate, conductance = 1e-15, 15e9, 6e-12, 4e9, 2e-5
+    frequency = np.array([1e4, 3e6, 1e8])
+    found = noise.edge_timing(frequency, table, power, capacitance, slope, window, rate, conductance)
+    # the sum term by term, the density held white above the table
+    orders = np.arange(-2000, 2001)
+    offsets = np.abs(frequency[:, None] - orders[None, :] * rate)
+    kernel = noise.edge_kernel(offsets.ravel(), window, conductance / capacitance).reshape(offsets.shape)
+    terms = noise.interpolate(offsets.ravel(), table, power).reshape(offsets.shape) * kernel
+    brute = terms.sum(axis=1) / (capacitance * slope) ** 2
+    assert found == pytest.approx(brute, rel=0.01)
+    # far below the rate a slow current noise moves each edge by about window * i_n / I
+    assert found[0] == pytest.approx((window / (capacitance * slope)) ** 2 * (1e-15 / 1e4), rel=0.02)
+
+
+def test_edge_timing_fails_on_a_long_window_or_a_garbled_table():
+    table = np.geomspace(1e3, 1e11, 81)
+    power = np.full(table.size, 1e-22)
+    with pytest.raises(MeasureError, match="period"):
+        noise.edge_timing([1e6], table, power, 1e-15, 10e9, 300e-12, 4e9)
+    for capacitance, slope in ((0.0, 10e9), (1e-15, 0.0), (-1e-15, 10e9)):
+        with pytest.raises(MeasureError):
+            noise.edge_timing([1e6], table, power, capacitance, slope, 5e-12, 4e9)
+    with pytest.raises(MeasureError):
+        noise.edge_timing([1e6], table[::-1], power, 1e-15, 10e9, 5e-12, 4e9)
+    with pytest.raises(MeasureError):
+        noise.edge_timing([1e6], table, -power, 1e-15, 10e9, 5e-12, 4e9)
+
+
+def test_a_sliced_stationary_noise_keeps_its_variance():
+    print("noise: edges slicing a node's own noise")
+    # 4kTR of 2 MOhm through its own pole at 30 MHz, sliced at 2 mV/ps once a reference cycle
+    table = np.geomspace(1e3, 1e11, 81)
+    level, corner, slope, rate = 4.4e-14, 30e6, 2e9, 250e6
+    power = level / (1 + (table / corner) ** 2)
+    frequency = np.array([1e4, 1e6])
+    found = noise.sampled_timing(frequency, table, power, slope, rate)
+    # inside the pole the timing is the voltage over the slope squared, and the folded tails add a little
+    assert found[0] == pytest.approx(level / slope**2, rel=0.02)
+    assert found[0] > level / slope**2
+    # its variance over 0 to rate/2 is the node's own over all frequencies
+    half = np.linspace(0, rate / 2, 4001)[1:]
+    variance = np.trapezoid(noise.sampled_timing(half, table, power, slope, rate), half)
+    assert variance == pytest.approx(level * corner * np.pi / 2 / slope**2, rel=0.01)
+    # a node still loud at the table's top fails
+    with pytest.raises(MeasureError, match="higher"):
+        noise.sampled_timing(frequency, table, np.full(table.size, level), slope, rate)
+
+
+def test_resistor_groups_join_the_kit_wiring_only():
+    resistors = [(["x3.n_m0_g", "x3.clk"], "12.5"), (["x3.n_m16_g", "x3.n_m0_g"], "8.1"),
+                 (["gate_p", "slice_p"], "{2meg*res_spread}"), (["a", "b"], "20e3")]
+    for ordered in (resistors, resistors[::-1]):
+        groups = noise.resistor_groups(ordered)
+        assert groups["x3.n_m0_g"] == groups["x3.n_m16_g"] == groups["x3.clk"] == "x3.clk"
+        assert "gate_p" not in groups and "a" not in groups
+
+
 # loop shaping
 
 
@@ -238,6 +378,35 @@ def test_loop_shaping_of_oscillator_and_input_sources_on_a_closed_form_loop():
     # far inside the loop an oscillator's noise is taken out, an input's passes times N
     assert noise.vco_shaping(loop, [1e3])[0] < 1e-6
     assert noise.pump_shaping(loop, [1e3])[0] == pytest.approx((2 * np.pi * 16 / 15e-6) ** 2, rel=1e-3)
+
+
+def test_feedback_timing_passes_the_loop_times_n_and_output_timing_passes_whole():
+    print("noise: timing noise of the reference side and of the output")
+    loop = second_order()
+    frequency = np.array([1e3, 1e5, 1e8])
+    shaping = noise.reference_shaping(loop, frequency, 250e6)
+    # inside the loop a reference-side edge's timing reaches the output as that of its own 4 GHz edges
+    assert shaping[0] == pytest.approx((2 * np.pi * 16 * 250e6) ** 2, rel=1e-4)
+    assert shaping == pytest.approx(np.abs(loop.closed_loop(frequency)) ** 2 * (2 * np.pi * 4e9) ** 2, rel=1e-12)
+    assert shaping[2] < 0.05 * shaping[0]
+    # N = 8 at the same loop gain: the same transfer, a quarter of the output phase
+    eight = LinearLoop(loop.current / 2, loop.kvco, 8, loop.resistor, loop.zero_cap, 0.0, Dynamics(0.0, 0.0), 0.0)
+    assert noise.reference_shaping(eight, frequency, 250e6) == pytest.approx(shaping / 4, rel=1e-12)
+    assert noise.timing_phase(np.array([1e-30]), 4e9)[0] == pytest.approx((2 * np.pi * 4e9) ** 2 * 1e-30)
+
+
+def test_white_edge_jitter_in_one_sided_phase_noise_and_dbc():
+    # 100 fs rms on every edge at 250 MHz: one-sided S_t = 2 sigma^2 / rate over 0 to rate/2
+    sigma, rate, carrier = 100e-15, 250e6, 4e9
+    timing = 2 * sigma**2 / rate
+    phase = noise.timing_phase(np.array([timing]), carrier)[0]
+    # L = S_phi / 2 = (2*pi*4 GHz)^2 * sigma^2 / rate, -136.0 dBc/Hz
+    assert noise.dbc(np.array([phase]))[0] == pytest.approx(10 * np.log10((2 * np.pi * carrier * sigma) ** 2 / rate))
+    assert noise.dbc(np.array([phase]))[0] == pytest.approx(-135.97, abs=0.01)
+    # integrated over the positive offsets up to half the rate it gives sigma back
+    frequency = np.geomspace(1.0, rate / 2, 3001)
+    found = noise.integrated_jitter(frequency, np.full(frequency.size, phase), carrier, band=(1.0, rate / 2))
+    assert found == pytest.approx(sigma, rel=1e-6)
 
 
 def test_resistor_noise_through_the_filter():
