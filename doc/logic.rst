@@ -190,7 +190,7 @@ The trim counts ``fb`` over 192 cycles at ``vlo`` and at ``vhi``, each after an 
 
    K = (Icp·Kvco/N)·W·(vhi - vlo) / (I_unit·fref)
 
-With the design values (4.9e3 A·Hz/V, W = 192, ``vhi`` - ``vlo`` = 0.3 V, I_unit = 0.625 µA, fref = 250 MHz) K is 1806. A design Kvco/N of about 85 counts of Δc, the ring's reach of about ±22% about ``vmid``, then gives code 5, so the code spans 0.68 to 1.32 of it. The target gain is the one that centres the loop bandwidth in 8 to 12 MHz once the vctrl-to-frequency delay and pole are in the loop (see the model guide, section Trim target). The code is K/Δc - 16 rounded half up in integer arithmetic, by a four-step binary search that compares (2·(16 + code) - 1)·Δc with 2·K. A result below 0 or above 15 is clipped to that end and raises ``trim_fail``. A Δc of zero or less gives code 15 and ``trim_fail``. The result is written to ICP during the close, before the pump turns on.
+K is 1899, the geometric centre of the window of K that meets the bandwidth and peaking rows at all five corners once the vctrl-to-frequency delay and pole are in the loop (see the model guide, section Trim target). With W = 192, ``vhi`` - ``vlo`` = 0.3 V, I_unit = 0.625 µA and fref = 250 MHz it stands for 5.15e3 A·Hz/V. A design Kvco/N of about 85 counts of Δc, the ring's reach of about ±22% about ``vmid``, then gives code 6, so the code spans 0.71 to 1.44 of it. The code is K/Δc - 16 rounded half up in integer arithmetic, by a four-step binary search that compares (2·(16 + code) - 1)·Δc with 2·K. A result below 0 or above 15 is clipped to that end and raises ``trim_fail``. A Δc of zero or less gives code 15 and ``trim_fail``. The result is written to ICP during the close, before the pump turns on.
 
 Lock and loss of lock
 ---------------------
@@ -210,8 +210,8 @@ Parameters
      - Default
      - Meaning
    * - ``TRIM_K``
-     - 1806
-     - trim constant K in counts times pump units. The model sets the design value from the formula above
+     - 1899
+     - trim constant K in counts times pump units, the centre of the corners' common window (above). The model and logic benches read it from here
    * - ``DRIFT_RESERVE``
      - 25
      - counts of the 192-cycle window kept free at each end of a band's reach
@@ -280,4 +280,4 @@ Checks
    * - ``cfg_err``, ``status_w1c``, ``count_read``, ``manual_modes``
      - refused writes, the write-1-to-clear bits, the COUNT byte order and the manual modes
 
-Two planted faults, applied to a copy of ``rtl/`` by the tests, show that the checks can fail: a register left out of reset makes the reset test fail, and a synchroniser that samples the count on the rising edge makes ``lock_count_sampling`` fail. ``trim_tb`` checks the trim's rounding for every Δc from -40 to 2047 at K = 1419, 1536, 1683 and 1843 against a real-number reference.
+Two planted faults, applied to a copy of ``rtl/`` by the tests, show that the checks can fail: a register left out of reset makes the reset test fail, and a synchroniser that samples the count on the rising edge makes ``lock_count_sampling`` fail. ``trim_tb`` checks the trim's rounding for every Δc from -40 to 2047 at K = 1419, 1536, 1683, 1806, 1843 and 1899 against a real-number reference.

@@ -17,13 +17,13 @@ Synthetic fits
    * - Bank
      - 16 linear bands from 1.12 GHz at ``vmid``, steps of 13% with one of 15% between bands 9 and 10, up to 7.1 GHz
    * - Reach
-     - ±2/9 (22.2%) about ``vmid`` between ``vlo`` = 0.2 V and ``vhi`` = 0.5 V, near the ring's own, scaled with the oscillator gain in the trim cases. The design Kvco/N then gives Δc = 85.3 counts, which trims to code 5.2, and the counts at ``vlo`` and ``vhi`` can be made whole at 0.7, 1.0 and 1.25 of it
+     - ±2/9 (22.2%) about ``vmid`` between ``vlo`` = 0.2 V and ``vhi`` = 0.5 V, near the ring's own, scaled with the oscillator gain in the trim cases. The design Kvco/N then gives Δc = 85.3 counts, which the logic's ``TRIM_K`` of 1899 trims to code 6.25, next to the codes' geometric centre of 6.1 (K/Δc from 15.5 to 31.5), and the counts at ``vlo`` and ``vhi`` can be made whole at 0.7, 1.0 and 1.25 of it
    * - Control path
      - 1 ns delay and 1.5 ns pole from ``vctrl`` to frequency
    * - Filter and hold path
      - 9 kΩ, 15 pF and 0.3 pF, hold ladder of 110 Ω, switches of 50 Ω to Cz and 2 kΩ to ``vctrl``
    * - Pump
-     - 0.625 µA a unit, UP equal to DN, so that Icp·Kvco/N = 4.9e3 A·Hz/V gives K = 1806.3 (the logic's ``TRIM_K`` is 1806)
+     - 0.625 µA a unit, UP equal to DN, so that the logic's ``TRIM_K`` of 1899, which the bench reads from ``rtl/fagri_logic.sv`` and uses for every expected code, stands for Icp·Kvco/N = 5.15e3 A·Hz/V
    * - Phase detector
      - 40 ps reset delay, ``wide`` sampled 50 ps after each pulse starts
 
@@ -96,9 +96,9 @@ A run that fails, a table that is missing or garbled, a level that does not sit 
 Results
 -------
 
-From ``signoff sim signoff/fagri.toml logic`` with K = 1806, the reach of 2/9 and a drift reserve of 25 counts (at f47266f, model figures): no check failed, so ``failures`` is 0 and row logic_bench is met, ``unreachable_flag`` is 1 and ``unknown_outputs`` is 0. The bench took 91 s of CPU and 50 s of wall time on two workers beside another run. Every case but the three reserve cases read as it did with the reserve of 10 counts, which took 141 s of CPU.
+From ``FAGRI_JOBS=1 taskset -c 6,7 signoff sim signoff/fagri.toml logic`` with K = 1899, the reach of 2/9 and a drift reserve of 25 counts (at 676c052, model figures): no check failed, so ``failures`` is 0 and row logic_bench is met, ``unreachable_flag`` is 1 and ``unknown_outputs`` is 0. The bench took 73 s of CPU and 40 s of wall time on two workers.
 
-With K = 1806 and the design reach of 2/9 the design gain trims to code 5 or 6, and 0.7 and 1.25 of it land on codes 13 and 0, each within half a code of the rule's real value and without ``trim_fail``. The reach of 2/11 that K = 1419 was set for would put the design gain at code 10.4 under K = 1806, so that 0.7 of it would clip at 15.
+With K = 1899 and the design reach of 2/9 the design gain trims to codes 6 and 7, and 0.7 and 1.25 of it land on codes 14 and 1, each within half a code of the rule's real value and without ``trim_fail``. The trim cases' counts are the same as at K = 1806, where they trimmed to codes 13, 6 and 0. The reach of 2/11 that K = 1419 was set for would put the design gain at code 11.3 under K = 1899, so that 0.7 of it would clip at 15.
 
 .. list-table::
    :header-rows: 1
@@ -107,19 +107,19 @@ With K = 1806 and the design reach of 2/9 the design gain trims to code 5 or 6, 
    * - Case
      - Result
    * - ``cold_n8``
-     - lock 4.11 µs after reset in band 5, counts 154 and 242, code 5 (the table's real code 4.52)
+     - lock 4.11 µs after reset in band 5, counts 154 and 242, code 6 (the table's real code 5.57)
    * - ``cold_n12``
-     - lock 3.60 µs in band 8, counts 148 and 233, code 5 (5.33)
+     - lock 3.60 µs in band 8, counts 148 and 233, code 6 (6.42)
    * - ``cold_n16``
-     - lock 3.98 µs in band 10, counts 144 and 227, code 6 (5.88)
+     - lock 3.98 µs in band 10, counts 144 and 227, code 7 (7.01)
    * - ``unreachable_*``
      - band 0 and band 15, ``band_fail`` 1 at both ends
    * - ``trim_x0p7``
-     - counts 171 and 234, code 13 against 12.67
+     - counts 171 and 234, code 14 against 14.14
    * - ``trim_x1``
-     - counts 147 and 231, code 6 against 5.50
+     - counts 147 and 231, code 7 against 6.61
    * - ``trim_x1p25``
-     - counts 143 and 253, code 0 against 0.42
+     - counts 143 and 253, code 1 against 1.26
    * - ``reserve_*``
      - band 10 at counts 165 and 219 with ``band_fail`` 0, and at 165 and 215 and at 169 and 219 with ``band_fail`` 1, each at code 15 with ``trim_fail``, as the rule gives for the reduced reach
    * - ``step_*``
@@ -127,10 +127,10 @@ With K = 1806 and the design reach of 2/9 the design gain trims to code 5 or 6, 
    * - ``pinned_*``
      - ``fb`` held -1.00% and +1.00% off, ``lost`` 7 cycles after the pin
    * - ``coincident``
-     - lock held 1040 cycles, edge offsets 4.0 ps rms and 11.0 ps at most, ``lost`` 0
+     - lock held 1040 cycles, edge offsets 3.9 ps rms and 10.7 ps at most, ``lost`` 0
    * - ``registers``
      - every refused write set ``cfg_err`` and changed nothing else, STATUS 0x21 at the end
 
-The phase error at the lock flag was 0.37 to 0.44 ps with at most 0.12 ps of drift over the lock window.
+The phase error at the lock flag was 0.36 to 0.44 ps with at most 0.13 ps of drift over the lock window.
 
 ``tests/test_logic_bench.py`` holds known-answer tests of the bench's expected results, stimulus and record reading, and three planted faults applied to a copy of ``rtl/``: a synchroniser that samples the count on the rising edge fails ``coincident``, a trim rule without the pump's 16 fixed units fails ``trim_x1``, and a search that always keeps c fails ``step_above``. The same three cases pass on the project itself.

@@ -38,7 +38,7 @@ The phase detector is two XSPICE flops with an AND reset of 40 ps and a ``wide``
 Control logic
 -------------
 
-The logic's Verilator library (``make logic``) runs through one d_cosim instance on its input and output vectors. The deck releases the logic's reset, writes N to its register and then writes ``start``, and the cold start is timed from the reference edge that samples ``start``. The trim constant of the logic is K = (Icp·Kvco/N)·W·(vhi - vlo)/(I_unit·fref) = 4.9e3 · 192 · 0.30 / (0.625 µA · 250 MHz) = 1806, from the target gain of the section Trim target. The bench stops before any run when the logic's ``TRIM_K`` differs from this. The unit current of 0.625 µA is the pump's design value at tt (vmid over the reference resistor, mirrored 2:4 onto the 8-unit diode), and a standalone probe of the pump at tt without mismatch gave 0.628 µA from code 0 and 0.620 µA per code.
+The logic's Verilator library (``make logic``) runs through one d_cosim instance on its input and output vectors. The deck releases the logic's reset, writes N to its register and then writes ``start``, and the cold start is timed from the reference edge that samples ``start``. The trim constant is the logic's own ``TRIM_K``, which the bench reads from ``rtl/fagri_logic.sv``, and the target gain follows from it as Icp·Kvco/N = K·I_unit·fref/(W·(vhi - vlo)) = 1899 · 0.625 µA · 250 MHz / (192 · 0.30 V) = 5.15e3 A·Hz/V at the design span and unit current (section Trim target). The bench prints it as ``target_gain``. The unit current of 0.625 µA is the pump's design value at tt (vmid over the reference resistor, mirrored 2:4 onto the 8-unit diode), and a standalone probe of the pump at tt without mismatch gave 0.628 µA from code 0 and 0.620 µA per code.
 
 The run ends once the logic's lock flag, delayed through an RC of 300 ns, crosses half the supply. The lock time runs to the later of the lock flag and the reference edge from which the phase error stays within 2 ps of its final value (the mean of the last 20 cycles). A run whose phase error still moves by more than that over its last 20 cycles fails.
 
@@ -81,7 +81,55 @@ The window is the same at every N, because the fitted sampling delay is 0 and th
 
 Each run of the bench prints its corner's window as ``gain_low_edge`` and ``gain_high_edge``: the least Icp·Kvco/N that gives 8 MHz at every N and the greatest that gives at most 12 MHz, with the corner's fits, pump currents and lock voltages (section Window common to the corners adds the peaking limit and the trim constants). The trimmed gains (``loop_gain_nN``) must lie inside it with margin. At tt they lie 15% over the low edge and 18% under the high edge.
 
-The code has 16 fixed units, so the trim can lower the gain no further than code 0. At K = 1806 a ring whose Δc exceeds 116.5 counts clips at code 0 and raises ``trim_fail``, and its loop gain ends above target by the ratio of Δc to 1806/16.
+The code has 16 fixed units, so the trim can lower the gain no further than code 0. At K = 1899 a ring whose Δc exceeds 122.5 counts clips at code 0 and raises ``trim_fail``, and its loop gain ends above target by the ratio of Δc to 1899/16.
+
+Centre of the common window
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``TRIM_K`` is 1899, the geometric centre of the window of K that met the bandwidth and peaking rows at all five corners in the model bench logs of the CI run of f052b5e: K = 1634 (the low edge, set at ss_cold) to 2206 (the high edge, set at ss_hot), sqrt(1634 · 2206) = 1899. It lies 14.0% over the low edge and 16.2% under the high one, where 1806 lay 9.5% over the low edge, only 2.4 times the pump's own mismatch spread of 3.93% at ss_cold. The model bench and the logic bench both read the constant from the logic, so it is held in one place. The runs below are ``FAGRI_JOBS=1 taskset -c 6,7 signoff sim signoff/fagri.toml model --corner C`` on two CPUs, mismatch seed 11, ss_cold at 676c052 and ss_hot at aac95ea, whose change to the bench moves only its modulated runs into ``fagri.model``. The fits come from the schematic netlist and the loop figures from the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - ss_cold
+     - ss_hot
+   * - lock_us (at most 5)
+     - 4.03
+     - 4.29
+   * - bw_min_mhz, bw_max_mhz (8 to 12)
+     - 9.19 to 9.66
+     - 9.86 to 10.47
+   * - The same in the CI run of f052b5e at K = 1806
+     - 8.76 to 9.24
+     - 9.20 to 9.94
+   * - peaking_db (at most 2)
+     - 1.08
+     - 0.78
+   * - Codes at N = 8 to 16
+     - 5, 5, 5, 6, 6, 6, 5, 7, 6
+     - 11, 9, 10, 10, 12, 12, 11, 11, 13
+   * - Delay and pole of the control path, sampling delay (ns)
+     - 0.00, 0.58, 0.215
+     - 0.01, 1.14, 0.130
+   * - Window of K at the rule (``window_k_low`` to ``window_k_high``)
+     - 1638 to 2428
+     - 1540 to 2199
+   * - TRIM_K's room over its low edge and under its high edge
+     - 13.7%, 27.9%
+     - 18.9%, 15.8%
+   * - Window of K on these draws (``draws_k_low`` to ``draws_k_high``)
+     - 1651 to 2333
+     - 1574 to 2134
+   * - TRIM_K's room on these draws
+     - 13.1%, 22.8%
+     - 17.1%, 12.4%
+   * - CPU of the bench, cpu_s (s)
+     - 467
+     - 432
+
+bandwidth_low at ss_cold keeps 14.9% to spare and bandwidth_high at ss_hot 12.8%. The two corners' windows at the rule give a common window of 1638 to 2199 between them, and 1899 lies 13.7% over its low edge and 15.8% under its high edge, which agrees with the CI run's window of the five corners. tt, ff_cold and ff_hot have not been run at 1899, so the five-corner window at the new constant waits for the next CI run.
 
 Gain against the rule
 ~~~~~~~~~~~~~~~~~~~~~
@@ -258,7 +306,7 @@ Window common to the corners
 
 The loop depends on Icp·Kvco/N alone at a given sampling delay, so each corner has one window of gain for every N: the gains that give 8 to 12 MHz (``gain_low_edge``, ``gain_high_edge``), those that give at most 2 dB of peaking (``peaking_gain_low``, ``peaking_gain_high``), and their intersection (``window_gain_low``, ``window_gain_high``). The trim holds the rule's gain in proportion to the unit current over the span, and the unit current goes as 1/R, so windows of different corners must be compared as trim constants. ``window_k_low`` and ``window_k_high`` are the K that put the rule's gain on the window's edges, and ``window_below_pct``, ``window_above_pct`` and ``window_margin_pct`` give the room of the logic's ``TRIM_K`` inside it. ``draws_k_low`` and ``draws_k_high`` are the same edges divided by the greatest and least ``gain_over_rule_nN``, the constants that keep every N's trimmed gain inside on these draws. They take the trimmed gain as proportional to K, which the code's rounding makes approximate.
 
-The window common to all corners needs all five logs, so ``tools/loop_window.py`` reads them and prints each corner's window, the intersection with its centre and half width, and the room of ``TRIM_K`` inside it::
+The window common to all corners needs all five logs, so ``tools/loop_window.py`` reads them and prints each corner's window, the intersection with its centre and half width, and the room inside it of the constant that the runs used (``common_below_pct``, ``common_above_pct``) and of the logic's present ``TRIM_K`` (``logic_below_pct``, ``logic_above_pct``, and ``logic_draws_below_pct``, ``logic_draws_above_pct`` on the draws), which differ when the constant has moved since the runs::
 
     python3 tools/loop_window.py build/signoff/fagri/spec/model
 

@@ -1,7 +1,7 @@
 Noise bench
 ===========
 
-The noise bench estimates the random jitter of the locked loop at 4 GHz (N = 16, 250 MHz reference), integrated from 10 kHz to 100 MHz at the output, for the rows jitter and jitter_stretch at ss_hot and ss_cold. ngspice has no periodic noise analysis and its devices are silent in transient, so the figure is a model estimate: the ring's impulse sensitivity from charge kicks in a transient, the noise of every source from ``.noise`` at its bias point, and the loop's shaping from the model's linear loop at the corner. The model card's noise section is empty, so every flicker figure comes from BSIM-CMG's defaults. The jitter of a noiseless transient is never given as random jitter.
+The noise bench estimates the random jitter of the locked loop at 4 GHz (N = 16, 250 MHz reference), integrated from 10 kHz to 100 MHz at the output, for the rows jitter and jitter_stretch at ss_hot and ss_cold. ngspice has no periodic noise analysis and its devices are silent in transient, so the figure is a model estimate: the ring's impulse sensitivity from charge kicks in a transient, the noise of every source from ``.noise`` at its bias point, the edges of the feedback and output paths from ``.noise`` at each stage's crossing over its slope, and the loop's shaping from the model's linear loop at the corner. The model card's noise section is empty, so every flicker figure comes from BSIM-CMG's defaults. The jitter of a noiseless transient is never given as random jitter.
 
 The bench is ``benches/noise.py`` and its decks are ``benches/noise_*.spice``. The budget, the ISF and the noise readers are in ``fagri/noise.py``. Every transistor run uses mismatch seed 11, as the loop bench does, and every deck of the ring prints the draws of one ring and one bias device, so that the runs are the same silicon.
 
@@ -11,7 +11,7 @@ Operating point
 Benches share no results, so the bench fits its own ring at the corner with the oscillator runner in the lean context (the oscillator guide, section Contexts). The steps follow the loop bench's band search and the model bench's trim rule and step fit.
 
 1. Band search at ``vmid``, as the loop bench runs it (first bands 9, 12 and 15), for the band nearest 4 GHz.
-2. That band at ``vlo`` and ``vhi``. The trim takes whole counts over 192 reference cycles at both ends, as the logic counts them, and the rule of ``fagri.model.trim_code`` with the model bench's constant (K = 1806) gives the pump code.
+2. That band at ``vlo`` and ``vhi``. The trim takes whole counts over 192 reference cycles at both ends, as the logic counts them, and the rule of ``fagri.model.trim_code`` with the logic's ``TRIM_K`` (1899), read from its source as the model bench reads it, gives the pump code.
 3. A fourth point at the lock voltage of the quadratic through the three, and a cubic through all four for the lock voltage and the local Kvco. Where that lock voltage lies within 5 mV of one of the three, the cubic takes a fifth point 20 mV beside it, because two runs a fraction of a millivolt apart leave the local slope to their scatter (at ss_cold such a pair, 0.3 mV apart, read 8.6 GHz/V where the vctrl step read 6.4).
 4. The model bench's 5 mV vctrl step from the fourth point, with the model bench's fit of delay and pole, and its longer record where the first does not settle (at ss_hot).
 
@@ -77,10 +77,30 @@ The pump runs idle at the trimmed code with ``vctrl`` held at the lock voltage, 
 
 The filter resistor is 9 kΩ times ``res_spread``, with 4kTR at the corner's temperature through R, Cz and Cp to ``vctrl``.
 
+Feedback and output paths
+-------------------------
+
+The feedback path (the divider's d2s, the first 2/3 cell, which retimes ``fb`` to the ring, and the phase detector's flop for ``fb``) and the output path (the output d2s, the post-divider's select at ÷1 and the driver into the strobe-tree stand-in) add edge jitter of their own. Each edge is an estimate from ``.noise`` at the stage's crossing over the edge's slope. One run of the ring from the fourth point's end state, with both dividers whole, the phase detector, the driver and the stand-in, and the pump padded to its draws as in the lean context, records every net of those blocks for 18 ring periods after a skip of 1 ns, with a reference edge 0.5 ns into the record. The dividers' own nets start at 0 V, as in the oscillator runner's context runs. The reference flop's edge joins the feedback path, because the detector compares the two flops.
+
+The bench walks back from the ``fb`` flop's setting edge, the reference flop's and the rising edge of ``clk_out``. Each stage's output is its last crossing before the next stage's, and the stage's edges are its output's and those of its nets that drive a gate and swing by more than half the supply between the stage before it and its output. That takes in the kit flop's internal nodes on the way from its clock to its output and leaves out nodes that only take a coupled bump. At each crossing a deck of the path blocks holds every other net at its level then and the stage's output at its crossing level through a source whose current is sensed, and leaves free the stage's stack nodes, which drive no gate. The kit cells' extracted wiring counts as one net, and the stand-in's nets stay free. ``.noise`` gives the noise current S_i into the output, and its admittance at 1 MHz and 10 GHz gives the node's conductance g and load C. The node leaves its rail with no noise of its own and integrates the current over the window W that a straight edge at its slope takes from that rail to mid-swing, less what g pulls back, so the crossing moves by that charge over C times the slope. The edges that count come once a reference cycle on the feedback path, since only one ring edge in N reaches ``fb``, and once an output cycle on the output path, at a rate r, and each band folds down:
+
+   S_t(f) = Σ_k S_i(|f − k·r|)·|H(f − k·r)|² / (C·slope)²
+
+   |H(f)|² = (1 − 2·e^(−g·W/C)·cos(2πfW) + e^(−2·g·W/C)) / ((g/C)² + (2πf)²)
+
+With g = 0 this is W²·sinc²(fW), and a thermal current into a node with g·W/C much larger than 1 leaves kT/C at each edge. The d2s inputs are coupled through 2 fF and biased at their threshold through 2 MΩ, so they are never pinned at a rail and their noise is their own. For each input a deck frees the input and the other end of its bias resistor at their own bias, ``.noise`` gives its voltage noise S_v, and each edge samples it, S_t = Σ_k S_v(|f − k·r|) / slope².
+
+The feedback path's timing enters the loop as the reference's phase, low-passed by the closed loop and multiplied by N at the output, |H|²·(2π·N·fref)²·S_t. The output path's timing reaches the output whole, (2π·4 GHz)²·S_t. For every edge the bench prints its window, slope, C, g, the white part's jitter on each edge (``<path>_<block>_<net>_edge_white_fs``), and ``<path>_<block>_<net>_band_fs``, its timing over 10 kHz to 100 MHz before the loop. The paths take about 2 CPU-minutes a corner: 70 s for the run and 53 s for the 31 stage decks at ss_hot.
+
+Sampling delay
+--------------
+
+The phase detector's sampling delay is fitted as the model bench fits it (the model guide, section Linear loop): the behavioural loop at this bench's band cubic, which every band of the model takes, its control delay and pole and its pump legs at the trimmed code, forced to the band and code from the lock voltage, takes a reference phase modulated by 20 ps at 5 and 12 MHz, and the delay in 0 to 2 ns whose linear loop fits both responses is the budget's (``sampling_delay_ns``). The hold path stays open through those runs, so the filter module's default hold resistances stand in for the measured ones, which only set an open switch's leak of 1 pS. The two runs take about 4 s of CPU.
+
 Loop and integration
 --------------------
 
-Each source passes through ``fagri.model.LinearLoop`` at the corner: the idle pump current at the trimmed code, Kvco at the lock voltage, N = 16, R, Cz and Cp at the corner's spreads, the fitted control delay and pole, and no sampling delay, as the model bench fits it. The ring and bias pass through 1/(1 + G), the filter through 2π·Kvco·D(s)/s · 1/(1 + G), and the pump through 2π·N·H/Icp. The phase noise is integrated over 2001 offsets, evenly spaced in log from 10 kHz to 100 MHz. ``jitter_half_delay_ps`` gives the total with half a reference period of sampling delay.
+Each source passes through ``fagri.model.LinearLoop`` at the corner: the idle pump current at the trimmed code, Kvco at the lock voltage, N = 16, R, Cz and Cp at the corner's spreads, the fitted control delay and pole, and the fitted sampling delay. The ring and bias pass through 1/(1 + G), the filter through 2π·Kvco·D(s)/s · 1/(1 + G), the pump through 2π·N·H/Icp, the feedback path through |H|·2π·N·fref and the output path whole. The phase noise is one-sided, L = S_phi/2 in dBc/Hz, and is integrated over 2001 offsets, evenly spaced in log from 10 kHz to 100 MHz. ``jitter_no_delay_ps`` and ``jitter_half_delay_ps`` give the total with no sampling delay and with half a reference period.
 
 .. list-table:: Figures
    :header-rows: 1
@@ -89,14 +109,18 @@ Each source passes through ``fagri.model.LinearLoop`` at the corner: the idle pu
      - Meaning
    * - ``jitter_ps``
      - total, the rows' figure (ps rms)
-   * - ``jitter_ring_ps``, ``jitter_bias_ps``, ``jitter_pump_ps``, ``jitter_filter_ps``
+   * - ``jitter_ring_ps``, ``jitter_bias_ps``, ``jitter_pump_ps``, ``jitter_filter_ps``, ``jitter_feedback_ps``, ``jitter_output_ps``
      - each source alone
    * - ``jitter_bias_<line>_ps``
      - each bias line alone
    * - ``share_<source>_pct``, ``share_bias_<line>_pct``
      - share of the total variance
    * - ``largest_1`` to ``largest_3``
-     - the three largest sources: 1 ring, 2 bias, 3 pump, 4 filter
+     - the three largest sources: 1 ring, 2 bias, 3 pump, 4 filter, 5 feedback path, 6 output path
+   * - ``sampling_delay_ns``, ``jitter_no_delay_ps``, ``jitter_half_delay_ps``
+     - the fitted sampling delay, and the total with none and with half a period
+   * - ``feedback_path_band_fs``, ``output_path_band_fs``
+     - each path's edge timing over 10 kHz to 100 MHz before the loop
    * - ``pn_1mhz_dbc``, ``pn_10mhz_dbc``, ``pn_<source>_<offset>_dbc``
      - closed-loop phase noise at 1 and 10 MHz (dBc/Hz)
    * - ``isf_<node>_rms_rad_per_fc``, ``isf_<node>_mean_rad_per_fc``

@@ -458,6 +458,98 @@ def test_budget_total_shares_and_largest_in_either_order():
 # netlist helpers of the bench
 
 
+# path stages in the bench
+
+
+def path_elements():
+    """A clocked stage onto q with its foot, a kit flop's output wired through its extracted resistors, a coupled
+    input on its bias resistor, and the flop's internal nets."""
+    return [
+        ("n.xpll.m4", "n", ["xpll.q", "xpll.y", "vdda", "vdda"], "pmos_rvt"),
+        ("n.xpll.m5", "n", ["xpll.q", "xpll.y", "xpll.hold", "0"], "nmos_rvt"),
+        ("n.xpll.m6", "n", ["xpll.hold", "ck", "0", "0"], "nmos_rvt"),
+        ("n.xpll.m7", "n", ["xpll.next", "xpll.q", "0", "0"], "nmos_rvt"),
+        ("r.xpll.xpfd.x2.r0", "r", ["xpll.xpfd.x2.n_m1_d", "xpll.xpfd.qnu"], "12.5"),
+        ("n.xpll.xpfd.x2.m1", "n", ["xpll.xpfd.x2.n_m1_d", "xpll.xpfd.x2.n_a", "0", "0"], "nmos_rvt"),
+        ("n.xpll.xpfd.x2.m2", "n", ["xpll.xpfd.x2.n_a", "ref", "vdda", "vdda"], "pmos_rvt"),
+        ("n.xpll.xpfd.x2.m3", "n", ["xpll.xpfd.x2.n_c", "xpll.xpfd.x2.n_b", "0", "0"], "nmos_rvt"),
+        ("n.xpll.xpfd.x2.m4", "n", ["xpll.xpfd.x2.n_d", "xpll.xpfd.x2.n_c", "0", "0"], "nmos_rvt"),
+        ("n.xpll.xpfd.m9", "n", ["xpll.xpfd.rst", "xpll.xpfd.qnu", "0", "0"], "nmos_rvt"),
+        ("r.xpll.xd2s.rp", "r", ["xpll.xd2s.slice", "xpll.xd2s.gate"], "{2meg*res_spread}"),
+        ("n.xpll.xd2s.m1", "n", ["xpll.xd2s.slice", "xpll.xd2s.gate", "0", "0"], "nmos_lvt"),
+        ("c.xpll.xload.c1", "c", ["xload.line1", "0"], "{20f*cap_spread}"),
+    ]
+
+
+def test_path_nets_join_the_kit_wiring_and_free_a_stage_with_its_stack():
+    bench = load_bench()
+    for elements in (path_elements(), path_elements()[::-1]):
+        nets = bench.PathNets(elements, free=("xload.",))
+        # the extracted fragment belongs to the flop's output net
+        assert nets.net("xpll.xpfd.x2.n_m1_d") == "xpll.xpfd.qnu"
+        assert "xpll.xpfd.x2.n_m1_d" not in nets.nets and "vdda" not in nets.nets and "0" not in nets.nets
+        # q's stage takes its foot, which drives no gate, and nothing else
+        assert nets.stack("xpll.q") == {"xpll.q", "xpll.hold"}
+        held = nets.held("xpll.q")
+        assert "xpll.y" in held and "ck" in held and "xpll.next" in held
+        assert "xpll.q" not in held and "xpll.hold" not in held and "xload.line1" not in held
+        # the coupled input's bias resistor joins nothing but is known
+        assert nets.resistors["xpll.xd2s.gate"] == {"xpll.xd2s.slice"}
+        assert nets.net("xpll.xd2s.gate") == "xpll.xd2s.gate"
+
+
+def flop_record():
+    """ref rises at 1 ns; inside the flop n_a rises at 1.01 ns and n_b only wiggles; qnu falls at 1.03 ns and rises
+    again at 1.2 ns on the reset; n_c crossed long before, n_d after qnu."""
+    t = np.linspace(0, 1.5e-9, 15001)
+
+    def edge(at, rising=True, width=10e-12, low=0.0, high=0.7):
+        ramp = np.clip((t - at) / width + 0.5, 0, 1)
+        return low + (high - low) * (ramp if rising else 1 - ramp)
+
+    return {"time": t, "v(ref)": edge(1.0e-9), "v(xpll.xpfd.x2.n_a)": edge(1.01e-9),
+            "v(xpll.xpfd.x2.n_b)": edge(1.012e-9, low=0.5, high=0.65),
+            "v(xpll.xpfd.qnu)": edge(1.03e-9, rising=False) + edge(1.2e-9),
+            "v(xpll.xpfd.x2.n_c)": edge(0.7e-9), "v(xpll.xpfd.x2.n_d)": edge(1.05e-9),
+            "v(xpll.xpfd.x2.n_m1_d)": edge(1.03e-9, rising=False)}
+
+
+def test_a_path_walks_back_from_its_final_edge():
+    print("noise: stages of the reference path")
+    bench = load_bench()
+    nets = bench.PathNets(path_elements())
+    data = flop_record()
+    found = bench.path_stages(data, nets, "reference", 0.5e-9, 62e-12, 0.35)
+    assert [(block, net, kind) for block, net, _, kind in found] == [
+        ("flop", "xpll.xpfd.x2.n_a", "switch"), ("flop", "xpll.xpfd.qnu", "switch")]
+    # the set edge of qnu, not its reset
+    assert found[-1][2]["time"] == pytest.approx(1.03e-9, abs=1e-13) and not found[-1][2]["rising"]
+    assert found[0][2]["time"] == pytest.approx(1.01e-9, abs=1e-13)
+    # with no set edge in the record the path fails
+    data["v(xpll.xpfd.qnu)"] = np.clip((data["time"] - 1.2e-9) / 10e-12 + 0.5, 0, 1) * 0.7
+    with pytest.raises(MeasureError, match="fall"):
+        bench.path_stages(data, nets, "reference", 0.5e-9, 62e-12, 0.35)
+
+
+def test_a_coupled_input_comes_before_its_block_edges():
+    bench = load_bench()
+    bench.PATHS["probe"] = ("ring", "rise", (("d2s", "xpll.xd2s.", "xpll.out", ("xpll.xd2s.gate",)),))
+    elements = path_elements() + [("n.xpll.xd2s.m2", "n", ["xpll.out", "xpll.xd2s.slice", "0", "0"], "nmos_lvt"),
+                                  ("n.xpll.m8", "n", ["xpll.sink", "xpll.out", "0", "0"], "nmos_lvt")]
+    nets = bench.PathNets(elements)
+    t = np.linspace(0, 1e-9, 10001)
+    ring = np.sin(2 * np.pi * 4e9 * (t - 0.5e-9))
+    data = {"time": t, "v(xpll.ring_p4)": 0.55 + 0.1 * ring, "v(xpll.ring_n4)": 0.55 - 0.1 * ring,
+            "v(xpll.xd2s.gate)": 0.33 - 0.07 * ring,
+            "v(xpll.xd2s.slice)": 0.35 + 0.35 * np.tanh(8 * ring),
+            "v(xpll.out)": 0.35 - 0.35 * np.tanh(8 * np.sin(2 * np.pi * 4e9 * (t - 0.51e-9)))}
+    found = bench.path_stages(data, nets, "probe", 0.2e-9, 62e-12, 0.35)
+    assert [(net, kind) for _, net, _, kind in found] == [("xpll.xd2s.gate", "input"), ("xpll.xd2s.slice", "switch"),
+                                                          ("xpll.out", "switch")]
+    times = [edge["time"] for _, _, edge, _ in found]
+    assert times == sorted(times) and found[-1][2]["rising"]
+
+
 def test_cell_devices_find_the_degenerated_tail():
     bench = load_bench()
     netlist = Netlist((CASES / "noise_leaves.spice").read_text())
@@ -500,7 +592,7 @@ def test_other_corners_read_the_netlist_and_measure_nothing(tmp_path, capsys):
 
 def test_ring_runner_decks_print_rusage():
     """The ISF and bias decks end their runs with rusage all, which the ring runner's statistics read."""
-    for name in ("noise_isf.spice", "noise_bias.spice"):
+    for name in ("noise_isf.spice", "noise_bias.spice", "noise_paths.spice"):
         text = (Path(__file__).resolve().parents[1] / "benches" / name).read_text()
         assert "\nrusage all\n" in text, name
 

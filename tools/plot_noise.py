@@ -11,7 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-SOURCES = ("ring", "bias", "pump", "filter", "total")
+SOURCES = ("ring", "bias", "pump", "filter", "feedback", "output", "total")
 
 
 def read_table(path):
