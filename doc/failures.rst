@@ -569,3 +569,10 @@ Bias kick window past the next kick at ss_cold
 
 Bias gains off the vctrl step at ss_cold
    With the kick windows corrected, the noise bench at ss_cold went through its kicks and then stopped on its gain check: the gains that the kicks give at ``vbn`` and ``vbp`` put a vctrl step at 1.198 of the fitted Kvco, where 15% is allowed (CI run of f77310b). The same check read 1.14 before the bank was narrowed (noise bench at ea6006a). With the fast bias a kick's shift depends on where in the cycle it lands. The eight ``vbp`` kicks of that run read +0.002 to −0.035 rad/fC about a mean of −0.019 rad/fC, with a spread of 0.013 rad/fC, and at 24.382 periods apart, with the ring 0.03% slower than planned, a line's kicks fell on only four phases (0.27, 0.01, 0.76 and 0.51 of a period, each twice), so their mean sampled the sharp part of the response four times over (the run's tables, read again with the bench's own kick functions). Fixed by taking the ring's gains from one run in which the ring's own ``vbn`` and ``vbp`` sit on nets of their own and are stepped 2 mV up and down off the bias's lines, so the ring's frequency over ten periods at each step gives each gain by central differences with every phase averaged. The kicks on the bias lines are kept at four a line, 24.309 periods apart so that their phases step by about 0.618 of a period, and their gains are printed beside for comparison. The check of the gains against Kvco stays at 15%.
+
+Flop nodes that only take a bump
+   In a standalone probe of the path stages at ss_hot (seed 11), the stages first took every net of a block that crossed its own mid-swing with at least 0.1 V of swing, and two internal nodes of the kit flop for ``fb``, which only take a coupled bump of 125 and 180 mV when the clock rises, read as edges of 2.3 and 0.3 ps, with slopes of 3.6 and 9.3 mV/ps. They set no edge of the flop's output. A stage's internal nets now need a swing of half the supply, and only the d2s's coupled inputs, listed by name, are taken below it.
+
+Coupled input's deck with the d2s free
+   The first deck of a d2s input left every net of the d2s free at its own bias, and the analysis of ``.noise`` stopped with "Too many iterations without convergence" after the operating point had needed gmin stepping, because the cross-coupled rails sit near their metastable point when both slices stand at their threshold (same probe). The deck now frees only the input and the other end of its bias resistor, with the rails held at their levels at the crossing, and converges at once.
+

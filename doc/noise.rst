@@ -146,7 +146,7 @@ The bench writes the closed-loop phase noise of every source and bias line to ``
 Results
 -------
 
-Both runs are ``FAGRI_JOBS=1 taskset -c 0 signoff sim signoff/fagri.toml noise --corner C`` at 67edea0 on one CPU each, mismatch seed 11, from the schematic netlist (nothing is extracted), with the redesigned bias, the doubled ring and its bank of 10% steps. Every jitter and phase noise figure is a model estimate from ISF-weighted device noise with BSIM-CMG's default flicker. Both corners meet the row's 4 ps with 0.25 ps to spare and miss the stretch row's 3 ps. The bias still holds about half the variance, against the 2 ps aimed for it.
+Both runs are ``FAGRI_JOBS=1 taskset -c 6,7 signoff sim signoff/fagri.toml noise --corner C`` at 08315e5 on two CPUs, one corner after the other, mismatch seed 11, from the schematic netlist (nothing is extracted), with ``TRIM_K`` at 1899. Every jitter and phase noise figure is a model estimate from ISF-weighted device noise and the paths' edge estimates, with BSIM-CMG's default flicker. Both corners meet the row's 4 ps and miss the stretch row's 3 ps. The bias still holds about half the variance, against the 2 ps aimed for it.
 
 .. list-table::
    :header-rows: 1
@@ -156,17 +156,20 @@ Both runs are ``FAGRI_JOBS=1 taskset -c 0 signoff sim signoff/fagri.toml noise -
      - ss_hot
      - ss_cold
    * - Band, trimmed code (count difference)
-     - 15, 11 (66)
-     - 10, 5 (85)
+     - 15, 13 (66)
+     - 10, 6 (85)
    * - Lock voltage, Kvco
      - 0.3625 V, 4.86 GHz/V
      - 0.3320 V, 6.34 GHz/V
    * - Control delay and pole (ns)
      - 0.00, 1.11
      - 0.03, 0.53
+   * - Fitted sampling delay (``sampling_delay_ns``)
+     - 0.100 ns
+     - 0.210 ns
    * - Pump current at the code, reset overlap
-     - 13.02 µA, 121.9 ps
-     - 9.67 µA, 114.8 ps
+     - 14.00 µA, 121.9 ps
+     - 10.12 µA, 114.8 ps
    * - ISF rms (mean) of output, complement, tail (rad/fC)
      - 0.0164 (0.0028), 0.0169 (0.0011), 0.0098 (0.0008)
      - 0.0179 (0.0048), 0.0194 (0.0026), 0.0127 (0.0039)
@@ -180,38 +183,57 @@ Both runs are ``FAGRI_JOBS=1 taskset -c 0 signoff sim signoff/fagri.toml noise -
      - 0.990
      - 0.992
    * - Gains from the bias kicks (MHz/mV), their check (not used)
-     - -2.37, -13.21, 1.129
-     - -13.15, -29.13, 1.183
+     - -2.37, -13.25, 1.134
+     - -13.12, -29.75, 1.218
    * - ``jitter_ps`` (at most 4, stretch 3)
-     - 3.75 (met)
-     - 3.75 (met)
+     - 3.66 (met)
+     - 3.70 (met)
    * - Bias
-     - 2.53 ps, 45.5%
-     - 2.71 ps, 52.0%
+     - 2.45 ps, 44.7%
+     - 2.65 ps, 51.4%
    * - Bias lines: V-to-I, replica and swing amplifier, mirror, ladder, iref (ps)
-     - 1.90, 1.64, 0.18, 0.18, 0.17
-     - 1.82, 1.79, 0.85, 0.24, 0.08
+     - 1.85, 1.58, 0.18, 0.17, 0.16
+     - 1.79, 1.75, 0.83, 0.23, 0.08
    * - Ring
-     - 2.28 ps, 37.1%
-     - 2.07 ps, 30.5%
+     - 2.22 ps, 36.7%
+     - 2.04 ps, 30.4%
    * - Filter resistor
-     - 1.46 ps, 15.2%
-     - 1.47 ps, 15.3%
+     - 1.42 ps, 15.0%
+     - 1.44 ps, 15.2%
    * - Pump
-     - 0.54 ps, 2.1%
+     - 0.54 ps, 2.2%
      - 0.56 ps, 2.3%
+   * - Feedback path (edge estimate)
+     - 0.38 ps, 1.1%
+     - 0.25 ps, 0.5%
+   * - Output path (edge estimate)
+     - 0.20 ps, 0.3%
+     - 0.16 ps, 0.2%
+   * - Feedback and output paths' edge timing before the loop, 10 kHz to 100 MHz (fs)
+     - 1030, 203
+     - 684, 165
+   * - Edges taken on the feedback side and on the output path
+     - 18, 13
+     - 17, 13
    * - Phase noise at 1 and 10 MHz (dBc/Hz)
-     - -95.0, -97.8
-     - -95.4, -98.2
-   * - With half a period of sampling delay
-     - 3.94 ps
-     - 3.94 ps
+     - -95.6, -97.9
+     - -95.8, -98.2
+   * - With no sampling delay, with half a period
+     - 3.65 ps, 3.85 ps
+     - 3.68 ps, 3.87 ps
    * - Bias through one tail's current (not counted)
-     - 3.21 ps
-     - 3.26 ps
+     - 3.11 ps
+     - 3.19 ps
    * - CPU and wall time of the bench
-     - 1085 s, 1088 s
-     - 1286 s, 1289 s
+     - 1374 s, 814 s
+     - 1553 s, 977 s
+   * - CPU of the paths' run, their stage decks and the two modulated runs
+     - 70 s, 53 s, 4 s
+     - 61 s, 55 s, 3 s
+
+The paths add 0.025 ps to the total at ss_hot and 0.012 ps at ss_cold. On the feedback side the largest edges are the d2s slices (0.45 and 0.39 ps at ss_hot before the loop), which leave the rail slowly behind the coupled inputs' 2 mV/ps, and the flops' slowest internal nodes and their outputs (0.27 to 0.37 ps each). The coupled inputs' own noise gives 0.11 to 0.18 ps on the feedback side, where sampling once a reference cycle folds their noise above 125 MHz into the band, against 0.04 to 0.07 ps on the output path. The output path's edges come once an output cycle, so only a twentieth of their white noise falls in the band. The fitted sampling delay moves the total by 0.009 ps at ss_hot and 0.019 ps at ss_cold against none.
+
+Against the runs at 67edea0 (3.75 ps at both corners, code 11 at ss_hot and 5 at ss_cold under K = 1806, no paths and no sampling delay), the centred trim constant raised the trimmed code by two at ss_hot and one at ss_cold, and with it the pump current by 7% and 5%, which widens the loop and takes more of the ring's and the bias's noise out: the bias moved from 2.53 to 2.45 ps at ss_hot and from 2.71 to 2.65 ps at ss_cold, the ring from 2.28 to 2.22 ps and from 2.07 to 2.04 ps. With every source that the budget now holds the totals are 3.66 and 3.70 ps.
 
 The same bench with the gains from eight kicks a bias line, before the stepped lines, read 3.98 ps at ss_hot and 4.07 ps at ss_cold at ea6006a, before the bank of 10% steps and the 1 fC ring kicks, and 3.80 ps at ss_hot in the CI run of f77310b, where ss_cold stopped on the gain check at 1.198 (Design failures, "Bias gains off the vctrl step at ss_cold").
 
@@ -219,7 +241,7 @@ The first bias gave 12.53 ps at ss_hot and 11.47 ps at ss_cold, of which the bia
 
 .. figure:: phase_noise_ss_hot.png
 
-   Closed-loop phase noise by source and bias line at ss_hot, model estimate from ISF-weighted device noise with BSIM-CMG's default flicker, from the schematic netlist. Noise bench in the CI run of 6a3b243 at ss_hot, mismatch seed 11, drawn by ``tools/plot_noise.py`` from the run's ``noise_phase.csv``.
+   Closed-loop phase noise by source and bias line at ss_hot, model estimate from ISF-weighted device noise and the paths' edge estimates with BSIM-CMG's default flicker, from the schematic netlist. Noise bench at 08315e5 at ss_hot, mismatch seed 11, drawn by ``tools/plot_noise.py`` from the run's ``noise_phase.csv``.
 
 Time step of the kicks
 ----------------------
