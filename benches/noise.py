@@ -184,8 +184,7 @@ PATH_PERIODS = RATIO + 2
 EDGE_GUARD_PERIODS = 0.25
 EDGE_SWING = 0.5
 INPUT_SWING = 0.02
-# a stage's conductance from its admittance at the first, its load's
-# capacitance at the second
+# frequencies of a stage's conductance and of its load's capacitance
 STAGE_AC = (1e6, 10e9)
 
 # the pump legs' nets on the dump side of their steering
@@ -986,7 +985,7 @@ class Bench:
         self.stage_variant = self.workdir / "noise_stage_macro.spice"
         self.stage_variant.write_text(stage_text)
 
-        # the stage decks' nets, which the record must hold
+        # list the stage decks' nets, which the record must hold
         flat = Netlist(self.corner.netlist.read_text(),
                        [(SPICE_DIR / name).read_text() for name in ("bias.spice", "ring.spice", "divider.spice",
                                                                     "fagri.spice")] + [stage_text])
@@ -1006,7 +1005,7 @@ class Bench:
             raise MeasureError(f"nets that a record cannot name: {', '.join(bad[:3])}")
         self.path_vectors = [f"v({net})" for net in recorded]
 
-        # start: the ring's state, the dividers' own nets at 0 V
+        # start from the ring's state, the dividers' own nets at 0 V
         start = dict(state)
         for net in ring.whole_macro_nets():
             start.setdefault(net, 0.0)
@@ -1050,7 +1049,7 @@ class Bench:
             for index, (block, net, edge, kind) in enumerate(self.path_stages[name]):
                 moment = edge["time"]
                 if kind == "switch":
-                    # the stage's output held at its level, its noise current and admittance sensed
+                    # hold the output at its level and sense its noise current and admittance
                     free = nets.stack(net)
                     stage = [f"vstage {net} 0 dc {level(net, moment):.9g} ac 1", "hsense sensed 0 vstage 1"]
                     operating = "let stage_current = i(vstage)\nprint stage_current"
@@ -1062,7 +1061,7 @@ class Bench:
                                        f"let stage_{label} = {part}(i(vstage))", f"print stage_{label}"]
                     expect = ("stage_current", "stage_conductance", "stage_susceptance")
                 else:
-                    # the coupled input and what its bias resistor ties it to, free, at their own bias
+                    # free the input and its bias resistor's other end at their own bias
                     free = {net} | (nets.resistors.get(net, set()) - nets.supplies)
                     stage = ["vnoise noise_input 0 dc 0 ac 1", "rnoise noise_input 0 1k"]
                     admittance = []
