@@ -460,11 +460,29 @@ def logic_constant(source):
     return int(found[0])
 
 
+def trim_counts(frequencies, ratio, window=TRIM_WINDOW, reference=REFERENCE):
+    """Whole feedback cycles that the trim's windows of reference cycles count at each ring frequency."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    if ratio < 1 or window < 1 or not reference > 0:
+        raise MeasureError(f"trim counts need a ratio, a window and a reference, not {ratio}, {window}, {reference}")
+    if frequencies.ndim != 1 or not np.all(np.isfinite(frequencies)) or np.any(frequencies <= 0):
+        raise MeasureError(f"ring frequencies {frequencies} are not finite and positive")
+    return [int(np.floor(window * value / (ratio * reference))) for value in frequencies]
+
+
 def trim_code(count_difference, constant):
-    """Pump code that the trim rule chooses, and whether it clips."""
+    """Pump code that the trim rule chooses, and whether it clips.
+
+    The logic keeps 16 + code at K / dc rounded half up, so whole counts and
+    a whole K are rounded in integers, as the logic does.
+    """
     if count_difference <= 0:
         raise MeasureError(f"count difference {count_difference} is not positive")
-    code = int(round(constant / count_difference)) - UNITS
+    if all(isinstance(value, (int, np.integer)) for value in (count_difference, constant)):
+        units = (2 * int(constant) + int(count_difference)) // (2 * int(count_difference))
+    else:
+        units = int(np.floor(constant / count_difference + 0.5))
+    code = units - UNITS
     return min(max(code, 0), 15), not 0 <= code <= 15
 
 

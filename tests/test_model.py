@@ -54,6 +54,7 @@ from fagri.model import (
     step_timing,
     trim_code,
     trim_constant,
+    trim_counts,
     trim_gain,
     window_centre,
     window_margin,
@@ -314,6 +315,53 @@ def test_trim_constant_of_the_target_gain():
     assert trim_code(1806.336 / 21.17, 1806.336) == (5, False)
     assert trim_code(1806.336 / 15.4, 1806.336) == (0, True)
     assert trim_code(1806.336 / 31.6, 1806.336) == (15, True)
+
+
+def logic_code(difference, constant):
+    """The logic's trim result from its own comparisons: (2 * (16 + code) - 1) * dc <= 2 * K keeps a bit."""
+    result = 0
+    for mask in (8, 4, 2, 1):
+        if (31 + 2 * (result | mask)) * difference <= 2 * constant:
+            result |= mask
+    if 31 * difference > 2 * constant:
+        return 0, True
+    if 63 * difference <= 2 * constant:
+        return 15, True
+    return result, False
+
+
+def test_trim_code_on_whole_counts_follows_the_logic():
+    # 1800 / 80 = 22.5 rounds up to 23 units, code 7, where rounding to even gives 6
+    assert trim_code(80, 1800) == (7, False)
+    assert trim_code(84, 1806) == (6, False)
+    for constant in (1806, 1900):
+        for difference in range(1, 2048):
+            assert trim_code(difference, constant) == logic_code(difference, constant), (difference, constant)
+
+
+def test_trim_code_clips_at_both_ends_on_whole_counts():
+    # 1806 / 116 = 15.57 and 1806 / 117 = 15.44 units, 1806 / 58 = 31.14 and 1806 / 57 = 31.68
+    assert trim_code(116, 1806) == (0, False)
+    assert trim_code(117, 1806) == (0, True)
+    assert trim_code(58, 1806) == (15, False)
+    assert trim_code(57, 1806) == (15, True)
+    # exactly 15.5 units rounds up to code 0, exactly 31.5 to a clipped 16
+    assert trim_code(120, 1860) == (0, False)
+    assert trim_code(60, 1890) == (15, True)
+    for difference in (0, -3):
+        with pytest.raises(MeasureError):
+            trim_code(difference, 1806)
+
+
+def test_trim_counts_are_whole_feedback_cycles_in_the_window():
+    # 192 cycles of 250 MHz at 4 GHz over 16 is 192 fb cycles, at 3.99 GHz 191.52
+    assert trim_counts([3.99e9, 4.0e9, 4.41e9], 16) == [191, 192, 211]
+    assert trim_counts([4.41e9, 3.99e9], 16) == [211, 191]
+    assert trim_counts([3.0e9], 12) == [192]
+    assert trim_counts([3.0e9], 12, window=64) == [64]
+    for frequencies, ratio in (([float("nan")], 16), ([-4e9], 16), ([0.0], 16), ([4e9], 0), ([[4e9]], 16)):
+        with pytest.raises(MeasureError):
+            trim_counts(frequencies, ratio)
 
 
 def test_gain_for_bandwidth_gives_back_the_bandwidth():
