@@ -460,9 +460,13 @@ class Ring:
     point_retry = None
 
     def __init__(self, corner, pool, seed, mismatch=True, label="ring", start_skip=START_SKIP, dividers=True,
-                 context="macro", decoder_sources=False):
+                 context="macro", decoder_sources=False, ratio=RATIO):
         if context not in CONTEXTS:
             raise MeasureError(f"context {context!r} is none of {', '.join(CONTEXTS)}")
+        # the feedback divider's N, whose first cells load the ring's d2s
+        if not 8 <= int(ratio) <= 31:
+            raise MeasureError(f"the feedback divider counts N = 8 to 31, not {ratio}")
+        self.ratio = int(ratio)
         self.context = context
         self.decoder_sources = bool(decoder_sources)
         self.corner = corner
@@ -642,7 +646,7 @@ class Ring:
     # decks
 
     def codes(self, band, sources=None, drop=(), **levels):
-        values = {f"n{i}": bit for i, bit in enumerate(bits(RATIO, 5))}
+        values = {f"n{i}": bit for i, bit in enumerate(bits(self.ratio, 5))}
         values.update({f"band{i}": bit for i, bit in enumerate(bits(band, 4))})
         values.update({f"icp{i}": bit for i, bit in enumerate(bits(8, 4))})
         values.update(pdiv0=0, pdiv1=0, hold=0, sel_lo=0, sel_hi=0, en=1, pump_en=0, div_rst=0, ref=0,

@@ -494,6 +494,18 @@ def test_decoder_levels_follow_the_band_and_stay_off_without_sources():
     assert source_ring(decoder_sources=False).decoder_levels(2) == []
 
 
+def test_ring_codes_take_the_runner_s_ratio():
+    ring = source_ring(decoder_sources=False)
+    for ratio, code in ((16, "10000"), (12, "01100")):
+        ring.ratio = ratio
+        lines = ring.codes(3).splitlines()
+        for index, bit in enumerate(reversed(code)):
+            assert f"rn{index} {'code_high' if bit == '1' else 'code_low'} n{index} 10" in lines
+    for ratio in (7, 32):
+        with pytest.raises(MeasureError):
+            oscillator.Ring(None, None, 11, ratio=ratio)
+
+
 def test_instances_are_pointed_at_their_variants():
     text = ".subckt fagri a b\nxring a b ring\nxbias a bias\n.ends fagri"
     out = oscillator.rename_instances(text, {"xring": ("ring", "ring_sources")})
