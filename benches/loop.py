@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Closed-loop bench at 4 GHz"""
+"""Closed-loop bench"""
 
 import math
 import os
@@ -37,6 +37,7 @@ from fagri.loop import (
     level_pwl,
     linearity_error,
     lock_estimate,
+    loop_ratio,
     node_state,
     off_grid,
     raw_signals,
@@ -54,18 +55,28 @@ from fagri.loop import (
     window_frequencies,
 )
 from fagri.measure import MeasureError
-from fagri.model import StepFit
+from fagri.model import TRIM_WINDOW, StepFit, logic_constant, trim_code, trim_counts
 from fagri.oscillator import Ring, control_key, parse_state, pool_size, print_lines, read_text
-from fagri.spice import SPICE_DIR, Corner, SimulationError, code_lines, parse_values, read_table, run, write_deck
+from fagri.spice import ROOT, SPICE_DIR, Corner, SimulationError, code_lines, parse_values, read_table, run, write_deck
 
 BENCHES = Path(__file__).resolve().parent
 
+# N of every run of the bench, fit and macro alike. FAGRI_LOOP_RATIO sets
+# another N of 8 to 16 for a probe at a lower target; signoff runs N = 16.
+RATIO_SETTING = "FAGRI_LOOP_RATIO"
+DEFAULT_RATIO = 16
+RATIO = loop_ratio(os.environ.get(RATIO_SETTING), DEFAULT_RATIO)
+
+# Every time of the bench is a share of the reference period or of the ring
+# period at the target.
 FREF = 250e6
 PERIOD = 1 / FREF
-RATIO = 16
 TARGET = RATIO * FREF
-ICP_CODE = 8
+RING_PERIOD = 1 / TARGET
 BANDS = 16
+
+# the logic's trim constant, read from its source
+LOGIC_SOURCE = ROOT / "rtl" / "fagri_logic.sv"
 
 # The band search starts cold in the top band, because a point runs from the
 # end state of a higher band at the same vctrl, and each higher band would
@@ -83,29 +94,31 @@ SEED = 11
 CORNERS = 5
 
 # One numerics for every run whose ring frequency is compared with another's
-# (the fit, the vctrl step and the whole-macro runs): 50 steps a 4 GHz cycle
-# at the default chgtol. A run that stops on a time-step failure goes again
-# once with chgtol lowered, at the same step.
-RING_STEP = 5e-12
+# (the fit, the vctrl step and the whole-macro runs): 50 steps a ring period
+# at the target, at the default chgtol. A run that stops on a time-step
+# failure goes again once with chgtol lowered, at the same step.
+RING_STEPS = 50
+# the step as the decks write it, on whose grid the stops are placed
+RING_STEP = float(f"{RING_PERIOD / RING_STEPS:.3g}")
 FIT_STEP = RING_STEP
 CHGTOL = ""
 FINE_CHGTOL = "chgtol=1e-17"
 STEP_FAILURE = "timestep too small"
-PUMP_STEP = 2.5e-12
 MIDDLE = 0.15
 KICK = 0.01
 
-# vctrl step from a settled point near the lock voltage
+# vctrl step from a settled point near the lock voltage, timed in ring periods
 CONTROL_STEP = 0.01
 # The fit takes means over runs of the divider's ratio, which average out its
-# kick on the ring, so the step waits for eight such runs.
-CONTROL_STEP_AT = 8e-9
-CONTROL_BEFORE = 7.5e-9
-# The path's pole is at most about 1.2 ns (ss_hot), so 12 ns after the step
-# is ten of its time constants. The first bias answered in 2.1 ns with a
-# 2.4 ns pole there, and an 18 ns record reached only 0.977 of its step two
-# thirds of the way in.
-CONTROL_RECORD = 12e-9
+# kick on the ring, and needs eight of them before the step, so the step
+# comes 32 ring periods in and the fit reads the 30 before it.
+CONTROL_STEP_AT = 32 * RING_PERIOD
+CONTROL_BEFORE = 30 * RING_PERIOD
+# The path's pole is at most about 1.2 ns (ss_hot), so 48 ring periods after
+# the step, 12 ns at 4 GHz, are ten of its time constants. The first bias
+# answered in 2.1 ns with a 2.4 ns pole there, and an 18 ns record reached
+# only 0.977 of its step two thirds of the way in.
+CONTROL_RECORD = 48 * RING_PERIOD
 
 # settling run
 # The settling run starts near lock, with the fitted lock voltage on the
@@ -119,67 +132,83 @@ CONTROL_RECORD = 12e-9
 # 40 cycles it moved 0.02 to 0.11 ps and stood within 0.05 ps of the last 20
 # of 50 at every corner (CI run of 6a3b243's settling runs, read again).
 SETTLE_CYCLES = (40, 150)
+SETTLE_FIRST = PERIOD / 4
 START_ERROR = 2e-12
 DRIFT_LIMIT = 0.5e-12
 TAIL = 20
-SETTLE_STEP = 100e-12
-SETTLE_RETRY_STEP = 20e-12
-EDGE_STEP = 5e-12
+# Steps of the phase detector's side are shares of the reference period,
+# since they resolve fb against the reference: 100 ps and 20 ps between
+# edges, and 5 ps near the behavioural oscillator's fb edge.
+SETTLE_STEP = PERIOD / 40
+SETTLE_RETRY_STEP = PERIOD / 200
+EDGE_STEP = PERIOD / 800
 # 20% to 80% of the behavioural divider's tanh edge, as a share of its 10% to 90%
 TANH_20_80 = math.atanh(0.6) / math.atanh(0.8)
 
-# pump currents
-PUMP_IDLE = 2e-9
-PUMP_PULSE = 1e-9
+# pump currents, from 1 ns pulses after 2 ns idle
+PUMP_IDLE = PERIOD / 2
+PUMP_PULSE = PERIOD / 4
+PUMP_STEP = PERIOD / 1600
 
 # release runs, pump off
-RELEASE_TIME = 14e-9
-RELEASE_KICKED_TIME = 24e-9
+RELEASE_TIME = 3.5 * PERIOD
+RELEASE_KICKED_TIME = 6 * PERIOD
 DIVIDERS = ("xpll.xfbdiv.", "xpll.xpostdiv.")
-RELEASE_RESET = 2e-9
-RELEASE_EXTENSION = 8.5e-9
+RELEASE_RESET = PERIOD / 2
 RELEASE_EXTENSIONS = 2
-RELEASE_MARGIN = 0.5e-9
+RELEASE_MARGIN = PERIOD / 8
 # The first release run's operating point, with the fit's ring state and the
 # dividers under reset held, did not converge by direct Newton at tt (400
 # iterations) or ff_cold, and cost 152 s and 64 s of CPU that way against
 # 99 s and 18 s with gmin stepping alone, so that run starts with it.
 RELEASE_OPTIONS = "noopiter"
-WINDOW = 4e-9
+# The ring's frequency is read over windows of one feedback cycle, which
+# averages out the divider's kick, and each window must hold at least half
+# of the N ring periods of the target.
+WINDOW = PERIOD
+WINDOW_PERIODS = RATIO // 2
 WINDOW_AGREEMENT = 200e-6
-STORED = 8.5e-9
-TEST_WIDTH = 1e-9
-CLEAR_MARGIN = 0.3e-9
+STORED = 2 * WINDOW + RELEASE_MARGIN
+RELEASE_EXTENSION = STORED
+TEST_WIDTH = PERIOD / 4
+CLEAR_MARGIN = 0.075 * PERIOD
 # The restart is taken with the phase detector idle, between the reset that
 # the test edge gives it and the next feedback edge, RESTART_AHEAD before that
-# edge. The divider's first edge comes 16 of its clock cycles after the clock
+# edge. The divider's first edge comes N of its clock cycles after the clock
 # edge that samples div_rst low, on average half a cycle after the release.
-RESTART_AHEAD = 1e-9
+RESTART_AHEAD = PERIOD / 4
 FIRST_FB_CYCLES = RATIO + 0.5
 
 # transistor run from the release state
 # The step is many times the drift of a start off rest and small against the
 # reference period, so no run without it is needed, and the behavioural loop
-# must answer half of it with half its response within LINEARITY.
+# must answer half of it with half its response within LINEARITY. The
+# record ends two ring periods after the last reference edge, so that the
+# count's last window, which ends up to half a ring period after the last
+# feedback edge, holds a ring edge after it wherever fb falls within a ring
+# period of the reference.
 CYCLES = 10
-STEP = 200e-12
+STEP = PERIOD / 20
 STEP_CYCLE = 2
 LINEARITY = 0.02
 MIN_CORRECTION = 0.1
+TRAN_TAIL = 2 * RING_PERIOD
 
 # A transistor run that stops on a time step goes on at the same numerics
-# from RELEASE_MARGIN short of the failure, through one nanosecond about the
-# failing detector event at the lower chgtol, at most FINE_WINDOWS times. The
-# run keeps every vector, so the state there comes from its own record.
-FINE_WINDOW = 1e-9
+# from RELEASE_MARGIN short of the failure, through a quarter of a reference
+# period about the failing detector event at the lower chgtol, at most
+# FINE_WINDOWS times. The run keeps every vector, so the state there comes
+# from its own record.
+FINE_WINDOW = PERIOD / 4
 # At ff_cold the stop comes back at the same instant of each reference cycle
 # after the step (17.39, 21.39, 25.39 and 29.39 ns in the CI run of 6d1e29f),
 # so there may be one window a detector event after the step.
 FINE_WINDOWS = CYCLES - STEP_CYCLE
 
-# behavioural loop for the phase step
-MODEL_STEP = 2e-12
-MODEL_EDGE_STEP = 0.5e-12
+# behavioural loop for the phase step, with steps of 2 ps and 0.5 ps at its
+# edges; the reset delay is the detector's own
+MODEL_STEP = PERIOD / 2000
+MODEL_EDGE_STEP = PERIOD / 8000
 RESET_DELAY = 40e-12
 FILTER = {"resistor": 9e3, "zero_cap": 15e-12, "pole_cap": 0.3e-12}
 
@@ -267,6 +296,7 @@ class Bench:
         self.fb_rise = None
         self.fb_edge = None
         self.band = 0
+        self.icp_code = None
         levels = [(SPICE_DIR / name).read_text() for name in LEVELS + ("fagri.spice",)]
         self.netlist = Netlist(corner.netlist.read_text(), levels)
         self.probes = {label: self.netlist.first_device(self.netlist.instance_subckt("fagri", block), f"xpll.{block}")
@@ -362,7 +392,9 @@ class Bench:
     def codes(self, **levels):
         values = {f"n{i}": bit for i, bit in enumerate(bits(RATIO, 5))}
         values.update({f"band{i}": bit for i, bit in enumerate(bits(self.band, 4))})
-        values.update({f"icp{i}": bit for i, bit in enumerate(bits(ICP_CODE, 4))})
+        if self.icp_code is None:
+            raise MeasureError("no pump code before the trim")
+        values.update({f"icp{i}": bit for i, bit in enumerate(bits(self.icp_code, 4))})
         values.update(pdiv0=0, pdiv1=0, hold=0, sel_lo=0, sel_hi=0, en=1, pump_en=0, div_rst=1, ref=0)
         values.update(levels)
         return values
@@ -373,10 +405,10 @@ class Bench:
     # fit
 
     def fit(self):
-        """The operating band and its tuning curve near 4 GHz, from ring points in the lean context."""
+        """The operating band and its tuning curve near the target, from ring points in the lean context."""
         # The lean context keeps the idle hold mux, whose leakage sets vmid at
         # the hot corners, so its ring matches the whole macro's.
-        self.ring = Ring(self.corner, self.pool, SEED, label="fit", context="lean")
+        self.ring = Ring(self.corner, self.pool, SEED, label="fit", context="lean", ratio=RATIO)
         self.ring.fixed_step = FIT_STEP
         self.ring.options = CHGTOL
         self.ring.point_retry = FINE_CHGTOL
@@ -404,10 +436,14 @@ class Bench:
         reach = searched[band]
         measured = {control_key(vmid): reach}
 
-        # a pair near the first guess, then the estimated lock voltage, which the vctrl step starts from
+        # a pair near the first guess and the band at vlo and vhi for the trim,
+        # then the estimated lock voltage, which the vctrl step starts from
         guess = first_guess(vmid, reach, TARGET, low, high)
         pair = sorted({control_key(v) for v in tuning_pair(vmid, guess, TUNING_SPACING, low, high)} - set(measured))
-        measured.update(zip(pair, self.ring.frequencies([(band, v) for v in pair])))
+        ends = [control_key(low), control_key(high)]
+        found = self.ring.frequencies([(band, v) for v in pair + ends])
+        measured.update(zip(pair, found[:len(pair)]))
+        self.trim(band, ends, found[len(pair):])
         volts = sorted(measured)
         estimate = lock_estimate(volts, [measured[v] for v in volts], TARGET, TUNING_SPACING)
         start, extra, stepped_new = fit_plan(measured, estimate, low, high, TUNING_SPACING, CONTROL_STEP)
@@ -426,6 +462,8 @@ class Bench:
         points = [record for record in self.ring.runs if record["kind"] == "point"]
         self.report(f"fit: ring points in the lean context, mismatch seed {SEED}, band search at vmid, then"
                     " tuning points of the band near the lock voltage and one vctrl step", [
+                        ("fit_ratio", RATIO),
+                        ("fit_target_ghz", TARGET / 1e9),
                         ("fit_band", band),
                         ("fit_points", volts.size),
                         ("fit_vlo_v", low),
@@ -442,6 +480,30 @@ class Bench:
                         ("fit_point_runs", len(points)),
                         ("fit_time_points", sum(record["points"] for record in self.ring.runs)),
                         ("fit_cpu_s", self.ring.cpu()),
+                    ])
+
+    def trim(self, band, ends, frequencies):
+        """The pump code that the logic's trim rule gives from whole counts of fb at vlo and vhi in the band."""
+        constant = logic_constant(LOGIC_SOURCE)
+        counts = trim_counts(frequencies, RATIO)
+        difference = counts[1] - counts[0]
+        self.icp_code, clipped = trim_code(difference, constant)
+        progress(f"trim: band {band}, {counts[0]} and {counts[1]} fb cycles in {TRIM_WINDOW} reference cycles at"
+                 f" vlo and vhi, difference {difference}, TRIM_K {constant}: code {self.icp_code}"
+                 + (" (clipped)" if clipped else ""))
+        self.report(f"trim: the logic's rule (16 + code) * dc = TRIM_K on whole fb counts over {TRIM_WINDOW} reference"
+                    f" cycles at vlo and vhi in band {band}, N = {RATIO}, ring points of the fit; every later run"
+                    " takes the code", [
+                        ("trim_vlo_v", ends[0]),
+                        ("trim_vhi_v", ends[1]),
+                        ("trim_f_vlo_ghz", frequencies[0] / 1e9),
+                        ("trim_f_vhi_ghz", frequencies[1] / 1e9),
+                        ("trim_count_vlo", counts[0]),
+                        ("trim_count_vhi", counts[1]),
+                        ("trim_count_difference", difference),
+                        ("trim_k", constant),
+                        ("trim_code", self.icp_code),
+                        ("trim_clipped", int(clipped)),
                     ])
 
     def step_waveform(self, band, control, stop):
@@ -503,7 +565,7 @@ class Bench:
         """Operating point of the settling deck, then its run from that state with KLU."""
         self.settle_cycles = cycles
         name = "settle" + ("" if cycles == SETTLE_CYCLES[0] else f"_{cycles}") + ("" if maxstep == SETTLE_STEP else "_fine")
-        first = 1e-9
+        first = SETTLE_FIRST
         edges = first + PERIOD * np.arange(cycles + 1)
         self.settle_stop = float(f"{first + cycles * PERIOD - RESTART_AHEAD:.9g}")
         fcenter, k1, k2, k3 = self.curve.about(self.lock)
@@ -702,8 +764,8 @@ class Bench:
         if not (up > 0 and down > 0):
             raise MeasureError(f"pump currents {up:.4g} A up and {down:.4g} A down: check their signs")
         self.pump_current = (up, down)
-        self.report(f"pump: transistor pump and bias at the fitted lock voltage, {PUMP_PULSE * 1e9:g} ns pulses of"
-                    " UP alone and DN alone from the idle state", [
+        self.report(f"pump: transistor pump and bias at the fitted lock voltage and code {self.icp_code},"
+                    f" {PUMP_PULSE * 1e9:g} ns pulses of UP alone and DN alone from the idle state", [
                         ("pump_up_ua", up * 1e6),
                         ("pump_down_ua", down * 1e6),
                         ("pump_mismatch_pct", 200 * (up - down) / (up + down)),
@@ -805,7 +867,7 @@ class Bench:
                 continue
             simulated += stop
             ring = differential_edges(t, data["v(xpll.ring_p4)"], data["v(xpll.ring_n4)"])
-            before, last = window_frequencies(ring, t[-1], WINDOW)
+            before, last = window_frequencies(ring, t[-1], WINDOW, min_periods=WINDOW_PERIODS)
             agreement = last / before - 1
             fb_period = RATIO / last
             stored_fb = measure.crossings(t, data["v(fb)"], half, "rise")
@@ -978,7 +1040,7 @@ class Bench:
             schedules[label][STEP_CYCLE:] += step
         self.target_error = error
         self.first_fb = self.next_fb
-        self.tran_stop = off_step(edges[CYCLES] + PERIOD / 8)
+        self.tran_stop = off_step(max(schedule[CYCLES] for schedule in schedules.values()) + TRAN_TAIL)
         return schedules
 
     def reference(self, edges, offset=0.0):
@@ -1199,9 +1261,10 @@ class Bench:
             ("tran_devices", self.netlist.draws("fagri")),
             ("tran_fixture_devices", self.netlist.draws("strobe_load") + buffers * self.netlist.draws("code_buf")),
         ]
-        self.report(f"tran: every block on transistors, mismatch seed {SEED}, {CYCLES} reference cycles from the"
-                    f" release run's state with a {STEP * 1e12:g} ps reference step at cycle {STEP_CYCLE}, against the"
-                    " behavioural loop with the step, without it and with half of it", figures)
+        self.report(f"tran: every block on transistors, N = {RATIO}, pump code {self.icp_code}, mismatch seed {SEED},"
+                    f" {CYCLES} reference cycles from the release run's state with a {STEP * 1e12:g} ps reference step"
+                    f" at cycle {STEP_CYCLE}, against the behavioural loop with the step, without it and with half of"
+                    " it", figures)
         if linearity > LINEARITY:
             raise MeasureError(f"the behavioural loop's response to half the step is {linearity * 100:.2f}% of the"
                                f" step off half its response to the whole step, {LINEARITY * 100:g}% allowed, so the"

@@ -860,6 +860,19 @@ def excursion(t, reference, t_other, other, start):
     return float(difference[np.argmax(np.abs(difference))])
 
 
+def loop_ratio(setting, default):
+    """N of a closed-loop run: the default, or the whole N of 8 to 16 that a setting gives."""
+    if setting is None:
+        return int(default)
+    try:
+        ratio = int(setting.strip())
+    except ValueError:
+        raise MeasureError(f"N = {setting!r} is not a whole number") from None
+    if not 8 <= ratio <= 16:
+        raise MeasureError(f"N = {ratio} lies outside 8 to 16")
+    return ratio
+
+
 def off_grid(stop, step):
     """A stop time half a step off the grid of whole steps, at or below stop plus half a step.
 

@@ -24,6 +24,7 @@ from fagri.loop import (
     linearity_error,
     lock_estimate,
     lock_guess,
+    loop_ratio,
     idle_schedule,
     release_test_edge,
     node_state,
@@ -780,3 +781,12 @@ def test_linearity_error_of_a_linear_and_a_bent_loop():
     assert linearity_error(full * 1.03, full / 2, 0, 200e-12) == pytest.approx(0.03, rel=1e-9)
     with pytest.raises(MeasureError):
         linearity_error(full, full[:-1] / 2, 0, 200e-12)
+
+
+def test_loop_ratio_from_its_setting():
+    assert loop_ratio(None, 16) == 16
+    assert loop_ratio("12", 16) == 12
+    assert loop_ratio(" 8\n", 16) == 8
+    for garbled in ("", "7", "17", "twelve", "12.5", "0x0c"):
+        with pytest.raises(MeasureError):
+            loop_ratio(garbled, 16)
