@@ -27,6 +27,7 @@ from fagri.loop import (
     cycle_changes,
     differential_edges,
     excursion,
+    first_fb_cycles,
     first_guess,
     fit_plan,
     increasing,
@@ -174,10 +175,9 @@ TEST_WIDTH = PERIOD / 4
 CLEAR_MARGIN = 0.075 * PERIOD
 # The restart is taken with the phase detector idle, between the reset that
 # the test edge gives it and the next feedback edge, RESTART_AHEAD before that
-# edge. The divider's first edge comes N of its clock cycles after the clock
-# edge that samples div_rst low, on average half a cycle after the release.
+# edge.
 RESTART_AHEAD = PERIOD / 4
-FIRST_FB_CYCLES = RATIO + 0.5
+FIRST_FB_CYCLES = first_fb_cycles(RATIO)
 
 # transistor run from the release state
 # The step is many times the drift of a start off rest and small against the

@@ -873,6 +873,19 @@ def loop_ratio(setting, default):
     return ratio
 
 
+def first_fb_cycles(ratio):
+    """Ring cycles from the release of the feedback divider's reset to its first fb edge.
+
+    The divider's 2/3 chain starts dividing by its shortest count, 8 below
+    N = 16 and 16 from there on, and its first edge comes that many cycles
+    after the ring edge that samples div_rst low, on average half a cycle
+    after the release.
+    """
+    if not 8 <= ratio <= 31:
+        raise MeasureError(f"the feedback divider counts N = 8 to 31, not {ratio}")
+    return (8 if ratio < 16 else 16) + 0.5
+
+
 def off_grid(stop, step):
     """A stop time half a step off the grid of whole steps, at or below stop plus half a step.
 

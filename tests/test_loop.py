@@ -23,6 +23,7 @@ from fagri.loop import (
     level_pwl,
     linearity_error,
     lock_estimate,
+    first_fb_cycles,
     lock_guess,
     loop_ratio,
     idle_schedule,
@@ -790,3 +791,13 @@ def test_loop_ratio_from_its_setting():
     for garbled in ("", "7", "17", "twelve", "12.5", "0x0c"):
         with pytest.raises(MeasureError):
             loop_ratio(garbled, 16)
+
+
+def test_first_fb_edge_after_the_divider_release():
+    assert first_fb_cycles(16) == 16.5
+    assert first_fb_cycles(31) == 16.5
+    assert first_fb_cycles(12) == 8.5
+    assert first_fb_cycles(8) == 8.5
+    for ratio in (7, 32):
+        with pytest.raises(MeasureError):
+            first_fb_cycles(ratio)

@@ -23,6 +23,8 @@ PENDING_ITEM = "pending/"
 # that printed it.
 BENCH_FIGURES = (
     ("loop", "fit_band", "Band chosen by the search at vmid", "", "fit runs of ring and bias"),
+    ("loop", "trim_count_difference", "fb counts of the trim at vhi less those at vlo", "", "fit runs of ring and bias"),
+    ("loop", "trim_code", "Pump code from the logic's trim rule", "", "fit runs of ring and bias"),
     ("loop", "fit_vlock_v", "Fitted lock voltage", "V", "fit runs of ring and bias"),
     ("loop", "fit_kvco_ghz_per_v", "Local oscillator gain at the lock voltage", "GHz/V", "fit runs of ring and bias"),
     ("loop", "control_delay_ns", "Delay of the vctrl-to-frequency path", "ns", "fit's vctrl step"),
