@@ -492,10 +492,13 @@ class Ring:
         self._decoder_table = None
         # step cap, the retries of a failed run and the convergence options of a retry
         self.max_step = MAX_STEP
-        # steps a period and whole periods of a frequency run, and the skip of a control start
+        # steps a period and whole periods of a frequency run, the skips of a
+        # band start and a control start, and control starts that skip less
         self.steps = STEPS
         self.periods = PERIODS
+        self.band_skip = BAND_SKIP
         self.control_skip = CONTROL_SKIP
+        self.control_skips = {}
         self.retries = RETRIES
         self.retry_options = RETRY_OPTIONS
         self.retried = []
@@ -944,18 +947,19 @@ class Ring:
             above = [band for band, other in known if other == key and band > top]
             same = [other for band, other in known if band == top]
             if above:
-                first = Point(top, key, "band", ("state", (min(above), key)), skip=BAND_SKIP)
+                first = Point(top, key, "band", ("state", (min(above), key)), skip=self.band_skip)
             elif key != reference and top in groups[reference]:
-                first = Point(top, key, "control", (top, reference), skip=self.control_skip)
+                first = Point(top, key, "control", (top, reference), skip=self.control_skips.get(key, self.control_skip))
             elif same:
                 nearest = min(same, key=lambda other: abs(other - key))
-                first = Point(top, key, "control", ("state", (top, nearest)), skip=self.control_skip)
+                first = Point(top, key, "control", ("state", (top, nearest)),
+                              skip=self.control_skips.get(key, self.control_skip))
             else:
                 first = Point(top, key, "cold", None, skip=self.start_skip)
             nodes[first.key] = first
             previous = first
             for band in bands[1:]:
-                point = Point(band, key, "band", previous.key, skip=BAND_SKIP)
+                point = Point(band, key, "band", previous.key, skip=self.band_skip)
                 nodes[point.key] = point
                 previous = point
         return nodes
@@ -1081,7 +1085,7 @@ class Ring:
                 point.low = point.frequency
                 point.high = (rerun_bound(point.frequency, point.maxstep, self.steps) if self.rerun_trap
                               else point.frequency * 1.003)
-                point.skip = BAND_SKIP
+                point.skip = self.band_skip
                 point.retry = reason
         return nodes
 

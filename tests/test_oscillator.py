@@ -404,6 +404,18 @@ class ScriptedRing(oscillator.Ring):
         pass
 
 
+def test_plan_gives_each_control_start_its_own_skip():
+    ring = object.__new__(oscillator.Ring)
+    ring.states = {(11, 0.35): ({}, 3.85e9)}
+    ring.start_skip, ring.band_skip, ring.control_skip = 12e-9, 0.3e-9, 5e-9
+    ring.control_skips = {0.2: 2e-9}
+    nodes = ring.plan({0.3787: {11, 10}, 0.2: {11}, 0.5: {11}})
+    assert nodes[(11, 0.3787)].skip == 5e-9 and nodes[(11, 0.3787)].start == "control"
+    assert nodes[(10, 0.3787)].skip == 0.3e-9 and nodes[(10, 0.3787)].start == "band"
+    assert nodes[(11, 0.2)].skip == 2e-9 and nodes[(11, 0.2)].parent == (11, 0.3787)
+    assert nodes[(11, 0.5)].skip == 5e-9
+
+
 def test_failed_point_goes_again_by_count_then_gives_its_frequency():
     ring = ScriptedRing(2)
     point = oscillator.Point(3, 0.35, "cold")
