@@ -87,6 +87,21 @@ FIRST_BANDS = (9, 12, 15)
 # tuning points near the lock voltage
 TUNING_SPACING = 0.01
 
+# Skips of the fit's ring points before their ten periods: a cold start, a
+# band start and a control start. Ten periods of the cold start in band 15
+# read 5 ppm off their 12 ns value after 8 ns and 36 ppm off after 6 ns
+# (closed-loop bench at tt at 53914cc, seed 11, the record read again), so it
+# skips 8 ns. A control start read up to 49 ppm off its 5 ns value after 3 ns,
+# over the 20 ppm that the tuning points allow (Design failures, "Shorter
+# skips in the fit"). The trim's counts need a tenth of a count, about
+# 400 ppm, and the band at vlo and vhi read within 110 ppm of their 5 ns
+# values after 2 ns (the same run and its probe at N = 12), so those two
+# points skip 2 ns.
+FIT_COLD_SKIP = 2 * PERIOD
+FIT_BAND_SKIP = 0.075 * PERIOD
+FIT_CONTROL_SKIP = 1.25 * PERIOD
+TRIM_SKIP = PERIOD / 2
+
 # One draw of mismatch for every run, so that the fitted oscillator, the
 # settling run's blocks and the transistor runs are the same silicon.
 SEED = 11
@@ -408,7 +423,10 @@ class Bench:
         """The operating band and its tuning curve near the target, from ring points in the lean context."""
         # The lean context keeps the idle hold mux, whose leakage sets vmid at
         # the hot corners, so its ring matches the whole macro's.
-        self.ring = Ring(self.corner, self.pool, SEED, label="fit", context="lean", ratio=RATIO)
+        self.ring = Ring(self.corner, self.pool, SEED, label="fit", context="lean", ratio=RATIO,
+                         start_skip=FIT_COLD_SKIP)
+        self.ring.band_skip = FIT_BAND_SKIP
+        self.ring.control_skip = FIT_CONTROL_SKIP
         self.ring.fixed_step = FIT_STEP
         self.ring.options = CHGTOL
         self.ring.point_retry = FINE_CHGTOL
@@ -441,7 +459,11 @@ class Bench:
         guess = first_guess(vmid, reach, TARGET, low, high)
         pair = sorted({control_key(v) for v in tuning_pair(vmid, guess, TUNING_SPACING, low, high)} - set(measured))
         ends = [control_key(low), control_key(high)]
-        found = self.ring.frequencies([(band, v) for v in pair + ends])
+        self.ring.control_skips = {key: TRIM_SKIP for key in ends if key not in pair}
+        try:
+            found = self.ring.frequencies([(band, v) for v in pair + ends])
+        finally:
+            self.ring.control_skips = {}
         measured.update(zip(pair, found[:len(pair)]))
         self.trim(band, ends, found[len(pair):])
         volts = sorted(measured)
