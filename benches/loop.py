@@ -88,16 +88,16 @@ FIRST_BANDS = (9, 12, 15)
 TUNING_SPACING = 0.01
 
 # Skips of the fit's ring points before their ten periods: a cold start, a
-# band start and a control start. Ten periods of the cold start in band 15
-# read 5 ppm off their 12 ns value after 8 ns and 36 ppm off after 6 ns
-# (closed-loop bench at tt at 53914cc, seed 11, the record read again), so it
-# skips 8 ns. A control start read up to 49 ppm off its 5 ns value after 3 ns,
-# over the 20 ppm that the tuning points allow (Design failures, "Shorter
-# skips in the fit"). The trim's counts need a tenth of a count, about
-# 400 ppm, and the band at vlo and vhi read within 110 ppm of their 5 ns
-# values after 2 ns (the same run and its probe at N = 12), so those two
-# points skip 2 ns.
-FIT_COLD_SKIP = 2 * PERIOD
+# band start and a control start. A cold start of 8 ns moved the chosen
+# band's point at vmid 9.7 ppm low against 12 ns at ss_cold (Design failures,
+# "Shorter cold start in the fit"), and a control start of 3 ns read up to
+# 49 ppm off (Design failures, "Shorter skips in the fit"), so both keep
+# their skips. The trim's counts need a tenth of a count, about 400 ppm,
+# and the band at vlo and vhi read within 110 ppm of their 5 ns values after
+# 2 ns (closed-loop bench at tt at 53914cc and 70ce22d, seed 11, the records
+# read again), so those two points, which the tuning curve leaves out,
+# skip 2 ns.
+FIT_COLD_SKIP = 3 * PERIOD
 FIT_BAND_SKIP = 0.075 * PERIOD
 FIT_CONTROL_SKIP = 1.25 * PERIOD
 TRIM_SKIP = PERIOD / 2
