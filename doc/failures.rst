@@ -416,6 +416,18 @@ One transistor run a corner
 Closed-loop bench over its share after the bias grew
    With the redesigned bias the bench took 159.8 CPU-minutes over five corners and 41 minutes at ff_cold (CI run of f77310b), against 150 aimed. The settling run started 30 ps off lock at the detector and still moved 0.1 ps over its last 20 of 100 cycles at tt. The first release run spent its first 100 Newton iterations on a direct solve that never converged at tt and ff_cold before gmin stepping solved it, and a transistor piece that stopped on a time step ran again from its start to store its state. Fixed by starting the settling run 2 ps off lock at the detector beyond the reference buffer's delay, over 40 cycles, where its last 20 moved 0.02 to 0.11 ps, by solving the first release run's operating point with gmin stepping alone, by keeping every vector of the transistor run so that a stopped piece gives its own state, and by ending the control step's record 12 ns after the step. The CI run of 6a3b243 took 67.0 CPU-minutes for the bench and 17 minutes at ff_cold, partly on a quieter machine (the same transistor run at tt took 288 s of CPU against 493 s), and the CI run of 3d3647a, on a slower one and with five fine windows at ff_cold, 126.2 CPU-minutes and 34.3 minutes at ff_cold.
 
+Shorter cold start in the fit
+   To pay for the trim's two ring points, the fit's cold start in band 15 was cut from 12 ns to 8 ns, where its own ten periods read within 10 ppm of their 12 ns value at tt. At ss_cold the chain of band starts below it then read the chosen band 10 at ``vmid``, a tuning point at the lock voltage, 9.7 ppm low (4.001901 against 4.001940 GHz), and band 11 9.4 ppm low, and ``fit_error_ppm`` read 16.1 ppm against 0.48 ppm in the CI run of f052b5e (closed-loop bench at ss_cold at e66721d, and the fit's band points at 12 ns and 8 ns in standalone runs of the bench's ring runner on that run's netlist, seed 11). The release deck of that run at pump code 8 in place of the trimmed 5 ran its ring within 1 ppm of the bench's release (standalone probe), so the code does not move the fit error. The band starts skip only 0.3 ns, so they keep what the cold start has not settled. The fit keeps its 12 ns cold start.
+
+Loop run at the pump's design code
+   The bench ran its transistor loop at pump code 8, while the trim rule on the fitted counts gives code 6 at tt for N = 16 (model bench), so the macro was never run in the state that calibration leaves it in, and its fit's divider, ``vctrl`` step, release windows and transistor record assumed a 4 GHz ring. The code now comes from the logic's rule on the fit's own counts at ``vlo`` and ``vhi``, with ``TRIM_K`` read from the logic's source, and every time of the bench is a number of reference or ring periods of its target. At tt the counts read 142 and 225, code 6 (closed-loop bench at tt at 53914cc, seed 11).
+
+Release test edge placed for N ring cycles to the first fb edge
+   At N = 12 the release run expected the divider's first ``fb`` edge 12.5 ring cycles after its reset, where the divider starts on its shortest count of 8 below N = 16, so the test edge fell 0.74 ns before an ``fb`` edge, no idle restart was left, and a second release run of 8.5 ns followed at 68 s of CPU (closed-loop bench at tt at 70ce22d, N = 12, seed 11). The expected first edge now comes from the divider's shortest count.
+
+Time-step stops at tt at N = 12
+   At N = 12 the transistor run at tt stopped with "timestep too small" at 17.48 ns and again at 21.48 ns, 0.28 ns after the step's third and fourth detector events, with the step cut to 8e-24 s and ``xpll.vlo`` named, the kind of stop that ff_cold shows at N = 16 (entry "Transistor run stopped on a time step at ff_cold"). The bench's windows at 1e-17 C took both, and the run locked with ``step_error_pct`` at 2.52% (closed-loop bench at tt at 70ce22d, N = 12, seed 11).
+
 Oscillator bench
 ----------------
 
