@@ -37,7 +37,7 @@ Pump code
 
 The pump code of every run that the rows judge (the pump deck, the settling run, the release and transistor runs and the behavioural loop, whose pump takes the pump deck's currents) comes from the control logic's trim rule at the corner. The fit's ring points in the chosen band at ``vlo`` and ``vhi`` give the whole feedback cycles that the logic would count there in its windows of 192 reference cycles at the bench's N, each the count's integer part. The rule takes the code that makes (16 + code) times the count difference equal ``TRIM_K``, rounded half up and clipped to 0 to 15, in integer arithmetic as the logic computes it (``trim_code`` in ``fagri/model.py``). ``TRIM_K`` is read from the default in the logic's source each run. The two points skip 2 ns after their control start, where the tuning points skip 5 ns, because a count needs only a tenth of a count, about 400 ppm, and they read within 110 ppm of their 5 ns values. The bench prints the counts, their difference, ``TRIM_K``, the code and whether it clipped (``trim_count_vlo``, ``trim_count_vhi``, ``trim_count_difference``, ``trim_k``, ``trim_code``, ``trim_clipped``).
 
-The logic's own count can read one more at either end, because its windows start at any phase of ``fb``. At tt the counts read 142 and 225 at N = 16, a difference of 83, where 82 and 84 give the same code 6 (closed-loop bench at tt at 53914cc, seed 11, schematic).
+The logic's own count can read one more at either end, because its windows start at any phase of ``fb``. At tt the counts read 142 and 225 at N = 16, a difference of 83, where 82 and 84 give the same code, 6 with ``TRIM_K`` at 1806 and 7 at 1899 (closed-loop bench at tt at 53914cc, seed 11, schematic).
 
 Times and N
 -----------
@@ -120,7 +120,7 @@ Figures
 Results
 -------
 
-Figures of the closed-loop bench on the schematic netlists, seed 11, from ``signoff sim signoff/fagri.toml loop --corner CORNER`` on two cores, one corner at a time, at the trimmed code. tt ran at 53914cc, whose trim points at ``vlo`` and ``vhi`` still skipped 5 ns, and ss_cold at e66721d, whose fit started its band search after a cold start of 8 ns (Design failures, "Shorter cold start in the fit"). The N = 12 probe ran at tt at 70ce22d, before the release run took the divider's first edge from its shortest count, so it took a second release run. Beside them stand the CI run of f052b5e at code 8 (README). Static phase, spur and settling drift come from the settling run with the fitted behavioural oscillator, the macro's static phase, the start offset, the count, power and fb rise time from the transistor run, and the fit error from the release run.
+Figures of the closed-loop bench on the schematic netlists, seed 11, from ``signoff sim signoff/fagri.toml loop --corner CORNER`` on two cores, one corner at a time, at the code that the rule gives with ``TRIM_K`` at 1806. tt ran at 53914cc, whose trim points at ``vlo`` and ``vhi`` still skipped 5 ns, and ss_cold at e66721d, whose fit started its band search after a cold start of 8 ns (Design failures, "Shorter cold start in the fit"). The N = 12 probe ran at tt at 70ce22d, before the release run took the divider's first edge from its shortest count, so it took a second release run. Beside them stand the CI run of f052b5e at code 8 (README). Static phase, spur and settling drift come from the settling run with the fitted behavioural oscillator, the macro's static phase, the start offset, the count, power and fb rise time from the transistor run, and the fit error from the release run.
 
 .. list-table::
    :header-rows: 1
