@@ -460,9 +460,13 @@ class Ring:
     point_retry = None
 
     def __init__(self, corner, pool, seed, mismatch=True, label="ring", start_skip=START_SKIP, dividers=True,
-                 context="macro", decoder_sources=False):
+                 context="macro", decoder_sources=False, ratio=RATIO):
         if context not in CONTEXTS:
             raise MeasureError(f"context {context!r} is none of {', '.join(CONTEXTS)}")
+        # the feedback divider's N, whose first cells load the ring's d2s
+        if not 8 <= int(ratio) <= 31:
+            raise MeasureError(f"the feedback divider counts N = 8 to 31, not {ratio}")
+        self.ratio = int(ratio)
         self.context = context
         self.decoder_sources = bool(decoder_sources)
         self.corner = corner
@@ -488,10 +492,13 @@ class Ring:
         self._decoder_table = None
         # step cap, the retries of a failed run and the convergence options of a retry
         self.max_step = MAX_STEP
-        # steps a period and whole periods of a frequency run, and the skip of a control start
+        # steps a period and whole periods of a frequency run, the skips of a
+        # band start and a control start, and control starts that skip less
         self.steps = STEPS
         self.periods = PERIODS
+        self.band_skip = BAND_SKIP
         self.control_skip = CONTROL_SKIP
+        self.control_skips = {}
         self.retries = RETRIES
         self.retry_options = RETRY_OPTIONS
         self.retried = []
@@ -642,7 +649,7 @@ class Ring:
     # decks
 
     def codes(self, band, sources=None, drop=(), **levels):
-        values = {f"n{i}": bit for i, bit in enumerate(bits(RATIO, 5))}
+        values = {f"n{i}": bit for i, bit in enumerate(bits(self.ratio, 5))}
         values.update({f"band{i}": bit for i, bit in enumerate(bits(band, 4))})
         values.update({f"icp{i}": bit for i, bit in enumerate(bits(8, 4))})
         values.update(pdiv0=0, pdiv1=0, hold=0, sel_lo=0, sel_hi=0, en=1, pump_en=0, div_rst=0, ref=0,
@@ -940,18 +947,19 @@ class Ring:
             above = [band for band, other in known if other == key and band > top]
             same = [other for band, other in known if band == top]
             if above:
-                first = Point(top, key, "band", ("state", (min(above), key)), skip=BAND_SKIP)
+                first = Point(top, key, "band", ("state", (min(above), key)), skip=self.band_skip)
             elif key != reference and top in groups[reference]:
-                first = Point(top, key, "control", (top, reference), skip=self.control_skip)
+                first = Point(top, key, "control", (top, reference), skip=self.control_skips.get(key, self.control_skip))
             elif same:
                 nearest = min(same, key=lambda other: abs(other - key))
-                first = Point(top, key, "control", ("state", (top, nearest)), skip=self.control_skip)
+                first = Point(top, key, "control", ("state", (top, nearest)),
+                              skip=self.control_skips.get(key, self.control_skip))
             else:
                 first = Point(top, key, "cold", None, skip=self.start_skip)
             nodes[first.key] = first
             previous = first
             for band in bands[1:]:
-                point = Point(band, key, "band", previous.key, skip=BAND_SKIP)
+                point = Point(band, key, "band", previous.key, skip=self.band_skip)
                 nodes[point.key] = point
                 previous = point
         return nodes
@@ -1077,7 +1085,7 @@ class Ring:
                 point.low = point.frequency
                 point.high = (rerun_bound(point.frequency, point.maxstep, self.steps) if self.rerun_trap
                               else point.frequency * 1.003)
-                point.skip = BAND_SKIP
+                point.skip = self.band_skip
                 point.retry = reason
         return nodes
 
