@@ -86,7 +86,7 @@ The plan was reviewed against the specification before any design work, by revie
      - The divider bench cannot read the ring's top frequency from the ring bench, because benches share no results.
      - low
      - The divider bench drives the divider from the ring itself (band 0 with vctrl near vdd) through ``d2s``.
-     - divider_ratios: not built yet.
+     - Row divider_ratios at every corner. The divider bench reads the ring's top from a short start run of its own and sets every time of its counting run in ring periods of it (the divider guide).
    * - DR16
      - A band switch in series at the ring node sees 0.3 V or less of gate drive, so its capacitor is barely connected.
      - low
@@ -116,7 +116,7 @@ A second reading of the plan and the specification found five more cases, by rea
      - The plan's block table gives the output buffer only a ring stage, its ``d2s`` and the driver, so the post-divider could be left out of ``clk_out``, and a duty bench of ring, buffer and stand-in leaves the ÷1 select's mismatch out of the duty row.
      - moderate
      - The post-divider and its select sit between the output ``d2s`` and the driver (``post_clock`` in the top level ``fagri``). The duty bench must draw mismatch in the select and the dividers too, and the divider bench must count the post-divider ratios at ``clk_out``.
-     - Top level: built. Buffer and divider benches: not built yet (``case.duty_post_divider``).
+     - Top level: built. The divider bench counts ÷1, ÷2 and ÷4 at ``clk_out`` at every N (row divider_ratios). Buffer bench: not built yet (``case.duty_post_divider``).
    * - SR3
      - The jitter budget has no line for the bias. ``iref`` and the V-to-I feed all five tails, so df/f = dI/I, and one mirror input at 100 µA and gm/I of 12 per volt gives about 3.7 ps rms at ss_hot by itself, against 4 ps for the whole loop.
      - serious
@@ -260,8 +260,8 @@ The loop with its control logic, model, ring, spread, pump and hold benches was 
    * - CR8
      - The planned divider bench drives band 0 with ``vctrl`` near vdd, but band 0 is the slowest band of the built bank. The top is band 15 with ``vctrl`` at vdd (11.98 GHz at tt, 17.55 GHz at ff_cold), where a probe of the whole macro counted N = 8 and 16 and ÷2 and ÷4 right.
      - moderate
-     - Not built yet. The divider bench is to run from band 15 at ``vctrl`` = vdd at every corner, stepping n[4:0] through one run.
-     - Not built yet (divider_ratios, ``bench.divider``).
+     - The divider bench runs from band 15 at ``vctrl`` = vdd at every corner, stepping n[4:0] through N = 8 to 16 and the post-divider through ÷1, ÷2 and ÷4 at each N in one run, about three ``fb`` periods for each N. With the ring doubled (CR7) that top is 8.09 GHz at tt and 12.23 GHz at ff_cold.
+     - Row divider_ratios: no setting of the 27 counts wrong at any corner (divider bench at 790d021, seed 11, schematic; the divider guide, section Results).
    * - CR9
      - The hardening covers the ring outputs only. The TSPC dynamic nodes have no keeper, and ``vbp``, ``vctrl`` and ``vbn`` are weaker than any ring node.
      - moderate
@@ -306,7 +306,7 @@ The loop with its control logic, model, ring, spread, pump and hold benches was 
      - With ÷2 selected, the TSPC ÷2 output loaded by the select's pass gates swings only 0.10 to 0.65 V at tt. It still counts and ``clk_out`` is full swing.
      - low
      - Not built yet. An inverter between the ÷2 and the select, if the buffer bench shows it costs duty.
-     - Not built yet (buffer bench at ÷2, divider bench printing the ÷2 swing).
+     - The divider bench prints the ÷2 node's swing under the ÷2 select. At the ring's top, which the doubled ring brought down to 4.97 to 12.23 GHz, its low halves stop 0.053 V (ss_hot) to 0.106 V (ss_cold) above ground, 0.071 V at tt, and its high halves rise to within 0.03 V of vdd at every corner (divider bench at 790d021, the divider guide, section Results). The buffer bench at ÷2 is not built yet.
    * - CR18
      - The corners pair ss with 0.665 V and ff with 0.735 V, but with ``vctrl`` at the ladder's ``vmid`` the ring runs 1.6% faster at 0.665 V, so ff at -40 °C and 0.665 V lies beyond the corners for range_low (about 1.92 GHz by estimate).
      - low

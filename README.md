@@ -25,10 +25,11 @@ Fagri is not signed off. The table says what is built and what has been run, and
 | Spread bench (`spread`) | nine mismatch draws at `vmid` in the band nearest 4 GHz | tt |
 | Pump bench (`pump`) | 20 mismatch draws of bias and pump at three control voltages, and the fixed part and each leg in switched units from nominal runs over the codes at 0.15 V and `vmid` | every corner |
 | Hold bench (`hold`) | hold steps between `vlo`, `vmid` and `vhi` | every corner |
+| Divider bench (`divider`) | every N from 8 to 16 at `fb`, each with the post-divider at ÷1, ÷2 and ÷4 at `clk_out`, counted in one run from the ring in band 15 at `vctrl` = vdd (`doc/divider.rst`) | every corner |
 | Closed-loop bench (`loop`) | settling run with the fitted behavioural oscillator and the transistor pump, release run, and one whole-macro transistor run that starts in lock and takes a 200 ps reference step at its second cycle, at N = 16, band from a search predicted from the fitted bank, pump code 8 | every corner |
 | Logic bench (`logic`) | cold starts, trim cases, lock and loss of lock, register writes, through `d_cosim` around the model | once, with no corner |
 | Noise bench (`noise`) | ISF from charge kicks in one transient, the ring's gains at `vbn` and `vbp` from its own bias lines stepped, `.noise` of every ring device, the bias lines, the pump and the filter, shaped by the linear loop at the corner (model estimate) | ss_hot and ss_cold |
-| Divider, buffer and strike benches, the control logic's flow, the wire-load report, most plots, datasheet and faults | not built | not run |
+| Buffer and strike benches, the control logic's flow, the wire-load report, most plots, datasheet and faults | not built | not run |
 
 The closed-loop bench runs only N = 16 at the ÷1 output, from its own band search and the pump's design code, not from the control logic's calibration. Calibration over N = 8 to 16 is run in the model bench and the logic bench, on the model. Figures name their run. The static phase is the larger magnitude of two figures: the whole macro's own, from its transistor run, and the settling run's, where the oscillator and dividers are the fitted behavioural ones. The spur is estimated from the `vctrl` ripple of the settling run.
 
