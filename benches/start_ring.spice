@@ -1,0 +1,36 @@
+* Start bench: the ring with its own bias lines forced
+
+* the macro with the ring's next stages, the ring's vbn and vbp on nets of
+* their own, each driven from the bias's line by a stepped source, every
+* other block padded to its draws
+.include ${variant}
+xpll ${ports} ${macro}
+
+* supplies, the fixtures on their own
+vanalog vdda 0 {vdd}
+vfixture vfix 0 {vdd}
+
+* codes and the idle PFD outputs through kit buffers
+${codes}
+
+* control voltage
+vcontrol control_source 0 ${control}
+rcontrol control_source vctrl 10
+
+* Start from the node voltages given, solved with them held. BSIM-CMG
+* internal nodes take no .ic and are solved with the rest.
+${initial}
+
+.options method=trap noopiter rshunt=1e9 abstol=1e-10 klu ${options}
+.tran ${step} ${stop} 0 ${maxstep}
+
+.control
+run
+rusage all
+set wr_singlescale
+set wr_vecnames
+wrdata ${table} ${vectors}
+${probes}
+let finished = 1
+print finished
+.endc
