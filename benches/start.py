@@ -43,6 +43,7 @@ RECORDED = {"vbn": "xpll.vbn", "vbp": "xpll.vbp", "pamp": "xpll.xbias.pamp", "vq
             "vtap": "xpll.xbias.vtap", "vr": "xpll.xbias.xiref.vr", "rep": "xpll.xbias.rep", "vctrl": "vctrl",
             "latch_p": "xpll.ring_p0", "latch_n": "xpll.ring_n0"}
 SAMPLES = ("start", "middle", "end")
+LATCH = ("latch_p", "latch_n")
 
 # Ring runs: a short cold start and four periods give the start state of each
 # select code, at any step, since the forced run measures its own reference.
@@ -143,14 +144,17 @@ class Bench:
             raise SimulationError(failure)
         return path
 
-    def operating_point(self, code):
-        """The bias settled with en high at one select code."""
+    def operating_point(self, code, guess=None):
+        """The bias settled with en high at one select code, Newton started from a guess where one is given."""
         levels = dict(zip(("sel_lo", "sel_hi"), start.CODES[code]))
         sources = {"en": "dc {vdd}", **{net: f"dc {self.vdd * level:.6g}" for net, level in levels.items()}}
         name = f"start_op_{code}"
         nodes = list(RECORDED.values())
+        nodeset = "\n".join(f".nodeset v({RECORDED[label]})={value:.9g}" for label, value in sorted((guess or {}).items())
+                            if label not in LATCH)
         path = self.write(name, f"Start bench, the bias settled at {code}", codes=self.codes(sources),
-                          analysis="", commands="op\n" + "\n".join(print_lines(nodes, f"{name}.op")), probes="")
+                          nodeset=nodeset, analysis="",
+                          commands="op\n" + "\n".join(print_lines(nodes, f"{name}.op")), probes="")
         return self.submit(name, path)
 
     def settled_point(self, job):
@@ -170,7 +174,10 @@ class Bench:
         name = "start_bias"
         vectors = " ".join(f"v({node})" for node in RECORDED.values())
         maxstep = BIAS_MAX_STEP_PERIODS * self.period
-        path = self.write(name, "Start bench, the bias from enable", codes=self.codes(sources),
+        # With en low the replica holds vbn at vss and vbp at vdd, and Newton
+        # needs that as its start at ss_cold.
+        nodeset = f".nodeset v({RECORDED['vbn']})=0 v({RECORDED['vbp']})={{vdd}}"
+        path = self.write(name, "Start bench, the bias from enable", codes=self.codes(sources), nodeset=nodeset,
                           analysis=f".tran {BIAS_STEP:.3g} {sequence.stop:.6g} 0 {maxstep:.4g}",
                           commands=f"run\nset wr_singlescale\nset wr_vecnames\nwrdata {name}.txt {vectors}",
                           probes="")
@@ -306,7 +313,11 @@ def main():
                      f" at {sequence.stop * 1e9:g} ns")
             stage = "bias"
             transient = bench.transient()
-            points = {code: bench.operating_point(code) for code in start.CODES}
+            # Newton at vlo and vhi starts from the bias at vmid, without which it
+            # fails at vhi at ss_cold
+            first = next(iter(start.CODES))
+            bench.settled[first] = bench.settled_point(bench.operating_point(first))
+            points = {code: bench.operating_point(code, bench.settled[first]) for code in start.CODES if code != first}
             for code, job in points.items():
                 bench.settled[code] = bench.settled_point(job)
             report("the bias settled: operating point with en high at each select code, node voltages in V",
