@@ -33,9 +33,12 @@ LEAD_PERIODS = 2
 # capped at a quarter of a reference period and the edges of en and the
 # select codes take their own small steps. A cap of a sixteenth of a period
 # moved vbn and vbp at the windows' samples by at most 0.5 uV, one of a whole
-# period by up to 25 uV (tt).
+# period by up to 25 uV (tt). At ff_cold the step after en rises can stop on
+# the ladder tap vlo, as in the closed-loop bench, and such a run goes again
+# at half the cap, which ran through.
 BIAS_STEP = 10e-12
 BIAS_MAX_STEP_PERIODS = 0.25
+BIAS_RETRIES = 2
 
 # bias nodes recorded beside the lines that the ring sees
 LINES = ("vbn", "vbp")
@@ -112,6 +115,7 @@ class Bench:
         self.ring.cold_step = RING_COLD_STEP
         self.ring.step_range = RING_STEP_RANGE
         self.settled = {}
+        self.retried = []
         self.record = None
         self.figures = []
 
@@ -162,7 +166,7 @@ class Bench:
         point = parse_points(read_text(path.with_suffix(".op")), list(RECORDED.values()))
         return {label: point[node] for label, node in RECORDED.items()}
 
-    def transient(self):
+    def transient(self, attempt=0):
         """The bias from enable through the trim's second count, with the select codes as the sequencer sets them."""
         sequence = self.sequence
         changes = sequence.select_changes()
@@ -171,9 +175,9 @@ class Bench:
             "sel_lo": f"pwl({level_pwl([(moment, low) for moment, low, _ in changes], self.vdd)})",
             "sel_hi": f"pwl({level_pwl([(moment, high) for moment, _, high in changes], self.vdd)})",
         }
-        name = "start_bias"
+        name = "start_bias" if attempt == 0 else f"start_bias_{attempt}"
         vectors = " ".join(f"v({node})" for node in RECORDED.values())
-        maxstep = BIAS_MAX_STEP_PERIODS * self.period
+        maxstep = BIAS_MAX_STEP_PERIODS * self.period * 0.5 ** attempt
         # With en low the replica holds vbn at vss and vbp at vdd, and Newton
         # needs that as its start at ss_cold.
         nodeset = f".nodeset v({RECORDED['vbn']})=0 v({RECORDED['vbp']})={{vdd}}"
@@ -184,7 +188,18 @@ class Bench:
         return self.submit(name, path)
 
     def transient_record(self, job):
-        path = self.collect(job)
+        """The bias run's record, run again at half the step cap after a time-step failure."""
+        for attempt in range(BIAS_RETRIES + 1):
+            try:
+                path = self.collect(job)
+                break
+            except SimulationError as error:
+                log = read_text(job[1].with_suffix(".log")).lower()
+                if attempt == BIAS_RETRIES or "timestep too small" not in log:
+                    raise
+                progress(f"{error}, again at half the step cap")
+                self.retried.append(str(error))
+                job = self.transient(attempt + 1)
         data = increasing(read_table(path.with_suffix(".txt")))
         if data["time"][-1] < self.sequence.stop * (1 - 1e-6):
             raise SimulationError(f"{path.name}: analysis ended at {data['time'][-1]:.4g} s of"
@@ -341,6 +356,7 @@ def main():
     report("cpu: CPU seconds of each run, of the bench's ngspice and Python processes, and wall seconds",
            [(f"cpu_{run['name']}_s", run["cpu"]) for run in runs]
            + [("processes", processes), ("runs", len(runs)),
+              ("retries", (len(bench.retried) + len(bench.ring.retried)) if bench else 0),
               ("cpu_s", children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime),
               ("wall_s", time.monotonic() - started)])
     return status
