@@ -116,7 +116,7 @@ INPUTS = ("ref_d", "rst_n_d", "fb_d", "wide_d", "reg_we_d", "reg_addr2_d", "reg_
           *(f"reg_wdata{bit}_d" for bit in range(7, -1, -1)))
 OUTPUTS = ("n4_d", "n3_d", "n2_d", "n1_d", "n0_d", "pdiv1_d", "pdiv0_d", "band3_d", "band2_d", "band1_d", "band0_d",
            "icp3_d", "icp2_d", "icp1_d", "icp0_d", "pump_en_d", "hold_d", "sel_lo_d", "sel_hi_d", "div_rst_d", "en_d",
-           "lock_d", *(f"reg_rdata{bit}_d" for bit in range(7, -1, -1)))
+           "settle_d", "lock_d", *(f"reg_rdata{bit}_d" for bit in range(7, -1, -1)))
 RECORDED = ("rdata", "sel_lo", "sel_hi", "div_rst", "pump_en", "pin_on")
 
 

@@ -57,6 +57,9 @@ Ports
    * - ``en``
      - out
      - bias enable, low only in reset
+   * - ``settle``
+     - out
+     - high through the bias settle, which turns on the bias's start-up bypasses; low in reset
    * - ``lock``
      - out
      - the STATUS lock bit, for a testbench or a pin
@@ -109,7 +112,7 @@ Cycles count rising edges of ``ref_clk`` from the edge that starts the run (the 
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 18 12 10 14 10 14
+   :widths: 22 18 12 10 14 10 14 10
 
    * - Step
      - Cycles
@@ -118,6 +121,7 @@ Cycles count rising edges of ``ref_clk`` from the edge that starts the run (the 
      - ``sel_lo sel_hi``
      - ``pump_en``
      - ``div_rst``
+     - ``settle``
    * - Bias settle
      - 32
      - 0
@@ -125,11 +129,13 @@ Cycles count rising edges of ``ref_clk`` from the edge that starts the run (the 
      - 11
      - 0
      - 1
+     - 1
    * - Band search, four trials
      - 4 × (8 + 64) = 288
      - 32
      - 1
      - 11
+     - 0
      - 0
      - 0
    * - Extra trial at code 0
@@ -139,11 +145,13 @@ Cycles count rising edges of ``ref_clk`` from the edge that starts the run (the 
      - 11
      - 0
      - 0
+     - 0
    * - Trim at ``vlo``
      - 8 + 192 = 200
      - 320 [392]
      - 1
      - 10
+     - 0
      - 0
      - 0
    * - Trim at ``vhi``
@@ -153,6 +161,7 @@ Cycles count rising edges of ``ref_clk`` from the edge that starts the run (the 
      - 01
      - 0
      - 0
+     - 0
    * - Close
      - 16
      - 720 [792]
@@ -160,6 +169,7 @@ Cycles count rising edges of ``ref_clk`` from the edge that starts the run (the 
      - 11
      - 1 from cycle 12
      - 1, released at cycle 8
+     - 0
    * - Acquire and lock
      - 128 at least
      - 736 [808]
@@ -167,8 +177,11 @@ Cycles count rising edges of ``ref_clk`` from the edge that starts the run (the 
      - 00 from cycle 1
      - 1
      - 0
+     - 0
 
 Lock therefore comes 864 cycles (3.46 µs) after the start at the earliest, or 936 cycles (3.74 µs) with the extra window. With about 250 cycles of acquisition the total is about 990 cycles (1060), 4.0 to 4.2 µs against the specification's 5 µs for cold start to lock. With ``band_manual`` set the search is skipped and the trim starts at cycle 32. With ``icp_manual`` set the trim is skipped and the close follows the search (or the settle).
+
+``settle`` rises with every start of the sequence and falls on the edge that ends the bias settle, whichever step follows, so the bias's start-up bypasses open 8 cycles before the first count (the start bench guide gives what they hold and how the bias is checked to settle within the 32 cycles).
 
 The divider gives its first ``fb`` edge 8 ring cycles (N below 16) or 16 ring cycles (N = 16) after the ring edge that samples ``div_rst`` low. A release on a rising edge of ``ref_clk`` therefore starts ``fb`` in phase at N = 8 and 16. At N = 9 to 15 the release comes half a cycle earlier, on the falling edge, which leaves ``fb`` 0.03 to 0.39 of a cycle late where a rising-edge release would leave it 0.53 to 0.89 late. The loop takes up that error during acquisition. The pump turns on at cycle 12, after the first ``fb`` edges have cleared the PFD state left while ``fb`` was stopped.
 
@@ -237,8 +250,8 @@ Co-simulation
      - Order, first node first
    * - input, 16 bits
      - ``ref_clk``, ``rst_n``, ``fb``, ``wide``, ``reg_we``, ``reg_addr[2:0]``, ``reg_wdata[7:0]``
-   * - output, 30 bits
-     - ``n[4:0]``, ``pdiv[1:0]``, ``band[3:0]``, ``icp[3:0]``, ``pump_en``, ``hold``, ``sel_lo``, ``sel_hi``, ``div_rst``, ``en``, ``lock``, ``reg_rdata[7:0]``
+   * - output, 31 bits
+     - ``n[4:0]``, ``pdiv[1:0]``, ``band[3:0]``, ``icp[3:0]``, ``pump_en``, ``hold``, ``sel_lo``, ``sel_hi``, ``div_rst``, ``en``, ``settle``, ``lock``, ``reg_rdata[7:0]``
 
 Load it with ``.model logic d_cosim simulation="build/logic/fagri_logic.so" delay=1e-12``. The d_cosim output delay, the ``adc_bridge`` delays and the ``dac_bridge`` edges all default to 1 ns, so set them. ``adc_bridge`` moves an edge by up to one time step, so bound the step where a bridge times ``ref_clk`` or ``fb``. The smoke run in ``tests/test_logic_cosim.py`` drives ``ref_clk`` and a free-running ``fb`` 5% slow through ``adc_bridge`` for 400 cycles and reads the band and hold codes back through ``dac_bridge``. At a 20 ps maximum step it took 2.8 s of CPU for 1.6 µs, 1.7 s per simulated µs (one run of the smoke test).
 
@@ -257,6 +270,8 @@ Checks
      - register reset values and the outputs of the bias settle
    * - ``timeline``, ``sequence_steps``
      - the step cycles of the table above, and lock within 5 µs (880 cycles in the unit bench's loop at N = 16)
+   * - ``settle_window``
+     - ``settle`` high in cycles 0 to 31 of a run and low from cycle 32 on, in a run from the start, in a run with a manual band and in a rerun from lock
    * - ``band_search_every_n``
      - the band nearest the target by count at N = 8 to 16
    * - ``band_search_step_edges``

@@ -43,6 +43,7 @@ module fagri_logic #(
     output logic       sel_hi,
     output logic       div_rst,
     output logic       en,
+    output logic       settle,
     output logic       lock
 );
 
@@ -261,6 +262,7 @@ module fagri_logic #(
             base <= '0;
             last_count <= '0;
             en <= 1'b0;
+            settle <= 1'b0;
             hold <= 1'b0;
             sel_lo <= 1'b0;
             sel_hi <= 1'b0;
@@ -287,11 +289,13 @@ module fagri_logic #(
             trim_start <= 1'b0;
             cycle <= cycle + 1'b1;
 
-            // open the loop, hold at vmid and let the bias settle
+            // open the loop, hold at vmid and let the bias settle with its
+            // start-up bypasses on
             if (begin_sequence) begin
                 step <= SETTLE;
                 cycle <= '0;
                 en <= 1'b1;
+                settle <= 1'b1;
                 hold <= 1'b1;
                 sel_lo <= 1'b1;
                 sel_hi <= 1'b1;
@@ -309,6 +313,7 @@ module fagri_logic #(
                     SETTLE: begin
                         if (cycle == 10'(SETTLE_CYCLES - 1)) begin
                             cycle <= '0;
+                            settle <= 1'b0;
                             if (!band_manual) begin
                                 step <= SEARCH;
                                 div_hold <= 1'b0;

@@ -7,7 +7,7 @@
 // is the most significant bit.
 module fagri_logic_cosim (
     input  logic [15:0] inputs,
-    output logic [29:0] outputs
+    output logic [30:0] outputs
 );
 
     logic       ref_clk;
@@ -28,10 +28,11 @@ module fagri_logic_cosim (
     logic       sel_hi;
     logic       div_rst;
     logic       en;
+    logic       settle;
     logic       lock;
 
     assign {ref_clk, rst_n, fb, wide, reg_we, reg_addr, reg_wdata} = inputs;
-    assign outputs = {n, pdiv, band, icp, pump_en, hold, sel_lo, sel_hi, div_rst, en, lock, reg_rdata};
+    assign outputs = {n, pdiv, band, icp, pump_en, hold, sel_lo, sel_hi, div_rst, en, settle, lock, reg_rdata};
 
     fagri_logic u_logic (
         .ref_clk  (ref_clk),
@@ -52,6 +53,7 @@ module fagri_logic_cosim (
         .sel_hi   (sel_hi),
         .div_rst  (div_rst),
         .en       (en),
+        .settle   (settle),
         .lock     (lock)
     );
 

@@ -16,6 +16,7 @@ CASES = [
     "reset_values",
     "timeline",
     "sequence_steps",
+    "settle_window",
     "band_search_every_n",
     "band_search_step_edges",
     "band_search_zero",
@@ -144,6 +145,12 @@ def test_count_sampling_catches_a_rising_edge_synchroniser(tmp_path):
     rtl = broken_copy(tmp_path, "fb_sync.sv", "always_ff @(negedge ref_clk", "always_ff @(posedge ref_clk")
     result = simulate(compile_bench("logic_tb.sv", rtl, tmp_path), "+case=lock_count_sampling")
     assert case_verdict(result, "lock_count_sampling") == "FAIL"
+
+
+def test_settle_window_catches_settle_left_high(tmp_path):
+    rtl = broken_copy(tmp_path, "fagri_logic.sv", "                            settle <= 1'b0;\n", "")
+    result = simulate(compile_bench("logic_tb.sv", rtl, tmp_path), "+case=settle_window")
+    assert case_verdict(result, "settle_window") == "FAIL"
 
 
 @pytest.mark.parametrize("constant", [1419, 1536, 1683, 1806, 1843])

@@ -17,11 +17,11 @@ PERIOD = 4e-9
 FB_PERIOD = 4.21e-9
 CYCLES = 400
 STEP = 20e-12
-OUTPUTS = ["band3", "band2", "band1", "band0", "hold", "sel_lo", "sel_hi", "pump_en", "div_rst", "en"]
+OUTPUTS = ["band3", "band2", "band1", "band0", "hold", "sel_lo", "sel_hi", "pump_en", "div_rst", "en", "settle"]
 
 # Input vector, most significant bit first: ref_clk, rst_n, fb, wide, reg_we,
 # reg_addr[2:0], reg_wdata[7:0]. Output vector: n[4:0], pdiv[1:0], band[3:0],
-# icp[3:0], pump_en, hold, sel_lo, sel_hi, div_rst, en, lock, reg_rdata[7:0].
+# icp[3:0], pump_en, hold, sel_lo, sel_hi, div_rst, en, settle, lock, reg_rdata[7:0].
 DECK = """Control logic through d_cosim, smoke run
 
 * reference, a free-running fb 5% slow, reset released after 9 ns
@@ -38,7 +38,7 @@ ain [ref_clk rst_n fb low] [dref drst dfb dlow] adc
 .model logic d_cosim simulation="{library}" delay=1e-12
 alogic [dref drst dfb dlow dlow dlow dlow dlow dlow dlow dlow dlow dlow dlow dlow dlow]
 + [dn4 dn3 dn2 dn1 dn0 dpdiv1 dpdiv0 dband3 dband2 dband1 dband0 dicp3 dicp2 dicp1 dicp0
-+ dpump_en dhold dsel_lo dsel_hi ddiv_rst den dlock dr7 dr6 dr5 dr4 dr3 dr2 dr1 dr0] logic
++ dpump_en dhold dsel_lo dsel_hi ddiv_rst den dsettle dlock dr7 dr6 dr5 dr4 dr3 dr2 dr1 dr0] logic
 
 * back to analog levels
 .model dac dac_bridge out_low=0 out_high=0.7 t_rise=10p t_fall=10p
@@ -102,7 +102,7 @@ def test_sequencer_moves_in_ngspice(library, tmp_path):
 
     levels = sample(table)
     bands = levels[:, 0] * 8 + levels[:, 1] * 4 + levels[:, 2] * 2 + levels[:, 3]
-    hold, sel_lo, sel_hi, pump_en, div_rst, en = (levels[:, 4 + i] for i in range(6))
+    hold, sel_lo, sel_hi, pump_en, div_rst, en, settle = (levels[:, 4 + i] for i in range(7))
 
     # the sequence begins where the bias enable rises
     begin = int(np.argmax(en))
@@ -114,6 +114,7 @@ def test_sequencer_moves_in_ngspice(library, tmp_path):
     # fb 5% slow counts 60 or 61 a window, below 64, so every trial keeps its bit
     assert changes[:3] == [(104, 12), (176, 14), (248, 15)]
     assert bands[begin + 32] == 8 and not div_rst[begin + 32] and div_rst[begin + 31]
+    assert settle[begin:begin + 32].all() and not settle[begin + 32:].any() and not settle[:begin].any()
     vlo = begin + 320
     assert hold[vlo - 1] and sel_lo[vlo - 1] and sel_hi[vlo - 1]
     assert hold[vlo] and sel_lo[vlo] and not sel_hi[vlo] and bands[vlo] == 15

@@ -530,9 +530,9 @@ def test_logic_controls_write_n_then_start():
     lines = controls.lines(0.7)
     instance = next(line for line in lines.splitlines() if line.startswith("alogic"))
     inputs, outputs = re.findall(r"\[([^\]]*)\]", instance)
-    assert len(inputs.split()) == 16 and len(outputs.split()) == 30
+    assert len(inputs.split()) == 16 and len(outputs.split()) == 31
     assert inputs.split()[:4] == ["ref_d", "rst_n_d", "fb_d", "wide_d"]
-    assert outputs.split()[21] == "lock_d"
+    assert outputs.split()[21] == "settle_d" and outputs.split()[22] == "lock_d"
     # N = 12 on edge 5 at 21 ns, start on edge 6 at 25 ns
     assert controls.start == pytest.approx(25e-9)
     assert controls.nets["reg_wdata2"] == [(0, 0), (pytest.approx(19e-9), 1), (pytest.approx(23e-9), 0)]

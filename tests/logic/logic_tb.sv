@@ -59,6 +59,7 @@ module logic_tb;
     logic       sel_hi;
     logic       div_rst;
     logic       en;
+    logic       settle;
     logic       lock;
 
     fagri_logic #(.TRIM_K(TRIM_K)) dut (.*);
@@ -431,6 +432,48 @@ module logic_tb;
               "divider release at 8, pump at 12, hold off at 16");
         check(idle_at - open_at == 1, "select back to 00 one cycle after hold falls");
         check(pump_en && !hold && !div_rst, "loop closed");
+    endtask
+
+    // the start-up bypasses: settle high exactly through the bias settle, in
+    // a run from the start, with a manual band, and in a rerun from lock
+    task automatic settle_cycles(input int limit, output int first, output int last, output int highs);
+        first = -1;
+        last = -1;
+        highs = 0;
+        while (cycles - origin < limit) begin
+            if (settle === 1'b1) begin
+                if (first < 0) first = cycles - origin;
+                last = cycles - origin;
+                highs++;
+            end else if (settle !== 1'b0) begin
+                highs = -1000;
+            end
+            @(negedge ref_clk);
+        end
+    endtask
+
+    task automatic case_settle_window();
+        int first;
+        int last;
+        int highs;
+        int waited;
+        restart(16, 8'd0);
+        settle_cycles(800, first, last, highs);
+        $display("  settle high from %0d to %0d, %0d cycles", first, last, highs);
+        check(first == 0 && last == 31 && highs == 32, "settle high through cycle 31 of the run and low after it");
+
+        restart(16, 8'h04);
+        settle_cycles(400, first, last, highs);
+        check(first == 0 && last == 31 && highs == 32, "settle high through the bias settle with a manual band");
+
+        restart(16, 8'd0);
+        settle_in_lock(0);
+        check(settle === 1'b0, "settle low in lock");
+        begin_run(8'd0);
+        settle_cycles(400, first, last, highs);
+        check(first == 0 && last == 31 && highs == 32, "settle high through the rerun's bias settle");
+        wait_lock(2000, waited);
+        check(lock === 1'b1 && settle === 1'b0, "lock again with settle low");
     endtask
 
     task automatic case_band_search_every_n();
@@ -858,6 +901,7 @@ module logic_tb;
         if (case_name == "reset_values") case_reset_values();
         else if (case_name == "timeline") case_timeline();
         else if (case_name == "sequence_steps") case_sequence_steps();
+        else if (case_name == "settle_window") case_settle_window();
         else if (case_name == "band_search_every_n") case_band_search_every_n();
         else if (case_name == "band_search_step_edges") case_band_search_step_edges();
         else if (case_name == "band_search_zero") case_band_search_zero();

@@ -7,7 +7,7 @@ module reset_tb;
     localparam real REF_PERIOD = 4.0;
     localparam int RESET_CYCLES = 4;
     localparam int CHECK_CYCLES = 600;
-    localparam int OUTPUT_BITS = 38;
+    localparam int OUTPUT_BITS = 39;
 
     logic       ref_clk;
     logic       rst_n;
@@ -27,6 +27,7 @@ module reset_tb;
     logic       sel_hi;
     logic       div_rst;
     logic       en;
+    logic       settle;
     logic       lock;
 
     logic [OUTPUT_BITS-1:0] unknown;
@@ -45,7 +46,7 @@ module reset_tb;
         end
     endtask
 
-    assign outputs = {reg_rdata, n, pdiv, band, icp, pump_en, hold, sel_lo, sel_hi, div_rst, en, lock};
+    assign outputs = {reg_rdata, n, pdiv, band, icp, pump_en, hold, sel_lo, sel_hi, div_rst, en, settle, lock};
 
     // reference clock
     initial begin
@@ -71,12 +72,13 @@ module reset_tb;
         for (int i = 1; i >= 0; i--) names[index--] = $sformatf("pdiv[%0d]", i);
         for (int i = 3; i >= 0; i--) names[index--] = $sformatf("band[%0d]", i);
         for (int i = 3; i >= 0; i--) names[index--] = $sformatf("icp[%0d]", i);
-        names[6] = "pump_en";
-        names[5] = "hold";
-        names[4] = "sel_lo";
-        names[3] = "sel_hi";
-        names[2] = "div_rst";
-        names[1] = "en";
+        names[7] = "pump_en";
+        names[6] = "hold";
+        names[5] = "sel_lo";
+        names[4] = "sel_hi";
+        names[3] = "div_rst";
+        names[2] = "en";
+        names[1] = "settle";
         names[0] = "lock";
     end
 
