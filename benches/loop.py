@@ -184,7 +184,7 @@ RESET_DELAY = 40e-12
 FILTER = {"resistor": 9e3, "zero_cap": 15e-12, "pole_cap": 0.3e-12}
 
 PORTS = ("ref n0 n1 n2 n3 n4 pdiv0 pdiv1 band0 band1 band2 band3 icp0 icp1 icp2 icp3\n"
-         "+ pump_en hold sel_lo sel_hi div_rst en clk_out fb up dn wide vctrl vdda 0")
+         "+ pump_en hold sel_lo sel_hi div_rst en settle clk_out fb up dn wide vctrl vdda 0")
 LEVELS = ("bias.spice", "ring.spice", "divider.spice")
 SETTLE_BLOCKS = ("xbias", "xhold", "xpfd", "xcp", "xfilter")
 CORE_BLOCKS = ("xbias", "xhold", "xring", "xpfd", "xcp", "xfilter", "xd2s_divider", "xd2s_output")
@@ -363,7 +363,7 @@ class Bench:
         values = {f"n{i}": bit for i, bit in enumerate(bits(RATIO, 5))}
         values.update({f"band{i}": bit for i, bit in enumerate(bits(self.band, 4))})
         values.update({f"icp{i}": bit for i, bit in enumerate(bits(ICP_CODE, 4))})
-        values.update(pdiv0=0, pdiv1=0, hold=0, sel_lo=0, sel_hi=0, en=1, pump_en=0, div_rst=1, ref=0)
+        values.update(pdiv0=0, pdiv1=0, hold=0, sel_lo=0, sel_hi=0, en=1, settle=0, pump_en=0, div_rst=1, ref=0)
         values.update(levels)
         return values
 

@@ -189,7 +189,7 @@ BANDWIDTH_EDGES = (8e6, 12e6)
 PEAKING_LIMIT = 2.0
 
 PORTS = ("ref n0 n1 n2 n3 n4 pdiv0 pdiv1 band0 band1 band2 band3 icp0 icp1 icp2 icp3\n"
-         "+ pump_en hold sel_lo sel_hi div_rst en clk_out fb up dn wide vctrl vdda 0")
+         "+ pump_en hold sel_lo sel_hi div_rst en settle clk_out fb up dn wide vctrl vdda 0")
 LEVELS = ("bias.spice", "ring.spice", "divider.spice")
 PUMP_BLOCKS = ("xbias", "xcp")
 HOLD_BLOCKS = ("xbias", "xhold", "xfilter")
@@ -305,7 +305,7 @@ class Bench:
         values = {f"n{i}": bit for i, bit in enumerate(code_bits(ratio, 5))}
         values.update({f"band{i}": bit for i, bit in enumerate(code_bits(band, 4))})
         values.update({f"icp{i}": bit for i, bit in enumerate(code_bits(icp, 4))})
-        values.update(pdiv0=0, pdiv1=0, hold=0, sel_lo=0, sel_hi=0, en=1, pump_en=0, div_rst=0, ref=0)
+        values.update(pdiv0=0, pdiv1=0, hold=0, sel_lo=0, sel_hi=0, en=1, settle=0, pump_en=0, div_rst=0, ref=0)
         values.update(levels)
         return values
 

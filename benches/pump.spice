@@ -1,7 +1,7 @@
 * Pump bench: bias and pump, pulses from the idle state at held control voltages
 
 * bias and pump of the macro
-xbias vctrl vdda vbn vbp vlo vmid vhi iref_cp vdda 0 bias
+xbias vctrl vdda 0 vbn vbp vlo vmid vhi iref_cp vdda 0 bias
 xcp up upb dn dnb icp0 icp1 icp2 icp3 pump_en iref_cp vctrl vdda 0 cp
 
 * supplies, the fixtures on their own

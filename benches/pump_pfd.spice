@@ -2,7 +2,7 @@
 
 * phase detector driving the pump, pump disabled
 xpfd ref fb up upb dn dnb wide vdda 0 pfd
-xbias vctrl vdda vbn vbp vlo vmid vhi iref_cp vdda 0 bias
+xbias vctrl vdda 0 vbn vbp vlo vmid vhi iref_cp vdda 0 bias
 xcp up upb dn dnb icp0 icp1 icp2 icp3 pump_en iref_cp vctrl vdda 0 cp
 
 * supplies, the fixtures on their own

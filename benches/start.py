@@ -4,7 +4,6 @@
 import resource
 import sys
 import time
-import traceback
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 from string import Template
@@ -26,8 +25,11 @@ SEED = 11
 RATIO = 16
 
 # Enable rises on a reference edge this many periods into the run, from the
-# bias's operating point with en low.
-LEAD_PERIODS = 2
+# bias's operating point with en low. The nodes that only leakage holds with
+# en low move as the run leaves that point for the weaker shunt, and vctrl
+# steps by up to 5 mV through the V-to-I's input gates and settles within a
+# few nanoseconds (ss_cold), before en rises.
+LEAD_PERIODS = 4
 
 # Bias run: nothing switches between the sequence's steps, so the step is
 # capped at a quarter of a reference period and the edges of en and the
@@ -40,11 +42,23 @@ BIAS_STEP = 10e-12
 BIAS_MAX_STEP_PERIODS = 0.25
 BIAS_RETRIES = 2
 
+# Shunt on every node. The operating point with en low has nodes that only
+# leakage holds, such as the swing amplifier's tail with its tail bias off, and
+# it converges with 1 GOhm on every node. Elsewhere the shunt is 1 TOhm,
+# because 1 GOhm draws 0.3 nA from every node on vquiet, which moves it by
+# 0.4 mV a node through the ladder's 1 MOhm (ss_hot), while the bypass holds
+# it at vmid. The runs with en high start from the operating point with en
+# low as a guess. KLU failed these operating points at ss_cold where the
+# default solver converges, so the bias runs leave it out.
+OFF_SHUNT = 1e9
+SHUNT = 1e12
+
 # bias nodes recorded beside the lines that the ring sees
 LINES = ("vbn", "vbp")
 RECORDED = {"vbn": "xpll.vbn", "vbp": "xpll.vbp", "pamp": "xpll.xbias.pamp", "vquiet": "xpll.xbias.vquiet",
             "vtap": "xpll.xbias.vtap", "vr": "xpll.xbias.xiref.vr", "rep": "xpll.xbias.rep", "vctrl": "vctrl",
             "latch_p": "xpll.ring_p0", "latch_n": "xpll.ring_n0"}
+FILTERS = (RECORDED["vquiet"], RECORDED["vtap"])
 SAMPLES = ("start", "middle", "end")
 LATCH = ("latch_p", "latch_n")
 
@@ -92,6 +106,26 @@ def template(name):
     return Template(path.read_text())
 
 
+class Runner(Ring):
+    """The oscillator runner with its decks on the default sparse solver.
+
+    KLU failed the cold start's operating point in band 8 at vmid at ff_cold,
+    where the default solver converges. The bench compares its ring only with
+    itself, so the solver is its own choice.
+    """
+
+    def write(self, *args, **kwargs):
+        path = super().write(*args, **kwargs)
+        lines = path.read_text().splitlines()
+        options = [index for index, line in enumerate(lines) if line.lower().startswith(".options")]
+        if len(options) != 1:
+            raise SimulationError(f"{path.name} holds {len(options)} .options lines, one expected")
+        words = lines[options[0]].split()
+        lines[options[0]] = " ".join(word for word in words if word.lower() != "klu")
+        path.write_text("\n".join(lines) + "\n")
+        return path
+
+
 class Bench:
     def __init__(self, corner, pool):
         self.corner = corner
@@ -108,13 +142,14 @@ class Bench:
         self.netlist = Netlist(leaves, [(SPICE_DIR / name).read_text() for name in LEVELS])
         self.variant = self.workdir / "start_macro.spice"
         self.variant.write_text(start.bias_variant(self.netlist))
-        self.ring = Ring(corner, pool, SEED, label="ring", start_skip=RING_COLD_SKIP, dividers=False,
+        self.ring = Runner(corner, pool, SEED, label="ring", start_skip=RING_COLD_SKIP, dividers=False,
                          context="lean", decoder_sources=True)
         self.ring.periods = RING_PERIODS
         self.ring.control_skip = RING_CONTROL_SKIP
         self.ring.cold_step = RING_COLD_STEP
         self.ring.step_range = RING_STEP_RANGE
         self.settled = {}
+        self.off = None
         self.retried = []
         self.record = None
         self.figures = []
@@ -125,12 +160,13 @@ class Bench:
         values = {f"n{i}": bit for i, bit in enumerate(bits(RATIO, 5))}
         values.update({f"band{i}": bit for i, bit in enumerate(bits(self.band, 4))})
         values.update({f"icp{i}": bit for i, bit in enumerate(bits(8, 4))})
-        values.update(pdiv0=0, pdiv1=0, hold=1, pump_en=0, div_rst=1, ref=0, up=0, upb=1, dn=0, dnb=1)
+        values.update(pdiv0=0, pdiv1=0, hold=1, settle=0, pump_en=0, div_rst=1, ref=0, up=0, upb=1, dn=0, dnb=1)
         return code_lines(values, sources)
 
     def write(self, name, title, **substitutions):
-        substitutions.setdefault("nodeset", "")
+        substitutions.setdefault("initial", "")
         substitutions.setdefault("options", "")
+        substitutions.setdefault("shunt", f"{SHUNT:g}")
         body = template("start_bias.spice").substitute(variant=str(self.variant), ports=PORTS, macro="fagri_start",
                                                       **substitutions)
         path = self.workdir / f"{name}.cir"
@@ -148,6 +184,19 @@ class Bench:
             raise SimulationError(failure)
         return path
 
+    def off_point(self):
+        """Every node of the bias with en low, the start of the run from enable."""
+        name = "start_off"
+        sources = {"en": "dc 0", "settle": "dc 0"}
+        nodeset = f".nodeset v({RECORDED['vbn']})=0 v({RECORDED['vbp']})={{vdd}}"
+        path = self.write(name, "Start bench, the bias with en low", codes=self.codes(sources), initial=nodeset,
+                          shunt=f"{OFF_SHUNT:g}", analysis="", commands=f"op\nprint all > {name}.op", probes="")
+        return self.submit(name, path)
+
+    def off_state(self, job):
+        path = self.collect(job)
+        self.off = start.node_voltages(read_text(path.with_suffix(".op")))
+
     def operating_point(self, code, guess=None):
         """The bias settled with en high at one select code, Newton started from a guess where one is given."""
         levels = dict(zip(("sel_lo", "sel_hi"), start.CODES[code]))
@@ -157,7 +206,7 @@ class Bench:
         nodeset = "\n".join(f".nodeset v({RECORDED[label]})={value:.9g}" for label, value in sorted((guess or {}).items())
                             if label not in LATCH)
         path = self.write(name, f"Start bench, the bias settled at {code}", codes=self.codes(sources),
-                          nodeset=nodeset, analysis="",
+                          initial=nodeset, analysis="",
                           commands="op\n" + "\n".join(print_lines(nodes, f"{name}.op")), probes="")
         return self.submit(name, path)
 
@@ -172,16 +221,21 @@ class Bench:
         changes = sequence.select_changes()
         sources = {
             "en": f"pwl({level_pwl([(0, 0), (sequence.enable, 1)], self.vdd)})",
+            "settle": f"pwl({level_pwl(sequence.settle_changes(), self.vdd)})",
             "sel_lo": f"pwl({level_pwl([(moment, low) for moment, low, _ in changes], self.vdd)})",
             "sel_hi": f"pwl({level_pwl([(moment, high) for moment, _, high in changes], self.vdd)})",
         }
         name = "start_bias" if attempt == 0 else f"start_bias_{attempt}"
         vectors = " ".join(f"v({node})" for node in RECORDED.values())
         maxstep = BIAS_MAX_STEP_PERIODS * self.period * 0.5 ** attempt
-        # With en low the replica holds vbn at vss and vbp at vdd, and Newton
-        # needs that as its start at ss_cold.
-        nodeset = f".nodeset v({RECORDED['vbn']})=0 v({RECORDED['vbp']})={{vdd}}"
-        path = self.write(name, "Start bench, the bias from enable", codes=self.codes(sources), nodeset=nodeset,
+        # Every node starts held at the point with en low, whose Newton fails at
+        # the weak shunt at both cold corners even from that point as a guess.
+        # The ladder's filter nodes are left to the weak shunt's own solution,
+        # since the strong one holds them 0.4 mV low, from which they would
+        # relax over 10 us.
+        held = "\n".join(f".ic v({node})={value:.10g}" for node, value in sorted(self.off.items())
+                         if node not in FILTERS)
+        path = self.write(name, "Start bench, the bias from enable", codes=self.codes(sources), initial=held,
                           analysis=f".tran {BIAS_STEP:.3g} {sequence.stop:.6g} 0 {maxstep:.4g}",
                           commands=f"run\nset wr_singlescale\nset wr_vecnames\nwrdata {name}.txt {vectors}",
                           probes="")
@@ -300,17 +354,6 @@ class Bench:
         return sum(run["cpu"] for run in self.runs) + self.ring.cpu()
 
 
-def failed(stage, error):
-    cause = " ".join(str(error).split())
-    kind = {MeasureError: "measurement failed", SimulationError: "simulation failed"}.get(type(error))
-    if kind is None:
-        kind = f"crashed ({type(error).__name__})"
-        traceback.print_exception(error, file=sys.stderr)
-    print(f"# failed: {stage}: {kind}: {cause}", flush=True)
-    progress(f"{stage} {kind}: {cause}")
-    return 1
-
-
 def main():
     started = time.monotonic()
     try:
@@ -327,6 +370,7 @@ def main():
             progress(f"corner {corner.name}: {processes} worker processes, en at {sequence.enable * 1e9:g} ns, stop"
                      f" at {sequence.stop * 1e9:g} ns")
             stage = "bias"
+            bench.off_state(bench.off_point())
             transient = bench.transient()
             # Newton at vlo and vhi starts from the bias at vmid, without which it
             # fails at vhi at ss_cold
@@ -348,8 +392,11 @@ def main():
             worst = measure.worst(errors)
             report(f"bias start-up on transistors, mismatch seed {SEED}: the largest magnitude of the windows' errors",
                    [("settle_error_pct", abs(worst)), ("settle_error_signed_pct", worst)])
-        except Exception as error:
-            status = failed(stage, error)
+        except (SimulationError, MeasureError) as error:
+            cause = " ".join(str(error).split())
+            print(f"# failed: {stage}: {cause}", flush=True)
+            progress(f"{stage} failed: {cause}")
+            status = 1
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)
     runs = (bench.runs + bench.ring.runs) if bench else []

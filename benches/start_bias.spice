@@ -11,12 +11,13 @@ vfixture vfix 0 {vdd}
 * enable, select and static codes through kit buffers
 ${codes}
 
-${nodeset}
+* node guesses, or the start held at the point with en low
+${initial}
 
 * The kit cells' charges lie far below the default chgtol of 10 fC, so their
 * edges have no truncation control, and at -40 C a step that lands inside one
 * fails to converge. chgtol is lowered to bring them under control.
-.options method=trap rshunt=1e9 abstol=1e-10 chgtol=1e-17 klu ${options}
+.options method=trap rshunt=${shunt} abstol=1e-10 chgtol=1e-17 ${options}
 ${analysis}
 
 .control

@@ -21,7 +21,7 @@ rcontrol control_source vctrl 10
 * internal nodes take no .ic and are solved with the rest.
 ${initial}
 
-.options method=trap noopiter rshunt=1e9 abstol=1e-10 klu ${options}
+.options method=trap noopiter rshunt=1e9 abstol=1e-10 ${options}
 .tran ${step} ${stop} 0 ${maxstep}
 
 .control

@@ -22,7 +22,7 @@ BENCHES = ROOT / "benches"
 CONFIGURATION = ROOT / "signoff" / "fagri.toml"
 LEVELS = ("bias.spice", "ring.spice", "divider.spice", "fagri.spice")
 PORTS = ("ref n0 n1 n2 n3 n4 pdiv0 pdiv1 band0 band1 band2 band3 icp0 icp1 icp2 icp3\n"
-         "+ pump_en hold sel_lo sel_hi div_rst en clk_out fb up dn wide vctrl vdda 0 upb dnb")
+         "+ pump_en hold sel_lo sel_hi div_rst en settle clk_out fb up dn wide vctrl vdda 0 upb dnb")
 TOP_NETS = PORTS.replace("+", " ").split()
 OUTPUTS = ("fb", "clk_out", "wide")
 CORNERS = 5
@@ -645,7 +645,7 @@ class Ring:
         values = {f"n{i}": bit for i, bit in enumerate(bits(RATIO, 5))}
         values.update({f"band{i}": bit for i, bit in enumerate(bits(band, 4))})
         values.update({f"icp{i}": bit for i, bit in enumerate(bits(8, 4))})
-        values.update(pdiv0=0, pdiv1=0, hold=0, sel_lo=0, sel_hi=0, en=1, pump_en=0, div_rst=0, ref=0,
+        values.update(pdiv0=0, pdiv1=0, hold=0, sel_lo=0, sel_hi=0, en=1, settle=0, pump_en=0, div_rst=0, ref=0,
                       up=0, upb=1, dn=0, dnb=1)
         values.update(levels)
         for net in drop:

@@ -21,6 +21,9 @@ BAND_PORT = re.compile(r"^\s*output\s+logic\s+\[(\d+):0\]\s+band\s*,", re.M)
 # counter's value 1.5 reference periods before it, at both ends of a window.
 SYNC_LAG = 1.5
 
+ALL_LINE = re.compile(r"^(\S+) = (\S+)$")
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+
 # hold select codes (sel_lo, sel_hi)
 CODES = {"vmid": (1, 1), "vlo": (1, 0), "vhi": (0, 1)}
 
@@ -103,6 +106,10 @@ class Sequence:
             changes.append((self.edge(first),) + CODES[code])
         return changes
 
+    def settle_changes(self):
+        """(time, level) of settle from time 0: high from en rising through the bias settle."""
+        return [(0.0, 0), (self.enable, 1), (self.settle_end, 0)]
+
     def samples(self, window):
         """Start, middle and end of a window."""
         start, end = self.windows[window]
@@ -141,6 +148,28 @@ def reference_frequency(first, last, tolerance):
         raise MeasureError(f"the ring at the settled bias moved {drift * 100:.4g}% between its first and last"
                            f" segment, more than {tolerance * 100:.3g}%")
     return float(np.mean(values))
+
+
+def node_voltages(text):
+    """Node voltages of an operating point printed with 'print all', without device models' internal nodes.
+
+    ngspice ignores a guess on a BSIM-CMG internal node (its name holds a
+    #), and branch currents are no nodes.
+    """
+    found = {}
+    for line in text.splitlines():
+        match = ALL_LINE.match(line.strip())
+        if not match:
+            continue
+        name, value = match.groups()
+        if "#" in name:
+            continue
+        if not NUMBER.fullmatch(value):
+            raise MeasureError(f"garbled node voltage: {line.strip()}")
+        found[name.lower()] = float(value)
+    if not found:
+        raise MeasureError("the operating point printed no node voltage")
+    return found
 
 
 def sample(t, values, times):

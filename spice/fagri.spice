@@ -1,10 +1,10 @@
 * Fagri analog macro
 
 .subckt fagri ref n0 n1 n2 n3 n4 pdiv0 pdiv1 band0 band1 band2 band3 icp0 icp1 icp2 icp3
-+ pump_en hold sel_lo sel_hi div_rst en clk_out fb up dn wide vctrl vdd vss
++ pump_en hold sel_lo sel_hi div_rst en settle clk_out fb up dn wide vctrl vdd vss
 
 * bias, ladder and hold voltages
-xbias vctrl en vbn vbp vlo vmid vhi iref_cp vdd vss bias
+xbias vctrl en settle vbn vbp vlo vmid vhi iref_cp vdd vss bias
 xhold vlo vmid vhi sel_lo sel_hi hold_v vdd vss hold_mux
 
 * oscillator

@@ -83,6 +83,7 @@ def test_windows_and_select_changes_in_reference_periods():
     assert changes[0] == (0.0, 1, 1)
     assert changes[1] == (pytest.approx(enable + 320 * period), 1, 0)
     assert changes[2] == (pytest.approx(enable + 520 * period), 0, 1)
+    assert sequence.settle_changes() == [(0.0, 0), (enable, 1), (pytest.approx(enable + 32 * period), 0)]
     first, middle, last = sequence.samples("search")
     assert middle == pytest.approx(0.5 * (first + last))
 
@@ -221,3 +222,19 @@ def test_the_bias_variant_of_the_project_keeps_its_draws(tmp_path):
     assert kept["xcp"].startswith("draws_") and kept["xpfd"].startswith("draws_")
     assert any(words[0].startswith("nload_pump") for words in lines)
     assert bench.PORTS.replace("+", " ").split()[-2:] == ["upb", "dnb"]
+
+
+# operating point with every node
+
+
+def test_node_voltages_skip_internal_nodes_and_branches():
+    text = "\n".join(["band0 = 1.9e-09", "xpll.vbn = 4.3e-01", "n.xpll.xcell0.nm1#di = 3.0e-01",
+                      "vanalog#branch = -1.2e-03", "Circuit: deck"])
+    assert start.node_voltages(text) == {"band0": pytest.approx(1.9e-9), "xpll.vbn": pytest.approx(0.43)}
+
+
+def test_node_voltages_refuse_garbled_or_empty_output():
+    with pytest.raises(MeasureError, match="garbled"):
+        start.node_voltages("xpll.vbn = nan-ish")
+    with pytest.raises(MeasureError, match="no node voltage"):
+        start.node_voltages("Circuit: deck\nNote: nothing")

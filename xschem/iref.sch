@@ -11,8 +11,10 @@ C {devices/opin.sym} -300 -310 0 0 {name=p4 lab=pamp}
 C {devices/opin.sym} -300 -280 0 0 {name=p5 lab=iref_cp}
 C {devices/ipin.sym} -300 -250 0 0 {name=p6 lab=en}
 C {devices/opin.sym} -300 -220 0 0 {name=p7 lab=enb}
-C {devices/iopin.sym} -300 -190 0 0 {name=p8 lab=vdd}
-C {devices/iopin.sym} -300 -160 0 0 {name=p9 lab=vss}
+C {devices/ipin.sym} -300 -190 0 0 {name=p8 lab=settle}
+C {devices/iopin.sym} -300 -160 0 0 {name=p9 lab=vquiet}
+C {devices/iopin.sym} -300 -130 0 0 {name=p10 lab=vdd}
+C {devices/iopin.sym} -300 -100 0 0 {name=p11 lab=vss}
 C {devices/res.sym} 200 0 0 0 {name=RA value=350k m=1}
 T {divider: forced level at 0.65 vdd} 230 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 200 -30 0 0 {name=l10 lab=vdd}
@@ -475,31 +477,141 @@ C {devices/capa.sym} 1000 3000 0 0 {name=C1 value=200f m=1}
 T {dominant pole of the current loop} 1030 2940 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1000 2970 0 0 {name=l304 lab=pbias}
 C {devices/lab_pin.sym} 1000 3030 0 0 {name=l305 lab=vss}
-C {symbols/pfet.sym} 1400 3000 0 0 {name=M3 model=pmos_lvt l=20n nfin=2}
-T {2 fins: amplifier bias diode, free of a zero-current state} 1440 2940 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1420 2970 0 0 {name=l306 lab=pamp}
-C {devices/lab_pin.sym} 1380 3000 0 0 {name=l307 lab=pamp}
-C {devices/lab_pin.sym} 1420 3030 0 0 {name=l308 lab=vdd}
-C {devices/lab_pin.sym} 1420 3000 0 0 {name=l309 lab=vdd}
-C {devices/res.sym} 1800 3000 0 0 {name=R2 value=100k m=1}
-T {sets about 3 uA for the amplifier bias} 1830 2940 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1800 2970 0 0 {name=l310 lab=pamp}
-C {devices/lab_pin.sym} 1800 3030 0 0 {name=l311 lab=enx}
-C {symbols/nfet.sym} 2200 3000 0 0 {name=M4 model=nmos_lvt l=20n nfin=2}
-T {2 fins: en low removes the amplifier bias} 2240 2940 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2220 2970 0 0 {name=l312 lab=enx}
-C {devices/lab_pin.sym} 2180 3000 0 0 {name=l313 lab=en}
-C {devices/lab_pin.sym} 2220 3030 0 0 {name=l314 lab=vss}
-C {devices/lab_pin.sym} 2220 3000 0 0 {name=l315 lab=vss}
-C {symbols/pfet.sym} 2600 3000 0 0 {name=M6 model=pmos_lvt l=20n nfin=1}
-T {1 fin: enable inverter} 2640 2940 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2620 2970 0 0 {name=l316 lab=enb}
-C {devices/lab_pin.sym} 2580 3000 0 0 {name=l317 lab=en}
-C {devices/lab_pin.sym} 2620 3030 0 0 {name=l318 lab=vdd}
-C {devices/lab_pin.sym} 2620 3000 0 0 {name=l319 lab=vdd}
-C {symbols/nfet.sym} 3000 3000 0 0 {name=M7 model=nmos_lvt l=20n nfin=1}
-T {1 fin: enable inverter} 3040 2940 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 3020 2970 0 0 {name=l320 lab=enb}
-C {devices/lab_pin.sym} 2980 3000 0 0 {name=l321 lab=en}
-C {devices/lab_pin.sym} 3020 3030 0 0 {name=l322 lab=vss}
-C {devices/lab_pin.sym} 3020 3000 0 0 {name=l323 lab=vss}
+C {symbols/pfet.sym} 1400 3000 0 0 {name=M6 model=pmos_lvt l=20n nfin=1}
+T {1 fin: enable inverter} 1440 2940 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1420 2970 0 0 {name=l316 lab=enb}
+C {devices/lab_pin.sym} 1380 3000 0 0 {name=l317 lab=en}
+C {devices/lab_pin.sym} 1420 3030 0 0 {name=l318 lab=vdd}
+C {devices/lab_pin.sym} 1420 3000 0 0 {name=l319 lab=vdd}
+C {symbols/nfet.sym} 1800 3000 0 0 {name=M7 model=nmos_lvt l=20n nfin=1}
+T {1 fin: enable inverter} 1840 2940 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1820 2970 0 0 {name=l320 lab=enb}
+C {devices/lab_pin.sym} 1780 3000 0 0 {name=l321 lab=en}
+C {devices/lab_pin.sym} 1820 3030 0 0 {name=l322 lab=vss}
+C {devices/lab_pin.sym} 1820 3000 0 0 {name=l323 lab=vss}
+C {symbols/pfet.sym} 2200 3000 0 0 {name=MD0 model=pmos_lvt l=20n nfin=8}
+T {8 fins, one of 8: amplifier bias diode at the density of the single 2-fin diode before it, offset averaged over units} 2240 2940 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2220 2970 0 0 {name=l324 lab=pd}
+C {devices/lab_pin.sym} 2180 3000 0 0 {name=l325 lab=pd}
+C {devices/lab_pin.sym} 2220 3030 0 0 {name=l326 lab=vdd}
+C {devices/lab_pin.sym} 2220 3000 0 0 {name=l327 lab=vdd}
+C {devices/res.sym} 2600 3000 0 0 {name=RD0 value=25k m=1}
+T {one of 8: about 16 uA a unit, the density of 100 kOhm into 2 fins} 2630 2940 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2600 2970 0 0 {name=l328 lab=pd}
+C {devices/lab_pin.sym} 2600 3030 0 0 {name=l329 lab=enx}
+C {symbols/pfet.sym} 3000 3000 0 0 {name=MD1 model=pmos_lvt l=20n nfin=8}
+T {8 fins, one of 8: amplifier bias diode at the density of the single 2-fin diode before it, offset averaged over units} 3040 2940 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3020 2970 0 0 {name=l330 lab=pd}
+C {devices/lab_pin.sym} 2980 3000 0 0 {name=l331 lab=pd}
+C {devices/lab_pin.sym} 3020 3030 0 0 {name=l332 lab=vdd}
+C {devices/lab_pin.sym} 3020 3000 0 0 {name=l333 lab=vdd}
+C {devices/res.sym} 200 3300 0 0 {name=RD1 value=25k m=1}
+T {one of 8: about 16 uA a unit, the density of 100 kOhm into 2 fins} 230 3240 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 200 3270 0 0 {name=l334 lab=pd}
+C {devices/lab_pin.sym} 200 3330 0 0 {name=l335 lab=enx}
+C {symbols/pfet.sym} 600 3300 0 0 {name=MD2 model=pmos_lvt l=20n nfin=8}
+T {8 fins, one of 8: amplifier bias diode at the density of the single 2-fin diode before it, offset averaged over units} 640 3240 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 620 3270 0 0 {name=l336 lab=pd}
+C {devices/lab_pin.sym} 580 3300 0 0 {name=l337 lab=pd}
+C {devices/lab_pin.sym} 620 3330 0 0 {name=l338 lab=vdd}
+C {devices/lab_pin.sym} 620 3300 0 0 {name=l339 lab=vdd}
+C {devices/res.sym} 1000 3300 0 0 {name=RD2 value=25k m=1}
+T {one of 8: about 16 uA a unit, the density of 100 kOhm into 2 fins} 1030 3240 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1000 3270 0 0 {name=l340 lab=pd}
+C {devices/lab_pin.sym} 1000 3330 0 0 {name=l341 lab=enx}
+C {symbols/pfet.sym} 1400 3300 0 0 {name=MD3 model=pmos_lvt l=20n nfin=8}
+T {8 fins, one of 8: amplifier bias diode at the density of the single 2-fin diode before it, offset averaged over units} 1440 3240 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1420 3270 0 0 {name=l342 lab=pd}
+C {devices/lab_pin.sym} 1380 3300 0 0 {name=l343 lab=pd}
+C {devices/lab_pin.sym} 1420 3330 0 0 {name=l344 lab=vdd}
+C {devices/lab_pin.sym} 1420 3300 0 0 {name=l345 lab=vdd}
+C {devices/res.sym} 1800 3300 0 0 {name=RD3 value=25k m=1}
+T {one of 8: about 16 uA a unit, the density of 100 kOhm into 2 fins} 1830 3240 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1800 3270 0 0 {name=l346 lab=pd}
+C {devices/lab_pin.sym} 1800 3330 0 0 {name=l347 lab=enx}
+C {symbols/pfet.sym} 2200 3300 0 0 {name=MD4 model=pmos_lvt l=20n nfin=8}
+T {8 fins, one of 8: amplifier bias diode at the density of the single 2-fin diode before it, offset averaged over units} 2240 3240 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2220 3270 0 0 {name=l348 lab=pd}
+C {devices/lab_pin.sym} 2180 3300 0 0 {name=l349 lab=pd}
+C {devices/lab_pin.sym} 2220 3330 0 0 {name=l350 lab=vdd}
+C {devices/lab_pin.sym} 2220 3300 0 0 {name=l351 lab=vdd}
+C {devices/res.sym} 2600 3300 0 0 {name=RD4 value=25k m=1}
+T {one of 8: about 16 uA a unit, the density of 100 kOhm into 2 fins} 2630 3240 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2600 3270 0 0 {name=l352 lab=pd}
+C {devices/lab_pin.sym} 2600 3330 0 0 {name=l353 lab=enx}
+C {symbols/pfet.sym} 3000 3300 0 0 {name=MD5 model=pmos_lvt l=20n nfin=8}
+T {8 fins, one of 8: amplifier bias diode at the density of the single 2-fin diode before it, offset averaged over units} 3040 3240 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3020 3270 0 0 {name=l354 lab=pd}
+C {devices/lab_pin.sym} 2980 3300 0 0 {name=l355 lab=pd}
+C {devices/lab_pin.sym} 3020 3330 0 0 {name=l356 lab=vdd}
+C {devices/lab_pin.sym} 3020 3300 0 0 {name=l357 lab=vdd}
+C {devices/res.sym} 200 3600 0 0 {name=RD5 value=25k m=1}
+T {one of 8: about 16 uA a unit, the density of 100 kOhm into 2 fins} 230 3540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 200 3570 0 0 {name=l358 lab=pd}
+C {devices/lab_pin.sym} 200 3630 0 0 {name=l359 lab=enx}
+C {symbols/pfet.sym} 600 3600 0 0 {name=MD6 model=pmos_lvt l=20n nfin=8}
+T {8 fins, one of 8: amplifier bias diode at the density of the single 2-fin diode before it, offset averaged over units} 640 3540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 620 3570 0 0 {name=l360 lab=pd}
+C {devices/lab_pin.sym} 580 3600 0 0 {name=l361 lab=pd}
+C {devices/lab_pin.sym} 620 3630 0 0 {name=l362 lab=vdd}
+C {devices/lab_pin.sym} 620 3600 0 0 {name=l363 lab=vdd}
+C {devices/res.sym} 1000 3600 0 0 {name=RD6 value=25k m=1}
+T {one of 8: about 16 uA a unit, the density of 100 kOhm into 2 fins} 1030 3540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1000 3570 0 0 {name=l364 lab=pd}
+C {devices/lab_pin.sym} 1000 3630 0 0 {name=l365 lab=enx}
+C {symbols/pfet.sym} 1400 3600 0 0 {name=MD7 model=pmos_lvt l=20n nfin=8}
+T {8 fins, one of 8: amplifier bias diode at the density of the single 2-fin diode before it, offset averaged over units} 1440 3540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1420 3570 0 0 {name=l366 lab=pd}
+C {devices/lab_pin.sym} 1380 3600 0 0 {name=l367 lab=pd}
+C {devices/lab_pin.sym} 1420 3630 0 0 {name=l368 lab=vdd}
+C {devices/lab_pin.sym} 1420 3600 0 0 {name=l369 lab=vdd}
+C {devices/res.sym} 1800 3600 0 0 {name=RD7 value=25k m=1}
+T {one of 8: about 16 uA a unit, the density of 100 kOhm into 2 fins} 1830 3540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1800 3570 0 0 {name=l370 lab=pd}
+C {devices/lab_pin.sym} 1800 3630 0 0 {name=l371 lab=enx}
+C {symbols/nfet.sym} 2200 3600 0 0 {name=M4 model=nmos_lvt l=20n nfin=64}
+T {64 fins: en low removes the amplifier bias, the old switch's fins a diode fin} 2240 3540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2220 3570 0 0 {name=l372 lab=enx}
+C {devices/lab_pin.sym} 2180 3600 0 0 {name=l373 lab=en}
+C {devices/lab_pin.sym} 2220 3630 0 0 {name=l374 lab=vss}
+C {devices/lab_pin.sym} 2220 3600 0 0 {name=l375 lab=vss}
+C {devices/res.sym} 2600 3600 0 0 {name=RF value=14.5k m=1}
+T {with CT sets the tail bias's corner of the single diode at ss_hot, which the units alone would raise 32 times} 2630 3540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2600 3570 0 0 {name=l376 lab=pd}
+C {devices/lab_pin.sym} 2600 3630 0 0 {name=l377 lab=pamp}
+C {symbols/nfet.sym} 3000 3600 0 0 {name=MBN model=nmos_slvt l=20n nfin=32}
+T {32 fins slvt: bypass of RF while settle is high, so CT charges from the units within the settle} 3040 3540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3020 3570 0 0 {name=l378 lab=pd}
+C {devices/lab_pin.sym} 2980 3600 0 0 {name=l379 lab=settle}
+C {devices/lab_pin.sym} 3020 3630 0 0 {name=l380 lab=pamp}
+C {devices/lab_pin.sym} 3020 3600 0 0 {name=l381 lab=vss}
+C {symbols/pfet.sym} 200 3900 0 0 {name=MBP model=pmos_slvt l=20n nfin=32}
+T {32 fins slvt: bypass of RF, the pMOS half, which conducts from pamp near vdd down} 240 3840 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 220 3870 0 0 {name=l382 lab=pd}
+C {devices/lab_pin.sym} 180 3900 0 0 {name=l383 lab=settleb}
+C {devices/lab_pin.sym} 220 3930 0 0 {name=l384 lab=pamp}
+C {devices/lab_pin.sym} 220 3900 0 0 {name=l385 lab=vdd}
+C {symbols/nfet.sym} 600 3900 0 0 {name=MQN model=nmos_slvt l=20n nfin=8}
+T {8 fins slvt: bypass of the ladder's 1 MOhm into vquiet while settle is high, about 1 kOhm with its pMOS} 640 3840 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 620 3870 0 0 {name=l386 lab=vmid}
+C {devices/lab_pin.sym} 580 3900 0 0 {name=l387 lab=settle}
+C {devices/lab_pin.sym} 620 3930 0 0 {name=l388 lab=vquiet}
+C {devices/lab_pin.sym} 620 3900 0 0 {name=l389 lab=vss}
+C {symbols/pfet.sym} 1000 3900 0 0 {name=MQP model=pmos_slvt l=20n nfin=8}
+T {8 fins slvt: bypass of the ladder's 1 MOhm into vquiet, the pMOS half} 1040 3840 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1020 3870 0 0 {name=l390 lab=vmid}
+C {devices/lab_pin.sym} 980 3900 0 0 {name=l391 lab=settleb}
+C {devices/lab_pin.sym} 1020 3930 0 0 {name=l392 lab=vquiet}
+C {devices/lab_pin.sym} 1020 3900 0 0 {name=l393 lab=vdd}
+C {symbols/pfet.sym} 1400 3900 0 0 {name=M8 model=pmos_lvt l=20n nfin=1}
+T {1 fin: settle inverter for the bypasses' pMOS gates} 1440 3840 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1420 3870 0 0 {name=l394 lab=settleb}
+C {devices/lab_pin.sym} 1380 3900 0 0 {name=l395 lab=settle}
+C {devices/lab_pin.sym} 1420 3930 0 0 {name=l396 lab=vdd}
+C {devices/lab_pin.sym} 1420 3900 0 0 {name=l397 lab=vdd}
+C {symbols/nfet.sym} 1800 3900 0 0 {name=M9 model=nmos_lvt l=20n nfin=1}
+T {1 fin: settle inverter for the bypasses' pMOS gates} 1840 3840 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1820 3870 0 0 {name=l398 lab=settleb}
+C {devices/lab_pin.sym} 1780 3900 0 0 {name=l399 lab=settle}
+C {devices/lab_pin.sym} 1820 3930 0 0 {name=l400 lab=vss}
+C {devices/lab_pin.sym} 1820 3900 0 0 {name=l401 lab=vss}

@@ -10,7 +10,7 @@ NM4 clock fb vss vss nmos_lvt l=20n nfin=1
 NM1 clock input vss vss nmos_lvt l=20n nfin=1
 .ends d2s
 .subckt fagri ref n0 n1 n2 n3 n4 pdiv0 pdiv1 band0 band1 band2 band3 icp0 icp1 icp2 icp3 pump_en hold sel_lo
-+ sel_hi div_rst en clk_out fb up dn wide vctrl vdda vss
++ sel_hi div_rst en settle clk_out fb up dn wide vctrl vdda vss
 xd2s_divider vctrl divider_clock vdda vss d2s
 xfbdiv divider_clock fb div_rst vdda vss fbdiv
 .ends fagri

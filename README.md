@@ -167,6 +167,7 @@ The analog macro is the subcircuit `fagri` in `spice/fagri.spice`. Every digital
 | `sel_lo`, `sel_hi` | in | hold voltage select |
 | `div_rst` | in | feedback divider reset, high stops `fb` |
 | `en` | in | bias enable, low stops the ring and every bias current |
+| `settle` | in | high while the sequence settles the bias, which bypasses the bias's slow filters; low in lock |
 | `clk_out` | out | output clock after the post-divider and driver |
 | `fb` | out | feedback divider output to the control logic and the phase detector |
 | `up`, `dn` | out | phase detector outputs, for test |
@@ -213,15 +214,15 @@ The divider counts N = 8 to 31. The control logic refuses any other N than 8 to 
 
 After reset the control logic runs this sequence by itself. Cycles are rising edges of the 250 MHz reference from the start of the run, and the numbers in brackets apply when the band search ends at code 0 and counts one more window there. The architecture's section Control logic and `doc/logic.rst` give the counts and rules of each step.
 
-| Step | From cycle | Cycles | `hold` | `sel_lo sel_hi` | `pump_en` | `div_rst` |
-|---|---|---|---|---|---|---|
-| Bias settle | 0 | 32 | 1 | 11 | 0 | 1 |
-| Band search, four trials | 32 | 288 | 1 | 11 | 0 | 0 |
-| Extra trial at band 0 | 320 | 72 | 1 | 11 | 0 | 0 |
-| Gain trim at `vlo` | 320 [392] | 200 | 1 | 10 | 0 | 0 |
-| Gain trim at `vhi` | 520 [592] | 200 | 1 | 01 | 0 | 0 |
-| Close | 720 [792] | 16 | 1 | 11 | 1 from its cycle 12 | 1, released at its cycle 8 |
-| Acquire and lock | 736 [808] | 128 at least | 0 | 00 from its cycle 1 | 1 | 0 |
+| Step | From cycle | Cycles | `hold` | `sel_lo sel_hi` | `pump_en` | `div_rst` | `settle` |
+|---|---|---|---|---|---|---|---|
+| Bias settle | 0 | 32 | 1 | 11 | 0 | 1 | 1 |
+| Band search, four trials | 32 | 288 | 1 | 11 | 0 | 0 | 0 |
+| Extra trial at band 0 | 320 | 72 | 1 | 11 | 0 | 0 | 0 |
+| Gain trim at `vlo` | 320 [392] | 200 | 1 | 10 | 0 | 0 | 0 |
+| Gain trim at `vhi` | 520 [592] | 200 | 1 | 01 | 0 | 0 | 0 |
+| Close | 720 [792] | 16 | 1 | 11 | 1 from its cycle 12 | 1, released at its cycle 8 | 0 |
+| Acquire and lock | 736 [808] | 128 at least | 0 | 00 from its cycle 1 | 1 | 0 | 0 |
 
 ## Use
 
