@@ -6,7 +6,6 @@ import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
-from string import Template
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
@@ -16,11 +15,10 @@ from fagri import measure, noise, start
 from fagri.loop import Netlist, bits, increasing, level_pwl
 from fagri.measure import MeasureError
 from fagri.model import REFERENCE
-from fagri.oscillator import (LEVELS, PORTS, Ring, control_key, initial_conditions, ngspice, parse_points,
-                              pool_size, print_lines, read_text)
+from fagri.oscillator import (LEVELS, PORTS, SPARSE, Ring, control_key, initial_conditions, ngspice, parse_points,
+                              pool_size, print_lines, read_text, template)
 from fagri.spice import SPICE_DIR, Corner, SimulationError, code_lines, read_table, write_deck
 
-BENCHES = Path(__file__).resolve().parent
 SEED = 11
 RATIO = 16
 
@@ -99,33 +97,6 @@ def report(comment, figures):
     sys.stdout.flush()
 
 
-def template(name):
-    path = BENCHES / name
-    if not path.is_file():
-        raise SimulationError(f"missing {path}")
-    return Template(path.read_text())
-
-
-class Runner(Ring):
-    """The oscillator runner with its decks on the default sparse solver.
-
-    KLU failed the cold start's operating point in band 8 at vmid at ff_cold,
-    where the default solver converges. The bench compares its ring only with
-    itself, so the solver is its own choice.
-    """
-
-    def write(self, *args, **kwargs):
-        path = super().write(*args, **kwargs)
-        lines = path.read_text().splitlines()
-        options = [index for index, line in enumerate(lines) if line.lower().startswith(".options")]
-        if len(options) != 1:
-            raise SimulationError(f"{path.name} holds {len(options)} .options lines, one expected")
-        words = lines[options[0]].split()
-        lines[options[0]] = " ".join(word for word in words if word.lower() != "klu")
-        path.write_text("\n".join(lines) + "\n")
-        return path
-
-
 class Bench:
     def __init__(self, corner, pool):
         self.corner = corner
@@ -142,12 +113,16 @@ class Bench:
         self.netlist = Netlist(leaves, [(SPICE_DIR / name).read_text() for name in LEVELS])
         self.variant = self.workdir / "start_macro.spice"
         self.variant.write_text(start.bias_variant(self.netlist))
-        self.ring = Runner(corner, pool, SEED, label="ring", start_skip=RING_COLD_SKIP, dividers=False,
+        self.ring = Ring(corner, pool, SEED, label="ring", start_skip=RING_COLD_SKIP, dividers=False,
                          context="lean", decoder_sources=True)
         self.ring.periods = RING_PERIODS
         self.ring.control_skip = RING_CONTROL_SKIP
         self.ring.cold_step = RING_COLD_STEP
         self.ring.step_range = RING_STEP_RANGE
+        # KLU failed the cold start's operating point in band 8 at vmid at
+        # ff_cold, where the default solver converges, and the bench compares
+        # its ring only with itself.
+        self.ring.options = SPARSE
         self.settled = {}
         self.off = None
         self.retried = []

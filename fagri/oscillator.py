@@ -74,6 +74,13 @@ RUNS = 3
 # half the step, then at a quarter of it with the convergence aids below.
 RETRIES = 2
 RETRY_OPTIONS = "gmin=1e-11 itl1=500 itl4=50 chgtol=1e-17"
+
+# This word among a run's options puts its deck on ngspice's default sparse
+# solver in place of KLU. A point or operating point that fails its last
+# retry goes once more so, because KLU failed the operating point of a cold
+# start in the lean deck at tt and ff_cold where the default solver converged
+# (start and oscillator benches, schematic with the bias's start-up bypasses).
+SPARSE = "sparse"
 START_SKIP = 12e-9
 BAND_SKIP = 0.3e-9
 CONTROL_SKIP = 5e-9
@@ -675,7 +682,10 @@ class Ring:
 
     def write(self, name, template_name, title, options=None, **substitutions):
         options = self.options if options is None else options
+        options, sparse = solver_options(options)
         body = template(template_name).safe_substitute(options=options, **substitutions)
+        if sparse:
+            body = default_solver(body)
         path = self.workdir / f"{name}.cir"
         write_deck(path, self.corner, body, title, seed=self.seed, includes=LEVELS, mismatch=self.mismatch)
         return path
@@ -698,8 +708,10 @@ class Ring:
 
     def operating_point(self, vctrl, names):
         """Node voltages at an operating point of the macro without its dividers, again with convergence aids on a failure."""
-        for attempt in range(self.retries + 1):
+        for attempt in range(self.retries + 2):
             options = self.options if attempt == 0 else f"{self.options} {self.retry_options}".strip()
+            if attempt > self.retries:
+                options = f"{options} {SPARSE}"
             # a retry starts Newton from the bias of an earlier operating point
             guess = self.op_guess if attempt > 0 and self.op_guess else {}
             name = self.name(f"op_{round(vctrl * 1e4):04d}")
@@ -714,10 +726,11 @@ class Ring:
                 self.op_guess = self.op_guess or {net: point[net] for net in names if net in self.bias_nets}
                 return point
             except (SimulationError, MeasureError) as error:
-                if attempt >= self.retries:
+                if attempt > self.retries or SPARSE in self.options.split():
                     raise
                 self.retried.append((name, str(error)))
-                self.progress(f"operating point at {vctrl:.4f} V failed ({error}), again with {self.retry_options}")
+                self.progress(f"operating point at {vctrl:.4f} V failed ({error}), again with {self.retry_options}"
+                              + (" on the default solver" if attempt == self.retries else ""))
         raise MeasureError("no operating point attempt ran")
 
     def ladder(self):
@@ -1044,7 +1057,12 @@ class Ring:
                     plan = retry_plan(point.failures, self.options, self.retry_options)
                     if self.point_retry is not None:
                         plan = (1.0, f"{self.options} {self.point_retry}".strip())
-                    if point.failures > self.retries:
+                    if point.failures == self.retries + 1 and SPARSE not in self.options.split():
+                        last = retry_plan(self.retries, self.options, self.retry_options)
+                        if self.point_retry is not None:
+                            last = (1.0, f"{self.options} {self.point_retry}".strip())
+                        plan = (last[0], f"{last[1]} {SPARSE}")
+                    elif point.failures > self.retries:
                         raise MeasureError(f"band {point.band} at {point.vctrl:.4f} V failed in {point.failures}"
                                            f" runs, the last: {error}") from None
                     self.retried.append((path.stem, str(error)))
@@ -1340,6 +1358,23 @@ def pump_load(netlist):
     if model is None:
         raise MeasureError(f"the pump has no diode on {PUMP_INPUT}")
     return diode_stack(total, model, node)
+
+
+def solver_options(options):
+    """A run's options without the solver word, and whether it asks for the default solver."""
+    words = options.split()
+    return " ".join(word for word in words if word != SPARSE), SPARSE in words
+
+
+def default_solver(text):
+    """A deck whose .options lines ask for KLU, with KLU taken out."""
+    lines = text.splitlines()
+    found = [index for index, line in enumerate(lines) if line.lstrip().lower().startswith(".options")]
+    if not found:
+        raise MeasureError("the deck has no .options line to take KLU from")
+    for index in found:
+        lines[index] = " ".join(word for word in lines[index].split() if word.lower() != "klu")
+    return "\n".join(lines) + "\n"
 
 
 def rename_instances(text, renamed):

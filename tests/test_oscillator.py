@@ -414,7 +414,25 @@ def test_failed_point_goes_again_by_count_then_gives_its_frequency():
 
 
 def test_point_failing_past_its_retries_fails_the_bench():
+    ring = ScriptedRing(4)
+    point = oscillator.Point(3, 0.35, "cold")
+    with pytest.raises(MeasureError):
+        ring.execute({point.key: point})
+    assert len(ring.runs_made) == 4
+
+
+def test_point_goes_on_the_default_solver_after_its_last_retry():
     ring = ScriptedRing(3)
+    point = oscillator.Point(3, 0.35, "cold")
+    ring.execute({point.key: point})
+    assert [options for _, options in ring.runs_made] == [None, "", "gmin=1e-11", f"gmin=1e-11 {oscillator.SPARSE}"]
+    assert ring.runs_made[-1][0] == pytest.approx(0.25)
+    assert point.frequency == 4e9
+
+
+def test_point_already_on_the_default_solver_fails_after_its_retries():
+    ring = ScriptedRing(3)
+    ring.options = oscillator.SPARSE
     point = oscillator.Point(3, 0.35, "cold")
     with pytest.raises(MeasureError):
         ring.execute({point.key: point})
@@ -650,3 +668,14 @@ def test_reserve_counts_round_up_in_the_window():
     for worst, window in ((-1.0, 192), (float("nan"), 192), (5.0, 0)):
         with pytest.raises(MeasureError):
             oscillator.reserve_counts(worst, window)
+
+
+def test_solver_word_leaves_the_options_and_klu_leaves_the_deck():
+    assert oscillator.solver_options("gmin=1e-11 sparse") == ("gmin=1e-11", True)
+    assert oscillator.solver_options("gmin=1e-11") == ("gmin=1e-11", False)
+    deck = "* deck\n.options method=trap noopiter rshunt=1e9 klu gmin=1e-11\n.tran 1p 1n\n"
+    text = oscillator.default_solver(deck)
+    assert ".options method=trap noopiter rshunt=1e9 gmin=1e-11" in text and "klu" not in text
+    assert ".tran 1p 1n" in text
+    with pytest.raises(MeasureError, match="no .options"):
+        oscillator.default_solver("* deck\n.tran 1p 1n\n")

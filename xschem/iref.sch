@@ -490,115 +490,115 @@ C {devices/lab_pin.sym} 1780 3000 0 0 {name=l321 lab=en}
 C {devices/lab_pin.sym} 1820 3030 0 0 {name=l322 lab=vss}
 C {devices/lab_pin.sym} 1820 3000 0 0 {name=l323 lab=vss}
 C {symbols/pfet.sym} 2200 3000 0 0 {name=MD0 model=pmos_lvt l=20n nfin=8}
-T {8 fins, one of 8: amplifier bias diode at the density of the single 2-fin diode before it, offset averaged over units} 2240 2940 0 0 0.2 0.2 {}
+T {8 fins, one of 8: amplifier bias diode at the tail mirror's density, offset averaged over units} 2240 2940 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2220 2970 0 0 {name=l324 lab=pd}
 C {devices/lab_pin.sym} 2180 3000 0 0 {name=l325 lab=pd}
 C {devices/lab_pin.sym} 2220 3030 0 0 {name=l326 lab=vdd}
 C {devices/lab_pin.sym} 2220 3000 0 0 {name=l327 lab=vdd}
 C {devices/res.sym} 2600 3000 0 0 {name=RD0 value=25k m=1}
-T {one of 8: about 16 uA a unit, the density of 100 kOhm into 2 fins} 2630 2940 0 0 0.2 0.2 {}
+T {one of 8: sets about 16 uA a unit, 2 uA a fin} 2630 2940 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2600 2970 0 0 {name=l328 lab=pd}
 C {devices/lab_pin.sym} 2600 3030 0 0 {name=l329 lab=enx}
 C {symbols/pfet.sym} 3000 3000 0 0 {name=MD1 model=pmos_lvt l=20n nfin=8}
-T {8 fins, one of 8: amplifier bias diode at the density of the single 2-fin diode before it, offset averaged over units} 3040 2940 0 0 0.2 0.2 {}
+T {8 fins, one of 8: amplifier bias diode at the tail mirror's density, offset averaged over units} 3040 2940 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3020 2970 0 0 {name=l330 lab=pd}
 C {devices/lab_pin.sym} 2980 3000 0 0 {name=l331 lab=pd}
 C {devices/lab_pin.sym} 3020 3030 0 0 {name=l332 lab=vdd}
 C {devices/lab_pin.sym} 3020 3000 0 0 {name=l333 lab=vdd}
 C {devices/res.sym} 200 3300 0 0 {name=RD1 value=25k m=1}
-T {one of 8: about 16 uA a unit, the density of 100 kOhm into 2 fins} 230 3240 0 0 0.2 0.2 {}
+T {one of 8: sets about 16 uA a unit, 2 uA a fin} 230 3240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 200 3270 0 0 {name=l334 lab=pd}
 C {devices/lab_pin.sym} 200 3330 0 0 {name=l335 lab=enx}
 C {symbols/pfet.sym} 600 3300 0 0 {name=MD2 model=pmos_lvt l=20n nfin=8}
-T {8 fins, one of 8: amplifier bias diode at the density of the single 2-fin diode before it, offset averaged over units} 640 3240 0 0 0.2 0.2 {}
+T {8 fins, one of 8: amplifier bias diode at the tail mirror's density, offset averaged over units} 640 3240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 3270 0 0 {name=l336 lab=pd}
 C {devices/lab_pin.sym} 580 3300 0 0 {name=l337 lab=pd}
 C {devices/lab_pin.sym} 620 3330 0 0 {name=l338 lab=vdd}
 C {devices/lab_pin.sym} 620 3300 0 0 {name=l339 lab=vdd}
 C {devices/res.sym} 1000 3300 0 0 {name=RD2 value=25k m=1}
-T {one of 8: about 16 uA a unit, the density of 100 kOhm into 2 fins} 1030 3240 0 0 0.2 0.2 {}
+T {one of 8: sets about 16 uA a unit, 2 uA a fin} 1030 3240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1000 3270 0 0 {name=l340 lab=pd}
 C {devices/lab_pin.sym} 1000 3330 0 0 {name=l341 lab=enx}
 C {symbols/pfet.sym} 1400 3300 0 0 {name=MD3 model=pmos_lvt l=20n nfin=8}
-T {8 fins, one of 8: amplifier bias diode at the density of the single 2-fin diode before it, offset averaged over units} 1440 3240 0 0 0.2 0.2 {}
+T {8 fins, one of 8: amplifier bias diode at the tail mirror's density, offset averaged over units} 1440 3240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1420 3270 0 0 {name=l342 lab=pd}
 C {devices/lab_pin.sym} 1380 3300 0 0 {name=l343 lab=pd}
 C {devices/lab_pin.sym} 1420 3330 0 0 {name=l344 lab=vdd}
 C {devices/lab_pin.sym} 1420 3300 0 0 {name=l345 lab=vdd}
 C {devices/res.sym} 1800 3300 0 0 {name=RD3 value=25k m=1}
-T {one of 8: about 16 uA a unit, the density of 100 kOhm into 2 fins} 1830 3240 0 0 0.2 0.2 {}
+T {one of 8: sets about 16 uA a unit, 2 uA a fin} 1830 3240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1800 3270 0 0 {name=l346 lab=pd}
 C {devices/lab_pin.sym} 1800 3330 0 0 {name=l347 lab=enx}
 C {symbols/pfet.sym} 2200 3300 0 0 {name=MD4 model=pmos_lvt l=20n nfin=8}
-T {8 fins, one of 8: amplifier bias diode at the density of the single 2-fin diode before it, offset averaged over units} 2240 3240 0 0 0.2 0.2 {}
+T {8 fins, one of 8: amplifier bias diode at the tail mirror's density, offset averaged over units} 2240 3240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2220 3270 0 0 {name=l348 lab=pd}
 C {devices/lab_pin.sym} 2180 3300 0 0 {name=l349 lab=pd}
 C {devices/lab_pin.sym} 2220 3330 0 0 {name=l350 lab=vdd}
 C {devices/lab_pin.sym} 2220 3300 0 0 {name=l351 lab=vdd}
 C {devices/res.sym} 2600 3300 0 0 {name=RD4 value=25k m=1}
-T {one of 8: about 16 uA a unit, the density of 100 kOhm into 2 fins} 2630 3240 0 0 0.2 0.2 {}
+T {one of 8: sets about 16 uA a unit, 2 uA a fin} 2630 3240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2600 3270 0 0 {name=l352 lab=pd}
 C {devices/lab_pin.sym} 2600 3330 0 0 {name=l353 lab=enx}
 C {symbols/pfet.sym} 3000 3300 0 0 {name=MD5 model=pmos_lvt l=20n nfin=8}
-T {8 fins, one of 8: amplifier bias diode at the density of the single 2-fin diode before it, offset averaged over units} 3040 3240 0 0 0.2 0.2 {}
+T {8 fins, one of 8: amplifier bias diode at the tail mirror's density, offset averaged over units} 3040 3240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3020 3270 0 0 {name=l354 lab=pd}
 C {devices/lab_pin.sym} 2980 3300 0 0 {name=l355 lab=pd}
 C {devices/lab_pin.sym} 3020 3330 0 0 {name=l356 lab=vdd}
 C {devices/lab_pin.sym} 3020 3300 0 0 {name=l357 lab=vdd}
 C {devices/res.sym} 200 3600 0 0 {name=RD5 value=25k m=1}
-T {one of 8: about 16 uA a unit, the density of 100 kOhm into 2 fins} 230 3540 0 0 0.2 0.2 {}
+T {one of 8: sets about 16 uA a unit, 2 uA a fin} 230 3540 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 200 3570 0 0 {name=l358 lab=pd}
 C {devices/lab_pin.sym} 200 3630 0 0 {name=l359 lab=enx}
 C {symbols/pfet.sym} 600 3600 0 0 {name=MD6 model=pmos_lvt l=20n nfin=8}
-T {8 fins, one of 8: amplifier bias diode at the density of the single 2-fin diode before it, offset averaged over units} 640 3540 0 0 0.2 0.2 {}
+T {8 fins, one of 8: amplifier bias diode at the tail mirror's density, offset averaged over units} 640 3540 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 3570 0 0 {name=l360 lab=pd}
 C {devices/lab_pin.sym} 580 3600 0 0 {name=l361 lab=pd}
 C {devices/lab_pin.sym} 620 3630 0 0 {name=l362 lab=vdd}
 C {devices/lab_pin.sym} 620 3600 0 0 {name=l363 lab=vdd}
 C {devices/res.sym} 1000 3600 0 0 {name=RD6 value=25k m=1}
-T {one of 8: about 16 uA a unit, the density of 100 kOhm into 2 fins} 1030 3540 0 0 0.2 0.2 {}
+T {one of 8: sets about 16 uA a unit, 2 uA a fin} 1030 3540 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1000 3570 0 0 {name=l364 lab=pd}
 C {devices/lab_pin.sym} 1000 3630 0 0 {name=l365 lab=enx}
 C {symbols/pfet.sym} 1400 3600 0 0 {name=MD7 model=pmos_lvt l=20n nfin=8}
-T {8 fins, one of 8: amplifier bias diode at the density of the single 2-fin diode before it, offset averaged over units} 1440 3540 0 0 0.2 0.2 {}
+T {8 fins, one of 8: amplifier bias diode at the tail mirror's density, offset averaged over units} 1440 3540 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1420 3570 0 0 {name=l366 lab=pd}
 C {devices/lab_pin.sym} 1380 3600 0 0 {name=l367 lab=pd}
 C {devices/lab_pin.sym} 1420 3630 0 0 {name=l368 lab=vdd}
 C {devices/lab_pin.sym} 1420 3600 0 0 {name=l369 lab=vdd}
 C {devices/res.sym} 1800 3600 0 0 {name=RD7 value=25k m=1}
-T {one of 8: about 16 uA a unit, the density of 100 kOhm into 2 fins} 1830 3540 0 0 0.2 0.2 {}
+T {one of 8: sets about 16 uA a unit, 2 uA a fin} 1830 3540 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1800 3570 0 0 {name=l370 lab=pd}
 C {devices/lab_pin.sym} 1800 3630 0 0 {name=l371 lab=enx}
 C {symbols/nfet.sym} 2200 3600 0 0 {name=M4 model=nmos_lvt l=20n nfin=64}
-T {64 fins: en low removes the amplifier bias, the old switch's fins a diode fin} 2240 3540 0 0 0.2 0.2 {}
+T {64 fins: en low removes the amplifier bias, a fin for each diode fin} 2240 3540 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2220 3570 0 0 {name=l372 lab=enx}
 C {devices/lab_pin.sym} 2180 3600 0 0 {name=l373 lab=en}
 C {devices/lab_pin.sym} 2220 3630 0 0 {name=l374 lab=vss}
 C {devices/lab_pin.sym} 2220 3600 0 0 {name=l375 lab=vss}
 C {devices/res.sym} 2600 3600 0 0 {name=RF value=14.5k m=1}
-T {with CT sets the tail bias's corner of the single diode at ss_hot, which the units alone would raise 32 times} 2630 3540 0 0 0.2 0.2 {}
+T {with CT filters the tail bias at 0.37 MHz at ss_hot, where the units alone would leave 11 MHz} 2630 3540 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2600 3570 0 0 {name=l376 lab=pd}
 C {devices/lab_pin.sym} 2600 3630 0 0 {name=l377 lab=pamp}
-C {symbols/nfet.sym} 3000 3600 0 0 {name=MBN model=nmos_slvt l=20n nfin=32}
-T {32 fins slvt: bypass of RF while settle is high, so CT charges from the units within the settle} 3040 3540 0 0 0.2 0.2 {}
+C {symbols/nfet.sym} 3000 3600 0 0 {name=MBN model=nmos_lvt l=20n nfin=48}
+T {48 fins: bypass of RF while settle is high, 0.2 to 0.3 kOhm with its pMOS against the units' 0.3 to 0.6 kOhm, so CT charges within the settle} 3040 3540 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3020 3570 0 0 {name=l378 lab=pd}
 C {devices/lab_pin.sym} 2980 3600 0 0 {name=l379 lab=settle}
 C {devices/lab_pin.sym} 3020 3630 0 0 {name=l380 lab=pamp}
 C {devices/lab_pin.sym} 3020 3600 0 0 {name=l381 lab=vss}
-C {symbols/pfet.sym} 200 3900 0 0 {name=MBP model=pmos_slvt l=20n nfin=32}
-T {32 fins slvt: bypass of RF, the pMOS half, which conducts from pamp near vdd down} 240 3840 0 0 0.2 0.2 {}
+C {symbols/pfet.sym} 200 3900 0 0 {name=MBP model=pmos_lvt l=20n nfin=48}
+T {48 fins: bypass of RF, the pMOS half, which conducts while pamp starts near vdd} 240 3840 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 220 3870 0 0 {name=l382 lab=pd}
 C {devices/lab_pin.sym} 180 3900 0 0 {name=l383 lab=settleb}
 C {devices/lab_pin.sym} 220 3930 0 0 {name=l384 lab=pamp}
 C {devices/lab_pin.sym} 220 3900 0 0 {name=l385 lab=vdd}
-C {symbols/nfet.sym} 600 3900 0 0 {name=MQN model=nmos_slvt l=20n nfin=8}
-T {8 fins slvt: bypass of the ladder's 1 MOhm into vquiet while settle is high, about 1 kOhm with its pMOS} 640 3840 0 0 0.2 0.2 {}
+C {symbols/nfet.sym} 600 3900 0 0 {name=MQN model=nmos_lvt l=20n nfin=8}
+T {8 fins: bypass of the ladder's 1 MOhm into vquiet while settle is high, 1 to 1.6 kOhm with its pMOS} 640 3840 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 3870 0 0 {name=l386 lab=vmid}
 C {devices/lab_pin.sym} 580 3900 0 0 {name=l387 lab=settle}
 C {devices/lab_pin.sym} 620 3930 0 0 {name=l388 lab=vquiet}
 C {devices/lab_pin.sym} 620 3900 0 0 {name=l389 lab=vss}
-C {symbols/pfet.sym} 1000 3900 0 0 {name=MQP model=pmos_slvt l=20n nfin=8}
-T {8 fins slvt: bypass of the ladder's 1 MOhm into vquiet, the pMOS half} 1040 3840 0 0 0.2 0.2 {}
+C {symbols/pfet.sym} 1000 3900 0 0 {name=MQP model=pmos_lvt l=20n nfin=8}
+T {8 fins: bypass of the ladder's 1 MOhm into vquiet, the pMOS half} 1040 3840 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1020 3870 0 0 {name=l390 lab=vmid}
 C {devices/lab_pin.sym} 980 3900 0 0 {name=l391 lab=settleb}
 C {devices/lab_pin.sym} 1020 3930 0 0 {name=l392 lab=vquiet}
