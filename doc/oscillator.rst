@@ -158,7 +158,7 @@ A control start takes its step from ``control_margin`` times the frequency it gu
 Failed runs
 -----------
 
-A run that fails (an ngspice error, a time step too small, an analysis that stops short or an unreadable record) goes again from the same start, at most twice: first at half the step, then at a quarter of it with ``gmin=1e-11 itl1=500 itl4=50 chgtol=1e-17``. An operating point that fails goes again, at most twice, with those options and with ``.nodeset`` on every bias node at the value of the runner's first operating point (in the spread bench, that of the ring without mismatch). A run or operating point that fails its last retry goes once more, with the same step and options on ngspice's default sparse solver in place of KLU (the word ``sparse`` in its options), because KLU failed the operating point of a cold start in the lean deck at tt and ff_cold where the default solver converged (oscillator and start benches with the bias's start-up bypasses, schematic). A runner whose own options hold ``sparse`` runs every deck so and has no such extra run. The bench fails, with a non-zero exit, on the fourth failure of one run (the third on the default solver), on a ring that does not oscillate, and on any other error. Every retry is printed with its cause, and the bench prints their count as ``retries``. A retried point records its steps a period, which are then more than 50.
+A run that fails (an ngspice error, a time step too small, an analysis that stops short or an unreadable record) goes again from the same start, at most twice: first at half the step, then at a quarter of it with ``gmin=1e-11 itl1=500 itl4=50 chgtol=1e-17``. An operating point that fails goes again, at most twice, with those options and with ``.nodeset`` on every bias node at the value of the runner's first operating point (in the spread bench, that of the ring without mismatch). A run that fails its last retry goes once more at its first step and options, and an operating point with its retry's options, on ngspice's default sparse solver in place of KLU (the word ``sparse`` in the options), because KLU failed the operating point of a cold start in the lean deck at tt and ff_cold where the default solver converged (oscillator and start benches with the bias's start-up bypasses, schematic). A runner whose own options hold ``sparse`` runs every deck so and has no such extra run. The bench fails, with a non-zero exit, on the fourth failure of one run (the third on the default solver), on a ring that does not oscillate, and on any other error. Every retry is printed with its cause, and the bench prints their count as ``retries``. A retried point records its steps a period, which are then more than 50.
 
 At ff_cold the ladder tap fails to converge from about 8 ps on, where 10 ps runs at tt. With ``failed_share`` set (0.5 in the oscillator bench), a failure caps the step of every later point of its chain at that share of the failed step, and every point of a later call of ``frequencies`` at that share of the least step that failed so far. A chain runs in order and a call starts after the last one has ended, so no point depends on which chain ran first or on the size of the pool. At 0.5 the points below such a cap run at the step of the failed point's own retry, at about 100 steps a period, which keeps range_low at ff_cold within 107 ppm of a run in which they had failed themselves, where 0.85 of the failed step read it 980 ppm lower. The model bench sets no share (Behavioural loop model, section Bench).
 

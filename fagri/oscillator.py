@@ -76,10 +76,11 @@ RETRIES = 2
 RETRY_OPTIONS = "gmin=1e-11 itl1=500 itl4=50 chgtol=1e-17"
 
 # This word among a run's options puts its deck on ngspice's default sparse
-# solver in place of KLU. A point or operating point that fails its last
-# retry goes once more so, because KLU failed the operating point of a cold
-# start in the lean deck at tt and ff_cold where the default solver converged
-# (start and oscillator benches, schematic with the bias's start-up bypasses).
+# solver in place of KLU. A point that fails its last retry goes once more
+# so, at its first step and options, and an operating point with its retry's
+# options, because KLU failed the operating point of a cold start in the lean
+# deck at tt and ff_cold where the default solver converged (start and
+# oscillator benches, schematic with the bias's start-up bypasses).
 SPARSE = "sparse"
 START_SKIP = 12e-9
 BAND_SKIP = 0.3e-9
@@ -1058,10 +1059,7 @@ class Ring:
                     if self.point_retry is not None:
                         plan = (1.0, f"{self.options} {self.point_retry}".strip())
                     if point.failures == self.retries + 1 and SPARSE not in self.options.split():
-                        last = retry_plan(self.retries, self.options, self.retry_options)
-                        if self.point_retry is not None:
-                            last = (1.0, f"{self.options} {self.point_retry}".strip())
-                        plan = (last[0], f"{last[1]} {SPARSE}")
+                        plan = (1.0, f"{self.options} {SPARSE}".strip())
                     elif point.failures > self.retries:
                         raise MeasureError(f"band {point.band} at {point.vctrl:.4f} V failed in {point.failures}"
                                            f" runs, the last: {error}") from None

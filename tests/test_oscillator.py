@@ -425,8 +425,8 @@ def test_point_goes_on_the_default_solver_after_its_last_retry():
     ring = ScriptedRing(3)
     point = oscillator.Point(3, 0.35, "cold")
     ring.execute({point.key: point})
-    assert [options for _, options in ring.runs_made] == [None, "", "gmin=1e-11", f"gmin=1e-11 {oscillator.SPARSE}"]
-    assert ring.runs_made[-1][0] == pytest.approx(0.25)
+    assert [options for _, options in ring.runs_made] == [None, "", "gmin=1e-11", oscillator.SPARSE]
+    assert [scale for scale, _ in ring.runs_made] == pytest.approx([1.0, 0.5, 0.25, 1.0])
     assert point.frequency == 4e9
 
 
