@@ -87,6 +87,12 @@ Servo loop ringing near 3 GHz
 Servo pole slowing the control path
    With 2.5 pF alone on the servo output, the model bench fitted the control path at 0.33 ns of delay and a 0.93 ns pole at ss_hot, against the 0.6 ns the plan allows (model bench at 3dc46c0, ss_hot, seed 11). A 250 Ω resistor in series with the capacitor adds a zero: the .ac from vctrl then shows no peaking at tt, ss_hot, ff_cold and ff_hot at the ends of the control range, and half power above 1.5 GHz at ss_hot (.ac probe of the bias deck at each corner's header).
 
+Bias still settling during the calibration counts
+   The logic raises ``en`` and starts the band search 32 reference cycles later, but the swing amplifier's tail bias ``pamp``, a 2-fin diode on 100 kΩ into 20 pF that starts near 0.6 V with ``en`` low, still stood 180 mV above its settled 0.41 V at the search's first window at tt and 6 mV above it at the trim's first count, 1.3 µs after enable (207 mV and 38 mV at ss_hot). ``vquiet``, 1 MΩ into 10 pF, was pulled 1 to 3 mV low by its gates as the bias turned on and still stood 2.4 to 2.6 mV low during the trim at tt, 0.9 to 1.1 mV low at ss_hot. The ring counted 3.58% fast at the search's first window at tt, 7.08% at ss_hot, 1.28% at ss_cold, 1.48% at ff_cold and 5.51% at ff_hot, and the trim's windows read -0.91% and -0.73% at tt, +1.09% and +0.11% at ss_hot, -1.47% and -0.91% at ss_cold, -1.64% and -1.04% at ff_cold and -0.20% and -0.28% at ff_hot (start bench at c6f3a6a on the circuit of 6cb0c9e, seed 11, schematic), against 0.3%. The sequencer now holds a new macro input ``settle`` high through the bias settle. The tail bias comes from eight diode units of 8 fins at the old diode's density through a 14.5 kΩ filter resistor, which a transmission gate of 48 + 48 lvt fins bypasses while ``settle`` is high, and a gate of 8 + 8 lvt fins ties ``vquiet`` to ``vmid`` meanwhile. The windows then read at most 0.045% at tt, 0.128% at ss_hot, 0.049% at ss_cold, 0.057% at ff_cold and 0.067% at ff_hot (start bench at c62e52d, seed 11, schematic; the guide Bias start-up and start bench, section Results).
+
+Boost leg beside the single tail-bias diode
+   A switched leg of diode units at the single diode's density, on beside it while ``settle`` is high, would charge ``pamp`` quickly but leave it at the mean of all the diodes' offsets, and once the leg opens ``pamp`` relaxes to the single 2-fin diode's own voltage with the node's time constant, 0.13 to 0.44 µs over the corners. That diode's offset alone is 15 mV σ. Near its settled value ``pamp`` moved the ring by about 0.064% a millivolt at tt (the start bench's trim window at ``vlo`` before the fix, 4.7 mV of ``pamp`` against 0.26% between its start and middle), and an operating-point probe gave ``rep`` twice the shift per millivolt of ``pamp`` at ss_hot that it gave at tt, so one σ left at the leg's opening would have put about 0.4% on the search's first window at tt and more at ss_hot, however well the leg's own units averaged. The leg was not built. The diode units now set ``pamp`` in lock too, so the same devices hold it with the bypass on and off.
+
 PFD, pump and filter
 --------------------
 
@@ -569,3 +575,22 @@ Bias kick window past the next kick at ss_cold
 
 Bias gains off the vctrl step at ss_cold
    With the kick windows corrected, the noise bench at ss_cold went through its kicks and then stopped on its gain check: the gains that the kicks give at ``vbn`` and ``vbp`` put a vctrl step at 1.198 of the fitted Kvco, where 15% is allowed (CI run of f77310b). The same check read 1.14 before the bank was narrowed (noise bench at ea6006a). With the fast bias a kick's shift depends on where in the cycle it lands. The eight ``vbp`` kicks of that run read +0.002 to −0.035 rad/fC about a mean of −0.019 rad/fC, with a spread of 0.013 rad/fC, and at 24.382 periods apart, with the ring 0.03% slower than planned, a line's kicks fell on only four phases (0.27, 0.01, 0.76 and 0.51 of a period, each twice), so their mean sampled the sharp part of the response four times over (the run's tables, read again with the bench's own kick functions). Fixed by taking the ring's gains from one run in which the ring's own ``vbn`` and ``vbp`` sit on nets of their own and are stepped 2 mV up and down off the bias's lines, so the ring's frequency over ten periods at each step gives each gain by central differences with every phase averaged. The kicks on the bias lines are kept at four a line, 24.309 periods apart so that their phases step by about 0.618 of a period, and their gains are printed beside for comparison. The check of the gains against Kvco stays at 15%.
+
+Start bench
+-----------
+
+Node shunt on the 1 MΩ filters
+   With the shunt of 1 GΩ on every node that the other benches use, each node on ``vquiet`` draws 0.3 nA, which holds ``vquiet`` about 0.4 mV a node below ``vmid`` through the ladder's 1 MΩ, and the bypass's two devices added two such nodes. The fixed circuit then read 0.37% at ss_hot, because the bypass held ``vquiet`` at ``vmid``, 1.0 mV above its settled value, from which it relaxes over 12 µs (start bench at ss_hot before c6f3a6a, seed 11). A standalone operating point with the gates removed moved ``vquiet`` by 17 µV at a 1 TΩ shunt. The bench's bias runs now use 1 TΩ, and the point with ``en`` low, whose leakage-held nodes need 1 GΩ, is only the run's start. The other benches' settled ``vquiet`` and ``vtap`` stand low by this shunt, alike in every run of a bench.
+
+KLU on the bias's operating points
+   With the fixed circuit KLU failed the operating point with ``en`` low at ss_cold and the ring runner's cold start in band 8 at ``vmid`` at ff_cold, and the operating point at ``vhi`` at tt at a weak shunt, through gmin and source stepping. Each failure came and went with any change of one device, and the default sparse solver converged every one. The bench's bias and ring runs use the default solver, since its ring runs compare the ring only with itself. The oscillator runner's runs in the other benches keep KLU and go once more on the default solver after their last retry, which the oscillator bench's cold start in band 15 at ``vmid`` needed at tt with the fixed circuit (oscillator bench at 445b631, seed 11).
+
+Held start of the filter nodes
+   The run from enable first started with every node held at the point with ``en`` low, at the 1 GΩ shunt, which left ``vtap`` 0.41 mV low at ff_cold and 0.55 mV at ss_cold, and the trim's window at ``vlo`` read 0.14% and 0.16% from it (start bench before c6f3a6a, seed 11). ``vquiet`` and ``vtap`` now start from the 1 TΩ solution, and the same windows read 0.057% and 0.031% (start bench at c62e52d).
+
+Time-step stop on vlo after enable
+   At ff_cold the bias's run stopped 0.24 ns after ``en`` rose, naming the ladder tap ``vlo``, with the step at 1.25e-21 s (start bench at 6c3fda1). At half the step cap it ran through, and the bench runs such a run again at half its cap, twice at the most.
+
+Bypass gates and the pump bench's operating point
+   With the bypass gates on slvt devices (32 + 32 fins on the tail bias's filter, 8 + 8 on ``vquiet``) the pump bench's run of the pump's units at code 4 at ``vmid`` failed its operating point at tt with mismatch off, and removing either gate made it converge (pump bench at c6f3a6a). With lvt gates of 48 + 48 and 8 + 8 fins, 0.2 to 0.3 kΩ and 1 to 1.6 kΩ, it converges, and the pump's units read as on the circuit before the bypasses to four digits (pump bench at tt on the circuits of 445b631 and 6cb0c9e).
+

@@ -181,7 +181,7 @@ Cycles count rising edges of ``ref_clk`` from the edge that starts the run (the 
 
 Lock therefore comes 864 cycles (3.46 µs) after the start at the earliest, or 936 cycles (3.74 µs) with the extra window. With about 250 cycles of acquisition the total is about 990 cycles (1060), 4.0 to 4.2 µs against the specification's 5 µs for cold start to lock. With ``band_manual`` set the search is skipped and the trim starts at cycle 32. With ``icp_manual`` set the trim is skipped and the close follows the search (or the settle).
 
-``settle`` rises with every start of the sequence and falls on the edge that ends the bias settle, whichever step follows, so the bias's start-up bypasses open 8 cycles before the first count (the start bench guide gives what they hold and how the bias is checked to settle within the 32 cycles).
+``settle`` rises with every start of the sequence and falls on the edge that ends the bias settle, whichever step follows, so the bias's start-up bypasses open 8 cycles before the first count (the guide Bias start-up and start bench gives what they bypass and how the bias is checked to settle within the 32 cycles).
 
 The divider gives its first ``fb`` edge 8 ring cycles (N below 16) or 16 ring cycles (N = 16) after the ring edge that samples ``div_rst`` low. A release on a rising edge of ``ref_clk`` therefore starts ``fb`` in phase at N = 8 and 16. At N = 9 to 15 the release comes half a cycle earlier, on the falling edge, which leaves ``fb`` 0.03 to 0.39 of a cycle late where a rising-edge release would leave it 0.53 to 0.89 late. The loop takes up that error during acquisition. The pump turns on at cycle 12, after the first ``fb`` edges have cleared the PFD state left while ``fb`` was stopped.
 

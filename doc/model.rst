@@ -40,6 +40,8 @@ Control logic
 
 The logic's Verilator library (``make logic``) runs through one d_cosim instance on its input and output vectors. The deck releases the logic's reset, writes N to its register and then writes ``start``, and the cold start is timed from the reference edge that samples ``start``. The trim constant of the logic is K = (Icp·Kvco/N)·W·(vhi - vlo)/(I_unit·fref) = 4.9e3 · 192 · 0.30 / (0.625 µA · 250 MHz) = 1806, from the target gain of the section Trim target. The bench stops before any run when the logic's ``TRIM_K`` differs from this. The unit current of 0.625 µA is the pump's design value at tt (vmid over the reference resistor, mirrored 2:4 onto the 8-unit diode), and a standalone probe of the pump at tt without mismatch gave 0.628 µA from code 0 and 0.620 µA per code.
 
+The model's bias is settled at t = 0. Its oscillator follows ``vctrl`` with the fitted delay and pole and has no bias of its own that could still be moving, so the band search and the trim count a settled ring from their first window. The macro's bias needs the sequencer's 32-cycle settle for that, and the start bench checks on transistors that it settles within it, to 0.3% of the ring's frequency at the search's first window and at both trim counts (the guide Bias start-up and start bench).
+
 The run ends once the logic's lock flag, delayed through an RC of 300 ns, crosses half the supply. The lock time runs to the later of the lock flag and the reference edge from which the phase error stays within 2 ps of its final value (the mean of the last 20 cycles). A run whose phase error still moves by more than that over its last 20 cycles fails.
 
 Linear loop

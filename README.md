@@ -25,6 +25,7 @@ Fagri is not signed off. The table says what is built and what has been run, and
 | Spread bench (`spread`) | nine mismatch draws at `vmid` in the band nearest 4 GHz | tt |
 | Pump bench (`pump`) | 20 mismatch draws of bias and pump at three control voltages, and the fixed part and each leg in switched units from nominal runs over the codes at 0.15 V and `vmid` | every corner |
 | Hold bench (`hold`) | hold steps between `vlo`, `vmid` and `vhi` | every corner |
+| Start bench (`start`) | the bias, hold mux and filter with the ring's cells latched, from `en` rising through the trim's second count, and the ring's error at the search's first window and both trim counts from runs with its `vbn` and `vbp` forced to that record | every corner |
 | Closed-loop bench (`loop`) | settling run with the fitted behavioural oscillator and the transistor pump, release run, and one whole-macro transistor run that starts in lock and takes a 200 ps reference step at its second cycle, at N = 16, band from a search predicted from the fitted bank, pump code 8 | every corner |
 | Logic bench (`logic`) | cold starts, trim cases, lock and loss of lock, register writes, through `d_cosim` around the model | once, with no corner |
 | Noise bench (`noise`) | ISF from charge kicks in one transient, the ring's gains at `vbn` and `vbp` from its own bias lines stepped, `.noise` of every ring device, the bias lines, the pump and the filter, shaped by the linear loop at the corner (model estimate) | ss_hot and ss_cold |
