@@ -4,6 +4,7 @@
 import resource
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from string import Template
 
@@ -15,7 +16,7 @@ from fagri import divider
 from fagri.loop import Netlist, bits, differential_edges, increasing, level_pwl, off_grid
 from fagri.measure import MeasureError
 from fagri.oscillator import (COLD_STEP, KICK, MIDDLE, STEPS, Ring, ideal_step, initial_conditions, parse_state,
-                              print_lines, pump_load, read_text, rerun_bound)
+                              print_lines, pump_load, read_text, rename_instances, rerun_bound, unique_padding)
 from fagri.spice import SPICE_DIR, Corner, SimulationError, code_lines, read_table, run, write_deck
 
 BENCHES = Path(__file__).resolve().parent
@@ -23,13 +24,19 @@ LEVELS = ("bias.spice", "ring.spice", "divider.spice", "fagri.spice")
 SEED = 11
 BAND = 15
 
-# The start run holds the bias, the ring and both d2s. The counting run adds
-# both dividers, the phase detector that fb drives and the output driver
-# into the strobe-tree stand-in. The pump is padded, with a diode standing
-# for its input on the bias's pump branch, and the hold mux and filter are
-# padded, since vctrl is driven.
-START_KEEP = ("xbias", "xring", "xd2s_divider", "xd2s_output")
-KEEP = START_KEEP + ("xfbdiv", "xpfd", "xpostdiv", "xdriver")
+# The start run holds the bias, the ring and both d2s, with a diode standing
+# for the pump's input on the bias's pump branch. The counting run adds both
+# dividers, the phase detector's flop that fb clocks and the output driver
+# into the strobe-tree stand-in, and holds vbn and vbp at the bias's operating
+# point through its output resistance. Both runs drive the ring's band
+# decoder outputs from sources. The pump, hold mux and filter are padded,
+# since vctrl is driven.
+BIAS = "xbias"
+RING = "xring"
+DETECTOR = "xpfd"
+START_KEEP = (BIAS, RING, "xd2s_divider", "xd2s_output")
+KEEP = (RING, "xd2s_divider", "xd2s_output", "xfbdiv", DETECTOR, "xpostdiv", "xdriver")
+HELD = ("vbn", "vbp")
 PUMP = "xcp"
 LOAD = "xload clk_out vfix 0 strobe_load"
 HALF = "xpll.xpostdiv.div2"
@@ -59,7 +66,7 @@ def progress(text):
 
 
 class Bench:
-    def __init__(self, corner):
+    def __init__(self, corner, pool):
         self.corner = corner
         self.vdd = corner.vdd
         self.workdir = corner.workdir
@@ -72,25 +79,49 @@ class Bench:
                    and not port.startswith(("band", "icp"))]
         if unknown:
             raise MeasureError(f"the macro has ports that the bench does not drive: {', '.join(unknown)}")
-        load = pump_load(netlist)
+
+        # ring with sources on its decoder outputs, detector cut to fb's flop
+        self.ring = Ring(corner, pool, SEED, label="divider_ring", context="lean", dividers=False,
+                         decoder_sources=True)
+        ring = netlist.instance_subckt("fagri", RING)
+        detector = netlist.instance_subckt("fagri", DETECTOR)
+        clock = netlist.definition(detector)["ports"][netlist.instance_nodes("fagri", DETECTOR).index("fb")]
+        parts = [self.ring.decoder_source_variant(ring),
+                 divider.clock_load(netlist, detector, clock, f"{detector}_fb")]
+        renamed = {RING: (ring, f"{ring}_sources"), DETECTOR: (detector, f"{detector}_fb")}
+
+        held = divider.held_lines(netlist, "fagri", BIAS, HELD)
+        plans = {"start": (START_KEEP, {PUMP: pump_load(netlist)}), "count": (KEEP, {BIAS: held, PUMP: []})}
         self.variants = {}
         self.nets = {}
-        for name, keep in (("start", START_KEEP), ("count", KEEP)):
-            text = netlist.variant("fagri", f"fagri_{name}", keep, replace={PUMP: load})
+        for name, (keep, replace) in plans.items():
+            macro = netlist.variant("fagri", f"fagri_{name}", keep, replace=replace)
+            kept = {block: names for block, names in renamed.items() if block in keep}
+            text = unique_padding("\n".join(parts + [rename_instances(macro, kept)]))
             path = self.workdir / f"divider_{name}.spice"
             path.write_text(text)
             self.variants[name] = path
             self.nets[name] = self.classify(Netlist(leaves, levels + [text]), f"fagri_{name}")
+        self.probe = Netlist(leaves, levels + [self.variants["count"].read_text()]).first_device(
+            f"{ring}_sources", f"xpll.{RING}")
         self.runs = []
 
+        # decoder output levels from the decoder alone
+        self.levels = self.ring.decoder_levels(BAND)
+        record = self.ring.runs[-1]
+        self.runs.append((record["name"], record["cpu"]))
+        progress(f"{record['name']}: {record['cpu']:.1f} s CPU")
+
     def classify(self, flat, macro):
-        """Nets of a variant that a start state holds."""
+        """Nets of a variant that a start state holds, without those that the decoder's sources drive."""
         mapping = {port: SUPPLIES.get(port, port) for port in self.ports}
         inputs = set(mapping.values()) - set(OUTPUTS)
+        driven = set(self.ring.decoder_outputs)
         nets = set()
         for _, _, nodes in flat.elements(macro, "xpll", mapping):
             nets.update(nodes)
-        return sorted(net for net in nets if net not in inputs and net not in ("0", "vdda") and "#" not in net)
+        return sorted(net for net in nets if net not in inputs and net not in driven and net not in ("0", "vdda")
+                      and "#" not in net)
 
     def codes(self, first, sources=None):
         values = {port: level for port, level in STATIC.items() if port in self.ports}
@@ -100,51 +131,69 @@ class Bench:
         values.update(pdiv0=0, pdiv1=0, div_rst=1)
         return code_lines(values, sources)
 
-    def deck(self, name, title, macro, **substitutions):
+    def deck(self, name, title, macro, parameters=(), **substitutions):
         ports = " ".join(SUPPLIES.get(port, port) for port in self.ports)
+        lines = list(parameters) + self.levels
         body = Template((BENCHES / "divider.spice").read_text()).substitute(
             variant=str(self.variants[macro]), macro=f"fagri_{macro}", ports=ports, table=f"{name}.txt",
-            **substitutions)
+            parameters="\n".join(lines), **substitutions)
         path = self.workdir / f"{name}.cir"
         write_deck(path, self.corner, body, title, seed=SEED, includes=LEVELS, mismatch=True)
         return path
 
-    def simulate(self, path, retry=None):
-        """Run a deck and read its record; a run that stops on its time step goes again from the deck that retry writes."""
+    def simulate(self, path, retry=None, expect=()):
+        """Run a deck and read its record and values; a run that stops on its time step goes again from the deck that retry writes."""
+        expect = ("finished", "draw_ring") + tuple(expect)
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         try:
-            run(path, expect=("finished",))
+            values = run(path, expect=expect)
         except SimulationError as error:
             if retry is None or "timestep too small" not in str(error).lower():
                 raise
             progress(f"{path.stem} stopped on its time step ({error}), again at {RETRY_CHGTOL}")
             path = retry()
-            run(path, expect=("finished",))
+            values = run(path, expect=expect)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
         self.runs.append((path.stem, cpu))
         progress(f"{path.stem}: {cpu:.1f} s CPU")
         data = increasing(read_table(path.with_suffix(".txt")))
-        return data
+        return data, values
+
+    def probe_lines(self):
+        return [f"let draw_ring = @{self.probe}[delvtrand]", "print draw_ring"]
 
     def start(self):
-        """A cold start of the ring under reset: its frequency and end state."""
+        """A cold start of the ring under reset: its frequency, end state and the bias's hold at vbn and vbp.
+
+        After the transient the deck solves the operating point, in which
+        the bias holds each of vbn and vbp at a voltage and an output
+        resistance that a zero current source on the net gives by .tf.
+        """
         guess = Ring.cold_guess(BAND)
         stop = off_grid(START_PERIODS / guess, COLD_STEP)
         nets = self.nets["start"]
         state = {"xpll.ring_p0": self.vdd - MIDDLE + KICK, "xpll.ring_n0": self.vdd - MIDDLE - KICK}
+        probes = [f"iheld_{net} 0 xpll.{net} dc 0" for net in HELD]
+        commands = ["op"] + [f"let held_{net}_v = v(xpll.{net})\nprint held_{net}_v" for net in HELD]
+        for net in HELD:
+            commands += [f"tf v(xpll.{net}) iheld_{net}", f"let held_{net}_ohm = transfer_function",
+                         f"print held_{net}_ohm"]
+        expect = [f"held_{net}_{unit}" for net in HELD for unit in ("v", "ohm")]
 
         def write(options=""):
             return self.deck("divider_start", f"Divider bench, ring start in band {BAND} at vdd", "start",
-                             load="", codes=self.codes(divider.ORDER[0]), initial=initial_conditions(state),
-                             options=f"noopiter {options}", save="", step=f"{COLD_STEP / 5:.3g}", stop=f"{stop:.6g}",
-                             maxstep=f"{COLD_STEP:.4g}", vectors="v(xpll.ring_p4) v(xpll.ring_n4)",
+                             load="\n".join(probes), codes=self.codes(divider.ORDER[0]),
+                             initial=initial_conditions(state), options=f"noopiter {options}", save="",
+                             step=f"{COLD_STEP / 5:.3g}", stop=f"{stop:.6g}", maxstep=f"{COLD_STEP:.4g}",
+                             vectors="v(xpll.ring_p4) v(xpll.ring_n4)",
                              state="\n".join(["let last = length(time) - 1"]
-                                             + print_lines(nets, "divider_start.state", "[last]")))
+                                             + print_lines(nets, "divider_start.state", "[last]")
+                                             + self.probe_lines() + commands))
 
         progress(f"corner {self.corner.name}: ring start over {stop * 1e9:.3g} ns")
         path = write()
-        data = self.simulate(path, retry=lambda: write(RETRY_CHGTOL))
+        data, values = self.simulate(path, retry=lambda: write(RETRY_CHGTOL), expect=expect)
         t = data["time"]
         if t[-1] < stop * (1 - 1e-6):
             raise SimulationError(f"the start run ended at {t[-1]:.4g} s of {stop:.4g} s")
@@ -154,9 +203,15 @@ class Bench:
             raise MeasureError(f"the ring made {max(edges.size - 1, 0)} periods in the start run's second half,"
                                f" {START_LEAST} needed")
         frequency = (edges.size - 1) / (edges[-1] - edges[0])
-        return frequency, parse_state(read_text(path.with_suffix(".state")), nets)
+        hold = {name: values[name] for name in expect}
+        for net in HELD:
+            volts, ohms = hold[f"held_{net}_v"], hold[f"held_{net}_ohm"]
+            if not (0 < volts < self.vdd and 0 < ohms < 1e6):
+                raise MeasureError(f"the bias holds {net} at {volts:.4g} V through {ohms:.4g} ohm")
+        self.draw = values["draw_ring"]
+        return frequency, parse_state(read_text(path.with_suffix(".state")), nets), hold
 
-    def count(self, frequency, state):
+    def count(self, frequency, state, hold):
         """The counting run: n[4:0] and the post-divider stepped through every setting."""
         period = 1.0 / frequency
         release, changes, windows, end = divider.schedule(period)
@@ -165,23 +220,27 @@ class Bench:
         levels = divider.code_levels(changes, release)
         sources = {net: f"pwl({level_pwl(levels[net], self.vdd)})" for net in STEPPED}
         # Hold the start run's end state and every other net at 0 V, which the
-        # run releases under reset. Solved free, the dividers' dynamic nodes and
-        # the phase detector's flops cost about 40 s of gmin stepping at tt.
-        held = dict(state)
-        held.update({net: 0.0 for net in self.nets["count"] if net not in state})
+        # run releases under reset. Solved free with the whole phase detector,
+        # the dividers' dynamic nodes and its flops cost about 40 s of gmin
+        # stepping at tt.
+        held = {net: state.get(net, 0.0) for net in self.nets["count"]}
         vectors = ["v(xpll.ring_p4)", "v(xpll.ring_n4)", "v(fb)", "v(clk_out)", f"v({HALF})"]
         vectors += [f"v({net})" for net in STEPPED]
+        parameters = [f".param {name}={value:.9g}" for name, value in sorted(hold.items())]
 
         def write(options=""):
             return self.deck("divider_count", f"Divider bench, every ratio in band {BAND} at vdd", "count",
-                             load=LOAD, codes=self.codes(changes[0][1], sources), initial=initial_conditions(held),
-                             options=f"noopiter {options}", save=".save " + " ".join(vectors),
-                             step=f"{maxstep / 5:.3g}", stop=f"{stop:.6g}", maxstep=f"{maxstep:.4g}",
-                             vectors=" ".join(vectors), state="")
+                             parameters=parameters, load=LOAD, codes=self.codes(changes[0][1], sources),
+                             initial=initial_conditions(held), options=f"noopiter {options}",
+                             save=".save " + " ".join(vectors), step=f"{maxstep / 5:.3g}", stop=f"{stop:.6g}",
+                             maxstep=f"{maxstep:.4g}", vectors=" ".join(vectors), state="\n".join(self.probe_lines()))
 
         progress(f"corner {self.corner.name}: {len(windows)} windows over {end / period:.0f} ring periods"
                  f" ({stop * 1e9:.3g} ns) at a {maxstep * 1e12:.3g} ps step")
-        data = self.simulate(write(), retry=lambda: write(RETRY_CHGTOL))
+        data, values = self.simulate(write(), retry=lambda: write(RETRY_CHGTOL))
+        if values["draw_ring"] != self.draw:
+            raise MeasureError(f"a ring device draws {values['draw_ring']:.6g} V in the counting run but"
+                               f" {self.draw:.6g} V in the start run, so the decks are not the same silicon")
         t = data["time"]
         if t[-1] < stop * (1 - 1e-6):
             raise SimulationError(f"the counting run ended at {t[-1]:.4g} s of {stop:.4g} s")
@@ -207,10 +266,13 @@ def main():
     started = time.monotonic()
     try:
         corner = Corner()
-        bench = Bench(corner)
-        frequency, state = bench.start()
-        progress(f"corner {corner.name}: the ring starts at {frequency / 1e9:.4g} GHz")
-        outcome = bench.count(frequency, state)
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            bench = Bench(corner, pool)
+            frequency, state, hold = bench.start()
+            progress(f"corner {corner.name}: the ring starts at {frequency / 1e9:.4g} GHz, the bias holds "
+                     + ", ".join(f"{net} at {hold[f'held_{net}_v']:.4f} V through {hold[f'held_{net}_ohm']:.0f} ohm"
+                                 for net in HELD))
+            outcome = bench.count(frequency, state, hold)
     except (SimulationError, MeasureError) as error:
         print(f"divider: {error}", file=sys.stderr)
         return 1
@@ -232,6 +294,8 @@ def main():
         print(f"periods_{label} = {counts.size}")
         if not result["exact"]:
             progress(f"{result['output']} at {label}: counts {list(counts)} where {result['expected']} is expected")
+    for name, value in sorted(hold.items()):
+        print(f"{name} = {value:.6g}")
     low, high, fall, rise = outcome["half"]
     print(f"half_low_v = {low:.4g}")
     print(f"half_high_v = {high:.4g}")

@@ -1,7 +1,8 @@
 * Divider bench: feedback and output paths at the ring's top frequency
 
-* the macro's bias, ring, both d2s, dividers, phase detector and output
-* driver, every other block padded to its draws, and the strobe-tree stand-in
+* the macro's ring, both d2s, dividers, the phase detector's flop on fb and
+* the output driver, the bias whole or held, every other block padded to its
+* draws, and the strobe-tree stand-in
 .include ${variant}
 xpll ${ports} ${macro}
 ${load}
@@ -20,6 +21,9 @@ rcontrol control_source vctrl 10
 * Start from the node voltages given, solved with them held. BSIM-CMG
 * internal nodes take no .ic and are solved with the rest.
 ${initial}
+
+* decoder output levels and the bias's hold
+${parameters}
 
 .options method=trap rshunt=1e9 abstol=1e-10 klu ${options}
 ${save}

@@ -4,7 +4,7 @@ import itertools
 
 import numpy as np
 
-from fagri.loop import bits, ring_cycles
+from fagri.loop import bits, padding, ring_cycles
 from fagri.measure import MeasureError, crossings
 
 # Feedback ratios in an order in which the low program bits change one at a
@@ -241,3 +241,105 @@ def swing(t, v, windows, post, settle, middle):
     if not rises or not falls:
         raise MeasureError(f"no whole half-period of the node at post-divider {post}")
     return float(min(lows)), float(max(highs)), float(max(falls)), float(min(rises))
+
+
+def line_draws(netlist, entry, line):
+    """Mismatch draws that one line of a definition takes, as Netlist.draws counts them."""
+    words = line.split()
+    head = words[0].lower()
+    if head[0] == "x":
+        return netlist.draws(netlist.instance(words)[1])
+    count = line.lower().count("agauss(")
+    if head[0] == "n" and entry["drawn"] and "delvtrand" not in line.lower():
+        count += 1
+    return count
+
+
+def clock_load(netlist, subckt, clock, name):
+    """A copy of a phase detector that keeps only the flop on its clock input, with that flop's reset released.
+
+    The flop whose CLK pin is on the clock port stays, with D, SETN and
+    RESETN on the tie cell's output, as the detector holds them while its
+    other input is idle, and so do the tie cell and the capacitors on their
+    nets. Every other element is padded to its draws in place, so that the
+    kept devices and every block after the detector draw the same offsets
+    as in the whole detector.
+    """
+    entry = netlist.definition(subckt)
+    if clock not in entry["ports"]:
+        raise MeasureError(f"{subckt} has no port {clock}")
+    lines = [line for line in entry["lines"] if line.split()]
+    on_clock = [line for line in lines if line.split()[0][0].lower() != "c"
+                and clock in [node.lower() for node in line.split()[1:]]]
+    ties = [line for line in lines if line.split()[0][0].lower() == "x"
+            and netlist.instance(line.split())[1].startswith("tiehi")]
+    if len(on_clock) != 1 or on_clock[0].split()[0][0].lower() != "x":
+        raise MeasureError(f"{len(on_clock)} elements of {subckt} take {clock}, one flop expected")
+    if len(ties) != 1:
+        raise MeasureError(f"{subckt} holds {len(ties)} tie-high cells, one expected")
+    tie_nodes, tie_cell = netlist.instance(ties[0].split())
+    tie = tie_nodes[netlist.definition(tie_cell)["ports"].index("h")]
+    words = on_clock[0].split()
+    nodes, cell = netlist.instance(words)
+    pins = netlist.definition(cell)["ports"]
+    if not {"clk", "d", "setn", "resetn", "qn"} <= set(pins) or nodes[pins.index("clk")] != clock:
+        raise MeasureError(f"{words[0]} in {subckt} is no set-reset flop clocked by {clock}")
+    held = [tie if pin in ("d", "setn", "resetn") else node for pin, node in zip(pins, nodes)]
+    kept = {on_clock[0]: " ".join([words[0]] + held + [word for word in words[1:] if "=" not in word][-1:]),
+            ties[0]: ties[0]}
+    nets = set(held) | set(tie_nodes)
+
+    body, counts, pending = [], set(), 0
+    for line in lines:
+        words = line.split()
+        if line in kept or words[0][0].lower() == "c":
+            if pending:
+                body.append(f"xpad{len(body) + 1} draws_{pending}")
+                counts.add(pending)
+                pending = 0
+            if line in kept:
+                body.append(kept[line])
+            elif {node.lower() for node in words[1:3]} & (nets - set(entry["ports"][-2:])):
+                body.append(line)
+            continue
+        pending += line_draws(netlist, entry, line)
+    if pending:
+        body.append(f"xpad{len(body) + 1} draws_{pending}")
+        counts.add(pending)
+    taken = sum(int(line.split()[1].split("_")[1]) for line in body if line.startswith("xpad"))
+    taken += sum(line_draws(netlist, entry, line) for line in kept)
+    if taken != netlist.draws(subckt):
+        raise MeasureError(f"the copy of {subckt} takes {taken} draws, the detector {netlist.draws(subckt)}")
+    text = [padding(count) for count in sorted(counts)]
+    text += [f".subckt {name} {' '.join(entry['ports'])}"] + body + [f".ends {name}"]
+    return "\n".join(text) + "\n"
+
+
+def held_lines(netlist, top, instance, nets):
+    """Lines that stand for a padded block at the nets it drives: each net held from a source through a resistance.
+
+    Each net takes a source at parameter held_NET_v through held_NET_ohm,
+    and keeps every capacitor that the block puts on it, whose other plate
+    must be a supply of the block.
+    """
+    nodes, subckt = netlist.instance_line(top, instance)
+    ports = netlist.definition(subckt)["ports"]
+    mapping = dict(zip(ports, nodes))
+    supplies = set(nodes[-2:])
+    ground = nodes[-1]
+    missing = [net for net in nets if net not in nodes]
+    if missing:
+        raise MeasureError(f"{instance} drives no {', '.join(missing)}")
+    lines = []
+    for net in nets:
+        lines += [f"vheld_{net} held_{net} {ground} dc {{held_{net}_v}}",
+                  f"rheld_{net} held_{net} {net} {{held_{net}_ohm}}"]
+    count = 0
+    for name, _, plates, value in netlist.elements(subckt, f"xpll.{instance}", mapping, letters="c", values=True):
+        if not set(plates) & set(nets):
+            continue
+        if not set(plates) <= set(nets) | supplies:
+            raise MeasureError(f"{name} joins a held net to {', '.join(sorted(set(plates) - set(nets)))}")
+        count += 1
+        lines.append(f"cheld{count} {plates[0]} {plates[1]} {value}")
+    return lines

@@ -1,10 +1,15 @@
 """Division ratio count tests"""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from fagri import divider
+from fagri.loop import Netlist
 from fagri.measure import MeasureError
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 PERIOD = 1.0 / 8e9
 FB_DELAY = 0.35 * PERIOD
@@ -267,3 +272,62 @@ def test_swing_reached_levels_take_the_worst_half_period():
     flat = np.full_like(t, 0.2)
     with pytest.raises(MeasureError, match="crosses"):
         divider.swing(t, flat, windows, 2, 2 * PERIOD, 0.35)
+
+
+# reduced decks
+
+
+def detector_netlist():
+    return Netlist((CASES / "divider_detector.spice").read_text())
+
+
+def draws_before(netlist, entry, name):
+    """Draws that the lines of a definition take before the line of one instance."""
+    total = 0
+    for line in entry["lines"]:
+        if line.split()[0].lower() == name:
+            return total
+        total += divider.line_draws(netlist, entry, line)
+    raise AssertionError(f"no {name}")
+
+
+def test_clock_load_keeps_the_clocked_flop_in_its_draw_order():
+    netlist = detector_netlist()
+    text = divider.clock_load(netlist, "pfd", "fb", "pfd_fb")
+    netlist.read(text, drawn=True)
+    copy = netlist.definition("pfd_fb")
+    lines = [line.split() for line in copy["lines"]]
+    assert [words[0] for words in lines] == ["x1", "xpad2", "x3", "xpad4", "Cwire_fb", "Cwire_qnd"]
+    assert lines[1][1] == "draws_3" and lines[3][1] == "draws_5"
+    # reset released at the tie cell, as the idle reference leaves it
+    assert lines[2][1:] == ["vss", "vdd", "fb", "hi", "hi", "hi", "qnd", "DFFASRHQNx1_ASAP7_75t_R"]
+    assert netlist.draws("pfd_fb") == netlist.draws("pfd") == 12
+    assert draws_before(netlist, copy, "x3") == draws_before(netlist, netlist.definition("pfd"), "x3") == 4
+
+
+def test_clock_load_refuses_a_detector_it_cannot_cut():
+    netlist = detector_netlist()
+    with pytest.raises(MeasureError, match="2 elements"):
+        divider.clock_load(netlist, "pfd_two_loads", "fb", "copy")
+    with pytest.raises(MeasureError, match="0 tie-high"):
+        divider.clock_load(netlist, "pfd_no_tie", "fb", "copy")
+    with pytest.raises(MeasureError, match="no set-reset flop clocked by fb"):
+        divider.clock_load(netlist, "pfd_data", "fb", "copy")
+    with pytest.raises(MeasureError, match="no port"):
+        divider.clock_load(netlist, "pfd", "clk", "copy")
+
+
+def test_held_lines_hold_each_net_with_its_capacitors():
+    netlist = Netlist((CASES / "divider_held.spice").read_text())
+    lines = divider.held_lines(netlist, "top", "xbias", ("vbn", "vbp"))
+    assert lines[:4] == ["vheld_vbn held_vbn vss dc {held_vbn_v}", "rheld_vbn held_vbn vbn {held_vbn_ohm}",
+                         "vheld_vbp held_vbp vss dc {held_vbp_v}", "rheld_vbp held_vbp vbp {held_vbp_ohm}"]
+    assert lines[4:] == ["cheld1 vbp vdd {100f*cap_spread}", "cheld2 vbn vss {200f*cap_spread}"]
+
+
+def test_held_lines_refuse_a_coupled_or_missing_net():
+    netlist = Netlist((CASES / "divider_held.spice").read_text())
+    with pytest.raises(MeasureError, match="inner"):
+        divider.held_lines(netlist, "top", "xcoupled", ("vbn2",))
+    with pytest.raises(MeasureError, match="drives no vtail"):
+        divider.held_lines(netlist, "top", "xbias", ("vbn", "vtail"))
