@@ -60,6 +60,11 @@ LOW, HIGH = 0.3, 0.7
 # stops on its time step goes again once at this chgtol.
 RETRY_CHGTOL = "chgtol=1e-17"
 
+# The counting run takes the project's 50 steps a ring period. Forty counted
+# every setting right at ff_cold and ss_hot (seed 11) but read the ring 0.10%
+# and 0.075% slower and the divide-by-2 node's low halves up to 3 mV higher,
+# for 8% and 18% less CPU, because each step took more Newton iterations.
+
 
 def progress(text):
     print(f"divider: {text}", file=sys.stderr, flush=True)
