@@ -1005,10 +1005,11 @@ class Bench:
             raise MeasureError(f"nets that a record cannot name: {', '.join(bad[:3])}")
         self.path_vectors = [f"v({net})" for net in recorded]
 
-        # start from the ring's state, the dividers' own nets at 0 V
+        # Start from the ring's state with the dividers' own nets at 0 V. The
+        # lean run's end state leaves the divider at any phase of its count,
+        # so fb's next edge could fall after the record's end.
         start = dict(state)
-        for net in ring.whole_macro_nets():
-            start.setdefault(net, 0.0)
+        start.update({net: 0.0 for net in ring.whole_macro_nets()})
         maxstep = ideal_step(frequency)
         stop = float(f"{PATH_SKIP + PATH_PERIODS / frequency:.6g}")
         edges = [PATH_SKIP + PATH_REFERENCE, PATH_SKIP + PATH_REFERENCE + 1 / REFERENCE]

@@ -594,6 +594,9 @@ Flop nodes that only take a bump
 Coupled input's deck with the d2s free
    The first deck of a d2s input left every net of the d2s free at its own bias, and the analysis of ``.noise`` stopped with "Too many iterations without convergence" after the operating point had needed gmin stepping, because the cross-coupled rails sit near their metastable point when both slices stand at their threshold (same probe). The deck now frees only the input and the other end of its bias resistor, with the rails held at their levels at the crossing, and converges at once.
 
+Paths record without an fb edge
+   After the bias start-up bypasses were merged, the noise bench at ss_cold stopped at its paths run with no fall of the detector's ``qnd`` in the record, because ``fb`` never rose in it (noise bench at d7af953, seed 11). The run started from the lean ring run's end state, which holds the feedback divider at whatever phase of its count that run ended in, and there ``fb`` had last risen at 0.68 ns, so its next edge came at 5.68 ns, after the record's end at 5.49 ns. The code kept the divider's nets from that state, where its comment said they start at 0 V. They now start at 0 V, and the same deck then gave ``fb`` edges at 0.18 and 4.18 ns (standalone rerun of the deck to 12 ns).
+
 Start bench
 -----------
 
