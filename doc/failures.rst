@@ -199,7 +199,7 @@ Pump rows moved by the bias's new devices
    In the CI run of 83cc55a, after the redesigned bias and the doubled ring were merged with the pump's fixed-part change, pump_sigma read 3.18% to 3.93% at every corner and pump_static_phase 6.28 ps at ss_hot and 5.95 ps at ff_hot, where the pump bench at 4ee8706 gave 2.68% to 3.31% and 4.89 ps. The bias comes before the pump in the netlist and gained devices, so each pump device takes another offset from every seed, and the 20 draws are another sample of the same pump. That the draws alone account for the change has not been checked by a run of the old bias on the new draws. Not fixed.
 
 Pump region toggled by each detector event
-   After the bias start-up bypasses were merged, the closed-loop bench at ff_cold lost lock: after the 200 ps step the pump moved ``vz`` only at every second reference cycle, the transistor run's cycle charges fitted its phase errors to 0.647 against 0.9, and no static phase or step agreement was printed (closed-loop bench at d7af953, ff_cold, seed 11). The new bias devices come before the pump in the netlist, so every pump device took another offset, and the region comparator's 1-fin pair then switched about 34 mV above ``vref``, 8 mV under the lock voltage of 0.373 V. Each large DN event steps ``vctrl`` about 10 mV down across Cp, which took the comparator below its threshold for the next event, where the pump's other region delivered about a fifth of its charge, and back for the one after (standalone rerun of the transistor deck with the pump's nodes recorded). The comparator now reads ``vctrl`` through a 400 kΩ and 0.5 pF filter of 200 ns, so that it follows ``vz`` and not the events on Cp. With it the same deck pumped at every cycle with ``sel`` held high (standalone rerun). The filter adds no device with a threshold, so no draw of the other devices moves.
+   After the bias start-up bypasses were merged, the closed-loop bench at ff_cold lost lock: after the 200 ps step the pump moved ``vz`` only at every second reference cycle, the transistor run's cycle charges fitted its phase errors to 0.647 against 0.9, and no static phase or step agreement was printed (closed-loop bench at d7af953, ff_cold, seed 11). The new bias devices come before the pump in the netlist, so every pump device took another offset, and the region comparator's 1-fin pair then switched about 34 mV above ``vref``, 8 mV under the lock voltage of 0.373 V. Each large DN event steps ``vctrl`` about 10 mV down across Cp, which took the comparator below its threshold for the next event, where the pump's other region delivered about a fifth of its charge, and back for the one after (standalone rerun of the transistor deck with the pump's nodes recorded). A 400 kΩ and 0.5 pF filter on the comparator's input held the region, but the pump bench's draw 1 at ff_cold then lost its operating point after the code change, naming ``xbias.vquiet`` (pump bench at b19ab76, ff_cold), and a 40 kΩ and 5 pF filter, which converged, would load the loop filter with 25 µS against its resistor's 111 µS. The comparator's output ``co`` now carries 300 fF instead, so that on its 0.8 µA tail it slews about 3 mV/ns and the dip, gone within about 3 ns, moves it by well under a millivolt. A capacitor changes no operating point, and with it the transistor deck pumped at every cycle with ``sel`` held high and the failed pump deck converged (standalone reruns of both decks). No device with a threshold was added, so no draw of the other devices moves.
 
 Dividers and output buffer
 --------------------------
