@@ -536,6 +536,9 @@ Cold start too short for the narrowed bank
 Drift after a calibration grown with the redesigned bias
    The drift points at tt read -6.58% at 125 °C and +7.40% at -40 °C with the redesigned bias, against -4.95% and +4.87% with the first one, so the worst drift after a calibration grew from 12.7% to 18.5% and needs 36 counts of reserve where the band search keeps 25 (CI run of 83cc55a, oscillator bench, band 11 at vmid). Not fixed.
 
+Drift reserve at ss_hot taken from a precheck
+   The oscillator guide said that ss_hot holds the 4.52 GHz at ``vhi`` that 4 GHz needs in its band for the drift reserve, with 1.0% to spare, from band 15 at 4.563 GHz in the runs at 56e2660 (oscillator bench, seed 11). Every CI run since read it lower, 4.493 GHz in that of f77310b and 4.436 GHz in those of 4c767ae and 914c728, so at N = 16 band 15 counts 212.9 at ``vhi`` where the reserve asks for 217, and ``band_fail`` rises on every start at ss_hot while the search picks band 15 and the loop locks. The model bench and the logic bench never read ``band_fail`` with the corner's own fits at N = 16 at ss_hot, so nothing flagged it. The oscillator guide and the control logic guide now say that ``band_fail`` rises at N = 16 at ss_hot, with the figures of the CI run of 914c728.
+
 Model bench
 -----------
 
@@ -642,3 +645,5 @@ Time-step stop on vlo after enable
 Bypass gates and the pump bench's operating point
    With the bypass gates on slvt devices (32 + 32 fins on the tail bias's filter, 8 + 8 on ``vquiet``) the pump bench's run of the pump's units at code 4 at ``vmid`` failed its operating point at tt with mismatch off, and removing either gate made it converge (pump bench at c6f3a6a). With lvt gates of 48 + 48 and 8 + 8 fins, 0.2 to 0.3 kΩ and 1 to 1.6 kΩ, it converges, and the pump's units read as on the circuit before the bypasses to four digits (pump bench at tt on the circuits of 445b631 and 6cb0c9e).
 
+Reset released on a fresh supply
+   The V-to-I's reference ``vtap`` is the ladder's tap through 1 MΩ into 10 pF, and the ladder runs from ``vdd`` with no enable, so ``vtap`` charges with the supply alone, with a time constant of 10 µs at tt and 14.4 µs at ss_hot's spreads. With ``en`` rising 100 ns after a supply ramp, the first search window, 154 to 410 ns after ``en``, finds ``vtap`` at only 2% to 8% of its settled value over the corners (by that time constant alone), and the search and trim count a ring on an unsettled bias. The start bench starts from the operating point with ``en`` low, as a supply that has long been up leaves it, so it never saw this, and no bench of the project runs a power-up from 0 V. The README now asks for ``rst_n`` to stay low until the supply has been up for the wait in its section Start-up sequence, 10.4 time constants at ss_hot, which leaves ``vtap`` within about 15 µV of the state that the bench starts from (by the same calculation). The circuit is unchanged.

@@ -108,7 +108,7 @@ Every cycle that addresses COUNT with ``reg_we`` low is a read. The first return
 Start-up sequence
 -----------------
 
-Cycles count rising edges of ``ref_clk`` from the edge that starts the run (the third edge after ``rst_n`` rises, or the edge that samples ``start``). The cycle numbers in brackets apply when the search ends at code 0 and takes its extra window.
+Cycles count rising edges of ``ref_clk`` from the edge that starts the run (the third edge after ``rst_n`` rises, or the edge that samples ``start``). The cycle numbers in brackets apply when the search ends at code 0 and takes its extra window. The counts need a settled bias, so release ``rst_n`` only once the supply has been up for the wait that the README gives (section Start-up sequence).
 
 .. list-table::
    :header-rows: 1
@@ -194,7 +194,7 @@ The search is a binary search over the four band bits at ``vmid``. Each trial se
 
    c(vlo) + R ≤ 192 ≤ c(vhi) - R
 
-where R is the drift reserve, 25 counts (13%). The reserve keeps the lock voltage inside ``vlo`` to ``vhi`` while temperature and supply drift after calibration. The oscillator bench at tt puts the ring's worst drift at 12.7%, from -40 °C and 0.665 V to 125 °C and 0.735 V, which needs 24.3 counts at ``vhi`` (oscillator bench at 56e2660, seed 11, schematic; the oscillator guide, section Drift after a calibration). With band steps of 10% a target lies within 4.9% of its band's ``vmid``, so the reserve needs a reach of about +18.5% and -17.1% there, which the ring has at tt (-18.8% and +18.7%) but not at ss_hot (-16.7% and +15.8%) or ff_hot (-16.5% and +16.2%). Where the reach is smaller, ``band_fail`` rises for targets near the edge between two bands, and lock then holds over a smaller drift after calibration. With ``icp_manual`` set no trim counts are taken and ``band_fail`` stays low. The run goes on to close the loop whatever the flag.
+where R is the drift reserve, 25 counts (13%). The reserve keeps the lock voltage inside ``vlo`` to ``vhi`` while temperature and supply drift after calibration. The oscillator bench at tt puts the ring's worst drift at 12.7%, from -40 °C and 0.665 V to 125 °C and 0.735 V, which needs 24.3 counts at ``vhi`` (oscillator bench at 56e2660, seed 11, schematic; the oscillator guide, section Drift after a calibration). With band steps of 10% a target lies within 4.9% of its band's ``vmid``, so the reserve needs a reach of about +18.5% and -17.1% there, which the ring has at every corner but ss_hot (the oscillator guide, section Drift after a calibration). Where the reach is smaller, ``band_fail`` rises for targets near the edge between two bands and at N = 16 at ss_hot, where 4.0 GHz lies in the upper part of band 15. The loop still locks there, and holds lock over a smaller drift after calibration. With ``icp_manual`` set no trim counts are taken and ``band_fail`` stays low. The run goes on to close the loop whatever the flag.
 
 Gain trim
 ---------

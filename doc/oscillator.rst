@@ -559,7 +559,7 @@ The bank was then narrowed from the top. Its 15 pairs and its fixed capacitor gi
      - 539
      - 355
 
-At tt the steps run from 9.93% to 10.03%. range_high keeps 14% at ss_hot and range_low 17% at ff_cold, the two corners that bound them. The logic's drift reserve of 25 counts needs a little more: 4 GHz needs 4.52 GHz at ``vhi`` in its band and 2 GHz needs 1.74 GHz at ``vlo``, which ss_hot and ff_cold hold with 1.0% and 5.1% to spare. The top band reaches 9.91 GHz at ff_cold with ``vctrl`` at vhi, against 14.31 GHz before, so the dividers see a lower top frequency. At ss_hot 4 GHz falls in band 15, 1.5% above its vmid. The tt CPU holds the four drift points (about 55 s), and a band point costs about the same as before, since the device count did not change. The Newton iterations of the five corners add up to 512,075, against 93,459 at tt and 135,759 at ff_cold before.
+At tt the steps run from 9.93% to 10.03%. range_high keeps 14% at ss_hot and range_low 17% at ff_cold, the two corners that bound them. The logic's drift reserve of 25 counts needs a little more: 4 GHz needs 4.52 GHz at ``vhi`` in its band and 2 GHz needs 1.74 GHz at ``vlo``, which ff_cold holds and ss_hot does not (band 0 at ``vlo`` 1.55 GHz at ff_cold, band 15 at ``vhi`` 4.44 GHz at ss_hot, CI run of 914c728). At ss_hot 4 GHz falls in band 15, 5.4% above its vmid of 3.80 GHz in the same run, so ``band_fail`` rises at N = 16 at ss_hot while the loop locks. The top band reaches 9.91 GHz at ff_cold with ``vctrl`` at vhi, against 14.31 GHz before, so the dividers see a lower top frequency. The tt CPU holds the four drift points (about 55 s), and a band point costs about the same as before, since the device count did not change. The Newton iterations of the five corners add up to 512,075, against 93,459 at tt and 135,759 at ff_cold before.
 
 The ring runs fastest at ff and -40 °C at the low supply (design review of the calibrated loop, CR18), a condition that the corners leave out. On the corrected 9.5% bank the bench at ff_cold with ``--at vdd=0.665`` read fmin_ghz 1.87753, 5.2% above the 1.7844 GHz at 0.735 V, with the ladder's vlo at 0.190 V against 0.210 V (oscillator bench at fa1b042, seed 11). The design review's 1.6% was the shift with ``vctrl`` at vmid, and band 0 at vlo moves by more. On the bank above the same run read fmin_ghz 1.74082 (oscillator bench at 56e2660, seed 11, 453 s of CPU), so range_low holds there with 15% to spare, but 2 GHz then counts 167.1 at ``vlo`` against the 167 that the drift reserve allows, which is at the reserve's edge.
 
@@ -587,7 +587,7 @@ The drift points of the runs above at tt, band 11 at vmid (3.8608 GHz at 0.3500 
      - 0.3675
      - −0.89
 
-The spans are 10.33% over temperature and 2.12% over supply, and 12.67% together, from −40 °C at 0.665 V to 125 °C at 0.735 V. That needs 24.3 counts of the 192-cycle trim window at the top of a band's reach, and the logic keeps 25 (``DRIFT_RESERVE``). The doubled ring with the old bank drifted −4.98%, +4.95%, +1.28% and −0.94% in band 8 (12.93% together, oscillator bench at 7e0ca4c), and the bank of 9.5% steps 12.71% in band 11 (d9146da), so the drift hardly depends on the bank. With a half step of 4.9% on top of the reserve a band needs a reach of about +18.5% and −17.1%, which tt, ss_cold and ff_cold have and ss_hot and ff_hot, at +15.8% and +16.2%, do not. There the logic raises ``band_fail`` for a target in the upper part of a band, and lock holds over a smaller drift after calibration.
+The spans are 10.33% over temperature and 2.12% over supply, and 12.67% together, from −40 °C at 0.665 V to 125 °C at 0.735 V. That needs 24.3 counts of the 192-cycle trim window at the top of a band's reach, and the logic keeps 25 (``DRIFT_RESERVE``). The doubled ring with the old bank drifted −4.98%, +4.95%, +1.28% and −0.94% in band 8 (12.93% together, oscillator bench at 7e0ca4c), and the bank of 9.5% steps 12.71% in band 11 (d9146da), so the drift hardly depends on the bank. With a half step of 4.9% on top of the reserve a band needs a reach of about +18.5% and −17.1%. In the CI run of 914c728 tt, ss_cold and ff_cold have it with room, ff_hot just (−19.4% and +18.7%), and ss_hot does not (−18.9% and +16.9%), each the least over the 16 bands (Doubled wire loads, section Ring). There the logic raises ``band_fail`` for a target in the upper part of a band, 4 GHz among them, and lock holds over a smaller drift after calibration.
 
 Spread bench
 ------------

@@ -47,7 +47,7 @@ The time constant is the node's resistance, from 0.2 µA into ``pamp``, times th
 
 A second transmission gate, of 8 + 8 lvt fins and 1 to 1.6 kΩ, ties ``vquiet`` to ``vmid`` while ``settle`` is high, so the charge that the gates on ``vquiet`` pull from it as the bias turns on is replaced within 10 to 20 ns. An inverter of 1-fin devices makes the gates' complement. All of it sits in the leaf ``iref``, which takes ``settle`` and ``vquiet`` as ports.
 
-``vtap`` has no bypass. At the cold corners and tt it stands within 30 µV of its settled value through every window. At the hot corners it stands 0.2 to 0.28 mV high, because with the bias off the ladder's taps sit higher (0.26 mV at ``vtap``'s tap and 0.44 mV at ``vmid`` at ff_hot, operating points at the two states) and ``vtap`` follows its tap only through the 1 MΩ. A bypass from ``vtap`` to its tap would take that out, since the settled ``vtap`` lies within 3 µV of the tap, but the windows stay within 0.13% without it (section Results). The divider tap ``vr`` of the current reference, 500 fF behind about 230 kΩ, is still 0.1 mV off at the first search window, but it sets only the pump's reference current, which is off until the close.
+``vtap`` has no bypass. The ladder runs from ``vdd`` to ground with no enable, so ``vtap`` settles with the supply alone, whatever ``en`` and ``settle`` do, and the bench starts it from the operating point with ``en`` low, where a supply that has long been up leaves it. Its figures therefore hold once the supply has been up for the wait that the README gives before reset is released (section Start-up sequence). At the cold corners and tt it stands within 30 µV of its settled value through every window. At the hot corners it stands 0.2 to 0.28 mV high, because with the bias off the ladder's taps sit higher (0.26 mV at ``vtap``'s tap and 0.44 mV at ``vmid`` at ff_hot, operating points at the two states) and ``vtap`` follows its tap only through the 1 MΩ. A bypass from ``vtap`` to its tap would take that out, since the settled ``vtap`` lies within 3 µV of the tap, but the windows stay within 0.13% without it (section Results). The divider tap ``vr`` of the current reference, 500 fF behind about 230 kΩ, is still 0.1 mV off at the first search window, but it sets only the pump's reference current, which is off until the close.
 
 Runs
 ----

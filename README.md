@@ -26,7 +26,7 @@ Fagri is not signed off. The table says what is built and what has been run, and
 | Pump bench (`pump`) | 20 mismatch draws of bias and pump at three control voltages, and the fixed part and each leg in switched units from nominal runs over the codes at 0.15 V and `vmid` | every corner |
 | Hold bench (`hold`) | hold steps between `vlo`, `vmid` and `vhi` | every corner |
 | Divider bench (`divider`) | every N from 8 to 16 at `fb`, each with the post-divider at ÷1, ÷2 and ÷4 at `clk_out`, counted in one run from the ring in band 15 at `vctrl` = vdd (`doc/divider.rst`) | every corner |
-| Start bench (`start`) | the bias, hold mux and filter with the ring's cells latched, from `en` rising through the trim's second count, and the ring's error at the search's first window and both trim counts from runs with its `vbn` and `vbp` forced to that record | every corner |
+| Start bench (`start`) | the bias, hold mux and filter with the ring's cells latched, from `en` rising on a settled supply through the trim's second count, and the ring's error at the search's first window and both trim counts from runs with its `vbn` and `vbp` forced to that record | every corner |
 | Closed-loop bench (`loop`) | settling run with the fitted behavioural oscillator and the transistor pump, release run, and one whole-macro transistor run that starts in lock and takes a 200 ps reference step at its second cycle, at N = 16, band from a search predicted from the fitted bank, pump code from the control logic's trim rule on the fit's counts at `vlo` and `vhi` | every corner |
 | Logic bench (`logic`) | cold starts, trim cases, lock and loss of lock, register writes, through `d_cosim` around the model | once, with no corner |
 | Noise bench (`noise`) | ISF from charge kicks in one transient, the ring's gains at `vbn` and `vbp` from its own bias lines stepped, `.noise` of every ring device, the bias lines, the pump and the filter, the feedback and output paths' edges from `.noise` at each stage's crossing over its slope, shaped by the linear loop at the corner with the sampling delay fitted from the behavioural loop (model estimate) | ss_hot and ss_cold |
@@ -170,7 +170,7 @@ Rows and corners that are not met or not measured yet stand in `signoff/pending`
 
 ### After the CI run
 
-The run above adds the strike bench to those of the CI run of 4c767ae, which added the start, divider and buffer benches and ran the closed-loop bench at the pump code that the logic's trim rule gives at each corner, with `TRIM_K` at 1899. Every row that both runs hold read the same to the last digit. The model's lock time (at most 4.35 µs, ss_hot) takes its bias settled at t = 0, and the start bench beside it shows the transistor bias within 0.128% of settled at the search's first window and both trim counts at every corner, against 0.3%. Every setting of the divider counts right at the ring's top frequency, and the worst of the buffer bench's 20 draws reads 52.32% at ss_hot. The noise bench reads 3.59 ps at ss_hot and 3.48 ps at ss_cold with the feedback and output paths among its sources. The strike bench's ratio of 1.06 to 1.13 misses the stretch row's 0.5 at every corner: at equal frequency the cross-coupled pair as sized buys no phase margin (`design.strike_ratio`). With every wire load doubled no row that is met misses, the largest loss of margin being range_high at ss_hot, from 4.44 to 4.29 GHz, and the trimmed bandwidth stays within 9.09 to 10.65 MHz (`doc/wire_load.rst`). `time` of `.ci/run` read 42 min 0 s wall and 311 min 42 s user plus 2 min 9 s system CPU, within the 55 minutes and 400 CPU-minutes aimed; the CI run of 4c767ae, without the strike bench, took 37 min 47 s and 280 CPU-minutes. The machine's speed moves by up to 1.8 times between runs: the unchanged oscillator bench took 35.9 CPU-minutes here and 35.5 to 58.8 in the five runs before. The longest chains are the closed-loop bench at ff_hot (27.7 minutes) and at ff_cold (20.4 minutes), which start about 8 minutes into the sign-off, behind the oscillator and model benches. After the run only the README, the pending list and the wire-load report changed.
+The run above adds the strike bench to those of the CI run of 4c767ae, which added the start, divider and buffer benches and ran the closed-loop bench at the pump code that the logic's trim rule gives at each corner, with `TRIM_K` at 1899. Every row that both runs hold read the same to the last digit. The model's lock time (at most 4.35 µs, ss_hot) takes its bias settled at t = 0, and the start bench beside it, from `en` rising on a settled supply (section Start-up sequence), shows the transistor bias within 0.128% of settled at the search's first window and both trim counts at every corner, against 0.3%. Every setting of the divider counts right at the ring's top frequency, and the worst of the buffer bench's 20 draws reads 52.32% at ss_hot. The noise bench reads 3.59 ps at ss_hot and 3.48 ps at ss_cold with the feedback and output paths among its sources. The strike bench's ratio of 1.06 to 1.13 misses the stretch row's 0.5 at every corner: at equal frequency the cross-coupled pair as sized buys no phase margin (`design.strike_ratio`). With every wire load doubled no row that is met misses, the largest loss of margin being range_high at ss_hot, from 4.44 to 4.29 GHz, and the trimmed bandwidth stays within 9.09 to 10.65 MHz (`doc/wire_load.rst`). `time` of `.ci/run` read 42 min 0 s wall and 311 min 42 s user plus 2 min 9 s system CPU, within the 55 minutes and 400 CPU-minutes aimed; the CI run of 4c767ae, without the strike bench, took 37 min 47 s and 280 CPU-minutes. The machine's speed moves by up to 1.8 times between runs: the unchanged oscillator bench took 35.9 CPU-minutes here and 35.5 to 58.8 in the five runs before. The longest chains are the closed-loop bench at ff_hot (27.7 minutes) and at ff_cold (20.4 minutes), which start about 8 minutes into the sign-off, behind the oscillator and model benches. After the run only the README, the pending list and the wire-load report changed.
 
 ## Macro ports
 
@@ -232,6 +232,8 @@ The divider counts N = 8 to 31. The control logic refuses any other N than 8 to 
 | 11 | `vmid` |
 
 ## Start-up sequence
+
+Hold `rst_n` low until `vdd` has been up for at least 150 µs. The V-to-I's reference `vtap` has no start-up bypass and charges from the supply through 1 MΩ into 10 pF, a time constant of 10 µs, and 14.4 µs at ss_hot's +20% resistor and capacitor spread. A reset released sooner runs the band search and the gain trim on an unsettled bias, so the calibration fails and its band and pump codes are wrong once `vtap` has settled.
 
 After reset the control logic runs this sequence by itself. Cycles are rising edges of the 250 MHz reference from the start of the run, and the numbers in brackets apply when the band search ends at code 0 and counts one more window there. The architecture's section Control logic and `doc/logic.rst` give the counts and rules of each step.
 
