@@ -194,7 +194,7 @@ The search is a binary search over the four band bits at ``vmid``. Each trial se
 
    c(vlo) + R ≤ 192 ≤ c(vhi) - R
 
-where R is the drift reserve, 25 counts (13%). The reserve keeps the lock voltage inside ``vlo`` to ``vhi`` while temperature and supply drift after calibration. The oscillator bench at tt puts the ring's worst drift at 12.7%, from -40 °C and 0.665 V to 125 °C and 0.735 V, which needs 24.3 counts at ``vhi`` (oscillator bench at 56e2660, seed 11, schematic; the oscillator guide, section Drift after a calibration). With band steps of 10% a target lies within 4.9% of its band's ``vmid``, so the reserve needs a reach of about +18.5% and -17.1% there, which the ring has at every corner but ss_hot (the oscillator guide, section Drift after a calibration). Where the reach is smaller, ``band_fail`` rises for targets near the edge between two bands and at N = 16 at ss_hot, where 4.0 GHz lies in the upper part of band 15. The loop still locks there, and holds lock over a smaller drift after calibration. With ``icp_manual`` set no trim counts are taken and ``band_fail`` stays low. The run goes on to close the loop whatever the flag.
+where R is the drift reserve, 25 counts (13%). The reserve keeps the lock voltage inside ``vlo`` to ``vhi`` while temperature and supply drift after calibration. The oscillator bench at tt puts the ring's worst drift at 12.7%, from -40 °C and 0.665 V to 125 °C and 0.735 V, which needs 24.3 counts at ``vhi`` (oscillator bench at 56e2660, seed 11, schematic; the oscillator guide, section Drift after a calibration). With band steps of 10% a target lies within 4.9% of its band's ``vmid``, so the reserve needs a reach of about +18.5% and -17.1% there, which the ring has at every corner but ss_hot (same section, CI run of 914c728). Where the reach is smaller, ``band_fail`` rises for targets near the edge between two bands and at N = 16 at ss_hot, where 4.0 GHz lies in the upper part of band 15. The loop still locks there, and holds lock over a smaller drift after calibration. With ``icp_manual`` set no trim counts are taken and ``band_fail`` stays low. The run goes on to close the loop whatever the flag.
 
 Gain trim
 ---------

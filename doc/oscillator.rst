@@ -587,7 +587,7 @@ The drift points of the runs above at tt, band 11 at vmid (3.8608 GHz at 0.3500 
      - 0.3675
      - −0.89
 
-The spans are 10.33% over temperature and 2.12% over supply, and 12.67% together, from −40 °C at 0.665 V to 125 °C at 0.735 V. That needs 24.3 counts of the 192-cycle trim window at the top of a band's reach, and the logic keeps 25 (``DRIFT_RESERVE``). The doubled ring with the old bank drifted −4.98%, +4.95%, +1.28% and −0.94% in band 8 (12.93% together, oscillator bench at 7e0ca4c), and the bank of 9.5% steps 12.71% in band 11 (d9146da), so the drift hardly depends on the bank. With a half step of 4.9% on top of the reserve a band needs a reach of about +18.5% and −17.1%. In the CI run of 914c728 tt, ss_cold and ff_cold have it with room, ff_hot just (−19.4% and +18.7%), and ss_hot does not (−18.9% and +16.9%), each the least over the 16 bands (Doubled wire loads, section Ring). There the logic raises ``band_fail`` for a target in the upper part of a band, 4 GHz among them, and lock holds over a smaller drift after calibration.
+The spans are 10.33% over temperature and 2.12% over supply, and 12.67% together, from −40 °C at 0.665 V to 125 °C at 0.735 V. That needs 24.3 counts of the 192-cycle trim window at the top of a band's reach, and the logic keeps 25 (``DRIFT_RESERVE``). The doubled ring with the old bank drifted −4.98%, +4.95%, +1.28% and −0.94% in band 8 (12.93% together, oscillator bench at 7e0ca4c), and the bank of 9.5% steps 12.71% in band 11 (d9146da), so the drift hardly depends on the bank. With a half step of 4.9% on top of the reserve a band needs a reach of about +18.5% and −17.1%. In the CI run of 914c728 tt, ss_cold and ff_cold have it with room, ff_hot just (−19.4% and +18.7%), and ss_hot does not (−18.9% and +16.9%), each the least over the 16 bands (Doubled wire loads, section Ring). There the logic raises ``band_fail`` for a target in the upper part of a band, and lock holds over a smaller drift after calibration.
 
 Spread bench
 ------------
